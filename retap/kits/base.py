@@ -44,6 +44,7 @@ class Kit:
     mismatch: dict  # how Monte Carlo mismatch is switched on
     layers: dict  # generic name -> (layer, datatype)
     instance_format: dict = field(default_factory=dict)  # role -> SPICE instance line template
+    rules: dict = field(default_factory=dict)  # design-rule-manual name -> value in um
     sources: dict = field(default_factory=dict)  # field -> kit file it was read from
 
     # -- paths ---------------------------------------------------------------

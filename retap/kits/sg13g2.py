@@ -45,12 +45,33 @@ KIT = Kit(
         "via1": (19, 0), "metal2": (10, 0), "metal2_pin": (10, 2), "metal2_label": (10, 25),
         "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
         "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+        "metal3_pin": (30, 2), "metal3_label": (30, 25), "metal4_pin": (50, 2), "metal4_label": (50, 25),
+        "metal5_pin": (67, 2), "metal5_label": (67, 25), "topmetal1_pin": (126, 2), "topmetal1_label": (126, 25),
     },
     instance_format={
         "nmos": "X{name} {nets} {model} w={w}u l={l}u ng={nf} m={m}",
         "pmos": "X{name} {nets} {model} w={w}u l={l}u ng={nf} m={m}",
         "res": "X{name} {nets} {model} w={w}u l={l}u m={m}",
         "mim": "X{name} {nets} {model} w={w}u l={l}u m={m}",
+    },
+    # Design rules by their manual names (values in um, areas in um2), only those the generators use.
+    rules={
+        "grid": 0.005,
+        "Act_a": 0.15, "Act_b": 0.21,  # Activ width, space
+        "Gat_a": 0.13, "Gat_b": 0.18, "Gat_c": 0.18, "Gat_d": 0.07,  # GatPoly width, space, endcap, to Activ
+        "Cnt_a": 0.16, "Cnt_b": 0.18, "Cnt_c": 0.07, "Cnt_d": 0.07, "Cnt_e": 0.14, "Cnt_f": 0.11,
+        "pSD_c": 0.18, "pSD_c1": 0.03, "pSD_d": 0.18,
+        "NW_a": 0.62, "NW_b": 0.62, "NW_c": 0.31, "NW_d": 0.31, "NW_e": 0.24, "NW_f": 0.24,
+        "Sal_c": 0.2, "Sal_e": 0.2, "EXTB_a": 0.31, "EXTB_b": 0.31,
+        "Rppd_a": 0.5, "Rppd_b": 0.18, "Rppd_c": 0.2,
+        "M1_a": 0.16, "M1_b": 0.18, "M1_c1": 0.05, "M1_d": 0.09,
+        "V1_a": 0.19, "V1_b": 0.22, "V1_c": 0.01, "V1_c1": 0.05,
+        "Vn_a": 0.19, "Vn_b": 0.22, "Vn_c": 0.005, "Vn_c1": 0.05,
+        "Mn_a": 0.2, "Mn_b": 0.21, "Mn_c1": 0.05, "Mn_d": 0.144,
+        "TV1_a": 0.42, "TV1_b": 0.42, "TV1_c": 0.1, "TV1_d": 0.42,
+        "TM1_a": 1.64, "TM1_b": 1.64,
+        "Mim_a": 1.14, "Mim_b": 0.6, "Mim_c": 0.6, "Mim_d": 0.36, "Mim_e": 0.6,
+        "LU_a": 20.0,
     },
     sources={
         "devices": "libs.tech/ngspice/models/sg13g2_moslv_mod.lib, resistors_mod.lib, capacitors_mod.lib",
@@ -59,6 +80,7 @@ KIT = Kit(
         "model": "libs.tech/ngspice/models/cornerMOSlv.lib sections mos_tt ss ff sf fs",
         "mismatch": "libs.tech/ngspice/models/cornerMOSlv.lib (.LIB mos_tt_mismatch)",
         "layers": "libs.tech/klayout/tech/sg13g2.lyp; LVS deck layer definitions",
+        "rules": "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json (techParams, by rule name)",
         "vdd": "the brief (1.2 V +-10 %); SG13G2 process spec for lv devices",
     },
 )

@@ -1,6 +1,33 @@
 """SkyWater SKY130 (sky130A as installed under $PDK_ROOT)."""
 from retap.kits.base import Kit
 
+# Design rules by the SkyWater rule-manual name (periphery rules, um and um2). Magic's
+# sky130A.tech quotes the same names in its DRC messages, so a violation maps back here.
+RULES = {
+    "grid": 0.005,
+    "difftap.1": 0.15, "difftap.3": 0.27, "difftap.8": 0.18, "difftap.9": 0.34,
+    "difftap.10": 0.18, "difftap.2": 0.29,
+    "nwell.1": 0.84, "nwell.2a": 1.27,
+    "poly.1a": 0.15, "poly.2": 0.21, "poly.4": 0.075, "poly.7": 0.25, "poly.8": 0.13,
+    "poly.9": 0.48,
+    "licon.1": 0.17, "licon.2": 0.17, "licon.5a": 0.04, "licon.5c": 0.06, "licon.7": 0.12,
+    "licon.8": 0.05, "licon.8a": 0.08, "licon.11": 0.055, "licon.14": 0.19, "licon.1b": 0.19,
+    "licon.1c": 2.0, "npc.5": 0.1,
+    "li.1": 0.17, "li.3": 0.17, "li.5": 0.08, "li.6": 0.0561,
+    "ct.1": 0.17, "ct.2": 0.19, "ct.4": 0.0,
+    "m1.1": 0.14, "m1.2": 0.14, "m1.4": 0.03, "m1.5": 0.06, "m1.6": 0.083,
+    "via.1a": 0.15, "via.2": 0.17, "via.4a": 0.055, "via.5a": 0.085,
+    "m2.1": 0.14, "m2.2": 0.14, "m2.4": 0.055, "m2.5": 0.085, "m2.6": 0.0676,
+    "via2.1a": 0.2, "via2.2": 0.2, "via2.4": 0.04, "via2.5": 0.085,
+    "m3.1": 0.3, "m3.2": 0.3, "m3.4": 0.065, "m3.6": 0.24,
+    "via3.1": 0.2, "via3.2": 0.2, "via3.4": 0.06, "via3.5": 0.09,
+    "m4.1": 0.3, "m4.2": 0.3, "m4.3": 0.065,
+    "nsd.1": 0.38, "nsd.2": 0.38, "nsd.5a": 0.125, "psd.5a": 0.125,
+    "rpm.1a": 1.27, "rpm.3": 0.2, "rpm.2": 0.84,
+    "capm.1": 1.0, "capm.2a": 0.84, "capm.3": 0.14, "capm.4": 0.14, "capm.5": 0.2,
+    "capm.8": 0.5,
+}
+
 KIT = Kit(
     name="sky130",
     pdk_dir="sky130A",
@@ -41,6 +68,8 @@ KIT = Kit(
         "npc": (95, 20), "poly_res": (66, 13), "rpm": (86, 20), "urpm": (79, 20),
         "capm": (89, 44), "li_label": (67, 5), "met1_label": (68, 5), "met1_pin": (68, 16),
         "met2_label": (69, 5), "met2_pin": (69, 16),
+        "li_pin": (67, 16), "met3_label": (70, 5), "met3_pin": (70, 16),
+        "met4_label": (71, 5), "met4_pin": (71, 16),
     },
     # Sizes in um without unit suffix: the kit's subcircuits scale W/L internally, and netgen's
     # sky130A_setup.tcl compares these same property names.
@@ -50,7 +79,10 @@ KIT = Kit(
         "res": "X{name} {nets} {model} W={w} L={l} m={m}",
         "mim": "X{name} {nets} {model} W={w} L={l} m={m}",
     },
+    rules=RULES,
     sources={
+        "rules": "SkyWater sky130 periphery rule manual names; values as checked by "
+                 "libs.tech/magic/sky130A.tech drc(full)",
         "devices": "libs.tech/combined/continuous/models_*.spice (subckt names)",
         "mim.density_f_per_um2": "libs.tech/combined/continuous/parameters_cap_nom.spice: sw_cap_mim_ca = 2e-15",
         "res.sheet_ohm_per_sq": "libs.tech/combined/continuous/parameters_res_nom.spice: "

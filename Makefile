@@ -1,0 +1,40 @@
+# Retap: DLL timing-core generators. `make help` lists the targets.
+SHELL := /bin/bash
+PYTHON_BASE ?= python3
+VENV ?= .venv
+PY := $(VENV)/bin/python
+KIT ?= sky130
+RUN ?=
+JOBS ?= auto
+STAMP := $(VENV)/.installed
+
+.PHONY: help venv study test test-all characterize check-env clean
+
+help: ## list the targets
+	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-14s %s\n", $$1, $$2}'
+
+$(STAMP): requirements.txt pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install -q -r requirements.txt
+	$(PY) -m pip install -q --no-deps --no-build-isolation -e .
+	@touch $@
+
+venv: $(STAMP) ## create the virtual environment from pinned requirements
+
+check-env: $(STAMP) ## check that the kits and tools are there
+	$(PY) -m retap doctor
+
+study: $(STAMP) ## the main job on the default run (SKY130, typical corner), or RUN=file.yaml
+	$(PY) -m retap run $(RUN)
+
+test: $(STAMP) ## the test suite (short forms of every bench, as CI runs it)
+	$(PY) -m pytest -n $(JOBS) -m "not slow" tests
+
+test-all: $(STAMP) ## the test suite including long forms
+	$(PY) -m pytest -n $(JOBS) tests
+
+characterize: $(STAMP) ## characterise a delay cell: KIT=sky130 CELL=starved CORNERS=short
+	$(PY) -m retap characterize --kit $(KIT) --cell $(or $(CELL),starved) --corners $(or $(CORNERS),short)
+
+clean: ## remove generated files (build/), keep the venv
+	rm -rf build

@@ -1,0 +1,5 @@
+import sys
+
+from retap.cli import main
+
+sys.exit(main())

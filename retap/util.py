@@ -1,0 +1,46 @@
+"""Small helpers shared by every concern: atomic writes, tool look-up, build folders."""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import tempfile
+from pathlib import Path
+
+from retap.errors import ToolMissing
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = Path(os.environ.get("RETAP_BUILD", ROOT / "build"))
+
+
+def build_dir(kit: str, block: str) -> Path:
+    d = BUILD / kit / block
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def write_atomic(path: str | Path, text: str) -> Path:
+    """Write to a temporary name beside the target, then rename: a crash never leaves a
+    half-written file under the real name."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+    return path
+
+
+def write_json(path: str | Path, data) -> Path:
+    return write_atomic(path, json.dumps(data, indent=2, sort_keys=False, default=float) + "\n")
+
+
+def require_tool(name: str) -> str:
+    exe = shutil.which(name)
+    if not exe:
+        raise ToolMissing(name, "install it or put it on PATH")
+    return exe

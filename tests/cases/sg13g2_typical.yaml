@@ -1,0 +1,7 @@
+# Default run: the brief's figures on SG13G2 at the typical corner.
+kit: sg13g2
+cell: starved
+f_ref_hz: 160.0e6
+supply: {nominal_v: 1.2, tolerance: 0.10}
+corners: typical
+seeds: [1, 2, 3, 4, 5, 6, 7, 8]
