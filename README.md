@@ -1,0 +1,69 @@
+# Retap — DLL timing-core generators for SKY130 and SG13G2
+
+Python generators that size, draw, check and simulate a delay-locked loop for multichannel TDCs:
+a 32-tap voltage-controlled delay line locked to one 160 MHz period (195.3 ps a tap) with a
+4-sub-tap resistive interpolator (48.8 ps bins), a DFF bang-bang phase detector, a matched charge
+pump, a MiM filter capacitor and a start-up sequencer — with three rival delay cells, on two open
+kits, to find which cell gives the smallest loop that meets one specification on both.
+The platform group's brief is `../shared/brief.md`; the source documents are in
+`../shared/reference/`.
+
+## Quick start (a fresh machine: ngspice, Magic, netgen, KLayout and the kits under `$PDK_ROOT`)
+
+    make study     # set up (.venv from requirements.txt), run the main job: SKY130, typical corner
+    make test      # the same set-up, then the test suite (what .ci/run runs)
+
+`make study RUN=tests/cases/sky130_short.yaml` runs another run description; `make help` lists
+every target. Results go to `build/<kit>/<block>/` (git-ignored); each command prints where.
+
+## What is where
+
+| folder | concern |
+|---|---|
+| `retap/kits/` | everything kit-specific, as data with the kit file each value came from: devices, model libraries and corner sections, corners, supply, mismatch switch, MiM density, poly sheet resistance, GDS layers, rules |
+| `retap/loop/` | loop equations (ωn, tracking slope, Jpp, charge sharing, period-step rule) and the filter/pump choice |
+| `retap/cells/` | one parameterised description per circuit, read by both the netlister and the layout generator |
+| `retap/layout/` | gdstk primitives |
+| `retap/signoff/` | DRC, LVS and extraction wrappers and their tool scripts |
+| `retap/benches/` | ngspice decks (jinja2 templates with `.control` scripts), the runner and measurements |
+| `retap/spec/` | `table.csv` (the specification, the brief's figure beside ours), `hand-analysis.md`, the checker |
+| `retap/study/` | the main job, the comparison and the hand-over views |
+| `tests/cases/` | inputs the project writes itself (run descriptions, checker cases) |
+| `tests/fixtures/` | files from elsewhere (a verbatim copy of the brief) |
+
+## Command line
+
+`python -m retap <verb> --help` for each verb:
+- `validate RUN.yaml` — read a run description (kit, `f_ref_hz`, supply, corners, seeds) and list
+  its corners. Corners are `typical`, `short` (typical, ss/low/125 °C, ff/high/−40 °C), `full`
+  (5 processes × 3 supplies × 3 temperatures = 45), a list, or a product mapping.
+- `loop --t-ref --icp --c-filter --kvcdl [--cd --vdd --vcont] --json` — loop figures in SI units.
+- `filter --kit K --kvcdl S_PER_V (--icp A | --filter-area-um2 A)` — smallest MiM filter
+  capacitor meeting the jitter limit, its area, and the lock time and acquisition scheme.
+- `check RESULTS.json [--only-measured]` — hold a results file against `retap/spec/table.csv`;
+  prints measured, our limit, the brief's figure and the margin per row and corner; exit 1 on
+  any failure (an unmeasured row fails unless `--only-measured`).
+- `characterize --kit K --cell C --corners typical|short|full` — delay-cell characterisation.
+- `run [RUN.yaml]` — the main job. `doctor` — check the kits and tools.
+
+Bad input (unknown kit, corner, cell or key, a non-positive frequency, a supply beyond the kit's
+devices, an empty seed list, no `$PDK_ROOT`, a missing tool) stops with one line naming the field
+and the allowed values, exit status 2. Results are written under a temporary name and renamed when
+complete.
+
+## Packages
+
+Python 3.11 venv from `requirements.txt` (pinned): numpy, scipy, gdstk, klayout, spicelib,
+jinja2, pytest (+ pytest-xdist for parallel tests), matplotlib, PyYAML. Every package the brief
+names is served by PyPI; none was replaced.
+
+## Specification
+
+`retap/spec/table.csv` is fixed after the first milestone. Its `brief` column is the brief's
+figure, unchanged; `limit` is ours; any difference carries its reason (`retap/spec/hand-analysis.md`
+gives the hand analysis behind every row). In short: every limit of the brief is confirmed; the
+tap and bin rows get the tolerance that the static phase error implies, the coverage invariant
+becomes "≥ 10 % of the control range left on each side", the supply row is a coverage check, and
+the tap DNL is held per tap over the Monte Carlo seeds (worst tap). The hand analysis shows that
+the 2 ps jitter and 20 µs lock time cannot both be met by one pump current, whatever the kit,
+cell or capacitor: the start-up ramp runs on an 8× acquisition pump.
