@@ -16,7 +16,8 @@ help: ## list the targets
 $(STAMP): requirements.txt pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(PY) -m pip install -q -r requirements.txt
-	$(PY) -m pip install -q --no-deps --no-build-isolation -e .
+	@# the package runs from this checkout: a .pth entry, no build step needed
+	$(PY) -c 'import site,os; open(os.path.join(site.getsitepackages()[0],"retap.pth"),"w").write(os.getcwd()+"\n")'
 	@touch $@
 
 venv: $(STAMP) ## create the virtual environment from pinned requirements

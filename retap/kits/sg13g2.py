@@ -60,7 +60,7 @@ KIT = Kit(
         "Act_a": 0.15, "Act_b": 0.21,  # Activ width, space
         "Gat_a": 0.13, "Gat_b": 0.18, "Gat_c": 0.18, "Gat_d": 0.07,  # GatPoly width, space, endcap, to Activ
         "Cnt_a": 0.16, "Cnt_b": 0.18, "Cnt_c": 0.07, "Cnt_d": 0.07, "Cnt_e": 0.14, "Cnt_f": 0.11,
-        "pSD_c": 0.18, "pSD_c1": 0.03, "pSD_d": 0.18,
+        "pSD_c": 0.18, "pSD_c1": 0.03, "pSD_d": 0.18, "pSD_i": 0.3,
         "NW_a": 0.62, "NW_b": 0.62, "NW_c": 0.31, "NW_d": 0.31, "NW_e": 0.24, "NW_f": 0.24,
         "Sal_c": 0.2, "Sal_e": 0.2, "EXTB_a": 0.31, "EXTB_b": 0.31,
         "Rppd_a": 0.5, "Rppd_b": 0.18, "Rppd_c": 0.2,

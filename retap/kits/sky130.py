@@ -72,10 +72,12 @@ KIT = Kit(
         "met4_label": (71, 5), "met4_pin": (71, 16),
     },
     # Sizes in um without unit suffix: the kit's subcircuits scale W/L internally, and netgen's
-    # sky130A_setup.tcl compares these same property names.
+    # sky130A_setup.tcl compares these same property names. W is the total width (BSIM4 splits
+    # it over nf), written as an expression of the per-finger width the Cell holds: Magic
+    # extracts one device per finger and netgen adds their W, so LVS compares like with like.
     instance_format={
-        "nmos": "X{name} {nets} {model} W={w} L={l} nf={nf} m={m}",
-        "pmos": "X{name} {nets} {model} W={w} L={l} nf={nf} m={m}",
+        "nmos": "X{name} {nets} {model} W={{{w}*{nf}}} L={l} nf={nf} m={m}",
+        "pmos": "X{name} {nets} {model} W={{{w}*{nf}}} L={l} nf={nf} m={m}",
         "res": "X{name} {nets} {model} W={w} L={l} m={m}",
         "mim": "X{name} {nets} {model} W={w} L={l} m={m}",
     },
