@@ -97,8 +97,8 @@ def design_filter(kit: Kit, kvcdl: float, icp: float, *, t_ref: float, jpp_max: 
         ratio = math.ceil(t_fine / budget)
         icp_acq = ratio * icp
         t_lock = acquisition_time(delay_span, icp_acq, c, kvcdl)
-        scheme = (f"acquisition pump {ratio}x Icp during the start-up ramp, switched to Icp "
-                  f"after 32 consecutive early decisions")
+        scheme = (f"acquisition pump {ratio}x Icp from start-up (forced ramp until 32 consecutive "
+                  f"early decisions, then detector-driven) until the detector's first reversal, then Icp")
     return FilterDesign(kit=kit.name, t_ref_s=t_ref, kvcdl_s_per_v=kvcdl, icp_a=icp, c_filter_f=c,
                         c_min_f=c_min, mim_device=kit.mim["device"], mim_units=units,
                         mim_side_um=side, area_um2=c / kit.mim["density_f_per_um2"],

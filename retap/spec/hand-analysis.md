@@ -32,9 +32,10 @@ lecture says dominate):
     t_ramp = 4 × 6.25 ns × 3 ns / 1 ps = 75 µs   (37.5 µs even with the whole 2 ps)
 
 Both exceed 20 µs. So the brief's jitter and lock-time limits cannot be met together by one pump
-current: **the start-up ramp runs on an acquisition pump of 8× Icp** (parallel copies of the unit
-pump, so the ratio is matched), which ramps in 9.4 µs — half the lock budget, the rest left for
-the 32-decision hand-over and detector-driven settling — and the loop then runs on Icp alone.
+current: **the start-up runs on an acquisition pump of 8× Icp** (parallel copies of the unit
+pump, so the ratio is matched) — through the forced ramp until 32 consecutive early decisions and
+on under the detector until its first reversal, i.e. until the lock point is crossed — which
+ramps in 9.4 µs, half the lock budget; the loop then runs on Icp alone.
 This is the lecture's "large Icp during lock acquisition, small Icp after locking". Both limits
 are confirmed; the scheme is what follows for the pump and the start-up.
 
@@ -61,9 +62,11 @@ Consequences for the pump:
   (`python -m retap loop --t-ref 6.25e-9 --icp 64e-9 --c-filter 16.01e-12 --kvcdl 10e-9 --cd 5e-15 --vdd 1.8 --vcont 0.9`).
   The pump therefore needs the lecture's charge-sharing control (a unity-gain follower holding
   the off switch nodes at vctrl), or the kick alone exceeds the dither budget.
-- Time constant τ = 1/ωn ≈ 156 µs on Icp: the detector-driven loop only trims the few-ps error
-  left by the 32-decision hand-over (the ramp stops within 32 acquisition steps of
-  8·Kvcdl·Icp·T/C = 2 ps each, i.e. within 64 ps, corrected in about 64 ps/(Kvcdl·Icp/C) = 1.6 µs).
+- Time constant τ = 1/ωn ≈ 156 µs on Icp: the fine loop only trims what the acquisition pump
+  overshoots at its first reversal, one acquisition step of 8·Kvcdl·Icp·T/C ≈ 2 ps.
+- The behavioural loop (`retap/loop/behavioural.py`, tests in `tests/test_behavioural.py`)
+  runs this sequence cycle by cycle: with a linear 3.2–13 ns line it locks in 9.5 µs, matching
+  the 9.4 µs above, and does not lock within 31 µs without the acquisition pump.
 
 ## 4. Static phase error ≤ 10 ps
 Sources: the detector's setup-time offset (the master latch's input pair mismatch divided by
