@@ -39,6 +39,8 @@ def _filter(args) -> int:
     from retap.loop.design import design_filter, icp_for_area
     kit = get_kit(args.kit)
     icp = args.icp
+    if args.charge_per_cycle is not None:
+        icp = args.charge_per_cycle / args.t_ref
     if icp is None:
         icp = icp_for_area(kit, args.kvcdl, args.filter_area_um2, t_ref=args.t_ref, jpp_max=args.jpp_max)
     d = design_filter(kit, args.kvcdl, icp, t_ref=args.t_ref, jpp_max=args.jpp_max, lock_max=args.lock_max,
@@ -115,6 +117,7 @@ def build_parser() -> argparse.ArgumentParser:
     s.add_argument("--kvcdl", type=float, required=True, help="line gain at the lock point, s/V")
     g = s.add_mutually_exclusive_group(required=True)
     g.add_argument("--icp", type=float, help="pump current, A")
+    g.add_argument("--charge-per-cycle", type=float, help="pump charge per reference cycle, C (Icp = Q/T)")
     g.add_argument("--filter-area-um2", type=float, help="area for the capacitor; the largest Icp that fits is used")
     s.add_argument("--t-ref", type=float, default=1 / 160e6, help="reference period, s (default 1/160 MHz)")
     s.add_argument("--jpp-max", type=float, default=2e-12, help="peak-to-peak jitter limit, s")
