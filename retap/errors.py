@@ -31,3 +31,11 @@ class SimulationError(RetapError):
     def __init__(self, deck: str, corner: str, line: str):
         self.deck, self.corner, self.line = deck, corner, line
         super().__init__(f"simulation failed: deck {deck}, corner {corner}: {line}")
+
+
+class SignoffFailed(RetapError):
+    """A block is not clean in DRC, LVS or extraction; it must not be simulated."""
+
+    def __init__(self, block: str, reasons: list, path):
+        self.reasons = reasons
+        super().__init__(f"sign-off of {block} failed: {'; '.join(reasons)} (see {path})")

@@ -16,7 +16,7 @@ class Device:
     name: str  # instance name without the SPICE letter, e.g. "MN1"
     role: str  # nmos | pmos | res | mim
     nets: tuple  # MOS: (d, g, s, b); res: (a, b, body); mim: (top, bottom)
-    w: float = 0.0  # um (per finger for MOS)
+    w: float = 0.0  # um (per finger for MOS; netlists write the total, wt = w*nf)
     l: float = 0.0  # um
     nf: int = 1
     m: int = 1
@@ -56,7 +56,7 @@ def device_line(kit: Kit, d: Device, *, mismatch: bool = False) -> str:
     """One SPICE line for a device, in the kit's own syntax (kit.instance_format)."""
     fmt = kit.instance_format[d.role]
     line = fmt.format(name=d.name, nets=" ".join(d.nets), model=kit.devices[d.role],
-                      w=f"{d.w:g}", l=f"{d.l:g}", nf=d.nf, m=d.m)
+                      w=f"{d.w:g}", wt=f"{round(d.w * d.nf, 6):g}", l=f"{d.l:g}", nf=d.nf, m=d.m)
     if mismatch and d.role in ("nmos", "pmos") and kit.mismatch.get("instance_param"):
         line += " " + kit.mismatch["instance_param"]
     return line

@@ -45,6 +45,7 @@ class Kit:
     layers: dict  # generic name -> (layer, datatype)
     instance_format: dict = field(default_factory=dict)  # role -> SPICE instance line template
     rules: dict = field(default_factory=dict)  # design-rule-manual name -> value in um
+    pex: dict = field(default_factory=dict)  # where the kit keeps its interconnect stack (ITF etc.)
     sources: dict = field(default_factory=dict)  # field -> kit file it was read from
 
     # -- paths ---------------------------------------------------------------

@@ -37,6 +37,11 @@ KIT = Kit(
                      "enabled by the instance parameter mm_ok=1",
         "resample": "mc_source",
         "instance_param": "mm_ok=1",
+        # sigma(delvto) = avt / sqrt(m W L); the resistor mismatch section (res_typ_mismatch) is not
+        # loaded: with it some seeds give no operating point for the interpolated line.
+        "avt_v_um": {"nmos": 3.9e-3, "pmos": 2.2e-3},
+        "avt_source": "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib: sg13g2_lv_nmos_delvto_mm; "
+                      "sg13g2_moslv_mod_mismatch.lib delvto=agauss(0, delvto_mm/sqrt(m*l*w*1e12), 1)",
     },
     layers={
         "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "metal1_pin": (8, 2),
@@ -49,8 +54,9 @@ KIT = Kit(
         "metal5_pin": (67, 2), "metal5_label": (67, 25), "topmetal1_pin": (126, 2), "topmetal1_label": (126, 25),
     },
     instance_format={
-        "nmos": "X{name} {nets} {model} w={w}u l={l}u ng={nf} m={m}",
-        "pmos": "X{name} {nets} {model} w={w}u l={l}u ng={nf} m={m}",
+        # the PSP models read w as the total width and split it over ng fingers
+        "nmos": "X{name} {nets} {model} w={wt}u l={l}u ng={nf} m={m}",
+        "pmos": "X{name} {nets} {model} w={wt}u l={l}u ng={nf} m={m}",
         "res": "X{name} {nets} {model} w={w}u l={l}u m={m}",
         "mim": "X{name} {nets} {model} w={w}u l={l}u m={m}",
     },
@@ -73,6 +79,12 @@ KIT = Kit(
         "Mim_a": 1.14, "Mim_b": 0.6, "Mim_c": 0.6, "Mim_d": 0.36, "Mim_e": 0.6,
         "LU_a": 20.0,
     },
+    pex={"itf": "libs.tech/parasitics/itf/sg13g2_typ.itf",
+         # generic layer name -> ITF conductor / via name, for the klayout.db fallback estimate
+         "conductors": {"gatpoly": "GatPoly", "metal1": "Metal1", "metal2": "Metal2", "metal3": "Metal3",
+                        "metal4": "Metal4", "metal5": "Metal5", "topmetal1": "TopMetal1"},
+         "vias": {"cont": ("gatpoly", "metal1"), "via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"),
+                  "via3": ("metal3", "metal4"), "via4": ("metal4", "metal5"), "topvia1": ("metal5", "topmetal1")}},
     sources={
         "devices": "libs.tech/ngspice/models/sg13g2_moslv_mod.lib, resistors_mod.lib, capacitors_mod.lib",
         "mim.density_f_per_um2": "libs.tech/ngspice/models/cornerCAP.lib: cap_carea = 1.5E-15",

@@ -21,11 +21,12 @@ RULES = {
     "via2.1a": 0.2, "via2.2": 0.2, "via2.4": 0.04, "via2.5": 0.085,
     "m3.1": 0.3, "m3.2": 0.3, "m3.4": 0.065, "m3.6": 0.24,
     "via3.1": 0.2, "via3.2": 0.2, "via3.4": 0.06, "via3.5": 0.09,
-    "m4.1": 0.3, "m4.2": 0.3, "m4.3": 0.065,
+    "m4.1": 0.3, "m4.2": 0.3, "m4.3": 0.065, "m4.4a": 0.24,
     "nsd.1": 0.38, "nsd.2": 0.38, "nsd.5a": 0.125, "psd.5a": 0.125,
     "rpm.1a": 1.27, "rpm.3": 0.2, "rpm.2": 0.84,
     "capm.1": 1.0, "capm.2a": 0.84, "capm.3": 0.14, "capm.4": 0.14, "capm.5": 0.2,
-    "capm.8": 0.5,
+    "capm.8": 0.5, "capm.11": 1.34,
+    "lu.3": 15.0,  # latch-up: p-diffusion within this distance of an n-well tap (Magic LU.3)
 }
 
 KIT = Kit(
@@ -59,6 +60,10 @@ KIT = Kit(
         "mechanism": "library sections <corner>_mm set MC_MM_SWITCH=1; every instance draws "
                      "AGAUSS offsets when parsed; new sample: setseed N then mc_source",
         "resample": "mc_source",
+        # sigma(delvto) = avt / sqrt(W L) times a small-geometry factor (near 1 for W, L >= 4 um)
+        "avt_v_um": {"nmos": 3.356e-3, "pmos": 5.856e-3},
+        "avt_source": "libs.tech/combined/continuous/models_global.spice: sw_mm_vth0_sky130_fd_pr__nfet_01v8; "
+                      "models_fet.spice delvto = swx_vth*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)",
     },
     layers={
         "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -76,8 +81,8 @@ KIT = Kit(
     # it over nf), written as an expression of the per-finger width the Cell holds: Magic
     # extracts one device per finger and netgen adds their W, so LVS compares like with like.
     instance_format={
-        "nmos": "X{name} {nets} {model} W={{{w}*{nf}}} L={l} nf={nf} m={m}",
-        "pmos": "X{name} {nets} {model} W={{{w}*{nf}}} L={l} nf={nf} m={m}",
+        "nmos": "X{name} {nets} {model} W={wt} L={l} nf={nf} m={m}",
+        "pmos": "X{name} {nets} {model} W={wt} L={l} nf={nf} m={m}",
         "res": "X{name} {nets} {model} W={w} L={l} m={m}",
         "mim": "X{name} {nets} {model} W={w} L={l} m={m}",
     },

@@ -64,7 +64,7 @@ def mim_array(kit: Kit, c_min: float) -> tuple[int, float, float]:
 
 def design_filter(kit: Kit, kvcdl: float, icp: float, *, t_ref: float, jpp_max: float,
                   lock_max: float, delay_span: float, dither_share: float = DITHER_SHARE,
-                  acquisition_share: float = ACQUISITION_SHARE) -> FilterDesign:
+                  acquisition_share: float = ACQUISITION_SHARE, vctrl_span: float | None = None) -> FilterDesign:
     """Smallest MiM filter capacitor that meets the jitter limit with this pump, and the
     acquisition current that meets the lock-time limit from the start-up delay.
 
@@ -78,6 +78,9 @@ def design_filter(kit: Kit, kvcdl: float, icp: float, *, t_ref: float, jpp_max: 
         lock_max: lock-time limit, s.
         delay_span: delay the start-up must ramp through, from the line's minimum delay
             to one period, s.
+        vctrl_span: control-voltage swing of that ramp, V, when known from a measured
+            curve. A real line is far from linear (flat near its minimum delay), so the ramp
+            time is vctrl_span*C/Icp rather than delay_span/(Kvcdl*Icp/C).
     """
     for name, v in (("kvcdl", kvcdl), ("icp", icp), ("t_ref", t_ref), ("jpp_max", jpp_max),
                     ("lock_max", lock_max)):
@@ -87,7 +90,12 @@ def design_filter(kit: Kit, kvcdl: float, icp: float, *, t_ref: float, jpp_max: 
         raise InputError("delay_span", f"must be >= 0, got {delay_span!r}", ">= 0")
     c_min = c_for_jitter(t_ref, icp, kvcdl, dither_share * jpp_max)
     units, side, c = mim_array(kit, c_min)
-    t_fine = acquisition_time(delay_span, icp, c, kvcdl) if delay_span else 0.0
+    def ramp(i: float) -> float:
+        if vctrl_span is not None:
+            return vctrl_span * c / i
+        return acquisition_time(delay_span, i, c, kvcdl) if delay_span else 0.0
+
+    t_fine = ramp(icp)
     budget = acquisition_share * lock_max
     if t_fine <= budget:
         icp_acq, t_lock, scheme = icp, t_fine, "single pump: detector-driven loop meets lock time"
@@ -96,7 +104,7 @@ def design_filter(kit: Kit, kvcdl: float, icp: float, *, t_ref: float, jpp_max: 
         # parallel copies of the pump's unit cell, so its ratio is matched.
         ratio = math.ceil(t_fine / budget)
         icp_acq = ratio * icp
-        t_lock = acquisition_time(delay_span, icp_acq, c, kvcdl)
+        t_lock = ramp(icp_acq)
         scheme = (f"acquisition pump {ratio}x Icp from start-up (forced ramp until 32 consecutive "
                   f"early decisions, then detector-driven) until the detector's first reversal, then Icp")
     return FilterDesign(kit=kit.name, t_ref_s=t_ref, kvcdl_s_per_v=kvcdl, icp_a=icp, c_filter_f=c,

@@ -1,0 +1,252 @@
+"""``python -m retap characterize --kit K --cell C``: a delay cell's line figures at every corner.
+
+Generic over the delay-cell module interface (``retap.cells`` docstring). Steps, each a batch
+of decks run side by side: delay vs vctrl on a short line -> lock vctrl (195.3 ps/tap) ->
+refined on the full 32-tap line -> Kvcdl, supply sensitivity, current, sub-taps at lock ->
+Monte Carlo tap DNL at the lock point. Writes build/<kit>/cells/<cell>/char.json and plots.
+
+Headroom is the distance of the lock vctrl from each rail as a fraction of that corner's supply
+(the pump can drive vctrl to either rail); the target is >= 10 % each side at every corner.
+"""
+from __future__ import annotations
+
+import importlib
+import json
+import math
+import time
+from pathlib import Path
+
+import numpy as np
+
+from retap.benches import linebench as lb
+from retap.benches import runner
+from retap.errors import InputError
+from retap.kits import get_kit
+
+CELLS = ("starved", "diff", "regulated")
+HEADROOM_MIN = 0.10
+DNL_LIMIT_TAPS = 0.3
+
+
+def cell_module(name: str):
+    if name not in CELLS:
+        raise InputError("cell", f"{name!r} unknown", ", ".join(CELLS))
+    try:
+        return importlib.import_module(f"retap.cells.{name}")
+    except ModuleNotFoundError:
+        raise InputError("cell", f"{name!r} is not written yet", ", ".join(CELLS)) from None
+
+
+def seed_list(seeds) -> list[int]:
+    if seeds is None:
+        return []
+    if isinstance(seeds, int):
+        return list(range(1, seeds + 1))
+    return [int(s) for s in seeds]
+
+
+def mc_corner_set(kit, corner_set: str):
+    return [kit.typical()] if corner_set in ("typical", "short") else [kit.typical(), *kit.extremes()]
+
+
+def characterize(kit_name: str, cell_name: str, *, corners="short", seeds=8, sizes=None, interp_sizes=None,
+                 transform=None, out_dir: Path | None = None, plots: bool = True, quiet: bool = False,
+                 mc_corners=None) -> dict:
+    """Run every bench; return the result dict (also written as char.json)."""
+    kit = get_kit(kit_name)
+    cell = cell_module(cell_name)
+    cs = kit.corner_set(corners) if isinstance(corners, str) else list(corners)
+    seeds = seed_list(seeds)
+    t0 = time.monotonic()
+    kw = dict(sizes=sizes, interp_sizes=interp_sizes, transform=transform)
+    out_dir = Path(out_dir or runner.BUILD / kit.name / "cells" / cell_name)
+
+    def jobs_in(jobs):
+        # Each characterisation keeps its decks under its own folder: runs side by side never share one.
+        return [(lab, k, t, ctx, c, {**rk, "folder": out_dir / "sim" / rk["name"] / lab.replace(" ", "_").replace(".", "")})
+                for lab, k, t, ctx, c, rk in jobs]
+    by_name = {c.name: c for c in cs}
+    report: dict = {"kit": kit.name, "cell": cell_name, "tap_target_ps": round(lb.TAP_TARGET_S * 1e12, 2),
+                    "f_ref_hz": lb.F_REF_HZ, "models": {c.name: kit.model_lines(c) for c in cs[:1]},
+                    "corners": {}, "failed": {}}
+    per = report["corners"]
+
+    done, failed = runner.run_jobs(jobs_in([lb.sweep_job(kit, cell, c, **kw) for c in cs]), title="sweep", quiet=quiet)
+    report["failed"].update({k: e.line for k, e in failed.items()})
+    v0 = {}
+    for name, res in done.items():
+        c = by_name[name]
+        sw = lb.read_sweep(res, kit, c)
+        vdd = kit.vdd(c.supply)
+        v = lb.crossing(sw["vctrl_v"], sw["delay_ps"], lb.TAP_TARGET_S * 1e12)
+        d_hi = _delay_at(sw, 0.9 * vdd)
+        per[name] = {"vdd_v": vdd, "delay_vs_vctrl": sw,
+                     "delay_at_90pct_vctrl_ps": d_hi,
+                     "tap_delay_coverage": bool(v is not None and d_hi is not None and d_hi < lb.TAP_TARGET_S * 1e12)}
+        if v is None:
+            report["failed"][name] = "195.3 ps/tap not inside the swept vctrl range"
+        else:
+            v0[name] = v
+
+    done, failed = runner.run_jobs(jobs_in([lb.lock_job(kit, cell, by_name[n], v, full=False, **kw) for n, v in v0.items()]),
+                                   title="lock", quiet=quiet)
+    report["failed"].update({k: e.line for k, e in failed.items()})
+    v1 = {n: lb.refine_lock(r, v0[n]) for n, r in done.items()}
+    # Second Newton step: near threshold the curve bends too much for one.
+    done, failed = runner.run_jobs(jobs_in([lb.lock_job(kit, cell, by_name[n], v, full=False, **kw) for n, v in v1.items()]),
+                                   title="lock2", quiet=quiet)
+    report["failed"].update({k: e.line for k, e in failed.items()})
+    v1 = {n: lb.refine_lock(r, v1[n]) for n, r in done.items()}
+    done, failed = runner.run_jobs(jobs_in([lb.lock_job(kit, cell, by_name[n], v, full=True, **kw) for n, v in v1.items()]),
+                                   title="lock_full", quiet=quiet)
+    report["failed"].update({k: e.line for k, e in failed.items()})
+    for n, r in done.items():
+        per[n].update(lb.read_lock(r, kit, by_name[n], v1[n]))
+
+    mc = {}
+    if seeds:
+        mcs = [c for c in (mc_corners or mc_corner_set(kit, corners if isinstance(corners, str) else "short"))
+               if c.name in v1]
+        chunk = max(1, math.ceil(len(seeds) * len(mcs) / runner.workers()))
+        jobs = [lb.mc_job(kit, cell, c, v1[c.name], seeds[i:i + chunk], **kw)
+                for c in mcs for i in range(0, len(seeds), chunk)]
+        done, failed = runner.run_jobs(jobs_in(jobs), title="mc", quiet=quiet)
+        report["failed"].update({k: e.line for k, e in failed.items()})
+        for c in mcs:
+            rs = [r for label, r in done.items() if label.startswith(c.name + " ")]
+            delays = lb.read_mc(rs, seeds)
+            d = lb.tap_dnl(delays)
+            mc[c.name] = d.pop("dnl")
+            per[c.name]["mc"] = {**d, "seeds": seeds}
+    report["summary"] = summarize(report)
+    report["figures"] = figures(report)
+    report["wall_s"] = round(time.monotonic() - t0, 1)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / "char.json").write_text(json.dumps(report, indent=1))
+    if plots:
+        _plots(report, mc, out_dir)
+    if not quiet:
+        print(f"characterize {kit.name} {cell_name}: wall {report['wall_s']} s -> {out_dir / 'char.json'}")
+    return report
+
+
+def _delay_at(sw: dict, v: float):
+    pts = [(a, b) for a, b in zip(sw["vctrl_v"], sw["delay_ps"]) if b is not None]
+    if len(pts) < 2 or v < pts[0][0]:
+        return None
+    return round(float(np.exp(np.interp(v, [a for a, _ in pts], [math.log(b) for _, b in pts]))), 3)
+
+
+def _worst(per: dict, key: str, pick) -> dict | None:
+    vals = [(c, d[key]) for c, d in per.items() if isinstance(d.get(key), (int, float)) and math.isfinite(d[key])]
+    if not vals:
+        return None
+    c, v = pick(vals, key=lambda cv: cv[1])
+    return {"value": v, "corner": c}
+
+
+def summarize(report: dict) -> dict:
+    """Worst figure over corners, each with the corner it came from (what the spec table reads)."""
+    per = report["corners"]
+    s = {
+        "headroom_low_frac": _worst(per, "headroom_low_frac", min),
+        "headroom_high_frac": _worst(per, "headroom_high_frac", min),
+        "kvcdl_s_per_v": _worst(per, "kvcdl_s_per_v", max),
+        "kvcdl_min_s_per_v": _worst(per, "kvcdl_s_per_v", min),
+        "supply_sens_ps_per_mv": _worst(per, "supply_sens_ps_per_mv", max),
+        "current_a": _worst(per, "current_a", max),
+        "subtap_dnl_max_sub": _worst(per, "subtap_dnl_max_sub", max),
+    }
+    hr = [x for x in (s["headroom_low_frac"], s["headroom_high_frac"]) if x]
+    s["headroom_frac"] = min(hr, key=lambda x: x["value"]) if hr else None
+    cov = [c for c, d in per.items() if not d.get("tap_delay_coverage")]
+    s["tap_delay_coverage"] = {"value": bool(per) and not cov and not report["failed"], "corners_missing": cov,
+                               "corners": len(per)}
+    dnl = [(c, d["mc"]["tap_dnl_rms_taps"]) for c, d in per.items() if "mc" in d]
+    if dnl:
+        c, v = max(dnl, key=lambda cv: cv[1])
+        s["tap_dnl_rms_taps"] = {"value": v, "corner": c, "limit": DNL_LIMIT_TAPS}
+    s["headroom_ok"] = bool(s["headroom_frac"]) and s["headroom_frac"]["value"] >= HEADROOM_MIN and len(
+        [d for d in per.values() if "headroom_low_frac" in d]) == len(per)
+    return s
+
+
+def figures(report: dict) -> list[dict]:
+    """Rows for retap.spec.check (quantity names and units of retap/spec/table.csv).
+
+    The line's supply current is kept out: the table's ``current`` is the whole core's."""
+    out = []
+    for c, d in report["corners"].items():
+        if "headroom_low_frac" in d:
+            out.append({"quantity": "tap_delay_headroom", "corner": c,
+                        "value": min(d["headroom_low_frac"], d["headroom_high_frac"])})
+            out.append({"quantity": "bin_width", "corner": c, "value": d["subtap_spacing_ps"],
+                        "note": "open-loop line at the lock vctrl found by the bench"})
+        else:
+            out.append({"quantity": "tap_delay_headroom", "corner": c, "value": None,
+                        "note": report["failed"].get(c, "no lock point")})
+        if "mc" in d:
+            out.append({"quantity": "tap_dnl_rms", "corner": c, "value": d["mc"]["tap_dnl_rms_taps"],
+                        "seeds": len(d["mc"]["seeds"])})
+    return out
+
+
+def _plots(report: dict, mc: dict, out_dir: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, ax = plt.subplots(figsize=(7, 4.5))
+    for c, d in report["corners"].items():
+        sw = d["delay_vs_vctrl"]
+        pts = [(a / d["vdd_v"], b) for a, b in zip(sw["vctrl_v"], sw["delay_ps"]) if b is not None]
+        if pts:
+            ax.plot(*zip(*pts), lw=0.8, label=c if len(report["corners"]) <= 6 else None)
+    ax.axhline(report["tap_target_ps"], color="k", ls="--", lw=1)
+    ax.axvspan(0, HEADROOM_MIN, color="0.9")
+    ax.axvspan(1 - HEADROOM_MIN, 1, color="0.9")
+    ax.set(yscale="log", xlabel="vctrl / vdd", ylabel="stage delay (ps)",
+           title=f"{report['kit']} {report['cell']}: delay per stage, {len(report['corners'])} corners")
+    if len(report["corners"]) <= 6:
+        ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out_dir / "delay_vs_vctrl.png", dpi=110)
+    plt.close(fig)
+    if mc:
+        fig, ax = plt.subplots(figsize=(6, 4))
+        for c, dnl in mc.items():
+            ax.hist(dnl.ravel(), bins=30, alpha=0.6, label=f"{c} ({dnl.shape[0]} seeds)")
+        ax.set(xlabel="tap DNL (taps)", ylabel="count", title=f"{report['kit']} {report['cell']}: tap DNL at lock")
+        ax.legend(fontsize=7)
+        fig.tight_layout()
+        fig.savefig(out_dir / "dnl_hist.png", dpi=110)
+        plt.close(fig)
+
+
+def add_parser(subparsers) -> None:
+    p = subparsers.add_parser("characterize", help="delay, Kvcdl, headroom, current and tap DNL of a delay cell")
+    p.add_argument("--kit", required=True)
+    p.add_argument("--cell", required=True, choices=CELLS)
+    p.add_argument("--corners", default="short", choices=("typical", "short", "full"))
+    p.add_argument("--seeds", nargs="*", type=int, default=None,
+                   help="one number N: seeds 1..N; several: those seeds (default 8; 0: no Monte Carlo)")
+    p.set_defaults(func=_main)
+
+
+def _main(args) -> int:
+    seeds = 8 if args.seeds is None else (args.seeds[0] if len(args.seeds) == 1 else args.seeds)
+    rep = characterize(args.kit, args.cell, corners=args.corners, seeds=seeds)
+    s = rep["summary"]
+    for k, v in s.items():
+        print(f"  {k}: {v}")
+    if rep["failed"]:
+        print(f"  failed: {rep['failed']}")
+    return 0 if not rep["failed"] else 1
+
+
+if __name__ == "__main__":
+    import argparse
+    ap = argparse.ArgumentParser(prog="retap.benches.characterize")
+    add_parser(ap.add_subparsers(required=True))
+    a = ap.parse_args()
+    raise SystemExit(a.func(a))

@@ -1,0 +1,22 @@
+delete all
+save {% if p.stop_node is defined %}v({{ p.stop_node }}) {% endif %}{% for n in tap_nodes %}v({{ n }}) {% endfor %}{% for i in sub_meas %}v(sub{{ i }}) {% endfor %}i(vvdd)
+{% if p.stop_node is defined %}
+{# One edge is all a delay needs: stop once it has left the last node we read. #}
+stop when v({{ p.stop_node }}) {{ ">" if p.stop_rise else "<" }} {{ p.vdd / 2 }}
+{% endif %}
+tran {{ tstep }} {{ p.tstop }}
+rusage totanalysis
+echo @point {{ key }}
+{% for n in tap_nodes %}
+meas tran tr_{{ n | replace(".", "_") }} when v({{ n }})={{ p.vdd / 2 }} rise={{ edge }}
+{% if both_edges %}
+meas tran tf_{{ n | replace(".", "_") }} when v({{ n }})={{ p.vdd / 2 }} fall={{ edge }}
+{% endif %}
+{% endfor %}
+{% for i in sub_meas %}
+meas tran ts_{{ i }} when v(sub{{ i }})={{ p.vdd / 2 }} {{ sub_edge | default('fall') }}={{ edge }}
+{% endfor %}
+{% if p.i_from is defined %}
+meas tran iavg avg i(vvdd) from={{ p.i_from }} to={{ p.i_from + period }}
+{% endif %}
+destroy all

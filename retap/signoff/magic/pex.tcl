@@ -1,0 +1,20 @@
+# Parasitic R and C of one cell, in its own Magic run: `ext2spice lvs` (used for LVS) resets
+# the thresholds and drops R/C, so this must not share a session with lvs_extract.tcl.
+# Inputs by environment: RETAP_GDS, RETAP_TOP, RETAP_OUT. Run in a scratch folder.
+gds read $::env(RETAP_GDS)
+load $::env(RETAP_TOP)
+select top cell
+extract do resistance
+extract do capacitance
+extract do coupling
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice extresist on
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice -o $::env(RETAP_OUT)
+quit -noprompt

@@ -1,0 +1,147 @@
+"""SKY130 sign-off of one block: Magic full DRC, Magic+netgen LVS, Magic R/C extraction and
+the guard-ring check, with the verdict in build/sky130/<block>/signoff.json.
+
+A failing block raises SignoffFailed (exit status 1); a missing tool raises ToolMissing.
+"""
+from __future__ import annotations
+
+import json
+import re
+import sys
+import time
+from pathlib import Path
+
+from retap.cells.base import Cell, netlist
+from retap.errors import RetapError
+from retap.signoff import klayout_sky130, magic, netgen
+from retap.signoff.guard_ring import check_guard_ring
+
+from retap.errors import SignoffFailed  # noqa: E402,F401  (re-exported for callers)
+from retap.util import BUILD  # noqa: E402
+
+
+def drc(kit, gds, top: str, rundir=None) -> dict:
+    return magic.drc(kit, gds, top, rundir)
+
+
+_FIXED_W = re.compile(r"(sky130_fd_pr__res_(?:x?high)_po)_(\d+)p(\d+)(\s)")
+
+
+def generic_resistors(text: str) -> str:
+    """Magic names poly resistors by their fixed width (..._res_high_po_0p35 l=2); the kit's
+    0p35 subcircuit is the generic model with w=0.35, and the Cell's netlist uses the
+    generic one with W, so the layout netlist is rewritten to the same form."""
+    return _FIXED_W.sub(lambda m: f"{m.group(1)} w={m.group(2)}.{m.group(3)}{m.group(4)}", text)
+
+
+def lvs(kit, gds, top: str, schematic_spice, rundir=None) -> dict:
+    """{'match', 'clean', 'property_errors', 'pins_ok', 'report', 'seconds'}."""
+    rundir = Path(rundir or Path(gds).parent / "lvs")
+    layout_spice, t_ext = magic.extract_lvs(kit, gds, top, rundir)
+    layout_spice.write_text(generic_resistors(layout_spice.read_text()))
+    out = netgen.compare(kit, layout_spice, schematic_spice, top, rundir)
+    out["layout_spice"] = str(layout_spice)
+    out["seconds"] = round(out["seconds"] + t_ext, 2)
+    return out
+
+
+def pex(kit, gds, top: str, rundir=None) -> dict:
+    return magic.pex(kit, gds, top, rundir)
+
+
+def write_schematic(kit, cell: Cell, path: Path) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {cell.name}: schematic from the Cell description\n" + netlist(kit, cell) + "\n")
+    return path
+
+
+def signoff(kit, block: Cell, layout=None, *, outdir=None, raise_on_fail: bool = True,
+            second_opinion: bool = True) -> dict:
+    """Lay out (unless a layout is given), check and extract `block`; write signoff.json.
+
+    `layout` is anything with .write(path) and .area_um2 (e.g. rowplace.RowLayout); by
+    default the row placer's, or the folded tiling for a tapped line."""
+    from retap.layout.demo_cells import layout_for
+
+    outdir = Path(outdir or BUILD / kit.name / block.name)
+    outdir.mkdir(parents=True, exist_ok=True)
+    layout = layout or layout_for(kit, block)
+    t0 = time.monotonic()
+    gds = layout.write(outdir / f"{block.name}.gds")
+    t_gen = time.monotonic() - t0
+    sch = write_schematic(kit, block, outdir / f"{block.name}_schematic.spice")
+    d = drc(kit, gds, block.name, outdir / "drc")
+    k = klayout_sky130.drc(kit, gds, block.name, outdir / "drc_klayout") if second_opinion else None
+    v = lvs(kit, gds, block.name, sch, outdir / "lvs")
+    p = pex(kit, gds, block.name, outdir / "pex")
+    t1 = time.monotonic()
+    g = check_guard_ring(kit, gds, block.name)
+    t_guard = time.monotonic() - t1
+    result = {
+        "block": block.name, "kit": kit.name, "gds": str(gds),
+        "drc_errors": d["errors"], "drc_by_rule": d["by_rule"],
+        "klayout_drc_errors": k["errors"] if k else None, "klayout_drc_by_rule": k["by_rule"] if k else None,
+        "lvs_match": bool(v["match"] and v["property_errors"] == 0 and v["pins_ok"]),
+        "lvs_property_errors": v["property_errors"], "lvs_pins_ok": v["pins_ok"],
+        "lvs_report": v["report"],
+        "pex_r_count": p["r_count"], "pex_c_count": p["c_count"], "pex_netlist": p["path"],
+        "pex_c_per_pin_f": {n: p["c_per_net"].get(n, 0.0) for n in block.pins},
+        "pex_note": p["note"],
+        "guard_ring": g["enclosed"],
+        "area_um2": layout.area_um2,
+        "seconds": {"layout": round(t_gen, 2), "drc": d["seconds"],
+                    "klayout_drc": k["seconds"] if k else None, "lvs": v["seconds"],
+                    "pex": p["seconds"], "guard": round(t_guard, 2)},
+    }
+    reasons = []
+    if d["errors"]:
+        reasons.append(f"{d['errors']} DRC errors (Magic)")
+    if k and k["errors"]:
+        reasons.append(f"{k['errors']} DRC errors (KLayout deck: {', '.join(k['by_rule'])})")
+    if not result["lvs_match"]:
+        reasons.append(f"LVS: match={v['match']} property_errors={v['property_errors']} pins_ok={v['pins_ok']}")
+    if not (p["r_count"] > 0 and p["c_count"] > 0):
+        reasons.append(f"PEX found R={p['r_count']} C={p['c_count']}")
+    if g["enclosed"] is False:
+        reasons.append(f"guard ring: {g['why']}")
+    result["passed"] = not reasons
+    result["failures"] = reasons
+    path = outdir / "signoff.json"
+    path.write_text(json.dumps(result, indent=2) + "\n")
+    if reasons and raise_on_fail:
+        raise SignoffFailed(block.name, reasons, path)
+    return result
+
+
+def line_name(kit) -> str:
+    from retap.cells import line, starved
+    return line.line(kit, starved).name
+
+
+def main(argv=None) -> int:
+    """python -m retap.signoff.sky130 BLOCK: sign off a block from retap.layout.demo_cells."""
+    from retap.kits import get_kit
+    from retap.layout import demo_cells
+
+    argv = sys.argv[1:] if argv is None else argv
+    kit = get_kit("sky130")
+    names = argv or list(demo_cells.blocks(kit))
+    blocks = demo_cells.blocks(kit, whole_line=any("line" in n for n in names))
+    unknown = [n for n in names if n not in blocks]
+    if unknown:
+        print(f"block: {', '.join(unknown)} unknown (allowed: {', '.join(blocks)}, "
+              f"{line_name(kit)})", file=sys.stderr)
+        return 2
+    status = 0
+    for n in names:
+        try:
+            r = signoff(kit, blocks[n], demo_cells.layout_for(kit, blocks[n]))
+            print(f"{n}: passed, area {r['area_um2']} um2, seconds {r['seconds']}")
+        except RetapError as e:
+            print(str(e), file=sys.stderr)
+            status = max(status, e.exit_status)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

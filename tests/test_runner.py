@@ -1,0 +1,99 @@
+"""The simulation runner on real ngspice: measurements, failures, mismatch, speed."""
+from __future__ import annotations
+
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from retap.benches import linebench as lb
+from retap.benches import runner
+from retap.cells import starved
+from retap.cells.base import Cell, Device, netlist
+from retap.errors import SimulationError
+from retap.kits import get_kit
+
+KITS = ("sky130", "sg13g2")
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+
+
+def test_parse_output_groups_points_and_repeats():
+    text = "junk\nx = 1.5e-9\n@point 0\nd  =  2e-12 extra\n@point 1\nd = 3e-12\nTotal analysis time (seconds) = 0.5\n"
+    values, points = runner.parse_output(text)
+    assert values["x"] == 1.5e-9 and values["d"] == [2e-12, 3e-12]
+    assert points == {"0": {"d": 2e-12}, "1": {"d": 3e-12}}
+    assert values["analysis_s"] == 0.5
+
+
+def _pair(kit, w=4.0, l=4.0) -> Cell:
+    devs = (Device("M1", "nmos", ("g1", "g1", "vss", "vss"), w, l), Device("M2", "nmos", ("g2", "g2", "vss", "vss"), w, l))
+    return Cell("mmpair", ("g1", "g2", "vss"), devs)
+
+
+def _pair_ctx(kit, seeds):
+    return dict(netlist=netlist(kit, _pair(kit), mismatch=True), cell="mmpair", i_bias="10u", seeds=seeds)
+
+
+@needs_ngspice
+@pytest.mark.parametrize("kit_name", KITS)
+def test_failed_measurement_and_missing_model_raise(kit_name, tmp_path):
+    kit = get_kit(kit_name)
+    ctx = dict(title="t", netlist=netlist(kit, _pair(kit)).replace(kit.devices["nmos"], "no_such_model"),
+               cell="mmpair", i_bias="10u", seeds=[1])
+    with pytest.raises(SimulationError) as e:
+        runner.run(kit, "mismatch_pair.spice.j2", ctx, kit.typical(), name="t_missing", folder=tmp_path / "a",
+                   mismatch=True, expect=("dvgs",))
+    assert e.value.corner == "tt_nom_27C" and e.value.line
+    # A measurement the deck never prints is a failure, not a silent NaN.
+    with pytest.raises(SimulationError, match="measurement nothere failed"):
+        runner.run(kit, "mismatch_pair.spice.j2", _pair_ctx(kit, [1]), kit.typical(), name="t_meas",
+                   folder=tmp_path / "b", mismatch=True, expect=("dvgs", "nothere"))
+
+
+@needs_ngspice
+@pytest.mark.parametrize("kit_name", KITS)
+def test_mismatch_per_instance_with_kit_sigma_and_reproducible(kit_name, tmp_path):
+    """Check: 30 seeds of two identical diode-connected 4x4 um NMOS at 10 uA. Their gate-voltage
+    difference is nonzero, differs from seed to seed, repeats bit for bit with the same seeds,
+    and its standard deviation is within 0.6 .. 1.6 x sqrt(2) * avt / sqrt(W L) (the kit's
+    documented Vth mismatch; the band holds the 30-sample estimate error and SKY130's
+    small-geometry factor, 1.04 at 4x4 um)."""
+    kit = get_kit(kit_name)
+    seeds = list(range(1, 31))
+    r1 = runner.run(kit, "mismatch_pair.spice.j2", _pair_ctx(kit, seeds), kit.typical(), name="t_mm",
+                    folder=tmp_path / "a", mismatch=True, expect=("dvgs",))
+    r2 = runner.run(kit, "mismatch_pair.spice.j2", _pair_ctx(kit, seeds[:5]), kit.typical(), name="t_mm",
+                    folder=tmp_path / "b", mismatch=True, expect=("dvgs",))
+    dv = np.array(r1["dvgs"])
+    assert len(dv) == len(seeds)
+    assert np.all(dv != 0) and len(set(dv)) == len(dv)
+    assert list(dv[:5]) == list(r2["dvgs"])  # same seeds, same draws
+    expected = math.sqrt(2) * kit.mismatch["avt_v_um"]["nmos"] / 4.0
+    ratio = dv.std(ddof=1) / expected
+    print(f"{kit_name}: sigma(dVgs) {dv.std(ddof=1)*1e3:.3f} mV, kit {expected*1e3:.3f} mV, ratio {ratio:.2f}")
+    assert 0.6 < ratio < 1.6
+
+
+@needs_ngspice
+@pytest.mark.parametrize("kit_name", KITS)
+def test_sweep_reports_each_corner_and_line_speed(kit_name, capsys):
+    """A 32-tap line (37 stages with dummies and interpolator) for three reference periods at
+    each short-form corner; prints the simulated ns per wall second."""
+    kit = get_kit(kit_name)
+    vdd_frac = 0.6
+
+    def ctx(c):
+        vdd = kit.vdd(c.supply)
+        pts = [dict(vctrl=vdd_frac * vdd, vdd=vdd, tstop=3 * lb.T_REF_S, i_from=2 * lb.T_REF_S)]
+        return lb.context(kit, starved, pts, n_taps=lb.N_TAPS)
+
+    done, failed = runner.sweep(kit, lb.TEMPLATE, kit.corner_set("short"), ctx, name="t_speed")
+    out = capsys.readouterr().out
+    assert not failed and len(done) == 3
+    assert out.count("ok") >= 3 and "wall" in out
+    for name, r in done.items():
+        sim_ns = 3 * lb.T_REF_S * 1e9
+        print(f"{kit_name} {name}: {sim_ns / r.wall_s:.2f} ns/s wall ({sim_ns / r['analysis_s']:.2f} ns/s analysis), "
+              f"I {-r.points['0']['iavg']*1e3:.3f} mA")
+        assert r.points["0"]["iavg"] < 0 and r["analysis_s"] > 0
