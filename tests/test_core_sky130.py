@@ -46,7 +46,7 @@ def test_core_is_drc_lvs_clean_and_extracts(signed):
     assert r["guard_ring"] is True
 
 
-@pytest.mark.xfail(reason="the folded core measures about 22,560 um2 (310.6 x 72.6 um): the "
+@pytest.mark.xfail(reason="the folded core measures about 20,630 um2 (309.7 x 66.6 um) with the sequencer of the time: the "
                           "sequencer's rows and the left risers still need compacting", strict=False)
 def test_core_area_within_spec(signed):
     assert signed["result"]["area_um2"] <= area_limit_um2()

@@ -1,6 +1,7 @@
 """Charge pump at transistor level: up/down match over vctrl at three corners, the 8x
-acquisition ratio, compliance, the charge-sharing kick with and without the follower, and the
-planted fault (up current doubled) seen as a 2:1 mismatch."""
+acquisition ratio, compliance, the follower's range against the line's lock point, the
+charge-sharing kick with and without the follower, and the planted fault (up current doubled)
+seen as a 2:1 mismatch."""
 from __future__ import annotations
 
 import shutil
@@ -45,6 +46,10 @@ def test_match_and_compliance_at_three_corners(kit_name):
         lo, hi = m["compliance_v"]
         assert hi - lo >= 0.35 * kit.vdd(corner.supply)
         assert abs(m["idle_a"]) < 0.01 * m["i_up_mid_a"]  # current always flows, none into vctrl
+        # the follower tracks vctrl around the line's lock point, with 0.1 V to spare
+        flo, fhi = m["follower_v"]
+        lock = pb.LOCK_VCTRL[kit_name][corner.name]
+        assert flo + 0.1 <= lock <= fhi - 0.1, (m["follower_v"], lock)
 
 
 @needs_ngspice

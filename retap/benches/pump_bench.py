@@ -18,6 +18,11 @@ from retap.cells.pump import N_ACQ, charge_pump
 from retap.kits import Corner, Kit
 from retap.loop import charge_sharing_step
 
+# vctrl at which the current-starved line locks (line characterisation, `retap characterize
+# --cell starved --corners short`, 2026-12-16): the pump's follower must track there.
+LOCK_VCTRL = {"sky130": {"tt_nom_27C": 0.929, "ss_low_125C": 0.986, "ff_high_-40C": 0.908},
+              "sg13g2": {"tt_nom_27C": 0.558, "ss_low_125C": 0.725, "ff_high_-40C": 0.506}}
+
 # Peak unit current of the pulsed pump (A): Icp (hand analysis: 64 nA sky130, 48 nA sg13g2)
 # times T/tp with tp about T/5.
 IREF = {"sky130": 320e-9, "sg13g2": 240e-9}
@@ -83,15 +88,15 @@ def follower_range(d: dict, tol: float = 0.03) -> tuple:
     return (float(v[lo]), float(v[hi]))
 
 
-def kick(kit: Kit, corner: Corner, *, control: bool, c_filter: float, vconts=None, tp: float = 1e-9,
+def kick(kit: Kit, corner: Corner, *, control: bool, c_filter: float, vconts=None, tp: float = 0.5e-9,
          t_win: float = 100e-12, iref: float | None = None, name: str = "pump_kick") -> dict:
     """vctrl step when the up switch (ku) and the down switch (kd) close, pump charge removed."""
     vdd = kit.vdd(corner.supply)
     vconts = vconts or [round(0.5 * vdd, 3), round(0.7 * vdd, 3)]
     cell = charge_pump(kit, control=control)
     ctx = dict(netlist=netlist(kit, cell), cell=cell.name, iref=iref or IREF[kit.name], c_filter=c_filter,
-               vconts=vconts, t_up=2e-9, t_dn=5e-9, tp=tp, t_edge=20e-12, t_win=t_win,
-               tstep="1p", tstop="7e-9", tmax="2p", vcont=vconts[0])
+               vconts=vconts, t_up=1e-9, t_dn=2.5e-9, tp=tp, t_edge=20e-12, t_win=t_win,
+               tstep="1p", tstop="3.5e-9", tmax="2p", vcont=vconts[0])
     res = runner.run(kit, "pump_kick.spice.j2", ctx, corner, name=name + ("_cs" if control else "_nocs"),
                      expect=("ku", "kd"))
     i_unit = iref or IREF[kit.name]

@@ -26,12 +26,13 @@ DIFFERENTIAL = True
 
 # Device sizes in um. Why these values:
 #  - pair: short and narrow; its gate is most of the next stage's load.
-#  - tail: long channel so vbn sets current with little dependence on the tail node.
-#  - loads: L above minimum keeps the symmetric I-V while vctrl moves; W sets the
-#    overdrive: on SKY130 (|Vtp| ~1 V) a wide load keeps vctrl high enough that the lock
-#    point sits inside the control range at ss/1.62 V.
+#  - tail: long channel so vbn sets the current with little dependence on the tail node.
+#  - loads: L above minimum keeps the symmetric I-V while vctrl moves; W is small because
+#    every load's drain and the diode's gate load the output: the SKY130 line at 195.3 ps
+#    drew 1.25 mA with 1.5 um loads and 0.75 mA with 0.6 um ones (32 taps, typical).
 #  - amp: long narrow devices keep its current below a microampere at the high end of vctrl.
-#  - conv: PMOS inputs short enough to follow 195 ps edges, narrow to load the stage little.
+#  - conv: its PMOS gates load the stage and one branch conducts at a time: L a little above
+#    minimum keeps that current to a few uA per tap and still follows 195 ps edges.
 DEFAULT_SIZES = {
     "sky130": dict(
         w_pair=0.6, l_pair=0.15,

@@ -32,7 +32,7 @@ LINE_ROWS = 4
 LOGIC_ORDER = ("PD", "SU", "CP")
 MAX_FINGER_W = 1.5
 LOOKAHEAD = 8  # groups a row may skip to take a later one that fits
-ROW_FILL = 1.0  # logic row length as a share of the line row length (estimated)
+ROW_FILL = 1.02  # logic row length as a share of the line row length (estimated; swept: 1.02 smallest)
 
 
 def _est_width(kit, group) -> float:

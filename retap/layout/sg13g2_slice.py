@@ -12,8 +12,13 @@ the bias bar. P and N strips share x, so one Metal1 column joins the drains and 
 riser joins the gates. Tile-to-tile nets ride two Metal4 tracks (T1: stage input/output,
 T2: output/segment end b); Metal3 risers reach them and the buffer gates.
 
-Kit-specific in topology (Cont straight to Metal1, rppd with EXTBlock); every dimension comes
-from ``kit.rules`` or from the devices' own sizes.
+A folded strip ('invf') draws each device as two fingers, rail | S | ps | SW | out | SW | ps | S
+| rail, the two ps contacts joined by Metal1 above the switches: half the band height.
+
+Kit-specific in topology (Cont straight to Metal1, rppd with EXTBlock). Device sizes come from
+the Cell; the band offsets below are SG13G2 rule values (Cont 0.16, Cnt_c 0.07, Cnt_f 0.11,
+Gat_c 0.18, NW_e 0.24, NW_d 0.31, M1_b 0.18 ...) summed with small margins, fixed by the full
+DRC deck over a sweep of sizes (tests/test_layout_sg13g2_line.py).
 """
 from __future__ import annotations
 
@@ -411,7 +416,6 @@ def stage_tile(kit, name: str, bands: Bands, st: dict, seg: dict | None, fold: b
     if seg:
         bq = cols[2].xs()
         x_o = round((cx2 + cols[2].x0 + bq["cx"]) / 2, 3)
-        link_end = x_o + 0.15
         link_end = cols[2].x0 + bq["cx"] + 0.105  # buffer 0's input is the stage output (node a)
         t.via("via1", cols[2].x0 + bq["cx"], ym)
     t.rect("metal1", xo2, ym - 0.145, link_end, ym + 0.145)

@@ -5,7 +5,7 @@ save {% if p.stop_node is defined %}v({{ p.stop_node }}) {% endif %}{% for n in 
 stop when v({{ p.stop_node }}) {{ ">" if p.stop_rise else "<" }} {{ p.vdd / 2 }}
 {% endif %}
 tran {{ tstep }} {{ p.tstop }}
-rusage totanalysis
+rusage
 echo @point {{ key }}
 {% for n in tap_nodes %}
 meas tran tr_{{ n | replace(".", "_") }} when v({{ n }})={{ p.vdd / 2 }} rise={{ edge }}

@@ -1,0 +1,43 @@
+"""The main job end to end at the typical corner on real ngspice: characterisation, filter
+design from the measured line, behavioural loop, check against the table."""
+import json
+
+import pytest
+
+from retap import runcfg
+from retap.spec.check import check, passed
+from retap.study.main import main_job
+from retap.util import BUILD
+
+
+@pytest.fixture(scope="module")
+def sky130_typical():
+    run = runcfg.from_dict({"kit": "sky130", "corners": "typical", "seeds": [1, 2]})
+    status = main_job(run)
+    res = json.loads((BUILD / "sky130" / "run" / "starved" / "results.json").read_text())
+    return status, res
+
+
+def test_main_job_passes_measured_rows(sky130_typical):
+    status, res = sky130_typical
+    assert status == 0
+    v = check(res, only_measured=True)
+    assert passed(v, only_measured=True)
+    measured = {x.quantity for x in v}
+    assert {"tap_delay", "bin_width", "static_phase_error", "tracking_jitter_pp", "lock_time",
+            "tap_dnl_rms", "current", "tap_delay_headroom", "period_step_relock"} <= measured
+
+
+def test_filter_design_follows_measured_line(sky130_typical):
+    _, res = sky130_typical
+    d = res["loop_design"]
+    # the capacitor is the smallest that holds the dither to half the jitter limit
+    assert d["jpp_s"] <= 1e-12 * (1 + 1e-6)
+    assert d["lock_time_s"] <= 10e-6 and d["icp_acq_a"] > d["icp_a"]
+
+
+def test_figures_name_their_source(sky130_typical):
+    _, res = sky130_typical
+    assert all(f.get("source") for f in res["figures"])
+    beh = {f["quantity"] for f in res["figures"] if f["source"] == "behavioural"}
+    assert beh == {"lock_time", "static_phase_error", "tracking_jitter_pp", "period_step_relock"}
