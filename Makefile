@@ -8,7 +8,7 @@ RUN ?=
 JOBS ?= auto
 STAMP := $(VENV)/.installed
 
-.PHONY: help venv study test test-all characterize check-env clean
+.PHONY: help venv study test test-all characterize signoff check-env clean
 
 help: ## list the targets
 	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-14s %s\n", $$1, $$2}'
@@ -29,13 +29,16 @@ study: $(STAMP) ## the main job on the default run (SKY130, typical corner), or 
 	$(PY) -m retap run $(RUN)
 
 test: $(STAMP) ## the test suite (short forms of every bench, as CI runs it)
-	$(PY) -m pytest -n $(JOBS) -m "not slow" tests
+	$(PY) -m pytest -n $(JOBS) -m "not slow" --durations=30 tests
 
 test-all: $(STAMP) ## the test suite including long forms
 	$(PY) -m pytest -n $(JOBS) tests
 
 characterize: $(STAMP) ## characterise a delay cell: KIT=sky130 CELL=starved CORNERS=short
 	$(PY) -m retap characterize --kit $(KIT) --cell $(or $(CELL),starved) --corners $(or $(CORNERS),short)
+
+signoff: $(STAMP) ## DRC, LVS and extraction of every block: KIT=sky130|sg13g2 [BLOCKS="core line32"]
+	$(PY) -m retap signoff --kit $(KIT) $(if $(BLOCKS),--block $(BLOCKS),)
 
 clean: ## remove generated files (build/), keep the venv
 	rm -rf build

@@ -90,6 +90,13 @@ def _doctor(args) -> int:
     return 0
 
 
+def _signoff(args) -> int:
+    from retap.kits import get_kit
+    kit = get_kit(args.kit)
+    mod = importlib.import_module(f"retap.signoff.{kit.name}")
+    return mod.main(args.block or [])
+
+
 def _run(args) -> int:
     from retap import runcfg
     from retap.study.main import main_job
@@ -141,6 +148,11 @@ def build_parser() -> argparse.ArgumentParser:
     s.add_argument("run", nargs="?", help="run YAML (default: embedded SKY130 typical)")
     s.add_argument("--cells", nargs="+", default=None, help="delay cells (default: the run's cell)")
     s.set_defaults(func=_run)
+
+    s = sub.add_parser("signoff", help="DRC, LVS and extraction of generated blocks; writes build/<kit>/<block>/signoff.json")
+    s.add_argument("--kit", required=True, help="sky130 | sg13g2")
+    s.add_argument("--block", nargs="*", help="blocks to sign off (default: every block of the kit)")
+    s.set_defaults(func=_signoff)
 
     s = sub.add_parser("doctor", help="check that $PDK_ROOT holds both kits and the tools are on PATH")
     s.set_defaults(func=_doctor)

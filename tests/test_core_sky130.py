@@ -93,3 +93,33 @@ def test_pump_to_filter_opened_fails_lvs(signed, tmp_path):
     so.write_schematic(KIT, signed["cell"], sch)
     v = so.lvs(KIT, _edit(gds, tmp_path / "open.gds", open_it), "rt_core", sch, tmp_path / "lvs")
     assert not (v["match"] and v["property_errors"] == 0 and v["pins_ok"])
+
+
+@pytest.mark.parametrize("block", ["filter", "pd", "pump", "startup"])
+def test_core_blocks_sign_off_alone(block, tmp_path):
+    from retap.layout import demo_cells
+    cell = demo_cells.blocks(KIT)[block]
+    r = so.signoff(KIT, cell, demo_cells.layout_for(KIT, cell), outdir=tmp_path, raise_on_fail=False)
+    assert r["drc_errors"] == 0 and r["klayout_drc_errors"] == 0, (r["drc_by_rule"], r["klayout_drc_by_rule"])
+    assert r["lvs_match"], r["lvs_report"]
+    assert r["pex_r_count"] > 0 and r["pex_c_count"] > 0
+
+
+def test_filter_plate_size_change_is_a_property_error(tmp_path):
+    """netgen calls the MiM cells black boxes but still compares their w/l (and the merged
+    parallel area): a schematic with smaller plates must not pass."""
+    from types import SimpleNamespace
+
+    from retap.cells.core import default_filter
+    from retap.cells.filter import filter_cap
+    from retap.layout.core import filter_layout
+
+    good = default_filter(KIT)
+    gds = filter_layout(KIT, good).write(tmp_path / "rt_filter.gds")
+    side = good.devices[0].w
+    bad = filter_cap(KIT, SimpleNamespace(kit=KIT.name, mim_side_um=round(side * 0.8, 2),
+                                          mim_units=len(good.devices), c_filter_f=0.0))
+    ok = so.lvs(KIT, gds, "rt_filter", so.write_schematic(KIT, good, tmp_path / "good.spice"), tmp_path / "a")
+    v = so.lvs(KIT, gds, "rt_filter", so.write_schematic(KIT, bad, tmp_path / "bad.spice"), tmp_path / "b")
+    assert ok["match"] and ok["property_errors"] == 0
+    assert v["property_errors"] > 0

@@ -114,3 +114,12 @@ def test_line_structure_and_size_errors():
             starved.stage(kit, wxx=1.0)
         with pytest.raises(InputError):
             interp.segment(kit, rw=0.5 if name == "sky130" else 0.35)
+
+
+@pytest.mark.xfail(reason="sub-taps still bunch (~100/52/26/13 ps, DNL ~1.1 sub) with the default driverless "
+                          "string; interp.DRIVEN reaches ~0.5 sub (line ends settle slowly) and is not drawn by "
+                          "the layout generators yet", strict=False)
+def test_subtap_dnl_within_limit_at_short_corners(char):
+    rep, _ = char
+    for c, d in rep["corners"].items():
+        assert 0 < d["subtap_dnl_max_sub"] <= 0.3, (c, d["subtap_dnl_max_sub"], d["subtap_spacing_in_tap_ps"])

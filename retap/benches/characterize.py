@@ -160,7 +160,9 @@ def summarize(report: dict) -> dict:
     hr = [x for x in (s["headroom_low_frac"], s["headroom_high_frac"]) if x]
     s["headroom_frac"] = min(hr, key=lambda x: x["value"]) if hr else None
     cov = [c for c, d in per.items() if not d.get("tap_delay_coverage")]
-    s["tap_delay_coverage"] = {"value": bool(per) and not cov and not report["failed"], "corners_missing": cov,
+    # A lost Monte Carlo seed is a DNL matter, not a coverage one: only corner-level failures count.
+    lost = [k for k in report["failed"] if k in per]
+    s["tap_delay_coverage"] = {"value": bool(per) and not cov and not lost, "corners_missing": cov + lost,
                                "corners": len(per)}
     dnl = [(c, d["mc"]["tap_dnl_rms_taps"]) for c, d in per.items() if "mc" in d]
     if dnl:

@@ -1,8 +1,10 @@
 """Phase-detector bench: offset, hysteresis and dead zone of the decision threshold.
 
-One transient per sweep; the line's edge moves by a set step each reference cycle, first
-upwards (early -> late), then back (late -> early). The threshold of each direction is the
-midpoint between the last decision of one kind and the first of the other; the offset is
+``measure`` (short form): bisection inside one ngspice run, each trial two cycles (the first
+sets the previous decision), so the model loads once and each threshold costs ~10 short
+transients. ``measure_sweep`` (long form): one transient per sweep; the line's edge moves by a
+set step each reference cycle, first upwards (early -> late), then back (late -> early). The
+threshold of each direction is the midpoint between the last decision of one kind and the first of the other; the offset is
 their mean, the hysteresis their difference. A decision whose output has not reached a rail
 at the sampling time (metastable) counts into the dead zone. A coarse sweep finds the
 threshold, a fine one (sub-ps steps) measures it.
@@ -54,7 +56,7 @@ def _threshold(dts, e, rising: bool):
 
 
 def measure_sweep(kit: Kit, corner: Corner, *, period: float = 1e-9, t_edge: float = 30e-12,
-            coarse_ps: float = 24.0, coarse_step_ps: float = 4.0, fine_ps: float = 2.0,
+            coarse_ps: float = 24.0, coarse_step_ps: float = 4.0, fine_ps: float = 4.0,
             fine_step_ps: float = 0.2, name: str = "pd", cell=None) -> dict:
     """Offset and hysteresis from dense sweeps (long form: each decision also follows the one
     before it by a fraction of a ps, the way the loop's dither approaches the threshold)."""

@@ -45,7 +45,8 @@ def dc_currents(kit: Kit, corner: Corner, *, up_scale: float = 1.0, iref: float 
     cur = {st["key"]: np.array([res.points[st["key"]][f"i{k}"] for k in range(v.size)]) for st in STATES}
     # follower error: vfb minus vctrl (the idle switch nodes sit there)
     vfb_err = {st["key"]: np.array([res.points[st["key"]][f"f{k}"] for k in range(v.size)]) - v for st in STATES}
-    return {"vctrl": v, "cur": cur, "vfb_err": vfb_err, "isup": {st["key"]: -res.points[st["key"]]["isup"] for st in STATES},
+    return {"vctrl": v, "cur": cur, "vfb_err": vfb_err,
+            "isup": {st["key"]: -res.points[st["key"]]["isup"] for st in STATES},
             "wall_s": res.wall_s, "vdd": vdd}
 
 

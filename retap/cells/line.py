@@ -30,7 +30,9 @@ def node_names(n_taps: int, n_dummy: int) -> list[str]:
 def line(kit: Kit, cell: ModuleType, *, sizes: dict | None = None, interp_sizes: dict | None = None,
          n_taps: int = N_TAPS, n_dummy: int = 2, name: str | None = None) -> Cell:
     if getattr(cell, "DIFFERENTIAL", False):
-        raise NotImplementedError("differential lines: wire inn/outn alongside (not yet)")
+        # a differential cell builds its own line (converters at every tap) with this
+        # function's pins and node names, so benches read it the same way
+        return cell.line(kit, sizes=sizes, interp_sizes=interp_sizes, n_taps=n_taps, n_dummy=n_dummy, name=name)
     if n_dummy < 1:
         raise ValueError("a line needs at least one dummy at each end")
     st = cell.stage(kit, **(sizes or {}))
@@ -46,11 +48,13 @@ def line(kit: Kit, cell: ModuleType, *, sizes: dict | None = None, interp_sizes:
         nets = {**conn, "inp": nodes[i - 1], "outp": nodes[i]}
         insts.append(Instance(label, st, tuple(nets[p] for p in st.pins)))
     drv = interp.driver(kit, **(interp_sizes or {}))
+    if drv is not None and not {"vctrl", "vbp"} <= set(st.pins):
+        drv = None  # the tap driver is starved by the line's own bias; cells without one drive the string
     ends = {n: n for n in nodes}
     if drv is not None:
         for i in range(1, len(nodes)):
             ends[nodes[i]] = f"{nodes[i]}_d"
-            insts.append(Instance(f"DRV{i}", drv, (nodes[i], ends[nodes[i]], "vdd", "vss")))
+            insts.append(Instance(f"DRV{i}", drv, (nodes[i], ends[nodes[i]], "vctrl", "vbp", "vdd", "vss")))
     # A segment between each pair of stage outputs (the ideal line input gets none).
     for i in range(1, len(nodes) - 1):
         k = i - first_tap

@@ -11,8 +11,12 @@ drives an inverter and a held-on transmission gate sized to the inverter's delay
 and line get identical splitters and identical loads (a dummy NAND on the line side gives its
 nodes the load the reference's nodes see). The master latch needs its data a setup time
 before the clock closes it; a replica of that delay (two NAND stages of the latch's kind) in
-the reference path moves the threshold back to zero and tracks it over corners. Every gate in both latches is a NAND2: same fan-in
-for every pair. The master latch resolves the metastable case and is the widest.
+the reference path moves the threshold back to zero and tracks it over corners. How much of
+the setup time two equal stages copy differs per kit (equal unit stages left +5 ps on sky130
+and +12 ps on SG13G2), so the stage widths are per-kit data (``rd``), chosen with
+``pd_bench.measure`` so that |offset| <= 5 ps at tt and both extremes. Every gate in both
+latches is a NAND2: same fan-in for every pair. The master latch resolves the metastable case
+and is the widest.
 """
 from __future__ import annotations
 
