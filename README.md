@@ -67,3 +67,26 @@ becomes "≥ 10 % of the control range left on each side", the supply row is a c
 the tap DNL is held per tap over the Monte Carlo seeds (worst tap). The hand analysis shows that
 the 2 ps jitter and 20 µs lock time cannot both be met by one pump current, whatever the kit,
 cell or capacitor: the start-up ramp runs on an 8× acquisition pump.
+
+Other targets: `make characterize KIT=sg13g2 CELL=diff CORNERS=full`, `make signoff KIT=sky130
+BLOCKS=core` (`python -m retap signoff --kit K --block B` writes `build/<kit>/<block>/signoff.json`).
+
+## Sign-off and extraction engines
+
+SKY130: Magic 8.3 `drc(full)` with the kit's KLayout deck as a second opinion, netgen LVS, Magic
+parasitic extraction (`extresist`; Magic before 8.3.679 double-counts sidewall capacitance, so its
+C is pessimistic). SG13G2: the kit's `run_drc.py` (full rules, density only on a finished tile)
+and `run_lvs.py --run_mode=deep`; extraction with klayout-pex (2.5D, RC), installed by the flow
+into `build/kpex-venv` from pyenv's Python 3.12; where it cannot be installed the flow falls back
+to a `klayout.db` wire-RC estimate (`retap/signoff/wire_rc.py`) and says so in `signoff.json`.
+
+## Status (what is known to be missing)
+
+- Core area on SKY130: 20,628 µm², 3 % over the 0.02 mm² row (a test marks it as an expected
+  failure with the reason); the start-up logic dominates.
+- Sub-taps are uneven (~100/52/26/13 ps within a tap instead of 4 × 48.8 ps); an opt-in driven
+  interpolator (`interp.DRIVEN`) reaches about 0.5 sub and is not yet drawn by the layout
+  generators. A test marks this as an expected failure.
+- Closed-loop transistor-level and post-extraction benches, the SG13G2 core layout, the
+  study report and the hand-over views are still to come.
+- `make test` took 16 min on this 8-core machine; not yet timed on two cores.
