@@ -1,6 +1,6 @@
 """The SKY130 core (line + detector + sequencer + pump + MiM filter) signed off whole, and
 planted faults on its layout that DRC and LVS must catch. The sign-off runs once for the
-module (about 50 s on one core, most of it R/C extraction)."""
+module (about 100 s, more than half of it R/C extraction)."""
 import shutil
 import time
 
@@ -46,10 +46,16 @@ def test_core_is_drc_lvs_clean_and_extracts(signed):
     assert r["guard_ring"] is True
 
 
-@pytest.mark.xfail(reason="the folded core measures about 20,630 um2 (309.7 x 66.6 um) with the sequencer of the time: the "
-                          "sequencer's rows and the left risers still need compacting", strict=False)
 def test_core_area_within_spec(signed):
-    assert signed["result"]["area_um2"] <= area_limit_um2()
+    """The box of every shape in the generated GDS (read back, not the generator's own
+    figure) against the core_area row of the specification table."""
+    lib = gdstk.read_gds(signed["result"]["gds"])
+    (top,) = [c for c in lib.top_level() if c.name == "rt_core"]
+    (x0, y0), (x1, y1) = top.bounding_box()
+    measured = (x1 - x0) * (y1 - y0)
+    assert abs(measured - signed["result"]["area_um2"]) < 0.01  # signoff.json reports the same box
+    print(f"core area {measured:.0f} um2, limit {area_limit_um2():.0f} um2")
+    assert measured <= area_limit_um2()
 
 
 def _edit(src, dst, fn):

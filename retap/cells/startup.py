@@ -22,9 +22,12 @@ from retap.kits import Kit
 
 N_BITS = 5  # 2**5 = 32 consecutive equal decisions: hand-over (early) and lost (either kind)
 
+# ff: "tg" is a 20-transistor transmission-gate flip-flop, "nand" the 38-transistor NAND-latch
+# one of gates.dff. The nine registers are the biggest part of the SKY130 core's logic: with
+# the NAND flip-flop the core measured 20,628 um2, over the 0.02 mm2 row.
 DEFAULT_SIZES = {
-    "sky130": {"wn": 0.42, "ln": 0.15, "wp": 0.84, "lp": 0.15, "wr": 2.0, "lr": 0.15},
-    "sg13g2": {"wn": 0.3, "ln": 0.13, "wp": 0.6, "lp": 0.13, "wr": 2.0, "lr": 0.13},
+    "sky130": {"wn": 0.42, "ln": 0.15, "wp": 0.84, "lp": 0.15, "wr": 2.0, "lr": 0.15, "ff": "tg"},
+    "sg13g2": {"wn": 0.3, "ln": 0.13, "wp": 0.6, "lp": 0.13, "wr": 2.0, "lr": 0.13, "ff": "nand"},
 }
 
 PINS = ("clk", "early", "late", "pe", "rstb", "vctrl", "up", "upb", "dn", "dnb", "upa", "upab",
@@ -35,12 +38,47 @@ def sizes(kit: Kit, **overrides) -> dict:
     return resolve(DEFAULT_SIZES, kit.name, overrides, "startup")
 
 
+def tg_dff(g: dict, name: str = "su_tgff") -> Cell:
+    """Rising-edge master-slave flip-flop of clocked transmission gates, static (each latch
+    closes through a feedback inverter and a gate on the opposite phase, so no node fights).
+
+    Master follows d while the clock is low, the slave copies it while the clock is high.
+    ckb falls one inverter after clk rises and ck rises two after: both latches' pmos gates
+    are on for that one inverter delay, a hold window far shorter than any data path here
+    (the registers feed each other through a clock-to-output and at least one gate, and the
+    detector's decisions change a clock-to-output after the edge)."""
+    n, p = "nmos", "pmos"
+    wn, wp, ln, lp = g["wn"], g["wp"], g["ln"], g["lp"]
+
+    def iv(tag, a, y):
+        return (Device(f"MP{tag}", p, (y, a, "vdd", "vdd"), wp, lp),
+                Device(f"MN{tag}", n, (y, a, "vss", "vss"), wn, ln))
+
+    def tgate(tag, a, y, on_n, on_p):
+        return (Device(f"MP{tag}", p, (y, on_p, a, "vdd"), wp, lp),
+                Device(f"MN{tag}", n, (y, on_n, a, "vss"), wn, ln))
+
+    devs = (
+        *iv("C1", "clk", "ckb"), *iv("C2", "ckb", "ck"),
+        *tgate("T1", "d", "m", "ckb", "ck"),     # master input: on while clk is low
+        *iv("M1", "m", "mb"), *iv("M2", "mb", "mf"),
+        *tgate("T2", "mf", "m", "ck", "ckb"),    # master hold: on while clk is high
+        *tgate("T3", "mb", "s", "ck", "ckb"),    # slave input: on while clk is high
+        *iv("S1", "s", "q"), *iv("S2", "q", "qb"),
+        *tgate("T4", "qb", "s", "ckb", "ck"),    # slave hold: on while clk is low
+    )
+    return Cell(name, ("d", "clk", "q", "qb", "vdd", "vss"), devs, params=dict(g))
+
+
 class _Net:
     """Collects gate instances and names their internal nets."""
 
     def __init__(self, g):
         self.iv, self.n2, self.nr = inv(g, "su_inv"), nand2(g, "su_nand2"), nor2(g, "su_nor2")
-        self.ff = dff(g, "su_dff")
+        if g.get("ff", "nand") not in ("tg", "nand"):
+            from retap.errors import InputError
+            raise InputError("startup.sizes.ff", repr(g["ff"]), "tg, nand")
+        self.ff = tg_dff(g) if g.get("ff") == "tg" else dff(g, "su_dff")
         self.inst, self.k = [], 0
 
     def _new(self, hint):

@@ -45,7 +45,13 @@ class RowLayout:
 
     @property
     def area_um2(self) -> float:
-        x0, y0, x1, y1 = self.ring_box
+        """The box of everything drawn (the ring's implant and any via pad reach past the
+        ring's tap), which is what the block takes on the die."""
+        bb = self.drawing.cell.bounding_box()
+        if bb is None:
+            x0, y0, x1, y1 = self.ring_box
+        else:
+            (x0, y0), (x1, y1) = bb
         return round((x1 - x0) * (y1 - y0), 4)
 
     def write(self, path) -> Path:
@@ -96,7 +102,25 @@ def clusters(devices: list) -> list[list]:
     for d in devices:
         key = d.name.split("_", 1)[0] if "_" in d.name else ""
         out.setdefault(key, []).append(d)
-    return list(out.values())
+    return [g for grp in out.values() for g in split_by_well(grp)]
+
+
+def split_by_well(group: list) -> list[list]:
+    """A cluster whose pmos sit on several body nets as one sub-cluster per well, in the order
+    the bodies first appear; each instance's nmos and resistors join the well of that
+    instance's first pmos (or the first well), so a stage keeps its pull-downs beside it."""
+    bodies = list(dict.fromkeys(d.nets[3] for d in group if d.role == "pmos"))
+    if len(bodies) < 2:
+        return [group]
+    prefix = lambda d: d.name.rsplit("_", 1)[0] if "_" in d.name else ""  # noqa: E731
+    home = {}
+    for d in group:
+        if d.role == "pmos":
+            home.setdefault(prefix(d), d.nets[3])
+    out = {b: [] for b in bodies}
+    for d in group:
+        out[d.nets[3] if d.role == "pmos" else home.get(prefix(d), bodies[0])].append(d)
+    return [g for g in out.values() if g]
 
 
 def _one_body(devices: list, role: str) -> str | None:
@@ -156,7 +180,10 @@ def place_row(kit, cell: Cell, *, symmetric: bool = False, mirror: bool = False,
     pm_all = [d for d in devices if d.role == "pmos"]
     nm_all = [d for d in devices if d.role == "nmos"]
     rs_all = [d for d in devices if d.role == "res"]
-    pbody, nbody = _one_body(pm_all, "pmos"), _one_body(nm_all, "nmos")
+    # one n-well per cluster: its body net may differ from cluster to cluster (the regulated
+    # line's stages sit in wells on vreg, its interpolator buffers in wells on vdd)
+    nbody = _one_body(nm_all, "nmos")
+    pbody = None
     rbody = {d.nets[2] for d in rs_all}
     if rs_all and (len(rbody) > 1 or (nbody and rbody != {nbody})):
         raise InputError("res bodies", f"on {sorted(rbody)}; the substrate ring is {nbody}",
@@ -215,6 +242,7 @@ def place_row(kit, cell: Cell, *, symmetric: bool = False, mirror: bool = False,
     mark = 0.0
     if groups is None:
         groups = clusters(devices) if hierarchical else [devices]
+    groups = [sub for g in groups for sub in split_by_well(g)]
     for group in groups:
         x_group = x
         # m parallel copies are drawn as m devices; Magic and netgen merge them again
@@ -237,6 +265,7 @@ def place_row(kit, cell: Cell, *, symmetric: bool = False, mirror: bool = False,
             # the previous cluster's nmos keep difftap.9 from this cluster's well too
             x = max(x, n_right + R["difftap.9"])
         if pm:
+            pbody = _one_body(pm, "pmos")
             well = R["difftap.8"]
             h = max(max(fold_fingers(kit, d, max_finger_w).w for d in pm), t)
             if well_right is not None:
@@ -413,7 +442,24 @@ def place_row(kit, cell: Cell, *, symmetric: bool = False, mirror: bool = False,
         yc = track_y[ring_net]
         dw.rect("met1", stub_x - colw / 2, ry - R["ct.1"] / 2 - R["m1.5"], stub_x + colw / 2, yc + vh + R["via.5a"])
         land(stub_x, yc)
+    _unwired_pins(dw, [n for n in cell.pins if n in labels], (x0, y0, x1, y1))
     return RowLayout(dw, cell.name, ring, track_y, columns, (x0, y0, x1, y1), ports)
+
+
+def _unwired_pins(dw, pins, box) -> None:
+    """A pin no device of this cell touches (the regulated stage's vctrl and vdd, there for the
+    line's interface) still gets a port: a lone met3 pad inside the ring, so LVS compares the
+    same pin list and reports the net as disconnected on both sides. The rows use no met3."""
+    R = dw.kit.rules
+    texts = {lb.text for lb in dw.cell.labels}
+    side = max(R["m3.1"], math.sqrt(R["m3.6"])) + 0.1
+    x = box[0] + 1.0
+    for n in (n for n in pins if n not in texts):
+        y = box[3] - 1.0
+        dw.rect("met3", x, y - side, x + side, y)
+        dw.rect("met3_pin", x, y - side, x + side, y)
+        dw.label("met3_pin", n, x + side / 2, y - side / 2)
+        x += side + R["m3.2"] + 0.1
 
 
 def _over_y0(kit) -> float:
@@ -470,9 +516,14 @@ def _draw_rails(dw, rails, rail_cols, ports, labels, colw, th, pitch, half, land
         if n in labels:
             dw.rect("met2_pin", lo - ext, yc - th / 2, hi + ext, yc + th / 2)
             dw.label("met2_pin", n, (lo + hi) / 2, yc)
+    vh = R["via.1a"] / 2 + R["via.5a"]
     for n, cx, ytop in rail_cols:
         yc = rail_y[n]
-        dw.rect("met1", cx - colw / 2, ytop - R["ct.1"], cx + colw / 2, max(ytop, yc + half))
+        lo, hi = min(ytop - R["ct.1"], yc - vh), max(ytop, yc + half, yc + vh)
+        # a rail right over a narrow device's contact leaves a met1 island of one via pad:
+        # grow it up to met1's minimum area
+        hi = max(hi, lo + math.ceil(R["m1.6"] / colw / R["grid"]) * R["grid"] + R["grid"])
+        dw.rect("met1", cx - colw / 2, lo, cx + colw / 2, hi)
         land(cx, yc)
     return rail_y
 
