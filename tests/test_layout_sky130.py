@@ -179,3 +179,20 @@ def test_folded_line_keeps_every_device_and_is_a_quarter_of_the_flat_row():
     x0, y0, x1, y1 = folded.ring_box
     assert (y1 - y0) > 0.05 * (x1 - x0)  # folded into rows, not one strip (flat: 0.02)
     print(f"line32 folded {folded.area_um2} um2 vs flat {flat.area_um2} um2")
+
+
+def test_pmos_on_two_body_nets_get_a_well_each_with_its_own_tap():
+    """The regulated line: stage pmos on vreg, buffer pmos on vdd, in one cluster."""
+    from retap.layout.rowplace import split_by_well
+    c = Cell("wells", ("a", "y", "z", "vreg", "vdd", "vss"), (
+        Device("S_MP", "pmos", ("y", "a", "vreg", "vreg"), 0.84, 0.15),
+        Device("S_MN", "nmos", ("y", "a", "vss", "vss"), 0.42, 0.15),
+        Device("B_MP", "pmos", ("z", "y", "vdd", "vdd"), 0.84, 0.15),
+        Device("B_MN", "nmos", ("z", "y", "vss", "vss"), 0.42, 0.15)))
+    groups = split_by_well(list(c.devices))
+    assert [[d.name for d in g] for g in groups] == [["S_MP", "S_MN"], ["B_MP", "B_MN"]]
+    lay = place_row(KIT, c)
+    wells = [p for p in lay.drawing.cell.polygons if (p.layer, p.datatype) == KIT.layers["nwell"]]
+    assert len(wells) == 2
+    # each well's tap column lands on its own body net's track
+    assert {"vreg", "vdd"} <= {n for n, _, _ in lay.columns}

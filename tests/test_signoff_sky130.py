@@ -7,7 +7,7 @@ import time
 import gdstk
 import pytest
 
-from retap.cells import interp, line, starved
+from retap.cells import diff, interp, line, regulated, starved
 from retap.kits import get_kit
 from retap.layout import demo_cells
 from retap.layout.rowplace import place_row
@@ -57,9 +57,10 @@ def box(p):
 @pytest.mark.parametrize("make", [demo_cells.inverter, demo_cells.starved_stage,
                                   lambda: starved.stage(KIT), lambda: starved.bias(KIT),
                                   lambda: interp.segment(KIT),
-                                  lambda: line.line(KIT, starved, n_taps=2, n_dummy=1)],
+                                  lambda: line.line(KIT, starved, n_taps=2, n_dummy=1),
+                                  lambda: diff.stage(KIT), lambda: regulated.stage(KIT)],
                          ids=["inv", "starved_demo", "starved_stage", "starved_bias", "interp_segment",
-                              "starved_line2"])
+                              "starved_line2", "diff_stage", "reg_stage"])
 def test_generated_cells_are_drc_lvs_clean_and_extract(make, tmp_path):
     cell = make()
     r = timed("signoff", so.signoff, KIT, cell, place_row(KIT, cell), outdir=tmp_path,
@@ -278,3 +279,39 @@ def test_missing_pin_label_fails_pin_matching(inv, tmp_path):
                lambda c: c.remove(*[lb for lb in c.labels if lb.text == "vdd"]))
     v = so.lvs(KIT, bad, "inv", inv["sch"], tmp_path / "nolabel")
     assert v["pins_ok"] is False and not v["clean"]
+
+
+def _line_checks(r, cell, lay):
+    assert r["drc_errors"] == 0 and r["klayout_drc_errors"] == 0, (r["drc_by_rule"], r["klayout_drc_by_rule"])
+    assert r["lvs_match"] and r["lvs_property_errors"] == 0 and r["lvs_pins_ok"], r["lvs_report"]
+    assert r["pex_r_count"] > 100 and r["pex_c_count"] > 100 and r["guard_ring"] is True
+    # dummies at both ends: the first and last stage instances are the line's dummies
+    stages = [i.name for i in cell.instances if i.name[:1] in "SD" and i.name[1:].isdigit()]
+    assert stages[0].startswith("D") and stages[-1].startswith("D")
+    assert cell.params["n_dummy"] == 2
+
+
+@pytest.mark.parametrize("mod", [diff, regulated], ids=["diff", "regulated"])
+def test_short_diff_and_regulated_lines_sign_off(mod, tmp_path):
+    """The other two delay cells' lines, short form: 2 taps + 2 dummies at each end in 2
+    snaking rows (the second mirrored), from the same Cell the netlist comes from; both
+    DRC decks, LVS with pins, PEX and the guard ring. diff ~15 s, regulated ~30 s (its
+    bias carries a 120 um resistor and a decap)."""
+    cell = line.line(KIT, mod, n_taps=2)
+    lay = demo_cells.layout_for(KIT, cell, n_rows=2)
+    r = timed(f"signoff_{mod.__name__.rsplit('.', 1)[1]}_line2", so.signoff, KIT, cell, lay, outdir=tmp_path)
+    _line_checks(r, cell, lay)
+    print(f"{cell.name}: area {r['area_um2']} um2, seconds {r['seconds']}")
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("mod", [diff, regulated], ids=["diff", "regulated"])
+def test_whole_diff_and_regulated_lines_sign_off(mod, tmp_path):
+    """The 32-tap lines of the other two cells laid out whole: diff about 55 s, regulated
+    about 100 s (Magic's R extraction is most of it)."""
+    cell = line.line(KIT, mod)
+    lay = demo_cells.layout_for(KIT, cell)
+    r = so.signoff(KIT, cell, lay, outdir=tmp_path)
+    _line_checks(r, cell, lay)
+    assert r["pex_r_count"] > 1000 and r["pex_c_count"] > 1000
+    print(f"{cell.name}: area {r['area_um2']} um2, seconds {r['seconds']}")

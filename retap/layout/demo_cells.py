@@ -26,14 +26,18 @@ def starved_stage(w_sw: float = 0.5, w_st: float = 1.0, l_st: float = 0.5, nf_st
 
 
 def blocks(kit, whole_line: bool = False) -> dict:
-    """Blocks `python -m retap.signoff.sky130` knows: these demos, the project's starved
-    delay stage, bias and interpolator segment, and (asked by name) the whole starved line."""
+    """Blocks `python -m retap.signoff.sky130` knows: these demos, the three delay cells' own
+    cells (stage, bias, the differential cell's tap converter and input splitter), the
+    interpolator segment, with whole_line the three 32-tap lines, and the loop's blocks."""
     from retap.cells import interp, line, starved
 
+    from retap.cells import diff, regulated
+
     cells = [inverter(), starved_stage(), resistor(), mim(), starved.stage(kit), starved.bias(kit),
-             interp.segment(kit)]
+             interp.segment(kit), diff.stage(kit), diff.bias(kit), diff.tap(kit), diff.splitter(kit),
+             regulated.stage(kit), regulated.bias(kit)]
     if whole_line:
-        cells.append(line.line(kit, starved))
+        cells += [line.line(kit, m) for m in (starved, diff, regulated)]
     out = {c.name: c for c in cells}
     # the loop's blocks and the whole core, under short names
     from retap.cells import core, pd, pump, startup
@@ -58,10 +62,22 @@ def layout_for(kit, cell: Cell, **options):
     if cell.devices and all(d.role == "mim" for d in cell.devices) and len(cell.devices) > 1:
         return core_layout.filter_layout(kit, cell)
     if any(i.cell.name == "interp_segment" for i in cell.instances):
+        if any(d.role == "res" and d.l > LONG_RES_UM for i in cell.instances for d in i.cell.devices):
+            # the regulated line's bias resistor lies in the first row: 3 um fingers keep
+            # that row's other wide devices (follower, decap) short, 14,300 um2 against 18,000
+            options = {"max_finger_w": 3.0, **options}
         return fold_line(kit, cell, **options)
     if len(cell.devices) == 1 and cell.devices[0].role in ("res", "mim"):
         return passive_layout(kit, cell)
+    if any(d.role == "res" and d.l > LONG_RES_UM for d in cell.devices):
+        # a long bias resistor standing upright sets the row's height (120 um in the regulated
+        # cell's bias: 8,900 um2); lying under the channel, with the wide devices folded to
+        # 3 um fingers, the row is 8 um tall and 1,640 um2
+        options = {"res_strip": True, "max_finger_w": 3.0, **options}
     return place_row(kit, cell, **options)
+
+
+LONG_RES_UM = 20.0
 
 
 def resistor(w: float = 0.35, l: float = 2.0) -> Cell:

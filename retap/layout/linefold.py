@@ -45,8 +45,14 @@ def tiles(cell: Cell) -> list[list]:
     """Device clusters in line order: [bias + first stage + its segment], [stage + segment]...
 
     Stage instance i (node i-1 -> node i) and segment instance i (node i -> node i+1) of
-    retap.cells.line form tile i; the last stage has no segment of its own."""
-    stages = [i for i in cell.instances if i.cell.name != "interp_segment" and i.name != "BIAS"]
+    retap.cells.line form tile i; the last stage has no segment of its own. A differential
+    line's tap converter (instance C<stage>) joins its stage's tile, its input splitter
+    (SPLIT) the first tile with the bias."""
+    names = {i.name for i in cell.instances}
+    once = ("BIAS", "SPLIT")
+    conv = {i.name for i in cell.instances if i.name[:1] == "C" and i.name[1:] in names}
+    stages = [i for i in cell.instances
+              if i.cell.name != "interp_segment" and i.name not in once and i.name not in conv]
     segs = [i for i in cell.instances if i.cell.name == "interp_segment"]
     flat = flatten(cell)
     by_prefix: dict = {}
@@ -54,12 +60,13 @@ def tiles(cell: Cell) -> list[list]:
         by_prefix.setdefault(d.name.split("_", 1)[0], []).append(d)
     out = []
     for k, st in enumerate(stages):
-        group = list(by_prefix.get(st.name, []))
+        group = list(by_prefix.get(st.name, [])) + list(by_prefix.get("C" + st.name, []))
         if k < len(segs):
             group += by_prefix.get(segs[k].name, [])
         out.append(group)
-    if "BIAS" in by_prefix:
-        out[0] = by_prefix["BIAS"] + out[0]
+    for name in reversed(once):
+        if name in by_prefix:
+            out[0] = by_prefix[name] + out[0]
     return out
 
 

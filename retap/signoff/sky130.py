@@ -113,11 +113,6 @@ def signoff(kit, block: Cell, layout=None, *, outdir=None, raise_on_fail: bool =
     return result
 
 
-def line_name(kit) -> str:
-    from retap.cells import line, starved
-    return line.line(kit, starved).name
-
-
 def main(argv=None) -> int:
     """python -m retap.signoff.sky130 BLOCK: sign off a block from retap.layout.demo_cells."""
     from retap.kits import get_kit
@@ -125,18 +120,19 @@ def main(argv=None) -> int:
 
     argv = sys.argv[1:] if argv is None else argv
     kit = get_kit("sky130")
-    names = argv or list(demo_cells.blocks(kit))
-    blocks = demo_cells.blocks(kit, whole_line=any("line" in n for n in names))
+    blocks = demo_cells.blocks(kit, whole_line=True)  # Cells only: cheap to build
+    names = argv or list(blocks)
     unknown = [n for n in names if n not in blocks]
     if unknown:
-        print(f"block: {', '.join(unknown)} unknown (allowed: {', '.join(blocks)}, "
-              f"{line_name(kit)})", file=sys.stderr)
+        print(f"block: {', '.join(unknown)} unknown (allowed: {', '.join(blocks)})", file=sys.stderr)
         return 2
     status = 0
     for n in names:
         try:
-            r = signoff(kit, blocks[n], demo_cells.layout_for(kit, blocks[n]))
-            print(f"{n}: passed, area {r['area_um2']} um2, seconds {r['seconds']}")
+            r = signoff(kit, blocks[n], demo_cells.layout_for(kit, blocks[n]), outdir=BUILD / kit.name / n)
+            print(f"{n}: passed, DRC {r['drc_errors']} (KLayout {r['klayout_drc_errors']}), LVS match, "
+                  f"PEX R {r['pex_r_count']} C {r['pex_c_count']}, area {r['area_um2']} um2, "
+                  f"seconds {r['seconds']}", flush=True)
         except RetapError as e:
             print(str(e), file=sys.stderr)
             status = max(status, e.exit_status)
