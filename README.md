@@ -82,8 +82,6 @@ to a `klayout.db` wire-RC estimate (`retap/signoff/wire_rc.py`) and says so in `
 
 ## Status (what is known to be missing)
 
-- Core area on SKY130: 20,628 µm², 3 % over the 0.02 mm² row (a test marks it as an expected
-  failure with the reason); the start-up logic dominates.
 - Sub-taps are uneven (~100/52/26/13 ps within a tap instead of 4 × 48.8 ps); an opt-in driven
   interpolator (`interp.DRIVEN`) reaches about 0.5 sub and is not yet drawn by the layout
   generators. A test marks this as an expected failure.
