@@ -111,7 +111,11 @@ def to_ngspice(text: str, kit) -> tuple[str, tuple]:
     return "\n".join(out) + "\n", ports
 
 
-def extract(kit, gds, cdl, top: str, out_dir, *, venv=None) -> PexResult:
+class ExtractionTimeout(ExtractionError):
+    """kpex ran past its time limit (its 2.5D engine grows fast with the layout's size)."""
+
+
+def extract(kit, gds, cdl, top: str, out_dir, *, venv=None, timeout: float | None = None) -> PexResult:
     out_dir = Path(out_dir).resolve()
     if out_dir.exists():
         shutil.rmtree(out_dir)
@@ -126,7 +130,11 @@ def extract(kit, gds, cdl, top: str, out_dir, *, venv=None) -> PexResult:
            "--schematic", str(Path(cdl).resolve()), "--cell", top, "--2.5D", "--mode", "RC",
            "--out-dir", str(out_dir), "--out-netlist", str(net)]
     t0 = time.monotonic()
-    proc = subprocess.run(cmd, capture_output=True, text=True, cwd=out_dir, env=env)
+    try:
+        proc = subprocess.run(cmd, capture_output=True, text=True, cwd=out_dir, env=env, timeout=timeout)
+    except subprocess.TimeoutExpired as e:
+        (out_dir / "kpex.out").write_text(str(e.stdout or "") + str(e.stderr or ""))
+        raise ExtractionTimeout(f"kpex on {top} ran past {timeout:g} s") from None
     dt = time.monotonic() - t0
     (out_dir / "kpex.out").write_text(proc.stdout + proc.stderr)
     if not net.is_file():

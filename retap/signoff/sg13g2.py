@@ -28,26 +28,45 @@ def area_um2(drawing) -> float:
     return round((x1 - x0) * (y1 - y0), 3)
 
 
-def extract(kit, gds, netlist, top: str, outdir: Path, cell=None) -> dict:
-    """klayout-pex; its absence (no Python 3.12, no network for pip) falls back to wire_rc."""
-    try:
-        p = kpex.extract(kit, gds, netlist, top, outdir / "pex")
-        return {"engine": f"klayout-pex {kpex.KPEX_VERSION} 2.5D RC", "r_count": p.r_count,
-                "c_count": p.c_count, "netlist": str(p.spice), "ports": list(p.ports),
-                "seconds": round(p.seconds, 2)}
-    except ToolMissing as e:
-        w = wire_rc.extract(kit, gds, top, outdir / "pex_wire_rc", cell)
-        w["engine"] = f"klayout.db wire RC (kpex unavailable: {e})"
-        return w
+def core_area_limit_um2() -> float:
+    """The core_area row of retap/spec/table.csv, in um2."""
+    from retap.spec import table
+    (row,) = [r for r in table.load() if r["quantity"] == "core_area"]
+    lim = table.row_limit(row, "sg13g2")
+    if row["unit"] != "mm2" or lim.op != "<=":
+        raise RetapError(f"core_area row reads {row['limit']} {row['unit']}: expected '<= x' mm2")
+    return lim.a * 1e6
+
+
+def extract(kit, gds, netlist, top: str, outdir: Path, cell=None, *, engine: str = "auto",
+            kpex_timeout: float | None = None) -> dict:
+    """klayout-pex; its absence (no Python 3.12, no network for pip) or, with ``kpex_timeout``,
+    a run past that many seconds falls back to wire_rc. ``engine="wire_rc"`` goes straight to
+    the estimate (tests that only need R and C present, in seconds)."""
+    t0 = time.monotonic()
+    why = "chosen by the caller"
+    if engine != "wire_rc":
+        try:
+            p = kpex.extract(kit, gds, netlist, top, outdir / "pex", timeout=kpex_timeout)
+            return {"engine": f"klayout-pex {kpex.KPEX_VERSION} 2.5D RC", "r_count": p.r_count,
+                    "c_count": p.c_count, "netlist": str(p.spice), "ports": list(p.ports),
+                    "seconds": round(p.seconds, 2)}
+        except (ToolMissing, kpex.ExtractionTimeout) as e:
+            why = f"kpex unavailable: {e}"
+    w = wire_rc.extract(kit, gds, top, outdir / "pex_wire_rc", cell)
+    w["engine"] = f"klayout.db wire RC ({why})"
+    w["seconds"] = round(time.monotonic() - t0, 2)
+    return w
 
 
 def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True, full_drc: bool = True,
-            rings: bool = True, layout=None) -> dict:
+            rings: bool = True, layout=None, pex: str = "auto", kpex_timeout: float | None = None) -> dict:
     """Lay out, check and extract `block`; write signoff.json and return its content.
 
     ``rings=False`` draws the devices without tap rings: a layout that must fail (tests).
     ``layout(kit, block, rings=...)`` draws it (default: the flat-cell generator); it returns
-    an object with ``write(path)`` and ``bbox()``, e.g. ``retap.layout.sg13g2_line.draw``."""
+    an object with ``write(path)`` and ``bbox()``, e.g. ``retap.layout.sg13g2_line.draw``.
+    ``pex``/``kpex_timeout``: the extraction engine, see ``extract``; signoff.json names the one used."""
     outdir = Path(outdir or BUILD / kit.name / block.name)
     outdir.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
@@ -60,7 +79,8 @@ def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True, full_d
         fd = ex.submit(klayout_ihp.run_drc, kit, gds, block.name, outdir / "drc", full=full_drc)
         fl = ex.submit(klayout_ihp.run_lvs, kit, gds, net, block.name, outdir / "lvs")
         # the wire-RC fallback reads a flat device list
-        fp = ex.submit(extract, kit, gds, net, block.name, outdir, flatten(block) if block.instances else block)
+        fp = ex.submit(extract, kit, gds, net, block.name, outdir, flatten(block) if block.instances else block,
+                       engine=pex, kpex_timeout=kpex_timeout)
         d, v, p = fd.result(), fl.result(), fp.result()
     t1 = time.monotonic()
     g = guard_ring_sg13g2.check(kit, gds, block.name)
@@ -79,6 +99,12 @@ def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True, full_d
                     "pex": p["seconds"], "guard": round(t_guard, 2)},
     }
     reasons = []
+    if block.name == "rt_core":  # the core is held against the specification's area row
+        lim = core_area_limit_um2()
+        result["area_limit_um2"] = lim
+        result["area_within_spec"] = result["area_um2"] <= lim
+        if not result["area_within_spec"]:
+            reasons.append(f"core area {result['area_um2']} um2 over the core_area row's {lim:g} um2")
     if d.errors:
         reasons.append(f"{d.errors} DRC errors ({', '.join(f'{k}: {n}' for k, n in d.by_rule.items())})")
     if not v.match:
@@ -96,18 +122,42 @@ def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True, full_d
     return result
 
 
+# row length (um) per loop block alone: about square blocks
+ROW_WIDTH = {"pd": 30.0, "pump": 90.0, "startup": 70.0}
+
+
+def loop_blocks(kit) -> dict:
+    """The loop's blocks under their short names: name -> (Cell, layout function)."""
+    from functools import partial
+
+    from retap.cells import core, pd, pump, startup
+    from retap.layout import sg13g2_core, sg13g2_rows
+
+    out = {n: (c, partial(sg13g2_rows.draw, width=ROW_WIDTH[n])) for n, c in
+           (("pd", pd.phase_detector(kit)), ("pump", pump.charge_pump(kit)), ("startup", startup.startup(kit)))}
+    out["filter"] = (core.default_filter(kit), None)
+    out["core"] = (core.core(kit), sg13g2_core.draw)
+    return out
+
+
 def main(argv=None) -> int:
     """python -m retap.signoff.sg13g2 [BLOCK...]: sign off blocks of retap.layout.sg13g2_blocks,
-    or ``lineN`` (e.g. line32): the N-tap current-starved delay line."""
+    the loop's blocks (pd, pump, startup, filter, core; written to build/sg13g2/<name>/), or
+    ``lineN`` (e.g. line32): the N-tap current-starved delay line."""
     from retap.kits import get_kit
     from retap.layout import sg13g2_blocks
 
     argv = sys.argv[1:] if argv is None else argv
     kit = get_kit("sg13g2")
     blocks = sg13g2_blocks.blocks(kit)
+    loop = ("pd", "pump", "startup", "filter", "core")
     status = 0
-    for n in argv or list(blocks):
+    for n in argv or list(blocks) + list(loop):
         layout = None
+        outdir = None
+        if n in loop:
+            blocks[n], layout = loop_blocks(kit)[n]
+            outdir = BUILD / kit.name / n
         if n.startswith("line") and n[4:].isdigit() and int(n[4:]) >= 1:
             # lineN: the starved-stage delay line with N taps, in the compact tiled layout
             from retap.cells import line, starved
@@ -116,10 +166,11 @@ def main(argv=None) -> int:
             blocks[n] = line.line(kit, starved, n_taps=int(n[4:]))
             layout = sg13g2_line.draw
         if n not in blocks:
-            print(f"block: {n!r} unknown (allowed: {', '.join(blocks)}, lineN)", file=sys.stderr)
+            print(f"block: {n!r} unknown (allowed: {', '.join(list(blocks) + [b for b in loop if b not in blocks])}, "
+                  "lineN)", file=sys.stderr)
             return 2
         try:
-            r = signoff(kit, blocks[n], layout=layout)
+            r = signoff(kit, blocks[n], layout=layout, outdir=outdir)
             print(f"{n}: passed, area {r['area_um2']} um2, R {r['pex_r_count']}, C {r['pex_c_count']}, "
                   f"seconds {r['seconds']}")
         except RetapError as e:

@@ -1,0 +1,231 @@
+"""SG13G2 loop blocks (phase detector, charge pump, start-up logic) and the whole core, laid out
+from their Cells (retap.layout.sg13g2_rows, retap.layout.sg13g2_core) and signed off with the
+kit's decks.
+
+Without tools: the layouts follow their Cells (pins, one gate per finger), are reproducible,
+carry guard rings that the check sees, and the core's drawn box is within the core_area row.
+With the decks (one module fixture, about 2.5 min on two idle cores): the three blocks sign off
+on the full DRC deck, LVS and the wire-RC extraction (klayout-pex takes minutes a block: the
+`signoff` command runs it; its numbers are in the report), and planted faults are caught: a
+Metal1 shape moved within M1_b of the guard ring -> DRC, the pump's vctrl track cut -> LVS.
+The core's sign-off (full DRC, LVS, kpex) and its open pump-to-filter fault are the slow form.
+"""
+from __future__ import annotations
+
+import json
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import gdstk
+import klayout.db as kdb
+import pytest
+
+from retap.cells import core, pd, pump, startup
+from retap.kits import get_kit
+from retap.layout import sg13g2_core, sg13g2_rows
+from retap.signoff import cdl, guard_ring_sg13g2, klayout_ihp
+from retap.signoff import sg13g2 as flow
+
+KIT = get_kit("sg13g2")
+BLOCKS = {"pd": pd.phase_detector, "pump": pump.charge_pump, "startup": startup.startup}
+
+
+def _layout(name, **kw):
+    return sg13g2_rows.draw(KIT, BLOCKS[name](KIT), width=flow.ROW_WIDTH[name], **kw)
+
+
+def _gate_count(gds):
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    act = kdb.Region(top.begin_shapes_rec(ly.layer(*KIT.layers["activ"])))
+    poly = kdb.Region(top.begin_shapes_rec(ly.layer(*KIT.layers["gatpoly"])))
+    return (act & poly).merged().count()
+
+
+@pytest.mark.parametrize("name", list(BLOCKS))
+def test_block_layout_follows_the_cell(tmp_path, name):
+    cell = BLOCKS[name](KIT)
+    gds = _layout(name).write(tmp_path / f"{name}.gds")
+    lib = gdstk.read_gds(str(gds))
+    (top,) = lib.top_level()
+    assert {lb.text for lb in top.labels} == set(cell.pins)
+    fingers = sum(len(u) for u in sg13g2_rows.units_of(cell))
+    assert _gate_count(gds) == fingers
+    assert guard_ring_sg13g2.check(KIT, gds, cell.name) == []
+    assert guard_ring_sg13g2.enclosing(KIT, gds, cell.name) == []
+
+
+def test_layout_is_reproducible(tmp_path):
+    a = _layout("startup").write(tmp_path / "a.gds")
+    b = _layout("startup").write(tmp_path / "b.gds")
+    assert a.read_bytes()[100:] == b.read_bytes()[100:]  # past the header's time stamp
+
+
+def test_open_rings_are_flagged(tmp_path):
+    cell = BLOCKS["pd"](KIT)
+    gds = _layout("pd", rings=False).write(tmp_path / "open.gds")
+    problems = guard_ring_sg13g2.check(KIT, gds, cell.name)
+    assert len(problems) == _gate_count(gds)
+    assert guard_ring_sg13g2.enclosing(KIT, gds, cell.name)
+
+
+def test_core_layout_fits_the_area_row(tmp_path):
+    cell = core.core(KIT)
+    L = sg13g2_core.draw(KIT, cell)
+    gds = L.write(tmp_path / "core.gds")
+    (top,) = gdstk.read_gds(str(gds)).top_level()
+    (x0, y0), (x1, y1) = top.bounding_box()
+    area = (x1 - x0) * (y1 - y0)
+    print(f"\nSG13G2 core {x1 - x0:.1f} x {y1 - y0:.1f} um = {area:.0f} um2 "
+          f"(limit {flow.core_area_limit_um2():.0f}); {L.info['pairs']} row pairs, {L.info['trunks']} trunks")
+    assert abs(area - L.area_um2) < 1.0
+    assert area <= flow.core_area_limit_um2()
+    assert {lb.text for lb in top.labels} >= set(cell.pins)
+    assert guard_ring_sg13g2.check(KIT, gds, cell.name) == []
+    assert guard_ring_sg13g2.enclosing(KIT, gds, cell.name) == []
+
+
+# ---- with the kit's decks ----------------------------------------------------------------------
+
+def _tools():
+    try:
+        klayout_ihp.python_exe()
+        KIT.root()
+    except Exception as e:
+        pytest.skip(f"SG13G2 sign-off tools unavailable: {e}")
+
+
+def _edit(gds, out, fn):
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    fn(ly, ly.top_cell())
+    ly.write(str(out))
+    return out
+
+
+def _spacing_cut(gds, out):
+    """A Metal1 bar 0.1 um (M1_b is 0.18) right of the guard ring's outer edge."""
+    def fn(ly, top):
+        (x0, y0, x1, y1) = [v * ly.dbu for v in (lambda b: (b.left, b.bottom, b.right, b.top))(top.bbox())]
+        ym = (y0 + y1) / 2
+        top.shapes(ly.layer(*KIT.layers["metal1"])).insert(
+            kdb.Box(*[round(v / ly.dbu) for v in (x1 + 0.1, ym - 0.5, x1 + 0.4, ym + 0.5)]))
+    return _edit(gds, out, fn)
+
+
+def _cut_track(gds, out, L, net):
+    """Cut ``net``'s Metal3 track between two of its stubs in the pair where it has most."""
+    best = None
+    for pr in L.pairs:
+        if net not in pr.track_y:
+            continue
+        xs = sorted(x for row in (pr.n, pr.p) for u in row.units
+                    for t, x in ((u.nets[2], u.xs), (u.nets[0], u.xd), (u.nets[1], u.xg))
+                    if t == net and not (x != u.xg and net == row.ring_net))
+        if len(xs) >= 2 and (best is None or len(xs) > len(best[1])):
+            best = (pr.track_y[net], xs)
+    assert best, f"{net} has no track with two stubs"
+    y, xs = best
+    xc = (xs[0] + xs[1]) / 2
+
+    def fn(ly, top):
+        li = ly.layer(*KIT.layers["metal3"])
+        reg = kdb.Region(top.shapes(li)) - kdb.Region(kdb.Box(*[round(v / ly.dbu) for v in
+                                                                  (xc - 0.1, y - 0.3, xc + 0.1, y + 0.3)]))
+        top.shapes(li).clear()
+        top.shapes(li).insert(reg)
+    return _edit(gds, out, fn)
+
+
+TIMES = {}
+
+
+def _timed(name, fn, *a, **kw):
+    t0 = time.monotonic()
+    try:
+        return fn(*a, **kw)
+    finally:
+        TIMES[name] = round(time.monotonic() - t0, 1)
+
+
+@pytest.fixture(scope="module")
+def signed(tmp_path_factory):
+    _tools()
+    d = tmp_path_factory.mktemp("sg13g2_loop")
+    out = {"dir": d}
+    for name in BLOCKS:  # one block at a time: each runs DRC and LVS side by side
+        layout = lambda kit, cell, rings=True, name=name: _layout(name, rings=rings)  # noqa: E731
+        out[name] = _timed(f"signoff {name}", flow.signoff, KIT, BLOCKS[name](KIT), outdir=d / name,
+                           raise_on_fail=False, layout=layout, pex="wire_rc")
+    pump_cell = BLOCKS["pump"](KIT)
+    L = _layout("pump")
+    good = L.write(d / "pump_ref.gds")
+    opened = _cut_track(good, d / "pump_open.gds", L, "vctrl")
+    cut = _spacing_cut(out["pd"]["gds"], d / "pd_cut.gds")
+    with ThreadPoolExecutor(2) as ex:
+        # the spacing fault needs only the main rules (M1.b is one): the quick run
+        fd = ex.submit(_timed, "drc spacing fault", klayout_ihp.run_drc, KIT, cut, "rt_pd", d / "f_drc", full=False)
+        fl = ex.submit(_timed, "lvs open fault", klayout_ihp.run_lvs, KIT, opened,
+                       cdl.write(KIT, pump_cell, d / "pump.cdl"), pump_cell.name, d / "f_lvs")
+        out["drc_fault"], out["lvs_fault"] = fd.result(), fl.result()
+    print("\nSG13G2 loop-block step times (s):", json.dumps(TIMES),
+          {n: out[n]["seconds"] for n in BLOCKS})
+    return out
+
+
+@pytest.mark.parametrize("name", list(BLOCKS))
+def test_block_signs_off(signed, name):
+    r = signed[name]
+    print(f"\n{name}: area {r['area_um2']} um2, R {r['pex_r_count']}, C {r['pex_c_count']}, steps {r['seconds']}")
+    assert r["drc_rules"] == "full"
+    assert r["drc_errors"] == 0, r["drc_by_rule"]
+    assert r["lvs_match"], r["lvs_outcome"]
+    assert r["pex_r_count"] > 0 and r["pex_c_count"] > 0
+    assert r["guard_ring"], r["guard_ring_problems"]
+    assert r["passed"] and not r["failures"]
+    on_disk = json.loads((signed["dir"] / name / "signoff.json").read_text())
+    for key in ("drc_errors", "lvs_match", "pex_r_count", "pex_c_count", "area_um2"):
+        assert on_disk[key] == r[key]
+
+
+def test_spacing_cut_fails_drc(signed):
+    d = signed["drc_fault"]
+    assert d.errors > 0 and "M1.b" in d.by_rule, d.by_rule
+
+
+def test_opened_net_fails_lvs(signed):
+    v = signed["lvs_fault"]
+    assert not v.match and "FAIL" in v.outcome
+
+
+@pytest.mark.slow
+def test_core_signs_off_within_the_area_row(tmp_path):
+    """The whole core: full DRC deck, LVS, klayout-pex (wire-RC estimate if kpex runs past
+    20 min), the area row; then the filter's top plate cut off vctrl (pump-to-filter open)
+    must fail LVS."""
+    _tools()
+    cell = core.core(KIT)
+    t0 = time.monotonic()
+    r = flow.signoff(KIT, cell, outdir=tmp_path / "core", raise_on_fail=False, layout=sg13g2_core.draw,
+                     kpex_timeout=1200)
+    print(f"\ncore sign-off {time.monotonic() - t0:.0f} s, steps {r['seconds']}, area {r['area_um2']} um2 "
+          f"(limit {r['area_limit_um2']:.0f}), R {r['pex_r_count']}, C {r['pex_c_count']} ({r['pex_engine']})")
+    assert r["drc_errors"] == 0, r["drc_by_rule"]
+    assert r["lvs_match"], r["lvs_outcome"]
+    assert r["pex_r_count"] > 0 and r["pex_c_count"] > 0
+    assert r["guard_ring"], r["guard_ring_problems"]
+    assert r["area_within_spec"] and r["area_um2"] <= flow.core_area_limit_um2()
+    assert r["passed"]
+    L = sg13g2_core.draw(KIT, cell)
+    x, y = L.info["island_via4"]
+
+    def fn(ly, top):
+        li = ly.layer(*KIT.layers["via4"])
+        reg = kdb.Region(top.shapes(li)) - kdb.Region(kdb.Box(*[round(v / ly.dbu) for v in
+                                                                  (x - 0.3, y - 0.3, x + 0.3, y + 0.3)]))
+        top.shapes(li).clear()
+        top.shapes(li).insert(reg)
+    opened = _edit(r["gds"], tmp_path / "core_open.gds", fn)
+    v = klayout_ihp.run_lvs(KIT, opened, r["cdl"], cell.name, tmp_path / "f_lvs")
+    assert not v.match and "FAIL" in v.outcome
