@@ -83,3 +83,18 @@ def test_code_density_uniform_and_faulty():
     bad = code_density(edges(bad_taps, t_ref_s=T), T, hits=200_000)
     assert bad["dnl_max_lsb"] > 0.8
     assert tap_dnl_rms_worst([bad_taps] * 8) > 0.3 > tap_dnl_rms_worst([np.full(32, T / 32)] * 8)
+
+
+def test_measured_pump_curve_replaces_the_constant_currents():
+    """A pump curve (retap.benches.core_bench.pump_curve) that is flat gives the constant-current
+    loop; one whose acquisition current falls with vctrl slows the ramp accordingly."""
+    p, _ = params()
+    flat = lambda v, grow, acq: (-1 if grow else 1) * (p.icp_acq_a if acq else p.icp_a)  # noqa: E731
+    a = simulate(LINE, p, cycles=3000)
+    q, _ = params(pump_curve=flat)
+    b = simulate(LINE, q, cycles=3000)
+    assert np.allclose(a.vctrl_v, b.vctrl_v)
+    weak = lambda v, grow, acq: 0.5 * flat(v, grow, acq)  # noqa: E731
+    w, _ = params(pump_curve=weak)
+    fw = simulate(LINE, w, cycles=6000).figures
+    assert fw["locked"] and fw["lock_time_s"] == pytest.approx(2 * a.figures["lock_time_s"], rel=0.1)

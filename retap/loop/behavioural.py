@@ -71,6 +71,10 @@ class LoopParams:
     edge_noise_s: float = 0.0  # rms noise on the sampled time difference
     pump_open: bool = False  # planted fault: pump-to-filter net opened
     seed: int = 1
+    # Measured pump (optional): pump_curve(v, grow, acquisition) -> mean current into the
+    # filter over a cycle, A, signed (+ charges vctrl), from the pump's own characterisation
+    # (retap.benches.core_bench.calibrated_loop). Replaces icp_a/icp_acq_a when given.
+    pump_curve: object = None
 
 
 @dataclass
@@ -115,9 +119,12 @@ def simulate(line: LineModel, p: LoopParams, *, cycles: int, periods=None, v_sta
             grow = early
             if phase == 1 and not early:
                 phase = 2  # first reversal: the lock point is crossed, drop to the fine pump
-        icp = p.icp_acq_a if phase < 2 else p.icp_a
-        # growing the delay means pulling vctrl down (dn current), shrinking it pushing up
-        i = -icp * p.icp_dn_scale if grow else icp * p.icp_up_scale
+        if p.pump_curve is not None:
+            i = p.pump_curve(v, grow, phase < 2) * (p.icp_dn_scale if grow else p.icp_up_scale)
+        else:
+            icp = p.icp_acq_a if phase < 2 else p.icp_a
+            # growing the delay means pulling vctrl down (dn current), shrinking it pushing up
+            i = -icp * p.icp_dn_scale if grow else icp * p.icp_up_scale
         dv = 0.0 if p.pump_open else i * per[n] / p.c_filter_f
         if p.c_switch_f and not p.charge_sharing_control and not p.pump_open:
             # the switch node rests at a rail and is dumped onto the filter when it closes

@@ -1,0 +1,276 @@
+"""Closed-loop benches of the whole core at transistor level (schematic netlist), the
+behavioural loop validated against them, and planted faults applied to the generated netlist.
+
+Cost (see `make bench-speed`): the core simulates at a few ns of reference time per wall
+second (SKY130, loaded machine), so a 20 us lock at the real filter is out of reach of a
+test. The cold-start validation therefore runs at a small filter (0.5 pF: the same circuit
+with a faster loop, lock in ~140 cycles) and holds the behavioural loop, calibrated from the
+line's and the pump's characterisation only, to within 5 % of lock time and tap delay there.
+Benches of the locked loop start from vctrl pre-charged to the characterised lock point with
+the sequencer preset to 'locked' (.ic, no reset), and say so in their figures.
+Everything that runs ngspice on the core is marked slow; the default run checks the fault
+transforms and the trace reader.
+"""
+from __future__ import annotations
+
+import json
+import re
+import shutil
+import struct
+
+import numpy as np
+import pytest
+
+from retap.benches import core_bench as cb
+from retap.cells.base import netlist
+from retap.kits import get_kit
+from retap.loop import jitter_pp
+
+KITS = ("sky130", "sg13g2")
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+C_SMALL = 0.5e-12  # short-form filter of the cold start (see the module docstring)
+
+
+# -- fast: netlist transforms of the planted faults and the trace reader ----------------------
+def _filter_c_units(text: str) -> float:
+    a, b = cb._subckt_span(text, "rt_filter")
+    tot = 0.0
+    for ln in text[a:b].splitlines()[1:]:
+        w = float(re.search(r"\b[wW]=([0-9.]+)", ln).group(1))
+        l_ = float(re.search(r"\b[lL]=([0-9.]+)", ln).group(1))
+        tot += w * l_
+    return tot
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_fault_transforms_change_only_their_target(kit_name):
+    kit = get_kit(kit_name)
+    text = netlist(kit, cb.core_cell(kit))
+    half = cb.halve_filter(text)
+    assert _filter_c_units(half) == pytest.approx(_filter_c_units(text) / 2, rel=1e-6)
+    assert len(half.splitlines()) == len(text.splitlines())
+
+    up = cb.double_up_current(text)
+    diff = [(a, b) for a, b in zip(text.splitlines(), up.splitlines()) if a != b]
+    assert len(diff) == 1 and diff[0][0].split()[0] == "XMPS"
+    wa = float(re.search(r"\b[wW]=([0-9.]+)", diff[0][0]).group(1))
+    wb = float(re.search(r"\b[wW]=([0-9.]+)", diff[0][1]).group(1))
+    assert wb == pytest.approx(2 * wa)
+
+    op = cb.open_pump_output(text)
+    xcp = [ln for ln in op.splitlines() if ln.startswith("XCP ")]
+    assert xcp[0].split()[1] == "vctrl_open"
+    # the filter, the line and the sequencer still share vctrl: only the pump is cut off
+    core_body = op[slice(*cb._subckt_span(op, "rt_core"))]
+    assert sum(" vctrl " in f" {ln} " for ln in core_body.splitlines()[1:]) == 3
+
+
+def _write_raw(path, names, rows):
+    head = ("Title: t\nDate: x\nPlotname: Transient Analysis\nFlags: real\n"
+            f"No. Variables: {len(names)}\nNo. Points: {len(rows)}\nVariables:\n"
+            + "".join(f"\t{i}\t{n}\t{'time' if i == 0 else 'voltage'}\n" for i, n in enumerate(names)) + "Binary:\n")
+    with open(path, "wb") as f:
+        f.write(head.encode())
+        for r in rows:
+            f.write(struct.pack(f"<{len(r)}d", *r))
+
+
+def test_raw_reader_and_edge_crossings(tmp_path):
+    t = np.linspace(0, 10e-9, 1001)
+    ref = np.where((t % 2e-9) < 1e-9, 1.0, 0.0)
+    out = np.clip((t - 0.3e-9) % 2e-9 / 0.1e-9, 0, 1)  # ramps from 0.3 ns each 2 ns
+    _write_raw(tmp_path / "x.raw", ["time", "v(ref)", "v(xcore.lout)"], list(zip(t, ref, out)))
+    w = cb.read_raw(tmp_path / "x.raw")
+    assert set(w) == {"time", "ref", "xcore.lout"}
+    x = cb._crossings(w["time"], w["xcore.lout"], 0.5)
+    assert np.allclose(x, 0.35e-9 + 2e-9 * np.arange(x.size), atol=1e-13)
+
+
+# -- slow: transistor-level runs ----------------------------------------------------------
+@pytest.fixture(scope="module")
+def calib(tmp_path_factory):
+    """Per kit, at tt: the line's characterisation and the pump's DC currents (no closed loop)."""
+    from retap.benches import pump_bench as pb
+    from retap.benches.characterize import characterize
+    out = {}
+
+    def get(kit_name):
+        if kit_name not in out:
+            kit = get_kit(kit_name)
+            ch = characterize(kit_name, "starved", corners="typical", seeds=0, plots=False, quiet=True,
+                              out_dir=tmp_path_factory.mktemp(f"char_{kit_name}"))
+            pdc = pb.dc_currents(kit, kit.typical(), name="pump_dc_core")
+            out[kit_name] = (ch["corners"][kit.typical().name], pdc)
+        return out[kit_name]
+    return get
+
+
+def _band(ch, pdc, c):
+    # lock band: the table's 10 ps, or three fine pump steps where a small filter dithers wider
+    return max(10e-12, 3 * cb.fine_step_s(ch, pdc, c))
+
+
+def _record(kit_name, figures):
+    """Merge figures into build/<kit>/core_bench/results.json (the checker's format)."""
+    p = cb.runner.BUILD / kit_name / "core_bench" / "results.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    data = json.loads(p.read_text()) if p.is_file() else {"kit": kit_name, "cell": "starved", "figures": []}
+    keys = {(f["quantity"], f["corner"], f.get("source")) for f in figures}
+    data["figures"] = [f for f in data["figures"] if (f["quantity"], f["corner"], f.get("source")) not in keys]
+    data["figures"] += figures
+    tmp = p.with_suffix(".tmp")
+    tmp.write_text(json.dumps(data, indent=1))
+    tmp.replace(p)
+    return p
+
+
+@pytest.mark.slow
+@needs_ngspice
+@pytest.mark.parametrize("kit_name", KITS)
+def test_cold_start_locks_and_behavioural_loop_agrees(kit_name, calib):
+    kit = get_kit(kit_name)
+    ch, pdc = calib(kit_name)
+    out = cb.cold_start(kit, kit.typical(), cycles=220, c_filter_f=C_SMALL, settle_window=48,
+                        tstep="50p", options="reltol=1e-3 method=gear")
+    f = out["figures"]
+    band = _band(ch, pdc, f["c_filter_f"])
+    tr = cb.lock_figures(out["run"], settle_window=48, lock_band_s=band)
+    beh = cb.behavioural_lock(ch, pdc, f["c_filter_f"], cycles=out["run"].n, settle_window=48, lock_band_s=band)
+    print(f"{kit_name} cold start (C {f['c_filter_f'] * 1e12:.2f} pF, band {band * 1e12:.0f} ps): "
+          f"transistor lock {tr['lock_time_s'] * 1e6:.3f} us tap {tr['tap_delay_s'] * 1e12:.2f} ps "
+          f"flag at {tr['flag_rise_s'] * 1e6:.3f} us; behavioural lock {beh['lock_time_s'] * 1e6:.3f} us "
+          f"tap {beh['tap_delay_s'] * 1e12:.2f} ps; wall {f['wall_s']:.0f} s ({f['speed_ns_per_s']:.2f} ns/s)")
+    assert tr["locked"], tr
+    assert beh["locked"]
+    assert tr["lock_time_s"] == pytest.approx(beh["lock_time_s"], rel=0.05)
+    assert tr["tap_delay_s"] == pytest.approx(beh["tap_delay_s"], rel=0.05)
+    corner = f"{kit.typical().name} (C {f['c_filter_f'] * 1e12:.2f} pF)"
+    sch = {"corner": corner, "source": "schematic"}
+    _record(kit_name, [
+        {"quantity": "tap_delay", "value": tr["tap_delay_s"] * 1e12, **sch,
+         "note": "mean (lout - t0)/32 over the last 48 locked cycles of a cold start"},
+        {"quantity": "current", "value": f["i_supply_a"] * 1e3, **sch,
+         "note": "whole core from reset release (line, detector, sequencer, pump)"},
+    ])
+
+
+@pytest.mark.slow
+@needs_ngspice
+@pytest.mark.parametrize("kit_name", KITS)
+def test_behavioural_lock_time_at_the_real_filter(kit_name, calib):
+    """The validated behavioural loop at the real filter: the lock-time figure of the table."""
+    kit = get_kit(kit_name)
+    ch, pdc = calib(kit_name)
+    c = cb.filter_c(cb.core_cell(kit))
+    beh = cb.behavioural_lock(ch, pdc, c, cycles=int(40e-6 / cb.T_REF_S), settle_window=256, lock_band_s=10e-12)
+    assert beh["locked"]
+    _record(kit_name, [{"quantity": "lock_time", "corner": kit.typical().name, "value": beh["lock_time_s"] * 1e6,
+                        "source": "behavioural", "note": "calibrated from characterisation; validated against the "
+                        "transistor-level cold start at 0.5 pF (test_cold_start_locks_and_behavioural_loop_agrees)"}])
+
+
+@pytest.mark.slow
+@needs_ngspice
+@pytest.mark.parametrize("kit_name", ["sky130"])
+def test_supply_step_and_tracking_jitter_on_the_locked_loop(kit_name, calib):
+    kit = get_kit(kit_name)
+    ch, pdc = calib(kit_name)
+    r = cb.supply_step(kit, kit.typical(), ch, cycles_before=34, cycles_after=60, settle=6)
+    b = r["before"]
+    c = r["c_filter_f"]
+    line, p = cb.calibrated_loop(ch, pdc, c)
+    v = cb.lock_vctrl(ch)
+    jf = jitter_pp(cb.T_REF_S, p.icp_a, c, line.kvcdl(v, 5e-3))
+    print(f"{kit_name} locked (pre-charged to {r['precharged_v']:.4f} V): static phase error "
+          f"{b['phase_error_mean_s'] * 1e12:.2f} ps, tracking jitter pp {b['jitter_pp_s'] * 1e12:.2f} ps "
+          f"(Jpp formula {jf * 1e12:.2f} ps), supply step {r['dv_v'] * 1e3:.0f} mV: peak "
+          f"{r['peak_delay_disturbance_s'] * 1e12:.1f} ps, recovery {r['recovery_time_s'] * 1e9:.0f} ns; "
+          f"wall {r['wall_s']:.0f} s")
+    assert b["static_phase_error_s"] <= 10e-12
+    assert r["recovered"]
+    corner = f"{kit.typical().name} (pre-charged, {b['cycles']} cycles)"
+    sch = {"corner": corner, "source": "schematic"}
+    _record(kit_name, [
+        {"quantity": "static_phase_error", "value": b["static_phase_error_s"] * 1e12, **sch},
+        {"quantity": "tracking_jitter_pp", "value": b["jitter_pp_s"] * 1e12, **sch,
+         "note": f"no trnoise; Jpp = 4 Kvcdl Icp T / C = {jf * 1e12:.2f} ps"},
+    ])
+
+
+@pytest.mark.slow
+@needs_ngspice
+@pytest.mark.parametrize("kit_name", KITS)
+def test_period_step_inside_relocks_outside_reports_lost(kit_name, calib):
+    kit = get_kit(kit_name)
+    ch, pdc = calib(kit_name)
+    band = _band(ch, pdc, C_SMALL)
+    fast = dict(tstep="50p", options="reltol=1e-3 method=gear", c_filter_f=C_SMALL)
+    inside = cb.period_step(kit, kit.typical(), ch, 1.25, cycles_before=6, cycles_after=90, band_s=band, **fast)
+    outside = cb.period_step(kit, kit.typical(), ch, 0.6, cycles_before=6, cycles_after=50, band_s=band, **fast)
+    for s in (inside, outside):
+        print(f"{kit_name} period step x{s['ratio']}: relocked {s['relocked']}, lost flag {s['lost_flag']}, "
+              f"final error {s['final_error_s'] * 1e12:.1f} ps, wall {s['wall_s']:.0f} s")
+    assert inside["relocked"]
+    assert outside["lost_flag"] and not outside["relocked"]
+    _record(kit_name, [{"quantity": "period_step_relock", "corner": f"{kit.typical().name} (C 0.5 pF, x1.25, x0.6)",
+                        "value": bool(inside["relocked"] and outside["lost_flag"] and not outside["relocked"]),
+                        "source": "schematic"}])
+
+
+# -- planted faults -----------------------------------------------------------------------
+def spe_check(w: dict, *, limit_s: float = 10e-12, balance: float = 0.1) -> bool:
+    """The static-phase-error check: |mean error| within the limit and the detector's decisions
+    balanced (hand analysis section 4: a pump imbalance skews the up/down pattern more than
+    it moves the mean phase, so the check holds both)."""
+    return w["static_phase_error_s"] <= limit_s and abs(w["early_fraction"] - 0.5) <= balance
+
+
+@pytest.mark.slow
+@needs_ngspice
+@pytest.mark.parametrize("kit_name", ["sky130"])
+def test_fault_pump_up_doubled_fails_the_static_phase_error_check(kit_name, calib):
+    kit = get_kit(kit_name)
+    ch, _ = calib(kit_name)
+    res = {}
+    for label, tf in (("healthy", None), ("up x2", cb.double_up_current)):
+        r = cb.run(kit, kit.typical(), cycles=70, ic_vctrl=cb.lock_vctrl(ch), transform=tf,
+                   name=f"core_fault_up_{'x2' if tf else 'ok'}", tstep="50p", options="reltol=1e-3 method=gear")
+        res[label] = cb.locked_window(r, 30, r.n)
+        print(kit_name, label, res[label])
+    assert spe_check(res["healthy"])
+    assert not spe_check(res["up x2"])
+
+
+@pytest.mark.slow
+@needs_ngspice
+@pytest.mark.parametrize("kit_name", ["sky130"])
+def test_fault_pump_output_open_reports_no_lock(kit_name):
+    kit = get_kit(kit_name)
+    out = cb.cold_start(kit, kit.typical(), cycles=220, c_filter_f=C_SMALL, settle_window=48,
+                        transform=cb.open_pump_output, name="core_fault_open", tstep="50p",
+                        options="reltol=1e-3 method=gear")
+    f = out["figures"]
+    print(kit_name, "pump open:", {k: f[k] for k in ("locked", "locked_flag", "band_locked", "vctrl_v")})
+    assert not f["locked"] and not f["locked_flag"]
+
+
+@pytest.mark.slow
+@needs_ngspice
+@pytest.mark.parametrize("kit_name", KITS)
+def test_fault_filter_halved_doubles_jitter_in_the_calibrated_loop(kit_name, calib):
+    """Behavioural loop calibrated from characterisation (a transistor-level pair at the real
+    filter would take hours): jitter ratio between 1.6 and 2.4."""
+    from retap.loop.behavioural import simulate
+    kit = get_kit(kit_name)
+    ch, pdc = calib(kit_name)
+    text = netlist(kit, cb.core_cell(kit))
+    c = cb.filter_c(cb.core_cell(kit))
+    c_half = c * _filter_c_units(cb.halve_filter(text)) / _filter_c_units(text)
+    j = {}
+    for cc in (c, c_half):
+        line, p = cb.calibrated_loop(ch, pdc, cc)
+        tr = simulate(line, p, cycles=30000, v_start=cb.lock_vctrl(ch) + 2e-3)
+        j[cc] = tr.figures["jitter_pp_s"]
+    ratio = j[c_half] / j[c]
+    print(kit_name, f"jitter {j[c] * 1e12:.2f} -> {j[c_half] * 1e12:.2f} ps, ratio {ratio:.2f}")
+    assert 1.6 <= ratio <= 2.4
