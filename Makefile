@@ -42,3 +42,7 @@ signoff: $(STAMP) ## DRC, LVS and extraction of every block: KIT=sky130|sg13g2 [
 
 clean: ## remove generated files (build/), keep the venv
 	rm -rf build
+
+.PHONY: handover
+handover: $(STAMP) ## LEF, symbol, Verilog-A model of the core (datasheet with RESULTS=file): KIT=sky130|sg13g2
+	$(PY) -m retap handover --kit $(KIT) $(if $(RESULTS),--results $(RESULTS),)
