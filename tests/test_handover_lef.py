@@ -119,3 +119,26 @@ def test_sg13g2_block_abstract(tmp_path):
     assert lef.check(kit, path, gds, dw.cell.name, cell.pins) == []
     lib = gdstk.read_gds(str(gds))
     assert lib.top_level()[0].name == dw.cell.name
+
+
+def test_sg13g2_core_abstract(tmp_path):
+    """The SG13G2 core (retap/layout/sg13g2_core.py) labels its drawn metal, with no pin-purpose
+    shapes: the port is the metal under each label, and the check holds it to that."""
+    from retap.layout import sg13g2_core
+    kit = get_kit("sg13g2")
+    cell = core(kit)
+    lay = sg13g2_core.draw(kit, cell)
+    gds = lay.write(tmp_path / "rt_core.gds")
+    a = lef.abstract(kit, lay.drawing.cell, cell.pins)
+    path = lef.write(a, tmp_path / "rt_core.lef")
+    assert set(a.pins) == set(cell.pins)
+    assert lef.check(kit, path, gds, "rt_core", cell.pins) == []
+    # a port shape moved off its metal is caught
+    text = path.read_text()
+    s = text.index("  PIN rstb")
+    r = text.index(" RECT ", s) + 1
+    e = text.index(";", r)
+    x0, y0, x1, y1 = map(float, text[r + 4:e].split())
+    (tmp_path / "m.lef").write_text(text[:r] + f"RECT {x0 + 0.5:.3f} {y0:.3f} {x1 + 0.5:.3f} {y1:.3f} " + text[e:])
+    probs = lef.check(kit, tmp_path / "m.lef", gds, "rt_core", cell.pins)
+    assert any(p.startswith("pin rstb") for p in probs), probs

@@ -26,23 +26,13 @@ TOOLS = {"lef": None, "symbol": "xschem", "veriloga": "openvaf", "datasheet": No
 
 
 def core_layout(kit, cell):
-    """(gdstk cell to abstract, what it is). SKY130: the whole core (retap/layout/core.py).
-    SG13G2: the core layout when a generator for it exists, else the line, said so."""
+    """(gdstk cell to abstract, its pins, what it is): the whole core from the kit's layout
+    generator (retap/layout/core.py on SKY130, retap/layout/sg13g2_core.py on SG13G2)."""
     if kit.name == "sky130":
         from retap.layout.core import core_layout as draw
-        lay = draw(kit, cell)
-        return lay.drawing.cell, cell.pins, "core"
-    try:
-        from retap.layout import sg13g2_core  # noqa: F401  (written by another concern)
-        lay = sg13g2_core.core_layout(kit, cell)
-        top = getattr(lay, "drawing", None) or getattr(lay, "top", None)
-        return getattr(top, "cell", top), cell.pins, "core"
-    except (ImportError, AttributeError):
-        from retap.cells import line, starved
-        from retap.layout import sg13g2_line
-        ln = line.line(kit, starved)
-        lay = sg13g2_line.draw(kit, ln)
-        return lay.top.cell, ln.pins, "line (no SG13G2 core layout generator yet)"
+    else:
+        from retap.layout.sg13g2_core import draw
+    return draw(kit, cell).drawing.cell, cell.pins, "core"
 
 
 def _write_gds(gcell, path: Path) -> Path:

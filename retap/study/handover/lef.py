@@ -6,7 +6,8 @@ What the abstract says:
   the GDS frame and ORIGIN shifts it so the box's lower-left is the placement point (LEF 5.8
   reference, MACRO ORIGIN), so the GDS (FOREIGN at 0 0) and the abstract line up unchanged.
 - PIN: each pin of the Cell, found by its label on a pin or label layer of a routing metal;
-  its port shapes are the pin-purpose shapes of that metal that hold the label point.
+  its port shapes are the pin-purpose shapes of that metal that hold the label point, or,
+  where there are none (SG13G2 labels the drawn metal), the drawn metal shape under it.
   A pin without a label is an error, never a silently missing pin.
 - OBS per routing metal: the drawn metal minus the pin shapes. A layer whose merged metal
   breaks into more than MAX_EXACT_RECTS rectangles is covered whole instead (its bounding box
@@ -93,6 +94,27 @@ def _poly_points(poly: kdb.Polygon) -> list[tuple]:
     return [(round(p.x * DBU, 3), round(p.y * DBU, 3)) for p in poly.each_point_hull()]
 
 
+class _Ports:
+    """Where a label's pin lies: the pin-purpose shapes of its metal under the label (SKY130
+    draws them), else the drawn metal under it (SG13G2 labels the metal itself)."""
+
+    def __init__(self, kit, cell):
+        self.kit, self.cell, self.cache = kit, cell, {}
+
+    def _reg(self, name):
+        if name not in self.cache:
+            self.cache[name] = _region(_shapes(self.cell, self.kit, name))
+        return self.cache[name]
+
+    def at(self, metal: str, x: float, y: float) -> tuple[kdb.Region, str]:
+        xi, yi = round(x / DBU), round(y / DBU)
+        probe = kdb.Region(kdb.Box(xi - 1, yi - 1, xi + 1, yi + 1))
+        hit = self._reg(metal + "_pin").interacting(probe)
+        if not hit.is_empty():
+            return hit, "pin"
+        return self._reg(metal).interacting(probe), "metal"
+
+
 def abstract(kit, cell: gdstk.Cell, pin_names, *, name: str | None = None,
              max_exact_rects: int = MAX_EXACT_RECTS) -> Abstract:
     pin_names = list(pin_names)
@@ -102,26 +124,25 @@ def abstract(kit, cell: gdstk.Cell, pin_names, *, name: str | None = None,
     bbox = (round(bb[0][0], 3), round(bb[0][1], 3), round(bb[1][0], 3), round(bb[1][1], 3))
     lab_metal = _label_metal(kit)
     lef = LEF_NAMES[kit.name]
-    pin_region = {m: _region(_shapes(cell, kit, m + "_pin")) for m in metals(kit)}
+    ports = _Ports(kit, cell)
     found: dict = {}
     for lab in cell.get_labels(depth=None):
         m = lab_metal.get((lab.layer, lab.texttype))
         if m is None or lab.text not in pin_names:
             continue
-        x, y = (round(c / DBU) for c in lab.origin)
-        probe = kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))
-        hit = pin_region[m].interacting(probe)
-        for poly in hit.each():
-            entry = found.setdefault(lab.text, {"layer": lef[m], "metal": m, "polys": []})
-            if entry["metal"] != m:
-                continue  # one layer per pin: the first label found decides
+        entry = found.setdefault(lab.text, {"layer": lef[m], "metal": m, "polys": [], "region": kdb.Region()})
+        if entry["metal"] != m:
+            continue  # one layer per pin: the first label found decides
+        hit, _ = ports.at(m, *lab.origin)
+        for poly in hit.decompose_trapezoids_to_region().each():
             pts = _poly_points(poly)
             if pts not in entry["polys"]:
                 entry["polys"].append(pts)
-    missing = [p for p in pin_names if p not in found]
+        entry["region"] += hit
+    missing = [p for p in pin_names if p not in found or not found[p]["polys"]]
     if missing:
         raise InputError("layout pins", f"{cell.name} has no labelled pin shape for {', '.join(missing)}",
-                         "a label inside a pin-purpose shape for every pin of the Cell")
+                         "a label on a pin shape (or on drawn metal) for every pin of the Cell")
     pins = {}
     for p in pin_names:
         d, use, _ = pinmod.role(p)
@@ -132,7 +153,11 @@ def abstract(kit, cell: gdstk.Cell, pin_names, *, name: str | None = None,
         metal = _region(_shapes(cell, kit, m))
         if metal.is_empty():
             continue
-        pins_here = pin_region[m]
+        pins_here = kdb.Region()
+        for f in found.values():
+            if f["metal"] == m:
+                pins_here += f["region"]
+        pins_here.merge()
         exact = (metal - pins_here)
         pieces = exact.decompose_trapezoids_to_region()
         if pieces.count() <= max_exact_rects:
@@ -282,7 +307,7 @@ def check(kit, lef_path, gds_path, top: str, pin_names) -> list[str]:
     extra = sorted(set(lef["pins"]) - set(pin_names))
     if extra:
         bad.append(f"LEF pins not in the Cell: {', '.join(extra)}")
-    pin_regions = {}
+    ports = _Ports(kit, cell)
     for p in pin_names:
         lp = lef["pins"].get(p)
         if lp is None:
@@ -291,22 +316,24 @@ def check(kit, lef_path, gds_path, top: str, pin_names) -> list[str]:
         if p not in labels:
             bad.append(f"pin {p} has no label in the GDS")
             continue
-        metal_ok = False
+        holds_label = False
         for layer, pts in lp["shapes"]:
             m = lef_of.get(layer)
             if m is None:
                 bad.append(f"pin {p} on unknown layer {layer}")
                 continue
-            if m not in pin_regions:
-                pin_regions[m] = _region(_shapes(cell, kit, m + "_pin"))
-            shape = kdb.Region(kdb.Polygon([kdb.Point(round(x / DBU), round(y / DBU))
-                                            for x, y in pts]))
-            if not (shape - pin_regions[m]).is_empty():
-                bad.append(f"pin {p}: LEF shape on {layer} is not on the GDS pin shapes")
+            shape = kdb.Region(kdb.Polygon([kdb.Point(round(x / DBU), round(y / DBU)) for x, y in pts]))
+            allowed = kdb.Region()
             for lm, (lx, ly) in labels[p]:
-                if lm == m and shape.interacting(kdb.Region(kdb.Box(
-                        round(lx / DBU) - 1, round(ly / DBU) - 1, round(lx / DBU) + 1, round(ly / DBU) + 1))).count():
-                    metal_ok = True
-        if not metal_ok:
+                if lm != m:
+                    continue
+                region, _ = ports.at(m, lx, ly)
+                allowed += region
+                probe = kdb.Region(kdb.Box(round(lx / DBU) - 1, round(ly / DBU) - 1,
+                                           round(lx / DBU) + 1, round(ly / DBU) + 1))
+                holds_label |= not shape.interacting(probe).is_empty()
+            if not (shape - allowed).is_empty():
+                bad.append(f"pin {p}: LEF shape on {layer} is not on the GDS pin shape under its label")
+        if not holds_label:
             bad.append(f"pin {p}: no LEF port shape holds its GDS label on the label's metal")
     return bad
