@@ -154,7 +154,10 @@ def make_veriloga(kit, cell, out: Path, char_path: Path | None, *, delay_cell: s
     res = {"char": str(char_path), "corner": d.source.get("corner"), "va": str(paths["va"]),
            "osdi": str(paths["osdi"]), "wrapper": str(paths["wrapper"]), "compile_s": round(time.monotonic() - t0, 1)}
     if check:
-        res["check"] = compare(d, {**paths, "subckt": cell.name}, cell.pins, out / "veriloga" / "bench")
+        res["check"] = compare(d, {**paths, "subckt": cell.name}, cell.pins, out / "veriloga" / "bench",
+                               plots_dir=out / "img")
+        res["plots"] = {"Lock from reset (Verilog-A model and behavioural model)": "img/lock.png",
+                        "Tap delay against vctrl": "img/delay_vs_vctrl.png"}
     return res
 
 
@@ -162,7 +165,7 @@ TAP_TOL = 0.02  # relative, tap delay of the model against the table it was writ
 LOCK_TOL = 0.05  # relative, lock time and locked-flag time against the behavioural model
 
 
-def compare(d, paths: dict, pins, outdir: Path, *, cycles: int | None = None) -> dict:
+def compare(d, paths: dict, pins, outdir: Path, *, cycles: int | None = None, plots_dir: Path | None = None) -> dict:
     """The compiled model against the calibrated behavioural model with the same data: tap delays
     at the lock point's vctrl and at both table ends, and the lock from reset."""
     import numpy as np
@@ -183,6 +186,14 @@ def compare(d, paths: dict, pins, outdir: Path, *, cycles: int | None = None) ->
     beh = simulate(line, p, cycles=n)
     run = va.lock_run(paths, pins, d, outdir, cycles=n)
     fb, fv = figures(beh, settle_window=32), figures(run["trace"], settle_window=32)
+    if plots_dir is not None:
+        from retap.study.handover import datasheet
+        tag = f"{d.source.get('kit', '')} {d.source.get('cell', '')} {d.source.get('corner', '')}".strip()
+        datasheet.plot_lock(run["trace"], beh, Path(plots_dir) / "lock.png", title=f"lock from reset, {tag}")
+        datasheet.plot_delay_vs_vctrl(d.vctrl_v, [x / d.n_taps for x in d.line_delay_s],
+                                      Path(plots_dir) / "delay_vs_vctrl.png",
+                                      model_points={float(v): t["tap1_ps"] * 1e-12 for v, t in taps.items()},
+                                      t_tap_s=d.t_ref_s / d.n_taps, title=f"tap delay vs vctrl, {tag}")
     reversal = np.nonzero(beh.phase == 2)[0]
     t_rev = float(beh.t_s[reversal[0]]) if reversal.size else float("nan")
     rel = lambda a, b: abs(a / b - 1) if b else float("inf")  # noqa: E731
@@ -202,8 +213,28 @@ def make_datasheet(kit, cell, results_path: Path, dest: Path, plots: dict | None
     res = load_results(results_path)
     if res.get("kit") != kit.name:
         raise InputError("results", f"{results_path} is for kit {res.get('kit')!r}", kit.name)
-    text = datasheet.render(res, cell.pins, block=cell.name, plots=plots, results_path=str(results_path))
+    text = datasheet.render(res, cell.pins, block=cell.name, plots=plots, results_path=str(results_path),
+                            plots_source="Made by `python -m retap handover` from the characterisation report and "
+                                         "the Verilog-A model's ngspice runs (not from the results file).")
     return {"datasheet": str(datasheet.write(dest, text))}
+
+
+def _plots_for(va_rep: dict, out: Path, dest: Path) -> dict | None:
+    """The model's plots, as paths relative to the datasheet (copied beside it when it is
+    written elsewhere, e.g. docs/img/)."""
+    plots = va_rep.get("plots")
+    if not plots:
+        return None
+    rel = {}
+    for title, p in plots.items():
+        src = out / p
+        if not src.is_file():
+            continue
+        target = dest.parent / "img" / f"{dest.stem}-{src.name}"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(src, target)
+        rel[title] = str(target.relative_to(dest.parent))
+    return rel or None
 
 
 def handover(kit_name: str, *, views=("lef", "symbol", "veriloga", "datasheet"), char: Path | None = None,
@@ -229,8 +260,9 @@ def handover(kit_name: str, *, views=("lef", "symbol", "veriloga", "datasheet"),
             rep["datasheet"] = {"skipped": "no --results file: the datasheet takes its figures from a run "
                                            "(make study-full writes one)"}
         else:
-            rep["datasheet"] = make_datasheet(kit, cell, Path(results),
-                                              Path(datasheet_out or out / f"datasheet-{kit.name}.md"))
+            dest = Path(datasheet_out or out / f"datasheet-{kit.name}.md")
+            plots = _plots_for(rep.get("veriloga", {}), out, dest)
+            rep["datasheet"] = make_datasheet(kit, cell, Path(results), dest, plots=plots)
     rep["seconds"] = round(time.monotonic() - t0, 1)
     (out / "handover.json").write_text(json.dumps(rep, indent=1, default=str) + "\n")
     return rep

@@ -71,7 +71,8 @@ def _figure(results: dict, quantity: str):
 
 
 def render(results: dict, pin_names, *, block: str = "rt_core", plots: dict | None = None,
-           results_path: str = "RESULTS.json", notes: list[str] | None = None) -> str:
+           results_path: str = "RESULTS.json", notes: list[str] | None = None,
+           plots_source: str = "") -> str:
     kit = get_kit(results["kit"])
     rows = spec_rows(results)
     ok = all(r["status"] == "PASS" for r in rows)
@@ -119,6 +120,8 @@ def render(results: dict, pin_names, *, block: str = "rt_core", plots: dict | No
     o += [""]
     if plots:
         o += ["## Plots", ""]
+        if plots_source:
+            o += [plots_source, ""]
         for title, path in plots.items():
             o.append(f"![{title}]({path})")
             o.append("")
@@ -135,4 +138,61 @@ def write(path, text: str) -> Path:
     tmp = path.with_suffix(path.suffix + ".tmp")
     tmp.write_text(text)
     tmp.replace(path)
+    return path
+
+
+# ---- plots (small PNGs beside the datasheet) -----------------------------------------------
+
+def _pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def plot_delay_vs_vctrl(vctrl_v, tap_delay_s, path, *, model_points: dict | None = None,
+                        t_tap_s: float | None = None, title: str = "") -> Path:
+    """Tap delay against vctrl: the characterised table, the model's measured taps on top."""
+    plt = _pyplot()
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    ax.plot(vctrl_v, [d * 1e12 for d in tap_delay_s], "o-", ms=3, label="characterisation (tap)")
+    if model_points:
+        ax.plot(list(model_points), [d * 1e12 for d in model_points.values()], "x", ms=7,
+                label="Verilog-A model (tap 1)")
+    if t_tap_s:
+        ax.axhline(t_tap_s * 1e12, color="gray", lw=0.8, ls="--", label=f"target {t_tap_s * 1e12:.1f} ps")
+    ax.set_xlabel("vctrl (V)")
+    ax.set_ylabel("tap delay (ps)")
+    ax.set_title(title, fontsize=9)
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+    return path
+
+
+def plot_lock(model_trace, behavioural_trace, path, *, band_s: float = 10e-12, title: str = "") -> Path:
+    """Lock from reset: line delay minus the period and vctrl per cycle, model and cycle model."""
+    plt = _pyplot()
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
+    for tr, lab, st in ((behavioural_trace, "behavioural", "-"), (model_trace, "Verilog-A", "--")):
+        a1.plot(tr.t_s * 1e6, (tr.delay_s - tr.t_ref_s) * 1e12, st, lw=1, label=lab)
+        a2.plot(tr.t_s * 1e6, tr.vctrl_v, st, lw=1, label=lab)
+    a1.axhspan(-band_s * 1e12, band_s * 1e12, color="gray", alpha=0.2, label="lock band")
+    a1.set_ylabel("delay - T (ps)")
+    a1.set_yscale("symlog", linthresh=10)
+    a2.set_ylabel("vctrl (V)")
+    a2.set_xlabel("time from reset release (us)")
+    a1.set_title(title, fontsize=9)
+    a1.legend(fontsize=7)
+    for a in (a1, a2):
+        a.grid(alpha=0.3)
+    fig.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
     return path
