@@ -45,6 +45,10 @@ every target. Results go to `build/<kit>/<block>/` (git-ignored); each command p
   any failure (an unmeasured row fails unless `--only-measured`).
 - `characterize --kit K --cell C --corners typical|short|full` — delay-cell characterisation.
 - `run [RUN.yaml]` — the main job. `doctor` — check the kits and tools.
+- `handover --kit K [--char CHAR.json] [--results RESULTS.json]` (`make handover KIT=K [RESULTS=R]`) —
+  under `build/<kit>/handover/`: LEF of the core layout checked against its GDS, xschem symbol and a
+  bench that places it, the Verilog-A line model compiled by OpenVAF and held against the behavioural
+  model in ngspice, and the datasheet (only from a results file: no figure is typed).
 
 Bad input (unknown kit, corner, cell or key, a non-positive frequency, a supply beyond the kit's
 devices, an empty seed list, no `$PDK_ROOT`, a missing tool) stops with one line naming the field
@@ -85,6 +89,8 @@ to a `klayout.db` wire-RC estimate (`retap/signoff/wire_rc.py`) and says so in `
 - Sub-taps are uneven (~100/52/26/13 ps within a tap instead of 4 × 48.8 ps); an opt-in driven
   interpolator (`interp.DRIVEN`) reaches about 0.5 sub and is not yet drawn by the layout
   generators. A test marks this as an expected failure.
-- Closed-loop transistor-level and post-extraction benches, the SG13G2 core layout, the
-  study report and the hand-over views are still to come.
+- Closed-loop transistor-level and post-extraction benches, the SG13G2 core layout and the
+  study report are still to come; the hand-over views are generated, but the committed datasheets
+  wait for the study run's results, and the Verilog-A model is held against the calibrated
+  behavioural model, not yet against an extracted transistor-level lock.
 - `make test` took 16 min on this 8-core machine; not yet timed on two cores.
