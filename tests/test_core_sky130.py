@@ -36,8 +36,12 @@ def signed(tmp_path_factory):
     return {"dir": d, "cell": cell, "result": r}
 
 
-def test_core_is_drc_lvs_clean_and_extracts(signed):
+def test_core_is_drc_lvs_clean_and_extracts(signed, gate):
     r = signed["result"]
+    gate.figure("sky130", "drc_errors", "core (Magic drc(full))", r["drc_errors"], source="layout")
+    gate.figure("sky130", "drc_errors", "core (KLayout deck)", r["klayout_drc_errors"], source="layout")
+    gate.figure("sky130", "lvs_match", "core (netgen)",
+                bool(r["lvs_match"] and r["lvs_property_errors"] == 0 and r["lvs_pins_ok"]), source="layout")
     print(f"core sign-off {r['wall_s']:.1f} s, steps {r['seconds']}, area {r['area_um2']} um2")
     assert r["drc_errors"] == 0, r["drc_by_rule"]
     assert r["klayout_drc_errors"] == 0, r["klayout_drc_by_rule"]
@@ -46,7 +50,7 @@ def test_core_is_drc_lvs_clean_and_extracts(signed):
     assert r["guard_ring"] is True
 
 
-def test_core_area_within_spec(signed):
+def test_core_area_within_spec(signed, gate):
     """The box of every shape in the generated GDS (read back, not the generator's own
     figure) against the core_area row of the specification table."""
     lib = gdstk.read_gds(signed["result"]["gds"])
@@ -55,6 +59,7 @@ def test_core_area_within_spec(signed):
     measured = (x1 - x0) * (y1 - y0)
     assert abs(measured - signed["result"]["area_um2"]) < 0.01  # signoff.json reports the same box
     print(f"core area {measured:.0f} um2, limit {area_limit_um2():.0f} um2")
+    gate.figure("sky130", "core_area", "layout (starved core)", measured * 1e-6, source="layout")
     assert measured <= area_limit_um2()
 
 
@@ -69,7 +74,7 @@ def _on(cell, name):
     return [p for p in cell.polygons if (p.layer, p.datatype) == KIT.layers[name]]
 
 
-def test_spacing_cut_in_core_fails_drc(signed, tmp_path):
+def test_spacing_cut_in_core_fails_drc(signed, tmp_path, gate):
     """A met1 sliver 0.08 um beside a met1 shape (met1.2 is 0.14)."""
     gds = signed["result"]["gds"]
 
@@ -80,10 +85,11 @@ def test_spacing_cut_in_core_fails_drc(signed, tmp_path):
         cell.add(gdstk.rectangle((x1 + 0.08, y0), (x1 + 0.3, y1), layer=lay, datatype=dt))
 
     d = so.drc(KIT, _edit(gds, tmp_path / "cut.gds", cut), "rt_core", tmp_path / "drc")
+    gate.fault("spacing_cut", "sky130", "drc", d["errors"] > 0, detail=f"core met1 sliver: {d['errors']} DRC errors")
     assert d["errors"] > 0
 
 
-def test_pump_to_filter_opened_fails_lvs(signed, tmp_path):
+def test_pump_to_filter_opened_fails_lvs(signed, tmp_path, gate):
     """Drop the via3 joining the filter's top plate strap to the vctrl riser: the filter
     (on vctrl in the schematic) floats off the pump's output."""
     gds = signed["result"]["gds"]
@@ -98,6 +104,8 @@ def test_pump_to_filter_opened_fails_lvs(signed, tmp_path):
     sch = tmp_path / "core.spice"
     so.write_schematic(KIT, signed["cell"], sch)
     v = so.lvs(KIT, _edit(gds, tmp_path / "open.gds", open_it), "rt_core", sch, tmp_path / "lvs")
+    gate.fault("net_opened_layout", "sky130", "lvs", not (v["match"] and v["property_errors"] == 0 and v["pins_ok"]),
+               detail="core: via3 filter plate to vctrl riser removed")
     assert not (v["match"] and v["property_errors"] == 0 and v["pins_ok"])
 
 

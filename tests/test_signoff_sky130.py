@@ -93,7 +93,7 @@ def test_pex_counts_and_caps_per_net(inv, tmp_path):
     assert "FLOATING" not in open(p["path"]).read()
 
 
-def test_spacing_cut_fails_drc(inv, tmp_path):
+def test_spacing_cut_fails_drc(inv, tmp_path, gate):
     """Widen one met1 column towards its neighbour: 0.17 um becomes 0.07 um (met1.2 is 0.14)."""
     cols = sorted((c for c in inv["layout"].columns), key=lambda c: c[1])
     pitch = [(a, b) for a, b in zip(cols, cols[1:]) if 0.3 < b[1] - a[1] < 0.5]
@@ -109,7 +109,9 @@ def test_spacing_cut_fails_drc(inv, tmp_path):
     clean = timed("drc", so.drc, KIT, inv["gds"], "inv", tmp_path / "clean")
     d = timed("drc", so.drc, KIT, bad, "inv", tmp_path / "cut")
     assert clean["errors"] == 0
-    assert d["errors"] > 0 and any("met1.2" in why for why in d["by_rule"])
+    caught = d["errors"] > 0 and any("met1.2" in why for why in d["by_rule"])
+    gate.fault("spacing_cut", "sky130", "drc", caught, detail=f"inverter met1: {d['errors']} DRC errors")
+    assert caught
 
 
 @pytest.mark.skipif(not shutil.which("klayout"), reason="KLayout is the second opinion")
@@ -127,7 +129,7 @@ def test_klayout_deck_agrees_clean_and_cut(inv, tmp_path):
     assert k["errors"] > 0
 
 
-def test_lvs_clean_then_width_change_caught(inv, tmp_path):
+def test_lvs_clean_then_width_change_caught(inv, tmp_path, gate):
     ok = timed("lvs", so.lvs, KIT, inv["gds"], "inv", inv["sch"], tmp_path / "ok")
     assert ok["match"] and ok["property_errors"] == 0 and ok["pins_ok"]
 
@@ -141,11 +143,14 @@ def test_lvs_clean_then_width_change_caught(inv, tmp_path):
                                  datatype=KIT.layers["diff"][1]))
     bad = edit(inv["gds"], tmp_path / "narrow.gds", narrow)
     v = timed("lvs", so.lvs, KIT, bad, "inv", inv["sch"], tmp_path / "narrow")
+    caught = v["property_errors"] > 0 and "w circuit1: 0.8   circuit2: 1 " in open(v["report"]).read()
+    gate.fault("device_missized_layout", "sky130", "lvs", caught,
+               detail=f"inverter nmos 0.5 -> 0.4 um: {v['property_errors']} property errors")
     assert v["property_errors"] > 0
     assert "w circuit1: 0.8   circuit2: 1 " in open(v["report"]).read()  # 2 fingers x 0.4 vs 2 x 0.5
 
 
-def test_short_between_nets_fails_lvs(inv, tmp_path):
+def test_short_between_nets_fails_lvs(inv, tmp_path, gate):
     t = inv["layout"].tracks
 
     def short(cell):  # a met2 strap across the in and out tracks
@@ -155,6 +160,7 @@ def test_short_between_nets_fails_lvs(inv, tmp_path):
                                  layer=KIT.layers["met2"][0], datatype=KIT.layers["met2"][1]))
     bad = edit(inv["gds"], tmp_path / "short.gds", short)
     v = so.lvs(KIT, bad, "inv", inv["sch"], tmp_path / "short")
+    gate.fault("net_shorted_layout", "sky130", "lvs", not v["match"], detail="inverter in/out met2 strap")
     assert not v["match"]
 
 

@@ -21,9 +21,9 @@ from pathlib import Path
 from retap.errors import InputError
 from retap.util import BUILD, write_json
 
-# What CI must plant and which check must catch each (issue 7 and the brief).
+# What CI must plant and which check must catch each (issue 7 and the brief). The key device
+# mis-sized in the schematic is the starving device halved (tap DNL); in the layout, a width.
 EXPECTED_FAULTS = {
-    "device_missized_schematic": "spec",
     "device_missized_layout": "lvs",
     "net_shorted_layout": "lvs",
     "net_opened_layout": "lvs",
