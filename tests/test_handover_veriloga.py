@@ -140,3 +140,13 @@ def test_design_lock_matches_behavioural(tmp_path):
     res = build.compare(d, {**paths, "subckt": "rt_core"}, PINS, tmp_path / "bench")
     print(res)
     assert res["ok"], res
+
+
+def test_taps_at_lock_match_the_transistor_line(model):
+    """At the lock point the model's taps against the transistor-level line's own tap edges
+    (schematic characterisation of the 32-tap line, tests/cases): within 2 % each."""
+    char = json.loads(CASE.read_text())["corners"]["tt_nom_27C"]
+    measured = np.cumsum(char["tap_delays_ps"]) * 1e-12
+    got = va.tap_delays(model["paths"], PINS, model["d"], char["vctrl_lock_v"], model["dir"] / "tr", taps=[1, 8, 16, 31])
+    for k, t in got.items():
+        assert t == pytest.approx(measured[k - 1], rel=build.TAP_TOL), k

@@ -91,6 +91,11 @@ def from_char(char: dict, corner: str | None = None, design: dict | None = None)
     c = corners[name]
     sw = c["delay_vs_vctrl"]
     pts = [(v, d) for v, d in zip(sw["vctrl_v"], sw["delay_ps"]) if d is not None]
+    if c.get("vctrl_lock_v") is not None and c.get("line_delay_ps"):
+        # the refined lock point, measured on the whole line: the coarse sweep alone is off by a
+        # few % there, where the curve is steepest and the loop spends its life
+        v0 = float(c["vctrl_lock_v"])
+        pts = [(v, d) for v, d in pts if abs(v - v0) > 1e-3] + [(v0, c["line_delay_ps"] / 32)]
     n_taps = 32
     share = (0.25,) * SUBTAPS
     if c.get("subtap_spacing_in_tap_ps"):
