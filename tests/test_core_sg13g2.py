@@ -4,11 +4,12 @@ kit's decks.
 
 Without tools: the layouts follow their Cells (pins, one gate per finger), are reproducible,
 carry guard rings that the check sees, and the core's drawn box is within the core_area row.
-With the decks (one module fixture, about 2.5 min on two idle cores): the three blocks sign off
-on the full DRC deck, LVS and the wire-RC extraction (klayout-pex takes minutes a block: the
-`signoff` command runs it; its numbers are in the report), and planted faults are caught: a
-Metal1 shape moved within M1_b of the guard ring -> DRC, the pump's vctrl track cut -> LVS.
-The core's sign-off (full DRC, LVS, kpex) and its open pump-to-filter fault are the slow form.
+With the decks (one module fixture): the three blocks and the whole core sign off on the full
+DRC deck, LVS and the wire-RC extraction (klayout-pex takes minutes a block: the `signoff`
+command runs it on the blocks), the core within the core_area row, and planted faults are
+caught: a Metal1 shape within M1_b of the guard ring -> DRC; the pump's vctrl track cut or
+shorted to its neighbour, and the core's pump-to-filter net opened (the filter's top plate off
+vctrl) -> LVS.
 """
 from __future__ import annotations
 
@@ -149,32 +150,81 @@ def _timed(name, fn, *a, **kw):
         TIMES[name] = round(time.monotonic() - t0, 1)
 
 
+def _short_tracks(gds, out, L, net):
+    """A Metal3 bar from ``net``'s track to the next track up, where both run."""
+    for pr in L.pairs:
+        if net not in pr.track_y:
+            continue
+        y = pr.track_y[net]
+        above = [(n, yy) for n, yy in pr.track_y.items() if yy > y + 1e-6]
+        if not above:
+            continue
+        other, y2 = min(above, key=lambda t: t[1])
+        a = max(pr.span[net][0], pr.span[other][0]) + 0.5
+        b = min(pr.span[net][1], pr.span[other][1]) - 0.5
+        if a < b:
+            def fn(ly, top):
+                top.shapes(ly.layer(*KIT.layers["metal3"])).insert(
+                    kdb.Box(*[round(v / ly.dbu) for v in (a, y - 0.1, a + 0.2, y2 + 0.1)]))
+            return _edit(gds, out, fn), other
+    raise AssertionError(f"no neighbouring track of {net} to short")
+
+
+def _cut_via4(gds, out, x, y):
+    """Remove the Via4s within 0.3 um of (x, y)."""
+    def fn(ly, top):
+        li = ly.layer(*KIT.layers["via4"])
+        reg = kdb.Region(top.shapes(li)) - kdb.Region(kdb.Box(*[round(v / ly.dbu) for v in
+                                                                  (x - 0.3, y - 0.3, x + 0.3, y + 0.3)]))
+        top.shapes(li).clear()
+        top.shapes(li).insert(reg)
+    return _edit(gds, out, fn)
+
+
 @pytest.fixture(scope="module")
 def signed(tmp_path_factory):
     _tools()
     d = tmp_path_factory.mktemp("sg13g2_loop")
     out = {"dir": d}
-    for name in BLOCKS:  # one block at a time: each runs DRC and LVS side by side
-        layout = lambda kit, cell, rings=True, name=name: _layout(name, rings=rings)  # noqa: E731
-        out[name] = _timed(f"signoff {name}", flow.signoff, KIT, BLOCKS[name](KIT), outdir=d / name,
-                           raise_on_fail=False, layout=layout, pex="wire_rc")
-    pump_cell = BLOCKS["pump"](KIT)
+    pump_cell, core_cell = BLOCKS["pump"](KIT), core.core(KIT)
     L = _layout("pump")
-    good = L.write(d / "pump_ref.gds")
-    opened = _cut_track(good, d / "pump_open.gds", L, "vctrl")
-    cut = _spacing_cut(out["pd"]["gds"], d / "pd_cut.gds")
-    with ThreadPoolExecutor(2) as ex:
+    opened = _cut_track(L.write(d / "pump_ref.gds"), d / "pump_open.gds", L, "vctrl")
+    shorted, out["short_with"] = _short_tracks(d / "pump_ref.gds", d / "pump_short.gds", L, "vctrl")
+    cut = _spacing_cut(_layout("pd").write(d / "pd_ref.gds"), d / "pd_cut.gds")
+    C = sg13g2_core.draw(KIT, core_cell)
+    # pump-to-filter opened: the filter's top plate loses its Via4 down to vctrl
+    core_open = _cut_via4(C.write(d / "core_ref.gds"), d / "core_open.gds", *C.info["island_via4"])
+    nets = {c.name: cdl.write(KIT, c, d / f"{c.name}.cdl") for c in (pump_cell, core_cell)}
+
+    def blocks():  # one block at a time: each runs DRC and LVS side by side
+        for name in BLOCKS:
+            layout = lambda kit, cell, rings=True, name=name: _layout(name, rings=rings)  # noqa: E731
+            out[name] = _timed(f"signoff {name}", flow.signoff, KIT, BLOCKS[name](KIT), outdir=d / name,
+                               raise_on_fail=False, layout=layout, pex="wire_rc")
+        # the core as `signoff --block core` does it (wire-RC: see flow.PEX_WHY)
+        out["core"] = _timed("signoff core", flow.signoff, KIT, core_cell, outdir=d / "core", raise_on_fail=False,
+                             layout=sg13g2_core.draw, pex=flow.PEX_ENGINE["core"])
+
+    def faults():  # beside them, one deck run at a time (three processes at most)
         # the spacing fault needs only the main rules (M1.b is one): the quick run
-        fd = ex.submit(_timed, "drc spacing fault", klayout_ihp.run_drc, KIT, cut, "rt_pd", d / "f_drc", full=False)
-        fl = ex.submit(_timed, "lvs open fault", klayout_ihp.run_lvs, KIT, opened,
-                       cdl.write(KIT, pump_cell, d / "pump.cdl"), pump_cell.name, d / "f_lvs")
-        out["drc_fault"], out["lvs_fault"] = fd.result(), fl.result()
+        out["drc_fault"] = _timed("drc spacing fault", klayout_ihp.run_drc, KIT, cut, "rt_pd", d / "f_drc",
+                                  full=False)
+        out["lvs_fault"] = _timed("lvs open pump vctrl", klayout_ihp.run_lvs, KIT, opened, nets[pump_cell.name],
+                                  pump_cell.name, d / "f_lvs")
+        out["lvs_short_fault"] = _timed("lvs short pump vctrl", klayout_ihp.run_lvs, KIT, shorted,
+                                        nets[pump_cell.name], pump_cell.name, d / "f_lvs_short")
+        out["lvs_core_fault"] = _timed("lvs open pump-to-filter", klayout_ihp.run_lvs, KIT, core_open,
+                                       nets[core_cell.name], core_cell.name, d / "f_lvs_core")
+
+    with ThreadPoolExecutor(2) as ex:
+        for f in [ex.submit(blocks), ex.submit(faults)]:
+            f.result()
     print("\nSG13G2 loop-block step times (s):", json.dumps(TIMES),
-          {n: out[n]["seconds"] for n in BLOCKS})
+          {n: out[n]["seconds"] for n in (*BLOCKS, "core")})
     return out
 
 
-@pytest.mark.parametrize("name", list(BLOCKS))
+@pytest.mark.parametrize("name", [*BLOCKS, "core"])
 def test_block_signs_off(signed, name):
     r = signed[name]
     print(f"\n{name}: area {r['area_um2']} um2, R {r['pex_r_count']}, C {r['pex_c_count']}, steps {r['seconds']}")
@@ -189,43 +239,23 @@ def test_block_signs_off(signed, name):
         assert on_disk[key] == r[key]
 
 
+def test_core_area_is_held_against_the_spec_row(signed):
+    r = signed["core"]
+    (top,) = gdstk.read_gds(r["gds"]).top_level()
+    (x0, y0), (x1, y1) = top.bounding_box()
+    measured = (x1 - x0) * (y1 - y0)  # the GDS read back, not the generator's own figure
+    print(f"\nSG13G2 core area {measured:.0f} um2, limit {r['area_limit_um2']:.0f} um2")
+    assert abs(measured - r["area_um2"]) < 0.01
+    assert r["area_within_spec"] is True
+    assert measured <= flow.core_area_limit_um2()
+
+
 def test_spacing_cut_fails_drc(signed):
     d = signed["drc_fault"]
     assert d.errors > 0 and "M1.b" in d.by_rule, d.by_rule
 
 
-def test_opened_net_fails_lvs(signed):
-    v = signed["lvs_fault"]
-    assert not v.match and "FAIL" in v.outcome
-
-
-@pytest.mark.slow
-def test_core_signs_off_within_the_area_row(tmp_path):
-    """The whole core: full DRC deck, LVS, klayout-pex (wire-RC estimate if kpex runs past
-    20 min), the area row; then the filter's top plate cut off vctrl (pump-to-filter open)
-    must fail LVS."""
-    _tools()
-    cell = core.core(KIT)
-    t0 = time.monotonic()
-    r = flow.signoff(KIT, cell, outdir=tmp_path / "core", raise_on_fail=False, layout=sg13g2_core.draw,
-                     kpex_timeout=1200)
-    print(f"\ncore sign-off {time.monotonic() - t0:.0f} s, steps {r['seconds']}, area {r['area_um2']} um2 "
-          f"(limit {r['area_limit_um2']:.0f}), R {r['pex_r_count']}, C {r['pex_c_count']} ({r['pex_engine']})")
-    assert r["drc_errors"] == 0, r["drc_by_rule"]
-    assert r["lvs_match"], r["lvs_outcome"]
-    assert r["pex_r_count"] > 0 and r["pex_c_count"] > 0
-    assert r["guard_ring"], r["guard_ring_problems"]
-    assert r["area_within_spec"] and r["area_um2"] <= flow.core_area_limit_um2()
-    assert r["passed"]
-    L = sg13g2_core.draw(KIT, cell)
-    x, y = L.info["island_via4"]
-
-    def fn(ly, top):
-        li = ly.layer(*KIT.layers["via4"])
-        reg = kdb.Region(top.shapes(li)) - kdb.Region(kdb.Box(*[round(v / ly.dbu) for v in
-                                                                  (x - 0.3, y - 0.3, x + 0.3, y + 0.3)]))
-        top.shapes(li).clear()
-        top.shapes(li).insert(reg)
-    opened = _edit(r["gds"], tmp_path / "core_open.gds", fn)
-    v = klayout_ihp.run_lvs(KIT, opened, r["cdl"], cell.name, tmp_path / "f_lvs")
+@pytest.mark.parametrize("fault", ["lvs_fault", "lvs_short_fault", "lvs_core_fault"])
+def test_opened_net_fails_lvs(signed, fault):
+    v = signed[fault]
     assert not v.match and "FAIL" in v.outcome

@@ -41,11 +41,11 @@ def core_area_limit_um2() -> float:
 def extract(kit, gds, netlist, top: str, outdir: Path, cell=None, *, engine: str = "auto",
             kpex_timeout: float | None = None) -> dict:
     """klayout-pex; its absence (no Python 3.12, no network for pip) or, with ``kpex_timeout``,
-    a run past that many seconds falls back to wire_rc. ``engine="wire_rc"`` goes straight to
-    the estimate (tests that only need R and C present, in seconds)."""
+    a run past that many seconds falls back to wire_rc. ``engine="wire_rc"`` (or a key of
+    PEX_WHY, which gives the reason) goes straight to the estimate."""
     t0 = time.monotonic()
-    why = "chosen by the caller"
-    if engine != "wire_rc":
+    why = PEX_WHY.get(engine, "chosen by the caller")
+    if engine == "auto":
         try:
             p = kpex.extract(kit, gds, netlist, top, outdir / "pex", timeout=kpex_timeout)
             return {"engine": f"klayout-pex {kpex.KPEX_VERSION} 2.5D RC", "r_count": p.r_count,
@@ -122,6 +122,12 @@ def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True, full_d
     return result
 
 
+# Why a block skips klayout-pex: its 2.5D engine grows much faster than the layout (measured
+# here under load: the 56-transistor detector 126 s, the 611-transistor sequencer 1539 s), so the
+# core (the 32-tap line and all the loop's blocks) gets the wire-RC estimate.
+PEX_WHY = {"wire_rc_core": "kpex 2.5D took 26 min on the sequencer alone; the core is several times larger"}
+PEX_ENGINE = {"core": "wire_rc_core"}
+
 # row length (um) per loop block alone: about square blocks
 ROW_WIDTH = {"pd": 30.0, "pump": 90.0, "startup": 70.0}
 
@@ -170,7 +176,7 @@ def main(argv=None) -> int:
                   "lineN)", file=sys.stderr)
             return 2
         try:
-            r = signoff(kit, blocks[n], layout=layout, outdir=outdir)
+            r = signoff(kit, blocks[n], layout=layout, outdir=outdir, pex=PEX_ENGINE.get(n, "auto"))
             print(f"{n}: passed, area {r['area_um2']} um2, R {r['pex_r_count']}, C {r['pex_c_count']}, "
                   f"seconds {r['seconds']}")
         except RetapError as e:
