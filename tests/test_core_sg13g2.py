@@ -105,6 +105,14 @@ def _edit(gds, out, fn):
     return out
 
 
+def _erase(ly, top, layer, box):
+    """Take ``box`` (um) out of ``layer`` in the (flat) top cell."""
+    li = ly.layer(*KIT.layers[layer])
+    reg = kdb.Region(top.shapes(li)) - kdb.Region(kdb.Box(*[round(v / ly.dbu) for v in box]))
+    top.shapes(li).clear()
+    top.shapes(li).insert(reg)
+
+
 def _spacing_cut(gds, out):
     """A Metal1 bar 0.1 um (M1_b is 0.18) right of the guard ring's outer edge."""
     def fn(ly, top):
@@ -130,13 +138,7 @@ def _cut_track(gds, out, L, net):
     y, xs = best
     xc = (xs[0] + xs[1]) / 2
 
-    def fn(ly, top):
-        li = ly.layer(*KIT.layers["metal3"])
-        reg = kdb.Region(top.shapes(li)) - kdb.Region(kdb.Box(*[round(v / ly.dbu) for v in
-                                                                  (xc - 0.1, y - 0.3, xc + 0.1, y + 0.3)]))
-        top.shapes(li).clear()
-        top.shapes(li).insert(reg)
-    return _edit(gds, out, fn)
+    return _edit(gds, out, lambda ly, top: _erase(ly, top, "metal3", (xc - 0.1, y - 0.3, xc + 0.1, y + 0.3)))
 
 
 TIMES = {}
@@ -172,13 +174,7 @@ def _short_tracks(gds, out, L, net):
 
 def _cut_via4(gds, out, x, y):
     """Remove the Via4s within 0.3 um of (x, y)."""
-    def fn(ly, top):
-        li = ly.layer(*KIT.layers["via4"])
-        reg = kdb.Region(top.shapes(li)) - kdb.Region(kdb.Box(*[round(v / ly.dbu) for v in
-                                                                  (x - 0.3, y - 0.3, x + 0.3, y + 0.3)]))
-        top.shapes(li).clear()
-        top.shapes(li).insert(reg)
-    return _edit(gds, out, fn)
+    return _edit(gds, out, lambda ly, top: _erase(ly, top, "via4", (x - 0.3, y - 0.3, x + 0.3, y + 0.3)))
 
 
 @pytest.fixture(scope="module")
@@ -256,6 +252,19 @@ def test_spacing_cut_fails_drc(signed):
 
 
 @pytest.mark.parametrize("fault", ["lvs_fault", "lvs_short_fault", "lvs_core_fault"])
-def test_opened_net_fails_lvs(signed, fault):
+def test_opened_or_shorted_net_fails_lvs(signed, fault):
     v = signed[fault]
     assert not v.match and "FAIL" in v.outcome
+
+
+@pytest.mark.slow
+def test_detector_extracts_with_klayout_pex(tmp_path):
+    """The `signoff` command's engine on a block: klayout-pex 2.5D R and C (about 2 min)."""
+    _tools()
+    r = flow.signoff(KIT, BLOCKS["pd"](KIT), outdir=tmp_path / "pd", raise_on_fail=False,
+                     layout=lambda kit, cell, rings=True: _layout("pd", rings=rings))
+    print(f"\npd with kpex: R {r['pex_r_count']}, C {r['pex_c_count']}, steps {r['seconds']} ({r['pex_engine']})")
+    if not r["pex_engine"].startswith("klayout-pex"):
+        pytest.skip("kpex unavailable: " + r["pex_engine"])
+    assert r["passed"], r["failures"]
+    assert r["pex_r_count"] > 100 and r["pex_c_count"] > 100
