@@ -46,3 +46,10 @@ clean: ## remove generated files (build/), keep the venv
 .PHONY: handover
 handover: $(STAMP) ## LEF, symbol, Verilog-A model of the core (datasheet with RESULTS=file): KIT=sky130|sg13g2
 	$(PY) -m retap handover --kit $(KIT) $(if $(RESULTS),--results $(RESULTS),)
+
+.PHONY: study-full study-short
+study-full: $(STAMP) ## rank the delay cells on both kits: 45 corners, 40 seeds -> build/study/, docs/study.md
+	nice -n 5 $(PY) -m retap study --corners full --seeds 40
+
+study-short: $(STAMP) ## the study's short form: typical and two extremes, 8 seeds
+	nice -n 5 $(PY) -m retap study --corners short --seeds 8

@@ -13,6 +13,7 @@ from retap.errors import RetapError
 
 # Verbs living in their own concern's module; each module has add_parser(subparsers).
 PLUGIN_VERBS = ("retap.benches.characterize", "retap.study.handover.build")
+PLUGIN_VERBS += ("retap.study.study",)
 
 
 def _loop(args) -> int:
