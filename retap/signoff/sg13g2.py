@@ -125,8 +125,12 @@ def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True, full_d
 # Why a block skips klayout-pex: its 2.5D engine grows much faster than the layout (measured
 # here under load: the 56-transistor detector 126 s, the 611-transistor sequencer 1539 s), so the
 # core (the 32-tap line and all the loop's blocks) gets the wire-RC estimate.
-PEX_WHY = {"wire_rc_core": "kpex 2.5D took 26 min on the sequencer alone; the core is several times larger"}
-PEX_ENGINE = {"core": "wire_rc_core"}
+# The MiM filter alone stopped it too: still running after 19 min on the two plates' Vmim arrays.
+# Any other block whose kpex runs past KPEX_TIMEOUT_S falls back as well, and says so.
+PEX_WHY = {"wire_rc_core": "kpex 2.5D took 26 min on the sequencer alone; the core is several times larger",
+           "wire_rc_filter": "kpex 2.5D ran past 19 min on the filter's Vmim arrays and was stopped"}
+PEX_ENGINE = {"core": "wire_rc_core", "filter": "wire_rc_filter"}
+KPEX_TIMEOUT_S = 2400.0
 
 # row length (um) per loop block alone: about square blocks
 ROW_WIDTH = {"pd": 30.0, "pump": 90.0, "startup": 70.0}
@@ -176,7 +180,8 @@ def main(argv=None) -> int:
                   "lineN)", file=sys.stderr)
             return 2
         try:
-            r = signoff(kit, blocks[n], layout=layout, outdir=outdir, pex=PEX_ENGINE.get(n, "auto"))
+            r = signoff(kit, blocks[n], layout=layout, outdir=outdir, pex=PEX_ENGINE.get(n, "auto"),
+                       kpex_timeout=KPEX_TIMEOUT_S)
             print(f"{n}: passed, area {r['area_um2']} um2, R {r['pex_r_count']}, C {r['pex_c_count']}, "
                   f"seconds {r['seconds']}")
         except RetapError as e:
