@@ -8,8 +8,8 @@ With the decks (one module fixture): the three blocks and the whole core sign of
 DRC deck, LVS and the wire-RC extraction (klayout-pex takes minutes a block: the `signoff`
 command runs it on the blocks), the core within the core_area row, and planted faults are
 caught: a Metal1 shape within M1_b of the guard ring -> DRC; the pump's vctrl track cut or
-shorted to its neighbour, and the core's pump-to-filter net opened (the filter's top plate off
-vctrl) -> LVS.
+shorted to its neighbour, the core's pump-to-filter net opened (the filter's top plate off
+vctrl), and the detector's nMOS widths differing from its schematic -> LVS.
 """
 from __future__ import annotations
 
@@ -186,7 +186,10 @@ def signed(tmp_path_factory):
     L = _layout("pump")
     opened = _cut_track(L.write(d / "pump_ref.gds"), d / "pump_open.gds", L, "vctrl")
     shorted, out["short_with"] = _short_tracks(d / "pump_ref.gds", d / "pump_short.gds", L, "vctrl")
-    cut = _spacing_cut(_layout("pd").write(d / "pd_ref.gds"), d / "pd_cut.gds")
+    pd_ref = _layout("pd").write(d / "pd_ref.gds")
+    cut = _spacing_cut(pd_ref, d / "pd_cut.gds")
+    # the layout's nMOS 0.6 um wide against a schematic that says 0.7 um: a size fault
+    wide = cdl.write(KIT, pd.phase_detector(KIT, wn=0.7), d / "pd_wide.cdl")
     C = sg13g2_core.draw(KIT, core_cell)
     # pump-to-filter opened: the filter's top plate loses its Via4 down to vctrl
     core_open = _cut_via4(C.write(d / "core_ref.gds"), d / "core_open.gds", *C.info["island_via4"])
@@ -207,6 +210,8 @@ def signed(tmp_path_factory):
                                   full=False)
         out["lvs_fault"] = _timed("lvs open pump vctrl", klayout_ihp.run_lvs, KIT, opened, nets[pump_cell.name],
                                   pump_cell.name, d / "f_lvs")
+        out["lvs_size_fault"] = _timed("lvs size fault", klayout_ihp.run_lvs, KIT, pd_ref, wide, "rt_pd",
+                                       d / "f_lvs_size")
         out["lvs_short_fault"] = _timed("lvs short pump vctrl", klayout_ihp.run_lvs, KIT, shorted,
                                         nets[pump_cell.name], pump_cell.name, d / "f_lvs_short")
         out["lvs_core_fault"] = _timed("lvs open pump-to-filter", klayout_ihp.run_lvs, KIT, core_open,
@@ -251,8 +256,8 @@ def test_spacing_cut_fails_drc(signed):
     assert d.errors > 0 and "M1.b" in d.by_rule, d.by_rule
 
 
-@pytest.mark.parametrize("fault", ["lvs_fault", "lvs_short_fault", "lvs_core_fault"])
-def test_opened_or_shorted_net_fails_lvs(signed, fault):
+@pytest.mark.parametrize("fault", ["lvs_fault", "lvs_short_fault", "lvs_core_fault", "lvs_size_fault"])
+def test_opened_shorted_or_resized_fails_lvs(signed, fault):
     v = signed[fault]
     assert not v.match and "FAIL" in v.outcome
 
