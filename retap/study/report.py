@@ -114,6 +114,18 @@ def render(data: dict, img_rel: dict) -> str:
         for k, ms in per.items():
             for m in ms or ["meets the table"]:
                 o.append(f"- {c}, {k}: {m}")
+    swapped = [(k, c, e["loop_polarity_swapped"]) for k in kits for c, e in data["entries"][k].items()
+               if "loop_polarity_swapped" in e]
+    if swapped:
+        o += ["", "Cells whose delay rises with vctrl, in a loop wired for that polarity (vctrl read as vdd - vctrl: "
+                  "pump and reset level swapped; this is not the generated core and is not ranked):", ""]
+        for k, c, sw in swapped:
+            w = sw.get("worst")
+            o.append(f"- {c}, {k}: " + (f"{'locks' if w['locked_all'] else 'does not lock'} at every corner; worst "
+                                         f"lock {_f(w['lock_time_us'])} us, static phase error "
+                                         f"{_f(w['static_phase_error_ps'])} ps, Jpp {_f(w['jitter_pp_ps'])} ps, "
+                                         f"period steps {'ok' if w['period_step_ok'] else 'fail'}"
+                                         if w else sw.get("error", "?")))
     # per kit ranking
     o += ["", "## Ranking per kit", ""]
     for k in kits:

@@ -137,6 +137,42 @@ def control_current(kit_name: str, corner_names: list[str], out: Path, *, jobs: 
     return {n: have[n] for n in corner_names if n in have}
 
 
+def delay_rises_with_vctrl(char: dict) -> bool:
+    """True when the cell's delay grows with vctrl at most corners (the diff cell): the core
+    resets vctrl to vdd as its shortest delay and pumps up to speed the line, so with such a
+    cell it runs away from lock."""
+    votes = []
+    for c in char["corners"].values():
+        pts = [(v, d) for v, d in zip(c["delay_vs_vctrl"]["vctrl_v"], c["delay_vs_vctrl"]["delay_ps"]) if d is not None]
+        if len(pts) >= 2:
+            votes.append(pts[-1][1] > pts[0][1])
+    return bool(votes) and sum(votes) > len(votes) / 2
+
+
+def mirrored(char: dict) -> dict:
+    """The characterisation with vctrl read as vdd - vctrl: the loop a core with the pump's
+    polarity and reset level swapped would see. Not the generated core."""
+    import copy
+    ch = copy.deepcopy(char)
+    for c in ch["corners"].values():
+        vdd = c["vdd_v"]
+        sw = c["delay_vs_vctrl"]
+        sw["vctrl_v"] = [vdd - v for v in sw["vctrl_v"]][::-1]
+        sw["delay_ps"] = sw["delay_ps"][::-1]
+        if "vctrl_lock_v" in c:
+            c["vctrl_lock_v"] = vdd - c["vctrl_lock_v"]
+    return ch
+
+
+def loop_worst(loop: dict) -> dict:
+    cs = loop["corners"]
+    return {"locked_all": all(c["locked"] for c in cs.values()),
+            "lock_time_us": max((c["lock_time_s"] * 1e6 for c in cs.values() if c["locked"]), default=None),
+            "static_phase_error_ps": max(abs(c["static_phase_error_s"]) * 1e12 for c in cs.values()),
+            "jitter_pp_ps": max(c["jitter_pp_s"] * 1e12 for c in cs.values()),
+            "period_step_ok": all(c["period_step_ok"] for c in cs.values())}
+
+
 # ---- (3) the core with this cell, signed off ----------------------------------------------------
 
 def signoff_core(kit_name: str, cell_name: str, design: dict | None, out: Path, *, log=print) -> dict:
@@ -195,6 +231,9 @@ def figures(kit_name: str, char: dict, loop: dict | None, so: dict | None, ctrl:
     run = Run(kit, char["cell"], F_REF_HZ, kit.vdd("nom"), 0.1)
     res = results(run, char, loop or {"corners": {}})
     figs = [f for f in res["figures"] if f["quantity"] != "current"]
+    for f in figs:
+        if f["quantity"] == "lock_time" and f["value"] is None and not f.get("note"):
+            f["note"] = "no lock in the simulated cycles (1.5 x the 20 us limit)"
     for n, c in char["corners"].items():
         if "current_a" not in c:
             continue
@@ -356,6 +395,15 @@ def prepare(kit_name: str, cell_name: str, corners: str, seeds: list[int], out: 
         except Exception as ex:
             e["loop_error"] = f"{type(ex).__name__}: {ex}"
             log(f"[{kit_name} {cell_name}] loop failed: {e['loop_error']}")
+        if delay_rises_with_vctrl(ch):
+            # what the cell would give in a loop wired for its polarity: said beside, not ranked
+            try:
+                e["loop_polarity_swapped"] = {
+                    "why": "the cell's delay rises with vctrl; the generated core resets vctrl to vdd (meant as the "
+                           "shortest delay) and its pump raises vctrl to speed the line up",
+                    "worst": loop_worst(close_loop(mirrored(ch), 1.0 / F_REF_HZ))}
+            except Exception as ex:
+                e["loop_polarity_swapped"] = {"error": f"{type(ex).__name__}: {ex}"}
     return e
 
 
