@@ -49,6 +49,10 @@ every target. Results go to `build/<kit>/<block>/` (git-ignored); each command p
   under `build/<kit>/handover/`: LEF of the core layout checked against its GDS, xschem symbol and a
   bench that places it, the Verilog-A line model compiled by OpenVAF and held against the behavioural
   model in ngspice, and the datasheet (only from a results file: no figure is typed).
+- `study [--kits ...] [--cells ...] [--corners short|full] [--seeds N]` (`make study-short`,
+  `make study-full`) — every cell on every kit: characterisation (reused when corners, seeds and line
+  netlist match), the behavioural loop, the core signed off, every row's worst corner and margin, the
+  ranking; writes `build/study/study.json` and `docs/study.md` with its plots.
 
 Bad input (unknown kit, corner, cell or key, a non-positive frequency, a supply beyond the kit's
 devices, an empty seed list, no `$PDK_ROOT`, a missing tool) stops with one line naming the field
