@@ -28,7 +28,9 @@ from retap.loop import jitter_pp
 
 KITS = ("sky130", "sg13g2")
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
-C_SMALL = 0.5e-12  # short-form filter of the cold start (see the module docstring)
+C_COLD = 0.1e-12  # short-form filter of the cold start (see the module docstring)
+C_SMALL = 0.5e-12  # short-form filter of the pre-charged benches: relock within ~20 cycles
+FAST = dict(tstep="50p", options="reltol=1e-3 method=gear")
 
 
 # -- fast: netlist transforms of the planted faults and the trace reader ----------------------
@@ -100,28 +102,21 @@ def calib(tmp_path_factory):
             ch = characterize(kit_name, "starved", corners="typical", seeds=0, plots=False, quiet=True,
                               out_dir=tmp_path_factory.mktemp(f"char_{kit_name}"))
             pdc = pb.dc_currents(kit, kit.typical(), name="pump_dc_core")
-            out[kit_name] = (ch["corners"][kit.typical().name], pdc)
+            chc = ch["corners"][kit.typical().name]
+            # the rest of vctrl's capacitance (starving gates, pump, follower): ~0.57 pF on SKY130
+            chc["c_vctrl_f"] = cb.vctrl_capacitance(kit, kit.typical(), cb.lock_vctrl(chc) + 0.04, **FAST)["c_f"]
+            out[kit_name] = (chc, pdc)
         return out[kit_name]
     return get
 
 
 def _band(ch, pdc, c):
     # lock band: the table's 10 ps, or three fine pump steps where a small filter dithers wider
-    return max(10e-12, 3 * cb.fine_step_s(ch, pdc, c))
+    return max(10e-12, 3 * cb.fine_step_s(ch, pdc, c, c_vctrl_f=ch["c_vctrl_f"]))
 
 
 def _record(kit_name, figures):
-    """Merge figures into build/<kit>/core_bench/results.json (the checker's format)."""
-    p = cb.runner.BUILD / kit_name / "core_bench" / "results.json"
-    p.parent.mkdir(parents=True, exist_ok=True)
-    data = json.loads(p.read_text()) if p.is_file() else {"kit": kit_name, "cell": "starved", "figures": []}
-    keys = {(f["quantity"], f["corner"], f.get("source")) for f in figures}
-    data["figures"] = [f for f in data["figures"] if (f["quantity"], f["corner"], f.get("source")) not in keys]
-    data["figures"] += figures
-    tmp = p.with_suffix(".tmp")
-    tmp.write_text(json.dumps(data, indent=1))
-    tmp.replace(p)
-    return p
+    return cb.record_results(kit_name, figures)
 
 
 @pytest.mark.slow
@@ -130,12 +125,12 @@ def _record(kit_name, figures):
 def test_cold_start_locks_and_behavioural_loop_agrees(kit_name, calib):
     kit = get_kit(kit_name)
     ch, pdc = calib(kit_name)
-    out = cb.cold_start(kit, kit.typical(), cycles=220, c_filter_f=C_SMALL, settle_window=48,
-                        tstep="50p", options="reltol=1e-3 method=gear")
+    out = cb.cold_start(kit, kit.typical(), cycles=240, c_filter_f=C_COLD, settle_window=48, **FAST)
     f = out["figures"]
     band = _band(ch, pdc, f["c_filter_f"])
     tr = cb.lock_figures(out["run"], settle_window=48, lock_band_s=band)
-    beh = cb.behavioural_lock(ch, pdc, f["c_filter_f"], cycles=out["run"].n, settle_window=48, lock_band_s=band)
+    beh = cb.behavioural_lock(ch, pdc, f["c_filter_f"], cycles=out["run"].n, settle_window=48, lock_band_s=band,
+                              c_vctrl_f=ch["c_vctrl_f"])
     print(f"{kit_name} cold start (C {f['c_filter_f'] * 1e12:.2f} pF, band {band * 1e12:.0f} ps): "
           f"transistor lock {tr['lock_time_s'] * 1e6:.3f} us tap {tr['tap_delay_s'] * 1e12:.2f} ps "
           f"flag at {tr['flag_rise_s'] * 1e6:.3f} us; behavioural lock {beh['lock_time_s'] * 1e6:.3f} us "
@@ -162,11 +157,12 @@ def test_behavioural_lock_time_at_the_real_filter(kit_name, calib):
     kit = get_kit(kit_name)
     ch, pdc = calib(kit_name)
     c = cb.filter_c(cb.core_cell(kit))
-    beh = cb.behavioural_lock(ch, pdc, c, cycles=int(40e-6 / cb.T_REF_S), settle_window=256, lock_band_s=10e-12)
+    beh = cb.behavioural_lock(ch, pdc, c, cycles=int(40e-6 / cb.T_REF_S), settle_window=256, lock_band_s=10e-12,
+                              c_vctrl_f=ch["c_vctrl_f"])
     assert beh["locked"]
     _record(kit_name, [{"quantity": "lock_time", "corner": kit.typical().name, "value": beh["lock_time_s"] * 1e6,
                         "source": "behavioural", "note": "calibrated from characterisation; validated against the "
-                        "transistor-level cold start at 0.5 pF (test_cold_start_locks_and_behavioural_loop_agrees)"}])
+                        "transistor-level cold start at 0.1 pF (test_cold_start_locks_and_behavioural_loop_agrees)"}])
 
 
 @pytest.mark.slow
@@ -175,12 +171,13 @@ def test_behavioural_lock_time_at_the_real_filter(kit_name, calib):
 def test_supply_step_and_tracking_jitter_on_the_locked_loop(kit_name, calib):
     kit = get_kit(kit_name)
     ch, pdc = calib(kit_name)
-    r = cb.supply_step(kit, kit.typical(), ch, cycles_before=34, cycles_after=60, settle=6)
+    r = cb.supply_step(kit, kit.typical(), ch, cycles_before=40, cycles_after=40, settle=24, c_filter_f=C_SMALL,
+                       **FAST)
     b = r["before"]
     c = r["c_filter_f"]
-    line, p = cb.calibrated_loop(ch, pdc, c)
+    line, p = cb.calibrated_loop(ch, pdc, c, c_vctrl_f=ch["c_vctrl_f"])
     v = cb.lock_vctrl(ch)
-    jf = jitter_pp(cb.T_REF_S, p.icp_a, c, line.kvcdl(v, 5e-3))
+    jf = jitter_pp(cb.T_REF_S, p.icp_a, p.c_filter_f, line.kvcdl(v, 5e-3))
     print(f"{kit_name} locked (pre-charged to {r['precharged_v']:.4f} V): static phase error "
           f"{b['phase_error_mean_s'] * 1e12:.2f} ps, tracking jitter pp {b['jitter_pp_s'] * 1e12:.2f} ps "
           f"(Jpp formula {jf * 1e12:.2f} ps), supply step {r['dv_v'] * 1e3:.0f} mV: peak "
@@ -204,7 +201,7 @@ def test_period_step_inside_relocks_outside_reports_lost(kit_name, calib):
     kit = get_kit(kit_name)
     ch, pdc = calib(kit_name)
     band = _band(ch, pdc, C_SMALL)
-    fast = dict(tstep="50p", options="reltol=1e-3 method=gear", c_filter_f=C_SMALL)
+    fast = dict(FAST, c_filter_f=C_SMALL)
     inside = cb.period_step(kit, kit.typical(), ch, 1.25, cycles_before=6, cycles_after=90, band_s=band, **fast)
     outside = cb.period_step(kit, kit.typical(), ch, 0.6, cycles_before=6, cycles_after=50, band_s=band, **fast)
     for s in (inside, outside):
@@ -233,8 +230,8 @@ def test_fault_pump_up_doubled_fails_the_static_phase_error_check(kit_name, cali
     ch, _ = calib(kit_name)
     res = {}
     for label, tf in (("healthy", None), ("up x2", cb.double_up_current)):
-        r = cb.run(kit, kit.typical(), cycles=70, ic_vctrl=cb.lock_vctrl(ch), transform=tf,
-                   name=f"core_fault_up_{'x2' if tf else 'ok'}", tstep="50p", options="reltol=1e-3 method=gear")
+        r = cb.run(kit, kit.typical(), cycles=70, c_filter_f=C_SMALL, ic_vctrl=cb.lock_vctrl(ch), transform=tf,
+                   name=f"core_fault_up_{'x2' if tf else 'ok'}", **FAST)
         res[label] = cb.locked_window(r, 30, r.n)
         print(kit_name, label, res[label])
     assert spe_check(res["healthy"])
@@ -245,13 +242,15 @@ def test_fault_pump_up_doubled_fails_the_static_phase_error_check(kit_name, cali
 @needs_ngspice
 @pytest.mark.parametrize("kit_name", ["sky130"])
 def test_fault_pump_output_open_reports_no_lock(kit_name):
+    """60 cycles of a cold start at 0.1 pF: the healthy loop's vctrl has moved ~0.25 V by
+    then (sky130 run of 2026-12-16); with the pump cut off it stays at the rail."""
     kit = get_kit(kit_name)
-    out = cb.cold_start(kit, kit.typical(), cycles=220, c_filter_f=C_SMALL, settle_window=48,
-                        transform=cb.open_pump_output, name="core_fault_open", tstep="50p",
-                        options="reltol=1e-3 method=gear")
+    out = cb.cold_start(kit, kit.typical(), cycles=60, c_filter_f=C_COLD, settle_window=16,
+                        transform=cb.open_pump_output, name="core_fault_open", **FAST)
     f = out["figures"]
     print(kit_name, "pump open:", {k: f[k] for k in ("locked", "locked_flag", "band_locked", "vctrl_v")})
     assert not f["locked"] and not f["locked_flag"]
+    assert f["vctrl_v"] > kit.vdd("nom") - 0.02
 
 
 @pytest.mark.slow
@@ -268,9 +267,22 @@ def test_fault_filter_halved_doubles_jitter_in_the_calibrated_loop(kit_name, cal
     c_half = c * _filter_c_units(cb.halve_filter(text)) / _filter_c_units(text)
     j = {}
     for cc in (c, c_half):
-        line, p = cb.calibrated_loop(ch, pdc, cc)
+        line, p = cb.calibrated_loop(ch, pdc, cc, c_vctrl_f=ch["c_vctrl_f"])
         tr = simulate(line, p, cycles=30000, v_start=cb.lock_vctrl(ch) + 2e-3)
         j[cc] = tr.figures["jitter_pp_s"]
     ratio = j[c_half] / j[c]
     print(kit_name, f"jitter {j[c] * 1e12:.2f} -> {j[c_half] * 1e12:.2f} ps, ratio {ratio:.2f}")
     assert 1.6 <= ratio <= 2.4
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("kit_name", KITS)
+def test_recorded_figures_hold_against_the_table(kit_name):
+    """The figures the benches above recorded (run them first), held by the checker."""
+    from retap.spec.check import check, passed, render
+    p = cb.runner.BUILD / kit_name / "core_bench" / "results.json"
+    if not p.is_file():
+        pytest.skip("no core-bench figures recorded yet")
+    verdicts = check(json.loads(p.read_text()), only_measured=True)
+    print(render(verdicts))
+    assert passed(verdicts, only_measured=True)

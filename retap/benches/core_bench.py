@@ -180,6 +180,7 @@ def _at(t: np.ndarray, v: np.ndarray, when: np.ndarray) -> np.ndarray:
 def run(kit: Kit, corner: Corner, *, cycles: int, c_filter_f: float | None = None, periods=None,
         transform=None, ic_vctrl: float | None = None, supply_step: tuple | None = None,
         tstep: str = TSTEP, options: str = OPTIONS, iref: float | None = None, name: str = "core",
+        extra_lines: tuple = (), pump_idle: bool = False,
         folder: Path | None = None, timeout_s: float = 4 * 3600) -> CoreRun:
     """One closed-loop transient of the core.
 
@@ -211,7 +212,8 @@ def run(kit: Kit, corner: Corner, *, cycles: int, c_filter_f: float | None = Non
     tstop = edges[-1]
     ref_pwl = _pwl_clock(edges, per, vdd, start=0.0, width=0.5)
     ctx = dict(title=name, netlist=text, options=options, supply_pwl=supply_pwl, iref=iref or IREF[kit.name],
-               ref_pwl=ref_pwl, pe_pwl=_pwl_clock(edges, per, vdd, start=PE_START, width=PE_WIDTH),
+               ref_pwl=ref_pwl, pe_pwl=[] if pump_idle else _pwl_clock(edges, per, vdd, start=PE_START, width=PE_WIDTH),
+               extra_lines=list(extra_lines),
                t_rst=float(f"{t_rst:.6e}"), t_edge=T_EDGE_S, core_nets=nets, core_cell=cell.name, sub_loads=subs,
                c_sub=f"{C_SUB_F:g}", ic=ic, probes=PROBES, line_only=False, tstep=tstep, tmax=tstep,
                tstop=f"{tstop:.6e}", raw="core.raw")
@@ -219,9 +221,18 @@ def run(kit: Kit, corner: Corner, *, cycles: int, c_filter_f: float | None = Non
     rawp = Path(res.folder) / "core.raw"
     if not rawp.is_file():
         raise SimulationError(name, corner.name, "no core.raw written (transient did not finish)")
+    r = analyse(rawp, vdd=vdd, t_rst=t_rst, kit=kit.name, corner=corner.name, c_filter_f=filter_c(cell),
+                iref_a=iref or IREF[kit.name], wall_s=res.wall_s)
+    r.analysis_s = float(res.values.get("analysis_s", math.nan))
+    r.extra = {"folder": res.folder, "precharged_v": ic_vctrl}
+    return r
+
+
+def analyse(rawp: Path, *, vdd: float, t_rst: float, kit: str, corner: str, c_filter_f: float, iref_a: float,
+            wall_s: float = math.nan) -> CoreRun:
+    """Per-cycle figures from a core bench's .raw (see the module docstring)."""
     w = read_raw(rawp)
     t = w["time"]
-    vdd_t = w["vdd"] if "vdd" in w else np.full_like(t, vdd)
     half = vdd / 2
     ref_t = _crossings(t, w["ref"], half)
     lout_t = _crossings(t, w["xcore.lout"], half)
@@ -230,12 +241,31 @@ def run(kit: Kit, corner: Corner, *, cycles: int, c_filter_f: float | None = Non
     when = ref_t[1: n + 1] + SAMPLE_AT * np.diff(ref_t)[:n]
     rel = t >= t_rst
     i_sup = -float(np.trapezoid(w["i(vvdd)"][rel], t[rel]) / (t[rel][-1] - t[rel][0])) if rel.sum() > 2 else math.nan
-    del vdd_t
-    return CoreRun(kit.name, corner.name, filter_c(cell), iref or IREF[kit.name], ref_t, lout_t, t0_t,
+    return CoreRun(kit, corner, c_filter_f, iref_a, ref_t, lout_t, t0_t,
                    _at(t, w["xcore.early"], when) > half, _at(t, w["locked"], when) > half,
-                   _at(t, w["lost"], when) > half, _at(t, w["vctrl"], when), t_rst, i_sup, float(tstop),
-                   res.wall_s, float(res.values.get("analysis_s", math.nan)),
-                   extra={"folder": res.folder, "precharged_v": ic_vctrl})
+                   _at(t, w["lost"], when) > half, _at(t, w["vctrl"], when), t_rst, i_sup, float(t[-1]),
+                   wall_s, math.nan)
+
+
+def without_filter(text: str) -> str:
+    """The core with its filter's plates removed (the subcircuit left empty)."""
+    a, b = _subckt_span(text, "rt_filter")
+    head = text[a:b].splitlines()[0]
+    return text[:a] + head + "\n" + text[b:]
+
+
+def vctrl_capacitance(kit: Kit, corner: Corner, v0: float, *, i_test: float = -2e-6, cycles: int = 4,
+                      name: str = "core_cvctrl", **kw) -> dict:
+    """Capacitance on vctrl besides the filter (the line's starving gates, the bias branch, the
+    pump's switches and follower input), averaged over the line's switching as the loop sees
+    it: the core without its filter, the pump idle, a test current into vctrl from v0; C is
+    the current over the slope of vctrl. A characterisation of the circuit, no loop closed."""
+    r = run(kit, corner, cycles=cycles, ic_vctrl=v0, transform=without_filter, pump_idle=True,
+            extra_lines=(f"Itest 0 vctrl {i_test:g}",), name=name, **kw)
+    t = r.ref_t[1: r.n + 1] + SAMPLE_AT * np.diff(r.ref_t)[: r.n]
+    slope = np.polyfit(t[1:], r.vctrl[1: r.n], 1)[0]
+    return {"c_f": float(i_test / slope), "v_from": float(r.vctrl[1]), "v_to": float(r.vctrl[r.n - 1]),
+            "wall_s": r.wall_s}
 
 
 def lock_figures(r: CoreRun, *, settle_window: int = 256, lock_band_s: float = 10e-12) -> dict:
@@ -351,15 +381,18 @@ def pump_curve(pump_dc: dict, *, duty: float = PE_WIDTH):
 
 
 def calibrated_loop(char_corner: dict, pump_dc: dict, c_filter_f: float, *, t_ref: float = T_REF_S,
-                    pd_offset_s: float = 0.0, **kw):
+                    pd_offset_s: float = 0.0, c_vctrl_f: float = 0.0, **kw):
     """(LineModel, LoopParams) of the core at one corner, from the line's and the pump's
-    characterisation and the filter's drawn capacitance; nothing from a closed-loop run."""
+    characterisation, the filter's drawn capacitance and the rest of vctrl's capacitance
+    (c_vctrl_f, from vctrl_capacitance: about 0.6 pF of starving gates on SKY130, which
+    doubles the loop's time constant at a 0.5 pF short-form filter and adds ~4 % at 16 pF);
+    nothing from a closed-loop run."""
     from retap.loop.behavioural import LoopParams
     line = loop_line_model(char_corner)
     curve = pump_curve(pump_dc)
     vl = char_corner["vctrl_lock_v"]
     icp = abs(curve(vl, False, False))
-    p = LoopParams(c_filter_f=c_filter_f, icp_a=icp, icp_acq_a=abs(curve(vl, False, True)),
+    p = LoopParams(c_filter_f=c_filter_f + c_vctrl_f, icp_a=icp, icp_acq_a=abs(curve(vl, False, True)),
                    vdd_v=char_corner["vdd_v"], t_ref_s=t_ref, pd_offset_s=pd_offset_s, pump_curve=curve, **kw)
     return line, p
 
@@ -381,18 +414,21 @@ def behavioural_lock(char_corner: dict, pump_dc: dict, c_filter_f: float, *, cyc
 # -- benches that start from a pre-charged vctrl, the sequencer preset to locked -------------
 def lock_vctrl(char_corner: dict, t_ref: float = T_REF_S) -> float:
     """vctrl where the loop's whole line (lead dummies + 32 taps) is one period, from the
-    characterisation: the pre-charge of the benches below."""
-    v = loop_line_model(char_corner).vctrl_for(t_ref)
-    if v is None:
+    characterisation of the full 32-tap line (its lock point and Kvcdl): the lead stages
+    take n_lead/(n_lead+32) of the period, which the line gives back by running faster.
+    The pre-charge of the benches below (SKY130 tt: 0.941 V; the loop settled near 0.945 V)."""
+    v = char_corner["vctrl_lock_v"] + N_LEAD / (N_TAPS + N_LEAD) * t_ref / char_corner["kvcdl_s_per_v"]
+    if not 0 < v < char_corner["vdd_v"]:
         raise SimulationError("core", "-", f"the characterised line does not reach {t_ref * 1e12:.0f} ps")
     return v
 
 
-def fine_step_s(char_corner: dict, pump_dc: dict, c_filter_f: float, t_ref: float = T_REF_S) -> float:
+def fine_step_s(char_corner: dict, pump_dc: dict, c_filter_f: float, t_ref: float = T_REF_S,
+                c_vctrl_f: float = 0.0) -> float:
     """Delay moved by one fine pump pulse at the lock point (the bang-bang dither's step)."""
-    line, p = calibrated_loop(char_corner, pump_dc, c_filter_f, t_ref=t_ref)
+    line, p = calibrated_loop(char_corner, pump_dc, c_filter_f, t_ref=t_ref, c_vctrl_f=c_vctrl_f)
     v = lock_vctrl(char_corner, t_ref)
-    return line.kvcdl(v, 5e-3) * abs(p.pump_curve(v, False, False)) * t_ref / c_filter_f
+    return line.kvcdl(v, 5e-3) * abs(p.pump_curve(v, False, False)) * t_ref / p.c_filter_f
 
 
 def locked_window(r: CoreRun, a: int, b: int) -> dict:
@@ -416,21 +452,26 @@ def supply_step(kit: Kit, corner: Corner, char_corner: dict, *, cycles_before: i
     t_step = edges[k0] + 0.6 * T_REF_S  # after the pump pulse of cycle k0
     r = run(kit, corner, cycles=n, c_filter_f=c_filter_f, ic_vctrl=lock_vctrl(char_corner),
             supply_step=(t_step, dv, t_rise), name=name, **kw)
+    out = supply_figures(r, settle=settle, k0=k0, band_s=band_s)
+    out.update(kit=kit.name, corner=corner.name, dv_v=dv, t_rise_s=t_rise)
+    return out
+
+
+def supply_figures(r: CoreRun, *, settle: int, k0: int, band_s: float | None = None) -> dict:
+    """Figures of a supply-step run: cycles settle..k0-1 locked before the step (in cycle k0)."""
     before = locked_window(r, settle, k0)
     base = r.delay[settle:k0].mean()
     e_base = r.error[settle:k0]
     band = band_s if band_s is not None else max(abs(e_base - e_base.mean()).max(), 1e-12)
-    after_d = r.delay[k0 + 1:]
-    dist = after_d - base
+    dist = r.delay[k0 + 1:] - base
     k_pk = int(np.argmax(abs(dist)))
     err_after = r.error[k0 + 1:] - e_base.mean()
     outside = np.nonzero(abs(err_after) > band)[0]
     recovered = outside.size == 0 or outside[-1] < err_after.size - 4
     rec_t = float((outside[-1] + 1) * T_REF_S) if outside.size else 0.0
-    return {"kit": kit.name, "corner": corner.name, "dv_v": dv, "t_rise_s": t_rise, "before": before,
-            "peak_delay_disturbance_s": float(dist[k_pk]), "peak_at_cycle": k_pk + 1,
+    return {"before": before, "peak_delay_disturbance_s": float(dist[k_pk]), "peak_at_cycle": k_pk + 1,
             "recovered": bool(recovered), "recovery_time_s": rec_t if recovered else math.nan, "band_s": band,
-            "c_filter_f": r.c_filter_f, "precharged_v": r.extra["precharged_v"], "wall_s": r.wall_s,
+            "c_filter_f": r.c_filter_f, "precharged_v": r.extra.get("precharged_v"), "wall_s": r.wall_s,
             "speed_ns_per_s": r.speed_ns_per_s, "lost_flag": bool(r.lost[r.n - 1]), "run": r}
 
 
@@ -454,3 +495,22 @@ def period_step(kit: Kit, corner: Corner, char_corner: dict, ratio: float, *, cy
             "expected_relock": bool(2 / 3 < ratio < 2), "c_filter_f": r.c_filter_f,
             "precharged_v": r.extra["precharged_v"], "wall_s": r.wall_s, "speed_ns_per_s": r.speed_ns_per_s,
             "run": r}
+
+
+def results_path(kit_name: str) -> Path:
+    return runner.BUILD / kit_name / "core_bench" / "results.json"
+
+
+def record_results(kit_name: str, figures: list[dict]) -> Path:
+    """Merge figures into build/<kit>/core_bench/results.json (retap.spec.check's format); a
+    figure replaces an earlier one of the same quantity, corner and source."""
+    import json
+    from retap.util import write_atomic
+    p = results_path(kit_name)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    data = json.loads(p.read_text()) if p.is_file() else {"kit": kit_name, "cell": "starved", "figures": []}
+    keys = {(f["quantity"], f["corner"], f.get("source")) for f in figures}
+    data["figures"] = [f for f in data["figures"] if (f["quantity"], f["corner"], f.get("source")) not in keys]
+    data["figures"] += figures
+    write_atomic(p, json.dumps(data, indent=1) + "\n")
+    return p

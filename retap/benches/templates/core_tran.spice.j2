@@ -18,7 +18,12 @@ Vref ref 0 PWL({% for t, v in ref_pwl %} {{ t }} {{ v }}{% endfor %})
 Vvctrl vctrl 0 {{ line_only }}
 {% else %}
 Iref vdd iref {{ iref }}
+{% if pe_pwl %}
 Vpe pe 0 PWL({% for t, v in pe_pwl %} {{ t }} {{ v }}{% endfor %})
+{% else %}
+* pump held idle
+Vpe pe 0 0
+{% endif %}
 {% if t_rst > 0 %}
 Vrst rstb 0 PWL(0 0 {{ t_rst }} 0 {{ t_rst + t_edge }} {{ vdd }})
 {% else %}
@@ -29,6 +34,9 @@ Vrst rstb 0 {{ vdd }}
 Xcore {{ core_nets }} {{ core_cell }}
 {% for n in sub_loads %}
 Cl_{{ n }} {{ n }} 0 {{ c_sub }}
+{% endfor %}
+{% for ln in extra_lines %}
+{{ ln }}
 {% endfor %}
 {% if ic %}
 .ic{% for n, v in ic %} v({{ n }})={{ v }}{% endfor %}
