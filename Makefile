@@ -53,3 +53,7 @@ study-full: $(STAMP) ## rank the delay cells on both kits: 45 corners, 40 seeds 
 
 study-short: $(STAMP) ## the study's short form: typical and two extremes, 8 seeds
 	nice -n 5 $(PY) -m retap study --corners short --seeds 8
+
+.PHONY: bench-speed
+bench-speed: $(STAMP) ## simulated ns per wall second: the line alone and the core (schematic), per kit
+	$(PY) -m retap.benches.bench_speed $(if $(KITS),--kits $(KITS),)
