@@ -268,7 +268,7 @@ def test_fault_filter_halved_doubles_jitter_in_the_calibrated_loop(kit_name, cal
     j = {}
     for cc in (c, c_half):
         line, p = cb.calibrated_loop(ch, pdc, cc, c_vctrl_f=ch["c_vctrl_f"])
-        tr = simulate(line, p, cycles=30000, v_start=cb.lock_vctrl(ch) + 2e-3)
+        tr = simulate(line, p, cycles=int(60e-6 / cb.T_REF_S))  # cold start, locked after ~30 us
         j[cc] = tr.figures["jitter_pp_s"]
     ratio = j[c_half] / j[c]
     print(kit_name, f"jitter {j[c] * 1e12:.2f} -> {j[c_half] * 1e12:.2f} ps, ratio {ratio:.2f}")
