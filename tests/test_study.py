@@ -123,6 +123,7 @@ def test_report_from_the_case(closed, tmp_path):
             "ranking": study.rank(entries), "wall_s": 1.0}
     md = report.write(data, tmp_path / "study.md").read_text()
     assert "short form" in md and data["command"] in md
+    assert "starved, sky130: " in md and "x1.5" in md  # the failing period steps are spelt out
     for png in ("study-area-jitter.png", "study-area-current.png"):
         assert (tmp_path / "img" / png).stat().st_size > 1000
     for r in closed["rows"]:

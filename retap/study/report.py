@@ -74,6 +74,26 @@ def plot(data: dict, quantity: str, ylabel: str, path: Path) -> Path:
     return path
 
 
+def period_step_notes(data: dict) -> list[str]:
+    import json
+    out = []
+    for k, cells in data["entries"].items():
+        for c, e in cells.items():
+            p = Path(e.get("results", "")).with_name("loop.json")
+            if not e.get("results") or not p.is_file():
+                continue
+            bad = []
+            for n, lc in json.loads(p.read_text())["corners"].items():
+                for st in lc["period_steps"]:
+                    want = 2 / 3 <= st["ratio"] <= 2
+                    if st["relocked"] != want:
+                        bad.append(f"{n} x{st['ratio']:g}: {'relocked' if st['relocked'] else 'no relock'}"
+                                   + ("" if st.get("reachable", True) else " (beyond the model)"))
+            if bad:
+                out.append(f"{c}, {k}: " + "; ".join(bad))
+    return out
+
+
 def _f(v, nd=4):
     from retap.spec.check import _fmt
     return _fmt(v) if not isinstance(v, float) else f"{v:.{nd}g}"
@@ -126,6 +146,13 @@ def render(data: dict, img_rel: dict) -> str:
                                          f"{_f(w['static_phase_error_ps'])} ps, Jpp {_f(w['jitter_pp_ps'])} ps, "
                                          f"period steps {'ok' if w['period_step_ok'] else 'fail'}"
                                          if w else sw.get("error", "?")))
+    steps = period_step_notes(data)
+    if steps:
+        o += ["", "Period steps that did not do what the row asks (relock inside 2/3 T..2 T, lost outside), from each "
+                  "cell's `loop.json`; 'beyond the model' means the new period lies outside the line delays the "
+                  "characterisation measured at that corner (its sweep records no delay where edges stop "
+                  "propagating within the bench window), so the behavioural line cannot reach it:", ""]
+        o += [f"- {x}" for x in steps]
     # per kit ranking
     o += ["", "## Ranking per kit", ""]
     for k in kits:
@@ -195,3 +222,9 @@ def write(data: dict, path: Path) -> Path:
         p = plot(data, q, lab, img / name)
         rel[f"core area against {lab.split(',')[0]}"] = str(p.relative_to(path.parent))
     return write_atomic(path, render(data, rel))
+
+
+if __name__ == "__main__":  # the report again from a study.json: python -m retap.study.report STUDY.json OUT.md
+    import json
+    import sys
+    write(json.loads(Path(sys.argv[1]).read_text()), Path(sys.argv[2]))
