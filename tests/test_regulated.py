@@ -7,9 +7,11 @@ import pytest
 from retap.cells import base, line, regulated
 from retap.cells.diff_regulated_sizing import TAP_PS, coverage, lock
 from retap.errors import InputError
+from retap.benches.characterize import line_current_budget_a, spec_limit
 from retap.kits import get_kit
 
 KITS = ("sky130", "sg13g2")
+HEADROOM = spec_limit("tap_delay_headroom")  # >= 0.10 of the control window each side
 
 
 def _corner(kit, which):
@@ -45,13 +47,19 @@ def test_covers_tap_delay_with_margin(kit_name, which):
     assert math.isfinite(high_v["delay_ps"]) and high_v["delay_ps"] < TAP_PS, high_v
 
 
+# The extremes' lock points cost three to four 32-tap decks each: long form (their currents are
+# in docs/cells-*.md from the characterisation); coverage with headroom at the extremes stays in
+# the default run above.
+@pytest.mark.parametrize("which", ("typical", pytest.param("slow", marks=pytest.mark.slow),
+                                   pytest.param("fast", marks=pytest.mark.slow)))
 @pytest.mark.parametrize("kit_name", KITS)
-def test_lock_current_and_kvcdl_at_typical(kit_name):
+def test_lock_current_and_kvcdl(kit_name, which):
     kit = get_kit(kit_name)
-    got = lock(kit, regulated, kit.typical())
+    got = lock(kit, regulated, _corner(kit, which))
     assert got is not None, "the 32-tap line does not reach 195.3 ps per tap"
     lo, hi = got["window"]
-    assert lo + 0.1 * (hi - lo) < got["vctrl"] < hi - 0.1 * (hi - lo)
+    h = HEADROOM.a * (hi - lo)
+    assert lo + h < got["vctrl"] < hi - h
     assert got["kvcdl_s_per_v"] < 0
-    # the line's share of the 1.5 mA core budget
-    assert 50 < got["i_ua"] < 800, got
+    # the table's 1.5 mA core current less the control blocks' share (1.38 mA)
+    assert 0 < got["i_ua"] * 1e-6 <= line_current_budget_a(kit_name), got

@@ -97,3 +97,23 @@ def test_sweep_reports_each_corner_and_line_speed(kit_name, capsys):
         print(f"{kit_name} {name}: {sim_ns / r.wall_s:.2f} ns/s wall ({sim_ns / r['analysis_s']:.2f} ns/s analysis), "
               f"I {-r.points['0']['iavg']*1e3:.3f} mA")
         assert r.points["0"]["iavg"] < 0 and r["analysis_s"] > 0
+
+
+def test_tap_dnl_takes_the_worse_edge():
+    """A stage slow on its falling edge only (an NMOS starver of the second inverter) must show,
+    although its rising-edge delays are clean."""
+    rng = np.random.default_rng(1)
+    rise = 195e-12 * (1 + 0.02 * rng.standard_normal((8, 32)))
+    fall = 195e-12 * (1 + 0.02 * rng.standard_normal((8, 32)))
+    fall[:, 10] += 70e-12
+    d = lb.tap_dnl({"rise": rise, "fall": fall})
+    assert d["tap_dnl_edge"] == "fall" and d["tap_dnl_worst_tap"] == 10 and d["tap_dnl_rms_taps"] > 0.3
+    assert d["rise_tap_dnl_rms_taps"] < 0.1
+    assert lb.tap_dnl(rise)["tap_dnl_rms_taps"] == d["rise_tap_dnl_rms_taps"]
+
+
+def test_workers_cap_from_environment(monkeypatch):
+    monkeypatch.setenv("RETAP_WORKERS", "2")
+    assert runner.workers() == min(2, __import__("os").cpu_count())
+    monkeypatch.setenv("RETAP_WORKERS", "")
+    assert runner.workers() >= 1

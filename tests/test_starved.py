@@ -9,20 +9,26 @@ import pytest
 
 from retap.benches import linebench as lb
 from retap.benches import runner
-from retap.benches.characterize import characterize
+from retap.benches.characterize import characterize, line_current_budget_a, spec_limit
 from retap.cells import starved
 from retap.kits import get_kit
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 KITS = ("sky130", "sg13g2")
 SEEDS = [1, 2, 3, 4]
-LINE_CURRENT_AIM_A = 0.8e-3  # share of the core's 1.5 mA given to line + interpolator + tap buffers
+HEADROOM = spec_limit("tap_delay_headroom")  # >= 0.10 of the control range each side
+DNL = spec_limit("tap_dnl_rms")  # <= 0.3 tap
 FAULT_STAGE = 10
-# The PMOS starving device of the second inverter: it alone sets the rising tap edge's slow half.
-# (Halving the NMOS one of the first inverter moved SKY130's tap 10 by only +0.21 tap: the
-# switch and the node charge share the limit on that side, so the 0.3 tap check misses it.)
-FAULT_DEVICE = "MPS2"
-
+# Which edge each starving device sets: a rising tap edge is the first inverter pulling down
+# (MNS1) then the second pulling up (MPS2); a falling one is MPS1 then MNS2. The second
+# inverter drives the next stage and two interpolator strings, so it carries most of the stage
+# delay: halving one of its starvers moves its edge by ~0.4 tap (SKY130 tt: MNS2 falling tap
+# +65 ps, MPS2 rising +79 ps); the first inverter drives one gate, so halving its starvers moves
+# its edge by only ~0.2-0.26 tap (MNS1 +44 ps rising, MPS1 +36 ps falling): within the 0.3 tap
+# limit, a fault the specification rightly lets through. The NMOS fault the check used to miss
+# was a falling-edge fault seen by a rising-edge-only measurement: DNL is now taken on both.
+FAULT_DEVICE = "MNS2"
+FAULT_EDGE = {"MNS1": "rise", "MPS2": "rise", "MPS1": "fall", "MNS2": "fall"}
 
 @pytest.fixture(scope="module", params=KITS)
 def char(request, tmp_path_factory):
@@ -37,23 +43,28 @@ def test_covers_tap_delay_with_headroom_at_short_corners(char):
     for c, d in rep["corners"].items():
         assert d["tap_delay_coverage"], c
         assert abs(d["delay_ps"] - 195.3) < 1.0, (c, d["delay_ps"])  # the line really sits at the lock point
-        assert d["headroom_low_frac"] >= 0.10 and d["headroom_high_frac"] >= 0.10, (c, d["vctrl_lock_v"])
+        assert HEADROOM.holds(d["headroom_low_frac"]) and HEADROOM.holds(d["headroom_high_frac"]), (c, d["vctrl_lock_v"])
         assert d["kvcdl_s_per_v"] > 0
     assert rep["summary"]["tap_delay_coverage"]["value"] and rep["summary"]["headroom_ok"]
     assert (out / "char.json").is_file() and (out / "delay_vs_vctrl.png").is_file() and (out / "dnl_hist.png").is_file()
 
 
-def test_line_current_within_budget(char):
+def test_line_current_within_budget(char, gate):
     rep, _ = char
     for c, d in rep["corners"].items():
-        assert 0 < d["current_a"] <= LINE_CURRENT_AIM_A, (c, d["current_a"])
+        gate.figure(rep["kit"], "tap_delay_headroom", c, min(d["headroom_low_frac"], d["headroom_high_frac"]),
+                    source="schematic", note="starved line at its lock vctrl")
+        # the table's 1.5 mA core current less the control blocks' share (1.38 mA)
+        assert 0 < d["current_a"] <= line_current_budget_a(rep["kit"]), (c, d["current_a"])
 
 
-def test_tap_dnl_within_limit(char):
+def test_tap_dnl_within_limit(char, gate):
     rep, _ = char
     mc = rep["corners"]["tt_nom_27C"]["mc"]
+    gate.figure(rep["kit"], "tap_dnl_rms", "tt_nom_27C", mc["tap_dnl_rms_taps"], source="schematic",
+                note=f"starved line, {len(SEEDS)} fixed seeds, worst tap of both edges")
     assert mc["seeds_ok"] == len(SEEDS)
-    assert 0 < mc["tap_dnl_rms_taps"] <= 0.3
+    assert 0 < mc["tap_dnl_rms_taps"] and DNL.holds(mc["tap_dnl_rms_taps"])
     assert any(f["quantity"] == "tap_dnl_rms" for f in rep["figures"])
 
 
@@ -74,20 +85,47 @@ def halve_starving(text: str, stage: int, device: str = "MNS1") -> str:
     return text
 
 
-def test_planted_fault_half_starving_device_fails_dnl(char):
-    rep, out = char
+def _fault_dnl(rep, out, device):
     kit = get_kit(rep["kit"])
     c = kit.typical()
-    v_lock = rep["corners"][c.name]["vctrl_lock_v"]
-    job = lb.mc_job(kit, starved, c, v_lock, SEEDS, transform=lambda t: halve_starving(t, FAULT_STAGE, FAULT_DEVICE), tag="_fault")
-    job[5]["folder"] = out / "sim" / "fault"
+    v_mc = rep["corners"][c.name]["mc"]["vctrl_v"]  # the lock point on the mismatch models
+    job = lb.mc_job(kit, starved, c, v_mc, SEEDS, transform=lambda t: halve_starving(t, FAULT_STAGE, device),
+                    tag=f"_fault{device}")
+    job[5]["folder"] = out / "sim" / f"fault_{device}"
     done, failed = runner.run_jobs([job], title="fault")
     assert not failed
     d = lb.tap_dnl(lb.read_mc(list(done.values()), SEEDS))
-    print(f"{kit.name}: planted fault tap DNL {d['tap_dnl_rms_taps']} (tap {d['tap_dnl_worst_tap']}), "
+    print(f"{kit.name}: {device} halved: tap DNL {d['tap_dnl_rms_taps']} (tap {d['tap_dnl_worst_tap']}, "
+          f"{d['tap_dnl_edge']}; rise {d['rise_tap_dnl_rms_taps']}, fall {d['fall_tap_dnl_rms_taps']}), "
           f"clean {rep['corners'][c.name]['mc']['tap_dnl_rms_taps']}")
-    assert d["tap_dnl_worst_tap"] == FAULT_STAGE
-    assert d["tap_dnl_rms_taps"] > 0.3
+    return d
+
+
+def test_planted_fault_half_starving_device_fails_dnl(char, gate):
+    rep, out = char
+    d = _fault_dnl(rep, out, FAULT_DEVICE)
+    gate.fault("starving_device_halved", rep["kit"], "spec", not DNL.holds(d["tap_dnl_rms_taps"]),
+               detail=f"{FAULT_DEVICE} of stage {FAULT_STAGE} halved: tap DNL {d['tap_dnl_rms_taps']} "
+                      f"(tap {d['tap_dnl_worst_tap']}, {d['tap_dnl_edge']} edge)")
+    assert d["tap_dnl_worst_tap"] == FAULT_STAGE and d["tap_dnl_edge"] == FAULT_EDGE[FAULT_DEVICE]
+    assert not DNL.holds(d["tap_dnl_rms_taps"])
+    # the same fault through a rising-edge-only measurement (what missed it before)
+    assert DNL.holds(d["rise_tap_dnl_rms_taps"])
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("device", ["MNS1", "MPS1", "MPS2"])
+def test_planted_fault_other_starving_devices(char, device):
+    """Every starving device shows on its own edge and stage; the second inverter's ones fail
+    the 0.3 tap check, the first inverter's ones move their edge by less (see FAULT_DEVICE)."""
+    rep, out = char
+    d = _fault_dnl(rep, out, device)
+    e = FAULT_EDGE[device]
+    assert d[f"{e}_tap_dnl_worst_tap"] == FAULT_STAGE
+    clean = rep["corners"][get_kit(rep["kit"]).typical().name]["mc"]["tap_dnl_rms_taps"]
+    assert d[f"{e}_tap_dnl_rms_taps"] > 2 * clean
+    if device.endswith("2"):
+        assert not DNL.holds(d["tap_dnl_rms_taps"])
 
 
 def test_line_structure_and_size_errors():
@@ -116,10 +154,33 @@ def test_line_structure_and_size_errors():
             interp.segment(kit, rw=0.5 if name == "sky130" else 0.35)
 
 
-@pytest.mark.xfail(reason="sub-taps still bunch (~100/52/26/13 ps, DNL ~1.1 sub) with the default driverless "
-                          "string; interp.DRIVEN reaches ~0.5 sub (line ends settle slowly) and is not drawn by "
-                          "the layout generators yet", strict=False)
+@pytest.mark.xfail(reason="sub-taps bunch with the default (equal, driverless) string: within a tap "
+                          "101.9/51.2/27.8/14.3 ps on SKY130 and 111.2/50.4/23.9/9.7 ps on SG13G2 at tt "
+                          "(32-tap line at lock; worst |DNL| ~1.1-1.3 sub). interp.WEIGHTED (same topology, "
+                          "R split 9.6/11.1/23.2/56.1 %) reaches <= 0.17 sub but the layout generators "
+                          "draw four equal resistors, so it is not the default yet", strict=True)
 def test_subtap_dnl_within_limit_at_short_corners(char):
     rep, _ = char
     for c, d in rep["corners"].items():
         assert 0 < d["subtap_dnl_max_sub"] <= 0.3, (c, d["subtap_dnl_max_sub"], d["subtap_spacing_in_tap_ps"])
+
+
+@pytest.mark.slow
+def test_weighted_interpolator_subtaps_even_at_short_corners(char):
+    """The uneven split (interp.WEIGHTED), same topology: sub-taps within +-0.3 sub at typical
+    and both extremes (8-tap line at each corner's lock vctrl, middle taps, rising edge)."""
+    from retap.cells import interp
+
+    rep, out = char
+    kit = get_kit(rep["kit"])
+    jobs = []
+    for c in [kit.typical(), *kit.extremes()]:
+        j = lb.subtap_job(kit, starved, c, rep["corners"][c.name]["vctrl_lock_v"], interp_sizes=interp.WEIGHTED[kit.name])
+        jobs.append(j[:5] + ({**j[5], "folder": out / "sim" / "weighted" / c.name},))
+    done, failed = runner.run_jobs(jobs, title="weighted")
+    assert not failed
+    for c, r in done.items():
+        got = lb.read_subtaps(r)
+        print(kit.name, c, got)
+        assert abs(got["tap_ps"] - 195.3) < 15, got  # near the lock point
+        assert got["dnl_max_sub"] <= 0.3, (c, got)

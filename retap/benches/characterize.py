@@ -26,6 +26,21 @@ from retap.kits import get_kit
 CELLS = ("starved", "diff", "regulated")
 HEADROOM_MIN = 0.10
 DNL_LIMIT_TAPS = 0.3
+MC_SEEDS_PER_DECK = 5
+
+
+def spec_limit(quantity: str, kit: str | None = None):
+    """The table's limit for a row (retap/spec/table.csv)."""
+    from retap.spec import table
+    return table.row_limit(next(r for r in table.load() if r["quantity"] == quantity), kit)
+
+
+def line_current_budget_a(kit: str | None = None) -> float:
+    """What the table's core current leaves to the line (with interpolator and sub-tap buffers):
+    the current row's limit less the control blocks' tested ceiling (1.2 x their 0.1 mA share,
+    retap/benches/loop_current.py and tests/test_loop_current.py)."""
+    from retap.benches.loop_current import BUDGET_A
+    return spec_limit("current", kit).a * 1e-3 - 1.2 * BUDGET_A
 
 
 def cell_module(name: str):
@@ -46,7 +61,9 @@ def seed_list(seeds) -> list[int]:
 
 
 def mc_corner_set(kit, corner_set: str):
-    return [kit.typical()] if corner_set in ("typical", "short") else [kit.typical(), *kit.extremes()]
+    """Monte Carlo at typical, as the table's tap_dnl_rms row reads it (tt, MC): 40 seeds of the
+    32-tap line cost about as much as the whole 45-corner sweep; ``mc_corners`` adds others."""
+    return [kit.typical()]
 
 
 def characterize(kit_name: str, cell_name: str, *, corners="short", seeds=8, sizes=None, interp_sizes=None,
@@ -76,13 +93,17 @@ def characterize(kit_name: str, cell_name: str, *, corners="short", seeds=8, siz
     v0 = {}
     for name, res in done.items():
         c = by_name[name]
-        sw = lb.read_sweep(res, kit, c)
+        sw = lb.read_sweep(res, kit, c, lb.sweep_taps(cell))
         vdd = kit.vdd(c.supply)
         v = lb.crossing(sw["vctrl_v"], sw["delay_ps"], lb.TAP_TARGET_S * 1e12)
-        d_hi = _delay_at(sw, 0.9 * vdd)
+        d_lo, d_hi = _delay_at(sw, HEADROOM_MIN * vdd), _delay_at(sw, (1 - HEADROOM_MIN) * vdd)
+        tgt = lb.TAP_TARGET_S * 1e12
+        # Covered with headroom: 195.3 ps lies between the delays at 10 % and 90 % of vctrl, in
+        # either direction (an unmeasurably slow end counts as above the target).
+        ends = [x if x is not None else math.inf for x in (d_lo, d_hi)]
         per[name] = {"vdd_v": vdd, "delay_vs_vctrl": sw,
-                     "delay_at_90pct_vctrl_ps": d_hi,
-                     "tap_delay_coverage": bool(v is not None and d_hi is not None and d_hi < lb.TAP_TARGET_S * 1e12)}
+                     "delay_at_10pct_vctrl_ps": d_lo, "delay_at_90pct_vctrl_ps": d_hi,
+                     "tap_delay_coverage": bool(v is not None and min(ends) < tgt < max(ends))}
         if v is None:
             report["failed"][name] = "195.3 ps/tap not inside the swept vctrl range"
         else:
@@ -92,11 +113,13 @@ def characterize(kit_name: str, cell_name: str, *, corners="short", seeds=8, siz
                                    title="lock", quiet=quiet)
     report["failed"].update({k: e.line for k, e in failed.items()})
     v1 = {n: lb.refine_lock(r, v0[n]) for n, r in done.items()}
-    # Second Newton step: near threshold the curve bends too much for one.
-    done, failed = runner.run_jobs(jobs_in([lb.lock_job(kit, cell, by_name[n], v, full=False, **kw) for n, v in v1.items()]),
-                                   title="lock2", quiet=quiet)
+    slopes = {n: lb.lock_slope(r) for n, r in done.items()}
+    # Second Newton step (near threshold the curve bends too much for one): one point, the
+    # slope from the first step (the deck's cost is the line, not the point count's model load).
+    done, failed = runner.run_jobs(jobs_in([lb.lock_job(kit, cell, by_name[n], v, full=False, slope_known=True, **kw)
+                                            for n, v in v1.items()]), title="lock2", quiet=quiet)
     report["failed"].update({k: e.line for k, e in failed.items()})
-    v1 = {n: lb.refine_lock(r, v1[n]) for n, r in done.items()}
+    v1 = {n: lb.refine_lock(r, v1[n], slopes[n]) for n, r in done.items()}
     done, failed = runner.run_jobs(jobs_in([lb.lock_job(kit, cell, by_name[n], v, full=True, **kw) for n, v in v1.items()]),
                                    title="lock_full", quiet=quiet)
     report["failed"].update({k: e.line for k, e in failed.items()})
@@ -107,8 +130,23 @@ def characterize(kit_name: str, cell_name: str, *, corners="short", seeds=8, siz
     if seeds:
         mcs = [c for c in (mc_corners or mc_corner_set(kit, corners if isinstance(corners, str) else "short"))
                if c.name in v1]
-        chunk = max(1, math.ceil(len(seeds) * len(mcs) / runner.workers()))
-        jobs = [lb.mc_job(kit, cell, c, v1[c.name], seeds[i:i + chunk], **kw)
+        # The kit's mismatch sections do not reproduce the nominal section's mean (SKY130 tt_mm
+        # ran the starved line ~10 % faster at the nominal lock vctrl): re-lock on the
+        # mismatch models first (two seeds' mean line delay, one Newton step with the slope
+        # measured on the nominal line), so the DNL is taken where the loop would sit.
+        pre_seeds = seeds[:2]
+        done, failed = runner.run_jobs(jobs_in([lb.mc_job(kit, cell, c, v1[c.name], pre_seeds, tag="_pre", **kw)
+                                                for c in mcs]), title="mc_lock", quiet=quiet)
+        report["failed"].update({k: e.line for k, e in failed.items()})
+        v_mc = {}
+        for c in mcs:
+            rs = [r for label, r in done.items() if label.startswith(c.name + " ")]
+            v_mc[c.name] = lb.mc_relock(lb.read_mc(rs, pre_seeds, "rise"), v1[c.name],
+                                        per[c.name].get("delay_slope_s_per_v"))
+        # At most 5 seeds a deck: a seed whose transient fails takes its whole deck with it
+        # (SG13G2 diff: "timestep too small" on one seed lost 20).
+        chunk = max(1, min(MC_SEEDS_PER_DECK, math.ceil(len(seeds) * len(mcs) / runner.workers())))
+        jobs = [lb.mc_job(kit, cell, c, v_mc[c.name], seeds[i:i + chunk], **kw)
                 for c in mcs for i in range(0, len(seeds), chunk)]
         done, failed = runner.run_jobs(jobs_in(jobs), title="mc", quiet=quiet)
         report["failed"].update({k: e.line for k, e in failed.items()})
@@ -117,7 +155,11 @@ def characterize(kit_name: str, cell_name: str, *, corners="short", seeds=8, siz
             delays = lb.read_mc(rs, seeds)
             d = lb.tap_dnl(delays)
             mc[c.name] = d.pop("dnl")
-            per[c.name]["mc"] = {**d, "seeds": seeds}
+            rise = delays["rise"]
+            mean_tap = float(np.nanmean(rise[np.all(np.isfinite(rise), axis=1)])) if np.isfinite(rise).any() else math.nan
+            per[c.name]["mc"] = {**d, "seeds": seeds, "vctrl_v": round(v_mc[c.name], 5),
+                                 "vctrl_nominal_lock_v": round(v1[c.name], 5),
+                                 "mean_tap_ps": round(mean_tap * 1e12, 2)}
     report["summary"] = summarize(report)
     report["figures"] = figures(report)
     report["wall_s"] = round(time.monotonic() - t0, 1)
@@ -131,8 +173,9 @@ def characterize(kit_name: str, cell_name: str, *, corners="short", seeds=8, siz
 
 
 def _delay_at(sw: dict, v: float):
+    """Delay at vctrl v (log interpolation); None where the edge did not come (too slow)."""
     pts = [(a, b) for a, b in zip(sw["vctrl_v"], sw["delay_ps"]) if b is not None]
-    if len(pts) < 2 or v < pts[0][0]:
+    if len(pts) < 2 or v < pts[0][0] or v > pts[-1][0]:
         return None
     return round(float(np.exp(np.interp(v, [a for a, _ in pts], [math.log(b) for _, b in pts]))), 3)
 
@@ -153,7 +196,8 @@ def summarize(report: dict) -> dict:
         "headroom_high_frac": _worst(per, "headroom_high_frac", min),
         "kvcdl_s_per_v": _worst(per, "kvcdl_s_per_v", max),
         "kvcdl_min_s_per_v": _worst(per, "kvcdl_s_per_v", min),
-        "supply_sens_ps_per_mv": _worst(per, "supply_sens_ps_per_mv", max),
+        # worst by magnitude: the sign only says which way the delay moves with vdd
+        "supply_sens_ps_per_mv": _worst(per, "supply_sens_ps_per_mv", lambda vals, key: max(vals, key=lambda cv: abs(cv[1]))),
         "current_a": _worst(per, "current_a", max),
         "subtap_dnl_max_sub": _worst(per, "subtap_dnl_max_sub", max),
     }

@@ -47,7 +47,7 @@ def context(kit: Kit, cell: ModuleType, points: list[dict], *, n_taps: int, size
                 c_sub="2f", vctrl0=vctrl0 if vctrl0 is not None else points[0]["vctrl"], t_first=T_FIRST_S,
                 t_edge=50e-12, period=T_REF_S, points=points, seeds=list(seeds) if seeds else None,
                 tap_nodes=tap_nodes(n_taps), sub_meas=list(sub_meas), tstep=tstep, edge=1, both_edges=False,
-                sub_edge="fall" if ln.params["sub_inverted"] else "rise")
+                sub_edge="fall" if ln.params.get("sub_inverted", True) else "rise")
 
 
 def edge_point(vctrl: float, vdd: float, n_stages: int, max_stage_s: float) -> dict:
@@ -56,30 +56,47 @@ def edge_point(vctrl: float, vdd: float, n_stages: int, max_stage_s: float) -> d
                 stop_node="xline.dr1", stop_rise=True)
 
 
-def tap_times(values: dict, n_taps: int) -> np.ndarray:
-    """Rising crossing times of t0 .. t{n-1}, out (NaN where the edge never came)."""
-    return np.array([values.get("tr_" + _key(n), math.nan) for n in tap_nodes(n_taps)], dtype=float)
+def tap_times(values: dict, n_taps: int, edge: str = "rise") -> np.ndarray:
+    """Crossing times of t0 .. t{n-1}, out for the rising (tr_) or falling (tf_) edge (NaN where
+    the edge never came)."""
+    pre = "tr_" if edge == "rise" else "tf_"
+    return np.array([values.get(pre + _key(n), math.nan) for n in tap_nodes(n_taps)], dtype=float)
 
 
 # -- delay vs vctrl -------------------------------------------------------------------------
 def sweep_fracs() -> np.ndarray:
-    return np.round(np.arange(0.20, 1.0001, 0.025), 4)
+    # From 5 %: the headroom check reads the delay at 10 % and 90 % of vdd, for cells that slow
+    # down at either end. 5 % steps: the lock point is refined on the full line (two Newton
+    # steps); the curve itself is what the behavioural loop (retap.study) interpolates.
+    return np.round(np.arange(0.05, 1.0001, 0.05), 4)
+
+
+SWEEP_MAX_STAGE_S = 0.8e-9
+
+
+def sweep_taps(cell: ModuleType) -> int:
+    """A short line, unless the cell's bias also supplies the line (its delay then depends on
+    how many stages hang on it)."""
+    return N_TAPS if getattr(cell, "BIAS_CARRIES_LINE_CURRENT", False) else SWEEP_TAPS
 
 
 def sweep_job(kit: Kit, cell: ModuleType, corner: Corner, *, sizes=None, interp_sizes=None, transform=None):
     vdd = kit.vdd(corner.supply)
-    pts = [edge_point(f * vdd, vdd, SWEEP_TAPS + 5, 2e-9) for f in sweep_fracs()]
-    ctx = context(kit, cell, pts, n_taps=SWEEP_TAPS, sizes=sizes, interp_sizes=interp_sizes, transform=transform)
+    n = sweep_taps(cell)
+    # Edges slower than ~4 taps a stage are not waited for (None): near threshold ngspice spends
+    # most of the sweep on them, and the loop never needs more than 2 T (period steps).
+    pts = [edge_point(f * vdd, vdd, n + 5, SWEEP_MAX_STAGE_S) for f in sweep_fracs()]
+    ctx = context(kit, cell, pts, n_taps=n, sizes=sizes, interp_sizes=interp_sizes, transform=transform)
     return (corner.name, kit, TEMPLATE, ctx, corner, dict(name=f"{cell.__name__.split('.')[-1]}_sweep"))
 
 
-def read_sweep(res: runner.Result, kit: Kit, corner: Corner) -> dict:
+def read_sweep(res: runner.Result, kit: Kit, corner: Corner, n_taps: int = SWEEP_TAPS) -> dict:
     vdd = kit.vdd(corner.supply)
     v, d = [], []
     for i, f in enumerate(sweep_fracs()):
-        t = tap_times(res.points.get(str(i), {}), SWEEP_TAPS)
+        t = tap_times(res.points.get(str(i), {}), n_taps)
         v.append(round(f * vdd, 5))
-        d.append((t[-1] - t[0]) / SWEEP_TAPS * 1e12)
+        d.append((t[-1] - t[0]) / n_taps * 1e12)
     return {"vctrl_v": v, "delay_ps": [None if math.isnan(x) else round(x, 3) for x in d]}
 
 
@@ -91,10 +108,14 @@ def crossing(v, d, target: float) -> float | None:
             x = (math.log(target) - math.log(d0)) / (math.log(d1) - math.log(d0))
             return v0 + x * (v1 - v0)
     # Near threshold the delay climbs by decades within one step: the edge of the slow side then
-    # never arrives in the deck's time, so start from the last point that still propagated.
+    # never arrives in the deck's time, so start from the last point that still propagated
+    # (the slow side is low vctrl for starved/regulated cells, high vctrl for the diff cell).
     finite = [(a, b) for a, b in zip(v, d) if b is not None]
-    if finite and finite[0][1] < target and len(finite) < len(v) and v.index(finite[0][0]) > 0:
-        return finite[0][0]
+    if finite and len(finite) < len(v):
+        if finite[0][1] < target and v.index(finite[0][0]) > 0:
+            return finite[0][0]
+        if finite[-1][1] < target and v.index(finite[-1][0]) < len(v) - 1:
+            return finite[-1][0]
     return None
 
 
@@ -104,18 +125,23 @@ DV_DD = 0.01
 
 
 def lock_job(kit: Kit, cell: ModuleType, corner: Corner, v_lock: float, *, full: bool, sizes=None,
-             interp_sizes=None, transform=None):
-    """full=False: line delay at v_lock and v_lock +- DV_CTRL (to refine v_lock).
-    full=True: also vdd +- DV_DD, and a three-period run with current and sub-tap crossings."""
+             interp_sizes=None, transform=None, slope_known: bool = False):
+    """full=False: line delay at v_lock and v_lock +- DV_CTRL (to refine v_lock); only v_lock
+    when slope_known (a second Newton step reuses the first one's slope).
+    full=True: also vdd +- DV_DD, and a two-period run with current and sub-tap crossings (the
+    line holds one period, so from the second period on every stage toggles once each way in
+    any period-long window: the current averaged over it is the steady one)."""
     vdd = kit.vdd(corner.supply)
     n = N_TAPS + 5
-    pts = [edge_point(v_lock + dv, vdd, n, 0.6e-9) for dv in (0.0, -DV_CTRL, DV_CTRL)]
+    dvs = (0.0,) if slope_known and not full else (0.0, -DV_CTRL, DV_CTRL)
+    pts = [edge_point(v_lock + dv, vdd, n, 0.6e-9) for dv in dvs]
     if full:
         pts += [edge_point(v_lock, vdd + dd, n, 0.6e-9) for dd in (-DV_DD, DV_DD)]
-        pts.append(dict(vctrl=round(v_lock, 5), vdd=vdd, tstop=T_FIRST_S + 3 * T_REF_S, i_from=T_FIRST_S + 2 * T_REF_S))
+        pts.append(dict(vctrl=round(v_lock, 5), vdd=vdd, tstop=T_FIRST_S + 2 * T_REF_S, i_from=T_FIRST_S + T_REF_S))
     ctx = context(kit, cell, pts, n_taps=N_TAPS, sizes=sizes, interp_sizes=interp_sizes, transform=transform,
                   sub_meas=range(interp.SUBTAPS * N_TAPS) if full else ())
-    return (corner.name, kit, TEMPLATE, ctx, corner, dict(name=f"{cell.__name__.split('.')[-1]}_lock{'_full' if full else ''}"))
+    tag = "_full" if full else ("_1pt" if slope_known else "")
+    return (corner.name, kit, TEMPLATE, ctx, corner, dict(name=f"{cell.__name__.split('.')[-1]}_lock{tag}"))
 
 
 def line_delay_s(values: dict) -> float:
@@ -123,10 +149,19 @@ def line_delay_s(values: dict) -> float:
     return t[-1] - t[0]
 
 
-def refine_lock(res: runner.Result, v_lock: float) -> float:
-    d0, dm, dp = (line_delay_s(res.points.get(str(i), {})) for i in range(3))
-    slope = (dp - dm) / (2 * DV_CTRL)
-    if not (math.isfinite(slope) and slope < 0 and math.isfinite(d0)):
+def lock_slope(res: runner.Result) -> float:
+    """d(line delay)/d(vctrl) from a three-point lock deck (s/V; NaN if an edge was missing)."""
+    dm, dp = (line_delay_s(res.points.get(str(i), {})) for i in (1, 2))
+    return (dp - dm) / (2 * DV_CTRL)
+
+
+def refine_lock(res: runner.Result, v_lock: float, slope: float | None = None) -> float:
+    """One Newton step towards 195.3 ps/tap from the deck's first point."""
+    d0 = line_delay_s(res.points.get("0", {}))
+    if slope is None:
+        slope = lock_slope(res)
+    # Either sign: the diff cell slows as vctrl rises, the other two speed up.
+    if not (math.isfinite(slope) and slope != 0 and math.isfinite(d0)):
         return v_lock
     return v_lock + (T_REF_S - d0) / slope
 
@@ -145,7 +180,9 @@ def read_lock(res: runner.Result, kit: Kit, corner: Corner, v_lock: float) -> di
         "headroom_high_frac": round(1 - v_lock / vdd, 4),
         "line_delay_ps": round(d0 * 1e12, 2),
         "delay_ps": round(d0 / N_TAPS * 1e12, 3),
-        "kvcdl_s_per_v": float(f"{-(dp - dm) / (2 * DV_CTRL):.4g}"),
+        # The loop uses the magnitude; the sign tells the pump which way is "slower".
+        "kvcdl_s_per_v": float(f"{abs(dp - dm) / (2 * DV_CTRL):.4g}"),
+        "delay_slope_s_per_v": float(f"{(dp - dm) / (2 * DV_CTRL):.4g}"),
         "supply_sens_ps_per_mv": round((dhi - dlo) / (2 * DV_DD * 1e3) / N_TAPS * 1e12, 4),
         "supply_sens_line_ps_per_mv": round((dhi - dlo) / (2 * DV_DD * 1e3) * 1e12, 3),
         "current_a": float(f"{-p[5].get('iavg', math.nan):.4g}"),
@@ -162,34 +199,109 @@ def read_lock(res: runner.Result, kit: Kit, corner: Corner, v_lock: float) -> di
 
 
 # -- mismatch -----------------------------------------------------------------------------
+EDGES = ("rise", "fall")
+
+
 def mc_job(kit: Kit, cell: ModuleType, corner: Corner, v_lock: float, seeds, *, sizes=None, interp_sizes=None,
            transform=None, tag: str = ""):
+    """Both edges of one reference period through the whole line, per seed.
+
+    The line holds a whole period, so a hit samples one rising and one falling edge in it: the
+    code bins come from both edges' tap delays. In a two-inverter stage they are set by
+    different devices (rising tap edge: NMOS starver of the first inverter, PMOS starver of the
+    second; falling: the other two), so a fault on one side is only seen on one edge.
+    No stop condition: the deck runs until the falling edge has left the line (the line
+    starts low, so a 'falls below' stop would fire at once)."""
     vdd = kit.vdd(corner.supply)
-    pts = [edge_point(v_lock, vdd, N_TAPS + 5, 0.6e-9)]
+    pts = [dict(vctrl=round(v_lock, 5), vdd=round(vdd, 5),
+                tstop=T_FIRST_S + T_REF_S / 2 + (N_TAPS + 5) * TAP_TARGET_S * 1.25)]
     ctx = context(kit, cell, pts, n_taps=N_TAPS, sizes=sizes, interp_sizes=interp_sizes, transform=transform,
                   seeds=seeds, mismatch=True)
+    ctx["both_edges"] = True
     label = f"{corner.name} seeds {seeds[0]}..{seeds[-1]}"
     return (label, kit, TEMPLATE, ctx, corner, dict(name=f"{cell.__name__.split('.')[-1]}_mc{tag}_{seeds[0]}",
                                                     mismatch=True))
 
 
-def read_mc(results: list[runner.Result], seeds) -> np.ndarray:
-    """Tap delays (s), one row per seed, in seed order."""
+def read_mc(results: list[runner.Result], seeds, edge: str | None = None):
+    """Tap delays (s), one row per seed, in seed order: one array for ``edge``, or
+    {"rise": ..., "fall": ...} when edge is None."""
+    if edge is None:
+        return {e: read_mc(results, seeds, e) for e in EDGES}
     rows = {}
     for res in results:
         for key, vals in res.points.items():
-            rows[int(key.lstrip("s"))] = np.diff(tap_times(vals, N_TAPS))
+            rows[int(key.lstrip("s"))] = np.diff(tap_times(vals, N_TAPS, edge))
     return np.array([rows.get(s, np.full(N_TAPS, math.nan)) for s in seeds])
 
 
-def tap_dnl(delays: np.ndarray) -> dict:
-    """DNL in taps per seed: each seed's tap delays over that seed's mean (the loop relocks each
-    sample, so only the spread along the line counts). The checked figure is the worst tap's rms
-    over seeds: a single bad stage must show, which a pool over all taps would dilute."""
+def mc_relock(rise_delays: np.ndarray, v: float, slope: float | None) -> float:
+    """One Newton step of vctrl to 195.3 ps/tap from the mean line delay over a few seeds."""
+    good = rise_delays[np.all(np.isfinite(rise_delays), axis=1)]
+    if not len(good) or not slope or not math.isfinite(slope):
+        return v
+    return v + (T_REF_S - float(good.sum(axis=1).mean())) / slope
+
+
+def _tap_dnl_one(delays: np.ndarray) -> dict:
     good = delays[np.all(np.isfinite(delays), axis=1)]
+    if not len(good):  # no seed brought every edge through: a failure, never a figure
+        return {"tap_dnl_rms_taps": math.nan, "tap_dnl_worst_tap": -1, "tap_dnl_rms_pooled_taps": math.nan,
+                "tap_dnl_max_abs_taps": math.nan, "seeds_ok": 0, "seeds_failed": int(len(delays)),
+                "dnl": np.empty((0, delays.shape[1]))}
     dnl = good / good.mean(axis=1, keepdims=True) - 1.0
     per_tap = np.sqrt((dnl ** 2).mean(axis=0))
     return {"tap_dnl_rms_taps": round(float(per_tap.max()), 4), "tap_dnl_worst_tap": int(per_tap.argmax()),
             "tap_dnl_rms_pooled_taps": round(float(np.sqrt((dnl ** 2).mean())), 4),
             "tap_dnl_max_abs_taps": round(float(np.abs(dnl).max()), 4), "seeds_ok": int(len(good)),
             "seeds_failed": int(len(delays) - len(good)), "dnl": dnl}
+
+
+def tap_dnl(delays) -> dict:
+    """DNL in taps per seed: each seed's tap delays over that seed's mean (the loop relocks each
+    sample, so only the spread along the line counts). The checked figure is the worst tap's rms
+    over seeds: a single bad stage must show, which a pool over all taps would dilute.
+
+    ``delays``: one array (one edge), or {"rise": .., "fall": ..}: then the worst of the two
+    edges is the figure (``tap_dnl_edge`` says which) and each edge's figures are kept."""
+    if not isinstance(delays, dict):
+        return _tap_dnl_one(delays)
+    per = {e: _tap_dnl_one(d) for e, d in delays.items()}
+    # an edge with no usable seed is the figure (NaN fails the check), never hidden by the other
+    worst = next((e for e in per if not math.isfinite(per[e]["tap_dnl_rms_taps"])),
+                 max(per, key=lambda e: per[e]["tap_dnl_rms_taps"]))
+    out = dict(per[worst])
+    out["tap_dnl_edge"] = worst
+    out["seeds_ok"] = min(p["seeds_ok"] for p in per.values())
+    out["seeds_failed"] = max(p["seeds_failed"] for p in per.values())
+    for e, p in per.items():
+        out[f"{e}_tap_dnl_rms_taps"] = p["tap_dnl_rms_taps"]
+        out[f"{e}_tap_dnl_worst_tap"] = p["tap_dnl_worst_tap"]
+    return out
+
+
+# -- sub-taps on a short line ------------------------------------------------------------------
+SUB_TAPS_SHORT = 8
+
+
+def subtap_job(kit: Kit, cell: ModuleType, corner: Corner, v: float, *, interp_sizes=None, sizes=None,
+               n_taps: int = SUB_TAPS_SHORT, tag: str = ""):
+    """One edge through a short line with every sub-tap measured (interpolator sizing)."""
+    vdd = kit.vdd(corner.supply)
+    pts = [dict(vctrl=round(v, 5), vdd=round(vdd, 5), tstop=T_FIRST_S + (n_taps + 5) * 0.6e-9,
+                stop_node="xline.dr2", stop_rise=True)]
+    ctx = context(kit, cell, pts, n_taps=n_taps, sizes=sizes, interp_sizes=interp_sizes,
+                  sub_meas=range(interp.SUBTAPS * n_taps))
+    return (corner.name, kit, TEMPLATE, ctx, corner, dict(name=f"{cell.__name__.split('.')[-1]}_subtaps{tag}"))
+
+
+def read_subtaps(res: runner.Result, n_taps: int = SUB_TAPS_SHORT) -> dict:
+    """Sub-tap spacings of the middle taps (two taps left out at each end: the line's ends)."""
+    p = res.points.get("0", {})
+    t = tap_times(p, n_taps)
+    tap = float(np.nanmean(np.diff(t[2:n_taps - 1])))
+    subs = np.array([p.get(f"ts_{j}", math.nan) for j in range(interp.SUBTAPS * n_taps)])
+    sp = np.diff(subs[2 * interp.SUBTAPS: interp.SUBTAPS * (n_taps - 2) + 1]).reshape(-1, interp.SUBTAPS)
+    return {"tap_ps": round(tap * 1e12, 2),
+            "in_tap_ps": [round(float(x) * 1e12, 2) for x in np.nanmean(sp, axis=0)],
+            "dnl_max_sub": round(float(np.nanmax(np.abs(sp / (tap / interp.SUBTAPS) - 1))), 4)}

@@ -146,8 +146,11 @@ def _run_job(job):
 
 
 def workers() -> int:
-    """One ngspice per core: decks run single-threaded (set num_threads=1)."""
-    return max(1, os.cpu_count() or 1)
+    """One ngspice per core: decks run single-threaded (set num_threads=1). RETAP_WORKERS caps it
+    on a machine shared with other jobs."""
+    cap = os.environ.get("RETAP_WORKERS", "")
+    n = os.cpu_count() or 1
+    return max(1, min(n, int(cap))) if cap.strip().isdigit() else max(1, n)
 
 
 def run_jobs(jobs, *, title: str, quiet: bool = False, max_workers: int | None = None) -> tuple[dict, dict]:

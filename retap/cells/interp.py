@@ -15,6 +15,10 @@ Each sub-tap buffer sees the string node through a Thevenin resistance (0.75 R, 
 n1..n3); the buffer on the end node ``a`` gets its own series resistor ``rl0`` (no DC current)
 so its gate lags by about the same R*C as the inner ones, and the spacings stay even.
 
+Without drivers, an uneven split of the same string (``WEIGHTED``) puts each node where the
+stage's real (non-linear) edge crosses at k/4 of a tap: within ~0.2 sub at typical and both
+extremes on the schematic, with no device added.
+
 Resistors are the kit's ``res`` device (res_high_po on SKY130 at one of its fixed widths,
 rppd on SG13G2 with its substrate terminal) with the body on vss.
 """
@@ -32,10 +36,11 @@ DEFAULT_SIZES = {
     # rl0: series resistor to the end node's buffer (0: none). wdn/wdp/ld: tap driver switches,
     # wdsn/wdsp/lds: its starving devices (wdn 0: no driver, the stage drives the string).
     # Defaults are still the driverless string the layout generators draw; see DRIVEN.
-    "sky130": {"rw": 0.35, "rl": 5.0, "rl0": 0.0, "wbn": 0.42, "wbp": 0.84, "lb": 0.15,
+    # rls: per-resistor lengths R0..R3 (a -> b); None: all rl (see WEIGHTED).
+    "sky130": {"rw": 0.35, "rl": 5.0, "rls": None, "rl0": 0.0, "wbn": 0.42, "wbp": 0.84, "lb": 0.15,
                "wdn": 0.0, "wdp": 1.0, "ld": 0.15, "wdsn": 0.75, "wdsp": 1.5, "lds": 0.3},
     # rppd: ~260 ohm/sq at w 0.5.
-    "sg13g2": {"rw": 0.5, "rl": 8.0, "rl0": 0.0, "wbn": 0.3, "wbp": 0.6, "lb": 0.13,
+    "sg13g2": {"rw": 0.5, "rl": 8.0, "rls": None, "rl0": 0.0, "wbn": 0.3, "wbp": 0.6, "lb": 0.13,
                "wdn": 0.0, "wdp": 1.0, "ld": 0.13, "wdsn": 0.75, "wdsp": 1.5, "lds": 0.3},
 }
 
@@ -47,6 +52,26 @@ DEFAULT_SIZES = {
 DRIVEN = {
     "sky130": {"rl": 2.0, "rl0": 2.0, "wdn": 0.5},
     "sg13g2": {"rl": 2.0, "rl0": 2.0, "wdn": 0.5},
+}
+
+
+# Same topology and pins as the default (four resistors a -> b, a buffer on a, n1, n2, n3), same
+# total string length, only the split changed: R0..R3 = 9.6 / 11.1 / 23.2 / 56.1 % of it.
+# Why: the stage output a does not ramp linearly (the strings pull it towards its neighbours,
+# so it creeps up to the rail), so equal division puts n1's crossing ~100 ps after a's and the
+# last ones ~10 ps apart. The split places each node where the measured crossing-time curve
+# t(x) along the equal string reaches k/4 of a tap (two passes, SKY130 tt).
+# Schematic, 8-tap starved line, middle taps, rising tap edge, near the lock vctrl; sub-tap
+# spacings within a tap (ps) and worst |DNL| (sub):
+#   sky130 tt 51.5/50.8/44.2/47.8 (0.09), ss 54.7/51.7/44.7/39.7 (0.17), ff 54.0/52.4/45.1/55.3 (0.13)
+#   sg13g2 tt 45.9/52.9/51.0/43.5 (0.10), ss 47.2/52.7/57.0/45.2 (0.13), ff 52.5/57.3/47.0/46.1 (0.13)
+# against the equal string's 100.5/51.0/27.2/13.6 (1.10) on sky130 tt and 109.2/50.2/23.2/8.8
+# (1.29) on sg13g2 tt. Not the default: both layout generators draw four equal resistors
+# (retap/layout/sg13g2_line.py refuses unequal ones); to follow, draw R0..R3 with these lengths
+# (same width, same strip order a -> b).
+WEIGHTED = {
+    "sky130": {"rls": (1.92, 2.22, 4.64, 11.22)},   # um at W 0.35 (total 20 = 4 x rl 5)
+    "sg13g2": {"rls": (3.07, 3.55, 7.42, 17.95)},   # um at w 0.5 (total 32 = 4 x rl 8)
 }
 
 
@@ -63,7 +88,10 @@ def segment(kit: Kit, **overrides) -> Cell:
     """Pins (a, b, s0..s3, vdd, vss): s_k is the buffered (inverted) sub-tap k/4 of the way a->b."""
     s = sizes(kit, **overrides)
     nodes = ["a", "n1", "n2", "n3", "b"]
-    devs = [Device(f"R{i}", "res", (nodes[i], nodes[i + 1], "vss"), s["rw"], s["rl"]) for i in range(SUBTAPS)]
+    lengths = list(s["rls"]) if s["rls"] else [s["rl"]] * SUBTAPS
+    if len(lengths) != SUBTAPS or min(lengths) <= 0:
+        raise InputError("interp.rls", f"{s['rls']!r}: need {SUBTAPS} positive lengths", "R0..R3 lengths in um")
+    devs = [Device(f"R{i}", "res", (nodes[i], nodes[i + 1], "vss"), s["rw"], lengths[i]) for i in range(SUBTAPS)]
     gates = nodes[:SUBTAPS]
     if s["rl0"] > 0:
         # Listed first and in series with R0 (n0 -> a): layouts draw the resistors as one strip.
