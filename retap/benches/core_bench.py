@@ -478,22 +478,31 @@ def supply_figures(r: CoreRun, *, settle: int, k0: int, band_s: float | None = N
 def period_step(kit: Kit, corner: Corner, char_corner: dict, ratio: float, *, cycles_before: int,
                 cycles_after: int, band_s: float, c_filter_f: float | None = None, tail: int = 16,
                 name: str = "core_period_step", **kw) -> dict:
-    """Locked loop (pre-charged), then the reference period steps by `ratio`. Relocked: the
-    phase error is inside band_s over the last `tail` cycles; lost: the sequencer's flag at
-    the end. A lock to the wrong edge (2 T) would show as a small error measured against
-    the wrong edge: the delay is checked against one period too."""
+    """Locked loop (pre-charged), then the reference period steps by `ratio`. Relocked: over
+    the last `tail` cycles the detector's decisions alternate (bang-bang dither, early
+    fraction 0.25..0.75), the phase error stays within 2*band_s of its mean and that mean is
+    within a tenth of the new period (a lock to the wrong edge, 2 T, sits a whole period
+    away). `in_band` also holds the mean error to band_s: a static offset after the step
+    shows there, not in `relocked`. Lost: the sequencer's flag at the end."""
     per = np.concatenate([np.full(cycles_before, T_REF_S), np.full(cycles_after + 3, T_REF_S * ratio)])
     r = run(kit, corner, cycles=cycles_before + cycles_after, c_filter_f=c_filter_f, periods=per,
             ic_vctrl=lock_vctrl(char_corner), name=f"{name}_{ratio:g}", **kw)
-    e = r.error[-tail:]
-    d = r.delay[-tail:]
+    return period_step_figures(r, ratio, band_s=band_s, tail=tail)
+
+
+def period_step_figures(r: CoreRun, ratio: float, *, band_s: float, tail: int = 16) -> dict:
+    e = r.error[r.n - tail: r.n]
+    d = r.delay[r.n - tail: r.n]
     t_new = T_REF_S * ratio
-    relocked = bool(np.all(abs(e) <= band_s) and np.all(abs(d - t_new) <= band_s))
+    ef = float(r.early[r.n - tail: r.n].mean())
+    relocked = bool(0.25 <= ef <= 0.75 and np.all(abs(e - e.mean()) <= 2 * band_s) and abs(e.mean()) < 0.1 * t_new
+                    and abs(d.mean() - t_new) < 0.1 * t_new)
     lost = bool(r.lost[r.n - 1])
-    return {"ratio": ratio, "relocked": relocked, "lost_flag": lost, "locked_flag": bool(r.locked[r.n - 1]),
+    return {"ratio": ratio, "relocked": relocked, "in_band": bool(relocked and abs(e.mean()) <= band_s),
+            "early_fraction_tail": ef, "lost_flag": lost, "locked_flag": bool(r.locked[r.n - 1]),
             "final_error_s": float(e.mean()), "final_delay_s": float(d.mean()), "band_s": band_s,
             "expected_relock": bool(2 / 3 < ratio < 2), "c_filter_f": r.c_filter_f,
-            "precharged_v": r.extra["precharged_v"], "wall_s": r.wall_s, "speed_ns_per_s": r.speed_ns_per_s,
+            "precharged_v": r.extra.get("precharged_v"), "wall_s": r.wall_s, "speed_ns_per_s": r.speed_ns_per_s,
             "run": r}
 
 
