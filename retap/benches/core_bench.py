@@ -407,6 +407,9 @@ def behavioural_lock(char_corner: dict, pump_dc: dict, c_filter_f: float, *, cyc
     v_end = float(tr.vctrl_v[-settle_window:].mean())
     # tap delay at the loop's lock point: the stage delay there (the lead dummies share it)
     f["tap_delay_s"] = float(np.mean(tr.delay_s[-settle_window:])) / (N_TAPS + N_LEAD)
+    # the sequencer's 'locked' flag: the detector's first reversal after the hand-over
+    rev = np.nonzero(tr.phase == 2)[0]
+    f["flag_rise_s"] = float(tr.t_s[rev[0]]) if rev.size else math.nan
     f["vctrl_v"] = v_end
     return f
 
