@@ -12,7 +12,7 @@ import sys
 from retap.errors import RetapError
 
 # Verbs living in their own concern's module; each module has add_parser(subparsers).
-PLUGIN_VERBS = ("retap.benches.characterize", "retap.study.handover.build")
+PLUGIN_VERBS = ("retap.benches.characterize", "retap.spec.gate", "retap.study.handover.build")
 PLUGIN_VERBS += ("retap.study.study",)
 
 
