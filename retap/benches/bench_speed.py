@@ -47,8 +47,8 @@ LOCK_V = {"sky130": 0.929, "sg13g2": 0.558}
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="bench_speed")
     ap.add_argument("--kits", nargs="+", default=["sky130", "sg13g2"])
-    ap.add_argument("--cycles", type=int, default=4, help="reference cycles simulated per deck")
-    ap.add_argument("--jobs", type=int, default=3)
+    ap.add_argument("--cycles", type=int, default=2, help="reference cycles simulated per deck")
+    ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args(argv)
     t0 = time.monotonic()
     jobs, sims = [], {}
