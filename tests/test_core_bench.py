@@ -289,3 +289,33 @@ def test_recorded_figures_hold_against_the_table(kit_name):
     verdicts = check(json.loads(p.read_text()), only_measured=True)
     print(render(verdicts))
     assert passed(verdicts, only_measured=True)
+
+
+class _Rendered(Exception):
+    pass
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_decks_render_for_every_bench(kit_name, monkeypatch):
+    """Every deck form renders (no ngspice): cold start, pre-charged with a supply step and
+    a period step, the vctrl-capacitance deck, the line alone of bench-speed."""
+    from retap.benches import bench_speed as bs
+    kit = get_kit(kit_name)
+    decks = []
+
+    def fake_run(kit_, template, ctx, corner, **kw):
+        decks.append(cb.runner.render(template, cb.runner.deck_context(kit_, corner) | ctx))
+        raise _Rendered
+    monkeypatch.setattr(cb.runner, "run", fake_run)
+    c = kit.typical()
+    calls = [dict(cycles=3), dict(cycles=3, ic_vctrl=0.9, supply_step=(20e-9, -0.05, 1e-9)),
+             dict(cycles=3, ic_vctrl=0.9, periods=np.full(6, cb.T_REF_S * 1.25)),
+             dict(cycles=3, ic_vctrl=0.9, transform=cb.without_filter, pump_idle=True, extra_lines=("Itest 0 vctrl 1u",))]
+    for kw in calls:
+        with pytest.raises(_Rendered):
+            cb.run(kit, c, **kw)
+    job, _ = bs._line_job(kit, c, 2, "20p", "reltol=1e-4", "x")
+    decks.append(cb.runner.render(job[2], cb.runner.deck_context(kit, c) | job[3]))
+    assert ".ic v(vctrl)=0.9 v(xcore.xsu.h)=" in decks[1] and "Vrst rstb 0 PWL" in decks[0]
+    assert "Vvdd vdd 0 PWL(" in decks[1] and "Itest 0 vctrl 1u" in decks[3] and "Vpe pe 0 0" in decks[3]
+    assert "Vvctrl vctrl 0" in decks[4] and "Iref" not in decks[4]

@@ -35,8 +35,8 @@ def _line_job(kit, corner, cycles, tstep, options, name):
     ctx = dict(title=name, netlist=netlist(kit, ln), options=options, supply_pwl=None, iref=0,
                ref_pwl=cb._pwl_clock(edges, per, vdd, start=0.0, width=0.5), pe_pwl=[], t_rst=0.0,
                t_edge=cb.T_EDGE_S, core_nets=nets, core_cell=ln.name, sub_loads=subs, c_sub=f"{cb.C_SUB_F:g}",
-               ic_vctrl=None, probes=("v(ref)", "v(lout)"), tstep=tstep, tmax=tstep, tstop=f"{edges[-1]:.6e}",
-               raw="line.raw", line_only=LOCK_V[kit.name])
+               ic=[], probes=("v(ref)", "v(lout)"), tstep=tstep, tmax=tstep, tstop=f"{edges[-1]:.6e}",
+               raw="line.raw", line_only=LOCK_V[kit.name], extra_lines=[])
     return (name, kit, "core_tran.spice.j2", ctx, corner, dict(name=name)), float(edges[-1])
 
 

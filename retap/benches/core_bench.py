@@ -35,7 +35,6 @@ from retap.benches import runner
 from retap.benches.pump_bench import IREF
 from retap.cells.base import netlist
 from retap.cells.core import core
-from retap.cells.filter import filter_cap  # noqa: F401  (documents where the filter comes from)
 from retap.errors import SimulationError
 from retap.kits import Corner, Kit
 from retap.loop.behavioural import Trace, figures
