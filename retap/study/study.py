@@ -211,7 +211,8 @@ def signoff_core(kit_name: str, cell_name: str, design: dict | None, out: Path, 
         rep["ok"] = bool(rep["drc_errors"] == 0 and rep["lvs_match"])
     except Exception as e:
         rep["ok"] = False
-        rep["error"] = f"{type(e).__name__}: {e}"
+        stage = "core layout generator" if "drawn_area_um2" not in rep else "sign-off"
+        rep["error"] = f"{stage}: {type(e).__name__}: {e}"
         rep["traceback"] = traceback.format_exc(limit=4)
     rep["seconds"] = round(time.monotonic() - t0, 1)
     log(f"[{kit_name} {cell_name}] sign-off: " + (f"area {rep.get('area_um2')} um2, DRC {rep.get('drc_errors')}, "
