@@ -185,7 +185,7 @@ def render(data: dict, img_rel: dict) -> str:
                     cells_txt.append("-")
                     continue
                 r = e["rows"][j]
-                m = "" if r["margin"] is None else f", margin {_f(r['margin'], 3)}"
+                m = "" if r["margin"] is None else f", margin {_f(r['margin'] + 0.0 if abs(r['margin']) > 1e-12 else 0.0, 3)}"
                 st = {"PASS": "ok", "FAIL": "**FAIL**", "NOT MEASURED": "**not measured**"}[r["status"]]
                 cells_txt.append(f"{_f(r['measured'])} at {r['worst_corner']}{m} {st}")
             o.append(f"| {row['quantity']} ({row['unit']}) | {row['limit']} | " + " | ".join(cells_txt) + " |")
@@ -207,9 +207,12 @@ def render(data: dict, img_rel: dict) -> str:
                         if "error" not in so else f"sign-off failed: {so['error']}"))
     o += ["", "## Reproduce", "", "    make study-short      # this form: " + data["command"],
           "    make study-full       # 45 corners, 40 seeds", "",
-          "The datasheets (`docs/datasheet-<kit>.md`) are made from this run's results files with "
-          "`python -m retap handover --kit K --char build/study/K/CELL/char.json --results "
-          "build/study/K/CELL/results.json --datasheet-out docs/datasheet-K.md`.", ""]
+          f"The datasheets (`docs/datasheet-<kit>.md`) are of the {'winner' if rk['winner'] else 'best cell'}, "
+          f"**{rk['winner'] or rk['best']}**, made from this run's results files with", ""]
+    cell = rk["winner"] or rk["best"]
+    o += [f"    python -m retap handover --kit {k} --char build/study/{k}/{cell}/char.json "
+          f"--results build/study/{k}/{cell}/results.json --datasheet-out docs/datasheet-{k}.md" for k in kits]
+    o += [""]
     return "\n".join(o)
 
 
