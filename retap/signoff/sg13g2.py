@@ -127,7 +127,7 @@ def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True, full_d
 # core (the 32-tap line and all the loop's blocks) gets the wire-RC estimate.
 # The MiM filter alone stopped it too: still running after 19 min on the two plates' Vmim arrays.
 # Any other block whose kpex runs past KPEX_TIMEOUT_S falls back as well, and says so.
-PEX_WHY = {"wire_rc_core": "kpex 2.5D took 26 min on the sequencer alone; the core is several times larger",
+PEX_WHY = {"wire_rc_core": "kpex 2.5D took 26 min on the sequencer alone and was stopped after 63 min on the core",
            "wire_rc_filter": "kpex 2.5D ran past 19 min on the filter's Vmim arrays and was stopped"}
 PEX_ENGINE = {"core": "wire_rc_core", "filter": "wire_rc_filter"}
 KPEX_TIMEOUT_S = 2400.0

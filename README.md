@@ -88,13 +88,18 @@ and `run_lvs.py --run_mode=deep`; extraction with klayout-pex (2.5D, RC), instal
 into `build/kpex-venv` from pyenv's Python 3.12; where it cannot be installed the flow falls back
 to a `klayout.db` wire-RC estimate (`retap/signoff/wire_rc.py`) and says so in `signoff.json`.
 The SG13G2 core (18,270 µm², within the 0.02 mm² row; `retap/layout/sg13g2_core.py`) is extracted
-by that estimate on purpose: kpex took 126 s on the detector and 26 min on the sequencer alone.
+(and the filter) by that estimate on purpose: kpex took 126 s on the detector, 26 min on the
+sequencer alone, and was stopped after 63 min on the core.
 
 ## Status (what is known to be missing)
 
 - Sub-taps are uneven (~100/52/26/13 ps within a tap instead of 4 × 48.8 ps); an opt-in driven
   interpolator (`interp.DRIVEN`) reaches about 0.5 sub and is not yet drawn by the layout
-  generators. A test marks this as an expected failure.
+  generators. A test marks this as an expected failure. `interp.WEIGHTED` (same four resistors
+  and buffers, string split 9.6/11.1/23.2/56.1 %) gives <= 0.17 sub at tt/ss/ff on both kits
+  at schematic level; the layouts would have to draw the four lengths (docs/cells-sky130.md).
+- Delay-cell figures per kit and cell: docs/cells-sky130.md, docs/cells-sg13g2.md (short
+  corners, 40 seeds); the SG13G2 diff line fails tap DNL (its tap converter).
 - Closed-loop transistor-level and post-extraction benches and the
   study report are still to come; the hand-over views are generated, but the committed datasheets
   wait for the study run's results, and the Verilog-A model is held against the calibrated
