@@ -30,7 +30,7 @@ KITS = ("sky130", "sg13g2")
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 C_COLD = 0.1e-12  # short-form filter of the cold start (see the module docstring)
 C_SMALL = 0.5e-12  # short-form filter of the pre-charged benches: relock within ~20 cycles
-FAST = dict(tstep="50p", options="reltol=1e-3 method=gear")
+FAST = dict(tstep="50p", options=cb.FAST_OPTIONS)
 
 
 # -- fast: netlist transforms of the planted faults and the trace reader ----------------------

@@ -21,8 +21,7 @@ from retap.cells.base import netlist
 from retap.kits import get_kit
 
 # (label, tstep, options): the project's accurate setting, then the relaxed one long benches use
-SETTINGS = (("reltol=1e-4, step cap 20p", "20p", "reltol=1e-4 method=gear"),
-            ("reltol=1e-3, step cap 50p", "50p", "reltol=1e-3 method=gear"))
+SETTINGS = (("reltol=1e-4, step cap 20p", "20p", cb.OPTIONS), ("reltol=1e-3, step cap 50p", "50p", cb.FAST_OPTIONS))
 
 
 def _line_job(kit, corner, cycles, tstep, options, name):
@@ -92,7 +91,10 @@ def main(argv=None) -> int:
 
 def _core(k, cycles, tstep, opt, name):
     kit = get_kit(k)
-    r = cb.run(kit, kit.typical(), cycles=cycles, tstep=tstep, options=opt, name=name)
+    try:
+        r = cb.run(kit, kit.typical(), cycles=cycles, tstep=tstep, options=opt, name=name)
+    except Exception as e:  # noqa: BLE001 - SimulationError does not cross the process pool
+        raise RuntimeError(str(e)) from None
     return r.sim_s, r.wall_s, r.analysis_s
 
 

@@ -49,7 +49,10 @@ SAMPLE_AT = 0.3  # decision and flags read 0.3 T after the edge (just as the pum
 C_SUB_F = 2e-15  # the load of each sub-tap output, as in the line characterisation
 # Accuracy/speed settings (measured in `make bench-speed`): 20 ps cap on the step with reltol
 # 1e-4 was within about 1 % of a 2 ps step on the line alone (toolchain notes).
-OPTIONS = "reltol=1e-4 method=gear"
+# rshunt: 1 Tohm from every node to ground (1 pA at 1 V against a 64 nA pump) lets the
+# operating point of the SG13G2 core converge (gmin and source stepping failed without it).
+OPTIONS = "reltol=1e-4 method=gear rshunt=1e12"
+FAST_OPTIONS = "reltol=1e-3 method=gear rshunt=1e12"
 TSTEP = "20p"
 # sequencer registers (retap.cells.startup) in the locked state: handed over (h), first
 # reversal seen (f), not lost (lq), run counter and previous decision cleared

@@ -48,7 +48,7 @@ set filetype=binary
 save {% for n in probes %}{{ n }} {% endfor %}
 
 tran {{ tstep }} {{ tstop }} 0 {{ tmax }}
-rusage totanalysis
+rusage all
 write {{ raw }} {% for n in probes %}{{ n }} {% endfor %}
 
 quit
