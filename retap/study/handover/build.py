@@ -213,7 +213,11 @@ def make_datasheet(kit, cell, results_path: Path, dest: Path, plots: dict | None
     res = load_results(results_path)
     if res.get("kit") != kit.name:
         raise InputError("results", f"{results_path} is for kit {res.get('kit')!r}", kit.name)
-    text = datasheet.render(res, cell.pins, block=cell.name, plots=plots, results_path=str(results_path),
+    st = res.get("study")  # a study run names its corner set and seeds: say which one made these figures
+    notes = [f"Figures from `python -m retap study --corners {st['corners']} --seeds {st['seeds']}`"
+             + (" (the short form: typical and two extreme corners; the table's DNL row asks for 40 seeds)."
+                if st["corners"] != "full" or st["seeds"] < 40 else ".")] if st else None
+    text = datasheet.render(res, cell.pins, block=cell.name, plots=plots, results_path=str(results_path), notes=notes,
                             plots_source="Made by `python -m retap handover` from the characterisation report and "
                                          "the Verilog-A model's ngspice runs (not from the results file).")
     return {"datasheet": str(datasheet.write(dest, text))}
