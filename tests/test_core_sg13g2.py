@@ -226,8 +226,10 @@ def signed(tmp_path_factory):
 
 
 @pytest.mark.parametrize("name", [*BLOCKS, "core"])
-def test_block_signs_off(signed, name):
+def test_block_signs_off(signed, name, gate):
     r = signed[name]
+    gate.figure("sg13g2", "drc_errors", f"{name} (run_drc.py {r['drc_rules']})", r["drc_errors"], source="layout")
+    gate.figure("sg13g2", "lvs_match", f"{name} (run_lvs.py deep)", bool(r["lvs_match"]), source="layout")
     print(f"\n{name}: area {r['area_um2']} um2, R {r['pex_r_count']}, C {r['pex_c_count']}, steps {r['seconds']}")
     assert r["drc_rules"] == "full"
     assert r["drc_errors"] == 0, r["drc_by_rule"]
@@ -240,25 +242,35 @@ def test_block_signs_off(signed, name):
         assert on_disk[key] == r[key]
 
 
-def test_core_area_is_held_against_the_spec_row(signed):
+def test_core_area_is_held_against_the_spec_row(signed, gate):
     r = signed["core"]
     (top,) = gdstk.read_gds(r["gds"]).top_level()
     (x0, y0), (x1, y1) = top.bounding_box()
     measured = (x1 - x0) * (y1 - y0)  # the GDS read back, not the generator's own figure
     print(f"\nSG13G2 core area {measured:.0f} um2, limit {r['area_limit_um2']:.0f} um2")
+    gate.figure("sg13g2", "core_area", "layout (starved core)", measured * 1e-6, source="layout")
     assert abs(measured - r["area_um2"]) < 0.01
     assert r["area_within_spec"] is True
     assert measured <= flow.core_area_limit_um2()
 
 
-def test_spacing_cut_fails_drc(signed):
+def test_spacing_cut_fails_drc(signed, gate):
     d = signed["drc_fault"]
+    gate.fault("spacing_cut", "sg13g2", "drc", d.errors > 0 and "M1.b" in d.by_rule,
+               detail=f"detector M1 bar 0.1 um from the ring: {d.errors} errors")
     assert d.errors > 0 and "M1.b" in d.by_rule, d.by_rule
 
 
 @pytest.mark.parametrize("fault", ["lvs_fault", "lvs_short_fault", "lvs_core_fault", "lvs_size_fault"])
-def test_opened_shorted_or_resized_fails_lvs(signed, fault):
+GATE_FAULT = {"lvs_fault": ("net_opened_layout", "pump vctrl track cut"),
+              "lvs_short_fault": ("net_shorted_layout", "pump vctrl track shorted to its neighbour"),
+              "lvs_core_fault": ("net_opened_layout", "core pump-to-filter Via4 removed"),
+              "lvs_size_fault": ("device_missized_layout", "detector nMOS 0.6 um in layout vs 0.7 um")}
+
+
+def test_opened_shorted_or_resized_fails_lvs(signed, fault, gate):
     v = signed[fault]
+    gate.fault(GATE_FAULT[fault][0], "sg13g2", "lvs", not v.match and "FAIL" in v.outcome, detail=GATE_FAULT[fault][1])
     assert not v.match and "FAIL" in v.outcome
 
 
