@@ -54,10 +54,13 @@ def test_match_and_compliance_at_three_corners(kit_name):
 
 @needs_ngspice
 @pytest.mark.parametrize("kit_name", KITS)
-def test_planted_fault_up_current_doubled(kit_name):
+def test_planted_fault_up_current_doubled(kit_name, gate):
     kit = get_kit(kit_name)
     m = pb.match(pb.dc_currents(kit, kit.typical(), up_scale=2.0))
     print(kit_name, m)
+    caught = 1.7 < m["ratio_mid"] < 2.3 and m["ratio_worst_in_range"] != m["ratio_worst_in_range"]
+    gate.fault("pump_up_current_doubled", kit_name, "spec", caught,
+               detail=f"pump match check: up/down {m['ratio_mid']:.2f} at mid-rail, no matched range left")
     assert 1.7 < m["ratio_mid"] < 2.3
     assert m["ratio_worst_in_range"] != m["ratio_worst_in_range"]  # nan: no matched range left
 
