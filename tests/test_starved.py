@@ -27,7 +27,10 @@ FAULT_STAGE = 10
 # its edge by only ~0.2-0.26 tap (MNS1 +44 ps rising, MPS1 +36 ps falling): within the 0.3 tap
 # limit, a fault the specification rightly lets through. The NMOS fault the check used to miss
 # was a falling-edge fault seen by a rising-edge-only measurement: DNL is now taken on both.
-FAULT_DEVICE = "MNS2"
+# SG13G2 (tt, 4 seeds, at the re-locked mismatch point): MNS2 halved gives 0.267 tap on the
+# falling edge of tap 10, inside the limit; MPS2 halved gives 0.308 on the rising edge (a thin
+# margin), so that kit plants the PMOS one.
+FAULT_DEVICES = {"sky130": "MNS2", "sg13g2": "MPS2"}
 FAULT_EDGE = {"MNS1": "rise", "MPS2": "rise", "MPS1": "fall", "MNS2": "fall"}
 
 @pytest.fixture(scope="module", params=KITS)
@@ -103,28 +106,30 @@ def _fault_dnl(rep, out, device):
 
 def test_planted_fault_half_starving_device_fails_dnl(char, gate):
     rep, out = char
-    d = _fault_dnl(rep, out, FAULT_DEVICE)
+    dev = FAULT_DEVICES[rep["kit"]]
+    d = _fault_dnl(rep, out, dev)
     gate.fault("starving_device_halved", rep["kit"], "spec", not DNL.holds(d["tap_dnl_rms_taps"]),
-               detail=f"{FAULT_DEVICE} of stage {FAULT_STAGE} halved: tap DNL {d['tap_dnl_rms_taps']} "
+               detail=f"{dev} of stage {FAULT_STAGE} halved: tap DNL {d['tap_dnl_rms_taps']} "
                       f"(tap {d['tap_dnl_worst_tap']}, {d['tap_dnl_edge']} edge)")
-    assert d["tap_dnl_worst_tap"] == FAULT_STAGE and d["tap_dnl_edge"] == FAULT_EDGE[FAULT_DEVICE]
+    assert d["tap_dnl_worst_tap"] == FAULT_STAGE and d["tap_dnl_edge"] == FAULT_EDGE[dev]
     assert not DNL.holds(d["tap_dnl_rms_taps"])
-    # the same fault through a rising-edge-only measurement (what missed it before)
-    assert DNL.holds(d["rise_tap_dnl_rms_taps"])
+    # the other edge does not see it (for MNS2: what the rising-edge-only check missed)
+    other = "rise" if FAULT_EDGE[dev] == "fall" else "fall"
+    assert DNL.holds(d[f"{other}_tap_dnl_rms_taps"])
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("device", ["MNS1", "MPS1", "MPS2"])
+@pytest.mark.parametrize("device", ["MNS1", "MPS1", "MNS2", "MPS2"])
 def test_planted_fault_other_starving_devices(char, device):
-    """Every starving device shows on its own edge and stage; the second inverter's ones fail
-    the 0.3 tap check, the first inverter's ones move their edge by less (see FAULT_DEVICE)."""
+    """Every starving device shows on its own edge and stage, and more than twice the clean
+    line's DNL; the kit's planted one fails the check (see FAULT_DEVICES)."""
     rep, out = char
     d = _fault_dnl(rep, out, device)
     e = FAULT_EDGE[device]
     assert d[f"{e}_tap_dnl_worst_tap"] == FAULT_STAGE
     clean = rep["corners"][get_kit(rep["kit"]).typical().name]["mc"]["tap_dnl_rms_taps"]
     assert d[f"{e}_tap_dnl_rms_taps"] > 2 * clean
-    if device.endswith("2"):
+    if device == FAULT_DEVICES[rep["kit"]]:
         assert not DNL.holds(d["tap_dnl_rms_taps"])
 
 

@@ -1,0 +1,141 @@
+# SG13G2 delay cells at schematic level
+
+Models: `cornerMOSlv.lib` mos_tt/ss/ff (mismatch: `mos_tt_mismatch`, per-instance `mm_ok=1`).
+Corners run: typical (tt, 1.2 V, 27 C) and the two extremes (ss, 1.08 V, 125 C; ff, 1.32 V,
+-40 C), 40 Monte Carlo seeds at typical. Sizes: the defaults in
+`retap/cells/{starved,diff,regulated}.py`, unchanged (see the diff cell for why).
+
+Findings:
+- Starved: every figure inside the table (DNL 0.022 tap over 40 seeds). Seed-to-seed the whole
+  line's delay moves by about +-3 % (the bias branch's mismatch shifts every starver at once);
+  the loop re-locks that, and the DNL is taken against each seed's own mean.
+- Planted fault (starving device of stage 10 halved, typical, 4 seeds, both edges): MNS2 (the
+  NMOS starver of the second inverter, falling tap edge) gives 0.267 tap: inside the 0.3 limit,
+  so on this kit the check does not catch the NMOS fault; MPS2 (rising edge) gives 0.308 tap,
+  caught with a thin margin, and is the fault `tests/test_starved.py` plants on SG13G2. A
+  stronger signal would need a stage whose second inverter carries more of the delay.
+- Diff: covers 195.3 ps with 0.42 headroom, but its tap DNL fails: 1.01 tap rms (20 seeds; the
+  other 20 were lost to one seed's "timestep too small", decks now hold 5 seeds). Waveforms of
+  seed 1: the differential zero crossings are even (~220 ps apart, +-10 %), but the
+  diff-to-single-ended converter's output lags them by 1.16-1.65 ns and that lag varies from tap
+  to tap, so the taps come out of order. Faster converter devices (PMOS 0.6/0.13, NMOS
+  0.4/0.13 um) gave 1.29 tap (4 seeds); a 4x tap inverter broke the taps altogether. The
+  converter needs another circuit, not other sizes: open.
+- Regulated: inside the table at these corners (DNL 0.069 tap), but its line is 2.2x the
+  starved one on SKY130's drawn ratio, so the core would not fit 0.02 mm2.
+- Sub-taps with the default equal string: 111.2 / 50.4 / 23.9 / 9.7 ps at tt (32-tap line).
+  `interp.WEIGHTED` (R0..R3 = 3.07 / 3.55 / 7.42 / 17.95 um at w 0.5, the same split as
+  SKY130): 45.9/52.9/51.0/43.5 ps (worst 0.10 sub) at tt, 47.2/52.7/57.0/45.2 (0.13) at ss,
+  52.5/57.3/47.0/46.1 (0.13) at ff (8-tap line near the lock vctrl, middle taps, rising edge).
+
+## Method
+
+How these figures were made (schematic level, ngspice 45, one thread a deck, machine shared
+with other jobs, `RETAP_WORKERS=2`):
+
+    python -m retap characterize --kit KIT --cell CELL --corners short --seeds 40
+    python -m retap check build/KIT/cells/CELL/char.json --only-measured
+    python -m retap.benches.cells_summary KIT        # this page's tables -> build/KIT/cells/summary.md
+
+`--corners full` (45 corners) is the same command; see "Not done" below. Per corner: delay vs
+vctrl on a 4-tap line (32-tap for the regulated cell, whose regulator carries the line), lock
+vctrl by two Newton steps on the 32-tap line, then at the lock: Kvcdl (+-10 mV), supply
+sensitivity (+-10 mV of vdd), current over one period at 160 MHz (line, interpolator, sub-tap
+buffers), sub-taps. Tap DNL: 40 seeds at typical on the kit's mismatch models, after re-locking
+on those models (two seeds' mean line delay, one Newton step), both tap edges measured
+(`retap/benches/linebench.py`), worst tap's rms over seeds, worse edge.
+
+Limits read from `retap/spec/table.csv`: headroom >= 0.10 of the control range each side
+(measured here as lock vctrl / vdd and 1 - that), tap DNL <= 0.3 tap, core current <= 1.5 mA
+of which the line may take 1.38 mA (1.5 mA less 1.2 x the 0.1 mA share of detector, pump and
+start-up that `tests/test_loop_current.py` holds). Filter and pump: `retap.loop.design` with the
+study's rule (largest Icp whose jitter-limited MiM fits 8000 um2, at the cell's worst Kvcdl;
+`python -m retap filter --kit KIT --kvcdl KV --filter-area-um2 8000`). Core area: the cell's
+32-tap line box plus the rest of the drawn core (see each row).
+
+`bin_width` rows of `retap check` are the open-loop line at the Newton lock point, so the
+residual of that lock (a few tenths of a ps a tap) can push them just outside the 48.74..48.90 ps
+band; in the loop the detector removes it.
+
+`python -m retap check ... --only-measured` on these runs: SKY130 starved PASS (7 rows), diff
+FAIL (tap_dnl_rms 2.175), regulated FAIL only on bin_width (48.73 tt, 48.69 ff: the Newton
+residual); SG13G2 starved PASS (7 rows), diff FAIL (tap_dnl_rms 1.008; bin_width 48.91 tt,
+48.92 ss), regulated FAIL only on bin_width (48.95 ff).
+
+## Figures (worst over the corners run, with the corner)
+
+Interpolator sizes (um): rw 0.5, rl 8, rls None, rl0 0, wbn 0.3, wbp 0.6, lb 0.13, wdn 0, wdp 1, ld 0.13, wdsn 0.75, wdsp 1.5, lds 0.3
+(R = 4160 ohm each).
+
+### starved
+
+Sizes (um): wn 1.2, ln 0.13, wp 2.4, lp 0.13, wns 4, lns 0.3, wps 8, lps 0.3, wnb 1, lnb 0.3, wpb 2, lpb 0.3
+
+| figure | value (corner) |
+|---|---|
+| corners characterised | 3 (195.3 ps covered at all: True) |
+| lock-point vctrl | 0.506 .. 0.725 V |
+| Kvcdl of the 32-tap line | 6.21 .. 49.1 ns/V (max at ff_high_-40C) |
+| worst headroom (fraction of vdd, >= 0.10) | 0.329 (ss_low_125C) |
+| worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.462 mA (ff_high_-40C) |
+| supply sensitivity, worst (per stage) | -0.340 ps/mV (ss_low_125C) |
+| tap DNL tt_nom_27C (40 seeds, worst tap rms, both edges; <= 0.3) | 0.022 tap (tap 0, rise edge; rise 0.0225, fall 0.0166); vctrl 0.56332 V on the mismatch models |
+| sub-taps within a tap at typical (target 4 x 48.8 ps) | 111.2 / 50.4 / 23.9 / 9.7 ps |
+| loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 9.78 nA, 100x (acquisition pump 100x Icp from start-up) |
+| loop: filter | 12.00 pF (2 x 63.25 um cap_cmim), Jpp 1.00 ps, lock 10.0 us |
+| core area estimate (<= 0.02 mm2) | 0.0183 mm2 = line 7227 um2 (generator box) + the rest of the drawn core 11043 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
+
+Reproduce: `python -m retap characterize --kit sg13g2 --cell starved --corners short --seeds 40` (wall 1338.4 s here).
+
+### diff
+
+Sizes (um): w_pair 0.5, l_pair 0.13, w_tail 0.5, l_tail 0.5, w_load 0.5, l_load 0.3, w_amp 0.3, l_amp 2, w_ampp 0.6, l_ampp 1, w_convp 0.3, l_convp 0.25, w_convn 0.3, l_convn 0.3, w_invn 0.3, w_invp 0.6, l_inv 0.13
+
+| figure | value (corner) |
+|---|---|
+| corners characterised | 3 (195.3 ps covered at all: True) |
+| lock-point vctrl | 0.450 .. 0.764 V |
+| Kvcdl of the 32-tap line | 29.1 .. 46.5 ns/V (max at ff_high_-40C) |
+| worst headroom (fraction of vdd, >= 0.10) | 0.417 (ss_low_125C) |
+| worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.633 mA (ff_high_-40C) |
+| supply sensitivity, worst (per stage) | -1.459 ps/mV (ff_high_-40C) |
+| tap DNL tt_nom_27C (20 seeds, worst tap rms, both edges; <= 0.3) | 1.008 tap (tap 22, fall edge; rise 0.9678, fall 1.0081); vctrl 0.59888 V on the mismatch models |
+| sub-taps within a tap at typical (target 4 x 48.8 ps) | 69.3 / 58.7 / 43.2 / 24.4 ps |
+| loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 10.3 nA, 89x (acquisition pump 89x Icp from start-up) |
+| loop: filter | 12.00 pF (2 x 63.25 um cap_cmim), Jpp 1.00 ps, lock 10.0 us |
+| core area estimate (<= 0.02 mm2) | 0.0219 mm2 = line 10810 um2 (starved line box x 1.50, the SKY130 drawn ratio; not drawn on sg13g2) + the rest of the drawn core 11043 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
+
+Failed points: tt_nom_27C seeds 21..40: Error: Transient op failed, timestep too small
+
+Reproduce: `python -m retap characterize --kit sg13g2 --cell diff --corners short --seeds 40` (wall 1883.3 s here).
+
+### regulated
+
+Sizes (um): w_n 0.6, w_p 1.2, l_inv 0.13, w_f 12, l_f 0.5, w_fb 1, l_fb 1, w_sink 1, l_sink 1, w_rb 0.5, l_rb 140, w_bn 1, l_bn 1, w_pass 8, l_pass 0.13, m_bleed 3, w_cap 10, l_cap 10, m_cap 4
+
+| figure | value (corner) |
+|---|---|
+| corners characterised | 3 (195.3 ps covered at all: True) |
+| lock-point vctrl | 0.378 .. 0.564 V |
+| Kvcdl of the 32-tap line | 16.6 .. 24.8 ns/V (max at tt_nom_27C) |
+| worst headroom (fraction of vdd, >= 0.10) | 0.286 (ff_high_-40C) |
+| worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.733 mA (ff_high_-40C) |
+| supply sensitivity, worst (per stage) | -0.320 ps/mV (ff_high_-40C) |
+| tap DNL tt_nom_27C (40 seeds, worst tap rms, both edges; <= 0.3) | 0.069 tap (tap 6, rise edge; rise 0.0687, fall 0.066); vctrl 0.46261 V on the mismatch models |
+| sub-taps within a tap at typical (target 4 x 48.8 ps) | 122.8 / 46.4 / 21.7 / 4.3 ps |
+| loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 19.4 nA, 59x (acquisition pump 59x Icp from start-up) |
+| loop: filter | 12.00 pF (2 x 63.25 um cap_cmim), Jpp 1.00 ps, lock 9.9 us |
+| core area estimate (<= 0.02 mm2) | 0.0272 mm2 = line 16172 um2 (starved line box x 2.24, the SKY130 drawn ratio; not drawn on sg13g2) + the rest of the drawn core 11043 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
+
+Reproduce: `python -m retap characterize --kit sg13g2 --cell regulated --corners short --seeds 40` (wall 1460.2 s here).
+
+## Not done (and why)
+
+- The 45-corner runs (`--corners full --seeds 40`) of this session's code: at the machine's
+  load a 32-tap corner costs 4-8 min of ngspice (a 45-corner run of one cell about 2-3 h on two
+  workers), so within the session only typical and the two extremes ran for every cell. SKY130
+  starved ran at 45 corners x 40 seeds in an earlier session (results not committed).
+- Monte Carlo at typical only (the table's tap_dnl_rms row is read at tt; `mc_corners=` adds
+  others).
+- Lock precision: the open-loop lock is two Newton steps; `bin_width` rows can sit a few
+  hundredths of a ps outside their band (see above).

@@ -1,0 +1,137 @@
+# SKY130 delay cells at schematic level
+
+Models: `libs.tech/combined/sky130.lib.spice` sections tt/ss/ff (mismatch: `*_mm`). Corners run:
+typical (tt, 1.8 V, 27 C) and the two extremes (ss, 1.62 V, 125 C; ff, 1.98 V, -40 C), 40
+Monte Carlo seeds at typical. Sizes: the defaults in `retap/cells/{starved,diff,regulated}.py`,
+unchanged by this study: no cell missed 195.3 ps or the 10 % headroom at these corners, and
+every line stays inside its 1.38 mA; the diff cell's DNL failure is not a sizing matter (below).
+
+Findings:
+- Diff: covers 195.3 ps with 0.36 headroom and 0.86 mA at ff, but its tap DNL fails: 2.18 tap
+  rms over 40 seeds. As on SG13G2 (waveforms in docs/cells-sg13g2.md), the differential
+  crossings are even but the diff-to-single-ended tap converter lags them by over a nanosecond,
+  by an amount that mismatch scatters from tap to tap. The converter needs another circuit.
+- Only the starved line fits the 0.02 mm2 core with the drawn rest of the core; the diff line
+  (converters at every tap) and the regulated line (its decoupling and bias resistor) do not.
+- Planted fault (one starving device of stage 10 halved, typical, 4 seeds): the NMOS starver of
+  the second inverter (MNS2) sets the *falling* tap edge; a rising-edge-only DNL saw 0.040 tap,
+  both edges see 0.392 tap on the falling edge of tap 10 (clean line 0.040): caught. The
+  first inverter's starvers move their edge by only 0.22-0.26 tap (MNS1 +44 ps rising, MPS1
+  +36 ps falling, one seed): it drives one gate and carries about a quarter of the stage delay,
+  so that fault stays within the 0.3 tap limit (`tests/test_starved.py`).
+- Sub-taps with the default equal string: 101.9 / 51.2 / 27.8 / 14.3 ps at tt (32-tap line).
+  Same topology, string split 9.6 / 11.1 / 23.2 / 56.1 % (`interp.WEIGHTED`: R0..R3 =
+  1.92 / 2.22 / 4.64 / 11.22 um at W 0.35): 51.5/50.8/44.2/47.8 ps (worst 0.09 sub) at tt,
+  54.7/51.7/44.7/39.7 (0.17) at ss, 54.0/52.4/45.1/55.3 (0.13) at ff (8-tap line near the lock
+  vctrl, middle taps, rising edge). Not the default: the layout generators draw four equal
+  resistors.
+
+## Method
+
+How these figures were made (schematic level, ngspice 45, one thread a deck, machine shared
+with other jobs, `RETAP_WORKERS=2`):
+
+    python -m retap characterize --kit KIT --cell CELL --corners short --seeds 40
+    python -m retap check build/KIT/cells/CELL/char.json --only-measured
+    python -m retap.benches.cells_summary KIT        # this page's tables -> build/KIT/cells/summary.md
+
+`--corners full` (45 corners) is the same command; see "Not done" below. Per corner: delay vs
+vctrl on a 4-tap line (32-tap for the regulated cell, whose regulator carries the line), lock
+vctrl by two Newton steps on the 32-tap line, then at the lock: Kvcdl (+-10 mV), supply
+sensitivity (+-10 mV of vdd), current over one period at 160 MHz (line, interpolator, sub-tap
+buffers), sub-taps. Tap DNL: 40 seeds at typical on the kit's mismatch models, after re-locking
+on those models (two seeds' mean line delay, one Newton step), both tap edges measured
+(`retap/benches/linebench.py`), worst tap's rms over seeds, worse edge.
+
+Limits read from `retap/spec/table.csv`: headroom >= 0.10 of the control range each side
+(measured here as lock vctrl / vdd and 1 - that), tap DNL <= 0.3 tap, core current <= 1.5 mA
+of which the line may take 1.38 mA (1.5 mA less 1.2 x the 0.1 mA share of detector, pump and
+start-up that `tests/test_loop_current.py` holds). Filter and pump: `retap.loop.design` with the
+study's rule (largest Icp whose jitter-limited MiM fits 8000 um2, at the cell's worst Kvcdl;
+`python -m retap filter --kit KIT --kvcdl KV --filter-area-um2 8000`). Core area: the cell's
+32-tap line box plus the rest of the drawn core (see each row).
+
+`bin_width` rows of `retap check` are the open-loop line at the Newton lock point, so the
+residual of that lock (a few tenths of a ps a tap) can push them just outside the 48.74..48.90 ps
+band; in the loop the detector removes it.
+
+`python -m retap check ... --only-measured` on these runs: SKY130 starved PASS (7 rows), diff
+FAIL (tap_dnl_rms 2.175), regulated FAIL only on bin_width (48.73 tt, 48.69 ff: the Newton
+residual); SG13G2 starved PASS (7 rows), diff FAIL (tap_dnl_rms 1.008; bin_width 48.91 tt,
+48.92 ss), regulated FAIL only on bin_width (48.95 ff).
+
+## Figures (worst over the corners run, with the corner)
+
+Interpolator sizes (um): rw 0.35, rl 5, rls None, rl0 0, wbn 0.42, wbp 0.84, lb 0.15, wdn 0, wdp 1, ld 0.15, wdsn 0.75, wdsp 1.5, lds 0.3
+(R = 4643 ohm each).
+
+### starved
+
+Sizes (um): wn 1, ln 0.15, wp 2, lp 0.15, wns 3, lns 0.3, wps 6, lps 0.3, wnb 0.75, lnb 0.3, wpb 1.5, lpb 0.3
+
+| figure | value (corner) |
+|---|---|
+| corners characterised | 3 (195.3 ps covered at all: True) |
+| lock-point vctrl | 0.908 .. 0.986 V |
+| Kvcdl of the 32-tap line | 13.5 .. 46.6 ns/V (max at ff_high_-40C) |
+| worst headroom (fraction of vdd, >= 0.10) | 0.392 (ss_low_125C) |
+| worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.449 mA (ff_high_-40C) |
+| supply sensitivity, worst (per stage) | -0.133 ps/mV (ss_low_125C) |
+| tap DNL tt_nom_27C (39 seeds, worst tap rms, both edges; <= 0.3) | 0.031 tap (tap 0, rise edge; rise 0.0314, fall 0.021); vctrl 0.91295 V on the mismatch models |
+| sub-taps within a tap at typical (target 4 x 48.8 ps) | 101.9 / 51.2 / 27.8 / 14.3 ps |
+| loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 13.7 nA, 125x (acquisition pump 125x Icp from start-up) |
+| loop: filter | 16.01 pF (9 x 29.82 um sky130_fd_pr__cap_mim_m3_1), Jpp 1.00 ps, lock 10.0 us |
+| core area estimate (<= 0.02 mm2) | 0.0173 mm2 = line 7686 um2 (generator box) + the rest of the drawn core 9633 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
+
+Reproduce: `python -m retap characterize --kit sky130 --cell starved --corners short --seeds 40` (wall 1622.9 s here).
+
+### diff
+
+Sizes (um): w_pair 0.6, l_pair 0.15, w_tail 0.6, l_tail 0.5, w_load 0.6, l_load 0.3, w_amp 0.42, l_amp 2, w_ampp 0.84, l_ampp 1, w_convp 0.42, l_convp 0.35, w_convn 0.42, l_convn 0.3, w_invn 0.42, w_invp 0.84, l_inv 0.15
+
+| figure | value (corner) |
+|---|---|
+| corners characterised | 3 (195.3 ps covered at all: True) |
+| lock-point vctrl | 0.607 .. 0.752 V |
+| Kvcdl of the 32-tap line | 25.3 .. 36.4 ns/V (max at ff_high_-40C) |
+| worst headroom (fraction of vdd, >= 0.10) | 0.359 (tt_nom_27C) |
+| worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.862 mA (ff_high_-40C) |
+| supply sensitivity, worst (per stage) | -1.142 ps/mV (ff_high_-40C) |
+| tap DNL tt_nom_27C (40 seeds, worst tap rms, both edges; <= 0.3) | 2.175 tap (tap 12, rise edge; rise 2.1753, fall 1.0229); vctrl 0.6271 V on the mismatch models |
+| sub-taps within a tap at typical (target 4 x 48.8 ps) | 69.9 / 59.5 / 42.8 / 23.2 ps |
+| loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 17.6 nA, 69x (acquisition pump 69x Icp from start-up) |
+| loop: filter | 16.01 pF (9 x 29.82 um sky130_fd_pr__cap_mim_m3_1), Jpp 1.00 ps, lock 9.9 us |
+| core area estimate (<= 0.02 mm2) | 0.0211 mm2 = line 11497 um2 (generator box) + the rest of the drawn core 9633 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
+
+Reproduce: `python -m retap characterize --kit sky130 --cell diff --corners short --seeds 40` (wall 1444.8 s here).
+
+### regulated
+
+Sizes (um): w_n 0.42, w_p 0.84, l_inv 0.15, w_f 40, l_f 0.5, w_fb 0.42, l_fb 4, w_sink 1, l_sink 1, w_rb 0.35, l_rb 120, w_bn 1, l_bn 1, w_pass 8, l_pass 0.15, m_bleed 2, w_cap 10, l_cap 10, m_cap 4
+
+| figure | value (corner) |
+|---|---|
+| corners characterised | 3 (195.3 ps covered at all: True) |
+| lock-point vctrl | 0.421 .. 0.873 V |
+| Kvcdl of the 32-tap line | 13.3 .. 16.6 ns/V (max at ff_high_-40C) |
+| worst headroom (fraction of vdd, >= 0.10) | 0.213 (ff_high_-40C) |
+| worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.449 mA (ff_high_-40C) |
+| supply sensitivity, worst (per stage) | -0.033 ps/mV (ff_high_-40C) |
+| tap DNL tt_nom_27C (40 seeds, worst tap rms, both edges; <= 0.3) | 0.232 tap (tap 28, rise edge; rise 0.2324, fall 0.1034); vctrl 0.62999 V on the mismatch models |
+| sub-taps within a tap at typical (target 4 x 48.8 ps) | 109.1 / 46.2 / 26.5 / 13.1 ps |
+| loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 38.4 nA, 65x (acquisition pump 65x Icp from start-up) |
+| loop: filter | 16.01 pF (9 x 29.82 um sky130_fd_pr__cap_mim_m3_1), Jpp 1.00 ps, lock 10.0 us |
+| core area estimate (<= 0.02 mm2) | 0.0268 mm2 = line 17200 um2 (generator box) + the rest of the drawn core 9633 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
+
+Reproduce: `python -m retap characterize --kit sky130 --cell regulated --corners short --seeds 40` (wall 1171.9 s here).
+
+## Not done (and why)
+
+- The 45-corner runs (`--corners full --seeds 40`) of this session's code: at the machine's
+  load a 32-tap corner costs 4-8 min of ngspice (a 45-corner run of one cell about 2-3 h on two
+  workers), so within the session only typical and the two extremes ran for every cell. SKY130
+  starved ran at 45 corners x 40 seeds in an earlier session (results not committed).
+- Monte Carlo at typical only (the table's tap_dnl_rms row is read at tt; `mc_corners=` adds
+  others).
+- Lock precision: the open-loop lock is two Newton steps; `bin_width` rows can sit a few
+  hundredths of a ps outside their band (see above).
