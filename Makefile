@@ -5,10 +5,11 @@ VENV ?= .venv
 PY := $(VENV)/bin/python
 KIT ?= sky130
 RUN ?=
-JOBS ?= auto
+# test workers: the CPUs this process may use (taskset-aware; xdist's 'auto' counts them all)
+JOBS ?= $(shell $(PYTHON_BASE) -c 'import os; print(len(os.sched_getaffinity(0)))')
 STAMP := $(VENV)/.installed
 
-.PHONY: help venv study test test-all characterize signoff check-env clean
+.PHONY: help venv study test gate test-all characterize signoff check-env clean
 
 help: ## list the targets
 	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-14s %s\n", $$1, $$2}'
@@ -28,8 +29,14 @@ check-env: $(STAMP) ## check that the kits and tools are there
 study: $(STAMP) ## the main job on the default run (SKY130, typical corner), or RUN=file.yaml
 	$(PY) -m retap run $(RUN)
 
-test: $(STAMP) ## the test suite (short forms of every bench, as CI runs it)
-	$(PY) -m pytest -n $(JOBS) -m "not slow" --durations=30 tests
+test: $(STAMP) ## the test suite (short forms of every bench, as CI runs it), then the gate over the whole table
+	@t0=$$(date +%s); $(PY) -m pytest -n $(JOBS) -m "not slow" --durations=40 tests; rc=$$?; \
+	echo "stage tests: $$(( $$(date +%s) - t0 )) s"; t1=$$(date +%s); \
+	$(PY) -m retap gate; rg=$$?; echo "stage gate: $$(( $$(date +%s) - t1 )) s"; \
+	exit $$(( rc != 0 ? rc : rg ))
+
+gate: $(STAMP) ## hold the figures and planted faults the last test run recorded against the table
+	$(PY) -m retap gate
 
 test-all: $(STAMP) ## the test suite including long forms
 	$(PY) -m pytest -n $(JOBS) tests

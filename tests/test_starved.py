@@ -1,5 +1,5 @@
 """Current-starved line, short form on real ngspice: typical + ss/low/125C + ff/high/-40C,
-four fixed Monte Carlo seeds at typical; and the planted fault (one starving device halved)."""
+eight fixed Monte Carlo seeds at typical; and the planted fault (one starving device halved)."""
 from __future__ import annotations
 
 import re
@@ -15,7 +15,7 @@ from retap.kits import get_kit
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 KITS = ("sky130", "sg13g2")
-SEEDS = [1, 2, 3, 4]
+SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]  # CI: at least 8 fixed seeds where matching matters
 HEADROOM = spec_limit("tap_delay_headroom")  # >= 0.10 of the control range each side
 DNL = spec_limit("tap_dnl_rms")  # <= 0.3 tap
 FAULT_STAGE = 10
@@ -131,6 +131,45 @@ def test_planted_fault_other_starving_devices(char, device):
     assert d[f"{e}_tap_dnl_rms_taps"] > 2 * clean
     if device == FAULT_DEVICES[rep["kit"]]:
         assert not DNL.holds(d["tap_dnl_rms_taps"])
+
+
+def test_loop_closed_on_the_measured_line(char, gate):
+    """The main job's loop step on this characterisation: filter and pump designed from the
+    measured Kvcdl, the calibrated behavioural loop at each corner; every figure goes to the
+    gate, which holds the whole table. Then the loop's planted faults on the same line."""
+    from retap import runcfg
+    from retap.loop.behavioural import LoopParams, simulate
+    from retap.spec.check import check
+    from retap.study.main import close_loop, line_model, results
+    rep, _ = char
+    run = runcfg.from_dict({"kit": rep["kit"], "corners": "short", "seeds": SEEDS})
+    loop = close_loop(rep, run.t_ref_s)
+    res = results(run, rep, loop)
+    gate.results(res)
+    assert {v.quantity for v in check(res, only_measured=True)} >= {
+        "lock_time", "static_phase_error", "tracking_jitter_pp", "period_step_relock", "tap_delay"}
+
+    d, tt = loop["design"], get_kit(rep["kit"]).typical().name
+    m = line_model(rep["corners"][tt])
+
+    def figs(c_filter_f=d["c_filter_f"], **kw):
+        p = LoopParams(c_filter_f, d["icp_a"], d["icp_acq_a"], rep["corners"][tt]["vdd_v"], run.t_ref_s, **kw)
+        return simulate(m, p, cycles=int(1.5 * 20e-6 / run.t_ref_s) + 2000).figures
+
+    good = figs()
+    halved = figs(c_filter_f=d["c_filter_f"] / 2)
+    ratio = halved["jitter_pp_s"] / good["jitter_pp_s"]
+    gate.fault("filter_cap_halved", rep["kit"], "spec", 1.6 <= ratio <= 2.4,
+               detail=f"behavioural loop on the measured line: Jpp {good['jitter_pp_s']*1e12:.3g} -> "
+                      f"{halved['jitter_pp_s']*1e12:.3g} ps (x{ratio:.2f})")
+    opened = figs(pump_open=True)
+    lock_row = [r for r in check({"kit": rep["kit"], "figures": [
+        {"quantity": "lock_time", "corner": tt, "value": opened["lock_time_s"] * 1e6 if opened["locked"] else None}]},
+        only_measured=True)]
+    gate.fault("pump_to_filter_opened", rep["kit"], "spec", lock_row[0].status == "FAIL",
+               detail=f"behavioural loop, pump open: locked={opened['locked']}, lock_time row {lock_row[0].status}")
+    assert good["locked"] and 1.6 <= ratio <= 2.4
+    assert not opened["locked"] and lock_row[0].status == "FAIL"
 
 
 def test_line_structure_and_size_errors():
