@@ -45,6 +45,12 @@ every target. Results go to `build/<kit>/<block>/` (git-ignored); each command p
   any failure (an unmeasured row fails unless `--only-measured`).
 - `characterize --kit K --cell C --corners typical|short|full` — delay-cell characterisation.
 - `run [RUN.yaml]` — the main job. `doctor` — check the kits and tools.
+- `gate [--kit K ...]` (`make gate`) — after a test run: every figure and planted fault the tests
+  recorded (under `build/ci/`), held once more against the whole table per kit, with the brief's
+  figure beside ours; a row no test measured, or a fault not caught by the check that should catch
+  it, fails. Items not yet done are listed in `retap/spec/known_gaps.csv` with their issue and are
+  printed as GAP, never as PASS (a listed item that passes fails too, so the list only shrinks).
+  `make test` runs it after pytest; `.ci/run` prints the wall time of each stage.
 - `handover --kit K [--char CHAR.json] [--results RESULTS.json]` (`make handover KIT=K [RESULTS=R]`) —
   under `build/<kit>/handover/`: LEF of the core layout checked against its GDS, xschem symbol and a
   bench that places it, the Verilog-A line model compiled by OpenVAF and held against the behavioural
