@@ -261,13 +261,13 @@ def test_spacing_cut_fails_drc(signed, gate):
     assert d.errors > 0 and "M1.b" in d.by_rule, d.by_rule
 
 
-@pytest.mark.parametrize("fault", ["lvs_fault", "lvs_short_fault", "lvs_core_fault", "lvs_size_fault"])
 GATE_FAULT = {"lvs_fault": ("net_opened_layout", "pump vctrl track cut"),
               "lvs_short_fault": ("net_shorted_layout", "pump vctrl track shorted to its neighbour"),
               "lvs_core_fault": ("net_opened_layout", "core pump-to-filter Via4 removed"),
               "lvs_size_fault": ("device_missized_layout", "detector nMOS 0.6 um in layout vs 0.7 um")}
 
 
+@pytest.mark.parametrize("fault", ["lvs_fault", "lvs_short_fault", "lvs_core_fault", "lvs_size_fault"])
 def test_opened_shorted_or_resized_fails_lvs(signed, fault, gate):
     v = signed[fault]
     gate.fault(GATE_FAULT[fault][0], "sg13g2", "lvs", not v.match and "FAIL" in v.outcome, detail=GATE_FAULT[fault][1])
