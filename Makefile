@@ -30,7 +30,7 @@ study: $(STAMP) ## the main job on the default run (SKY130, typical corner), or 
 	$(PY) -m retap run $(RUN)
 
 test: $(STAMP) ## the test suite (short forms of every bench, as CI runs it), then the gate over the whole table
-	@t0=$$(date +%s); $(PY) -m pytest -n $(JOBS) -m "not slow" --durations=40 tests; rc=$$?; \
+	@t0=$$(date +%s); $(PY) -m pytest -n $(JOBS) --dist loadgroup -m "not slow" --durations=40 tests; rc=$$?; \
 	echo "stage tests: $$(( $$(date +%s) - t0 )) s"; t1=$$(date +%s); \
 	$(PY) -m retap gate; rg=$$?; echo "stage gate: $$(( $$(date +%s) - t1 )) s"; \
 	exit $$(( rc != 0 ? rc : rg ))
@@ -39,7 +39,7 @@ gate: $(STAMP) ## hold the figures and planted faults the last test run recorded
 	$(PY) -m retap gate
 
 test-all: $(STAMP) ## the test suite including long forms
-	$(PY) -m pytest -n $(JOBS) tests
+	$(PY) -m pytest -n $(JOBS) --dist loadgroup tests
 
 characterize: $(STAMP) ## characterise a delay cell: KIT=sky130 CELL=starved CORNERS=short
 	$(PY) -m retap characterize --kit $(KIT) --cell $(or $(CELL),starved) --corners $(or $(CORNERS),short)

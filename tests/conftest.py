@@ -16,6 +16,25 @@ def pytest_sessionstart(session):
         gate_mod.clear()
 
 
+def pytest_collection_modifyitems(config, items):
+    """Under pytest-xdist's `loadgroup`, tests that share a module-scoped fixture (one
+    characterisation, one sign-off) go to one worker per fixture parameter (the kit), so
+    the fixture runs once instead of once per worker that happens to get one of its tests;
+    tests without such a fixture still spread over every worker."""
+    for item in items:
+        info = getattr(item, "_fixtureinfo", None)
+        if info is None:
+            continue
+        shared = sorted(n for n, defs in info.name2fixturedefs.items()
+                        if defs and defs[-1].scope in ("module", "package", "session")
+                        and defs[-1].baseid)  # the project's own, not pytest's tmp_path_factory
+        if not shared:
+            continue
+        params = getattr(getattr(item, "callspec", None), "params", {})
+        key = "-".join([item.module.__name__, *shared, *(str(params[n]) for n in shared if n in params)])
+        item.add_marker(pytest.mark.xdist_group(key))
+
+
 class _Gate:
     def __init__(self, test: str):
         self.test = test

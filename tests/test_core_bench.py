@@ -147,8 +147,9 @@ def test_cold_start_locks_and_behavioural_loop_agrees(kit_name, calib):
          "note": "whole core from reset release (line, detector, sequencer, pump)"},
     ])
     # lock time: the sequencer's 'locked' flag (the detector's first reversal after the
-    # ramp) in both; the band criterion is not used because the transistor-level loop
-    # settles ~110 ps off the reference edge (the detector sees the line's 400 ps edge)
+    # ramp) in both; the band criterion is not used because the transistor-level loop at a
+    # 0.1-0.5 pF test filter dithers ~50 ps peak to peak (before the detector compared tap 0
+    # with tap 32 through matched buffers it also settled ~110 ps off, from the 400 ps edge)
     assert tr["locked_flag"] and not out["run"].lost[out["run"].n - 1]
     assert tr["flag_rise_s"] == pytest.approx(beh["flag_rise_s"], rel=0.05)
     assert tr["tap_delay_s"] == pytest.approx(beh["tap_delay_s"], rel=0.05)
@@ -224,9 +225,10 @@ def spe_check(w: dict, *, limit_s: float = 10e-12, balance: float = 0.1) -> bool
 
 @pytest.mark.slow
 @needs_ngspice
-@pytest.mark.xfail(reason="sky130 run of 2026-12-16: the healthy loop already fails the check (mean phase error "
-                          "-108 ps: the detector sees the line's 400 ps output edge), and the doubled up current moved "
-                          "the decision ratio only from 0.48 to 0.55 over 42 cycles at 0.5 pF", strict=False)
+@pytest.mark.xfail(reason="sky130 run of 2026-12-16, before the detector compared tap 0 with tap 32: the healthy "
+                          "loop already failed the check (mean phase error -108 ps), and the doubled up current moved "
+                          "the decision ratio only from 0.48 to 0.55 over 42 cycles at 0.5 pF; after the change the "
+                          "healthy loop sat at -12 ps (82 cycles, 0.5 pF): not re-run", strict=False)
 @pytest.mark.parametrize("kit_name", ["sky130"])
 def test_fault_pump_up_doubled_fails_the_static_phase_error_check(kit_name, calib):
     kit = get_kit(kit_name)

@@ -91,3 +91,20 @@ def test_unknown_fault_or_kit_is_named(gdir):
         gate.record_fault("cosmic_ray", "sky130", "spec", True)
     with pytest.raises(Exception, match="kit"):
         gate.record_figure("gf180", "lock_time", "-", 1.0, source="x")
+
+
+def test_fault_listed_as_gap_passes_only_while_missed(gdir):
+    for kit in gate.KITS:
+        _all_rows_pass(kit)
+    _all_faults_caught(["sky130"])
+    for name, check in gate.EXPECTED_FAULTS.items():
+        if name != "starving_device_halved":
+            gate.record_fault(name, "sg13g2", check, True)
+    gate.record_fault("starving_device_halved", "sg13g2", "spec", False)
+    (gdir / "gaps.csv").write_text("kit,item,issue,reason\nsg13g2,starving_device_halved,3,thin margin\n")
+    assert gate.run_gate() == 0
+    gate.clear()  # caught now: the gap is stale
+    for kit in gate.KITS:
+        _all_rows_pass(kit)
+    _all_faults_caught()
+    assert gate.run_gate() == 1

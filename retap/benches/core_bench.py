@@ -5,8 +5,8 @@ pump current reference, reference clock, pump pulse, reset), a transient, and a 
 the few nodes the figures need (reference, tap 0, line output, detector's early output, lock
 flags, vctrl, supply current). Everything per cycle is read from that file with numpy:
 
-* delay_k  = lout edge k - reference edge k (the loop's whole line: the leading dummies too)
-* error_k  = lout edge k - reference edge k+1 (what the detector compares: the phase error)
+* delay_k  = lout edge k - tap 0 edge k (the 32 stages the loop locks to one period)
+* error_k  = lout edge k - tap 0 edge k+1 (what the detector compares: the phase error)
 * tap_k    = (lout edge k - t0 edge k) / 32 (the mean tap delay of the 32 active stages)
 * early/locked/lost read 0.3 T after reference edge k+1 (the detector's decision on error_k,
   before the pump pulse).
@@ -58,7 +58,7 @@ TSTEP = "20p"
 # reversal seen (f), not lost (lq), run counter and previous decision cleared
 PRESET_LOCKED = tuple((q, b) for r, v in (("h", 1), ("f", 1), ("lq", 0), ("p", 0), *((f"c{i}", 0) for i in range(5)))
                       for q, b in ((r, v), (r + "b", 1 - v)))
-PROBES = ("v(ref)", "v(xcore.xline.t0)", "v(xcore.lout)", "v(xcore.early)", "v(locked)", "v(lost)",
+PROBES = ("v(ref)", "v(xcore.tap0)", "v(xcore.lout)", "v(xcore.early)", "v(locked)", "v(lost)",
           "v(vctrl)", "i(vvdd)")
 
 
@@ -114,15 +114,15 @@ class CoreRun:
 
     @property
     def n(self) -> int:
-        return min(self.lout_t.size, self.ref_t.size - 1)
+        return min(self.lout_t.size, self.ref_t.size - 1, self.t0_t.size - 1)
 
     @property
     def delay(self) -> np.ndarray:
-        return self.lout_t[: self.n] - self.ref_t[: self.n]
+        return self.lout_t[: self.n] - self.t0_t[: self.n]
 
     @property
     def error(self) -> np.ndarray:
-        return self.lout_t[: self.n] - self.ref_t[1: self.n + 1]
+        return self.lout_t[: self.n] - self.t0_t[1: self.n + 1]
 
     @property
     def period(self) -> np.ndarray:
@@ -238,7 +238,7 @@ def analyse(rawp: Path, *, vdd: float, t_rst: float, kit: str, corner: str, c_fi
     half = vdd / 2
     ref_t = _crossings(t, w["ref"], half)
     lout_t = _crossings(t, w["xcore.lout"], half)
-    t0_t = _crossings(t, w["xcore.xline.t0"], half)
+    t0_t = _crossings(t, w["xcore.tap0"], half)
     n = min(lout_t.size, ref_t.size - 1)
     when = ref_t[1: n + 1] + SAMPLE_AT * np.diff(ref_t)[:n]
     rel = t >= t_rst
@@ -356,7 +356,7 @@ def open_pump_output(text: str) -> str:
 
 
 # -- the behavioural loop calibrated from characterisation -----------------------------------
-N_LEAD = 2  # leading dummy stages between the reference (line input) and tap 0 (retap.cells.line)
+N_LEAD = 0  # stages the detector sees besides the 32 taps: none (it compares tap 0 with tap 32, retap.cells.core)
 
 
 def loop_line_model(char_corner: dict, *, n_taps: int = N_TAPS, n_lead: int = N_LEAD):

@@ -27,9 +27,10 @@ from retap.layout.taps import tap_width
 from retap.layout.vias import via_stack
 
 LINE_ROWS = 4
-# detector next to the line's output, then the sequencer (early/late in), then the pump its
-# switch commands drive: each hand-over between blocks stays between neighbouring rows
-LOGIC_ORDER = ("PD", "SU", "CP")
+# detector next to the line's output (its load-balancing twin beside it: retap.cells.core),
+# then the sequencer (early/late in), then the pump its switch commands drive: each hand-over
+# between blocks stays between neighbouring rows
+LOGIC_ORDER = ("TB0", "TB32", "PD", "PDD", "SU", "CP")
 MAX_FINGER_W = 1.5
 LOOKAHEAD = 8  # groups a row may skip to take a later one that fits
 ROW_FILL = 1.02  # logic row length as a share of the line row length (estimated; swept: 1.02 smallest)

@@ -9,6 +9,10 @@ How the parts meet, all on layers the other part leaves free:
   Metal5 riser beside it and into the logic's first pair of rows as an external stub;
 - lout: the line's output (Metal4 track T2 in its last row) climbs by a Via4 and a Metal5 riser
   straight up into the gap, then into the logic the same way;
+- tap0 (the detector's reference input, retap.cells.core): taken off the first row's Metal4
+  track T1 where the second leading dummy hands over to stage 0, up a Metal5 riser over the
+  line's rows (their Metal5 is only the jumpers beyond the row ends) into the gap and into the
+  logic like lout, so the detector's two inputs arrive by risers of one kind;
 - the filter: one Metal5 bottom plate (vss) spans a square MiM over the right part of the line
   (whose Metal5 is only the row-end jumpers) and one over the logic; TopMetal1 joins the two
   top plates and leads up to a Metal5 island over the logic's right vctrl spine. The bottom
@@ -27,9 +31,10 @@ from retap.layout.drawing import Drawing
 from retap.layout.flatten import flatten
 
 GAP = 2.2  # line top to logic bottom: the strap vias and the Metal5 turns sit here
-LOGIC_PARTS = ("PD", "SU", "CP")
+LOGIC_PARTS = ("TB0", "TB32", "PD", "PDD", "SU", "CP")
 PLATE_MARGIN = 0.6  # Metal5 around MIM (Mim_c)
-RIGHT_JUMPER_CLEAR = 0.8  # plate edge to the line's right-hand Metal5 jumpers
+RIGHT_JUMPER_CLEAR = 0.8
+SLIT_FREE = 28.0  # longest bare Metal5 plate between the MIMs (Slt.c.M5: 30 um)  # plate edge to the line's right-hand Metal5 jumpers
 
 
 class CoreLayout(sg13g2_rows.FlatLayout):
@@ -43,7 +48,7 @@ def logic_cell(cell: Cell) -> Cell:
     flat = flatten(cell)
     devs = tuple(d for d in flat.devices if d.name.split("_", 1)[0] in LOGIC_PARTS)
     nets = {n for d in devs for n in d.nets}
-    pins = tuple(p for p in cell.pins if p in nets) + ("lout",)
+    pins = tuple(p for p in cell.pins if p in nets) + ("lout", "tap0")
     return Cell(cell.name + "_logic", pins, devs)
 
 
@@ -63,13 +68,13 @@ def _mim(dw: Drawing, kit, x0, y0, side):
 
 def draw(kit, cell: Cell, *, width: float = 101.0, rings: bool = True) -> CoreLayout:
     inst = {i.name: i for i in cell.instances}
-    if set(inst) != {"LINE", "PD", "SU", "CP", "FLT"}:
-        raise InputError("layout", f"{cell.name} is not retap.cells.core.core", "LINE, PD, SU, CP, FLT")
+    if set(inst) != {"LINE", "TB0", "TB32", "PD", "PDD", "SU", "CP", "FLT"}:
+        raise InputError("layout", f"{cell.name} is not retap.cells.core.core", "LINE, TB0, TB32, PD, PDD, SU, CP, FLT")
     r = kit.rules
     line_cell, flt = inst["LINE"].cell, inst["FLT"].cell
     line_nets = dict(zip(line_cell.pins, inst["LINE"].nets))
-    if (line_nets["inp"], line_nets["out"]) != ("ref", "lout"):
-        raise InputError("layout", "the line's input/output are not ref/lout", "retap.cells.core.core")
+    if (line_nets["inp"], line_nets["out"], line_nets.get("t0")) != ("ref", "lout", "tap0"):
+        raise InputError("layout", "the line's input/tap 0/output are not ref/tap0/lout", "retap.cells.core.core")
     sides = {d.w for d in flt.devices} | {d.l for d in flt.devices}
     if len(flt.devices) != 2 or len(sides) != 1:
         raise InputError("layout", f"filter of {len(flt.devices)} plates {sorted(sides)}",
@@ -94,10 +99,18 @@ def draw(kit, cell: Cell, *, width: float = 101.0, rings: bool = True) -> CoreLa
 
     logic = logic_cell(cell)
     lo_hint = (x_out, x_out - 6.0, min(x_out + 6.0, xp0 - 1.0))
-    ext = (("ref", -4.6, y_turn - dy - 0.15, -8.0, -2.9), ("lout", lo_hint[0], y_turn - dy - 0.15, lo_hint[1], lo_hint[2]))
+    # tap 0: the T1 track where the second leading dummy's tile meets stage 0's (row 0 runs
+    # left to right from the inp label, 0.2 into the first tile; every lead tile is a full one)
+    slots, _ = sg13g2_line._chain(line_cell)
+    nlead = 1 + next(k for k, sl in enumerate(slots) if dict(zip(sl.stage.cell.pins, sl.stage.nets))["outp"] == "t0")
+    x_t0, y_t0 = round(x_in - 0.2 + nlead * L.tile_w, 3), y_in
+    if nlead > L.per_row or x_t0 >= x_out - 1.0:
+        raise InputError("layout", "tap 0 is not in the line's first row left of its output", "a wider row")
+    ext = (("ref", -4.6, y_turn - dy - 0.15, -8.0, -2.9), ("lout", lo_hint[0], y_turn - dy - 0.15, lo_hint[1], lo_hint[2]),
+           ("tap0", x_t0, y_turn - dy - 0.15, x_t0 - 4.0, min(x_t0 + 4.0, x_out - 1.0)))
     G = sg13g2_rows.draw(kit, logic, width=width, spines=("vdd", "vss", "vctrl"), right_spines=("vss", "vctrl"),
                          externals=ext, outer_ring=False, rings=rings, name=cell.name + "_logic",
-                         pins=tuple(p for p in logic.pins if p != "lout"))
+                         pins=tuple(p for p in logic.pins if p not in ("lout", "tap0")))
     gx0, gy0, gx1, gy1 = G.bbox()
     x_rv, x_rc = G.spine_x["vss"][1], G.spine_x["vctrl"][1]
     if x_rc + 0.82 > xp1 - PLATE_MARGIN:
@@ -145,12 +158,21 @@ def draw(kit, cell: Cell, *, width: float = 101.0, rings: bool = True) -> CoreLa
     top.rect("metal5", min(x_out, xo) - 0.15, y_turn - 0.15, max(x_out, xo) + 0.15, y_turn + 0.15)
     top.square("via4", xo, y_turn, r["Vn_a"])
     top.rect("metal4", xo - 0.1, y_turn - 0.15, xo + 0.1, y_turn + 0.15)
+    # tap0: Via4 on row 0's T1 track, a Metal5 riser over the rows, a turn in the gap
+    xt, _ = G.ext["tap0"]
+    top.square("via4", x_t0, y_t0, r["Vn_a"])
+    top.rect("metal5", x_t0 - 0.15, y_t0 - 0.25, x_t0 + 0.15, y_turn + 0.15)
+    top.rect("metal5", min(x_t0, xt) - 0.15, y_turn - 0.15, max(x_t0, xt) + 0.15, y_turn + 0.15)
+    top.square("via4", xt, y_turn, r["Vn_a"])
+    top.rect("metal4", xt - 0.1, y_turn - 0.15, xt + 0.1, y_turn + 0.15)
 
     # filter: one bottom plate, one MIM over the line and one over the logic
     yp0 = round(ly0 - 0.3, 3)
     m1y = yp0 + PLATE_MARGIN
     logic_top = gy1 + dy
-    m2y = max(m1y + side + PLATE_MARGIN + 1.0, logic_top - side)
+    # the bare plate between the two MIMs stays under the 30 um Metal5 width that needs a slit
+    # (Slt.c.M5): the upper MIM tops the logic only while that gap allows
+    m2y = max(m1y + side + PLATE_MARGIN + 1.0, min(logic_top - side, m1y + side + SLIT_FREE))
     yp1 = m2y + side + PLATE_MARGIN
     mx = xp0 + PLATE_MARGIN
     top.rect("metal5", xp0, yp0, xp1, yp1)

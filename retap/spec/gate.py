@@ -103,7 +103,7 @@ def fault_table(faults: list[dict], kits=KITS, gaps=None) -> tuple[str, bool]:
                              + (f"GAP       {gap}" if gap else "NOT PLANTED"))
                 continue
             good = all(r["caught"] and r["caught_by"] == want for r in recs)
-            ok &= good and gap is None
+            ok &= (not good) if gap else good  # a gap that is caught now is stale
             for r in recs:
                 verdict = ("CAUGHT" if r["caught"] and r["caught_by"] == want else "MISSED")
                 if gap:
