@@ -99,15 +99,27 @@ sequencer alone, and was stopped after 63 min on the core.
 
 ## Status (what is known to be missing)
 
-- Sub-taps are uneven (~100/52/26/13 ps within a tap instead of 4 × 48.8 ps); an opt-in driven
-  interpolator (`interp.DRIVEN`) reaches about 0.5 sub and is not yet drawn by the layout
-  generators. A test marks this as an expected failure. `interp.WEIGHTED` (same four resistors
-  and buffers, string split 9.6/11.1/23.2/56.1 %) gives <= 0.17 sub at tt/ss/ff on both kits
-  at schematic level; the layouts would have to draw the four lengths (docs/cells-sky130.md).
-- Delay-cell figures per kit and cell: docs/cells-sky130.md, docs/cells-sg13g2.md (short
-  corners, 40 seeds); the SG13G2 diff line fails tap DNL (its tap converter).
-- Closed-loop transistor-level and post-extraction benches and the
-  study report are still to come; the hand-over views are generated, but the committed datasheets
-  wait for the study run's results, and the Verilog-A model is held against the calibrated
-  behavioural model, not yet against an extracted transistor-level lock.
-- `make test` took 16 min on this 8-core machine; not yet timed on two cores.
+`make test` ends with `python -m retap gate`, which prints the whole table per kit and the planted
+faults; what is not done yet is listed in `retap/spec/known_gaps.csv` with its issue. In short:
+
+- **Period steps** (issue 3): the behavioural loop on the characterised starved line does not relock
+  every in-range step at the extreme corners on either kit; at SG13G2 ss/low/125 °C the fastest line
+  is 168.6 ps a tap, slower than 2/3 T, so the line must be re-sized for the 2/3 T..2 T range.
+- **Planted starving fault on SG13G2** (issue 3): half a starver gives 0.29-0.31 tap DNL, at the limit.
+- **Transistor-level loop** (issue 6): with the detector comparing tap 0 with tap 32 through matched
+  buffers (commit 8d13f96) the SKY130 core at tt sat at 194.9 ps a tap and -12 ps phase error in an
+  82-cycle run at a 0.5 pF test filter (its dither is ~55 ps p-p); a run at the real 16 pF filter
+  is still needed. The loop rows the gate holds come from the behavioural loop calibrated on the
+  characterised line, which does not model the detector's edge-shape offset. Lock at the real filter
+  is ~27 µs on SKY130 in the calibrated loop with the measured vctrl capacitance (the 8x acquisition
+  pump is too weak there); the sequencer's `lost` flag also rises on in-range steps that slew for more
+  than 32 decisions. Post-extraction benches are not done.
+- **SG13G2 extraction**: the core and filter use the wire-RC estimate (kpex did not finish in 63 min).
+- **Sub-taps**: the default equal string bunches (~100/52/26/13 ps); `interp.WEIGHTED` (same
+  topology) gives <= 0.17 sub at schematic level but is not drawn yet (docs/cells-*.md).
+- **Delay cells**: diff fails tap DNL on both kits (its tap converter) and does not lock in the core
+  (its delay rises with vctrl); regulated fails the core area; starved is the best candidate
+  (docs/study.md, short corners, from a run before commit 8d13f96, which grew the SKY130 core to
+  19,671 µm² and the SG13G2 core to 18,513 µm²: rerun `make study-short` to refresh it and the datasheets).
+- **CI time**: about 35 min on this 8-core machine; not yet inside 60 min on two cores (the line
+  characterisations and the diff/regulated lock tests dominate).
