@@ -46,15 +46,25 @@ def ensure_venv(venv: Path) -> Path:
     venv = Path(venv)
     kpex = venv / "bin" / "kpex"
     stamp = venv / ".kpex-version"
-    if kpex.is_file() and stamp.is_file() and stamp.read_text().strip() == KPEX_VERSION:
+    def ready() -> bool:
+        return kpex.is_file() and stamp.is_file() and stamp.read_text().strip() == KPEX_VERSION
+
+    if ready():
         return kpex
-    py = base_python()
-    subprocess.run([py, "-m", "venv", str(venv)], check=True)
-    pip = subprocess.run([str(venv / "bin" / "python"), "-m", "pip", "install", "-q",
-                          f"klayout-pex=={KPEX_VERSION}"], capture_output=True, text=True)
-    if pip.returncode != 0 or not kpex.is_file():
-        raise ToolMissing("kpex", f"pip install klayout-pex=={KPEX_VERSION} failed: {pip.stderr.strip()[-300:]}")
-    stamp.write_text(KPEX_VERSION + "\n")
+    import fcntl
+    venv.parent.mkdir(parents=True, exist_ok=True)
+    # parallel test workers (and sign-off runs) may all find it missing: one builds, the rest wait
+    with open(venv.parent / f".{venv.name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if ready():
+            return kpex
+        py = base_python()
+        subprocess.run([py, "-m", "venv", "--clear", str(venv)], check=True)  # --clear: a half-built one
+        pip = subprocess.run([str(venv / "bin" / "python"), "-m", "pip", "install", "-q",
+                              f"klayout-pex=={KPEX_VERSION}"], capture_output=True, text=True)
+        if pip.returncode != 0 or not kpex.is_file():
+            raise ToolMissing("kpex", f"pip install klayout-pex=={KPEX_VERSION} failed: {pip.stderr.strip()[-300:]}")
+        stamp.write_text(KPEX_VERSION + "\n")
     return kpex
 
 
