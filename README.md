@@ -121,5 +121,5 @@ faults; what is not done yet is listed in `retap/spec/known_gaps.csv` with its i
   (its delay rises with vctrl); regulated fails the core area; starved is the best candidate
   (docs/study.md, short corners, from a run before commit 8d13f96, which grew the SKY130 core to
   19,671 µm² and the SG13G2 core to 18,513 µm²: rerun `make study-short` to refresh it and the datasheets).
-- **CI time**: about 35 min on this 8-core machine; not yet inside 60 min on two cores (the line
+- **CI time**: 22 min on this 8-core machine (clean clone, `.ci/run`); not yet inside 60 min on two cores (the line
   characterisations and the diff/regulated lock tests dominate).
