@@ -166,6 +166,10 @@ def plot_delay_vs_vctrl(vctrl_v, tap_delay_s, path, *, model_points: dict | None
     ax.set_title(title, fontsize=9)
     ax.legend(fontsize=7)
     ax.grid(alpha=0.3)
+    return _save(plt, fig, path)
+
+
+def _save(plt, fig, path) -> Path:
     fig.tight_layout()
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -190,9 +194,4 @@ def plot_lock(model_trace, behavioural_trace, path, *, band_s: float = 10e-12, t
     a1.legend(fontsize=7)
     for a in (a1, a2):
         a.grid(alpha=0.3)
-    fig.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path)
-    plt.close(fig)
-    return path
+    return _save(plt, fig, path)
