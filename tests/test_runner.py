@@ -114,6 +114,48 @@ def test_tap_dnl_takes_the_worse_edge():
 
 def test_workers_cap_from_environment(monkeypatch):
     monkeypatch.setenv("RETAP_WORKERS", "2")
-    assert runner.workers() == min(2, __import__("os").cpu_count())
+    assert runner.workers() == min(2, len(__import__("os").sched_getaffinity(0)))
     monkeypatch.setenv("RETAP_WORKERS", "")
     assert runner.workers() >= 1
+
+
+def _mm_job(kit, seeds, folder):
+    return (folder.name, kit, "mismatch_pair.spice.j2", _pair_ctx(kit, seeds), kit.typical(),
+            dict(name="t_cache", folder=folder, mismatch=True, expect=("dvgs",)))
+
+
+@needs_ngspice
+def test_result_cache_serves_identical_decks_only(tmp_path, monkeypatch):
+    """Same deck text in another folder: read back, not simulated, same figures. Another seed
+    list, RETAP_SIM_CACHE=0, or a deck that writes a file: simulated."""
+    monkeypatch.setenv("RETAP_SIM_CACHE_DIR", str(tmp_path / "cache"))
+    kit = get_kit("sky130")
+    _, k, t, ctx, c, kw = _mm_job(kit, [1, 2], tmp_path / "a")
+    first = runner.run(k, t, ctx, c, **kw)
+    again = runner.run(k, t, ctx, c, **{**kw, "folder": tmp_path / "b"})
+    assert not first.cached and again.cached
+    assert again.values == first.values and again.wall_s == first.wall_s
+    assert "served from cache" in (tmp_path / "b" / "cache_key").read_text()
+    other = runner.run(k, t, _pair_ctx(kit, [1, 3]), c, **{**kw, "folder": tmp_path / "c"})
+    assert not other.cached and other["dvgs"][0] == first["dvgs"][0] and other["dvgs"][1] != first["dvgs"][1]
+    monkeypatch.setenv("RETAP_SIM_CACHE", "0")
+    assert not runner.run(k, t, ctx, c, **{**kw, "folder": tmp_path / "d"}).cached
+    monkeypatch.setenv("RETAP_SIM_CACHE", "1")
+    assert runner.cache_key("/bin/true", "x\n.control\nwrite out.raw v(a)\n.endc\n", "", {}) is None
+    # the kit's model files enter the key by identity, though the deck holds only their paths
+    lib = tmp_path / "m.lib"
+    lib.write_text("* a\n")
+    k1 = runner.cache_key("/bin/true", f".lib {lib} tt\n", "", {})
+    lib.write_text("* a changed model\n")
+    assert k1 != runner.cache_key("/bin/true", f".lib {lib} tt\n", "", {})
+
+
+@needs_ngspice
+def test_result_cache_one_run_for_simultaneous_requests(tmp_path, monkeypatch):
+    """Four processes ask for the same deck at once: one simulates, three wait and read it."""
+    monkeypatch.setenv("RETAP_SIM_CACHE_DIR", str(tmp_path / "cache"))
+    kit = get_kit("sky130")
+    jobs = [_mm_job(kit, [4, 5], tmp_path / f"p{i}") for i in range(4)]
+    done, failed = runner.run_jobs(jobs, title="cache", quiet=True, max_workers=4)
+    assert not failed and sorted(r.cached for r in done.values()) == [False, True, True, True]
+    assert len({tuple(r["dvgs"]) for r in done.values()}) == 1

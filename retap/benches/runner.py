@@ -8,9 +8,21 @@ into a template, so a deck is kit-neutral. Results come from ngspice's own print
 * ``echo @point K`` in a ``.control`` loop starts a new point: lines after it go into
   ``result.points[K]`` as well, so sweeps inside one deck (alter vctrl, new seed ...) keep the
   model-loading cost once per corner.
+
+Result cache: a deck whose whole text, .spiceinit, extra environment, the files it names by
+absolute path (size and mtime) and the ngspice build are those of a run already made in this
+checkout is not simulated again: ngspice's printout is kept under build/cache/ngspice/ and read
+back through the same parsing and checks. A clean clone simulates everything once; tests that
+run the same deck (the main job's typical corner and the starved fixture's) share it. Decks that
+write files (``write``, ``wrdata`` ...) always run. RETAP_SIM_CACHE=0 turns the cache off;
+RETAP_SIM_CACHE_DIR moves it.
 """
 from __future__ import annotations
 
+import fcntl
+import functools
+import hashlib
+import json
 import math
 import os
 import re
@@ -40,6 +52,9 @@ _ANALYSIS = re.compile(rf"Total analysis time \(seconds\)\s*=\s*({_NUM})")
 _FATAL = re.compile(r"(timestep too small|singular matrix|unable to find definition of model|"
                     r"could not find a valid modelname|no such file|error on line|"
                     r"operating point could not be simulated|iteration limit reached|unknown subckt|fatal|aborted|can't find|cannot open)", re.I)
+# Control commands whose output is a file some caller may read: such a deck is never served from cache.
+_WRITES = re.compile(r"^\s*(write|wrdata|wrs2p|wrnodev|hardcopy|gnuplot|print\s.*>|echo\s.*>|shell)\b", re.I | re.M)
+_ABS_PATH = re.compile(r"""(?<![\w.])(/[^\s"'(){}]+)""")
 _MEAS_FAIL = re.compile(r"(meas\w*\s.*fail|error:\s*measure|out of interval|no such vector)", re.I)
 
 
@@ -49,8 +64,9 @@ class Result:
     corner: str
     values: dict = field(default_factory=dict)  # name -> float | list[float]
     points: dict = field(default_factory=dict)  # point key -> {name: float}
-    wall_s: float = 0.0
+    wall_s: float = 0.0  # of the run that simulated it (a cached result keeps its original)
     folder: str = ""
+    cached: bool = False
 
     def __getitem__(self, name):
         return self.values[name]
@@ -92,6 +108,87 @@ def parse_output(text: str) -> tuple[dict, dict]:
     return values, points
 
 
+def cache_enabled() -> bool:
+    return os.environ.get("RETAP_SIM_CACHE", "1").strip().lower() not in ("0", "off", "no", "false")
+
+
+def cache_dir() -> Path:
+    """build/cache/ngspice, or RETAP_SIM_CACHE_DIR (tests give themselves an empty one)."""
+    return Path(os.environ.get("RETAP_SIM_CACHE_DIR") or BUILD / "cache" / "ngspice")
+
+
+@functools.lru_cache(maxsize=None)
+def _ngspice_id(exe: str) -> str:
+    """The ngspice build: its version banner and the binary's identity (a rebuilt ngspice of the
+    same version gets a new key too)."""
+    st = os.stat(exe)
+    try:
+        banner = subprocess.run([exe, "-v"], capture_output=True, text=True, timeout=30).stdout.strip()
+    except (OSError, subprocess.TimeoutExpired):
+        banner = ""
+    return f"{os.path.realpath(exe)} {st.st_size} {st.st_mtime_ns} {banner}"
+
+
+def _named_files(*texts: str) -> list[str]:
+    """Identity of every existing file the deck names by absolute path (model libraries, OSDI
+    modules): the kit's model text itself is not in the deck, only its path."""
+    out = set()
+    for t in texts:
+        for p in _ABS_PATH.findall(t):
+            p = p.rstrip(",;")
+            try:
+                st = os.stat(p)
+            except OSError:
+                continue
+            if os.path.isfile(p):
+                out.add(f"{p} {st.st_size} {st.st_mtime_ns}")
+    return sorted(out)
+
+
+def cache_key(exe: str, text: str, spiceinit: str, env_extra: dict) -> str | None:
+    """Content address of a run, or None when the deck must always run (cache off, writes files)."""
+    if not cache_enabled() or _WRITES.search(text) or _WRITES.search(spiceinit):
+        return None
+    blob = json.dumps({"ngspice": _ngspice_id(exe), "deck": text, "spiceinit": spiceinit,
+                       "env": sorted((str(k), str(v)) for k, v in env_extra.items()),
+                       "files": _named_files(text, spiceinit)}, sort_keys=True)
+    return hashlib.sha256(blob.encode()).hexdigest()
+
+
+class _KeyLock:
+    """One process simulates a given deck at a time: others wait here and then read its result
+    (xdist workers and the runner's pool share build/cache/ through the file system)."""
+
+    def __init__(self, key: str):
+        cache_dir().mkdir(parents=True, exist_ok=True)
+        self.path = cache_dir() / f"{key}.lock"
+        self.fd = None
+
+    def __enter__(self):
+        self.fd = os.open(self.path, os.O_RDWR | os.O_CREAT, 0o644)
+        fcntl.flock(self.fd, fcntl.LOCK_EX)
+        return self
+
+    def __exit__(self, *exc):
+        fcntl.flock(self.fd, fcntl.LOCK_UN)
+        os.close(self.fd)
+
+
+def _cache_load(key: str) -> dict | None:
+    try:
+        return json.loads((cache_dir() / f"{key}.json").read_text())
+    except (OSError, ValueError):
+        return None
+
+
+def _cache_store(key: str, entry: dict) -> None:
+    # write then rename: a reader sees the whole entry or none
+    dst = cache_dir() / f"{key}.json"
+    tmp = dst.with_name(f"{dst.name}.{os.getpid()}.tmp")
+    tmp.write_text(json.dumps(entry))
+    os.replace(tmp, dst)
+
+
 def deck_context(kit: Kit, corner: Corner, *, mismatch: bool = False) -> dict:
     """What every template may use: models, supply and temperature of this corner."""
     return {"models": "\n".join(kit.model_lines(corner, mismatch)), "vdd": kit.vdd(corner.supply),
@@ -112,28 +209,47 @@ def run(kit: Kit, template: str, context: dict, corner: Corner, *, name: str, mi
         raise SimulationError(name, corner.name, f"template {template} does not place {{{{ models }}}}")
     deck = folder / "deck.spice"
     deck.write_text(text)
-    (folder / ".spiceinit").write_text(kit.spiceinit())
+    spiceinit = kit.spiceinit()
+    (folder / ".spiceinit").write_text(spiceinit)
+    env_extra = kit.model.get("env", {})
+    key = cache_key(exe, text, spiceinit, env_extra)
+    if key is None:
+        stdout, stderr, rc, wall, cached = _simulate(exe, deck, folder, env_extra, timeout_s, name, corner)
+    else:
+        with _KeyLock(key):
+            hit = _cache_load(key)
+            if hit is not None:
+                stdout, stderr, rc, wall, cached = hit["stdout"], hit["stderr"], hit["rc"], hit["wall_s"], True
+            else:
+                stdout, stderr, rc, wall, cached = _simulate(exe, deck, folder, env_extra, timeout_s, name, corner)
+                if rc >= 0:  # a run killed by a signal says nothing about the deck
+                    _cache_store(key, {"stdout": stdout, "stderr": stderr, "rc": rc, "wall_s": wall,
+                                       "deck": name, "corner": corner.name})
+        (folder / "cache_key").write_text(f"{key}{' (served from cache)' if cached else ''}\n")
+    out = stdout + "\n" + stderr
+    (folder / "ngspice.log").write_text(out)
+    values, points = parse_output(out)
+    fatal = next((ln.strip() for ln in out.splitlines() if _FATAL.search(ln)), None)
+    if fatal or (rc != 0 and not values):
+        raise SimulationError(name, corner.name, fatal or f"ngspice exit status {rc}: "
+                              + (out.strip().splitlines() or ["no output"])[-1])
+    missing = [e for e in expect if e.lower() not in values]
+    if missing:
+        why = next((ln.strip() for ln in out.splitlines() if _MEAS_FAIL.search(ln)), "no value printed")
+        raise SimulationError(name, corner.name, f"measurement {missing[0]} failed: {why}")
+    return Result(name, corner.name, values, points, wall, str(folder), cached)
+
+
+def _simulate(exe, deck: Path, folder: Path, env_extra: dict, timeout_s: float, name: str, corner: Corner):
     env = dict(os.environ)
-    env.update(kit.model.get("env", {}))
+    env.update(env_extra)
     t0 = time.monotonic()
     try:
         proc = subprocess.run([exe, "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True,
                               timeout=timeout_s)
     except subprocess.TimeoutExpired:
         raise SimulationError(name, corner.name, f"ngspice ran longer than {timeout_s:.0f} s") from None
-    wall = time.monotonic() - t0
-    out = proc.stdout + "\n" + proc.stderr
-    (folder / "ngspice.log").write_text(out)
-    values, points = parse_output(proc.stdout + "\n" + proc.stderr)
-    fatal = next((ln.strip() for ln in out.splitlines() if _FATAL.search(ln)), None)
-    if fatal or (proc.returncode != 0 and not values):
-        raise SimulationError(name, corner.name, fatal or f"ngspice exit status {proc.returncode}: "
-                              + (out.strip().splitlines() or ["no output"])[-1])
-    missing = [e for e in expect if e.lower() not in values]
-    if missing:
-        why = next((ln.strip() for ln in out.splitlines() if _MEAS_FAIL.search(ln)), "no value printed")
-        raise SimulationError(name, corner.name, f"measurement {missing[0]} failed: {why}")
-    return Result(name, corner.name, values, points, wall, str(folder))
+    return proc.stdout, proc.stderr, proc.returncode, time.monotonic() - t0, False
 
 
 def _run_job(job):
@@ -146,10 +262,11 @@ def _run_job(job):
 
 
 def workers() -> int:
-    """One ngspice per core: decks run single-threaded (set num_threads=1). RETAP_WORKERS caps it
-    on a machine shared with other jobs."""
+    """One ngspice per core this process may use (taskset-aware: os.cpu_count() counts them
+    all): decks run single-threaded (set num_threads=1). RETAP_WORKERS caps it on a machine
+    shared with other jobs."""
     cap = os.environ.get("RETAP_WORKERS", "")
-    n = os.cpu_count() or 1
+    n = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
     return max(1, min(n, int(cap))) if cap.strip().isdigit() else max(1, n)
 
 
@@ -172,7 +289,7 @@ def run_jobs(jobs, *, title: str, quiet: bool = False, max_workers: int | None =
             err = SimulationError(*err) if err is not None else None
             if err is None:
                 done[label] = res
-                status = f"ok {res.wall_s:.1f} s"
+                status = f"ok {res.wall_s:.1f} s" + (" (cached)" if res.cached else "")
             else:
                 failed[label] = err
                 status = f"FAILED: {err.line}"
