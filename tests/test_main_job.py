@@ -9,10 +9,15 @@ from retap.spec.check import check, passed
 from retap.study.main import main_job
 from retap.util import BUILD
 
+# The starved fixture's seeds (tests/test_starved.py): the typical corner's decks (sweep, lock
+# steps, Monte Carlo chunks) are then the fixture's, word for word, and the runner's result cache
+# serves whichever of the two asks second; the loop design and the check below are this job's own.
+SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]
+
 
 @pytest.fixture(scope="module")
 def sky130_typical():
-    run = runcfg.from_dict({"kit": "sky130", "corners": "typical", "seeds": [1, 2]})
+    run = runcfg.from_dict({"kit": "sky130", "corners": "typical", "seeds": SEEDS})
     status = main_job(run)
     res = json.loads((BUILD / "sky130" / "run" / "starved" / "results.json").read_text())
     return status, res
