@@ -37,5 +37,5 @@ class SignoffFailed(RetapError):
     """A block is not clean in DRC, LVS or extraction; it must not be simulated."""
 
     def __init__(self, block: str, reasons: list, path):
-        self.reasons = reasons
+        self.reasons, self.path = reasons, path
         super().__init__(f"sign-off of {block} failed: {'; '.join(reasons)} (see {path})")

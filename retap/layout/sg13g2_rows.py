@@ -22,6 +22,10 @@ Routing, one layer per direction and purpose:
   to them through via stacks.
 Metal5 and above stay free (the core lays its MiM filter over the logic).
 A ptap ring on vss closes around the whole block (the block's guard ring).
+An rppd lies along an N row like a unit (its body is the substrate the N row's ptap ring
+ties), with its two head columns reached like a transistor's. A pair's P row is one NWell on
+one body net; a block whose pMOS bodies differ (the regulated cell: vreg and vdd) gets pairs
+of each.
 
 Unit geometry (um, from the rule values in kit.rules: Cont 0.16, Cnt_c 0.07, Cnt_f 0.11,
 Cnt_e 0.14, Gat_c 0.18, Gat_d 0.07, M1_b 0.18, V1 0.19, Mn 0.2/0.21, Mn_d 0.144) is checked
@@ -83,6 +87,42 @@ class Unit:
         return 1.28 + self.l  # next unit's source column one PITCH past this gate head
 
 
+# A resistor unit (rppd lying along the N row, body on the substrate): pSD/EXTBlock edge
+# RES_SIDE past the footprint start, GatPoly RES_HEAD (Sal_e + Cnt_a + Cnt_d) past each body
+# end, its terminals' contact columns RES_CONT from the body ends.
+RES_SIDE, RES_PSD, RES_HEAD, RES_CONT = 0.1, 0.18, 0.43, 0.28
+RES_NEXT = 0.45  # pSD edge to the next unit's footprint: pSD to nActiv spacing with margin
+
+
+@dataclass
+class ResUnit(Unit):
+    """An rppd drawn horizontally in an N row: terminal a (nets[0]) at ``xs``, b at ``xd``."""
+
+    @property
+    def bx(self):
+        return self.x0 + RES_SIDE + RES_PSD + RES_HEAD
+
+    @property
+    def xs(self):
+        return self.bx - RES_CONT
+
+    @property
+    def xd(self):
+        return self.bx + self.l + RES_CONT
+
+    @property
+    def xg(self):
+        return math.nan  # no gate
+
+    @property
+    def right(self):
+        return self.bx + self.l + RES_HEAD + RES_PSD
+
+    @property
+    def advance(self):
+        return self.right - self.x0 + RES_NEXT
+
+
 @dataclass
 class Row:
     kind: str  # 'n' | 'p'
@@ -111,10 +151,14 @@ def units_of(cell: Cell) -> list[list[Unit]]:
     flat = flatten(cell)
     groups: dict = {}
     for d in flat.devices:
-        if d.role not in ("nmos", "pmos"):
-            raise InputError("layout", f"{d.name} is a {d.role}; the row generator draws transistors",
-                             "nmos, pmos")
+        if d.role not in ("nmos", "pmos", "res"):
+            raise InputError("layout", f"{d.name} is a {d.role}; the row generator draws transistors "
+                             "and rppd", "nmos, pmos, res")
         key = d.name.rsplit("_", 1)[0] if "_" in d.name else ""
+        if d.role == "res":  # one straight rppd per parallel copy
+            for i in range(d.m):
+                groups.setdefault(key, []).append(ResUnit(f"{d.name}_{i}", "res", d.nets, d.w, d.l))
+            continue
         n = d.nf * d.m
         w = d.w
         k = max(1, math.ceil(w / MAX_FINGER - 1e-9))
@@ -176,27 +220,58 @@ class RowsLayout(FlatLayout):
         self.ring_box, self.spine_y = ring_box, spine_y
 
 
-def _place(groups, width: float, body: dict) -> list[Pair]:
+def _pbody(g) -> str | None:
+    nets = {u.nets[3] for u in g if u.role == "pmos"}
+    return nets.pop() if len(nets) == 1 else None
+
+
+def _chunks(units, width: float) -> list[list]:
+    """One device's units in pieces that each fit a row of ``width`` (a device longer than a
+    row, such as the regulated cell's decoupling gate, spreads over several pairs)."""
+    out, cur, x = [], [], 0.0
+    for u in units:
+        a = u.advance * (1 + FT_GAP / FT_EVERY)
+        if cur and x + a > width:
+            out.append(cur)
+            cur, x = [], 0.0
+        cur.append(u)
+        x += a
+    return out + [cur] if cur else out
+
+
+def _place(groups, width: float, body: dict, spread: bool = False) -> list[Pair]:
+    """Groups into row pairs in order. A pair's P row sits in one NWell on one body net: a group
+    whose pMOS bodies differ goes in per-device pieces, and a change of pMOS body starts a new
+    pair (the regulated cell's vreg-bodied stages and vdd-bodied segments). ``spread``: a
+    device longer than a row goes in row-long pieces (see _chunks)."""
     pairs = []
     cur = None
     split = []
     for g in groups:  # a gate wider than a row (the pump's follower) goes in per-device pieces
-        wide = max(sum(u.advance for u in g if u.role == r) for r in ("nmos", "pmos")) * (1 + FT_GAP / FT_EVERY)
-        if wide > 0.8 * width:
+        wide = max(sum(u.advance for u in g if (u.role == "pmos") == (r == "pmos")) for r in ("nmos", "pmos")) \
+            * (1 + FT_GAP / FT_EVERY)
+        mixed = len({u.nets[3] for u in g if u.role == "pmos"}) > 1
+        if wide > 0.8 * width or mixed:
             byname: dict = {}
             for u in g:
-                byname.setdefault(u.name.rsplit("_", 2)[0], []).append(u)
-            split += list(byname.values())
+                byname.setdefault(u.name.rsplit("_", 2 if u.role != "res" else 1)[0], []).append(u)
+            for piece in byname.values():
+                split += _chunks(piece, width) if spread else [piece]
         else:
             split.append(g)
     for g in split:
-        nu = [u for u in g if u.role == "nmos"]
+        nu = [u for u in g if u.role != "pmos"]
         pu = [u for u in g if u.role == "pmos"]
+        pb = _pbody(g)
         grow = sum(u.advance for u in nu) * (1 + FT_GAP / FT_EVERY) + FT_GAP  # with its feedthroughs
         if cur is None or (cur["xn"] + grow > width and cur["n"].units) or \
-                (cur["xp"] + sum(u.advance for u in pu) > width and cur["p"].units):
-            cur = {"n": Row("n", body["nmos"]), "p": Row("p", body["pmos"]), "xn": 0.0, "xp": 0.0, "ft": FT_EVERY}
+                (cur["xp"] + sum(u.advance for u in pu) > width and cur["p"].units) or \
+                (pb is not None and cur["p"].units and pb != cur["p"].ring_net):
+            cur = {"n": Row("n", body["nmos"]), "p": Row("p", pb or body["pmos"]), "xn": 0.0, "xp": 0.0,
+                   "ft": FT_EVERY}
             pairs.append(Pair(cur["n"], cur["p"]))
+        elif pb is not None and not cur["p"].units:
+            cur["p"].ring_net = pb
         for u in pu:
             u.x0 = round(cur["xp"], 4)
             cur["p"].units.append(u)
@@ -212,12 +287,15 @@ def _place(groups, width: float, body: dict) -> list[Pair]:
 
 
 def _bodies(groups) -> dict:
+    """Body nets: one for every nMOS (the substrate, as for every rppd); the pMOS default (the
+    body of the first pMOS; pairs take their own, see _place)."""
     out = {}
-    for role in ("nmos", "pmos"):
-        nets = {u.nets[3] for g in groups for u in g if u.role == role}
-        if len(nets) > 1:
-            raise InputError(f"{role} bodies", f"on several nets {sorted(nets)}", "one body net per type")
-        out[role] = nets.pop() if nets else {"nmos": "vss", "pmos": "vdd"}[role]
+    nets = {u.nets[3] for g in groups for u in g if u.role == "nmos"}
+    if len(nets) > 1:
+        raise InputError("nmos bodies", f"on several nets {sorted(nets)}", "one body net")
+    out["nmos"] = nets.pop() if nets else "vss"
+    p = [u.nets[3] for g in groups for u in g if u.role == "pmos"]
+    out["pmos"] = p[0] if p else "vdd"
     return out
 
 
@@ -247,7 +325,7 @@ def _free_x(blocked: list, target: float, lo: float, hi: float, grid=0.005) -> f
 
 def draw(kit, cell: Cell, *, width: float = 60.0, spines: tuple = ("vdd", "vss"), right_spines: tuple = (),
          externals: tuple = (), outer_ring: bool = True, rings: bool = True, labels: bool = True,
-         name: str | None = None, pins: tuple | None = None) -> RowsLayout:
+         name: str | None = None, pins: tuple | None = None, spread: bool = False) -> RowsLayout:
     """Lay ``cell`` (transistors only) out in row pairs of about ``width`` um.
 
     ``spines``: nets joined by Metal4 spines left of the rows (at SPINES x, else further
@@ -258,7 +336,7 @@ def draw(kit, cell: Cell, *, width: float = 60.0, spines: tuple = ("vdd", "vss")
     r = kit.rules
     groups = units_of(cell)
     body = _bodies(groups)
-    pairs = _place(groups, width, body)
+    pairs = _place(groups, width, body, spread)
     pins = tuple(cell.pins if pins is None else pins)
     dw = Drawing(kit, name or cell.name)
     x_right = max(max(p.n.x_hi, p.p.x_hi) for p in pairs) + RAIL_M + RING_T + 0.24
@@ -278,6 +356,11 @@ def draw(kit, cell: Cell, *, width: float = 60.0, spines: tuple = ("vdd", "vss")
     for k, pr in enumerate(pairs):
         for row in (pr.n, pr.p):
             for u in row.units:
+                if u.role == "res":
+                    for net, x in ((u.nets[0], u.xs), (u.nets[1], u.xd)):
+                        if net != row.ring_net:
+                            stubs.append(Stub(net, x, 0.0, row.kind, k))
+                    continue
                 d, g, s_, _ = u.nets
                 for net, x in ((s_, u.xs), (d, u.xd)):
                     if net != row.ring_net:
@@ -459,6 +542,9 @@ def _draw_row(dw, kit, row: Row, rings: bool):
     r = kit.rules
     Y = row.Y
     for u in row.units:
+        if u.role == "res":
+            _draw_res(dw, kit, row, u)
+            continue
         x0, w, l = u.x0, u.w, u.l
         dw.rect("activ", x0, Y(0), x0 + 0.68 + l, Y(w))
         cys = _cont_row(0.0, w, r)
@@ -482,6 +568,32 @@ def _draw_row(dw, kit, row: Row, rings: bool):
                 Y(row.wmax + 0.3))
     if rings:
         _row_ring(dw, kit, row)
+
+
+def _draw_res(dw, kit, row: Row, u: ResUnit):
+    """rppd along the row: GatPoly body under SalBlock and PolyRes (exactly the body, so the
+    deck measures w x l as drawn), contacted heads, pSD and EXTBlock over all (as
+    sg13g2_devices.rppd, turned a quarter)."""
+    r = kit.rules
+    Y, w, bx, L = row.Y, u.w, u.bx, u.l
+    if w < r["Rppd_a"] - 1e-9:
+        raise InputError("res.w", f"{w:g} um is narrower than Rppd_a", f">= {r['Rppd_a']:g} um")
+    sal = r["Sal_c"]
+    dw.rect("gatpoly", bx - RES_HEAD, Y(0), bx + L + RES_HEAD, Y(w))
+    dw.rect("salblock", bx, Y(-sal), bx + L, Y(w + sal))
+    dw.rect("polyres", bx, Y(0), bx + L, Y(w))
+    x0, x1 = bx - RES_HEAD - RES_PSD, bx + L + RES_HEAD + RES_PSD
+    dw.rect("psd", x0, Y(-RES_PSD), x1, Y(w + RES_PSD))
+    dw.rect("extblock", x0, Y(-sal), x1, Y(w + sal))
+    cys = _cont_row(0.0, w, r)
+    for net, xc in ((u.nets[0], u.xs), (u.nets[1], u.xd)):
+        for cy in cys:
+            dw.rect("cont", xc - 0.08, Y(cy), xc + 0.08, Y(cy + 0.16))
+        a0 = min(cys[0] - 0.05, w / 2 - 0.3)
+        a1 = max(cys[-1] + 0.16 + 0.05, w / 2 + 0.3)
+        dw.rect("metal1", xc - 0.105, Y(a0), xc + 0.105, Y(a1))
+        if net == row.ring_net:
+            dw.rect("metal1", xc - 0.105, Y(-(RAIL_M + 0.1)), xc + 0.105, Y(w / 2))
 
 
 def _ring_rects(x0, y0, x1, y1, t):

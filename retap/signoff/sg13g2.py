@@ -129,7 +129,10 @@ def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True, full_d
 # Any other block whose kpex runs past KPEX_TIMEOUT_S falls back as well, and says so.
 PEX_WHY = {"wire_rc_core": "kpex 2.5D took 26 min on the sequencer alone and was stopped after 63 min on the core",
            "wire_rc_filter": "kpex 2.5D ran past 19 min on the filter's Vmim arrays and was stopped"}
-PEX_ENGINE = {"core": "wire_rc_core", "filter": "wire_rc_filter"}
+PEX_WHY["wire_rc_line"] = ("kpex 2.5D ran past 30 min on the 902-device diff line and was stopped; "
+                            "the 571-device regulated line is of the same size")
+PEX_ENGINE = {"core": "wire_rc_core", "filter": "wire_rc_filter",
+              "diff_stage_line32": "wire_rc_line", "reg_stage_line32": "wire_rc_line"}
 KPEX_TIMEOUT_S = 2400.0
 
 # row length (um) per loop block alone: about square blocks
@@ -151,20 +154,26 @@ def loop_blocks(kit) -> dict:
 
 
 def main(argv=None) -> int:
-    """python -m retap.signoff.sg13g2 [BLOCK...]: sign off blocks of retap.layout.sg13g2_blocks,
-    the loop's blocks (pd, pump, startup, filter, core; written to build/sg13g2/<name>/), or
-    ``lineN`` (e.g. line32): the N-tap current-starved delay line."""
+    """python -m retap.signoff.sg13g2 [BLOCK...]: sign off blocks of retap.layout.sg13g2_blocks
+    and retap.layout.sg13g2_cells (the diff and regulated cells' blocks, the interpolator
+    segment, the diff and regulated 32-tap lines), the loop's blocks (pd, pump, startup,
+    filter, core; written to build/sg13g2/<name>/), or ``lineN`` (e.g. line32): the N-tap
+    current-starved delay line. Without BLOCK: all of them, line32 included."""
     from retap.kits import get_kit
-    from retap.layout import sg13g2_blocks
+    from retap.layout import sg13g2_blocks, sg13g2_cells
 
     argv = sys.argv[1:] if argv is None else argv
     kit = get_kit("sg13g2")
     blocks = sg13g2_blocks.blocks(kit)
+    cells = sg13g2_cells.blocks(kit)  # the diff and regulated cells' blocks and lines
     loop = ("pd", "pump", "startup", "filter", "core")
     status = 0
-    for n in argv or list(blocks) + list(loop):
+    t_all, times = time.monotonic(), []
+    for n in argv or list(blocks) + list(cells) + ["line32"] + list(loop):
         layout = None
         outdir = None
+        if n in cells:
+            blocks[n], layout = cells[n]
         if n in loop:
             blocks[n], layout = loop_blocks(kit)[n]
             outdir = BUILD / kit.name / n
@@ -183,10 +192,19 @@ def main(argv=None) -> int:
             r = signoff(kit, blocks[n], layout=layout, outdir=outdir, pex=PEX_ENGINE.get(n, "auto"),
                        kpex_timeout=KPEX_TIMEOUT_S)
             print(f"{n}: passed, area {r['area_um2']} um2, R {r['pex_r_count']}, C {r['pex_c_count']}, "
-                  f"seconds {r['seconds']}")
+                  f"seconds {r['seconds']}", flush=True)
+            times.append((n, "passed", r["seconds"]))
         except RetapError as e:
-            print(str(e), file=sys.stderr)
+            print(str(e), file=sys.stderr, flush=True)
             status = max(status, e.exit_status)
+            p = Path(getattr(e, "path", "") or "/nonexistent")
+            sec = json.loads(p.read_text()).get("seconds", {}) if p.is_file() else {}
+            times.append((n, "FAILED", sec))
+    steps = ("layout", "drc", "lvs", "pex", "guard")
+    print(f"\n{'block':22s} {'verdict':7s} " + " ".join(f"{s_:>7s}" for s_ in steps) + "   (seconds; drc, lvs and pex run side by side)")
+    for n, verdict, sec in times:
+        print(f"{n:22s} {verdict:7s} " + " ".join(f"{sec.get(s_, float('nan')):7.1f}" for s_ in steps))
+    print(f"total wall time {time.monotonic() - t_all:.1f} s for {len(times)} blocks")
     return status
 
 
