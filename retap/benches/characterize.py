@@ -90,10 +90,20 @@ def characterize(kit_name: str, cell_name: str, *, corners="short", seeds=8, siz
 
     done, failed = runner.run_jobs(jobs_in([lb.sweep_job(kit, cell, c, **kw) for c in cs]), title="sweep", quiet=quiet)
     report["failed"].update({k: e.line for k, e in failed.items()})
+    sweeps = {name: lb.read_sweep(res, kit, by_name[name], lb.sweep_taps(cell)) for name, res in done.items()}
+    for rnd in range(lb.REFINE_ROUNDS):
+        gaps = {n: lb.refine_vctrls(g) for n, sw in sweeps.items() if (g := lb.slow_gap(sw))}
+        if not gaps:
+            break
+        done, failed = runner.run_jobs(jobs_in([lb.refine_job(kit, cell, by_name[n], vs, tag=str(rnd + 1), **kw)
+                                                for n, vs in gaps.items()]), title=f"sweep_slow{rnd + 1}", quiet=quiet)
+        # a lost refinement deck only leaves the coarse curve: no corner fails on it
+        report.setdefault("sweep_refine_failed", {}).update({k: e.line for k, e in failed.items()})
+        for n, res in done.items():
+            sweeps[n] = lb.merge_sweep(sweeps[n], res, gaps[n], lb.sweep_taps(cell))
     v0 = {}
-    for name, res in done.items():
+    for name, sw in sweeps.items():
         c = by_name[name]
-        sw = lb.read_sweep(res, kit, c, lb.sweep_taps(cell))
         vdd = kit.vdd(c.supply)
         v = lb.crossing(sw["vctrl_v"], sw["delay_ps"], lb.TAP_TARGET_S * 1e12)
         d_lo, d_hi = _delay_at(sw, HEADROOM_MIN * vdd), _delay_at(sw, (1 - HEADROOM_MIN) * vdd)

@@ -90,6 +90,58 @@ def sweep_job(kit: Kit, cell: ModuleType, corner: Corner, *, sizes=None, interp_
     return (corner.name, kit, TEMPLATE, ctx, corner, dict(name=f"{cell.__name__.split('.')[-1]}_sweep"))
 
 
+# The loop must relock period steps up to 2 T (table: period_step_relock), so the line model
+# (the sweep curve) must reach 2 T/32 per stage at every corner, not stop below it. The 5 % grid
+# misses it where the delay climbs steeply near threshold (SG13G2 ff: 285 ps, then no edge 5 %
+# lower); each round puts REFINE_POINTS more points into the gap between the slowest measured
+# point and its unmeasured neighbour, so the grid keeps its points and only the slow end is
+# refined (5 % -> 1 % -> 0.2 % of vdd).
+SLOW_END_S = 2 * TAP_TARGET_S
+REFINE_POINTS = 4
+REFINE_ROUNDS = 2
+
+
+def slow_gap(sw: dict, slow_end_s: float = SLOW_END_S) -> tuple[float, float] | None:
+    """(vctrl of the slowest measured point, vctrl of its neighbour whose edge never came) when
+    the curve stops short of slow_end_s; None when it reaches it or has no such neighbour."""
+    v, d = sw["vctrl_v"], sw["delay_ps"]
+    fin = [i for i, x in enumerate(d) if x is not None]
+    if not fin:
+        return None
+    i = max(fin, key=lambda k: d[k])
+    if d[i] >= slow_end_s * 1e12:
+        return None
+    for j in (i - 1, i + 1):  # starved/regulated slow at low vctrl, the diff cell at high
+        if 0 <= j < len(d) and d[j] is None:
+            return v[i], v[j]
+    return None
+
+
+def refine_vctrls(gap: tuple[float, float], n: int = REFINE_POINTS) -> list[float]:
+    a, b = gap
+    return [round(a + (b - a) * k / (n + 1), 5) for k in range(1, n + 1)]
+
+
+def refine_job(kit: Kit, cell: ModuleType, corner: Corner, vctrls: list[float], *, tag: str = "", sizes=None,
+               interp_sizes=None, transform=None):
+    vdd = kit.vdd(corner.supply)
+    n = sweep_taps(cell)
+    pts = [edge_point(v, vdd, n + 5, SWEEP_MAX_STAGE_S) for v in vctrls]
+    ctx = context(kit, cell, pts, n_taps=n, sizes=sizes, interp_sizes=interp_sizes, transform=transform)
+    return (corner.name, kit, TEMPLATE, ctx, corner, dict(name=f"{cell.__name__.split('.')[-1]}_sweep_slow{tag}"))
+
+
+def merge_sweep(sw: dict, res: runner.Result, vctrls: list[float], n_taps: int = SWEEP_TAPS) -> dict:
+    """The sweep with a refinement deck's points added, in vctrl order."""
+    pts = dict(zip(sw["vctrl_v"], sw["delay_ps"]))
+    for i, v in enumerate(vctrls):
+        t = tap_times(res.points.get(str(i), {}), n_taps)
+        d = (t[-1] - t[0]) / n_taps * 1e12
+        pts.setdefault(v, None if math.isnan(d) else round(d, 3))
+    v = sorted(pts)
+    return {"vctrl_v": v, "delay_ps": [pts[x] for x in v]}
+
+
 def read_sweep(res: runner.Result, kit: Kit, corner: Corner, n_taps: int = SWEEP_TAPS) -> dict:
     vdd = kit.vdd(corner.supply)
     v, d = [], []
