@@ -38,6 +38,20 @@ def line_model(corner_char: dict, n_taps: int = N_TAPS) -> LineModel:
     return LineModel(v, d * n_taps * 1e-12, vmin=0.0, vmax=corner_char["vdd_v"])
 
 
+def step_cycles(m: LineModel, p: LoopParams, v_lock: float, ratio: float, cycles: int) -> int:
+    """Cycles to watch after a period step: at least 8 lock times, and long enough for the fine
+    pump alone (the sequencer hands back to Icp after the first lock and does not re-enter
+    acquisition) to slew vctrl from the old lock point to the new one, 1.5x over, with the
+    figures' settle window after it. Where the line flattens (SKY130 ss near the rail: a 0.75 T
+    step moves vctrl by 0.56 V) that is ~140k cycles; a fixed 8 lock times would call a loop
+    still slewing towards lock 'lost'."""
+    v_new = m.vctrl_for(p.t_ref_s * ratio)
+    if v_new is None:  # outside the line's range: nothing to slew to
+        return 8 * cycles
+    slew = abs(v_new - v_lock) * p.c_filter_f / (p.icp_a * p.t_ref_s * ratio)
+    return max(8 * cycles, int(1.5 * slew) + 2 * 256)
+
+
 def close_loop(char: dict, t_ref: float, *, cycles: int | None = None, steps=PERIOD_STEPS) -> dict:
     """Design the filter/pump for the worst-case Kvcdl and run the loop at every corner."""
     kit_name = char["kit"]
@@ -59,7 +73,8 @@ def close_loop(char: dict, t_ref: float, *, cycles: int | None = None, steps=PER
     for n, m in models.items():
         p = LoopParams(design.c_filter_f, design.icp_a, design.icp_acq_a, corners[n]["vdd_v"], t_ref)
         f = simulate(m, p, cycles=cycles).figures
-        st = [period_step(m, p, r, cycles_before=cycles, cycles_after=8 * cycles) for r in steps]
+        st = [period_step(m, p, r, cycles_before=cycles, cycles_after=step_cycles(m, p, f["vctrl_v"], r, cycles))
+              for r in steps]
         # relocked inside 2/3 T..2 T, lost outside; the lost flag is 'not relocked' at the end
         ok = all(s["relocked"] == period_step_relocks(1.0, s["ratio"]) for s in st)
         per[n] = {**f, "period_steps": st, "period_step_ok": bool(ok)}
