@@ -78,22 +78,24 @@ def test_mismatch_per_instance_with_kit_sigma_and_reproducible(kit_name, tmp_pat
 @needs_ngspice
 @pytest.mark.parametrize("kit_name", KITS)
 def test_sweep_reports_each_corner_and_line_speed(kit_name, capsys):
-    """A 32-tap line (37 stages with dummies and interpolator) for three reference periods at
-    each short-form corner; prints the simulated ns per wall second."""
+    """An 8-tap line (with dummies and interpolator) for two reference periods at each
+    short-form corner, side by side; prints the simulated ns per wall second. (The sweep and its
+    report are what is tested: the 32-tap line's speed is make bench-speed's.)"""
     kit = get_kit(kit_name)
     vdd_frac = 0.6
+    periods = 2
 
     def ctx(c):
         vdd = kit.vdd(c.supply)
-        pts = [dict(vctrl=vdd_frac * vdd, vdd=vdd, tstop=3 * lb.T_REF_S, i_from=2 * lb.T_REF_S)]
-        return lb.context(kit, starved, pts, n_taps=lb.N_TAPS)
+        pts = [dict(vctrl=vdd_frac * vdd, vdd=vdd, tstop=periods * lb.T_REF_S, i_from=(periods - 1) * lb.T_REF_S)]
+        return lb.context(kit, starved, pts, n_taps=8)
 
     done, failed = runner.sweep(kit, lb.TEMPLATE, kit.corner_set("short"), ctx, name="t_speed")
     out = capsys.readouterr().out
     assert not failed and len(done) == 3
     assert out.count("ok") >= 3 and "wall" in out
     for name, r in done.items():
-        sim_ns = 3 * lb.T_REF_S * 1e9
+        sim_ns = periods * lb.T_REF_S * 1e9
         print(f"{kit_name} {name}: {sim_ns / r.wall_s:.2f} ns/s wall ({sim_ns / r['analysis_s']:.2f} ns/s analysis), "
               f"I {-r.points['0']['iavg']*1e3:.3f} mA")
         assert r.points["0"]["iavg"] < 0 and r["analysis_s"] > 0
@@ -136,6 +138,7 @@ def test_result_cache_serves_identical_decks_only(tmp_path, monkeypatch):
     assert not first.cached and again.cached
     assert again.values == first.values and again.wall_s == first.wall_s
     assert "served from cache" in (tmp_path / "b" / "cache_key").read_text()
+    assert runner.cache_stats() == {"stored": 1, "hits": 1, "saved_s": round(first.wall_s, 1)}
     other = runner.run(k, t, _pair_ctx(kit, [1, 3]), c, **{**kw, "folder": tmp_path / "c"})
     assert not other.cached and other["dvgs"][0] == first["dvgs"][0] and other["dvgs"][1] != first["dvgs"][1]
     monkeypatch.setenv("RETAP_SIM_CACHE", "0")

@@ -181,6 +181,20 @@ def _cache_load(key: str) -> dict | None:
         return None
 
 
+def _cache_note_hit(key: str, name: str, corner: str, wall_s: float) -> None:
+    # one short line per hit, appended (O_APPEND keeps workers' lines whole): CI prints the sum
+    with open(cache_dir() / "hits.log", "a") as f:
+        f.write(f"{key[:16]} {name} {corner} {wall_s:.1f}\n")
+
+
+def cache_stats(folder: Path | None = None) -> dict:
+    """Decks simulated into the cache, decks served from it and the ngspice wall time saved."""
+    folder = Path(folder or cache_dir())
+    hits = (folder / "hits.log").read_text().splitlines() if (folder / "hits.log").is_file() else []
+    return {"stored": len(list(folder.glob("*.json"))), "hits": len(hits),
+            "saved_s": round(sum(float(h.split()[-1]) for h in hits if h.split()), 1)}
+
+
 def _cache_store(key: str, entry: dict) -> None:
     # write then rename: a reader sees the whole entry or none
     dst = cache_dir() / f"{key}.json"
@@ -220,6 +234,7 @@ def run(kit: Kit, template: str, context: dict, corner: Corner, *, name: str, mi
             hit = _cache_load(key)
             if hit is not None:
                 stdout, stderr, rc, wall, cached = hit["stdout"], hit["stderr"], hit["rc"], hit["wall_s"], True
+                _cache_note_hit(key, name, corner.name, wall)
             else:
                 stdout, stderr, rc, wall, cached = _simulate(exe, deck, folder, env_extra, timeout_s, name, corner)
                 if rc >= 0:  # a run killed by a signal says nothing about the deck

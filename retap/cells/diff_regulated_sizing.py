@@ -110,48 +110,67 @@ def _tstop(n_taps: int) -> float:
     return 26e-9 if n_taps == N_TAPS else 20e-9
 
 
-def coverage(kit: Kit, module: ModuleType, corner: Corner, margin: float = 0.10) -> tuple[dict, dict]:
-    """Short line measured at the two ends of the window less ``margin`` of it each side:
-    195.3 ps lies between them iff the lock point leaves that margin free on both sides."""
+def coverage_sweep(kit: Kit, module: ModuleType, corner: Corner, margin: float = 0.10,
+                   n_points: int = 2) -> list[dict]:
+    """Short line at n_points from one end of the window less ``margin`` of it each side to the
+    other (first and last row: the two ends; more points make it a lock search's coarse sweep)."""
     lo, hi = control_window(kit, module, corner)
     m = margin * (hi - lo)
     n = short_taps(module)
-    rows = measure(kit, module, corner, [lo + m, hi - m], n_taps=n, tstop_s=_tstop(n), tag="_cov")
-    return rows[0], rows[1]
+    return measure(kit, module, corner, list(np.linspace(lo + m, hi - m, n_points)), n_taps=n, tstop_s=_tstop(n),
+                   tag="_cov")
 
 
-def lock(kit: Kit, module: ModuleType, corner: Corner, n_coarse: int = 5, tries: int = 3) -> dict | None:
+def coverage(kit: Kit, module: ModuleType, corner: Corner, margin: float = 0.10) -> tuple[dict, dict]:
+    """Short line measured at the two ends of the window less ``margin`` of it each side:
+    195.3 ps lies between them iff the lock point leaves that margin free on both sides."""
+    rows = coverage_sweep(kit, module, corner, margin)
+    return rows[0], rows[-1]
+
+
+def lock(kit: Kit, module: ModuleType, corner: Corner, n_coarse: int = 5, tries: int = 3,
+         coarse: list[dict] | None = None) -> dict | None:
     """Lock vctrl, Kvcdl (s/V) and supply current (uA) of the 32-tap line at one corner.
 
-    A coarse sweep (short line when the cell allows) gives a first guess; then pairs of
-    points on the whole line, 50 mV apart, until a pair brackets 195.3 ps: the lock, Kvcdl
-    and current are read between the two measured points of that pair only.
+    A coarse sweep (short line when the cell allows; ``coarse``: rows already measured so, e.g.
+    a coverage_sweep) gives a first guess; then a pair of points on the whole line, 50 mV apart.
+    Until two neighbouring measured points bracket 195.3 ps, one more point 25 mV past the new
+    estimate (a point costs as much as the deck's model load and one transient, so a miss costs
+    half a pair): the lock, Kvcdl and current are read between the two bracketing points only.
     """
     lo, hi = control_window(kit, module, corner)
-    n = short_taps(module)
-    coarse = measure(kit, module, corner, list(np.linspace(lo, hi, n_coarse)), n_taps=n, tstop_s=_tstop(n),
-                     tag="_coarse")
+    if coarse is None:
+        n = short_taps(module)
+        coarse = measure(kit, module, corner, list(np.linspace(lo, hi, n_coarse)), n_taps=n, tstop_s=_tstop(n),
+                         tag="_coarse")
     guess = lock_point(coarse)
     if guess is None:
         return None
-    v, half = guess[0], 0.025
+    half = 0.025
+    rows = measure(kit, module, corner, [guess[0] - half, guess[0] + half], tag="_lock", tstop_s=_tstop(N_TAPS))
     for _ in range(tries):
-        rows = measure(kit, module, corner, [v - half, v + half], tag="_lock", tstop_s=_tstop(N_TAPS))
+        rows.sort(key=lambda r: r["vctrl"])
         measured = [r for r in rows if math.isfinite(r["delay_ps"])]
         lk = lock_point(measured)
         if lk is not None:
-            return {"vctrl": lk[0], "kvcdl_s_per_v": lk[1], "i_ua": at_lock(measured, "i_ua", lk[0]),
+            pair = next([r0, r1] for r0, r1 in zip(measured, measured[1:]) if r0["vctrl"] <= lk[0] <= r1["vctrl"])
+            return {"vctrl": lk[0], "kvcdl_s_per_v": lk[1], "i_ua": at_lock(pair, "i_ua", lk[0]),
                     "window": (lo, hi), "rows": rows}
         est = lock_point(rows)  # one side too slow to measure: the crossing is next to it
         if est is not None:
             v = est[0]
-        elif len(measured) == 2:  # both on one side: step along the local log slope
-            d0, d1 = (math.log(r["delay_ps"]) for r in measured)
-            slope = (d1 - d0) / (2 * half)
-            step = (math.log(TAP_PS) - (d0 + d1) / 2) / slope if slope else 0.1
-            v += max(-0.15, min(0.15, step))
+        elif len(measured) >= 2:  # all on one side: step along the log slope of the nearest two
+            near = sorted(measured, key=lambda r: abs(math.log(r["delay_ps"] / TAP_PS)))[:2]
+            (v0, d0), (v1, d1) = ((r["vctrl"], math.log(r["delay_ps"])) for r in near)
+            slope = (d1 - d0) / (v1 - v0) if v1 != v0 else 0.0
+            step = (math.log(TAP_PS) - d0) / slope if slope else 0.1
+            v = v0 + max(-0.15, min(0.15, step))
         else:
             return None
+        # the new point goes 25 mV beyond the estimate, away from the nearest measured point
+        nearest = min(measured or rows, key=lambda r: abs(r["vctrl"] - v))
+        side = 1.0 if v >= nearest["vctrl"] else -1.0
+        rows += measure(kit, module, corner, [v + side * half], tag="_lock", tstop_s=_tstop(N_TAPS))
     return None
 
 
