@@ -27,10 +27,12 @@ FAULT_STAGE = 10
 # its edge by only ~0.2-0.26 tap (MNS1 +44 ps rising, MPS1 +36 ps falling): within the 0.3 tap
 # limit, a fault the specification rightly lets through. The NMOS fault the check used to miss
 # was a falling-edge fault seen by a rising-edge-only measurement: DNL is now taken on both.
-# SG13G2 (tt, 4 seeds, at the re-locked mismatch point): MNS2 halved gives 0.267 tap on the
-# falling edge of tap 10, inside the limit; MPS2 halved gives 0.308 on the rising edge (a thin
-# margin), so that kit plants the PMOS one.
-FAULT_DEVICES = {"sky130": "MNS2", "sg13g2": "MPS2"}
+# SG13G2: with balanced pull-up and pull-down currents (the sizes before issue 3) any one
+# starver halved moved its edge by only 0.27-0.31 tap, inside the limit. Its stage now mirrors
+# twice the pull-down current into the pull-ups (retap/cells/starved.py), so the NMOS starvers
+# set both tap edges and MNS2 halved moves the falling tap edge by ~0.41 tap (4-tap line, tt):
+# both kits plant the same device, the starver the second inverter's falling edge waits on.
+FAULT_DEVICES = {"sky130": "MNS2", "sg13g2": "MNS2"}
 FAULT_EDGE = {"MNS1": "rise", "MPS2": "rise", "MPS1": "fall", "MNS2": "fall"}
 
 @pytest.fixture(scope="module", params=KITS)
@@ -112,11 +114,10 @@ def test_planted_fault_half_starving_device_fails_dnl(char, gate):
                detail=f"{dev} of stage {FAULT_STAGE} halved: tap DNL {d['tap_dnl_rms_taps']} "
                       f"(tap {d['tap_dnl_worst_tap']}, {d['tap_dnl_edge']} edge)")
     assert d["tap_dnl_worst_tap"] == FAULT_STAGE and d["tap_dnl_edge"] == FAULT_EDGE[dev]
-    if rep["kit"] == "sg13g2" and DNL.holds(d["tap_dnl_rms_taps"]):
-        # listed in retap/spec/known_gaps.csv (issue 3): the SG13G2 starvers do not dominate
-        # the stage delay, so half a starver moves its edge by less than 0.3 tap
-        pytest.xfail(f"SG13G2 {dev} halved: tap DNL {d['tap_dnl_rms_taps']:.3f} <= 0.3 (8 seeds); known gap, issue 3")
     assert not DNL.holds(d["tap_dnl_rms_taps"])
+    # caught with 10 % to spare (8 seeds: SKY130 0.358, SG13G2 0.386 tap): a fault caught by a
+    # hair at 8 seeds may slip through at the study's 40 (SG13G2 MPS2 before issue 3: 0.29-0.31)
+    assert d["tap_dnl_rms_taps"] > 1.1 * DNL.a
     # the other edge does not see it (for MNS2: what the rising-edge-only check missed)
     other = "rise" if FAULT_EDGE[dev] == "fall" else "fall"
     assert DNL.holds(d[f"{other}_tap_dnl_rms_taps"])

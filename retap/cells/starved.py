@@ -24,9 +24,20 @@ DEFAULT_SIZES = {
                # bias branch a quarter of one starving device: less static current, same vbp
                "wnb": 0.75, "lnb": 0.3, "wpb": 1.5, "lpb": 0.3},
     # SG13G2 at 1.08 V, ss, 125 C is the slow end: wider switches than SKY130 for the same load.
+    # Starvers at minimum length (0.13): with L 0.3 the fastest stage at ss/low/125C was 170 ps
+    # (4-tap sweep; 168.6 on the 32-tap line), slower than 0.75 T/32 = 146.5 ps, so a 0.75 T
+    # period step could not relock; L 0.13 gives 137 ps there (retap.cells.starved_sizing),
+    # where widening (W 8/16 at L 0.3: 140 ps) costs 35 % more line area. Wider switches only
+    # add self-load (W 2/4: 184 ps). The bias mirror takes the starvers' length (a mirror of
+    # unequal L does not copy the current) and its PMOS is half the NMOS-to-PMOS ratio of the
+    # stage (wpb/wps = 1/16 against wnb/wns = 1/8): the pull-ups carry twice the pull-downs'
+    # current, so the NMOS starvers set both tap edges (each tap edge is one pull-down and one
+    # pull-up). With the two sides balanced, halving any one starver moved its edge by only
+    # 0.29-0.31 tap, inside the 0.3 tap DNL limit the planted fault must fail; now MNS1/MNS2
+    # halved move it by 0.54/0.41 tap (4-tap line, tt lock point; MPS1/MPS2 0.21).
     "sg13g2": {"wn": 1.2, "ln": 0.13, "wp": 2.4, "lp": 0.13,
-               "wns": 4.0, "lns": 0.3, "wps": 8.0, "lps": 0.3,
-               "wnb": 1.0, "lnb": 0.3, "wpb": 2.0, "lpb": 0.3},
+               "wns": 4.0, "lns": 0.13, "wps": 8.0, "lps": 0.13,
+               "wnb": 0.5, "lnb": 0.13, "wpb": 0.5, "lpb": 0.13},
 }
 
 

@@ -66,7 +66,26 @@ def _mim(dw: Drawing, kit, x0, y0, side):
             dw.rect("vmim", x, y, x + vs, y + vs)
 
 
-def draw(kit, cell: Cell, *, width: float = 101.0, rings: bool = True) -> CoreLayout:
+# Logic row lengths tried, widest first: the logic's right vctrl spine must end under the filter
+# plate, which sits over the right part of the line, so a narrower line (e.g. shorter starvers:
+# narrower tiles) needs narrower, taller logic.
+LOGIC_WIDTHS = (101.0, 98.0, 95.0, 92.0, 89.0)
+
+
+def draw(kit, cell: Cell, *, width: float | None = None, rings: bool = True) -> CoreLayout:
+    """Lay the core out; ``width``: the logic's row length (default: the widest of
+    LOGIC_WIDTHS that leaves the vctrl island under the plate)."""
+    if width is not None:
+        return _draw(kit, cell, width=width, rings=rings)
+    for w in LOGIC_WIDTHS:
+        try:
+            return _draw(kit, cell, width=w, rings=rings)
+        except InputError as e:
+            if "no room under the plate" not in str(e) or w == LOGIC_WIDTHS[-1]:
+                raise
+
+
+def _draw(kit, cell: Cell, *, width: float, rings: bool = True) -> CoreLayout:
     inst = {i.name: i for i in cell.instances}
     if set(inst) != {"LINE", "TB0", "TB32", "PD", "PDD", "SU", "CP", "FLT"}:
         raise InputError("layout", f"{cell.name} is not retap.cells.core.core", "LINE, TB0, TB32, PD, PDD, SU, CP, FLT")

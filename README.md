@@ -102,10 +102,10 @@ sequencer alone, and was stopped after 63 min on the core.
 `make test` ends with `python -m retap gate`, which prints the whole table per kit and the planted
 faults; what is not done yet is listed in `retap/spec/known_gaps.csv` with its issue. In short:
 
-- **Period steps** (issue 3): the behavioural loop on the characterised starved line does not relock
-  every in-range step at the extreme corners on either kit; at SG13G2 ss/low/125 °C the fastest line
-  is 168.6 ps a tap, slower than 2/3 T, so the line must be re-sized for the 2/3 T..2 T range.
-- **Planted starving fault on SG13G2** (issue 3): half a starver gives 0.29-0.31 tap DNL, at the limit.
+- **Period steps** (issue 3, closed at schematic level): the behavioural loop relocks 0.75 T and 1.5 T
+  and loses 0.6 T and 2.2 T at the short corners on both kits, after the delay sweep's slow end was
+  refined to 2 T/32 and the SG13G2 starvers re-sized (fastest stage at ss/low/125 °C 137 ps). With
+  the fine pump alone a step takes up to ~0.5 ms to relock (SKY130 ss, 0.75 T); no row limits that.
 - **Transistor-level loop** (issue 6): with the detector comparing tap 0 with tap 32 through matched
   buffers (commit 8d13f96) the SKY130 core at tt sat at 194.9 ps a tap and -12 ps phase error in an
   82-cycle run at a 0.5 pF test filter (its dither is ~55 ps p-p); a run at the real 16 pF filter

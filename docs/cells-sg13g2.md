@@ -2,18 +2,28 @@
 
 Models: `cornerMOSlv.lib` mos_tt/ss/ff (mismatch: `mos_tt_mismatch`, per-instance `mm_ok=1`).
 Corners run: typical (tt, 1.2 V, 27 C) and the two extremes (ss, 1.08 V, 125 C; ff, 1.32 V,
--40 C), 40 Monte Carlo seeds at typical. Sizes: the defaults in
-`retap/cells/{starved,diff,regulated}.py`, unchanged (see the diff cell for why).
+-40 C), 40 Monte Carlo seeds at typical (the starved cell: 8, after its issue-3 re-sizing).
+Sizes: the defaults in `retap/cells/{starved,diff,regulated}.py` (see the diff cell for why
+they are unchanged there, and the starved cell's sizes comment for its issue-3 re-sizing).
 
 Findings:
-- Starved: every figure inside the table (DNL 0.022 tap over 40 seeds). Seed-to-seed the whole
-  line's delay moves by about +-3 % (the bias branch's mismatch shifts every starver at once);
+- Starved: every figure inside the table (DNL 0.042 tap over 8 seeds). Seed-to-seed the whole
+  line's delay moves by a few % (the bias branch's mismatch shifts every starver at once);
   the loop re-locks that, and the DNL is taken against each seed's own mean.
-- Planted fault (starving device of stage 10 halved, typical, 4 seeds, both edges): MNS2 (the
-  NMOS starver of the second inverter, falling tap edge) gives 0.267 tap: inside the 0.3 limit,
-  so on this kit the check does not catch the NMOS fault; MPS2 (rising edge) gives 0.308 tap,
-  caught with a thin margin, and is the fault `tests/test_starved.py` plants on SG13G2. A
-  stronger signal would need a stage whose second inverter carries more of the delay.
+- Starved re-sizing (issue 3): with starvers of L 0.3 um the fastest stage at ss/1.08 V/125 C
+  was 168.6 ps, slower than 0.75 T/32 = 146.5 ps, so a 0.75 T period step could not relock,
+  and with pull-up and pull-down currents balanced any one starver halved moved its edge by only
+  0.27-0.31 tap. Now: starvers and bias mirror at L 0.13 um, bias PMOS 0.5 um so the pull-ups
+  carry twice the pull-downs' current and the NMOS starvers set both tap edges. Fastest stage
+  137.3 ps at ss/low/125C (142.4 ps at ss/low/-40C, the slowest of all 45 corners; 4-tap sweep,
+  `python -m retap.cells.starved_sizing sg13g2 --full`), 195.3 ps covered at all 45 corners with
+  >= 0.31 headroom. The old sizes and the alternatives tried are in that comment. Layout
+  with these sizes signed off (DRC 0, LVS match): line32 7,090 um2, core 18,664 um2 (its logic
+  rows now 95 um long: the narrower line leaves the vctrl island under the plate only so).
+- Planted fault (starving device of stage 10 halved, typical, 8 seeds, both edges): MNS2 (the
+  NMOS starver of the second inverter, falling tap edge) gives 0.386 tap, caught with margin
+  (the same device as on SKY130, 0.358 there); MNS1 moves its (rising) edge further still
+  (0.54 tap on the 4-tap line), MPS1/MPS2 by 0.21 tap: the pull-ups no longer set the edge.
 - Diff: covers 195.3 ps with 0.42 headroom, but its tap DNL fails: 1.01 tap rms (20 seeds; the
   other 20 were lost to one seed's "timestep too small", decks now hold 5 seeds). Waveforms of
   seed 1: the differential zero crossings are even (~220 ps apart, +-10 %), but the
@@ -23,10 +33,12 @@ Findings:
   converter needs another circuit, not other sizes: open.
 - Regulated: inside the table at these corners (DNL 0.069 tap), but its line is 2.2x the
   starved one on SKY130's drawn ratio, so the core would not fit 0.02 mm2.
-- Sub-taps with the default equal string: 111.2 / 50.4 / 23.9 / 9.7 ps at tt (32-tap line).
-  `interp.WEIGHTED` (R0..R3 = 3.07 / 3.55 / 7.42 / 17.95 um at w 0.5, the same split as
-  SKY130): 45.9/52.9/51.0/43.5 ps (worst 0.10 sub) at tt, 47.2/52.7/57.0/45.2 (0.13) at ss,
-  52.5/57.3/47.0/46.1 (0.13) at ff (8-tap line near the lock vctrl, middle taps, rising edge).
+- Sub-taps: the equal string bunched, 111.2 / 50.4 / 23.9 / 9.7 ps at tt (32-tap line). The
+  default splits it 11.8 / 10.8 / 17.7 / 59.6 % (`interp.WEIGHTED`: R0..R3 = 3.79 / 3.46 / 5.67 /
+  19.07 um at w 0.5, from `python -m retap.cells.interp_sizing sg13g2 CHAR.json` on the stage
+  with 0.13 um starvers, where the SKY130 split gave 0.34 sub at ff), and the layouts draw it:
+  47.5/50.7/48.7/48.4 ps (worst 0.04 sub) at tt, 53.4/49.0/45.8/47.0 (0.10) at ss,
+  44.2/52.8/51.0/47.3 (0.11) at ff (32-tap line at lock, `tests/test_starved.py`).
 
 ## Method
 
@@ -69,23 +81,23 @@ Interpolator sizes (um): rw 0.5, rl 8, rls None, rl0 0, wbn 0.3, wbp 0.6, lb 0.1
 
 ### starved
 
-Sizes (um): wn 1.2, ln 0.13, wp 2.4, lp 0.13, wns 4, lns 0.3, wps 8, lps 0.3, wnb 1, lnb 0.3, wpb 2, lpb 0.3
+Sizes (um): wn 1.2, ln 0.13, wp 2.4, lp 0.13, wns 4, lns 0.13, wps 8, lps 0.13, wnb 0.5, lnb 0.13, wpb 0.5, lpb 0.13
 
 | figure | value (corner) |
 |---|---|
 | corners characterised | 3 (195.3 ps covered at all: True) |
-| lock-point vctrl | 0.506 .. 0.725 V |
-| Kvcdl of the 32-tap line | 6.21 .. 49.1 ns/V (max at ff_high_-40C) |
-| worst headroom (fraction of vdd, >= 0.10) | 0.329 (ss_low_125C) |
-| worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.462 mA (ff_high_-40C) |
-| supply sensitivity, worst (per stage) | -0.340 ps/mV (ss_low_125C) |
-| tap DNL tt_nom_27C (40 seeds, worst tap rms, both edges; <= 0.3) | 0.022 tap (tap 0, rise edge; rise 0.0225, fall 0.0166); vctrl 0.56332 V on the mismatch models |
-| sub-taps within a tap at typical (target 4 x 48.8 ps) | 111.2 / 50.4 / 23.9 / 9.7 ps |
-| loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 9.78 nA, 100x (acquisition pump 100x Icp from start-up) |
+| lock-point vctrl | 0.558 .. 0.649 V |
+| Kvcdl of the 32-tap line | 19.4 .. 57.6 ns/V (max at ff_high_-40C) |
+| worst headroom (fraction of vdd, >= 0.10) | 0.399 (ss_low_125C) |
+| worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.466 mA (ff_high_-40C) |
+| supply sensitivity, worst (per stage) | -0.277 ps/mV (ss_low_125C) |
+| tap DNL tt_nom_27C (8 seeds, worst tap rms, both edges; <= 0.3) | 0.042 tap (tap 11, fall edge; rise 0.0372, fall 0.0417); vctrl 0.60195 V on the mismatch models |
+| sub-taps within a tap at typical (target 4 x 48.8 ps) | 37.9 / 51.8 / 62.0 / 43.6 ps |
+| loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 8.34 nA, 110x (acquisition pump 110x Icp from start-up) |
 | loop: filter | 12.00 pF (2 x 63.25 um cap_cmim), Jpp 1.00 ps, lock 10.0 us |
-| core area estimate (<= 0.02 mm2) | 0.0183 mm2 = line 7227 um2 (generator box) + the rest of the drawn core 11043 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
+| core area estimate (<= 0.02 mm2) | 0.0183 mm2 = line 7090 um2 (generator box) + the rest of the drawn core 11180 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
 
-Reproduce: `python -m retap characterize --kit sg13g2 --cell starved --corners short --seeds 40` (wall 1338.4 s here).
+Reproduce: `python -m retap characterize --kit sg13g2 --cell starved --corners short --seeds 8` (wall 503.7 s here, `RETAP_WORKERS=3`).
 
 ### diff
 
