@@ -99,6 +99,32 @@ def test_other_cells_are_refused():
         sg13g2_line._chain(Cell("empty", ("a",)))
 
 
+def test_uneven_string_folds_into_the_ladder_of_the_equal_one():
+    """The default (weighted) string in the ladder's four rows: R3, longer than a row, cut into
+    pieces on neighbouring rows (the LVS deck merges them again), R0 and R1 sharing a row and a
+    head; the tile as wide as with four equal resistors of the same total."""
+    from retap.cells import interp
+    from retap.layout import sg13g2_slice as sl
+    seg = sg13g2_line._seg_sizes(interp.segment(KIT))
+    assert len(set(seg["rls"])) == 4
+    plan = sl.ladder_plan(KIT, seg)
+    assert len(plan.rows) == sl.LADDER_ROWS
+    for i, L in enumerate(seg["rls"]):
+        assert sum(p for j, p in (x for row in plan.rows for x in row) if j == i) == pytest.approx(L, abs=1e-9)
+    assert min(p for row in plan.rows for _, p in row) >= min(min(seg["rls"]), 2.0)
+    names = [n for k in range(len(plan.rows)) for n in plan.heads(k) if n is not None]
+    assert set(names) == {0, 1, 2, 3, 4}  # every node a head a Metal2 line can leave from
+    equal = sl.ladder_plan(KIT, {**seg, "rls": [sum(seg["rls"]) / 4] * 4})
+    assert equal.gaps() == (sl.RES_SPACE,) * 3 and all(len(r) == 1 for r in equal.rows)
+    a = sg13g2_line.draw(KIT, _line(4), per_row=4)
+    b = sg13g2_line.draw(KIT, line.line(KIT, starved, n_taps=4, interp_sizes={"rls": None}), per_row=4)
+    # as wide; taller only by the wider gaps between rows whose bodies do not line up
+    assert a.tile_w == pytest.approx(b.tile_w)
+    assert a.tile_h == pytest.approx(b.tile_h + sum(plan.gaps()) - sum(equal.gaps()))
+    with pytest.raises(InputError):  # a tap resistor in front of the string: not this ladder
+        sg13g2_line._seg_sizes(interp.segment(KIT, rl0=2.0))
+
+
 def test_32_tap_line_is_compact():
     L = sg13g2_line.draw(KIT, _line(32))
     x0, y0, x1, y1 = L.bbox()
@@ -268,9 +294,9 @@ def test_extracted_line_runs_slower_than_its_schematic(runs):
 @pytest.mark.slow
 @pytest.mark.parametrize("n, per_row, fold, sizes, interp_sizes", [
     (5, 2, False, {"wps": 5.0, "wns": 2.5, "wp": 1.8, "wn": 0.9, "lps": 0.5, "lns": 0.5},
-     {"rl": 6.0, "wbp": 0.8, "wbn": 0.4}),
-    (3, None, True, {"lp": 0.2, "ln": 0.2, "wpb": 3.0, "wnb": 1.5}, {"rl": 12.0, "rw": 1.0}),
-    (6, 3, None, {"wps": 3.0, "wns": 1.5}, {"rl": 4.0, "rw": 2.0}),
+     {"rl": 6.0, "rls": None, "wbp": 0.8, "wbn": 0.4}),
+    (3, None, True, {"lp": 0.2, "ln": 0.2, "wpb": 3.0, "wnb": 1.5}, {"rl": 12.0, "rls": None, "rw": 1.0}),
+    (6, 3, None, {"wps": 3.0, "wns": 1.5}, {"rls": (1.0, 6.0, 2.5, 12.0), "rw": 2.0}),
     (4, 4, False, {}, {}),
 ])
 def test_tiling_stays_clean_over_sizes(tmp_path, n, per_row, fold, sizes, interp_sizes):

@@ -222,7 +222,7 @@ def test_mirrored_symmetric_layout_with_dummies_and_multiplier_is_clean(tmp_path
 @pytest.mark.parametrize("rows,kw", [
     (3, {}),
     # other sizes than the owner's of the day: a wider, longer resistor, one dummy, two rows
-    (2, {"n_dummy": 1, "interp_sizes": {"rw": 0.69, "rl": 8.0}, "sizes": {"wps": 8.0}}),
+    (2, {"n_dummy": 1, "interp_sizes": {"rw": 0.69, "rl": 8.0, "rls": None}, "sizes": {"wps": 8.0}}),
 ], ids=["line4_3rows", "line4_other_sizes"])
 def test_folded_short_line_signs_off_and_an_open_ring_fails(rows, kw, tmp_path):
     """The whole line's tiling code on a 4-tap line (8 tiles in 3 snaking rows, so both turns

@@ -203,33 +203,11 @@ def test_line_structure_and_size_errors():
             interp.segment(kit, rw=0.5 if name == "sky130" else 0.35)
 
 
-@pytest.mark.xfail(reason="sub-taps bunch with the default (equal, driverless) string: within a tap "
-                          "101.9/51.2/27.8/14.3 ps on SKY130 and 111.2/50.4/23.9/9.7 ps on SG13G2 at tt "
-                          "(32-tap line at lock; worst |DNL| ~1.1-1.3 sub). interp.WEIGHTED (same topology, "
-                          "R split 9.6/11.1/23.2/56.1 %) reaches <= 0.17 sub but the layout generators "
-                          "draw four equal resistors, so it is not the default yet", strict=True)
 def test_subtap_dnl_within_limit_at_short_corners(char):
+    """The default interpolator (interp.WEIGHTED split, what both layouts draw) in the 32-tap
+    line at lock: the four sub-taps of a tap within +-0.3 sub (the equal string bunched to
+    ~100/51/27/14 ps, worst ~1.1-1.3 sub)."""
     rep, _ = char
     for c, d in rep["corners"].items():
+        print(rep["kit"], c, d["subtap_spacing_in_tap_ps"], d["subtap_dnl_max_sub"])
         assert 0 < d["subtap_dnl_max_sub"] <= 0.3, (c, d["subtap_dnl_max_sub"], d["subtap_spacing_in_tap_ps"])
-
-
-@pytest.mark.slow
-def test_weighted_interpolator_subtaps_even_at_short_corners(char):
-    """The uneven split (interp.WEIGHTED), same topology: sub-taps within +-0.3 sub at typical
-    and both extremes (8-tap line at each corner's lock vctrl, middle taps, rising edge)."""
-    from retap.cells import interp
-
-    rep, out = char
-    kit = get_kit(rep["kit"])
-    jobs = []
-    for c in [kit.typical(), *kit.extremes()]:
-        j = lb.subtap_job(kit, starved, c, rep["corners"][c.name]["vctrl_lock_v"], interp_sizes=interp.WEIGHTED[kit.name])
-        jobs.append(j[:5] + ({**j[5], "folder": out / "sim" / "weighted" / c.name},))
-    done, failed = runner.run_jobs(jobs, title="weighted")
-    assert not failed
-    for c, r in done.items():
-        got = lb.read_subtaps(r)
-        print(kit.name, c, got)
-        assert abs(got["tap_ps"] - 195.3) < 15, got  # near the lock point
-        assert got["dnl_max_sub"] <= 0.3, (c, got)

@@ -1,7 +1,9 @@
 """Resistive interpolator: four sub-taps between neighbouring taps, each with a tap buffer.
 
-A segment divides the edge travelling from tap ``a`` to tap ``b`` with four equal resistors;
-the buffers' thresholds turn the weighted node voltages into edges a quarter tap apart.
+A segment divides the edge travelling from tap ``a`` to tap ``b`` with four resistors; the
+buffers' thresholds turn the weighted node voltages into edges a quarter tap apart. With four
+equal resistors that holds only for straight ramps (below); the default splits the string
+unevenly (``WEIGHTED``) to match the stage's real edge.
 
 The division is linear only while both string ends ramp together: node k crosses threshold
 k/4 of the way from a to b only if, over the whole tap interval, both end voltages are straight
@@ -31,16 +33,44 @@ from retap.kits import Kit
 
 SUBTAPS = 4
 
+# Same topology and pins as four equal resistors (a -> b, a buffer on a, n1, n2, n3), about the
+# same total string length, only the split changed.
+# Why: the stage output a does not ramp linearly (the strings pull it towards its neighbours,
+# so it creeps up to the rail), so equal division puts n1's crossing ~100 ps after a's and the
+# last ones ~10 ps apart. The split places each node where the measured crossing-time curve
+# t(x) along the string reaches k/4 of a tap (retap/cells/interp_sizing.py: the corners' mean
+# curve, typical and both extremes; re-run it when the stage is re-sized).
+# SKY130 (9.6 / 11.1 / 23.2 / 56.1 %, two passes at tt): 8-tap line, middle taps, rising edge,
+# near the lock vctrl, sub-tap spacings within a tap (ps) and worst |DNL| (sub):
+#   tt 51.5/50.8/44.2/47.8 (0.09), ss 54.7/51.7/44.7/39.7 (0.17), ff 54.0/52.4/45.1/55.3 (0.13);
+#   the 32-tap line at lock (characterisation): tt 51.9/50.9/44.2/48.3 (0.10),
+#   ss 55.7/52.4/45.5/41.7 (0.15), ff 51.2/50.1/43.3/50.7 (0.13).
+# SG13G2 (11.8 / 10.8 / 17.7 / 59.6 %, one pass from the SKY130 split on the stage with 0.13 um
+# starvers; that split gave 0.34 sub at ff there): 8-tap line, tt 46.8/50.3/48.8/47.7 (0.04),
+#   ss 53.3/49.0/45.7/46.6 (0.10), ff 43.0/51.9/51.2/46.6 (0.11); the 32-tap line at lock:
+#   tt 47.5/50.7/48.7/48.4 (0.04), ss 53.4/49.0/45.8/47.0 (0.10), ff 44.2/52.8/51.0/47.3 (0.11).
+# The equal string: 100.5/51.0/27.2/13.6 (1.10) on sky130 tt, 109.2/50.2/23.2/8.8 (1.29) on
+# sg13g2 tt (its stage of the time). The layouts draw R0..R3 with these lengths, same width,
+# a -> b: on SKY130 one poly strip with shared heads (retap/layout/polyres.draw_res_chain); on
+# SG13G2 the tile's four-row rppd ladder (retap/layout/sg13g2_slice.plan_ladder): R0 and R1
+# share a row, R3, longer than a row, is cut into pieces on the next rows (the LVS deck merges
+# series pieces back into one R3).
+WEIGHTED = {
+    "sky130": {"rls": (1.92, 2.22, 4.64, 11.22)},   # um at W 0.35 (total 20 = 4 x rl 5)
+    "sg13g2": {"rls": (3.79, 3.46, 5.67, 19.07)},   # um at w 0.5 (total 31.99 ~ 4 x rl 8)
+}
+
 DEFAULT_SIZES = {
     # res_high_po: W must be a drawn width the kit models (0.35 ... 5.73); L sets R (~325 ohm/sq).
     # rl0: series resistor to the end node's buffer (0: none). wdn/wdp/ld: tap driver switches,
     # wdsn/wdsp/lds: its starving devices (wdn 0: no driver, the stage drives the string).
-    # Defaults are still the driverless string the layout generators draw; see DRIVEN.
-    # rls: per-resistor lengths R0..R3 (a -> b); None: all rl (see WEIGHTED).
-    "sky130": {"rw": 0.35, "rl": 5.0, "rls": None, "rl0": 0.0, "wbn": 0.42, "wbp": 0.84, "lb": 0.15,
+    # Default: the driverless string split as WEIGHTED (above); rl is the equal-split length
+    # (rls None) the split was derived from, kept for reports and the DRIVEN variant.
+    # rls: per-resistor lengths R0..R3 (a -> b); None: all rl.
+    "sky130": {"rw": 0.35, "rl": 5.0, "rls": WEIGHTED["sky130"]["rls"], "rl0": 0.0, "wbn": 0.42, "wbp": 0.84, "lb": 0.15,
                "wdn": 0.0, "wdp": 1.0, "ld": 0.15, "wdsn": 0.75, "wdsp": 1.5, "lds": 0.3},
     # rppd: ~260 ohm/sq at w 0.5.
-    "sg13g2": {"rw": 0.5, "rl": 8.0, "rls": None, "rl0": 0.0, "wbn": 0.3, "wbp": 0.6, "lb": 0.13,
+    "sg13g2": {"rw": 0.5, "rl": 8.0, "rls": WEIGHTED["sg13g2"]["rls"], "rl0": 0.0, "wbn": 0.3, "wbp": 0.6, "lb": 0.13,
                "wdn": 0.0, "wdp": 1.0, "ld": 0.13, "wdsn": 0.75, "wdsp": 1.5, "lds": 0.3},
 }
 
@@ -50,28 +80,8 @@ DEFAULT_SIZES = {
 # sub DNL ~0.5 sub with 2 dummies, ~0.2-0.3 with 6). Neither layout generator draws the drivers
 # or the fifth resistor yet, so this is not the default.
 DRIVEN = {
-    "sky130": {"rl": 2.0, "rl0": 2.0, "wdn": 0.5},
-    "sg13g2": {"rl": 2.0, "rl0": 2.0, "wdn": 0.5},
-}
-
-
-# Same topology and pins as the default (four resistors a -> b, a buffer on a, n1, n2, n3), same
-# total string length, only the split changed: R0..R3 = 9.6 / 11.1 / 23.2 / 56.1 % of it.
-# Why: the stage output a does not ramp linearly (the strings pull it towards its neighbours,
-# so it creeps up to the rail), so equal division puts n1's crossing ~100 ps after a's and the
-# last ones ~10 ps apart. The split places each node where the measured crossing-time curve
-# t(x) along the equal string reaches k/4 of a tap (two passes, SKY130 tt).
-# Schematic, 8-tap starved line, middle taps, rising tap edge, near the lock vctrl; sub-tap
-# spacings within a tap (ps) and worst |DNL| (sub):
-#   sky130 tt 51.5/50.8/44.2/47.8 (0.09), ss 54.7/51.7/44.7/39.7 (0.17), ff 54.0/52.4/45.1/55.3 (0.13)
-#   sg13g2 tt 45.9/52.9/51.0/43.5 (0.10), ss 47.2/52.7/57.0/45.2 (0.13), ff 52.5/57.3/47.0/46.1 (0.13)
-# against the equal string's 100.5/51.0/27.2/13.6 (1.10) on sky130 tt and 109.2/50.2/23.2/8.8
-# (1.29) on sg13g2 tt. Not the default: both layout generators draw four equal resistors
-# (retap/layout/sg13g2_line.py refuses unequal ones); to follow, draw R0..R3 with these lengths
-# (same width, same strip order a -> b).
-WEIGHTED = {
-    "sky130": {"rls": (1.92, 2.22, 4.64, 11.22)},   # um at W 0.35 (total 20 = 4 x rl 5)
-    "sg13g2": {"rls": (3.07, 3.55, 7.42, 17.95)},   # um at w 0.5 (total 32 = 4 x rl 8)
+    "sky130": {"rl": 2.0, "rls": None, "rl0": 2.0, "wdn": 0.5},
+    "sg13g2": {"rl": 2.0, "rls": None, "rl0": 2.0, "wdn": 0.5},
 }
 
 

@@ -73,10 +73,12 @@ def _stage_sizes(st: Cell) -> dict:
 
 def _seg_sizes(seg: Cell) -> dict:
     d = {x.name: x for x in seg.devices}
-    r, bp, bn = d["R0"], d["MBP0"], d["MBN0"]
-    if len({(x.w, x.l) for x in seg.devices if x.role == "res"}) != 1:
-        raise InputError("layout", "interpolator resistors differ", "four equal rppd")
-    return {"rw": r.w, "rl": r.l, "wbp": bp.w, "wbn": bn.w, "lb": bp.l}
+    bp, bn = d["MBP0"], d["MBN0"]
+    rs = [d.get(f"R{i}") for i in range(4)]
+    if None in rs or len({x.w for x in rs}) != 1 or sum(x.role == "res" for x in seg.devices) != 4:
+        raise InputError("layout", "the interpolator is not four rppd of one width in series",
+                         "retap.cells.interp.segment without rl0")
+    return {"rw": rs[0].w, "rls": [x.l for x in rs], "wbp": bp.w, "wbn": bn.w, "lb": bp.l}
 
 
 def _bias_sizes(bi: Cell) -> dict:
@@ -143,7 +145,9 @@ def _draw(kit, cell: Cell, *, per_row: int, rings: bool, fold: bool, outer_ring:
     cols = sl.stage_columns(st, sg, fold) + [sl.bias_column(bs)]
     ptop = max(c.height("p") for c in cols)
     nh = max(c.height("n") for c in cols)
-    bands = sl.Bands(ptop, nh, sg["rw"] if sg else 0.5)
+    gaps = (sl.ladder_plan(kit, sg, sl.ladder_room(kit, cols[:-1])).gaps() if sg
+            else (sl.RES_SPACE,) * (sl.LADDER_ROWS - 1))
+    bands = sl.Bands(ptop, nh, sg["rw"] if sg else 0.5, gaps)
     y = bands.y
     L = LineLayout(kit, cell.name)
     L.fold = fold

@@ -22,6 +22,8 @@ DRC deck over a sweep of sizes (tests/test_layout_sg13g2_line.py).
 """
 from __future__ import annotations
 
+import functools
+import itertools
 import math
 from dataclasses import dataclass, field
 
@@ -33,7 +35,12 @@ BARE = 0.31  # bare diffusion between starver and switch: Act_c past the starver
 COL_GAP = 0.45  # Activ to Activ between columns (Metal1 rail column to output column >= M1_b)
 EDGE = 0.4  # tile edge to the first Activ: pSD enclosure at the row ends
 RES_SPACE = 0.2  # between rppd rows: poly, head Metal1 and the Metal2 node lines keep their spacing
+# between rows whose bodies do not line up: one row's SalBlock (0.2 past its poly, Sal.c) must
+# stay 0.2 from the other's head poly (Sal.d); aligned rows' SalBlocks merge over the gap
+RES_SPACE_OFFSET = 0.4
 TRACK_W = 0.3
+LADDER_ROWS = 4  # Bands reserves four rppd rows under the ptap stripe
+NODES = ("a", "n1", "n2", "n3", "b")  # the segment's string, a -> b
 
 
 def _cont_row(a, b, r):
@@ -104,6 +111,7 @@ class Bands:
     ptop: float  # tallest P strip
     nh: float  # tallest N strip
     res_w: float = 0.5  # rppd width: sets the ladder's row pitch
+    res_gaps: tuple = (RES_SPACE,) * (LADDER_ROWS - 1)  # between ladder rows, top-down (LadderPlan.gaps)
     gap: float = 2.9
     y: dict = field(default_factory=dict)
 
@@ -123,7 +131,7 @@ class Bands:
         y["bar_n"] = nbot - 0.33
         y["vss_stripe"] = (nbot - 0.96, nbot - 0.66)
         y["res_top"] = nbot - 1.52
-        y["res_bot"] = y["res_top"] - 4 * self.res_w - 3 * RES_SPACE
+        y["res_bot"] = y["res_top"] - LADDER_ROWS * self.res_w - sum(self.res_gaps)
         y["ptap_bot"] = (y["res_bot"] - 0.85, y["res_bot"] - 0.55)
         y["T1"] = -self.gap - 0.8  # Metal4 is free over the N band: fixed pitch, any strip height
         y["T2"] = -self.gap - 1.6
@@ -138,6 +146,164 @@ class TileInfo:
     labels: list  # (role, x, y, layer): role 's0'..'s3' on the buffer outputs
     t1: tuple  # (inp piece end x, outp piece start x)
     t2: tuple  # (outp piece end x, b piece start x)
+
+
+@dataclass
+class LadderPlan:
+    """The interpolator string folded into the ladder's rows (top-down, the string running left
+    to right on even rows, right to left on odd ones). A resistor longer than a row is cut into
+    pieces on neighbouring rows, joined by the row-turn strap (the LVS deck merges resistors in
+    series, so the pieces compare as one); resistors that share a row share the head between
+    them (one contact between two salicide blocks, ``mid`` long)."""
+    rows: list  # per row, in string order: [(resistor index, body length), ...]
+    mid: float
+    x0: list = field(default_factory=list)  # left end of each row's bodies (the leftmost at 0)
+
+    def __post_init__(self):
+        x, xs = 0.0, []
+        for k, pieces in enumerate(self.rows):
+            xs.append(x if k % 2 == 0 else x - self.row_len(pieces))  # x: where the row starts
+            x = xs[-1] + self.row_len(pieces) if k % 2 == 0 else xs[-1]
+        lo = min(xs)
+        self.x0 = [round(v - lo, 6) for v in xs]
+
+    def row_len(self, pieces) -> float:
+        return sum(L for _, L in pieces) + self.mid * (len(pieces) - 1)
+
+    @property
+    def span(self) -> float:
+        return max(x + self.row_len(p) for x, p in zip(self.x0, self.rows))
+
+    def bodies(self, k: int) -> list:
+        """Row k's body x ranges, left to right."""
+        out, x = [], self.x0[k]
+        for _, L in self.drawn(k):
+            out.append((round(x, 6), round(x + L, 6)))
+            x += L + self.mid
+        return out
+
+    def gaps(self) -> tuple:
+        """Space between neighbouring rows: RES_SPACE where their bodies line up, else
+        RES_SPACE_OFFSET; always LADDER_ROWS - 1 of them (unused rows keep the band's height)."""
+        out = [RES_SPACE if k + 1 < len(self.rows) and self.bodies(k) == self.bodies(k + 1) else RES_SPACE_OFFSET
+               for k in range(len(self.rows) - 1)]
+        return tuple(out + [RES_SPACE] * (LADDER_ROWS - 1 - len(out)))
+
+    def drawn(self, k: int) -> list:
+        return self.rows[k] if k % 2 == 0 else self.rows[k][::-1]
+
+    def contacts(self, k: int, x: float) -> list:
+        """Contact left edges of row k's heads, left to right, its bodies starting at x."""
+        out = [x - 0.36]
+        for _, L in self.drawn(k):
+            x += L
+            out.append(x + 0.2)
+            x += self.mid
+        return out
+
+    def heads(self, k: int) -> list:
+        """Node of each head of row k, left to right: a resistor index i for the node before
+        resistor i (n_res: the string's far end), or None for a cut inside a resistor."""
+        pieces = self.rows[k]
+        before = {i for row in self.rows[:k] for i, _ in row}
+        after = {i for row in self.rows[k + 1:] for i, _ in row}
+        nodes = [None if pieces[0][0] in before else pieces[0][0]]
+        nodes += [i for i, _ in pieces[1:]]
+        nodes.append(None if pieces[-1][0] in after else pieces[-1][0] + 1)
+        return nodes if k % 2 == 0 else nodes[::-1]
+
+    def turn_x(self, k: int) -> float:
+        """Pad centre of the head where row k ends and row k + 1 begins."""
+        x = self.x0[k]
+        return x + self.row_len(self.rows[k]) + 0.28 if k % 2 == 0 else x - 0.28
+
+    def node_rows(self, hx: float, xs: dict, names: tuple, space: float = 0.25) -> dict:
+        """node -> (row, head pad x) for the string's nodes (names, a -> b; xs: each one's riser
+        x): a head of that node whose Metal2 line to the riser crosses no other node's line on
+        the same row, the shortest lines overall."""
+        cands = {n: [] for n in names}
+        for k in range(len(self.rows)):
+            for node, xc in zip(self.heads(k), self.contacts(k, hx + self.x0[k])):
+                if node is not None:
+                    cands[names[node]].append((k, round(xc + 0.08, 6)))
+        best = None
+        for pick in itertools.product(*(cands[n] for n in names)):
+            spans = [(k, min(x, xs[n]) - 0.15, max(x, xs[n]) + 0.15) for n, (k, x) in zip(names, pick)]
+            if any(a[0] == b[0] and a[1] < b[2] + space and b[1] < a[2] + space
+                   for a, b in itertools.combinations(spans, 2)):
+                continue
+            cost = sum(s[2] - s[1] for s in spans)
+            if best is None or cost < best[0]:
+                best = (cost, dict(zip(names, pick)))
+        if best is None:
+            raise InputError("interp.rls", "no row of the ladder lets every node's Metal2 line through",
+                             "other resistor lengths")
+        return best[1]
+
+
+def ladder_plan(kit, seg: dict, room: float = 0.0) -> LadderPlan:
+    """The ladder of an interpolator segment (seg["rls"]: R0..R3 lengths, a -> b); room: the
+    span the tile's columns leave free (a longer ladder widens the tile)."""
+    return plan_ladder(tuple(seg["rls"]), LADDER_ROWS, round(2 * kit.rules["Sal_e"] + 0.16, 6), room=round(room, 6))
+
+
+def ladder_room(kit, cols: list) -> float:
+    """How long a ladder the tile's columns leave room for (bodies, heads not counted)."""
+    head = kit.rules["Sal_e"] + 0.16 + kit.rules["Cnt_d"]
+    width = sum(c.xs()["X"] for c in cols) + COL_GAP * (len(cols) - 1) + 2 * EDGE
+    return width - 2 * (head + 0.18 + 0.2)
+
+
+@functools.lru_cache(maxsize=256)
+def plan_ladder(lengths: tuple, n_rows: int, mid: float, min_piece: float = 2.0, grid: float = 0.005,
+                room: float = 0.0) -> LadderPlan:
+    """Fold the string into at most n_rows rows. Each row holds up to T of bodies and shared
+    heads; a resistor is cut only into pieces of at least min_piece (a short piece's heads would
+    weigh in its value). Of every T, the fold with the shortest span beyond ``room`` (the rows
+    line up end to end, so the span can exceed the longest row), then the fewest wide row gaps,
+    then the fewest pieces."""
+    def fold(T):
+        rows, cur, used = [], [], 0.0
+        for i, L in enumerate(lengths):
+            rem = round(L, 6)
+            while rem > 1e-9:
+                need = mid if cur else 0.0
+                cap = T - used - need
+                if rem <= cap + 1e-9:
+                    cur.append((i, rem))
+                    used += need + rem
+                    rem = 0.0
+                elif cur:
+                    if cap >= min_piece and rem - cap >= min_piece:
+                        piece = round(math.floor(cap / grid + 1e-9) * grid, 6)
+                        cur.append((i, piece))
+                        rem = round(rem - piece, 6)
+                    rows.append(cur)
+                    cur, used = [], 0.0
+                else:
+                    piece = round(min(T, rem - min_piece), 6)
+                    if piece < min_piece:
+                        return None
+                    rows.append([(i, piece)])
+                    rem = round(rem - piece, 6)
+            if len(rows) > n_rows:
+                return None
+        if cur:
+            rows.append(cur)
+        return rows if len(rows) <= n_rows else None
+
+    lo = math.ceil(sum(lengths) / n_rows / grid - 1e-6)
+    hi = math.ceil((sum(lengths) + mid * (len(lengths) - 1)) / grid + 1e-6)
+    best = None
+    for k in range(lo, hi + 1):
+        rows = fold(round(k * grid, 6))
+        if rows is None:
+            continue
+        plan = LadderPlan(rows, mid)
+        key = (round(max(plan.span, room), 6), round(sum(plan.gaps()), 6), sum(map(len, rows)))
+        if best is None or key < best[0]:
+            best = (key, plan)
+    return best[1]
 
 
 class Tile:
@@ -293,25 +459,34 @@ class Tile:
         for y0, y1 in (b["ptap_gap"], b["vss_stripe"], b["ptap_bot"]):
             self.rect("psd", 0, y0 - 0.03, W, y1 + 0.03)
 
-    def ladder(self, hx, L, w, xs: dict):
-        """Four rppd in a serpentine, rows top-down; xs: node -> riser x. Returns nothing."""
+    def ladder(self, hx, plan: "LadderPlan", w, xs: dict):
+        """The string as ``plan`` lays it out, rows top-down in a serpentine, from hx; xs: node ->
+        riser x. Returns node -> y of the row its Metal2 line takes."""
         b = self.b.y
         head = self.r["Sal_e"] + 0.16 + self.r["Cnt_d"]
-        rows = [b["res_top"] - k * (w + RES_SPACE) - w for k in range(4)]  # body bottoms
-        for y in rows:
-            self.rect("gatpoly", hx - head, y, hx + L + head, y + w)
-            self.rect("salblock", hx, y - 0.2, hx + L, y + w + 0.2)
-            self.rect("polyres", hx, y, hx + L, y + w)
-            self.rect("psd", hx - head - 0.18, y - 0.18, hx + L + head + 0.18, y + w + 0.18)
-            self.rect("extblock", hx - head - 0.18, y - 0.2, hx + L + head + 0.18, y + w + 0.2)
-            for xc in (hx - 0.36, hx + L + 0.2):
+        rows = [b["res_top"] - k * w - sum(self.b.res_gaps[:k]) - w for k in range(len(plan.rows))]  # body bottoms
+        for k, y in enumerate(rows):
+            x0, pieces = plan.x0[k], plan.drawn(k)
+            x1 = x0 + plan.row_len(pieces)
+            self.rect("gatpoly", hx + x0 - head, y, hx + x1 + head, y + w)
+            # pSD 0.18 past the poly, and across a wide gap to the next row (no sliver between)
+            g_up = self.b.res_gaps[k - 1] / 2 if k > 0 else 0.0
+            g_dn = self.b.res_gaps[k] / 2 if k + 1 < len(rows) else 0.0
+            self.rect("psd", hx + x0 - head - 0.18, y - max(0.18, g_dn), hx + x1 + head + 0.18, y + w + max(0.18, g_up))
+            self.rect("extblock", hx + x0 - head - 0.18, y - 0.2, hx + x1 + head + 0.18, y + w + 0.2)
+            x = hx + x0
+            for j, (_, L) in enumerate(pieces):
+                self.rect("salblock", x, y - 0.2, x + L, y + w + 0.2)
+                self.rect("polyres", x, y, x + L, y + w)
+                x += L + (plan.mid if j < len(pieces) - 1 else 0.0)
+            for xc in plan.contacts(k, hx + x0):
                 self.cont_col(xc, y, y + w)
                 self.rect("metal1", xc - 0.05, y, xc + 0.21, y + w)
-        xl, xr = hx - 0.28, hx + L + 0.28  # head pad centres
-        # serpentine straps: right 0-1, left 1-2, right 2-3
-        for k, xc in ((0, xr), (1, xl), (2, xr)):
+        # serpentine straps where one row ends and the next begins (right, left, right ...)
+        for k in range(len(plan.rows) - 1):
+            xc = hx + plan.turn_x(k)
             self.rect("metal1", xc - 0.13, rows[k + 1], xc + 0.13, rows[k] + w)
-        lines = {"a": (0, xl), "n1": (1, xr), "n2": (2, xl), "n3": (3, xr), "b": (3, xl)}
+        lines = plan.node_rows(hx, xs, NODES)
         for net, (k, xh) in lines.items():
             y = rows[k] + w / 2
             xe = xs[net]
@@ -374,9 +549,13 @@ def stage_tile(kit, name: str, bands: Bands, st: dict, seg: dict | None, fold: b
     W_cols = x - COL_GAP + EDGE
     if seg:
         head = kit.rules["Sal_e"] + 0.16 + kit.rules["Cnt_d"]
+        plan = ladder_plan(kit, seg, ladder_room(kit, cols))
+        if plan.gaps() != tuple(bands.res_gaps):
+            raise InputError("layout", f"bands leave {bands.res_gaps} between ladder rows, the string needs {plan.gaps()}",
+                             "Bands(res_gaps=ladder_plan(kit, seg).gaps())")
         hx = head + 0.18 + 0.2  # pSD/EXTBlock 0.2 from the tile edge: 0.4 between tiles
-        W = max(W_cols, 2 * hx + seg["rl"])
-        hx = (W - seg["rl"]) / 2
+        W = max(W_cols, 2 * hx + plan.span)
+        hx = math.floor((W - plan.span) / 2 / 0.005 + 1e-6) * 0.005  # on the grid: heads 0.2 from SalBlock
     else:
         W = W_cols
     W = math.ceil(W / 0.01 - 1e-6) * 0.01
@@ -436,7 +615,7 @@ def stage_tile(kit, name: str, bands: Bands, st: dict, seg: dict | None, fold: b
         xs = {"a": round((cx1 + x_o) / 2, 3), "b": round((x_o + bufs[1].x0 + bufs[1].xs()["cx"]) / 2, 3)}
         for i, nn in ((1, "n1"), (2, "n2"), (3, "n3")):
             xs[nn] = bufs[i].x0 + bufs[i].xs()["cx"]
-        ys = t.ladder(hx, seg["rl"], seg["rw"], xs)
+        ys = t.ladder(hx, plan, seg["rw"], xs)
         t.riser(xs["a"], ys["a"], b["T1"])
         t.track_via(xs["a"], b["T1"])
         t.riser(xs["b"], ys["b"], b["T2"])

@@ -19,12 +19,11 @@ Findings:
   first inverter's starvers move their edge by only 0.22-0.26 tap (MNS1 +44 ps rising, MPS1
   +36 ps falling, one seed): it drives one gate and carries about a quarter of the stage delay,
   so that fault stays within the 0.3 tap limit (`tests/test_starved.py`).
-- Sub-taps with the default equal string: 101.9 / 51.2 / 27.8 / 14.3 ps at tt (32-tap line).
-  Same topology, string split 9.6 / 11.1 / 23.2 / 56.1 % (`interp.WEIGHTED`: R0..R3 =
-  1.92 / 2.22 / 4.64 / 11.22 um at W 0.35): 51.5/50.8/44.2/47.8 ps (worst 0.09 sub) at tt,
-  54.7/51.7/44.7/39.7 (0.17) at ss, 54.0/52.4/45.1/55.3 (0.13) at ff (8-tap line near the lock
-  vctrl, middle taps, rising edge). Not the default: the layout generators draw four equal
-  resistors.
+- Sub-taps: the equal string bunched, 101.9 / 51.2 / 27.8 / 14.3 ps at tt (32-tap line). The
+  default now splits the same string 9.6 / 11.1 / 23.2 / 56.1 % (`interp.WEIGHTED`: R0..R3 =
+  1.92 / 2.22 / 4.64 / 11.22 um at W 0.35), and the layouts draw it: 51.9/50.9/44.2/48.3 ps
+  (worst 0.10 sub) at tt, 55.7/52.4/45.5/41.7 (0.15) at ss, 51.2/50.1/43.3/50.7 (0.13) at ff
+  (32-tap line at lock, `tests/test_starved.py`).
 
 ## Method
 
