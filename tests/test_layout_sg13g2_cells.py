@@ -152,7 +152,7 @@ def test_lvs_catches_planted_faults(runs, fault):
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("name", ["diff_bias", "diff_tap", "diff_split", "reg_bias",
+@pytest.mark.parametrize("name", ["diff_bias", "diff_tap", "diff_split", "reg_bias", "interp_segment",
                                   "diff_stage_line32", "reg_stage_line32"])
 def test_block_signs_off(name, tmp_path):
     """The whole form: every other block and both 32-tap lines (about 1-2 min each)."""

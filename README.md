@@ -96,6 +96,11 @@ to a `klayout.db` wire-RC estimate (`retap/signoff/wire_rc.py`) and says so in `
 The SG13G2 core (18,270 µm², within the 0.02 mm² row; `retap/layout/sg13g2_core.py`) is extracted
 (and the filter) by that estimate on purpose: kpex took 126 s on the detector, 26 min on the
 sequencer alone, and was stopped after 63 min on the core.
+The diff and regulated cells' blocks, the interpolator segment and both cells' 32-tap lines (with
+dummies and a guard ring) are drawn on SG13G2 by the row-pair placer (`retap/layout/sg13g2_cells.py`:
+rppd lie in the N rows, the regulated stages' vreg-bodied pMOS get pairs of their own) and sign off
+with the rest; `make signoff KIT=sg13g2` (18 blocks, all passed, 58 min on this machine, 41 min of
+it kpex on the starved line and the sequencer) ends with a table of each block's step times.
 
 ## Status (what is known to be missing)
 
