@@ -107,17 +107,16 @@ def test_uneven_string_folds_into_the_ladder_of_the_equal_one():
     from retap.layout import sg13g2_slice as sl
     seg = sg13g2_line._seg_sizes(interp.segment(KIT))
     assert len(set(seg["rls"])) == 4
-    plan = sl.ladder_plan(KIT, seg)
+    a = sg13g2_line.draw(KIT, _line(4), per_row=4)
+    b = sg13g2_line.draw(KIT, line.line(KIT, starved, n_taps=4, interp_sizes={"rls": None}), per_row=4)
+    plan, equal = a.ladder, b.ladder
     assert len(plan.rows) == sl.LADDER_ROWS
     for i, L in enumerate(seg["rls"]):
         assert sum(p for j, p in (x for row in plan.rows for x in row) if j == i) == pytest.approx(L, abs=1e-9)
     assert min(p for row in plan.rows for _, p in row) >= min(min(seg["rls"]), 2.0)
     names = [n for k in range(len(plan.rows)) for n in plan.heads(k) if n is not None]
     assert set(names) == {0, 1, 2, 3, 4}  # every node a head a Metal2 line can leave from
-    equal = sl.ladder_plan(KIT, {**seg, "rls": [sum(seg["rls"]) / 4] * 4})
     assert equal.gaps() == (sl.RES_SPACE,) * 3 and all(len(r) == 1 for r in equal.rows)
-    a = sg13g2_line.draw(KIT, _line(4), per_row=4)
-    b = sg13g2_line.draw(KIT, line.line(KIT, starved, n_taps=4, interp_sizes={"rls": None}), per_row=4)
     # as wide; taller only by the wider gaps between rows whose bodies do not line up
     assert a.tile_w == pytest.approx(b.tile_w)
     assert a.tile_h == pytest.approx(b.tile_h + sum(plan.gaps()) - sum(equal.gaps()))

@@ -145,11 +145,12 @@ def _draw(kit, cell: Cell, *, per_row: int, rings: bool, fold: bool, outer_ring:
     cols = sl.stage_columns(st, sg, fold) + [sl.bias_column(bs)]
     ptop = max(c.height("p") for c in cols)
     nh = max(c.height("n") for c in cols)
-    gaps = (sl.ladder_plan(kit, sg, sl.ladder_room(kit, cols[:-1])).gaps() if sg
-            else (sl.RES_SPACE,) * (sl.LADDER_ROWS - 1))
+    ladder = sl.ladder_layout(kit, sg, sl.stage_columns(st, sg, fold))[0] if sg else None
+    gaps = ladder.gaps() if ladder else (sl.RES_SPACE,) * (sl.LADDER_ROWS - 1)
     bands = sl.Bands(ptop, nh, sg["rw"] if sg else 0.5, gaps)
     y = bands.y
     L = LineLayout(kit, cell.name)
+    L.ladder = ladder  # the interpolator string's fold (sg13g2_slice.LadderPlan)
     L.fold = fold
     full, full_i = sl.stage_tile(kit, f"{cell.name}_tile", bands, st, sg, fold)
     last, last_i = sl.stage_tile(kit, f"{cell.name}_tile_end", bands, st, None, fold)

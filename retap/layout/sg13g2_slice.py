@@ -148,6 +148,14 @@ class TileInfo:
     t2: tuple  # (outp piece end x, b piece start x)
 
 
+def m2_line(x_head: float, x_riser: float) -> tuple:
+    """x extent of a node's Metal2 line from its head via to its riser via: 0.15 past both,
+    and at least M2_d's 0.144 um2 at its 0.3 um width."""
+    lo, hi = min(x_head, x_riser) - 0.15, max(x_head, x_riser) + 0.15
+    grow = max(0.0, 0.5 - (hi - lo)) / 2
+    return round(lo - grow, 6), round(hi + grow, 6)
+
+
 @dataclass
 class LadderPlan:
     """The interpolator string folded into the ladder's rows (top-down, the string running left
@@ -220,7 +228,7 @@ class LadderPlan:
     def node_rows(self, hx: float, xs: dict, names: tuple, space: float = 0.25) -> dict:
         """node -> (row, head pad x) for the string's nodes (names, a -> b; xs: each one's riser
         x): a head of that node whose Metal2 line to the riser crosses no other node's line on
-        the same row, the shortest lines overall."""
+        the same row, the shortest lines overall; None if there is none."""
         cands = {n: [] for n in names}
         for k in range(len(self.rows)):
             for node, xc in zip(self.heads(k), self.contacts(k, hx + self.x0[k])):
@@ -228,38 +236,64 @@ class LadderPlan:
                     cands[names[node]].append((k, round(xc + 0.08, 6)))
         best = None
         for pick in itertools.product(*(cands[n] for n in names)):
-            spans = [(k, min(x, xs[n]) - 0.15, max(x, xs[n]) + 0.15) for n, (k, x) in zip(names, pick)]
+            spans = [(k, *m2_line(x, xs[n])) for n, (k, x) in zip(names, pick)]
             if any(a[0] == b[0] and a[1] < b[2] + space and b[1] < a[2] + space
                    for a, b in itertools.combinations(spans, 2)):
                 continue
             cost = sum(s[2] - s[1] for s in spans)
             if best is None or cost < best[0]:
                 best = (cost, dict(zip(names, pick)))
-        if best is None:
-            raise InputError("interp.rls", "no row of the ladder lets every node's Metal2 line through",
-                             "other resistor lengths")
-        return best[1]
+        return best[1] if best else None
 
 
-def ladder_plan(kit, seg: dict, room: float = 0.0) -> LadderPlan:
-    """The ladder of an interpolator segment (seg["rls"]: R0..R3 lengths, a -> b); room: the
-    span the tile's columns leave free (a longer ladder widens the tile)."""
-    return plan_ladder(tuple(seg["rls"]), LADDER_ROWS, round(2 * kit.rules["Sal_e"] + 0.16, 6), room=round(room, 6))
+def place_columns(cols: list) -> float:
+    """Set each column's x0 (left to right from EDGE); the columns' width with both edges."""
+    x = EDGE
+    for c in cols:
+        c.x0 = x
+        x += c.xs()["X"] + COL_GAP
+    return x - COL_GAP + EDGE
 
 
-def ladder_room(kit, cols: list) -> float:
-    """How long a ladder the tile's columns leave room for (bodies, heads not counted)."""
+def node_risers(cols: list) -> dict:
+    """x of the Metal3 riser of each string node in a tile whose columns are placed: a between
+    the stage's input riser and its output landing, b right of that landing, n1..n3 on the
+    gate risers of buffers 1..3 (buffer 0's gate is the stage output, node a)."""
+    inv, bufs = cols[:2], cols[2:]
+    q, bq = inv[0].xs(), bufs[0].xs()
+    cx1, cx2 = inv[0].x0 + q["cx"], inv[1].x0 + q["cx"]
+    x_o = round((cx2 + bufs[0].x0 + bq["cx"]) / 2, 3)
+    xs = {"a": round((cx1 + x_o) / 2, 3), "b": round((x_o + bufs[1].x0 + bufs[1].xs()["cx"]) / 2, 3)}
+    for i, nn in ((1, "n1"), (2, "n2"), (3, "n3")):
+        xs[nn] = bufs[i].x0 + bufs[i].xs()["cx"]
+    return xs
+
+
+def ladder_layout(kit, seg: dict, cols: list) -> tuple:
+    """(plan, tile width, hx, node -> (row, head x)) of a segment's ladder (seg["rls"]: R0..R3,
+    a -> b) under the placed columns: the first fold of plan_ladder's order whose node lines
+    all find a row, the tile widened only if the ladder is longer than the columns."""
     head = kit.rules["Sal_e"] + 0.16 + kit.rules["Cnt_d"]
-    width = sum(c.xs()["X"] for c in cols) + COL_GAP * (len(cols) - 1) + 2 * EDGE
-    return width - 2 * (head + 0.18 + 0.2)
+    margin = head + 0.18 + 0.2  # pSD/EXTBlock 0.2 from the tile edge: 0.4 between tiles
+    W_cols = place_columns(cols)
+    xs = node_risers(cols)
+    mid = round(2 * kit.rules["Sal_e"] + 0.16, 6)
+    for plan in plan_ladder(tuple(seg["rls"]), LADDER_ROWS, mid, room=round(W_cols - 2 * margin, 6)):
+        W = max(W_cols, 2 * margin + plan.span)
+        hx = math.floor((W - plan.span) / 2 / 0.005 + 1e-6) * 0.005  # on the grid: heads 0.2 from SalBlock
+        lines = plan.node_rows(hx, xs, NODES)
+        if lines is not None:
+            return plan, math.ceil(W / 0.01 - 1e-6) * 0.01, hx, lines
+    raise InputError("interp.rls", f"{seg['rls']}: no fold of the ladder lets every node's Metal2 line through",
+                     "other resistor lengths")
 
 
 @functools.lru_cache(maxsize=256)
 def plan_ladder(lengths: tuple, n_rows: int, mid: float, min_piece: float = 2.0, grid: float = 0.005,
-                room: float = 0.0) -> LadderPlan:
-    """Fold the string into at most n_rows rows. Each row holds up to T of bodies and shared
-    heads; a resistor is cut only into pieces of at least min_piece (a short piece's heads would
-    weigh in its value). Of every T, the fold with the shortest span beyond ``room`` (the rows
+                room: float = 0.0) -> tuple:
+    """Folds of the string into at most n_rows rows, best first. Each row holds up to T of
+    bodies and shared heads; a resistor is cut only into pieces of at least min_piece (a short
+    piece's heads would weigh in its value). Best: the shortest span beyond ``room`` (the rows
     line up end to end, so the span can exceed the longest row), then the fewest wide row gaps,
     then the fewest pieces."""
     def fold(T):
@@ -294,16 +328,15 @@ def plan_ladder(lengths: tuple, n_rows: int, mid: float, min_piece: float = 2.0,
 
     lo = math.ceil(sum(lengths) / n_rows / grid - 1e-6)
     hi = math.ceil((sum(lengths) + mid * (len(lengths) - 1)) / grid + 1e-6)
-    best = None
+    found = {}
     for k in range(lo, hi + 1):
         rows = fold(round(k * grid, 6))
         if rows is None:
             continue
         plan = LadderPlan(rows, mid)
-        key = (round(max(plan.span, room), 6), round(sum(plan.gaps()), 6), sum(map(len, rows)))
-        if best is None or key < best[0]:
-            best = (key, plan)
-    return best[1]
+        key = (round(max(plan.span, room), 6), round(sum(plan.gaps()), 6), sum(map(len, rows)), k)
+        found.setdefault(repr(rows), (key, plan))
+    return tuple(plan for _, plan in sorted(found.values(), key=lambda kp: kp[0]))
 
 
 class Tile:
@@ -459,9 +492,10 @@ class Tile:
         for y0, y1 in (b["ptap_gap"], b["vss_stripe"], b["ptap_bot"]):
             self.rect("psd", 0, y0 - 0.03, W, y1 + 0.03)
 
-    def ladder(self, hx, plan: "LadderPlan", w, xs: dict):
+    def ladder(self, hx, plan: "LadderPlan", w, xs: dict, lines: dict):
         """The string as ``plan`` lays it out, rows top-down in a serpentine, from hx; xs: node ->
-        riser x. Returns node -> y of the row its Metal2 line takes."""
+        riser x; lines: node -> (row, head x) its Metal2 line leaves from. Returns node -> y of
+        that line."""
         b = self.b.y
         head = self.r["Sal_e"] + 0.16 + self.r["Cnt_d"]
         rows = [b["res_top"] - k * w - sum(self.b.res_gaps[:k]) - w for k in range(len(plan.rows))]  # body bottoms
@@ -486,12 +520,12 @@ class Tile:
         for k in range(len(plan.rows) - 1):
             xc = hx + plan.turn_x(k)
             self.rect("metal1", xc - 0.13, rows[k + 1], xc + 0.13, rows[k] + w)
-        lines = plan.node_rows(hx, xs, NODES)
         for net, (k, xh) in lines.items():
             y = rows[k] + w / 2
             xe = xs[net]
             self.via("via1", xh, y)
-            self.rect("metal2", min(xh, xe) - 0.15, y - 0.15, max(xh, xe) + 0.15, y + 0.15)
+            lo, hi = m2_line(xh, xe)
+            self.rect("metal2", lo, y - 0.15, hi, y + 0.15)
             self.via("via2", xe, y)
         return {net: rows[k] + w / 2 for net, (k, _) in lines.items()}
 
@@ -542,23 +576,13 @@ def stage_tile(kit, name: str, bands: Bands, st: dict, seg: dict | None, fold: b
     b = bands.y
     cols = stage_columns(st, seg, fold)
     inv = cols[:2]
-    x = EDGE
-    for c in cols:
-        c.x0 = x
-        x += c.xs()["X"] + COL_GAP
-    W_cols = x - COL_GAP + EDGE
     if seg:
-        head = kit.rules["Sal_e"] + 0.16 + kit.rules["Cnt_d"]
-        plan = ladder_plan(kit, seg, ladder_room(kit, cols))
+        plan, W, hx, lines = ladder_layout(kit, seg, cols)
         if plan.gaps() != tuple(bands.res_gaps):
             raise InputError("layout", f"bands leave {bands.res_gaps} between ladder rows, the string needs {plan.gaps()}",
-                             "Bands(res_gaps=ladder_plan(kit, seg).gaps())")
-        hx = head + 0.18 + 0.2  # pSD/EXTBlock 0.2 from the tile edge: 0.4 between tiles
-        W = max(W_cols, 2 * hx + plan.span)
-        hx = math.floor((W - plan.span) / 2 / 0.005 + 1e-6) * 0.005  # on the grid: heads 0.2 from SalBlock
+                             "Bands(res_gaps=ladder_layout(...)[0].gaps())")
     else:
-        W = W_cols
-    W = math.ceil(W / 0.01 - 1e-6) * 0.01
+        W = math.ceil(place_columns(cols) / 0.01 - 1e-6) * 0.01
     for c in cols:
         t.column(c)
     q = inv[0].xs()
@@ -612,10 +636,8 @@ def stage_tile(kit, name: str, bands: Bands, st: dict, seg: dict | None, fold: b
     labels = []
     if seg:
         bufs = cols[2:]
-        xs = {"a": round((cx1 + x_o) / 2, 3), "b": round((x_o + bufs[1].x0 + bufs[1].xs()["cx"]) / 2, 3)}
-        for i, nn in ((1, "n1"), (2, "n2"), (3, "n3")):
-            xs[nn] = bufs[i].x0 + bufs[i].xs()["cx"]
-        ys = t.ladder(hx, plan, seg["rw"], xs)
+        xs = node_risers(cols)
+        ys = t.ladder(hx, plan, seg["rw"], xs, lines)
         t.riser(xs["a"], ys["a"], b["T1"])
         t.track_via(xs["a"], b["T1"])
         t.riser(xs["b"], ys["b"], b["T2"])
