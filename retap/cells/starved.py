@@ -34,10 +34,13 @@ DEFAULT_SIZES = {
     # current, so the NMOS starvers set both tap edges (each tap edge is one pull-down and one
     # pull-up). With the two sides balanced, halving any one starver moved its edge by only
     # 0.29-0.31 tap, inside the 0.3 tap DNL limit the planted fault must fail; now MNS1/MNS2
-    # halved move it by 0.54/0.41 tap (4-tap line, tt lock point; MPS1/MPS2 0.21).
+    # halved move it by 0.54/0.41 tap (4-tap line, tt lock point; MPS1/MPS2 0.20).
+    # Bias devices 1.0 um, not 0.5 (same ratios, the bias branch's static current ~doubles): at
+    # 0.5/0.13 one mismatch draw in 16 (tt seed 7 with a halved starver) left ngspice without an
+    # operating point at vbp ("timestep too small"); at 1.0 it converges.
     "sg13g2": {"wn": 1.2, "ln": 0.13, "wp": 2.4, "lp": 0.13,
                "wns": 4.0, "lns": 0.13, "wps": 8.0, "lps": 0.13,
-               "wnb": 0.5, "lnb": 0.13, "wpb": 0.5, "lpb": 0.13},
+               "wnb": 1.0, "lnb": 0.13, "wpb": 1.0, "lpb": 0.13},
 }
 
 

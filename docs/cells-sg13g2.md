@@ -7,23 +7,27 @@ Sizes: the defaults in `retap/cells/{starved,diff,regulated}.py` (see the diff c
 they are unchanged there, and the starved cell's sizes comment for its issue-3 re-sizing).
 
 Findings:
-- Starved: every figure inside the table (DNL 0.042 tap over 8 seeds). Seed-to-seed the whole
+- Starved: every figure inside the table (DNL 0.043 tap over 8 seeds). Seed-to-seed the whole
   line's delay moves by a few % (the bias branch's mismatch shifts every starver at once);
   the loop re-locks that, and the DNL is taken against each seed's own mean.
 - Starved re-sizing (issue 3): with starvers of L 0.3 um the fastest stage at ss/1.08 V/125 C
   was 168.6 ps, slower than 0.75 T/32 = 146.5 ps, so a 0.75 T period step could not relock,
   and with pull-up and pull-down currents balanced any one starver halved moved its edge by only
-  0.27-0.31 tap. Now: starvers and bias mirror at L 0.13 um, bias PMOS 0.5 um so the pull-ups
-  carry twice the pull-downs' current and the NMOS starvers set both tap edges. Fastest stage
-  137.3 ps at ss/low/125C (142.4 ps at ss/low/-40C, the slowest of all 45 corners; 4-tap sweep,
-  `python -m retap.cells.starved_sizing sg13g2 --full`), 195.3 ps covered at all 45 corners with
-  >= 0.31 headroom. The old sizes and the alternatives tried are in that comment. Layout
+  0.27-0.31 tap. Now: starvers and bias mirror at L 0.13 um, bias NMOS and PMOS 1.0 um so the
+  pull-ups carry twice the pull-downs' current and the NMOS starvers set both tap edges. Fastest
+  stage 136.9 ps at ss/low/125C (142.0 ps at ss/low/-40C, the slowest of the corners; 4-tap sweep,
+  `python -m retap.cells.starved_sizing sg13g2 --full`), 195.3 ps covered with >= 0.31 headroom
+  at 44 of the 45 corners; at fs/low/-40C the runner rejected the deck: at vctrl 0.648 V ngspice
+  warned "singular matrix" (node n.xline.xi3.xr2.nr1#i2, the rppd model) in the operating point,
+  recovered by gmin stepping and measured every tap (170 ps a stage), but the runner counts that
+  warning as fatal (open; bias 0.5 um did not trip it). The old sizes and the alternatives tried are in that comment. Layout
   with these sizes signed off (DRC 0, LVS match): line32 7,090 um2, core 18,664 um2 (its logic
   rows now 95 um long: the narrower line leaves the vctrl island under the plate only so).
 - Planted fault (starving device of stage 10 halved, typical, 8 seeds, both edges): MNS2 (the
-  NMOS starver of the second inverter, falling tap edge) gives 0.386 tap, caught with margin
-  (the same device as on SKY130, 0.358 there); MNS1 moves its (rising) edge further still
-  (0.54 tap on the 4-tap line), MPS1/MPS2 by 0.21 tap: the pull-ups no longer set the edge.
+  NMOS starver of the second inverter, falling tap edge) gives 0.399 tap, caught with margin
+  (the same device as on SKY130, 0.358 there); MNS1 0.510 (rising edge), MPS1 0.195 and MPS2
+  0.197: the pull-ups no longer set the edge. With a 0.5 um bias PMOS/NMOS pair ngspice found no
+  operating point for one of 16 seed-and-fault draws, hence 1.0 um.
 - Diff: covers 195.3 ps with 0.42 headroom, but its tap DNL fails: 1.01 tap rms (20 seeds; the
   other 20 were lost to one seed's "timestep too small", decks now hold 5 seeds). Waveforms of
   seed 1: the differential zero crossings are even (~220 ps apart, +-10 %), but the
@@ -81,23 +85,23 @@ Interpolator sizes (um): rw 0.5, rl 8, rls None, rl0 0, wbn 0.3, wbp 0.6, lb 0.1
 
 ### starved
 
-Sizes (um): wn 1.2, ln 0.13, wp 2.4, lp 0.13, wns 4, lns 0.13, wps 8, lps 0.13, wnb 0.5, lnb 0.13, wpb 0.5, lpb 0.13
+Sizes (um): wn 1.2, ln 0.13, wp 2.4, lp 0.13, wns 4, lns 0.13, wps 8, lps 0.13, wnb 1, lnb 0.13, wpb 1, lpb 0.13
 
 | figure | value (corner) |
 |---|---|
 | corners characterised | 3 (195.3 ps covered at all: True) |
-| lock-point vctrl | 0.558 .. 0.649 V |
-| Kvcdl of the 32-tap line | 19.4 .. 57.6 ns/V (max at ff_high_-40C) |
-| worst headroom (fraction of vdd, >= 0.10) | 0.399 (ss_low_125C) |
-| worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.466 mA (ff_high_-40C) |
-| supply sensitivity, worst (per stage) | -0.277 ps/mV (ss_low_125C) |
-| tap DNL tt_nom_27C (8 seeds, worst tap rms, both edges; <= 0.3) | 0.042 tap (tap 11, fall edge; rise 0.0372, fall 0.0417); vctrl 0.60195 V on the mismatch models |
-| sub-taps within a tap at typical (target 4 x 48.8 ps) | 37.9 / 51.8 / 62.0 / 43.6 ps |
-| loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 8.34 nA, 110x (acquisition pump 110x Icp from start-up) |
-| loop: filter | 12.00 pF (2 x 63.25 um cap_cmim), Jpp 1.00 ps, lock 10.0 us |
+| lock-point vctrl | 0.558 .. 0.643 V |
+| Kvcdl of the 32-tap line | 19.8 .. 57.8 ns/V (max at ff_high_-40C) |
+| worst headroom (fraction of vdd, >= 0.10) | 0.405 (ss_low_125C) |
+| worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.476 mA (ff_high_-40C) |
+| supply sensitivity, worst (per stage) | -0.276 ps/mV (ss_low_125C) |
+| tap DNL tt_nom_27C (8 seeds, worst tap rms, both edges; <= 0.3) | 0.043 tap (tap 11, fall edge; rise 0.0389, fall 0.0435); vctrl 0.59692 V on the mismatch models |
+| sub-taps within a tap at typical (target 4 x 48.8 ps) | 46.7 / 50.6 / 49.6 / 48.4 ps |
+| loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 8.3 nA, 111x (acquisition pump 111x Icp from start-up) |
+| loop: filter | 12.00 pF (2 x 63.25 um cap_cmim), Jpp 1.00 ps, lock 9.9 us |
 | core area estimate (<= 0.02 mm2) | 0.0183 mm2 = line 7090 um2 (generator box) + the rest of the drawn core 11180 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
 
-Reproduce: `python -m retap characterize --kit sg13g2 --cell starved --corners short --seeds 8` (wall 503.7 s here, `RETAP_WORKERS=3`).
+Reproduce: `python -m retap characterize --kit sg13g2 --cell starved --corners short --seeds 8` (wall 559.2 s here, `RETAP_WORKERS=3`).
 
 ### diff
 
