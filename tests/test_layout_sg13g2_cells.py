@@ -155,7 +155,8 @@ def test_lvs_catches_planted_faults(runs, fault):
 @pytest.mark.parametrize("name", ["diff_bias", "diff_tap", "diff_split", "reg_bias", "interp_segment",
                                   "diff_stage_line32", "reg_stage_line32"])
 def test_block_signs_off(name, tmp_path):
-    """The whole form: every other block and both 32-tap lines (about 1-2 min each)."""
+    """The whole form: every other block (1-2 min each) and both 32-tap lines (kpex: 14 and
+    31 min)."""
     _tools()
     c, lay = sg13g2_cells.blocks(KIT)[name]
     r = flow.signoff(KIT, c, layout=lay, outdir=tmp_path, pex=flow.PEX_ENGINE.get(name, "auto"),
@@ -163,5 +164,5 @@ def test_block_signs_off(name, tmp_path):
     saved = json.loads((tmp_path / "signoff.json").read_text())
     assert saved["passed"] and r["drc_errors"] == 0 and r["lvs_match"]
     assert r["pex_r_count"] > 0 and r["pex_c_count"] > 0 and r["guard_ring"]
-    if name.endswith("line32"):
-        assert "kpex" in r["pex_engine"]  # the fallback says why it was taken
+    # kpex (measured 14 and 31 min on the lines), or the estimate saying why it was taken
+    assert r["pex_engine"].startswith("klayout-pex") or "ran past" in r["pex_engine"]

@@ -129,10 +129,8 @@ def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True, full_d
 # Any other block whose kpex runs past KPEX_TIMEOUT_S falls back as well, and says so.
 PEX_WHY = {"wire_rc_core": "kpex 2.5D took 26 min on the sequencer alone and was stopped after 63 min on the core",
            "wire_rc_filter": "kpex 2.5D ran past 19 min on the filter's Vmim arrays and was stopped"}
-PEX_WHY["wire_rc_line"] = ("kpex 2.5D ran past 30 min on the 902-device diff line and was stopped; "
-                            "the 571-device regulated line is of the same size")
-PEX_ENGINE = {"core": "wire_rc_core", "filter": "wire_rc_filter",
-              "diff_stage_line32": "wire_rc_line", "reg_stage_line32": "wire_rc_line"}
+# The diff and regulated 32-tap lines do finish (measured 1881 s and 836 s, two runs side by side).
+PEX_ENGINE = {"core": "wire_rc_core", "filter": "wire_rc_filter"}
 KPEX_TIMEOUT_S = 2400.0
 
 # row length (um) per loop block alone: about square blocks
