@@ -111,6 +111,9 @@ faults; what is not done yet is listed in `retap/spec/known_gaps.csv` with its i
   and loses 0.6 T and 2.2 T at the short corners on both kits, after the delay sweep's slow end was
   refined to 2 T/32 and the SG13G2 starvers re-sized (fastest stage at ss/low/125 °C 137 ps). With
   the fine pump alone a step takes up to ~0.5 ms to relock (SKY130 ss, 0.75 T); no row limits that.
+  Open for the 45-corner study: the SKY130 line's fastest stage is 157.4 ps at ss/low/-40 °C and
+  149.1 ps at ss/low/27 °C (4-tap sweep, `python -m retap.cells.starved_sizing sky130 --full`),
+  slower than 0.75 T/32 = 146.5 ps, so a 0.75 T step cannot relock there (SG13G2: 142.0 ps worst).
 - **Transistor-level loop** (issue 6): with the detector comparing tap 0 with tap 32 through matched
   buffers (commit 8d13f96) the SKY130 core at tt sat at 194.9 ps a tap and -12 ps phase error in an
   82-cycle run at a 0.5 pF test filter (its dither is ~55 ps p-p); a run at the real 16 pF filter
