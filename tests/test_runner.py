@@ -162,3 +162,13 @@ def test_result_cache_one_run_for_simultaneous_requests(tmp_path, monkeypatch):
     done, failed = runner.run_jobs(jobs, title="cache", quiet=True, max_workers=4)
     assert not failed and sorted(r.cached for r in done.values()) == [False, True, True, True]
     assert len({tuple(r["dvgs"]) for r in done.values()}) == 1
+
+
+def test_singular_matrix_is_fatal_unless_stepping_recovers():
+    recovered = "Warning: singular matrix:  check node n.x1.nr1#i2\n\nNote: Starting dynamic gmin stepping\n" \
+                "Note: Dynamic gmin stepping completed\ntr_out = 1e-9\n"
+    assert runner.fatal_line(recovered) is None
+    stuck = "Warning: singular matrix:  check node n.x1.nr1#i2\n\nNote: Starting dynamic gmin stepping\n" \
+            "Warning: Dynamic gmin stepping failed\nError: Transient op failed, timestep too small\n"
+    assert "singular matrix" in runner.fatal_line(stuck)
+    assert "Timestep too small" in runner.fatal_line("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")

@@ -52,6 +52,27 @@ _ANALYSIS = re.compile(rf"Total analysis time \(seconds\)\s*=\s*({_NUM})")
 _FATAL = re.compile(r"(timestep too small|singular matrix|unable to find definition of model|"
                     r"could not find a valid modelname|no such file|error on line|"
                     r"operating point could not be simulated|iteration limit reached|unknown subckt|fatal|aborted|can't find|cannot open)", re.I)
+_RECOVERED = re.compile(r"(gmin|source) stepping completed", re.I)
+
+
+def fatal_line(out: str) -> str | None:
+    """The first line of ngspice's output that makes the run untrustworthy, or None.
+
+    A "singular matrix" warning while ngspice looks for the operating point is not fatal when the
+    next notes say that gmin or source stepping then completed: the operating point was found
+    (SG13G2 fs/low/-40C: an rppd body node at the first Newton step, the sweep's edges all came)."""
+    lines = out.splitlines()
+    for i, ln in enumerate(lines):
+        if not _FATAL.search(ln):
+            continue
+        if "singular matrix" in ln.lower():
+            after = lines[i + 1:i + 6]
+            if any(_RECOVERED.search(a) for a in after) and not any(_FATAL.search(a) for a in after):
+                continue
+        return ln.strip()
+    return None
+
+
 # Control commands whose output is a file some caller may read: such a deck is never served from cache.
 _WRITES = re.compile(r"^\s*(write|wrdata|wrs2p|wrnodev|hardcopy|gnuplot|print\s.*>|echo\s.*>|shell)\b", re.I | re.M)
 _ABS_PATH = re.compile(r"""(?<![\w.])(/[^\s"'(){}]+)""")
@@ -244,7 +265,7 @@ def run(kit: Kit, template: str, context: dict, corner: Corner, *, name: str, mi
     out = stdout + "\n" + stderr
     (folder / "ngspice.log").write_text(out)
     values, points = parse_output(out)
-    fatal = next((ln.strip() for ln in out.splitlines() if _FATAL.search(ln)), None)
+    fatal = fatal_line(out)
     if fatal or (rc != 0 and not values):
         raise SimulationError(name, corner.name, fatal or f"ngspice exit status {rc}: "
                               + (out.strip().splitlines() or ["no output"])[-1])
