@@ -99,8 +99,9 @@ sequencer alone, and was stopped after 63 min on the core.
 The diff and regulated cells' blocks, the interpolator segment and both cells' 32-tap lines (with
 dummies and a guard ring) are drawn on SG13G2 by the row-pair placer (`retap/layout/sg13g2_cells.py`:
 rppd lie in the N rows, the regulated stages' vreg-bodied pMOS get pairs of their own) and sign off
-with the rest; `make signoff KIT=sg13g2` (18 blocks, all passed, 58 min on this machine, 41 min of
-it kpex on the starved line and the sequencer) ends with a table of each block's step times.
+with the rest, extracted by kpex (diff line 33 min, regulated line 14 min). `make signoff KIT=sg13g2`
+(18 blocks) ends with a table of each block's step times; all passed in 58 min while the two lines
+still took the estimate, so about 1 h 45 min with their kpex runs.
 
 ## Status (what is known to be missing)
 
