@@ -28,27 +28,25 @@ T_REF_S = 1 / 160e6
 
 # Drawn whole cores with the starved line and the default 8000 um2 filter (README; layouts of
 # issues 4 and 5: retap/layout/core.py, retap/layout/sg13g2_core.py).
-DRAWN_CORE_UM2 = {"sky130": 17319.0, "sg13g2": 18270.0}
+DRAWN_CORE_UM2 = {"sky130": 19787.0, "sg13g2": 18664.0}  # signed off 2026-12-16 (make signoff)
 
 
 def line_area_um2(kit, cell_name: str) -> tuple[float, str]:
-    """The 32-tap line's box from the layout generator where it draws that cell (not signed off
-    here). SG13G2 draws only the starved line: the others take its box times the SKY130 drawn
-    ratio (a device-footprint sum was tried and put the diff line at 0.84 x the starved one
-    against 1.50 x drawn: wells, converters and routing dominate, not gate area)."""
+    """The 32-tap line's box from the layout generator that draws that cell (signed off by
+    ``make signoff``; not re-checked here): SKY130's folded line, SG13G2's tiled starved line
+    and its row-pair diff/regulated lines."""
     from retap.layout.linefold import fold_line
 
     mod = importlib.import_module(f"retap.cells.{cell_name}")
-    starved = importlib.import_module("retap.cells.starved")
     if kit.name == "sky130":
         return fold_line(kit, line.line(kit, mod)).area_um2, "generator box"
-    from retap.layout import sg13g2_line
-    ref = sg13g2_line.draw(kit, line.line(kit, starved)).area_um2
     if cell_name == "starved":
-        return ref, "generator box"
-    sky = get_kit("sky130")
-    k = fold_line(sky, line.line(sky, mod)).area_um2 / fold_line(sky, line.line(sky, starved)).area_um2
-    return ref * k, f"starved line box x {k:.2f}, the SKY130 drawn ratio; not drawn on sg13g2"
+        from retap.layout import sg13g2_line
+        return sg13g2_line.draw(kit, line.line(kit, mod)).area_um2, "generator box"
+    from retap.layout import sg13g2_cells
+    dw = sg13g2_cells.draw_line(kit, line.line(kit, mod), family=cell_name)
+    x0, y0, x1, y1 = dw.bbox()
+    return (x1 - x0) * (y1 - y0), "generator box (row pairs)"
 
 
 def rest_of_core_um2(kit) -> float:

@@ -1,13 +1,19 @@
 # SKY130 delay cells at schematic level
 
-Models: `libs.tech/combined/sky130.lib.spice` sections tt/ss/ff (mismatch: `*_mm`). Corners run:
-typical (tt, 1.8 V, 27 C) and the two extremes (ss, 1.62 V, 125 C; ff, 1.98 V, -40 C), 40
-Monte Carlo seeds at typical. Sizes: the defaults in `retap/cells/{starved,diff,regulated}.py`,
+Models: `libs.tech/combined/sky130.lib.spice` sections tt/ss/ff/sf/fs (mismatch: `*_mm`). Corners
+run: starved and diff at all 45 corners (tt/ss/ff/sf/fs x 1.62/1.8/1.98 V x -40/27/125 C, this
+session's code, uneven interpolator string); regulated at typical (tt, 1.8 V, 27 C) and the two
+extremes (ss, 1.62 V, 125 C; ff, 1.98 V, -40 C) only, and before the uneven string became the
+default (its sub-taps below are the old equal string's). 40 Monte Carlo seeds at typical. Sizes: the defaults in `retap/cells/{starved,diff,regulated}.py`,
 unchanged by this study: no cell missed 195.3 ps or the 10 % headroom at these corners, and
 every line stays inside its 1.38 mA; the diff cell's DNL failure is not a sizing matter (below).
 
 Findings:
-- Diff: covers 195.3 ps with 0.36 headroom and 0.86 mA at ff, but its tap DNL fails: 2.18 tap
+- Starved, 45 corners: 195.3 ps covered everywhere with >= 0.35 of the control range left
+  (ss/low/-40 C), line current <= 0.67 mA (ff/high/125 C), sub-taps <= 0.26 sub (fs/low/-40 C),
+  tap DNL 0.031 tap (39 of 40 seeds; one seed's deck lost an edge).
+- Diff, 45 corners: covers 195.3 ps with >= 0.15 headroom (sf/low/-40 C) and <= 1.05 mA
+  (ff/high/125 C), but its tap DNL fails: 2.18 tap
   rms over 40 seeds. As on SG13G2 (waveforms in docs/cells-sg13g2.md), the differential
   crossings are even but the diff-to-single-ended tap converter lags them by over a nanosecond,
   by an amount that mismatch scatters from tap to tap. The converter needs another circuit.
@@ -61,7 +67,7 @@ residual); SG13G2 starved PASS (7 rows), diff FAIL (tap_dnl_rms 1.008; bin_width
 
 ## Figures (worst over the corners run, with the corner)
 
-Interpolator sizes (um): rw 0.35, rl 5, rls None, rl0 0, wbn 0.42, wbp 0.84, lb 0.15, wdn 0, wdp 1, ld 0.15, wdsn 0.75, wdsp 1.5, lds 0.3
+Interpolator sizes (um): rw 0.35, rl 5, rls (1.92, 2.22, 4.64, 11.22), rl0 0, wbn 0.42, wbp 0.84, lb 0.15, wdn 0, wdp 1, ld 0.15, wdsn 0.75, wdsp 1.5, lds 0.3
 (R = 4643 ohm each).
 
 ### starved
@@ -70,19 +76,19 @@ Sizes (um): wn 1, ln 0.15, wp 2, lp 0.15, wns 3, lns 0.3, wps 6, lps 0.3, wnb 0.
 
 | figure | value (corner) |
 |---|---|
-| corners characterised | 3 (195.3 ps covered at all: True) |
-| lock-point vctrl | 0.908 .. 0.986 V |
-| Kvcdl of the 32-tap line | 13.5 .. 46.6 ns/V (max at ff_high_-40C) |
-| worst headroom (fraction of vdd, >= 0.10) | 0.392 (ss_low_125C) |
-| worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.449 mA (ff_high_-40C) |
-| supply sensitivity, worst (per stage) | -0.133 ps/mV (ss_low_125C) |
-| tap DNL tt_nom_27C (39 seeds, worst tap rms, both edges; <= 0.3) | 0.031 tap (tap 0, rise edge; rise 0.0314, fall 0.021); vctrl 0.91295 V on the mismatch models |
-| sub-taps within a tap at typical (target 4 x 48.8 ps) | 101.9 / 51.2 / 27.8 / 14.3 ps |
-| loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 13.7 nA, 125x (acquisition pump 125x Icp from start-up) |
+| corners characterised | 45 (195.3 ps covered at all: True) |
+| lock-point vctrl | 0.851 .. 1.049 V |
+| Kvcdl of the 32-tap line | 10.6 .. 45.7 ns/V (max at ff_high_-40C) |
+| worst headroom (fraction of vdd, >= 0.10) | 0.352 (ss_low_-40C) |
+| worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.670 mA (ff_high_125C) |
+| supply sensitivity, worst (per stage) | -0.346 ps/mV (ss_low_-40C) |
+| tap DNL tt_nom_27C (39 seeds, worst tap rms, both edges; <= 0.3) | 0.031 tap (tap 0, rise edge; rise 0.031, fall 0.021); vctrl 0.91494 V on the mismatch models |
+| sub-taps within a tap at typical (target 4 x 48.8 ps) | 51.9 / 50.9 / 44.2 / 48.3 ps |
+| loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 14 nA, 129x (acquisition pump 129x Icp from start-up) |
 | loop: filter | 16.01 pF (9 x 29.82 um sky130_fd_pr__cap_mim_m3_1), Jpp 1.00 ps, lock 10.0 us |
-| core area estimate (<= 0.02 mm2) | 0.0173 mm2 = line 7686 um2 (generator box) + the rest of the drawn core 9633 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
+| core area estimate (<= 0.02 mm2) | 0.0198 mm2 = line 7797 um2 (generator box) + the rest of the drawn core 11990 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
 
-Reproduce: `python -m retap characterize --kit sky130 --cell starved --corners short --seeds 40` (wall 1622.9 s here).
+Reproduce: `python -m retap characterize --kit sky130 --cell starved --corners full --seeds 40` (wall 5220.3 s here).
 
 ### diff
 
@@ -90,19 +96,19 @@ Sizes (um): w_pair 0.6, l_pair 0.15, w_tail 0.6, l_tail 0.5, w_load 0.6, l_load 
 
 | figure | value (corner) |
 |---|---|
-| corners characterised | 3 (195.3 ps covered at all: True) |
-| lock-point vctrl | 0.607 .. 0.752 V |
+| corners characterised | 45 (195.3 ps covered at all: True) |
+| lock-point vctrl | 0.246 .. 1.116 V |
 | Kvcdl of the 32-tap line | 25.3 .. 36.4 ns/V (max at ff_high_-40C) |
-| worst headroom (fraction of vdd, >= 0.10) | 0.359 (tt_nom_27C) |
-| worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.862 mA (ff_high_-40C) |
-| supply sensitivity, worst (per stage) | -1.142 ps/mV (ff_high_-40C) |
-| tap DNL tt_nom_27C (40 seeds, worst tap rms, both edges; <= 0.3) | 2.175 tap (tap 12, rise edge; rise 2.1753, fall 1.0229); vctrl 0.6271 V on the mismatch models |
-| sub-taps within a tap at typical (target 4 x 48.8 ps) | 69.9 / 59.5 / 42.8 / 23.2 ps |
-| loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 17.6 nA, 69x (acquisition pump 69x Icp from start-up) |
-| loop: filter | 16.01 pF (9 x 29.82 um sky130_fd_pr__cap_mim_m3_1), Jpp 1.00 ps, lock 9.9 us |
-| core area estimate (<= 0.02 mm2) | 0.0211 mm2 = line 11497 um2 (generator box) + the rest of the drawn core 9633 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
+| worst headroom (fraction of vdd, >= 0.10) | 0.152 (sf_low_-40C) |
+| worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 1.048 mA (ff_high_125C) |
+| supply sensitivity, worst (per stage) | -1.143 ps/mV (ff_high_-40C) |
+| tap DNL tt_nom_27C (40 seeds, worst tap rms, both edges; <= 0.3) | 2.175 tap (tap 12, rise edge; rise 2.1755, fall 1.022); vctrl 0.62729 V on the mismatch models |
+| sub-taps within a tap at typical (target 4 x 48.8 ps) | 36.7 / 36.4 / 51.8 / 70.5 ps |
+| loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 17.6 nA, 102x (acquisition pump 102x Icp from start-up) |
+| loop: filter | 16.01 pF (9 x 29.82 um sky130_fd_pr__cap_mim_m3_1), Jpp 1.00 ps, lock 10.0 us |
+| core area estimate (<= 0.02 mm2) | 0.0232 mm2 = line 11245 um2 (generator box) + the rest of the drawn core 11990 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
 
-Reproduce: `python -m retap characterize --kit sky130 --cell diff --corners short --seeds 40` (wall 1444.8 s here).
+Reproduce: `python -m retap characterize --kit sky130 --cell diff --corners full --seeds 40` (wall 6707.7 s here).
 
 ### regulated
 
@@ -120,16 +126,20 @@ Sizes (um): w_n 0.42, w_p 0.84, l_inv 0.15, w_f 40, l_f 0.5, w_fb 0.42, l_fb 4, 
 | sub-taps within a tap at typical (target 4 x 48.8 ps) | 109.1 / 46.2 / 26.5 / 13.1 ps |
 | loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 38.4 nA, 65x (acquisition pump 65x Icp from start-up) |
 | loop: filter | 16.01 pF (9 x 29.82 um sky130_fd_pr__cap_mim_m3_1), Jpp 1.00 ps, lock 10.0 us |
-| core area estimate (<= 0.02 mm2) | 0.0268 mm2 = line 17200 um2 (generator box) + the rest of the drawn core 9633 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
+| core area estimate (<= 0.02 mm2) | 0.0286 mm2 = line 16656 um2 (generator box) + the rest of the drawn core 11990 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
 
 Reproduce: `python -m retap characterize --kit sky130 --cell regulated --corners short --seeds 40` (wall 1171.9 s here).
 
 ## Not done (and why)
 
-- The 45-corner runs (`--corners full --seeds 40`) of this session's code: at the machine's
-  load a 32-tap corner costs 4-8 min of ngspice (a 45-corner run of one cell about 2-3 h on two
-  workers), so within the session only typical and the two extremes ran for every cell. SKY130
-  starved ran at 45 corners x 40 seeds in an earlier session (results not committed).
+- The regulated cell's 45-corner run: its sweep runs the whole 32-tap line (the regulator carries
+  the line current), about 4-5 min of ngspice a corner under load; starved (5220 s) and diff
+  (6708 s) took the session's simulation budget.
+- The starved line's fastest stage at ss/low/-40 C and ss/low/27 C is 157.4 / 149.1 ps (slower
+  than 0.75 T/32 = 146.5 ps), so a 0.75 T period step cannot relock there (README).
+- The Monte Carlo lock point sits off 195.3 ps (mean tap 212 ps starved, 179 ps diff, on the
+  mismatch models after the one Newton step); the DNL is relative to the mean tap, so it moves
+  by that ratio at most, but the re-lock step needs a second iteration.
 - Monte Carlo at typical only (the table's tap_dnl_rms row is read at tt; `mc_corners=` adds
   others).
 - Lock precision: the open-loop lock is two Newton steps; `bin_width` rows can sit a few
