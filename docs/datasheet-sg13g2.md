@@ -18,26 +18,26 @@ Typical: the kit's typical corner. Worst: the corner with the least margin (a fa
 | row | unit | brief | our limit | typical | worst corner | margin | verdict | source |
 |---|---|---|---|---|---|---|---|---|
 | ref_frequency | MHz | 160 MHz | == 160 | - | 160 | 0 | PASS | run |
-| tap_delay | ps | 195.3 ps | 194.99..195.61 | 195.3 (tt_nom_27C) | 195.3 (ss_low_125C) | 0.2978 | PASS | schematic |
-| bin_width | ps | 48.8 ps | 48.74..48.9 | 48.8 (tt_nom_27C) | 48.8 (tt_nom_27C) | 0.059 | PASS | schematic |
+| tap_delay | ps | 195.3 ps | 194.99..195.61 | 195.3 (tt_nom_27C) | 195.3 (ff_high_-40C) | 0.2884 | PASS | schematic |
+| bin_width | ps | 48.8 ps | 48.74..48.9 | 48.83 (tt_nom_27C) | 48.83 (ff_high_-40C) | 0.068 | PASS | schematic |
 | supply_range | V | 1.8 V +-10% (sky130) / 1.2 V +-10% (sg13g2) | covers 1.08..1.32 | - | 1.08..1.32 (run) | - | PASS | run |
-| static_phase_error | ps | <= 10 ps | <= 10 | 0.02429 (tt_nom_27C) | 0.1122 (ff_high_-40C) | 9.888 | PASS | behavioural |
-| tracking_jitter_pp | ps | <= 2 ps | <= 2 | 0.1283 (tt_nom_27C) | 0.3035 (ff_high_-40C) | 1.697 | PASS | behavioural |
-| lock_time | us | <= 20 us | <= 20 | 7.869 (tt_nom_27C) | 10.31 (ff_high_-40C) | 9.694 | PASS | behavioural |
-| tap_dnl_rms | tap | <= 0.3 tap rms over 40 MC runs | <= 0.3 | 0.0285 (tt_nom_27C (8 seeds)) | 0.0285 (tt_nom_27C (8 seeds)) | 0.2715 | PASS | schematic MC |
-| current | mA | <= 1.5 mA | <= 1.5 | 0.4592 (tt_nom_27C) | 0.5579 (ff_high_-40C) | 0.9421 | PASS | schematic |
-| core_area | mm2 | <= 0.02 mm2 | <= 0.02 | - | 0.01827 (layout) | 0.00173 | PASS | layout |
-| tap_delay_headroom | fraction | covers 195.3 ps per tap at every corner | >= 0.1 | 0.4648 (tt_nom_27C) | 0.3285 (ss_low_125C) | 0.2285 | PASS | schematic |
-| period_step_relock | bool | lock regained for period steps inside 2/3 T..2 T; reported lost outside | == true | true (tt_nom_27C) | false (ff_high_-40C) | - | FAIL | behavioural |
+| static_phase_error | ps | <= 10 ps | <= 10 | 0.1053 (tt_nom_27C) | 0.1053 (tt_nom_27C) | 9.895 | PASS | behavioural |
+| tracking_jitter_pp | ps | <= 2 ps | <= 2 | 0.2573 (tt_nom_27C) | 0.2573 (tt_nom_27C) | 1.743 | PASS | behavioural |
+| lock_time | us | <= 20 us | <= 20 | 8.044 (tt_nom_27C) | 10.11 (ff_high_-40C) | 9.887 | PASS | behavioural |
+| tap_dnl_rms | tap | <= 0.3 tap rms over 40 MC runs | <= 0.3 | 0.0435 (tt_nom_27C (8 seeds)) | 0.0435 (tt_nom_27C (8 seeds)) | 0.2565 | PASS | schematic MC |
+| current | mA | <= 1.5 mA | <= 1.5 | 0.4591 (tt_nom_27C) | 0.5721 (ff_high_-40C) | 0.9279 | PASS | schematic |
+| core_area | mm2 | <= 0.02 mm2 | <= 0.02 | - | 0.01866 (layout) | 0.001336 | PASS | layout |
+| tap_delay_headroom | fraction | covers 195.3 ps per tap at every corner | >= 0.1 | 0.4922 (tt_nom_27C) | 0.4049 (ss_low_125C) | 0.3049 | PASS | schematic |
+| period_step_relock | bool | lock regained for period steps inside 2/3 T..2 T; reported lost outside | == true | true (tt_nom_27C) | true (tt_nom_27C) | - | PASS | behavioural |
 | drc_errors | count | every generated GDS clean in DRC before simulation | == 0 | - | 0 (layout) | 0 | PASS | layout |
 | lvs_match | bool | every generated GDS clean in LVS before simulation | == true | - | true (layout) | - | PASS | layout |
 
-Overall: not every row passes (see the verdict column).
+Overall: every row passes.
 
 ## Area and current
 
-- Core area: typical -, worst 0.01827 (layout) mm²; limit <= 0.02 mm²
-- Supply current: typical 0.4592 (tt_nom_27C), worst 0.5579 (ff_high_-40C) mA; limit <= 1.5 mA (line 0.3434 mA + detector, sequencer and pump 0.07494 mA; line 0.3749 mA + detector, sequencer and pump 0.08429 mA; line 0.4622 mA + detector, sequencer and pump 0.09574 mA)
+- Core area: typical -, worst 0.01866 (layout) mm²; limit <= 0.02 mm²
+- Supply current: typical 0.4591 (tt_nom_27C), worst 0.5721 (ff_high_-40C) mA; limit <= 1.5 mA (line 0.3268 mA + detector, sequencer and pump 0.07494 mA; line 0.3748 mA + detector, sequencer and pump 0.08429 mA; line 0.4764 mA + detector, sequencer and pump 0.09574 mA)
 
 ## Pinout
 

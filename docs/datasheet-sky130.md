@@ -18,26 +18,26 @@ Typical: the kit's typical corner. Worst: the corner with the least margin (a fa
 | row | unit | brief | our limit | typical | worst corner | margin | verdict | source |
 |---|---|---|---|---|---|---|---|---|
 | ref_frequency | MHz | 160 MHz | == 160 | - | 160 | 0 | PASS | run |
-| tap_delay | ps | 195.3 ps | 194.99..195.61 | 195.3 (tt_nom_27C) | 195.3 (ss_low_125C) | 0.2944 | PASS | schematic |
-| bin_width | ps | 48.8 ps | 48.74..48.9 | 48.81 (tt_nom_27C) | 48.81 (ss_low_125C) | 0.067 | PASS | schematic |
+| tap_delay | ps | 195.3 ps | 194.99..195.61 | 195.3 (tt_nom_27C) | 195.3 (ff_high_-40C) | 0.2928 | PASS | schematic |
+| bin_width | ps | 48.8 ps | 48.74..48.9 | 48.82 (tt_nom_27C) | 48.83 (ff_high_-40C) | 0.071 | PASS | schematic |
 | supply_range | V | 1.8 V +-10% (sky130) / 1.2 V +-10% (sg13g2) | covers 1.62..1.98 | - | 1.62..1.98 (run) | - | PASS | run |
-| static_phase_error | ps | <= 10 ps | <= 10 | 0.01018 (tt_nom_27C) | 0.07228 (ff_high_-40C) | 9.928 | PASS | behavioural |
-| tracking_jitter_pp | ps | <= 2 ps | <= 2 | 0.1435 (tt_nom_27C) | 0.1685 (ff_high_-40C) | 1.832 | PASS | behavioural |
-| lock_time | us | <= 20 us | <= 20 | 8.063 (tt_nom_27C) | 9.95 (ff_high_-40C) | 10.05 | PASS | behavioural |
-| tap_dnl_rms | tap | <= 0.3 tap rms over 40 MC runs | <= 0.3 | 0.0401 (tt_nom_27C (8 seeds)) | 0.0401 (tt_nom_27C (8 seeds)) | 0.2599 | PASS | schematic MC |
-| current | mA | <= 1.5 mA | <= 1.5 | 0.4395 (tt_nom_27C) | 0.5316 (ff_high_-40C) | 0.9684 | PASS | schematic |
-| core_area | mm2 | <= 0.02 mm2 | <= 0.02 | - | 0.01732 (layout) | 0.002681 | PASS | layout |
-| tap_delay_headroom | fraction | covers 195.3 ps per tap at every corner | >= 0.1 | 0.4837 (tt_nom_27C) | 0.3915 (ss_low_125C) | 0.2915 | PASS | schematic |
-| period_step_relock | bool | lock regained for period steps inside 2/3 T..2 T; reported lost outside | == true | false (tt_nom_27C) | false (tt_nom_27C) | - | FAIL | behavioural |
+| static_phase_error | ps | <= 10 ps | <= 10 | 0.02897 (tt_nom_27C) | 0.03645 (ff_high_-40C) | 9.964 | PASS | behavioural |
+| tracking_jitter_pp | ps | <= 2 ps | <= 2 | 0.1473 (tt_nom_27C) | 0.1731 (ff_high_-40C) | 1.827 | PASS | behavioural |
+| lock_time | us | <= 20 us | <= 20 | 8 (tt_nom_27C) | 10.18 (ff_high_-40C) | 9.825 | PASS | behavioural |
+| tap_dnl_rms | tap | <= 0.3 tap rms over 40 MC runs | <= 0.3 | 0.0399 (tt_nom_27C (8 seeds)) | 0.0399 (tt_nom_27C (8 seeds)) | 0.2601 | PASS | schematic MC |
+| current | mA | <= 1.5 mA | <= 1.5 | 0.4417 (tt_nom_27C) | 0.5366 (ff_high_-40C) | 0.9634 | PASS | schematic |
+| core_area | mm2 | <= 0.02 mm2 | <= 0.02 | - | 0.01979 (layout) | 0.0002131 | PASS | layout |
+| tap_delay_headroom | fraction | covers 195.3 ps per tap at every corner | >= 0.1 | 0.4826 (tt_nom_27C) | 0.3885 (ss_low_125C) | 0.2885 | PASS | schematic |
+| period_step_relock | bool | lock regained for period steps inside 2/3 T..2 T; reported lost outside | == true | true (tt_nom_27C) | true (tt_nom_27C) | - | PASS | behavioural |
 | drc_errors | count | every generated GDS clean in DRC before simulation | == 0 | - | 0 (layout) | 0 | PASS | layout |
 | lvs_match | bool | every generated GDS clean in LVS before simulation | == true | - | true (layout) | - | PASS | layout |
 
-Overall: not every row passes (see the verdict column).
+Overall: every row passes.
 
 ## Area and current
 
-- Core area: typical -, worst 0.01732 (layout) mm²; limit <= 0.02 mm²
-- Supply current: typical 0.4395 (tt_nom_27C), worst 0.5316 (ff_high_-40C) mA; limit <= 1.5 mA (line 0.3283 mA + detector, sequencer and pump 0.06991 mA; line 0.3644 mA + detector, sequencer and pump 0.07511 mA; line 0.4488 mA + detector, sequencer and pump 0.08277 mA)
+- Core area: typical -, worst 0.01979 (layout) mm²; limit <= 0.02 mm²
+- Supply current: typical 0.4417 (tt_nom_27C), worst 0.5366 (ff_high_-40C) mA; limit <= 1.5 mA (line 0.3299 mA + detector, sequencer and pump 0.06991 mA; line 0.3666 mA + detector, sequencer and pump 0.07511 mA; line 0.4538 mA + detector, sequencer and pump 0.08277 mA)
 
 ## Pinout
 
