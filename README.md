@@ -93,7 +93,7 @@ C is pessimistic). SG13G2: the kit's `run_drc.py` (full rules, density only on a
 and `run_lvs.py --run_mode=deep`; extraction with klayout-pex (2.5D, RC), installed by the flow
 into `build/kpex-venv` from pyenv's Python 3.12; where it cannot be installed the flow falls back
 to a `klayout.db` wire-RC estimate (`retap/signoff/wire_rc.py`) and says so in `signoff.json`.
-The SG13G2 core (18,270 µm², within the 0.02 mm² row; `retap/layout/sg13g2_core.py`) is extracted
+The SG13G2 core (18,664 µm², within the 0.02 mm² row; `retap/layout/sg13g2_core.py`) is extracted
 (and the filter) by that estimate on purpose: kpex took 126 s on the detector, 26 min on the
 sequencer alone, and was stopped after 63 min on the core.
 The diff and regulated cells' blocks, the interpolator segment and both cells' 32-tap lines (with
@@ -123,12 +123,20 @@ faults; what is not done yet is listed in `retap/spec/known_gaps.csv` with its i
   is ~27 µs on SKY130 in the calibrated loop with the measured vctrl capacitance (the 8x acquisition
   pump is too weak there); the sequencer's `lost` flag also rises on in-range steps that slew for more
   than 32 decisions. Post-extraction benches are not done.
-- **SG13G2 extraction**: the core and filter use the wire-RC estimate (kpex did not finish in 63 min).
-- **Sub-taps**: the default equal string bunches (~100/52/26/13 ps); `interp.WEIGHTED` (same
-  topology) gives <= 0.17 sub at schematic level but is not drawn yet (docs/cells-*.md).
+- **SG13G2 extraction**: the core, filter and starved line32 use the wire-RC estimate (kpex: 63+ min
+  on the core, 19+ min on the filter); the other blocks and the diff/regulated lines use kpex.
+- **Sub-taps**: the uneven string split (`interp.WEIGHTED`) is the default and both layouts draw it:
+  worst sub DNL 0.10/0.15/0.13 (SKY130 tt/ss/ff) and 0.04/0.10/0.11 (SG13G2), 32-tap line at lock;
+  0.26 sub worst over the 45 SKY130 corners (docs/cells-sky130.md).
+- **45-corner characterisation** (issue 3): SKY130 starved and diff ran at 45 corners x 40 seeds
+  (docs/cells-sky130.md), SG13G2 starved too (35 seeds came back; docs/cells-sg13g2.md); the
+  regulated cell on both kits and the SG13G2 diff cell ran at the short corners only (a 45-corner
+  run costs 1.5-2 h of the machine each). SG13G2 starved sub-taps reach 0.37 sub at ss/low/-40 C.
 - **Delay cells**: diff fails tap DNL on both kits (its tap converter) and does not lock in the core
-  (its delay rises with vctrl); regulated fails the core area; starved is the best candidate
-  (docs/study.md, short corners, from a run before commit 8d13f96, which grew the SKY130 core to
-  19,671 µm² and the SG13G2 core to 18,513 µm²: rerun `make study-short` to refresh it and the datasheets).
-- **CI time**: 22 min on this 8-core machine (clean clone, `.ci/run`); not yet inside 60 min on two cores (the line
-  characterisations and the diff/regulated lock tests dominate).
+  (its delay rises with vctrl); regulated fails the core area; starved is the candidate
+  (docs/study.md, `make study-short`).
+- **CI time**: a clean clone ran `.ci/run` under `taskset -c 0,1` (two cores, the machine otherwise
+  busy) in 47 min 56 s: 320 passed, the gate PASS on both kits with no known gap, every planted
+  fault caught (5575 s user CPU). The ngspice result cache (`build/cache/ngspice`, off with
+  `RETAP_SIM_CACHE=0`) serves decks that several tests run word for word (8 hits, 900 s saved).
+  Not yet in CI: benches on the extracted netlists of the whole core (issue 6).
