@@ -2,7 +2,6 @@
 eight fixed Monte Carlo seeds at typical; and the planted fault (one starving device halved)."""
 from __future__ import annotations
 
-import re
 import shutil
 
 import pytest
@@ -73,28 +72,11 @@ def test_tap_dnl_within_limit(char, gate):
     assert any(f["quantity"] == "tap_dnl_rms" for f in rep["figures"])
 
 
-def halve_starving(text: str, stage: int, device: str = "MNS1") -> str:
-    """Netlist transform: stage `stage` of the line gets a copy of the stage cell with one
-    starving device at half width (the planted fault of the brief)."""
-    m = re.search(r"^\.subckt starved_stage .*?^\.ends starved_stage\n", text, re.S | re.M)
-    body = m.group(0).replace("starved_stage", "starved_stage_fault")
-
-    def half(mm):
-        return f"{mm.group(1)}{float(mm.group(2)) / 2:g}"
-
-    body, n = re.subn(rf"(^X{device} .*?\b[Ww]=)([0-9.]+)", half, body, flags=re.M)
-    assert n == 1
-    text = text.replace(m.group(0), m.group(0) + body)
-    text, n = re.subn(rf"^(XS{stage} .*) starved_stage$", r"\1 starved_stage_fault", text, flags=re.M)
-    assert n == 1
-    return text
-
-
 def _fault_dnl(rep, out, device):
     kit = get_kit(rep["kit"])
     c = kit.typical()
     v_mc = rep["corners"][c.name]["mc"]["vctrl_v"]  # the lock point on the mismatch models
-    job = lb.mc_job(kit, starved, c, v_mc, SEEDS, transform=lambda t: halve_starving(t, FAULT_STAGE, device),
+    job = lb.mc_job(kit, starved, c, v_mc, SEEDS, transform=lambda t: starved.halve_starving(t, FAULT_STAGE, device),
                     tag=f"_fault{device}")
     job[5]["folder"] = out / "sim" / f"fault_{device}"
     done, failed = runner.run_jobs([job], title="fault")

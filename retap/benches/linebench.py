@@ -135,21 +135,23 @@ def merge_sweep(sw: dict, res: runner.Result, vctrls: list[float], n_taps: int =
     """The sweep with a refinement deck's points added, in vctrl order."""
     pts = dict(zip(sw["vctrl_v"], sw["delay_ps"]))
     for i, v in enumerate(vctrls):
-        t = tap_times(res.points.get(str(i), {}), n_taps)
-        d = (t[-1] - t[0]) / n_taps * 1e12
-        pts.setdefault(v, None if math.isnan(d) else round(d, 3))
+        pts.setdefault(v, point_stage_delay_ps(res, i, n_taps))
     v = sorted(pts)
     return {"vctrl_v": v, "delay_ps": [pts[x] for x in v]}
 
 
+def point_stage_delay_ps(res: runner.Result, i: int, n_taps: int) -> float | None:
+    """Delay per stage of sweep point i (None where the edge never came)."""
+    t = tap_times(res.points.get(str(i), {}), n_taps)
+    d = (t[-1] - t[0]) / n_taps * 1e12
+    return None if math.isnan(d) else round(d, 3)
+
+
 def read_sweep(res: runner.Result, kit: Kit, corner: Corner, n_taps: int = SWEEP_TAPS) -> dict:
     vdd = kit.vdd(corner.supply)
-    v, d = [], []
-    for i, f in enumerate(sweep_fracs()):
-        t = tap_times(res.points.get(str(i), {}), n_taps)
-        v.append(round(f * vdd, 5))
-        d.append((t[-1] - t[0]) / n_taps * 1e12)
-    return {"vctrl_v": v, "delay_ps": [None if math.isnan(x) else round(x, 3) for x in d]}
+    fr = sweep_fracs()
+    return {"vctrl_v": [round(f * vdd, 5) for f in fr],
+            "delay_ps": [point_stage_delay_ps(res, i, n_taps) for i in range(len(fr))]}
 
 
 def crossing(v, d, target: float) -> float | None:

@@ -10,6 +10,8 @@ control range; very wide ones stop limiting (their channel charge feeds the edge
 """
 from __future__ import annotations
 
+import re
+
 from retap.cells.base import Cell, Device
 from retap.cells.sizes import resolve
 from retap.kits import Kit
@@ -69,3 +71,20 @@ def bias(kit: Kit, **overrides) -> Cell:
     devs = (Device("MNB", "nmos", ("vbp", "vctrl", "vss", "vss"), s["wnb"], s["lnb"]),
             Device("MPB", "pmos", ("vbp", "vbp", "vdd", "vdd"), s["wpb"], s["lpb"]))
     return Cell("starved_bias", ("vctrl", "vbp", "vdd", "vss"), devs, params=s)
+
+
+def halve_starving(text: str, stage: int, device: str = "MNS1") -> str:
+    """Netlist transform, the brief's planted fault: line stage XS<stage> gets a copy of the
+    stage cell with one starving device at half width (tests and the sizing loop share it)."""
+    m = re.search(r"^\.subckt starved_stage .*?^\.ends starved_stage\n", text, re.S | re.M)
+    if m is None:
+        raise ValueError("no starved_stage subcircuit in the netlist")
+    body, n = re.subn(rf"(^X{device} .*?\b[Ww]=)([0-9.]+)", lambda mm: f"{mm.group(1)}{float(mm.group(2)) / 2:g}",
+                      m.group(0).replace("starved_stage", "starved_stage_fault"), flags=re.M)
+    if n != 1:
+        raise ValueError(f"starving device {device} not found once in starved_stage")
+    text = text.replace(m.group(0), m.group(0) + body)
+    text, n = re.subn(rf"^(XS{stage} .*) starved_stage$", r"\1 starved_stage_fault", text, flags=re.M)
+    if n != 1:
+        raise ValueError(f"line stage XS{stage} not found")
+    return text

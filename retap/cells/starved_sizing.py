@@ -14,7 +14,6 @@ mismatch, so it must sit clearly above the 0.3 tap limit.
 from __future__ import annotations
 
 import math
-import re
 import sys
 
 import numpy as np
@@ -31,19 +30,6 @@ FRACS = np.round(np.arange(0.30, 1.0001, 0.05), 4)
 FAULT_EDGE = {"MNS1": "rise", "MPS2": "rise", "MPS1": "fall", "MNS2": "fall"}
 
 
-def halve(text: str, stage: int, device: str) -> str:
-    """The planted fault: one stage gets a stage cell copy with `device` at half width."""
-    m = re.search(r"^\.subckt starved_stage .*?^\.ends starved_stage\n", text, re.S | re.M)
-    body = m.group(0).replace("starved_stage", "starved_stage_fault")
-    body, n = re.subn(rf"(^X{device} .*?\b[Ww]=)([0-9.]+)", lambda mm: f"{mm.group(1)}{float(mm.group(2)) / 2:g}",
-                      body, flags=re.M)
-    assert n == 1, device
-    text = text.replace(m.group(0), m.group(0) + body)
-    text, n = re.subn(rf"^(XS{stage} .*) starved_stage$", r"\1 starved_stage_fault", text, flags=re.M)
-    assert n == 1
-    return text
-
-
 def _sweep(kit, corner, sizes, tag):
     vdd = kit.vdd(corner.supply)
     pts = [lb.edge_point(f * vdd, vdd, N + 5, lb.SWEEP_MAX_STAGE_S) for f in FRACS]
@@ -57,7 +43,7 @@ def _fault(kit, corner, sizes, v, device, tag):
     vdd = kit.vdd(corner.supply)
     pts = [dict(vctrl=round(v, 5), vdd=vdd, tstop=lb.T_FIRST_S + lb.T_REF_S / 2 + (N + 5) * 0.6e-9)]
     jobs = []
-    for name, tr in (("clean", None), (device, lambda t: halve(t, FAULT_STAGE, device))):
+    for name, tr in (("clean", None), (device, lambda t: starved.halve_starving(t, FAULT_STAGE, device))):
         ctx = lb.context(kit, starved, pts, n_taps=N, sizes=sizes, transform=tr)
         ctx["both_edges"] = True
         jobs.append((f"fault {name}", kit, lb.TEMPLATE, ctx, corner,
