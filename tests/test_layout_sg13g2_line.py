@@ -269,7 +269,9 @@ def _tap_delay(deck_dir, include, pins, cell, vctrl=0.7):
         ".control", "run", "meas tran tap trig v(sub0) val=0.6 fall=1 targ v(sub4) val=0.6 fall=1", "quit",
         ".endc", ".end"])
     (deck_dir / "tb.cir").write_text(text + "\n")
-    p = subprocess.run(["ngspice", "-b", "tb.cir"], cwd=deck_dir, capture_output=True, text=True, timeout=600,
+    # a wall-clock guard only, as long as the runner's (retap.benches.runner.run): on a loaded
+    # machine the kpex netlist's 1.5 ns ran past 600 s once (175-240 s on a quiet one)
+    p = subprocess.run(["ngspice", "-b", "tb.cir"], cwd=deck_dir, capture_output=True, text=True, timeout=3600,
                        env=dict(os.environ, **KIT.model.get("env", {})))
     m = re.search(r"^tap\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)
     assert m, p.stdout[-2000:] + p.stderr[-2000:]
