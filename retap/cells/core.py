@@ -38,6 +38,18 @@ FILTER_AREA_UM2 = 8000.0  # the filter area the loop design is sized for (retap.
 PUMP_CMDS = ("up", "upb", "dn", "dnb", "upa", "upab", "dna", "dnab")
 
 
+# what a closed-loop bench watches inside the core (tap 0, the line output, the detector's
+# decision) and the sequencer's registers it presets for a start in lock; the layouts label
+# these nets so that the extracted netlist keeps their names (flat: <instance>_<net>)
+SEQ_REGISTERS = ("h", "f", "lq", "p", *(f"c{i}" for i in range(5)))
+WATCHED = ("tap0", "lout", "early")
+
+
+def probe_nets() -> tuple:
+    """The core's internal nets a bench reads or presets, by their flat layout names."""
+    return WATCHED + tuple(f"SU_{r}{b}" for r in SEQ_REGISTERS for b in ("", "b"))
+
+
 def default_filter(kit: Kit) -> Cell:
     """The MiM array of FILTER_AREA_UM2 of plate, when no loop design is given."""
     units, side, c = mim_array(kit, FILTER_AREA_UM2 * kit.mim["density_f_per_um2"])

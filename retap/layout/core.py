@@ -120,7 +120,9 @@ def core_layout(kit, cell: Cell) -> RowLayout:
     (flt,) = [i.cell for i in cell.instances if i.name == "FLT"]
     units, side = len(flt.devices), flt.devices[0].w
     lu = (r"^LINE_BIAS_",) + tuple(r"^LINE_.*" + p for p in LEFT_UNITS[0][1:])
-    lay = fold_groups(kit, cell, [], rows=core_rows(kit, cell), max_finger_w=MAX_FINGER_W, left_units=lu)
+    from retap.cells.core import probe_nets
+    lay = fold_groups(kit, cell, [], rows=core_rows(kit, cell), max_finger_w=MAX_FINGER_W, left_units=lu,
+                      probes=probe_nets())
     dw = lay.drawing
     ox0, oy0, ox1, oy1 = lay.ring_box
     fx0, fx1 = _free_x(dw, lay.ring_box)

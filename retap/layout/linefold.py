@@ -106,10 +106,11 @@ def fold_line(kit, cell: Cell, *, n_rows: int | None = None, max_finger_w: float
 
 def fold_groups(kit, cell: Cell, groups: list, *, n_rows: int | None = None,
                 max_finger_w: float | None = 1.5, left_units: tuple = (),
-                rows: list | None = None) -> RowLayout:
+                rows: list | None = None, probes: tuple = ()) -> RowLayout:
     """Any block as snaking rows of device clusters (`groups`, in order along the snake)
     inside one guard ring: the line's tiles, or the gates of a logic block. `rows` gives the
-    split explicitly (lists of groups, bottom row first, each in snake order) instead."""
+    split explicitly (lists of groups, bottom row first, each in snake order) instead. probes:
+    internal nets labelled (plain label, first row they are routed in) for post-layout benches."""
     if rows is None:
         # an even row count brings the line's output back beside its input, where the phase
         # detector compares them; about 3 tiles along per row height keeps the block squarish
@@ -147,7 +148,7 @@ def fold_groups(kit, cell: Cell, groups: list, *, n_rows: int | None = None,
 
     def layout_rows(right_edge: float) -> list:
         out = []
-        labelled = set()
+        labelled, probed = set(), set()
         for r, gs in enumerate(row_groups):
             ports = {n: x for n, x in left_x.items() if n in row_nets[r]}
             for lower in (r - 1, r):
@@ -158,13 +159,15 @@ def fold_groups(kit, cell: Cell, groups: list, *, n_rows: int | None = None,
                         ports[n] = left_x_end - k * RISER_PITCH
             labels = {n for n in row_nets[r] if n in pins and n not in labelled}
             labelled |= labels
+            here = {n for n in probes if n in row_nets[r] and n not in probed}
+            probed |= here
             sub = Cell(f"{cell.name}_row{r}", tuple(sorted(row_nets[r])),
                        tuple(d for g in gs for d in g))
             out.append(place_row(kit, sub, groups=gs, res_strip=True, max_finger_w=max_finger_w,
                                  ports=ports, labels=labels, ring=False,
                                  left_nmos=frozenset(lefts), body_to_ring=True,
                                  device_gap=DEVICE_GAP, thin_tracks=True,
-                                 over_levels=OVER_LEVELS))
+                                 over_levels=OVER_LEVELS, probes=sorted(here)))
         return out
 
     left_x_end = min(left_x.values(), default=-1.2) - RISER_PITCH
@@ -172,6 +175,9 @@ def fold_groups(kit, cell: Cell, groups: list, *, n_rows: int | None = None,
     right = max(row.inner_box[2] for row in first)  # beyond devices, chains and their risers
     rows = layout_rows(right)
     missing = pins - {lb.text for row in rows for lb in row.drawing.cell.labels}
+    if set(probes) - set().union(*row_nets):
+        raise InputError("probes", f"{sorted(set(probes) - set().union(*row_nets))} are not nets of {cell.name}",
+                         "nets of the block")
     if missing:
         raise InputError("layout", f"pins {sorted(missing)[:5]} have no track", "pins that are device nets")
     return _compose(kit, cell.name, rows)

@@ -149,7 +149,7 @@ def place_row(kit, cell: Cell, *, symmetric: bool = False, mirror: bool = False,
               ports: dict | None = None, labels=None, ring: bool = True,
               left_nmos: frozenset = frozenset(), body_to_ring: bool = False,
               device_gap: float | None = None, thin_tracks: bool = False,
-              over_levels: int = 0) -> RowLayout:
+              over_levels: int = 0, probes=()) -> RowLayout:
     """groups: explicit device clusters (lists of the cell's Devices) in row order.
     res_strip: each cluster's series resistors lie as one horizontal chain under the channel
     instead of standing upright in the row. ports: {net: x} points where the net's track must
@@ -165,7 +165,9 @@ def place_row(kit, cell: Cell, *, symmetric: bool = False, mirror: bool = False,
     side by side), so the pitch is set by a pad and the next track, not by two pads.
     over_levels: up to this many met2 track levels laid over the devices themselves (met2 has
     nothing else to do there), left-edge packed with the nets no resistor head reaches; their
-    columns climb to them, and the channel below keeps the rest."""
+    columns climb to them, and the channel below keeps the rest. probes: internal nets given a
+    plain (not pin) label where one of their columns lands on their met2 track, so extraction
+    names them and a post-layout bench can watch them; LVS compares them as any other net."""
     R = kit.rules
     ports = dict(ports or {})
     labels = set(cell.pins if labels is None else labels)
@@ -443,6 +445,11 @@ def place_row(kit, cell: Cell, *, symmetric: bool = False, mirror: bool = False,
         dw.rect("met1", stub_x - colw / 2, ry - R["ct.1"] / 2 - R["m1.5"], stub_x + colw / 2, yc + vh + R["via.5a"])
         land(stub_x, yc)
     _unwired_pins(dw, [n for n in cell.pins if n in labels], (x0, y0, x1, y1))
+    for n in probes:
+        cx = next((c[1] for c in columns + rail_cols if c[0] == n), None)
+        if cx is None or n not in track_y:
+            raise InputError("probes", f"net {n!r} has no met2 track in {cell.name}", "a net routed in this row")
+        dw.label("met2_label", n, cx, track_y[n])
     return RowLayout(dw, cell.name, ring, track_y, columns, (x0, y0, x1, y1), ports)
 
 
