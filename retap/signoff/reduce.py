@@ -1,0 +1,198 @@
+"""Reduction of an extracted RC network before it is simulated (TICER-style node elimination).
+
+Why: Magic's `extresist all` on the SKY130 core gives ~65,000 resistors between ~44,000 nodes,
+most of them points along li/poly/metal strips with a tenth of a femtofarad; ngspice then runs
+the core more than ten times slower than its schematic, and a closed-loop bench of the
+extracted core does not fit a test. Nodes whose own time constant (their capacitance over the
+conductance that ties them to their neighbours) is far below the circuit's edges follow their
+neighbours instantly: eliminating them changes the circuit's response only at that time scale.
+
+The method is Sheehan's TICER (Time-Constant Equilibration Reduction, ICCAD 1999) for "quick"
+nodes: Gaussian elimination of node n from the conductance matrix (star-mesh: neighbours i, j
+get g_i*g_j/G_n, G_n the sum of n's conductances) and n's capacitors to any node k shared out
+to its neighbours in proportion g_i/G_n. This is exact at DC (every resistance between the
+remaining nodes is kept) and keeps every capacitor's total; the error is of the order of the
+eliminated time constants (tau_max, 1 ps by default, against the 30-400 ps edges of the core).
+
+Never eliminated: the subcircuit's pins, every device terminal, and nets named in `keep`
+(a bench's probes). A node whose star would join more than `max_degree` neighbours stays
+(its mesh would add more resistors than it removes).
+
+Supply nets (`short`, vdd and vss by default) are joined into one node each before that: on the
+core they hold 35,000 of the 65,000 resistors (the guard ring, taps and rails), while the
+whole core draws about half a milliamp, so their IR drop is well under a millivolt; their
+capacitance stays. A bench that wants the rails' resistance passes short=().
+"""
+from __future__ import annotations
+
+import heapq
+import re
+from collections import defaultdict
+from pathlib import Path
+
+from retap.signoff.magic import spice_value
+
+TAU_MAX_S = 1e-12
+MAX_DEGREE = 8
+C_MIN_F = 1e-20  # capacitors below this after the redistribution are dropped (0.00001 fF)
+
+
+def _logical_lines(text: str) -> list[str]:
+    out: list[str] = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:].strip()
+        else:
+            out.append(ln)
+    return out
+
+
+def _device_nodes(fields: list[str]) -> list[str]:
+    """Node tokens of an X card: everything between the name and the model, before key=value."""
+    toks = []
+    for f in fields[1:]:
+        if "=" in f:
+            break
+        toks.append(f)
+    return toks[:-1]
+
+
+SHORT = ("vdd", "vss")
+_NODE_SUFFIX = re.compile(r"\.[nt]\d+$")
+
+
+def reduce_rc(text: str, *, keep=(), short=SHORT, tau_max_s: float = TAU_MAX_S,
+              max_degree: int = MAX_DEGREE) -> tuple[str, dict]:
+    """The netlist with its quick RC nodes eliminated, and counts before and after.
+
+    `text` is one flat subcircuit as Magic writes it (R and C cards with two nodes and a value,
+    X cards for devices)."""
+    short = set(short)
+
+    def node(x: str) -> str:
+        base = _NODE_SUFFIX.sub("", x)
+        return base if base in short else x
+
+    lines = _logical_lines(text)
+    g: dict = defaultdict(dict)  # node -> {node: conductance S}
+    c: dict = defaultdict(dict)  # node -> {node: capacitance F} (symmetric)
+    fixed = set(keep)
+    other: list[str] = []
+    n_r = n_c = 0
+    for ln in lines:
+        f = ln.split()
+        if not f or ln.startswith("*"):
+            other.append(ln)
+            continue
+        head = f[0][0].upper()
+        if f[0].lower() == ".subckt":
+            fixed.update(f[2:])
+            other.append(ln)
+        elif head == "R" and len(f) >= 4 and "=" not in f[3]:
+            a, b, v = node(f[1]), node(f[2]), spice_value(f[3])
+            n_r += 1
+            if a == b:
+                continue
+            if v <= 0:
+                raise ValueError(f"non-positive resistor {ln!r}")
+            g[a][b] = g[a].get(b, 0.0) + 1.0 / v
+            g[b][a] = g[b].get(a, 0.0) + 1.0 / v
+        elif head == "C" and len(f) >= 4 and "=" not in f[3]:
+            a, b, v = node(f[1]), node(f[2]), spice_value(f[3])
+            n_c += 1
+            if a == b or v == 0:
+                continue
+            c[a][b] = c[a].get(b, 0.0) + v
+            c[b][a] = c[b].get(a, 0.0) + v
+        else:
+            if head == "X":
+                nodes = _device_nodes(f)
+                f[1:1 + len(nodes)] = [node(x) for x in nodes]
+                fixed.update(f[1:1 + len(nodes)])
+                ln = " ".join(f)
+            other.append(ln)
+    nodes_before = len(set(g) | set(c))
+
+    def quick(n) -> bool:
+        nb = g.get(n)
+        if not nb or n in fixed or len(nb) > max_degree:
+            return False
+        return sum(c[n].values()) <= tau_max_s * sum(nb.values()) if n in c else True
+
+    heap = [(len(g[n]), n) for n in g if quick(n)]
+    heapq.heapify(heap)
+    eliminated = 0
+    while heap:
+        deg, n = heapq.heappop(heap)
+        if n not in g or len(g[n]) != deg:
+            if n in g and quick(n):
+                heapq.heappush(heap, (len(g[n]), n))
+            continue
+        if not quick(n):
+            continue
+        nb = g.pop(n)
+        G = sum(nb.values())
+        for i in nb:
+            del g[i][n]
+        items = list(nb.items())
+        for k, (i, gi) in enumerate(items):
+            for j, gj in items[k + 1:]:
+                add = gi * gj / G
+                g[i][j] = g[i].get(j, 0.0) + add
+                g[j][i] = g[j].get(i, 0.0) + add
+        for other_node, cv in c.pop(n, {}).items():
+            del c[other_node][n]
+            for i, gi in items:
+                if i == other_node:
+                    continue
+                share = cv * gi / G
+                c[i][other_node] = c[i].get(other_node, 0.0) + share
+                c[other_node][i] = c[other_node].get(i, 0.0) + share
+        eliminated += 1
+        for i, _ in items:
+            if quick(i):
+                heapq.heappush(heap, (len(g[i]), i))
+
+    out = []
+    body_r, body_c = [], []
+    seen = set()
+    for a in g:
+        for b, gv in g[a].items():
+            if (b, a) in seen:
+                continue
+            seen.add((a, b))
+            body_r.append(f"R{len(body_r)} {a} {b} {1.0 / gv:.9g}")
+    seen = set()
+    for a in c:
+        for b, cv in c[a].items():
+            if (b, a) in seen or cv < C_MIN_F:
+                continue
+            seen.add((a, b))
+            body_c.append(f"C{len(body_c)} {a} {b} {cv:.9g}")
+    ends = next((k for k in range(len(other) - 1, -1, -1) if other[k].strip().lower().startswith(".ends")), len(other))
+    out = other[:ends] + body_r + body_c + other[ends:]
+    stats = {"r_before": n_r, "c_before": n_c, "nodes_before": nodes_before, "eliminated": eliminated,
+             "r_after": len(body_r), "c_after": len(body_c), "nodes_after": len(set(g) | set(c)),
+             "tau_max_s": tau_max_s, "max_degree": max_degree, "short": sorted(short)}
+    return "\n".join(out) + "\n", stats
+
+
+def reduce_file(src, dst, *, keep=(), **kw) -> dict:
+    text, stats = reduce_rc(Path(src).read_text(), keep=keep, **kw)
+    Path(dst).write_text(text)
+    return stats | {"path": str(dst)}
+
+
+def total_c_per_net(text: str) -> dict:
+    """Every capacitor's value summed per net (extresist's node suffixes .nK/.tK folded into
+    the net), a coupling capacitor on both its nets: the invariant the reduction keeps."""
+    out: dict = defaultdict(float)
+    for ln in _logical_lines(text):
+        f = ln.split()
+        if f and f[0][0].upper() == "C" and len(f) >= 4 and "=" not in f[3]:
+            v = spice_value(f[3])
+            a, b = (_NODE_SUFFIX.sub("", x) for x in f[1:3])
+            if a != b:
+                out[a] += v
+                out[b] += v
+    return dict(out)
