@@ -87,8 +87,16 @@ def net_rc(kit, gds, top: str) -> dict:
     return out
 
 
+# supply nets keep their capacitance but get no series resistor: the polygon-sum R above is a
+# wire's, and a supply is a mesh of rails and rings (the SG13G2 core's vdd came out at 1.6 kohm
+# lumped in series with everything, which starved the whole core); retap.signoff.reduce joins
+# them the same way on Magic's SKY130 networks
+SUPPLY_NETS = ("vdd",)
+
+
 def extract(kit, gds, top: str, out_dir, cell=None) -> dict:
-    """Write an ngspice subcircuit: the cell's devices, each pin net behind its wire R and C."""
+    """Write an ngspice subcircuit: the cell's devices, each pin net behind its wire R and C
+    (a supply net with its C only)."""
     t0 = time.monotonic()
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -96,10 +104,14 @@ def extract(kit, gds, top: str, out_dir, cell=None) -> dict:
     lines = [f"* wire-RC estimate (klayout.db + {kit.pex['itf']}), not a field-solver extraction"]
     if cell is not None:
         sub = next((d.nets[3] for d in cell.devices if d.role == "nmos"), cell.pins[-1])
-        inner = {n: (f"{n}_w" if n in rc and n != sub else n) for d in cell.devices for n in d.nets}
+        inner = {n: (f"{n}_w" if n in rc and n != sub and n not in SUPPLY_NETS else n)
+                 for d in cell.devices for n in d.nets}
         lines.append(f".subckt {cell.name} {' '.join(cell.pins)}")
         for n, (r, c) in sorted(rc.items()):
             if n == sub or n not in inner:
+                continue
+            if n in SUPPLY_NETS:
+                lines.append(f"Cw_{n} {n} {sub} {c:.6g}")
                 continue
             lines.append(f"Rw_{n} {n} {n}_w {max(r, 1e-3):.6g}")
             lines.append(f"Cw_{n} {n}_w {sub} {c:.6g}")
