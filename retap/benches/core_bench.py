@@ -179,32 +179,70 @@ def _at(t: np.ndarray, v: np.ndarray, when: np.ndarray) -> np.ndarray:
     return np.interp(when, t, v)
 
 
+def with_extracted_core(text: str, extracted: str, pins) -> str:
+    """The core's netlist with its rt_core subcircuit replaced by an extracted one (one flat
+    subcircuit named rt_core, its pins the schematic's in any order: the header is rewritten to
+    the schematic's order, which the bench's instance line follows)."""
+    m = re.search(r"^\.subckt\s+rt_core\s+([^\n]*(?:\n\+[^\n]*)*)", extracted, re.M | re.I)
+    if not m:
+        raise SimulationError("core", "-", "the extracted netlist has no .subckt rt_core")
+    ports = m.group(1).replace("\n+", " ").split()
+    if sorted(p.lower() for p in ports) != sorted(p.lower() for p in pins):
+        extra = sorted(set(map(str.lower, ports)) ^ set(map(str.lower, pins)))
+        raise SimulationError("core", "-", f"extracted pins differ from the schematic's: {extra[:6]}")
+    end = re.search(r"^\.ends\b[^\n]*", extracted[m.end():], re.M | re.I)
+    body = extracted[m.end(): m.end() + end.start()]
+    a, b = _subckt_span(text, "rt_core")
+    b = text.index("\n", b) + 1 if "\n" in text[b:] else len(text)
+    return text[:a] + f".subckt rt_core {' '.join(pins)}" + body + ".ends rt_core\n" + text[b:]
+
+
+def register_node(q: str, extracted: bool) -> str:
+    """A sequencer register's node in the deck: hierarchical in the schematic, flat (its
+    layout label, retap.cells.core.probe_nets) in the extracted core."""
+    return f"xcore.su_{q}" if extracted else f"xcore.xsu.{q}"
+
+
 def run(kit: Kit, corner: Corner, *, cycles: int, c_filter_f: float | None = None, periods=None,
         transform=None, ic_vctrl: float | None = None, supply_step: tuple | None = None,
         tstep: str = TSTEP, options: str = OPTIONS, iref: float | None = None, name: str = "core",
-        extra_lines: tuple = (), pump_idle: bool = False,
-        folder: Path | None = None, timeout_s: float = 4 * 3600) -> CoreRun:
+        extra_lines: tuple = (), pump_idle: bool = False, extracted: Path | None = None,
+        vctrl_pwl: list | None = None, extra_probes: tuple = (), folder: Path | None = None,
+        timeout_s: float = 4 * 3600) -> CoreRun:
     """One closed-loop transient of the core.
 
     cycles: reference cycles after reset release. periods: per-cycle reference period (s).
     transform: str -> str applied to the generated netlist (planted faults). ic_vctrl: start
     near lock (vctrl pre-charged; the reset pulse is shortened so it clears the sequencer
     without pulling vctrl up). supply_step: (t_s, dv_v, t_rise_s) on the supply.
+    extracted: an extracted (and reduced) rt_core netlist simulated in place of the schematic
+    (retap.benches.postlayout). vctrl_pwl: vctrl driven by the bench, [(t, v), ...] (open
+    loop: the pump idles into a held node). extra_probes: more vectors written to core.raw
+    (read back from r.extra["raw"]).
     """
     cell = core_cell(kit, c_filter_f)
     vdd = kit.vdd(corner.supply)
     per = np.full(cycles + 3, T_REF_S) if periods is None else np.asarray(periods, float)
     edges = ref_edges(per)
     text = netlist(kit, cell)
+    if extracted is not None:
+        if c_filter_f is not None:
+            raise SimulationError(name, corner.name, "an extracted core has its drawn filter: no c_filter_f")
+        text = with_extracted_core(text, Path(extracted).read_text(), cell.pins)
     if transform is not None:
         text = transform(text)
     # a cold start holds reset over one reference edge (the registers reset synchronously);
     # a pre-charged start has no reset (its device would pull vctrl to the rail): the
     # sequencer's registers are preset to the locked state instead
-    t_rst = edges[0] + 0.5 * per[0] if ic_vctrl is None else 0.0
+    t_rst = edges[0] + 0.5 * per[0] if (ic_vctrl is None and vctrl_pwl is None) else 0.0
     ic = []
+    if vctrl_pwl is not None:
+        extra_lines = (*extra_lines, "Vvctrl vctrl 0 PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in vctrl_pwl) + ")")
+        pump_idle = True
+    if ic_vctrl is not None or vctrl_pwl is not None:
+        ic = [(register_node(q, extracted is not None), f"{vdd * b:g}") for q, b in PRESET_LOCKED]
     if ic_vctrl is not None:
-        ic = [("vctrl", f"{ic_vctrl:.6g}")] + [(f"xcore.xsu.{q}", f"{vdd * b:g}") for q, b in PRESET_LOCKED]
+        ic = [("vctrl", f"{ic_vctrl:.6g}")] + ic
     supply_pwl = None
     if supply_step is not None:
         ts, dv, tr = supply_step
@@ -217,7 +255,7 @@ def run(kit: Kit, corner: Corner, *, cycles: int, c_filter_f: float | None = Non
                ref_pwl=ref_pwl, pe_pwl=[] if pump_idle else _pwl_clock(edges, per, vdd, start=PE_START, width=PE_WIDTH),
                extra_lines=list(extra_lines),
                t_rst=float(f"{t_rst:.6e}"), t_edge=T_EDGE_S, core_nets=nets, core_cell=cell.name, sub_loads=subs,
-               c_sub=f"{C_SUB_F:g}", ic=ic, probes=PROBES, line_only=False, tstep=tstep, tmax=tstep,
+               c_sub=f"{C_SUB_F:g}", ic=ic, probes=PROBES + tuple(extra_probes), line_only=False, tstep=tstep, tmax=tstep,
                tstop=f"{tstop:.6e}", raw="core.raw")
     res = runner.run(kit, "core_tran.spice.j2", ctx, corner, name=name, folder=folder, timeout_s=timeout_s)
     rawp = Path(res.folder) / "core.raw"
@@ -226,7 +264,8 @@ def run(kit: Kit, corner: Corner, *, cycles: int, c_filter_f: float | None = Non
     r = analyse(rawp, vdd=vdd, t_rst=t_rst, kit=kit.name, corner=corner.name, c_filter_f=filter_c(cell),
                 iref_a=iref or IREF[kit.name], wall_s=res.wall_s)
     r.analysis_s = float(res.values.get("analysis_s", math.nan))
-    r.extra = {"folder": res.folder, "precharged_v": ic_vctrl}
+    r.extra = {"folder": res.folder, "raw": str(rawp), "precharged_v": ic_vctrl,
+               "extracted": str(extracted) if extracted else None}
     return r
 
 

@@ -1,0 +1,258 @@
+"""The core after extraction: the netlist the benches simulate, and an open-loop bench that
+finds, in a few dozen reference cycles, where the loop locks and with what static phase error.
+
+Why open loop: at the real filter one fine pump pulse moves vctrl by microvolts, so a closed
+loop started near lock needs thousands of cycles to reach its own lock point, and a cold start
+needs ~1,600 (10 us): hours of an extracted core per corner. A bang-bang loop settles where its
+detector's call changes sign, whatever the pump and filter, so the bench holds vctrl itself (an
+ideal source: a test-bench element, not part of the core; the pump idles, the sequencer is
+preset to 'locked') and reads the line and the detector:
+
+1. levels: the core at a constant vctrl (a ramped vctrl lags: the starving bias node has a
+   ~10-20 ns time constant, and the line's own switching moves it, so a level's delay is read
+   after five cycles) gives the settled line delay (tap 32 edge - tap 0 edge) there. vdd first (the fastest
+   line: if it is slower than T the loop cannot lock at all), then secant steps on 1/delay,
+   which is nearly linear in vctrl, until a level is within `near` of T. The lock point and
+   the control headroom come from these levels.
+2. flip: at the level nearest T, the reference period of each cycle is the measured line delay
+   plus a step that sweeps from +sweep to -sweep, so the phase error (tap 32 edge - next tap 0
+   edge) sweeps through zero with no settling; where the detector's call changes from early
+   to late is the loop's static phase error: detector offset, tap-buffer and wiring mismatch
+   included, which is what extraction adds. Every sub-tap edge of one cycle is recorded there:
+   tap and sub-tap delays of the line near lock (systematic DNL, code density).
+"""
+from __future__ import annotations
+
+import fcntl
+import hashlib
+import json
+import os
+import time
+from pathlib import Path
+
+import numpy as np
+
+from retap.benches import code_density as cd
+from retap.benches import core_bench as cb
+from retap.cells.core import probe_nets
+from retap.errors import SimulationError
+from retap.kits import Corner, Kit
+from retap.signoff.reduce import reduce_rc
+
+N_SUB = 4 * cb.N_TAPS
+SUB_PROBES = tuple(f"v(sub{i})" for i in range(N_SUB))
+
+
+PACKAGE = Path(__file__).resolve().parents[1]
+
+
+def sources_key() -> str:
+    """Hash of every source of the package (Python, templates, tool scripts): a sign-off made
+    by other code is never reused."""
+    h = hashlib.sha256()
+    for p in sorted(PACKAGE.rglob("*")):
+        if p.is_file() and p.suffix in (".py", ".j2", ".tcl", ".lvs", ".drc", ".csv") and "__pycache__" not in p.parts:
+            h.update(str(p.relative_to(PACKAGE)).encode())
+            h.update(p.read_bytes())
+    return h.hexdigest()[:16]
+
+
+def signed_core(kit: Kit, outdir: Path | None = None) -> dict:
+    """The core laid out, signed off (DRC, LVS, extraction) and reduced for simulation, once per
+    source tree: parallel callers (xdist workers, corners) wait on a file lock and reuse the
+    first one's result. Returns signoff.json's content with 'sim' (sim_netlist's result)."""
+    from retap.util import BUILD
+    outdir = Path(outdir or BUILD / kit.name / "core_postlayout")
+    outdir.mkdir(parents=True, exist_ok=True)
+    key = sources_key()
+    fd = os.open(outdir / ".lock", os.O_RDWR | os.O_CREAT, 0o644)
+    try:
+        fcntl.flock(fd, fcntl.LOCK_EX)
+        done = outdir / "postlayout.json"
+        if done.is_file():
+            rec = json.loads(done.read_text())
+            if rec.get("sources") == key and Path(rec["sim"]["path"]).is_file():
+                return rec
+        from retap.cells.core import core
+        block = core(kit)
+        if kit.name == "sky130":
+            from retap.layout.core import core_layout
+            from retap.signoff import sky130 as so
+            rec = so.signoff(kit, block, core_layout(kit, block), outdir=outdir, raise_on_fail=True)
+        else:
+            from retap.layout import sg13g2_core
+            from retap.signoff import sg13g2 as so
+            rec = so.signoff(kit, block, outdir=outdir, layout=sg13g2_core.draw,
+                             pex=so.PEX_ENGINE.get("core", "auto"))
+        rec["sim"] = sim_netlist(rec, outdir / "rt_core_sim.spice")
+        rec["sources"] = key
+        from retap.util import write_atomic
+        write_atomic(done, json.dumps(rec, indent=1) + "\n")
+        return rec
+    finally:
+        fcntl.flock(fd, fcntl.LOCK_UN)
+        os.close(fd)
+
+
+def sim_netlist(signoff: dict, out: Path | None = None) -> dict:
+    """The extracted core of a sign-off (signoff.json's content) as benches simulate it: quick
+    RC nodes eliminated (retap.signoff.reduce), the nets the benches watch kept by name."""
+    src = Path(signoff["pex_netlist"])
+    if not signoff.get("passed", False):
+        raise SimulationError("postlayout", "-", f"the core did not pass sign-off: {signoff.get('failures')}")
+    text, stats = reduce_rc(src.read_text(), keep=probe_nets())
+    out = Path(out or src.with_name("rt_core_sim.spice"))
+    out.write_text(f"* {src.name} reduced for simulation (retap.signoff.reduce): {json.dumps(stats)}\n" + text)
+    return {"path": str(out), "source": str(src), "engine": signoff.get("pex_engine", "magic extresist"), **stats}
+
+
+SETTLE = 5  # cycles before a level's delay is read: the starving bias settles over ~5 (30 ns)
+
+
+def level_run(kit: Kit, corner: Corner, v: float, *, extracted=None, periods=None, settle: int = SETTLE,
+              measure: int = 1, subs: bool = True, name: str, **kw) -> dict:
+    """The core with vctrl held at v; `periods` per cycle (default: settle + measure cycles of T).
+    The delay is the mean of the measured cycles (after `settle`: the line's switching moves the
+    starving bias, which settles over ~5 cycles after the first edge; 58 ps on the SKY130 line at
+    tt). Sub-tap edges of the last measured cycle give the taps."""
+    # two more periods: the last measured cycle's tap 32 edge and the next tap 0 edge (D < 2 T)
+    per = np.full(settle + measure + 2, cb.T_REF_S) if periods is None else np.asarray(periods, float)
+    n = per.size - 2
+    pwl = [(0.0, v), (float(cb.ref_edges(per)[-1]) + cb.T_REF_S, v)]
+    r = cb.run(kit, corner, cycles=n, periods=per, vctrl_pwl=pwl, extracted=extracted, name=name,
+               extra_probes=SUB_PROBES if subs else (), **kw)
+    if r.n < settle + 1:
+        raise SimulationError(name, corner.name, f"the line output made {r.lout_t.size} edges in {n} cycles")
+    meas = slice(settle, min(r.n, settle + measure))
+    out = {"v": v, "delay_s": float(r.delay[meas].mean()), "delays_s": r.delay[: r.n], "error_s": r.error[: r.n],
+           "early": r.early[: r.n], "i_supply_a": r.i_supply_a, "run": r}
+    out["meas_cycle"] = meas.stop - 1
+    return out
+
+
+def level_taps(kit: Kit, corner: Corner, level: dict) -> tuple[np.ndarray, np.ndarray]:
+    """Tap and sub-tap delays of a level's last measured cycle (its deck saved every sub-tap).
+
+    The sub-tap outputs are inverted copies (one buffer inverter): they show the taps' other
+    edge. The 31 taps and 124 sub-taps between sub0 and sub124 lie inside one edge of the line;
+    the wrap to the next cycle also holds the line's rise/fall difference, so it is left out."""
+    r = level["run"]
+    w = cb.read_raw(Path(r.extra["raw"]))
+    half = kit.vdd(corner.supply) / 2
+    sub_t = [cb._crossings(w["time"], w[f"sub{i}"], half) for i in range(N_SUB)]
+    sub = _sub_edges(sub_t, r.t0_t[level["meas_cycle"]])[: N_SUB - 3]
+    return sub[4::4] - sub[:-4:4], np.diff(sub)
+
+
+def _sub_edges(sub_t: list, t_from: float) -> np.ndarray:
+    """The 128 sub-tap edges of the cycle whose sub0 edge comes first after t_from, and the
+    next sub0 edge (129 times)."""
+    s0 = sub_t[0][sub_t[0] > t_from]
+    if s0.size < 2:
+        raise SimulationError("postlayout", "-", "sub0 has no two edges after the chosen cycle")
+    out = [s0[0]]
+    for i in range(1, N_SUB):
+        t = sub_t[i][sub_t[i] > out[-1] - 0.5 * cb.T_REF_S / N_SUB]
+        if not t.size:
+            raise SimulationError("postlayout", "-", f"sub{i} has no edge after sub{i - 1}")
+        out.append(t[0])
+    out.append(s0[1])
+    return np.array(out)
+
+
+def _next_level(levels: list) -> float:
+    """Secant step on 1/delay (about linear in vctrl: the starving current) towards 1/T, from
+    the two levels nearest T; clipped inside the levels' span when T is bracketed."""
+    pts = sorted(levels, key=lambda x: abs(x["delay_s"] - cb.T_REF_S))[:2]
+    (v1, d1), (v2, d2) = ((p["v"], p["delay_s"]) for p in pts)
+    g1, g2 = 1 / d1, 1 / d2
+    if abs(g2 - g1) < 1e-30 * g1:
+        raise SimulationError("postlayout", "-", f"line delay does not change between {v1:.3f} and {v2:.3f} V")
+    return v1 + (1 / cb.T_REF_S - g1) * (v2 - v1) / (g2 - g1)
+
+
+def _flip(kit, corner, best: dict, *, extracted, sweep_s: float, step_s: float, name: str, **kw) -> dict:
+    """At the level nearest T: settle, then reference periods = the level's delay + a step
+    from +sweep to -sweep; the phase error where the detector's call changes."""
+    steps = np.arange(sweep_s, -sweep_s - step_s / 2, -step_s)
+    d0 = best["delay_s"]
+    per = np.concatenate([np.full(SETTLE, d0), d0 + steps, [d0, d0]])
+    f = level_run(kit, corner, best["v"], extracted=extracted, periods=per, subs=False, name=name, **kw)
+    k = np.arange(SETTLE, SETTLE + steps.size)
+    k = k[k < f["run"].n]
+    early, err = f["early"][k], f["error_s"][k]
+    flips = np.nonzero(early[1:] != early[:-1])[0]
+    out = {"flip": {"error_s": err.tolist(), "early": early.astype(int).tolist(), "v": best["v"], "delay_s": d0}}
+    if flips.size == 0:
+        out["spe_beyond_sweep"] = True
+        out["static_phase_error_s"] = float(max(abs(err[0]), abs(err[-1])))
+        out["calls"] = "early" if early[0] else "late"
+        return out
+    if flips.size > 1 or not early[flips[0]]:
+        raise SimulationError(name, corner.name, f"detector calls {''.join('E' if e else 'L' for e in early)}: "
+                              "expected early, then late, changing once")
+    kf = int(flips[0])
+    out["spe_beyond_sweep"] = False
+    out["phase_error_at_flip_s"] = float((err[kf] + err[kf + 1]) / 2)
+    out["static_phase_error_s"] = abs(out["phase_error_at_flip_s"])
+    out["tap_delay_at_lock_s"] = float(cb.T_REF_S + out["phase_error_at_flip_s"]) / cb.N_TAPS
+    return out
+
+
+def lock_point(kit: Kit, corner: Corner, *, v_guess: float, extracted=None, near: float = 0.04,
+               max_levels: int = 6, flip: bool = True, sweep_s: float = 20e-12, step_s: float = 2e-12,
+               name: str = "lock_point", **kw) -> dict:
+    """Lock point, headroom, static phase error and the taps near lock (see the module doc).
+
+    Returns reaches_t False (and no flip) when the line at vctrl = vdd is slower than T. A
+    detector that does not change its call inside +-sweep_s gives spe_beyond_sweep True and the
+    sweep's edge as a lower bound of the static phase error. Every deck runs with the same
+    settings (kw): the flip's periods are the level's delay, which a looser setting moves by
+    ~1 % (SKY130 tt: 50 ps of 6.2 ns between reltol 1e-3/50p and 1e-4/20p)."""
+    from concurrent.futures import ThreadPoolExecutor
+    t_start = time.monotonic()
+    tag = "pex" if extracted else "sch"
+    vdd = kit.vdd(corner.supply)
+
+    def lv(v, k):
+        return level_run(kit, corner, v, extracted=extracted, name=f"{name}_{tag}_v{k}", **kw)
+
+    with ThreadPoolExecutor(2) as ex:
+        levels = list(ex.map(lv, (vdd, v_guess), (0, 1)))
+    res = {"kit": kit.name, "corner": corner.name, "netlist": "extracted" if extracted else "schematic",
+           "vdd_v": vdd, "fastest_delay_s": levels[0]["delay_s"]}
+    while len(levels) < max_levels and min(abs(x["delay_s"] / cb.T_REF_S - 1) for x in levels) > near:
+        if levels[0]["delay_s"] > cb.T_REF_S:
+            break
+        v = float(np.clip(_next_level(levels), 0.05 * vdd, vdd))
+        levels.append(lv(v, len(levels)))
+    res["levels"] = [{"v": x["v"], "delay_s": x["delay_s"], "i_supply_a": x["i_supply_a"]} for x in levels]
+    res["reaches_t"] = bool(levels[0]["delay_s"] <= cb.T_REF_S)
+    best = min(levels, key=lambda x: abs(x["delay_s"] - cb.T_REF_S))
+    res["i_supply_a"] = best["i_supply_a"]
+    if not res["reaches_t"]:
+        res["headroom"] = -(levels[0]["delay_s"] / cb.T_REF_S - 1)  # how far short, as a fraction of T
+        res["wall_s"] = time.monotonic() - t_start
+        return res
+    if abs(best["delay_s"] / cb.T_REF_S - 1) > near:
+        raise SimulationError(f"{name}_{tag}", corner.name, f"no level within {near:.0%} of T after {len(levels)}: "
+                              + ", ".join(f"{x['v']:.3f} V {x['delay_s'] * 1e9:.3f} ns" for x in levels))
+    v_lock = float(np.clip(_next_level(levels), 0.0, vdd))
+    taps, sub_d = level_taps(kit, corner, best)
+    # code density over the measured sub-tap bins (the four past sub124 at their mean), the line
+    # scaled to one period as the loop holds it
+    bins = np.append(sub_d, np.full(N_SUB - sub_d.size, sub_d.mean()))
+    dens = cd.code_density(cd.edges(bins, t_ref_s=cb.T_REF_S, subtap_fractions=(0.0,)), cb.T_REF_S, hits=400_000)
+    res.update({
+        "v_lock_v": v_lock, "headroom": min(v_lock, vdd - v_lock) / vdd, "level_near_t": best["v"],
+        "tap_delays_s": taps.tolist(), "sub_delays_s": sub_d.tolist(),
+        "tap_dnl_max": float(np.abs(cd.tap_dnl(taps)).max()),
+        "sub_dnl_max": float(np.abs(sub_d / sub_d.mean() - 1).max()),
+        "code_density_dnl_max_lsb": dens["dnl_max_lsb"], "code_density_inl_max_lsb": dens["inl_max_lsb"],
+        "speed_ns_per_s": best["run"].speed_ns_per_s,
+    })
+    if flip:
+        res.update(_flip(kit, corner, best, extracted=extracted, sweep_s=sweep_s, step_s=step_s,
+                         name=f"{name}_{tag}_flip", **kw))
+    res["wall_s"] = time.monotonic() - t_start
+    return res

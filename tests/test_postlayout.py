@@ -1,0 +1,108 @@
+"""The core after extraction (issue 6), at typical and the two extremes on both kits: the
+signed-off layout's extracted netlist (SKY130: Magic R and C, reduced by retap.signoff.reduce;
+SG13G2: the wire-RC estimate its sign-off uses for the core) in the open-loop lock bench of
+retap.benches.postlayout. Every figure goes to the gate with source 'extracted', where the
+table holds it; what fails there is listed in retap/spec/known_gaps.csv with its reason.
+
+The test itself holds what the bench must get right whatever the design's verdict: a level at
+vdd and at the guess, delays that fall as vctrl rises, a lock point only when the fastest line
+reaches T (otherwise the loop sits at the rail with the fastest line's error), and a detector
+that changes its call once across the sweep.
+"""
+from __future__ import annotations
+
+import math
+import shutil
+
+import pytest
+
+from retap.benches import core_bench as cb
+from retap.benches import postlayout as pl
+from retap.kits import get_kit
+
+KITS = ("sky130", "sg13g2")
+FAST = dict(tstep="50p", options=cb.FAST_OPTIONS + " klu")
+ACCURATE = dict(tstep=cb.TSTEP, options=cb.OPTIONS + " klu")
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+
+
+def _record(gate, kit, corner, r, engine):
+    label = f"{corner.name} (extracted core: {engine})"
+    note = (f"open-loop lock bench, levels " + ", ".join(f"{x['v']:.3f} V: {x['delay_s'] * 1e9:.3f} ns"
+                                                         for x in r["levels"]))
+    gate.figure(kit.name, "current", label, r["i_supply_a"] * 1e3, source="extracted",
+                note="core at the level nearest T, pump idle")
+    gate.figure(kit.name, "tap_delay_headroom", label, r["headroom"], source="extracted",
+                note=note + ("" if r["reaches_t"] else "; the fastest line is slower than T: value is -(slowest "
+                             "fraction of T missing)"))
+    if r["reaches_t"]:
+        if "static_phase_error_s" not in r:
+            return  # the short form reads no detector flip (see the module doc)
+        spe = r["static_phase_error_s"]
+        tap = r["tap_delay_at_lock_s"]
+        gate.figure(kit.name, "static_phase_error", label, spe * 1e12, source="extracted",
+                    note="error where the detector's call changes" + (" (beyond the sweep: a lower bound)"
+                                                                       if r["spe_beyond_sweep"] else ""))
+    else:
+        # the loop cannot lock: it sits at vctrl = vdd with the fastest line's error
+        spe = r["fastest_delay_s"] - cb.T_REF_S
+        tap = r["fastest_delay_s"] / cb.N_TAPS
+        gate.figure(kit.name, "static_phase_error", label, spe * 1e12, source="extracted",
+                    note="no lock: the error of the fastest line (vctrl at vdd)")
+    gate.figure(kit.name, "tap_delay", label, tap * 1e12, source="extracted")
+    gate.figure(kit.name, "bin_width", label, tap * 1e12 / 4, source="extracted")
+
+
+@pytest.mark.parametrize("corner_index", [0, 1, 2], ids=["typical", "slow", "fast"])
+@pytest.mark.parametrize("kit_name", KITS)
+def test_extracted_core_lock_point(kit_name, corner_index, gate):
+    kit = get_kit(kit_name)
+    corner = kit.corner_set("short")[corner_index]
+    rec = pl.signed_core(kit)
+    vdd = kit.vdd(corner.supply)
+    r = pl.lock_point(kit, corner, v_guess=vdd / 2, extracted=rec["sim"]["path"], name=f"post_{corner.name}",
+                      flip=False, **FAST)
+    engine = rec.get("pex_engine", "Magic extresist, reduced").split(" (")[0]
+    _record(gate, kit, corner, r, engine)
+    lv = ", ".join(f"{x['v']:.3f} V {x['delay_s'] * 1e9:.3f} ns" for x in r["levels"])
+    print(f"\n{kit_name} {corner.name} extracted core: levels {lv}; fastest tap "
+          f"{r['fastest_delay_s'] / cb.N_TAPS * 1e12:.1f} ps; "
+          + (f"lock {r['v_lock_v']:.3f} V, headroom {r['headroom']:.2f}, static phase error "
+             f"{r.get('static_phase_error_s', math.nan) * 1e12:.1f} ps, tap DNL {r['tap_dnl_max']:.3f}, sub DNL "
+             f"{r['sub_dnl_max']:.3f}, code density DNL {r['code_density_dnl_max_lsb']:.2f} LSB"
+             if r["reaches_t"] else f"does not reach T ({r['headroom']:+.2f} of T)")
+          + f"; {r['wall_s']:.0f} s")
+    # the bench's own consistency
+    assert r["levels"][0]["v"] == pytest.approx(vdd) and r["levels"][1]["v"] == pytest.approx(vdd / 2)
+    by_v = sorted(r["levels"], key=lambda x: x["v"])
+    assert all(a["delay_s"] > b["delay_s"] for a, b in zip(by_v, by_v[1:])), "delay must fall as vctrl rises"
+    assert r["reaches_t"] == (r["fastest_delay_s"] <= cb.T_REF_S)
+    if r["reaches_t"]:
+        assert 0 < r["v_lock_v"] < vdd
+        assert len(r["tap_delays_s"]) == cb.N_TAPS - 1 and all(d > 0 for d in r["tap_delays_s"])
+        # the taps of the level nearest T add up to its line delay less the last tap (on the
+        # other edge: the sub-tap buffers invert, and the line's rise and fall differ by ~10 %)
+        d = next(x["delay_s"] for x in r["levels"] if x["v"] == r["level_near_t"])
+        assert sum(r["tap_delays_s"]) == pytest.approx(d * 31 / 32, rel=0.2)
+    else:
+        assert r["headroom"] < 0 and math.isfinite(r["headroom"])
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("corner_index", [0, 1, 2], ids=["typical", "slow", "fast"])
+@pytest.mark.parametrize("kit_name", KITS)
+def test_schematic_core_lock_point(kit_name, corner_index, gate):
+    """The same bench on the schematic core: the before-extraction twin (long form; the flip
+    deck alone is ~26 cycles at the accurate settings)."""
+    kit = get_kit(kit_name)
+    corner = kit.corner_set("short")[corner_index]
+    vdd = kit.vdd(corner.supply)
+    r = pl.lock_point(kit, corner, v_guess=vdd / 2, name=f"pre_{corner.name}", **ACCURATE)
+    assert r["reaches_t"], f"the schematic line's fastest tap is {r['fastest_delay_s'] / cb.N_TAPS * 1e12:.1f} ps"
+    label = f"{corner.name} (schematic core, lock bench)"
+    gate.figure(kit.name, "static_phase_error", label, r["static_phase_error_s"] * 1e12, source="schematic",
+                note="error where the detector's call changes, real line edges through the tap buffers")
+    gate.figure(kit.name, "tap_delay_headroom", label, r["headroom"], source="schematic")
+    print(f"\n{kit_name} {corner.name} schematic core: lock {r['v_lock_v']:.3f} V, headroom {r['headroom']:.2f}, "
+          f"static phase error {r['static_phase_error_s'] * 1e12:.1f} ps, tap DNL {r['tap_dnl_max']:.3f}, "
+          f"sub DNL {r['sub_dnl_max']:.3f}; {r['wall_s']:.0f} s")
