@@ -62,5 +62,5 @@ study-short: $(STAMP) ## the study's short form: typical and two extremes, 8 see
 	nice -n 5 $(PY) -m retap study --corners short --seeds 8
 
 .PHONY: bench-speed
-bench-speed: $(STAMP) ## simulated ns per wall second: the line alone and the core (schematic), per kit
-	$(PY) -m retap.benches.bench_speed $(if $(KITS),--kits $(KITS),)
+bench-speed: $(STAMP) ## simulated ns per wall second: line, core, extracted core (EXTRACTED=reduced|all), per kit
+	$(PY) -m retap.benches.bench_speed $(if $(KITS),--kits $(KITS),) $(if $(EXTRACTED),--extracted $(EXTRACTED),)

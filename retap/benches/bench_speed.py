@@ -20,8 +20,11 @@ from retap.cells import line as line_mod, starved
 from retap.cells.base import netlist
 from retap.kits import get_kit
 
-# (label, tstep, options): the project's accurate setting, then the relaxed one long benches use
-SETTINGS = (("reltol=1e-4, step cap 20p", "20p", cb.OPTIONS), ("reltol=1e-3, step cap 50p", "50p", cb.FAST_OPTIONS))
+# (label, tstep, options): the project's accurate setting, then the relaxed one long benches use,
+# each with ngspice's default sparse solver and with KLU (3.3x on the extracted SKY130 core, 1.4x
+# on its schematic: measured 2026-12-16, 3 cycles at tt on a loaded machine)
+SETTINGS = (("reltol=1e-4, step cap 20p", "20p", cb.OPTIONS), ("reltol=1e-3, step cap 50p", "50p", cb.FAST_OPTIONS),
+            ("reltol=1e-4, 20p, klu", "20p", cb.OPTIONS + " klu"), ("reltol=1e-3, 50p, klu", "50p", cb.FAST_OPTIONS + " klu"))
 
 
 def _line_job(kit, corner, cycles, tstep, options, name):
@@ -48,6 +51,8 @@ def main(argv=None) -> int:
     ap.add_argument("--kits", nargs="+", default=["sky130", "sg13g2"])
     ap.add_argument("--cycles", type=int, default=2, help="reference cycles simulated per deck")
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--extracted", choices=("reduced", "all"), default=None,
+                    help="also the extracted core (signed off first): as the benches run it, or also unreduced")
     a = ap.parse_args(argv)
     t0 = time.monotonic()
     jobs, sims = [], {}
@@ -69,6 +74,13 @@ def main(argv=None) -> int:
         for k in a.kits:
             for i, (lab, tstep, opt) in enumerate(SETTINGS):
                 futs[f"{k}|core|{lab}"] = pool.submit(_core, k, a.cycles, tstep, opt, f"speed_core_{i}")
+            if a.extracted:
+                # the extracted core as the post-layout benches run it (reduced), and unreduced
+                for i, (lab, tstep, opt) in enumerate(SETTINGS[1::2]):
+                    futs[f"{k}|core-pex|{lab}"] = pool.submit(_core, k, a.cycles, tstep, opt, f"speed_pex_{i}", "sim")
+                if a.extracted == "all":
+                    lab, tstep, opt = SETTINGS[3]
+                    futs[f"{k}|pex-raw|{lab}"] = pool.submit(_core, k, a.cycles, tstep, opt, "speed_pexraw", "raw")
         for label, f in futs.items():
             try:
                 sim, wall, an = f.result()
@@ -77,11 +89,11 @@ def main(argv=None) -> int:
                 failed[label] = e
     print(f"bench-speed: {a.cycles} reference cycles per deck, load average {os.getloadavg()[0]:.1f} "
           f"on {os.cpu_count()} CPUs")
-    print(f"{'kit':8} {'netlist':6} {'setting':28} {'sim ns':>7} {'wall s':>7} {'analysis s':>10} "
+    print(f"{'kit':8} {'netlist':8} {'setting':28} {'sim ns':>7} {'wall s':>7} {'analysis s':>10} "
           f"{'ns/wall s':>9} {'ns/analysis s':>13}")
     for label, sim, wall, an in sorted(rows):
         k, what, lab = label.split("|")
-        print(f"{k:8} {what:6} {lab:28} {sim * 1e9:7.1f} {wall:7.1f} {an:10.1f} {sim * 1e9 / wall:9.3f} "
+        print(f"{k:8} {what:8} {lab:28} {sim * 1e9:7.1f} {wall:7.1f} {an:10.1f} {sim * 1e9 / wall:9.3f} "
               f"{sim * 1e9 / an:13.3f}")
     for label, e in failed.items():
         print(f"{label}: FAILED {e}")
@@ -89,10 +101,17 @@ def main(argv=None) -> int:
     return 1 if failed else 0
 
 
-def _core(k, cycles, tstep, opt, name):
+def _core(k, cycles, tstep, opt, name, extracted=None):
     kit = get_kit(k)
     try:
-        r = cb.run(kit, kit.typical(), cycles=cycles, tstep=tstep, options=opt, name=name)
+        ex = None
+        if extracted:
+            from retap.benches import postlayout
+            rec = postlayout.signed_core(kit)
+            ex = rec["sim"]["path"] if extracted == "sim" else rec["pex_netlist"]
+        v = LOCK_V[k] if extracted else None
+        r = cb.run(kit, kit.typical(), cycles=cycles, tstep=tstep, options=opt, name=name, extracted=ex,
+                   ic_vctrl=v)
     except Exception as e:  # noqa: BLE001 - SimulationError does not cross the process pool
         raise RuntimeError(str(e)) from None
     return r.sim_s, r.wall_s, r.analysis_s
