@@ -64,7 +64,7 @@ def test_extracted_core_lock_point(kit_name, corner_index, gate):
                       flip=False, **FAST)
     engine = rec.get("pex_engine", "Magic extresist, reduced").split(" (")[0]
     _record(gate, kit, corner, r, engine)
-    lv = ", ".join(f"{x['v']:.3f} V {x['delay_s'] * 1e9:.3f} ns" for x in r["levels"])
+    lv = ", ".join(f"{x['v']:.3f} V {x['delay_s'] * 1e9:.3f} ns" for x in r["levels"])  # inf: no settled edge
     print(f"\n{kit_name} {corner.name} extracted core: levels {lv}; fastest tap "
           f"{r['fastest_delay_s'] / cb.N_TAPS * 1e12:.1f} ps; "
           + (f"lock {r['v_lock_v']:.3f} V, headroom {r['headroom']:.2f}, static phase error "
@@ -75,7 +75,11 @@ def test_extracted_core_lock_point(kit_name, corner_index, gate):
     # the bench's own consistency
     assert r["levels"][0]["v"] == pytest.approx(vdd) and r["levels"][1]["v"] == pytest.approx(vdd / 2)
     by_v = sorted(r["levels"], key=lambda x: x["v"])
-    assert all(a["delay_s"] > b["delay_s"] for a, b in zip(by_v, by_v[1:])), "delay must fall as vctrl rises"
+    seen = [x for x in by_v if math.isfinite(x["delay_s"])]
+    assert seen and seen[-1]["v"] == pytest.approx(vdd), "the line must switch at vctrl = vdd"
+    assert all(a["delay_s"] > b["delay_s"] for a, b in zip(seen, seen[1:])), "delay must fall as vctrl rises"
+    # a level too slow to show a settled edge lies below every level that shows one
+    assert all(x["v"] < seen[0]["v"] for x in by_v if not math.isfinite(x["delay_s"]))
     assert r["reaches_t"] == (r["fastest_delay_s"] <= cb.T_REF_S)
     if r["reaches_t"]:
         assert 0 < r["v_lock_v"] < vdd
@@ -106,3 +110,19 @@ def test_schematic_core_lock_point(kit_name, corner_index, gate):
     print(f"\n{kit_name} {corner.name} schematic core: lock {r['v_lock_v']:.3f} V, headroom {r['headroom']:.2f}, "
           f"static phase error {r['static_phase_error_s'] * 1e12:.1f} ps, tap DNL {r['tap_dnl_max']:.3f}, "
           f"sub DNL {r['sub_dnl_max']:.3f}; {r['wall_s']:.0f} s")
+
+
+def test_next_level_stays_inside_a_bracket_and_takes_a_dead_line_as_zero():
+    t = cb.T_REF_S
+    # SG13G2 ss/low/125 C, extracted: two levels on the saturating fast side and one slow
+    lv = [{"v": 1.08, "delay_s": 4.617e-9}, {"v": 0.54, "delay_s": 10.882e-9}, {"v": 0.835, "delay_s": 4.926e-9}]
+    v = pl._next_level(lv)
+    assert 0.54 < v < 0.835
+    # 1/delay linear in vctrl: the step lands on T exactly
+    line = [{"v": x, "delay_s": 1 / (2e9 * (x - 0.3))} for x in (1.2, 0.9)]
+    assert pl._next_level(line) == pytest.approx(0.3 + 1 / (2e9 * t))
+    # a level that showed no edge is infinitely slow: the step goes between it and the fast one
+    v = pl._next_level([{"v": 1.2, "delay_s": 3e-9}, {"v": 0.3, "delay_s": math.inf}])
+    assert 0.3 < v < 1.2
+    with pytest.raises(Exception, match="does not change"):
+        pl._next_level([{"v": 1.2, "delay_s": 3e-9}, {"v": 1.1, "delay_s": 3e-9}])

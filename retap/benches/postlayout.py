@@ -10,22 +10,23 @@ preset to 'locked') and reads the line and the detector:
 
 1. levels: the core at a constant vctrl (a ramped vctrl lags: the starving bias node has a
    ~10-20 ns time constant, and the line's own switching moves it, so a level's delay is read
-   after five cycles) gives the settled line delay (tap 32 edge - tap 0 edge) there. vdd first (the fastest
-   line: if it is slower than T the loop cannot lock at all), then secant steps on 1/delay,
-   which is nearly linear in vctrl, until a level is within `near` of T. The lock point and
-   the control headroom come from these levels.
-2. flip: at the level nearest T, the reference period of each cycle is the measured line delay
-   plus a step that sweeps from +sweep to -sweep, so the phase error (tap 32 edge - next tap 0
-   edge) sweeps through zero with no settling; where the detector's call changes from early
-   to late is the loop's static phase error: detector offset, tap-buffer and wiring mismatch
-   included, which is what extraction adds. Every sub-tap edge of one cycle is recorded there:
-   tap and sub-tap delays of the line near lock (systematic DNL, code density).
+   after five cycles) gives the settled line delay (tap 32 edge - tap 0 edge) there. vdd first
+   and alone (the fastest line: if it is slower than T the loop cannot lock and the bench ends),
+   then the guess, then secant steps on 1/delay, which is nearly linear in vctrl, until a level
+   is within `near` of T. The lock point, the control headroom and the taps and sub-taps of the
+   level nearest T (systematic DNL, code density) come from these levels.
+2. flip (long form): at the level nearest T, the reference period of each cycle is the
+   measured line delay plus a step that sweeps from +sweep to -sweep, so the phase error (tap
+   32 edge - next tap 0 edge) sweeps through zero with nothing to settle; where the detector's
+   call changes from early to late is the loop's static phase error: detector offset,
+   tap-buffer and wiring mismatch included, which is what extraction adds.
 """
 from __future__ import annotations
 
 import fcntl
 import hashlib
 import json
+import math
 import os
 import time
 from pathlib import Path
@@ -122,7 +123,9 @@ def level_run(kit: Kit, corner: Corner, v: float, *, extracted=None, periods=Non
     r = cb.run(kit, corner, cycles=n, periods=per, vctrl_pwl=pwl, extracted=extracted, name=name,
                extra_probes=SUB_PROBES if subs else (), **kw)
     if r.n < settle + 1:
-        raise SimulationError(name, corner.name, f"the line output made {r.lout_t.size} edges in {n} cycles")
+        # a line too slow for the run to see its settled edge (at a low level on a slow corner
+        # it may not switch at all): infinitely slow, which the secant on 1/delay takes as 0
+        return {"v": v, "delay_s": math.inf, "i_supply_a": r.i_supply_a, "run": r, "edges": int(r.lout_t.size)}
     meas = slice(settle, min(r.n, settle + measure))
     out = {"v": v, "delay_s": float(r.delay[meas].mean()), "delays_s": r.delay[: r.n], "error_s": r.error[: r.n],
            "early": r.early[: r.n], "i_supply_a": r.i_supply_a, "run": r}
@@ -161,14 +164,23 @@ def _sub_edges(sub_t: list, t_from: float) -> np.ndarray:
 
 
 def _next_level(levels: list) -> float:
-    """Secant step on 1/delay (about linear in vctrl: the starving current) towards 1/T, from
-    the two levels nearest T; clipped inside the levels' span when T is bracketed."""
-    pts = sorted(levels, key=lambda x: abs(x["delay_s"] - cb.T_REF_S))[:2]
+    """The next vctrl towards a line delay of T, on 1/delay (about linear in vctrl: the starving
+    current; a line too slow to show an edge counts as 0). When levels lie on both sides of T,
+    the step interpolates between the nearest one on each side (regula falsi: it stays inside the
+    bracket; two levels on the fast side, where the line saturates, would throw it far out);
+    otherwise it extrapolates from the two nearest."""
+    t = cb.T_REF_S
+    fast = [x for x in levels if x["delay_s"] <= t]
+    slow = [x for x in levels if x["delay_s"] > t]
+    if fast and slow:
+        pts = [max(fast, key=lambda x: x["delay_s"]), min(slow, key=lambda x: x["delay_s"])]
+    else:
+        pts = sorted(levels, key=lambda x: abs(x["delay_s"] - t))[:2]
     (v1, d1), (v2, d2) = ((p["v"], p["delay_s"]) for p in pts)
     g1, g2 = 1 / d1, 1 / d2
-    if abs(g2 - g1) < 1e-30 * g1:
+    if abs(g2 - g1) < 1e-6 * max(g1, g2):
         raise SimulationError("postlayout", "-", f"line delay does not change between {v1:.3f} and {v2:.3f} V")
-    return v1 + (1 / cb.T_REF_S - g1) * (v2 - v1) / (g2 - g1)
+    return v1 + (1 / t - g1) * (v2 - v1) / (g2 - g1)
 
 
 def _flip(kit, corner, best: dict, *, extracted, sweep_s: float, step_s: float, name: str, **kw) -> dict:
@@ -209,7 +221,6 @@ def lock_point(kit: Kit, corner: Corner, *, v_guess: float, extracted=None, near
     sweep's edge as a lower bound of the static phase error. Every deck runs with the same
     settings (kw): the flip's periods are the level's delay, which a looser setting moves by
     ~1 % (SKY130 tt: 50 ps of 6.2 ns between reltol 1e-3/50p and 1e-4/20p)."""
-    from concurrent.futures import ThreadPoolExecutor
     t_start = time.monotonic()
     tag = "pex" if extracted else "sch"
     vdd = kit.vdd(corner.supply)
@@ -217,10 +228,12 @@ def lock_point(kit: Kit, corner: Corner, *, v_guess: float, extracted=None, near
     def lv(v, k):
         return level_run(kit, corner, v, extracted=extracted, name=f"{name}_{tag}_v{k}", **kw)
 
-    with ThreadPoolExecutor(2) as ex:
-        levels = list(ex.map(lv, (vdd, v_guess), (0, 1)))
+    # vdd first and alone: a line slower than T there ends the bench after one deck
+    levels = [lv(vdd, 0)]
     res = {"kit": kit.name, "corner": corner.name, "netlist": "extracted" if extracted else "schematic",
            "vdd_v": vdd, "fastest_delay_s": levels[0]["delay_s"]}
+    if levels[0]["delay_s"] <= cb.T_REF_S:
+        levels.append(lv(v_guess, 1))
     while len(levels) < max_levels and min(abs(x["delay_s"] / cb.T_REF_S - 1) for x in levels) > near:
         if levels[0]["delay_s"] > cb.T_REF_S:
             break
