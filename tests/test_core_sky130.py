@@ -3,13 +3,13 @@ planted faults on its layout that DRC and LVS must catch. The sign-off runs once
 module (about 100 s, more than half of it R/C extraction)."""
 import shutil
 import time
+from pathlib import Path
 
 import gdstk
 import pytest
 
 from retap.cells.core import core
 from retap.kits import get_kit
-from retap.layout.core import core_layout
 from retap.signoff import sky130 as so
 from retap.spec import table
 
@@ -27,13 +27,15 @@ def area_limit_um2() -> float:
 
 
 @pytest.fixture(scope="module")
-def signed(tmp_path_factory):
-    d = tmp_path_factory.mktemp("core")
+def signed():
+    """The core's sign-off, shared with the post-layout benches (retap.benches.postlayout: one
+    per source tree, under a file lock), so CI lays out, checks and extracts the core once."""
+    from retap.benches import postlayout
     cell = core(KIT)
     t0 = time.monotonic()
-    r = so.signoff(KIT, cell, core_layout(KIT, cell), outdir=d, raise_on_fail=False)
+    r = postlayout.signed_core(KIT)
     r["wall_s"] = time.monotonic() - t0
-    return {"dir": d, "cell": cell, "result": r}
+    return {"dir": Path(r["gds"]).parent, "cell": cell, "result": r}
 
 
 def test_core_is_drc_lvs_clean_and_extracts(signed, gate):
