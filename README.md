@@ -103,10 +103,28 @@ with the rest, extracted by kpex (diff line 33 min, regulated line 14 min). `mak
 (18 blocks) ends with a table of each block's step times; all passed in 58 min while the two lines
 still took the estimate, so about 1 h 45 min with their kpex runs.
 
+Simulating an extracted netlist (`retap/benches/postlayout.py`, docs/postlayout.md): the SKY130 core
+layout labels the nets a bench watches (`tap0`, `lout`, `early`, the sequencer's registers) so the
+extraction keeps their names; `retap/signoff/reduce.py` joins the supply nets and eliminates every
+RC node faster than 1 ps (TICER), exact at DC: 65,069 R and 43,762 nodes become 9,267 R and 4,445
+nodes; with `.option klu` the reduced core runs at 1.7 times its schematic's cost (unreduced: 9.5
+times, and the default sparse solver 3.3 times slower again). The wire-RC estimate gives supply
+nets their capacitance but no lumped series resistor (it had put 1.6 kohm in series with the
+SG13G2 core's vdd).
+
 ## Status (what is known to be missing)
 
 `make test` ends with `python -m retap gate`, which prints the whole table per kit and the planted
 faults; what is not done yet is listed in `retap/spec/known_gaps.csv` with its issue. In short:
+
+- **After extraction the SKY130 core cannot lock** (issue 6, docs/postlayout.md): with Magic's R and
+  C its line's fastest tap is 268 ps at tt (schematic 103 ps): 2 to 3 fF of wiring on every node of
+  the starved stages, against gates of 4 to 6 fF, make the line 2.4 times slower, and 195.3 ps is out
+  of reach at any vctrl. The gate shows the four rows this breaks as known gaps. The cell must be
+  re-sized or its tile re-drawn for its layout before anything after extraction can pass on SKY130.
+  SG13G2's line slows 1.46 times under kpex and still reaches 195.3 ps at tt (fastest tap 127 ps);
+  its core is extracted only by the wire-RC estimate (lock 0.58 V, headroom 0.48 at tt), which does
+  not see the line's internal wiring, so its slow corner after extraction is still unproven.
 
 - **Period steps** (issue 3, closed at schematic level): the behavioural loop relocks 0.75 T and 1.5 T
   and loses 0.6 T and 2.2 T at the short corners on both kits, after the delay sweep's slow end was
@@ -122,9 +140,12 @@ faults; what is not done yet is listed in `retap/spec/known_gaps.csv` with its i
   characterised line, which does not model the detector's edge-shape offset. Lock at the real filter
   is ~27 µs on SKY130 in the calibrated loop with the measured vctrl capacitance (the 8x acquisition
   pump is too weak there); the sequencer's `lost` flag also rises on in-range steps that slew for more
-  than 32 decisions. Post-extraction benches are not done.
-- **SG13G2 extraction**: the core, filter and starved line32 use the wire-RC estimate (kpex: 63+ min
-  on the core, 19+ min on the filter); the other blocks and the diff/regulated lines use kpex.
+  than 32 decisions. After extraction: the lock bench's levels run in CI at three corners on both
+  kits (`tests/test_postlayout.py`); its detector flip (the static phase error with the real edges)
+  is a slow test and still drifts with the bias settling (SKY130 schematic tt: -17 ps in a first,
+  unsettled run).
+- **SG13G2 extraction**: the core and filter use the wire-RC estimate (kpex: 63+ min on the core,
+  19+ min on the filter); the other blocks and the lines use kpex (starved line32: 785 s).
 - **Sub-taps**: the uneven string split (`interp.WEIGHTED`) is the default and both layouts draw it:
   worst sub DNL 0.10/0.15/0.13 (SKY130 tt/ss/ff) and 0.04/0.10/0.11 (SG13G2), 32-tap line at lock;
   0.26 sub worst over the 45 SKY130 corners (docs/cells-sky130.md).
@@ -133,8 +154,8 @@ faults; what is not done yet is listed in `retap/spec/known_gaps.csv` with its i
   regulated cell on both kits and the SG13G2 diff cell ran at the short corners only (a 45-corner
   run costs 1.5-2 h of the machine each). SG13G2 starved sub-taps reach 0.37 sub at ss/low/-40 C.
 - **Delay cells**: diff fails tap DNL on both kits (its tap converter) and does not lock in the core
-  (its delay rises with vctrl); regulated fails the core area; starved is the candidate
-  (docs/study.md, `make study-short`).
+  (its delay rises with vctrl); regulated fails the core area; starved is the candidate at schematic
+  level (docs/study.md, `make study-short`), but not after extraction on SKY130 (above).
 - **CI time**: a clean clone ran `.ci/run` under `taskset -c 0,1` (two cores, the machine otherwise
   busy) in 47 min 56 s: 320 passed, the gate PASS on both kits with no known gap, every planted
   fault caught (5575 s user CPU). The ngspice result cache (`build/cache/ngspice`, off with

@@ -1,0 +1,93 @@
+# The core after extraction (issue 6)
+
+The schematic-level study (docs/study.md, docs/cells-*.md) says the starved cell meets the table on
+both kits. This page is what the signed-off layouts do once their wiring is extracted. Short
+answer: **the SKY130 core cannot lock after extraction** (its line is 2.4 times slower than its
+schematic and does not reach 195.3 ps a tap at any vctrl). The SG13G2 line slows by about 1.5 times
+under klayout-pex and still reaches 195.3 ps at typical; its whole core is only extracted by the
+wire-RC estimate, which misses this.
+
+## How the extracted core is simulated
+
+- **Names.** The SKY130 core layout puts plain (non-pin) labels on the nets a bench watches or
+  presets: `tap0`, `lout`, `early` and the sequencer's registers (`SU_h`, `SU_hb`, ...;
+  `retap.cells.core.probe_nets`). Magic's extraction keeps those names; LVS still matches.
+- **Reduction** (`retap/signoff/reduce.py`). Magic's `extresist all` gives 65,069 resistors between
+  43,762 nodes on the core. Supply nets are joined (they held 35,000 of the resistors; the core
+  draws about half a milliamp), then every node whose time constant is below 1 ps is eliminated
+  (TICER: star-mesh elimination, its capacitors shared out to its neighbours). Result: 9,267 R,
+  5,010 C, 4,445 nodes; exact at DC between every kept node, every capacitor's total kept
+  (`tests/test_reduce.py`). Device terminals, pins and the watched nets are never eliminated.
+- **Solver.** `.option klu`. Three reference cycles of the SKY130 core at tt (reltol 1e-3, 50 ps
+  step cap, one thread, machine loaded; ngspice's own analysis time):
+
+  | netlist | sparse (default) | KLU |
+  |---|---|---|
+  | schematic | 46 s | 32 s |
+  | extracted, unreduced (65,069 R) | stopped after 12 min | 304 s |
+  | extracted, reduced (9,267 R) | 181 s | **55 s** |
+
+  `make bench-speed EXTRACTED=all` prints the same comparison on the current machine.
+- **SG13G2** uses the sign-off's wire-RC estimate for the core (kpex ran over an hour on it): one
+  lumped R and C per pin net. Its supply net used to get a lumped series resistor too (1.6 kohm in
+  series with the whole core, which doubled every delay); supplies now keep their C only.
+
+## The lock bench (`retap/benches/postlayout.py`)
+
+At the real filter a closed loop moves vctrl by microvolts a cycle, so the bench holds vctrl itself
+(an ideal source in the test bench; the pump idles, the sequencer is preset to 'locked'):
+
+1. *Levels*: the core at a constant vctrl, read after five cycles (the starving bias node is pulled
+   by the line's switching and settles over about five cycles: 58 ps of 6.2 ns on SKY130). vdd
+   first (if the fastest line is slower than T the loop cannot lock), then secant steps on
+   1/delay until a level is within 4 % of T; the lock point and the control headroom follow, and
+   the taps and sub-taps of that level (31 taps, 124 sub-taps on one edge; code density).
+2. *Flip* (long form): at that level the reference period sweeps around the line delay, so the
+   phase error crosses zero with nothing to settle; where the detector's call changes is the static
+   phase error with the real line edges, the tap buffers and the wiring.
+
+CI (`tests/test_postlayout.py`) runs the levels at typical and both extremes on both kits and hands
+every figure to the gate as source `extracted`; the flip and the schematic twin are slow tests.
+
+## Findings (measured 2026-12-16)
+
+| | SKY130 schematic | SKY130 extracted (Magic R+C) | SG13G2 schematic | SG13G2 extracted |
+|---|---|---|---|---|
+| fastest line, 32 taps, tt, in the core | 3.30 ns (103 ps a tap) | **8.59 ns (268 ps a tap)** | - | 2.96 ns (wire-RC core) |
+| line alone, 31 taps, tt, vctrl = vdd | 2.76 ns | 6.66 ns (2.4x) | 2.70 ns | 3.94 ns (kpex, 1.46x) |
+| line alone, 31 taps, tt, mid vctrl | 5.21 ns (0.94 V) | 12.70 ns | 2.93 ns (0.9 V) | 4.27 ns |
+| lock point at tt | 0.936 V, headroom 0.48 | none: 37 % of T short | - | 0.582 V, headroom 0.48 (wire-RC) |
+| core current at the level nearest T | 0.44 mA | 1.01 mA (at vdd) | - | 0.44 mA |
+
+Where the SKY130 delay goes (one starved stage loaded by 10 fF, tt, vctrl 0.94 V): schematic 187 ps,
+the LVS netlist's devices with their junctions 194 ps, extracted capacitance only 274 ps, extracted
+R and C 287 ps. It is the wiring capacitance: 2 to 3 fF on every node of the stage (input, middle,
+output and both starved source nodes), against gates of 4 to 6 fF. The line's current doubles with
+it (0.24 to 0.45 mA at vdd). The resistance adds little once the supplies are joined.
+
+What that means for the study: on SKY130 the starved cell as sized does not meet the table after
+extraction. Scaling the stage does not buy it back, because this tile's wiring grows with its
+devices (the row placer gives every terminal its own li strip, column and track): the 32-tap line
+alone, signed off and extracted the same way, tt, 31 taps at vctrl = vdd (rise / fall):
+
+| stage widths | line area | schematic | extracted | extracted per tap | line current |
+|---|---|---|---|---|---|
+| as drawn (wn 1, wp 2, wns 3, wps 6 um) | 7,797 um2 | 2.76 ns | 6.66 / 8.05 ns | 215 / 260 ps | 0.45 mA |
+| x2 | 10,146 um2 | 2.32 ns | 5.37 / 6.13 ns | 173 / 198 ps | 0.58 mA |
+| x3 | 11,822 um2 | 2.15 ns | 4.74 / 5.22 ns | 153 / 168 ps | 0.68 mA |
+
+Even x3 leaves no room for the slow corner, and the core (19,787 um2 of 20,000 today with the
+line as drawn) would be over its area row. The next step is a tile with a fraction of the wiring
+(shared diffusions, no per-terminal tracks inside a stage), not bigger devices.
+
+In CI (this session's run) the extracted SKY130 core at ff/high/-40 C comes closest: fastest tap
+200.2 ps, still 2.5 % short of 195.3 ps. On SG13G2 the slow corner (schematic fastest stage 137 ps at
+ss/low/125 C) times 1.46 is about 200 ps, so its coverage at the slow corner after extraction is
+marginal and must be measured on a kpex-extracted core.
+
+## Reproduce
+
+    python -m retap signoff --kit sky130 --block core          # layout, DRC, LVS, Magic R+C
+    .venv/bin/python -m pytest -s tests/test_postlayout.py      # levels at three corners, both kits
+    .venv/bin/python -m pytest -s -m slow tests/test_postlayout.py -k schematic   # the schematic twin
+    make bench-speed EXTRACTED=all
