@@ -119,8 +119,9 @@ def render(data: dict, img_rel: dict) -> str:
               "behavioural loop calibrated on those runs (`retap/study/main.py`), with the filter and pumps "
               "designed for the cell's steepest corner; the current adds the detector, sequencer and pump from "
               "their own bench at the same corner; area, DRC and LVS from the core generated with the cell "
-              "and signed off on the kit's decks. Loop figures are not yet from an extracted transistor-level "
-              "lock.", ""]
+              "and signed off on the kit's decks. Nothing here is after extraction: the extracted core is held "
+              "against the table by `tests/test_postlayout.py` (docs/postlayout.md), and there the SKY130 core "
+              "cannot lock (2026-12-16), so this verdict is the schematic level's.", ""]
     # verdict
     o += ["## Verdict", ""]
     if rk["winner"]:
