@@ -121,8 +121,12 @@ def test_next_level_stays_inside_a_bracket_and_takes_a_dead_line_as_zero():
     # 1/delay linear in vctrl: the step lands on T exactly
     line = [{"v": x, "delay_s": 1 / (2e9 * (x - 0.3))} for x in (1.2, 0.9)]
     assert pl._next_level(line) == pytest.approx(0.3 + 1 / (2e9 * t))
-    # a level that showed no edge is infinitely slow: the step goes between it and the fast one
+    # a level that showed no edge (a dead line): the bracket is halved, nearest dead level first
+    # (SG13G2 ff/high/-40 C, extracted: regula falsi on a dead end kept landing on 0.459 V)
     v = pl._next_level([{"v": 1.2, "delay_s": 3e-9}, {"v": 0.3, "delay_s": math.inf}])
-    assert 0.3 < v < 1.2
+    assert v == pytest.approx(0.75)
+    v = pl._next_level([{"v": 1.32, "delay_s": 1.94e-9}, {"v": 0.66, "delay_s": 3.33e-9},
+                        {"v": 0.23, "delay_s": math.inf}, {"v": 0.459, "delay_s": math.inf}])
+    assert v == pytest.approx((0.66 + 0.459) / 2)
     with pytest.raises(Exception, match="does not change"):
         pl._next_level([{"v": 1.2, "delay_s": 3e-9}, {"v": 1.1, "delay_s": 3e-9}])

@@ -173,10 +173,14 @@ def _next_level(levels: list) -> float:
     fast = [x for x in levels if x["delay_s"] <= t]
     slow = [x for x in levels if x["delay_s"] > t]
     if fast and slow:
-        pts = [max(fast, key=lambda x: x["delay_s"]), min(slow, key=lambda x: x["delay_s"])]
+        pts = [max(fast, key=lambda x: (x["delay_s"], -x["v"])), min(slow, key=lambda x: (x["delay_s"], -x["v"]))]
     else:
         pts = sorted(levels, key=lambda x: abs(x["delay_s"] - t))[:2]
     (v1, d1), (v2, d2) = ((p["v"], p["delay_s"]) for p in pts)
+    if math.isinf(d2) and not math.isinf(d1):
+        # a dead line is not on the 1/delay line (the starving current stops at a threshold):
+        # halve the bracket instead
+        return (v1 + v2) / 2
     g1, g2 = 1 / d1, 1 / d2
     if abs(g2 - g1) < 1e-6 * max(g1, g2):
         raise SimulationError("postlayout", "-", f"line delay does not change between {v1:.3f} and {v2:.3f} V")
@@ -212,7 +216,7 @@ def _flip(kit, corner, best: dict, *, extracted, sweep_s: float, step_s: float, 
 
 
 def lock_point(kit: Kit, corner: Corner, *, v_guess: float, extracted=None, near: float = 0.04,
-               max_levels: int = 6, flip: bool = True, sweep_s: float = 20e-12, step_s: float = 2e-12,
+               max_levels: int = 8, flip: bool = True, sweep_s: float = 20e-12, step_s: float = 2e-12,
                name: str = "lock_point", **kw) -> dict:
     """Lock point, headroom, static phase error and the taps near lock (see the module doc).
 
