@@ -128,5 +128,8 @@ def test_next_level_stays_inside_a_bracket_and_takes_a_dead_line_as_zero():
     v = pl._next_level([{"v": 1.32, "delay_s": 1.94e-9}, {"v": 0.66, "delay_s": 3.33e-9},
                         {"v": 0.23, "delay_s": math.inf}, {"v": 0.459, "delay_s": math.inf}])
     assert v == pytest.approx((0.66 + 0.459) / 2)
+    # outside a bracket the step is limited (SG13G2 ff/high/-40 C extrapolated to a dead 0.23 V)
+    v = pl._next_level([{"v": 1.32, "delay_s": 1.941e-9}, {"v": 0.66, "delay_s": 3.332e-9}], max_step=0.264)
+    assert v == pytest.approx(0.66 - 0.264)
     with pytest.raises(Exception, match="does not change"):
         pl._next_level([{"v": 1.2, "delay_s": 3e-9}, {"v": 1.1, "delay_s": 3e-9}])

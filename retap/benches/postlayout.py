@@ -163,12 +163,14 @@ def _sub_edges(sub_t: list, t_from: float) -> np.ndarray:
     return np.array(out)
 
 
-def _next_level(levels: list) -> float:
+def _next_level(levels: list, max_step: float = math.inf) -> float:
     """The next vctrl towards a line delay of T, on 1/delay (about linear in vctrl: the starving
     current; a line too slow to show an edge counts as 0). When levels lie on both sides of T,
     the step interpolates between the nearest one on each side (regula falsi: it stays inside the
     bracket; two levels on the fast side, where the line saturates, would throw it far out);
-    otherwise it extrapolates from the two nearest."""
+    otherwise it extrapolates from the two nearest, at most max_step from the nearer (towards
+    the starving threshold 1/delay is far from linear: from 1.32 and 0.66 V the SG13G2 line at
+    ff/high/-40 C extrapolated to a dead 0.23 V, its lock being at 0.56 V)."""
     t = cb.T_REF_S
     fast = [x for x in levels if x["delay_s"] <= t]
     slow = [x for x in levels if x["delay_s"] > t]
@@ -184,7 +186,10 @@ def _next_level(levels: list) -> float:
     g1, g2 = 1 / d1, 1 / d2
     if abs(g2 - g1) < 1e-6 * max(g1, g2):
         raise SimulationError("postlayout", "-", f"line delay does not change between {v1:.3f} and {v2:.3f} V")
-    return v1 + (1 / t - g1) * (v2 - v1) / (g2 - g1)
+    v = v1 + (1 / t - g1) * (v2 - v1) / (g2 - g1)
+    if not (fast and slow):
+        v = min(max(v, v1 - max_step), v1 + max_step)
+    return v
 
 
 def _flip(kit, corner, best: dict, *, extracted, sweep_s: float, step_s: float, name: str, **kw) -> dict:
@@ -241,7 +246,7 @@ def lock_point(kit: Kit, corner: Corner, *, v_guess: float, extracted=None, near
     while len(levels) < max_levels and min(abs(x["delay_s"] / cb.T_REF_S - 1) for x in levels) > near:
         if levels[0]["delay_s"] > cb.T_REF_S:
             break
-        v = float(np.clip(_next_level(levels), 0.05 * vdd, vdd))
+        v = float(np.clip(_next_level(levels, max_step=0.2 * vdd), 0.05 * vdd, vdd))
         levels.append(lv(v, len(levels)))
     res["levels"] = [{"v": x["v"], "delay_s": x["delay_s"], "i_supply_a": x["i_supply_a"]} for x in levels]
     res["reaches_t"] = bool(levels[0]["delay_s"] <= cb.T_REF_S)
