@@ -2,16 +2,21 @@
 
 Models: `libs.tech/combined/sky130.lib.spice` sections tt/ss/ff/sf/fs (mismatch: `*_mm`). Corners
 run: starved and diff at all 45 corners (tt/ss/ff/sf/fs x 1.62/1.8/1.98 V x -40/27/125 C, this
-session's code, uneven interpolator string); regulated at typical (tt, 1.8 V, 27 C) and the two
-extremes (ss, 1.62 V, 125 C; ff, 1.98 V, -40 C) only, and before the uneven string became the
-default (its sub-taps below are the old equal string's). 40 Monte Carlo seeds at typical. Sizes: the defaults in `retap/cells/{starved,diff,regulated}.py`,
-unchanged by this study: no cell missed 195.3 ps or the 10 % headroom at these corners, and
-every line stays inside its 1.38 mA; the diff cell's DNL failure is not a sizing matter (below).
+session's code, uneven interpolator string); regulated too (2026-12-16, third session). 40 Monte
+Carlo seeds at typical. Sizes: the defaults in `retap/cells/{starved,diff,regulated}.py`,
+unchanged by this study: starved and diff cover 195.3 ps with the 10 % headroom at every corner
+and every line stays inside its 1.38 mA; the diff cell's DNL failure is not a sizing matter
+(below); the regulated line misses 195.3 ps at 5 of the 45 corners (below). All of this is at
+schematic level: after extraction the SKY130 starved core cannot lock (docs/postlayout.md).
 
 Findings:
 - Starved, 45 corners: 195.3 ps covered everywhere with >= 0.35 of the control range left
   (ss/low/-40 C), line current <= 0.67 mA (ff/high/125 C), sub-taps <= 0.26 sub (fs/low/-40 C),
   tap DNL 0.031 tap (39 of 40 seeds; one seed's deck lost an edge).
+- Regulated, 45 corners: 195.3 ps is out of its range at 5 corners (tt/ff/fs at high supply and
+  125 C: slowest line 193.0 ps at tt_high_125C; ss/low/-40 C: fastest 197.1 ps); elsewhere headroom
+  >= 0.21 (ff/high/-40 C), line current <= 1.05 mA (sf/high/125 C), sub-taps <= 0.71 sub
+  (fs/low/27 C), tap DNL 0.227 tap over 40 seeds.
 - Diff, 45 corners: covers 195.3 ps with >= 0.15 headroom (sf/low/-40 C) and <= 1.05 mA
   (ff/high/125 C), but its tap DNL fails: 2.18 tap
   rms over 40 seeds. As on SG13G2 (waveforms in docs/cells-sg13g2.md), the differential
@@ -116,25 +121,28 @@ Sizes (um): w_n 0.42, w_p 0.84, l_inv 0.15, w_f 40, l_f 0.5, w_fb 0.42, l_fb 4, 
 
 | figure | value (corner) |
 |---|---|
-| corners characterised | 3 (195.3 ps covered at all: True) |
-| lock-point vctrl | 0.421 .. 0.873 V |
-| Kvcdl of the 32-tap line | 13.3 .. 16.6 ns/V (max at ff_high_-40C) |
-| worst headroom (fraction of vdd, >= 0.10) | 0.213 (ff_high_-40C) |
-| worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.449 mA (ff_high_-40C) |
-| supply sensitivity, worst (per stage) | -0.033 ps/mV (ff_high_-40C) |
-| tap DNL tt_nom_27C (40 seeds, worst tap rms, both edges; <= 0.3) | 0.232 tap (tap 28, rise edge; rise 0.2324, fall 0.1034); vctrl 0.62999 V on the mismatch models |
-| sub-taps within a tap at typical (target 4 x 48.8 ps) | 109.1 / 46.2 / 26.5 / 13.1 ps |
-| loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 38.4 nA, 65x (acquisition pump 65x Icp from start-up) |
-| loop: filter | 16.01 pF (9 x 29.82 um sky130_fd_pr__cap_mim_m3_1), Jpp 1.00 ps, lock 10.0 us |
+| corners characterised | 45 (195.3 ps covered at all: False; missing tt_high_125C, ss_low_-40C, ff_nom_125C, ff_high_125C, fs_high_125C) |
+| lock-point vctrl | 0.425 .. 0.879 V |
+| Kvcdl of the 32-tap line | 7.4 .. 22.7 ns/V (max at ss_low_27C) |
+| worst headroom (fraction of vdd, >= 0.10) | 0.214 (ff_high_-40C) |
+| worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 1.050 mA (sf_high_125C) |
+| supply sensitivity, worst (per stage) | 0.249 ps/mV (ss_low_27C) |
+| tap DNL tt_nom_27C (40 seeds, worst tap rms, both edges; <= 0.3) | 0.227 tap (tap 28, rise edge; rise 0.2274, fall 0.1025); vctrl 0.63453 V on the mismatch models |
+| sub-taps within a tap at typical (target 4 x 48.8 ps) | 65.3 / 43.9 / 39.8 / 45.9 ps |
+| loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 28.2 nA, 89x (acquisition pump 89x Icp from start-up) |
+| loop: filter | 16.01 pF (9 x 29.82 um sky130_fd_pr__cap_mim_m3_1), Jpp 1.00 ps, lock 9.9 us |
 | core area estimate (<= 0.02 mm2) | 0.0286 mm2 = line 16656 um2 (generator box) + the rest of the drawn core 11990 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
 
-Reproduce: `python -m retap characterize --kit sky130 --cell regulated --corners short --seeds 40` (wall 1171.9 s here).
+Failed points: tt_high_125C: 195.3 ps/tap not inside the swept vctrl range; ss_low_-40C: 195.3 ps/tap not inside the swept vctrl range; ff_nom_125C: 195.3 ps/tap not inside the swept vctrl range; ff_high_125C: 195.3 ps/tap not inside the swept vctrl range; fs_high_125C: 195.3 ps/tap not inside the swept vctrl range
+
+Reproduce: `python -m retap characterize --kit sky130 --cell regulated --corners full --seeds 40` (wall 7800.9 s here, 3 workers).
 
 ## Not done (and why)
 
-- The regulated cell's 45-corner run: its sweep runs the whole 32-tap line (the regulator carries
-  the line current), about 4-5 min of ngspice a corner under load; starved (5220 s) and diff
-  (6708 s) took the session's simulation budget.
+- The regulated cell's narrow range: at 125 C with a high supply (tt, ff, fs) its slowest line is
+  faster than 195.3 ps (tt_high_125C: the delay flattens at 193.0 ps for vctrl below 0.5 V: the
+  regulator's output does not come down far enough), and at ss/low/-40 C its fastest is 197.1 ps.
+  Not re-sized: the cell already fails the core area.
 - The starved line's fastest stage at ss/low/-40 C and ss/low/27 C is 157.4 / 149.1 ps (slower
   than 0.75 T/32 = 146.5 ps), so a 0.75 T period step cannot relock there (README).
 - The Monte Carlo lock point sits off 195.3 ps (mean tap 212 ps starved, 179 ps diff, on the
