@@ -139,7 +139,7 @@ def summary(kit_name: str, build: Path | None = None) -> str:
         char = json.loads(f.read_text())
         parts.append(cell_section(kit, c, char))
         parts.append(f"Reproduce: `python -m retap characterize --kit {kit.name} --cell {c} --corners "
-                     f"{'full' if len(char['corners']) == 45 else 'short'} --seeds 40` "
+                     f"{'full' if len(set(char['corners']) | set(char.get('failed', {}))) == 45 else 'short'} --seeds 40` "
                      f"(wall {char.get('wall_s', '-')} s here).\n")
     text = "\n".join(parts)
     (base / "summary.md").parent.mkdir(parents=True, exist_ok=True)

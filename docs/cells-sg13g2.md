@@ -3,9 +3,12 @@
 Models: `cornerMOSlv.lib` mos_tt/ss/ff (mismatch: `mos_tt_mismatch`, per-instance `mm_ok=1`).
 Corners run: the starved cell at all 45 corners (tt/ss/ff/sf/fs x 1.08/1.2/1.32 V x -40/27/125 C,
 re-sized stage, uneven string) with 40 seeds at typical (35 came back: the deck of seeds 36..40
-stopped on "timestep too small"); diff and regulated at typical (tt, 1.2 V, 27 C) and the two
-extremes (ss, 1.08 V, 125 C; ff, 1.32 V, -40 C), 40 seeds at typical, before the re-sizing of
-the interpolator string (their sub-taps are the old equal string's).
+stopped on "timestep too small"); the regulated cell at all 45 corners too (2026-12-16, third
+session; 44 ran, sf/low/-40 C stopped on "timestep too small"); diff at typical (tt, 1.2 V,
+27 C) and the two extremes (ss, 1.08 V, 125 C; ff, 1.32 V, -40 C), 40 seeds at typical, before
+the re-sizing of the interpolator string (its sub-taps are the old equal string's). All of this
+is at schematic level: after extraction (kpex) the starved line is 1.46x slower, and at
+ss/low/125 C its fastest tap is 194 ps rising, 202 ps falling (docs/postlayout.md).
 Sizes: the defaults in `retap/cells/{starved,diff,regulated}.py` (see the diff cell for why
 they are unchanged there, and the starved cell's sizes comment for its issue-3 re-sizing).
 
@@ -39,8 +42,10 @@ Findings:
   to tap, so the taps come out of order. Faster converter devices (PMOS 0.6/0.13, NMOS
   0.4/0.13 um) gave 1.29 tap (4 seeds); a 4x tap inverter broke the taps altogether. The
   converter needs another circuit, not other sizes: open.
-- Regulated: inside the table at these corners (DNL 0.069 tap), but its line is 2.2x the
-  starved one on SKY130's drawn ratio, so the core would not fit 0.02 mm2.
+- Regulated: at 45 corners 195.3 ps is out of its range at ff/nom/125 C, ff/high/27 C and
+  ff/high/125 C (its slowest line is still too fast), headroom >= 0.14 elsewhere (sf/high/125 C),
+  current <= 1.12 mA, tap DNL 0.068 tap (40 seeds); and its drawn line (35,958 um2) alone is
+  over the 0.02 mm2 core.
 - Sub-taps: the equal string bunched, 111.2 / 50.4 / 23.9 / 9.7 ps at tt (32-tap line). The
   default splits it 11.8 / 10.8 / 17.7 / 59.6 % (`interp.WEIGHTED`: R0..R3 = 3.79 / 3.46 / 5.67 /
   19.07 um at w 0.5, from `python -m retap.cells.interp_sizing sg13g2 CHAR.json` on the stage
@@ -137,25 +142,27 @@ Sizes (um): w_n 0.6, w_p 1.2, l_inv 0.13, w_f 12, l_f 0.5, w_fb 1, l_fb 1, w_sin
 
 | figure | value (corner) |
 |---|---|
-| corners characterised | 3 (195.3 ps covered at all: True) |
-| lock-point vctrl | 0.378 .. 0.564 V |
-| Kvcdl of the 32-tap line | 16.6 .. 24.8 ns/V (max at tt_nom_27C) |
-| worst headroom (fraction of vdd, >= 0.10) | 0.286 (ff_high_-40C) |
-| worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.733 mA (ff_high_-40C) |
-| supply sensitivity, worst (per stage) | -0.320 ps/mV (ff_high_-40C) |
-| tap DNL tt_nom_27C (40 seeds, worst tap rms, both edges; <= 0.3) | 0.069 tap (tap 6, rise edge; rise 0.0687, fall 0.066); vctrl 0.46261 V on the mismatch models |
-| sub-taps within a tap at typical (target 4 x 48.8 ps) | 122.8 / 46.4 / 21.7 / 4.3 ps |
-| loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 19.4 nA, 59x (acquisition pump 59x Icp from start-up) |
+| corners characterised | 44 (195.3 ps covered at all: False; missing ff_nom_125C, ff_high_27C, ff_high_125C; sf_low_-40C did not converge) |
+| lock-point vctrl | 0.179 .. 0.566 V |
+| Kvcdl of the 32-tap line | 0.753 .. 28.6 ns/V (max at ff_low_-40C) |
+| worst headroom (fraction of vdd, >= 0.10) | 0.136 (sf_high_125C) |
+| worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 1.123 mA (sf_high_125C) |
+| supply sensitivity, worst (per stage) | -0.621 ps/mV (sf_high_125C) |
+| tap DNL tt_nom_27C (40 seeds, worst tap rms, both edges; <= 0.3) | 0.068 tap (tap 6, rise edge; rise 0.0683, fall 0.0671); vctrl 0.4641 V on the mismatch models |
+| sub-taps within a tap at typical (target 4 x 48.8 ps) | 74.5 / 44.6 / 35.3 / 40.8 ps |
+| loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 16.8 nA, 82x (acquisition pump 82x Icp from start-up) |
 | loop: filter | 12.00 pF (2 x 63.25 um cap_cmim), Jpp 1.00 ps, lock 9.9 us |
-| core area estimate (<= 0.02 mm2) | 0.0272 mm2 = line 16172 um2 (starved line box x 2.24, the SKY130 drawn ratio; not drawn on sg13g2) + the rest of the drawn core 11043 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
+| core area estimate (<= 0.02 mm2) | 0.0475 mm2 = line 35958 um2 (generator box (row pairs)) + the rest of the drawn core 11574 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
 
-Reproduce: `python -m retap characterize --kit sg13g2 --cell regulated --corners short --seeds 40` (wall 1460.2 s here).
+Failed points: sf_low_-40C: Error: Transient op failed, timestep too small; ff_nom_125C: 195.3 ps/tap not inside the swept vctrl range; ff_high_27C: 195.3 ps/tap not inside the swept vctrl range; ff_high_125C: 195.3 ps/tap not inside the swept vctrl range
+
+Reproduce: `python -m retap characterize --kit sg13g2 --cell regulated --corners full --seeds 40` (wall 8765.6 s here, 3 workers).
 
 ## Not done (and why)
 
-- The diff and regulated cells' 45-corner runs: 1.5-2 h of the machine each; the session's
-  budget went to the starved cell on both kits and the SKY130 diff cell. An SG13G2 diff run was
-  stopped after its ss/nom/-40C lock deck failed ("timestep too small").
+- The diff cell's 45-corner run (running at the end of the third session; see the issue note).
+- The regulated cell at sf/low/-40 C: its sweep deck stops on "timestep too small"; not retried
+  with other settings.
 - The Monte Carlo deck holding a seed that does not converge loses its five seeds (35 of 40).
 - Monte Carlo at typical only (the table's tap_dnl_rms row is read at tt; `mc_corners=` adds
   others).
