@@ -122,9 +122,10 @@ faults; what is not done yet is listed in `retap/spec/known_gaps.csv` with its i
   the starved stages, against gates of 4 to 6 fF, make the line 2.4 times slower, and 195.3 ps is out
   of reach at any vctrl. The gate shows the four rows this breaks as known gaps. The cell must be
   re-sized or its tile re-drawn for its layout before anything after extraction can pass on SKY130.
-  SG13G2's line slows 1.46 times under kpex and still reaches 195.3 ps at tt (fastest tap 127 ps);
-  its core is extracted only by the wire-RC estimate (lock 0.58 V, headroom 0.48 at tt), which does
-  not see the line's internal wiring, so its slow corner after extraction is still unproven.
+  SG13G2's line slows 1.46 times under kpex: it reaches 195.3 ps at tt (fastest tap 127 ps) but at
+  ss/low/125 C its fastest tap is 194 ps rising, 202 ps falling, with no headroom. Its core is
+  extracted only by the wire-RC estimate (lock 0.58 V, headroom 0.48 at tt), which does not see the
+  line's internal wiring, so the gate's SG13G2 rows after extraction are optimistic.
 
 - **Period steps** (issue 3, closed at schematic level): the behavioural loop relocks 0.75 T and 1.5 T
   and loses 0.6 T and 2.2 T at the short corners on both kits, after the delay sweep's slow end was

@@ -3,9 +3,10 @@
 The schematic-level study (docs/study.md, docs/cells-*.md) says the starved cell meets the table on
 both kits. This page is what the signed-off layouts do once their wiring is extracted. Short
 answer: **the SKY130 core cannot lock after extraction** (its line is 2.4 times slower than its
-schematic and does not reach 195.3 ps a tap at any vctrl). The SG13G2 line slows by about 1.5 times
-under klayout-pex and still reaches 195.3 ps at typical; its whole core is only extracted by the
-wire-RC estimate, which misses this.
+schematic and does not reach 195.3 ps a tap at any vctrl). **The SG13G2 line slows by about 1.5
+times** under klayout-pex: it still reaches 195.3 ps at typical, but at ss/low/125 C its fastest
+tap is 194 ps rising and 202 ps falling, so it has no headroom left there. Its whole core is only
+extracted by the wire-RC estimate, which misses this.
 
 ## How the extracted core is simulated
 
@@ -56,6 +57,7 @@ every figure to the gate as source `extracted`; the flip and the schematic twin 
 | fastest line, 32 taps, tt, in the core | 3.30 ns (103 ps a tap) | **8.59 ns (268 ps a tap)** | - | 2.96 ns (wire-RC core) |
 | line alone, 31 taps, tt, vctrl = vdd | 2.76 ns | 6.66 ns (2.4x) | 2.70 ns | 3.94 ns (kpex, 1.46x) |
 | line alone, 31 taps, tt, mid vctrl | 5.21 ns (0.94 V) | 12.70 ns | 2.93 ns (0.9 V) | 4.27 ns |
+| line alone, 31 taps, ss/low/125 C, vctrl = vdd | - | - | 4.26 ns (137 ps a tap) | 6.00 ns (194 ps; falling 202 ps) |
 | lock point at tt | 0.936 V, headroom 0.48 | none: 37 % of T short | - | 0.582 V, headroom 0.48 (wire-RC) |
 | core current at the level nearest T | 0.44 mA | 1.01 mA (at vdd) | - | 0.44 mA |
 
@@ -81,9 +83,9 @@ line as drawn) would be over its area row. The next step is a tile with a fracti
 (shared diffusions, no per-terminal tracks inside a stage), not bigger devices.
 
 In CI (this session's run) the extracted SKY130 core at ff/high/-40 C comes closest: fastest tap
-200.2 ps, still 2.5 % short of 195.3 ps. On SG13G2 the slow corner (schematic fastest stage 137 ps at
-ss/low/125 C) times 1.46 is about 200 ps, so its coverage at the slow corner after extraction is
-marginal and must be measured on a kpex-extracted core.
+200.2 ps, still 2.5 % short of 195.3 ps. On SG13G2 the kpex-extracted line at ss/low/125 C is 194 ps a tap (rising) at vctrl = vdd: the
+loop would sit at the rail there, and the falling edge (202 ps) misses. Neither kit's starved
+core meets the coverage invariant after extraction.
 
 ## Reproduce
 
