@@ -21,8 +21,14 @@ from retap.benches import postlayout as pl
 from retap.kits import get_kit
 
 KITS = ("sky130", "sg13g2")
-FAST = dict(tstep="50p", options=cb.FAST_OPTIONS + " klu")
-ACCURATE = dict(tstep=cb.TSTEP, options=cb.OPTIONS + " klu")
+
+
+def fast(kit):
+    return dict(tstep="50p", options=cb.FAST_OPTIONS + cb.solver(kit))
+
+
+def accurate(kit):
+    return dict(tstep=cb.TSTEP, options=cb.OPTIONS + cb.solver(kit))
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 
 
@@ -61,7 +67,7 @@ def test_extracted_core_lock_point(kit_name, corner_index, gate):
     rec = pl.signed_core(kit)
     vdd = kit.vdd(corner.supply)
     r = pl.lock_point(kit, corner, v_guess=vdd / 2, extracted=rec["sim"]["path"], name=f"post_{corner.name}",
-                      flip=False, **FAST)
+                      flip=False, **fast(kit))
     engine = rec.get("pex_engine", "Magic extresist, reduced").split(" (")[0]
     _record(gate, kit, corner, r, engine)
     lv = ", ".join(f"{x['v']:.3f} V {x['delay_s'] * 1e9:.3f} ns" for x in r["levels"])  # inf: no settled edge
@@ -101,7 +107,7 @@ def test_schematic_core_lock_point(kit_name, corner_index, gate):
     kit = get_kit(kit_name)
     corner = kit.corner_set("short")[corner_index]
     vdd = kit.vdd(corner.supply)
-    r = pl.lock_point(kit, corner, v_guess=vdd / 2, name=f"pre_{corner.name}", **ACCURATE)
+    r = pl.lock_point(kit, corner, v_guess=vdd / 2, name=f"pre_{corner.name}", **accurate(kit))
     assert r["reaches_t"], f"the schematic line's fastest tap is {r['fastest_delay_s'] / cb.N_TAPS * 1e12:.1f} ps"
     label = f"{corner.name} (schematic core, lock bench)"
     gate.figure(kit.name, "static_phase_error", label, r["static_phase_error_s"] * 1e12, source="schematic",

@@ -62,6 +62,11 @@ PROBES = ("v(ref)", "v(xcore.tap0)", "v(xcore.lout)", "v(xcore.early)", "v(locke
           "v(vctrl)", "i(vvdd)")
 
 
+def solver(kit: Kit) -> str:
+    """The ngspice solver option the kit's models are known to run with (kit data)."""
+    return " klu" if kit.model.get("klu") else ""
+
+
 def core_cell(kit: Kit, c_filter_f: float | None = None):
     """The core with the default filter, or a MiM array of about c_filter_f (short forms)."""
     if c_filter_f is None:

@@ -31,6 +31,8 @@ KIT = Kit(
         "spiceinit": "libs.tech/ngspice/.spiceinit",
         "env": {"PDK": "ihp-sg13g2"},
         "subckt_prefix": "X",
+        # the kit's .spiceinit: "KLU solver still do not work correctly for every simulation"
+        "klu": False,
     },
     mismatch={
         "mechanism": "library sections mos_<corner>_mismatch: per-instance agauss on w, l, delvto, "

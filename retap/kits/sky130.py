@@ -55,6 +55,8 @@ KIT = Kit(
         "mismatch_suffix": "_mm",
         "spiceinit": None,
         "subckt_prefix": "X",
+        # ngspice's KLU solver: the extracted core 3.3x, its schematic 1.4x faster (same edges)
+        "klu": True,
     },
     mismatch={
         "mechanism": "library sections <corner>_mm set MC_MM_SWITCH=1; every instance draws "
