@@ -79,7 +79,11 @@ def test_extracted_core_lock_point(kit_name, corner_index, gate):
              if r["reaches_t"] else f"does not reach T ({r['headroom']:+.2f} of T)")
           + f"; {r['wall_s']:.0f} s")
     # the bench's own consistency
-    assert r["levels"][0]["v"] == pytest.approx(vdd) and r["levels"][1]["v"] == pytest.approx(vdd / 2)
+    assert r["levels"][0]["v"] == pytest.approx(vdd)  # vdd first and alone
+    if r["reaches_t"]:
+        assert r["levels"][1]["v"] == pytest.approx(vdd / 2)
+    else:
+        assert len(r["levels"]) == 1, "a line slower than T at vdd ends the bench"
     by_v = sorted(r["levels"], key=lambda x: x["v"])
     seen = [x for x in by_v if math.isfinite(x["delay_s"])]
     assert seen and seen[-1]["v"] == pytest.approx(vdd), "the line must switch at vctrl = vdd"

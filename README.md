@@ -118,7 +118,8 @@ SG13G2 core's vdd).
 faults; what is not done yet is listed in `retap/spec/known_gaps.csv` with its issue. In short:
 
 - **After extraction the SKY130 core cannot lock** (issue 6, docs/postlayout.md): with Magic's R and
-  C its line's fastest tap is 268 ps at tt (schematic 103 ps): 2 to 3 fF of wiring on every node of
+  C its line's fastest tap is 268 ps at tt (schematic 103 ps; 378 ps at ss/low/125 C, 200 ps at
+  ff/high/-40 C): 2 to 3 fF of wiring on every node of
   the starved stages, against gates of 4 to 6 fF, make the line 2.4 times slower, and 195.3 ps is out
   of reach at any vctrl. The gate shows the four rows this breaks as known gaps. The cell must be
   re-sized or its tile re-drawn for its layout before anything after extraction can pass on SKY130.

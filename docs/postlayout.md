@@ -82,8 +82,18 @@ Even x3 leaves no room for the slow corner, and the core (19,787 um2 of 20,000 t
 line as drawn) would be over its area row. The next step is a tile with a fraction of the wiring
 (shared diffusions, no per-terminal tracks inside a stage), not bigger devices.
 
-In CI (this session's run) the extracted SKY130 core at ff/high/-40 C comes closest: fastest tap
-200.2 ps, still 2.5 % short of 195.3 ps. On SG13G2 the kpex-extracted line at ss/low/125 C is 194 ps a tap (rising) at vctrl = vdd: the
+The extracted cores at the short corners (CI, `tests/test_postlayout.py`, 2026-12-16):
+
+| kit, corner | fastest tap (vctrl = vdd) | lock point, headroom | core current |
+|---|---|---|---|
+| SKY130 tt/nom/27 C | 268.2 ps | none (37 % of T short) | 1.05 mA at vdd |
+| SKY130 ss/low/125 C | 378.2 ps | none (94 % of T short) | 0.90 mA at vdd |
+| SKY130 ff/high/-40 C | 199.9 ps | none (2 % of T short) | 1.19 mA at vdd |
+| SG13G2 tt/nom/27 C (wire-RC) | 92.5 ps | 0.58 V, 0.48 | 0.46 mA |
+| SG13G2 ss/low/125 C (wire-RC) | - | 0.39 | 0.40 mA |
+| SG13G2 ff/high/-40 C (wire-RC) | 60.6 ps | 0.56 V, 0.43 | 0.57 mA |
+
+The SG13G2 rows are the wire-RC estimate's (pin nets only): optimistic, see the kpex line above. On SG13G2 the kpex-extracted line at ss/low/125 C is 194 ps a tap (rising) at vctrl = vdd: the
 loop would sit at the rail there, and the falling edge (202 ps) misses. Neither kit's starved
 core meets the coverage invariant after extraction.
 
