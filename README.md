@@ -158,8 +158,11 @@ faults; what is not done yet is listed in `retap/spec/known_gaps.csv` with its i
 - **Delay cells**: diff fails tap DNL on both kits (its tap converter) and does not lock in the core
   (its delay rises with vctrl); regulated fails the core area; starved is the candidate at schematic
   level (docs/study.md, `make study-short`), but not after extraction on SKY130 (above).
-- **CI time**: a clean clone ran `.ci/run` under `taskset -c 0,1` (two cores, the machine otherwise
-  busy) in 47 min 56 s: 320 passed, the gate PASS on both kits with no known gap, every planted
-  fault caught (5575 s user CPU). The ngspice result cache (`build/cache/ngspice`, off with
-  `RETAP_SIM_CACHE=0`) serves decks that several tests run word for word (8 hits, 900 s saved).
-  Not yet in CI: benches on the extracted netlists of the whole core (issue 6).
+- **CI time**: a clean clone on two cores (`taskset -c 0,1`, the other six busy with
+  characterisations) ran 332 tests and the gate in 3204 s (53 min 24 s), the post-layout lock
+  bench at three corners on both kits included (SKY130 125-172 s a corner: it stops after the
+  vdd level; SG13G2 223-446 s, with KLU, which SG13G2 has since dropped: expect a few minutes
+  more). The gate: SKY130 PASS with the four post-layout rows as known gaps, SG13G2 PASS, every
+  planted fault caught. The previous session's run without the post-layout tests took 47 min 56 s.
+  The ngspice result cache (`build/cache/ngspice`, off with `RETAP_SIM_CACHE=0`) serves decks that
+  several tests run word for word.
