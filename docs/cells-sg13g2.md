@@ -4,9 +4,9 @@ Models: `cornerMOSlv.lib` mos_tt/ss/ff (mismatch: `mos_tt_mismatch`, per-instanc
 Corners run: the starved cell at all 45 corners (tt/ss/ff/sf/fs x 1.08/1.2/1.32 V x -40/27/125 C,
 re-sized stage, uneven string) with 40 seeds at typical (35 came back: the deck of seeds 36..40
 stopped on "timestep too small"); the regulated cell at all 45 corners too (2026-12-16, third
-session; 44 ran, sf/low/-40 C stopped on "timestep too small"); diff at typical (tt, 1.2 V,
-27 C) and the two extremes (ss, 1.08 V, 125 C; ff, 1.32 V, -40 C), 40 seeds at typical, before
-the re-sizing of the interpolator string (its sub-taps are the old equal string's). All of this
+session; 44 ran, sf/low/-40 C stopped on "timestep too small") and the diff cell (42 locked:
+the lock decks at ss/-40 C on all three supplies stopped on "timestep too small"), 40 seeds at
+typical. All of this
 is at schematic level: after extraction (kpex) the starved line is 1.46x slower, and at
 ss/low/125 C its fastest tap is 194 ps rising, 202 ps falling (docs/postlayout.md).
 Sizes: the defaults in `retap/cells/{starved,diff,regulated}.py` (see the diff cell for why
@@ -35,8 +35,9 @@ Findings:
   (the same device as on SKY130, 0.358 there); MNS1 0.510 (rising edge), MPS1 0.195 and MPS2
   0.197: the pull-ups no longer set the edge. With a 0.5 um bias PMOS/NMOS pair ngspice found no
   operating point for one of 16 seed-and-fault draws, hence 1.0 um.
-- Diff: covers 195.3 ps with 0.42 headroom, but its tap DNL fails: 1.01 tap rms (20 seeds; the
-  other 20 were lost to one seed's "timestep too small", decks now hold 5 seeds). Waveforms of
+- Diff: at 45 corners it covers 195.3 ps with >= 0.35 headroom wherever its lock deck converged
+  (42 corners; current <= 0.73 mA), but its tap DNL fails: 0.843 tap rms over 40 seeds at typical
+  (the short-corner run had 1.01 over 20 seeds). Waveforms of
   seed 1: the differential zero crossings are even (~220 ps apart, +-10 %), but the
   diff-to-single-ended converter's output lags them by 1.16-1.65 ns and that lag varies from tap
   to tap, so the taps come out of order. Faster converter devices (PMOS 0.6/0.13, NMOS
@@ -120,21 +121,21 @@ Sizes (um): w_pair 0.5, l_pair 0.13, w_tail 0.5, l_tail 0.5, w_load 0.5, l_load 
 
 | figure | value (corner) |
 |---|---|
-| corners characterised | 3 (195.3 ps covered at all: True) |
-| lock-point vctrl | 0.450 .. 0.764 V |
-| Kvcdl of the 32-tap line | 29.1 .. 46.5 ns/V (max at ff_high_-40C) |
-| worst headroom (fraction of vdd, >= 0.10) | 0.417 (ss_low_125C) |
-| worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.633 mA (ff_high_-40C) |
-| supply sensitivity, worst (per stage) | -1.459 ps/mV (ff_high_-40C) |
-| tap DNL tt_nom_27C (20 seeds, worst tap rms, both edges; <= 0.3) | 1.008 tap (tap 22, fall edge; rise 0.9678, fall 1.0081); vctrl 0.59888 V on the mismatch models |
-| sub-taps within a tap at typical (target 4 x 48.8 ps) | 69.3 / 58.7 / 43.2 / 24.4 ps |
-| loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 10.3 nA, 89x (acquisition pump 89x Icp from start-up) |
-| loop: filter | 12.00 pF (2 x 63.25 um cap_cmim), Jpp 1.00 ps, lock 10.0 us |
-| core area estimate (<= 0.02 mm2) | 0.0219 mm2 = line 10810 um2 (starved line box x 1.50, the SKY130 drawn ratio; not drawn on sg13g2) + the rest of the drawn core 11043 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
+| corners characterised | 45 (195.3 ps covered at all: False; missing ss_nom_-40C, ss_high_-40C, ss_low_-40C: their lock decks did not converge) |
+| lock-point vctrl | 0.409 .. 0.854 V |
+| Kvcdl of the 32-tap line | 25.9 .. 46.5 ns/V (max at ff_nom_-40C) |
+| worst headroom (fraction of vdd, >= 0.10) | 0.353 (ff_high_125C) |
+| worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.725 mA (ff_high_125C) |
+| supply sensitivity, worst (per stage) | -1.461 ps/mV (ff_nom_-40C) |
+| tap DNL tt_nom_27C (40 seeds, worst tap rms, both edges; <= 0.3) | 0.843 tap (tap 30, rise edge; rise 0.843, fall 0.741); vctrl 0.59884 V on the mismatch models |
+| sub-taps within a tap at typical (target 4 x 48.8 ps) | 37.4 / 31.8 / 42.6 / 83.9 ps |
+| loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 10.3 nA, 100x (acquisition pump 100x Icp from start-up) |
+| loop: filter | 12.00 pF (2 x 63.25 um cap_cmim), Jpp 1.00 ps, lock 9.9 us |
+| core area estimate (<= 0.02 mm2) | 0.0362 mm2 = line 24580 um2 (generator box (row pairs)) + the rest of the drawn core 11574 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
 
-Failed points: tt_nom_27C seeds 21..40: Error: Transient op failed, timestep too small
+Failed points: ss_nom_-40C: Error: Transient op failed, timestep too small; ss_high_-40C: Error: Transient op failed, timestep too small; ss_low_-40C: Error: Transient op failed, timestep too small
 
-Reproduce: `python -m retap characterize --kit sg13g2 --cell diff --corners short --seeds 40` (wall 1883.3 s here).
+Reproduce: `python -m retap characterize --kit sg13g2 --cell diff --corners full --seeds 40` (wall 7277.3 s here, 3 workers).
 
 ### regulated
 
@@ -160,9 +161,9 @@ Reproduce: `python -m retap characterize --kit sg13g2 --cell regulated --corners
 
 ## Not done (and why)
 
-- The diff cell's 45-corner run (running at the end of the third session; see the issue note).
-- The regulated cell at sf/low/-40 C: its sweep deck stops on "timestep too small"; not retried
-  with other settings.
+- Convergence at cold slow corners: the regulated cell's sweep at sf/low/-40 C and the diff
+  cell's lock decks at ss/{low,nom,high}/-40 C stop on "Transient op failed, timestep too small"
+  (so does the starved Monte Carlo deck of seeds 36..40); not retried with other settings.
 - The Monte Carlo deck holding a seed that does not converge loses its five seeds (35 of 40).
 - Monte Carlo at typical only (the table's tap_dnl_rms row is read at tt; `mc_corners=` adds
   others).
