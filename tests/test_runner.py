@@ -172,3 +172,37 @@ def test_singular_matrix_is_fatal_unless_stepping_recovers():
             "Warning: Dynamic gmin stepping failed\nError: Transient op failed, timestep too small\n"
     assert "singular matrix" in runner.fatal_line(stuck)
     assert "Timestep too small" in runner.fatal_line("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+
+
+def test_operating_point_failure_is_retried_once_with_a_shunt(tmp_path, monkeypatch):
+    """A deck that stops on "Transient op failed, timestep too small" runs once more with a 1 Tohm
+    shunt on every node (SG13G2 at -40 C); the retried deck is what the result comes from, the
+    folder says so, and a deck that fails again (or has its shunt already) is reported."""
+    from retap.benches import runner
+    kit = get_kit("sky130")
+    monkeypatch.setenv("RETAP_SIM_CACHE", "0")
+    monkeypatch.setattr(runner.shutil, "which", lambda exe: "/bin/true")
+    decks = []
+
+    def fake(exe, deck, folder, env, timeout, name, corner):
+        text = deck.read_text()
+        decks.append(text)
+        if "rshunt=1e12" in text:
+            return "x = 1.5\n", "", 0, 0.1, False
+        return "Error: Transient op failed, timestep too small\n", "", 1, 0.1, False
+    monkeypatch.setattr(runner, "_simulate", fake)
+    ctx = {"options": "reltol=1e-3", "netlist": "R1 a 0 1k", "title": "t"}
+    text = "* t\n{{ models }}\n.option reltol=1e-3 method=gear\nR1 a 0 1k\n.control\nquit\n.endc\n.end\n"
+    (tmp_path / "t.j2").write_text(text)
+    monkeypatch.setattr(runner, "_ENV", runner.jinja2.Environment(loader=runner.jinja2.FileSystemLoader(str(tmp_path))))
+    r = runner.run(kit, "t.j2", ctx, kit.typical(), name="retry", folder=tmp_path / "run")
+    assert r.values["x"] == 1.5 and len(decks) == 2
+    assert ".option reltol=1e-3 method=gear rshunt=1e12" in decks[1] and "rshunt" not in decks[0]
+    assert "retried" in (tmp_path / "run" / "retried.txt").read_text()
+    assert runner.with_rshunt(decks[1]) is None
+    assert ".option rshunt=1e12\n.control" in runner.with_rshunt("* t\nR1 a 0 1\n.control\n.endc\n")
+    decks.clear()
+    monkeypatch.setattr(runner, "_simulate", lambda *a: ("Error: Transient op failed, timestep too small\n", "", 1,
+                                                         0.1, False))
+    with pytest.raises(SimulationError, match="timestep too small"):
+        runner.run(kit, "t.j2", ctx, kit.typical(), name="retry2", folder=tmp_path / "run2")

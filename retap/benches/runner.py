@@ -230,9 +230,31 @@ def deck_context(kit: Kit, corner: Corner, *, mismatch: bool = False) -> dict:
             "temp_c": corner.temp_c, "corner": corner.name, "kit": kit.name}
 
 
+# A deck whose operating point does not converge is run once more with a 1 Tohm shunt from every
+# node to ground (1 pA at 1 V, against the microamps the benches measure): SG13G2's PSP models at
+# -40 C stopped the regulated sweep at sf/low/-40 C and the diff lock at ss/-40 C on "Transient op
+# failed, timestep too small"; with the shunt the same deck ran through. The retried deck is a
+# new deck (its own cache entry); the folder keeps a note that it was retried.
+_OP_FAILED = re.compile(r"transient op failed|timestep too small", re.I)
+RSHUNT = "rshunt=1e12"
+
+
+def with_rshunt(text: str) -> str | None:
+    """The deck with RSHUNT on its first .option line (or a line of its own), None if it has one."""
+    if re.search(r"^\s*\.options?\b.*\brshunt\s*=", text, re.I | re.M):
+        return None
+    m = re.search(r"^\s*\.options?\b.*$", text, re.I | re.M)
+    if m:
+        return text[:m.end()] + f" {RSHUNT}" + text[m.end():]
+    m = re.search(r"^\s*\.control\b", text, re.I | re.M)
+    at = m.start() if m else len(text)
+    return text[:at] + f".option {RSHUNT}\n" + text[at:]
+
+
 def run(kit: Kit, template: str, context: dict, corner: Corner, *, name: str, mismatch: bool = False,
         expect: tuple = (), folder: Path | None = None, timeout_s: float = 3600.0) -> Result:
-    """Run one deck at one corner. ``expect``: measurement names that must be present."""
+    """Run one deck at one corner. ``expect``: measurement names that must be present. A deck
+    whose operating point fails is retried once with RSHUNT (see above)."""
     exe = shutil.which("ngspice")
     if not exe:
         raise ToolMissing("ngspice", "needed for every bench")
@@ -242,6 +264,19 @@ def run(kit: Kit, template: str, context: dict, corner: Corner, *, name: str, mi
     text = render(template, ctx)
     if ctx["models"] and ctx["models"].splitlines()[0] not in text:
         raise SimulationError(name, corner.name, f"template {template} does not place {{{{ models }}}}")
+    try:
+        return _run_text(kit, text, corner, name=name, expect=expect, folder=folder, timeout_s=timeout_s)
+    except SimulationError as exc:
+        retry = with_rshunt(text) if _OP_FAILED.search(exc.line or "") else None
+        if retry is None:
+            raise
+        (folder / "retried.txt").write_text(f"first run: {exc.line}\nretried with .option {RSHUNT}\n")
+        return _run_text(kit, retry, corner, name=name, expect=expect, folder=folder, timeout_s=timeout_s)
+
+
+def _run_text(kit: Kit, text: str, corner: Corner, *, name: str, expect: tuple, folder: Path,
+              timeout_s: float) -> Result:
+    exe = shutil.which("ngspice")
     deck = folder / "deck.spice"
     deck.write_text(text)
     spiceinit = kit.spiceinit()
