@@ -4,9 +4,9 @@ Models: `cornerMOSlv.lib` mos_tt/ss/ff (mismatch: `mos_tt_mismatch`, per-instanc
 Corners run: the starved cell at all 45 corners (tt/ss/ff/sf/fs x 1.08/1.2/1.32 V x -40/27/125 C,
 re-sized stage, uneven string) with 40 seeds at typical (35 came back: the deck of seeds 36..40
 stopped on "timestep too small"); the regulated cell at all 45 corners too (2026-12-16, third
-session; 44 ran, sf/low/-40 C stopped on "timestep too small") and the diff cell (42 locked:
-the lock decks at ss/-40 C on all three supplies stopped on "timestep too small"), 40 seeds at
-typical. All of this
+session) and the diff cell, 40 seeds at typical; four of their decks at -40 C (regulated sweep at
+sf/low, diff lock at ss on all three supplies) stopped on "timestep too small" and ran through
+once the runner retried them with a 1 Tohm shunt on every node. All of this
 is at schematic level: after extraction (kpex) the starved line is 1.46x slower, and at
 ss/low/125 C its fastest tap is 194 ps rising, 202 ps falling (docs/postlayout.md).
 Sizes: the defaults in `retap/cells/{starved,diff,regulated}.py` (see the diff cell for why
@@ -35,9 +35,9 @@ Findings:
   (the same device as on SKY130, 0.358 there); MNS1 0.510 (rising edge), MPS1 0.195 and MPS2
   0.197: the pull-ups no longer set the edge. With a 0.5 um bias PMOS/NMOS pair ngspice found no
   operating point for one of 16 seed-and-fault draws, hence 1.0 um.
-- Diff: at 45 corners it covers 195.3 ps with >= 0.35 headroom wherever its lock deck converged
-  (42 corners; current <= 0.73 mA), but its tap DNL fails: 0.843 tap rms over 40 seeds at typical
-  (the short-corner run had 1.01 over 20 seeds). Waveforms of
+- Diff: at 45 corners it covers 195.3 ps with >= 0.35 headroom (ff/high/125 C), current <= 0.73 mA,
+  but its tap DNL fails: 0.843 tap rms over 40 seeds at typical (the short-corner run had 1.01
+  over 20 seeds). Waveforms of
   seed 1: the differential zero crossings are even (~220 ps apart, +-10 %), but the
   diff-to-single-ended converter's output lags them by 1.16-1.65 ns and that lag varies from tap
   to tap, so the taps come out of order. Faster converter devices (PMOS 0.6/0.13, NMOS
@@ -121,8 +121,8 @@ Sizes (um): w_pair 0.5, l_pair 0.13, w_tail 0.5, l_tail 0.5, w_load 0.5, l_load 
 
 | figure | value (corner) |
 |---|---|
-| corners characterised | 45 (195.3 ps covered at all: False; missing ss_nom_-40C, ss_high_-40C, ss_low_-40C: their lock decks did not converge) |
-| lock-point vctrl | 0.409 .. 0.854 V |
+| corners characterised | 45 (195.3 ps covered at all: True) |
+| lock-point vctrl | 0.397 .. 0.854 V |
 | Kvcdl of the 32-tap line | 25.9 .. 46.5 ns/V (max at ff_nom_-40C) |
 | worst headroom (fraction of vdd, >= 0.10) | 0.353 (ff_high_125C) |
 | worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.725 mA (ff_high_125C) |
@@ -133,9 +133,7 @@ Sizes (um): w_pair 0.5, l_pair 0.13, w_tail 0.5, l_tail 0.5, w_load 0.5, l_load 
 | loop: filter | 12.00 pF (2 x 63.25 um cap_cmim), Jpp 1.00 ps, lock 9.9 us |
 | core area estimate (<= 0.02 mm2) | 0.0362 mm2 = line 24580 um2 (generator box (row pairs)) + the rest of the drawn core 11574 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
 
-Failed points: ss_nom_-40C: Error: Transient op failed, timestep too small; ss_high_-40C: Error: Transient op failed, timestep too small; ss_low_-40C: Error: Transient op failed, timestep too small
-
-Reproduce: `python -m retap characterize --kit sg13g2 --cell diff --corners full --seeds 40` (wall 7277.3 s here, 3 workers).
+Reproduce: `python -m retap characterize --kit sg13g2 --cell diff --corners full --seeds 40` (7277.3 s here, 3 workers; the three ss/-40 C lock decks then converged with the runner's shunt retry, 580 s).
 
 ### regulated
 
@@ -143,7 +141,7 @@ Sizes (um): w_n 0.6, w_p 1.2, l_inv 0.13, w_f 12, l_f 0.5, w_fb 1, l_fb 1, w_sin
 
 | figure | value (corner) |
 |---|---|
-| corners characterised | 44 (195.3 ps covered at all: False; missing ff_nom_125C, ff_high_27C, ff_high_125C; sf_low_-40C did not converge) |
+| corners characterised | 45 (195.3 ps covered at all: False; missing ff_nom_125C, ff_high_27C, ff_high_125C) |
 | lock-point vctrl | 0.179 .. 0.566 V |
 | Kvcdl of the 32-tap line | 0.753 .. 28.6 ns/V (max at ff_low_-40C) |
 | worst headroom (fraction of vdd, >= 0.10) | 0.136 (sf_high_125C) |
@@ -155,15 +153,14 @@ Sizes (um): w_n 0.6, w_p 1.2, l_inv 0.13, w_f 12, l_f 0.5, w_fb 1, l_fb 1, w_sin
 | loop: filter | 12.00 pF (2 x 63.25 um cap_cmim), Jpp 1.00 ps, lock 9.9 us |
 | core area estimate (<= 0.02 mm2) | 0.0475 mm2 = line 35958 um2 (generator box (row pairs)) + the rest of the drawn core 11574 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
 
-Failed points: sf_low_-40C: Error: Transient op failed, timestep too small; ff_nom_125C: 195.3 ps/tap not inside the swept vctrl range; ff_high_27C: 195.3 ps/tap not inside the swept vctrl range; ff_high_125C: 195.3 ps/tap not inside the swept vctrl range
+Failed points: ff_nom_125C: 195.3 ps/tap not inside the swept vctrl range; ff_high_27C: 195.3 ps/tap not inside the swept vctrl range; ff_high_125C: 195.3 ps/tap not inside the swept vctrl range
 
-Reproduce: `python -m retap characterize --kit sg13g2 --cell regulated --corners full --seeds 40` (wall 8765.6 s here, 3 workers).
+Reproduce: `python -m retap characterize --kit sg13g2 --cell regulated --corners full --seeds 40` (8765.6 s here, 3 workers; sf/low/-40 C then converged with the runner's shunt retry, 562 s).
 
 ## Not done (and why)
 
-- Convergence at cold slow corners: the regulated cell's sweep at sf/low/-40 C and the diff
-  cell's lock decks at ss/{low,nom,high}/-40 C stop on "Transient op failed, timestep too small"
-  (so does the starved Monte Carlo deck of seeds 36..40); not retried with other settings.
+- The starved cell's 45-corner run predates the runner's shunt retry: its Monte Carlo deck of
+  seeds 36..40 stopped on "timestep too small" (35 of 40 seeds).
 - The Monte Carlo deck holding a seed that does not converge loses its five seeds (35 of 40).
 - Monte Carlo at typical only (the table's tap_dnl_rms row is read at tt; `mc_corners=` adds
   others).
