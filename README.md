@@ -151,10 +151,13 @@ faults; what is not done yet is listed in `retap/spec/known_gaps.csv` with its i
 - **Sub-taps**: the uneven string split (`interp.WEIGHTED`) is the default and both layouts draw it:
   worst sub DNL 0.10/0.15/0.13 (SKY130 tt/ss/ff) and 0.04/0.10/0.11 (SG13G2), 32-tap line at lock;
   0.26 sub worst over the 45 SKY130 corners (docs/cells-sky130.md).
-- **45-corner characterisation** (issue 3): SKY130 starved and diff ran at 45 corners x 40 seeds
-  (docs/cells-sky130.md), SG13G2 starved too (35 seeds came back; docs/cells-sg13g2.md); the
-  regulated cell on both kits and the SG13G2 diff cell ran at the short corners only (a 45-corner
-  run costs 1.5-2 h of the machine each). SG13G2 starved sub-taps reach 0.37 sub at ss/low/-40 C.
+- **45-corner characterisation** (issue 3): every cell on both kits has run at 45 corners x 40
+  seeds at schematic level (docs/cells-*.md). Starved covers 195.3 ps everywhere on both kits;
+  diff covers everywhere but fails tap DNL (SKY130 2.18, SG13G2 0.84 tap); regulated misses
+  195.3 ps at 5 SKY130 corners and 3 SG13G2 ff corners (its range is narrow). SG13G2 decks that
+  stopped on "timestep too small" at -40 C now run through with the runner's one retry with a
+  1 Tohm shunt; the SG13G2 starved 45-corner run predates it (35 of 40 seeds; a 40-seed typical
+  run was made this session). SG13G2 starved sub-taps reach 0.37 sub at ss/low/-40 C.
 - **Delay cells**: diff fails tap DNL on both kits (its tap converter) and does not lock in the core
   (its delay rises with vctrl); regulated fails the core area; starved is the candidate at schematic
   level (docs/study.md, `make study-short`), but not after extraction on SKY130 (above).
