@@ -106,6 +106,7 @@ Sizes (um): wn 1.2, ln 0.13, wp 2.4, lp 0.13, wns 4, lns 0.13, wps 8, lps 0.13, 
 | worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.578 mA (ff_high_125C) |
 | supply sensitivity, worst (per stage) | -0.409 ps/mV (ss_low_-40C) |
 | tap DNL tt_nom_27C (35 seeds, worst tap rms, both edges; <= 0.3) | 0.034 tap (tap 22, rise edge; rise 0.0336, fall 0.033); vctrl 0.59692 V on the mismatch models |
+| tap DNL tt_nom_27C, all 40 seeds (third session: the deck of seeds 36..40 ran with the runner's shunt retry; `--corners typical --seeds 40`, 640 s) | 0.033 tap |
 | sub-taps within a tap at typical (target 4 x 48.8 ps) | 46.7 / 50.6 / 49.6 / 48.4 ps |
 | loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 8.3 nA, 124x (acquisition pump 124x Icp from start-up) |
 | loop: filter | 12.00 pF (2 x 63.25 um cap_cmim), Jpp 1.00 ps, lock 9.9 us |
@@ -159,9 +160,8 @@ Reproduce: `python -m retap characterize --kit sg13g2 --cell regulated --corners
 
 ## Not done (and why)
 
-- The starved cell's 45-corner run predates the runner's shunt retry: its Monte Carlo deck of
-  seeds 36..40 stopped on "timestep too small" (35 of 40 seeds).
-- The Monte Carlo deck holding a seed that does not converge loses its five seeds (35 of 40).
+- The starved cell's 45-corner run predates the runner's shunt retry (35 of 40 seeds there); the
+  40-seed typical run since gives 0.033 tap.
 - Monte Carlo at typical only (the table's tap_dnl_rms row is read at tt; `mc_corners=` adds
   others).
 - Lock precision: the open-loop lock is two Newton steps; `bin_width` rows can sit a few
