@@ -164,8 +164,10 @@ faults; what is not done yet is listed in `retap/spec/known_gaps.csv` with its i
 - **CI time**: a clean clone on two cores (`taskset -c 0,1`, the other six busy with
   characterisations) ran 332 tests and the gate in 3204 s (53 min 24 s), the post-layout lock
   bench at three corners on both kits included (SKY130 125-172 s a corner: it stops after the
-  vdd level; SG13G2 223-446 s, with KLU, which SG13G2 has since dropped: expect a few minutes
-  more). The gate: SKY130 PASS with the four post-layout rows as known gaps, SG13G2 PASS, every
-  planted fault caught. The previous session's run without the post-layout tests took 47 min 56 s.
+  vdd level; SG13G2 223-446 s, with KLU, which SG13G2 has since dropped: on eight cores its three
+  took 304/498/788 s without it, so expect about 60 min on two). The gate: SKY130 PASS with the
+  four post-layout rows as known gaps, SG13G2 PASS, every planted fault caught. On eight cores the
+  final commit ran 333 tests and the gate in 1209 s. The previous session's two-core run, without
+  the post-layout tests, took 47 min 56 s.
   The ngspice result cache (`build/cache/ngspice`, off with `RETAP_SIM_CACHE=0`) serves decks that
   several tests run word for word.
