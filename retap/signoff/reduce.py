@@ -177,12 +177,6 @@ def reduce_rc(text: str, *, keep=(), short=SHORT, tau_max_s: float = TAU_MAX_S,
     return "\n".join(out) + "\n", stats
 
 
-def reduce_file(src, dst, *, keep=(), **kw) -> dict:
-    text, stats = reduce_rc(Path(src).read_text(), keep=keep, **kw)
-    Path(dst).write_text(text)
-    return stats | {"path": str(dst)}
-
-
 def total_c_per_net(text: str) -> dict:
     """Every capacitor's value summed per net (extresist's node suffixes .nK/.tK folded into
     the net), a coupling capacitor on both its nets: the invariant the reduction keeps."""
