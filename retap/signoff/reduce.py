@@ -28,7 +28,6 @@ from __future__ import annotations
 import heapq
 import re
 from collections import defaultdict
-from pathlib import Path
 
 from retap.signoff.magic import spice_value
 
