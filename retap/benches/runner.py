@@ -265,18 +265,17 @@ def run(kit: Kit, template: str, context: dict, corner: Corner, *, name: str, mi
     if ctx["models"] and ctx["models"].splitlines()[0] not in text:
         raise SimulationError(name, corner.name, f"template {template} does not place {{{{ models }}}}")
     try:
-        return _run_text(kit, text, corner, name=name, expect=expect, folder=folder, timeout_s=timeout_s)
+        return _run_text(exe, kit, text, corner, name=name, expect=expect, folder=folder, timeout_s=timeout_s)
     except SimulationError as exc:
         retry = with_rshunt(text) if _OP_FAILED.search(exc.line or "") else None
         if retry is None:
             raise
         (folder / "retried.txt").write_text(f"first run: {exc.line}\nretried with .option {RSHUNT}\n")
-        return _run_text(kit, retry, corner, name=name, expect=expect, folder=folder, timeout_s=timeout_s)
+        return _run_text(exe, kit, retry, corner, name=name, expect=expect, folder=folder, timeout_s=timeout_s)
 
 
-def _run_text(kit: Kit, text: str, corner: Corner, *, name: str, expect: tuple, folder: Path,
+def _run_text(exe: str, kit: Kit, text: str, corner: Corner, *, name: str, expect: tuple, folder: Path,
               timeout_s: float) -> Result:
-    exe = shutil.which("ngspice")
     deck = folder / "deck.spice"
     deck.write_text(text)
     spiceinit = kit.spiceinit()

@@ -145,6 +145,9 @@ def fold_groups(kit, cell: Cell, groups: list, *, n_rows: int | None = None,
     for n in sorted(turns):
         turn_slots.setdefault(turns[n], []).append(n)
     pins = set(cell.pins)
+    unknown = sorted(set(probes) - set().union(*row_nets))
+    if unknown:
+        raise InputError("probes", f"{unknown} are not nets of {cell.name}", "nets of the block")
 
     def layout_rows(right_edge: float) -> list:
         out = []
@@ -175,9 +178,6 @@ def fold_groups(kit, cell: Cell, groups: list, *, n_rows: int | None = None,
     right = max(row.inner_box[2] for row in first)  # beyond devices, chains and their risers
     rows = layout_rows(right)
     missing = pins - {lb.text for row in rows for lb in row.drawing.cell.labels}
-    if set(probes) - set().union(*row_nets):
-        raise InputError("probes", f"{sorted(set(probes) - set().union(*row_nets))} are not nets of {cell.name}",
-                         "nets of the block")
     if missing:
         raise InputError("layout", f"pins {sorted(missing)[:5]} have no track", "pins that are device nets")
     return _compose(kit, cell.name, rows)
