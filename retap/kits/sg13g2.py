@@ -23,8 +23,10 @@ KIT = Kit(
     model={
         "libs": [
             {"file": "libs.tech/ngspice/models/cornerMOSlv.lib", "section": "mos_{process}{mm}"},
-            {"file": "libs.tech/ngspice/models/cornerRES.lib", "section": "res_typ"},
-            {"file": "libs.tech/ngspice/models/cornerCAP.lib", "section": "cap_typ"},
+            # the R/C corner paired with the process corner (rc_corners); without the mismatch
+            # suffix even for mismatch runs (see mismatch: res_typ_mismatch is not loaded)
+            {"file": "libs.tech/ngspice/models/cornerRES.lib", "section": "{res}"},
+            {"file": "libs.tech/ngspice/models/cornerCAP.lib", "section": "{cap}"},
         ],
         "mismatch_suffix": "_mismatch",
         # The kit's .spiceinit loads the PSP OSDI models and builds paths from $PDK.
@@ -87,14 +89,53 @@ KIT = Kit(
                         "metal4": "Metal4", "metal5": "Metal5", "topmetal1": "TopMetal1"},
          "vias": {"cont": ("gatpoly", "metal1"), "via1": ("metal1", "metal2"), "via2": ("metal2", "metal3"),
                   "via3": ("metal3", "metal4"), "via4": ("metal4", "metal5"), "topvia1": ("metal5", "topmetal1")}},
+    # klayout-pex 2.5D R and C by default. Its 2.5D engine grows much faster than the layout
+    # (measured here under load: the 56-transistor detector 126 s, the 611-transistor sequencer
+    # 1539 s; the diff and regulated 32-tap lines finish, 1881 s and 836 s), so the core (the
+    # 32-tap line and all the loop's blocks) and the MiM filter take the klayout.db wire-RC
+    # estimate from the kit's ITF (pex above): stated here, and recorded as an estimate.
+    pex_engines={
+        "default": {"engine": "kpex", "level": "extracted"},
+        "core": {"engine": "wire_rc", "level": "estimate",
+                 "why": "kpex 2.5D ran past 63 min on the core (26 min on the sequencer alone)"},
+        "filter": {"engine": "wire_rc", "level": "estimate",
+                   "why": "kpex 2.5D ran past 19 min on the filter's Vmim arrays"},
+    },
+    # Process corner -> R model corner (cornerRES.lib section), C model corner (cornerCAP.lib
+    # section) and extraction corner (ITF). Slow with the high-R/high-C end (res_wcs, cap_wcs),
+    # fast with the low end (res_bcs, cap_bcs), typical and the skewed FET corners with typical.
+    rc_corners={
+        "pairs": {
+            "tt": {"res": "res_typ", "cap": "cap_typ", "extraction": "typ"},
+            "ss": {"res": "res_wcs", "cap": "cap_wcs", "extraction": "typ"},
+            "ff": {"res": "res_bcs", "cap": "cap_bcs", "extraction": "typ"},
+            "sf": {"res": "res_typ", "cap": "cap_typ", "extraction": "typ"},
+            "fs": {"res": "res_typ", "cap": "cap_typ", "extraction": "typ"},
+        },
+        # where each R/C corner's value is read (the devices the design uses: rppd, cap_cmim)
+        "res": {"file": "libs.tech/ngspice/models/cornerRES.lib", "section": "{res}", "param": "rsh_rppd",
+                "corners": ("res_bcs", "res_typ", "res_wcs")},
+        "cap": {"file": "libs.tech/ngspice/models/cornerCAP.lib", "section": "{cap}", "param": "cap_carea",
+                "corners": ("cap_bcs", "cap_typ", "cap_wcs")},
+        # the kit ships one interconnect stack: every corner extracts with the typical ITF
+        "extraction": {"tool": "klayout-pex", "file": "libs.tech/parasitics/itf/sg13g2_{extraction}.itf"},
+    },
     sources={
+        "rc_corners": "libs.tech/ngspice/models/cornerRES.lib: rsh_rppd = 234.0 (res_bcs, low R) / 260.0 (res_typ) / "
+                      "286.0 (res_wcs, high R), rsh_rhigh 1020 / 1360 / 1700; cornerCAP.lib: cap_carea = "
+                      "0.9*1.5E-15 (cap_bcs, low C) / 1.5E-15 (cap_typ) / 1.1*1.5E-15 (cap_wcs, high C), cap_cpara "
+                      "0.9 / 1.0 / 1.1; extraction: libs.tech/parasitics/itf/ holds one ITF, sg13g2_typ.itf, so "
+                      "every corner extracts at typ",
         "devices": "libs.tech/ngspice/models/sg13g2_moslv_mod.lib, resistors_mod.lib, capacitors_mod.lib",
         "mim.density_f_per_um2": "libs.tech/ngspice/models/cornerCAP.lib: cap_carea = 1.5E-15",
         "res.sheet_ohm_per_sq": "libs.tech/ngspice/models/cornerRES.lib: rsh_rppd = 260.0 (res_typ)",
-        "model": "libs.tech/ngspice/models/cornerMOSlv.lib sections mos_tt ss ff sf fs",
+        "model": "libs.tech/ngspice/models/cornerMOSlv.lib sections mos_tt ss ff sf fs; cornerRES.lib res_typ "
+                 "res_wcs res_bcs and cornerCAP.lib cap_typ cap_wcs cap_bcs as rc_corners pairs them",
         "mismatch": "libs.tech/ngspice/models/cornerMOSlv.lib (.LIB mos_tt_mismatch)",
         "layers": "libs.tech/klayout/tech/sg13g2.lyp; LVS deck layer definitions",
         "rules": "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json (techParams, by rule name)",
         "vdd": "the brief (1.2 V +-10 %); SG13G2 process spec for lv devices",
+        "pex_engines": "kpex: klayout-pex's ihp-sg13g2 tech; wire_rc: libs.tech/parasitics/itf/sg13g2_typ.itf "
+                       "(pex.itf); which block takes which: kpex run times measured by this project",
     },
 )

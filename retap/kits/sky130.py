@@ -51,7 +51,12 @@ KIT = Kit(
     model={
         # The combined library loads several times faster than libs.tech/ngspice at the same tt
         # figures; both are held to the 195.3 ps invariant in the characterisation.
-        "libs": [{"file": "libs.tech/combined/sky130.lib.spice", "section": "{process}{mm}"}],
+        # Each section of the combined library ties one FET corner to one R/C corner (tt ss ff sf
+        # fs: nominal R/C; ll hh hl lh: tt FETs). A pairing it has no section for (ss with hh, ff
+        # with ll) is the FET section with the R/C lines of rc_section, told apart against
+        # rc_reference (tt FETs, nominal R/C): Kit.paired_library writes it under build/models.
+        "libs": [{"file": "libs.tech/combined/sky130.lib.spice", "section": "{process}{mm}",
+                  "rc_section": "{rc_section}{mm}", "rc_reference": "tt{mm}"}],
         "mismatch_suffix": "_mm",
         "spiceinit": None,
         "subckt_prefix": "X",
@@ -89,16 +94,48 @@ KIT = Kit(
         "mim": "X{name} {nets} {model} W={w} L={l} m={m}",
     },
     rules=RULES,
+    # Magic's extraction (extresist) on every block: the one engine the SKY130 flow runs
+    pex_engines={"default": {"engine": "magic", "level": "extracted"}},
+    # Process corner -> R model corner (continuous/parameters_res_<res>.spice), C model corner
+    # (parameters_cap_<cap>.spice), the combined library's section with tt FETs and that R/C
+    # (rc_section), and Magic's extraction style. Slow with the high-R/high-C end, fast with the
+    # low end, typical and the skewed FET corners with nominal R/C.
+    rc_corners={
+        "pairs": {
+            "tt": {"res": "nom", "cap": "nom", "rc_section": "tt", "extraction": "ngspice()"},
+            "ss": {"res": "high", "cap": "high", "rc_section": "hh", "extraction": "ngspice(hrhc)"},
+            "ff": {"res": "low", "cap": "low", "rc_section": "ll", "extraction": "ngspice(lrlc)"},
+            "sf": {"res": "nom", "cap": "nom", "rc_section": "tt", "extraction": "ngspice()"},
+            "fs": {"res": "nom", "cap": "nom", "rc_section": "tt", "extraction": "ngspice()"},
+        },
+        # where each R/C corner's value is read (the device the design uses)
+        "res": {"file": "libs.tech/combined/continuous/parameters_res_{res}.spice",
+                "param": "sw_sky130_fd_pr__res_high_po_rs", "corners": ("low", "nom", "high")},
+        "cap": {"file": "libs.tech/combined/continuous/parameters_cap_{cap}.spice",
+                "param": "sw_cap_mim_ca", "corners": ("low", "nom", "high")},
+        "extraction": {"tool": "magic", "file": "libs.tech/magic/sky130A.tech", "style": "ngspice"},
+    },
     sources={
+        "rc_corners": "libs.tech/combined/sky130.lib.spice sections tt ss ff sf fs (nominal R/C) and ll hh hl lh "
+                      "(tt FETs); continuous/parameters_res_{low,nom,high}.spice: "
+                      "sw_sky130_fd_pr__res_high_po_rs = {325.0+corner_factor*-48.0} / {325.0+corner_factor*0.0} / "
+                      "{325.0+corner_factor*45.0} (corner_factor=1 in every section: 277 / 325 / 370 ohm/sq); "
+                      "continuous/parameters_cap_{low,nom,high}.spice: sw_cap_mim_ca = "
+                      "{2e-15+corner_factor*-2.2000000000000002e-16} / {2e-15+corner_factor*0.0} / "
+                      "{2e-15+corner_factor*2.299999999999998e-16} (1.78 / 2.00 / 2.23 fF/um2); "
+                      "libs.tech/magic/sky130A.tech extract: style ngspice variants (),(orig),(si),(hrhc),(lrhc),"
+                      "(hrlc),(lrlc)",
         "rules": "SkyWater sky130 periphery rule manual names; values as checked by "
                  "libs.tech/magic/sky130A.tech drc(full)",
         "devices": "libs.tech/combined/continuous/models_*.spice (subckt names)",
         "mim.density_f_per_um2": "libs.tech/combined/continuous/parameters_cap_nom.spice: sw_cap_mim_ca = 2e-15",
         "res.sheet_ohm_per_sq": "libs.tech/combined/continuous/parameters_res_nom.spice: "
                                 "sw_sky130_fd_pr__res_high_po_rs = 325",
-        "model": "libs.tech/combined/sky130.lib.spice sections tt ss ff sf fs and *_mm",
+        "model": "libs.tech/combined/sky130.lib.spice sections tt sf fs and *_mm; ss with hh, ff with ll "
+                 "(and _mm) composed from its sections by Kit.paired_library",
         "mismatch": "libs.tech/combined/sky130.lib.spice (.lib tt_mm: MC_MM_SWITCH=1)",
         "layers": "libs.tech/klayout/tech/sky130A.lyp; Magic sky130A.tech calma section",
         "vdd": "the brief (1.8 V +-10 %); sky130_fd_pr 01v8 device ratings",
+        "pex_engines": "libs.tech/magic/sky130A.tech (extract section), read by Magic's extresist",
     },
 )

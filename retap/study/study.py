@@ -43,13 +43,18 @@ CHAR_SOURCES = ("retap/cells/{cell}.py", "retap/cells/line.py", "retap/cells/int
 # ---- (1) characterisation ----------------------------------------------------------------------
 
 def line_fingerprint(kit_name: str, cell_name: str) -> str:
-    """Hash of the 32-tap line's netlist: the sizes, the interpolator and the wiring in one key."""
+    """Hash of the 32-tap line's netlist and of the model sections every process corner loads:
+    the sizes, the interpolator, the wiring and the R/C corners paired with each process in one
+    key (a change of pairing makes an older characterisation stale)."""
     from retap.benches.characterize import cell_module
     from retap.cells.base import netlist
     from retap.cells.line import line
     from retap.kits import get_kit
     kit = get_kit(kit_name)
-    return hashlib.sha256(netlist(kit, line(kit, cell_module(cell_name))).encode()).hexdigest()[:16]
+    # file names and sections only: the folders differ from one checkout or machine to the next
+    models = "".join(f"{Path(ln.split()[1]).name} {ln.split()[-1]};" for p in kit.processes
+                     for ln in kit.model_lines(kit.corner(p)))
+    return hashlib.sha256((netlist(kit, line(kit, cell_module(cell_name))) + models).encode()).hexdigest()[:16]
 
 
 def char_matches(char: dict, corner_names: list[str], seeds: list[int], fingerprint: str | None,
@@ -202,8 +207,8 @@ def signoff_core(kit_name: str, cell_name: str, design: dict | None, out: Path, 
             from retap.signoff import sg13g2 as flow
             lay = sg13g2_core.draw(kit, cell)
             rep["drawn_area_um2"] = round(lay.area_um2, 1)
-            pex = getattr(flow, "PEX_ENGINE", {}).get("core", "wire_rc")
-            r = flow.signoff(kit, cell, outdir=out, raise_on_fail=False, layout=sg13g2_core.draw, pex=pex)
+            # the extraction engine is the kit's rule for the core (retap/kits: pex_engines)
+            r = flow.signoff(kit, cell, outdir=out, raise_on_fail=False, layout=sg13g2_core.draw, name="core")
             rep.update(drc_errors=r["drc_errors"], drc_detail=r["drc_by_rule"], lvs_match=bool(r["lvs_match"]),
                        area_um2=r["area_um2"], guard_ring=r["guard_ring"],
                        pex=f"{r['pex_engine']}, R {r['pex_r_count']}, C {r['pex_c_count']}")
