@@ -21,46 +21,50 @@ $(STAMP): requirements.txt pyproject.toml
 	$(PY) -c 'import site,os; open(os.path.join(site.getsitepackages()[0],"retap.pth"),"w").write(os.getcwd()+"\n")'
 	@touch $@
 
-venv: $(STAMP) ## create the virtual environment from pinned requirements
+# klayout-pex (SG13G2 extraction) in its own Python 3.12 venv: retap/signoff/kpex.py knows where
+# and which version, and does nothing when it is there. No apt package is used: the EDA tools and
+# the kits are the machine's (README, Quick start), Python 3.12 is python3.12 on PATH or pyenv's.
+venv: $(STAMP) ## create the virtual environment from pinned requirements, and klayout-pex's
+	$(PY) -m retap.signoff.kpex --install
 
-check-env: $(STAMP) ## check that the kits and tools are there
+check-env: venv ## check that the kits and tools are there
 	$(PY) -m retap doctor
 
-study: $(STAMP) ## the main job on the default run (SKY130, typical corner), or RUN=file.yaml
+study: venv ## the main job on the default run (SKY130, typical corner), or RUN=file.yaml
 	$(PY) -m retap run $(RUN)
 
-test: $(STAMP) ## the test suite (short forms of every bench, as CI runs it), then the gate over the whole table
+test: venv ## the test suite (short forms of every bench, as CI runs it), then the gate over the whole table
 	@t0=$$(date +%s); $(PY) -m pytest -n $(JOBS) --dist loadgroup -m "not slow" --durations=40 tests; rc=$$?; \
 	echo "stage tests: $$(( $$(date +%s) - t0 )) s"; t1=$$(date +%s); \
 	$(PY) -m retap gate; rg=$$?; echo "stage gate: $$(( $$(date +%s) - t1 )) s"; \
 	exit $$(( rc != 0 ? rc : rg ))
 
-gate: $(STAMP) ## hold the figures and planted faults the last test run recorded against the table
+gate: venv ## hold the figures and planted faults the last test run recorded against the table
 	$(PY) -m retap gate
 
-test-all: $(STAMP) ## the test suite including long forms
+test-all: venv ## the test suite including long forms
 	$(PY) -m pytest -n $(JOBS) --dist loadgroup tests
 
-characterize: $(STAMP) ## characterise a delay cell: KIT=sky130 CELL=starved CORNERS=short
+characterize: venv ## characterise a delay cell: KIT=sky130 CELL=starved CORNERS=short
 	$(PY) -m retap characterize --kit $(KIT) --cell $(or $(CELL),starved) --corners $(or $(CORNERS),short)
 
-signoff: $(STAMP) ## DRC, LVS and extraction of every block: KIT=sky130|sg13g2 [BLOCKS="core line32"]
+signoff: venv ## DRC, LVS and extraction of every block: KIT=sky130|sg13g2 [BLOCKS="core line32"]
 	$(PY) -m retap signoff --kit $(KIT) $(if $(BLOCKS),--block $(BLOCKS),)
 
 clean: ## remove generated files (build/), keep the venv
 	rm -rf build
 
 .PHONY: handover
-handover: $(STAMP) ## LEF, symbol, Verilog-A model of the core (datasheet with RESULTS=file): KIT=sky130|sg13g2
+handover: venv ## LEF, symbol, Verilog-A model of the core (datasheet with RESULTS=file): KIT=sky130|sg13g2
 	$(PY) -m retap handover --kit $(KIT) $(if $(RESULTS),--results $(RESULTS),)
 
 .PHONY: study-full study-short
-study-full: $(STAMP) ## rank the delay cells on both kits: 45 corners, 40 seeds -> build/study/, docs/study.md
+study-full: venv ## rank the delay cells on both kits: 45 corners, 40 seeds -> build/study/, docs/study.md
 	nice -n 5 $(PY) -m retap study --corners full --seeds 40
 
-study-short: $(STAMP) ## the study's short form: typical and two extremes, 8 seeds
+study-short: venv ## the study's short form: typical and two extremes, 8 seeds
 	nice -n 5 $(PY) -m retap study --corners short --seeds 8
 
 .PHONY: bench-speed
-bench-speed: $(STAMP) ## simulated ns per wall second: line, core, extracted core (EXTRACTED=reduced|all), per kit
+bench-speed: venv ## simulated ns per wall second: line, core, extracted core (EXTRACTED=reduced|all), per kit
 	$(PY) -m retap.benches.bench_speed $(if $(KITS),--kits $(KITS),) $(if $(EXTRACTED),--extracted $(EXTRACTED),)

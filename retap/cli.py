@@ -7,18 +7,48 @@ from __future__ import annotations
 import argparse
 import importlib
 import json
+import math
 import sys
 
-from retap.errors import RetapError
+from retap.errors import InputError, RetapError
 
 # Verbs living in their own concern's module; each module has add_parser(subparsers).
 PLUGIN_VERBS = ("retap.benches.characterize", "retap.spec.gate", "retap.study.handover.build")
 PLUGIN_VERBS += ("retap.study.study",)
 
 
+def _number(flag: str, value, unit: str, *, low: float = 0.0, strict: bool = True, high: float | None = None,
+            high_name: str = "") -> None:
+    """InputError naming `flag` unless `value` is finite and above `low` (at or above when not
+    ``strict``) and at most `high`; None (an option not given) passes."""
+    if value is None:
+        return
+    rule = f"a finite number {'>' if strict else '>='} {low:g}" + (f" and <= {high_name} ({high:g})" if high is not None
+                                                                    else "") + f", {unit}"
+    if not math.isfinite(value):
+        raise InputError(flag, f"{value!r} is not a finite number", rule)
+    if value < low or (strict and value == low) or (high is not None and value > high):
+        raise InputError(flag, f"{value:g} is out of range", rule)
+
+
+def _loop_inputs(args) -> None:
+    for flag, unit in (("t_ref", "s"), ("icp", "A"), ("c_filter", "F"), ("kvcdl", "s/V"), ("vdd", "V")):
+        _number("--" + flag.replace("_", "-"), getattr(args, flag), unit)
+    _number("--cd", args.cd, "F", strict=False)
+    _number("--vcont", args.vcont, "V", strict=False, high=args.vdd, high_name="--vdd")
+
+
+def _filter_inputs(args) -> None:
+    for flag, unit in (("kvcdl", "s/V"), ("icp", "A"), ("charge_per_cycle", "C"), ("filter_area_um2", "um2"),
+                       ("t_ref", "s"), ("jpp_max", "s"), ("lock_max", "s")):
+        _number("--" + flag.replace("_", "-"), getattr(args, flag), unit)
+    _number("--delay-span", args.delay_span, "s", strict=False)
+
+
 def _loop(args) -> int:
     from retap.loop import charge_sharing_step, jitter_pp, omega_n, tau, tracking_slope
     from retap.loop.design import design_filter  # noqa: F401  (import check)
+    _loop_inputs(args)
     out = {
         "omega_n": omega_n(args.t_ref, args.icp, args.c_filter, args.kvcdl),
         "tau": tau(args.t_ref, args.icp, args.c_filter, args.kvcdl),
@@ -38,6 +68,7 @@ def _loop(args) -> int:
 def _filter(args) -> int:
     from retap.kits import get_kit
     from retap.loop.design import design_filter, icp_for_area
+    _filter_inputs(args)
     kit = get_kit(args.kit)
     icp = args.icp
     if args.charge_per_cycle is not None:

@@ -1,7 +1,6 @@
 """xschem symbol of the core from its pin list: buses grouped, pins in the Cell's order, and
 xschem itself netlisting a test-bench schematic that places it (the instance line must carry
 the .subckt's pins in its order, bus bits expanded)."""
-import shutil
 
 import pytest
 
@@ -33,7 +32,7 @@ def test_core_symbol_structure():
     assert 'format="@name @pinlist @symname"' in text
 
 
-@pytest.mark.skipif(not shutil.which("xschem"), reason="xschem netlists the test bench")
+@pytest.mark.tools("xschem")  # xschem netlists the test bench
 def test_xschem_netlists_a_bench_placing_the_symbol(tmp_path):
     cell = core(KIT)
     sym = symbol.write(tmp_path / f"{cell.name}.sym", symbol.symbol_text(cell.name, cell.pins))
@@ -51,7 +50,7 @@ def test_xschem_netlists_a_bench_placing_the_symbol(tmp_path):
     assert f".subckt {cell.name}" not in net
 
 
-@pytest.mark.skipif(not shutil.which("xschem"), reason="xschem netlists the test bench")
+@pytest.mark.tools("xschem")  # xschem netlists the test bench
 def test_a_symbol_with_pins_out_of_order_is_caught(tmp_path):
     """The check that guards the bench: swapping two pins of the symbol changes the instance line."""
     cell = core(KIT)

@@ -14,7 +14,6 @@ so the lock takes about 220 cycles; the slow form runs the design's own pump and
 """
 import dataclasses
 import json
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -30,8 +29,7 @@ CASE = Path(__file__).parent / "cases" / "char_sky130_starved_tt.json"
 KIT = get_kit("sky130")
 PINS = core(KIT).pins
 
-pytestmark = pytest.mark.skipif(not (shutil.which("openvaf") and shutil.which("ngspice")),
-                                reason="OpenVAF compiles the model, ngspice runs it")
+pytestmark = pytest.mark.tools("openvaf", "ngspice")  # OpenVAF compiles the model, ngspice runs it
 
 
 def case_data(short: bool = True) -> va.ModelData:
@@ -108,7 +106,7 @@ def test_no_pump_no_lock(model):
     assert run["trace"].vctrl_v[-1] == pytest.approx(d.vmax_v, abs=1e-3)
 
 
-@pytest.mark.skipif(not shutil.which("xschem"), reason="xschem netlists the symbol's bench")
+@pytest.mark.tools("xschem")  # xschem netlists the symbol's bench
 def test_symbol_bench_runs_the_model(model, tmp_path):
     """The symbol's test bench, netlisted by xschem with the model behind the symbol, runs in
     ngspice: tap 16 after reset sits at half the line's minimum delay."""
@@ -120,7 +118,7 @@ def test_symbol_bench_runs_the_model(model, tmp_path):
     net = build.xschem_netlist(sch, tmp_path / "net")
     # a bus bit's node name has brackets: ngspice takes it quoted (added after xschem, which drops quotes)
     net.write_text(net.read_text().replace(".endc", 'wrdata tb.dat v(ref) v("sub[64]")\n.endc'))
-    subprocess.run(["ngspice", "-b", str(net)], cwd=tmp_path, capture_output=True, timeout=300)
+    subprocess.run(["ngspice", "-b", str(net)], cwd=tmp_path, capture_output=True, stdin=subprocess.DEVNULL)
     a = np.loadtxt(tmp_path / "tb.dat")
     t, ref, s64 = a[:, 0], a[:, 1], a[:, 3]
     half = KIT.vdd_nominal_v / 2
@@ -131,7 +129,7 @@ def test_symbol_bench_runs_the_model(model, tmp_path):
     assert got == pytest.approx(va.behavioural(d)[0].delay(d.vmax_v) / 2, rel=build.TAP_TOL)
 
 
-@pytest.mark.slow
+@pytest.mark.slow("handover.veriloga")
 def test_design_lock_matches_behavioural(tmp_path):
     """The design's own pump, filter and rail (lock about 10 us): build.compare() as the
     handover verb runs it."""

@@ -30,8 +30,8 @@ def _tools():
     try:
         klayout_ihp.python_exe()
         KIT.root()
-    except Exception as e:  # no kit or no KLayout Python here: nothing to sign off with
-        pytest.skip(f"SG13G2 sign-off tools unavailable: {e}")
+    except Exception as e:  # no kit or no KLayout Python here: a failure that names what is missing
+        pytest.fail(f"SG13G2 sign-off tools missing: {e}", pytrace=False)
 
 
 def _layer_boxes(gds, layer):
@@ -151,7 +151,7 @@ def test_lvs_catches_planted_faults(runs, fault):
     assert runs[fault].match is False, runs[fault].outcome
 
 
-@pytest.mark.slow
+@pytest.mark.slow("part.layout_generators")
 @pytest.mark.parametrize("name", ["diff_bias", "diff_tap", "diff_split", "reg_bias", "interp_segment",
                                   "diff_stage_line32", "reg_stage_line32"])
 def test_block_signs_off(name, tmp_path):
@@ -159,10 +159,11 @@ def test_block_signs_off(name, tmp_path):
     31 min)."""
     _tools()
     c, lay = sg13g2_cells.blocks(KIT)[name]
-    r = flow.signoff(KIT, c, layout=lay, outdir=tmp_path, pex=flow.PEX_ENGINE.get(name, "auto"),
-                     kpex_timeout=flow.KPEX_TIMEOUT_S)
+    r = flow.signoff(KIT, c, layout=lay, outdir=tmp_path, name=name)  # the kit's table's engine, no time limit
     saved = json.loads((tmp_path / "signoff.json").read_text())
     assert saved["passed"] and r["drc_errors"] == 0 and r["lvs_match"]
     assert r["pex_r_count"] > 0 and r["pex_c_count"] > 0 and r["guard_ring"]
-    # kpex (measured 14 and 31 min on the lines), or the estimate saying why it was taken
-    assert r["pex_engine"].startswith("klayout-pex") or "ran past" in r["pex_engine"]
+    # the engine the kit's table names (kpex: measured 14 and 31 min on the lines), and its level
+    rule = KIT.pex_rule(name)
+    assert (r["pex_engine"], r["pex_level"]) == (rule["engine"], rule["level"]), r["pex_tool"]
+    assert saved["pex_engine"] == rule["engine"] and saved["pex_level"] == rule["level"]

@@ -3,14 +3,12 @@
 counting every cycle (its busiest state) as proof that the logic switched."""
 from __future__ import annotations
 
-import shutil
-
 import pytest
 
 from retap.benches import loop_current as lc
 from retap.kits import get_kit
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+needs_ngspice = pytest.mark.tools("ngspice")
 
 
 @needs_ngspice

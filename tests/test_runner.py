@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import math
-import shutil
 
 import numpy as np
 import pytest
@@ -15,7 +14,7 @@ from retap.errors import SimulationError
 from retap.kits import get_kit
 
 KITS = ("sky130", "sg13g2")
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+needs_ngspice = pytest.mark.tools("ngspice")
 
 
 def test_parse_output_groups_points_and_repeats():
@@ -184,7 +183,7 @@ def test_operating_point_failure_is_retried_once_with_a_shunt(tmp_path, monkeypa
     monkeypatch.setattr(runner.shutil, "which", lambda exe: "/bin/true")
     decks = []
 
-    def fake(exe, deck, folder, env, timeout, name, corner):
+    def fake(exe, deck, folder, env, name, corner):
         text = deck.read_text()
         decks.append(text)
         if "rshunt=1e12" in text:

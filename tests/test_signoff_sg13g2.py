@@ -64,8 +64,8 @@ def runs(tmp_path_factory):
     try:
         klayout_ihp.python_exe()
         KIT.root()
-    except Exception as e:  # no kit or no KLayout Python here: nothing to sign off with
-        pytest.skip(f"SG13G2 sign-off tools unavailable: {e}")
+    except Exception as e:  # no kit or no KLayout Python here: a failure that names what is missing
+        pytest.fail(f"SG13G2 sign-off tools missing: {e}", pytrace=False)
     d = tmp_path_factory.mktemp("sg13g2_signoff")
     inv = sg13g2_blocks.inverter(KIT)
     stage = sg13g2_blocks.starved_with_bias(KIT)
@@ -117,10 +117,12 @@ def test_block_signs_off(runs, block):
     assert r["drc_errors"] == 0, r["drc_by_rule"]
     assert r["lvs_match"], r["lvs_outcome"]
     assert r["pex_r_count"] > 0 and r["pex_c_count"] > 0
+    # the kit's table gives these blocks kpex: extracted, never the estimate in its place
+    assert (r["pex_engine"], r["pex_level"]) == ("kpex", "extracted"), r["pex_tool"]
     assert r["guard_ring"], r["guard_ring_problems"]
     assert r["passed"]
     on_disk = json.loads((runs["dir"] / block / "signoff.json").read_text())
-    for key in ("drc_errors", "lvs_match", "pex_r_count", "pex_c_count", "area_um2"):
+    for key in ("drc_errors", "lvs_match", "pex_r_count", "pex_c_count", "area_um2", "pex_engine", "pex_level"):
         assert on_disk[key] == r[key]
     assert 5 < r["area_um2"] < 2000
 
@@ -162,7 +164,7 @@ def _tpd(deck_dir, netlist, ports):
     (deck_dir / "tb.cir").write_text(text + "\n")
     env = dict(os.environ, **KIT.model.get("env", {}))
     p = subprocess.run(["ngspice", "-b", "tb.cir"], cwd=deck_dir, capture_output=True, text=True, env=env,
-                       timeout=120)
+                       stdin=subprocess.DEVNULL)
     m = re.search(r"tpd\s*=\s*([-+0-9.eE]+)", p.stdout)
     assert m, p.stdout[-2000:] + p.stderr[-2000:]
     return float(m.group(1))
@@ -171,8 +173,7 @@ def _tpd(deck_dir, netlist, ports):
 def test_extracted_netlist_simulates_slower_than_devices_alone(runs):
     """The kpex netlist runs with the kit's models; its wires add delay to the LVS devices alone."""
     r = runs["inv"]
-    if not r["pex_engine"].startswith("klayout-pex"):
-        pytest.skip("kpex unavailable: " + r["pex_engine"])
+    assert r["pex_engine"] == "kpex", r["pex_tool"]
     lvs_cir = next((runs["dir"] / "inv" / "lvs").glob("*_extracted.cir"))
     bare, ports = kpex.to_ngspice(lvs_cir.read_text(), KIT)
     (runs["dir"] / "bare.spice").write_text(bare)
@@ -194,15 +195,25 @@ def test_missing_python_is_named(monkeypatch):
         klayout_ihp.python_exe()
 
 
-def test_wire_rc_fallback_when_kpex_is_missing(runs, monkeypatch, tmp_path):
-    """Without kpex the flow still extracts (lumped wire R/C from the kit's ITF) and simulates."""
-    def no_kpex(venv):
-        raise ToolMissing("python3.12", "planted: kpex cannot be installed")
-    monkeypatch.setattr(kpex, "ensure_venv", no_kpex)
+def test_missing_kpex_fails_naming_it(runs, monkeypatch, tmp_path):
+    """A block whose engine is kpex, with no kpex installed: ToolMissing naming kpex, from the
+    extraction and from the sign-off (before any tool runs); never the estimate in its place."""
+    monkeypatch.setattr(kpex, "VENV", tmp_path / "no-kpex-venv")
+    d = runs["dir"] / "inv"
+    with pytest.raises(ToolMissing, match="'kpex'"):
+        flow.extract(KIT, d / "inv.gds", d / "inv.cdl", "inv", tmp_path / "x", sg13g2_blocks.inverter(KIT))
+    with pytest.raises(ToolMissing, match="'kpex'.*make venv"):
+        flow.signoff(KIT, sg13g2_blocks.inverter(KIT), outdir=tmp_path / "so")
+    assert not (tmp_path / "so" / "signoff.json").exists()
+
+
+def test_wire_rc_estimate_simulates(runs, tmp_path):
+    """The wire-RC engine (the kit's table's for the core and filter): lumped wire R/C from the
+    kit's ITF, recorded as an estimate, and the netlist simulates."""
     inv = sg13g2_blocks.inverter(KIT)
     d = runs["dir"] / "inv"
-    p = flow.extract(KIT, d / "inv.gds", d / "inv.cdl", "inv", tmp_path, inv)
-    assert p["engine"].startswith("klayout.db wire RC")
+    p = flow.extract(KIT, d / "inv.gds", d / "inv.cdl", "inv", tmp_path, inv, engine="wire_rc")
+    assert (p["engine"], p["level"]) == ("wire_rc", "estimate") and p["tool"].startswith("klayout.db wire RC")
     assert p["r_count"] > 0 and p["c_count"] > 0
     c_a = p["by_net"]["a"]["c_f"]
     assert 0.1e-15 < c_a < 50e-15
@@ -215,14 +226,11 @@ def test_wire_rc_fallback_when_kpex_is_missing(runs, monkeypatch, tmp_path):
     assert t_bare < t_wire < 3 * t_bare
 
 
-@pytest.mark.slow
+@pytest.mark.slow("part.extraction")
 def test_rppd_and_cmim_sign_off_and_filter(tmp_path):
     """rppd + cap_cmim: clean, matched, sizes compared by LVS, and the extracted RC corner
     near the one the kit's sheet resistance and MiM density predict."""
-    try:
-        klayout_ihp.python_exe()
-    except ToolMissing as e:
-        pytest.skip(str(e))
+    klayout_ihp.python_exe()  # ToolMissing names PYTHON_EXE or the klayout module
     cell = sg13g2_blocks.rc(KIT, w=0.5, l=2.0, c_side=5.0)
     r = flow.signoff(KIT, cell, outdir=tmp_path / "rc", raise_on_fail=False)
     assert r["passed"], r["failures"]
@@ -239,19 +247,16 @@ def test_rppd_and_cmim_sign_off_and_filter(tmp_path):
         "Va a 0 dc 0 ac 1", f"Xd {' '.join(conn[p] for p in r['pex_ports'])} rc", ".ac dec 40 1e7 1e12",
         ".control", "run", "meas ac f3db when vdb(b)=-3.0103", "quit", ".endc", ".end"]) + "\n")
     p = subprocess.run(["ngspice", "-b", "tb.cir"], cwd=d, capture_output=True, text=True,
-                       env=dict(os.environ, **KIT.model.get("env", {})), timeout=120)
+                       env=dict(os.environ, **KIT.model.get("env", {})), stdin=subprocess.DEVNULL)
     f3db = float(re.search(r"f3db\s*=\s*([-+0-9.eE]+)", p.stdout).group(1))
     f_kit = 1 / (2 * 3.14159265 * KIT.res["sheet_ohm_per_sq"] * 2.0 / 0.5 * KIT.mim["density_f_per_um2"] * 25)
     print(f"\nrc corner: extracted {f3db / 1e9:.2f} GHz, from kit sheet R and MiM density {f_kit / 1e9:.2f} GHz")
     assert 0.5 * f_kit < f3db < 1.05 * f_kit
 
 
-@pytest.mark.slow
+@pytest.mark.slow("part.layout_generators")
 def test_generators_clean_over_a_size_sweep(tmp_path):
-    try:
-        klayout_ihp.python_exe()
-    except ToolMissing as e:
-        pytest.skip(str(e))
+    klayout_ihp.python_exe()  # ToolMissing names PYTHON_EXE or the klayout module
     cell = sg13g2_blocks.sweep(KIT)
     gds = sg13g2_cell.write(KIT, cell, tmp_path / "sweep.gds")
     net = cdl.write(KIT, cell, tmp_path / "sweep.cdl")

@@ -212,8 +212,7 @@ def run(kit: Kit, corner: Corner, *, cycles: int, c_filter_f: float | None = Non
         transform=None, ic_vctrl: float | None = None, supply_step: tuple | None = None,
         tstep: str = TSTEP, options: str = OPTIONS, iref: float | None = None, name: str = "core",
         extra_lines: tuple = (), pump_idle: bool = False, extracted: Path | None = None,
-        vctrl_pwl: list | None = None, extra_probes: tuple = (), folder: Path | None = None,
-        timeout_s: float = 4 * 3600) -> CoreRun:
+        vctrl_pwl: list | None = None, extra_probes: tuple = (), folder: Path | None = None) -> CoreRun:
     """One closed-loop transient of the core.
 
     cycles: reference cycles after reset release. periods: per-cycle reference period (s).
@@ -262,7 +261,7 @@ def run(kit: Kit, corner: Corner, *, cycles: int, c_filter_f: float | None = Non
                t_rst=float(f"{t_rst:.6e}"), t_edge=T_EDGE_S, core_nets=nets, core_cell=cell.name, sub_loads=subs,
                c_sub=f"{C_SUB_F:g}", ic=ic, probes=PROBES + tuple(extra_probes), line_only=False, tstep=tstep, tmax=tstep,
                tstop=f"{tstop:.6e}", raw="core.raw")
-    res = runner.run(kit, "core_tran.spice.j2", ctx, corner, name=name, folder=folder, timeout_s=timeout_s)
+    res = runner.run(kit, "core_tran.spice.j2", ctx, corner, name=name, folder=folder)
     rawp = Path(res.folder) / "core.raw"
     if not rawp.is_file():
         raise SimulationError(name, corner.name, "no core.raw written (transient did not finish)")

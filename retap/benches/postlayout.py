@@ -61,7 +61,8 @@ def sources_key() -> str:
 def signed_core(kit: Kit, outdir: Path | None = None) -> dict:
     """The core laid out, signed off (DRC, LVS, extraction) and reduced for simulation, once per
     source tree: parallel callers (xdist workers, corners) wait on a file lock and reuse the
-    first one's result. Returns signoff.json's content with 'sim' (sim_netlist's result)."""
+    first one's result. Returns signoff.json's content with 'sim' (sim_netlist's result);
+    'pex_engine' and 'pex_level' ("extracted" or "estimate") say what the simulated netlist is."""
     from retap.util import BUILD
     outdir = Path(outdir or BUILD / kit.name / "core_postlayout")
     outdir.mkdir(parents=True, exist_ok=True)
@@ -83,8 +84,8 @@ def signed_core(kit: Kit, outdir: Path | None = None) -> dict:
         else:
             from retap.layout import sg13g2_core
             from retap.signoff import sg13g2 as so
-            rec = so.signoff(kit, block, outdir=outdir, layout=sg13g2_core.draw,
-                             pex=so.PEX_ENGINE.get("core", "auto"))
+            # the engine is the kit's table's for "core" (the wire-RC estimate: see retap/kits/sg13g2.py)
+            rec = so.signoff(kit, block, outdir=outdir, layout=sg13g2_core.draw, name="core")
         rec["sim"] = sim_netlist(rec, outdir / "rt_core_sim.spice")
         rec["sources"] = key
         from retap.util import write_atomic

@@ -144,8 +144,8 @@ def _ngspice_id(exe: str) -> str:
     same version gets a new key too)."""
     st = os.stat(exe)
     try:
-        banner = subprocess.run([exe, "-v"], capture_output=True, text=True, timeout=30).stdout.strip()
-    except (OSError, subprocess.TimeoutExpired):
+        banner = subprocess.run([exe, "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL).stdout.strip()
+    except OSError:
         banner = ""
     return f"{os.path.realpath(exe)} {st.st_size} {st.st_mtime_ns} {banner}"
 
@@ -252,9 +252,13 @@ def with_rshunt(text: str) -> str | None:
 
 
 def run(kit: Kit, template: str, context: dict, corner: Corner, *, name: str, mismatch: bool = False,
-        expect: tuple = (), folder: Path | None = None, timeout_s: float = 3600.0) -> Result:
+        expect: tuple = (), folder: Path | None = None) -> Result:
     """Run one deck at one corner. ``expect``: measurement names that must be present. A deck
-    whose operating point fails is retried once with RSHUNT (see above)."""
+    whose operating point fails is retried once with RSHUNT (see above).
+
+    No wall-clock limit: a deck runs until ngspice ends it. The work is bounded by counts: the
+    deck's .tran stop time and step, and ngspice's Newton iteration limits (itl1, itl4: its
+    defaults unless the deck's .option sets them), so a result never depends on the machine's load."""
     exe = shutil.which("ngspice")
     if not exe:
         raise ToolMissing("ngspice", "needed for every bench")
@@ -265,17 +269,16 @@ def run(kit: Kit, template: str, context: dict, corner: Corner, *, name: str, mi
     if ctx["models"] and ctx["models"].splitlines()[0] not in text:
         raise SimulationError(name, corner.name, f"template {template} does not place {{{{ models }}}}")
     try:
-        return _run_text(exe, kit, text, corner, name=name, expect=expect, folder=folder, timeout_s=timeout_s)
+        return _run_text(exe, kit, text, corner, name=name, expect=expect, folder=folder)
     except SimulationError as exc:
         retry = with_rshunt(text) if _OP_FAILED.search(exc.line or "") else None
         if retry is None:
             raise
         (folder / "retried.txt").write_text(f"first run: {exc.line}\nretried with .option {RSHUNT}\n")
-        return _run_text(exe, kit, retry, corner, name=name, expect=expect, folder=folder, timeout_s=timeout_s)
+        return _run_text(exe, kit, retry, corner, name=name, expect=expect, folder=folder)
 
 
-def _run_text(exe: str, kit: Kit, text: str, corner: Corner, *, name: str, expect: tuple, folder: Path,
-              timeout_s: float) -> Result:
+def _run_text(exe: str, kit: Kit, text: str, corner: Corner, *, name: str, expect: tuple, folder: Path) -> Result:
     deck = folder / "deck.spice"
     deck.write_text(text)
     spiceinit = kit.spiceinit()
@@ -283,7 +286,7 @@ def _run_text(exe: str, kit: Kit, text: str, corner: Corner, *, name: str, expec
     env_extra = kit.model.get("env", {})
     key = cache_key(exe, text, spiceinit, env_extra)
     if key is None:
-        stdout, stderr, rc, wall, cached = _simulate(exe, deck, folder, env_extra, timeout_s, name, corner)
+        stdout, stderr, rc, wall, cached = _simulate(exe, deck, folder, env_extra, name, corner)
     else:
         with _KeyLock(key):
             hit = _cache_load(key)
@@ -291,7 +294,7 @@ def _run_text(exe: str, kit: Kit, text: str, corner: Corner, *, name: str, expec
                 stdout, stderr, rc, wall, cached = hit["stdout"], hit["stderr"], hit["rc"], hit["wall_s"], True
                 _cache_note_hit(key, name, corner.name, wall)
             else:
-                stdout, stderr, rc, wall, cached = _simulate(exe, deck, folder, env_extra, timeout_s, name, corner)
+                stdout, stderr, rc, wall, cached = _simulate(exe, deck, folder, env_extra, name, corner)
                 if rc >= 0:  # a run killed by a signal says nothing about the deck
                     _cache_store(key, {"stdout": stdout, "stderr": stderr, "rc": rc, "wall_s": wall,
                                        "deck": name, "corner": corner.name})
@@ -310,15 +313,13 @@ def _run_text(exe: str, kit: Kit, text: str, corner: Corner, *, name: str, expec
     return Result(name, corner.name, values, points, wall, str(folder), cached)
 
 
-def _simulate(exe, deck: Path, folder: Path, env_extra: dict, timeout_s: float, name: str, corner: Corner):
+def _simulate(exe, deck: Path, folder: Path, env_extra: dict, name: str, corner: Corner):
+    """ngspice in batch on the deck, run to its end; the wall time is measured, never a limit."""
     env = dict(os.environ)
     env.update(env_extra)
     t0 = time.monotonic()
-    try:
-        proc = subprocess.run([exe, "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True,
-                              timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(name, corner.name, f"ngspice ran longer than {timeout_s:.0f} s") from None
+    proc = subprocess.run([exe, "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
     return proc.stdout, proc.stderr, proc.returncode, time.monotonic() - t0, False
 
 

@@ -32,7 +32,7 @@ def drc(kit, gds, top: str, rundir=None) -> dict:
         subprocess.run([exe, "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={report}",
                         "-rd", f"topcell={top}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
                         "-rd", "thr=1"], cwd=rundir, stdout=fh, stderr=subprocess.STDOUT,
-                       stdin=subprocess.DEVNULL, timeout=600, check=False)
+                       stdin=subprocess.DEVNULL, check=False)
     if not report.exists():
         raise ToolFailed("klayout", report.name, log)
     text = report.read_text()

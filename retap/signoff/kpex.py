@@ -1,7 +1,10 @@
 """Parasitic extraction with klayout-pex (2.5D engine, R and C), in its own Python 3.12 venv.
 
-klayout-pex needs a newer Python than the project's; ``ensure_venv`` creates
-``build/kpex-venv`` once (idempotent: a stamp file records the installed version).
+klayout-pex needs a newer Python than the project's. This module is the one place that knows
+the venv (``VENV``, build/kpex-venv) and the version (``KPEX_VERSION``): set-up installs it
+(``make venv`` runs ``python -m retap.signoff.kpex --install``; idempotent, a stamp file records
+the installed version), and an extraction only looks for it: a missing or other-version kpex
+raises ToolMissing naming kpex, it is never installed (or replaced by another engine) mid-flow.
 The extracted netlist is rewritten for ngspice: the kit's MOS/res/cap models are subcircuits,
 so device cards become X lines, and the port order is taken from kpex's own .subckt line.
 """
@@ -16,47 +19,81 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from retap.errors import RetapError, ToolMissing
+from retap.util import ROOT
 
 KPEX_VERSION = "0.6.12"
 PYTHON_VERSION = "3.12"
+VENV = ROOT / "build" / "kpex-venv"
+# pyenv's versions folders when PYENV_ROOT is not set (CI runs with an empty HOME, so ~ says nothing)
+PYENV_ROOTS = ("/root/.pyenv",)
 
 
 class ExtractionError(RetapError):
     pass
 
 
-def base_python() -> str:
-    """A Python 3.12 to build the venv from: $KPEX_PYTHON, pyenv's 3.12.x, or python3.12 on PATH."""
-    cands = [os.environ.get("KPEX_PYTHON", "")]
+def _version_key(path: str) -> tuple:
+    m = re.search(r"/(\d+)\.(\d+)\.(\d+)[^/]*/bin/python$", path)
+    return tuple(int(x) for x in m.groups()) if m else (0, 0, 0)
+
+
+def _real_python(exe: str) -> str | None:
+    """The interpreter behind `exe` when it runs and is Python PYTHON_VERSION (a pyenv shim whose
+    version is not selected fails here), else None."""
     try:
-        root = subprocess.run(["pyenv", "root"], capture_output=True, text=True).stdout.strip()
-        if root:
-            cands += sorted(str(p) for p in Path(root, "versions").glob(f"{PYTHON_VERSION}.*/bin/python"))[::-1]
-    except FileNotFoundError:
-        pass
-    cands.append(shutil.which(f"python{PYTHON_VERSION}") or "")
+        p = subprocess.run([exe, "-c", "import sys; print(sys.version_info[0], sys.version_info[1], sys.executable)"],
+                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except OSError:
+        return None
+    f = p.stdout.split(maxsplit=2)
+    if p.returncode != 0 or len(f) != 3 or f"{f[0]}.{f[1]}" != PYTHON_VERSION:
+        return None
+    return f[2].strip()
+
+
+def base_python() -> str:
+    """A Python 3.12 to build the venv from, found without HOME: $KPEX_PYTHON, python3.12 on PATH
+    (``command -v``), or the newest 3.12.x in pyenv's versions folder ($PYENV_ROOT, /root/.pyenv)."""
+    cands = [os.environ.get("KPEX_PYTHON", ""), shutil.which(f"python{PYTHON_VERSION}") or ""]
+    for root in dict.fromkeys(r for r in (os.environ.get("PYENV_ROOT", ""), *PYENV_ROOTS) if r):
+        found = [str(p) for p in Path(root, "versions").glob(f"{PYTHON_VERSION}.*/bin/python")]
+        cands += sorted(found, key=_version_key, reverse=True)
     for c in cands:
-        if c and Path(c).is_file():
-            return c
-    raise ToolMissing(f"python{PYTHON_VERSION}", "klayout-pex needs it (set KPEX_PYTHON or install via pyenv)")
+        real = _real_python(c) if c else None
+        if real:
+            return real
+    raise ToolMissing(f"python{PYTHON_VERSION}", "klayout-pex needs it (set KPEX_PYTHON, put python3.12 on PATH "
+                      "or install it with pyenv)")
 
 
-def ensure_venv(venv: Path) -> Path:
-    """Create the kpex venv if it is missing or holds another version. Returns the kpex binary."""
-    venv = Path(venv)
+def _ready(venv: Path) -> bool:
+    stamp = venv / ".kpex-version"
+    return (venv / "bin" / "kpex").is_file() and stamp.is_file() and stamp.read_text().strip() == KPEX_VERSION
+
+
+def kpex_exe(venv=None) -> Path:
+    """The kpex binary set-up installed; ToolMissing naming kpex when it is not there (or is
+    another version): extraction never installs it."""
+    venv = Path(venv or VENV)
+    if not _ready(venv):
+        raise ToolMissing("kpex", f"klayout-pex {KPEX_VERSION} is not installed in {venv}: run `make venv` "
+                          f"(python -m retap.signoff.kpex --install)")
+    return venv / "bin" / "kpex"
+
+
+def ensure_venv(venv=None) -> Path:
+    """Set-up: create the kpex venv if it is missing or holds another version. Returns the kpex binary."""
+    venv = Path(venv or VENV)
     kpex = venv / "bin" / "kpex"
     stamp = venv / ".kpex-version"
-    def ready() -> bool:
-        return kpex.is_file() and stamp.is_file() and stamp.read_text().strip() == KPEX_VERSION
-
-    if ready():
+    if _ready(venv):
         return kpex
     import fcntl
     venv.parent.mkdir(parents=True, exist_ok=True)
-    # parallel test workers (and sign-off runs) may all find it missing: one builds, the rest wait
+    # two set-ups at once (two make runs in one checkout): one builds, the other waits
     with open(venv.parent / f".{venv.name}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        if ready():
+        if _ready(venv):
             return kpex
         py = base_python()
         subprocess.run([py, "-m", "venv", "--clear", str(venv)], check=True)  # --clear: a half-built one
@@ -121,17 +158,14 @@ def to_ngspice(text: str, kit) -> tuple[str, tuple]:
     return "\n".join(out) + "\n", ports
 
 
-class ExtractionTimeout(ExtractionError):
-    """kpex ran past its time limit (its 2.5D engine grows fast with the layout's size)."""
-
-
-def extract(kit, gds, cdl, top: str, out_dir, *, venv=None, timeout: float | None = None) -> PexResult:
+def extract(kit, gds, cdl, top: str, out_dir, *, venv=None) -> PexResult:
+    """kpex 2.5D RC on `top`, run to its end (no time limit: its run time is measured, never a
+    reason to stop it or to take another engine). ToolMissing when set-up did not install it."""
+    kpex = kpex_exe(venv)
     out_dir = Path(out_dir).resolve()
     if out_dir.exists():
         shutil.rmtree(out_dir)
     out_dir.mkdir(parents=True)
-    venv = Path(venv) if venv else Path(__file__).resolve().parents[2] / "build" / "kpex-venv"
-    kpex = ensure_venv(venv)
     net = out_dir / f"{top}_pex.spice"
     env = dict(os.environ)
     env.setdefault("PDK_ROOT", str(kit.root().parent))
@@ -140,11 +174,7 @@ def extract(kit, gds, cdl, top: str, out_dir, *, venv=None, timeout: float | Non
            "--schematic", str(Path(cdl).resolve()), "--cell", top, "--2.5D", "--mode", "RC",
            "--out-dir", str(out_dir), "--out-netlist", str(net)]
     t0 = time.monotonic()
-    try:
-        proc = subprocess.run(cmd, capture_output=True, text=True, cwd=out_dir, env=env, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        (out_dir / "kpex.out").write_text(str(e.stdout or "") + str(e.stderr or ""))
-        raise ExtractionTimeout(f"kpex on {top} ran past {timeout:g} s") from None
+    proc = subprocess.run(cmd, capture_output=True, text=True, cwd=out_dir, env=env, stdin=subprocess.DEVNULL)
     dt = time.monotonic() - t0
     (out_dir / "kpex.out").write_text(proc.stdout + proc.stderr)
     if not net.is_file():
@@ -158,13 +188,19 @@ def extract(kit, gds, cdl, top: str, out_dir, *, venv=None, timeout: float | Non
 
 
 def main(argv=None) -> int:
-    """python -m retap.signoff.kpex [VENV]: create the klayout-pex venv if it is not there yet."""
+    """python -m retap.signoff.kpex [--install] [--venv DIR]: with --install (what `make venv`
+    runs) create the klayout-pex venv if it is not there yet; without, say whether it is.
+    Prints the kpex binary; exit 2 naming the tool that is missing."""
+    import argparse
     import sys
 
-    argv = sys.argv[1:] if argv is None else argv
-    venv = Path(argv[0]) if argv else Path(__file__).resolve().parents[2] / "build" / "kpex-venv"
+    p = argparse.ArgumentParser(prog="python -m retap.signoff.kpex",
+                                description="the klayout-pex venv SG13G2 extraction runs: install it (set-up) or show it")
+    p.add_argument("--install", action="store_true", help=f"install klayout-pex {KPEX_VERSION} if it is missing")
+    p.add_argument("--venv", default=str(VENV), help=f"the venv (default {VENV})")
+    args = p.parse_args(sys.argv[1:] if argv is None else argv)
     try:
-        print(ensure_venv(venv))
+        print(ensure_venv(args.venv) if args.install else kpex_exe(args.venv))
     except ToolMissing as e:
         print(str(e), file=sys.stderr)
         return e.exit_status

@@ -23,7 +23,7 @@ class ToolFailed(RetapError):
         super().__init__(f"{tool} did not produce {what}; see {log}")
 
 
-def _magic(kit, script: str, gds: Path, top: str, out: Path, rundir: Path, timeout: int = 600) -> float:
+def _magic(kit, script: str, gds: Path, top: str, out: Path, rundir: Path) -> float:
     exe = shutil.which("magic")
     if not exe:
         raise ToolMissing("magic", "needed for SKY130 DRC, LVS extraction and PEX")
@@ -38,7 +38,7 @@ def _magic(kit, script: str, gds: Path, top: str, out: Path, rundir: Path, timeo
     with open(log, "w") as fh:
         subprocess.run([exe, "-dnull", "-noconsole", "-rcfile", str(rc), str(SCRIPTS / script)],
                        cwd=rundir, env=env, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                       timeout=timeout, check=False)
+                       check=False)
     if not out.exists():
         raise ToolFailed("magic", out.name, log)
     return time.monotonic() - t0

@@ -29,8 +29,7 @@ def compare(kit, layout_spice, schematic_spice, top: str, rundir) -> dict:
     with open(log, "w") as fh:
         subprocess.run([exe, "-batch", "lvs", f"{Path(layout_spice).resolve()} {top}",
                         f"{Path(schematic_spice).resolve()} {top}", str(setup), str(report)],
-                       cwd=rundir, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                       timeout=600, check=False)
+                       cwd=rundir, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=False)
     if not report.exists():
         raise ToolFailed("netgen", "report.out", log)
     out = parse_report(report.read_text())

@@ -1,8 +1,10 @@
 """SG13G2 sign-off of one block: the kit's KLayout DRC (full rule set, no density) and LVS,
-klayout-pex R/C extraction (klayout.db wire-RC estimate when kpex cannot be had) and the
-guard-ring check, with the verdict in build/sg13g2/<block>/signoff.json.
+R/C extraction by the engine the kit's table names for the block (``Kit.pex_engines``:
+klayout-pex, or the klayout.db wire-RC estimate) and the guard-ring check, with the verdict in
+build/sg13g2/<block>/signoff.json (``pex_engine`` and ``pex_level``: "extracted" or "estimate").
 
-A failing block raises SignoffFailed (exit status 1); a missing tool raises ToolMissing.
+A failing block raises SignoffFailed (exit status 1); a missing tool (kpex included) raises
+ToolMissing: no engine stands in for another, and no run is stopped by the clock.
 DRC and extraction run side by side: they only read the GDS.
 """
 from __future__ import annotations
@@ -14,7 +16,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from retap.cells.base import Cell
-from retap.errors import RetapError, ToolMissing
+from retap.errors import InputError, RetapError
+from retap.kits.base import PEX_LEVELS
 from retap.layout import sg13g2_cell
 from retap.layout.flatten import flatten
 from retap.signoff import cdl, guard_ring_sg13g2, klayout_ihp, kpex, wire_rc
@@ -38,35 +41,59 @@ def core_area_limit_um2() -> float:
     return lim.a * 1e6
 
 
-def extract(kit, gds, netlist, top: str, outdir: Path, cell=None, *, engine: str = "auto",
-            kpex_timeout: float | None = None) -> dict:
-    """klayout-pex; its absence (no Python 3.12, no network for pip) or, with ``kpex_timeout``,
-    a run past that many seconds falls back to wire_rc. ``engine="wire_rc"`` (or a key of
-    PEX_WHY, which gives the reason) goes straight to the estimate."""
+ENGINES = ("kpex", "wire_rc")  # what this flow runs (the kit's table names one per block)
+LOOP = ("pd", "pump", "startup", "filter", "core")  # the loop's blocks; their Cells are rt_<name>
+
+
+def table_name(cell_name: str) -> str:
+    """A block's name in the kit's extraction table: the loop's Cells rt_<name> go by <name>
+    (as ``signoff --block`` names them), every other block by its Cell's name."""
+    short = cell_name[3:] if cell_name.startswith("rt_") else None
+    return short if short in LOOP else cell_name
+
+
+def engine_for(kit, name: str, pex: str | None = None) -> dict:
+    """{"engine", "level", "why"} of block `name`: the kit's table (Kit.pex_rule), or ``pex`` when
+    a caller names the engine itself (a test's quick estimate); the record says which."""
+    rule = kit.pex_rule(name)
+    if pex is None or pex == rule["engine"]:
+        return {"engine": rule["engine"], "level": rule["level"], "why": rule.get("why", "")}
+    if pex not in ENGINES:
+        raise InputError("pex", f"engine {pex!r} unknown", ", ".join(ENGINES))
+    return {"engine": pex, "level": PEX_LEVELS[pex],
+            "why": f"chosen by the caller (the {kit.name} kit's table names {rule['engine']} for {name})"}
+
+
+def extract(kit, gds, netlist, top: str, outdir: Path, cell=None, *, engine: str = "kpex", why: str = "") -> dict:
+    """R/C extraction by ``engine`` ("kpex" or "wire_rc"), run to its end. A missing kpex raises
+    ToolMissing naming it: the estimate is never taken in its place."""
+    if engine not in ENGINES:
+        raise InputError("pex", f"engine {engine!r} unknown", ", ".join(ENGINES))
     t0 = time.monotonic()
-    why = PEX_WHY.get(engine, "chosen by the caller")
-    if engine == "auto":
-        try:
-            p = kpex.extract(kit, gds, netlist, top, outdir / "pex", timeout=kpex_timeout)
-            return {"engine": f"klayout-pex {kpex.KPEX_VERSION} 2.5D RC", "r_count": p.r_count,
-                    "c_count": p.c_count, "netlist": str(p.spice), "ports": list(p.ports),
-                    "seconds": round(p.seconds, 2)}
-        except (ToolMissing, kpex.ExtractionTimeout) as e:
-            why = f"kpex unavailable: {e}"
-    w = wire_rc.extract(kit, gds, top, outdir / "pex_wire_rc", cell)
-    w["engine"] = f"klayout.db wire RC ({why})"
-    w["seconds"] = round(time.monotonic() - t0, 2)
-    return w
+    if engine == "kpex":
+        p = kpex.extract(kit, gds, netlist, top, outdir / "pex")
+        out = {"r_count": p.r_count, "c_count": p.c_count, "netlist": str(p.spice), "ports": list(p.ports),
+               "tool": f"klayout-pex {kpex.KPEX_VERSION} 2.5D RC"}
+    else:
+        out = wire_rc.extract(kit, gds, top, outdir / "pex_wire_rc", cell)
+        out["tool"] = "klayout.db wire RC from the kit's ITF"
+    out.update(engine=engine, level=PEX_LEVELS[engine], why=why, seconds=round(time.monotonic() - t0, 2))
+    return out
 
 
 def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True, full_drc: bool = True,
-            rings: bool = True, layout=None, pex: str = "auto", kpex_timeout: float | None = None) -> dict:
+            rings: bool = True, layout=None, name: str | None = None, pex: str | None = None) -> dict:
     """Lay out, check and extract `block`; write signoff.json and return its content.
 
     ``rings=False`` draws the devices without tap rings: a layout that must fail (tests).
     ``layout(kit, block, rings=...)`` draws it (default: the flat-cell generator); it returns
     an object with ``write(path)`` and ``bbox()``, e.g. ``retap.layout.sg13g2_line.draw``.
-    ``pex``/``kpex_timeout``: the extraction engine, see ``extract``; signoff.json names the one used."""
+    The extraction engine is the kit's table's for the block (``name``, default
+    ``table_name(block.name)``); ``pex`` names one instead (see ``engine_for``). signoff.json
+    carries it (``pex_engine``), the level of its netlist (``pex_level``) and why (``pex_why``)."""
+    rule = engine_for(kit, name or table_name(block.name), pex)
+    if rule["engine"] == "kpex":
+        kpex.kpex_exe()  # a missing kpex stops here, naming it, before any tool runs
     outdir = Path(outdir or BUILD / kit.name / block.name)
     outdir.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
@@ -78,9 +105,9 @@ def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True, full_d
     with ThreadPoolExecutor(3) as ex:
         fd = ex.submit(klayout_ihp.run_drc, kit, gds, block.name, outdir / "drc", full=full_drc)
         fl = ex.submit(klayout_ihp.run_lvs, kit, gds, net, block.name, outdir / "lvs")
-        # the wire-RC fallback reads a flat device list
+        # the wire-RC estimate reads a flat device list
         fp = ex.submit(extract, kit, gds, net, block.name, outdir, flatten(block) if block.instances else block,
-                       engine=pex, kpex_timeout=kpex_timeout)
+                       engine=rule["engine"], why=rule["why"])
         d, v, p = fd.result(), fl.result(), fp.result()
     t1 = time.monotonic()
     g = guard_ring_sg13g2.check(kit, gds, block.name)
@@ -92,7 +119,9 @@ def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True, full_d
         "drc_errors": d.errors, "drc_by_rule": d.by_rule, "drc_rules": "full" if full_drc else "main only",
         "lvs_match": v.match, "lvs_outcome": v.outcome,
         "pex_r_count": p["r_count"], "pex_c_count": p["c_count"], "pex_netlist": p["netlist"],
-        "pex_ports": p.get("ports"), "pex_engine": p["engine"],
+        "pex_ports": p.get("ports"), "pex_engine": p["engine"], "pex_level": p["level"],
+        "pex_corner": kit.pairing("tt")["extraction"],  # the ITF the kit ships (typ)
+        "pex_tool": p["tool"], "pex_why": p["why"],
         "guard_ring": not g, "guard_ring_problems": g,
         "area_um2": area_um2(dw),
         "seconds": {"layout": round(t_gen, 2), "drc": round(d.seconds, 2), "lvs": round(v.seconds, 2),
@@ -122,16 +151,14 @@ def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True, full_d
     return result
 
 
-# Why a block skips klayout-pex: its 2.5D engine grows much faster than the layout (measured
-# here under load: the 56-transistor detector 126 s, the 611-transistor sequencer 1539 s), so the
-# core (the 32-tap line and all the loop's blocks) gets the wire-RC estimate.
-# The MiM filter alone stopped it too: still running after 19 min on the two plates' Vmim arrays.
-# Any other block whose kpex runs past KPEX_TIMEOUT_S falls back as well, and says so.
-PEX_WHY = {"wire_rc_core": "kpex 2.5D took 26 min on the sequencer alone and was stopped after 63 min on the core",
-           "wire_rc_filter": "kpex 2.5D ran past 19 min on the filter's Vmim arrays and was stopped"}
-# The diff and regulated 32-tap lines do finish (measured 1881 s and 836 s, two runs side by side).
-PEX_ENGINE = {"core": "wire_rc_core", "filter": "wire_rc_filter"}
-KPEX_TIMEOUT_S = 2400.0
+def _table_engines() -> dict:
+    from retap.kits.sg13g2 import KIT
+    return {b: r["engine"] for b, r in KIT.pex_engines.items() if b != "default"}
+
+
+# The blocks the kit's table does not give the default engine (retap/kits/sg13g2.py says why),
+# derived from that table for callers that name the engine; signoff() reads the table itself.
+PEX_ENGINE = _table_engines()
 
 # row length (um) per loop block alone: about square blocks
 ROW_WIDTH = {"pd": 30.0, "pump": 90.0, "startup": 70.0}
@@ -164,7 +191,7 @@ def main(argv=None) -> int:
     kit = get_kit("sg13g2")
     blocks = sg13g2_blocks.blocks(kit)
     cells = sg13g2_cells.blocks(kit)  # the diff and regulated cells' blocks and lines
-    loop = ("pd", "pump", "startup", "filter", "core")
+    loop = LOOP
     status = 0
     t_all, times = time.monotonic(), []
     for n in argv or list(blocks) + list(cells) + ["line32"] + list(loop):
@@ -187,8 +214,7 @@ def main(argv=None) -> int:
                   "lineN)", file=sys.stderr)
             return 2
         try:
-            r = signoff(kit, blocks[n], layout=layout, outdir=outdir, pex=PEX_ENGINE.get(n, "auto"),
-                       kpex_timeout=KPEX_TIMEOUT_S)
+            r = signoff(kit, blocks[n], layout=layout, outdir=outdir, name=n)
             print(f"{n}: passed, area {r['area_um2']} um2, R {r['pex_r_count']}, C {r['pex_c_count']}, "
                   f"seconds {r['seconds']}", flush=True)
             times.append((n, "passed", r["seconds"]))

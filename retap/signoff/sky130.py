@@ -106,6 +106,10 @@ def signoff(kit, block: Cell, layout=None, *, outdir=None, raise_on_fail: bool =
         reasons.append(f"guard ring: {g['why']}")
     result["passed"] = not reasons
     result["failures"] = reasons
+    # the extraction engine and its level, as the kit states them up front (retap/kits)
+    rule = kit.pex_rule(block.name)
+    result.update(pex_engine=rule["engine"], pex_level=rule["level"],
+                  pex_corner=kit.pairing("tt")["extraction"])
     path = outdir / "signoff.json"
     path.write_text(json.dumps(result, indent=2) + "\n")
     if reasons and raise_on_fail:

@@ -18,7 +18,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from retap.errors import InputError, RetapError
+from retap.errors import InputError, RetapError, ToolMissing
 from retap.kits import get_kit
 from retap.util import BUILD
 
@@ -60,10 +60,10 @@ def make_lef(kit, cell, out: Path) -> dict:
 def xschem_netlist(sch: Path, outdir: Path) -> Path:
     exe = shutil.which("xschem")
     if not exe:
-        raise RetapError("xschem is not on PATH")
+        raise ToolMissing("xschem", "it netlists the symbol's test bench")
     outdir.mkdir(parents=True, exist_ok=True)
     r = subprocess.run([exe, "-q", "-x", "-n", "-s", "-o", str(outdir), str(sch)], capture_output=True, text=True,
-                       timeout=120, cwd=sch.parent)
+                       cwd=sch.parent, stdin=subprocess.DEVNULL)
     net = outdir / (sch.stem + ".spice")
     if not net.is_file():  # xschem's exit status says nothing useful; the file does
         raise RetapError(f"xschem wrote no netlist for {sch}: {(r.stderr or r.stdout).strip()[-400:]}")

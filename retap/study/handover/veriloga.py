@@ -313,8 +313,9 @@ def _deck(paths: dict, pin_names, *, vdd: float, t_ref: float, t_stop: float, vc
         ".endc", ".end", ""])
 
 
-def run_bench(paths: dict, pin_names, outdir, name: str, *, timeout: float = 1200, **kw):
-    """Write, run and read one bench; returns (time, {probe: values}) as numpy arrays."""
+def run_bench(paths: dict, pin_names, outdir, name: str, **kw):
+    """Write, run and read one bench (ngspice runs it to its end: no time limit); returns
+    (time, {probe: values}) as numpy arrays."""
     import numpy as np
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
@@ -323,7 +324,10 @@ def run_bench(paths: dict, pin_names, outdir, name: str, *, timeout: float = 120
     deck.write_text(_deck(paths, pin_names, data_file=str(data.resolve()), **kw))
     if data.exists():
         data.unlink()
-    r = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=timeout, cwd=outdir)
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise ToolMissing("ngspice", "it runs the Verilog-A model's benches")
+    r = subprocess.run([exe, "-b", str(deck)], capture_output=True, text=True, cwd=outdir, stdin=subprocess.DEVNULL)
     (outdir / f"{name}.log").write_text(r.stdout + r.stderr)
     if not data.is_file():
         raise RetapError(f"ngspice wrote no data for {deck} (see {name}.log): "
