@@ -24,7 +24,8 @@ class Verdict:
     limit: str
     brief: str
     margin: float | None
-    status: str  # PASS | FAIL | NOT MEASURED
+    status: str  # PASS | FAIL | NOT MEASURED (on the value alone; the gate adds the level)
+    level: str = "-"  # the figure's source: extracted, layout, schematic, behavioural, ...
 
 
 def load_results(path: str | Path) -> dict:
@@ -64,7 +65,7 @@ def check(results: dict, *, only_measured: bool = False, rows: list[dict] | None
             except (TypeError, ValueError):
                 ok, margin = False, None
             verdicts.append(Verdict(row["quantity"], f.get("corner", "-"), v, str(lim), row["brief"], margin,
-                                    "PASS" if ok else "FAIL"))
+                                    "PASS" if ok else "FAIL", str(f.get("source", "?"))))
     return verdicts
 
 
@@ -85,11 +86,19 @@ def _fmt(v) -> str:
     return str(v)
 
 
+def _signoff_verdict(v: Verdict, signs_off) -> str:
+    """PASS/FAIL on the value; a pass below the sign-off level says that it does not count."""
+    if v.status != "PASS" or signs_off(v.quantity, v.level):
+        return v.status
+    return "pass, not sign-off level"
+
+
 def render(verdicts: list[Verdict], units: dict[str, str] | None = None) -> str:
     units = units or {r["quantity"]: r["unit"] for r in table.load()}
-    head = ("row", "unit", "corner", "measured", "our limit", "brief", "margin", "verdict")
-    lines = [[v.quantity, units.get(v.quantity, ""), v.corner, _fmt(v.measured), v.limit, v.brief,
-              _fmt(v.margin), v.status] for v in verdicts]
+    from retap.spec.gate import signs_off
+    head = ("row", "unit", "corner", "level", "measured", "our limit", "brief", "margin", "verdict")
+    lines = [[v.quantity, units.get(v.quantity, ""), v.corner[:60], v.level, _fmt(v.measured), v.limit, v.brief,
+              _fmt(v.margin), _signoff_verdict(v, signs_off)] for v in verdicts]
     widths = [max(len(str(x)) for x in col) for col in zip(head, *lines)]
     fmt = "  ".join(f"{{:<{w}}}" for w in widths)
     out = [fmt.format(*head), fmt.format(*["-" * w for w in widths])]

@@ -1,7 +1,8 @@
 """The specification table (spec/table.csv) and its limits as data.
 
 Limit syntax, kept readable in the CSV: ``<= x``, ``>= x``, ``== x``, ``== true``,
-``lo..hi`` (inside), and per kit ``sky130: lo..hi | sg13g2: lo..hi``. A ``supply_range``-
+``|x| <= a`` (a signed figure held by its magnitude), ``lo..hi`` (inside), and per kit
+``sky130: lo..hi | sg13g2: lo..hi``. A ``supply_range``-
 style row (unit V, range limit) is a coverage check: the measured [low, high] must reach
 both ends.
 """
@@ -19,7 +20,7 @@ COVERAGE_ROWS = {"supply_range"}
 
 @dataclass(frozen=True)
 class Limit:
-    op: str  # '<=', '>=', '==', 'in', 'covers'
+    op: str  # '<=', '>=', '==', 'abs<=', 'in', 'covers'
     a: float | bool | None = None
     b: float | None = None
 
@@ -28,10 +29,15 @@ class Limit:
             lo, hi = value
             return lo <= self.a + 1e-9 and hi >= self.b - 1e-9
         if isinstance(self.a, bool):
-            return bool(value) is self.a
+            # a flag must be a flag: 1, "false" or None is no proof either way
+            if type(value).__name__ == "bool_":  # numpy's
+                value = bool(value)
+            return isinstance(value, bool) and value is self.a
         v = float(value)
         if self.op == "<=":
             return v <= self.a
+        if self.op == "abs<=":
+            return abs(v) <= self.a
         if self.op == ">=":
             return v >= self.a
         if self.op == "==":
@@ -45,6 +51,8 @@ class Limit:
         v = float(value)
         if self.op == "<=":
             return self.a - v
+        if self.op == "abs<=":
+            return self.a - abs(v)
         if self.op == ">=":
             return v - self.a
         if self.op == "==":
@@ -56,13 +64,15 @@ class Limit:
             return f"{self.a:g}..{self.b:g}"
         if self.op == "covers":
             return f"covers {self.a:g}..{self.b:g}"
+        if self.op == "abs<=":
+            return f"|x| <= {self.a:g}"
         a = str(self.a).lower() if isinstance(self.a, bool) else f"{self.a:g}"
         return f"{self.op} {a}"
 
 
 def parse_limit(text: str, kit: str | None = None, coverage: bool = False) -> Limit:
     text = text.strip()
-    if "|" in text or re.match(r"^\w+:", text):
+    if re.match(r"^\w+\s*:", text):  # per kit (a "|x|" limit is not)
         per_kit = dict(p.split(":", 1) for p in text.split("|"))
         per_kit = {k.strip(): v.strip() for k, v in per_kit.items()}
         if kit not in per_kit:
@@ -71,6 +81,9 @@ def parse_limit(text: str, kit: str | None = None, coverage: bool = False) -> Li
     m = re.fullmatch(r"(-?[\d.eE+-]+)\s*\.\.\s*(-?[\d.eE+-]+)", text)
     if m:
         return Limit("covers" if coverage else "in", float(m.group(1)), float(m.group(2)))
+    m = re.fullmatch(r"\|x\|\s*<=\s*(\S+)", text)
+    if m:
+        return Limit("abs<=", float(m.group(1)))
     m = re.fullmatch(r"(<=|>=|==)\s*(\S+)", text)
     if not m:
         raise ValueError(f"limit {text!r} not understood")

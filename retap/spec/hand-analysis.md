@@ -9,7 +9,11 @@ loosened. After this milestone the table is fixed.
 ## 1. Reference, tap and bin
 T = 1/160 MHz = 6.25 ns; tap = T/32 = 195.31 ps; bin = tap/4 = 48.83 ps. In lock the *mean*
 tap delay is T/32 by construction; what departs from it is the static phase error spread over 32
-taps, so the tap row is 195.3 ps ± 10 ps/32 = 194.99..195.61 ps, and the bin row the same /4.
+taps, so the tap row is T/32 ± 10 ps/32. The band lies inside both 195.3125 ± 0.3125 ps (the
+exact tap) and 195.3 ± 0.3125 ps (the brief's rounded figure): 195.0..195.61 ps; the bin row the
+same /4, inside 48.828 ± 0.078 and 48.8 ± 0.078: 48.75..48.87 ps (both rounded inward to 0.01 ps;
+an earlier 194.99 and 48.74..48.90 were a hair wider than this on one side and are restored).
+The static phase error is signed, so its row holds |x| <= 10 ps.
 
 ## 2. Supply
 1.8 V ± 10 % (1.62..1.98 V) on sky130 `nfet_01v8/pfet_01v8`; 1.2 V ± 10 % (1.08..1.32 V) on
