@@ -67,7 +67,7 @@ class CellSizingChecks:
     # The extremes' lock points cost three to four 32-tap decks each: long form (their currents
     # are in docs/cells-*.md from the characterisation); coverage with headroom at the extremes
     # stays in the default run above.
-    @pytest.mark.slow
+    @pytest.mark.slow("part.cell_diff", "part.cell_regulated")
     @pytest.mark.parametrize("which", ("slow", "fast"))
     @pytest.mark.parametrize("kit_name", KITS)
     def test_lock_current_and_kvcdl(self, kit_name, which):

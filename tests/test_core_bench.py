@@ -15,7 +15,6 @@ from __future__ import annotations
 
 import json
 import re
-import shutil
 import struct
 
 import numpy as np
@@ -27,7 +26,7 @@ from retap.kits import get_kit
 from retap.loop import jitter_pp
 
 KITS = ("sky130", "sg13g2")
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+needs_ngspice = pytest.mark.tools("ngspice")
 C_COLD = 0.1e-12  # short-form filter of the cold start (see the module docstring)
 C_SMALL = 0.5e-12  # short-form filter of the pre-charged benches: relock within ~20 cycles
 FAST = dict(tstep="50p", options=cb.FAST_OPTIONS)
@@ -119,7 +118,7 @@ def _record(kit_name, figures):
     return cb.record_results(kit_name, figures)
 
 
-@pytest.mark.slow
+@pytest.mark.slow("bench.cold_start", "lock_time")
 @needs_ngspice
 @pytest.mark.parametrize("kit_name", KITS)
 def test_cold_start_locks_and_behavioural_loop_agrees(kit_name, calib):
@@ -155,7 +154,7 @@ def test_cold_start_locks_and_behavioural_loop_agrees(kit_name, calib):
     assert tr["tap_delay_s"] == pytest.approx(beh["tap_delay_s"], rel=0.05)
 
 
-@pytest.mark.slow
+@pytest.mark.slow("lock_time")
 @needs_ngspice
 @pytest.mark.parametrize("kit_name", KITS)
 def test_behavioural_lock_time_at_the_real_filter(kit_name, calib):
@@ -171,7 +170,7 @@ def test_behavioural_lock_time_at_the_real_filter(kit_name, calib):
                         "transistor-level cold start at 0.1 pF (test_cold_start_locks_and_behavioural_loop_agrees)"}])
 
 
-@pytest.mark.slow
+@pytest.mark.slow("bench.supply_step", "tracking_jitter_pp")
 @needs_ngspice
 @pytest.mark.parametrize("kit_name", ["sky130"])
 def test_supply_step_and_tracking_jitter_on_the_locked_loop(kit_name, calib):
@@ -195,7 +194,7 @@ def test_supply_step_and_tracking_jitter_on_the_locked_loop(kit_name, calib):
     assert r["recovered"]
 
 
-@pytest.mark.slow
+@pytest.mark.slow("bench.period_step", "period_step_relock")
 @needs_ngspice
 @pytest.mark.parametrize("kit_name", KITS)
 def test_period_step_inside_relocks_outside_reports_lost(kit_name, calib):
@@ -223,12 +222,8 @@ def spe_check(w: dict, *, limit_s: float = 10e-12, balance: float = 0.1) -> bool
     return w["static_phase_error_s"] <= limit_s and abs(w["early_fraction"] - 0.5) <= balance
 
 
-@pytest.mark.slow
+@pytest.mark.slow("pump_up_current_doubled")
 @needs_ngspice
-@pytest.mark.xfail(reason="sky130 run of 2026-12-16, before the detector compared tap 0 with tap 32: the healthy "
-                          "loop already failed the check (mean phase error -108 ps), and the doubled up current moved "
-                          "the decision ratio only from 0.48 to 0.55 over 42 cycles at 0.5 pF; after the change the "
-                          "healthy loop sat at -12 ps (82 cycles, 0.5 pF): not re-run", strict=False)
 @pytest.mark.parametrize("kit_name", ["sky130"])
 def test_fault_pump_up_doubled_fails_the_static_phase_error_check(kit_name, calib):
     kit = get_kit(kit_name)
@@ -243,7 +238,7 @@ def test_fault_pump_up_doubled_fails_the_static_phase_error_check(kit_name, cali
     assert not spe_check(res["up x2"])
 
 
-@pytest.mark.slow
+@pytest.mark.slow("pump_to_filter_opened")
 @needs_ngspice
 @pytest.mark.parametrize("kit_name", ["sky130"])
 def test_fault_pump_output_open_reports_no_lock(kit_name):
@@ -258,7 +253,7 @@ def test_fault_pump_output_open_reports_no_lock(kit_name):
     assert f["vctrl_v"] > kit.vdd("nom") - 0.02
 
 
-@pytest.mark.slow
+@pytest.mark.slow("filter_cap_halved")
 @needs_ngspice
 @pytest.mark.parametrize("kit_name", KITS)
 def test_fault_filter_halved_doubles_jitter_in_the_calibrated_loop(kit_name, calib):
@@ -280,14 +275,13 @@ def test_fault_filter_halved_doubles_jitter_in_the_calibrated_loop(kit_name, cal
     assert 1.6 <= ratio <= 2.4
 
 
-@pytest.mark.slow
+@pytest.mark.slow("ci.short_forms")
 @pytest.mark.parametrize("kit_name", KITS)
 def test_recorded_figures_hold_against_the_table(kit_name):
     """The figures the benches above recorded (run them first), held by the checker."""
     from retap.spec.check import check, passed, render
     p = cb.runner.BUILD / kit_name / "core_bench" / "results.json"
-    if not p.is_file():
-        pytest.skip("no core-bench figures recorded yet")
+    assert p.is_file(), f"no core-bench figures recorded in {p}: run this file's benches first"
     verdicts = check(json.loads(p.read_text()), only_measured=True)
     print(render(verdicts))
     assert passed(verdicts, only_measured=True)

@@ -93,8 +93,8 @@ def _tools():
     try:
         klayout_ihp.python_exe()
         KIT.root()
-    except Exception as e:
-        pytest.skip(f"SG13G2 sign-off tools unavailable: {e}")
+    except Exception as e:  # no kit or no KLayout Python here: a failure that names what is missing
+        pytest.fail(f"SG13G2 sign-off tools missing: {e}", pytrace=False)
 
 
 def _edit(gds, out, fn):
@@ -200,9 +200,9 @@ def signed(tmp_path_factory):
             layout = lambda kit, cell, rings=True, name=name: _layout(name, rings=rings)  # noqa: E731
             out[name] = _timed(f"signoff {name}", flow.signoff, KIT, BLOCKS[name](KIT), outdir=d / name,
                                raise_on_fail=False, layout=layout, pex="wire_rc")
-        # the core as `signoff --block core` does it (wire-RC: see flow.PEX_WHY)
+        # the core as `signoff --block core` does it: the kit's table's engine (wire-RC, see retap/kits/sg13g2.py)
         out["core"] = _timed("signoff core", flow.signoff, KIT, core_cell, outdir=d / "core", raise_on_fail=False,
-                             layout=sg13g2_core.draw, pex=flow.PEX_ENGINE["core"])
+                             layout=sg13g2_core.draw)
 
     def faults():  # beside them, one deck run at a time (three processes at most)
         # the spacing fault needs only the main rules (M1.b is one): the quick run
@@ -228,8 +228,12 @@ def signed(tmp_path_factory):
 @pytest.mark.parametrize("name", [*BLOCKS, "core"])
 def test_block_signs_off(signed, name, gate):
     r = signed[name]
-    gate.figure("sg13g2", "drc_errors", f"{name} (run_drc.py {r['drc_rules']})", r["drc_errors"], source="layout")
-    gate.figure("sg13g2", "lvs_match", f"{name} (run_lvs.py deep)", bool(r["lvs_match"]), source="layout")
+    # run_drc.py without its antenna run, and run_lvs.py, which passes extra unconnected pins
+    # (issue 18): neither is yet the check the rows ask for
+    gate.figure("sg13g2", "drc_errors", f"{name} (run_drc.py {r['drc_rules']})", r["drc_errors"],
+                source="layout, no antenna rules")
+    gate.figure("sg13g2", "lvs_match", f"{name} (run_lvs.py deep)", bool(r["lvs_match"]),
+                source="layout, pin lists not compared")
     print(f"\n{name}: area {r['area_um2']} um2, R {r['pex_r_count']}, C {r['pex_c_count']}, steps {r['seconds']}")
     assert r["drc_rules"] == "full"
     assert r["drc_errors"] == 0, r["drc_by_rule"]
@@ -240,6 +244,8 @@ def test_block_signs_off(signed, name, gate):
     on_disk = json.loads((signed["dir"] / name / "signoff.json").read_text())
     for key in ("drc_errors", "lvs_match", "pex_r_count", "pex_c_count", "area_um2"):
         assert on_disk[key] == r[key]
+    if name == "core":
+        gate.item("ci.laid_out_whole", "sg13g2", True, detail=f"core drawn whole, {r['area_um2']} um2, signed off")
 
 
 def test_core_area_is_held_against_the_spec_row(signed, gate):
@@ -256,7 +262,7 @@ def test_core_area_is_held_against_the_spec_row(signed, gate):
 
 def test_spacing_cut_fails_drc(signed, gate):
     d = signed["drc_fault"]
-    gate.fault("spacing_cut", "sg13g2", "drc", d.errors > 0 and "M1.b" in d.by_rule,
+    gate.fault("spacing_cut", "sg13g2", "drc", d.errors > 0 and "M1.b" in d.by_rule, level="layout",
                detail=f"detector M1 bar 0.1 um from the ring: {d.errors} errors")
     assert d.errors > 0 and "M1.b" in d.by_rule, d.by_rule
 
@@ -270,18 +276,18 @@ GATE_FAULT = {"lvs_fault": ("net_opened_layout", "pump vctrl track cut"),
 @pytest.mark.parametrize("fault", ["lvs_fault", "lvs_short_fault", "lvs_core_fault", "lvs_size_fault"])
 def test_opened_shorted_or_resized_fails_lvs(signed, fault, gate):
     v = signed[fault]
-    gate.fault(GATE_FAULT[fault][0], "sg13g2", "lvs", not v.match and "FAIL" in v.outcome, detail=GATE_FAULT[fault][1])
+    gate.fault(GATE_FAULT[fault][0], "sg13g2", "lvs", not v.match and "FAIL" in v.outcome, level="layout",
+               detail=GATE_FAULT[fault][1])
     assert not v.match and "FAIL" in v.outcome
 
 
-@pytest.mark.slow
+@pytest.mark.slow("part.extraction")
 def test_detector_extracts_with_klayout_pex(tmp_path):
     """The `signoff` command's engine on a block: klayout-pex 2.5D R and C (about 2 min)."""
     _tools()
     r = flow.signoff(KIT, BLOCKS["pd"](KIT), outdir=tmp_path / "pd", raise_on_fail=False,
                      layout=lambda kit, cell, rings=True: _layout("pd", rings=rings))
     print(f"\npd with kpex: R {r['pex_r_count']}, C {r['pex_c_count']}, steps {r['seconds']} ({r['pex_engine']})")
-    if not r["pex_engine"].startswith("klayout-pex"):
-        pytest.skip("kpex unavailable: " + r["pex_engine"])
+    assert (r["pex_engine"], r["pex_level"]) == ("kpex", "extracted"), r["pex_tool"]
     assert r["passed"], r["failures"]
     assert r["pex_r_count"] > 100 and r["pex_c_count"] > 100

@@ -1,7 +1,6 @@
 """The SKY130 core (line + detector + sequencer + pump + MiM filter) signed off whole, and
 planted faults on its layout that DRC and LVS must catch. The sign-off runs once for the
 module (about 100 s, more than half of it R/C extraction)."""
-import shutil
 import time
 from pathlib import Path
 
@@ -14,8 +13,7 @@ from retap.signoff import sky130 as so
 from retap.spec import table
 
 KIT = get_kit("sky130")
-pytestmark = pytest.mark.skipif(not (shutil.which("magic") and shutil.which("netgen")),
-                                reason="Magic and netgen are the SKY130 sign-off tools")
+pytestmark = pytest.mark.tools("magic", "netgen")  # the SKY130 sign-off tools
 
 
 def area_limit_um2() -> float:
@@ -40,8 +38,10 @@ def signed():
 
 def test_core_is_drc_lvs_clean_and_extracts(signed, gate):
     r = signed["result"]
-    gate.figure("sky130", "drc_errors", "core (Magic drc(full))", r["drc_errors"], source="layout")
-    gate.figure("sky130", "drc_errors", "core (KLayout deck)", r["klayout_drc_errors"], source="layout")
+    # neither deck runs the antenna rules yet (issue 18): not the full deck the row asks for
+    gate.figure("sky130", "drc_errors", "core (Magic drc(full))", r["drc_errors"], source="layout, no antenna rules")
+    gate.figure("sky130", "drc_errors", "core (KLayout deck)", r["klayout_drc_errors"],
+                source="layout, no antenna rules")
     gate.figure("sky130", "lvs_match", "core (netgen)",
                 bool(r["lvs_match"] and r["lvs_property_errors"] == 0 and r["lvs_pins_ok"]), source="layout")
     print(f"core sign-off {r['wall_s']:.1f} s, steps {r['seconds']}, area {r['area_um2']} um2")
@@ -50,6 +50,7 @@ def test_core_is_drc_lvs_clean_and_extracts(signed, gate):
     assert r["lvs_match"] and r["lvs_property_errors"] == 0 and r["lvs_pins_ok"]
     assert r["pex_r_count"] > 0 and r["pex_c_count"] > 0
     assert r["guard_ring"] is True
+    gate.item("ci.laid_out_whole", "sky130", True, detail=f"rt_core drawn whole, {r['area_um2']} um2, signed off")
 
 
 def test_core_area_within_spec(signed, gate):
@@ -87,7 +88,7 @@ def test_spacing_cut_in_core_fails_drc(signed, tmp_path, gate):
         cell.add(gdstk.rectangle((x1 + 0.08, y0), (x1 + 0.3, y1), layer=lay, datatype=dt))
 
     d = so.drc(KIT, _edit(gds, tmp_path / "cut.gds", cut), "rt_core", tmp_path / "drc")
-    gate.fault("spacing_cut", "sky130", "drc", d["errors"] > 0, detail=f"core met1 sliver: {d['errors']} DRC errors")
+    gate.fault("spacing_cut", "sky130", "drc", d["errors"] > 0, level="layout", detail=f"core met1 sliver: {d['errors']} DRC errors")
     assert d["errors"] > 0
 
 
@@ -107,6 +108,7 @@ def test_pump_to_filter_opened_fails_lvs(signed, tmp_path, gate):
     so.write_schematic(KIT, signed["cell"], sch)
     v = so.lvs(KIT, _edit(gds, tmp_path / "open.gds", open_it), "rt_core", sch, tmp_path / "lvs")
     gate.fault("net_opened_layout", "sky130", "lvs", not (v["match"] and v["property_errors"] == 0 and v["pins_ok"]),
+               level="layout",
                detail="core: via3 filter plate to vctrl riser removed")
     assert not (v["match"] and v["property_errors"] == 0 and v["pins_ok"])
 

@@ -2,6 +2,7 @@
 table row present with brief figure, our limit, typical and worst corner and margin; a row the
 results lack says NOT MEASURED; a failing figure shows as FAIL."""
 import copy
+import re
 import json
 from pathlib import Path
 
@@ -24,7 +25,7 @@ def results():
 def _row(text, quantity):
     for ln in text.splitlines():
         if ln.startswith(f"| {quantity} |"):
-            return [c.strip() for c in ln.strip("|").split("|")]
+            return [c.strip().replace("\\|", "|") for c in re.split(r"(?<!\\)\|", ln.strip().strip("|"))]
     raise AssertionError(f"no row {quantity}")
 
 
@@ -37,7 +38,7 @@ def test_every_table_row_with_typical_worst_and_margin(results, tmp_path):
     figs = [f for f in results["figures"] if f["quantity"] == "static_phase_error"]
     worst = max(figs, key=lambda f: f["value"])
     cols = _row(text, "static_phase_error")
-    assert cols[3] == "<= 10"
+    assert cols[3] == "|x| <= 10"
     assert cols[4] == "2.1 (tt_nom_27C)"
     assert cols[5] == f"{worst['value']:.4g} ({worst['corner']})"
     assert float(cols[6]) == pytest.approx(10 - worst["value"])
@@ -67,3 +68,16 @@ def test_missing_and_failing_rows_are_shown(results):
     cols = _row(text, "current")
     assert cols[7] == "FAIL" and cols[5] == "1.7 (ff_high_-40C)" and float(cols[6]) == pytest.approx(-0.2)
     assert "not every row passes" in text
+
+
+def test_a_figure_below_sign_off_level_does_not_pass(results):
+    """The datasheet calls a row PASS only as the gate would: a behavioural lock time is shown
+    with its level and does not pass."""
+    beh = copy.deepcopy(results)
+    for f in beh["figures"]:
+        if f["quantity"] == "lock_time":
+            f["source"] = "behavioural"
+    text = datasheet.render(beh, PINS)
+    cols = _row(text, "lock_time")
+    assert cols[7] == "pass, not signed off" and "behavioural" in cols[8]
+    assert "not every row passes after extraction" in text

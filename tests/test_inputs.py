@@ -25,14 +25,18 @@ def test_full_set_is_45_corners():
     assert len(run.corners) == 45 and len(set(run.corners)) == 45 and len(run.seeds) == 40
 
 
-def test_short_set_has_the_extremes():
+def test_short_set_has_the_extremes(gate):
     run = runcfg.load(CASES / "sky130_short.yaml")
     assert [run.vdd(c) for c in run.corners] == [1.8, 1.62, 1.98]
+    # the brief's inputs: a reference clock, a supply, a corner and a seed list
+    assert run.f_ref_hz == 160e6 and run.vdd_nominal_v == 1.8 and run.corners and run.seeds
+    gate.item("run.inputs", "-", True, detail="run descriptions give f_ref_hz, supply, corners and seeds; "
+                                              "bad input exits 2 naming the field")
     assert run.kit.corner_set("short") == run.corners
 
 
 BAD = [
-    ({"kit": "gf180"}, "kit", "sky130, sg13g2"),
+    ({"kit": "nokit"}, "kit", "sky130, sg13g2"),
     ({"cell": "ring"}, "cell", "starved, diff, regulated"),
     ({"colour": "red"}, "colour", "kit"),
     ({"f_ref_hz": -160e6}, "f_ref_hz", "> 0"),
@@ -94,6 +98,66 @@ def test_missing_tool(tmp_path):
     r = subprocess.run([sys.executable, "-m", "retap", "doctor"], capture_output=True, text=True,
                        env=env, cwd=Path(__file__).parent.parent)
     assert r.returncode == 2 and "ngspice" in r.stderr
+
+
+LOOP_OK = {"--t-ref": "6.25e-9", "--icp": "1e-6", "--c-filter": "1e-10", "--kvcdl": "2e-9"}
+FILTER_OK = {"--kit": "sky130", "--kvcdl": "2e-9", "--icp": "1e-7"}
+NOT_POSITIVE = ["0", "-1", "nan", "inf"]
+
+
+def _argv(ok: dict, **override) -> list[str]:
+    return [f"{k}={v}" for k, v in {**ok, **override}.items()]  # --x=-1: argparse takes it as a value
+
+
+@pytest.mark.parametrize("value", NOT_POSITIVE)
+@pytest.mark.parametrize("flag", ["--t-ref", "--icp", "--c-filter", "--kvcdl", "--vdd"])
+def test_loop_refuses_a_bad_number(flag, value):
+    """`loop` printed negative figures from a negative period and exited 0: every input that must
+    be positive and finite stops with one line naming it, exit 2."""
+    r = run_cli("loop", *_argv(LOOP_OK, **{flag: value}))
+    err = r.stderr.strip().splitlines()
+    assert r.returncode == 2 and r.stdout == "", r.stdout
+    assert len(err) == 1 and flag in err[0] and "finite" in err[0], err
+
+
+@pytest.mark.parametrize("flag,value", [("--cd", "-1e-15"), ("--cd", "nan"), ("--cd", "inf"), ("--vcont", "-0.1"),
+                                        ("--vcont", "1.9"), ("--vcont", "nan")])
+def test_loop_refuses_a_bad_charge_sharing_input(flag, value):
+    r = run_cli("loop", *_argv(LOOP_OK, **{"--cd": "1e-15", flag: value}))
+    err = r.stderr.strip().splitlines()
+    assert r.returncode == 2 and len(err) == 1 and flag in err[0], err
+
+
+@pytest.mark.parametrize("value", NOT_POSITIVE)
+@pytest.mark.parametrize("flag", ["--t-ref", "--icp", "--kvcdl", "--charge-per-cycle", "--filter-area-um2",
+                                  "--jpp-max", "--lock-max"])
+def test_filter_refuses_a_bad_number(flag, value):
+    argv = dict(FILTER_OK)
+    if flag in ("--charge-per-cycle", "--filter-area-um2"):  # one of the pump/area group only
+        del argv["--icp"]
+    r = run_cli("filter", *_argv(argv, **{flag: value}))
+    err = r.stderr.strip().splitlines()
+    assert r.returncode == 2 and r.stdout == "", r.stdout
+    assert len(err) == 1 and flag in err[0] and "finite" in err[0], err
+
+
+@pytest.mark.parametrize("value", ["-1e-9", "nan", "inf"])
+def test_filter_refuses_a_bad_delay_span(value):
+    r = run_cli("filter", *_argv(FILTER_OK, **{"--delay-span": value}))
+    err = r.stderr.strip().splitlines()
+    assert r.returncode == 2 and len(err) == 1 and "--delay-span" in err[0], err
+
+
+def test_good_numbers_still_pass():
+    r = run_cli("loop", *_argv(LOOP_OK, **{"--cd": "0", "--vcont": "0"}), "--json")
+    assert r.returncode == 0 and r.stderr == "", r.stderr
+    r = run_cli("filter", *_argv(FILTER_OK), "--json")
+    assert r.returncode == 0 and r.stderr == "", r.stderr
+
+
+def test_filter_names_a_kit_that_is_not_here():
+    r = run_cli("filter", *_argv(FILTER_OK, **{"--kit": "nokit"}))
+    assert r.returncode == 2 and "kit" in r.stderr and "sky130, sg13g2" in r.stderr
 
 
 def test_bad_results_file(tmp_path):

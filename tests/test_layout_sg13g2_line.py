@@ -146,7 +146,7 @@ def _cut(gds, out, layer, box):
     return out
 
 
-def test_guard_ring_check_sees_the_line_rings(tmp_path):
+def test_guard_ring_check_sees_the_line_rings(tmp_path, gate):
     cell = _line(4)
     good = sg13g2_line.draw(KIT, cell, per_row=4).write(tmp_path / "good.gds")
     assert guard_ring_sg13g2.check(KIT, good, cell.name) == []
@@ -160,6 +160,8 @@ def test_guard_ring_check_sees_the_line_rings(tmp_path):
     p_cut = guard_ring_sg13g2.check(KIT, cut, cell.name)
     assert 0 < len(p_cut) < len(problems)
     assert all("ring" in p for p in p_cut)
+    gate.item("guard_ring", "sg13g2", True, detail=f"line rings seen; without rings {len(problems)} problems, "
+                                                   f"one side cut {len(p_cut)}")
 
 
 def test_guard_ring_around_the_whole_line(tmp_path):
@@ -193,8 +195,8 @@ def runs(tmp_path_factory):
     try:
         klayout_ihp.python_exe()
         KIT.root()
-    except Exception as e:
-        pytest.skip(f"SG13G2 sign-off tools unavailable: {e}")
+    except Exception as e:  # no kit or no KLayout Python here: a failure that names what is missing
+        pytest.fail(f"SG13G2 sign-off tools missing: {e}", pytrace=False)
     d = tmp_path_factory.mktemp("sg13g2_line")
     cell = _line(4)
     L = sg13g2_line.draw(KIT, cell)
@@ -242,12 +244,9 @@ def test_lvs_catches_line_faults(runs, fault):
     assert "FAIL" in r.outcome
 
 
-@pytest.mark.slow
+@pytest.mark.slow("part.layout_generators", "tap_delay_headroom")
 def test_32_tap_line_signs_off(tmp_path):
-    try:
-        klayout_ihp.python_exe()
-    except Exception as e:
-        pytest.skip(str(e))
+    klayout_ihp.python_exe()  # ToolMissing names PYTHON_EXE or the klayout module
     cell = _line(32)
     t0 = time.monotonic()
     r = flow.signoff(KIT, cell, outdir=tmp_path / "line32", raise_on_fail=False, layout=sg13g2_line.draw)
@@ -269,10 +268,9 @@ def _tap_delay(deck_dir, include, pins, cell, vctrl=0.7):
         ".control", "run", "meas tran tap trig v(sub0) val=0.6 fall=1 targ v(sub4) val=0.6 fall=1", "quit",
         ".endc", ".end"])
     (deck_dir / "tb.cir").write_text(text + "\n")
-    # a wall-clock guard only, as long as the runner's (retap.benches.runner.run): on a loaded
-    # machine the kpex netlist's 1.5 ns ran past 600 s once (175-240 s on a quiet one)
-    p = subprocess.run(["ngspice", "-b", "tb.cir"], cwd=deck_dir, capture_output=True, text=True, timeout=3600,
-                       env=dict(os.environ, **KIT.model.get("env", {})))
+    # no time limit (the kpex netlist's 1.5 ns took 175-240 s on a quiet machine, past 600 s on a loaded one)
+    p = subprocess.run(["ngspice", "-b", "tb.cir"], cwd=deck_dir, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL, env=dict(os.environ, **KIT.model.get("env", {})))
     m = re.search(r"^tap\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)
     assert m, p.stdout[-2000:] + p.stderr[-2000:]
     return float(m.group(1))
@@ -281,8 +279,7 @@ def _tap_delay(deck_dir, include, pins, cell, vctrl=0.7):
 def test_extracted_line_runs_slower_than_its_schematic(runs):
     """The kpex netlist of the 4-tap line simulates with the kit's models; its wiring adds delay."""
     r = runs["line4"]
-    if not r["pex_engine"].startswith("klayout-pex"):
-        pytest.skip("kpex unavailable: " + r["pex_engine"])
+    assert (r["pex_engine"], r["pex_level"]) == ("kpex", "extracted"), r["pex_tool"]
     cell = _line(4)
     d = runs["dir"]
     (d / "sch.spice").write_text(netlist(KIT, cell))
@@ -292,7 +289,7 @@ def test_extracted_line_runs_slower_than_its_schematic(runs):
     assert 20e-12 < t_sch < t_pex < 2 * t_sch
 
 
-@pytest.mark.slow
+@pytest.mark.slow("part.layout_generators")
 @pytest.mark.parametrize("n, per_row, fold, sizes, interp_sizes", [
     (5, 2, False, {"wps": 5.0, "wns": 2.5, "wp": 1.8, "wn": 0.9, "lps": 0.5, "lns": 0.5},
      {"rl": 6.0, "rls": None, "wbp": 0.8, "wbn": 0.4}),
@@ -303,10 +300,7 @@ def test_extracted_line_runs_slower_than_its_schematic(runs):
 def test_tiling_stays_clean_over_sizes(tmp_path, n, per_row, fold, sizes, interp_sizes):
     """Other stage, interpolator and row sizes than the defaults, folded or not: still DRC-clean
     and matched."""
-    try:
-        klayout_ihp.python_exe()
-    except Exception as e:
-        pytest.skip(str(e))
+    klayout_ihp.python_exe()  # ToolMissing names PYTHON_EXE or the klayout module
     cell = line.line(KIT, starved, n_taps=n, sizes=sizes, interp_sizes=interp_sizes)
     gds = sg13g2_line.draw(KIT, cell, per_row=per_row, fold=fold).write(tmp_path / "l.gds")
     net = cdl.write(KIT, cell, tmp_path / "l.cdl")

@@ -102,7 +102,7 @@ def test_mixed_body_nets_are_refused():
         place_row(KIT, c)
 
 
-def test_guard_ring_check_sees_the_ring_and_its_removal(tmp_path):
+def test_guard_ring_check_sees_the_ring_and_its_removal(tmp_path, gate):
     r = place_row(KIT, demo_cells.inverter())
     gds = r.write(tmp_path / "inv.gds")
     ok = check_guard_ring(KIT, gds, "inv")
@@ -119,6 +119,7 @@ def test_guard_ring_check_sees_the_ring_and_its_removal(tmp_path):
     lib.write_gds(str(tmp_path / "open.gds"))
     bad = check_guard_ring(KIT, tmp_path / "open.gds", "inv")
     assert bad["enclosed"] is False and bad["ring_found"] is True
+    gate.item("guard_ring", "sky130", True, detail="ring found and enclosing; one side removed: flagged")
 
 
 def test_resistor_chain_shares_inner_heads():

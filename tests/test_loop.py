@@ -13,21 +13,27 @@ from retap.loop.design import design_filter, icp_for_area, mim_array
 T, ICP, C, KV = 10e-9, 1e-6, 100e-12, 2e-9
 
 
-def test_worked_example():
+def test_worked_example(gate):
     assert omega_n(T, ICP, C, KV) == pytest.approx(2e3, rel=1e-12)  # 2 krad/s
     assert tau(T, ICP, C, KV) == pytest.approx(0.5e-3, rel=1e-12)  # 0.5 ms
     assert tracking_slope(ICP, C, KV) == pytest.approx(20e-9 / 1e-3, rel=1e-12)  # 20 ns/ms
     assert jitter_pp(T, ICP, C, KV) == pytest.approx(0.8e-12, rel=1e-12)  # 0.8 ps
+    gate.item("part.loop_equations", "-", True, detail="omega_n, tau, tracking slope, Jpp, charge sharing as code")
 
 
-def test_charge_sharing_example():
+def test_charge_sharing_example(gate):
     # 10 fF node at 1 V from the rail onto 100 pF: 100 uV (exactly 99.99 uV with C+Cd).
     assert charge_sharing_step(100e-12, 10e-15, 1.0, 0.0) == pytest.approx(100e-6, rel=2e-4)
     assert charge_sharing_step(100e-12, 10e-15, 1.0, 1.0) == 0.0
+    assert omega_n(T, ICP, C, KV) == pytest.approx(2e3, rel=1e-12) and jitter_pp(T, ICP, C, KV) == pytest.approx(0.8e-12)
+    gate.item("part.worked_example", "-", True, detail="2 krad/s, 0.5 ms, 20 ns/ms, 0.8 ps, 100 uV reproduced")
 
 
 @pytest.mark.parametrize("ratio,relocks", [(0.5, False), (0.66, False), (0.67, True), (1.0, True),
-                                           (1.99, True), (2.0, False), (3.0, False)])
+                                           (1.99, True), (2.0, False), (3.0, False),
+                                           # a hair inside and outside each end of 2/3 T..2 T
+                                           (2 / 3 + 1e-9, True), (2 / 3 - 1e-9, False), (2 / 3, False),
+                                           (2 - 1e-9, True), (2 + 1e-9, False)])
 def test_period_step_rule(ratio, relocks):
     assert period_step_relocks(6.25e-9, ratio * 6.25e-9) is relocks
 

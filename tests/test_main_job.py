@@ -38,12 +38,21 @@ def test_main_job_passes_measured_rows(sky130_typical):
             "tap_dnl_rms", "current", "tap_delay_headroom", "period_step_relock"} <= measured
 
 
-def test_filter_design_follows_measured_line(sky130_typical):
+def test_loop_is_the_netlisted_one(sky130_typical):
+    """The loop the job closes is the drawn one: the core's filter, the drawn pump's measured
+    currents (fine, and the acquisition copies about N_ACQ times it). The design equations'
+    own choice is reported beside it, at the design level, and sets none of the figures."""
+    from retap.cells import pump
+    from retap.cells.core import default_filter
+    from retap.kits import get_kit
     _, res = sky130_typical
     d = res["loop_design"]
-    # the capacitor is the smallest that holds the dither to half the jitter limit
-    assert d["jpp_s"] <= 1e-12 * (1 + 1e-6)
-    assert d["lock_time_s"] <= 10e-6 and d["icp_acq_a"] > d["icp_a"]
+    assert d["source"] == "netlisted"
+    assert d["c_filter_f"] == pytest.approx(default_filter(get_kit("sky130")).params["c_f"])
+    assert d["icp_a"] > 0 and d["icp_acq_a"] / d["icp_a"] == pytest.approx(pump.N_ACQ, rel=0.15)
+    m = d["design_model"]
+    assert m["jpp_s"] <= 1e-12 * (1 + 1e-6)  # the equations' capacitor holds the dither to half the limit
+    assert m["icp_acq_a"] != d["icp_acq_a"]  # and its pump is not the drawn one
 
 
 def test_figures_name_their_source(sky130_typical):

@@ -5,8 +5,6 @@ standard cells). The filter capacitor cell is checked here too (a device array, 
 Static phase error budget 10 ps (spec/hand-analysis.md section 4): the detector gets half."""
 from __future__ import annotations
 
-import shutil
-
 import pytest
 
 from retap.benches import pd_bench
@@ -17,7 +15,7 @@ from retap.kits import get_kit
 from retap.loop.design import design_filter
 
 KITS = ("sky130", "sg13g2")
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+needs_ngspice = pytest.mark.tools("ngspice")
 OFFSET_MAX = 5e-12
 # Bench period: 2 ns (the 160 MHz reference's 3.1 ns high phase is longer still); at 1 ns the
 # slow SG13G2 corner's latch does not settle within the cycle.
@@ -25,7 +23,7 @@ PERIOD = 2e-9
 
 
 @pytest.mark.parametrize("kit_name", KITS)
-def test_pd_structure_matched(kit_name):
+def test_pd_structure_matched(kit_name, gate):
     kit = get_kit(kit_name)
     cell = phase_detector(kit)
     by = {i.name: i for i in cell.instances}
@@ -41,6 +39,8 @@ def test_pd_structure_matched(kit_name):
         return sum(n == net for i in cell.instances for n in i.nets[:-3])
     # every splitter output drives as many gate inputs on the line side as on the reference side
     assert fanout("lineb") == fanout("linet") == 2
+    gate.item("part.phase_detector", kit_name, True,
+              detail="DFF (NAND2 latch) detector, equal input splitters, fan-out 2 on both sides")
 
 
 def _check(r):
@@ -60,7 +60,7 @@ def test_pd_offset_and_hysteresis(kit_name):
 
 
 @needs_ngspice
-@pytest.mark.slow
+@pytest.mark.slow("bench.pd_sweep")
 @pytest.mark.parametrize("kit_name", KITS)
 def test_pd_offset_at_extremes_and_fine_step(kit_name):
     kit = get_kit(kit_name)
@@ -74,7 +74,7 @@ def test_pd_offset_at_extremes_and_fine_step(kit_name):
 
 
 @needs_ngspice
-@pytest.mark.slow
+@pytest.mark.slow("bench.pd_sweep")
 def test_pd_equal_replica_overcompensates_sg13g2():
     """The replica that suits sky130's latch, copied unchanged, misses the budget on SG13G2:
     the bench sees it (why the replica is sized per kit)."""
@@ -86,7 +86,7 @@ def test_pd_equal_replica_overcompensates_sg13g2():
 
 
 @needs_ngspice
-@pytest.mark.slow
+@pytest.mark.slow("bench.pd_sweep")
 @pytest.mark.parametrize("kit_name", KITS)
 def test_pd_dense_sweep_agrees(kit_name):
     """Long form: decisions one after another with sub-ps steps, as the loop's dither sees them."""

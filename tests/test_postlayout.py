@@ -12,7 +12,6 @@ that changes its call once across the sweep.
 from __future__ import annotations
 
 import math
-import shutil
 
 import pytest
 
@@ -29,34 +28,63 @@ def fast(kit):
 
 def accurate(kit):
     return dict(tstep=cb.TSTEP, options=cb.OPTIONS + cb.solver(kit))
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+pytestmark = pytest.mark.tools("ngspice")
 
 
-def _record(gate, kit, corner, r, engine):
+def netlist_level(rec: dict) -> str:
+    """The gate level of the core netlist the bench simulated: 'extracted' for the kit's own
+    extractor (Magic, klayout-pex), 'estimate' for the wire-RC estimate (never a sign-off)."""
+    if rec.get("pex_level"):
+        return rec["pex_level"]
+    return "estimate" if "wire" in rec.get("pex_engine", "").lower() else "extracted"
+
+
+def corner_level(kit, corner, rec: dict) -> str:
+    """The netlist's level at this corner: a figure counts only when the netlist was extracted at
+    the extraction corner the kit pairs with the corner's process (retap/kits: slow with high R
+    and C). The sign-off extraction is the typical one; at ss and ff on SKY130 (hrhc, lrlc) the
+    bench still simulates it, so those figures are qualified and never meet a row."""
+    level = netlist_level(rec)
+    want = kit.pairing(corner.process)["extraction"]
+    got = rec.get("pex_corner") or kit.pairing("tt")["extraction"]
+    return level if want == got else f"{level}, extraction corner {got} not the paired {want}"
+
+
+def _record(gate, kit, corner, r, engine, level):
+    """The bench's figures at the netlist's level. A core that cannot reach T has no lock point:
+    what it shows instead (the fastest line's tap and error, its current at vctrl = vdd) is
+    recorded qualified ('no lock'), which the gate shows but never counts as the row's figure;
+    its headroom (negative: the share of T it misses) is the coverage row's own figure."""
     label = f"{corner.name} (extracted core: {engine})"
     note = (f"open-loop lock bench, levels " + ", ".join(f"{x['v']:.3f} V: {x['delay_s'] * 1e9:.3f} ns"
                                                          for x in r["levels"]))
-    gate.figure(kit.name, "current", label, r["i_supply_a"] * 1e3, source="extracted",
+    near = level if r["reaches_t"] else f"{level}, no lock"
+    gate.figure(kit.name, "ref_frequency", label, 1e-6 / cb.T_REF_S, source=level)
+    # the supply this bench ran at; the gate spans every such figure of one level (coverage)
+    vdd = kit.vdd(corner.supply)
+    gate.figure(kit.name, "supply_range", label, [vdd, vdd], source=level)
+    gate.figure(kit.name, "current", label, r["i_supply_a"] * 1e3, source=near,
                 note="core at the level nearest T, pump idle")
-    gate.figure(kit.name, "tap_delay_headroom", label, r["headroom"], source="extracted",
+    gate.figure(kit.name, "tap_delay_headroom", label, r["headroom"], source=level,
                 note=note + ("" if r["reaches_t"] else "; the fastest line is slower than T: value is -(slowest "
                              "fraction of T missing)"))
     if r["reaches_t"]:
         if "static_phase_error_s" not in r:
-            return  # the short form reads no detector flip (see the module doc)
-        spe = r["static_phase_error_s"]
+            spe = None  # the short form reads no detector flip (see the module doc)
+        else:
+            spe = r["static_phase_error_s"]
+            gate.figure(kit.name, "static_phase_error", label, spe * 1e12, source=level,
+                        note="error where the detector's call changes" + (" (beyond the sweep: a lower bound)"
+                                                                           if r["spe_beyond_sweep"] else ""))
         tap = r["tap_delay_at_lock_s"]
-        gate.figure(kit.name, "static_phase_error", label, spe * 1e12, source="extracted",
-                    note="error where the detector's call changes" + (" (beyond the sweep: a lower bound)"
-                                                                       if r["spe_beyond_sweep"] else ""))
     else:
         # the loop cannot lock: it sits at vctrl = vdd with the fastest line's error
         spe = r["fastest_delay_s"] - cb.T_REF_S
         tap = r["fastest_delay_s"] / cb.N_TAPS
-        gate.figure(kit.name, "static_phase_error", label, spe * 1e12, source="extracted",
+        gate.figure(kit.name, "static_phase_error", label, spe * 1e12, source=near,
                     note="no lock: the error of the fastest line (vctrl at vdd)")
-    gate.figure(kit.name, "tap_delay", label, tap * 1e12, source="extracted")
-    gate.figure(kit.name, "bin_width", label, tap * 1e12 / 4, source="extracted")
+    gate.figure(kit.name, "tap_delay", label, tap * 1e12, source=near)
+    gate.figure(kit.name, "bin_width", label, tap * 1e12 / 4, source=near)
 
 
 @pytest.mark.parametrize("corner_index", [0, 1, 2], ids=["typical", "slow", "fast"])
@@ -69,7 +97,10 @@ def test_extracted_core_lock_point(kit_name, corner_index, gate):
     r = pl.lock_point(kit, corner, v_guess=vdd / 2, extracted=rec["sim"]["path"], name=f"post_{corner.name}",
                       flip=False, **fast(kit))
     engine = rec.get("pex_engine", "Magic extresist, reduced").split(" (")[0]
-    _record(gate, kit, corner, r, engine)
+    level = corner_level(kit, corner, rec)
+    _record(gate, kit, corner, r, engine, level)
+    if corner_index == 0 and level == "extracted":
+        gate.item("part.extraction", kit.name, True, detail=f"core extracted by {engine}")
     lv = ", ".join(f"{x['v']:.3f} V {x['delay_s'] * 1e9:.3f} ns" for x in r["levels"])  # inf: no settled edge
     print(f"\n{kit_name} {corner.name} extracted core: levels {lv}; fastest tap "
           f"{r['fastest_delay_s'] / cb.N_TAPS * 1e12:.1f} ps; "
@@ -102,7 +133,7 @@ def test_extracted_core_lock_point(kit_name, corner_index, gate):
         assert r["headroom"] < 0 and math.isfinite(r["headroom"])
 
 
-@pytest.mark.slow
+@pytest.mark.slow("static_phase_error")
 @pytest.mark.parametrize("corner_index", [0, 1, 2], ids=["typical", "slow", "fast"])
 @pytest.mark.parametrize("kit_name", KITS)
 def test_schematic_core_lock_point(kit_name, corner_index, gate):

@@ -4,8 +4,6 @@ charge-sharing kick with and without the follower, and the planted fault (up cur
 seen as a 2:1 mismatch."""
 from __future__ import annotations
 
-import shutil
-
 import pytest
 
 from retap.benches import pump_bench as pb
@@ -15,7 +13,7 @@ from retap.kits import get_kit
 from retap.loop import charge_sharing_step
 
 KITS = ("sky130", "sg13g2")
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+needs_ngspice = pytest.mark.tools("ngspice")
 C_FILTER = {"sky130": 16.0e-12, "sg13g2": 12.0e-12}  # spec/hand-analysis.md section 3
 
 
@@ -59,8 +57,11 @@ def test_planted_fault_up_current_doubled(kit_name, gate):
     m = pb.match(pb.dc_currents(kit, kit.typical(), up_scale=2.0))
     print(kit_name, m)
     caught = 1.7 < m["ratio_mid"] < 2.3 and m["ratio_worst_in_range"] != m["ratio_worst_in_range"]
-    gate.fault("pump_up_current_doubled", kit_name, "spec", caught,
-               detail=f"pump match check: up/down {m['ratio_mid']:.2f} at mid-rail, no matched range left")
+    # The brief's check for this fault is the static phase error; a DC current ratio is not it,
+    # so the gate counts this catch as the pump-match check's, not the specification's.
+    gate.fault("pump_up_current_doubled", kit_name, "pump match (DC)", caught, level="schematic",
+               detail=f"DC ratio only: up/down {m['ratio_mid']:.2f} at mid-rail, no matched range left; "
+                      "static phase error not measured with the fault")
     assert 1.7 < m["ratio_mid"] < 2.3
     assert m["ratio_worst_in_range"] != m["ratio_worst_in_range"]  # nan: no matched range left
 

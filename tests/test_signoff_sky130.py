@@ -1,7 +1,6 @@
 """SKY130 sign-off (Magic full DRC, Magic + netgen LVS, Magic R/C) on generated cells, and
 planted faults that each check must catch. Each fault transforms the generated GDS."""
 import json
-import shutil
 import time
 
 import gdstk
@@ -15,8 +14,7 @@ from retap.signoff import klayout_sky130
 from retap.signoff import sky130 as so
 
 KIT = get_kit("sky130")
-pytestmark = pytest.mark.skipif(not (shutil.which("magic") and shutil.which("netgen")),
-                                reason="Magic and netgen are the SKY130 sign-off tools")
+pytestmark = pytest.mark.tools("magic", "netgen")  # the SKY130 sign-off tools
 TIMES = {}
 
 
@@ -110,11 +108,11 @@ def test_spacing_cut_fails_drc(inv, tmp_path, gate):
     d = timed("drc", so.drc, KIT, bad, "inv", tmp_path / "cut")
     assert clean["errors"] == 0
     caught = d["errors"] > 0 and any("met1.2" in why for why in d["by_rule"])
-    gate.fault("spacing_cut", "sky130", "drc", caught, detail=f"inverter met1: {d['errors']} DRC errors")
+    gate.fault("spacing_cut", "sky130", "drc", caught, level="layout", detail=f"inverter met1: {d['errors']} DRC errors")
     assert caught
 
 
-@pytest.mark.skipif(not shutil.which("klayout"), reason="KLayout is the second opinion")
+@pytest.mark.tools("klayout")  # the second opinion
 def test_klayout_deck_agrees_clean_and_cut(inv, tmp_path):
     ok = timed("klayout_drc", klayout_sky130.drc, KIT, inv["gds"], "inv", tmp_path / "k0")
     assert ok["errors"] == 0
@@ -144,7 +142,7 @@ def test_lvs_clean_then_width_change_caught(inv, tmp_path, gate):
     bad = edit(inv["gds"], tmp_path / "narrow.gds", narrow)
     v = timed("lvs", so.lvs, KIT, bad, "inv", inv["sch"], tmp_path / "narrow")
     caught = v["property_errors"] > 0 and "w circuit1: 0.8   circuit2: 1 " in open(v["report"]).read()
-    gate.fault("device_missized_layout", "sky130", "lvs", caught,
+    gate.fault("device_missized_layout", "sky130", "lvs", caught, level="layout",
                detail=f"inverter nmos 0.5 -> 0.4 um: {v['property_errors']} property errors")
     assert v["property_errors"] > 0
     assert "w circuit1: 0.8   circuit2: 1 " in open(v["report"]).read()  # 2 fingers x 0.4 vs 2 x 0.5
@@ -160,7 +158,7 @@ def test_short_between_nets_fails_lvs(inv, tmp_path, gate):
                                  layer=KIT.layers["met2"][0], datatype=KIT.layers["met2"][1]))
     bad = edit(inv["gds"], tmp_path / "short.gds", short)
     v = so.lvs(KIT, bad, "inv", inv["sch"], tmp_path / "short")
-    gate.fault("net_shorted_layout", "sky130", "lvs", not v["match"], detail="inverter in/out met2 strap")
+    gate.fault("net_shorted_layout", "sky130", "lvs", not v["match"], level="layout", detail="inverter in/out met2 strap")
     assert not v["match"]
 
 
@@ -254,7 +252,7 @@ def test_folded_short_line_signs_off_and_an_open_ring_fails(rows, kw, tmp_path):
     assert g["enclosed"] is False and g["ring_found"] is True
 
 
-@pytest.mark.slow
+@pytest.mark.slow(short="tests/test_core_sky130.py::test_core_is_drc_lvs_clean_and_extracts")
 def test_whole_32_tap_line_signs_off(tmp_path):
     """The central line laid out whole and folded (36 stages with dummies, 35 interpolator
     segments, bias, in 3 snaking rows): about 30 s, half of it Magic's R extraction."""
@@ -298,7 +296,7 @@ def _line_checks(r, cell, lay):
 
 
 @pytest.mark.parametrize("mod", [diff, regulated], ids=["diff", "regulated"])
-def test_short_diff_and_regulated_lines_sign_off(mod, tmp_path):
+def test_short_diff_and_regulated_lines_sign_off(mod, tmp_path, gate):
     """The other two delay cells' lines, short form: 2 taps + 2 dummies at each end in 2
     snaking rows (the second mirrored), from the same Cell the netlist comes from; both
     DRC decks, LVS with pins, PEX and the guard ring. diff ~15 s, regulated ~30 s (its
@@ -308,9 +306,12 @@ def test_short_diff_and_regulated_lines_sign_off(mod, tmp_path):
     r = timed(f"signoff_{mod.__name__.rsplit('.', 1)[1]}_line2", so.signoff, KIT, cell, lay, outdir=tmp_path)
     _line_checks(r, cell, lay)
     print(f"{cell.name}: area {r['area_um2']} um2, seconds {r['seconds']}")
+    # with the starved line signed off in the core, all three cells' lines are drawn and clean
+    gate.item("part.layout_generators", "sky130", True,
+              detail=f"{cell.name}: mirrored rows, dummies at both ends, DRC and LVS clean")
 
 
-@pytest.mark.slow
+@pytest.mark.slow(short="tests/test_signoff_sky130.py::test_short_diff_and_regulated_lines_sign_off")
 @pytest.mark.parametrize("mod", [diff, regulated], ids=["diff", "regulated"])
 def test_whole_diff_and_regulated_lines_sign_off(mod, tmp_path):
     """The 32-tap lines of the other two cells laid out whole: diff about 55 s, regulated

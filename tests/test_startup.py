@@ -4,8 +4,6 @@ at the first reversal and flags lock; 32 equal decisions once locked set `lost`,
 (short form) or early ones (long form); reset pulls vctrl to vdd."""
 from __future__ import annotations
 
-import shutil
-
 import pytest
 
 from retap.benches import startup_bench as sb
@@ -14,7 +12,7 @@ from retap.cells.startup import startup
 from retap.kits import get_kit
 
 KITS = ("sky130", "sg13g2")
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+needs_ngspice = pytest.mark.tools("ngspice")
 
 
 def _expected(dec):
@@ -77,16 +75,18 @@ PERIOD = {"sky130": 1e-9, "sg13g2": 2e-9}
 
 
 @needs_ngspice
-@pytest.mark.parametrize("kit_name", [KITS[0], pytest.param(KITS[1], marks=pytest.mark.slow)])
-def test_counts_32_hands_over_locks_and_loses_late(kit_name):
+@pytest.mark.parametrize("kit_name", [KITS[0], pytest.param(KITS[1], marks=pytest.mark.slow("part.startup"))])
+def test_counts_32_hands_over_locks_and_loses_late(kit_name, gate):
     kit = get_kit(kit_name)
     r = sb.run(kit, kit.typical(), period=PERIOD[kit_name])
     _check(kit, r)
     assert r["h"].index(1) == 36 and r["lost"].index(1) == 70
+    gate.item("part.startup", kit_name, True, detail="transistor-level sequencer: hands over after 32 consecutive "
+                                                    "early decisions, flags a late loss")
 
 
 @needs_ngspice
-@pytest.mark.slow
+@pytest.mark.slow("part.startup")
 @pytest.mark.parametrize("kit_name", KITS)
 def test_long_pattern_loses_early(kit_name):
     kit = get_kit(kit_name)

@@ -2,8 +2,6 @@
 eight fixed Monte Carlo seeds at typical; and the planted fault (one starving device halved)."""
 from __future__ import annotations
 
-import shutil
-
 import pytest
 
 from retap.benches import linebench as lb
@@ -12,7 +10,7 @@ from retap.benches.characterize import characterize, line_current_budget_a, spec
 from retap.cells import starved
 from retap.kits import get_kit
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+pytestmark = pytest.mark.tools("ngspice")
 KITS = ("sky130", "sg13g2")
 SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]  # CI: at least 8 fixed seeds where matching matters
 HEADROOM = spec_limit("tap_delay_headroom")  # >= 0.10 of the control range each side
@@ -92,7 +90,7 @@ def test_planted_fault_half_starving_device_fails_dnl(char, gate):
     rep, out = char
     dev = FAULT_DEVICES[rep["kit"]]
     d = _fault_dnl(rep, out, dev)
-    gate.fault("starving_device_halved", rep["kit"], "spec", not DNL.holds(d["tap_dnl_rms_taps"]),
+    gate.fault("starving_device_halved", rep["kit"], "spec", not DNL.holds(d["tap_dnl_rms_taps"]), level="schematic",
                detail=f"{dev} of stage {FAULT_STAGE} halved: tap DNL {d['tap_dnl_rms_taps']} "
                       f"(tap {d['tap_dnl_worst_tap']}, {d['tap_dnl_edge']} edge)")
     assert d["tap_dnl_worst_tap"] == FAULT_STAGE and d["tap_dnl_edge"] == FAULT_EDGE[dev]
@@ -105,7 +103,7 @@ def test_planted_fault_half_starving_device_fails_dnl(char, gate):
     assert DNL.holds(d[f"{other}_tap_dnl_rms_taps"])
 
 
-@pytest.mark.slow
+@pytest.mark.slow("starving_device_halved")
 @pytest.mark.parametrize("device", ["MNS1", "MPS1", "MNS2", "MPS2"])
 def test_planted_fault_other_starving_devices(char, device):
     """Every starving device shows on its own edge and stage, and more than twice the clean
@@ -138,28 +136,30 @@ def test_loop_closed_on_the_measured_line(char, gate):
 
     d, tt = loop["design"], get_kit(rep["kit"]).typical().name
     m = line_model(rep["corners"][tt])
+    lc = loop["corners"][tt]  # the drawn pump's currents measured at tt
 
     def figs(c_filter_f=d["c_filter_f"], **kw):
-        p = LoopParams(c_filter_f, d["icp_a"], d["icp_acq_a"], rep["corners"][tt]["vdd_v"], run.t_ref_s, **kw)
-        return simulate(m, p, cycles=int(1.5 * 20e-6 / run.t_ref_s) + 2000).figures
+        p = LoopParams(c_filter_f, lc["icp_a"], lc["icp_acq_a"], rep["corners"][tt]["vdd_v"], run.t_ref_s, **kw)
+        # long enough for the drawn pump's slow start-up (~27 us on SKY130) to show its lock
+        return simulate(m, p, cycles=int(4 * 20e-6 / run.t_ref_s)).figures
 
     good = figs()
     halved = figs(c_filter_f=d["c_filter_f"] / 2)
     ratio = halved["jitter_pp_s"] / good["jitter_pp_s"]
-    gate.fault("filter_cap_halved", rep["kit"], "spec", 1.6 <= ratio <= 2.4,
+    gate.fault("filter_cap_halved", rep["kit"], "spec", 1.6 <= ratio <= 2.4, level="behavioural",
                detail=f"behavioural loop on the measured line: Jpp {good['jitter_pp_s']*1e12:.3g} -> "
                       f"{halved['jitter_pp_s']*1e12:.3g} ps (x{ratio:.2f})")
     opened = figs(pump_open=True)
     lock_row = [r for r in check({"kit": rep["kit"], "figures": [
         {"quantity": "lock_time", "corner": tt, "value": opened["lock_time_s"] * 1e6 if opened["locked"] else None}]},
         only_measured=True)]
-    gate.fault("pump_to_filter_opened", rep["kit"], "spec", lock_row[0].status == "FAIL",
+    gate.fault("pump_to_filter_opened", rep["kit"], "spec", lock_row[0].status == "FAIL", level="behavioural",
                detail=f"behavioural loop, pump open: locked={opened['locked']}, lock_time row {lock_row[0].status}")
     assert good["locked"] and 1.6 <= ratio <= 2.4
     assert not opened["locked"] and lock_row[0].status == "FAIL"
 
 
-def test_line_structure_and_size_errors():
+def test_line_structure_and_size_errors(gate):
     """No simulator: the 32-tap line has its stages, dummies, segments and pins; bad sizes are refused."""
     from retap.cells import interp, line
     from retap.cells.base import netlist
@@ -183,6 +183,8 @@ def test_line_structure_and_size_errors():
             starved.stage(kit, wxx=1.0)
         with pytest.raises(InputError):
             interp.segment(kit, rw=0.5 if name == "sky130" else 0.35)
+        gate.item("part.interp_resistors", name, kit.devices["res"] in text and kit.res["device"] == kit.devices["res"],
+                  detail=f"interpolator strings of {kit.devices['res']}")
 
 
 def test_subtap_dnl_within_limit_at_short_corners(char):

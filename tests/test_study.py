@@ -6,7 +6,6 @@ from __future__ import annotations
 
 import copy
 import json
-import shutil
 from pathlib import Path
 
 import gdstk
@@ -139,8 +138,8 @@ def test_char_reuse_needs_same_corners_seeds_and_line(tmp_path):
     assert not study.char_matches(CHAR, names, SEEDS, "0" * 16)[0]
 
 
-@pytest.mark.slow
-@pytest.mark.skipif(not (shutil.which("magic") and shutil.which("netgen")), reason="SKY130 sign-off tools")
+@pytest.mark.slow("study.ranking")
+@pytest.mark.tools("magic", "netgen")  # the SKY130 sign-off tools
 def test_core_signoff_with_the_loop_filter(closed, tmp_path):
     """The starved core with the loop's filter, signed off as the study does (about 2 min)."""
     r = study.signoff_core("sky130", "starved", closed["loop"]["design"], tmp_path, log=lambda *a: None)

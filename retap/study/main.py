@@ -1,20 +1,24 @@
 """The main job (``python -m retap run``, ``make study``): characterise the run's delay cell at
-the run's corners on real ngspice, design the filter and pump from the measured line, close the
-loop in the calibrated behavioural model at every corner, and hold the figures against the table.
+the run's corners on real ngspice, measure the drawn pump there, close the loop in the
+behavioural model calibrated on both with the drawn filter, and hold the figures against the
+table.
 
-Figures carry their source: "schematic" (ngspice on the cell netlists) or "behavioural"
-(the cycle model calibrated from those runs). Rows that need layout (area, DRC, LVS) are left
-to sign-off and show as not measured here.
+Figures carry their level (``source``): "schematic" (ngspice on the cell netlists) or
+"behavioural" (the cycle model calibrated from those runs). Neither can meet a row: the gate
+(``retap.spec.gate``) counts only figures after extraction, and this job prints its rows the
+same way, each figure's level beside it. Rows that need layout (area, DRC, LVS) are left to
+sign-off and show as not measured here.
 """
 from __future__ import annotations
 
+import math
 import time
 from pathlib import Path
 
 import numpy as np
 
 from retap.errors import RetapError
-from retap.loop import period_step_relocks
+from retap.loop import jitter_pp, period_step_relocks
 from retap.loop.behavioural import LineModel, LoopParams, period_step, simulate
 from retap.loop.design import design_filter, icp_for_area
 from retap.runcfg import Run
@@ -52,33 +56,74 @@ def step_cycles(m: LineModel, p: LoopParams, v_lock: float, ratio: float, cycles
     return max(8 * cycles, int(1.5 * slew) + 2 * 256)
 
 
-def close_loop(char: dict, t_ref: float, *, cycles: int | None = None, steps=PERIOD_STEPS) -> dict:
-    """Design the filter/pump for the worst-case Kvcdl and run the loop at every corner."""
-    kit_name = char["kit"]
+def _corner(kit, name: str):
+    """The kit's corner of this name (char.json keys corners by name)."""
+    for c in kit.corner_set("full"):
+        if c.name == name:
+            return c
+    raise RetapError(f"{name!r} is not a corner of {kit.name}")
+
+
+def close_loop(char: dict, t_ref: float, *, cycles: int | None = None, steps=PERIOD_STEPS,
+               pump_dc: dict | None = None) -> dict:
+    """The behavioural loop at every characterised corner, with the loop as it is netlisted.
+
+    The line is the characterised delay curve; the pump is the drawn one (``cells.pump``: the
+    unit and the ``N_ACQ`` acquisition copies at the bench's IREF), its up, down, acquisition
+    and idle currents measured over vctrl at each corner by ``pump_bench.dc_currents`` and pulsed
+    for the sequencer's share of each cycle (``core_bench.calibrated_loop``); the filter is the
+    one drawn in the core (``cells.core.default_filter``). The design equations' own choice
+    (``design_filter`` with ``icp_for_area``) is kept beside it under ``design_model``, at the
+    design level: it never sets a figure of the loop. Every parameter here comes from schematic
+    runs, so the figures are at the behavioural level. ``pump_dc``: corner name -> a recorded
+    ``dc_currents`` result (tests), else it is measured."""
+    from retap.benches import core_bench as cb
+    from retap.benches import pump_bench as pb
+    from retap.cells import core as core_mod
+    from retap.cells import pump as pump_mod
     from retap.kits import get_kit
+    kit_name = char["kit"]
     kit = get_kit(kit_name)
     corners = {n: c for n, c in char["corners"].items() if "kvcdl_s_per_v" in c}
     if not corners:
         raise RetapError(f"no corner of {kit_name} {char['cell']} reached a lock point; see char.json")
-    models = {n: line_model(c) for n, c in corners.items()}
-    kv_worst = max(c["kvcdl_s_per_v"] for c in corners.values())  # jitter is worst where the line is steepest
-    span = max(t_ref - m.delay_s.min() for m in models.values())  # start-up span at the fastest corner
-    # the ramp starts at the top rail; its length in volts decides the acquisition time
-    v_span = max(c["vdd_v"] - c["vctrl_lock_v"] for c in corners.values())
-    icp = icp_for_area(kit, kv_worst, FILTER_AREA_UM2, t_ref=t_ref, jpp_max=JPP_MAX_S)
-    design = design_filter(kit, kv_worst, icp, t_ref=t_ref, jpp_max=JPP_MAX_S, lock_max=LOCK_MAX_S,
-                           delay_span=span, vctrl_span=v_span)
-    cycles = cycles or int(round(1.5 * LOCK_MAX_S / t_ref))
-    per = {}
-    for n, m in models.items():
-        p = LoopParams(design.c_filter_f, design.icp_a, design.icp_acq_a, corners[n]["vdd_v"], t_ref)
+    flt = core_mod.default_filter(kit)
+    c_filter = float(flt.params["c_f"])
+    dcs = {n: (pump_dc or {}).get(n) or pb.dc_currents(kit, _corner(kit, n), name="pump_dc_loop") for n in corners}
+    cycles = cycles or int(round(4 * LOCK_MAX_S / t_ref))  # long enough to show a lock that misses the row
+    per, params = {}, {}
+    for n, cc in corners.items():
+        m, p = cb.calibrated_loop(cc, dcs[n], c_filter, t_ref=t_ref)
+        params[n] = p
         f = simulate(m, p, cycles=cycles).figures
         st = [period_step(m, p, r, cycles_before=cycles, cycles_after=step_cycles(m, p, f["vctrl_v"], r, cycles))
               for r in steps]
         # relocked inside 2/3 T..2 T, lost outside; the lost flag is 'not relocked' at the end
         ok = all(s["relocked"] == period_step_relocks(1.0, s["ratio"]) for s in st)
-        per[n] = {**f, "period_steps": st, "period_step_ok": bool(ok)}
-    return {"design": design.as_dict(), "corners": per}
+        per[n] = {**f, "period_steps": st, "period_step_ok": bool(ok),
+                  "icp_a": p.icp_a, "icp_acq_a": p.icp_acq_a, "kvcdl_s_per_v": cc["kvcdl_s_per_v"]}
+    kv_worst = max(c["kvcdl_s_per_v"] for c in corners.values())  # jitter is worst where the line is steepest
+    worst = max(corners, key=lambda n: corners[n]["kvcdl_s_per_v"])
+    span = max(t_ref - line_model(c).delay_s.min() for c in corners.values())
+    v_span = max(c["vdd_v"] - c["vctrl_lock_v"] for c in corners.values())
+    icp_model = icp_for_area(kit, kv_worst, FILTER_AREA_UM2, t_ref=t_ref, jpp_max=JPP_MAX_S)
+    model = design_filter(kit, kv_worst, icp_model, t_ref=t_ref, jpp_max=JPP_MAX_S, lock_max=LOCK_MAX_S,
+                          delay_span=span, vctrl_span=v_span)
+    p = params[worst]
+    design = {
+        "kit": kit_name, "t_ref_s": t_ref, "source": "netlisted",
+        "c_filter_f": c_filter, "mim_device": kit.mim["device"], "mim_units": flt.params["units"],
+        "mim_side_um": flt.params["side_um"], "area_um2": c_filter / kit.mim["density_f_per_um2"],
+        "icp_a": p.icp_a, "icp_acq_a": p.icp_acq_a, "n_acq": pump_mod.N_ACQ, "corner": worst,
+        "kvcdl_s_per_v": kv_worst, "jpp_s": jitter_pp(t_ref, p.icp_a, c_filter, kv_worst),
+        # the slowest corner's lock, None where a corner did not lock in the cycles run
+        "lock_time_s": (None if not all(x["locked"] for x in per.values())
+                        else max(x["lock_time_s"] for x in per.values())),
+        "scheme": f"drawn pump: unit + {pump_mod.N_ACQ - 1} acquisition copies, pulsed {cb.PE_WIDTH:g} T a cycle; "
+                  f"drawn filter {flt.params['units']} x {flt.params['side_um']:g} um {kit.mim['device']}",
+        "design_model": model.as_dict(),
+    }
+    return {"design": design, "corners": per}
 
 
 def results(run: Run, char: dict, loop: dict) -> dict:
@@ -102,7 +147,8 @@ def results(run: Run, char: dict, loop: dict) -> dict:
                          "note": "195.3 ps not reached at this corner"})
         if "mc" in c:
             figs.append({"quantity": "tap_dnl_rms", "value": c["mc"]["tap_dnl_rms_taps"],
-                         "corner": f"{n} ({len(c['mc']['seeds'])} seeds)", "source": "schematic MC"})
+                         "corner": f"{n} ({len(c['mc']['seeds'])} seeds)", "source": "schematic",
+                         "note": "Monte Carlo on the schematic line"})
         lc = loop["corners"].get(n)
         if lc:
             beh = {"corner": n, "source": "behavioural"}
@@ -113,6 +159,13 @@ def results(run: Run, char: dict, loop: dict) -> dict:
     if len(set(vdds)) > 1:  # a single-supply run measures no range; it is not claimed either way
         figs.append({"quantity": "supply_range", "corner": "run", "value": [min(vdds), max(vdds)], "source": "run"})
     return {"kit": run.kit.name, "cell": char["cell"], "figures": figs}
+
+
+def signed_off_rows(verdicts) -> set[str]:
+    """Rows met as the gate meets them: passing, and every figure at a sign-off level."""
+    from retap.spec.gate import signs_off
+    rows = {v.quantity for v in verdicts}
+    return {q for q in rows if all(v.status == "PASS" and signs_off(q, v.level) for v in verdicts if v.quantity == q)}
 
 
 def main_job(run: Run, cells=None) -> int:
@@ -133,14 +186,22 @@ def main_job(run: Run, cells=None) -> int:
         verdicts = check(res, only_measured=True)
         table = render(verdicts)
         d = loop["design"]
+        m = d["design_model"]
+        met = signed_off_rows(verdicts)
         summary = (f"# {run.kit.name} {cell}: main job\n\n"
-                   f"Filter {d['c_filter_f']*1e12:.3g} pF ({d['mim_units']} x {d['mim_side_um']:g} um {d['mim_device']}), "
-                   f"Icp {d['icp_a']*1e9:.3g} nA, acquisition {d['icp_acq_a']*1e9:.3g} nA; "
-                   f"Kvcdl (worst) {d['kvcdl_s_per_v']*1e9:.3g} ns/V.\n\n```\n{table}\n```\n")
+                   f"Loop as netlisted: filter {d['c_filter_f']*1e12:.3g} pF ({d['mim_units']} x {d['mim_side_um']:g} um "
+                   f"{d['mim_device']}), pump {d['icp_a']*1e9:.3g} nA fine, {d['icp_acq_a']*1e9:.3g} nA acquisition "
+                   f"(cycle means at {d['corner']}); Kvcdl (worst) {d['kvcdl_s_per_v']*1e9:.3g} ns/V. "
+                   f"Design equations' choice (design level, not used by the loop): {m['c_filter_f']*1e12:.3g} pF, "
+                   f"Icp {m['icp_a']*1e9:.3g} nA, acquisition {m['icp_acq_a']*1e9:.3g} nA.\n\n```\n{table}\n```\n")
         write_atomic(out / "summary.md", summary)
         print(table)
         ok = passed(verdicts, only_measured=True) and not char.get("failed")
-        print(f"[{run.kit.name} {cell}] {'PASS' if ok else 'FAIL'} on the rows measured here; results in {out}/")
+        bad = sorted({v.quantity for v in verdicts if v.status != "PASS"})
+        print(f"[{run.kit.name} {cell}] values: {'all within their limits' if ok else 'failing ' + ', '.join(bad)}; "
+              f"rows met at a sign-off level (after extraction): {len(met)} of {len({v.quantity for v in verdicts})} "
+              f"-- figures here are schematic and behavioural, so no row is met by this job; "
+              f"`make test` and its gate hold the signed-off figures. Results in {out}/")
         status |= 0 if ok else 1
     print(f"main job: wall time {time.monotonic() - t0:.0f} s")
     return status

@@ -14,6 +14,7 @@ from pathlib import Path
 from retap.kits import get_kit
 from retap.spec import table
 from retap.spec.check import Verdict, _fmt, check
+from retap.spec.gate import signs_off
 from retap.study.handover import pins as pinmod
 
 REGENERATE = (
@@ -42,6 +43,11 @@ def _cell(v: Verdict | None, unit: str) -> str:
     return f"{_fmt(v.measured)}" + (f" ({v.corner})" if v.corner not in ("-", "") else "")
 
 
+def _md(text: str) -> str:
+    """A table cell's text with its pipes escaped ('|x| <= 10')."""
+    return text.replace("|", "\\|")
+
+
 def spec_rows(results: dict) -> list[dict]:
     kit = get_kit(results["kit"])
     typ = kit.typical().name
@@ -55,10 +61,13 @@ def spec_rows(results: dict) -> list[dict]:
         w = _worst(measured) if measured else None
         sources = sorted({f.get("source", "") for f in results["figures"]
                           if f["quantity"] == r["quantity"] and f.get("source")})
+        # met as the gate meets a row: every figure passes and is at a sign-off level
+        signed = all(signs_off(r["quantity"], v.level) for v in measured)
         out.append({"quantity": r["quantity"], "unit": r["unit"], "brief": r["brief"],
                     "limit": str(table.row_limit(r, kit.name)), "typical": t, "worst": w,
                     "status": ("NOT MEASURED" if not measured else
-                               "FAIL" if any(v.status == "FAIL" for v in measured) else "PASS"),
+                               "FAIL" if any(v.status == "FAIL" for v in measured) else
+                               "PASS" if signed else "pass, not signed off"),
                     "sources": sources})
     return out
 
@@ -98,10 +107,10 @@ def render(results: dict, pin_names, *, block: str = "rt_core", plots: dict | No
           "|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         w = r["worst"]
-        o.append(f"| {r['quantity']} | {r['unit']} | {r['brief']} | {r['limit']} | {_cell(r['typical'], r['unit'])} | "
+        o.append(f"| {r['quantity']} | {r['unit']} | {r['brief']} | {_md(r['limit'])} | {_cell(r['typical'], r['unit'])} | "
                  f"{_cell(w, r['unit'])} | {_margin(w)} | {r['status']} | "
                  f"{', '.join(r['sources']) or '-'} |")
-    o += ["", f"Overall: {'every row passes' if ok else 'not every row passes (see the verdict column)'}.", ""]
+    o += ["", f"Overall: {'every row passes, signed off after extraction' if ok else 'not every row passes after extraction (see the verdict and source columns)'}.", ""]
     by_q = {r["quantity"]: r for r in rows}
     o += ["## Area and current", ""]
     for q, title, unit in (("core_area", "Core area", "mm²"), ("current", "Supply current", "mA")):

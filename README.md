@@ -40,17 +40,23 @@ every target. Results go to `build/<kit>/<block>/` (git-ignored); each command p
 - `loop --t-ref --icp --c-filter --kvcdl [--cd --vdd --vcont] --json` — loop figures in SI units.
 - `filter --kit K --kvcdl S_PER_V (--icp A | --filter-area-um2 A)` — smallest MiM filter
   capacitor meeting the jitter limit, its area, and the lock time and acquisition scheme.
-- `check RESULTS.json [--only-measured]` — hold a results file against `retap/spec/table.csv`;
+- `check RESULTS.json [--only-measured]` — hold a results file's values against `retap/spec/table.csv`
+  (each figure's level is printed; a pass below the sign-off level says so);
   prints measured, our limit, the brief's figure and the margin per row and corner; exit 1 on
   any failure (an unmeasured row fails unless `--only-measured`).
 - `characterize --kit K --cell C --corners typical|short|full` — delay-cell characterisation.
 - `run [RUN.yaml]` — the main job. `doctor` — check the kits and tools.
-- `gate [--kit K ...]` (`make gate`) — after a test run: every figure and planted fault the tests
-  recorded (under `build/ci/`), held once more against the whole table per kit, with the brief's
-  figure beside ours; a row no test measured, or a fault not caught by the check that should catch
-  it, fails. Items not yet done are listed in `retap/spec/known_gaps.csv` with their issue and are
-  printed as GAP, never as PASS (a listed item that passes fails too, so the list only shrinks).
-  `make test` runs it after pytest; `.ci/run` prints the wall time of each stage.
+- `gate [--kit K ...] [--unmet]` (`make gate`) — after a test run: every item of the brief
+  (`retap/spec/brief_items.csv`: each table row per kit, each invariant, part, bench, planted
+  fault, hand-over view, next-release item and CI requirement, the brief's words quoted) is met
+  by what the tests recorded under `build/ci/`, or stands on the one list of what is unmet,
+  `retap/spec/known_gaps.csv`, with its issue and best figure so far. An item neither met nor
+  listed fails the gate; so does a listed item that is met (the list only shrinks) or a listed
+  name that is no item. Figures name their level: only figures after extraction (or from a
+  model calibrated on the extracted netlist, or the signed-off layout for area, DRC and LVS)
+  meet a row; schematic, behavioural, estimate and design figures are printed beside them as the
+  best so far. Planted faults count only when caught by the right check at such a level.
+  `--unmet` prints the list alone; `.ci/run` ends with it.
 - `handover --kit K [--char CHAR.json] [--results RESULTS.json]` (`make handover KIT=K [RESULTS=R]`) —
   under `build/<kit>/handover/`: LEF of the core layout checked against its GDS, xschem symbol and a
   bench that places it, the Verilog-A line model compiled by OpenVAF and held against the behavioural
@@ -60,8 +66,9 @@ every target. Results go to `build/<kit>/<block>/` (git-ignored); each command p
   netlist match), the behavioural loop, the core signed off, every row's worst corner and margin, the
   ranking; writes `build/study/study.json` and `docs/study.md` with its plots.
 
-Bad input (unknown kit, corner, cell or key, a non-positive frequency, a supply beyond the kit's
-devices, an empty seed list, no `$PDK_ROOT`, a missing tool) stops with one line naming the field
+Bad input (unknown kit, corner, cell or key, a non-positive frequency, period, current,
+capacitance or line gain (`loop`, `filter`), a supply beyond the kit's devices, an empty seed
+list, no `$PDK_ROOT`, a missing tool) stops with one line naming the field
 and the allowed values, exit status 2. Results are written under a temporary name and renamed when
 complete.
 
@@ -74,34 +81,48 @@ names is served by PyPI; none was replaced.
 ## Specification
 
 `retap/spec/table.csv` is fixed after the first milestone. Its `brief` column is the brief's
-figure, unchanged; `limit` is ours; any difference carries its reason (`retap/spec/hand-analysis.md`
-gives the hand analysis behind every row). In short: every limit of the brief is confirmed; the
-tap and bin rows get the tolerance that the static phase error implies, the coverage invariant
-becomes "≥ 10 % of the control range left on each side", the supply row is a coverage check, and
-the tap DNL is held per tap over the Monte Carlo seeds (worst tap). The hand analysis shows that
-the 2 ps jitter and 20 µs lock time cannot both be met by one pump current, whatever the kit,
-cell or capacitor: the start-up ramp runs on an 8× acquisition pump.
+figure, unchanged; `limit` is ours, equal to the brief's or tighter, and `tests/test_spec.py`
+computes the brief's limits from the brief's own words and fails on any row that is looser,
+whatever its reason says (a limit a hair wider on one side, a narrower supply band, a lock limit
+of 20.9 us with a reason: each fails). `retap/spec/hand-analysis.md` gives the hand analysis
+behind every row. In short: every limit of the brief is confirmed; the tap and bin rows get the
+tolerance that the static phase error implies (195.0..195.61 ps and 48.75..48.87 ps: inside both
+the exact T/32 and the brief's rounded figure); the static phase error is signed and held as
+|x| <= 10 ps; the coverage invariant becomes "≥ 10 % of the control range left on each side";
+the supply row is a coverage check (the runs of one level must reach both ends); the tap DNL is
+held per tap over the Monte Carlo seeds (worst tap). `tests/test_gate.py` holds every row just
+past its limit on each side and kind (band ends, upper limits, |x| on both signs, flags,
+coverage at each end of each kit's supply) and at it.
 
-Other targets: `make characterize KIT=sg13g2 CELL=diff CORNERS=full`, `make signoff KIT=sky130
-BLOCKS=core` (`python -m retap signoff --kit K --block B` writes `build/<kit>/<block>/signoff.json`).
+Corners are kit data: `retap/kits/*.py` (`rc_corners`) pairs each process corner with its
+resistor and capacitor model corners and its extraction corner (slow with high R and C, fast
+with low, the rest nominal), and `Kit.model_lines` loads the paired sections (SKY130's combined
+library has no section with ss FETs and high R/C, so a generated library under `build/models/`
+includes the kit's own files in that combination). `tests/test_kit_corners.py` holds the
+pairing against the values in the kit files. The post-layout benches still simulate the typical
+extraction at ss and ff; those figures are marked as such and meet no row (on the unmet list).
 
 ## Sign-off and extraction engines
 
 SKY130: Magic 8.3 `drc(full)` with the kit's KLayout deck as a second opinion, netgen LVS, Magic
 parasitic extraction (`extresist`; Magic before 8.3.679 double-counts sidewall capacitance, so its
 C is pessimistic). SG13G2: the kit's `run_drc.py` (full rules, density only on a finished tile)
-and `run_lvs.py --run_mode=deep`; extraction with klayout-pex (2.5D, RC), installed by the flow
-into `build/kpex-venv` from pyenv's Python 3.12; where it cannot be installed the flow falls back
-to a `klayout.db` wire-RC estimate (`retap/signoff/wire_rc.py`) and says so in `signoff.json`.
-The SG13G2 core (18,664 µm², within the 0.02 mm² row; `retap/layout/sg13g2_core.py`) is extracted
-(and the filter) by that estimate on purpose: kpex took 126 s on the detector, 26 min on the
-sequencer alone, and was stopped after 63 min on the core.
+and `run_lvs.py --run_mode=deep`; extraction with klayout-pex (2.5D, RC), which `make venv`
+installs into `build/kpex-venv` from Python 3.12 (`python -m retap.signoff.kpex --install`).
+Neither kit's sign-off runs the antenna rules yet, and `run_lvs.py` does not compare pin lists:
+the DRC and SG13G2 LVS rows are on the unmet list until it does (issue 18).
+
+The extraction engine of every block is a rule stated up front in `retap/kits/*.py`
+(`pex_engines`), never swapped because a run took long, and no wall-clock limit decides any
+result (ngspice, Magic, netgen, KLayout, kpex and xschem run to the end). SKY130: Magic for
+every block. SG13G2: klayout-pex for every block except the core and the filter, which get the
+`klayout.db` wire-RC estimate (`retap/signoff/wire_rc.py`) because kpex ran past 63 min on the
+core and 19 min on the filter; `signoff.json` names the engine and the level of its netlist
+(`pex_level`: `extracted` or `estimate`), and a figure from the estimate never meets a row.
+A missing tool (kpex included) stops with a message naming it; nothing falls back or skips.
 The diff and regulated cells' blocks, the interpolator segment and both cells' 32-tap lines (with
-dummies and a guard ring) are drawn on SG13G2 by the row-pair placer (`retap/layout/sg13g2_cells.py`:
-rppd lie in the N rows, the regulated stages' vreg-bodied pMOS get pairs of their own) and sign off
-with the rest, extracted by kpex (diff line 33 min, regulated line 14 min). `make signoff KIT=sg13g2`
-(18 blocks) ends with a table of each block's step times; all passed in 58 min while the two lines
-still took the estimate, so about 1 h 45 min with their kpex runs.
+dummies and a guard ring) are drawn on SG13G2 by the row-pair placer (`retap/layout/sg13g2_cells.py`)
+and sign off with the rest (kpex: diff line 33 min, regulated line 14 min, long form).
 
 Simulating an extracted netlist (`retap/benches/postlayout.py`, docs/postlayout.md): the SKY130 core
 layout labels the nets a bench watches (`tap0`, `lout`, `early`, the sequencer's registers) so the
@@ -114,60 +135,34 @@ SG13G2 core's vdd).
 
 ## Status (what is known to be missing)
 
-`make test` ends with `python -m retap gate`, which prints the whole table per kit and the planted
-faults; what is not done yet is listed in `retap/spec/known_gaps.csv` with its issue. In short:
+The status is the unmet list: `retap/spec/known_gaps.csv`, printed at the end of every CI run
+(`python -m retap gate --unmet`), each item with its issue, its best figure so far and why. It
+holds 94 items (kit by kit). The headlines:
 
-- **After extraction the SKY130 core cannot lock** (issue 6, docs/postlayout.md): with Magic's R and
-  C its line's fastest tap is 268 ps at tt (schematic 103 ps; 378 ps at ss/low/125 C, 200 ps at
-  ff/high/-40 C): 2 to 3 fF of wiring on every node of
-  the starved stages, against gates of 4 to 6 fF, make the line 2.4 times slower, and 195.3 ps is out
-  of reach at any vctrl. The gate shows the four rows this breaks as known gaps. The cell must be
-  re-sized or its tile re-drawn for its layout before anything after extraction can pass on SKY130.
-  SG13G2's line slows 1.46 times under kpex: it reaches 195.3 ps at tt (fastest tap 127 ps) but at
-  ss/low/125 C its fastest tap is 194 ps rising, 202 ps falling, with no headroom. Its core is
-  extracted only by the wire-RC estimate (lock 0.58 V, headroom 0.48 at tt), which does not see the
-  line's internal wiring, so the gate's SG13G2 rows after extraction are optimistic.
+- **No core meets the table after extraction.** SKY130 (Magic R+C): the line's fastest tap is
+  268 ps at tt (378 ps ss/low/125 °C, 200 ps ff/high/−40 °C), so the loop cannot lock; wiring on
+  the tap nets and inside the stages (docs/postlayout.md; issues 15, 16). SG13G2: the core is
+  extracted only by the wire-RC estimate, which signs nothing off; the kpex-extracted line has no
+  headroom at ss/low/125 °C (issues 17, 18).
+- **The loop rows stand on models only.** The behavioural loop now uses the drawn pump (the unit
+  plus 7 acquisition copies, measured at each corner) and the drawn 16 pF filter: SKY130 locks in
+  26.5 µs at tt (32.4 µs at ff/high/−40 °C) against the 20 µs row, and with the fine pump alone
+  it does not relock a 1.5 T step at tt and ff. The model has no detector offset, pump mismatch,
+  leakage or noise, so its phase error and jitter cannot fail: the gate does not count them.
+- **Static phase error**: the detector flips at −17 ps (SKY130, schematic core) and −30 ps
+  (SG13G2) with the taps' slow edges (issue 19).
+- **Benches**: none of the seven runs a short form on the extracted core in CI; the trnoise
+  jitter bench is not built (issues 19-21).
+- **Planted faults**: the layout faults (spacing cut, mis-sized device, short, open) are caught
+  by DRC and LVS on both kits; the filter-halved and pump-open faults only inside the model, the
+  doubled up current only as a DC ratio, the halved starving device on the schematic line: none
+  of these counts yet (issues 16, 17, 21).
+- **Cells**: diff fails tap DNL, regulated misses 195.3 ps at some corners and the area row;
+  starved meets the table at schematic level only. There is no winner after extraction, so the
+  hand-over views and the study's verdict are on the list, as are the four next-release items.
+- Slow tests each name the brief items they serve (`@pytest.mark.slow("bench.cold_start")`),
+  which must be on the unmet list, or the CI test that runs their short form; `tests/conftest.py`
+  refuses a slow mark that would hide an item.
 
-- **Period steps** (issue 3, closed at schematic level): the behavioural loop relocks 0.75 T and 1.5 T
-  and loses 0.6 T and 2.2 T at the short corners on both kits, after the delay sweep's slow end was
-  refined to 2 T/32 and the SG13G2 starvers re-sized (fastest stage at ss/low/125 °C 137 ps). With
-  the fine pump alone a step takes up to ~0.5 ms to relock (SKY130 ss, 0.75 T); no row limits that.
-  Open for the 45-corner study: the SKY130 line's fastest stage is 157.4 ps at ss/low/-40 °C and
-  149.1 ps at ss/low/27 °C (4-tap sweep, `python -m retap.cells.starved_sizing sky130 --full`),
-  slower than 0.75 T/32 = 146.5 ps, so a 0.75 T step cannot relock there (SG13G2: 142.0 ps worst).
-- **Transistor-level loop** (issue 6): with the detector comparing tap 0 with tap 32 through matched
-  buffers (commit 8d13f96) the SKY130 core at tt sat at 194.9 ps a tap and -12 ps phase error in an
-  82-cycle run at a 0.5 pF test filter (its dither is ~55 ps p-p); a run at the real 16 pF filter
-  is still needed. The loop rows the gate holds come from the behavioural loop calibrated on the
-  characterised line, which does not model the detector's edge-shape offset. Lock at the real filter
-  is ~27 µs on SKY130 in the calibrated loop with the measured vctrl capacitance (the 8x acquisition
-  pump is too weak there); the sequencer's `lost` flag also rises on in-range steps that slew for more
-  than 32 decisions. After extraction: the lock bench's levels run in CI at three corners on both
-  kits (`tests/test_postlayout.py`); its detector flip (the static phase error with the real edges)
-  is a slow test and still drifts with the bias settling (SKY130 schematic tt: -17 ps in a first,
-  unsettled run).
-- **SG13G2 extraction**: the core and filter use the wire-RC estimate (kpex: 63+ min on the core,
-  19+ min on the filter); the other blocks and the lines use kpex (starved line32: 785 s).
-- **Sub-taps**: the uneven string split (`interp.WEIGHTED`) is the default and both layouts draw it:
-  worst sub DNL 0.10/0.15/0.13 (SKY130 tt/ss/ff) and 0.04/0.10/0.11 (SG13G2), 32-tap line at lock;
-  0.26 sub worst over the 45 SKY130 corners (docs/cells-sky130.md).
-- **45-corner characterisation** (issue 3): every cell on both kits has run at 45 corners x 40
-  seeds at schematic level (docs/cells-*.md). Starved covers 195.3 ps everywhere on both kits;
-  diff covers everywhere but fails tap DNL (SKY130 2.18, SG13G2 0.84 tap); regulated misses
-  195.3 ps at 5 SKY130 corners and 3 SG13G2 ff corners (its range is narrow). SG13G2 decks that
-  stopped on "timestep too small" at -40 C now run through with the runner's one retry with a
-  1 Tohm shunt; the SG13G2 starved 45-corner run predates it (35 of 40 seeds; a 40-seed typical
-  run was made this session). SG13G2 starved sub-taps reach 0.37 sub at ss/low/-40 C.
-- **Delay cells**: diff fails tap DNL on both kits (its tap converter) and does not lock in the core
-  (its delay rises with vctrl); regulated fails the core area; starved is the candidate at schematic
-  level (docs/study.md, `make study-short`), but not after extraction on SKY130 (above).
-- **CI time**: a clean clone on two cores (`taskset -c 0,1`, the other six busy with
-  characterisations) ran 332 tests and the gate in 3204 s (53 min 24 s), the post-layout lock
-  bench at three corners on both kits included (SKY130 125-172 s a corner: it stops after the
-  vdd level; SG13G2 223-446 s, with KLU, which SG13G2 has since dropped: on eight cores its three
-  took 304/498/788 s without it, so expect about 60 min on two). The gate: SKY130 PASS with the
-  four post-layout rows as known gaps, SG13G2 PASS, every planted fault caught. On eight cores the
-  final commit ran 333 tests and the gate in 1209 s. The previous session's two-core run, without
-  the post-layout tests, took 47 min 56 s.
-  The ngspice result cache (`build/cache/ngspice`, off with `RETAP_SIM_CACHE=0`) serves decks that
-  several tests run word for word.
+Older figures at schematic level are in docs/cells-*.md and docs/postlayout.md; docs/study.md
+and docs/datasheet-*.md predate the levels and say so at their top.
