@@ -1,8 +1,11 @@
-"""The core after extraction (issue 6), at typical and the two extremes on both kits: the
-signed-off layout's extracted netlist (SKY130: Magic R and C, reduced by retap.signoff.reduce;
-SG13G2: the wire-RC estimate its sign-off uses for the core) in the open-loop lock bench of
-retap.benches.postlayout. Every figure goes to the gate with source 'extracted', where the
-table holds it; what fails there is listed in retap/spec/known_gaps.csv with its reason.
+"""The core after extraction (issue 6), at typical and the two extremes: the signed-off
+layout's extracted netlist (SKY130: Magic R and C, reduced by retap.signoff.reduce; SG13G2: the
+wire-RC estimate its sign-off uses for the core) in the open-loop lock bench of
+retap.benches.postlayout. Every figure goes to the gate at the level of the netlist simulated
+('extracted', or 'estimate', which never meets a row); what fails there is listed in
+retap/spec/known_gaps.csv with its reason. SG13G2's extremes on the estimate are long form
+(about 19 and 13 min of one core in CI): an estimate signs nothing off, and its typical corner
+already gives the best-so-far figure; they wait for the kpex-extracted core (issue 18).
 
 The test itself holds what the bench must get right whatever the design's verdict: a level at
 vdd and at the guess, delays that fall as vctrl rises, a lock point only when the fastest line
@@ -70,12 +73,11 @@ def _record(gate, kit, corner, r, engine, level):
                              "fraction of T missing)"))
     if r["reaches_t"]:
         if "static_phase_error_s" not in r:
-            spe = None  # the short form reads no detector flip (see the module doc)
-        else:
-            spe = r["static_phase_error_s"]
-            gate.figure(kit.name, "static_phase_error", label, spe * 1e12, source=level,
-                        note="error where the detector's call changes" + (" (beyond the sweep: a lower bound)"
-                                                                           if r["spe_beyond_sweep"] else ""))
+            return  # the short form reads no detector flip, so no lock-point tap either (module doc)
+        spe = r["static_phase_error_s"]
+        gate.figure(kit.name, "static_phase_error", label, spe * 1e12, source=level,
+                    note="error where the detector's call changes" + (" (beyond the sweep: a lower bound)"
+                                                                       if r["spe_beyond_sweep"] else ""))
         tap = r["tap_delay_at_lock_s"]
     else:
         # the loop cannot lock: it sits at vctrl = vdd with the fastest line's error
@@ -87,8 +89,14 @@ def _record(gate, kit, corner, r, engine, level):
     gate.figure(kit.name, "bin_width", label, tap * 1e12 / 4, source=near)
 
 
-@pytest.mark.parametrize("corner_index", [0, 1, 2], ids=["typical", "slow", "fast"])
-@pytest.mark.parametrize("kit_name", KITS)
+_ESTIMATE_EXTREME = pytest.mark.slow("tap_delay_headroom", "ci.corners")
+EXTRACTED_CASES = [pytest.param("sky130", i, id=f"sky130-{n}") for i, n in enumerate(("typical", "slow", "fast"))]
+EXTRACTED_CASES += [pytest.param("sg13g2", 0, id="sg13g2-typical")]
+EXTRACTED_CASES += [pytest.param("sg13g2", i, id=f"sg13g2-{n}", marks=_ESTIMATE_EXTREME)
+                    for i, n in ((1, "slow"), (2, "fast"))]
+
+
+@pytest.mark.parametrize("kit_name,corner_index", EXTRACTED_CASES)
 def test_extracted_core_lock_point(kit_name, corner_index, gate):
     kit = get_kit(kit_name)
     corner = kit.corner_set("short")[corner_index]
