@@ -10,10 +10,13 @@ The platform group's brief is `../shared/brief.md`; the source documents are in
 
 ## Quick start (a fresh machine: ngspice, Magic, netgen, KLayout and the kits under `$PDK_ROOT`)
 
-    make study     # set up (.venv from requirements.txt), run the main job: SKY130, typical corner
-    make test      # the same set-up, then the test suite (what .ci/run runs)
+    make study     # set up (.venv and the kpex venv), run the main job: SKY130, typical corner
+    make test      # the same set-up, then the test suite and the gate (what .ci/run runs)
 
-`make study RUN=tests/cases/sky130_short.yaml` runs another run description; `make help` lists
+The main job prints every row with the level of its figure and says how many rows are met at a
+sign-off level (none: its figures are schematic and behavioural); it exits 1 while a figure
+fails its limit (today the lock time: 26.5 us at tt with the drawn pump, 7 minutes on four
+cores). `make study RUN=tests/cases/sky130_short.yaml` runs another run description; `make help` lists
 every target. Results go to `build/<kit>/<block>/` (git-ignored); each command prints where.
 
 ## What is where
