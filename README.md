@@ -148,10 +148,11 @@ holds 94 items (kit by kit). The headlines:
   extracted only by the wire-RC estimate, which signs nothing off; the kpex-extracted line has no
   headroom at ss/low/125 °C (issues 17, 18).
 - **The loop rows stand on models only.** The behavioural loop now uses the drawn pump (the unit
-  plus 7 acquisition copies, measured at each corner) and the drawn 16 pF filter: SKY130 locks in
-  26.5 µs at tt (32.4 µs at ff/high/−40 °C) against the 20 µs row, and with the fine pump alone
-  it does not relock a 1.5 T step at tt and ff. The model has no detector offset, pump mismatch,
-  leakage or noise, so its phase error and jitter cannot fail: the gate does not count them.
+  plus 7 acquisition copies, measured at each corner) and the drawn filter: SKY130 locks in
+  26.5 µs at tt (32.4 µs at ff/high/−40 °C) against the 20 µs row; SG13G2 in 16.8 µs at tt and
+  20.1 µs at ff, where its dither alone is 3.3 ps peak to peak against the 2 ps row. The model
+  has no detector offset, pump mismatch, leakage or noise, and its parameters come from schematic
+  runs: the gate does not count its figures.
 - **Static phase error**: the detector flips at −17 ps (SKY130, schematic core) and −30 ps
   (SG13G2) with the taps' slow edges (issue 19).
 - **Benches**: none of the seven runs a short form on the extracted core in CI; the trnoise
