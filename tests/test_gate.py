@@ -61,6 +61,14 @@ def _everything():
     _all_items_proved()
 
 
+def _drop(gdir, kind: str, **match):
+    """Remove the recorded `kind` (figures, faults, items) whose fields equal `match`."""
+    for p in (gdir / "ci" / kind).glob("*.json"):
+        r = json.loads(p.read_text())
+        if all(r.get(k) == v for k, v in match.items()):
+            p.unlink()
+
+
 def _gaps(path, rows):
     """Write a known_gaps.csv; an unmet circuit row makes the items built on every row unmet too."""
     rows = list(rows)
@@ -91,9 +99,7 @@ def test_nothing_recorded_fails(gdir):
 
 def test_missing_row_fails(gdir, capsys):
     _everything()
-    for p in (gdir / "ci" / "figures").glob("*.json"):
-        if json.loads(p.read_text())["quantity"] == "lock_time":
-            p.unlink()
+    _drop(gdir, "figures", quantity="lock_time")
     assert gate.run_gate() == 1
     assert "UNMET, NOT LISTED" in capsys.readouterr().out
 
@@ -103,10 +109,7 @@ def test_a_figure_below_sign_off_level_meets_no_row(gdir, source):
     """The lock time measured only in a schematic-calibrated model (or an estimate, or with a
     qualifier) leaves the row unmet: the gate fails unless it is listed, and passes when it is."""
     _everything()
-    for p in (gdir / "ci" / "figures").glob("*.json"):
-        r = json.loads(p.read_text())
-        if r["quantity"] == "lock_time" and r["kit"] == "sky130":
-            p.unlink()
+    _drop(gdir, "figures", quantity="lock_time", kit="sky130")
     gate.record_figure("sky130", "lock_time", "tt_nom_27C", 8.0, source=source)
     assert gate.run_gate() == 1
     _gaps(gdir / "gaps.csv", [("sky130", "lock_time", "21", "27.4 us (behavioural)", "model only")])
@@ -132,10 +135,7 @@ def test_failing_figure_and_missed_fault_fail(gdir, capsys):
 @pytest.mark.parametrize("level", ["behavioural", "schematic"])
 def test_a_fault_caught_below_sign_off_level_is_not_caught(gdir, level):
     _everything()
-    for p in (gdir / "ci" / "faults").glob("*.json"):
-        r = json.loads(p.read_text())
-        if r["fault"] == "filter_cap_halved" and r["kit"] == "sky130":
-            p.unlink()
+    _drop(gdir, "faults", fault="filter_cap_halved", kit="sky130")
     gate.record_fault("filter_cap_halved", "sky130", "spec", True, level=level)
     assert gate.run_gate() == 1
     _gaps(gdir / "gaps.csv", [("sky130", "filter_cap_halved", "21", "behavioural only", "x"),
@@ -145,10 +145,7 @@ def test_a_fault_caught_below_sign_off_level_is_not_caught(gdir, level):
 
 def test_known_gap_is_shown_and_a_stale_one_fails(gdir, capsys):
     _everything()
-    for p in (gdir / "ci" / "figures").glob("*.json"):
-        r = json.loads(p.read_text())
-        if r["quantity"] == "core_area" and r["kit"] == "sg13g2":
-            p.unlink()
+    _drop(gdir, "figures", quantity="core_area", kit="sg13g2")
     _gaps(gdir / "gaps.csv", [("sg13g2", "core_area", "5", "-", "core not laid out yet")])
     assert gate.run_gate() == 0
     assert "GAP (issue 5)" in capsys.readouterr().out
@@ -158,9 +155,7 @@ def test_known_gap_is_shown_and_a_stale_one_fails(gdir, capsys):
 
 def test_an_item_no_test_proved_must_be_listed(gdir):
     _everything()
-    for p in (gdir / "ci" / "items").glob("*.json"):
-        if json.loads(p.read_text())["item"] == "bench.trnoise_jitter":
-            p.unlink()
+    _drop(gdir, "items", item="bench.trnoise_jitter")
     assert gate.run_gate() == 1
     _gaps(gdir / "gaps.csv", [(k, "bench.trnoise_jitter", "21", "-", "not built") for k in gate.KITS])
     assert gate.run_gate() == 0
@@ -199,10 +194,7 @@ def test_ci_time_is_judged_under_ci_only(gdir, monkeypatch):
 
 def test_corners_item_needs_typical_and_both_extremes(gdir):
     _everything()
-    for p in (gdir / "ci" / "figures").glob("*.json"):
-        r = json.loads(p.read_text())
-        if r["kit"] == "sg13g2" and r["corner"] == "ff_high_-40C":
-            p.unlink()
+    _drop(gdir, "figures", kit="sg13g2", corner="ff_high_-40C")
     assert gate.run_gate() == 1
     _gaps(gdir / "gaps.csv", [("sg13g2", "ci.corners", "18", "-", "no fast corner")])
     assert gate.run_gate() == 0
@@ -266,10 +258,7 @@ def test_boundary_cases_cover_every_row_kind_and_side():
     ("sky130", "lock_time", 20.9, False), ("sky130", "tap_delay_headroom", 0.099, False)])
 def test_the_cases_the_review_named_fail_through_the_gate(gdir, kit, quantity, value, passes):
     _everything()
-    for p in (gdir / "ci" / "figures").glob("*.json"):
-        r = json.loads(p.read_text())
-        if (r["kit"], r["quantity"]) == (kit, quantity):
-            p.unlink()  # the case's figure alone: a supply range spans every figure of its level
+    _drop(gdir, "figures", kit=kit, quantity=quantity)
     gate.record_figure(kit, quantity, "ss_low_125C", value, source="extracted")
     assert (gate.run_gate() == 0) is passes
 
@@ -280,10 +269,7 @@ def test_the_supply_row_spans_the_runs_of_one_level(gdir, supplies, met):
     """Each bench records the supply it ran at; the row is met when the runs of one sign-off
     level together reach both ends of the kit's range."""
     _everything()
-    for p in (gdir / "ci" / "figures").glob("*.json"):
-        r = json.loads(p.read_text())
-        if (r["kit"], r["quantity"]) == ("sky130", "supply_range"):
-            p.unlink()
+    _drop(gdir, "figures", kit="sky130", quantity="supply_range")
     for v in supplies:
         gate.record_figure("sky130", "supply_range", f"{v} V", [v, v], source="extracted")
     gate.record_figure("sky130", "supply_range", "schematic run", [1.62, 1.98], source="schematic")  # never counts
