@@ -168,8 +168,9 @@ holds 94 items (kit by kit). The headlines:
   which must be on the unmet list, or the CI test that runs their short form; `tests/conftest.py`
   refuses a slow mark that would hide an item.
 
-CI time: a clean clone with an empty HOME ran 601 tests and the gate in 2561 s on two cores
-(`taskset -c 0,1`) and in 1012 s on eight; the gate judges its own time (item `ci.time`,
+CI time: a clean clone with an empty HOME ran 601 tests and the gate in 2561 s and, in a second
+run of the same tests, 3245 s on two cores (`taskset -c 0,1`: the margin to 60 minutes is
+thin), and in 1012 s on eight; the gate judges its own time (item `ci.time`,
 3600 s). The SG13G2 extreme corners of the post-layout bench (on the estimate) are long form.
 
 Older figures at schematic level are in docs/cells-*.md and docs/postlayout.md; docs/study.md
