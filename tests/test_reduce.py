@@ -1,6 +1,7 @@
 """The RC reduction that makes the extracted core simulable (retap.signoff.reduce): exact at DC
 between every node it keeps, every capacitor's total kept, slow nodes and device terminals
-left alone; and the extracted core spliced into a bench deck by its pin names."""
+left alone, supply nets never joined (their resistance kept); and the extracted core spliced
+into a bench deck by its pin names."""
 import re
 
 import numpy as np
@@ -80,16 +81,20 @@ def test_slow_nodes_and_named_nets_stay():
     assert re.search(r"\ba\.n7\b", red) and not re.search(r"\ba\.n8\b", red)
 
 
-def test_supply_nets_are_joined_but_keep_their_capacitance():
-    text = ".subckt s x vdd vss\nX1 x.t0 vdd.t3 vss.t1 vss.t2 nfet w=1 l=1\nR1 vss.t1 vss.n2 50\nR2 vss.n2 vss 20\n" \
-           "R3 vss.t2 vss 40\nC1 vss.n2 x.t0 1f\nR4 x x.t0 10\nR5 vdd vdd.t3 30\n.ends\n"
+def test_supply_nets_are_reduced_but_never_joined():
+    """A vss rail of quick points between the pin and two device terminals: the points go, the
+    rail's resistance from the pin to each terminal (its IR drop) and its capacitance stay."""
+    text = "\n".join([".subckt s x vdd vss", "X1 x.t0 vdd.t3 vss.t1 vss.t2 nfet w=1 l=1",
+                      "R1 vss.t1 vss.n2 50", "R2 vss.n2 vss 20", "R3 vss.t2 vss.n4 40", "R6 vss.n4 vss 15",
+                      "C1 vss.n2 x.t0 1f", "C2 vss.n4 x 0.2f", "R4 x x.t0 10", "R5 vdd vdd.t3 30", ".ends"]) + "\n"
     red, stats = reduce_rc(text)
-    assert "X1 x.t0 vdd vss vss nfet" in red
-    assert not re.search(r"\bvss\.", red) and not re.search(r"\bvdd\.", red)
-    assert total_c_per_net(red)["vss"] == pytest.approx(1e-15)
-    assert _r_eff(red, "x", "x.t0") == pytest.approx(10)
-    red2, _ = reduce_rc(text, short=())
-    assert "vss.t1" in red2
+    assert "X1 x.t0 vdd.t3 vss.t1 vss.t2 nfet" in red
+    assert stats["eliminated"] == 2 and not re.search(r"\bvss\.n[24]\b", red)
+    assert total_c_per_net(red)["vss"] == pytest.approx(1.2e-15)
+    assert total_c_per_net(red)["x"] == pytest.approx(1.2e-15)
+    for a, b, ohm in (("vss", "vss.t1", 70), ("vss", "vss.t2", 55), ("vss.t1", "vss.t2", 125),
+                      ("vdd", "vdd.t3", 30), ("x", "x.t0", 10)):
+        assert _r_eff(red, a, b) == pytest.approx(ohm, rel=1e-9)
 
 
 def _sch():

@@ -6,11 +6,13 @@ scripts write.
 """
 from __future__ import annotations
 
+import functools
 import os
 import re
 import shutil
 import subprocess
 import time
+from collections import defaultdict
 from pathlib import Path
 
 from retap.errors import RetapError, ToolMissing
@@ -71,39 +73,312 @@ def extract_lvs(kit, gds, top: str, rundir) -> tuple[Path, float]:
 
 
 _FLOATING = re.compile(r"\s*\*\*FLOATING\s*$")
+_NODE_SUFFIX = re.compile(r"\.[nt]\d+$")  # extresist's points along a net: NET.n3, NET.t0
+_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?(?:meg|[fpnumkgtFPNUMKGT])?")
+NOTE = ("C from the .ext, each capacitance once (extresist's double count undone); R from extresist; "
+        "supply nets keep their R")
+
+
+def net_key(node: str) -> str:
+    """The net a netlist node or .ext/.res.ext name belongs to: extresist's .nK/.tK suffix and
+    Magic's trailing '#' of generated names dropped (ext2spice writes 'a_46_n106#' for a net
+    without R, 'a_46_n106.t1' for the points of one with R)."""
+    return _NODE_SUFFIX.sub("", node).rstrip("#")
+
+
+def _quoted(line: str) -> list[str]:
+    """A .ext line's fields, quotes dropped (Magic's node names hold no blanks)."""
+    return [x.strip('"') for x in line.split()]
+
+
+class ExtCaps:
+    """The capacitances of a flat cell's .ext file, in farad.
+
+    `node` lines carry each node's capacitance to the substrate node (`substrate` line), `cap`
+    lines the coupling between two nodes; values times the `scale` line's second field are
+    attofarad. Keys are net_key() names; `equiv` aliases fold into the node that has the line.
+    """
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.substrate = None
+        self.names: dict = {}      # key -> the name as the .ext writes it
+        self.ground: dict = {}     # key -> C to the substrate node
+        self.pairs: dict = {}      # (key, key) sorted -> coupling C
+        alias: dict = {}
+        cscale = 1.0
+        caps, equiv = [], []
+        for ln in self.path.read_text().splitlines():
+            if not ln or ln[0] not in "nscemu":
+                continue
+            f = _quoted(ln)
+            kind = f[0]
+            if kind == "scale":
+                cscale = float(f[2])
+            elif kind in ("use", "merge"):
+                raise RetapError(f"{self.path}: a hierarchical .ext ({kind} line); retap's PEX reads flat "
+                                 "cells only (one GDS cell)")
+            elif kind == "substrate":
+                self.substrate = net_key(f[1])
+                self.names[self.substrate] = f[1]
+            elif kind == "node":
+                k = net_key(f[1])
+                self.names[k] = f[1]
+                self.ground[k] = self.ground.get(k, 0.0) + float(f[3]) * cscale * 1e-18
+            elif kind == "cap":
+                caps.append((f[1], f[2], float(f[3])))
+            elif kind == "equiv":
+                equiv.append((net_key(f[1]), net_key(f[2])))
+        for a, b in equiv:  # the name without a node line is the alias
+            if a in self.names and b not in self.names:
+                alias[b] = a
+            elif b in self.names and a not in self.names:
+                alias[a] = b
+        self.alias = alias
+        for a, b, v in caps:
+            a, b = (alias.get(net_key(x), net_key(x)) for x in (a, b))
+            if a == b or v == 0:
+                continue
+            v *= cscale * 1e-18
+            if self.substrate in (a, b):  # coupling to the substrate net is C to ground
+                x = b if a == self.substrate else a
+                self.ground[x] = self.ground.get(x, 0.0) + v
+            else:
+                key = tuple(sorted((a, b)))
+                self.pairs[key] = self.pairs.get(key, 0.0) + v
+        self.ground.pop(self.substrate, None)
+
+    def c_per_net(self) -> dict:
+        """Every capacitance summed on each of its nets (the substrate net included)."""
+        out: dict = defaultdict(float)
+        for n, v in self.ground.items():
+            out[n] += v
+            out[self.substrate] += v
+        for (a, b), v in self.pairs.items():
+            out[a] += v
+            out[b] += v
+        return dict(out)
+
+
+def _res_nodes(path: Path) -> dict:
+    """extresist's points of each net it split, {net key: [(node name, C)]}, from `rnode` lines.
+
+    A named net's own node (the label's: 'inp', not 'inp.n3') may come several times, with
+    negative C: extresist's correction so that the points' sum is the net's coupling sum. Those
+    lines are summed per node and a negative sum counts as 0: the weights are the points'
+    shares of the wiring."""
+    per: dict = {}
+    if path.is_file():
+        cscale = 1.0
+        for ln in path.read_text().splitlines():
+            if ln.startswith("scale"):
+                cscale = float(ln.split()[2])
+            elif ln.startswith("rnode"):
+                f = _quoted(ln)
+                per[f[1]] = per.get(f[1], 0.0) + float(f[3]) * cscale * 1e-18
+    out: dict = defaultdict(list)
+    for node, c in per.items():
+        out[net_key(node)].append((node, max(c, 0.0)))
+    return out
+
+
+def _parasitic_c(fields: list[str]) -> bool:
+    """A two-node capacitor card with a plain value (not a capacitor device with a model)."""
+    return len(fields) >= 4 and fields[0][0] in "cC" and _NUMBER.fullmatch(fields[3]) is not None
+
+
+def joined_lines(lines: list[str]) -> list[str]:
+    """SPICE lines with '+' continuations joined."""
+    out: list[str] = []
+    for ln in lines:
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:].strip()
+        else:
+            out.append(ln)
+    return out
+
+
+def card_nodes(fields: list[str]) -> list[str]:
+    """The nodes of an X or M card: the fields before the first key=value, less the model."""
+    toks = []
+    for f in fields[1:]:
+        if "=" in f:
+            break
+        toks.append(f)
+    return toks[:-1]
+
+
+def recount_c(text: str, ext: ExtCaps, res_nodes: dict) -> str:
+    """ext2spice's netlist with every parasitic capacitor rewritten from the .ext (see pex())."""
+    lines = text.splitlines()
+    spice_nodes = {x for ln in lines if not ln.startswith("*") for x in ln.split() if "=" not in x}
+    anchors = set()  # nodes a reduction keeps: the pins and every device terminal
+    for ln in joined_lines(lines):
+        f = ln.split()
+        if f and f[0].lower() == ".subckt":
+            anchors.update(f[2:])
+        elif f and f[0][0] in "XxMm":
+            anchors.update(card_nodes(f))
+    also = defaultdict(list)
+    for a, canonical in ext.alias.items():
+        also[canonical].append(a)
+
+    def plain(net):
+        """The node ext2spice wrote for a net extresist left whole ('m2_0_148#')."""
+        for name in (ext.names.get(net, net), *also[net]):
+            for cand in (name, net_key(name)):
+                if cand in spice_nodes:
+                    return cand
+        raise RetapError(f"{ext.path}: net {ext.names.get(net, net)!r} has capacitance but no node "
+                         "in ext2spice's netlist")
+
+    for net in res_nodes:
+        if net not in ext.names and net not in ext.alias:
+            raise RetapError(f"{ext.path}: extresist split net {net!r}, which the .ext does not name")
+
+    @functools.cache
+    def points(net):
+        """[(node, weight)] where a net's C goes: extresist's points weighted by the C it gave
+        them (their share of the net's wiring), or the one node of a net without R."""
+        pts = res_nodes.get(net) or [r for a in also[net] for r in res_nodes.get(a, ())]
+        if not pts:
+            return [(plain(net), 1.0)]
+        total = sum(c for _, c in pts)
+        return [(n, c / total) for n, c in pts] if total > 0 else [(n, 1.0 / len(pts)) for n, _ in pts]
+
+    @functools.cache
+    def anchor(net):
+        """Where a net's coupling capacitors go: its pin or device terminal with the largest
+        share (a node retap.signoff.reduce keeps, so a pair stays one capacitor there), or
+        its point with the largest share when it has none."""
+        pts = points(net)
+        return max([p for p in pts if p[0] in anchors] or pts, key=lambda p: p[1])[0]
+
+    sub = plain(ext.substrate) if ext.substrate else "0"
+    cards = []
+    for net, c in sorted(ext.ground.items()):
+        if c == 0:  # e.g. a poly resistor's body node, which ext2spice does not write
+            continue
+        for node, w in points(net):
+            if c * w > 0:
+                cards.append((node, sub, c * w))
+    for (a, b), c in sorted(ext.pairs.items()):
+        cards.append((anchor(a), anchor(b), c))
+    body = [ln for ln in lines if not _parasitic_c(ln.split())]
+    ends = next((k for k in range(len(body) - 1, -1, -1) if body[k].strip().lower().startswith(".ends")),
+                len(body))
+    new = [f"Cp{k} {a} {b} {c:.6e}" for k, (a, b, c) in enumerate(cards)]
+    return "\n".join(body[:ends] + new + body[ends:]) + "\n"
+
+
+def netlist_c(text: str) -> tuple[dict, dict]:
+    """(C per net, C per net pair) of a netlist's parasitic capacitors, in farad, nodes folded
+    into their nets with net_key(); a capacitor counts on both its nets."""
+    per_net: dict = defaultdict(float)
+    pairs: dict = defaultdict(float)
+    for ln in text.splitlines():
+        f = ln.split()
+        if not f or ln.startswith("*") or not _parasitic_c(f):
+            continue
+        a, b = net_key(f[1]), net_key(f[2])
+        if a == b:
+            continue
+        v = spice_value(f[3])
+        per_net[a] += v
+        per_net[b] += v
+        pairs[tuple(sorted((a, b)))] += v
+    return dict(per_net), dict(pairs)
+
+
+def c_count_errors(text: str, ext: ExtCaps, rel: float = 0.01, abs_f: float = 1e-19) -> list[str]:
+    """Where a netlist's capacitance differs from the .ext's: each net's total and each net
+    pair's C (coupling, or to the substrate net) within `rel` (and `abs_f` farad)."""
+    per_net, pairs = netlist_c(text)
+    want_pairs = dict(ext.pairs)
+    for n, v in ext.ground.items():
+        key = tuple(sorted((n, ext.substrate)))
+        want_pairs[key] = want_pairs.get(key, 0.0) + v
+    bad = []
+    for what, got, want in (("net", per_net, ext.c_per_net()), ("pair", pairs, want_pairs)):
+        for k in sorted(set(got) | set(want), key=str):
+            g, w = got.get(k, 0.0), want.get(k, 0.0)
+            if abs(g - w) > max(rel * abs(w), abs_f):
+                bad.append(f"{what} {k}: netlist {g * 1e15:.5g} fF, .ext {w * 1e15:.5g} fF")
+    return bad
+
+
+def count_once(raw_text: str, ext_path, res_ext_path=None) -> tuple[str, ExtCaps]:
+    """ext2spice's netlist (extresist on) with each capacitance counted once, and the .ext's
+    capacitances it was checked against; raises RetapError where they differ (see pex())."""
+    ext = ExtCaps(ext_path)
+    # ngspice rejects the trailing "**FLOATING" remarks Magic writes on unconnected nodes
+    text = "\n".join(_FLOATING.sub("", ln) for ln in raw_text.splitlines()) + "\n"
+    res_ext_path = Path(res_ext_path) if res_ext_path else Path(ext_path).with_suffix(".res.ext")
+    text = recount_c(text, ext, _res_nodes(res_ext_path))
+    bad = c_count_errors(text, ext)
+    if bad:
+        raise RetapError(f"the netlist's C differs from {Path(ext_path).name} on {len(bad)} nets or "
+                         f"net pairs, e.g. {'; '.join(bad[:3])}")
+    return text, ext
 
 
 def pex(kit, gds, top: str, rundir=None) -> dict:
-    """R/C extraction: {'path', 'r_count', 'c_count', 'c_per_net', 'seconds'}; c_per_net sums,
-    in farad, every capacitor touching a net (a coupling capacitor counts on both its nets).
+    """R/C extraction of a flat cell: {'path', 'raw_path', 'ext_path', 'r_count', 'c_count',
+    'c_per_net', 'ext_c_per_net', 'seconds', 'note'}. c_per_net (from the netlist written) and
+    ext_c_per_net (from Magic's .ext) sum, in farad, every capacitor touching a net, a coupling
+    capacitor on both its nets, the substrate net (vss) included; keys are net_key() names
+    (no .tK/.nK suffix, no trailing '#').
 
-    Magic 8.3 before 8.3.679 counts sidewall capacitance twice, so these C are pessimistic.
+    The netlist counts each capacitance once. Magic 8.3.629's `extresist` mishandles coupling
+    capacitance (Magic issue 550): it shares each net's *coupling* sum out over the points
+    (.tK/.nK) it splits the net into, as C to the substrate, and ext2spice writes that as
+    grounded C. On named nets ext2spice also keeps the coupling capacitors and the net's .ext
+    substrate C, plus a negative correction extresist writes on the label's node, which it
+    drops when the sum goes negative (so 'inp' of the 32-tap line came out at 1.6x its .ext
+    C and 'out' at 3x); on nets with generated names (killnode) it drops the coupling
+    capacitors and the substrate C (a tap net came out at 0.72x). The .ext itself is right
+    (two 0.14 um met2 tracks 0.23 um apart: 94 aF/um of coupling; a field solver gives 99).
+
+    So the devices and the R network stay ext2spice's (every net extresist split, the supply
+    nets included, keeps its R) and every parasitic capacitor is written anew from the .ext
+    (recount_c), where extresist's points only say where on a net its C sits:
+    - a net's C to the substrate node (its `node` C, plus a `cap` to the substrate net) is
+      shared over the net's points in proportion to the C extresist gave each (their share of
+      the wiring; negative corrections count as 0), or sits on the net's one node when
+      extresist left it whole;
+    - each `cap` between two nets is one capacitor with the .ext value, on each net's pin or
+      device terminal with the largest share: nodes that retap.signoff.reduce keeps, so the
+      pair stays one capacitor after the reduction (on an internal point, each elimination
+      would split it over the point's neighbours: 75,000 capacitors instead of 10,000 on the
+      32-tap line). Spreading a pair over both nets' points would need n*m capacitors.
+    The netlist's C per net and per net pair is then checked against the .ext
+    (c_count_errors); a difference raises: a netlist that miscounts must not be simulated.
     """
     gds = Path(gds)
     rundir = Path(rundir or gds.parent / "pex")
     raw = rundir / f"{top}_pex_raw.spice"
     t = _magic(kit, "pex.tcl", gds, top, raw, rundir)
-    # ngspice rejects the trailing "**FLOATING" remarks Magic writes on unconnected nodes
-    lines = [_FLOATING.sub("", ln) for ln in raw.read_text().splitlines()]
+    ext_path = rundir / f"{top}.ext"
+    if not ext_path.is_file():
+        raise ToolFailed("magic", ext_path.name, rundir / "pex.log")
+    try:
+        text, ext = count_once(raw.read_text(), ext_path, rundir / f"{top}.res.ext")
+    except RetapError as e:
+        raise RetapError(f"PEX of {top}: {e}") from None
     path = rundir / f"{top}_pex.spice"
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text(text)
     r_count = c_count = 0
-    c_per_net: dict = {}
-    for ln in lines:
+    for ln in text.splitlines():
         f = ln.split()
         if not f or ln.startswith("*"):
             continue
-        head = f[0][0].upper()
-        if head == "R" and len(f) >= 4:
+        if f[0][0] in "Rr" and len(f) >= 4:
             r_count += 1
-        elif head == "C" and len(f) >= 4:
+        elif _parasitic_c(f):
             c_count += 1
-            farad = spice_value(f[3])
-            for node in f[1:3]:
-                base = node.split(".")[0]
-                c_per_net[base] = c_per_net.get(base, 0.0) + farad
-    return {"path": str(path), "r_count": r_count, "c_count": c_count, "c_per_net": c_per_net,
-            "seconds": round(t, 2), "note": "Magic 8.3.629 double-counts sidewall C (fixed in 8.3.679)"}
+    return {"path": str(path), "raw_path": str(raw), "ext_path": str(ext_path), "r_count": r_count,
+            "c_count": c_count, "c_per_net": netlist_c(text)[0], "ext_c_per_net": ext.c_per_net(),
+            "seconds": round(t, 2), "note": NOTE}
 
 
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}

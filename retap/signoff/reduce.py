@@ -18,10 +18,15 @@ Never eliminated: the subcircuit's pins, every device terminal, and nets named i
 (a bench's probes). A node whose star would join more than `max_degree` neighbours stays
 (its mesh would add more resistors than it removes).
 
-Supply nets (`short`, vdd and vss by default) are joined into one node each before that: on the
-core they hold 35,000 of the 65,000 resistors (the guard ring, taps and rails), while the
-whole core draws about half a milliamp, so their IR drop is well under a millivolt; their
-capacitance stays. A bench that wants the rails' resistance passes short=().
+Supply nets are reduced like any other net and never joined into one node: their points along
+the rails and rings are eliminated where quick, and the DC resistance between each device's
+supply terminal and the supply pins is kept. Why: the supply wiring's resistance (its IR drop)
+is part of the result. An earlier version joined vdd and vss into one node each (on the core
+they hold 35,000 of the 65,000 resistors), and that hid it: an li-only ring gave about 800 ohm
+from the vss pin to each starver source, and the folded 32-tap starved line had 0.13 to 2.6 kohm
+(median 1.4) between its one vss pin and its 145 starver source terminals, each in series with
+the device that sets a stage's current. The price: the reduced core keeps about 44,000
+resistors between 12,600 nodes (9,300 and 4,400 with the supplies joined).
 """
 from __future__ import annotations
 
@@ -29,7 +34,7 @@ import heapq
 import re
 from collections import defaultdict
 
-from retap.signoff.magic import spice_value
+from retap.signoff.magic import card_nodes, joined_lines, spice_value
 
 TAU_MAX_S = 1e-12
 MAX_DEGREE = 8
@@ -37,40 +42,19 @@ C_MIN_F = 1e-20  # capacitors below this after the redistribution are dropped (0
 
 
 def _logical_lines(text: str) -> list[str]:
-    out: list[str] = []
-    for ln in text.splitlines():
-        if ln.startswith("+") and out:
-            out[-1] += " " + ln[1:].strip()
-        else:
-            out.append(ln)
-    return out
+    return joined_lines(text.splitlines())
 
 
-def _device_nodes(fields: list[str]) -> list[str]:
-    """Node tokens of an X card: everything between the name and the model, before key=value."""
-    toks = []
-    for f in fields[1:]:
-        if "=" in f:
-            break
-        toks.append(f)
-    return toks[:-1]
-
-
-SHORT = ("vdd", "vss")
 _NODE_SUFFIX = re.compile(r"\.[nt]\d+$")
 
 
-def reduce_rc(text: str, *, keep=(), short=SHORT, tau_max_s: float = TAU_MAX_S,
+def reduce_rc(text: str, *, keep=(), tau_max_s: float = TAU_MAX_S,
               max_degree: int = MAX_DEGREE) -> tuple[str, dict]:
     """The netlist with its quick RC nodes eliminated, and counts before and after.
 
     `text` is one flat subcircuit as Magic writes it (R and C cards with two nodes and a value,
-    X cards for devices)."""
-    short = set(short)
-
-    def node(x: str) -> str:
-        base = _NODE_SUFFIX.sub("", x)
-        return base if base in short else x
+    X cards for devices). Every node keeps its name; no two nets are joined (supply nets
+    included: see the module's docstring)."""
 
     lines = _logical_lines(text)
     g: dict = defaultdict(dict)  # node -> {node: conductance S}
@@ -88,7 +72,7 @@ def reduce_rc(text: str, *, keep=(), short=SHORT, tau_max_s: float = TAU_MAX_S,
             fixed.update(f[2:])
             other.append(ln)
         elif head == "R" and len(f) >= 4 and "=" not in f[3]:
-            a, b, v = node(f[1]), node(f[2]), spice_value(f[3])
+            a, b, v = f[1], f[2], spice_value(f[3])
             n_r += 1
             if a == b:
                 continue
@@ -97,7 +81,7 @@ def reduce_rc(text: str, *, keep=(), short=SHORT, tau_max_s: float = TAU_MAX_S,
             g[a][b] = g[a].get(b, 0.0) + 1.0 / v
             g[b][a] = g[b].get(a, 0.0) + 1.0 / v
         elif head == "C" and len(f) >= 4 and "=" not in f[3]:
-            a, b, v = node(f[1]), node(f[2]), spice_value(f[3])
+            a, b, v = f[1], f[2], spice_value(f[3])
             n_c += 1
             if a == b or v == 0:
                 continue
@@ -105,10 +89,7 @@ def reduce_rc(text: str, *, keep=(), short=SHORT, tau_max_s: float = TAU_MAX_S,
             c[b][a] = c[b].get(a, 0.0) + v
         else:
             if head == "X":
-                nodes = _device_nodes(f)
-                f[1:1 + len(nodes)] = [node(x) for x in nodes]
-                fixed.update(f[1:1 + len(nodes)])
-                ln = " ".join(f)
+                fixed.update(card_nodes(f))
             other.append(ln)
     nodes_before = len(set(g) | set(c))
 
@@ -172,7 +153,7 @@ def reduce_rc(text: str, *, keep=(), short=SHORT, tau_max_s: float = TAU_MAX_S,
     out = other[:ends] + body_r + body_c + other[ends:]
     stats = {"r_before": n_r, "c_before": n_c, "nodes_before": nodes_before, "eliminated": eliminated,
              "r_after": len(body_r), "c_after": len(body_c), "nodes_after": len(set(g) | set(c)),
-             "tau_max_s": tau_max_s, "max_degree": max_degree, "short": sorted(short)}
+             "tau_max_s": tau_max_s, "max_degree": max_degree}
     return "\n".join(out) + "\n", stats
 
 

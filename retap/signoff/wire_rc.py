@@ -17,7 +17,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from retap.cells.base import Device
-from retap.signoff import cdl, reduce
+from retap.signoff import cdl
 
 EPS0 = 8.854e-12  # F/m
 
@@ -89,9 +89,9 @@ def net_rc(kit, gds, top: str) -> dict:
 
 # supply nets keep their capacitance but get no series resistor: the polygon-sum R above is a
 # wire's, and a supply is a mesh of rails and rings (the SG13G2 core's vdd came out at 1.6 kohm
-# lumped in series with everything, which starved the whole core); retap.signoff.reduce joins
-# the same nets on Magic's SKY130 networks
-SUPPLY_NETS = reduce.SHORT
+# lumped in series with everything, which starved the whole core). Magic's SKY130 networks keep
+# their supply R (retap.signoff.reduce no longer joins these nets); this estimate has no mesh
+SUPPLY_NETS = ("vdd", "vss")
 
 
 def extract(kit, gds, top: str, out_dir, cell=None) -> dict:
