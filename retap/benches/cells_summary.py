@@ -33,13 +33,18 @@ DRAWN_CORE_UM2 = {"sky130": 19787.0, "sg13g2": 18664.0}  # signed off 2026-12-16
 
 def line_area_um2(kit, cell_name: str) -> tuple[float, str]:
     """The 32-tap line's box from the layout generator that draws that cell (signed off by
-    ``make signoff``; not re-checked here): SKY130's folded line, SG13G2's tiled starved line
+    ``make signoff``; not re-checked here): SKY130's compact tile line for the starved cell
+    (retap.layout.tile) and its folded lines for the other two, SG13G2's tiled starved line
     and its row-pair diff/regulated lines."""
+    from retap.layout import tile
     from retap.layout.linefold import fold_line
 
     mod = importlib.import_module(f"retap.cells.{cell_name}")
     if kit.name == "sky130":
-        return fold_line(kit, line.line(kit, mod)).area_um2, "generator box"
+        cell = line.line(kit, mod)
+        if tile.supports(kit, cell):
+            return tile.draw_line(kit, cell).area_um2, "generator box (compact tile)"
+        return fold_line(kit, cell).area_um2, "generator box"
     if cell_name == "starved":
         from retap.layout import sg13g2_line
         return sg13g2_line.draw(kit, line.line(kit, mod)).area_um2, "generator box"

@@ -134,6 +134,10 @@ class Kit:
     # R/C corners paired with process corners: 'pairs' (process -> R model corner, C model corner,
     # extraction corner), 'res'/'cap' (where each R/C corner's value is read), 'extraction'
     rc_corners: dict = field(default_factory=dict)
+    # what the kit-free line tile (retap.layout.tile) needs: its layer roles (diff, poly, cont,
+    # local, ...) named by this kit's layers, and its rules under generic names with the values
+    # of this kit's rule manual (the manual's name beside each in the kit file)
+    tile: dict = field(default_factory=dict)
     sources: dict = field(default_factory=dict)  # field -> kit file it was read from
 
     # -- paths ---------------------------------------------------------------

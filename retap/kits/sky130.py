@@ -29,6 +29,50 @@ RULES = {
     "lu.3": 15.0,  # latch-up: p-diffusion within this distance of an n-well tap (Magic LU.3)
 }
 
+# The line tile's layer roles and rules (retap.layout.tile): generic name -> this kit's layer or
+# rule value, the rule-manual name beside each. "local" is li, the layer contacts land on; a kit
+# without one (contacts straight to metal1) leaves "local" out.
+TILE = {
+    "layers": {
+        "diff": "diff", "tap": "tap", "poly": "poly", "cont": "licon", "local": "li", "local_cut": "mcon",
+        "m1": "met1", "v1": "via1", "m2": "met2", "v2": "via2", "m3": "met3",
+        "well": "nwell", "nimp": "nsdm", "pimp": "psdm", "poly_cont_imp": "npc",
+        "res_body": "poly_res", "res_marks": ("rpm", "psdm", "npc"),
+        "m1_pin": "met1_pin", "m2_pin": "met2_pin", "m3_pin": "met3_pin",
+        "m1_label": "met1_label", "m2_label": "met2_label",
+    },
+    "rules": {
+        "grid": RULES["grid"],
+        "cont": RULES["licon.1"], "cont_space": RULES["licon.2"], "cont_gate": RULES["licon.11"],
+        "diff_enc_cont": RULES["licon.5c"], "poly_enc_cont": RULES["licon.8a"], "poly_enc_cont_min": RULES["licon.8"],
+        "poly_cont_diff": RULES["licon.14"],
+        "poly_cont_imp_enc": RULES["npc.5"], "poly_cont_imp_space": 0.27,  # npc.2
+        "poly_cont_pdiff": 0.235,  # licon.9 + psdm.5a: a poly contact clear of p+ diffusion
+        "gate_ext": RULES["poly.8"], "sd_ext": RULES["poly.7"], "poly_space": RULES["poly.2"],
+        "poly_diff": RULES["poly.4"], "poly_w": RULES["poly.1a"],
+        "diff_space": RULES["difftap.3"], "diff_w": RULES["difftap.1"],
+        "well_enc_pdiff": RULES["difftap.8"], "well_space_ndiff": RULES["difftap.9"],
+        "well_enc_ntap": RULES["difftap.10"], "well_space_ptap": 0.13,  # difftap.11: p-tap to n-well
+        "imp_enc": RULES["nsd.5a"], "imp_space": RULES["nsd.1"], "tap_w": RULES["licon.1"] + 2 * RULES["licon.7"], "tap_enc_cont": RULES["licon.7"],
+        "local_w": RULES["li.1"], "local_space": RULES["li.3"], "local_enc_cont": RULES["li.5"],
+        "local_area": RULES["li.6"],
+        "local_cut": RULES["ct.1"], "local_cut_space": RULES["ct.2"],
+        "m1_enc_local_cut": RULES["m1.4"], "m1_enc_local_cut2": RULES["m1.5"],
+        "m1_w": RULES["m1.1"], "m1_space": RULES["m1.2"], "m1_area": RULES["m1.6"],
+        "v1": RULES["via.1a"], "v1_space": RULES["via.2"], "m1_enc_v1": RULES["via.4a"], "m1_enc_v1_2": RULES["via.5a"],
+        "m2_enc_v1": RULES["m2.4"], "m2_enc_v1_2": RULES["m2.5"],
+        "m2_w": RULES["m2.1"], "m2_space": RULES["m2.2"], "m2_area": RULES["m2.6"],
+        "v2": RULES["via2.1a"], "m2_enc_v2": RULES["via2.4"], "m2_enc_v2_2": RULES["via2.5"], "m3_enc_v2": RULES["m3.4"],
+        "m3_w": RULES["m3.1"], "m3_space": RULES["m3.2"],
+        # res_high_po: head = the 0.19 x 2.0 um resistor contact under li, 2.16 um of poly (licon.1b,
+        # licon.1c + 2 li.5); bodies 0.21 apart (poly.2 between precision resistors); 0.525 from n+
+        # diffusion and 0.48 from other diffusion and poly (rpm.3 + rpm.6 + nsd.5a, poly.9)
+        "res_head": RULES["licon.1c"] + 2 * RULES["li.5"], "res_slot_w": RULES["licon.1b"],
+        "res_slot_l": RULES["licon.1c"], "res_space": RULES["poly.2"], "res_iso": RULES["rpm.2"], "res_mark_enc": RULES["rpm.3"],
+        "res_mark_min_w": RULES["rpm.1a"], "res_ndiff": 0.525, "res_diff": 0.48, "res_poly": 0.48,
+    },
+}
+
 KIT = Kit(
     name="sky130",
     pdk_dir="sky130A",
@@ -94,6 +138,7 @@ KIT = Kit(
         "mim": "X{name} {nets} {model} W={w} L={l} m={m}",
     },
     rules=RULES,
+    tile=TILE,
     # Magic's extraction (extresist) on every block: the one engine the SKY130 flow runs
     pex_engines={"default": {"engine": "magic", "level": "extracted"}},
     # Process corner -> R model corner (continuous/parameters_res_<res>.spice), C model corner

@@ -66,6 +66,9 @@ def layout_for(kit, cell: Cell, **options):
             # the regulated line's bias resistor lies in the first row: 3 um fingers keep
             # that row's other wide devices (follower, decap) short, 14,300 um2 against 18,000
             options = {"max_finger_w": 3.0, **options}
+        from retap.layout import tile
+        if not options and tile.supports(kit, cell):
+            return tile.draw_line(kit, cell)  # the compact tile (issue 15): the starved line
         return fold_line(kit, cell, **options)
     if len(cell.devices) == 1 and cell.devices[0].role in ("res", "mim"):
         return passive_layout(kit, cell)
