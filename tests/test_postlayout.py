@@ -7,6 +7,15 @@ retap/spec/known_gaps.csv with its reason. SG13G2's extremes on the estimate are
 (about 19 and 13 min of one core in CI): an estimate signs nothing off, and its typical corner
 already gives the best-so-far figure; they wait for the kpex-extracted core (issue 18).
 
+SKY130's core is long form too since issue 15: its netlist now keeps the supply wiring's R (the
+old folded line's li-only guard ring puts a median 2.2 kohm between the vss pin and a device's
+terminal), and reduced it is 44,500 R between 12,600 nodes instead of 9,300 and 4,400 with vdd
+and vss joined: one level of the bench ran past 12 min of one core, and the bench runs several
+per corner. The core cannot lock after extraction either way (its fastest tap is slower than T:
+retap/spec/known_gaps.csv, issue 16, which redraws the core with the compact tile line and its
+metal rails); the compact line itself is simulated after extraction in CI at the three short
+corners (tests/test_line_tile_delay.py).
+
 The test itself holds what the bench must get right whatever the design's verdict: a level at
 vdd and at the guess, delays that fall as vctrl rises, a lock point only when the fastest line
 reaches T (otherwise the loop sits at the rail with the fastest line's error), and a detector
@@ -90,7 +99,9 @@ def _record(gate, kit, corner, r, engine, level):
 
 
 _ESTIMATE_EXTREME = pytest.mark.slow("tap_delay_headroom", "ci.corners")
-EXTRACTED_CASES = [pytest.param("sky130", i, id=f"sky130-{n}") for i, n in enumerate(("typical", "slow", "fast"))]
+_SUPPLY_WIRED = pytest.mark.slow("tap_delay_headroom", "ci.after_extraction", "ci.corners")
+EXTRACTED_CASES = [pytest.param("sky130", i, id=f"sky130-{n}", marks=_SUPPLY_WIRED)
+                   for i, n in enumerate(("typical", "slow", "fast"))]
 EXTRACTED_CASES += [pytest.param("sg13g2", 0, id="sg13g2-typical")]
 EXTRACTED_CASES += [pytest.param("sg13g2", i, id=f"sg13g2-{n}", marks=_ESTIMATE_EXTREME)
                     for i, n in ((1, "slow"), (2, "fast"))]

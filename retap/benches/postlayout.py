@@ -58,13 +58,11 @@ def sources_key() -> str:
     return h.hexdigest()[:16]
 
 
-def signed_core(kit: Kit, outdir: Path | None = None) -> dict:
-    """The core laid out, signed off (DRC, LVS, extraction) and reduced for simulation, once per
-    source tree: parallel callers (xdist workers, corners) wait on a file lock and reuse the
-    first one's result. Returns signoff.json's content with 'sim' (sim_netlist's result);
-    'pex_engine' and 'pex_level' ("extracted" or "estimate") say what the simulated netlist is."""
-    from retap.util import BUILD
-    outdir = Path(outdir or BUILD / kit.name / "core_postlayout")
+def cached_once(outdir: Path, build) -> dict:
+    """build()'s record (a sign-off with its 'sim' netlist), made once per source tree:
+    parallel callers (xdist workers, corners) wait on a file lock in `outdir` and reuse the first
+    one's postlayout.json; a record made by other sources is made again."""
+    from retap.util import write_atomic
     outdir.mkdir(parents=True, exist_ok=True)
     key = sources_key()
     fd = os.open(outdir / ".lock", os.O_RDWR | os.O_CREAT, 0o644)
@@ -75,6 +73,23 @@ def signed_core(kit: Kit, outdir: Path | None = None) -> dict:
             rec = json.loads(done.read_text())
             if rec.get("sources") == key and Path(rec["sim"]["path"]).is_file():
                 return rec
+        rec = build()
+        rec["sources"] = key
+        write_atomic(done, json.dumps(rec, indent=1) + "\n")
+        return rec
+    finally:
+        fcntl.flock(fd, fcntl.LOCK_UN)
+        os.close(fd)
+
+
+def signed_core(kit: Kit, outdir: Path | None = None) -> dict:
+    """The core laid out, signed off (DRC, LVS, extraction) and reduced for simulation, once per
+    source tree (cached_once). Returns signoff.json's content with 'sim' (sim_netlist's result);
+    'pex_engine' and 'pex_level' ("extracted" or "estimate") say what the simulated netlist is."""
+    from retap.util import BUILD
+    outdir = Path(outdir or BUILD / kit.name / "core_postlayout")
+
+    def build() -> dict:
         from retap.cells.core import core
         block = core(kit)
         if kit.name == "sky130":
@@ -87,13 +102,9 @@ def signed_core(kit: Kit, outdir: Path | None = None) -> dict:
             # the engine is the kit's table's for "core" (the wire-RC estimate: see retap/kits/sg13g2.py)
             rec = so.signoff(kit, block, outdir=outdir, layout=sg13g2_core.draw, name="core")
         rec["sim"] = sim_netlist(rec, outdir / "rt_core_sim.spice")
-        rec["sources"] = key
-        from retap.util import write_atomic
-        write_atomic(done, json.dumps(rec, indent=1) + "\n")
         return rec
-    finally:
-        fcntl.flock(fd, fcntl.LOCK_UN)
-        os.close(fd)
+
+    return cached_once(outdir, build)
 
 
 def sim_netlist(signoff: dict, out: Path | None = None) -> dict:

@@ -4,7 +4,7 @@
 {{ netlist }}
 
 .temp {{ temp_c }}
-.option reltol={{ reltol | default(1e-4) }} method=gear
+.option reltol={{ reltol | default(1e-4) }} method=gear{{ solver | default('') }}
 Vvdd vdd 0 {{ vdd }}
 Vvctrl vctrl 0 {{ vctrl0 }}
 * The ideal clock drives only the leading dummies: the taps see a stage-shaped edge.
