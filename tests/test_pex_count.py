@@ -186,14 +186,18 @@ def test_split_named_nets_with_negative_points_count_once(tmp_path):
     assert miscounted(Path(p["path"]).read_text(), p["ext_path"]) == {}
 
 
-def test_recount_of_a_known_netlist():
+def test_recount_of_a_known_netlist(tmp_path):
     """A hand-made netlist in the form Magic writes (tests/cases/pex): each net's C from
     the .ext (aF), spread over extresist's points by their positive share, coupling once on a
     pin or device terminal; coupling to the substrate net is C to ground; an equiv alias folds."""
     raw = (FIXTURES / "tiny_pex_raw.spice").read_text()
-    text, ext = magic.count_once(raw, FIXTURES / "tiny.ext", FIXTURES / "tiny.res.ext")
-    assert miscounted(raw, FIXTURES / "tiny.ext")  # the form Magic writes miscounts
-    assert miscounted(text, FIXTURES / "tiny.ext") == {}
+    # kept as .txt: the repository holds no extraction output by its extension (a hand-made
+    # case in Magic's .ext and .res.ext form), copied back to the names Magic gives them
+    for src, dst in (("tiny_ext.txt", "tiny.ext"), ("tiny_res_ext.txt", "tiny.res.ext")):
+        (tmp_path / dst).write_text((FIXTURES / src).read_text())
+    text, ext = magic.count_once(raw, tmp_path / "tiny.ext", tmp_path / "tiny.res.ext")
+    assert miscounted(raw, tmp_path / "tiny.ext")  # the form Magic writes miscounts
+    assert miscounted(text, tmp_path / "tiny.ext") == {}
     cards = {(a, b): round(v * 1e18, 3) for a, b, v in c_cards(text)}
     assert cards == {("a", "vss"): 26.667, ("a.t0", "vss"): 160.0, ("a.n0", "vss"): 213.333,
                      ("b", "vss"): 200.0, ("a_10_20.t0", "vss"): 170.0, ("a_10_20.t1", "vss"): 170.0,

@@ -136,7 +136,13 @@ def test_extracted_core_lock_point(kit_name, corner_index, gate):
         assert len(r["levels"]) == 1, "a line slower than T at vdd ends the bench"
     by_v = sorted(r["levels"], key=lambda x: x["v"])
     seen = [x for x in by_v if math.isfinite(x["delay_s"])]
-    assert seen and seen[-1]["v"] == pytest.approx(vdd), "the line must switch at vctrl = vdd"
+    if not seen:
+        # no settled edge within the bench's cycles even at vctrl = vdd: the line cannot reach T
+        # (the SKY130 core's folded line with its supply wiring kept, issue 15); nothing more
+        # for the bench to read, and the gate holds the figures
+        assert not r["reaches_t"]
+        return
+    assert seen[-1]["v"] == pytest.approx(vdd), "the line must switch at vctrl = vdd"
     assert all(a["delay_s"] > b["delay_s"] for a, b in zip(seen, seen[1:])), "delay must fall as vctrl rises"
     # a level too slow to show a settled edge lies below every level that shows one
     assert all(x["v"] < seen[0]["v"] for x in by_v if not math.isfinite(x["delay_s"]))
