@@ -146,6 +146,10 @@ def test_line_signs_off_with_pins_sizes_and_guard_ring(gate):
     assert rec["lvs_match"] and rec["lvs_property_errors"] == 0 and rec["lvs_pins_ok"]
     assert rec["guard_ring"] is True and rec["passed"]
     assert rec["pex_engine"] == "magic" and rec["pex_level"] == "extracted"
+    # the area the page quotes against the GDS read back (gdstk's box of every shape written)
+    (top,) = gdstk.read_gds(rec["gds"]).top_level()
+    (x0, y0), (x1, y1) = top.bounding_box()
+    assert rec["area_um2"] == pytest.approx((x1 - x0) * (y1 - y0), rel=1e-6)
     print(f"line: area {rec['area_um2']} um2, tile pitch {rec['pitch_um']} um, seconds {rec['seconds']}")
     gate.item("part.layout_generators", "sky130", True,
               detail=f"{rec['block']}: compact kit-free tile, stages mirrored, dummies at both ends, DRC and LVS clean")

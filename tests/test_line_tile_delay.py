@@ -125,8 +125,13 @@ def independent_run(corner, tmp: Path) -> dict:
     return out
 
 
-def test_bench_figures_match_an_independent_deck(tmp_path):
-    corner = CORNERS[0]
+_LONG = pytest.mark.slow(short="tests/test_line_tile_delay.py::test_bench_figures_match_an_independent_deck")
+
+
+@pytest.mark.parametrize("i", [0, pytest.param(1, marks=_LONG), pytest.param(2, marks=_LONG)], ids=IDS)
+def test_bench_figures_match_an_independent_deck(i, tmp_path):
+    """At tt in CI; the two extremes (whose full decks docs/line-layout.md quotes) long form."""
+    corner = CORNERS[i]
     rec = lp.signed_line(KIT)
     r = lp.run_taps(KIT, corner, "extracted", rec=rec, mode="full")
     ind = independent_run(corner, tmp_path)
