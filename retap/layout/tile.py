@@ -1,10 +1,10 @@
 """The compact line tile and the line built from it: kit-free, fed by ``kit.tile`` (layer roles
-and rules under generic names, retap/kits).
+and rules under generic names, retap/kits). docs/line-layout.md has a picture and the figures.
 
 Why this shape (issue 15): on the folded row placer's line every device had its own diffusion
 and every terminal its own li strip, met1 column and via to one of six met2 rails; each tap net
-carried 12-22 fF of wiring against ~5.4 fF of gates, and the line ran 2.2-2.5x slower after
-extraction. Here the load on a tap is what the topology needs and little more.
+carried 5-22 fF of wiring (median 16) against ~5.4 fF of gates, a stage's inner node 5 fF. Here
+a tap net carries 2.7 fF and an inner node 1.0 fF (Magic, each capacitance once).
 
 A row, left to right: the bias strip, then for every line node b after the input a *string
 block* (the resistors of the segment ending at b and of the segment starting at b), the *bank*
@@ -12,25 +12,28 @@ of the starting segment's four sub-tap buffers, and the stage driven from b:
 
     [bias][stage 1][block dl1][bank][stage 2][block t0][bank][stage 3] ... [stage n][block]
 
-Bands, top to bottom: p-tap and vss rail (the guard ring's top side) | top band: vctrl bar and
-rail, the string's top heads | N band | gap: gate contacts | P band (one n-well per tile) | vbp
-bar and rail | n-tap and vdd rail | the ring's bottom side.
+Bands, top to bottom: p-tap and vss rail (the guard ring's top side) | vctrl rail and the string's
+top heads | N band | gap (y = 0): gate contacts and the taps' met2 runs | P band (one n-well per
+stage and bank) | vbp rail | n-tap and vdd rail | the ring's bottom side.
 
-- Stage: the two starved inverters of a stage mirrored about one shared supply contact, switch
-  and starver abutted in one diffusion with no contact on the stack node (a jog where their
-  widths differ):  mid | switch(in) | stack | starver | supply | starver | stack | switch(mid) | out.
-  The two switch gates cross both bands and take their contacts in the gap; the starver gates of
-  each band join in a poly bar beyond the band, contacted once and dropped to their met2 rail.
-- Tap net b: the driving stage's output column (met1 through the gap) -> one met2 run at the gap's
-  centre over the block and the bank -> li under the next stage's mid column -> its input gate;
-  a met2 riser in the block to the shared head of the two strings (b of the one, a of the other)
-  and from there the met2 track T1 to the bank's buffer on a. Nothing doubles back.
-- String block: vertical passes [P3 P4 | P1 P2]: P1 = a, R0, n1, R1, n2 (top down), P2 = R2 up
-  to n3, P3 = R3's first half down, P4 = its second half up to b (the series pieces are one R in
-  LVS). n1's head lies at the gap's height (met1 straight to its buffer), n2's at the bottom (met2
-  track B1), n3's jumps over the bank and stage on met2 track T2 to the next block's P3.
+- Stage: its two starved inverters mirrored about one shared supply contact, each switch and
+  starver abutted in one diffusion with no contact on the stack node:
+  mid | switch(in) | stack | starver | supply | starver | stack | switch(mid) | out.
+  The switch gates cross both bands with their contacts in the gap, centred on the gates; the
+  starvers' diffusion starts a gate end cap beyond the gap, so their end caps stay out of it,
+  and each starver gate is contacted beyond its band straight onto its met2 rail.
+- Tap net b: the driving stage's output (met1 through the gap, a via) -> one met2 run along the
+  gap's centre over the string block and the bank -> a via left of the next stage, local under
+  its mid column to its input gate. On the way it lands on the node's one resistor head (pass A,
+  centred on the gap) and on the bank's buffer on a. Nothing doubles back, nothing rises.
+- String block, passes [P3 A2 A B]: A holds the node's head with R3 of the segment ending here
+  below it and R0 of the one starting here above it; B runs n1 (top, joined to A's), R1, n2 (at
+  the gap's height: met1 to its buffer), R2, n3 (bottom: met2 track B1 to its buffer and on to the
+  next block's P3). R3 comes up P3 from that n3, turns, down A2, turns into A: three pieces of one
+  length (netgen merges equal series pieces into one R3; unequal ones it does not). A keeps
+  res_iso from its neighbours, whose heads lie beside its head.
 - Supplies: met1 rails on the p-tap (vss, also the ring) and the n-taps (vdd); every supply
-  contact column is met1 down/up to its rail, so no source current crosses li or a tap ring.
+  contact column is met1 to its rail, so no source current crosses li or a tap ring.
 
 Nets are labelled (plain labels; the block's pins on pin-purpose shapes), so an extracted
 netlist names every tap net (``t5``) and stage-internal net (``S5_mid``) as retap.cells.line and
@@ -67,7 +70,6 @@ class Tech:
         # stack node between two gates of different widths: the wide one's diffusion runs sd_ext
         # past it, then steps down; the narrow gate's poly keeps poly_diff from the step
         self.stack_jog = self.up(r["sd_ext"] + r["poly_diff"])
-        self.stack_flat = self.up(r["poly_space"])
         lc = r["local_cut"]
         self.m1_col = self.up(max(lc + 2 * r["m1_enc_local_cut"], r["m1_w"], r["v1"] + 2 * r["m1_enc_v1"]))
         # gate contact pad (poly), 'pad_h' along y
@@ -79,20 +81,13 @@ class Tech:
         side = max(lc + 2 * r["m1_enc_local_cut2"], self.via_m1[1])
         self.land = (self.up(max(lc + 2 * r["m1_enc_local_cut"], self.via_m1[0])),
                      self.up(max(side, r["m1_area"] / max(lc + 2 * r["m1_enc_local_cut"], self.via_m1[0]))))
-        self.track = self.up(max(r["m2_w"], 0.14))
+        self.track = self.up(r["m2_w"])
 
     def up(self, v: float) -> float:
         return round(math.ceil(v / self.g - 1e-6) * self.g, 6)
 
     def has(self, role: str) -> bool:
         return bool(self.ly.get(role))
-
-
-@dataclass
-class Net:
-    """Where a net can be reached: named points (x, y) per purpose."""
-    name: str
-    points: dict = field(default_factory=dict)
 
 
 class Pen:
@@ -239,10 +234,8 @@ class Bands:
     gp: float  # the P band's top edge is at -gp
     n_top: float  # top of the N band
     p_bot: float  # bottom of the P band
-    y_vctrl_pad: float
-    y_vctrl: float  # met2 rail
+    y_vctrl: float  # met2 rail and the starvers' pads above the N band
     t1: float  # met2 track on the top heads: n1 -> its buffer
-    t2: None  # (unused)
     y_vbp: float  # met2 rail and bar contact
     b1: float  # met2 track on the bottom heads: n3 -> its buffer and the next block
     block_top: float
@@ -317,8 +310,7 @@ def plan_bands(t: Tech, wn_max: float, wp_max: float, rls: tuple) -> Bands:
     well_bot = round(ntap[0] - r["well_enc_ntap"], 6)
     ring_top = -t.up(-min(well_bot - r["well_space_ptap"] - 0.2, block_bot - r["res_diff"]))
     ring_bot = (round(ring_top - r["tap_w"], 6), ring_top)
-    return Bands(gap, gn, gp, n_top, p_bot, y_vc, y_vc, t1, None, y_vbp, b1, block_top, block_bot, ptap, ntap,
-                 well_bot, ring_bot)
+    return Bands(gap, gn, gp, n_top, p_bot, y_vc, t1, y_vbp, b1, block_top, block_bot, ptap, ntap, well_bot, ring_bot)
 
 
 # -- the line's parts --------------------------------------------------------------------------
@@ -424,7 +416,6 @@ class LineDrawer:
         self.jog_in = t.up(r["m1_w"] / 2 + r["m1_space"] + t.m1_col / 2 + 0.05)
         self.stage_keep = (self.gap_keep[0], max(t.land[1] / 2, self.y_mid + small_h / 2) + r["m1_space"])
         self.wells: list = []  # (x0, x1) of n-well islands (diffusion extents)
-        self.rails_x = [0.0, 0.0]
         self.out_pins = set(cell.pins)
         self.runs: dict = {}
         self.blocks: dict = {}
@@ -876,7 +867,6 @@ class LineDrawer:
         tw = r["tap_w"]
         pen.tap("p", xL, B.ptap[0], xR, B.ptap[1])
         pen.tap("p", xL, B.ring_bot[0], xR, B.ring_bot[1])
-        pen.tap("p", xL - tw, B.ring_bot[0], xL, B.ptap[1]) if False else None
         for xa in (xL - tw, xR):
             pen.rect("tap", xa, B.ring_bot[0], xa + tw, B.ptap[1])
             ee = r["imp_enc"]

@@ -26,7 +26,7 @@ every target. Results go to `build/<kit>/<block>/` (git-ignored); each command p
 | `retap/kits/` | everything kit-specific, as data with the kit file each value came from: devices, model libraries and corner sections, corners, supply, mismatch switch, MiM density, poly sheet resistance, GDS layers, rules |
 | `retap/loop/` | loop equations (ωn, tracking slope, Jpp, charge sharing, period-step rule) and the filter/pump choice |
 | `retap/cells/` | one parameterised description per circuit, read by both the netlister and the layout generator |
-| `retap/layout/` | gdstk primitives |
+| `retap/layout/` | gdstk primitives and placers; `tile.py`, the kit-free compact line tile (docs/line-layout.md) |
 | `retap/signoff/` | DRC, LVS and extraction wrappers and their tool scripts |
 | `retap/benches/` | ngspice decks (jinja2 templates with `.control` scripts), the runner and measurements |
 | `retap/spec/` | `table.csv` (the specification, the brief's figure beside ours), `hand-analysis.md`, the checker |
@@ -108,8 +108,13 @@ extraction at ss and ff; those figures are marked as such and meet no row (on th
 ## Sign-off and extraction engines
 
 SKY130: Magic 8.3 `drc(full)` with the kit's KLayout deck as a second opinion, netgen LVS, Magic
-parasitic extraction (`extresist`; Magic before 8.3.679 double-counts sidewall capacitance, so its
-C is pessimistic). SG13G2: the kit's `run_drc.py` (full rules, density only on a finished tile)
+parasitic extraction (`extresist` for the resistance). Magic 8.3.629's `extresist` mishandles
+coupling capacitance: it adds each net's coupling again as grounded C, keeps the coupling caps too
+on labelled nets (counted twice) and drops both on anonymous ones. `retap/signoff/magic.py`
+therefore writes every parasitic capacitor afresh from the `.ext` file (each capacitance once:
+a net's ground C spread over extresist's points, each coupling pair one capacitor) and refuses a
+netlist whose total per net or per pair differs from the `.ext` (tests/test_pex_count.py,
+tests/test_line_tile.py). SG13G2: the kit's `run_drc.py` (full rules, density only on a finished tile)
 and `run_lvs.py --run_mode=deep`; extraction with klayout-pex (2.5D, RC), which `make venv`
 installs into `build/kpex-venv` from Python 3.12 (`python -m retap.signoff.kpex --install`).
 Neither kit's sign-off runs the antenna rules yet, and `run_lvs.py` does not compare pin lists:
@@ -129,10 +134,14 @@ and sign off with the rest (kpex: diff line 33 min, regulated line 14 min, long 
 
 Simulating an extracted netlist (`retap/benches/postlayout.py`, docs/postlayout.md): the SKY130 core
 layout labels the nets a bench watches (`tap0`, `lout`, `early`, the sequencer's registers) so the
-extraction keeps their names; `retap/signoff/reduce.py` joins the supply nets and eliminates every
-RC node faster than 1 ps (TICER), exact at DC: 65,069 R and 43,762 nodes become 9,267 R and 4,445
-nodes; with `.option klu` the reduced core runs at 1.7 times its schematic's cost (unreduced: 9.5
-times, and the default sparse solver 3.3 times slower again). The wire-RC estimate gives supply
+extraction keeps their names; `retap/signoff/reduce.py` eliminates every RC node faster than 1 ps
+(TICER), exact at DC, and never joins supply nets: the supply wiring's R is part of the result (it
+had hidden the folded line's li-only guard ring, a median 2.2 kohm from the vss pin to a device's
+terminal on the core). The core's 65,069 R and 43,762 nodes become 44,487 R and 12,564 nodes (9,267
+and 4,445 with the supplies joined, as before issue 15): one level of the core bench then ran past
+12 minutes of one core, so SKY130's extracted-core bench is long form until the core is redrawn
+with the compact line (issue 16). The compact line itself (27,000 R after reduction) runs in CI
+at the three short corners, about a minute a corner with `.option klu`. The wire-RC estimate gives supply
 nets their capacitance but no lumped series resistor (it had put 1.6 kohm in series with the
 SG13G2 core's vdd).
 
@@ -142,9 +151,14 @@ The status is the unmet list: `retap/spec/known_gaps.csv`, printed at the end of
 (`python -m retap gate --unmet`), each item with its issue, its best figure so far and why. It
 holds 94 items (kit by kit). The headlines:
 
-- **No core meets the table after extraction.** SKY130 (Magic R+C): the line's fastest tap is
-  268 ps at tt (378 ps ss/low/125 °C, 200 ps ff/high/−40 °C), so the loop cannot lock; wiring on
-  the tap nets and inside the stages (docs/postlayout.md; issues 15, 16). SG13G2: the core is
+- **No core meets the table after extraction.** SKY130 (Magic R+C): the core's folded line's
+  fastest tap was 268 ps at tt (378 ps ss/low/125 °C, 200 ps ff/high/−40 °C) with its supplies
+  joined, and with its supply wiring kept it shows no settled edge at all; the loop cannot lock
+  (issue 16). The compact line (docs/line-layout.md, issue 15) carries 2.7 fF of wiring on a tap
+  net and 1.0 fF inside a stage (12-22 and 5 fF before); extracted, its fastest tap is 168 ps at
+  tt, 242 ps at ss/low/125 °C and 118 ps at ff/high/−40 °C (rising edge, vctrl = vdd; the
+  schematic's 100, 146 and 70 ps): it reaches 195.3 ps at tt and ff but not at ss, where issue 16
+  sizes it against this load. SG13G2: the core is
   extracted only by the wire-RC estimate, which signs nothing off; the kpex-extracted line has no
   headroom at ss/low/125 °C (issues 17, 18).
 - **The loop rows stand on models only.** The behavioural loop now uses the drawn pump (the unit
