@@ -1,5 +1,13 @@
 # The core after extraction (issue 6)
 
+> **Since issue 15:** post-layout netlists count each capacitance once (the figures below came
+> from Magic's `extresist` netlist, which counted coupling twice on labelled nets and dropped it
+> on anonymous ones) and keep the supply wiring: supply nets are no longer joined. With its supply
+> wiring kept, the SKY130 core's folded line shows no settled edge in the bench at all (its
+> li-only guard ring puts a median 2.2 kohm between the vss pin and a device), and one level of
+> the bench runs past 12 minutes: the SKY130 core bench is long form until issue 16 redraws the
+> core with the compact line (docs/line-layout.md). The figures on this page predate both changes.
+
 The schematic-level study (docs/study.md, docs/cells-*.md) says the starved cell meets the table on
 both kits. This page is what the signed-off layouts do once their wiring is extracted. Short
 answer: **the SKY130 core cannot lock after extraction** (its line is 2.4 times slower than its
