@@ -54,6 +54,10 @@ class CellSizingChecks:
         _, rows = typical_sweep
         assert_covers(rows[0], rows[-1], delay_rises=self.DELAY_RISES)
 
+    # Coverage at the extremes is long form too since issue 15 (the compact line's post-layout
+    # benches joined CI and a two-core run must end within 60 minutes): both rival cells are on
+    # the unmet list, and their typical coverage and lock stay in the default run.
+    @pytest.mark.slow("part.cell_diff", "part.cell_regulated")
     @pytest.mark.parametrize("which", ("slow", "fast"))
     @pytest.mark.parametrize("kit_name", KITS)
     def test_covers_tap_delay_with_margin(self, kit_name, which):
@@ -65,8 +69,7 @@ class CellSizingChecks:
         assert_lock(lock(kit, self.MODULE, kit.typical(), coarse=rows), kit.name, delay_rises=self.DELAY_RISES)
 
     # The extremes' lock points cost three to four 32-tap decks each: long form (their currents
-    # are in docs/cells-*.md from the characterisation); coverage with headroom at the extremes
-    # stays in the default run above.
+    # are in docs/cells-*.md from the characterisation).
     @pytest.mark.slow("part.cell_diff", "part.cell_regulated")
     @pytest.mark.parametrize("which", ("slow", "fast"))
     @pytest.mark.parametrize("kit_name", KITS)

@@ -5,9 +5,10 @@ against 195.3 ps but is not the locked core's tap delay, so it never meets the r
 
 Independent check: the same extracted netlist in a deck of its own (a plain transient that
 writes its waveforms), read with spicelib and crossed with numpy, against the bench's `.meas`
-tap times and current: tightly enough to catch a factor of 2, a rising edge reported as
-falling, early reported as late; the three corners' order (ff fastest, ss slowest) catches the
-best corner reported as the worst.
+tap times: tightly enough to catch a factor of 2, a rising edge reported as falling, early
+reported as late; the three corners' order (ff fastest, ss slowest) catches the best corner
+reported as the worst. In CI the gate's figure (rising edge, tt); the page's full decks (both
+edges and the current at each corner) in the long form.
 """
 from __future__ import annotations
 
@@ -87,16 +88,18 @@ def _crossings(t, v, level_v, rising: bool):
     return t[idx] + (t[idx + 1] - t[idx]) * (0 - s[idx]) / (s[idx + 1] - s[idx])
 
 
-def independent_run(corner, tmp: Path) -> dict:
-    """The extracted line in a plain deck (its own sources and stimulus, no .meas): first rising
-    and falling crossings of t0 and out, and the supply current averaged over the third
-    period, from the waveforms."""
+def independent_run(corner, tmp: Path, full: bool = False) -> dict:
+    """The extracted line in a plain deck (its own sources and stimulus, no .meas), its crossings
+    from the waveforms: the first rising crossing of t0 and out, stopped once the edge has left
+    the line (`stop when`); `full`: three reference periods, the first falling crossings too and
+    the supply current averaged over the third period."""
     from spicelib import RawRead
     rec = lp.signed_line(KIT)
     cell = lp.line_cell(KIT)
     vdd = KIT.vdd(corner.supply)
     T, t1 = lb.T_REF_S, lb.T_FIRST_S
     subs = " ".join(f"sub{i}" for i in range(128))
+    run = [f"tran 20p {t1 + 3 * T}"] if full else [f"stop when v(xl.dr1) > {vdd / 2}", f"tran 20p {t1 + 40 * 0.6e-9}"]
     deck = "\n".join([
         f"* independent deck: {cell.name} extracted, {corner.name}",
         *KIT.model_lines(corner),
@@ -107,7 +110,7 @@ def independent_run(corner, tmp: Path) -> dict:
         f"VIN inp 0 PULSE(0 {vdd} {t1} 50p 50p {T / 2 - 50e-12} {T})",
         f"XL inp out vctrl vdd 0 {subs} {cell.name}",
         *[f"CS{i} sub{i} 0 2f" for i in range(128)],
-        ".control", "save v(xl.t0) v(out) i(vdd)", f"tran 20p {t1 + 3 * T}", "write line.raw", "quit", ".endc", ".end"])
+        ".control", "save v(xl.t0) v(out) v(xl.dr1) i(vdd)", *run, "write line.raw", "quit", ".endc", ".end"])
     (tmp / "deck.spice").write_text(deck)
     (tmp / ".spiceinit").write_text(KIT.spiceinit())
     subprocess.run([shutil.which("ngspice"), "-b", "deck.spice"], cwd=tmp, check=True, capture_output=True)
@@ -118,26 +121,43 @@ def independent_run(corner, tmp: Path) -> dict:
     for node, name in (("v(xl.t0)", "t0"), ("v(out)", "out")):
         v = np.asarray(raw.get_trace(node).get_wave(), dtype=float)
         out[f"{name}_rise"] = float(_crossings(t, v, vdd / 2, True)[0])
-        out[f"{name}_fall"] = float(_crossings(t, v, vdd / 2, False)[0])
-    i = np.asarray(raw.get_trace("i(vdd)").get_wave(), dtype=float)
-    m = (t >= t1 + 2 * T) & (t <= t1 + 3 * T)
-    out["current_ma"] = float(-np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0]) * 1e3)
+        if full:
+            out[f"{name}_fall"] = float(_crossings(t, v, vdd / 2, False)[0])
+    if full:
+        i = np.asarray(raw.get_trace("i(vdd)").get_wave(), dtype=float)
+        m = (t >= t1 + 2 * T) & (t <= t1 + 3 * T)
+        out["current_ma"] = float(-np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0]) * 1e3)
     return out
+
+
+def test_bench_figures_match_an_independent_deck(tmp_path):
+    """The gate's figure (the rising edge at tt) against the independent deck."""
+    corner = CORNERS[0]
+    r = lp.run_taps(KIT, corner, "extracted", rec=lp.signed_line(KIT))
+    ind = independent_run(corner, tmp_path)
+    times = r["rise_times_s"]
+    # the same edge at t0 and at the output, to 1 ps: not early for late, not a factor off
+    assert times[0] == pytest.approx(ind["t0_rise"], abs=1e-12)
+    assert times[-1] == pytest.approx(ind["out_rise"], abs=1e-12)
+    assert r["rise_tap_ps"] == pytest.approx((ind["out_rise"] - ind["t0_rise"]) / lb.N_TAPS * 1e12, rel=0.01)
+    # the rising edge, not the falling one: the input falls only half a period after it rose
+    assert times[0] < lb.T_FIRST_S + lb.T_REF_S / 2
 
 
 _LONG = pytest.mark.slow(short="tests/test_line_tile_delay.py::test_bench_figures_match_an_independent_deck")
 
 
-@pytest.mark.parametrize("i", [0, pytest.param(1, marks=_LONG), pytest.param(2, marks=_LONG)], ids=IDS)
-def test_bench_figures_match_an_independent_deck(i, tmp_path):
-    """At tt in CI; the two extremes (whose full decks docs/line-layout.md quotes) long form."""
+@_LONG
+@pytest.mark.parametrize("i", range(3), ids=IDS)
+def test_full_figures_match_an_independent_deck(i, tmp_path):
+    """The page's full decks (both edges and the current, docs/line-layout.md) against the
+    independent deck's full form, at each corner: long form (about 4 min a corner)."""
     corner = CORNERS[i]
     rec = lp.signed_line(KIT)
     r = lp.run_taps(KIT, corner, "extracted", rec=rec, mode="full")
-    ind = independent_run(corner, tmp_path)
+    ind = independent_run(corner, tmp_path, full=True)
     for edge in ("rise", "fall"):
         times = r[f"{edge}_times_s"]
-        # the bench's t0 and out crossings are the same edges as the waveform's, to 1 ps
         assert times[0] == pytest.approx(ind[f"t0_{edge}"], abs=1e-12), edge
         assert times[-1] == pytest.approx(ind[f"out_{edge}"], abs=1e-12), edge
         tap = (ind[f"out_{edge}"] - ind[f"t0_{edge}"]) / lb.N_TAPS * 1e12
@@ -146,7 +166,3 @@ def test_bench_figures_match_an_independent_deck(i, tmp_path):
     assert abs(r["rise_times_s"][0] - ind["t0_fall"]) > 1e-9
     assert r["current_ma"] == pytest.approx(ind["current_ma"], rel=0.02)
     assert math.isfinite(r["current_ma"]) and r["current_ma"] > 0
-    # and the short form (rising edge only) reads the same rising edge
-    short = lp.run_taps(KIT, corner, "extracted", rec=rec)
-    assert short["rise_times_s"][0] == pytest.approx(ind["t0_rise"], abs=1e-12)
-    assert short["rise_tap_ps"] == pytest.approx(r["rise_tap_ps"], abs=0.5)

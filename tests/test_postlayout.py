@@ -3,9 +3,9 @@ layout's extracted netlist (SKY130: Magic R and C, reduced by retap.signoff.redu
 wire-RC estimate its sign-off uses for the core) in the open-loop lock bench of
 retap.benches.postlayout. Every figure goes to the gate at the level of the netlist simulated
 ('extracted', or 'estimate', which never meets a row); what fails there is listed in
-retap/spec/known_gaps.csv with its reason. SG13G2's extremes on the estimate are long form
-(about 19 and 13 min of one core in CI): an estimate signs nothing off, and its typical corner
-already gives the best-so-far figure; they wait for the kpex-extracted core (issue 18).
+retap/spec/known_gaps.csv with its reason. SG13G2's corners on the estimate are long form
+(about 19, 13 and 8 min of one core): an estimate signs nothing off; they wait for the
+kpex-extracted core (issue 18).
 
 SKY130's core is long form too since issue 15: its netlist now keeps the supply wiring's R (the
 old folded line's li-only guard ring puts a median 2.2 kohm between the vss pin and a device's
@@ -102,7 +102,9 @@ _ESTIMATE_EXTREME = pytest.mark.slow("tap_delay_headroom", "ci.corners")
 _SUPPLY_WIRED = pytest.mark.slow("tap_delay_headroom", "ci.after_extraction", "ci.corners")
 EXTRACTED_CASES = [pytest.param("sky130", i, id=f"sky130-{n}", marks=_SUPPLY_WIRED)
                    for i, n in enumerate(("typical", "slow", "fast"))]
-EXTRACTED_CASES += [pytest.param("sg13g2", 0, id="sg13g2-typical")]
+# SG13G2's core is extracted by the wire-RC estimate only (its figures never meet a row): long form
+# too, since the compact line's post-layout benches joined CI (issue 15) and the run must fit 60 min
+EXTRACTED_CASES += [pytest.param("sg13g2", 0, id="sg13g2-typical", marks=_ESTIMATE_EXTREME)]
 EXTRACTED_CASES += [pytest.param("sg13g2", i, id=f"sg13g2-{n}", marks=_ESTIMATE_EXTREME)
                     for i, n in ((1, "slow"), (2, "fast"))]
 

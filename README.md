@@ -182,10 +182,16 @@ holds 94 items (kit by kit). The headlines:
   which must be on the unmet list, or the CI test that runs their short form; `tests/conftest.py`
   refuses a slow mark that would hide an item.
 
-CI time: a clean clone with an empty HOME ran 601 tests and the gate in 2561 s and, in a second
-run of the same tests, 3245 s on two cores (`taskset -c 0,1`: the margin to 60 minutes is
-thin), and in 1012 s on eight; the gate judges its own time (item `ci.time`,
-3600 s). The SG13G2 extreme corners of the post-layout bench (on the estimate) are long form.
+CI time: the gate judges its own run (item `ci.time`, 3600 s up to the gate). Two-core runs of a
+clean clone with an empty HOME (`taskset -c 0,1`) vary a lot on this machine: the same tests took
+2561 s and 3245 s in one session, and with the compact line's post-layout tests added (issue 15)
+a run took 3932 s (its slowest: the starved characterisations, 1059 and 828 s, SG13G2's
+estimate-level core bench, 498 s). Since then these are long form too: SG13G2's core bench on the
+wire-RC estimate at typical (its extremes already were), the rival cells' coverage at the two
+extreme corners (their typical coverage and lock stay), and the compact line's full decks (both
+edges and the current) against the independent deck (the rising edge at typical stays in CI);
+SKY130's extracted-core bench went long form with the supply wiring (above). Each names the brief
+items it serves, all on the unmet list.
 
 Older figures at schematic level are in docs/cells-*.md and docs/postlayout.md; docs/study.md
 and docs/datasheet-*.md predate the levels and say so at their top.
