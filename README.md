@@ -191,7 +191,8 @@ wire-RC estimate at typical (its extremes already were), the rival cells' covera
 extreme corners (their typical coverage and lock stay), and the compact line's full decks (both
 edges and the current) against the independent deck (the rising edge at typical stays in CI);
 SKY130's extracted-core bench went long form with the supply wiring (above). Each names the brief
-items it serves, all on the unmet list.
+items it serves, all on the unmet list. The next two-core run: 611 tests and the gate in 2628 s
+(35 items met, 94 on the unmet list, 1 not applicable).
 
 Older figures at schematic level are in docs/cells-*.md and docs/postlayout.md; docs/study.md
 and docs/datasheet-*.md predate the levels and say so at their top.
