@@ -184,22 +184,30 @@ def _at(t: np.ndarray, v: np.ndarray, when: np.ndarray) -> np.ndarray:
     return np.interp(when, t, v)
 
 
-def with_extracted_core(text: str, extracted: str, pins) -> str:
-    """The core's netlist with its rt_core subcircuit replaced by an extracted one (one flat
-    subcircuit named rt_core, its pins the schematic's in any order: the header is rewritten to
-    the schematic's order, which the bench's instance line follows)."""
-    m = re.search(r"^\.subckt\s+rt_core\s+([^\n]*(?:\n\+[^\n]*)*)", extracted, re.M | re.I)
+def with_ports(text: str, name: str, pins) -> str:
+    """An extracted netlist whose one flat subcircuit `name` has its .subckt line rewritten to
+    the order `pins` (Magic orders ports its own way; a bench's instance line follows the
+    schematic's); its ports must be the pins, in any order and case."""
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.M | re.I)
     if not m:
-        raise SimulationError("core", "-", "the extracted netlist has no .subckt rt_core")
+        raise SimulationError(name, "-", f"the extracted netlist has no .subckt {name}")
     ports = m.group(1).replace("\n+", " ").split()
     if sorted(p.lower() for p in ports) != sorted(p.lower() for p in pins):
         extra = sorted(set(map(str.lower, ports)) ^ set(map(str.lower, pins)))
-        raise SimulationError("core", "-", f"extracted pins differ from the schematic's: {extra[:6]}")
+        raise SimulationError(name, "-", f"extracted pins differ from the schematic's: {extra[:6]}")
+    return text[:m.start()] + f".subckt {name} {' '.join(pins)}" + text[m.end():]
+
+
+def with_extracted_core(text: str, extracted: str, pins) -> str:
+    """The core's netlist with its rt_core subcircuit replaced by an extracted one (one flat
+    subcircuit named rt_core, its pins the schematic's in any order: with_ports)."""
+    extracted = with_ports(extracted, "rt_core", pins)
+    m = re.search(r"^\.subckt\s+rt_core\b[^\n]*\n", extracted, re.M | re.I)
     end = re.search(r"^\.ends\b[^\n]*", extracted[m.end():], re.M | re.I)
-    body = extracted[m.end(): m.end() + end.start()]
+    body = extracted[m.start(): m.end() + end.start()]
     a, b = _subckt_span(text, "rt_core")
     b = text.index("\n", b) + 1 if "\n" in text[b:] else len(text)
-    return text[:a] + f".subckt rt_core {' '.join(pins)}" + body + ".ends rt_core\n" + text[b:]
+    return text[:a] + body + ".ends rt_core\n" + text[b:]
 
 
 def register_node(q: str, extracted: bool) -> str:

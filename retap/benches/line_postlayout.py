@@ -16,11 +16,11 @@ from __future__ import annotations
 
 import json
 import math
-import re
 from pathlib import Path
 
 import numpy as np
 
+from retap.benches import core_bench
 from retap.benches import linebench as lb
 from retap.benches import runner
 from retap.cells import interp, line, starved
@@ -75,29 +75,16 @@ def sim_netlist(rec: dict, cell: Cell, out: Path) -> dict:
     from retap.signoff.reduce import reduce_rc
     src = Path(rec["pex_netlist"])
     text, stats = reduce_rc(src.read_text(), keep=(*tap_nets(cell), *inner_nets(cell)))
-    text = with_ports(text, cell.name, cell.pins)
+    text = core_bench.with_ports(text, cell.name, cell.pins)
     out.write_text(f"* {src.name} reduced for simulation (retap.signoff.reduce): {json.dumps(stats)}\n" + text)
     return {"path": str(out), "source": str(src), **stats}
-
-
-def with_ports(text: str, name: str, pins) -> str:
-    """The one flat subcircuit `name` with its .subckt line in the order `pins` (Magic orders
-    ports its own way); every pin must be a port."""
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.M | re.I)
-    if not m:
-        raise SimulationError("line_postlayout", "-", f"no .subckt {name} in the extracted netlist")
-    ports = m.group(1).replace("\n+", " ").split()
-    if sorted(ports) != sorted(pins):
-        raise SimulationError("line_postlayout", "-",
-                              f"extracted ports differ from the schematic's: {sorted(set(ports) ^ set(pins))[:6]}")
-    return text[:m.start()] + f".subckt {name} {' '.join(pins)}" + text[m.end():]
 
 
 def node_caps(text: str, nets) -> dict:
     """Capacitance (F) on each of `nets` in an extracted netlist: every capacitor card's value
     on both its nodes (extresist's points NET.nK fold into NET); device cards are not counted."""
-    from retap.signoff.reduce import total_c_per_net
-    per = total_c_per_net(text)
+    from retap.signoff.magic import netlist_c
+    per = netlist_c(text)[0]
     return {n: per.get(n, 0.0) for n in nets}
 
 

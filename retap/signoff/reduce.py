@@ -31,10 +31,9 @@ resistors between 12,600 nodes (9,300 and 4,400 with the supplies joined).
 from __future__ import annotations
 
 import heapq
-import re
 from collections import defaultdict
 
-from retap.signoff.magic import card_nodes, joined_lines, spice_value
+from retap.signoff.magic import card_nodes, joined_lines, netlist_c, spice_value
 
 TAU_MAX_S = 1e-12
 MAX_DEGREE = 8
@@ -43,9 +42,6 @@ C_MIN_F = 1e-20  # capacitors below this after the redistribution are dropped (0
 
 def _logical_lines(text: str) -> list[str]:
     return joined_lines(text.splitlines())
-
-
-_NODE_SUFFIX = re.compile(r"\.[nt]\d+$")
 
 
 def reduce_rc(text: str, *, keep=(), tau_max_s: float = TAU_MAX_S,
@@ -160,13 +156,4 @@ def reduce_rc(text: str, *, keep=(), tau_max_s: float = TAU_MAX_S,
 def total_c_per_net(text: str) -> dict:
     """Every capacitor's value summed per net (extresist's node suffixes .nK/.tK folded into
     the net), a coupling capacitor on both its nets: the invariant the reduction keeps."""
-    out: dict = defaultdict(float)
-    for ln in _logical_lines(text):
-        f = ln.split()
-        if f and f[0][0].upper() == "C" and len(f) >= 4 and "=" not in f[3]:
-            v = spice_value(f[3])
-            a, b = (_NODE_SUFFIX.sub("", x) for x in f[1:3])
-            if a != b:
-                out[a] += v
-                out[b] += v
-    return dict(out)
+    return netlist_c(text)[0]
