@@ -437,3 +437,39 @@ def test_sg13g2_ss_pairs_high_r_and_c(tmp_path):
     mm = _run(g, g.model_lines(Corner("ss", "nom", 27.0), mismatch=True), tmp_path / "mm", mismatch=True)
     print(f"sg13g2 ss paired with mismatch: dVgs {float(mm['dvgs'])*1e3:.3f} mV")
     assert abs(float(mm["dvgs"])) > 1e-5
+
+
+# -- the kit's two ngspice libraries (issue 16) ----------------------------------------------
+def test_a_corner_names_its_model_library():
+    from retap.errors import InputError
+    from retap.kits import get_kit
+    s = get_kit("sky130")
+    assert s.libraries() == ("combined", "ngspice")
+    c = s.corner("ss", "low", 125, "ngspice")
+    assert c.name == "ss_low_125C_ngspice" and c.library == "ngspice"
+    # the default library is the corner without a name suffix: one corner, one name
+    assert s.corner("ss", "low", 125, "combined") == s.corner("ss", "low", 125)
+    assert s.corner("tt").with_library("ngspice").name == "tt_nom_27C_ngspice"
+    with pytest.raises(InputError):
+        s.corner("tt", library="nolib")
+    # SG13G2 ships one library
+    assert get_kit("sg13g2").libraries() == ("default",)
+
+
+def test_the_ngspice_library_keeps_the_rc_pairing():
+    """ss on libs.tech/ngspice: its FET corner file with the high R/C files of its hh section,
+    in a generated library that names the kit's files by absolute path."""
+    from retap.kits import get_kit
+    from retap.kits.base import lib_sections
+    s = get_kit("sky130")
+    (line,) = s.model_lines(s.corner("ss", "low", 125, "ngspice"))
+    path, section = line.split()[1:]
+    body = lib_sections(path)[section]
+    text = "\n".join(body)
+    assert "libs.tech/ngspice/corners/ss.spice" in text and "res_high__cap_high" in text
+    assert "libs.tech/combined" not in text
+    (line_c,) = s.model_lines(s.corner("ss", "low", 125))
+    assert "libs.tech/combined" in "\n".join(lib_sections(line_c.split()[1])[line_c.split()[2]])
+    # tt needs no composition: the kit's own section
+    (tt,) = s.model_lines(s.corner("tt", library="ngspice"))
+    assert tt.endswith("libs.tech/ngspice/sky130.lib.spice tt")

@@ -104,10 +104,17 @@ class Corner:
     process: str
     supply: str  # 'nom' | 'low' | 'high' (nominal -/+ tolerance)
     temp_c: float
+    # the kit's model library this corner loads (Kit.model['libraries']); '' = the kit's default
+    library: str = ""
 
     @property
     def name(self) -> str:
-        return f"{self.process}_{self.supply}_{self.temp_c:g}C"
+        base = f"{self.process}_{self.supply}_{self.temp_c:g}C"
+        return f"{base}_{self.library}" if self.library else base
+
+    def with_library(self, library: str) -> "Corner":
+        """The same condition with another of the kit's model libraries ('' = the default)."""
+        return Corner(self.process, self.supply, self.temp_c, library)
 
 
 @dataclass(frozen=True)
@@ -173,7 +180,7 @@ class Kit:
         k = {"nom": 0.0, "low": -1.0, "high": 1.0}[level]
         return round(self.vdd_nominal_v * (1.0 + k * self.vdd_tolerance), 6)
 
-    def corner(self, process: str, supply: str = "nom", temp_c: float = 27.0) -> Corner:
+    def corner(self, process: str, supply: str = "nom", temp_c: float = 27.0, library: str = "") -> Corner:
         if process not in self.processes:
             raise InputError("corners.process", f"{process!r} is not a {self.name} corner", ", ".join(self.processes))
         if supply not in SUPPLY_LEVELS:
@@ -181,7 +188,9 @@ class Kit:
         if float(temp_c) not in [float(t) for t in self.temps_c]:
             raise InputError("corners.temp_c", f"{temp_c!r} is not a characterised temperature",
                              ", ".join(f"{t:g}" for t in self.temps_c))
-        return Corner(process, supply, float(temp_c))
+        if library:
+            self.libs(library)  # raises for a library the kit does not have
+        return Corner(process, supply, float(temp_c), library if library != self.libraries()[0] else "")
 
     def typical(self) -> Corner:
         return Corner("tt", "nom", 27.0)
@@ -216,12 +225,31 @@ class Kit:
         where the kit has no section with both, a generated library supplies one (paired_library)."""
         keys = self._model_keys(corner.process, mismatch)
         out = []
-        for lib in self.model["libs"]:
+        for lib in self.libs(corner.library):
             path, section = self.path(lib["file"]), lib["section"].format(**keys)
             if "rc_section" in lib:
                 path, section = self._paired_lib_section(lib, keys)
             out.append(f".lib {path} {section}")
         return out
+
+    def libraries(self) -> tuple:
+        """The names of the kit's model libraries, the default first (Kit.model['libraries'];
+        a kit with one library has only 'default')."""
+        libs = self.model.get("libraries")
+        if not libs:
+            return ("default",)
+        default = self.model["default_library"]
+        return (default, *[k for k in libs if k != default])
+
+    def libs(self, library: str = "") -> list:
+        """The `.lib` entries of one of the kit's model libraries ('' = the default)."""
+        libs = self.model.get("libraries")
+        if not library or (not libs and library == "default"):
+            return self.model["libs"]
+        if not libs or library not in libs:
+            raise InputError("corners.library", f"{library!r} is not a {self.name} model library",
+                             ", ".join(self.libraries()))
+        return libs[library]
 
     def _model_keys(self, process: str, mismatch: bool) -> dict:
         mm = self.model["mismatch_suffix"] if mismatch else ""

@@ -101,6 +101,20 @@ KIT = Kit(
         # rc_reference (tt FETs, nominal R/C): Kit.paired_library writes it under build/models.
         "libs": [{"file": "libs.tech/combined/sky130.lib.spice", "section": "{process}{mm}",
                   "rc_section": "{rc_section}{mm}", "rc_reference": "tt{mm}"}],
+        # The kit ships two ngspice libraries that disagree at the corners (a six-inverter chain,
+        # W 1/2 um, 1.8 V, 27 C: 129.7 / 149.4 / 115.6 ps at tt / ss / ff with combined, 121.0 /
+        # 171.3 / 91.9 ps with ngspice): 'combined' (the continuous models, corner_factor) is the
+        # default every figure uses unless it names another; 'ngspice' (the discrete corner
+        # files) is slower at ss and faster at ff, so coverage is held with both
+        # (retap.benches.line_postlayout). A corner names its library (Corner.library; its
+        # name ends in _ngspice), and each figure says which it used.
+        "default_library": "combined",
+        "libraries": {
+            "combined": [{"file": "libs.tech/combined/sky130.lib.spice", "section": "{process}{mm}",
+                          "rc_section": "{rc_section}{mm}", "rc_reference": "tt{mm}"}],
+            "ngspice": [{"file": "libs.tech/ngspice/sky130.lib.spice", "section": "{process}{mm}",
+                         "rc_section": "{rc_section}{mm}", "rc_reference": "tt{mm}"}],
+        },
         "mismatch_suffix": "_mm",
         "spiceinit": None,
         "subckt_prefix": "X",
@@ -178,6 +192,10 @@ KIT = Kit(
                                 "sw_sky130_fd_pr__res_high_po_rs = 325",
         "model": "libs.tech/combined/sky130.lib.spice sections tt sf fs and *_mm; ss with hh, ff with ll "
                  "(and _mm) composed from its sections by Kit.paired_library",
+        "model.libraries": "combined: libs.tech/combined/sky130.lib.spice (the default: every figure whose corner "
+                           "names no library); ngspice: libs.tech/ngspice/sky130.lib.spice (corners named "
+                           "<corner>_ngspice: the line's coverage, tests/test_line_coverage.py), its ss/ff "
+                           "paired with hh/ll the same way",
         "mismatch": "libs.tech/combined/sky130.lib.spice (.lib tt_mm: MC_MM_SWITCH=1)",
         "layers": "libs.tech/klayout/tech/sky130A.lyp; Magic sky130A.tech calma section",
         "vdd": "the brief (1.8 V +-10 %); sky130_fd_pr 01v8 device ratings",
