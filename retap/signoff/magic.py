@@ -25,7 +25,7 @@ class ToolFailed(RetapError):
         super().__init__(f"{tool} did not produce {what}; see {log}")
 
 
-def _magic(kit, script: str, gds: Path, top: str, out: Path, rundir: Path) -> float:
+def _magic(kit, script: str, gds: Path, top: str, out: Path, rundir: Path, extra_env: dict | None = None) -> float:
     exe = shutil.which("magic")
     if not exe:
         raise ToolMissing("magic", "needed for SKY130 DRC, LVS extraction and PEX")
@@ -34,7 +34,8 @@ def _magic(kit, script: str, gds: Path, top: str, out: Path, rundir: Path) -> fl
     rundir.mkdir(parents=True, exist_ok=True)
     if out.exists():
         out.unlink()
-    env = dict(os.environ, RETAP_GDS=str(Path(gds).resolve()), RETAP_TOP=top, RETAP_OUT=str(out.resolve()))
+    env = dict(os.environ, RETAP_GDS=str(Path(gds).resolve()), RETAP_TOP=top, RETAP_OUT=str(out.resolve()),
+               **(extra_env or {}))
     log = rundir / (Path(script).stem + ".log")
     t0 = time.monotonic()
     with open(log, "w") as fh:
@@ -322,9 +323,11 @@ def count_once(raw_text: str, ext_path, res_ext_path=None) -> tuple[str, ExtCaps
     return text, ext
 
 
-def pex(kit, gds, top: str, rundir=None) -> dict:
+def pex(kit, gds, top: str, rundir=None, style: str | None = None) -> dict:
     """R/C extraction of a flat cell: {'path', 'raw_path', 'ext_path', 'r_count', 'c_count',
-    'c_per_net', 'ext_c_per_net', 'seconds', 'note'}. c_per_net (from the netlist written) and
+    'c_per_net', 'ext_c_per_net', 'seconds', 'note', 'style'}. `style`: the tech file's
+    extraction style (the R/C corner, kit.pairing(process)['extraction']; None: the tech
+    file's default, ngspice()). c_per_net (from the netlist written) and
     ext_c_per_net (from Magic's .ext) sum, in farad, every capacitor touching a net, a coupling
     capacitor on both its nets, the substrate net (vss) included; keys are net_key() names
     (no .tK/.nK suffix, no trailing '#').
@@ -357,7 +360,8 @@ def pex(kit, gds, top: str, rundir=None) -> dict:
     gds = Path(gds)
     rundir = Path(rundir or gds.parent / "pex")
     raw = rundir / f"{top}_pex_raw.spice"
-    t = _magic(kit, "pex.tcl", gds, top, raw, rundir)
+    style = style or kit.pairing("tt")["extraction"]
+    t = _magic(kit, "pex.tcl", gds, top, raw, rundir, {"RETAP_EXTRACT_STYLE": style})
     ext_path = rundir / f"{top}.ext"
     if not ext_path.is_file():
         raise ToolFailed("magic", ext_path.name, rundir / "pex.log")
@@ -378,7 +382,7 @@ def pex(kit, gds, top: str, rundir=None) -> dict:
             c_count += 1
     return {"path": str(path), "raw_path": str(raw), "ext_path": str(ext_path), "r_count": r_count,
             "c_count": c_count, "c_per_net": netlist_c(text)[0], "ext_c_per_net": ext.c_per_net(),
-            "seconds": round(t, 2), "note": NOTE}
+            "seconds": round(t, 2), "note": NOTE, "style": style}
 
 
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}

@@ -45,12 +45,20 @@ def _logical_lines(text: str) -> list[str]:
 
 
 def reduce_rc(text: str, *, keep=(), tau_max_s: float = TAU_MAX_S,
-              max_degree: int = MAX_DEGREE) -> tuple[str, dict]:
+              max_degree: int = MAX_DEGREE, prune_rel: float = 0.0) -> tuple[str, dict]:
     """The netlist with its quick RC nodes eliminated, and counts before and after.
 
     `text` is one flat subcircuit as Magic writes it (R and C cards with two nodes and a value,
     X cards for devices). Every node keeps its name; no two nets are joined (supply nets
-    included: see the module's docstring)."""
+    included: see the module's docstring).
+
+    prune_rel > 0: the stars' meshes leave many weak resistors in parallel with strong paths
+    (on the 32-tap line 26,000 of its 28,000 resistors lay on the supplies, most of 0.1-100
+    kohm beside paths of a few ohm). A resistor whose conductance is below prune_rel of both
+    its nodes' total conductance is dropped, and the elimination runs again on what is left
+    (nodes that were of too high a degree become quick); each node keeps its strongest
+    resistor. The DC resistance between the remaining nodes moves by about prune_rel; stats
+    give the largest share dropped at any node."""
 
     lines = _logical_lines(text)
     g: dict = defaultdict(dict)  # node -> {node: conductance S}
@@ -95,6 +103,57 @@ def reduce_rc(text: str, *, keep=(), tau_max_s: float = TAU_MAX_S,
             return False
         return sum(c[n].values()) <= tau_max_s * sum(nb.values()) if n in c else True
 
+    eliminated = 0
+    pruned, worst_share = 0, 0.0
+    for rnd in range(3 if prune_rel > 0 else 1):
+        if rnd:
+            tot = {n: sum(nb.values()) for n, nb in g.items()}
+            drop = [(a, b) for a, nb in g.items() for b, gv in nb.items()
+                    if a < b and gv < prune_rel * min(tot[a], tot[b])]
+            if not drop:
+                break
+            lost: dict = defaultdict(float)
+            for a, b in drop:
+                gv = g[a].pop(b)
+                del g[b][a]
+                lost[a] += gv
+                lost[b] += gv
+            pruned += len(drop)
+            worst_share = max(worst_share, max(v / tot[n] for n, v in lost.items()))
+        eliminated += _eliminate(g, c, quick)
+    out = []
+    body_r, body_c = [], []
+    seen = set()
+    for a in g:
+        for b, gv in g[a].items():
+            if (b, a) in seen:
+                continue
+            seen.add((a, b))
+            body_r.append(f"R{len(body_r)} {a} {b} {1.0 / gv:.9g}")
+    seen = set()
+    for a in c:
+        for b, cv in c[a].items():
+            if (b, a) in seen or cv < C_MIN_F:
+                continue
+            seen.add((a, b))
+            body_c.append(f"C{len(body_c)} {a} {b} {cv:.9g}")
+    ends = next((k for k in range(len(other) - 1, -1, -1) if other[k].strip().lower().startswith(".ends")), len(other))
+    out = other[:ends] + body_r + body_c + other[ends:]
+    stats = {"r_before": n_r, "c_before": n_c, "nodes_before": nodes_before, "eliminated": eliminated,
+             "r_after": len(body_r), "c_after": len(body_c), "nodes_after": len(set(g) | set(c)),
+             "tau_max_s": tau_max_s, "max_degree": max_degree, "prune_rel": prune_rel, "pruned": pruned,
+             "pruned_worst_share": worst_share}
+    return "\n".join(out) + "\n", stats
+
+
+def total_c_per_net(text: str) -> dict:
+    """Every capacitor's value summed per net (extresist's node suffixes .nK/.tK folded into
+    the net), a coupling capacitor on both its nets: the invariant the reduction keeps."""
+    return netlist_c(text)[0]
+
+
+def _eliminate(g: dict, c: dict, quick) -> int:
+    """Star-mesh elimination of every quick node, lowest degree first; the count eliminated."""
     heap = [(len(g[n]), n) for n in g if quick(n)]
     heapq.heapify(heap)
     eliminated = 0
@@ -129,31 +188,4 @@ def reduce_rc(text: str, *, keep=(), tau_max_s: float = TAU_MAX_S,
             if quick(i):
                 heapq.heappush(heap, (len(g[i]), i))
 
-    out = []
-    body_r, body_c = [], []
-    seen = set()
-    for a in g:
-        for b, gv in g[a].items():
-            if (b, a) in seen:
-                continue
-            seen.add((a, b))
-            body_r.append(f"R{len(body_r)} {a} {b} {1.0 / gv:.9g}")
-    seen = set()
-    for a in c:
-        for b, cv in c[a].items():
-            if (b, a) in seen or cv < C_MIN_F:
-                continue
-            seen.add((a, b))
-            body_c.append(f"C{len(body_c)} {a} {b} {cv:.9g}")
-    ends = next((k for k in range(len(other) - 1, -1, -1) if other[k].strip().lower().startswith(".ends")), len(other))
-    out = other[:ends] + body_r + body_c + other[ends:]
-    stats = {"r_before": n_r, "c_before": n_c, "nodes_before": nodes_before, "eliminated": eliminated,
-             "r_after": len(body_r), "c_after": len(body_c), "nodes_after": len(set(g) | set(c)),
-             "tau_max_s": tau_max_s, "max_degree": max_degree}
-    return "\n".join(out) + "\n", stats
-
-
-def total_c_per_net(text: str) -> dict:
-    """Every capacitor's value summed per net (extresist's node suffixes .nK/.tK folded into
-    the net), a coupling capacitor on both its nets: the invariant the reduction keeps."""
-    return netlist_c(text)[0]
+    return eliminated

@@ -45,8 +45,8 @@ def lvs(kit, gds, top: str, schematic_spice, rundir=None) -> dict:
     return out
 
 
-def pex(kit, gds, top: str, rundir=None) -> dict:
-    return magic.pex(kit, gds, top, rundir)
+def pex(kit, gds, top: str, rundir=None, style: str | None = None) -> dict:
+    return magic.pex(kit, gds, top, rundir, style)
 
 
 def write_schematic(kit, cell: Cell, path: Path) -> Path:

@@ -1,11 +1,15 @@
 # Parasitic R and C of one cell, in its own Magic run: `ext2spice lvs` (used for LVS) resets
 # the thresholds and drops R/C, so this must not share a session with lvs_extract.tcl.
-# Inputs by environment: RETAP_GDS, RETAP_TOP, RETAP_OUT. Run in a scratch folder.
+# Inputs by environment: RETAP_GDS, RETAP_TOP, RETAP_OUT, RETAP_EXTRACT_STYLE (the R/C corner:
+# ngspice(), ngspice(hrhc), ngspice(lrlc), ...). Run in a scratch folder.
 # The netlist written here miscounts C (extresist, Magic issue 550): retap.signoff.magic.pex
 # rewrites every parasitic capacitor from the .ext this run leaves beside it.
 gds read $::env(RETAP_GDS)
 load $::env(RETAP_TOP)
 select top cell
+if {[info exists ::env(RETAP_EXTRACT_STYLE)] && $::env(RETAP_EXTRACT_STYLE) ne ""} {
+    extract style $::env(RETAP_EXTRACT_STYLE)
+}
 extract do resistance
 extract do capacitance
 extract do coupling
