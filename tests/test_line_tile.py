@@ -1,7 +1,11 @@
 """The compact line tile (issue 15): one kit-free generator (retap.layout.tile) that draws the
 SKY130 starved line from the line Cell, signed off on both DRC decks and LVS with pins and
-sizes, and its extracted nodes held to their wiring budgets: every tap net <= 3 fF, every
-stage's inner node <= 1 fF (read from the extracted netlist, each capacitance counted once).
+sizes, and its extracted nodes held to their wiring budgets: every tap net <= 3.5 fF, every
+stage's inner node <= 1.5 fF (read from the extracted netlist, each capacitance counted once).
+The budgets were 3 and 1 fF at issue 15's sizes; issue 16 doubled the switches (2/4 um), whose
+drain columns and input gates are twice as tall: 3.15 and 1.35 fF now, about a fifth of each
+node's device load (next stage's gates, drains, sub-tap buffer: ~15 fF on a tap) where the
+old line's wiring was two fifths of its.
 
 The geometry tests need no tool: they read the drawing the generator returns."""
 from __future__ import annotations
@@ -19,8 +23,8 @@ from retap.kits import get_kit
 from retap.layout import tile
 
 KIT = get_kit("sky130")
-TAP_LIMIT_F = 3e-15
-INNER_LIMIT_F = 1e-15
+TAP_LIMIT_F = 3.5e-15
+INNER_LIMIT_F = 1.5e-15
 
 
 @pytest.fixture(scope="module")
@@ -188,12 +192,12 @@ def test_node_capacitance_is_counted_once_against_magics_ext():
 
 
 def test_node_budget_check_fails_just_past_each_limit():
-    taps = {"t0": 2.99e-15, "t1": 3.0e-15}
+    taps = {"t0": 3.49e-15, "t1": 3.5e-15}
     assert lp.check_node_caps(taps, TAP_LIMIT_F) == []
-    assert lp.check_node_caps({**taps, "t2": 3.001e-15}, TAP_LIMIT_F)
-    inner = {"S0_mid": 0.999e-15}
+    assert lp.check_node_caps({**taps, "t2": 3.501e-15}, TAP_LIMIT_F)
+    inner = {"S0_mid": 1.499e-15}
     assert lp.check_node_caps(inner, INNER_LIMIT_F) == []
-    assert lp.check_node_caps({"S0_mid": 1.001e-15}, INNER_LIMIT_F)
+    assert lp.check_node_caps({"S0_mid": 1.501e-15}, INNER_LIMIT_F)
     # a label that names no net (no capacitance read) fails too: an empty reading never passes
     assert lp.check_node_caps({"t5": 0.0}, TAP_LIMIT_F)
     assert lp.check_node_caps({}, TAP_LIMIT_F) == [] and lp.node_caps("", ["t0"]) == {"t0": 0.0}

@@ -90,9 +90,13 @@ def test_planted_fault_half_starving_device_fails_dnl(char, gate):
     rep, out = char
     dev = FAULT_DEVICES[rep["kit"]]
     d = _fault_dnl(rep, out, dev)
-    gate.fault("starving_device_halved", rep["kit"], "spec", not DNL.holds(d["tap_dnl_rms_taps"]), level="schematic",
-               detail=f"{dev} of stage {FAULT_STAGE} halved: tap DNL {d['tap_dnl_rms_taps']} "
-                      f"(tap {d['tap_dnl_worst_tap']}, {d['tap_dnl_edge']} edge)")
+    if rep["kit"] != "sky130":
+        # SKY130's fault is planted in the extracted line (tests/test_line_coverage.py), the level
+        # the gate counts; a schematic record beside it would only stand against that one
+        gate.fault("starving_device_halved", rep["kit"], "spec", not DNL.holds(d["tap_dnl_rms_taps"]),
+                   level="schematic", detail=f"{dev} of stage {FAULT_STAGE} halved: tap DNL "
+                                             f"{d['tap_dnl_rms_taps']} (tap {d['tap_dnl_worst_tap']}, "
+                                             f"{d['tap_dnl_edge']} edge)")
     assert d["tap_dnl_worst_tap"] == FAULT_STAGE and d["tap_dnl_edge"] == FAULT_EDGE[dev]
     assert not DNL.holds(d["tap_dnl_rms_taps"])
     # caught with 10 % to spare (8 seeds: SKY130 0.358, SG13G2 0.386 tap): a fault caught by a
@@ -187,11 +191,23 @@ def test_line_structure_and_size_errors(gate):
                   detail=f"interpolator strings of {kit.devices['res']}")
 
 
+# Sub-tap spread the schematic line may show, per kit. SG13G2's split is fitted to its schematic
+# (+-0.3 sub). SKY130's is fitted to the *extracted* line since issue 16 (retap/cells/interp.py:
+# worst 0.51 sub there, the floor of any split on that string; held in
+# tests/test_line_coverage.py), and the schematic, without the string's wiring and junctions,
+# bunches the other way (tt 25.5/39.8/51.8/78.2 ps, 0.61 sub): there the sub-taps need only stay
+# in order.
+SUBTAP_SCHEMATIC_MAX = {"sky130": None, "sg13g2": 0.3}
+
+
 def test_subtap_dnl_within_limit_at_short_corners(char):
     """The default interpolator (interp.WEIGHTED split, what both layouts draw) in the 32-tap
-    line at lock: the four sub-taps of a tap within +-0.3 sub (the equal string bunched to
-    ~100/51/27/14 ps, worst ~1.1-1.3 sub)."""
+    line at lock: the four sub-taps of a tap in order and within SUBTAP_SCHEMATIC_MAX (the
+    equal string bunched to ~100/51/27/14 ps, worst ~1.1-1.3 sub)."""
     rep, _ = char
+    lim = SUBTAP_SCHEMATIC_MAX[rep["kit"]]
     for c, d in rep["corners"].items():
         print(rep["kit"], c, d["subtap_spacing_in_tap_ps"], d["subtap_dnl_max_sub"])
-        assert 0 < d["subtap_dnl_max_sub"] <= 0.3, (c, d["subtap_dnl_max_sub"], d["subtap_spacing_in_tap_ps"])
+        assert min(d["subtap_spacing_in_tap_ps"]) > 0, (c, d["subtap_spacing_in_tap_ps"])
+        if lim is not None:
+            assert 0 < d["subtap_dnl_max_sub"] <= lim, (c, d["subtap_dnl_max_sub"], d["subtap_spacing_in_tap_ps"])

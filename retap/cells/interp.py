@@ -40,11 +40,20 @@ SUBTAPS = 4
 # last ones ~10 ps apart. The split places each node where the measured crossing-time curve
 # t(x) along the string reaches k/4 of a tap (retap/cells/interp_sizing.py: the corners' mean
 # curve, typical and both extremes; re-run it when the stage is re-sized).
-# SKY130 (9.6 / 11.1 / 23.2 / 56.1 %, two passes at tt): 8-tap line, middle taps, rising edge,
-# near the lock vctrl, sub-tap spacings within a tap (ps) and worst |DNL| (sub):
-#   tt 51.5/50.8/44.2/47.8 (0.09), ss 54.7/51.7/44.7/39.7 (0.17), ff 54.0/52.4/45.1/55.3 (0.13);
-#   the 32-tap line at lock (characterisation): tt 51.9/50.9/44.2/48.3 (0.10),
-#   ss 55.7/52.4/45.5/41.7 (0.15), ff 51.2/50.1/43.3/50.7 (0.13).
+# SKY130, issue 16 (5.3 / 8.5 / 12.4 / 73.8 %): split against the *extracted* line of the re-sized
+# stage (retap/cells/starved.py), drawn by the tile and extracted at each corner's R/C pairing,
+# 8-tap line, middle segments, rising edge, at the lock vctrl; sub-tap spacings within a tap (ps)
+# and worst |bin / 48.83 - 1|: tt 37.7/48.8/53.8/54.0 (0.23), ss 55.5/63.7/52.0/24.6 (0.50),
+# ff 30.6/40.7/52.0/72.3 (0.48); the 32-tap line near lock: tt 37.9/49.0/54.0/54.7 (0.22),
+# ss 56.0/64.0/51.8/24.1 (0.51), ff 30.6/40.7/52.0/72.3 (0.48). The old split (9.6 / 11.1 / 23.2
+# / 56.1 %, fitted to the old stage's schematic) gave tt 50.4/57.8/70.0/17.0 and ss
+# 73.5/70.6/63.8/-12.6 on this line: n3's buffer fired after tap k+1's own. interp_sizing's
+# passes proposed splits the tile cannot draw (n3's track needs R0+R1+R2 within ~5.15 +
+# 1.5 (R0 - 1) .. +2.7 um of it; R3 a multiple of 0.03 um: three equal pieces), so the split is
+# the drawable one with the smallest predicted worst bin, from curves fitted to every split
+# run (predictions within 0.01-0.02 of the runs). About 0.5 is the floor for any split here: the
+# last bin at ss and at ff lie ~0.97 bin apart whatever n3's place (the string's RC against the
+# stage's edge differs between the corners); a different string total or buffers would be next.
 # SG13G2 (11.8 / 10.8 / 17.7 / 59.6 %, one pass from the SKY130 split on the stage with 0.13 um
 # starvers; that split gave 0.34 sub at ff there): 8-tap line, tt 46.8/50.3/48.8/47.7 (0.04),
 #   ss 53.3/49.0/45.7/46.6 (0.10), ff 43.0/51.9/51.2/46.6 (0.11); the 32-tap line at lock:
@@ -56,7 +65,7 @@ SUBTAPS = 4
 # share a row, R3, longer than a row, is cut into pieces on the next rows (the LVS deck merges
 # series pieces back into one R3).
 WEIGHTED = {
-    "sky130": {"rls": (1.92, 2.22, 4.64, 11.22)},   # um at W 0.35 (total 20 = 4 x rl 5)
+    "sky130": {"rls": (1.06, 1.70, 2.48, 14.76)},   # um at W 0.35 (total 20 = 4 x rl 5)
     "sg13g2": {"rls": (3.79, 3.46, 5.67, 19.07)},   # um at w 0.5 (total 31.99 ~ 4 x rl 8)
 }
 

@@ -21,10 +21,22 @@ STARVING = ("MNS1", "MPS1", "MNS2", "MPS2")
 
 # um. Switches near minimum (their capacitance is the load), starving devices long.
 DEFAULT_SIZES = {
-    "sky130": {"wn": 1.0, "ln": 0.15, "wp": 2.0, "lp": 0.15,
-               "wns": 3.0, "lns": 0.3, "wps": 6.0, "lps": 0.3,
-               # bias branch a quarter of one starving device: less static current, same vbp
-               "wnb": 0.75, "lnb": 0.3, "wpb": 1.5, "lpb": 0.3},
+    # SKY130: sized against the extracted line (issue 16: draw with retap.layout.tile, extract
+    # with Magic at the paired R/C corner, simulate the 8-tap line, size, again). The slow end is
+    # ss/1.62 V/125 C with the kit's libs.tech/ngspice library (13-19 % slower there than
+    # combined), at vctrl = 90 % of vdd, the rising tap edge. At the old sizes (1/2 um switches,
+    # 3/6 um starvers at L 0.3) it took 307 ps there (242 with combined). Starvers at minimum
+    # length gave the most for nothing (247 ps); beyond that the stage loads itself: switches
+    # 2/4 um and starvers 3.25x/2.25x them (6.5/9 um) 195 ps (163 with combined). Wider still
+    # helps little (8/12 um starvers 187 ps) and costs height: each um of wns + wps is about
+    # 430 um2 of the 32-tap line, and the core holds 20,000 um2; pMOS starvers past ~12 um
+    # break the latch-up rule (p diffusion within 15 um of an n-tap). The bias pMOS is half
+    # the stage's NMOS-to-PMOS ratio (wpb/wps = 0.8/9 against wnb/wns = 1.6/6.5): vbp sits
+    # lower, the pull-ups carry more than the pull-downs, and the rising edge (the tap's
+    # pull-up on the heavier tap node) catches up (197 -> 195 ps).
+    "sky130": {"wn": 2.0, "ln": 0.15, "wp": 4.0, "lp": 0.15,
+               "wns": 6.5, "lns": 0.15, "wps": 9.0, "lps": 0.15,
+               "wnb": 1.6, "lnb": 0.15, "wpb": 0.8, "lpb": 0.15},
     # SG13G2 at 1.08 V, ss, 125 C is the slow end: wider switches than SKY130 for the same load.
     # Starvers at minimum length (0.13): with L 0.3 the fastest stage at ss/low/125C was 170 ps
     # (4-tap sweep; 168.6 on the 32-tap line), slower than 0.75 T/32 = 146.5 ps, so a 0.75 T

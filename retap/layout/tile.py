@@ -301,10 +301,13 @@ def plan_bands(t: Tech, wn_max: float, wp_max: float, rls: tuple) -> Bands:
     if not block_top - H + land - 0.02 <= t1 <= block_top - land + 0.02:
         raise InputError("line tile", f"track T1 {t1:g} um misses n1's heads", "")
     block_bot = min(block_bot, round(-H / 2 - pieces[2] - H, 6), y_p3)
+    # the starvers' gate contacts keep their spacing from the supply taps beyond them (the p-tap
+    # is p+ diffusion: a contact's implant asks more); the string's heads and tracks theirs
+    pc_p = r.get("poly_cont_pdiff", r["poly_cont_diff"]) + c / 2
     top = max(block_top + r["res_diff"], t1 + t.via_m2[0] / 2 + r["m2_space"],
-              y_vc + t.land[1] / 2 + r["m1_space"])
+              y_vc + t.land[1] / 2 + r["m1_space"], y_vc + pc_p)
     ptap = (t.up(top), t.up(top + r["tap_w"]))
-    low = y_vbp - t.land[1] / 2 - r["m1_space"]
+    low = min(y_vbp - t.land[1] / 2 - r["m1_space"], y_vbp - r["poly_cont_diff"] - c / 2)
     ntap1 = -t.up(-low)
     ntap = (round(ntap1 - r["tap_w"], 6), ntap1)
     well_bot = round(ntap[0] - r["well_enc_ntap"], 6)
@@ -889,6 +892,7 @@ class LineDrawer:
             for y0, y1 in (B.ptap, B.ring_bot):
                 yc = (y0 + y1) / 2
                 pen.rect("local", xL - tw, yc - c / 2, xR + tw, yc + c / 2)
+        self.supply_straps(xL, xR)
         # pins on the rails
         w = 0.3
         pen.rect("m1_pin", xL, B.ptap[0], xL + w, B.ptap[1])
@@ -898,6 +902,36 @@ class LineDrawer:
         self.pin_labels.append(("m1_pin", "vdd", xv + w / 2, (B.ntap[0] + B.ntap[1]) / 2))
         pen.rect("m2_pin", xL, B.y_vctrl - t.track / 2, xL + w, B.y_vctrl + t.track / 2)
         self.pin_labels.append(("m2_pin", "vctrl", xL + w / 2, B.y_vctrl))
+
+
+    def supply_straps(self, xL: float, xR: float, every: float = 5.0):
+        """met3 straps over the two supply rails, joined to them every `every` um by via1 and
+        via2 stacks. Why: the rails are one tap wide (met1, ~130 ohm along a 424 um line); with
+        the supplies fed at one end the far stages ran 6 % slower (32-tap line at tt, extracted
+        with its supply wiring, against the same netlist with its supplies joined). Each strap
+        lies over its rail and the DC nets beside it (the vctrl or vbp rail, the starvers' outer
+        ends), clear of the switches, the string and its tracks, which carry the taps."""
+        t, r, B, pen, s = self.t, self.r, self.B, self.pen, self.sz
+        if not (t.has("m3") and t.has("v2")):
+            return
+        keep = 0.5  # um between a strap and the signal parts it stays off
+        top = B.ptap[1]
+        bot = t.up(max(B.gn + s.wn + 2 * keep, B.block_top + r["res_diff"] + keep, B.t1 + t.track / 2 + keep))
+        lo = -t.up(-(B.ntap[0] - 0.3))
+        hi = -t.up(min(B.gp + s.wp + 2 * keep, -B.block_bot + keep, -B.b1 + t.track / 2 + keep))
+        v2, v1 = r["v2"], r["v1"]
+        pad = t.up(max(v2 + 2 * r["m2_enc_v2_2"], t.via_m2[1]))
+        for (y0, y1), yc in (((bot, top), (B.ptap[0] + B.ptap[1]) / 2), ((lo, hi), (B.ntap[0] + B.ntap[1]) / 2)):
+            if y1 - y0 < r["m3_w"]:
+                y0, y1 = yc - r["m3_w"] / 2, yc + r["m3_w"] / 2
+            pen.rect("m3", xL, y0, xR, y1)
+            x = xL + every / 2
+            while x < xR - every / 4:
+                xc = t.up(x)
+                self.dw.square(t.ly["v1"], xc, yc, v1)
+                self.dw.square(t.ly["v2"], xc, yc, v2)
+                pen.rect("m2", xc - pad / 2, yc - pad / 2, xc + pad / 2, yc + pad / 2)
+                x += every
 
 
 def supports(kit, cell: Cell) -> bool:
