@@ -28,6 +28,7 @@ import argparse
 import datetime
 import hashlib
 import json
+import math
 import re
 import statistics
 import sys
@@ -216,7 +217,107 @@ def tap_runs(kit, rec: dict) -> list:
     return out
 
 
+# -- e. coverage after extraction (issue 16) ---------------------------------------------------
+DNL_SEEDS = list(range(1, 9))
+
+
+def coverage_runs(kit, rec: dict, corners=None) -> list:
+    """Per corner: the default library's coverage with its lock point (tap delay, bin widths), the
+    ngspice library's at 10 %, the lock point and 90 % (line_postlayout.coverage), and the supply
+    current at the lock point (three periods, the third averaged)."""
+    corners = list(corners or kit.corner_set("short"))
+
+    def one(c):
+        t0 = time.monotonic()
+        r = lp.coverage(kit, c, rec=rec)
+        rn = lp.coverage(kit, c.with_library("ngspice"), rec=rec, guesses=(r.get("lock_frac", 0.5),),
+                         find_lock=False)
+        cur = None
+        if r.get("lock_frac") is not None:
+            (p,) = lp.points_deck(kit, c, [r["lock_frac"]], rec=rec, current=True, name="line_cur")
+            cur = p["current_ma"]
+        return c, r, rn, cur, time.monotonic() - t0
+
+    keep = ("corner", "library", "extraction", "vdd_v", "covered_rise", "covered_fall", "v_frac_rise",
+            "v_frac_fall", "headroom_rise", "headroom_fall", "headroom", "lock_frac", "tap_delay_ps",
+            "fall_tap_ps_at_lock", "bin_width_ps", "bin_min_ps", "bin_max_ps", "decks", "wall_s")
+    out = []
+    with ThreadPoolExecutor(max_workers=min(runner.workers(), len(corners))) as pool:
+        for c, r, rn, cur, dt in pool.map(one, corners):
+            for x, i in ((r, cur), (rn, None)):
+                row = {k: x.get(k) for k in keep}
+                row["points"] = [{"frac": p["frac"], "rise_tap_ps": _num(p["rise_tap_ps"]),
+                                  "fall_tap_ps": _num(p["fall_tap_ps"])} for p in sorted(x["points"], key=lambda p: p["frac"])]
+                row["current_ma_at_lock"] = i
+                out.append(row)
+    return out
+
+
+def _num(v):
+    return None if v is None or not math.isfinite(v) else round(v, 2)
+
+
+def dnl_run(kit, rec: dict, cov: list) -> dict:
+    c = kit.typical()
+    lock = next(r["lock_frac"] for r in cov if r["corner"] == c.name)
+    r = lp.dnl_mc(kit, c, lock, DNL_SEEDS, rec=rec)
+    return {"corner": c.name, "frac": lock, "seeds": r["seeds"], "tap_dnl_rms_taps": round(r["tap_dnl_rms_taps"], 4),
+            "worst_tap": r["worst_tap"], "worst_edge": r["worst_edge"], "wall_s": round(r["wall_s"], 1)}
+
+
 # -- d. the page -------------------------------------------------------------------------------
+def coverage_section(fig: dict) -> list:
+    """The sized line after extraction (issue 16): coverage, headroom, lock point, bin widths."""
+    sz = fig.get("sizes", {})
+    L = ["## The sized line after extraction (issue 16)\n"]
+    L.append(
+        "Stage sizes (um, W/L): switches n " + f"{sz.get('wn')}/{sz.get('ln')}, p {sz.get('wp')}/{sz.get('lp')}; "
+        f"starvers n {sz.get('wns')}/{sz.get('lns')}, p {sz.get('wps')}/{sz.get('lps')}; bias n "
+        f"{sz.get('wnb')}/{sz.get('lnb')}, p {sz.get('wpb')}/{sz.get('lpb')} (retap/cells/starved.py says "
+        "how they were found: the 8-tap line drawn, extracted and simulated per candidate). met3 "
+        "straps over the supply rails, joined to them every 5 um (retap/layout/tile.py: with the "
+        "one-tap-wide rails alone the far stages ran 6 % slow).\n")
+    L.append(
+        "Per corner and library: the 32-tap line, extracted at its paired R/C corner, one rising "
+        "and one falling edge through it at fractions of vdd on vctrl (`line_postlayout.coverage`). "
+        "Covered: at 10 % no faster and at 90 % no slower than 195.3 ps a tap, so >= 10 % of the "
+        "control range is left at each end. Crossing: the fraction of vdd where the edge's tap "
+        "delay is 195.3 ps (on 1/delay between the points run); headroom: its distance to the "
+        "nearer end. Lock (default library): the secant on the rising edge (the one the detector "
+        "compares) until the tap delay is 195.31 +- 0.15 ps; the bin width is the mean spacing of "
+        "the 128 sub-tap edges measured in that deck (min .. max beside it), the current the mean "
+        "over the third period of a deck at that point.\n")
+    L.append("| corner | library | extraction | points: fraction of vdd: rise / fall (ps a tap) | crossing rise / fall | headroom | tap at lock (ps) | bin width (ps) | current at lock (mA) |")
+    L.append("|---|---|---|---|---|---|---|---|---|")
+    for r in fig["coverage"]:
+        pts = "; ".join(f"{p['frac']:g}: " + ("dead" if p["rise_tap_ps"] is None else f"{p['rise_tap_ps']:.1f}")
+                        + " / " + ("dead" if p["fall_tap_ps"] is None else f"{p['fall_tap_ps']:.1f}")
+                        for p in r["points"])
+        cr = f"{_f(r['v_frac_rise'], 3)} / {_f(r['v_frac_fall'], 3)}"
+        hd = "-" if r["headroom"] is None else f"{r['headroom']:.3f}" + ("" if r["headroom"] >= 0.1 else " (short)")
+        tap = "-" if r.get("tap_delay_ps") is None else f"{r['tap_delay_ps']:.2f}"
+        bw = "-" if r.get("bin_width_ps") is None else f"{r['bin_width_ps']:.3f} ({r['bin_min_ps']:.1f} .. {r['bin_max_ps']:.1f})"
+        cur = "-" if r.get("current_ma_at_lock") is None else f"{r['current_ma_at_lock']:.3f}"
+        L.append(f"| {r['corner']} | {r['library']} | {r['extraction']} | {pts} | {cr} | {hd} | {tap} | {bw} | {cur} |")
+    L.append("")
+    short = [r for r in fig["coverage"] if r["headroom"] is None or r["headroom"] < 0.1]
+    if short:
+        def why(r):
+            return "never reaches 195.3 ps" if r["headroom"] is None else f"headroom {r['headroom']:.3f}"
+        L.append("Short of 10 % headroom: " + ", ".join(f"{r['corner']} ({r['library']}: {why(r)})" for r in short)
+                 + ". It stays on the unmet list with this figure (retap/spec/known_gaps.csv).\n")
+    d = fig.get("dnl")
+    if d:
+        L.append(f"Tap DNL with the kit's mismatch models on the extracted line ({d['corner']}, vctrl at the lock "
+                 f"point {d['frac']:.4f} of vdd, seeds {d['seeds'][0]}-{d['seeds'][-1]}, both edges): worst tap "
+                 f"{d['worst_tap']} ({d['worst_edge']} edge), {d['tap_dnl_rms_taps']:.4f} tap rms (limit 0.3).\n")
+    so = fig.get("signoff_line")
+    if so:
+        bx = so["box_um"]
+        L.append(f"Area of the sized 32-tap line: {so['area_um2']:.0f} um2 ({bx[2] - bx[0]:.1f} x {bx[3] - bx[1]:.1f} um).\n")
+    return L
+
+
 def _f(v, nd=2) -> str:
     return "-" if v is None else f"{v:.{nd}f}"
 
@@ -232,7 +333,7 @@ def render_page(fig: dict) -> str:
     a = fig["area_um2"]
     lib = fig["models"]
     L = []
-    L.append("# The compact line tile (issue 15)\n")
+    L.append("# The compact line tile (issues 15 and 16)\n")
     L.append(
         "The 32-tap starved delay line is drawn as one row of identical tiles "
         "(`retap/layout/tile.py`). A tile is a stage and what precedes it: the *string block* of "
@@ -315,6 +416,8 @@ def render_page(fig: dict) -> str:
             + ("give none (the models' defaults apply)" if j["schematic"] == 0
                else f"on {j['schematic']} of {j['schematic_devices']}")
             + ", so the two netlists also differ in junction capacitance.\n")
+    if fig.get("coverage"):
+        L += coverage_section(fig)
     L.append("## Area and current\n")
     L.append("| | old (folded rows) | new (tile) |")
     L.append("|---|---|---|")
@@ -341,17 +444,17 @@ def render_page(fig: dict) -> str:
              f"{'match' if fig['signoff']['lvs_match'] else 'MISMATCH'}; Magic extraction "
              f"{fig['signoff']['pex_r_count']} R, {fig['signoff']['pex_c_count']} C.")
     L.append(
-        "- One extraction, Magic's typical style (`ngspice()`), at every corner: the kit pairs ss "
-        "with `ngspice(hrhc)` and ff with `ngspice(lrlc)` (retap/kits), so the gate shows the ss and "
-        "ff figures as not at their paired extraction corner, and no figure here is the locked "
-        "loop's: the gate shows them qualified and never counts them for a row.")
+        "- One extraction per R/C corner, as the kit pairs them (retap/kits): tt with Magic's "
+        "`ngspice()` style, ss with `ngspice(hrhc)`, ff with `ngspice(lrlc)`; each corner runs on "
+        "its own (`line_postlayout.extracted_path`).")
     L.append(
-        "- Held in CI (tests/test_line_tile.py, tests/test_line_tile_delay.py): the per-node "
-        "budgets (tap net <= 3 fF, inner node <= 1 fF) and each net's total against Magic's `.ext`; "
-        "the rising-edge tap delay at the three corners (in the gate) and their order; at tt the "
-        "bench's tap times, both edges' tap delays and the current against an independent deck (a "
-        "plain transient of the same netlist read with spicelib); the extremes' independent deck "
-        "is long form; the area against the GDS read back.")
+        "- Held in CI (tests/test_line_tile.py, tests/test_line_coverage.py): the per-node "
+        "budgets (tap net <= 3.5 fF, inner node <= 1.5 fF) and each net's total against Magic's "
+        "`.ext`; coverage and headroom at the three corners with both libraries, the lock point's "
+        "tap delay and bin width (in the gate), the corners' order, the two libraries against each "
+        "other, the tap DNL over 8 seeds and the halved starver; at tt the lock deck's tap and "
+        "sub-tap edges against an independent deck (a plain transient of the same netlist read "
+        "with spicelib). Long form: every corner of the 45 with both libraries, 40 seeds.")
     L.append(f"- Generated {fig['generated']} from sources {fig['sources']} "
              "(`retap.benches.postlayout.sources_key`).\n")
     L.append("## Regenerate\n")
@@ -408,6 +511,8 @@ def main(argv=None) -> int:
     rec = step("sign off new line", lp.signed_line, kit)
     caps = {"old": caps_of(old_rec["path"], taps, inner), "new": caps_of(rec["pex_netlist"], taps, inner)}
     rows = step("tap delay runs", tap_runs, kit, rec)
+    cov = step("coverage runs", coverage_runs, kit, rec)
+    dnl = step("tap DNL (8 seeds)", dnl_run, kit, rec, cov)
     lib = kit.model["libs"][0]
     # device cards with drain/source areas (junction C) in each simulated netlist
     sch, ext = _with_areas(netlist(kit, cell)), _with_areas(Path(rec["sim"]["path"]).read_text())
@@ -426,7 +531,9 @@ def main(argv=None) -> int:
                        "reused": old_rec["reused"]},
         "signoff": {k: rec.get(k) for k in ("drc_errors", "klayout_drc_errors", "lvs_match", "pex_r_count",
                                             "pex_c_count", "pex_netlist", "sources")},
-        "caps": caps, "taps": rows, "seconds": seconds,
+        "caps": caps, "taps": rows, "coverage": cov, "dnl": dnl, "seconds": seconds,
+        "sizes": dict(cell.params["stage"]), "signoff_line": {"area_um2": rec["area_um2"],
+                                                              "box_um": list(lay.ring_box)},
     }
     JSON_OUT.write_text(json.dumps(fig, indent=1) + "\n")
     MD_OUT.write_text(render_page(fig))
