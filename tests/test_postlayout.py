@@ -7,14 +7,12 @@ retap/spec/known_gaps.csv with its reason. SG13G2's corners on the estimate are 
 (about 19, 13 and 8 min of one core): an estimate signs nothing off; they wait for the
 kpex-extracted core (issue 18).
 
-SKY130's core is long form too since issue 15: its netlist now keeps the supply wiring's R (the
-old folded line's li-only guard ring puts a median 2.2 kohm between the vss pin and a device's
-terminal), and reduced it is 44,500 R between 12,600 nodes instead of 9,300 and 4,400 with vdd
-and vss joined: one level of the bench ran past 12 min of one core, and the bench runs several
-per corner. The core cannot lock after extraction either way (its fastest tap is slower than T:
-retap/spec/known_gaps.csv, issue 16, which redraws the core with the compact tile line and its
-metal rails); the compact line itself is simulated after extraction in CI at the three short
-corners (tests/test_line_tile_delay.py).
+SKY130's core is long form too since issue 15: its netlist keeps the supply wiring's R. Since
+issue 16 the core is drawn with the sized compact line (retap/layout/core_tile.py) and each corner
+runs on its own R/C extraction (postlayout.core_sim_at); reduced it is about 28,500 R, a level
+takes 2-10 min of one core and a corner two to six levels (tt 616 s: vdd, then the line's own
+lock point, within 4 % of T). The line alone runs in CI at the three short corners with both
+model libraries (tests/test_line_coverage.py).
 
 The test itself holds what the bench must get right whatever the design's verdict: a level at
 vdd and at the guess, delays that fall as vctrl rises, a lock point only when the fastest line
@@ -38,6 +36,14 @@ def fast(kit):
     return dict(tstep="50p", options=cb.FAST_OPTIONS + cb.solver(kit))
 
 
+def guess_v(kit, corner) -> float:
+    """Where the core bench starts looking: the compact line's own lock point where it was
+    measured (SKY130, retap.benches.line_postlayout.LOCK_GUESS), else mid-range."""
+    from retap.benches.line_postlayout import LOCK_GUESS
+    f = LOCK_GUESS.get(corner.name, 0.5) if kit.name == "sky130" else 0.5
+    return round(f * kit.vdd(corner.supply), 5)
+
+
 def accurate(kit):
     return dict(tstep=cb.TSTEP, options=cb.OPTIONS + cb.solver(kit))
 pytestmark = pytest.mark.tools("ngspice")
@@ -58,7 +64,8 @@ def corner_level(kit, corner, rec: dict) -> str:
     bench still simulates it, so those figures are qualified and never meet a row."""
     level = netlist_level(rec)
     want = kit.pairing(corner.process)["extraction"]
-    got = rec.get("pex_corner") or kit.pairing("tt")["extraction"]
+    got = pl.core_sim_at(kit, corner, rec).get("pex_corner") or rec.get("pex_corner") \
+        or kit.pairing("tt")["extraction"]
     return level if want == got else f"{level}, extraction corner {got} not the paired {want}"
 
 
@@ -115,7 +122,8 @@ def test_extracted_core_lock_point(kit_name, corner_index, gate):
     corner = kit.corner_set("short")[corner_index]
     rec = pl.signed_core(kit)
     vdd = kit.vdd(corner.supply)
-    r = pl.lock_point(kit, corner, v_guess=vdd / 2, extracted=rec["sim"]["path"], name=f"post_{corner.name}",
+    sim = pl.core_sim_at(kit, corner, rec)
+    r = pl.lock_point(kit, corner, v_guess=guess_v(kit, corner), extracted=sim["path"], name=f"post_{corner.name}",
                       flip=False, **fast(kit))
     engine = rec.get("pex_engine", "Magic extresist, reduced").split(" (")[0]
     level = corner_level(kit, corner, rec)
@@ -133,7 +141,7 @@ def test_extracted_core_lock_point(kit_name, corner_index, gate):
     # the bench's own consistency
     assert r["levels"][0]["v"] == pytest.approx(vdd)  # vdd first and alone
     if r["reaches_t"]:
-        assert r["levels"][1]["v"] == pytest.approx(vdd / 2)
+        assert r["levels"][1]["v"] == pytest.approx(guess_v(kit, corner))
     else:
         assert len(r["levels"]) == 1, "a line slower than T at vdd ends the bench"
     by_v = sorted(r["levels"], key=lambda x: x["v"])

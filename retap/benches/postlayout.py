@@ -95,7 +95,9 @@ def signed_core(kit: Kit, outdir: Path | None = None) -> dict:
         if kit.name == "sky130":
             from retap.layout.core import core_layout
             from retap.signoff import sky130 as so
-            rec = so.signoff(kit, block, core_layout(kit, block), outdir=outdir, raise_on_fail=True)
+            lay = core_layout(kit, block)
+            rec = so.signoff(kit, block, lay, outdir=outdir, raise_on_fail=True)
+            rec["plan"] = layout_plan(lay)
         else:
             from retap.layout import sg13g2_core
             from retap.signoff import sg13g2 as so
@@ -107,17 +109,58 @@ def signed_core(kit: Kit, outdir: Path | None = None) -> dict:
     return cached_once(outdir, build)
 
 
+def core_sim_at(kit: Kit, corner: Corner, rec: dict | None = None) -> dict:
+    """The signed-off core extracted at the R/C corner paired with the corner's process (Magic's
+    style, e.g. ngspice(hrhc) for ss) and reduced: the sign-off's own netlist where that is its
+    style, else one more extraction of the same GDS, made once per source tree. SKY130 only
+    (SG13G2's core has the wire-RC estimate)."""
+    from retap.util import BUILD
+    rec = rec or signed_core(kit)
+    style = kit.pairing(corner.process)["extraction"]
+    if kit.name != "sky130" or style == rec.get("pex_corner"):
+        return rec["sim"]
+    tag = style[style.find("(") + 1: style.rfind(")")] or "nom"
+    outdir = Path(rec["gds"]).parent / f"pex_{tag}"
+
+    def build() -> dict:
+        from retap.signoff import magic
+        p = magic.pex(kit, rec["gds"], "rt_core", outdir / "run", style)
+        sim = sim_netlist({**rec, "pex_netlist": p["path"]}, outdir / "rt_core_sim.spice")
+        return {"sim": {**sim, "pex_corner": style}, "pex_corner": style}
+
+    return cached_once(outdir, build)["sim"]
+
+
+def layout_plan(lay) -> dict:
+    """Where the core's parts lie (retap.layout.core_tile.TileCore: the line, the logic, the
+    filter, the tap straps and the buffered taps' routes), kept with the sign-off so checks of
+    the floor plan read the layout that was signed off without drawing it again."""
+    out = {"kind": type(lay).__name__}
+    for k in ("line_box", "logic_box", "filter_box", "straps", "routes", "row0"):
+        if hasattr(lay, k):
+            v = getattr(lay, k)
+            out[k] = list(v) if isinstance(v, tuple) else v
+    return out
+
+
 def sim_netlist(signoff: dict, out: Path | None = None) -> dict:
     """The extracted core of a sign-off (signoff.json's content) as benches simulate it: quick
     RC nodes eliminated (retap.signoff.reduce), the nets the benches watch kept by name."""
     src = Path(signoff["pex_netlist"])
     if not signoff.get("passed", False):
         raise SimulationError("postlayout", "-", f"the core did not pass sign-off: {signoff.get('failures')}")
-    text, stats = reduce_rc(src.read_text(), keep=probe_nets())
+    text, stats = reduce_rc(src.read_text(), keep=probe_nets(), prune_rel=PRUNE_REL)
     out = Path(out or src.with_name("rt_core_sim.spice"))
     out.write_text(f"* {src.name} reduced for simulation (retap.signoff.reduce): {json.dumps(stats)}\n" + text)
     return {"path": str(out), "source": str(src), "engine": signoff.get("pex_engine", "magic extresist"), **stats}
 
+
+# Weak resistors the reduction's meshes leave beside strong paths are dropped below this share of
+# a node's conductance (retap.signoff.reduce): the 32-tap line's reduced netlist went from 28,400
+# to 10,900 resistors and its deck ran 1.6x faster; the tap delay moved by 0.11 % (tt, 0.47 vdd:
+# 188.78 -> 188.99 ps rising, 209.75 -> 210.05 falling) and no node lost more than 4.5 % of its
+# conductance.
+PRUNE_REL = 1e-2
 
 SETTLE = 5  # cycles before a level's delay is read: the starving bias settles over ~5 (30 ns)
 

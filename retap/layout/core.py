@@ -1,5 +1,7 @@
-"""Layout of the DLL core (retap.cells.core): every transistor block folded into one snake of
-rows inside one guard ring, the MiM filter laid over the rows.
+"""Layout of the DLL core (retap.cells.core). The starved line, which the compact line tile
+draws, goes through retap.layout.core_tile (the line as one row, the logic rows over it); any
+other line (the rival delay cells) through folded_core_layout below: every transistor block
+folded into one snake of rows inside one guard ring, the MiM filter laid over the rows.
 
 Rows from the bottom: the line's four rows (row 0 starts at the line input on the left, row 3
 ends with the line output back on the left), then the detector (left, beside the line's
@@ -47,8 +49,9 @@ def _est_width(kit, group) -> float:
     return w + 1.0
 
 
-def _groups_under(flat: Cell, prefix: str, child: Cell) -> list[list]:
-    """The flat devices of instance `prefix`, one cluster per child instance (gate)."""
+def named_groups(flat: Cell, prefix: str, child: Cell) -> dict:
+    """{group name: devices} of instance `prefix`: its flat devices, one cluster per child
+    instance (gate), in child order."""
     names = sorted((f"{prefix}_{i.name}" for i in child.instances), key=len, reverse=True)
     out: dict = {}
     for d in flat.devices:
@@ -56,7 +59,12 @@ def _groups_under(flat: Cell, prefix: str, child: Cell) -> list[list]:
             continue
         key = next((n for n in names if d.name.startswith(n + "_")), prefix)
         out.setdefault(key, []).append(d)
-    return list(out.values())
+    return out
+
+
+def _groups_under(flat: Cell, prefix: str, child: Cell) -> list[list]:
+    """The flat devices of instance `prefix`, one cluster per child instance (gate)."""
+    return list(named_groups(flat, prefix, child).values())
 
 
 def core_rows(kit, cell: Cell) -> list[list]:
@@ -116,6 +124,20 @@ def _clear(dw, layers, x0, y0, x1, y1) -> bool:
 
 
 def core_layout(kit, cell: Cell) -> RowLayout:
+    """The core's layout: with the compact line tile when the tile draws the core's line
+    (retap.layout.core_tile: the line as one row, the logic rows over it, the filter over
+    those), else every block folded into one snake of rows (folded_core_layout)."""
+    from retap.layout.tile import supports
+    (line,) = [i.cell for i in cell.instances if i.name == "LINE"]
+    if supports(kit, line):
+        from retap.layout.core_tile import tile_core_layout
+        return tile_core_layout(kit, cell)
+    return folded_core_layout(kit, cell)
+
+
+def folded_core_layout(kit, cell: Cell) -> RowLayout:
+    """Line and logic folded into one snake of rows, the filter over them (see the module text):
+    for the lines the tile does not draw (the rival delay cells)."""
     R = kit.rules
     (flt,) = [i.cell for i in cell.instances if i.name == "FLT"]
     units, side = len(flt.devices), flt.devices[0].w

@@ -1,5 +1,9 @@
 # The core after extraction (issue 6)
 
+> **Since issue 16:** the SKY130 core is drawn with the sized compact line
+> (`retap/layout/core_tile.py`, docs/line-layout.md) and its extracted lock bench finds a lock
+> point with its supply wiring kept; see "Issue 16" below. The figures further down predate it.
+
 > **Since issue 15:** post-layout netlists count each capacitance once (the figures below came
 > from Magic's `extresist` netlist, which counted coupling twice on labelled nets and dropped it
 > on anonymous ones) and keep the supply wiring: supply nets are no longer joined. With its supply
@@ -104,6 +108,46 @@ The extracted cores at the short corners (CI, `tests/test_postlayout.py`, 2026-1
 The SG13G2 rows are the wire-RC estimate's (pin nets only): optimistic, see the kpex line above. On SG13G2 the kpex-extracted line at ss/low/125 C is 194 ps a tap (rising) at vctrl = vdd: the
 loop would sit at the rail there, and the falling edge (202 ps) misses. Neither kit's starved
 core meets the coverage invariant after extraction.
+
+## Issue 16: the SKY130 core with the sized tile line
+
+The line (stage 2/4 um switches, 6.5/9 um starvers, all at L 0.15; met3 straps on its supply
+rails) is drawn by the kit-free tile as one row, 424 x 20 um; the logic (tap buffers, detector
+and its twin, pump, sequencer) is folded by the row placer into four rows as long as the line on
+the line's top ring side, the two rings sharing that side; the filter's nine plates lie in one
+row over the logic, never over the line. TB0 and TB32 stand over their taps' met2 runs (tap
+wires 15.8 and 22.0 um); tap0_b and lout_b reach the detector pair in the middle of row 0 on
+met2 routes of 257.85 um each (one carries an 11.4 um tail to match). Magic drc(full) 0,
+KLayout deck 0, netgen LVS match with pins and no property errors; 59,257 R and 23,346 C,
+reduced for simulation to about 28,500 R (weak mesh resistors below 1 % of a node's
+conductance dropped: `PRUNE_REL`, 1.6x faster decks, 0.11 % on the line's tap delay), the
+supplies never joined.
+
+**Area: 23,252 um2 (425.9 x 54.6 um), over the 20,000 um2 row.** The line is 8,469 um2; the
+logic's 1,358 um of rows at the row placer's ~8 um2 a transistor (the sequencer's 449
+transistors are 60 % of it) take 34.6 um of height over the whole line length, and the filter's
+plates need 30 um of it. The old folded core with the sized line would be 20,468 um2. On the
+unmet list (core_area, issue 16).
+
+Lock bench (`postlayout.lock_point`, pump idle, vctrl held; each corner on its own R/C
+extraction: ngspice(), ngspice(hrhc), ngspice(lrlc); levels start at vdd, then the line's own
+lock point):
+
+| corner (extraction) | fastest line (vctrl = vdd) | levels run (V: line delay) | lock point, headroom | core current at the last level | wall |
+|---|---|---|---|---|---|
+| tt/nom/27 C (ngspice()) | 3.655 ns (114.2 ps a tap) | 1.8: 3.655 ns; 0.843: 6.474 ns | 0.888 V, 0.49 | 0.99 mA | 616 s |
+| ss/low/125 C (ngspice(hrhc)) | 5.713 ns (178.5 ps) | 1.62: 5.713; 0.938: 6.674; 1.213: 5.896; 1.080: 6.066 ns | 1.034 V, 0.36 | 0.98 mA | 813 s |
+| ff/high/-40 C (ngspice(lrlc)) | 2.422 ns (75.7 ps) | 1.98: 2.422; 0.815: 6.442 ns | 0.837 V, 0.42 | 1.06 mA | 773 s |
+
+The bench stops at the first level within 4 % of T and takes the lock point on 1/delay from the
+levels (`near`); the line inside the core is 3-10 % slower at a given vctrl than the line alone
+(the tap buffers on tap 0 and tap 32, the core's supply path), so the core locks a little higher
+(tt 0.49 of vdd against the line's 0.47, ss 0.64 against 0.58). At the tt lock level: tap DNL
+0.023, sub-tap DNL 0.32 (code density: DNL 0.32 LSB, INL 0.28 LSB); ss: 0.032, 0.54 (0.54 LSB,
+INL 0.80 LSB); ff: 0.029, 0.35 (0.35 LSB, 0.31 LSB): the interpolator's split (retap/cells/interp.py)
+cannot make the sub-taps even at both extremes with this string. Libraries:
+libs.tech/combined (the kit's default). These are long-form figures (tests/test_postlayout.py,
+slow): CI runs the line alone at the three corners.
 
 ## Reproduce
 
