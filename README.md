@@ -137,11 +137,13 @@ layout labels the nets a bench watches (`tap0`, `lout`, `early`, the sequencer's
 extraction keeps their names; `retap/signoff/reduce.py` eliminates every RC node faster than 1 ps
 (TICER), exact at DC, and never joins supply nets: the supply wiring's R is part of the result (it
 had hidden the folded line's li-only guard ring, a median 2.2 kohm from the vss pin to a device's
-terminal on the core). The core's 65,069 R and 43,762 nodes become 44,487 R and 12,564 nodes (9,267
-and 4,445 with the supplies joined, as before issue 15): one level of the core bench then ran past
-12 minutes of one core, so SKY130's extracted-core bench is long form until the core is redrawn
-with the compact line (issue 16). The compact line itself (27,000 R after reduction) runs in CI
-at the three short corners, about a minute a corner with `.option klu`. The wire-RC estimate gives supply
+terminal on the core). The meshes the elimination leaves hold many weak resistors beside strong
+paths; those below 1 % of a node's conductance are dropped (`PRUNE_REL`: the 32-tap line's
+28,400 R become 10,900, its decks run 1.6x faster, its tap delay moves by 0.11 %). The core
+redrawn with the compact line (issue 16: 59,257 R) reduces to about 28,500 R; one level of its
+bench takes 2-10 minutes of one core, so SKY130's extracted-core bench is long form. The compact
+line itself runs in CI at the three short corners with both of the kit's model libraries, each
+corner on its paired R/C extraction (tests/test_line_coverage.py). The wire-RC estimate gives supply
 nets their capacitance but no lumped series resistor (it had put 1.6 kohm in series with the
 SG13G2 core's vdd).
 
@@ -149,18 +151,20 @@ SG13G2 core's vdd).
 
 The status is the unmet list: `retap/spec/known_gaps.csv`, printed at the end of every CI run
 (`python -m retap gate --unmet`), each item with its issue, its best figure so far and why. It
-holds 94 items (kit by kit). The headlines:
+holds 89 items (kit by kit). The headlines:
 
-- **No core meets the table after extraction.** SKY130 (Magic R+C): the core's folded line's
-  fastest tap was 268 ps at tt (378 ps ss/low/125 °C, 200 ps ff/high/−40 °C) with its supplies
-  joined, and with its supply wiring kept it shows no settled edge at all; the loop cannot lock
-  (issue 16). The compact line (docs/line-layout.md, issue 15) carries 2.7 fF of wiring on a tap
-  net and 1.0 fF inside a stage (12-22 and 5 fF before); extracted, its fastest tap is 168 ps at
-  tt, 242 ps at ss/low/125 °C and 118 ps at ff/high/−40 °C (rising edge, vctrl = vdd; the
-  schematic's 100, 146 and 70 ps): it reaches 195.3 ps at tt and ff but not at ss, where issue 16
-  sizes it against this load. SG13G2: the core is
-  extracted only by the wire-RC estimate, which signs nothing off; the kpex-extracted line has no
-  headroom at ss/low/125 °C (issues 17, 18).
+- **No core meets the table after extraction.** SKY130 (Magic R+C): the line is sized against
+  its extracted load (issue 16, docs/line-layout.md): extracted at each corner's R/C pairing it
+  covers 195.3 ps a tap on both edges with 0.47 / 0.42 / 0.41 of the control range to spare at
+  tt / ss/low/125 °C / ff/high/−40 °C with the kit's default library (libs.tech/combined); its
+  lock point's tap delay, bin width (measured on the sub-tap edges) and tap DNL (8 seeds, 0.036
+  tap) meet their rows. With the kit's other library (libs.tech/ngspice, 15-20 % slower at ss)
+  it falls 3 % short of 195.3 ps at ss even at vctrl = vdd: on the list. The core is redrawn
+  with this line and its extracted lock bench (supplies not joined) finds a lock point with
+  0.49 / 0.36 / 0.42 headroom at the three corners (long form, docs/postlayout.md), but it is
+  23,252 um2 against the 20,000 um2 row (the logic's row placement). SG13G2:
+  the core is extracted only by the wire-RC estimate, which signs nothing off; the
+  kpex-extracted line has no headroom at ss/low/125 °C (issues 17, 18).
 - **The loop rows stand on models only.** The behavioural loop now uses the drawn pump (the unit
   plus 7 acquisition copies, measured at each corner) and the drawn filter: SKY130 locks in
   26.5 µs at tt (32.4 µs at ff/high/−40 °C) against the 20 µs row; SG13G2 in 16.8 µs at tt and
@@ -172,9 +176,10 @@ holds 94 items (kit by kit). The headlines:
 - **Benches**: none of the seven runs a short form on the extracted core in CI; the trnoise
   jitter bench is not built (issues 19-21).
 - **Planted faults**: the layout faults (spacing cut, mis-sized device, short, open) are caught
-  by DRC and LVS on both kits; the filter-halved and pump-open faults only inside the model, the
-  doubled up current only as a DC ratio, the halved starving device on the schematic line: none
-  of these counts yet (issues 16, 17, 21).
+  by DRC and LVS on both kits, and SKY130's halved starving device on the extracted line (tap
+  DNL 0.43 tap); the filter-halved and pump-open faults only inside the model, the doubled up
+  current only as a DC ratio, SG13G2's halved starver on the schematic line: none of these
+  counts yet (issues 17, 21).
 - **Cells**: diff fails tap DNL, regulated misses 195.3 ps at some corners and the area row;
   starved meets the table at schematic level only. There is no winner after extraction, so the
   hand-over views and the study's verdict are on the list, as are the four next-release items.
