@@ -80,10 +80,9 @@ def signed_line(kit: Kit, outdir: Path | None = None) -> dict:
         rec["sims"] = {rec["pex_corner"]: rec["sim"]}
         for style in extraction_styles(kit):
             if style not in rec["sims"]:
-                tag = _style_tag(style)
+                tag = magic.style_tag(style)
                 p = magic.pex(kit, rec["gds"], cell.name, outdir / f"pex_{tag}", style)
                 rec["sims"][style] = sim_netlist({"pex_netlist": p["path"]}, cell, outdir / f"{cell.name}_sim_{tag}.spice")
-                rec["sims"][style]["c_per_net_f"] = {n: p["c_per_net"].get(n, 0.0) for n in ("t5", "S5_mid")}
         return rec
 
     return cached_once(outdir, build)
@@ -97,11 +96,6 @@ def extraction_styles(kit: Kit) -> list[str]:
         if style not in out:
             out.append(style)
     return out
-
-
-def _style_tag(style: str) -> str:
-    inner = style[style.find("(") + 1: style.rfind(")")] if "(" in style else style
-    return inner or "nom"
 
 
 def extracted_path(kit: Kit, corner: Corner, rec: dict) -> Path:
@@ -219,10 +213,11 @@ T_STOP_PERIODS = 1.8
 
 
 def points_deck(kit: Kit, corner: Corner, vs, *, rec: dict | None = None, which: str = "extracted",
-                subs: bool = False, current: bool = False, name: str = "line_cov") -> list[dict]:
+                subs: bool = False, current: bool = False, transform=None, name: str = "line_cov") -> list[dict]:
     """One deck, one transient per vctrl in `vs` (fractions of vdd): both edges' tap times (the
     first edge of each kind), the sub-tap edges if `subs`; `current`: three periods, the supply
-    current averaged over the third. The extracted netlist is the corner's R/C extraction."""
+    current averaged over the third. The extracted netlist is the corner's R/C extraction;
+    `transform` (text -> text) edits the netlist first (a planted fault)."""
     cell = line_cell(kit)
     if which == "extracted":
         rec = rec or signed_line(kit)
@@ -231,6 +226,8 @@ def points_deck(kit: Kit, corner: Corner, vs, *, rec: dict | None = None, which:
         text = netlist(kit, cell)
     else:
         raise ValueError(which)
+    if transform is not None:
+        text = transform(text)
     vdd = kit.vdd(corner.supply)
     ctx = deck_context(kit, corner, text, cell, vctrl=vs[0] * vdd, mode="full")
     per = dict(tstop=lb.T_FIRST_S + 3 * lb.T_REF_S, i_from=lb.T_FIRST_S + 2 * lb.T_REF_S) if current else \
@@ -249,8 +246,8 @@ def points_deck(kit: Kit, corner: Corner, vs, *, rec: dict | None = None, which:
         for edge in ("rise", "fall"):
             t = lb.tap_times(p, N_TAPS, edge)
             d[f"{edge}_tap_ps"] = float((t[-1] - t[0]) / N_TAPS * 1e12) if np.all(np.isfinite(t)) else math.inf
-            if edge == "rise" and np.all(np.isfinite(t)):
-                d["rise_times_s"] = [float(x) for x in t]
+            if np.all(np.isfinite(t)):
+                d[f"{edge}_times_s"] = [float(x) for x in t]
         if subs:
             ts = np.array([p.get(f"ts_{i}", math.nan) for i in range(interp.SUBTAPS * N_TAPS)], float)
             d["sub_times_s"] = ts.tolist()
@@ -340,7 +337,7 @@ def coverage(kit: Kit, corner: Corner, *, rec: dict | None = None, which: str = 
     lo, hi = pts[0], pts[-1]
     out = {"kit": kit.name, "corner": corner.name, "library": corner.library or kit.libraries()[0],
            "netlist": which, "extraction": kit.pairing(corner.process)["extraction"] if which == "extracted" else None,
-           "vdd_v": kit.vdd(corner.supply), "ends": pts}
+           "vdd_v": kit.vdd(corner.supply)}
     for edge in ("rise", "fall"):
         out[f"covered_{edge}"] = bool(lo[f"{edge}_tap_ps"] >= t >= hi[f"{edge}_tap_ps"])
     if max(hi["rise_tap_ps"], hi["fall_tap_ps"]) > t:
@@ -358,7 +355,8 @@ def coverage(kit: Kit, corner: Corner, *, rec: dict | None = None, which: str = 
             if abs(p["rise_tap_ps"] - t) <= tol_ps:
                 lock = p
                 break
-    out["points"] = [{k: v for k, v in p.items() if k not in ("rise_times_s", "sub_times_s")} for p in pts]
+    out["points"] = [{k: v for k, v in p.items() if k not in ("rise_times_s", "fall_times_s", "sub_times_s")}
+                     for p in pts]
     out["decks"] = decks
     for edge in ("rise", "fall"):
         f = crossing(pts, edge)
@@ -390,8 +388,7 @@ def dnl_mc(kit: Kit, corner: Corner, frac: float, seeds, *, rec: dict | None = N
     text = extracted_path(kit, corner, rec).read_text()
     vdd = kit.vdd(corner.supply)
     ctx = deck_context(kit, corner, text, cell, vctrl=frac * vdd, mode="full")
-    # the falling edge leaves half a period after the rising one; 1.3 T for it to cross the line
-    ctx["points"] = [dict(vctrl=round(frac * vdd, 7), vdd=vdd, tstop=lb.T_FIRST_S + 1.8 * lb.T_REF_S)]
+    ctx["points"] = [dict(vctrl=round(frac * vdd, 7), vdd=vdd, tstop=lb.T_FIRST_S + T_STOP_PERIODS * lb.T_REF_S)]
     ctx["seeds"] = [int(s) for s in seeds]
     res = runner.run(kit, TEMPLATE, ctx, corner, name=f"{name}_{frac:.4f}_{len(ctx['seeds'])}", mismatch=True)
     per_edge = {}
@@ -467,23 +464,15 @@ def fault_dnl(kit: Kit, corner: Corner, frac: float, stage: int, device: str, *,
     """The extracted line with one starving device halved (halve_extracted), at vctrl = frac *
     vdd, no mismatch: each tap's DNL (tap / mean tap - 1) on both edges; the worst. With every
     seed alike, the rms over seeds the table asks for is this tap's |DNL|."""
-    rec = rec or signed_line(kit)
-    cell = line_cell(kit)
-    text = halve_extracted(extracted_path(kit, corner, rec).read_text(), stage, device)
-    vdd = kit.vdd(corner.supply)
-    ctx = deck_context(kit, corner, text, cell, vctrl=frac * vdd, mode="full")
-    ctx["points"] = [dict(vctrl=round(frac * vdd, 7), vdd=vdd, tstop=lb.T_FIRST_S + T_STOP_PERIODS * lb.T_REF_S)]
-    ctx["edge"] = EDGE
-    res = runner.run(kit, TEMPLATE, ctx, corner, name=f"{name}_{stage}_{device}_{frac:.4f}")
-    p = res.points.get("0", {})
+    (p,) = points_deck(kit, corner, [frac], rec=rec, transform=lambda t: halve_extracted(t, stage, device),
+                       name=f"{name}_{stage}_{device}")
     best = {"tap_dnl_max": -1.0}
     for edge in ("rise", "fall"):
-        t = lb.tap_times(p, N_TAPS, edge)
-        if not np.all(np.isfinite(t)):
+        if f"{edge}_times_s" not in p:
             raise SimulationError(name, corner.name, f"the {edge} edge did not reach every tap")
-        d = np.diff(t)
+        d = np.diff(p[f"{edge}_times_s"])
         dnl = d / d.mean() - 1
         k = int(np.abs(dnl).argmax())
         if abs(dnl[k]) > best["tap_dnl_max"]:
             best = {"tap_dnl_max": float(abs(dnl[k])), "tap": k, "edge": edge, "dnl": dnl.tolist()}
-    return {**best, "stage": stage, "device": device, "frac": frac, "folder": res.folder}
+    return {**best, "stage": stage, "device": device, "frac": frac, "folder": p["folder"]}

@@ -119,11 +119,10 @@ def core_sim_at(kit: Kit, corner: Corner, rec: dict | None = None) -> dict:
     style = kit.pairing(corner.process)["extraction"]
     if kit.name != "sky130" or style == rec.get("pex_corner"):
         return rec["sim"]
-    tag = style[style.find("(") + 1: style.rfind(")")] or "nom"
-    outdir = Path(rec["gds"]).parent / f"pex_{tag}"
+    from retap.signoff import magic
+    outdir = Path(rec["gds"]).parent / f"pex_{magic.style_tag(style)}"
 
     def build() -> dict:
-        from retap.signoff import magic
         p = magic.pex(kit, rec["gds"], "rt_core", outdir / "run", style)
         sim = sim_netlist({**rec, "pex_netlist": p["path"]}, outdir / "rt_core_sim.spice")
         return {"sim": {**sim, "pex_corner": style}, "pex_corner": style}
@@ -159,7 +158,7 @@ def sim_netlist(signoff: dict, out: Path | None = None) -> dict:
 # a node's conductance (retap.signoff.reduce): the 32-tap line's reduced netlist went from 28,400
 # to 10,900 resistors and its deck ran 1.6x faster; the tap delay moved by 0.11 % (tt, 0.47 vdd:
 # 188.78 -> 188.99 ps rising, 209.75 -> 210.05 falling) and no node lost more than 4.5 % of its
-# conductance.
+# conductance (7 % on the core, whose 59,000 resistors became 28,500).
 PRUNE_REL = 1e-2
 
 SETTLE = 5  # cycles before a level's delay is read: the starving bias settles over ~5 (30 ns)

@@ -309,31 +309,34 @@ def tile_core_layout(kit, cell: Cell) -> TileCore:
     raise InputError("core", why, "a logic that fits")
 
 
-def _variant_memo(kit, cell: Cell) -> tuple:
-    import hashlib
+def _memo_path(kit):
+    from retap.util import BUILD
+    return BUILD / kit.name / "core_tile_variant.json"
+
+
+def _read_memo(kit) -> dict:
     import json
+    try:
+        return json.loads(_memo_path(kit).read_text())
+    except (OSError, ValueError):
+        return {}
+
+
+def _variant_memo(kit, cell: Cell) -> tuple:
+    """(the choices made so far, this source tree's and cell's key)."""
+    import hashlib
     from retap.benches.postlayout import sources_key
     from retap.cells.base import netlist
-    from retap.util import BUILD
     key = sources_key() + "-" + hashlib.sha256(netlist(kit, cell).encode()).hexdigest()[:16]
-    path = BUILD / kit.name / "core_tile_variant.json"
-    try:
-        memo = json.loads(path.read_text())
-    except (OSError, ValueError):
-        memo = {}
-    return {k: tuple(v) for k, v in memo.items()}, key
+    return {k: tuple(v) for k, v in _read_memo(kit).items()}, key
 
 
 def _remember(kit, key: str, choice: tuple) -> None:
     import json
-    from retap.util import BUILD, write_atomic
-    path = BUILD / kit.name / "core_tile_variant.json"
-    try:
-        memo = json.loads(path.read_text())
-    except (OSError, ValueError):
-        memo = {}
+    from retap.util import write_atomic
+    memo = _read_memo(kit)
     memo[key] = list(choice)
-    write_atomic(path, json.dumps(memo, indent=1) + "\n")
+    write_atomic(_memo_path(kit), json.dumps(memo, indent=1) + "\n")
 
 
 OFFSET_MAX = 2.0  # um a buffer's input may stand beside its tap's run

@@ -323,6 +323,13 @@ def count_once(raw_text: str, ext_path, res_ext_path=None) -> tuple[str, ExtCaps
     return text, ext
 
 
+def style_tag(style: str) -> str:
+    """A short name for an extraction style, for folder names: ngspice(hrhc) -> hrhc,
+    ngspice() -> nom."""
+    inner = style[style.find("(") + 1: style.rfind(")")] if "(" in style else style
+    return inner or "nom"
+
+
 def pex(kit, gds, top: str, rundir=None, style: str | None = None) -> dict:
     """R/C extraction of a flat cell: {'path', 'raw_path', 'ext_path', 'r_count', 'c_count',
     'c_per_net', 'ext_c_per_net', 'seconds', 'note', 'style'}. `style`: the tech file's

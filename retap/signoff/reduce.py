@@ -121,7 +121,6 @@ def reduce_rc(text: str, *, keep=(), tau_max_s: float = TAU_MAX_S,
             pruned += len(drop)
             worst_share = max(worst_share, max(v / tot[n] for n, v in lost.items()))
         eliminated += _eliminate(g, c, quick)
-    out = []
     body_r, body_c = [], []
     seen = set()
     for a in g:
@@ -187,5 +186,4 @@ def _eliminate(g: dict, c: dict, quick) -> int:
         for i, _ in items:
             if quick(i):
                 heapq.heappush(heap, (len(g[i]), i))
-
     return eliminated
