@@ -44,3 +44,17 @@ def require_tool(name: str) -> str:
     if not exe:
         raise ToolMissing(name, "install it or put it on PATH")
     return exe
+
+
+def netlist_digest(text: str) -> str:
+    """SHA-256 of a SPICE netlist's circuit: comment and blank lines dropped, white space folded,
+    so that the same circuit written to another folder (a path in a comment, a header with run
+    statistics) hashes the same and any changed card does not. A long-form record names the
+    netlist it ran by this digest; the gate holds it against the one CI built (issue 27)."""
+    import hashlib
+    h = hashlib.sha256()
+    for ln in text.splitlines():
+        s = " ".join(ln.split())
+        if s and not s.startswith("*"):
+            h.update(s.encode() + b"\n")
+    return h.hexdigest()

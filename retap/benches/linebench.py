@@ -63,6 +63,40 @@ def tap_times(values: dict, n_taps: int, edge: str = "rise") -> np.ndarray:
     return np.array([values.get(pre + _key(n), math.nan) for n in tap_nodes(n_taps)], dtype=float)
 
 
+# -- the working range: where the line propagates at all (issue 27) -----------------------------
+def working_headroom(v_lock: float, v_lo: float, v_hi: float) -> float:
+    """Control headroom on the working range [v_lo, v_hi] (the vctrl over which every tap
+    propagates both edges at this corner, found by a bench, not assumed to be the rails): the
+    smaller distance from the lock point to either end, as a fraction of that range. A lock
+    point outside the range gives a negative figure; an empty range raises."""
+    if not (math.isfinite(v_lo) and math.isfinite(v_hi) and v_hi > v_lo):
+        raise ValueError(f"no working range: {v_lo} .. {v_hi}")
+    return min(v_lock - v_lo, v_hi - v_lock) / (v_hi - v_lo)
+
+
+def working_low(probe, v_dead: float, v_live: float, *, rounds: int = 3, per_round: int = 3) -> dict:
+    """The low end of the working range by bracketing, bounded by count (rounds x per_round
+    points, one probe call, i.e. one deck, per round): `probe(vs)` returns, for each vctrl in vs,
+    whether every tap propagated both edges there. `v_dead` must be a level where the line does
+    not work (or the rail) and `v_live` one where it does. Returns the lowest live level found
+    (`v_lo`: conservative, the true end lies in [v_dead, v_lo]) and the bracket."""
+    lo, hi = float(v_dead), float(v_live)
+    if not hi > lo:
+        raise ValueError(f"working_low: the live level {hi} must lie above the dead one {lo}")
+    for _ in range(rounds):
+        vs = [lo + (hi - lo) * (k + 1) / (per_round + 1) for k in range(per_round)]
+        alive = list(probe(vs))
+        if len(alive) != len(vs):
+            raise ValueError(f"working_low: {len(alive)} answers for {len(vs)} levels")
+        for v, ok in zip(vs, alive):
+            if ok:
+                hi = min(hi, v)
+        dead = [v for v, ok in zip(vs, alive) if not ok and v < hi]
+        if dead:
+            lo = max(lo, max(dead))
+    return {"v_lo": hi, "v_dead": lo, "resolution": hi - lo}
+
+
 # -- delay vs vctrl -------------------------------------------------------------------------
 def sweep_fracs() -> np.ndarray:
     # From 5 %: the headroom check reads the delay at 10 % and 90 % of vdd, for cells that slow
