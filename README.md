@@ -15,9 +15,10 @@ The platform group's brief is `../shared/brief.md`; the source documents are in
 
 The main job prints every row with the level of its figure and says how many rows are met at a
 sign-off level (none: its figures are schematic and behavioural); it exits 1 while a figure
-fails its limit (today the lock time: 26.5 us at tt with the drawn pump, 7 minutes on four
-cores). `make study RUN=tests/cases/sky130_short.yaml` runs another run description; `make help` lists
-every target. Results go to `build/<kit>/<block>/` (git-ignored); each command prints where.
+fails its limit (in the `make study` run recorded in commit 01ea734, 7 minutes on four cores:
+the lock time, 26.5 us at tt with the drawn pump). `make study RUN=tests/cases/sky130_short.yaml`
+runs another run description; `make help` lists every target. Results go to
+`build/<kit>/<block>/` (git-ignored); each command prints where.
 
 ## What is where
 
@@ -29,7 +30,9 @@ every target. Results go to `build/<kit>/<block>/` (git-ignored); each command p
 | `retap/layout/` | gdstk primitives and placers; `tile.py`, the kit-free compact line tile (docs/line-layout.md) |
 | `retap/signoff/` | DRC, LVS and extraction wrappers and their tool scripts |
 | `retap/benches/` | ngspice decks (jinja2 templates with `.control` scripts), the runner and measurements |
-| `retap/spec/` | `table.csv` (the specification, the brief's figure beside ours), `hand-analysis.md`, the checker |
+| `retap/spec/` | `table.csv` (the specification, the brief's figure beside ours), `hand-analysis.md`, the checker; `brief_items.csv` (the brief as a checklist), `known_gaps.csv` (the unmet list) and the gate |
+| `retap/spec/long_runs/` | committed records of long-form runs (command, commit, the digest of the netlist they ran, seeds, result); the gate counts one only when CI built the same netlist |
+| `retap/spec/ci_runs.csv` | recorded clean-clone CI runs (date, commit, cores, seconds, tests, command): `ci.time` is judged from these |
 | `retap/study/` | the main job, the comparison and the hand-over views |
 | `tests/cases/` | inputs the project writes itself (run descriptions, checker cases) |
 | `tests/fixtures/` | files from elsewhere (a verbatim copy of the brief) |
@@ -58,8 +61,12 @@ every target. Results go to `build/<kit>/<block>/` (git-ignored); each command p
   name that is no item. Figures name their level: only figures after extraction (or from a
   model calibrated on the extracted netlist, or the signed-off layout for area, DRC and LVS)
   meet a row; schematic, behavioural, estimate and design figures are printed beside them as the
-  best so far. Planted faults count only when caught by the right check at such a level.
-  `--unmet` prints the list alone; `.ci/run` ends with it.
+  best so far. `ref_frequency` and `supply_range` are conditions, not figures: they are met by
+  the conditions (reference frequency, supply) of the sign-off figures that meet their own rows.
+  A long-form figure comes from its record in `retap/spec/long_runs/` and counts only when this
+  run built a netlist with the record's digest. `ci.time` is judged from `retap/spec/ci_runs.csv`,
+  never from the run's own clock. Planted faults count only when caught by the right check at
+  such a level. `--unmet` prints the list alone; `.ci/run` ends with it.
 - `handover --kit K [--char CHAR.json] [--results RESULTS.json]` (`make handover KIT=K [RESULTS=R]`) —
   under `build/<kit>/handover/`: LEF of the core layout checked against its GDS, xschem symbol and a
   bench that places it, the Verilog-A line model compiled by OpenVAF and held against the behavioural
@@ -91,19 +98,20 @@ of 20.9 us with a reason: each fails). `retap/spec/hand-analysis.md` gives the h
 behind every row. In short: every limit of the brief is confirmed; the tap and bin rows get the
 tolerance that the static phase error implies (195.0..195.61 ps and 48.75..48.87 ps: inside both
 the exact T/32 and the brief's rounded figure); the static phase error is signed and held as
-|x| <= 10 ps; the coverage invariant becomes "≥ 10 % of the control range left on each side";
-the supply row is a coverage check (the runs of one level must reach both ends); the tap DNL is
-held per tap over the Monte Carlo seeds (worst tap). `tests/test_gate.py` holds every row just
-past its limit on each side and kind (band ends, upper limits, |x| on both signs, flags,
-coverage at each end of each kit's supply) and at it.
+|x| <= 10 ps; the coverage invariant becomes "≥ 10 % of the working range left on each side"
+(the working range: the vctrl range over which every tap propagates both edges at that corner,
+found by the bench, not the rails); the supply row is a coverage check (the sign-off figures'
+supplies must reach both ends); the tap DNL is held per tap over the 40 Monte Carlo seeds (worst
+tap). `tests/test_gate.py` holds every row just past its limit on each side and kind (band ends,
+upper limits, |x| on both signs, flags, coverage at each end of each kit's supply) and at it.
 
 Corners are kit data: `retap/kits/*.py` (`rc_corners`) pairs each process corner with its
 resistor and capacitor model corners and its extraction corner (slow with high R and C, fast
 with low, the rest nominal), and `Kit.model_lines` loads the paired sections (SKY130's combined
 library has no section with ss FETs and high R/C, so a generated library under `build/models/`
 includes the kit's own files in that combination). `tests/test_kit_corners.py` holds the
-pairing against the values in the kit files. The post-layout benches still simulate the typical
-extraction at ss and ff; those figures are marked as such and meet no row (on the unmet list).
+pairing against the values in the kit files. SKY130's post-layout benches run each corner on
+the extraction it pairs with (Magic's `ngspice()`, `ngspice(hrhc)` and `ngspice(lrlc)` styles).
 
 ## Sign-off and extraction engines
 
@@ -125,79 +133,86 @@ The extraction engine of every block is a rule stated up front in `retap/kits/*.
 result (ngspice, Magic, netgen, KLayout, kpex and xschem run to the end). SKY130: Magic for
 every block. SG13G2: klayout-pex for every block except the core and the filter, which get the
 `klayout.db` wire-RC estimate (`retap/signoff/wire_rc.py`) because kpex ran past 63 min on the
-core and 19 min on the filter; `signoff.json` names the engine and the level of its netlist
+core and 19 min on the filter (runs recorded in commits 0c7a422 and 8c29391, their commands not
+recorded); `signoff.json` names the engine and the level of its netlist
 (`pex_level`: `extracted` or `estimate`), and a figure from the estimate never meets a row.
 A missing tool (kpex included) stops with a message naming it; nothing falls back or skips.
 The diff and regulated cells' blocks, the interpolator segment and both cells' 32-tap lines (with
 dummies and a guard ring) are drawn on SG13G2 by the row-pair placer (`retap/layout/sg13g2_cells.py`)
-and sign off with the rest (kpex: diff line 33 min, regulated line 14 min, long form).
+and sign off with the rest (long form; kpex took 33 min on the diff line and 14 min on the
+regulated line in the runs recorded in commit e79868e, their commands not recorded).
 
 Simulating an extracted netlist (`retap/benches/postlayout.py`, docs/postlayout.md): the SKY130 core
 layout labels the nets a bench watches (`tap0`, `lout`, `early`, the sequencer's registers) so the
 extraction keeps their names; `retap/signoff/reduce.py` eliminates every RC node faster than 1 ps
-(TICER), exact at DC, and never joins supply nets: the supply wiring's R is part of the result (it
-had hidden the folded line's li-only guard ring, a median 2.2 kohm from the vss pin to a device's
-terminal on the core). The meshes the elimination leaves hold many weak resistors beside strong
-paths; those below 1 % of a node's conductance are dropped (`PRUNE_REL`: the 32-tap line's
-28,400 R become 10,900, its decks run 1.6x faster, its tap delay moves by 0.11 %). The core
-redrawn with the compact line (issue 16: 59,257 R) reduces to about 28,500 R; one level of its
-bench takes 2-10 minutes of one core, so SKY130's extracted-core bench is long form. The compact
-line itself runs in CI at the three short corners with both of the kit's model libraries, each
-corner on its paired R/C extraction (tests/test_line_coverage.py). The wire-RC estimate gives supply
-nets their capacitance but no lumped series resistor (it had put 1.6 kohm in series with the
-SG13G2 core's vdd).
+(TICER), exact at DC, and never joins supply nets: the supply wiring's R is part of the result
+(joined supplies had hidden the folded line's li-only guard ring). The meshes the elimination
+leaves hold many weak resistors beside strong paths; those below 1 % of a node's conductance are
+dropped (`PRUNE_REL`). One level of the extracted core's bench takes minutes of one core, so
+SKY130's extracted-core bench is long form; docs/postlayout.md gives the figures and the runs
+behind them. The compact line itself runs in CI at the three short corners with both of the
+kit's model libraries, each corner on its paired R/C extraction (tests/test_line_coverage.py).
+The wire-RC estimate gives supply nets their capacitance but no lumped series resistor (it had
+put one in series with the SG13G2 core's vdd: commit 212357b).
 
 ## Status (what is known to be missing)
 
-The status is the unmet list: `retap/spec/known_gaps.csv`, printed at the end of every CI run
-(`python -m retap gate --unmet`), each item with its issue, its best figure so far and why. It
-holds 89 items (kit by kit). The headlines:
+The status is the unmet list, `retap/spec/known_gaps.csv`: every item not met, with its issue,
+its best figure so far and why. `.ci/run` ends by printing it (`python -m retap gate --unmet`),
+and the gate prints how many items its run met; this README quotes no count. A figure below
+names the test or command that made it and the commit that recorded it. The headlines:
 
-- **No core meets the table after extraction.** SKY130 (Magic R+C): the line is sized against
-  its extracted load (issue 16, docs/line-layout.md): extracted at each corner's R/C pairing it
-  covers 195.3 ps a tap on both edges with 0.47 / 0.42 / 0.41 of the control range to spare at
-  tt / ss/low/125 °C / ff/high/−40 °C with the kit's default library (libs.tech/combined); its
-  lock point's tap delay, bin width (measured on the sub-tap edges) and tap DNL (8 seeds, 0.036
-  tap) meet their rows. With the kit's other library (libs.tech/ngspice, 15-20 % slower at ss)
-  it falls 3 % short of 195.3 ps at ss even at vctrl = vdd: on the list. The core is redrawn
-  with this line and its extracted lock bench (supplies not joined) finds a lock point with
-  0.49 / 0.36 / 0.42 headroom at the three corners (long form, docs/postlayout.md), but it is
-  23,252 um2 against the 20,000 um2 row (the logic's row placement). SG13G2:
-  the core is extracted only by the wire-RC estimate, which signs nothing off; the
-  kpex-extracted line has no headroom at ss/low/125 °C (issues 17, 18).
-- **The loop rows stand on models only.** The behavioural loop now uses the drawn pump (the unit
-  plus 7 acquisition copies, measured at each corner) and the drawn filter: SKY130 locks in
-  26.5 µs at tt (32.4 µs at ff/high/−40 °C) against the 20 µs row; SG13G2 in 16.8 µs at tt and
-  20.1 µs at ff, where its dither alone is 3.3 ps peak to peak against the 2 ps row. The model
-  has no detector offset, pump mismatch, leakage or noise, and its parameters come from schematic
-  runs: the gate does not count its figures.
-- **Static phase error**: the detector flips at −17 ps (SKY130, schematic core) and −30 ps
-  (SG13G2) with the taps' slow edges (issue 19).
+- **No core meets the table after extraction.** SKY130 (Magic R+C): the line is sized against its
+  extracted load (issue 16, docs/line-layout.md). CI's open-loop lock search on it
+  (`tests/test_line_coverage.py`, commit 4f41f2f) reaches 195.3 ps a tap on both edges at the
+  three short corners, each on its paired R/C extraction, with the kit's default library
+  (libs.tech/combined); with libs.tech/ngspice its rising edge is 201.6 ps a tap at ss/low/125 °C
+  even at vctrl = vdd (same test and commit). That search stops at T/32 by construction, so it
+  meets neither the tap delay nor the bin width row: both are closed-loop quantities and stay on
+  the list until a closed-loop run after extraction exists. The tap DNL row is met only by the
+  40-seed long form on the netlist CI builds (a record in `retap/spec/long_runs/`); CI runs 8
+  seeds as its short form. Headroom is measured on the working range, not to the rails. The core
+  redrawn with this line is 23,252 um2 against the 20,000 um2 row (`tests/test_core_sky130.py`,
+  commit 3aa7403), a listed miss; its extracted lock bench is long form (docs/postlayout.md).
+  SG13G2: the core is extracted only by the wire-RC estimate, which signs nothing off; the
+  kpex-extracted line's fastest tap at ss/low/125 °C is 194 ps rising and 202 ps falling (recorded
+  in commit 3ac0b67, run not recorded): no headroom there (issues 17, 18).
+- **The loop rows stand on models only.** The behavioural loop uses the drawn pump (the unit plus
+  7 acquisition copies, measured at each corner) and the drawn filter (commit dd024c8). In CI
+  (`tests/test_starved.py::test_loop_closed_on_the_measured_line`, figures recorded in commit
+  0213f8b) SKY130 locks in 26.5 µs at tt (32.4 µs at ff/high/−40 °C) against the 20 µs row;
+  SG13G2 in 16.8 µs at tt and 20.1 µs at ff, where its dither alone is 3.3 ps peak to peak
+  against the 2 ps row. The model has no detector offset, pump mismatch, leakage or noise, and
+  its parameters come from schematic runs: the gate does not count its figures.
+- **Static phase error**: no detector flip measured after extraction. Issue 19 reports the
+  detector's flip with 300 ps input edges at −8.5 / −8.9 ps (rising / falling sweep) on SKY130
+  (−17.5 to +2.5 ps over 8 Monte Carlo seeds) and −29.5 / −30.7 ps on SG13G2 (−17 to −43 ps
+  over 8 seeds), from decks of its own around the project's detector netlists on commit 372ee27
+  (the decks are not in the repository).
 - **Benches**: none of the seven runs a short form on the extracted core in CI; the trnoise
   jitter bench is not built (issues 19-21).
 - **Planted faults**: the layout faults (spacing cut, mis-sized device, short, open) are caught
   by DRC and LVS on both kits, and SKY130's halved starving device on the extracted line (tap
-  DNL 0.43 tap); the filter-halved and pump-open faults only inside the model, the doubled up
-  current only as a DC ratio, SG13G2's halved starver on the schematic line: none of these
-  counts yet (issues 17, 21).
+  DNL 0.43 tap: `tests/test_line_coverage.py`, commit 4f41f2f); the filter-halved and pump-open
+  faults only inside the model, the doubled up current only as a DC ratio, SG13G2's halved
+  starver on the schematic line: none of these counts yet (issues 17, 21).
 - **Cells**: diff fails tap DNL, regulated misses 195.3 ps at some corners and the area row;
   starved meets the table at schematic level only. There is no winner after extraction, so the
   hand-over views and the study's verdict are on the list, as are the four next-release items.
-- Slow tests each name the brief items they serve (`@pytest.mark.slow("bench.cold_start")`),
-  which must be on the unmet list, or the CI test that runs their short form; `tests/conftest.py`
-  refuses a slow mark that would hide an item.
+- Slow tests each name the brief items they serve (`@pytest.mark.slow("bench.cold_start")`,
+  or `"kit:item"`), which must be on the unmet list for the kits the test serves, or the CI test
+  that runs their short form. A test of a listed item that still fails runs in CI as a listed
+  miss (`@pytest.mark.listed_miss("sky130:core_area")`): its failure is expected while the item
+  is listed, and a pass fails. `tests/conftest.py` refuses a mark that would hide an item.
 
-CI time: the gate judges its own run (item `ci.time`, 3600 s up to the gate). Two-core runs of a
-clean clone with an empty HOME (`taskset -c 0,1`) vary a lot on this machine: the same tests took
-2561 s and 3245 s in one session, and with the compact line's post-layout tests added (issue 15)
-a run took 3932 s (its slowest: the starved characterisations, 1059 and 828 s, SG13G2's
-estimate-level core bench, 498 s). Since then these are long form too: SG13G2's core bench on the
-wire-RC estimate at typical (its extremes already were), the rival cells' coverage at the two
-extreme corners (their typical coverage and lock stay), and the compact line's full decks (both
-edges and the current) against the independent deck (the rising edge at typical stays in CI);
-SKY130's extracted-core bench went long form with the supply wiring (above). Each names the brief
-items it serves, all on the unmet list. The next two-core run: 611 tests and the gate in 2628 s
-(35 items met, 94 on the unmet list, 1 not applicable).
+CI time: `.ci/run` prints its wall time and its stage times; no gate judges a run by its own
+clock. The brief's 60 minutes (item `ci.time`) is followed from the recorded two-core runs in
+`retap/spec/ci_runs.csv`. Runs of `.ci/run` on a clean clone with an empty HOME under
+`taskset -c 0,1` vary with the machine's load: the same tests took 2561 s at commit 7dfd5ad and
+3245 s at 9433764. A run of issue 15's work took 3932 s (its commit not recorded); after that
+work's long-form moves, 2628 s at ed030a6. Two runs of 355c30a took 1304 s and, with the
+machine's other cores busy, 4028 s (issue 31).
 
 Older figures at schematic level are in docs/cells-*.md and docs/postlayout.md; docs/study.md
-and docs/datasheet-*.md predate the levels and say so at their top.
+and docs/datasheet-*.md predate the levels and say so at their top. Each page names the runs
+behind its figures.

@@ -1,5 +1,14 @@
 # SG13G2 delay cells at schematic level
 
+> **Older figures (issue 3, 2026-12-16).** Every figure on this page is at schematic level and
+> meets no row: only figures after extraction do (`python -m retap gate`). The limits quoted are
+> the table's before the tap and bin bands were restored (now 195.0..195.61 ps and
+> 48.75..48.87 ps, commit 1a4612c), and the headroom is the lock point's distance to the rails,
+> not to the working range the headroom row now uses. Figures from decks that ran with the
+> runner's shunt retry (a 1 Tohm resistor from every node to ground, after a failed operating
+> point) are marked "shunt retry" where they appear. Each figure's run is listed under "Runs
+> behind the figures" at the end.
+
 Models: `cornerMOSlv.lib` mos_tt/ss/ff (mismatch: `mos_tt_mismatch`, per-instance `mm_ok=1`).
 Corners run: the starved cell at all 45 corners (tt/ss/ff/sf/fs x 1.08/1.2/1.32 V x -40/27/125 C,
 re-sized stage, uneven string) with 40 seeds at typical (35 came back: the deck of seeds 36..40
@@ -83,7 +92,8 @@ study's rule (largest Icp whose jitter-limited MiM fits 8000 um2, at the cell's 
 residual of that lock (a few tenths of a ps a tap) can push them just outside the 48.74..48.90 ps
 band; in the loop the detector removes it.
 
-`python -m retap check ... --only-measured` on these runs: SKY130 starved PASS (7 rows), diff
+`python -m retap check ... --only-measured` on the short-corner runs (commit 530c4ac; the
+check of the 45-corner runs is not recorded here): SKY130 starved PASS (7 rows), diff
 FAIL (tap_dnl_rms 2.175), regulated FAIL only on bin_width (48.73 tt, 48.69 ff: the Newton
 residual); SG13G2 starved PASS (7 rows), diff FAIL (tap_dnl_rms 1.008; bin_width 48.91 tt,
 48.92 ss), regulated FAIL only on bin_width (48.95 ff).
@@ -106,7 +116,7 @@ Sizes (um): wn 1.2, ln 0.13, wp 2.4, lp 0.13, wns 4, lns 0.13, wps 8, lps 0.13, 
 | worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.578 mA (ff_high_125C) |
 | supply sensitivity, worst (per stage) | -0.409 ps/mV (ss_low_-40C) |
 | tap DNL tt_nom_27C (35 seeds, worst tap rms, both edges; <= 0.3) | 0.034 tap (tap 22, rise edge; rise 0.0336, fall 0.033); vctrl 0.59692 V on the mismatch models |
-| tap DNL tt_nom_27C, all 40 seeds (third session: the deck of seeds 36..40 ran with the runner's shunt retry; `--corners typical --seeds 40`, 640 s) | 0.033 tap |
+| tap DNL tt_nom_27C, all 40 seeds (third session: the deck of seeds 36..40 ran with the runner's shunt retry; `--corners typical --seeds 40`, 640 s) | 0.033 tap (shunt retry) |
 | sub-taps within a tap at typical (target 4 x 48.8 ps) | 46.7 / 50.6 / 49.6 / 48.4 ps |
 | loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 8.3 nA, 124x (acquisition pump 124x Icp from start-up) |
 | loop: filter | 12.00 pF (2 x 63.25 um cap_cmim), Jpp 1.00 ps, lock 9.9 us |
@@ -134,7 +144,7 @@ Sizes (um): w_pair 0.5, l_pair 0.13, w_tail 0.5, l_tail 0.5, w_load 0.5, l_load 
 | loop: filter | 12.00 pF (2 x 63.25 um cap_cmim), Jpp 1.00 ps, lock 9.9 us |
 | core area estimate (<= 0.02 mm2) | 0.0362 mm2 = line 24580 um2 (generator box (row pairs)) + the rest of the drawn core 11574 um2 (detector, pump, start-up, 8000 um2 filter, ring) |
 
-Reproduce: `python -m retap characterize --kit sg13g2 --cell diff --corners full --seeds 40` (7277.3 s here, 3 workers; the three ss/-40 C lock decks then converged with the runner's shunt retry, 580 s).
+Reproduce: `python -m retap characterize --kit sg13g2 --cell diff --corners full --seeds 40` (7277.3 s here, 3 workers; the three ss/-40 C lock decks then converged with the runner's shunt retry, 580 s: those corners' figures are shunt retry; no worst row above names them, but the lock-point vctrl and Kvcdl ranges include them).
 
 ### regulated
 
@@ -156,13 +166,47 @@ Sizes (um): w_n 0.6, w_p 1.2, l_inv 0.13, w_f 12, l_f 0.5, w_fb 1, l_fb 1, w_sin
 
 Failed points: ff_nom_125C: 195.3 ps/tap not inside the swept vctrl range; ff_high_27C: 195.3 ps/tap not inside the swept vctrl range; ff_high_125C: 195.3 ps/tap not inside the swept vctrl range
 
-Reproduce: `python -m retap characterize --kit sg13g2 --cell regulated --corners full --seeds 40` (8765.6 s here, 3 workers; sf/low/-40 C then converged with the runner's shunt retry, 562 s).
+Reproduce: `python -m retap characterize --kit sg13g2 --cell regulated --corners full --seeds 40` (8765.6 s here, 3 workers; sf/low/-40 C then converged with the runner's shunt retry, 562 s: that corner's figures are shunt retry; no worst row above names it, but the lock-point vctrl and Kvcdl ranges include it).
 
 ## Not done (and why)
 
 - The starved cell's 45-corner run predates the runner's shunt retry (35 of 40 seeds there); the
-  40-seed typical run since gives 0.033 tap.
+  40-seed typical run since gives 0.033 tap (shunt retry on seeds 36..40).
 - Monte Carlo at typical only (the table's tap_dnl_rms row is read at tt; `mc_corners=` adds
   others).
 - Lock precision: the open-loop lock is two Newton steps; `bin_width` rows can sit a few
   hundredths of a ps outside their band (see above).
+
+## Runs behind the figures
+
+The commit named is the one that recorded the figures on this page; the runs were made on that
+session's working tree, whose exact state was not recorded. `RETAP_WORKERS=2` unless said.
+
+- starved, every "Figures" row and the first finding: `python -m retap characterize --kit
+  sg13g2 --cell starved --corners full --seeds 40` (wall 3757.2 s), then
+  `python -m retap.benches.cells_summary sg13g2`; recorded in commit de52d35. The 40-seed typical DNL (0.033 tap, shunt retry): the
+  same command with `--corners typical --seeds 40` (640 s), recorded in commit 3af5e6d.
+- diff, its "Figures" rows and findings: the same command with `--cell diff` (7277.3 s, 3
+  workers), recorded in commit c9fbedf; its three ss/-40 C lock decks again with the shunt
+  retry (580 s), recorded in commit 754aea7.
+- regulated, its "Figures" rows and findings: `--cell regulated` (8765.6 s, 3 workers), recorded
+  in commit c8f6b85; its sf/low/-40 C decks again with the shunt retry (562 s), recorded in
+  commit 754aea7.
+- Re-sizing (issue 3): the old stage's fastest stage at ss/low/125 C (168.6 ps) and its faults
+  (0.27-0.31 tap): recorded in commit 5ca38cf, run not recorded. The new stage's fastest
+  (136.9 ps; 142.0 ps at ss/low/-40 C): `python -m retap.cells.starved_sizing sg13g2 --full`
+  (4-tap sweep), recorded in commit 5260aaf. The sign-off areas (line32 7,090 um2, core
+  18,664 um2): recorded in commits 5ca38cf and 5260aaf, command not recorded.
+- Planted fault (MNS2 0.399, MNS1 0.510, MPS1 0.195, MPS2 0.197 tap, 8 seeds; the failed
+  operating point with the 0.5 um bias pair): recorded in commit 5260aaf, command not recorded;
+  SKY130's 0.358 tap: CI's `tests/test_starved.py`, recorded in commit 5ca38cf.
+- `retap check` verdicts, the diff cell's short-corner DNL (1.01 over 20 seeds), its waveforms
+  (1.16-1.65 ns converter lag) and the faster-converter trial (1.29 tap, 4 seeds): recorded in
+  commit 530c4ac; the characterisation and check commands as in "Method", the waveform and trial
+  runs not recorded.
+- Sub-taps: the equal string (111.2 / 50.4 / 23.9 / 9.7 ps) from the short-corner run of commit
+  530c4ac; the split from `python -m retap.cells.interp_sizing sg13g2 CHAR.json` and the drawn
+  string at tt / ss / ff (47.5 / 50.7 / 48.7 / 48.4 ps and the rest, `tests/test_starved.py`),
+  recorded in commit 5ca38cf.
+- The kpex-extracted line (1.46x slower; 194 / 202 ps at ss/low/125 C): docs/postlayout.md,
+  recorded in commits ddac3d0 and 3ac0b67, run not recorded.

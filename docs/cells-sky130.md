@@ -1,13 +1,24 @@
 # SKY130 delay cells at schematic level
 
+> **Older figures (issue 3, 2026-12-16).** Every figure on this page is at schematic level and
+> meets no row: only figures after extraction do (`python -m retap gate`). The starved stage and
+> the interpolator string were re-sized against the extracted load in issue 16 (commit 7d7ab97:
+> starvers at L 0.15, 6.5 / 9 um; switches 2 / 4 um; rls 1.06 / 1.70 / 2.48 / 14.76 um), so the
+> sizes listed below with each cell are the ones these runs used, no longer the defaults. The
+> limits quoted are the table's before the tap and bin bands were restored (now 195.0..195.61 ps
+> and 48.75..48.87 ps, commit 1a4612c), and the headroom is the lock point's distance to the
+> rails, not to the working range the headroom row now uses. Each figure's run is listed under
+> "Runs behind the figures" at the end.
+
 Models: `libs.tech/combined/sky130.lib.spice` sections tt/ss/ff/sf/fs (mismatch: `*_mm`). Corners
 run: starved and diff at all 45 corners (tt/ss/ff/sf/fs x 1.62/1.8/1.98 V x -40/27/125 C, this
 session's code, uneven interpolator string); regulated too (2026-12-16, third session). 40 Monte
-Carlo seeds at typical. Sizes: the defaults in `retap/cells/{starved,diff,regulated}.py`,
-unchanged by this study: starved and diff cover 195.3 ps with the 10 % headroom at every corner
-and every line stays inside its 1.38 mA; the diff cell's DNL failure is not a sizing matter
-(below); the regulated line misses 195.3 ps at 5 of the 45 corners (below). All of this is at
-schematic level: after extraction the SKY130 starved core cannot lock (docs/postlayout.md).
+Carlo seeds at typical. Sizes: the defaults of the time in
+`retap/cells/{starved,diff,regulated}.py`, unchanged by this study: starved and diff cover
+195.3 ps with the 10 % headroom at every corner and every line stays inside its 1.38 mA; the
+diff cell's DNL failure is not a sizing matter (below); the regulated line misses 195.3 ps at 5 of the 45 corners (below). All of this is at
+schematic level: after extraction the SKY130 starved core as then drawn could not lock, and
+issue 16 re-sized and redrew the line (docs/postlayout.md, docs/line-layout.md).
 
 Findings:
 - Starved, 45 corners: 195.3 ps covered everywhere with >= 0.35 of the control range left
@@ -22,8 +33,9 @@ Findings:
   rms over 40 seeds. As on SG13G2 (waveforms in docs/cells-sg13g2.md), the differential
   crossings are even but the diff-to-single-ended tap converter lags them by over a nanosecond,
   by an amount that mismatch scatters from tap to tap. The converter needs another circuit.
-- Only the starved line fits the 0.02 mm2 core with the drawn rest of the core; the diff line
-  (converters at every tap) and the regulated line (its decoupling and bias resistor) do not.
+- Only the starved line fitted the 0.02 mm2 core with the then drawn rest of the core; the diff
+  line (converters at every tap) and the regulated line (its decoupling and bias resistor) do
+  not. The core redrawn in issue 16 is 23,252 um2 (docs/postlayout.md).
 - Planted fault (one starving device of stage 10 halved, typical, 4 seeds): the NMOS starver of
   the second inverter (MNS2) sets the *falling* tap edge; a rising-edge-only DNL saw 0.040 tap,
   both edges see 0.392 tap on the falling edge of tap 10 (clean line 0.040): caught. The
@@ -65,7 +77,8 @@ study's rule (largest Icp whose jitter-limited MiM fits 8000 um2, at the cell's 
 residual of that lock (a few tenths of a ps a tap) can push them just outside the 48.74..48.90 ps
 band; in the loop the detector removes it.
 
-`python -m retap check ... --only-measured` on these runs: SKY130 starved PASS (7 rows), diff
+`python -m retap check ... --only-measured` on the short-corner runs (commit 530c4ac; the
+check of the 45-corner runs is not recorded here): SKY130 starved PASS (7 rows), diff
 FAIL (tap_dnl_rms 2.175), regulated FAIL only on bin_width (48.73 tt, 48.69 ff: the Newton
 residual); SG13G2 starved PASS (7 rows), diff FAIL (tap_dnl_rms 1.008; bin_width 48.91 tt,
 48.92 ss), regulated FAIL only on bin_width (48.95 ff).
@@ -144,7 +157,7 @@ Reproduce: `python -m retap characterize --kit sky130 --cell regulated --corners
   regulator's output does not come down far enough), and at ss/low/-40 C its fastest is 197.1 ps.
   Not re-sized: the cell already fails the core area.
 - The starved line's fastest stage at ss/low/-40 C and ss/low/27 C is 157.4 / 149.1 ps (slower
-  than 0.75 T/32 = 146.5 ps), so a 0.75 T period step cannot relock there (README).
+  than 0.75 T/32 = 146.5 ps), so a 0.75 T period step cannot relock there.
 - The Monte Carlo lock point sits off 195.3 ps (mean tap 212 ps starved, 179 ps diff, on the
   mismatch models after the one Newton step); the DNL is relative to the mean tap, so it moves
   by that ratio at most, but the re-lock step needs a second iteration.
@@ -152,3 +165,26 @@ Reproduce: `python -m retap characterize --kit sky130 --cell regulated --corners
   others).
 - Lock precision: the open-loop lock is two Newton steps; `bin_width` rows can sit a few
   hundredths of a ps outside their band (see above).
+
+## Runs behind the figures
+
+The commit named is the one that recorded the figures on this page; the runs were made on that
+session's working tree, whose exact state was not recorded. `RETAP_WORKERS=2` unless said.
+
+- starved, every "Figures" row and the first finding: `python -m retap characterize --kit
+  sky130 --cell starved --corners full --seeds 40` (wall 5220.3 s), then
+  `python -m retap.benches.cells_summary sky130`; recorded in commit 36d9207. The fastest stage
+  at ss/low/-40 C and ss/low/27 C (157.4 / 149.1 ps) and the Monte Carlo mean tap (212 ps) come
+  from the same run.
+- diff, its "Figures" rows and findings: the same command with `--cell diff` (wall 6707.7 s);
+  recorded in commit 36d9207 (mean tap 179 ps from the same run).
+- regulated, its "Figures" rows and findings: the same command with `--cell regulated` (wall
+  7800.9 s, 3 workers); recorded in commit 304f158.
+- `retap check` verdicts and the equal string's sub-taps (101.9 / 51.2 / 27.8 / 14.3 ps):
+  `python -m retap characterize --kit sky130 --cell CELL --corners short --seeds 40` and
+  `python -m retap check build/sky130/cells/CELL/char.json --only-measured`; recorded in commit
+  530c4ac.
+- Planted fault (0.392 tap; 0.040 clean and rising-edge-only; MNS1 / MPS1 +44 / +36 ps,
+  0.22-0.26 tap): `tests/test_starved.py`, recorded in commit 530c4ac.
+- Sub-taps with the drawn uneven string at tt / ss / ff (51.9 / 50.9 / 44.2 / 48.3 ps and the
+  rest): `tests/test_starved.py` on the 32-tap line at lock, recorded in commit b634b24.

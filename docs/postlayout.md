@@ -9,8 +9,16 @@
 > on anonymous ones) and keep the supply wiring: supply nets are no longer joined. With its supply
 > wiring kept, the SKY130 core's folded line shows no settled edge in the bench at all (its
 > li-only guard ring puts a median 2.2 kohm between the vss pin and a device), and one level of
-> the bench runs past 12 minutes: the SKY130 core bench is long form until issue 16 redraws the
-> core with the compact line (docs/line-layout.md). The figures on this page predate both changes.
+> the bench runs past 12 minutes (both recorded in commit f9d4c11, run not recorded): the SKY130
+> core bench is long form until issue 16 redraws the core with the compact line
+> (docs/line-layout.md). The figures on this page before "Issue 16" predate both changes. The
+> runs behind every figure are listed at the end ("Runs behind the figures").
+
+> **Since issue 27:** a headroom on this page is the lock point's distance to the rails
+> (`min(v_lock, vdd - v_lock) / vdd`); the headroom row is now measured on the working range
+> (the vctrl range over which every tap propagates both edges at that corner), so none of these
+> headroom figures stands for the row. The tap delays and bin widths here come from open-loop
+> benches (vctrl held); the table's tap and bin rows are closed-loop quantities.
 
 The schematic-level study (docs/study.md, docs/cells-*.md) says the starved cell meets the table on
 both kits. This page is what the signed-off layouts do once their wiring is extracted. Short
@@ -59,8 +67,10 @@ At the real filter a closed loop moves vctrl by microvolts a cycle, so the bench
    phase error crosses zero with nothing to settle; where the detector's call changes is the static
    phase error with the real line edges, the tap buffers and the wiring.
 
-CI (`tests/test_postlayout.py`) runs the levels at typical and both extremes on both kits and hands
-every figure to the gate as source `extracted`; the flip and the schematic twin are slow tests.
+`tests/test_postlayout.py` runs the levels at typical and both extremes on both kits and hands
+every figure to the gate at the level of the netlist it simulated (`extracted`, or `estimate`
+for SG13G2's wire-RC core). CI ran them until issues 15 and 16; all are long form now, as are the
+flip and the schematic twin.
 
 ## Findings (measured 2026-12-16)
 
@@ -90,11 +100,12 @@ alone, signed off and extracted the same way, tt, 31 taps at vctrl = vdd (rise /
 | x2 | 10,146 um2 | 2.32 ns | 5.37 / 6.13 ns | 173 / 198 ps | 0.58 mA |
 | x3 | 11,822 um2 | 2.15 ns | 4.74 / 5.22 ns | 153 / 168 ps | 0.68 mA |
 
-Even x3 leaves no room for the slow corner, and the core (19,787 um2 of 20,000 today with the
+Even x3 leaves no room for the slow corner, and the core (19,787 um2 of 20,000 then with the
 line as drawn) would be over its area row. The next step is a tile with a fraction of the wiring
 (shared diffusions, no per-terminal tracks inside a stage), not bigger devices.
 
-The extracted cores at the short corners (CI, `tests/test_postlayout.py`, 2026-12-16):
+The extracted cores at the short corners (CI at the time, `tests/test_postlayout.py`, commit
+569ffe8, 2026-12-16):
 
 | kit, corner | fastest tap (vctrl = vdd) | lock point, headroom | core current |
 |---|---|---|---|
@@ -131,7 +142,8 @@ unmet list (core_area, issue 16).
 
 Lock bench (`postlayout.lock_point`, pump idle, vctrl held; each corner on its own R/C
 extraction: ngspice(), ngspice(hrhc), ngspice(lrlc); levels start at vdd, then the line's own
-lock point):
+lock point; long-form `tests/test_postlayout.py::test_extracted_core_lock_point`, commit 3aa7403;
+headroom to the rails):
 
 | corner (extraction) | fastest line (vctrl = vdd) | levels run (V: line delay) | lock point, headroom | core current at the last level | wall |
 |---|---|---|---|---|---|
@@ -149,9 +161,43 @@ cannot make the sub-taps even at both extremes with this string. Libraries:
 libs.tech/combined (the kit's default). These are long-form figures (tests/test_postlayout.py,
 slow): CI runs the line alone at the three corners.
 
+## Runs behind the figures
+
+Each figure names the test or command that made it and the commit that recorded it; where the
+command was not recorded, the list says so. CI runs none of this page's lock benches (all long
+form, `-m slow`); the SKY130 core's sign-off and area tests do run in CI.
+
+- Reduction and node counts (65,069 R, 43,762 nodes to 9,267 R, 5,010 C, 4,445 nodes): the
+  SKY130 core's Magic extraction reduced with supplies joined, recorded in commit 72a6935;
+  command not recorded.
+- Solver table: recorded in commit ddac3d0; `make bench-speed EXTRACTED=all` (commit 59c3304)
+  runs this comparison, but the command of the recorded run was not recorded.
+- The bias node's settling (58 ps of 6.2 ns) and the SG13G2 core's 1.6 kohm supply resistor:
+  recorded in commits ddac3d0 and 212357b; run not recorded.
+- "Findings" table: the extracted and wire-RC columns and the schematic lock point are the lock
+  bench of `tests/test_postlayout.py` (`test_extracted_core_lock_point`, then in CI, and the
+  long-form `test_schematic_core_lock_point`), recorded in commit ddac3d0; the "line alone" rows
+  (SKY130 and the kpex-extracted SG13G2 line): recorded in commits ddac3d0 and 3ac0b67, run not
+  recorded (issue 17 quotes the SG13G2 ss figures as measured on commit 372ee27).
+- "Where the SKY130 delay goes" (one stage at 187 / 194 / 274 / 287 ps) and the stage-width
+  table (x2, x3): recorded in commit ddac3d0; run not recorded. The folded core's 19,787 um2:
+  its sign-off, recorded in commit b634b24.
+- "The extracted cores at the short corners":
+  `tests/test_postlayout.py::test_extracted_core_lock_point` in CI at the time, recorded in
+  commit 569ffe8.
+- "Issue 16": the layout's dimensions, the core's sign-off, DRC, LVS, area and R/C counts
+  (`tests/test_core_sky130.py`, `tests/test_core_tile_layout.py`) and the lock bench table with
+  the DNL and code-density figures at its levels (long-form
+  `tests/test_postlayout.py::test_extracted_core_lock_point[sky130-typical]`, `[sky130-slow]`,
+  `[sky130-fast]`, wall times as printed by the test), all recorded in commit 3aa7403; the line
+  alone's lock points (0.47, 0.58 of vdd) are `tests/test_line_coverage.py`, commit 4f41f2f. The
+  pruning figures (1.6x faster decks, 0.11 % on the tap delay) were measured with the change,
+  commit 6508c4e (a comment in `retap/benches/postlayout.py`), run not recorded; the folded core
+  with the sized line (20,468 um2): recorded in commit 3aa7403, run not recorded.
+
 ## Reproduce
 
     python -m retap signoff --kit sky130 --block core          # layout, DRC, LVS, Magic R+C
-    .venv/bin/python -m pytest -s tests/test_postlayout.py      # levels at three corners, both kits
+    .venv/bin/python -m pytest -s -m slow tests/test_postlayout.py -k extracted   # levels at three corners, both kits
     .venv/bin/python -m pytest -s -m slow tests/test_postlayout.py -k schematic   # the schematic twin
     make bench-speed EXTRACTED=all
