@@ -15,6 +15,10 @@ from retap.spec import gate as gate_mod
 def pytest_configure(config):
     config.addinivalue_line("markers", "tools(*names): programs the test needs on PATH; a missing one fails "
                                        "the test, naming it (never a skip)")
+    config.addinivalue_line("markers", "listed_miss(*'kit:item'): while the item is on retap/spec/known_gaps.csv "
+                                       "for the kit, the test's assertion failing is expected (strict xfail: a "
+                                       "pass fails, the list only shrinks); other errors and pytest.fail still "
+                                       "fail; once the item is off the list the marker does nothing")
 
 
 def missing_tool_message(*names) -> str | None:
@@ -39,18 +43,42 @@ def pytest_sessionstart(session):
 @pytest.hookimpl(tryfirst=True)
 def pytest_collection_modifyitems(session, config, items):
     """Before `-m "not slow"` deselects anything: a long-form test names the brief items it
-    serves, each on the unmet list (retap/spec/known_gaps.csv), or names with ``short=`` the
-    test that runs its short form in CI. A slow mark can then hide no item of the brief."""
-    bad = slow_marks_hiding_items(items)
+    serves, each on the unmet list (retap/spec/known_gaps.csv) for the kits it serves, or names
+    with ``short=`` the test that runs its short form in CI. A slow mark can then hide no item
+    of the brief. A listed miss is run and expected to fail while its item is listed."""
+    gaps = gate_mod.known_gaps()
+    bad = slow_marks_hiding_items(items, gaps) + listed_misses(items, gaps)
     if bad:
-        raise pytest.UsageError("slow tests that hide a brief item:\n  " + "\n  ".join(bad))
+        raise pytest.UsageError("slow or listed-miss marks that hide a brief item (name it as 'kit:item' for the "
+                                "kits it is listed for, or give short= the CI test of its short form):\n  "
+                                + "\n  ".join(bad))
     _xdist_groups(items)
 
 
-def slow_marks_hiding_items(items) -> list[str]:
-    listed = {item for (_kit, item) in gate_mod.known_gaps()}
-    known = set(gate_mod.unique_items(gate_mod.brief_items()))
+def _kit_and_item(arg: str) -> tuple[str | None, str]:
+    """'kit:item' -> (kit, item); a plain 'item' -> (None, item)."""
+    kit, _, item = arg.rpartition(":")
+    return (kit or None), item
+
+
+def _test_kits(item) -> set[str]:
+    """The kits a test runs on: a parameter named kit or kit_name, or any parameter whose value
+    is a kit (its name, or an object named as one); else its module's one KIT, if it has one."""
+    params = getattr(getattr(item, "callspec", None), "params", {})
+    kits = set()
+    for name, v in params.items():
+        v = getattr(v, "name", v)
+        if isinstance(v, str) and (v in gate_mod.KITS or name in ("kit", "kit_name")):
+            kits.add(v)
+    module_kit = getattr(getattr(getattr(item, "module", None), "KIT", None), "name", None)
+    return kits or ({module_kit} if module_kit in gate_mod.KITS else set())
+
+
+def slow_marks_hiding_items(items, gaps=None) -> list[str]:
+    gaps = gate_mod.known_gaps() if gaps is None else gaps
+    known = gate_mod.unique_items(gate_mod.brief_items())
     ids = {i.nodeid.split("[")[0] for i in items if i.get_closest_marker("slow") is None}
+    collected = {i.nodeid.split("::")[0] for i in items}
     bad = []
     for it in items:
         m = it.get_closest_marker("slow")
@@ -60,13 +88,42 @@ def slow_marks_hiding_items(items) -> list[str]:
         if not m.args and not short:
             bad.append(f"{it.nodeid}: slow, but names no brief item nor its short form")
         for a in m.args:
-            if a not in known:
+            kit, name = _kit_and_item(a)
+            if name not in known:
                 bad.append(f"{it.nodeid}: slow for {a!r}, which is no item of retap/spec/brief_items.csv")
-            elif a not in listed:
-                bad.append(f"{it.nodeid}: slow for {a}, which is not on the unmet list")
-        collected = {i.nodeid.split("::")[0] for i in items}
+                continue
+            of_item = known[name].for_kits()
+            if kit is not None:
+                served = [kit]
+            else:  # the kit the test runs on, else every kit of the item
+                served = sorted(_test_kits(it) & set(of_item)) or list(of_item)
+            for k in served:
+                if k not in of_item:
+                    bad.append(f"{it.nodeid}: slow for {a}, but {k} is no kit of {name} ({', '.join(of_item)})")
+                elif (k, name) not in gaps:
+                    bad.append(f"{it.nodeid}: slow for {name}, which is not on the unmet list for {k}")
         if short and short.split("::")[0] in collected and short not in ids:
             bad.append(f"{it.nodeid}: its short form {short} is not a test that CI runs")
+    return bad
+
+
+def listed_misses(items, gaps) -> list[str]:
+    """Mark each test of ``@pytest.mark.listed_miss("kit:item")`` whose item is listed as an
+    expected failure of its assertion (strict: an unexpected pass fails, so a met item leaves the
+    list); return the marks that name no listable item."""
+    known = gate_mod.unique_items(gate_mod.brief_items())
+    bad = []
+    for it in items:
+        for m in it.iter_markers("listed_miss"):
+            if not m.args:
+                bad.append(f"{it.nodeid}: listed_miss names no 'kit:item'")
+            for a in m.args:
+                kit, name = _kit_and_item(a)
+                if kit is None or name not in known or kit not in known[name].for_kits():
+                    bad.append(f"{it.nodeid}: listed_miss {a!r} is no 'kit:item' of retap/spec/brief_items.csv")
+                elif (kit, name) in gaps:
+                    reason = f"listed miss: {kit} {name} on the unmet list ({gaps[(kit, name)]['issue']})"
+                    it.add_marker(pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason))
     return bad
 
 
@@ -93,8 +150,12 @@ class _Gate:
     def __init__(self, test: str):
         self.test = test
 
-    def figure(self, kit, quantity, corner, value, *, source, note=""):
-        gate_mod.record_figure(kit, quantity, corner, value, source=source, test=self.test, note=note)
+    def figure(self, kit, quantity, corner, value, *, source, note="", f_ref_mhz=None, vdd_v=None):
+        gate_mod.record_figure(kit, quantity, corner, value, source=source, test=self.test, note=note,
+                               f_ref_mhz=f_ref_mhz, vdd_v=vdd_v)
+
+    def netlist(self, kit, name, digest):
+        gate_mod.record_netlist(kit, name, digest, test=self.test)
 
     def results(self, results, *, sources=None):
         gate_mod.record_results(results, test=self.test, sources=sources)

@@ -13,6 +13,7 @@ import pytest
 
 from retap.spec import gate as gate_mod, table
 
+pytest_plugins = ["pytester"]
 HERE = Path(__file__).parent
 ROOT = HERE.parent
 BRIEF = HERE / "fixtures" / "brief.md"  # verbatim copy of ../shared/brief.md (tests/test_spec.py)
@@ -160,12 +161,26 @@ def test_reference_documents_with_index(gate):
 
 
 class _FakeItem:
-    def __init__(self, nodeid, *args, **kwargs):
+    """A collected test as the guards see it: its node id, its marks, its parameters, its module."""
+
+    def __init__(self, nodeid, *args, params=None, module_kit=None, mark="slow", **kwargs):
         self.nodeid = nodeid
-        self._m = pytest.mark.slow(*args, **kwargs).mark if (args or kwargs or nodeid.endswith("slow")) else None
+        made = args or kwargs or nodeid.endswith("slow")
+        self._marks = [getattr(pytest.mark, mark)(*args, **kwargs).mark] if made else []
+        if params is not None:
+            self.callspec = type("CallSpec", (), {"params": params})()
+        if module_kit is not None:
+            self.module = type("Module", (), {"KIT": type("Kit", (), {"name": module_kit})()})()
+        self.added = []
 
     def get_closest_marker(self, name):
-        return self._m if name == "slow" else None
+        return next(self.iter_markers(name), None)
+
+    def iter_markers(self, name):
+        return iter([m for m in self._marks + [a.mark for a in self.added] if m.name == name])
+
+    def add_marker(self, marker):
+        self.added.append(marker)
 
 
 def test_a_slow_mark_must_name_a_listed_item_or_its_short_form():
@@ -178,3 +193,121 @@ def test_a_slow_mark_must_name_a_listed_item_or_its_short_form():
     assert slow_marks_hiding_items([_FakeItem("tests/a.py::t", "bench.teleport")])  # no such item
     assert slow_marks_hiding_items([_FakeItem("tests/a.py::t", short="tests/a.py::gone"),
                                     _FakeItem("tests/a.py::other")])  # its short form does not run
+
+
+class _KitObject:
+    name = "sky130"
+
+
+# an item of both kits, listed for SG13G2 only; an item of no kit, listed as such
+ONE_KIT_GAPS = {("sg13g2", "bench.trnoise_jitter"): {"issue": "21"}, ("-", "study.ranking"): {"issue": "-"}}
+
+
+@pytest.mark.parametrize("item,refused", [
+    # the kit from the parametrisation: a parameter named kit or kit_name, or any value that is a kit
+    (_FakeItem("t[sg13g2]", "bench.trnoise_jitter", params={"kit_name": "sg13g2"}), False),
+    (_FakeItem("t[sky130]", "bench.trnoise_jitter", params={"kit_name": "sky130"}), True),
+    (_FakeItem("t[sky130]", "bench.trnoise_jitter", params={"kit": "sky130"}), True),
+    (_FakeItem("t[sg13g2-slow]", "bench.trnoise_jitter", params={"which": "slow", "k": "sg13g2"}), False),
+    (_FakeItem("t[sky130-slow]", "bench.trnoise_jitter", params={"which": "slow", "k": "sky130"}), True),
+    (_FakeItem("t[kit0]", "bench.trnoise_jitter", params={"k": _KitObject()}), True),
+    # no kit parameter: the module's one kit, else every kit of the item
+    (_FakeItem("t", "bench.trnoise_jitter", module_kit="sg13g2"), False),
+    (_FakeItem("t", "bench.trnoise_jitter", module_kit="sky130"), True),
+    (_FakeItem("t", "bench.trnoise_jitter"), True),
+    (_FakeItem("t[3]", "bench.trnoise_jitter", params={"n": 3}), True),
+    # 'kit:item' names the kit whatever the test runs on
+    (_FakeItem("t[sky130]", "sg13g2:bench.trnoise_jitter", params={"kit_name": "sky130"}), False),
+    (_FakeItem("t[sg13g2]", "sky130:bench.trnoise_jitter", params={"kit_name": "sg13g2"}), True),
+    (_FakeItem("t", "nokit:bench.trnoise_jitter"), True),
+    (_FakeItem("t", "sg13g2:bench.teleport"), True),
+    # an item of no kit is listed as '-', whatever kit the test runs on
+    (_FakeItem("t", "study.ranking"), False),
+    (_FakeItem("t[sky130]", "study.ranking", params={"kit_name": "sky130"}), False),
+    (_FakeItem("t", "-:study.ranking"), False),
+    (_FakeItem("t", "sky130:study.ranking"), True)], ids=lambda x: getattr(x, "nodeid", str(x)))
+def test_the_slow_mark_guard_takes_the_kit(item, refused):
+    from conftest import slow_marks_hiding_items
+    assert bool(slow_marks_hiding_items([item], ONE_KIT_GAPS)) is refused
+    # listed for both kits, no plain or kit-named mark of a real kit is refused
+    both = {**ONE_KIT_GAPS, ("sky130", "bench.trnoise_jitter"): {"issue": "21"}}
+    args = item.get_closest_marker("slow").args
+    if all(a.split(":")[-1] == "bench.trnoise_jitter" and not a.startswith("nokit") for a in args):
+        assert slow_marks_hiding_items([item], both) == []
+
+
+GAPS_AREA = {("sky130", "core_area"): {"issue": "16"}}
+
+
+def test_a_listed_miss_is_a_strict_expected_failure_while_listed():
+    from conftest import listed_misses
+    listed = _FakeItem("t", "sky130:core_area", mark="listed_miss")
+    assert listed_misses([listed], GAPS_AREA) == []
+    (xfail,) = [m.mark for m in listed.added]
+    assert xfail.name == "xfail" and xfail.kwargs["strict"] is True and xfail.kwargs["raises"] is AssertionError
+    assert xfail.kwargs["reason"] == "listed miss: sky130 core_area on the unmet list (16)"
+    # off the list (or listed for the other kit only): the mark does nothing, a failure fails
+    for gaps in ({}, {("sg13g2", "core_area"): {"issue": "18"}}):
+        unlisted = _FakeItem("t", "sky130:core_area", mark="listed_miss")
+        assert listed_misses([unlisted], gaps) == [] and unlisted.added == []
+
+
+@pytest.mark.parametrize("args", [(), ("core_area",), ("nokit:core_area",), ("sky130:core_teleport",),
+                                  ("-:core_area",)])
+def test_a_listed_miss_must_name_a_kit_and_an_item(args):
+    from conftest import listed_misses
+    item = _FakeItem("t_slow" if not args else "t", *args, mark="listed_miss")
+    assert listed_misses([item], GAPS_AREA) and item.added == []
+
+
+def test_a_listed_miss_fails_ci_on_a_pass_and_on_any_other_failure(pytester):
+    """Run for real: while listed, the row's assertion failing is xfailed; a pass (XPASS), a
+    pytest.fail or another error fails; off the list, the failing assertion fails."""
+    pytester.makeconftest(f"""
+import importlib.util, sys
+sys.path.insert(0, {str(ROOT)!r})
+spec = importlib.util.spec_from_file_location("retap_plumbing", {str(HERE / 'conftest.py')!r})
+plumbing = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(plumbing)
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "listed_miss(x): test")
+
+def pytest_collection_modifyitems(items):
+    assert plumbing.listed_misses(items, {{("sky130", "core_area"): {{"issue": "16"}}}}) == []
+""")
+    pytester.makepyfile(test_miss="""
+import pytest
+LISTED, OFF = pytest.mark.listed_miss("sky130:core_area"), pytest.mark.listed_miss("sg13g2:core_area")
+
+@LISTED
+def test_listed_fails():
+    assert 23252 <= 20000
+
+@LISTED
+def test_listed_passes():
+    assert 19000 <= 20000
+
+@LISTED
+def test_listed_pytest_fail():
+    pytest.fail("the GDS box is not the reported one")
+
+@LISTED
+def test_listed_other_error():
+    raise ValueError("no top cell")
+
+@OFF
+def test_off_fails():
+    assert 23252 <= 20000
+
+@OFF
+def test_off_passes():
+    assert 19000 <= 20000
+""")
+    r = pytester.runpytest_subprocess("-p", "no:cacheprovider", "-rA")
+    outcome = {ln.split()[1].split("::")[-1]: ln.split()[0] for ln in r.outlines
+               if ln.split()[:1] and ln.split()[0] in ("PASSED", "FAILED", "XFAIL") and "::" in ln}
+    assert outcome == {"test_listed_fails": "XFAIL", "test_listed_passes": "FAILED",
+                       "test_listed_pytest_fail": "FAILED", "test_listed_other_error": "FAILED",
+                       "test_off_fails": "FAILED", "test_off_passes": "PASSED"}, r.outlines
+    assert r.ret == 1

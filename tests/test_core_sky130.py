@@ -53,18 +53,27 @@ def test_core_is_drc_lvs_clean_and_extracts(signed, gate):
     gate.item("ci.laid_out_whole", "sky130", True, detail=f"rt_core drawn whole, {r['area_um2']} um2, signed off")
 
 
+@pytest.mark.listed_miss("sky130:core_area")
 def test_core_area_within_spec(signed, gate):
     """The box of every shape in the generated GDS (read back, not the generator's own
-    figure) against the core_area row of the specification table."""
+    figure) against the core_area row of the specification table. While the row is on the
+    unmet list only its assertion is the expected miss: the read-back checks fail by
+    pytest.fail, which the listed miss does not cover."""
+    try:
+        limit = area_limit_um2()
+    except AssertionError as e:
+        pytest.fail(f"the core_area row is not an upper limit in mm2: {e}")
     lib = gdstk.read_gds(signed["result"]["gds"])
     (top,) = [c for c in lib.top_level() if c.name == "rt_core"]
     (x0, y0), (x1, y1) = top.bounding_box()
     measured = (x1 - x0) * (y1 - y0)
-    assert abs(measured - signed["result"]["area_um2"]) < 0.01  # signoff.json reports the same box
-    print(f"core area {measured:.0f} um2, limit {area_limit_um2():.0f} um2")
-    gate.figure("sky130", "core_area", "layout (starved core)", measured * 1e-6, source="layout",
-                note="the gate holds it to the row; over it, it is on the unmet list (retap/spec/known_gaps.csv)")
-    assert 5000 < measured < 5 * area_limit_um2()  # a real core's box, not an empty or runaway one
+    if abs(measured - signed["result"]["area_um2"]) >= 0.01:
+        pytest.fail(f"signoff.json reports {signed['result']['area_um2']} um2, the GDS box is {measured} um2")
+    if not 5000 < measured < 5 * limit:
+        pytest.fail(f"core box {measured:.0f} um2: not a real core's (empty or runaway)")
+    print(f"core area {measured:.0f} um2, limit {limit:.0f} um2")
+    gate.figure("sky130", "core_area", "layout (starved core)", measured * 1e-6, source="layout")
+    assert measured <= limit, f"core area {measured:.0f} um2 over the row's {limit:.0f} um2"
 
 
 def _edit(src, dst, fn):

@@ -1,17 +1,24 @@
 """The CI gate itself: every item of the brief met or listed; an unmeasured row, a figure below the
 sign-off level, a failing figure, a missed or unplanted fault, an item no test proved, an unlisted
-gap and a stale gap each turn it red; and each row's limit fails just past it, on every side."""
+gap and a stale gap each turn it red; and each row's limit fails just past it, on every side.
+The condition rows from the conditions of the passing sign-off figures; long-form records held
+against the netlists this run built; ci.time from the recorded runs, never the clock."""
 from __future__ import annotations
 
 import csv
+import itertools
 import json
 import math
 
 import pytest
 
+from retap.errors import InputError
 from retap.kits import get_kit
 from retap.spec import gate, table
 from retap.spec.check import check
+
+F_REF_MHZ = 160.0
+DIGEST = "ab" * 32
 
 
 @pytest.fixture
@@ -19,7 +26,26 @@ def gdir(tmp_path, monkeypatch):
     monkeypatch.setenv("RETAP_GATE_DIR", str(tmp_path / "ci"))
     monkeypatch.delenv("RETAP_CI_START", raising=False)
     monkeypatch.setattr(gate, "KNOWN_GAPS", tmp_path / "gaps.csv")
+    monkeypatch.setattr(gate, "LONG_RUNS", tmp_path / "long_runs")
+    monkeypatch.setattr(gate, "CI_RUNS", tmp_path / "ci_runs.csv")
+    _ci_runs(tmp_path / "ci_runs.csv", [("2026-12-17T12:00", "abc1234", 2, 3000, 600)])
     return tmp_path
+
+
+def _ci_runs(path, rows, header=gate.CI_RUN_COLUMNS):
+    """Write a ci_runs.csv: (date, commit, cores, seconds, tests) rows, or a raw line as text."""
+    with open(path, "w", newline="") as f:
+        csv.writer(f).writerow(header)
+        for r in rows:
+            if isinstance(r, str):
+                f.write(r + "\n")
+            else:
+                csv.writer(f).writerow([*r, "taskset -c 0,1 bash .ci/run", "a test's run"])
+
+
+def _vdd(kit, corner_name):
+    k = get_kit(kit)
+    return k.vdd(next(c for c in k.corner_set("short") if c.name == corner_name).supply)
 
 
 def _good_value(kit, row):
@@ -34,11 +60,16 @@ def _good_value(kit, row):
 
 
 def _all_rows_pass(kit: str):
+    """A passing sign-off figure of every row at every short corner, each at 160 MHz and its
+    corner's supply; the condition rows follow from those conditions (recorded by no one)."""
     for row in table.load():
         q = row["quantity"]
+        if q in gate.CONDITION_ROWS:
+            continue
         level = "layout" if q in gate.LAYOUT_ROWS else "extracted"
         for corner in (c.name for c in get_kit(kit).corner_set("short")):
-            gate.record_figure(kit, q, corner, _good_value(kit, row), source=level)
+            conds = {} if level == "layout" else {"f_ref_mhz": F_REF_MHZ, "vdd_v": _vdd(kit, corner)}
+            gate.record_figure(kit, q, corner, _good_value(kit, row), source=level, **conds)
 
 
 def _all_faults_caught(kits=gate.KITS):
@@ -59,6 +90,12 @@ def _everything():
         _all_rows_pass(kit)
     _all_faults_caught()
     _all_items_proved()
+
+
+def _statuses(gdir, figs=None) -> dict:
+    """(item, kit) -> Status from the records under gdir (or from `figs`, in that order)."""
+    figs = gate._load("figures") if figs is None else figs
+    return {(st.item, st.kit): st for st in gate.evaluate(figs, gate._load("faults"), gate._load("items"))}
 
 
 def _drop(gdir, kind: str, **match):
@@ -118,7 +155,8 @@ def test_a_figure_below_sign_off_level_meets_no_row(gdir, source):
 
 def test_failing_figure_and_missed_fault_fail(gdir, capsys):
     _everything()
-    gate.record_figure("sg13g2", "static_phase_error", "ss_low_125C", -12.0, source="extracted")
+    gate.record_figure("sg13g2", "static_phase_error", "ss_low_125C", -12.0, source="extracted",
+                       f_ref_mhz=F_REF_MHZ, vdd_v=1.08)
     assert gate.run_gate() == 1
     gate.clear()
     for kit in gate.KITS:
@@ -182,21 +220,19 @@ def test_unknown_fault_kit_item_or_level_is_named(gdir):
         gate.record_item("lock_time", "sky130", True)  # a row is proved by its figures, not by a record
 
 
-def test_ci_time_is_judged_under_ci_only(gdir, monkeypatch):
-    import time
+@pytest.mark.parametrize("kit,corner", [(k, c.name) for k in gate.KITS for c in get_kit(k).corner_set("short")])
+def test_corners_item_needs_typical_and_both_extremes(gdir, kit, corner):
+    """Each short corner dropped in turn: the corners item is unmet and names it (and with the
+    extreme corner's supply gone, so is the supply row)."""
     _everything()
-    assert gate.run_gate() == 0
-    monkeypatch.setenv("RETAP_CI_START", str(time.time() - 3599))
-    assert gate.run_gate() == 0
-    monkeypatch.setenv("RETAP_CI_START", str(time.time() - 3601))
+    _drop(gdir, "figures", kit=kit, corner=corner)
     assert gate.run_gate() == 1
-
-
-def test_corners_item_needs_typical_and_both_extremes(gdir):
-    _everything()
-    _drop(gdir, "figures", kit="sg13g2", corner="ff_high_-40C")
-    assert gate.run_gate() == 1
-    _gaps(gdir / "gaps.csv", [("sg13g2", "ci.corners", "18", "-", "no fast corner")])
+    st = _statuses(gdir)[("ci.corners", kit)]
+    assert st.state == "unmet" and st.detail.endswith(f"none at {corner}")
+    gaps = [(kit, "ci.corners", "18", "-", f"no {corner}")]
+    if corner != "tt_nom_27C":
+        gaps.append((kit, "supply_range", "18", "-", "one end of the band"))
+    _gaps(gdir / "gaps.csv", gaps)
     assert gate.run_gate() == 0
 
 
@@ -254,23 +290,409 @@ def test_boundary_cases_cover_every_row_kind_and_side():
     ("sky130", "static_phase_error", -10.01, False), ("sg13g2", "static_phase_error", 10.01, False),
     ("sky130", "tap_delay", 194.99, False), ("sky130", "tap_delay", 195.62, False),
     ("sky130", "bin_width", 48.74, False), ("sg13g2", "bin_width", 48.88, False),
-    ("sky130", "supply_range", [1.63, 1.98], False), ("sg13g2", "supply_range", [1.08, 1.31], False),
-    ("sky130", "lock_time", 20.9, False), ("sky130", "tap_delay_headroom", 0.099, False)])
+    ("sky130", "lock_time", 20.9, False), ("sky130", "tap_delay_headroom", 0.099, False),
+    ("sky130", "lock_time", 20.0, True)])
 def test_the_cases_the_review_named_fail_through_the_gate(gdir, kit, quantity, value, passes):
     _everything()
     _drop(gdir, "figures", kit=kit, quantity=quantity)
-    gate.record_figure(kit, quantity, "ss_low_125C", value, source="extracted")
+    gate.record_figure(kit, quantity, "ss_low_125C", value, source="extracted", f_ref_mhz=F_REF_MHZ,
+                       vdd_v=_vdd(kit, "ss_low_125C"))
     assert (gate.run_gate() == 0) is passes
 
 
-@pytest.mark.parametrize("supplies,met", [((1.62, 1.8, 1.98), True), ((1.62, 1.8), False), ((1.8, 1.98), False),
-                                          ((1.62,), False)])
-def test_the_supply_row_spans_the_runs_of_one_level(gdir, supplies, met):
-    """Each bench records the supply it ran at; the row is met when the runs of one sign-off
-    level together reach both ends of the kit's range."""
+# -- the reference frequency and the supply: conditions of the passing sign-off figures --------
+def _fig(quantity, value, f_ref_mhz, vdd_v, *, kit="sky130", source="extracted", corner="c"):
+    return {"kit": kit, "quantity": quantity, "corner": corner, "value": value, "source": source,
+            "f_ref_mhz": f_ref_mhz, "vdd_v": vdd_v}
+
+
+def _conditions_met(gdir, figs, kit="sky130") -> tuple[bool, bool]:
+    st = _statuses(gdir, figs)
+    return st[("ref_frequency", kit)].state == "met", st[("supply_range", kit)].state == "met"
+
+
+def _both_orders(*figs):
+    return [list(figs), list(reversed(figs))]
+
+
+def test_passing_sign_off_figures_at_160_mhz_and_both_supply_ends_meet_both_rows(gdir):
+    for figs in _both_orders(_fig("lock_time", 8.0, 160, 1.62), _fig("current", 1.0, 160, 1.98)):
+        assert _conditions_met(gdir, figs) == (True, True)
+    # each kit's own band: SG13G2 at 1.08 and 1.32 V
+    for figs in _both_orders(_fig("lock_time", 8.0, 160, 1.08, kit="sg13g2"),
+                             _fig("current", 1.0, 160, 1.32, kit="sg13g2")):
+        assert _conditions_met(gdir, figs, "sg13g2") == (True, True)
+
+
+@pytest.mark.parametrize("mhz", [160.1, 159.9])
+def test_one_figure_off_160_mhz_fails_the_reference_row(gdir, mhz):
+    good = [_fig("lock_time", 8.0, 160, 1.62), _fig("current", 1.0, 160, 1.98)]
+    for i in range(len(good) + 1):  # the odd one first, between and last
+        figs = good[:i] + [_fig("tap_delay_headroom", 0.3, mhz, 1.8)] + good[i:]
+        assert _conditions_met(gdir, figs) == (False, True)
+
+
+@pytest.mark.parametrize("supplies", [(1.62, 1.8), (1.8, 1.98), (1.63, 1.98), (1.62, 1.97), (1.8,)])
+def test_supplies_short_of_either_end_fail_the_supply_row(gdir, supplies):
+    figs = [_fig("lock_time", 8.0, 160, v) for v in supplies]
+    for order in (figs, figs[::-1]):
+        assert _conditions_met(gdir, order) == (True, False)
+
+
+def test_the_supply_span_is_min_to_max_in_any_order(gdir):
+    """Unequal supplies in every order: the derived span is [lowest, highest] (a swap of min and
+    max would make [1.98, 1.62], which covers nothing)."""
+    for order in itertools.permutations((1.8, 1.62, 1.98)):
+        figs = [_fig("lock_time", 8.0, 160, v) for v in order]
+        (span,) = [f for f in gate.held_figures(figs) if f["quantity"] == "supply_range"]
+        assert span["value"] == [1.62, 1.98] and span["source"] == "extracted"
+        assert _conditions_met(gdir, figs) == (True, True)
+
+
+def test_a_failing_figures_conditions_do_not_count(gdir):
+    # the only figure at 1.98 V misses its own row: the supply row is unmet
+    for figs in _both_orders(_fig("lock_time", 8.0, 160, 1.62), _fig("lock_time", 20.01, 160, 1.98)):
+        assert _conditions_met(gdir, figs) == (True, False)
+    # the only figure off 160 MHz misses its row: its frequency does not unmeet the reference row
+    for figs in _both_orders(_fig("lock_time", 8.0, 160, 1.62), _fig("current", 1.0, 160, 1.98),
+                             _fig("current", 1.51, 150, 1.8)):
+        assert _conditions_met(gdir, figs) == (True, True)
+    # no passing sign-off figure at all: neither row
+    assert _conditions_met(gdir, [_fig("lock_time", 21.0, 160, 1.62), _fig("lock_time", 21.0, 160, 1.98)]) \
+        == (False, False)
+
+
+@pytest.mark.parametrize("source", ["schematic", "behavioural", "estimate", "run", "extracted, no lock"])
+def test_figures_below_sign_off_never_meet_the_condition_rows(gdir, source):
+    figs = [_fig("lock_time", 8.0, 160, 1.62, source=source), _fig("current", 1.0, 160, 1.98, source=source),
+            _fig("ref_frequency", 160.0, None, None, source="run" if source == "extracted, no lock" else source),
+            _fig("supply_range", [1.62, 1.98], None, None, source="run" if source == "extracted, no lock" else source)]
+    assert _conditions_met(gdir, figs) == (False, False)
+    for order in _both_orders(*figs):  # shown as the best so far: the span of that level's runs
+        st = _statuses(gdir, order)[("supply_range", "sky130")]
+        assert "1.62..1.98" in st.detail, st.detail
+
+
+@pytest.mark.parametrize("quantity,value", [("ref_frequency", 160.0), ("supply_range", [1.62, 1.98])])
+@pytest.mark.parametrize("source", ["extracted", "calibrated", "extracted, no lock"])
+def test_a_bench_constant_at_a_sign_off_level_is_refused(gdir, quantity, value, source):
+    with pytest.raises(InputError, match="condition"):
+        gate.record_figure("sky130", quantity, "tt_nom_27C", value, source=source, f_ref_mhz=160, vdd_v=1.8)
+    gate.record_figure("sky130", quantity, "tt_nom_27C", value, source="run")  # the main job's own run
+
+
+def test_a_hand_written_bench_constant_never_counts(gdir):
+    """A record the recorder would refuse (written by hand) is qualified, never counted."""
+    figs = [_fig("ref_frequency", 160.0, None, None), _fig("supply_range", [1.62, 1.98], None, None)]
+    assert _conditions_met(gdir, figs) == (False, False)
+    held = gate.held_figures(figs)
+    assert all(f["source"] == "extracted, a bench constant" for f in held)
+
+
+@pytest.mark.parametrize("f_ref_mhz,vdd_v", [(None, 1.8), (160.0, None), (None, None), (0.0, 1.8), (160.0, math.nan),
+                                             (160.0, True), (160.0, "1.8")])
+def test_a_sign_off_figure_must_name_its_conditions(gdir, f_ref_mhz, vdd_v):
+    with pytest.raises(InputError, match="f_ref_mhz|vdd_v"):
+        gate.record_figure("sky130", "lock_time", "tt", 8.0, source="extracted", f_ref_mhz=f_ref_mhz, vdd_v=vdd_v)
+    with pytest.raises(InputError, match="f_ref_mhz|vdd_v"):
+        gate.record_figure("sky130", "lock_time", "tt", 8.0, source="calibrated", f_ref_mhz=f_ref_mhz, vdd_v=vdd_v)
+    # layout rows and figures below sign-off level need none
+    gate.record_figure("sky130", "core_area", "layout", 0.01, source="layout")
+    gate.record_figure("sky130", "lock_time", "tt", 8.0, source="schematic")
+    gate.record_figure("sky130", "lock_time", "tt", 8.0, source="extracted, no lock")
+    # a hand-written sign-off record without them is qualified: it meets neither its row nor a condition
+    figs = [_fig("lock_time", 8.0, f_ref_mhz, vdd_v), _fig("current", 1.0, 160, 1.62), _fig("current", 1.0, 160, 1.98)]
+    st = _statuses(gdir, figs)
+    assert st[("lock_time", "sky130")].state == "unmet" and "no conditions" in st[("lock_time", "sky130")].detail
+
+
+def test_the_gate_prints_the_conditions_it_derived(gdir, capsys):
     _everything()
-    _drop(gdir, "figures", kit="sky130", quantity="supply_range")
-    for v in supplies:
-        gate.record_figure("sky130", "supply_range", f"{v} V", [v, v], source="extracted")
-    gate.record_figure("sky130", "supply_range", "schematic run", [1.62, 1.98], source="schematic")  # never counts
-    assert (gate.run_gate() == 0) is met
+    assert gate.run_gate() == 0
+    out = capsys.readouterr().out
+    assert "supplies of" in out and "reference of" in out
+
+
+# -- long-form records: counted only on the netlist this run built, with 40 distinct seeds -------
+NETLIST = "line32_tt_nom_27C"
+
+
+def _long_record(folder, name="sky130_tap_dnl_rms.json", **over):
+    rec = {"kit": "sky130", "quantity": "tap_dnl_rms", "corner": "tt_nom_27C", "value": 0.05, "source": "extracted",
+           "netlist": NETLIST, "netlist_digest": DIGEST, "seeds": list(range(1, 41)), "f_ref_mhz": 160.0,
+           "vdd_v": 1.8, "command": "pytest -m slow tests/test_line_coverage.py", "commit": "abc1234",
+           "date": "2026-12-17", "note": "worst tap", "per_tap_rms": [0.05] * 32}
+    rec.update(over)
+    for k in [k for k, v in over.items() if v is _GONE]:
+        del rec[k]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / name).write_text(json.dumps(rec))
+    return rec
+
+
+_GONE = object()
+
+
+def _tap_dnl_from_long_form(gdir, **over):
+    """Everything passes except sky130's tap DNL, which only the long-form record can meet."""
+    _everything()
+    _drop(gdir, "figures", kit="sky130", quantity="tap_dnl_rms")
+    _long_record(gdir / "long_runs", **over)
+
+
+def test_a_long_form_record_on_the_built_netlist_meets_its_row(gdir, capsys):
+    _tap_dnl_from_long_form(gdir)
+    gate.record_netlist("sky130", NETLIST, DIGEST)
+    assert gate.run_gate() == 0
+    st = _statuses(gdir, gate._load("figures") + gate.long_run_figures(gate._load("netlists"))[0])
+    assert st[("tap_dnl_rms", "sky130")].state == "met"
+
+
+@pytest.mark.parametrize("netlists,seeds,qualifier", [
+    ([("sky130", NETLIST, "cd" * 32)], range(1, 41), "long form on another netlist"),
+    ([("sky130", NETLIST, DIGEST), ("sky130", NETLIST, "cd" * 32)], range(1, 41), "long form on another netlist"),
+    ([("sg13g2", NETLIST, DIGEST)], range(1, 41), "not built in this run"),
+    ([("sky130", "line32_ss_low_125C", DIGEST)], range(1, 41), "not built in this run"),
+    ([], range(1, 41), "not built in this run"),
+    ([("sky130", NETLIST, DIGEST)], range(1, 40), "39 distinct seeds of 39"),
+    ([("sky130", NETLIST, DIGEST)], [*range(1, 40), 1], "39 distinct seeds of 40"),
+    ([("sky130", NETLIST, DIGEST)], range(1, 9), "8 distinct seeds of 8")])
+def test_a_long_form_record_is_shown_qualified_and_does_not_count(gdir, capsys, netlists, seeds, qualifier):
+    _tap_dnl_from_long_form(gdir, seeds=list(seeds))
+    for n in netlists:
+        gate.record_netlist(*n)
+    assert gate.run_gate() == 1
+    out = capsys.readouterr().out
+    assert qualifier in out and "tap_dnl_rms: unmet and not in known_gaps.csv" in out
+    _gaps(gdir / "gaps.csv", [("sky130", "tap_dnl_rms", "27", "-", "long form stale")])
+    assert gate.run_gate() == 0  # unmet and listed: a stale record is no problem of the input
+
+
+def test_more_than_40_distinct_seeds_count(gdir):
+    _tap_dnl_from_long_form(gdir, seeds=list(range(100, 141)))
+    gate.record_netlist("sky130", NETLIST, DIGEST)
+    assert gate.run_gate() == 0
+
+
+def _garbled_cases():
+    out = [(f"no {k}", {k: _GONE}) for k in ("kit", "quantity", "corner", "value", "source", "netlist",
+                                              "netlist_digest", "seeds", "command", "commit", "date", "note",
+                                              "f_ref_mhz", "vdd_v")]
+    out += [("value null", {"value": None}), ("seeds a number", {"seeds": 40}),
+            ("seeds as text", {"seeds": [str(i) for i in range(40)]}), ("seed true", {"seeds": [True] * 40}),
+            ("digest short", {"netlist_digest": "ab" * 8}), ("digest upper", {"netlist_digest": "AB" * 32}),
+            ("source schematic", {"source": "schematic"}), ("source qualified", {"source": "extracted, 8 seeds"}),
+            ("kit unknown", {"kit": "nokit"}), ("quantity unknown", {"quantity": "tap_teleport"}),
+            ("vdd zero", {"vdd_v": 0}), ("f_ref text", {"f_ref_mhz": "160"}), ("command empty", {"command": " "}),
+            ("netlist empty", {"netlist": ""})]
+    return out
+
+
+@pytest.mark.parametrize("case,over", _garbled_cases(), ids=[c for c, _ in _garbled_cases()])
+def test_a_garbled_long_form_record_fails_the_gate_naming_it(gdir, capsys, case, over):
+    _tap_dnl_from_long_form(gdir, **over)
+    gate.record_netlist("sky130", NETLIST, DIGEST)
+    _gaps(gdir / "gaps.csv", [("sky130", "tap_dnl_rms", "27", "-", "x")])
+    assert gate.run_gate() == 1  # even with the row listed: the input itself is broken
+    assert "long-form record sky130_tap_dnl_rms.json" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", ["", "{", "[1, 2]", "null", "\xff\xfe"])
+def test_an_unreadable_long_form_file_fails_the_gate(gdir, capsys, text):
+    _tap_dnl_from_long_form(gdir)
+    gate.record_netlist("sky130", NETLIST, DIGEST)
+    (gdir / "long_runs" / "sky130_tap_dnl_rms.json").write_bytes(text.encode("latin-1"))
+    _gaps(gdir / "gaps.csv", [("sky130", "tap_dnl_rms", "27", "-", "x")])
+    assert gate.run_gate() == 1
+    assert "long-form record sky130_tap_dnl_rms.json" in capsys.readouterr().out
+
+
+def test_a_long_form_record_under_another_name_fails(gdir, capsys):
+    _tap_dnl_from_long_form(gdir)
+    (gdir / "long_runs" / "sky130_tap_dnl_rms.json").rename(gdir / "long_runs" / "sg13g2_tap_dnl_rms.json")
+    gate.record_netlist("sky130", NETLIST, DIGEST)
+    _gaps(gdir / "gaps.csv", [("sky130", "tap_dnl_rms", "27", "-", "x")])
+    assert gate.run_gate() == 1
+
+
+def test_a_long_form_records_conditions_count_like_any_figure(gdir):
+    """Its 160 MHz and supply join the passing sign-off figures' (here the only one at 1.98 V)."""
+    figs = [_fig("lock_time", 8.0, 160, 1.62)]
+    gate.record_netlist("sky130", NETLIST, DIGEST)
+    _long_record(gdir / "long_runs", vdd_v=1.98)
+    long_figs, problems = gate.long_run_figures(gate._load("netlists"))
+    assert problems == [] and _conditions_met(gdir, figs + long_figs) == (True, True)
+    _long_record(gdir / "long_runs", vdd_v=1.98, netlist_digest="cd" * 32)  # stale: its conditions go too
+    assert _conditions_met(gdir, figs + gate.long_run_figures(gate._load("netlists"))[0]) == (True, False)
+
+
+@pytest.mark.parametrize("kit,name,digest", [("nokit", NETLIST, DIGEST), ("sky130", "", DIGEST),
+                                             ("sky130", NETLIST, "ab" * 31), ("sky130", NETLIST, "zz" * 32),
+                                             ("sky130", NETLIST, None)])
+def test_a_netlist_record_names_a_kit_a_netlist_and_a_digest(gdir, kit, name, digest):
+    with pytest.raises(InputError):
+        gate.record_netlist(kit, name, digest)
+
+
+# -- ci.time: from the recorded two-core runs of the newest recorded commit, never the clock -----
+def _ci_time(gdir, rows, **kw):
+    _ci_runs(gdir / "ci_runs.csv", rows, **kw)
+    return gate._ci_time_status()
+
+
+@pytest.mark.parametrize("seconds,met", [(3600, True), (3600.5, False), (3601, False), (1000, True)])
+def test_ci_time_holds_the_worst_two_core_run_of_the_newest_commit(gdir, seconds, met):
+    # the other run of the same commit passes, in either order
+    for rows in _both_orders(("2026-12-17T10:00", "aaaaaaa", 2, 1500, 600), ("2026-12-17T11:00", "aaaaaaa", 2, seconds, 600)):
+        st, problems = _ci_time(gdir, rows)
+        assert (st.state == "met") is met and problems == [], st.detail
+
+
+def test_ci_time_the_newest_commit_wins(gdir):
+    old_slow, new_fast = ("2026-12-16T10:00", "aaaaaaa", 2, 4028, 600), ("2026-12-17T10:00", "bbbbbbb", 2, 2000, 600)
+    old_fast, new_slow = ("2026-12-16T10:00", "aaaaaaa", 2, 2000, 600), ("2026-12-17T10:00", "bbbbbbb", 2, 4028, 600)
+    for rows in _both_orders(old_slow, new_fast):
+        assert _ci_time(gdir, rows)[0].state == "met"
+    for rows in _both_orders(old_fast, new_slow):
+        assert _ci_time(gdir, rows)[0].state == "unmet"
+    # an older run of the newest commit still counts: the worst of its runs
+    st, _ = _ci_time(gdir, [("2026-12-15T10:00", "bbbbbbb", 2, 3700, 600), old_fast, new_fast])
+    assert st.state == "unmet" and "3700 s" in st.detail
+
+
+@pytest.mark.parametrize("cores", [1, 8])
+def test_ci_time_counts_only_two_core_runs(gdir, cores):
+    # another core count's slow run of the newest commit does not fail it, nor its fast one meet it
+    st, _ = _ci_time(gdir, [("2026-12-17T10:00", "bbbbbbb", 2, 3000, 600), ("2026-12-17T10:00", "bbbbbbb", cores, 5000, 600)])
+    assert st.state == "met" and "not counted" in st.detail
+    st, _ = _ci_time(gdir, [("2026-12-16T10:00", "aaaaaaa", 2, 3000, 600), ("2026-12-17T10:00", "bbbbbbb", cores, 900, 600)])
+    assert st.state == "unmet" and "no 2-core run" in st.detail
+
+
+@pytest.mark.parametrize("rows,header", [
+    (["2026-12-17T10:00,bbbbbbb,2,3000"], gate.CI_RUN_COLUMNS),
+    (["yesterday,bbbbbbb,2,3000,600,cmd,"], gate.CI_RUN_COLUMNS),
+    (["2026-12-17T10:00,not-a-hash,2,3000,600,cmd,"], gate.CI_RUN_COLUMNS),
+    (["2026-12-17T10:00,bbbbbbb,two,3000,600,cmd,"], gate.CI_RUN_COLUMNS),
+    (["2026-12-17T10:00,bbbbbbb,2,,600,cmd,"], gate.CI_RUN_COLUMNS),
+    (["2026-12-17T10:00,bbbbbbb,2,nan,600,cmd,"], gate.CI_RUN_COLUMNS),
+    (["2026-12-17T10:00,bbbbbbb,2,-5,600,cmd,"], gate.CI_RUN_COLUMNS),
+    (["2026-12-17T10:00,bbbbbbb,2,3000,many,cmd,"], gate.CI_RUN_COLUMNS),
+    (["2026-12-17T10:00,bbbbbbb,2,3000,600,,"], gate.CI_RUN_COLUMNS),
+    (["2026-12-17T10:00,bbbbbbb,2,3000,600,cmd,note,extra"], gate.CI_RUN_COLUMNS),
+    (["2026-12-17T10:00,bbbbbbb,2,3000,600,cmd,"], ("date", "commit", "cores", "seconds")),
+    ([], gate.CI_RUN_COLUMNS),
+    (["2026-12-17T10:00,aaaaaaa,2,3000,600,cmd,", "2026-12-17T10:00,bbbbbbb,2,3000,600,cmd,"], gate.CI_RUN_COLUMNS)])
+def test_ci_time_fails_on_a_garbled_record(gdir, capsys, rows, header):
+    good = "2026-12-16T10:00,aaaaaaa,2,1000,600,cmd,"
+    st, problems = _ci_time(gdir, ([good] if rows else []) + rows, header=header)
+    assert st.state == "unmet" and problems, st.detail
+    _everything()
+    _gaps(gdir / "gaps.csv", [("-", "ci.time", "27", "-", "x")])
+    assert gate.run_gate() == 1  # even listed: the record itself is broken
+    assert "ci_runs.csv" in capsys.readouterr().out
+
+
+def test_ci_time_fails_without_its_record(gdir):
+    (gdir / "ci_runs.csv").unlink()
+    st, problems = gate._ci_time_status()
+    assert st.state == "unmet" and problems
+    _everything()
+    assert gate.run_gate() == 1
+
+
+def test_ci_time_is_never_judged_by_the_clock(gdir, monkeypatch, capsys):
+    import time
+    _everything()
+    for took in (10, 3601, 10 ** 6):
+        monkeypatch.setenv("RETAP_CI_START", str(time.time() - took))
+        assert gate.run_gate() == 0
+        assert "information only" in capsys.readouterr().out
+    _ci_runs(gdir / "ci_runs.csv", [("2026-12-17T10:00", "bbbbbbb", 2, 3601, 600)])
+    monkeypatch.setenv("RETAP_CI_START", str(time.time()))
+    assert gate.run_gate() == 1
+    monkeypatch.setenv("RETAP_CI_START", "garbled")  # printed as unknown, decides nothing
+    _ci_runs(gdir / "ci_runs.csv", [("2026-12-17T10:00", "bbbbbbb", 2, 3599, 600)])
+    assert gate.run_gate() == 0 and "unknown" in capsys.readouterr().out
+
+
+def test_the_committed_ci_runs_record_reads():
+    runs, problems = gate.ci_runs()
+    assert problems == [] and runs
+    assert all(r["note"].strip() for r in runs)  # each says where its figure was read
+
+
+# -- reductions in both orders; one corner just past a limit on each side -----------------------
+def _verdicts(kit, figs):
+    return check({"kit": kit, "figures": figs}, only_measured=True)
+
+
+def test_best_so_far_is_the_worst_corner_in_either_order():
+    a = {"quantity": "lock_time", "corner": "tt", "value": 12.0, "source": "schematic"}
+    b = {"quantity": "lock_time", "corner": "ss", "value": 18.0, "source": "schematic"}
+    c = {"quantity": "lock_time", "corner": "ff", "value": 15.0, "source": "schematic"}
+    for order in itertools.permutations((a, b, c)):
+        assert gate.best_so_far(_verdicts("sky130", list(order))).startswith("schematic: 18 at ss (all 3 pass)")
+    # failing ones: the worst is the furthest past
+    d = {**b, "value": 30.0}
+    e = {**c, "value": 25.0}
+    for order in itertools.permutations((a, d, e)):
+        assert gate.best_so_far(_verdicts("sky130", list(order))).startswith("schematic: 30 at ss (2 of 3 fail)")
+    # signed rows: the worst is the largest magnitude, either sign
+    p = {"quantity": "static_phase_error", "corner": "tt", "value": 4.0, "source": "schematic"}
+    n = {"quantity": "static_phase_error", "corner": "ss", "value": -6.0, "source": "schematic"}
+    for order in (p, n), (n, p):
+        assert gate.best_so_far(_verdicts("sky130", list(order))).startswith("schematic: -6 at ss")
+
+
+def test_a_met_rows_worst_corner_in_either_order():
+    a = {"quantity": "current", "corner": "tt", "value": 1.0, "source": "extracted"}
+    b = {"quantity": "current", "corner": "ss", "value": 1.4, "source": "extracted"}
+    c = {"quantity": "current", "corner": "ff", "value": 0.8, "source": "extracted"}
+    for order in itertools.permutations((a, b, c)):
+        st = gate._row_status("current", "sky130", _verdicts("sky130", list(order)))
+        assert st.state == "met" and st.detail.endswith("worst 1.4 at ss"), st.detail
+    h = {"quantity": "tap_delay_headroom", "corner": "tt", "value": 0.4, "source": "extracted"}
+    lo = {"quantity": "tap_delay_headroom", "corner": "ss", "value": 0.2, "source": "extracted"}
+    for order in (h, lo), (lo, h):  # a lower limit: the worst is the smallest
+        st = gate._row_status("tap_delay_headroom", "sky130", _verdicts("sky130", list(order)))
+        assert st.detail.endswith("worst 0.2 at ss"), st.detail
+
+
+def test_the_display_span_is_min_to_max_in_any_order():
+    for order in itertools.permutations(([1.7, 1.7], [1.62, 1.62], [1.98, 1.98])):
+        figs = [{"kit": "sky130", "quantity": "supply_range", "corner": "c", "value": v, "source": "schematic"}
+                for v in order]
+        (span,) = gate._display_span(figs)
+        assert span["value"] == [1.62, 1.98], span
+
+
+def _past_cases(kit, row):
+    """(value, passes) just past each side of a row's limit, from the boundary cases."""
+    return [(v, ok) for (k, q, v, ok) in boundary_cases() if (k, q) == (kit, row) and not ok
+            and not (isinstance(v, float) and math.isnan(v))]
+
+
+@pytest.mark.parametrize("kit,row", [(k, r["quantity"]) for k in gate.KITS for r in table.load()
+                                     if r["quantity"] not in gate.CONDITION_ROWS])
+def test_one_corner_just_past_a_limit_leaves_the_row_unmet(gdir, kit, row):
+    """Every row: the other short corners pass; one, at each position and in both orders of the
+    records, is just past the limit on one side (each side in turn): the row is unmet."""
+    lim_row = next(r for r in table.load() if r["quantity"] == row)
+    corners = [c.name for c in get_kit(kit).corner_set("short")]
+    level = "layout" if row in gate.LAYOUT_ROWS else "extracted"
+
+    def fig(corner, value):
+        conds = {} if level == "layout" else {"f_ref_mhz": F_REF_MHZ, "vdd_v": _vdd(kit, corner)}
+        return {"kit": kit, "quantity": row, "corner": corner, "value": value, "source": level, **conds}
+
+    good = [fig(c, _good_value(kit, lim_row)) for c in corners]
+    assert _statuses(gdir, good)[(row, kit)].state == "met"
+    cases = _past_cases(kit, row)
+    assert cases
+    for value, _ in cases:
+        for i, corner in enumerate(corners):
+            figs = [fig(c, value) if j == i else f for j, (c, f) in enumerate(zip(corners, good))]
+            for order in (figs, figs[::-1]):
+                st = _statuses(gdir, order)[(row, kit)]
+                assert st.state == "unmet", (value, corner, st.detail)

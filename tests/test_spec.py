@@ -20,16 +20,39 @@ BRIEF_ROWS = {  # table row -> words of the brief's specification line
 }
 
 
-def brief_spec_lines():
-    text = BRIEF.read_text()
+def read_brief(path: Path = BRIEF) -> str:
+    """The brief's copy; a missing one fails every test that reads it (never a silent pass)."""
+    if not path.is_file():
+        pytest.fail(f"{path}: the brief's copy is missing (tests/fixtures/brief.md, ../shared/brief.md verbatim)",
+                    pytrace=False)
+    return path.read_text()
+
+
+def brief_spec_lines(path: Path = BRIEF):
+    text = read_brief(path)
+    if "Specification." not in text or "Invariants:" not in text.split("Specification.", 1)[1]:
+        pytest.fail(f"{path}: no 'Specification.' section ending at 'Invariants:'", pytrace=False)
     spec = text.split("Specification.", 1)[1].split("Invariants:", 1)[0]
-    return [l[2:] for l in spec.splitlines() if l.startswith("- ")]
+    lines = [l[2:] for l in spec.splitlines() if l.startswith("- ")]
+    if not lines:
+        pytest.fail(f"{path}: the specification section lists no line", pytrace=False)
+    return lines
 
 
 def test_fixture_is_the_brief():
+    # CI lays ../shared beside the clone (tests/test_brief_items.py): without it the copy is unchecked
     shared = HERE.parent.parent / "shared" / "brief.md"
-    if shared.exists():
-        assert shared.read_text() == BRIEF.read_text()
+    assert read_brief(shared) == read_brief()
+
+
+@pytest.mark.parametrize("text", [None, "", "# brief\nSpecification.\nno lines\nInvariants:\n",
+                                  "# brief\n- Reference: 160 MHz\n"])
+def test_a_missing_or_garbled_brief_copy_fails(tmp_path, text):
+    path = tmp_path / "brief.md"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(pytest.fail.Exception, match="brief.md"):
+        brief_spec_lines(path)
 
 
 def test_every_brief_row_present():
@@ -75,7 +98,7 @@ def brief_limits(kit: str) -> dict[str, table.Limit]:
     sup = next(l for l in lines if l.startswith("Supply"))
     nom = {k: float(v) for k, v in zip(("sky130", "sg13g2"), re.findall(r"(\d+\.\d+) V ±10%", sup))}
     assert re.findall(r"±(\d+)%", sup) == ["10", "10"]
-    invariants = BRIEF.read_text().split("Invariants:", 1)[1]
+    invariants = read_brief().split("Invariants:", 1)[1]
     assert "covers 195.3 ps per tap at every corner" in invariants and "2/3·T to 2·T" in invariants
     return {
         "ref_frequency": table.Limit("==", f_mhz),

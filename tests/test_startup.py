@@ -86,7 +86,8 @@ def test_counts_32_hands_over_locks_and_loses_late(kit_name, gate):
 
 
 @needs_ngspice
-@pytest.mark.slow("part.startup")
+# SKY130's sequencer item is proved in CI by the short pattern (above); SG13G2's is listed
+@pytest.mark.slow("sg13g2:part.startup", short="tests/test_startup.py::test_counts_32_hands_over_locks_and_loses_late")
 @pytest.mark.parametrize("kit_name", KITS)
 def test_long_pattern_loses_early(kit_name):
     kit = get_kit(kit_name)

@@ -107,7 +107,9 @@ def test_planted_fault_half_starving_device_fails_dnl(char, gate):
     assert DNL.holds(d[f"{other}_tap_dnl_rms_taps"])
 
 
-@pytest.mark.slow("starving_device_halved")
+# the kit's planted device runs in CI (above); SG13G2's item is listed (schematic level only)
+@pytest.mark.slow("sg13g2:starving_device_halved",
+                  short="tests/test_starved.py::test_planted_fault_half_starving_device_fails_dnl")
 @pytest.mark.parametrize("device", ["MNS1", "MPS1", "MNS2", "MPS2"])
 def test_planted_fault_other_starving_devices(char, device):
     """Every starving device shows on its own edge and stage, and more than twice the clean

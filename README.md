@@ -207,11 +207,11 @@ names the test or command that made it and the commit that recorded it. The head
 
 CI time: `.ci/run` prints its wall time and its stage times; no gate judges a run by its own
 clock. The brief's 60 minutes (item `ci.time`) is followed from the recorded two-core runs in
-`retap/spec/ci_runs.csv`. Runs of `.ci/run` on a clean clone with an empty HOME under
-`taskset -c 0,1` vary with the machine's load: the same tests took 2561 s at commit 7dfd5ad and
-3245 s at 9433764. A run of issue 15's work took 3932 s (its commit not recorded); after that
-work's long-form moves, 2628 s at ed030a6. Two runs of 355c30a took 1304 s and, with the
-machine's other cores busy, 4028 s (issue 31).
+`retap/spec/ci_runs.csv` (each run with its commit, command and where it was recorded): the
+worst two-core run of the newest recorded commit must be within 3600 s. Runs of `.ci/run` on a
+clean clone with an empty HOME under `taskset -c 0,1` vary with the machine's load: two runs of
+the tree of 0213f8b took 2561 s and 3245 s; two runs of 355c30a took 1304 s and, with the
+machine's other cores busy, 4028 s (issue 31), so `ci.time` is on the unmet list.
 
 Older figures at schematic level are in docs/cells-*.md and docs/postlayout.md; docs/study.md
 and docs/datasheet-*.md predate the levels and say so at their top. Each page names the runs
