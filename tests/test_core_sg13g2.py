@@ -273,12 +273,29 @@ GATE_FAULT = {"lvs_fault": ("net_opened_layout", "pump vctrl track cut"),
               "lvs_size_fault": ("device_missized_layout", "detector nMOS 0.6 um in layout vs 0.7 um")}
 
 
+def _unnamed(signed, fault) -> list:
+    """What the report of `fault` does not say about it (empty: it names the planted net or
+    devices): the cut vctrl beside the piece cut off it, both nets of the short, the detector's
+    nMOS at both widths."""
+    v = signed[fault]
+    if fault == "lvs_size_fault":
+        return v.unnamed_resizes(pd.phase_detector(KIT), pd.phase_detector(KIT, wn=0.7))
+    inst, _, net = signed["short_with"].partition("_")  # the flat name of the net in instance `inst`
+    nets = ("vctrl", f"{inst}.{net}") if fault == "lvs_short_fault" else ("vctrl",)
+    out = [f"{n} not named" for n in nets if not v.net_named(n)]
+    if fault != "lvs_short_fault" and not [n for n in v.nets if n[2] is None]:
+        out.append("no layout net without a schematic counterpart (the piece cut off)")
+    return out
+
+
 @pytest.mark.parametrize("fault", ["lvs_fault", "lvs_short_fault", "lvs_core_fault", "lvs_size_fault"])
 def test_opened_shorted_or_resized_fails_lvs(signed, fault, gate):
     v = signed[fault]
-    gate.fault(GATE_FAULT[fault][0], "sg13g2", "lvs", not v.match and "FAIL" in v.outcome, level="layout",
-               detail=GATE_FAULT[fault][1])
+    unnamed = _unnamed(signed, fault)
+    gate.fault(GATE_FAULT[fault][0], "sg13g2", "lvs", not v.match and "FAIL" in v.outcome and not unnamed,
+               level="layout", detail=GATE_FAULT[fault][1])
     assert not v.match and "FAIL" in v.outcome
+    assert unnamed == [], (unnamed, v.nets[:20], v.devices[:20])
 
 
 @pytest.mark.slow("part.extraction")

@@ -148,7 +148,16 @@ def test_stage_signs_off(runs, name):
 
 @pytest.mark.parametrize("fault", ["width", "short", "res_length"])
 def test_lvs_catches_planted_faults(runs, fault):
-    assert runs[fault].match is False, runs[fault].outcome
+    """Each fault fails LVS and the report names it: the input pair at both widths, the net
+    that joins outp and outn, the bias resistor at both lengths."""
+    r = runs[fault]
+    assert r.match is False, r.outcome
+    if fault == "width":
+        assert r.unnamed_resizes(diff.stage(KIT), diff.stage(KIT, w_pair=0.6)) == []
+    elif fault == "short":  # one layout net holding both labels, matched to no schematic net
+        assert [n for n in r.net_named("outp") if n[1] and set(n[1].split(",")) == {"outp", "outn"}], r.nets
+    else:
+        assert r.unnamed_resizes(regulated.bias(KIT), regulated.bias(KIT, l_rb=150.0)) == []
 
 
 @pytest.mark.slow("part.layout_generators")

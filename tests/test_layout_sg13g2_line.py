@@ -220,7 +220,7 @@ def runs(tmp_path_factory):
                               d / "f_open"),
         }
         out = {k: f.result() for k, f in jobs.items()}
-    out["dir"] = d
+    out["dir"], out["per_row"] = d, L.per_row
     print("\nSG13G2 line sign-off step times (s):", json.dumps(TIMES), "flow:", out["line4"]["seconds"])
     return out
 
@@ -239,9 +239,18 @@ def test_short_line_signs_off(runs):
 
 @pytest.mark.parametrize("fault", ["size", "open"])
 def test_lvs_catches_line_faults(runs, fault):
+    """Each fault fails LVS and the report names it: every stage's starving nMOS at both
+    widths; the chain node the opened jumper carries from the first row to the second, beside
+    the piece cut off it."""
     r = runs[fault]
     assert not r.match
     assert "FAIL" in r.outcome
+    if fault == "size":
+        assert r.unnamed_resizes(_line(4), _line(4, wns=3.0)) == []
+    else:
+        stages = [i for i in _line(4).instances if i.name[:1] in "DS" and i.name[1:].isdigit()]
+        turn = stages[runs["per_row"] - 1].nets[1]  # the last stage of the first row drives it
+        assert r.net_named(turn) and [n for n in r.nets if n[2] is None], (turn, r.nets)
 
 
 @pytest.mark.slow("part.layout_generators", "tap_delay_headroom")

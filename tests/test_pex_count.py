@@ -14,6 +14,7 @@ import numpy as np
 import pytest
 
 from retap.cells import line, starved
+from retap.errors import RetapError
 from retap.kits import get_kit
 from retap.layout import demo_cells
 from retap.layout.linefold import fold_line
@@ -206,3 +207,75 @@ def test_recount_of_a_known_netlist(tmp_path):
     assert {k: round(v * 1e18, 3) for k, v in ext.c_per_net().items()} == {
         "a": 1900.0, "b": 1450.0, "a_10_20": 840.0, "m2_0_148": 400.0, "vss": 1090.0, "a_99_0": 0.0}
     assert "FLOATING" not in text and "X0 a.t0 a_10_20.t0 vss vss" in text and "R1 a.n0 a.t0 20" in text
+
+
+def scaled(text, pick, factor):
+    """The netlist with every capacitor card between nets a and b for which pick(a, b) holds
+    multiplied by `factor` (the others as they were)."""
+    out, n = [], 0
+    for ln in text.splitlines():
+        f = ln.split()
+        if len(f) >= 4 and f[0][0] in "Cc" and NUMBER.fullmatch(f[3]) and pick(_net(f[1]), _net(f[2])):
+            f[3] = f"{magic.spice_value(f[3]) * factor:.9e}"
+            ln, n = " ".join(f), n + 1
+        out.append(ln)
+    assert n, "no capacitor to plant on"
+    return "\n".join(out) + "\n"
+
+
+# just past the 1 % tolerance on each side (caught), and just inside it (passes)
+NEAR_LIMIT = [(1.0105, True), (0.9895, True), (1.0095, False), (0.9905, False)]
+NEAR_IDS = ["high_past", "low_past", "high_inside", "low_inside"]
+
+
+@pytest.mark.tools("magic")
+@pytest.mark.parametrize("factor,caught", NEAR_LIMIT, ids=NEAR_IDS)
+def test_one_pair_just_past_the_tolerance_fails(demo, factor, caught):
+    """The in/out coupling alone a hair over or under its .ext value (C added, C missing),
+    every other capacitance as extracted: the check names that pair and nothing else."""
+    text, ext = demo["text"], magic.ExtCaps(demo["ext_path"])
+    assert magic.c_count_errors(text, ext) == []
+    errs = magic.c_count_errors(scaled(text, lambda a, b: {a, b} == {"in", "out"}, factor), ext)
+    if caught:
+        assert len(errs) == 1 and errs[0].startswith("pair ('in', 'out'):"), errs
+    else:
+        assert errs == []
+
+
+@pytest.mark.tools("magic")
+@pytest.mark.parametrize("factor,caught", NEAR_LIMIT, ids=NEAR_IDS)
+def test_one_net_total_just_past_the_tolerance_fails(demo, factor, caught):
+    """Every capacitance on net out a hair over or under: out's total is named (with the
+    nets whose own totals the test's independent reading also finds moved past 1 %)."""
+    text, ext_path = demo["text"], demo["ext_path"]
+    planted = scaled(text, lambda a, b: "out" in (a, b), factor)
+    errs = magic.c_count_errors(planted, magic.ExtCaps(ext_path))
+    nets = {e.split(":")[0][len("net "):] for e in errs if e.startswith("net ")}
+    if caught:
+        assert "out" in nets and nets == set(miscounted(planted, ext_path)), errs
+    else:
+        assert errs == [] and miscounted(planted, ext_path) == {}
+
+
+def test_an_empty_c_reading_fails(tmp_path):
+    """A netlist without capacitors, or a .ext without capacitance, is a finding (two empty
+    readings agree on nothing); pex()'s guard raises on either."""
+    raw = (FIXTURES / "tiny_pex_raw.spice").read_text()
+    (tmp_path / "tiny.ext").write_text((FIXTURES / "tiny_ext.txt").read_text())
+    (tmp_path / "tiny.res.ext").write_text((FIXTURES / "tiny_res_ext.txt").read_text())
+    text, ext = magic.count_once(raw, tmp_path / "tiny.ext", tmp_path / "tiny.res.ext")
+    no_caps = "\n".join(ln for ln in text.splitlines()
+                        if not (len(f := ln.split()) >= 4 and f[0][0] in "Cc" and NUMBER.fullmatch(f[3]))) + "\n"
+    assert not list(c_cards(no_caps))
+    assert "the netlist holds no parasitic capacitor" in magic.c_count_errors(no_caps, ext)
+    (tmp_path / "empty.ext").write_text("")
+    empty = magic.ExtCaps(tmp_path / "empty.ext")
+    assert any("holds no capacitance" in e for e in magic.c_count_errors(text, empty))
+    assert len(magic.c_count_errors("", empty)) == 2
+    with pytest.raises(RetapError, match="holds no capacitance"):
+        magic.count_once(raw, tmp_path / "empty.ext", tmp_path / "no.res.ext")
+    # node capacitance with no substrate line to hold it against: refused when read
+    (tmp_path / "nosub.ext").write_text("\n".join(ln for ln in (FIXTURES / "tiny_ext.txt").read_text().splitlines()
+                                                   if not ln.startswith("substrate")) + "\n")
+    with pytest.raises(RetapError, match="no substrate line"):
+        magic.ExtCaps(tmp_path / "nosub.ext")

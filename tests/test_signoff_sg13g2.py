@@ -13,6 +13,7 @@ import re
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
@@ -146,9 +147,60 @@ def test_spacing_cut_is_a_drc_error(runs):
 
 @pytest.mark.parametrize("fault", ["lvs_width", "lvs_short", "lvs_open"])
 def test_lvs_catches_planted_fault(runs, fault):
+    """Each fault fails LVS and the report names it: the resized nMOS at both sizes, the net
+    that joins a and y, the cut y net beside the piece cut off it."""
     r = runs[fault]
     assert not r.match
     assert "FAIL" in r.outcome
+    if fault == "lvs_width":
+        assert r.unnamed_resizes(sg13g2_blocks.inverter(KIT), sg13g2_blocks.inverter(KIT, wn=0.7)) == []
+    elif fault == "lvs_short":  # one layout net holding both labels, matched to no schematic net
+        assert [n for n in r.net_named("a") if n[1] and set(n[1].split(",")) == {"a", "y"}], r.nets
+    else:
+        assert r.net_named("y") and [n for n in r.nets if n[2] is None], r.nets
+
+
+def test_garbled_lvs_log_or_report_fails(runs, tmp_path):
+    """Copies of a passing run's log and .lvsdb, garbled one at a time: each is refused."""
+    d = runs["dir"] / "inv" / "lvs"
+    log, db = (d / "run_lvs.out").read_text(), d / "inv.lvsdb"
+    assert klayout_ihp.lvs_verdict(log, db, "inv")[0] is True
+    outcome = next(ln for ln in log.splitlines() if "| Outcome" in ln)
+    for why, text in [("no Outcome line", log.replace(outcome, "")),
+                      ("no Outcome line", log[: log.index(outcome)]),  # cut short
+                      ("gives no verdict", log.replace("PASS (netlists match)", "outcome unknown")),
+                      ("comparer's log disagree", log.replace("Congratulations! Netlists match", ""))]:
+        with pytest.raises(klayout_ihp.SignoffError, match=why):
+            klayout_ihp.lvs_verdict(text, db, "inv")
+    good = db.read_text()
+    reports = {"empty": "", "cut": good[: len(good) // 2], "no_xref": good[: good.index("\nZ(")] + "\n"}
+    for name, text in reports.items():
+        (tmp_path / f"{name}.lvsdb").write_text(text)
+    for why, path, top in [("is missing", tmp_path / "none.lvsdb", "inv"),
+                           ("holds no comparison", tmp_path / "empty.lvsdb", "inv"),
+                           ("not readable", tmp_path / "cut.lvsdb", "inv"),
+                           ("holds no comparison", tmp_path / "no_xref.lvsdb", "inv"),
+                           ("does not compare the top cell 'other'", db, "other"),
+                           # a passing log beside a failing run's report
+                           ("Outcome .* and the report .* disagree", runs["lvs_width"].report, "inv")]:
+        with pytest.raises(klayout_ihp.SignoffError, match=why):
+            klayout_ihp.lvs_verdict(log, path, top)
+
+
+def test_garbled_drc_report_fails(runs, tmp_path):
+    """A copy of a real report with one violation, without its items section, cut short or
+    emptied, or gone: no verdict, never 0 errors."""
+    real = Path(runs["drc_spacing"].report)
+    text = real.read_text()
+    assert klayout_ihp.count_lyrdb(real, "inv") == {"M1.b": 1}
+    start, end = text.index(" <items>"), text.index("</items>") + len("</items>\n")
+    for why, garbled in [("no items section", text[:start] + text[end:]),
+                         ("not readable XML", text[: len(text) // 2]), ("not readable XML", "")]:
+        (tmp_path / "g.lyrdb").write_text(garbled)
+        with pytest.raises(klayout_ihp.SignoffError, match=why):
+            klayout_ihp.count_lyrdb(tmp_path / "g.lyrdb", "inv")
+    with pytest.raises(klayout_ihp.SignoffError, match="is missing"):
+        klayout_ihp.count_lyrdb(tmp_path / "gone.lyrdb", "inv")
 
 
 def _tpd(deck_dir, netlist, ports):

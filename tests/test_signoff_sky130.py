@@ -7,10 +7,11 @@ import gdstk
 import pytest
 
 from retap.cells import diff, interp, line, regulated, starved
+from retap.errors import RetapError
 from retap.kits import get_kit
 from retap.layout import demo_cells
 from retap.layout.rowplace import place_row
-from retap.signoff import klayout_sky130
+from retap.signoff import klayout_sky130, netgen
 from retap.signoff import sky130 as so
 
 KIT = get_kit("sky130")
@@ -200,6 +201,28 @@ def test_missing_tool_is_named(monkeypatch, inv, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(ToolMissing, match="magic"):
         so.drc(KIT, inv["gds"], "inv", tmp_path)
+
+
+def test_a_top_cell_the_gds_does_not_hold_fails(inv, tmp_path):
+    """Magic makes an empty cell for a name it cannot read and finds 0 DRC errors in it (and
+    nothing to extract): each Magic step refuses the name instead."""
+    for step, args in (("drc", ()), ("lvs", (inv["sch"],)), ("pex", ())):
+        with pytest.raises(RetapError, match=f"no cell no_such_top in {inv['gds']}"):
+            getattr(so, step)(KIT, inv["gds"], "no_such_top", *args, tmp_path / step)
+
+
+def test_garbled_netgen_report_fails(inv, tmp_path):
+    """A copy of a real report, emptied, cut short before or inside its verdict, or with the
+    verdict line gone: no verdict, never a match nor a quiet mismatch."""
+    ok = so.lvs(KIT, inv["gds"], "inv", inv["sch"], tmp_path / "ok")
+    text = open(ok["report"]).read()
+    assert netgen.parse_report(text)["match"] is True
+    final = text.rfind("Final result:")
+    verdict = text.index("Circuits match uniquely.", final)
+    for garbled in ("", text[:final], text[:verdict + 10], text[:verdict] + text[verdict + 24:],
+                    text.replace("Final result:", "Result:")):
+        with pytest.raises(RetapError, match="Final result"):
+            netgen.parse_report(garbled)
 
 
 def test_zz_report_step_times():

@@ -1,8 +1,12 @@
-"""Layout check: is every active device of a block inside a closed substrate-tap ring?
+"""Layout check: is every device of a block in the substrate inside a closed substrate-tap ring?
 
 Read from the GDS alone, by the kit's generic layer names: the ring is tap diffusion with
-p implant outside any n-well. The check subtracts the ring from a frame around the block
-and asks whether the region holding the devices is cut off from the frame's edge.
+p implant outside any n-well; the devices are the transistors (diffusion) and the poly
+resistor bodies. The check subtracts the ring from a frame around the block and asks whether
+the region holding the devices is cut off from the frame's edge. A block in which the check
+finds no device at all is refused: an empty cell or a wrong layer map guards nothing and must
+not read as a pass. MiM capacitors sit over the field, not in the substrate: a block of MiM
+capacitors alone passes, and says so.
 """
 from __future__ import annotations
 
@@ -15,22 +19,29 @@ def _layer(lib_cell, kit, name):
 
 
 def check_guard_ring(kit, gds, top: str) -> dict:
-    """{'enclosed': bool, 'ring_found': bool, 'why': text} for the cell `top` (flattened)."""
+    """{'enclosed': bool, 'ring_found': bool, 'why': text} for the cell `top` (flattened);
+    `enclosed` is True only when the devices were found and each is held by a ring."""
     lib = gdstk.read_gds(str(gds))
     cells = {c.name: c for c in lib.cells}
     if top not in cells:
         return {"enclosed": False, "ring_found": False, "why": f"no cell {top} in {gds}"}
     cell = cells[top].copy(top + "_flat").flatten()
     diff = _layer(cell, kit, "diff")
+    res = _layer(cell, kit, "poly_res")
     tap = _layer(cell, kit, "tap")
     psd = _layer(cell, kit, "psdm")
     well = _layer(cell, kit, "nwell")
-    if not diff:
-        return {"enclosed": None, "ring_found": False, "why": "no active devices: nothing to guard"}
+    devices = diff + res
+    if not devices:
+        if _layer(cell, kit, "capm"):
+            return {"enclosed": True, "ring_found": False,
+                    "why": "MiM capacitors only: no device in the substrate to guard"}
+        return {"enclosed": False, "ring_found": False,
+                "why": f"refused: no device in {top} (no diffusion, poly resistor or MiM capacitor)"}
     ptap = gdstk.boolean(gdstk.boolean(tap, psd, "and"), well, "not") if well else gdstk.boolean(tap, psd, "and")
     if not ptap:
         return {"enclosed": False, "ring_found": False, "why": "no substrate tap at all"}
-    pts = [p.bounding_box() for p in diff + tap + well]
+    pts = [p.bounding_box() for p in devices + tap + well]
     x0 = min(b[0][0] for b in pts) - 1.0
     y0 = min(b[0][1] for b in pts) - 1.0
     x1 = max(b[1][0] for b in pts) + 1.0
@@ -41,7 +52,7 @@ def check_guard_ring(kit, gds, top: str) -> dict:
     # block may have several such regions (rows split by ring dividers)
     inner = [r for r in free if _inside_frame(r, x0, y0, x1, y1)]
     outer = [r for r in free if not _inside_frame(r, x0, y0, x1, y1)]
-    centres = [((a + c) / 2, (b + d) / 2) for (a, b), (c, d) in (p.bounding_box() for p in diff)]
+    centres = [((a + c) / 2, (b + d) / 2) for (a, b), (c, d) in (p.bounding_box() for p in devices)]
     held = gdstk.inside(centres, inner) if inner else [False] * len(centres)
     loose = [c for c, ok in zip(centres, held) if not ok]
     if not loose:

@@ -5,6 +5,10 @@ nMOS gates and rppd bodies need a ptap ring (Activ in pSD, outside NWell): it ti
 substrate beside them (latch-up, and the resistor's third terminal). pMOS gates need an ntap
 ring (Activ in NWell, no pSD). A ring is a tap polygon with a hole; an interrupted ring has
 none, so a gap anywhere fails the check. Layers by the kit's generic names.
+
+A block in which the check finds no device at all (no gate, rppd body or MiM capacitor) is
+refused: an empty cell or a wrong layer map guards nothing and must not read as a pass. A
+block of MiM capacitors alone (over the field, nothing in the substrate) has nothing to guard.
 """
 from __future__ import annotations
 
@@ -23,15 +27,30 @@ def _region(layout, top, kit, name) -> kdb.Region:
     return kdb.Region(top.begin_shapes_rec(idx)).merged()
 
 
-def check(kit, gds, top_name: str) -> list[str]:
-    """Problems found (an empty list: every device is guarded)."""
+def _regions(kit, gds, top_name: str):
+    """(layout, the merged regions of the layers the checks read, by generic name)."""
     layout = kdb.Layout()
     layout.read(str(Path(gds)))
     top = layout.cell(top_name)
     if top is None:
         raise InputError("topcell", f"{top_name!r} not in {gds}")
+    names = ("activ", "gatpoly", "psd", "nwell", "cont", "polyres", "mim")
+    return layout, {n: _region(layout, top, kit, n) for n in names}
+
+
+def _refused(R, top_name: str) -> list[str]:
+    """The refusal of a block in which no device was found (see the module text)."""
+    if (R["activ"] & R["gatpoly"]).is_empty() and R["polyres"].is_empty() and R["mim"].is_empty():
+        return [f"refused: no device in {top_name} (no gate, rppd body or MiM capacitor)"]
+    return []
+
+
+def check(kit, gds, top_name: str) -> list[str]:
+    """Problems found (an empty list: every device is guarded)."""
+    layout, R = _regions(kit, gds, top_name)
+    if refused := _refused(R, top_name):
+        return refused
     dbu = layout.dbu
-    R = {n: _region(layout, top, kit, n) for n in ("activ", "gatpoly", "psd", "nwell", "cont", "polyres")}
     gates = R["activ"] & R["gatpoly"]
     taps = R["activ"].not_interacting(R["gatpoly"])
     rings = []  # (filled ring region, kind)
@@ -70,14 +89,11 @@ def check(kit, gds, top_name: str) -> list[str]:
 def enclosing(kit, gds, top_name: str) -> list[str]:
     """Problems unless one closed, contacted ptap ring surrounds every device of the block
     (the guard ring around a whole delay line, on top of each device's own ring)."""
-    layout = kdb.Layout()
-    layout.read(str(Path(gds)))
-    top = layout.cell(top_name)
-    if top is None:
-        raise InputError("topcell", f"{top_name!r} not in {gds}")
-    R = {n: _region(layout, top, kit, n) for n in ("activ", "gatpoly", "psd", "nwell", "cont", "polyres")}
+    _, R = _regions(kit, gds, top_name)
+    if refused := _refused(R, top_name):
+        return refused
     devices = (R["activ"] & R["gatpoly"]) + R["polyres"]
-    if devices.is_empty():
+    if devices.is_empty():  # MiM capacitors only
         return []
     taps = R["activ"].not_interacting(R["gatpoly"])
     for poly in taps.each():

@@ -1,8 +1,10 @@
 """The IHP SG13G2 KLayout DRC and LVS decks, run through the kit's own run_drc.py / run_lvs.py.
 
-Verdicts come from the reports, never from exit codes: run_drc.py's .lyrdb is counted item by
-item, and run_lvs.py (which exits 0 on a mismatch and after a deck crash) is judged by the
-"Outcome" line it prints and the extractor's own "Netlists match" sentence.
+Verdicts come from the reports, never from exit codes alone: run_drc.py's .lyrdb is counted item
+by item (a report without its sections, or a failed run that lists no violation, is no verdict),
+and run_lvs.py (which exits 0 on a mismatch and after a deck crash) is judged by the "Outcome"
+line it prints, the comparer's own "Netlists match" sentence and the cross-reference in its
+.lvsdb, which must agree; the .lvsdb also names the nets and devices that do not match.
 """
 from __future__ import annotations
 
@@ -16,7 +18,10 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import klayout.db as kdb
+
 from retap.errors import RetapError, ToolMissing
+from retap.signoff import cdl
 
 DRC_SCRIPT = "libs.tech/klayout/tech/drc/run_drc.py"
 LVS_SCRIPT = "libs.tech/klayout/tech/lvs/run_lvs.py"
@@ -52,13 +57,30 @@ class DrcResult:
     report: str = ""
 
 
-def count_lyrdb(path) -> dict:
-    """Violations per rule name in a KLayout report database."""
-    root = ET.parse(path).getroot()
+def count_lyrdb(path, top: str | None = None) -> dict:
+    """Violations per rule name in a KLayout report database. A report that is missing, not
+    XML, without its rule list or its items section, made for another top cell, or with an item
+    that names no rule raises SignoffError: it is no verdict, and never zero violations."""
+    path = Path(path)
+    if not path.is_file():
+        raise SignoffError(f"DRC report {path} is missing")
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError as e:
+        raise SignoffError(f"DRC report {path} is not readable XML ({e})") from None
+    if root.tag != "report-database":
+        raise SignoffError(f"DRC report {path}: <{root.tag}> is not a KLayout report database")
+    if not root.findall("categories/category"):
+        raise SignoffError(f"DRC report {path} lists no rule: the deck checked nothing")
     items = root.find("items")
     if items is None:
-        return {}
-    return dict(Counter(i.findtext("category", "").strip("'\"") for i in items.findall("item")))
+        raise SignoffError(f"DRC report {path} has no items section")
+    if top is not None and root.findtext("top-cell", "") != top:
+        raise SignoffError(f"DRC report {path} is for top cell {root.findtext('top-cell', '')!r}, not {top!r}")
+    rules = [i.findtext("category", "").strip().strip("'\"") for i in items.findall("item")]
+    if not all(rules):
+        raise SignoffError(f"DRC report {path}: {rules.count('')} item(s) name no rule")
+    return dict(Counter(rules))
 
 
 def run_drc(kit, gds, top: str, run_dir, *, full: bool = True, density: bool = False) -> DrcResult:
@@ -82,7 +104,11 @@ def run_drc(kit, gds, top: str, run_dir, *, full: bool = True, density: bool = F
         raise SignoffError(f"DRC of {top}: no .lyrdb in {run_dir} (exit {proc.returncode}); see run_drc.out")
     by_rule = Counter()
     for rep in reports:
-        by_rule.update(count_lyrdb(rep))
+        by_rule.update(count_lyrdb(rep, top))
+    if proc.returncode != 0 and not by_rule:
+        # run_drc.py exits 1 on violations: a failed run that lists none crashed part way
+        raise SignoffError(f"DRC of {top}: run_drc.py exited {proc.returncode} and its report lists no "
+                           f"violation; see {run_dir}/run_drc.out")
     return DrcResult(sum(by_rule.values()), dict(by_rule), dt, ", ".join(str(r) for r in reports))
 
 
@@ -92,9 +118,130 @@ class LvsResult:
     outcome: str
     seconds: float = 0.0
     extracted: str = ""
+    report: str = ""  # the .lvsdb
+    # what the cross-reference does not match exactly: (circuit, layout name, schematic name,
+    # status); a name is None where one side has no counterpart. Devices add (class, layout
+    # parameters, schematic parameters); a size fault shows as a pair matched with a warning,
+    # or as devices of that size left without a counterpart.
+    nets: list = field(default_factory=list)
+    devices: list = field(default_factory=list)
+
+    def net_named(self, name: str) -> list:
+        """The unmatched nets whose layout or schematic name is `name` (or holds it: a short
+        joins names, 'a,y'); case aside, as the schematic reader upper-cases."""
+        want = name.lower()
+        return [n for n in self.nets if any(want in (x or "").lower().split(",") for x in n[1:3])]
+
+    def unnamed_resizes(self, layout_cell, schematic_cell) -> list[str]:
+        """What the report does not say about the devices whose sizes differ between the Cell
+        the layout was drawn from and the schematic's Cell: each must be named at the schematic's
+        size (paired at another size, or left without a counterpart: a size past the deck's
+        tolerance leaves it unpaired), the layout's devices left over at the layout's sizes, and
+        no other device of their classes named at another size. An empty list: all said."""
+        was, now = report_sizes(layout_cell), report_sizes(schematic_cell)
+        resized = {k for k in was if was[k] != now.get(k)}
+        if not resized:
+            return ["the two Cells have the same sizes: no resize to look for"]
+        kinds = {d[4] for d in self.devices if d[2] and d[2].upper() in resized}
+        sized = [d for d in self.devices if d[4] in kinds and (d[1] is None or d[2] is None or d[5] != d[6])]
+        named = {d[2].upper(): d[6] for d in sized if d[2]}
+        out = [f"{k}: not named" for k in sorted(resized - set(named))]
+        out += [f"{k}: named at another size, but not resized" for k in sorted(set(named) - resized)]
+        out += [f"{k}: named at {named[k]}, the schematic's is {now[k]}" for k in sorted(resized & set(named))
+                if _size(named[k]) != _size(now[k])]
+        left, want = sorted(_size(d[5]) for d in sized if d[1]), sorted(_size(was[k]) for k in resized)
+        if left != want:
+            out.append(f"layout devices left at sizes {left}; the layout Cell's resized ones are {want}")
+        return out
+
+
+def _size(params: dict) -> tuple:
+    """A device's (L, W) or (l, w), rounded: MOS parameters are upper case, the others' lower."""
+    keys = ("L", "W") if "W" in params else ("l", "w")
+    return tuple(round(params.get(k, -1.0), 6) for k in keys)
+
+
+def report_sizes(cell, path: str = "") -> dict:
+    """Each device of `cell` and its instances by the name the .lvsdb gives its schematic side
+    (the card without its element letter, under its instance path: MN1 in S0 is 'S0.N1'), with
+    the sizes the deck compares: {'W': total width, 'L'} for a MOS, {'w', 'l'} for the others (um)."""
+    out = {}
+    for d in cell.devices:
+        key = f"{path}{cdl._name(d)[1:]}".upper()  # the CDL card, its letter dropped
+        out[key] = {"W": d.w * d.nf, "L": d.l} if d.role in ("nmos", "pmos") else {"w": d.w, "l": d.l}
+    for i in cell.instances:
+        out.update(report_sizes(i.cell, f"{path}{i.name}."))
+    return out
 
 
 _OUTCOME = re.compile(r"\|\s*Outcome\s*\|\s*(.*?)\s*\|")
+_GOOD = ("Match", "MatchWithWarning")  # a warning is an ambiguity the comparer resolved
+
+
+def _params(dev) -> dict:
+    if dev is None:
+        return {}
+    return {p.name: dev.parameter(p.name) for p in dev.device_class().parameter_definitions() if p.is_primary}
+
+
+def read_lvsdb(path, top: str) -> dict:
+    """The comparison in a KLayout .lvsdb: {'match', 'nets', 'devices'} (see LvsResult). A
+    missing or unreadable file, one without its cross-reference, or one in which the top cell
+    was not compared raises SignoffError."""
+    path = Path(path)
+    if not path.is_file():
+        raise SignoffError(f"LVS report {path} is missing")
+    lvs = kdb.LayoutVsSchematic()
+    try:
+        lvs.read(str(path))
+    except RuntimeError as e:
+        raise SignoffError(f"LVS report {path} is not readable: {e}") from None
+    xref = lvs.xref()
+    if xref is None or xref.circuit_count() == 0:
+        raise SignoffError(f"LVS report {path} holds no comparison (no cross-reference section)")
+    status = {}
+    nets, devices = [], []
+
+    def name(x):
+        return x.expanded_name() if x is not None else None
+
+    for cp in xref.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        circuit = (a or b).name
+        status[circuit.lower()] = str(cp.status())
+        for np_ in xref.each_net_pair(cp):
+            if str(np_.status()) != "Match":
+                nets.append((circuit, name(np_.first()), name(np_.second()), str(np_.status())))
+        for dp in xref.each_device_pair(cp):
+            if str(dp.status()) != "Match":
+                da, db = dp.first(), dp.second()
+                devices.append((circuit, name(da), name(db), str(dp.status()), (da or db).device_class().name,
+                                _params(da), _params(db)))
+    if top.lower() not in status:
+        raise SignoffError(f"LVS report {path} does not compare the top cell {top!r} "
+                           f"(circuits: {', '.join(sorted(status))})")
+    match = all(st in _GOOD for st in status.values())
+    return {"match": match, "nets": nets, "devices": devices}
+
+
+def lvs_verdict(text: str, lvsdb, top: str) -> tuple[bool, str, dict]:
+    """(match, outcome, the .lvsdb's comparison) from run_lvs.py's log text and its report.
+    The Outcome line, the comparer's sentence and the report must all be there and agree;
+    a log or report that is cut short or garbled raises SignoffError."""
+    m = _OUTCOME.search(text)
+    if not m:
+        raise SignoffError(f"LVS of {top}: no Outcome line in run_lvs.py's log")
+    outcome = m.group(1)
+    said_pass, said_fail = "PASS" in outcome, "FAIL" in outcome
+    if said_pass == said_fail:
+        raise SignoffError(f"LVS of {top}: the Outcome line gives no verdict: {outcome!r}")
+    sentence = "Congratulations! Netlists match" in text
+    if said_pass != sentence:
+        raise SignoffError(f"LVS of {top}: the Outcome ({outcome!r}) and the comparer's log disagree")
+    db = read_lvsdb(lvsdb, top)
+    if db["match"] != said_pass:
+        raise SignoffError(f"LVS of {top}: the Outcome ({outcome!r}) and the report {lvsdb} disagree")
+    return said_pass, outcome, db
 
 
 def run_lvs(kit, gds, netlist, top: str, run_dir) -> LvsResult:
@@ -110,11 +257,11 @@ def run_lvs(kit, gds, netlist, top: str, run_dir) -> LvsResult:
     dt = time.monotonic() - t0
     text = proc.stdout + proc.stderr
     (run_dir / "run_lvs.out").write_text(text)
-    m = _OUTCOME.search(text)
-    if not m:
-        raise SignoffError(f"LVS of {top}: no Outcome line (exit {proc.returncode}); see {run_dir}/run_lvs.out")
-    outcome = m.group(1)
-    # both the runner's summary and the comparer's own sentence must say so
-    match = "PASS" in outcome and "Congratulations! Netlists match" in text
+    # run_lvs.py names its report after the layout file
+    lvsdb = run_dir / f"{Path(gds).name.split('.')[0]}.lvsdb"
+    try:
+        match, outcome, db = lvs_verdict(text, lvsdb, top)
+    except SignoffError as e:
+        raise SignoffError(f"{e} (exit {proc.returncode}); see {run_dir}/run_lvs.out") from None
     ext = sorted(run_dir.glob("*_extracted.cir"))
-    return LvsResult(match, outcome, dt, str(ext[0]) if ext else "")
+    return LvsResult(match, outcome, dt, str(ext[0]) if ext else "", str(lvsdb), db["nets"], db["devices"])

@@ -43,6 +43,9 @@ def _magic(kit, script: str, gds: Path, top: str, out: Path, rundir: Path, extra
                        cwd=rundir, env=env, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                        check=False)
     if not out.exists():
+        said = [ln[len("retap: "):] for ln in log.read_text(errors="replace").splitlines() if ln.startswith("retap: ")]
+        if said:  # the script stopped on purpose (magic/read_top.tcl: no such cell)
+            raise RetapError(f"magic: {said[-1]}; see {log}")
         raise ToolFailed("magic", out.name, log)
     return time.monotonic() - t0
 
@@ -53,16 +56,30 @@ def drc(kit, gds, top: str, rundir=None) -> dict:
     rundir = Path(rundir or gds.parent / "drc")
     out = rundir / "drc.txt"
     t = _magic(kit, "drc.tcl", gds, top, out, rundir)
-    total, by_rule = None, {}
-    for line in out.read_text().splitlines():
-        if line.startswith("total "):
-            total = int(line.split()[1])
-        elif line.startswith("rule "):
-            _, n, why = line.split(" ", 2)
-            by_rule[why] = by_rule.get(why, 0) + int(n)
-    if total is None:
-        raise ToolFailed("magic", "a DRC count", out)
+    total, by_rule = read_drc(out.read_text(), out)
     return {"errors": total, "by_rule": by_rule, "seconds": round(t, 2), "report": str(out)}
+
+
+def read_drc(text: str, path) -> tuple[int, dict]:
+    """(total, {why: count}) from what magic/drc.tcl writes: one 'total N' line and a
+    'rule N why' line per rule. No count, a second count, a line of another form, or rules
+    listed beside a total of 0 raise: a garbled report is no verdict, never 0 errors."""
+    total, by_rule = None, {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        f = line.split(" ", 2)
+        if f[0] == "total" and len(f) == 2 and f[1].isdigit() and total is None:
+            total = int(f[1])
+        elif f[0] == "rule" and len(f) == 3 and f[1].isdigit() and f[2].strip():
+            by_rule[f[2]] = by_rule.get(f[2], 0) + int(f[1])
+        else:
+            raise RetapError(f"magic DRC report {path}: unreadable line {line!r}")
+    if total is None:
+        raise ToolFailed("magic", "a DRC count", Path(path))
+    if total == 0 and by_rule:
+        raise RetapError(f"magic DRC report {path}: a total of 0 beside rules with errors ({', '.join(by_rule)})")
+    return total, by_rule
 
 
 def extract_lvs(kit, gds, top: str, rundir) -> tuple[Path, float]:
@@ -130,6 +147,8 @@ class ExtCaps:
                 caps.append((f[1], f[2], float(f[3])))
             elif kind == "equiv":
                 equiv.append((net_key(f[1]), net_key(f[2])))
+        if self.substrate is None and self.ground:
+            raise RetapError(f"{self.path}: node capacitance but no substrate line to hold it against")
         for a, b in equiv:  # the name without a node line is the alias
             if a in self.names and b not in self.names:
                 alias[b] = a
@@ -293,13 +312,18 @@ def netlist_c(text: str) -> tuple[dict, dict]:
 
 def c_count_errors(text: str, ext: ExtCaps, rel: float = 0.01, abs_f: float = 1e-19) -> list[str]:
     """Where a netlist's capacitance differs from the .ext's: each net's total and each net
-    pair's C (coupling, or to the substrate net) within `rel` (and `abs_f` farad)."""
+    pair's C (coupling, or to the substrate net) within `rel` (and `abs_f` farad). A side
+    with no capacitance at all is a finding too: two empty readings would agree on nothing."""
     per_net, pairs = netlist_c(text)
     want_pairs = dict(ext.pairs)
     for n, v in ext.ground.items():
         key = tuple(sorted((n, ext.substrate)))
         want_pairs[key] = want_pairs.get(key, 0.0) + v
     bad = []
+    if not any(want_pairs.values()):
+        bad.append(f"{ext.path.name} holds no capacitance: nothing to check the netlist against")
+    if not any(pairs.values()):
+        bad.append("the netlist holds no parasitic capacitor")
     for what, got, want in (("net", per_net, ext.c_per_net()), ("pair", pairs, want_pairs)):
         for k in sorted(set(got) | set(want), key=str):
             g, w = got.get(k, 0.0), want.get(k, 0.0)

@@ -1,6 +1,8 @@
 """netgen LVS against the kit's sky130A_setup.tcl, verdict read from report.out.
 
-netgen's exit status says nothing about the comparison, so only the report text counts.
+netgen's exit status says nothing about the comparison, so only the report text counts; a
+report without its final verdict (empty, cut short, or a sentence netgen does not write)
+raises: it is no verdict, never a match nor a quiet mismatch.
 """
 from __future__ import annotations
 
@@ -10,7 +12,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from retap.errors import ToolMissing
+from retap.errors import RetapError, ToolMissing
 from retap.signoff.magic import ToolFailed
 
 
@@ -32,16 +34,32 @@ def compare(kit, layout_spice, schematic_spice, top: str, rundir) -> dict:
                        cwd=rundir, stdout=fh, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=False)
     if not report.exists():
         raise ToolFailed("netgen", "report.out", log)
-    out = parse_report(report.read_text())
+    try:
+        out = parse_report(report.read_text())
+    except RetapError as e:
+        raise RetapError(f"netgen LVS of {top}: {e}; see {report}") from None
     out["seconds"] = round(time.monotonic() - t0, 2)
     out["report"] = str(report)
     return out
 
 
+# what netgen's lvs command writes after "Final result:" (its netgen.tcl and `verify only`)
+VERDICTS = re.compile(r"Circuits match uniquely\.|Circuits match uniquely with port errors\.|"
+                      r"Circuits match with \d+ symmetr(?:y|ies)\.|Netlists match with \d+ symmetr(?:y|ies)|"
+                      r"Netlists match uniquely(?: with port and| with) property errors\.|"
+                      r"Netlists do not match\.|Subcell\(s\) failed matching\.|"
+                      r"Top level cell failed pin matching\.")
+
+
 def parse_report(text: str) -> dict:
-    """Verdict of the top-level comparison (the last one in the report)."""
+    """Verdict of the top-level comparison (the last one in the report). A report without
+    the "Final result:" line, or without one of netgen's verdicts after it, raises RetapError."""
     final = text.rfind("Final result:")
-    tail = text[final:] if final >= 0 else ""
+    if final < 0:
+        raise RetapError("the report has no 'Final result:' line (empty or cut short)")
+    tail = text[final:]
+    if not VERDICTS.search(" ".join(tail.split())):
+        raise RetapError(f"no verdict after 'Final result:' ({tail[:80].strip()!r})")
     match = "Circuits match uniquely" in tail and "Netlists do not match" not in text[text.rfind("Subcircuit summary"):]
     prop_err = len(re.findall(r"\(delta=", text))
     if "Property errors were found" in tail and prop_err == 0:

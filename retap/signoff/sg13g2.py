@@ -111,8 +111,8 @@ def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True, full_d
         d, v, p = fd.result(), fl.result(), fp.result()
     t1 = time.monotonic()
     g = guard_ring_sg13g2.check(kit, gds, block.name)
-    if block.instances:  # a line: one ring around all of it as well
-        g += guard_ring_sg13g2.enclosing(kit, gds, block.name)
+    if block.instances:  # a line: one ring around all of it as well (a refusal said once)
+        g += [x for x in guard_ring_sg13g2.enclosing(kit, gds, block.name) if x not in g]
     t_guard = time.monotonic() - t1
     result = {
         "block": block.name, "kit": kit.name, "gds": str(gds), "cdl": str(net),

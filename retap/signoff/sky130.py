@@ -102,7 +102,7 @@ def signoff(kit, block: Cell, layout=None, *, outdir=None, raise_on_fail: bool =
         reasons.append(f"LVS: match={v['match']} property_errors={v['property_errors']} pins_ok={v['pins_ok']}")
     if not (p["r_count"] > 0 and p["c_count"] > 0):
         reasons.append(f"PEX found R={p['r_count']} C={p['c_count']}")
-    if g["enclosed"] is False:
+    if g["enclosed"] is not True:  # an open ring, and a check that found no device (refused)
         reasons.append(f"guard ring: {g['why']}")
     result["passed"] = not reasons
     result["failures"] = reasons

@@ -1,8 +1,6 @@
 # Full-deck DRC of one cell. Inputs by environment: RETAP_GDS, RETAP_TOP, RETAP_OUT.
 # Magic exits 0 whatever it finds: the verdict is the RETAP_OUT file this writes.
-gds read $::env(RETAP_GDS)
-load $::env(RETAP_TOP)
-select top cell
+source [file join [file dirname [info script]] read_top.tcl]
 drc style drc(full)
 drc check
 drc catchup

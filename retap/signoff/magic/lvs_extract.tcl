@@ -1,8 +1,6 @@
 # Device-level netlist of one cell for LVS. Inputs by environment: RETAP_GDS, RETAP_TOP,
 # RETAP_OUT (spice file). Run in a scratch folder: extraction writes .ext files there.
-gds read $::env(RETAP_GDS)
-load $::env(RETAP_TOP)
-select top cell
+source [file join [file dirname [info script]] read_top.tcl]
 extract no all
 extract do local
 extract all

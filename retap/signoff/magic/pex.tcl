@@ -4,9 +4,7 @@
 # ngspice(), ngspice(hrhc), ngspice(lrlc), ...). Run in a scratch folder.
 # The netlist written here miscounts C (extresist, Magic issue 550): retap.signoff.magic.pex
 # rewrites every parasitic capacitor from the .ext this run leaves beside it.
-gds read $::env(RETAP_GDS)
-load $::env(RETAP_TOP)
-select top cell
+source [file join [file dirname [info script]] read_top.tcl]
 if {[info exists ::env(RETAP_EXTRACT_STYLE)] && $::env(RETAP_EXTRACT_STYLE) ne ""} {
     extract style $::env(RETAP_EXTRACT_STYLE)
 }
