@@ -114,6 +114,8 @@ def listed_misses(items, gaps) -> list[str]:
     known = gate_mod.unique_items(gate_mod.brief_items())
     bad = []
     for it in items:
+        # a test parametrised by kit is a miss only for its own kit's item (one mark may name both)
+        runs_on = _test_kits(it)
         for m in it.iter_markers("listed_miss"):
             if not m.args:
                 bad.append(f"{it.nodeid}: listed_miss names no 'kit:item'")
@@ -121,7 +123,7 @@ def listed_misses(items, gaps) -> list[str]:
                 kit, name = _kit_and_item(a)
                 if kit is None or name not in known or kit not in known[name].for_kits():
                     bad.append(f"{it.nodeid}: listed_miss {a!r} is no 'kit:item' of retap/spec/brief_items.csv")
-                elif (kit, name) in gaps:
+                elif (kit, name) in gaps and (not runs_on or kit in runs_on):
                     reason = f"listed miss: {kit} {name} on the unmet list ({gaps[(kit, name)]['issue']})"
                     it.add_marker(pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason))
     return bad

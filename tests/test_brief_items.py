@@ -252,6 +252,21 @@ def test_a_listed_miss_is_a_strict_expected_failure_while_listed():
         assert listed_misses([unlisted], gaps) == [] and unlisted.added == []
 
 
+def test_a_listed_miss_of_both_kits_applies_to_the_kit_the_test_runs_on():
+    from conftest import listed_misses
+    gaps = {**GAPS_AREA, ("sg13g2", "core_area"): {"issue": "18"}}
+    for kit, issue in (("sky130", "16"), ("sg13g2", "18")):
+        item = _FakeItem(f"t[{kit}]", "sky130:core_area", "sg13g2:core_area", params={"kit_name": kit},
+                         mark="listed_miss")
+        assert listed_misses([item], gaps) == []
+        (xfail,) = [m.mark for m in item.added]  # one mark, its own kit's reason
+        assert xfail.kwargs["reason"] == f"listed miss: {kit} core_area on the unmet list ({issue})"
+    # listed for one kit only: the other kit's instance fails as any test does
+    item = _FakeItem("t[sg13g2]", "sky130:core_area", "sg13g2:core_area", params={"kit_name": "sg13g2"},
+                     mark="listed_miss")
+    assert listed_misses([item], GAPS_AREA) == [] and item.added == []
+
+
 @pytest.mark.parametrize("args", [(), ("core_area",), ("nokit:core_area",), ("sky130:core_teleport",),
                                   ("-:core_area",)])
 def test_a_listed_miss_must_name_a_kit_and_an_item(args):

@@ -38,24 +38,47 @@ def char(request, tmp_path_factory):
     return characterize(request.param, "starved", corners="short", seeds=SEEDS, out_dir=out), out
 
 
-def test_covers_tap_delay_with_headroom_at_short_corners(char):
+def test_covers_tap_delay_at_short_corners_and_finds_the_working_range(char):
+    """195.3 ps covered at each corner, the line at its lock point, and the working range found
+    by the benches: the starved line dies at low vctrl (the sweep saw a dead level there, the
+    full line's low end is bracketed above it by three probe decks) and works up to vdd."""
     rep, out = char
     assert not rep["failed"], rep["failed"]
     assert set(rep["corners"]) == {"tt_nom_27C", "ss_low_125C", "ff_high_-40C"}
     for c, d in rep["corners"].items():
         assert d["tap_delay_coverage"], c
         assert abs(d["delay_ps"] - 195.3) < 1.0, (c, d["delay_ps"])  # the line really sits at the lock point
-        assert HEADROOM.holds(d["headroom_low_frac"]) and HEADROOM.holds(d["headroom_high_frac"]), (c, d["vctrl_lock_v"])
         assert d["kvcdl_s_per_v"] > 0
-    assert rep["summary"]["tap_delay_coverage"]["value"] and rep["summary"]["headroom_ok"]
+        w = d["working_range"]
+        print(f"{rep['kit']} {c}: working range {w['v_lo']:.4f}..{w['v_hi']:.4f} V (sweep {w['sweep_v_lo']}..; "
+              f"bracket {w.get('v_lo_bracket')}), lock {d['vctrl_lock_v']}, headroom {d['headroom_frac']:.4f}, "
+              f"{w['probe_decks']} probe decks {w['probe_wall_s']} s")
+        assert w["dead_below"] is not None and w["dead_above"] is None and w["probe_decks"] == 3
+        assert w["dead_below"] < w["v_lo"] < d["vctrl_lock_v"] < w["v_hi"] == pytest.approx(d["vdd_v"])
+        assert d["working_range_v"] == [round(w["v_lo"], 5), round(w["v_hi"], 5)]
+        assert d["headroom_frac"] == pytest.approx(lb.working_headroom(d["vctrl_lock_v"], w["v_lo"], w["v_hi"]), abs=1e-4)
+    assert rep["summary"]["tap_delay_coverage"]["value"]
     assert (out / "char.json").is_file() and (out / "delay_vs_vctrl.png").is_file() and (out / "dnl_hist.png").is_file()
+
+
+# The schematic line locks within a few percent of where it stops passing both edges of the
+# 160 MHz clock through all 32 taps (SKY130 tt: lock 0.798 V, the full line dead at 0.72 V; the
+# rails gave 0.44): the row is on the unmet list for both kits.
+@pytest.mark.listed_miss("sky130:tap_delay_headroom", "sg13g2:tap_delay_headroom")
+def test_headroom_on_the_working_range(char):
+    rep, _ = char
+    for c, d in rep["corners"].items():
+        assert HEADROOM.holds(d["headroom_low_frac"]) and HEADROOM.holds(d["headroom_high_frac"]), (
+            c, d["vctrl_lock_v"], d["working_range_v"])
+    assert rep["summary"]["headroom_ok"]
 
 
 def test_line_current_within_budget(char, gate):
     rep, _ = char
     for c, d in rep["corners"].items():
-        gate.figure(rep["kit"], "tap_delay_headroom", c, min(d["headroom_low_frac"], d["headroom_high_frac"]),
-                    source="schematic", note="starved line at its lock vctrl")
+        lo, hi = d["working_range_v"]
+        gate.figure(rep["kit"], "tap_delay_headroom", c, d["headroom_frac"], source="schematic",
+                    note=f"starved line at its lock vctrl, on the working range {lo:.4g}..{hi:.4g} V")
         # the table's 1.5 mA core current less the control blocks' share (1.38 mA)
         assert 0 < d["current_a"] <= line_current_budget_a(rep["kit"]), (c, d["current_a"])
 

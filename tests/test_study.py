@@ -130,12 +130,20 @@ def test_report_from_the_case(closed, tmp_path):
 
 
 def test_char_reuse_needs_same_corners_seeds_and_line(tmp_path):
+    from retap.benches import linebench as lb
     names = list(CHAR["corners"])
     fp = CHAR["study"]["line_netlist_sha"]
-    assert study.char_matches(CHAR, names, SEEDS, fp) == (True, "same corners, seeds and line netlist")
-    assert not study.char_matches(CHAR, names[:1], SEEDS, fp)[0]
-    assert not study.char_matches(CHAR, names, SEEDS[:4], fp)[0]
-    assert not study.char_matches(CHAR, names, SEEDS, "0" * 16)[0]
+    # the recorded run held its headroom to the rails (made before issue 27): characterised again
+    ok, why = study.char_matches(CHAR, names, SEEDS, fp)
+    assert not ok and "no working range" in why
+    char = copy.deepcopy(CHAR)
+    for c in char["corners"].values():  # the working range its own sweep shows
+        w = lb.sweep_working_range(c["delay_vs_vctrl"], c["vctrl_lock_v"])
+        c["working_range_v"] = [w["v_lo"], w["v_hi"]]
+    assert study.char_matches(char, names, SEEDS, fp) == (True, "same corners, seeds and line netlist")
+    assert not study.char_matches(char, names[:1], SEEDS, fp)[0]
+    assert not study.char_matches(char, names, SEEDS[:4], fp)[0]
+    assert not study.char_matches(char, names, SEEDS, "0" * 16)[0]
 
 
 @pytest.mark.slow("study.ranking")

@@ -2,7 +2,8 @@
 
     python -m retap.benches.cells_summary sky130      # writes build/sky130/cells/summary.md
 
-Per cell: sizes, corners run, lock-point vctrl range, Kvcdl, worst headroom, worst line
+Per cell: sizes, corners run, lock-point vctrl range, Kvcdl, worst headroom (on the working
+range: retap.benches.characterize), worst line
 current, tap DNL over the Monte Carlo seeds (worst of both edges), supply sensitivity, the
 sub-taps at typical; the loop code's filter and pump for that cell's worst Kvcdl (the study's
 rule: the largest Icp whose jitter-limited MiM fits the filter area, retap.study.main), and a
@@ -59,14 +60,30 @@ def rest_of_core_um2(kit) -> float:
     return DRAWN_CORE_UM2[kit.name] - line_area_um2(kit, "starved")[0]
 
 
+def design_corners(per: dict) -> tuple[float, float]:
+    """What the loop is designed for over the locked corners: the steepest line's Kvcdl (s/V: the
+    jitter is worst there) and the longest vctrl ramp from the fast end to the lock point (V:
+    the start-up ramps from there)."""
+    kv = max(c["kvcdl_s_per_v"] for c in per.values())
+    span = max((c["vdd_v"] - c["vctrl_lock_v"]) if c.get("delay_slope_s_per_v", -1) < 0 else c["vctrl_lock_v"]
+               for c in per.values())
+    return kv, span
+
+
+def _headroom(s: dict | None) -> str:
+    if not s:
+        return "-"
+    if "working_range_v" not in s:  # a char.json from before issue 27: its figure is to the rails
+        return f"{s['value']:.3f} ({s['corner']}; to the rails, not on the working range: characterise again)"
+    lo, hi = s["working_range_v"]
+    return f"{s['value']:.3f} ({s['corner']}; working range {lo:.3f}..{hi:.3f} V)"
+
+
 def loop_design(kit, char: dict):
     per = {n: c for n, c in char["corners"].items() if "kvcdl_s_per_v" in c}
     if not per:
         return None
-    kv = max(c["kvcdl_s_per_v"] for c in per.values())
-    # The start-up ramps from the fast end of vctrl to the lock point.
-    span = max((c["vdd_v"] - c["vctrl_lock_v"]) if c.get("delay_slope_s_per_v", -1) < 0 else c["vctrl_lock_v"]
-               for c in per.values())
+    kv, span = design_corners(per)
     icp = icp_for_area(kit, kv, FILTER_AREA_UM2, t_ref=T_REF_S, jpp_max=JPP_MAX_S)
     return design_filter(kit, kv, icp, t_ref=T_REF_S, jpp_max=JPP_MAX_S, lock_max=LOCK_MAX_S, delay_span=0.0,
                          vctrl_span=span)
@@ -97,7 +114,7 @@ def cell_section(kit, cell_name: str, char: dict) -> str:
         ("lock-point vctrl", f"{min(locks):.3f} .. {max(locks):.3f} V" if locks else "-"),
         ("Kvcdl of the 32-tap line", f"{s['kvcdl_min_s_per_v']['value'] * 1e9:.3g} .. {s['kvcdl_s_per_v']['value'] * 1e9:.3g} ns/V"
                                      f" (max at {s['kvcdl_s_per_v']['corner']})" if s.get("kvcdl_s_per_v") else "-"),
-        ("worst headroom (fraction of vdd, >= 0.10)", _w(s.get("headroom_frac"), fmt="{:.3f}")),
+        ("worst headroom (fraction of the working range, >= 0.10)", _headroom(s.get("headroom_frac"))),
         ("worst line current (line + interpolator + sub-tap buffers, 160 MHz)", _w(s.get("current_a"), 1e3, "{:.3f} mA")),
         ("supply sensitivity, worst (per stage)", _w(s.get("supply_sens_ps_per_mv"), 1, "{:.3f} ps/mV")),
     ]

@@ -5,8 +5,12 @@ of decks run side by side: delay vs vctrl on a short line -> lock vctrl (195.3 p
 refined on the full 32-tap line -> Kvcdl, supply sensitivity, current, sub-taps at lock ->
 Monte Carlo tap DNL at the lock point. Writes build/<kit>/cells/<cell>/char.json and plots.
 
-Headroom is the distance of the lock vctrl from each rail as a fraction of that corner's supply
-(the pump can drive vctrl to either rail); the target is >= 10 % each side at every corner.
+Headroom is measured on the working range, not to the rails (issue 27): the vctrl over which
+every tap of the 32-tap line propagates both edges at that corner. The sweep shows where no
+edge comes (linebench.sweep_working_range); each end it saw die is refined on the full line,
+both edges (linebench.working_range: 3 decks of 3 levels per end, corners side by side). The
+figure is the lock vctrl's smaller distance to either end as a fraction of that range; the
+target is >= 10 % each side at every corner.
 """
 from __future__ import annotations
 
@@ -14,13 +18,14 @@ import importlib
 import json
 import math
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from retap.benches import linebench as lb
 from retap.benches import runner
-from retap.errors import InputError
+from retap.errors import InputError, SimulationError
 from retap.kits import get_kit
 
 CELLS = ("starved", "diff", "regulated")
@@ -103,17 +108,9 @@ def characterize(kit_name: str, cell_name: str, *, corners="short", seeds=8, siz
             sweeps[n] = lb.merge_sweep(sweeps[n], res, gaps[n], lb.sweep_taps(cell))
     v0 = {}
     for name, sw in sweeps.items():
-        c = by_name[name]
-        vdd = kit.vdd(c.supply)
+        vdd = kit.vdd(by_name[name].supply)
         v = lb.crossing(sw["vctrl_v"], sw["delay_ps"], lb.TAP_TARGET_S * 1e12)
-        d_lo, d_hi = _delay_at(sw, HEADROOM_MIN * vdd), _delay_at(sw, (1 - HEADROOM_MIN) * vdd)
-        tgt = lb.TAP_TARGET_S * 1e12
-        # Covered with headroom: 195.3 ps lies between the delays at 10 % and 90 % of vctrl, in
-        # either direction (an unmeasurably slow end counts as above the target).
-        ends = [x if x is not None else math.inf for x in (d_lo, d_hi)]
-        per[name] = {"vdd_v": vdd, "delay_vs_vctrl": sw,
-                     "delay_at_10pct_vctrl_ps": d_lo, "delay_at_90pct_vctrl_ps": d_hi,
-                     "tap_delay_coverage": bool(v is not None and min(ends) < tgt < max(ends))}
+        per[name] = {"vdd_v": vdd, "delay_vs_vctrl": sw, **coverage(sw, vdd, v)}
         if v is None:
             report["failed"][name] = "195.3 ps/tap not inside the swept vctrl range"
         else:
@@ -135,6 +132,11 @@ def characterize(kit_name: str, cell_name: str, *, corners="short", seeds=8, siz
     report["failed"].update({k: e.line for k, e in failed.items()})
     for n, r in done.items():
         per[n].update(lb.read_lock(r, kit, by_name[n], v1[n]))
+    ranges, lost = working_ranges(kit, cell, by_name, sweeps, {n: v1[n] for n in done}, kw, jobs_in, quiet=quiet)
+    report["failed"].update(lost)
+    for n, w in ranges.items():
+        per[n]["working_range"] = w
+        per[n].update(lb.lock_headroom(v1[n], w["v_lo"], w["v_hi"]))
 
     mc = {}
     if seeds:
@@ -182,6 +184,63 @@ def characterize(kit_name: str, cell_name: str, *, corners="short", seeds=8, siz
     return report
 
 
+def coverage(sw: dict, vdd: float, v_cross: float | None) -> dict:
+    """Whether the sweep covers 195.3 ps: the target lies between the delays at 10 % and 90 % of
+    vdd, in either direction (an unmeasurably slow end counts as above the target), and the
+    curve crosses it (v_cross). A coarse check to the rails; the headroom row is held on the
+    working range (lock_headroom)."""
+    d_lo, d_hi = _delay_at(sw, HEADROOM_MIN * vdd), _delay_at(sw, (1 - HEADROOM_MIN) * vdd)
+    tgt = lb.TAP_TARGET_S * 1e12
+    ends = [x if x is not None else math.inf for x in (d_lo, d_hi)]
+    return {"delay_at_10pct_vctrl_ps": d_lo, "delay_at_90pct_vctrl_ps": d_hi,
+            "tap_delay_coverage": bool(v_cross is not None and min(ends) < tgt < max(ends))}
+
+
+def working_ranges(kit, cell, by_name: dict, sweeps: dict, locks: dict, kw: dict, jobs_in, *,
+                   quiet: bool = False) -> tuple[dict, dict]:
+    """linebench.working_range at each locked corner, the full 32-tap line as the probe: the
+    corners side by side, one ngspice each (at most runner.workers()), the rounds of one corner
+    one after the other. Returns ({corner: range}, {corner: why none was found})."""
+    def one(name):
+        decks = []
+
+        def probe(vs):
+            (job,) = jobs_in([lb.probe_job(kit, cell, by_name[name], vs, tag=str(len(decks) + 1), **kw)])
+            _, k, template, ctx, corner, run_kw = job
+            res = runner.run(k, template, ctx, corner, **run_kw)
+            alive = lb.read_probe(res, len(vs))
+            decks.append(res.wall_s)
+            if not quiet:
+                print(f"[working range] {name} deck {len(decks)}: "
+                      + ", ".join(f"{v:.4f} V {'live' if a else 'dead'}" for v, a in zip(vs, alive))
+                      + f" ({res.wall_s:.1f} s{', cached' if res.cached else ''})", flush=True)
+            return alive
+        w = lb.working_range(sweeps[name], locks[name], probe)
+        if w is not None:
+            w["probe_wall_s"] = round(sum(decks), 1)
+        return w
+
+    ranges, lost = {}, {}
+    if not locks:
+        return ranges, lost
+    with ThreadPoolExecutor(min(runner.workers(), len(locks))) as ex:
+        futs = {n: ex.submit(one, n) for n in locks}
+        for n, f in futs.items():
+            try:
+                w = f.result()
+            except SimulationError as e:
+                lost[n] = f"working range: {e.line}"
+                continue
+            except ValueError as e:  # a probe deck without its points
+                lost[n] = f"working range: {e}"
+                continue
+            if w is None:
+                lost[n] = "working range: no live sweep level around the lock point"
+            else:
+                ranges[n] = w
+    return ranges, lost
+
+
 def _delay_at(sw: dict, v: float):
     """Delay at vctrl v (log interpolation); None where the edge did not come (too slow)."""
     pts = [(a, b) for a, b in zip(sw["vctrl_v"], sw["delay_ps"]) if b is not None]
@@ -202,8 +261,10 @@ def summarize(report: dict) -> dict:
     """Worst figure over corners, each with the corner it came from (what the spec table reads)."""
     per = report["corners"]
     s = {
+        # on each corner's working range (lock_headroom); headroom_frac is the row's figure
         "headroom_low_frac": _worst(per, "headroom_low_frac", min),
         "headroom_high_frac": _worst(per, "headroom_high_frac", min),
+        "headroom_frac": _worst(per, "headroom_frac", min),
         "kvcdl_s_per_v": _worst(per, "kvcdl_s_per_v", max),
         "kvcdl_min_s_per_v": _worst(per, "kvcdl_s_per_v", min),
         # worst by magnitude: the sign only says which way the delay moves with vdd
@@ -211,8 +272,8 @@ def summarize(report: dict) -> dict:
         "current_a": _worst(per, "current_a", max),
         "subtap_dnl_max_sub": _worst(per, "subtap_dnl_max_sub", max),
     }
-    hr = [x for x in (s["headroom_low_frac"], s["headroom_high_frac"]) if x]
-    s["headroom_frac"] = min(hr, key=lambda x: x["value"]) if hr else None
+    if s["headroom_frac"]:
+        s["headroom_frac"]["working_range_v"] = per[s["headroom_frac"]["corner"]]["working_range_v"]
     cov = [c for c, d in per.items() if not d.get("tap_delay_coverage")]
     # A lost Monte Carlo seed is a DNL matter, not a coverage one: only corner-level failures count.
     lost = [k for k in report["failed"] if k in per]
@@ -220,10 +281,12 @@ def summarize(report: dict) -> dict:
                                "corners": len(per)}
     dnl = [(c, d["mc"]["tap_dnl_rms_taps"]) for c, d in per.items() if "mc" in d]
     if dnl:
-        c, v = max(dnl, key=lambda cv: cv[1])
+        # a corner with no usable seed (NaN) is the figure, never hidden by the order of corners
+        c, v = next(((c, v) for c, v in dnl if not math.isfinite(v)), max(dnl, key=lambda cv: cv[1]))
         s["tap_dnl_rms_taps"] = {"value": v, "corner": c, "limit": DNL_LIMIT_TAPS}
-    s["headroom_ok"] = bool(s["headroom_frac"]) and s["headroom_frac"]["value"] >= HEADROOM_MIN and len(
-        [d for d in per.values() if "headroom_low_frac" in d]) == len(per)
+    measured = [d["headroom_frac"] for d in per.values() if isinstance(d.get("headroom_frac"), (int, float))]
+    s["headroom_ok"] = bool(per) and len(measured) == len(per) and all(
+        math.isfinite(h) and h >= HEADROOM_MIN for h in measured)
     return s
 
 
@@ -233,17 +296,22 @@ def figures(report: dict) -> list[dict]:
     The line's supply current is kept out: the table's ``current`` is the whole core's."""
     out = []
     for c, d in report["corners"].items():
-        if "headroom_low_frac" in d:
-            out.append({"quantity": "tap_delay_headroom", "corner": c,
-                        "value": min(d["headroom_low_frac"], d["headroom_high_frac"])})
-            out.append({"quantity": "bin_width", "corner": c, "value": d["subtap_spacing_ps"],
-                        "note": "open-loop line at the lock vctrl found by the bench"})
+        if "headroom_frac" in d:
+            lo, hi = d["working_range_v"]
+            out.append({"quantity": "tap_delay_headroom", "corner": c, "value": d["headroom_frac"],
+                        "note": f"on the working range {lo:.4g}..{hi:.4g} V"})
         else:
             out.append({"quantity": "tap_delay_headroom", "corner": c, "value": None,
                         "note": report["failed"].get(c, "no lock point")})
+        if "subtap_spacing_ps" in d:
+            out.append({"quantity": "bin_width", "corner": c, "value": d["subtap_spacing_ps"],
+                        "note": "open-loop line at the lock vctrl found by the bench"})
         if "mc" in d:
-            out.append({"quantity": "tap_dnl_rms", "corner": c, "value": d["mc"]["tap_dnl_rms_taps"],
-                        "seeds": len(d["mc"]["seeds"])})
+            m = d["mc"]
+            # the seeds that gave a figure, not the seeds asked for
+            out.append({"quantity": "tap_dnl_rms", "corner": c, "value": m["tap_dnl_rms_taps"],
+                        "seeds": m["seeds_ok"], **({"note": f"{m['seeds_failed']} of {len(m['seeds'])} seeds failed"}
+                                                   if m["seeds_failed"] else {})})
     return out
 
 
@@ -257,10 +325,10 @@ def _plots(report: dict, mc: dict, out_dir: Path) -> None:
         sw = d["delay_vs_vctrl"]
         pts = [(a / d["vdd_v"], b) for a, b in zip(sw["vctrl_v"], sw["delay_ps"]) if b is not None]
         if pts:
-            ax.plot(*zip(*pts), lw=0.8, label=c if len(report["corners"]) <= 6 else None)
+            (ln,) = ax.plot(*zip(*pts), lw=0.8, label=c if len(report["corners"]) <= 6 else None)
+            for v in d.get("working_range_v", ()):  # where the full line stops working
+                ax.axvline(v / d["vdd_v"], color=ln.get_color(), ls=":", lw=0.8)
     ax.axhline(report["tap_target_ps"], color="k", ls="--", lw=1)
-    ax.axvspan(0, HEADROOM_MIN, color="0.9")
-    ax.axvspan(1 - HEADROOM_MIN, 1, color="0.9")
     ax.set(yscale="log", xlabel="vctrl / vdd", ylabel="stage delay (ps)",
            title=f"{report['kit']} {report['cell']}: delay per stage, {len(report['corners'])} corners")
     if len(report["corners"]) <= 6:

@@ -6,6 +6,8 @@ Bench choices (each is the cheapest deck that still shows the real load):
 * lock point: the full 32-tap line at a few vctrl/vdd points (Kvcdl, supply sensitivity),
   one of them run for three reference periods for the supply current and the sub-taps.
 * mismatch: the full line at the lock point, one edge per seed (setseed + mc_source).
+* working range: the full line, both edges of one period, at three vctrl levels a deck, bracketing
+  where it stops passing them (working_low, from the sweep's last dead level to the lock point).
 """
 from __future__ import annotations
 
@@ -95,6 +97,91 @@ def working_low(probe, v_dead: float, v_live: float, *, rounds: int = 3, per_rou
         if dead:
             lo = max(lo, max(dead))
     return {"v_lo": hi, "v_dead": lo, "resolution": hi - lo}
+
+
+def is_live(delay) -> bool:
+    """A sweep level where the edge came through (a delay was measured)."""
+    return delay is not None and math.isfinite(delay)
+
+
+def sweep_working_range(sw: dict, v_lock: float) -> dict | None:
+    """The working range the delay sweep shows around the lock point: the run of live levels
+    (an edge came through within the deck's window, SWEEP_MAX_STAGE_S a stage) that holds
+    v_lock, i.e. from the lowest live level above the highest dead one below v_lock to the
+    highest live level below the lowest dead one above it. Each end is the last level seen
+    live (conservative: the true end lies between it and its dead neighbour, `dead_below` /
+    `dead_above`, None where the sweep saw none on that side; a range that stops at the
+    sweep's first or last level was not looked beyond). The starved and regulated lines die at
+    low vctrl, the diff line (slower as vctrl rises) at the high end. None when no live level
+    lies on either side of v_lock."""
+    pts = sorted(zip(sw["vctrl_v"], sw["delay_ps"]))
+    below = [v for v, d in pts if not is_live(d) and v < v_lock]
+    above = [v for v, d in pts if not is_live(d) and v > v_lock]
+    dead_lo, dead_hi = max(below, default=None), min(above, default=None)
+    live = [v for v, d in pts if is_live(d) and (dead_lo is None or v > dead_lo) and (dead_hi is None or v < dead_hi)]
+    if not live:
+        return None
+    return {"v_lo": float(min(live)), "v_hi": float(max(live)), "dead_below": dead_lo, "dead_above": dead_hi}
+
+
+def working_range(sw: dict, v_lock: float, probe=None, *, rounds: int = 3, per_round: int = 3) -> dict | None:
+    """The working range around the lock point: the sweep's (sweep_working_range), then each end
+    that the sweep saw die refined by working_low with `probe` (the full line, both edges:
+    probe_job), bracketed by the sweep's dead level and the lock point. The lock point is the
+    live end of each bracket: the sweep's last live level is seen on a 4-tap line with one edge
+    only, and the full line can die above it (SKY130 tt: live on the short line at 0.72 V, the
+    32-tap line's falling edge lost at its last taps). The diff line's dead end is the high
+    one: working_low runs on -vctrl there. An end the sweep never saw die stays the sweep's
+    last level. `probe=None`: the sweep's range alone."""
+    wr = sweep_working_range(sw, v_lock)
+    if wr is None:
+        return None
+    out = {**wr, "sweep_v_lo": wr["v_lo"], "sweep_v_hi": wr["v_hi"], "probe_decks": 0}
+    if probe is None:
+        return out
+    if wr["dead_below"] is not None:
+        r = working_low(probe, wr["dead_below"], v_lock, rounds=rounds, per_round=per_round)
+        out.update(v_lo=r["v_lo"], v_lo_bracket=[r["v_dead"], r["v_lo"]], probe_decks=out["probe_decks"] + rounds)
+    if wr["dead_above"] is not None:
+        r = working_low(lambda vs: probe([-v for v in vs]), -wr["dead_above"], -v_lock, rounds=rounds,
+                        per_round=per_round)
+        out.update(v_hi=-r["v_lo"], v_hi_bracket=[-r["v_lo"], -r["v_dead"]], probe_decks=out["probe_decks"] + rounds)
+    return out
+
+
+def lock_headroom(v_lock: float, v_lo: float, v_hi: float) -> dict:
+    """The lock point's headroom on the working range [v_lo, v_hi]: each side's distance as a
+    fraction of the range, and the row's figure (working_headroom: the smaller of the two). A
+    lock point outside the range gives a negative side."""
+    span = v_hi - v_lo
+    return {"working_range_v": [round(v_lo, 5), round(v_hi, 5)],
+            "headroom_low_frac": (v_lock - v_lo) / span, "headroom_high_frac": (v_hi - v_lock) / span,
+            "headroom_frac": working_headroom(v_lock, v_lo, v_hi)}
+
+
+def probe_job(kit: Kit, cell: ModuleType, corner: Corner, vctrls: list[float], *, tag: str = "", sizes=None,
+              interp_sizes=None, transform=None):
+    """Both edges of one period through the whole 32-tap line at each vctrl (working_low's probe):
+    a level is live when every tap saw both edges within SWEEP_MAX_STAGE_S a stage, the sweep's
+    window, so the two benches call the same line dead."""
+    vdd = kit.vdd(corner.supply)
+    pts = [dict(vctrl=round(v, 5), vdd=round(vdd, 5),
+                tstop=T_FIRST_S + T_REF_S / 2 + (N_TAPS + 5) * SWEEP_MAX_STAGE_S) for v in vctrls]
+    ctx = context(kit, cell, pts, n_taps=N_TAPS, sizes=sizes, interp_sizes=interp_sizes, transform=transform)
+    ctx["both_edges"] = True
+    return (corner.name, kit, TEMPLATE, ctx, corner, dict(name=f"{cell.__name__.split('.')[-1]}_probe{tag}"))
+
+
+def read_probe(res: runner.Result, n_points: int) -> list[bool]:
+    """For each probe level: did every tap see both edges. A level the deck did not report at all
+    is an error, never a dead line."""
+    out = []
+    for i in range(n_points):
+        vals = res.points.get(str(i))
+        if vals is None:
+            raise ValueError(f"probe deck {res.deck} ({res.corner}): no point {i} in its output")
+        out.append(bool(all(np.all(np.isfinite(tap_times(vals, N_TAPS, e))) for e in EDGES)))
+    return out
 
 
 # -- delay vs vctrl -------------------------------------------------------------------------
@@ -255,7 +342,8 @@ def refine_lock(res: runner.Result, v_lock: float, slope: float | None = None) -
 
 
 def read_lock(res: runner.Result, kit: Kit, corner: Corner, v_lock: float) -> dict:
-    vdd = kit.vdd(corner.supply)
+    """The line at its lock point. Its headroom needs the working range (working_range,
+    lock_headroom): the lock deck alone does not show where the line stops working."""
     p = [res.points.get(str(i), {}) for i in range(6)]
     d0, dm, dp, dlo, dhi = (line_delay_s(x) for x in p[:5])
     taps = np.diff(tap_times(p[0], N_TAPS))
@@ -264,8 +352,6 @@ def read_lock(res: runner.Result, kit: Kit, corner: Corner, v_lock: float) -> di
     q = TAP_TARGET_S / interp.SUBTAPS
     out = {
         "vctrl_lock_v": round(v_lock, 5),
-        "headroom_low_frac": round(v_lock / vdd, 4),
-        "headroom_high_frac": round(1 - v_lock / vdd, 4),
         "line_delay_ps": round(d0 * 1e12, 2),
         "delay_ps": round(d0 / N_TAPS * 1e12, 3),
         # The loop uses the magnitude; the sign tells the pump which way is "slower".

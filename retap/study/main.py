@@ -64,6 +64,27 @@ def _corner(kit, name: str):
     raise RetapError(f"{name!r} is not a corner of {kit.name}")
 
 
+def steepest(corners: dict) -> str:
+    """The corner whose line is steepest (largest Kvcdl): the jitter is worst there."""
+    return max(corners, key=lambda n: corners[n]["kvcdl_s_per_v"])
+
+
+def design_spans(corners: dict, t_ref: float) -> tuple[float, float]:
+    """What the design equations' start-up must cover over all corners: the largest gap from the
+    line's fastest measured delay up to one period (s), and the largest vctrl distance from vdd
+    (the reset level) down to the lock point (V)."""
+    span = max(t_ref - line_model(c).delay_s.min() for c in corners.values())
+    v_span = max(c["vdd_v"] - c["vctrl_lock_v"] for c in corners.values())
+    return span, v_span
+
+
+def slowest_lock_s(per: dict) -> float | None:
+    """The slowest corner's lock time; None where any corner did not lock in the cycles run."""
+    if not all(x["locked"] for x in per.values()):
+        return None
+    return max(x["lock_time_s"] for x in per.values())
+
+
 def close_loop(char: dict, t_ref: float, *, cycles: int | None = None, steps=PERIOD_STEPS,
                pump_dc: dict | None = None) -> dict:
     """The behavioural loop at every characterised corner, with the loop as it is netlisted.
@@ -102,10 +123,9 @@ def close_loop(char: dict, t_ref: float, *, cycles: int | None = None, steps=PER
         ok = all(s["relocked"] == period_step_relocks(1.0, s["ratio"]) for s in st)
         per[n] = {**f, "period_steps": st, "period_step_ok": bool(ok),
                   "icp_a": p.icp_a, "icp_acq_a": p.icp_acq_a, "kvcdl_s_per_v": cc["kvcdl_s_per_v"]}
-    kv_worst = max(c["kvcdl_s_per_v"] for c in corners.values())  # jitter is worst where the line is steepest
-    worst = max(corners, key=lambda n: corners[n]["kvcdl_s_per_v"])
-    span = max(t_ref - line_model(c).delay_s.min() for c in corners.values())
-    v_span = max(c["vdd_v"] - c["vctrl_lock_v"] for c in corners.values())
+    worst = steepest(corners)
+    kv_worst = corners[worst]["kvcdl_s_per_v"]
+    span, v_span = design_spans(corners, t_ref)
     icp_model = icp_for_area(kit, kv_worst, FILTER_AREA_UM2, t_ref=t_ref, jpp_max=JPP_MAX_S)
     model = design_filter(kit, kv_worst, icp_model, t_ref=t_ref, jpp_max=JPP_MAX_S, lock_max=LOCK_MAX_S,
                           delay_span=span, vctrl_span=v_span)
@@ -116,14 +136,39 @@ def close_loop(char: dict, t_ref: float, *, cycles: int | None = None, steps=PER
         "mim_side_um": flt.params["side_um"], "area_um2": c_filter / kit.mim["density_f_per_um2"],
         "icp_a": p.icp_a, "icp_acq_a": p.icp_acq_a, "n_acq": pump_mod.N_ACQ, "corner": worst,
         "kvcdl_s_per_v": kv_worst, "jpp_s": jitter_pp(t_ref, p.icp_a, c_filter, kv_worst),
-        # the slowest corner's lock, None where a corner did not lock in the cycles run
-        "lock_time_s": (None if not all(x["locked"] for x in per.values())
-                        else max(x["lock_time_s"] for x in per.values())),
+        "lock_time_s": slowest_lock_s(per),
         "scheme": f"drawn pump: unit + {pump_mod.N_ACQ - 1} acquisition copies, pulsed {cb.PE_WIDTH:g} T a cycle; "
                   f"drawn filter {flt.params['units']} x {flt.params['side_um']:g} um {kit.mim['device']}",
         "design_model": model.as_dict(),
     }
     return {"design": design, "corners": per}
+
+
+def headroom_figure(name: str, c: dict, failed: str | None = None) -> dict:
+    """The headroom row at one corner: on the working range the characterisation found
+    (retap.benches.characterize), never to the rails; none without that range."""
+    sch = {"quantity": "tap_delay_headroom", "corner": name, "source": "schematic"}
+    if "headroom_frac" not in c:
+        why = failed or ("195.3 ps not reached at this corner" if "vctrl_lock_v" not in c
+                         else "no working range in the characterisation (made before issue 27?)")
+        return {**sch, "value": None, "note": why}
+    lo, hi = c["working_range_v"]
+    return {**sch, "value": c["headroom_frac"],
+            "note": f"lock {c['vctrl_lock_v']:.4g} V on the working range {lo:.4g}..{hi:.4g} V"}
+
+
+def working_range_lines(char: dict) -> list[str]:
+    """One line per corner: the working range, the lock point and the headroom on that range."""
+    out = []
+    for n, c in char["corners"].items():
+        if "headroom_frac" in c:
+            lo, hi = c["working_range_v"]
+            out.append(f"{n}: working range {lo:.4g}..{hi:.4g} V (vdd {c['vdd_v']:g} V), lock {c['vctrl_lock_v']:.4g} V, "
+                       f"headroom {c['headroom_frac']:.3f} (low side {c['headroom_low_frac']:.3f}, "
+                       f"high side {c['headroom_high_frac']:.3f})")
+        else:
+            out.append(f"{n}: no working range ({char.get('failed', {}).get(n, 'no lock point')})")
+    return out
 
 
 def results(run: Run, char: dict, loop: dict) -> dict:
@@ -139,16 +184,14 @@ def results(run: Run, char: dict, loop: dict) -> dict:
         if "current_a" in c:
             figs.append({"quantity": "current", "value": c["current_a"] * 1e3, **sch,
                          "note": "line with interpolator and tap buffers only"})
-        if "headroom_low_frac" in c:
-            figs.append({"quantity": "tap_delay_headroom",
-                         "value": min(c["headroom_low_frac"], c["headroom_high_frac"]), **sch})
-        else:
-            figs.append({"quantity": "tap_delay_headroom", "value": None, **sch,
-                         "note": "195.3 ps not reached at this corner"})
+        figs.append(headroom_figure(n, c, char.get("failed", {}).get(n)))
         if "mc" in c:
-            figs.append({"quantity": "tap_dnl_rms", "value": c["mc"]["tap_dnl_rms_taps"],
-                         "corner": f"{n} ({len(c['mc']['seeds'])} seeds)", "source": "schematic",
-                         "note": "Monte Carlo on the schematic line"})
+            m = c["mc"]
+            # labelled with the seeds that gave a figure, not those asked for
+            figs.append({"quantity": "tap_dnl_rms", "value": m["tap_dnl_rms_taps"],
+                         "corner": f"{n} ({m['seeds_ok']} seeds)", "source": "schematic",
+                         "note": "Monte Carlo on the schematic line"
+                                 + (f"; {m['seeds_failed']} of {len(m['seeds'])} seeds failed" if m["seeds_failed"] else "")})
         lc = loop["corners"].get(n)
         if lc:
             beh = {"corner": n, "source": "behavioural"}
@@ -194,8 +237,13 @@ def main_job(run: Run, cells=None) -> int:
                    f"(cycle means at {d['corner']}); Kvcdl (worst) {d['kvcdl_s_per_v']*1e9:.3g} ns/V. "
                    f"Design equations' choice (design level, not used by the loop): {m['c_filter_f']*1e12:.3g} pF, "
                    f"Icp {m['icp_a']*1e9:.3g} nA, acquisition {m['icp_acq_a']*1e9:.3g} nA.\n\n```\n{table}\n```\n")
+        ranges = working_range_lines(char)
+        summary += "\nHeadroom on the working range (the vctrl over which the 32-tap line passes both edges):\n\n" \
+            + "".join(f"- {x}\n" for x in ranges)
         write_atomic(out / "summary.md", summary)
         print(table)
+        for x in ranges:
+            print(f"[{run.kit.name} {cell}] {x}")
         ok = passed(verdicts, only_measured=True) and not char.get("failed")
         bad = sorted({v.quantity for v in verdicts if v.status != "PASS"})
         print(f"[{run.kit.name} {cell}] values: {'all within their limits' if ok else 'failing ' + ', '.join(bad)}; "

@@ -41,6 +41,12 @@ def points(data: dict, quantity: str) -> list[dict]:
     return pts
 
 
+def axis_top(limit: float, values) -> float:
+    """An axis end that shows the limit line and every point: 25 % above the limit, or 10 %
+    above the largest point."""
+    return max([limit * 1.25] + [v * 1.1 for v in values])
+
+
 def plot(data: dict, quantity: str, ylabel: str, path: Path) -> Path:
     import matplotlib
     matplotlib.use("Agg")
@@ -59,8 +65,8 @@ def plot(data: dict, quantity: str, ylabel: str, path: Path) -> Path:
     y_lim = _limit(quantity, None).a
     ax.axvline(a_lim, color="k", ls="--", lw=1)
     ax.axhline(y_lim, color="k", ls="--", lw=1)
-    ax.set_xlim(0, max([a_lim * 1.25] + [p["area_um2"] * 1.1e-6 for p in pts if p["area_um2"]]))
-    ax.set_ylim(0, max([y_lim * 1.25] + [p["y"] * 1.1 for p in pts if p["y"] is not None]))
+    ax.set_xlim(0, axis_top(a_lim, [p["area_um2"] * 1e-6 for p in pts if p["area_um2"]]))
+    ax.set_ylim(0, axis_top(y_lim, [p["y"] for p in pts if p["y"] is not None]))
     ax.set(xlabel="core area (mm²)", ylabel=ylabel,
            title=f"{data['corners']} corners, {data['seeds']} seeds: worst corner; filled = meets the table")
     ax.title.set_fontsize(8)

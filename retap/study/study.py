@@ -68,6 +68,10 @@ def char_matches(char: dict, corner_names: list[str], seeds: list[int], fingerpr
     got = set(char.get("corners", {})) | {k for k in char.get("failed", {}) if k in corner_names}
     if got != set(corner_names):
         return False, f"corners {sorted(got)} differ from the {len(corner_names)} asked"
+    to_rails = [n for n, c in char["corners"].items()
+                if "vctrl_lock_v" in c and "working_range_v" not in c and n not in char.get("failed", {})]
+    if to_rails:
+        return False, f"headroom to the rails, no working range at {', '.join(to_rails)} (made before issue 27)"
     mc = [c["mc"]["seeds"] for c in char["corners"].values() if "mc" in c]
     have = mc[0] if mc else []
     if list(have) != list(seeds):

@@ -13,6 +13,7 @@ its input; the verb then exits 1, so a hand-over is never mistaken for complete.
 from __future__ import annotations
 
 import json
+import math
 import shutil
 import subprocess
 import time
@@ -165,6 +166,22 @@ TAP_TOL = 0.02  # relative, tap delay of the model against the table it was writ
 LOCK_TOL = 0.05  # relative, lock time and locked-flag time against the behavioural model
 
 
+def tap_error(got: dict, want: dict) -> float:
+    """The largest relative error of the model's tap delays against the table's, over the taps;
+    inf when a tap is missing or not a number (an edge the model never gave fails, whatever
+    the other taps' order)."""
+    errs = [abs(got[k] / want[k] - 1) if k in got else math.inf for k in want]
+    return worst_error(errs)
+
+
+def worst_error(errs) -> float:
+    """The largest of a list of errors; inf for none, or for any that is not a number."""
+    errs = list(errs)
+    if not errs or not all(math.isfinite(e) for e in errs):
+        return math.inf
+    return max(errs)
+
+
 def compare(d, paths: dict, pins, outdir: Path, *, cycles: int | None = None, plots_dir: Path | None = None) -> dict:
     """The compiled model against the calibrated behavioural model with the same data: tap delays
     at the lock point's vctrl and at both table ends, and the lock from reset."""
@@ -174,12 +191,12 @@ def compare(d, paths: dict, pins, outdir: Path, *, cycles: int | None = None, pl
     line, p = va.behavioural(d)
     v_lock = line.vctrl_for(d.t_ref_s)
     taps = {}
-    worst = 0.0
+    errs = []
     for v in [x for x in (v_lock, d.vctrl_v[0], d.vctrl_v[-1]) if x is not None]:
         got = va.tap_delays(paths, pins, d, v, outdir)
         want = {k: line.delay(v) * k / d.n_taps for k in got}
-        err = max(abs(got[k] / want[k] - 1) for k in got)
-        worst = max(worst, err)
+        err = tap_error(got, want)
+        errs.append(err)
         taps[f"{v:.4f}"] = {"tap1_ps": got[1] * 1e12, "tap31_ps": got[max(got)] * 1e12, "max_rel_err": err}
     beh = simulate(line, p, cycles=cycles or int(round(40e-6 / d.t_ref_s)))
     n = cycles or (int(1.3 * (beh.figures["lock_time_s"] / d.t_ref_s + 64)) if beh.figures["locked"] else 3000)
@@ -197,6 +214,7 @@ def compare(d, paths: dict, pins, outdir: Path, *, cycles: int | None = None, pl
     reversal = np.nonzero(beh.phase == 2)[0]
     t_rev = float(beh.t_s[reversal[0]]) if reversal.size else float("nan")
     rel = lambda a, b: abs(a / b - 1) if b else float("inf")  # noqa: E731
+    worst = worst_error(errs)
     out = {"tap_delay": taps, "tap_max_rel_err": worst,
            "lock_time_model_s": fv["lock_time_s"], "lock_time_behavioural_s": fb["lock_time_s"],
            "locked_flag_s": run["t_locked_flag_s"], "first_reversal_behavioural_s": t_rev,

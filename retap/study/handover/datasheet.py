@@ -24,9 +24,11 @@ REGENERATE = (
 
 
 def _worst(vs: list[Verdict]) -> Verdict:
+    """The corner with the least margin, a failing one first (one without a margin first among
+    those), whatever the order of the figures."""
     bad = [v for v in vs if v.status != "PASS"]
     if bad:
-        return bad[0]
+        return min(bad, key=lambda v: (v.margin is not None, v.margin if v.margin is not None else 0))
     with_margin = [v for v in vs if v.margin is not None]
     return min(with_margin, key=lambda v: v.margin) if with_margin else vs[0]
 
