@@ -22,6 +22,7 @@ import pytest
 
 from retap.benches import core_bench as cb
 from retap.cells.base import netlist
+from retap.errors import SimulationError
 from retap.kits import get_kit
 from retap.loop import jitter_pp
 
@@ -87,6 +88,56 @@ def test_raw_reader_and_edge_crossings(tmp_path):
     assert np.allclose(x, 0.35e-9 + 2e-9 * np.arange(x.size), atol=1e-13)
 
 
+@needs_ngspice
+def test_raw_reader_refuses_a_truncated_or_empty_file(tmp_path):
+    """A real raw file of a tiny deck reads whole; cut by one record, cut inside a record, with
+    bytes after its plot, emptied, or without its header: each fails (none gives the points it
+    has)."""
+    import subprocess
+    deck = tmp_path / "rc.spice"
+    deck.write_text("* rc\nV1 a 0 PULSE(0 1 1n 1n 1n 5n 10n)\nR1 a b 1k\nC1 b 0 1p\n.control\nset filetype=binary\n"
+                    "tran 0.5n 20n\nwrite rc.raw v(a) v(b)\nquit\n.endc\n.end\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, stdin=subprocess.DEVNULL, check=True)
+    good = (tmp_path / "rc.raw").read_bytes()
+    w = cb.read_raw(tmp_path / "rc.raw")
+    npts = int(re.search(rb"No. Points:\s*(\d+)", good).group(1))
+    assert set(w) == {"time", "a", "b"} and w["time"].size == npts > 10 and w["time"][-1] == pytest.approx(20e-9)
+    record = 3 * 8
+    bad = {"one record short": good[:-record], "cut inside a record": good[:-3], "more than its plot": good + b"\0" * 8,
+           "empty": b"", "header only": good[:good.index(b"Binary:")]}
+    for why, data in bad.items():
+        p = tmp_path / f"{why}.raw"
+        p.write_bytes(data)
+        with pytest.raises(SimulationError):
+            cb.read_raw(p)
+            pytest.fail(f"read a raw file {why}")
+
+
+def test_core_run_reads_only_its_own_raw_and_carries_the_shunt(tmp_path, monkeypatch):
+    """A deck that wrote no core.raw fails even when an earlier run left one in its folder; a
+    result whose deck had rshunt gives a shunted CoreRun."""
+    kit = get_kit("sky130")
+    folder = tmp_path / "run"
+    written = {}
+
+    def fake_run(kit_, template, ctx, corner, *, name, folder, **kw):
+        if written.get("write"):
+            t = np.linspace(0, float(ctx["tstop"]), 400)
+            clk = np.where((t % cb.T_REF_S) < cb.T_REF_S / 2, 1.8, 0.0)
+            _write_raw(folder / "core.raw", ["time", *cb.PROBES], [(x, c, c, c, 0, 0, 0, 0.9, -1e-3)
+                                                                  for x, c in zip(t, clk)])
+        return cb.runner.Result(name, corner.name, wall_s=1.0, folder=str(folder), shunted=written.get("write", False))
+    monkeypatch.setattr(cb.runner, "run", fake_run)
+    folder.mkdir()
+    _write_raw(folder / "core.raw", ["time", *cb.PROBES], [(0.0, *[0.0] * 8), (1e-9, *[0.0] * 8)])
+    with pytest.raises(SimulationError, match="no core.raw"):
+        cb.run(kit, kit.typical(), cycles=3, folder=folder)
+    written["write"] = True
+    r = cb.run(kit, kit.typical(), cycles=3, folder=folder)
+    assert r.shunted and r.ref_t.size >= 3
+
+
 # -- slow: transistor-level runs ----------------------------------------------------------
 @pytest.fixture(scope="module")
 def calib(tmp_path_factory):
@@ -103,7 +154,8 @@ def calib(tmp_path_factory):
             pdc = pb.dc_currents(kit, kit.typical(), name="pump_dc_core")
             chc = ch["corners"][kit.typical().name]
             # the rest of vctrl's capacitance (starving gates, pump, follower): ~0.57 pF on SKY130
-            chc["c_vctrl_f"] = cb.vctrl_capacitance(kit, kit.typical(), cb.lock_vctrl(chc) + 0.04, **FAST)["c_f"]
+            cv = cb.vctrl_capacitance(kit, kit.typical(), cb.lock_vctrl(chc) + 0.04, **FAST)
+            chc["c_vctrl_f"], chc["c_vctrl_shunted"] = cv["c_f"], cv["shunted"]
             out[kit_name] = (chc, pdc)
         return out[kit_name]
     return get
@@ -137,7 +189,7 @@ def test_cold_start_locks_and_behavioural_loop_agrees(kit_name, calib):
           f"{tr['phase_error_mean_s'] * 1e12:.1f} ps; behavioural flag at {beh['flag_rise_s'] * 1e6:.3f} us, tap "
           f"{beh['tap_delay_s'] * 1e12:.2f} ps; wall {f['wall_s']:.0f} s ({f['speed_ns_per_s']:.2f} ns/s)")
     corner = f"{kit.typical().name} (cold start, C {f['c_filter_f'] * 1e12:.1f} pF)"
-    sch = {"corner": corner, "source": "schematic"}
+    sch = {"corner": corner, "source": cb.runner.shunt_marked("schematic", out["run"].shunted)}
     _record(kit_name, [
         {"quantity": "tap_delay", "value": tr["tap_delay_s"] * 1e12, **sch,
          "note": "mean (lout - t0)/32 over the last 48 cycles; the loop locks the line input, 2 lead dummies included"},
@@ -165,8 +217,11 @@ def test_behavioural_lock_time_at_the_real_filter(kit_name, calib):
     beh = cb.behavioural_lock(ch, pdc, c, cycles=int(40e-6 / cb.T_REF_S), settle_window=256, lock_band_s=10e-12,
                               c_vctrl_f=ch["c_vctrl_f"])
     assert beh["locked"]
+    # qualified when a calibration deck had rshunt (pump DC, vctrl's capacitance; characterize's
+    # report does not say so yet)
+    shunted = pdc["shunted"] or ch["c_vctrl_shunted"]
     _record(kit_name, [{"quantity": "lock_time", "corner": kit.typical().name, "value": beh["lock_time_s"] * 1e6,
-                        "source": "behavioural", "note": "calibrated from characterisation; validated against the "
+                        "source": cb.runner.shunt_marked("behavioural", shunted), "note": "calibrated from characterisation; validated against the "
                         "transistor-level cold start at 0.1 pF (test_cold_start_locks_and_behavioural_loop_agrees)"}])
 
 
@@ -211,7 +266,7 @@ def test_period_step_inside_relocks_outside_reports_lost(kit_name, calib):
     assert outside["lost_flag"] and not outside["relocked"]
     _record(kit_name, [{"quantity": "period_step_relock", "corner": f"{kit.typical().name} (C 0.5 pF, x1.25, x0.6)",
                         "value": bool(inside["relocked"] and outside["lost_flag"] and not outside["relocked"]),
-                        "source": "schematic"}])
+                        "source": cb.runner.shunt_marked("schematic", inside["run"].shunted or outside["run"].shunted)}])
 
 
 # -- planted faults -----------------------------------------------------------------------

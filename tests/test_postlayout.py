@@ -22,11 +22,14 @@ that changes its call once across the sweep.
 from __future__ import annotations
 
 import math
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from retap.benches import core_bench as cb
 from retap.benches import postlayout as pl
+from retap.benches import runner
 from retap.kits import get_kit
 
 KITS = ("sky130", "sg13g2")
@@ -70,43 +73,52 @@ def corner_level(kit, corner, rec: dict) -> str:
 
 
 def _record(gate, kit, corner, r, engine, level):
-    """The bench's figures at the netlist's level. A core that cannot reach T has no lock point:
-    what it shows instead (the fastest line's tap and error, its current at vctrl = vdd) is
-    recorded qualified ('no lock'), which the gate shows but never counts as the row's figure;
-    its headroom (negative: the share of T it misses) is the coverage row's own figure."""
+    """The bench's figures at the netlist's level, each with the conditions it ran at (f_ref_mhz,
+    vdd_v). The bench is open loop (vctrl held, the pump idle): its tap and bin figures are those
+    of the level nearest T, not of a locked loop, and are qualified "open loop" (never a row's
+    figure; issue 27). Its lock point's headroom is to the rails, not to the line's working range:
+    qualified "to the rail". A core that cannot reach T has no lock point: what it shows instead
+    (the fastest line's tap and error, its current at vctrl = vdd) is qualified "no lock"; its
+    headroom (negative: the share of T it misses) is the coverage row's own figure. A run of which any
+    deck had rshunt (runner.shunt_marked) qualifies every figure "rshunt". The reference
+    frequency and the supply are conditions, not figures: the gate derives them."""
     label = f"{corner.name} (extracted core: {engine})"
     note = (f"open-loop lock bench, levels " + ", ".join(f"{x['v']:.3f} V: {x['delay_s'] * 1e9:.3f} ns"
                                                          for x in r["levels"]))
-    near = level if r["reaches_t"] else f"{level}, no lock"
-    gate.figure(kit.name, "ref_frequency", label, 1e-6 / cb.T_REF_S, source=level)
-    # the supply this bench ran at; the gate spans every such figure of one level (coverage)
-    vdd = kit.vdd(corner.supply)
-    gate.figure(kit.name, "supply_range", label, [vdd, vdd], source=level)
-    gate.figure(kit.name, "current", label, r["i_supply_a"] * 1e3, source=near,
-                note="core at the level nearest T, pump idle")
-    gate.figure(kit.name, "tap_delay_headroom", label, r["headroom"], source=level,
+    cond = dict(f_ref_mhz=1e-6 / cb.T_REF_S, vdd_v=kit.vdd(corner.supply))
+
+    def src(*qualifiers):
+        return runner.shunt_marked(", ".join((level, *qualifiers)), r["shunted"])
+
+    near = () if r["reaches_t"] else ("no lock",)
+    gate.figure(kit.name, "current", label, r["i_supply_a"] * 1e3, source=src(*near),
+                note="core at the level nearest T, pump idle", **cond)
+    # a lock point's headroom is to the rails; without one the figure is the share of T missed
+    headroom_src = src("to the rail") if r["reaches_t"] else src()
+    gate.figure(kit.name, "tap_delay_headroom", label, r["headroom"], source=headroom_src,
                 note=note + ("" if r["reaches_t"] else "; the fastest line is slower than T: value is -(slowest "
-                             "fraction of T missing)"))
+                             "fraction of T missing)"), **cond)
     if r["reaches_t"]:
         if "static_phase_error_s" not in r:
             return  # the short form reads no detector flip, so no lock-point tap either (module doc)
         spe = r["static_phase_error_s"]
-        gate.figure(kit.name, "static_phase_error", label, spe * 1e12, source=level,
+        gate.figure(kit.name, "static_phase_error", label, spe * 1e12, source=src(),
                     note="error where the detector's call changes" + (" (beyond the sweep: a lower bound)"
-                                                                       if r["spe_beyond_sweep"] else ""))
+                                                                       if r["spe_beyond_sweep"] else ""), **cond)
         tap = r["tap_delay_at_lock_s"]
     else:
         # the loop cannot lock: it sits at vctrl = vdd with the fastest line's error
         spe = r["fastest_delay_s"] - cb.T_REF_S
         tap = r["fastest_delay_s"] / cb.N_TAPS
-        gate.figure(kit.name, "static_phase_error", label, spe * 1e12, source=near,
-                    note="no lock: the error of the fastest line (vctrl at vdd)")
-    gate.figure(kit.name, "tap_delay", label, tap * 1e12, source=near)
-    gate.figure(kit.name, "bin_width", label, tap * 1e12 / 4, source=near)
+        gate.figure(kit.name, "static_phase_error", label, spe * 1e12, source=src(*near),
+                    note="no lock: the error of the fastest line (vctrl at vdd)", **cond)
+    gate.figure(kit.name, "tap_delay", label, tap * 1e12, source=src(*near, "open loop"), **cond)
+    gate.figure(kit.name, "bin_width", label, tap * 1e12 / 4, source=src(*near, "open loop"), **cond)
 
 
 _ESTIMATE_EXTREME = pytest.mark.slow("tap_delay_headroom", "ci.corners")
-_SUPPLY_WIRED = pytest.mark.slow("tap_delay_headroom", "ci.after_extraction", "ci.corners")
+# SKY130's short corners are met after extraction by the line's benches (test_line_coverage.py)
+_SUPPLY_WIRED = pytest.mark.slow("sky130:tap_delay_headroom", "sky130:ci.after_extraction")
 EXTRACTED_CASES = [pytest.param("sky130", i, id=f"sky130-{n}", marks=_SUPPLY_WIRED)
                    for i, n in enumerate(("typical", "slow", "fast"))]
 # SG13G2's core is extracted by the wire-RC estimate only (its figures never meet a row): long form
@@ -180,9 +192,12 @@ def test_schematic_core_lock_point(kit_name, corner_index, gate):
     r = pl.lock_point(kit, corner, v_guess=vdd / 2, name=f"pre_{corner.name}", **accurate(kit))
     assert r["reaches_t"], f"the schematic line's fastest tap is {r['fastest_delay_s'] / cb.N_TAPS * 1e12:.1f} ps"
     label = f"{corner.name} (schematic core, lock bench)"
-    gate.figure(kit.name, "static_phase_error", label, r["static_phase_error_s"] * 1e12, source="schematic",
-                note="error where the detector's call changes, real line edges through the tap buffers")
-    gate.figure(kit.name, "tap_delay_headroom", label, r["headroom"], source="schematic")
+    cond = dict(f_ref_mhz=1e-6 / cb.T_REF_S, vdd_v=vdd)
+    gate.figure(kit.name, "static_phase_error", label, r["static_phase_error_s"] * 1e12,
+                source=runner.shunt_marked("schematic", r["shunted"]),
+                note="error where the detector's call changes, real line edges through the tap buffers", **cond)
+    gate.figure(kit.name, "tap_delay_headroom", label, r["headroom"],
+                source=runner.shunt_marked("schematic, to the rail", r["shunted"]), **cond)
     print(f"\n{kit_name} {corner.name} schematic core: lock {r['v_lock_v']:.3f} V, headroom {r['headroom']:.2f}, "
           f"static phase error {r['static_phase_error_s'] * 1e12:.1f} ps, tap DNL {r['tap_dnl_max']:.3f}, "
           f"sub DNL {r['sub_dnl_max']:.3f}; {r['wall_s']:.0f} s")
@@ -209,3 +224,77 @@ def test_next_level_stays_inside_a_bracket_and_takes_a_dead_line_as_zero():
     assert v == pytest.approx(0.66 - 0.264)
     with pytest.raises(Exception, match="does not change"):
         pl._next_level([{"v": 1.2, "delay_s": 3e-9}, {"v": 1.1, "delay_s": 3e-9}])
+
+
+class _Figures:
+    """The gate fixture's figure() as a list (the record's fields, no file)."""
+
+    def __init__(self):
+        self.got = []
+
+    def figure(self, kit, quantity, corner, value, *, source, note="", f_ref_mhz=None, vdd_v=None):
+        self.got.append(dict(kit=kit, quantity=quantity, value=value, source=source, f_ref_mhz=f_ref_mhz, vdd_v=vdd_v))
+
+    def sources(self) -> dict:
+        return {f["quantity"]: f["source"] for f in self.got}
+
+
+def _fake_levels(monkeypatch, v_lock: float, *, shunted_at: float | None = None):
+    """lock_point's decks replaced by a line whose 1/delay is linear in vctrl and crosses 1/T at
+    v_lock (dead 0.1 V below it); the deck at vctrl = shunted_at had rshunt."""
+    t = cb.T_REF_S
+    g = 1 / (t * 0.1)
+
+    def level_run(kit, corner, v, **kw):
+        run = SimpleNamespace(shunted=shunted_at is not None and abs(v - shunted_at) < 1e-9, speed_ns_per_s=1.0)
+        delay = 1 / (g * (v - (v_lock - 0.1))) if v > v_lock - 0.1 else math.inf
+        return {"v": v, "delay_s": delay, "i_supply_a": 1e-3, "run": run}
+    monkeypatch.setattr(pl, "level_run", level_run)
+    monkeypatch.setattr(pl, "level_taps", lambda kit, corner, level: (np.full(cb.N_TAPS - 1, t / cb.N_TAPS),
+                                                                      np.full(pl.N_SUB - 4, t / pl.N_SUB)))
+
+
+@pytest.mark.parametrize("frac,headroom", [(0.2, 0.2), (0.85, 0.15)], ids=["near-low-rail", "near-high-rail"])
+def test_lock_point_headroom_is_to_the_nearer_rail(monkeypatch, frac, headroom):
+    """A lock point near the low rail and one near the high rail: min(v, vdd - v)/vdd each time
+    (min and max swapped would give 0.8 and 0.85)."""
+    kit = get_kit("sky130")
+    corner = kit.typical()
+    vdd = kit.vdd(corner.supply)
+    _fake_levels(monkeypatch, frac * vdd)
+    r = pl.lock_point(kit, corner, v_guess=vdd / 2, flip=False)
+    assert r["reaches_t"] and r["v_lock_v"] == pytest.approx(frac * vdd, abs=1e-6)
+    assert r["headroom"] == pytest.approx(headroom, abs=1e-6)
+    assert not r["shunted"]
+
+
+def test_open_loop_core_figures_are_qualified_and_carry_their_conditions(monkeypatch):
+    """The open-loop bench records no condition as a figure; its tap and bin are "open loop", its
+    headroom "to the rail" (neither counts); its current and static phase error count; every
+    figure names 160 MHz and the corner's supply. One deck with rshunt among the bench's decks
+    qualifies every figure, and the gate counts none of them."""
+    from retap.spec.gate import signs_off
+    kit = get_kit("sky130")
+    corner = kit.typical()
+    vdd = kit.vdd(corner.supply)
+    r = {"levels": [{"v": vdd, "delay_s": 5e-9}], "reaches_t": True, "i_supply_a": 1e-3, "headroom": 0.4,
+         "static_phase_error_s": 2e-12, "spe_beyond_sweep": False, "tap_delay_at_lock_s": 195.3e-12,
+         "shunted": False}
+    g = _Figures()
+    _record(g, kit, corner, r, "magic", "extracted")
+    assert g.sources() == {"current": "extracted", "tap_delay_headroom": "extracted, to the rail",
+                           "static_phase_error": "extracted", "tap_delay": "extracted, open loop",
+                           "bin_width": "extracted, open loop"}
+    assert all(f["f_ref_mhz"] == pytest.approx(160.0) and f["vdd_v"] == vdd for f in g.got)
+    counted = {q for q, s in g.sources().items() if signs_off(q, s)}
+    assert counted == {"current", "static_phase_error"}
+    # the same bench with one shunted deck (the lock-point search's third level)
+    _fake_levels(monkeypatch, 0.47 * vdd, shunted_at=0.5 * vdd)
+    shunted = pl.lock_point(kit, corner, v_guess=0.5 * vdd, flip=False)
+    assert shunted["shunted"]
+    shunted.update(static_phase_error_s=2e-12, spe_beyond_sweep=False, tap_delay_at_lock_s=195.3e-12)
+    g = _Figures()
+    _record(g, kit, corner, shunted, "magic", "extracted")
+    assert len(g.got) == 5 and all(f["source"].endswith(", rshunt") for f in g.got)
+    assert g.sources()["static_phase_error"] == "extracted, rshunt"
+    assert not any(signs_off(f["quantity"], f["source"]) for f in g.got)

@@ -7,6 +7,7 @@ from __future__ import annotations
 import pytest
 
 from retap.benches import pump_bench as pb
+from retap.benches import runner
 from retap.cells.base import netlist
 from retap.cells.pump import N_ACQ, charge_pump
 from retap.kits import get_kit
@@ -54,12 +55,14 @@ def test_match_and_compliance_at_three_corners(kit_name):
 @pytest.mark.parametrize("kit_name", KITS)
 def test_planted_fault_up_current_doubled(kit_name, gate):
     kit = get_kit(kit_name)
-    m = pb.match(pb.dc_currents(kit, kit.typical(), up_scale=2.0))
+    dc = pb.dc_currents(kit, kit.typical(), up_scale=2.0)
+    m = pb.match(dc)
     print(kit_name, m)
     caught = 1.7 < m["ratio_mid"] < 2.3 and m["ratio_worst_in_range"] != m["ratio_worst_in_range"]
     # The brief's check for this fault is the static phase error; a DC current ratio is not it,
     # so the gate counts this catch as the pump-match check's, not the specification's.
-    gate.fault("pump_up_current_doubled", kit_name, "pump match (DC)", caught, level="schematic",
+    gate.fault("pump_up_current_doubled", kit_name, "pump match (DC)", caught,
+               level=runner.shunt_marked("schematic", dc["shunted"]),
                detail=f"DC ratio only: up/down {m['ratio_mid']:.2f} at mid-rail, no matched range left; "
                       "static phase error not measured with the fault")
     assert 1.7 < m["ratio_mid"] < 2.3

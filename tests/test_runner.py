@@ -196,6 +196,7 @@ def test_operating_point_failure_is_retried_once_with_a_shunt(tmp_path, monkeypa
     monkeypatch.setattr(runner, "_ENV", runner.jinja2.Environment(loader=runner.jinja2.FileSystemLoader(str(tmp_path))))
     r = runner.run(kit, "t.j2", ctx, kit.typical(), name="retry", folder=tmp_path / "run")
     assert r.values["x"] == 1.5 and len(decks) == 2
+    assert r.shunted  # its figures are qualified (shunt_marked)
     assert ".option reltol=1e-3 method=gear rshunt=1e12" in decks[1] and "rshunt" not in decks[0]
     assert "retried" in (tmp_path / "run" / "retried.txt").read_text()
     assert runner.with_rshunt(decks[1]) is None
@@ -205,3 +206,67 @@ def test_operating_point_failure_is_retried_once_with_a_shunt(tmp_path, monkeypa
                                                          0.1, False))
     with pytest.raises(SimulationError, match="timestep too small"):
         runner.run(kit, "t.j2", ctx, kit.typical(), name="retry2", folder=tmp_path / "run2")
+
+
+def _fake_ngspice(tmp_path, monkeypatch):
+    """An `ngspice` first on PATH that prints a value and then ends as the deck's first line says:
+    'exit 0', 'exit 1' or 'signal' (killed by SIGSEGV after printing, exit -11 to Python)."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    exe = bin_dir / "ngspice"
+    exe.write_text("#!/bin/sh\n"
+                   "[ \"$1\" = -v ] && { echo 'ngspice-fake'; exit 0; }\n"
+                   "echo 'x = 1.5'\n"
+                   "case \"$(head -n 1 \"$2\")\" in\n"
+                   "  *signal*) kill -SEGV $$ ;;\n"
+                   "  *'exit 1'*) exit 1 ;;\n"
+                   "esac\n"
+                   "exit 0\n")
+    exe.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{bin_dir}:{__import__('os').environ['PATH']}")
+    monkeypatch.setenv("RETAP_SIM_CACHE_DIR", str(tmp_path / "cache"))
+    (tmp_path / "t.j2").write_text("* {{ end }}\n{{ models }}\nR1 a 0 1k\n.control\nquit\n.endc\n.end\n")
+    monkeypatch.setattr(runner, "_ENV", runner.jinja2.Environment(loader=runner.jinja2.FileSystemLoader(str(tmp_path))))
+
+
+def test_a_signal_or_a_nonzero_exit_fails_whatever_was_printed(tmp_path, monkeypatch):
+    """ngspice that printed its value and then exited 1, or was killed by a signal: the run
+    fails, and neither is stored in the result cache (nor served from an entry that says so);
+    exit 0 with the same printout passes and is stored."""
+    kit = get_kit("sky130")
+    _fake_ngspice(tmp_path, monkeypatch)
+    cache = tmp_path / "cache"
+    for end, why in (("exit 1", "exit status 1"), ("signal", "killed by signal 11")):
+        for attempt in range(2):  # the second would be served from the cache if the first were stored
+            with pytest.raises(SimulationError, match=why):
+                runner.run(kit, "t.j2", {"end": end}, kit.typical(), name="t_rc", folder=tmp_path / f"{end}{attempt}",
+                           expect=("x",))
+        assert not list(cache.glob("*.json"))
+    ok = runner.run(kit, "t.j2", {"end": "exit 0"}, kit.typical(), name="t_rc", folder=tmp_path / "ok", expect=("x",))
+    assert ok["x"] == 1.5 and not ok.cached and len(list(cache.glob("*.json"))) == 1
+    # an entry stored with a failed exit (by an older runner) is checked again when read
+    (entry,) = cache.glob("*.json")
+    entry.write_text(entry.read_text().replace('"rc": 0', '"rc": -11'))
+    with pytest.raises(SimulationError, match="killed by signal 11"):
+        runner.run(kit, "t.j2", {"end": "exit 0"}, kit.typical(), name="t_rc", folder=tmp_path / "ok2", expect=("x",))
+
+
+def test_a_deck_with_rshunt_gives_a_shunted_result_whose_figures_never_count(tmp_path, monkeypatch):
+    """rshunt on an .option line (the retry's, or the deck's own) or as a control command marks
+    the result; a comment naming it does not. Its figures' sources carry the qualifier, which the
+    gate never counts at sign-off."""
+    from retap.spec.gate import signs_off
+    kit = get_kit("sky130")
+    _fake_ngspice(tmp_path, monkeypatch)
+    monkeypatch.setenv("RETAP_SIM_CACHE", "0")
+    decks = {"own": "* exit 0\n{{ models }}\n.option reltol=1e-3 rshunt=1e12\n.end\n",
+             "control": "* exit 0\n{{ models }}\n.control\noption rshunt = 1e12\nquit\n.endc\n.end\n",
+             "comment": "* exit 0 (no rshunt=1e12 here)\n{{ models }}\n* .option rshunt=1e12\n.end\n"}
+    for k, text in decks.items():
+        (tmp_path / f"{k}.j2").write_text(text)
+    got = {k: runner.run(kit, f"{k}.j2", {}, kit.typical(), name=f"t_{k}", folder=tmp_path / k).shunted for k in decks}
+    assert got == {"own": True, "control": True, "comment": False}
+    assert runner.shunt_marked("extracted", True) == "extracted, rshunt"
+    assert runner.shunt_marked("schematic", True) == "schematic, rshunt"
+    assert runner.shunt_marked("extracted", False) == "extracted"
+    assert signs_off("static_phase_error", "extracted") and not signs_off("static_phase_error", "extracted, rshunt")

@@ -49,10 +49,12 @@ SAMPLE_AT = 0.3  # decision and flags read 0.3 T after the edge (just as the pum
 C_SUB_F = 2e-15  # the load of each sub-tap output, as in the line characterisation
 # Accuracy/speed settings (measured in `make bench-speed`): 20 ps cap on the step with reltol
 # 1e-4 was within about 1 % of a 2 ps step on the line alone (toolchain notes).
-# rshunt: 1 Tohm from every node to ground (1 pA at 1 V against a 64 nA pump) lets the
-# operating point of the SG13G2 core converge (gmin and source stepping failed without it).
-OPTIONS = "reltol=1e-4 method=gear rshunt=1e12"
-FAST_OPTIONS = "reltol=1e-3 method=gear rshunt=1e12"
+# No rshunt (a shunt on every node is not the circuit): the schematic core's operating point
+# converged without it on both kits at the three short corners, a level at 0.5 vdd and a cold
+# start, but for SG13G2's cold start at ff/high/-40 C ("Transient op failed"; issue 27). Such a
+# deck is retried with it by the runner, and its figures are qualified (runner.shunt_marked).
+OPTIONS = "reltol=1e-4 method=gear"
+FAST_OPTIONS = "reltol=1e-3 method=gear"
 TSTEP = "20p"
 # sequencer registers (retap.cells.startup) in the locked state: handed over (h), first
 # reversal seen (f), not lost (lq), run counter and previous decision cleared
@@ -116,6 +118,7 @@ class CoreRun:
     wall_s: float
     analysis_s: float
     extra: dict = field(default_factory=dict)
+    shunted: bool = False  # the deck had rshunt (runner.Result.shunted): its figures are qualified
 
     @property
     def n(self) -> int:
@@ -159,19 +162,34 @@ def _crossings(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
 
 
 def read_raw(path: Path) -> dict:
-    """A real, binary ngspice .raw (one plot) as {name: array}; v(x) is named x."""
+    """A real, binary ngspice .raw (one plot) as {name: array}; v(x) is named x.
+
+    The data must be exactly the header's points times its variables: a file cut short (fewer
+    points, a record cut in the middle), an empty one or one with more after its plot fails."""
     data = Path(path).read_bytes()
-    k = data.index(b"Binary:\n")
+    k = data.find(b"Binary:\n")
+    if k < 0:
+        raise SimulationError(str(path), "-", f"not a binary raw file ({len(data)} bytes, no 'Binary:' line)")
     head = data[:k].decode("latin-1").splitlines()
-    nvar = int(next(ln for ln in head if ln.startswith("No. Variables:")).split(":")[1])
-    npts = int(next(ln for ln in head if ln.startswith("No. Points:")).split(":")[1])
+    try:
+        nvar = int(next(ln for ln in head if ln.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(ln for ln in head if ln.startswith("No. Points:")).split(":")[1])
+        i = head.index("Variables:")
+        names = [ln.split()[1].lower() for ln in head[i + 1: i + 1 + nvar]]
+    except (StopIteration, ValueError, IndexError) as exc:
+        raise SimulationError(str(path), "-", f"raw file header unreadable: {exc!r}") from None
     if not any(ln.startswith("Flags:") and "real" in ln for ln in head):
         raise SimulationError(str(path), "-", "expected a real (not complex) raw file")
-    i = head.index("Variables:")
-    names = [ln.split()[1].lower() for ln in head[i + 1: i + 1 + nvar]]
-    arr = np.frombuffer(data, dtype="<f8", offset=k + len(b"Binary:\n"))
-    npts = min(npts, arr.size // nvar)  # a run cut short still gives its complete points
-    arr = arr[: npts * nvar].reshape(npts, nvar)
+    if nvar < 1 or len(names) != nvar or "time" not in names:
+        raise SimulationError(str(path), "-", f"raw file names {len(names)} of {nvar} variables, time among them: "
+                              f"{names[:4]}")
+    body = len(data) - (k + len(b"Binary:\n"))
+    if npts < 1:
+        raise SimulationError(str(path), "-", "raw file has no points")
+    if body != npts * nvar * 8:
+        raise SimulationError(str(path), "-", f"raw file holds {body} bytes of data, its header says {npts} points "
+                              f"of {nvar} variables ({npts * nvar * 8} bytes): truncated or garbled")
+    arr = np.frombuffer(data, dtype="<f8", offset=k + len(b"Binary:\n")).reshape(npts, nvar)
     out = {}
     for j, n in enumerate(names):
         n = n[2:-1] if n.startswith("v(") and n.endswith(")") else n
@@ -269,13 +287,16 @@ def run(kit: Kit, corner: Corner, *, cycles: int, c_filter_f: float | None = Non
                t_rst=float(f"{t_rst:.6e}"), t_edge=T_EDGE_S, core_nets=nets, core_cell=cell.name, sub_loads=subs,
                c_sub=f"{C_SUB_F:g}", ic=ic, probes=PROBES + tuple(extra_probes), line_only=False, tstep=tstep, tmax=tstep,
                tstop=f"{tstop:.6e}", raw="core.raw")
+    folder = runner.sim_folder(kit, corner, name, folder)
+    rawp = folder / "core.raw"
+    rawp.unlink(missing_ok=True)  # an earlier run's file is never read as this one's
     res = runner.run(kit, "core_tran.spice.j2", ctx, corner, name=name, folder=folder)
-    rawp = Path(res.folder) / "core.raw"
     if not rawp.is_file():
         raise SimulationError(name, corner.name, "no core.raw written (transient did not finish)")
     r = analyse(rawp, vdd=vdd, t_rst=t_rst, kit=kit.name, corner=corner.name, c_filter_f=filter_c(cell),
                 iref_a=iref or IREF[kit.name], wall_s=res.wall_s)
     r.analysis_s = float(res.values.get("analysis_s", math.nan))
+    r.shunted = res.shunted
     r.extra = {"folder": res.folder, "raw": str(rawp), "precharged_v": ic_vctrl,
                "extracted": str(extracted) if extracted else None}
     return r
@@ -318,7 +339,7 @@ def vctrl_capacitance(kit: Kit, corner: Corner, v0: float, *, i_test: float = -2
     t = r.ref_t[1: r.n + 1] + SAMPLE_AT * np.diff(r.ref_t)[: r.n]
     slope = np.polyfit(t[1:], r.vctrl[1: r.n], 1)[0]
     return {"c_f": float(i_test / slope), "v_from": float(r.vctrl[1]), "v_to": float(r.vctrl[r.n - 1]),
-            "wall_s": r.wall_s}
+            "wall_s": r.wall_s, "shunted": r.shunted}
 
 
 def lock_figures(r: CoreRun, *, settle_window: int = 256, lock_band_s: float = 10e-12) -> dict:

@@ -257,7 +257,8 @@ def _flip(kit, corner, best: dict, *, extracted, sweep_s: float, step_s: float, 
     k = k[k < f["run"].n]
     early, err = f["early"][k], f["error_s"][k]
     flips = np.nonzero(early[1:] != early[:-1])[0]
-    out = {"flip": {"error_s": err.tolist(), "early": early.astype(int).tolist(), "v": best["v"], "delay_s": d0}}
+    out = {"flip": {"error_s": err.tolist(), "early": early.astype(int).tolist(), "v": best["v"], "delay_s": d0},
+           "shunted": f["run"].shunted}
     if flips.size == 0:
         out["spe_beyond_sweep"] = True
         out["static_phase_error_s"] = float(max(abs(err[0]), abs(err[-1])))
@@ -303,6 +304,7 @@ def lock_point(kit: Kit, corner: Corner, *, v_guess: float, extracted=None, near
         v = float(np.clip(_next_level(levels, max_step=0.2 * vdd), 0.05 * vdd, vdd))
         levels.append(lv(v, len(levels)))
     res["levels"] = [{"v": x["v"], "delay_s": x["delay_s"], "i_supply_a": x["i_supply_a"]} for x in levels]
+    res["shunted"] = any(x["run"].shunted for x in levels)  # a deck with rshunt: figures qualified
     res["reaches_t"] = bool(levels[0]["delay_s"] <= cb.T_REF_S)
     best = min(levels, key=lambda x: abs(x["delay_s"] - cb.T_REF_S))
     res["i_supply_a"] = best["i_supply_a"]
@@ -319,6 +321,8 @@ def lock_point(kit: Kit, corner: Corner, *, v_guess: float, extracted=None, near
     # scaled to one period as the loop holds it
     bins = np.append(sub_d, np.full(N_SUB - sub_d.size, sub_d.mean()))
     dens = cd.code_density(cd.edges(bins, t_ref_s=cb.T_REF_S, subtap_fractions=(0.0,)), cb.T_REF_S, hits=400_000)
+    # headroom to the rails, not to the working range (the line's lowest working vctrl is not
+    # searched here): its figure is qualified "to the rail" where it is recorded
     res.update({
         "v_lock_v": v_lock, "headroom": min(v_lock, vdd - v_lock) / vdd, "level_near_t": best["v"],
         "tap_delays_s": taps.tolist(), "sub_delays_s": sub_d.tolist(),
@@ -328,7 +332,9 @@ def lock_point(kit: Kit, corner: Corner, *, v_guess: float, extracted=None, near
         "speed_ns_per_s": best["run"].speed_ns_per_s,
     })
     if flip:
-        res.update(_flip(kit, corner, best, extracted=extracted, sweep_s=sweep_s, step_s=step_s,
-                         name=f"{name}_{tag}_flip", **kw))
+        fl = _flip(kit, corner, best, extracted=extracted, sweep_s=sweep_s, step_s=step_s, name=f"{name}_{tag}_flip",
+                   **kw)
+        res["shunted"] = res["shunted"] or fl.pop("shunted")
+        res.update(fl)
     res["wall_s"] = time.monotonic() - t_start
     return res

@@ -47,7 +47,7 @@ def dc_currents(kit: Kit, corner: Corner, *, up_scale: float = 1.0, iref: float 
     vfb_err = {st["key"]: np.array([res.points[st["key"]][f"f{k}"] for k in range(v.size)]) - v for st in STATES}
     return {"vctrl": v, "cur": cur, "vfb_err": vfb_err,
             "isup": {st["key"]: -res.points[st["key"]]["isup"] for st in STATES},
-            "wall_s": res.wall_s, "vdd": vdd}
+            "wall_s": res.wall_s, "vdd": vdd, "shunted": res.shunted}
 
 
 def match(d: dict, tol: float = 0.10) -> dict:

@@ -14,8 +14,11 @@ absolute path (size and mtime) and the ngspice build are those of a run already 
 checkout is not simulated again: ngspice's printout is kept under build/cache/ngspice/ and read
 back through the same parsing and checks. A clean clone simulates everything once; tests that
 run the same deck (the main job's typical corner and the starved fixture's) share it. Decks that
-write files (``write``, ``wrdata`` ...) always run. RETAP_SIM_CACHE=0 turns the cache off;
-RETAP_SIM_CACHE_DIR moves it.
+write files (``write``, ``wrdata`` ...) always run. Only a run that passed its checks is stored.
+RETAP_SIM_CACHE=0 turns the cache off; RETAP_SIM_CACHE_DIR moves it.
+
+A run fails on any exit but 0 (a signal, ngspice's own error exit), whatever it printed first: a
+failed ``.meas`` or ``meas`` exits 0 in ngspice 45 and is caught by ``expect`` instead.
 """
 from __future__ import annotations
 
@@ -88,6 +91,7 @@ class Result:
     wall_s: float = 0.0  # of the run that simulated it (a cached result keeps its original)
     folder: str = ""
     cached: bool = False
+    shunted: bool = False  # the deck had RSHUNT (the retry's or its own option): see shunt_marked
 
     def __getitem__(self, name):
         return self.values[name]
@@ -234,14 +238,28 @@ def deck_context(kit: Kit, corner: Corner, *, mismatch: bool = False) -> dict:
 # node to ground (1 pA at 1 V, against the microamps the benches measure): SG13G2's PSP models at
 # -40 C stopped the regulated sweep at sf/low/-40 C and the diff lock at ss/-40 C on "Transient op
 # failed, timestep too small"; with the shunt the same deck ran through. The retried deck is a
-# new deck (its own cache entry); the folder keeps a note that it was retried.
+# new deck (its own cache entry); the folder keeps a note that it was retried, and its result is
+# `shunted`: a shunt on every node is not the circuit, so its figures are qualified (shunt_marked).
 _OP_FAILED = re.compile(r"transient op failed|timestep too small", re.I)
 RSHUNT = "rshunt=1e12"
+_HAS_RSHUNT = re.compile(r"^(?!\s*\*).*\brshunt\s*=", re.I | re.M)  # on any line but a comment
+SHUNT_QUALIFIER = "rshunt"
+
+
+def has_rshunt(text: str) -> bool:
+    """Whether the deck sets rshunt (an .option line, an `option` command in .control ...)."""
+    return bool(_HAS_RSHUNT.search(text))
+
+
+def shunt_marked(source: str, shunted: bool) -> str:
+    """A figure's source, qualified when its deck had a shunt on every node ("schematic, rshunt",
+    "extracted, rshunt"): the gate shows it and never counts it at sign-off (retap.spec.gate.signs_off)."""
+    return f"{source}, {SHUNT_QUALIFIER}" if shunted else source
 
 
 def with_rshunt(text: str) -> str | None:
     """The deck with RSHUNT on its first .option line (or a line of its own), None if it has one."""
-    if re.search(r"^\s*\.options?\b.*\brshunt\s*=", text, re.I | re.M):
+    if has_rshunt(text):
         return None
     m = re.search(r"^\s*\.options?\b.*$", text, re.I | re.M)
     if m:
@@ -251,10 +269,15 @@ def with_rshunt(text: str) -> str | None:
     return text[:at] + f".option {RSHUNT}\n" + text[at:]
 
 
+def sim_folder(kit: Kit, corner: Corner, name: str, folder: Path | None = None) -> Path:
+    """Where a deck runs (and writes its files): `folder`, or build/<kit>/sim/<name>/<corner>."""
+    return Path(folder or BUILD / kit.name / "sim" / name / corner.name)
+
+
 def run(kit: Kit, template: str, context: dict, corner: Corner, *, name: str, mismatch: bool = False,
         expect: tuple = (), folder: Path | None = None) -> Result:
     """Run one deck at one corner. ``expect``: measurement names that must be present. A deck
-    whose operating point fails is retried once with RSHUNT (see above).
+    whose operating point fails is retried once with RSHUNT (see above); its result is `shunted`.
 
     No wall-clock limit: a deck runs until ngspice ends it. The work is bounded by counts: the
     deck's .tran stop time and step, and ngspice's Newton iteration limits (itl1, itl4: its
@@ -262,8 +285,9 @@ def run(kit: Kit, template: str, context: dict, corner: Corner, *, name: str, mi
     exe = shutil.which("ngspice")
     if not exe:
         raise ToolMissing("ngspice", "needed for every bench")
-    folder = Path(folder or BUILD / kit.name / "sim" / name / corner.name)
+    folder = sim_folder(kit, corner, name, folder)
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "retried.txt").unlink(missing_ok=True)  # a note of an earlier run in this folder
     ctx = deck_context(kit, corner, mismatch=mismatch) | context
     text = render(template, ctx)
     if ctx["models"] and ctx["models"].splitlines()[0] not in text:
@@ -285,32 +309,43 @@ def _run_text(exe: str, kit: Kit, text: str, corner: Corner, *, name: str, expec
     (folder / ".spiceinit").write_text(spiceinit)
     env_extra = kit.model.get("env", {})
     key = cache_key(exe, text, spiceinit, env_extra)
+
+    def result(stdout, stderr, rc, wall, cached) -> Result:
+        values, points = _checked(stdout, stderr, rc, name=name, corner=corner.name, expect=expect, folder=folder)
+        return Result(name, corner.name, values, points, wall, str(folder), cached, shunted=has_rshunt(text))
+
     if key is None:
+        return result(*_simulate(exe, deck, folder, env_extra, name, corner))
+    with _KeyLock(key):
+        hit = _cache_load(key)
+        if hit is not None:
+            (folder / "cache_key").write_text(f"{key} (served from cache)\n")
+            _cache_note_hit(key, name, corner.name, hit["wall_s"])
+            return result(hit["stdout"], hit["stderr"], hit["rc"], hit["wall_s"], True)
+        (folder / "cache_key").write_text(f"{key}\n")
         stdout, stderr, rc, wall, cached = _simulate(exe, deck, folder, env_extra, name, corner)
-    else:
-        with _KeyLock(key):
-            hit = _cache_load(key)
-            if hit is not None:
-                stdout, stderr, rc, wall, cached = hit["stdout"], hit["stderr"], hit["rc"], hit["wall_s"], True
-                _cache_note_hit(key, name, corner.name, wall)
-            else:
-                stdout, stderr, rc, wall, cached = _simulate(exe, deck, folder, env_extra, name, corner)
-                if rc >= 0:  # a run killed by a signal says nothing about the deck
-                    _cache_store(key, {"stdout": stdout, "stderr": stderr, "rc": rc, "wall_s": wall,
-                                       "deck": name, "corner": corner.name})
-        (folder / "cache_key").write_text(f"{key}{' (served from cache)' if cached else ''}\n")
+        res = result(stdout, stderr, rc, wall, cached)  # raises on a failed run: nothing is stored
+        _cache_store(key, {"stdout": stdout, "stderr": stderr, "rc": rc, "wall_s": wall, "deck": name,
+                           "corner": corner.name})
+        return res
+
+
+def _checked(stdout: str, stderr: str, rc: int, *, name: str, corner: str, expect: tuple, folder: Path):
+    """(values, points) of a run's printout, or SimulationError: an exit status other than 0 (a
+    signal is negative) whatever was printed before it, a fatal line, or an expected
+    measurement not printed. The printout goes to folder/ngspice.log first."""
     out = stdout + "\n" + stderr
     (folder / "ngspice.log").write_text(out)
     values, points = parse_output(out)
     fatal = fatal_line(out)
-    if fatal or (rc != 0 and not values):
-        raise SimulationError(name, corner.name, fatal or f"ngspice exit status {rc}: "
-                              + (out.strip().splitlines() or ["no output"])[-1])
+    if fatal or rc != 0:
+        status = f"ngspice killed by signal {-rc}" if rc < 0 else f"ngspice exit status {rc}"
+        raise SimulationError(name, corner, fatal or f"{status}: " + (out.strip().splitlines() or ["no output"])[-1])
     missing = [e for e in expect if e.lower() not in values]
     if missing:
         why = next((ln.strip() for ln in out.splitlines() if _MEAS_FAIL.search(ln)), "no value printed")
-        raise SimulationError(name, corner.name, f"measurement {missing[0]} failed: {why}")
-    return Result(name, corner.name, values, points, wall, str(folder), cached)
+        raise SimulationError(name, corner, f"measurement {missing[0]} failed: {why}")
+    return values, points
 
 
 def _simulate(exe, deck: Path, folder: Path, env_extra: dict, name: str, corner: Corner):
