@@ -663,3 +663,16 @@ def test_sizing_checks_fail_just_past_each_side():
         for f, s_ in ((fast_bad, slow_ok), (fast_ok, slow_bad)):
             with pytest.raises(AssertionError):
                 assert_covers(*ends(f, s_), delay_rises=rises)
+
+
+def test_a_corner_with_a_shunted_deck_gives_figures_that_never_count():
+    """A characterisation corner any of whose decks the runner retried with a shunt on every
+    node: every schematic figure of that corner says so, the others do not."""
+    from retap.spec.gate import signs_off
+    from retap.study.main import headroom_figure, schematic_source
+    clean = {"headroom_frac": 0.3, "working_range_v": [0.7, 1.8], "vctrl_lock_v": 1.0, "shunted": False}
+    retried = {**clean, "shunted": True}
+    assert schematic_source(clean) == "schematic" and schematic_source({}) == "schematic"
+    assert schematic_source(retried) == "schematic, rshunt"
+    assert headroom_figure("tt", retried)["source"] == "schematic, rshunt"
+    assert not signs_off("tap_delay_headroom", "extracted, rshunt")

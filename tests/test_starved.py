@@ -9,6 +9,7 @@ from retap.benches import runner
 from retap.benches.characterize import characterize, line_current_budget_a, spec_limit
 from retap.cells import starved
 from retap.kits import get_kit
+from retap.study.main import schematic_source
 
 pytestmark = pytest.mark.tools("ngspice")
 KITS = ("sky130", "sg13g2")
@@ -77,7 +78,7 @@ def test_line_current_within_budget(char, gate):
     rep, _ = char
     for c, d in rep["corners"].items():
         lo, hi = d["working_range_v"]
-        gate.figure(rep["kit"], "tap_delay_headroom", c, d["headroom_frac"], source="schematic",
+        gate.figure(rep["kit"], "tap_delay_headroom", c, d["headroom_frac"], source=schematic_source(d),
                     note=f"starved line at its lock vctrl, on the working range {lo:.4g}..{hi:.4g} V")
         # the table's 1.5 mA core current less the control blocks' share (1.38 mA)
         assert 0 < d["current_a"] <= line_current_budget_a(rep["kit"]), (c, d["current_a"])
@@ -86,7 +87,8 @@ def test_line_current_within_budget(char, gate):
 def test_tap_dnl_within_limit(char, gate):
     rep, _ = char
     mc = rep["corners"]["tt_nom_27C"]["mc"]
-    gate.figure(rep["kit"], "tap_dnl_rms", "tt_nom_27C", mc["tap_dnl_rms_taps"], source="schematic",
+    gate.figure(rep["kit"], "tap_dnl_rms", "tt_nom_27C", mc["tap_dnl_rms_taps"],
+                source=schematic_source(rep["corners"]["tt_nom_27C"]),
                 note=f"starved line, {len(SEEDS)} fixed seeds, worst tap of both edges")
     assert mc["seeds_ok"] == len(SEEDS)
     assert 0 < mc["tap_dnl_rms_taps"] and DNL.holds(mc["tap_dnl_rms_taps"])

@@ -88,20 +88,28 @@ def characterize(kit_name: str, cell_name: str, *, corners="short", seeds=8, siz
         return [(lab, k, t, ctx, c, {**rk, "folder": out_dir / "sim" / rk["name"] / lab.replace(" ", "_").replace(".", "")})
                 for lab, k, t, ctx, c, rk in jobs]
     by_name = {c.name: c for c in cs}
+    # corners any of whose decks ran with a shunt on every node (the runner's op-failure retry):
+    # their figures say so ("schematic, rshunt")
+    shunted: set[str] = set()
+
+    def run_jobs(jobs, *, title):
+        done, failed = runner.run_jobs(jobs, title=title, quiet=quiet)
+        shunted.update(label.split(" ")[0] for label, r in done.items() if r.shunted)
+        return done, failed
     report: dict = {"kit": kit.name, "cell": cell_name, "tap_target_ps": round(lb.TAP_TARGET_S * 1e12, 2),
                     "f_ref_hz": lb.F_REF_HZ, "models": {c.name: kit.model_lines(c) for c in cs[:1]},
                     "corners": {}, "failed": {}}
     per = report["corners"]
 
-    done, failed = runner.run_jobs(jobs_in([lb.sweep_job(kit, cell, c, **kw) for c in cs]), title="sweep", quiet=quiet)
+    done, failed = run_jobs(jobs_in([lb.sweep_job(kit, cell, c, **kw) for c in cs]), title="sweep")
     report["failed"].update({k: e.line for k, e in failed.items()})
     sweeps = {name: lb.read_sweep(res, kit, by_name[name], lb.sweep_taps(cell)) for name, res in done.items()}
     for rnd in range(lb.REFINE_ROUNDS):
         gaps = {n: lb.refine_vctrls(g) for n, sw in sweeps.items() if (g := lb.slow_gap(sw))}
         if not gaps:
             break
-        done, failed = runner.run_jobs(jobs_in([lb.refine_job(kit, cell, by_name[n], vs, tag=str(rnd + 1), **kw)
-                                                for n, vs in gaps.items()]), title=f"sweep_slow{rnd + 1}", quiet=quiet)
+        done, failed = run_jobs(jobs_in([lb.refine_job(kit, cell, by_name[n], vs, tag=str(rnd + 1), **kw)
+                                                for n, vs in gaps.items()]), title=f"sweep_slow{rnd + 1}")
         # a lost refinement deck only leaves the coarse curve: no corner fails on it
         report.setdefault("sweep_refine_failed", {}).update({k: e.line for k, e in failed.items()})
         for n, res in done.items():
@@ -116,23 +124,24 @@ def characterize(kit_name: str, cell_name: str, *, corners="short", seeds=8, siz
         else:
             v0[name] = v
 
-    done, failed = runner.run_jobs(jobs_in([lb.lock_job(kit, cell, by_name[n], v, full=False, **kw) for n, v in v0.items()]),
-                                   title="lock", quiet=quiet)
+    done, failed = run_jobs(jobs_in([lb.lock_job(kit, cell, by_name[n], v, full=False, **kw) for n, v in v0.items()]),
+                                   title="lock")
     report["failed"].update({k: e.line for k, e in failed.items()})
     v1 = {n: lb.refine_lock(r, v0[n]) for n, r in done.items()}
     slopes = {n: lb.lock_slope(r) for n, r in done.items()}
     # Second Newton step (near threshold the curve bends too much for one): one point, the
     # slope from the first step (the deck's cost is the line, not the point count's model load).
-    done, failed = runner.run_jobs(jobs_in([lb.lock_job(kit, cell, by_name[n], v, full=False, slope_known=True, **kw)
-                                            for n, v in v1.items()]), title="lock2", quiet=quiet)
+    done, failed = run_jobs(jobs_in([lb.lock_job(kit, cell, by_name[n], v, full=False, slope_known=True, **kw)
+                                            for n, v in v1.items()]), title="lock2")
     report["failed"].update({k: e.line for k, e in failed.items()})
     v1 = {n: lb.refine_lock(r, v1[n], slopes[n]) for n, r in done.items()}
-    done, failed = runner.run_jobs(jobs_in([lb.lock_job(kit, cell, by_name[n], v, full=True, **kw) for n, v in v1.items()]),
-                                   title="lock_full", quiet=quiet)
+    done, failed = run_jobs(jobs_in([lb.lock_job(kit, cell, by_name[n], v, full=True, **kw) for n, v in v1.items()]),
+                                   title="lock_full")
     report["failed"].update({k: e.line for k, e in failed.items()})
     for n, r in done.items():
         per[n].update(lb.read_lock(r, kit, by_name[n], v1[n]))
-    ranges, lost = working_ranges(kit, cell, by_name, sweeps, {n: v1[n] for n in done}, kw, jobs_in, quiet=quiet)
+    ranges, lost = working_ranges(kit, cell, by_name, sweeps, {n: v1[n] for n in done}, kw, jobs_in, quiet=quiet,
+                                  shunted=shunted)
     report["failed"].update(lost)
     for n, w in ranges.items():
         per[n]["working_range"] = w
@@ -147,8 +156,8 @@ def characterize(kit_name: str, cell_name: str, *, corners="short", seeds=8, siz
         # mismatch models first (two seeds' mean line delay, one Newton step with the slope
         # measured on the nominal line), so the DNL is taken where the loop would sit.
         pre_seeds = seeds[:2]
-        done, failed = runner.run_jobs(jobs_in([lb.mc_job(kit, cell, c, v1[c.name], pre_seeds, tag="_pre", **kw)
-                                                for c in mcs]), title="mc_lock", quiet=quiet)
+        done, failed = run_jobs(jobs_in([lb.mc_job(kit, cell, c, v1[c.name], pre_seeds, tag="_pre", **kw)
+                                                for c in mcs]), title="mc_lock")
         report["failed"].update({k: e.line for k, e in failed.items()})
         v_mc = {}
         for c in mcs:
@@ -160,7 +169,7 @@ def characterize(kit_name: str, cell_name: str, *, corners="short", seeds=8, siz
         chunk = max(1, min(MC_SEEDS_PER_DECK, math.ceil(len(seeds) * len(mcs) / runner.workers())))
         jobs = [lb.mc_job(kit, cell, c, v_mc[c.name], seeds[i:i + chunk], **kw)
                 for c in mcs for i in range(0, len(seeds), chunk)]
-        done, failed = runner.run_jobs(jobs_in(jobs), title="mc", quiet=quiet)
+        done, failed = run_jobs(jobs_in(jobs), title="mc")
         report["failed"].update({k: e.line for k, e in failed.items()})
         for c in mcs:
             rs = [r for label, r in done.items() if label.startswith(c.name + " ")]
@@ -172,6 +181,8 @@ def characterize(kit_name: str, cell_name: str, *, corners="short", seeds=8, siz
             per[c.name]["mc"] = {**d, "seeds": seeds, "vctrl_v": round(v_mc[c.name], 5),
                                  "vctrl_nominal_lock_v": round(v1[c.name], 5),
                                  "mean_tap_ps": round(mean_tap * 1e12, 2)}
+    for n, d in per.items():
+        d["shunted"] = n in shunted
     report["summary"] = summarize(report)
     report["figures"] = figures(report)
     report["wall_s"] = round(time.monotonic() - t0, 1)
@@ -197,7 +208,7 @@ def coverage(sw: dict, vdd: float, v_cross: float | None) -> dict:
 
 
 def working_ranges(kit, cell, by_name: dict, sweeps: dict, locks: dict, kw: dict, jobs_in, *,
-                   quiet: bool = False) -> tuple[dict, dict]:
+                   quiet: bool = False, shunted: set | None = None) -> tuple[dict, dict]:
     """linebench.working_range at each locked corner, the full 32-tap line as the probe: the
     corners side by side, one ngspice each (at most runner.workers()), the rounds of one corner
     one after the other. Returns ({corner: range}, {corner: why none was found})."""
@@ -208,6 +219,8 @@ def working_ranges(kit, cell, by_name: dict, sweeps: dict, locks: dict, kw: dict
             (job,) = jobs_in([lb.probe_job(kit, cell, by_name[name], vs, tag=str(len(decks) + 1), **kw)])
             _, k, template, ctx, corner, run_kw = job
             res = runner.run(k, template, ctx, corner, **run_kw)
+            if res.shunted and shunted is not None:
+                shunted.add(name)
             alive = lb.read_probe(res, len(vs))
             decks.append(res.wall_s)
             if not quiet:

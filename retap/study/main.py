@@ -17,6 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
+from retap.benches import runner
 from retap.errors import RetapError
 from retap.loop import jitter_pp, period_step_relocks
 from retap.loop.behavioural import LineModel, LoopParams, period_step, simulate
@@ -144,10 +145,16 @@ def close_loop(char: dict, t_ref: float, *, cycles: int | None = None, steps=PER
     return {"design": design, "corners": per}
 
 
+def schematic_source(c: dict) -> str:
+    """'schematic', qualified where a deck of the corner ran with a shunt on every node (the
+    runner's retry): such a figure is shown and never counted."""
+    return runner.shunt_marked("schematic", bool(c.get("shunted")))
+
+
 def headroom_figure(name: str, c: dict, failed: str | None = None) -> dict:
     """The headroom row at one corner: on the working range the characterisation found
     (retap.benches.characterize), never to the rails; none without that range."""
-    sch = {"quantity": "tap_delay_headroom", "corner": name, "source": "schematic"}
+    sch = {"quantity": "tap_delay_headroom", "corner": name, "source": schematic_source(c)}
     if "headroom_frac" not in c:
         why = failed or ("195.3 ps not reached at this corner" if "vctrl_lock_v" not in c
                          else "no working range in the characterisation (made before issue 27?)")
@@ -176,7 +183,7 @@ def results(run: Run, char: dict, loop: dict) -> dict:
     vdds = []
     for n, c in char["corners"].items():
         vdds.append(c["vdd_v"])
-        sch = {"corner": n, "source": "schematic"}
+        sch = {"corner": n, "source": schematic_source(c)}
         if "line_delay_ps" in c:  # the line at its lock-point vctrl, all 32 taps
             figs.append({"quantity": "tap_delay", "value": c["line_delay_ps"] / N_TAPS, **sch})
         if "subtap_spacing_ps" in c:
@@ -189,7 +196,7 @@ def results(run: Run, char: dict, loop: dict) -> dict:
             m = c["mc"]
             # labelled with the seeds that gave a figure, not those asked for
             figs.append({"quantity": "tap_dnl_rms", "value": m["tap_dnl_rms_taps"],
-                         "corner": f"{n} ({m['seeds_ok']} seeds)", "source": "schematic",
+                         "corner": f"{n} ({m['seeds_ok']} seeds)", "source": schematic_source(c),
                          "note": "Monte Carlo on the schematic line"
                                  + (f"; {m['seeds_failed']} of {len(m['seeds'])} seeds failed" if m["seeds_failed"] else "")})
         lc = loop["corners"].get(n)

@@ -236,7 +236,7 @@ def figures(kit_name: str, char: dict, loop: dict | None, so: dict | None, ctrl:
     """The results file (retap check format) of one kit and cell."""
     from retap.kits import get_kit
     from retap.runcfg import Run
-    from retap.study.main import results
+    from retap.study.main import results, schematic_source
     kit = get_kit(kit_name)
     run = Run(kit, char["cell"], F_REF_HZ, kit.vdd("nom"), 0.1)
     res = results(run, char, loop or {"corners": {}})
@@ -250,7 +250,7 @@ def figures(kit_name: str, char: dict, loop: dict | None, so: dict | None, ctrl:
         cc = (ctrl or {}).get(n)
         if cc and "i_supply_a" in cc:
             figs.append({"quantity": "current", "corner": n, "value": (c["current_a"] + cc["i_supply_a"]) * 1e3,
-                         "source": "schematic", "note": f"line {c['current_a']*1e3:.4g} mA + detector, sequencer "
+                         "source": schematic_source(c), "note": f"line {c['current_a']*1e3:.4g} mA + detector, sequencer "
                                                         f"and pump {cc['i_supply_a']*1e3:.4g} mA"})
         else:
             figs.append({"quantity": "current", "corner": n, "value": None, "source": "schematic",
