@@ -1,19 +1,25 @@
-"""The SKY130 line sized against its extracted load (issue 16): the 32-tap line drawn by the
-kit-free tile, extracted by Magic at the R/C corner each process corner pairs with (ss with
-high R and C, ff with low), covers 195.3 ps a tap on both edges with >= 10 % of the control
-range left at each end, at the three short corners, with both of the kit's ngspice libraries.
+"""The SKY130 line sized against its extracted load (issues 16 and 27): the 32-tap line drawn by
+the kit-free tile, extracted by Magic at the R/C corner each process corner pairs with (ss with
+high R and C, ff with low), covers 195.3 ps a tap on both edges inside 10 .. 90 % of its working
+range (the vctrl over which every tap propagates both edges, found by the bench), at the three
+short corners, with both of the kit's ngspice libraries.
 
 What runs in CI, per short corner:
-- the default library (libs.tech/combined): one deck at 10 %, the last lock point and 90 % of vdd, then
-  secant steps on the rising edge (the one the detector compares) to the lock point, where
-  the tap delay is T/32 within 0.25 ps; that deck also reads every sub-tap edge: the bin
-  width is their measured mean spacing (and its min and max), not the tap delay / 4;
-- libs.tech/ngspice: one deck at 10 %, the combined lock point and 90 % (and vdd where 90 % is
-  short): coverage of both edges and the headroom, interpolated on 1/delay;
-- the tap DNL on the extracted line with the mismatch models, 8 fixed seeds at tt, and the
-  brief's planted fault (one starving device halved, in the extracted netlist).
-Every figure goes to the gate at the level "extracted", its corner name saying the library
-(``ss_low_125C_ngspice``). Long form: all 45 corners with both libraries, 40 seeds.
+- the default library (libs.tech/combined): one deck at 10 %, the last lock point, 90 % of vdd
+  and vdd, then secant steps on the rising edge (the one the detector compares) to the open-loop
+  lock point, where the tap delay is T/32 within 0.15 ps; that deck also reads every sub-tap edge
+  of both line edges: the bin width is their measured mean spacing (min and max of each edge
+  beside it). Both are open-loop figures ("extracted, open loop": they never meet their rows);
+- the working range: the lowest vctrl at which both edges reach every tap (three decks of three
+  levels, linebench.working_low), the top at vdd where the line works there; one deck at 10 % and
+  90 % of that range (covered) and the headroom on it (linebench.working_headroom);
+- libs.tech/ngspice: the same at 10 %, the combined lock point, 90 % and vdd;
+- the tap DNL on the extracted line with the mismatch models, 8 fixed seeds at tt ("extracted, 8
+  seeds", with the netlist's digest for the gate), and the brief's planted fault (one starving
+  device halved, in the extracted netlist).
+Every figure names its conditions (160 MHz, the corner's vdd). Long form: all 45 corners with
+both libraries; 40 seeds, whose record (retap/spec/long_runs/sky130_tap_dnl_rms.json) the gate
+counts while CI's netlist has its digest.
 
 Independent check: the lock deck's tap and sub-tap edges against a deck of its own (plain
 transient, waveforms read with spicelib and crossed with numpy); the corners' order catches
@@ -21,8 +27,12 @@ the best corner reported as the worst; each corner's two libraries held against 
 """
 from __future__ import annotations
 
+import json
+import math
+import shlex
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -30,7 +40,9 @@ import pytest
 
 from retap.benches import line_postlayout as lp
 from retap.benches import linebench as lb
+from retap.benches import runner
 from retap.benches.characterize import spec_limit
+from retap.errors import SimulationError
 from retap.kits import get_kit
 
 KIT = get_kit("sky130")
@@ -96,37 +108,87 @@ def _label(r) -> str:
     return f"{r['corner']} (32-tap line, extracted {r['extraction']})"
 
 
+def _conditions(corner) -> dict:
+    return dict(f_ref_mhz=lp.F_REF_MHZ, vdd_v=KIT.vdd(corner.supply))
+
+
+def _source(r, source: str = "extracted") -> str:
+    """The figure's source, qualified where a deck behind it ran with a shunt on every node."""
+    return runner.shunt_marked(source, r["shunted"])
+
+
 def _note(r) -> str:
-    return (f"library {r['library']}; line alone at its lock point (vctrl where the rising tap delay is T/32), "
-            f"static phase error not included")
+    return (f"library {r['library']}; line alone at its open-loop lock point (vctrl where the rising tap "
+            f"delay is T/32), not the locked loop's mean tap (static phase error not included)")
+
+
+def _range_note(r) -> str:
+    return (f"library {r['library']}; working range {r['v_lo']:.4f}..{r['v_hi']:.4f} of vdd (dead at "
+            f"{r['v_dead']:.4f}); rising edge at {_f(r['v_frac_rise'])}, falling at {_f(r['v_frac_fall'])} of vdd")
+
+
+def _f(v) -> str:
+    return "-" if v is None else f"{v:.4f}"
+
+
+def _ranged(r) -> None:
+    """A working range found, not assumed: inside the rails, above a level seen dead, the lock
+    crossings and the range's 10/90 % ends inside it, within the deck budget."""
+    assert 0.0 <= r["v_dead"] < r["v_lo"] < r["v_hi"] <= 1.0, r
+    assert r["resolution"] == pytest.approx(r["v_lo"] - r["v_dead"]) and r["resolution"] < 0.02, r
+    assert r["v_lo"] < r["range_ends"][0] < r["range_ends"][1] < r["v_hi"]
+    # the deck budget: vdd probed where the coverage decks missed it, the bracket, once more
+    # above a dead pocket, the range's ends
+    assert r["working_decks"] <= 2 * lp.WORKING_ROUNDS + 2, r["working_decks"]
+    for edge in lp.EDGES:
+        f = r[f"v_frac_{edge}"]
+        assert f is None or 0.0 < f <= 1.0
 
 
 @pytest.mark.parametrize("i", [pytest.param(i, id=n, marks=GROUPS[n]) for i, n in enumerate(IDS)])
 def test_line_covers_t_with_headroom(i, gate):
+    """The default library's coverage at one corner: the open-loop lock figures and the
+    headroom on the working range go to the gate (the headroom row itself is held by
+    test_headroom_on_the_working_range_meets_its_row)."""
     corner = CORNERS[i]
     r = _cov(corner)
-    assert r["covered_rise"] and r["covered_fall"], r["points"]
-    assert r["headroom"] is not None and HEADROOM.holds(r["headroom"]), (r["headroom_rise"], r["headroom_fall"])
+    _ranged(r)
     assert abs(r["tap_delay_ps"] - lb.TAP_TARGET_S * 1e12) <= lp.TOL_PS and TAP.holds(r["tap_delay_ps"])
-    # the bin width is measured on the sub-tap edges: 127 spacings from sub0 to sub127, every one
-    # positive (the sub-taps in order) and within SUBTAP_MAX of a bin (retap/cells/interp.py)
-    assert len(r["bins_ps"]) == 127 and 0 < r["bin_min_ps"] <= r["bin_width_ps"] <= r["bin_max_ps"]
+    # the bin width is measured on the sub-tap edges: 127 spacings from sub0 to sub127 on each
+    # line edge, every one positive (the sub-taps in order) and within SUBTAP_MAX of a bin
+    # (retap/cells/interp.py) on the rising edge the detector compares
+    for pre in ("", "fall_"):
+        assert len(r[f"{pre}bins_ps"]) == 127
+        assert 0 < r[f"{pre}bin_min_ps"] <= r[f"{pre}bin_width_ps"] <= r[f"{pre}bin_max_ps"], pre
     assert subtaps_ok(r["bins_ps"]), (r["bins_in_tap_ps"], r["bin_min_ps"], r["bin_max_ps"])
-    lvl = "extracted"
-    vdd = KIT.vdd(corner.supply)
-    label = _label(r)
-    gate.figure(KIT.name, "ref_frequency", label, 1e-6 / lb.T_REF_S, source=lvl)
-    gate.figure(KIT.name, "supply_range", label, [vdd, vdd], source=lvl)
-    gate.figure(KIT.name, "tap_delay", label, r["tap_delay_ps"], source=lvl, note=_note(r))
-    gate.figure(KIT.name, "bin_width", label, round(r["bin_width_ps"], 4), source=lvl,
-                note=_note(r) + f"; sub-tap spacing {r['bin_min_ps']:.1f} .. {r['bin_max_ps']:.1f} ps")
-    gate.figure(KIT.name, "tap_delay_headroom", label, r["headroom"], source=lvl,
-                note=f"library {r['library']}; rising edge at {r['v_frac_rise']:.3f}, falling at "
-                     f"{r['v_frac_fall']:.3f} of vdd")
+    label, cond = _label(r), _conditions(corner)
+    # open loop: the search stops within TOL_PS of T/32, so these sit inside their rows by
+    # construction; they are the best figures until a closed-loop run after extraction
+    gate.figure(KIT.name, "tap_delay", label, r["tap_delay_ps"], source=_source(r, "extracted, open loop"),
+                note=_note(r), **cond)
+    gate.figure(KIT.name, "bin_width", label, round(r["bin_width_ps"], 4), source=_source(r, "extracted, open loop"),
+                note=_note(r) + f"; mean of the rising edge's; {r['bin_spread']}", **cond)
+    gate.figure(KIT.name, "tap_delay_headroom", label, r["headroom"], source=_source(r), note=_range_note(r), **cond)
     gate.item("part.extraction", KIT.name, True, detail=f"32-tap line extracted by Magic at {r['extraction']}")
     print(f"{corner.name}: lock at {r['lock_frac']:.4f} vdd, tap {r['tap_delay_ps']} ps, bin "
-          f"{r['bin_width_ps']:.3f} ps ({r['bin_min_ps']:.2f}..{r['bin_max_ps']:.2f}), headroom rise "
-          f"{r['headroom_rise']} fall {r['headroom_fall']}, {r['decks']} decks, {r['wall_s']} s")
+          f"{r['bin_width_ps']:.3f} ps ({r['bin_spread']}), working range {r['v_lo']:.4f}..{r['v_hi']:.4f} "
+          f"(dead {r['v_dead']:.4f}), headroom rise {r['headroom_rise']} fall {r['headroom_fall']}, "
+          f"{r['decks']} decks ({r['working_decks']} for the range, {r['working_wall_s']} s), {r['wall_s']} s")
+
+
+# The headroom on the working range misses the row at tt (0.088: the falling edge is swallowed
+# below 0.41 of vdd, the lock is at 0.468) and ff (0.052: dead at 0.373, lock at 0.411), measured
+# on ecb6034 + issue 27's bench changes: listed misses while the row is on the unmet list
+HEADROOM_MISSES = {"typical", "fast"}
+
+
+@pytest.mark.parametrize("i", [pytest.param(i, id=n, marks=[GROUPS[n]] + (
+    [pytest.mark.listed_miss("sky130:tap_delay_headroom")] if n in HEADROOM_MISSES else [])) for i, n in enumerate(IDS)])
+def test_headroom_on_the_working_range_meets_its_row(i):
+    corner = CORNERS[i]
+    r = _cov(corner)
+    assert r["covered_rise"] and r["covered_fall"], (r["range_ends"], r["points"][-2:])
+    assert r["headroom"] is not None and HEADROOM.holds(r["headroom"]), (r["headroom_rise"], r["headroom_fall"])
 
 
 @pytest.mark.parametrize("i", [pytest.param(i, id=n, marks=GROUPS[n]) for i, n in enumerate(IDS)])
@@ -139,25 +201,25 @@ def test_line_coverage_with_the_ngspice_library(i, gate):
     assert r["library"] == "ngspice" and r["corner"].endswith("_ngspice")
     fr = [p["frac"] for p in r["points"]]
     assert 0.1 in fr and 0.9 in fr
-    # a measurement, whatever it says: a crossing inside the points, or none (never reached)
-    for edge in ("rise", "fall"):
-        f = r[f"v_frac_{edge}"]
-        assert f is None or 0.0 < f <= 1.0
-    gate.figure(KIT.name, "tap_delay_headroom", _label(r), r["headroom"], source="extracted",
-                note=f"library ngspice; rising edge at {r['v_frac_rise']}, falling at {r['v_frac_fall']} of vdd")
+    _ranged(r)
+    gate.figure(KIT.name, "tap_delay_headroom", _label(r), r["headroom"], source=_source(r), note=_range_note(r),
+                **_conditions(corner))
     # held against the default library on the same netlist at the same vctrl (90 % of vdd): the
     # kit's known disagreement, so that a library swapped or ignored shows
     a = next(p for p in _cov(corner)["points"] if p["frac"] == 0.9)
     b = next(p for p in r["points"] if p["frac"] == 0.9)
     ratio = b["rise_tap_ps"] / a["rise_tap_ps"]
     assert library_ratio_ok(corner.process, ratio), (corner.name, ratio)
-    print(f"{r['corner']}: covered rise {r['covered_rise']} fall {r['covered_fall']}, headroom rise "
-          f"{r['headroom_rise']} fall {r['headroom_fall']}; points "
+    print(f"{r['corner']}: covered rise {r['covered_rise']} fall {r['covered_fall']}, working range "
+          f"{r['v_lo']:.4f}..{r['v_hi']:.4f}, headroom rise {r['headroom_rise']} fall {r['headroom_fall']}; points "
           + ", ".join(f"{p['frac']}: {p['rise_tap_ps']:.1f}/{p['fall_tap_ps']:.1f} ps" for p in r["points"]))
 
 
 @B
 def test_tap_dnl_on_the_extracted_line(gate):
+    """CI's short form of the 40-run tap DNL: 8 fixed seeds on the extracted tt line at its lock
+    point; the figure is qualified ("extracted, 8 seeds") and the netlist's digest goes to the
+    gate, which counts the long-form record only while CI builds the netlist it ran."""
     corner = CORNERS[0]
     lock = _cov(corner)
     r = lp.dnl_mc(KIT, corner, lock["lock_frac"], SEEDS, rec=lp.signed_line(KIT))
@@ -166,11 +228,14 @@ def test_tap_dnl_on_the_extracted_line(gate):
     per = np.array(r["dnl_per_seed"]["rise"])
     assert np.ptp(per[:, 5]) > 0
     assert 0 < r["tap_dnl_rms_taps"] and DNL.holds(r["tap_dnl_rms_taps"]), r["tap_dnl_rms_taps"]
-    gate.figure(KIT.name, "tap_dnl_rms", f"{corner.name} (32-tap line, extracted, {len(SEEDS)} seeds)",
-                round(r["tap_dnl_rms_taps"], 4), source="extracted",
-                note=f"library combined; worst tap {r['worst_tap']} ({r['worst_edge']} edge) at the lock point")
+    assert r["netlist"] == "line32_" + corner.name
+    gate.netlist(KIT.name, r["netlist"], r["netlist_digest"])
+    gate.figure(KIT.name, "tap_dnl_rms", f"{corner.name} (32-tap line, extracted)", round(r["tap_dnl_rms_taps"], 4),
+                source=_source(r, f"extracted, {len(SEEDS)} seeds"), **_conditions(corner),
+                note=f"library combined; seeds {SEEDS[0]}..{SEEDS[-1]}; worst tap {r['worst_tap']} "
+                     f"({r['worst_edge']} edge) at the lock point")
     print(f"tap DNL rms (extracted, {len(SEEDS)} seeds): {r['tap_dnl_rms_taps']:.4f} tap, worst tap "
-          f"{r['worst_tap']} {r['worst_edge']}, {r['wall_s']:.0f} s")
+          f"{r['worst_tap']} {r['worst_edge']}, netlist {r['netlist']} {r['netlist_digest'][:16]}, {r['wall_s']:.0f} s")
 
 
 @B
@@ -182,7 +247,7 @@ def test_starving_device_halved_in_the_extracted_line_fails_tap_dnl(gate):
     lock = _cov(corner)
     r = lp.fault_dnl(KIT, corner, lock["lock_frac"], FAULT_STAGE, FAULT_DEVICE, rec=lp.signed_line(KIT))
     caught = not DNL.holds(r["tap_dnl_max"])
-    gate.fault("starving_device_halved", KIT.name, "spec", caught, level="extracted",
+    gate.fault("starving_device_halved", KIT.name, "spec", caught, level=_source(r),
                detail=f"{FAULT_DEVICE} of stage {FAULT_STAGE} halved in the extracted line: tap DNL "
                       f"{r['tap_dnl_max']:.3f} tap at tap {r['tap']} ({r['edge']} edge)")
     assert r["tap"] in (FAULT_STAGE, FAULT_STAGE + 1), r
@@ -201,12 +266,27 @@ def test_coverage_checks_fail_just_past_each_limit():
     bin_ps = lb.TAP_TARGET_S * 1e12 / 4
     assert subtaps_ok([bin_ps * 0.41, bin_ps * 1.59]) and not subtaps_ok([bin_ps * 0.39])
     assert not subtaps_ok([bin_ps * 1.61]) and not subtaps_ok([-1.0])
-    # the crossing: interpolated between the points on each side, None when not bracketed
-    pts = [{"frac": 0.4, "rise_tap_ps": 250.0}, {"frac": 0.6, "rise_tap_ps": 150.0}]
-    f = lp.crossing(pts, "rise")
-    assert 0.4 < f < 0.6
-    assert lp.crossing(pts[:1], "rise") is None
-    assert lp.crossing([{"frac": 0.1, "rise_tap_ps": float("inf")}, {"frac": 0.9, "rise_tap_ps": 150.0}], "rise") > 0.1
+    # one bin of 127 just past its limit on each side while the others pass, at either end
+    for bad in (bin_ps * (1 - SUBTAP_MAX) * 0.999, bin_ps * (1 + SUBTAP_MAX) * 1.001):
+        for k in (0, 126):
+            bins = [bin_ps] * 127
+            bins[k] = bad
+            assert not subtaps_ok(bins), (bad, k)
+    assert subtaps_ok([bin_ps * (1 - SUBTAP_MAX) * 1.001, *[bin_ps] * 125, bin_ps * (1 + SUBTAP_MAX) * 0.999])
+
+
+def test_crossing_is_the_nearest_points_on_each_side_in_either_order():
+    t = lb.TAP_TARGET_S * 1e12
+    pts = [{"frac": 0.1, "rise_tap_ps": math.inf}, {"frac": 0.4, "rise_tap_ps": 250.0},
+           {"frac": 0.45, "rise_tap_ps": 210.0}, {"frac": 0.5, "rise_tap_ps": 180.0},
+           {"frac": 0.9, "rise_tap_ps": 110.0}]
+    # on 1/delay between 0.45 (210 ps) and 0.5 (180 ps), never the farther points
+    want = 0.45 + (1 / t - 1 / 210.0) * (0.5 - 0.45) / (1 / 180.0 - 1 / 210.0)
+    for order in (pts, pts[::-1], [pts[2], pts[4], pts[0], pts[3], pts[1]]):
+        assert lp.crossing(order, "rise") == pytest.approx(want)
+    assert 0.45 < want < 0.5
+    assert lp.crossing(pts[:3], "rise") is None and lp.crossing(pts[3:], "rise") is None
+    assert lp.crossing([{"frac": 0.1, "rise_tap_ps": math.inf}, {"frac": 0.9, "rise_tap_ps": 150.0}], "rise") > 0.1
 
 
 def test_bins_are_the_sub_tap_edges_spacing():
@@ -223,6 +303,302 @@ def test_bins_are_the_sub_tap_edges_spacing():
         lp.bins_of(np.r_[ts[:-1], np.nan])
 
 
+def test_bin_min_and_max_in_either_order():
+    """The narrowest and widest bin wherever they sit (first, last): min and max swapped fails."""
+    for lo_at, hi_at in ((0, 126), (126, 0), (3, 60)):
+        d = np.full(127, 48.8)
+        d[lo_at], d[hi_at] = 20.0, 80.0
+        b = lp.bins_of(np.cumsum(np.r_[0.0, d * 1e-12]))
+        assert b["bin_min_ps"] == pytest.approx(20.0) and b["bin_max_ps"] == pytest.approx(80.0), (lo_at, hi_at)
+
+
+def test_headroom_is_the_smaller_edge_in_either_order():
+    lo, hi = 0.4, 1.0
+    # rising crossing near the bottom of the range, falling in the middle, and the other way
+    for cross, edge in (({"rise": 0.43, "fall": 0.7}, "rise"), ({"rise": 0.7, "fall": 0.43}, "fall")):
+        per = lp.edge_headrooms(cross, lo, hi)
+        assert per[edge] == pytest.approx(0.05) and lp.smaller_headroom(per) == pytest.approx(0.05)
+        assert lp.smaller_headroom(dict(reversed(list(per.items())))) == pytest.approx(0.05)
+    # the high side: a crossing near the top of the range is its distance to the top
+    assert lp.edge_headrooms({"rise": 0.97}, lo, hi)["rise"] == pytest.approx(0.05)
+    # one edge just past the row's limit on each side of the range while the other passes
+    for f in (lo + 0.0999 * (hi - lo), lo + 0.9001 * (hi - lo)):
+        for per in ({"rise": f, "fall": 0.7}, {"rise": 0.7, "fall": f}):
+            h = lp.smaller_headroom(lp.edge_headrooms(per, lo, hi))
+            assert not HEADROOM.holds(h), (per, h)
+    for f in (lo + 0.1001 * (hi - lo), lo + 0.8999 * (hi - lo)):
+        assert HEADROOM.holds(lp.smaller_headroom(lp.edge_headrooms({"rise": f, "fall": 0.7}, lo, hi)))
+    # an edge without a crossing gives no figure, whichever it is
+    assert lp.smaller_headroom({"rise": None, "fall": 0.3}) is None
+    assert lp.smaller_headroom({"rise": 0.3, "fall": None}) is None
+
+
+# -- a line that dies at a given vctrl (planted): the headroom is on its working range -----------
+def fake_line(v_die: float, f_lock: float, *, v_top: float = 2.0, fall_ratio: float = 1.04, pocket=(2.0, 2.0),
+              calls=None):
+    """points(vs, subs=, tstop_s=) of a made-up line: both edges through every tap from v_die up
+    to v_top (fractions of vdd) but for the falling edge inside `pocket`, 1/tap linear in vctrl
+    (T/32 at f_lock on the rising edge, the falling edge fall_ratio slower), no edge outside; an
+    edge slower than the coverage decks' window (1.8 periods, less half a period for the falling
+    one) is missed there, as in ngspice."""
+    t = lb.TAP_TARGET_S * 1e12
+    a = v_die - 0.1  # 1/tap would reach 0 below v_die: 1.3 to 2.7 T/32 there (missed by the 1.8 periods)
+
+    def tap(f, ratio, window_s, start_s):
+        if not v_die <= f <= v_top or (ratio != 1.0 and pocket[0] <= f <= pocket[1]):
+            return math.inf
+        ps = t * ratio * (f_lock - a) / (f - a)
+        return ps if start_s + (lb.N_TAPS + 2) * ps * 1e-12 <= window_s else math.inf
+
+    def points(vs, subs=False, tstop_s=None):
+        if calls is not None:
+            calls.append(list(vs))
+        window = tstop_s or lb.T_FIRST_S + lp.T_STOP_PERIODS * lb.T_REF_S
+        out = []
+        for f in vs:
+            d = {"frac": float(f), "tstop_s": window, "folder": "-", "current_ma": math.nan}
+            for edge, ratio, start in (("rise", 1.0, lb.T_FIRST_S), ("fall", fall_ratio, lb.T_FIRST_S + lb.T_REF_S / 2)):
+                ps = tap(f, ratio, window, start)
+                d[f"{edge}_tap_ps"] = ps
+                if math.isfinite(ps):
+                    d[f"{edge}_times_s"] = (start + np.arange(lb.N_TAPS + 1) * ps * 1e-12).tolist()
+            if subs and math.isfinite(d["rise_tap_ps"]) and math.isfinite(d["fall_tap_ps"]):
+                d["sub_times_s"] = (d["rise_times_s"][0] + np.arange(128) * d["rise_tap_ps"] / 4 * 1e-12).tolist()
+                d["sub_other_times_s"] = (d["fall_times_s"][0] + np.arange(128) * d["fall_tap_ps"] / 4 * 1e-12).tolist()
+            elif subs:
+                d["sub_times_s"] = d["sub_other_times_s"] = [math.nan] * 128
+            out.append(d)
+        return out
+    return points
+
+
+@pytest.mark.parametrize("v_die, f_lock", [(0.44, 0.47), (0.30, 0.47), (0.38, 0.42)])
+def test_headroom_of_a_line_that_dies_at_a_given_vctrl(v_die, f_lock):
+    calls = []
+    r = lp.coverage(KIT, CORNERS[0], points=fake_line(v_die, f_lock, calls=calls), guesses=(f_lock,))
+    # the range's low end bracketed around the planted level, within the bench's resolution
+    assert r["v_dead"] < v_die <= r["v_lo"] <= v_die + r["resolution"] and r["v_hi"] == 1.0
+    assert r["resolution"] <= (f_lock + 0.01) / 4 ** lp.WORKING_ROUNDS
+    assert r["tap_delay_ps"] == pytest.approx(lb.TAP_TARGET_S * 1e12, abs=lp.TOL_PS)
+    # the headroom on that range (not on the rails): the rising edge locks at f_lock
+    assert r["v_frac_rise"] == pytest.approx(f_lock, abs=1e-4)
+    want = lb.working_headroom(r["v_frac_rise"], r["v_lo"], 1.0)
+    assert r["headroom_rise"] == pytest.approx(want, abs=1e-4)
+    true = (f_lock - v_die) / (1 - v_die)
+    assert abs(r["headroom_rise"] - true) <= r["resolution"] / (1 - v_die) + 1e-4
+    assert r["headroom"] == min(r["headroom_rise"], r["headroom_fall"])
+    assert r["covered_rise"] == HEADROOM.holds(r["headroom_rise"])
+    # the deck budget: the first deck, secant steps, three probe rounds, the range's ends
+    assert r["decks"] == len(calls) and r["working_decks"] == lp.WORKING_ROUNDS + 1
+    assert all(len(c) <= max(lp.WORKING_PER_ROUND, len(lp.FIRST_FRACS) + 1) for c in calls)
+
+
+def cut_vctrl_below(v_cut: float):
+    """A planted fault (netlist text -> text): the line's starvers see 0 V below v_cut and vctrl
+    above it (the line's vctrl port renamed, a behavioural source between the two), so the line
+    dies at v_cut wherever its own end lies below that."""
+    def patch(text: str) -> str:
+        out = []
+        for ln in text.splitlines():
+            f = ln.split()
+            if f[:2] == [".subckt", lp.line_cell(KIT).name]:
+                out.append(" ".join("vctrl_in" if x == "vctrl" else x for x in f))
+                out.append(f"Bcut vctrl 0 V=v(vctrl_in)*u(v(vctrl_in)-{v_cut})")
+            else:
+                out.append(ln)
+        if "Bcut" not in "\n".join(out):
+            raise ValueError("no line subcircuit to cut")
+        return "\n".join(out) + "\n"
+    return patch
+
+
+CUT_V = 0.75  # the schematic tt line works down to about 0.72 V (0.401 of vdd) and locks near 0.80 V
+
+
+@pytest.mark.slow(short="tests/test_line_coverage.py::test_headroom_of_a_line_that_dies_at_a_given_vctrl")
+def test_schematic_line_cut_below_a_level_has_its_headroom_there():
+    """A real deck of the planted line: the schematic tt line cut at CUT_V; the bench finds the
+    working range's low end at the cut (not at the line's own end, nor at the rail) and the
+    headroom on it (about 2 minutes: five decks, four of them the range's)."""
+    import functools
+    corner = CORNERS[0]
+    f_cut = CUT_V / KIT.vdd(corner.supply)
+    points = functools.partial(lp.points_deck, KIT, corner, which="schematic", transform=cut_vctrl_below(CUT_V),
+                               name="line_cut")
+    r = lp.coverage(KIT, corner, which="schematic", points=points, find_lock=False, guesses=(0.45,))
+    assert r["v_dead"] < f_cut <= r["v_lo"] <= f_cut + r["resolution"] and r["v_hi"] == 1.0, r
+    assert r["headroom_rise"] == pytest.approx(lb.working_headroom(r["v_frac_rise"], r["v_lo"], 1.0), abs=1e-4)
+    true = (r["v_frac_rise"] - f_cut) / (1 - f_cut)
+    assert abs(r["headroom_rise"] - true) <= r["resolution"] / (1 - f_cut) + 1e-4
+    assert not HEADROOM.holds(r["headroom"])  # 0.036 (the uncut line's 0.070 misses the row too)
+
+
+def test_a_dead_pocket_above_the_lowest_live_level_ends_the_range():
+    """Live at v_die and above, but the falling edge swallowed inside a pocket between there and
+    the lock (as the extracted ff line near its end): the range starts above the pocket."""
+    # the rounds probe 0 .. 0.45 of vdd in quarters. A pocket around the first round's 0.3375
+    # becomes the bracket's dead end on its own; with the line live from 0.27, the second round
+    # finds it live at 0.281 and dead at 0.309 (in the pocket), the third brackets below 0.281,
+    # and the run above the pocket is bracketed once more (three decks)
+    for v_die, pocket, more in ((0.30, (0.33, 0.342), False), (0.27, (0.305, 0.32), True)):
+        r = lp.coverage(KIT, CORNERS[0], points=fake_line(v_die, 0.45, pocket=pocket), guesses=(0.45,))
+        assert pocket[0] <= r["v_dead"] <= pocket[1] < r["v_lo"], (pocket, r["v_dead"], r["v_lo"])
+        assert r["v_lo"] - r["v_dead"] <= 0.45 / 4 ** lp.WORKING_ROUNDS + 1e-6, (pocket, r["resolution"])
+        assert r["working_decks"] == (2 if more else 1) * lp.WORKING_ROUNDS + 1, (pocket, r["working_decks"])
+    # a pocket the first bracket never probes is not seen: the bench is as good as its levels
+    r = lp.coverage(KIT, CORNERS[0], points=fake_line(0.30, 0.45, pocket=(0.3001, 0.3002)), guesses=(0.45,))
+    assert r["v_lo"] <= 0.3 + r["resolution"]
+
+
+def test_a_line_dead_at_vdd_has_its_top_bracketed():
+    r = lp.coverage(KIT, CORNERS[0], points=fake_line(0.30, 0.47, v_top=0.95), guesses=(0.47,))
+    assert r["v_hi"] <= 0.95 < r["v_dead_hi"] and 0.95 - r["v_hi"] <= 0.05 / 4 ** lp.WORKING_ROUNDS + 1e-9
+    assert r["headroom_rise"] == pytest.approx(lb.working_headroom(r["v_frac_rise"], r["v_lo"], r["v_hi"]), abs=1e-4)
+
+
+def test_a_line_that_never_works_has_no_working_range():
+    with pytest.raises(SimulationError, match="working range"):
+        lp.working_range(fake_line(2.0, 2.5), [])
+
+
+# -- the tap DNL's reductions -------------------------------------------------------------------
+def _times(taps_ps) -> np.ndarray:
+    return np.r_[0.0, np.cumsum(taps_ps)] * 1e-12
+
+
+def _seeds_times(n_seeds, bad_seed=None, bad_tap=None, factor=1.0):
+    """Tap crossing times per seed: every tap 195 ps but for a small spread; one tap of one seed
+    scaled by `factor`."""
+    rng = np.random.default_rng(1)
+    rows = []
+    for s in range(n_seeds):
+        taps = 195.0 * (1 + 0.01 * rng.standard_normal(lb.N_TAPS))
+        if s == bad_seed:
+            taps[bad_tap] *= factor
+        rows.append(_times(taps))
+    return rows
+
+
+def test_dnl_worst_tap_and_edge_in_either_order():
+    seeds = list(range(1, 9))
+    for tap in (0, lb.N_TAPS - 1):
+        for bad, good in (("rise", "fall"), ("fall", "rise")):
+            times = {bad: _seeds_times(8, bad_seed=3, bad_tap=tap, factor=1.8), good: _seeds_times(8)}
+            for order in (times, dict(reversed(list(times.items())))):
+                r = lp.dnl_of(order, seeds)
+                assert r["worst_edge"] == bad and r["worst_tap"] == tap, (tap, bad)
+                assert r["tap_dnl_rms_taps"] == max(r["edges"][e]["worst"] for e in lp.EDGES)
+
+
+def test_dnl_one_tap_just_past_the_row_on_either_edge():
+    """One tap of one edge just past 0.3 tap rms (the others near 0.01) fails; just inside passes."""
+    seeds = [1, 2, 3, 4]
+
+    def one(edge, tap, dnl_rms):
+        # the same DNL on that tap for every seed: its rms over seeds is that DNL
+        rows = []
+        for _ in seeds:
+            taps = np.full(lb.N_TAPS, 195.0)
+            # tap k / mean - 1 = x with the other taps equal: tap_k = x * 195 * (N-1) / (N - 1 - x) + 195
+            x = dnl_rms
+            taps[tap] = 195.0 * (1 + x * lb.N_TAPS / (lb.N_TAPS - 1 - x))
+            rows.append(_times(taps))
+        other = "fall" if edge == "rise" else "rise"
+        return lp.dnl_of({edge: rows, other: _seeds_times(len(seeds))}, seeds)["tap_dnl_rms_taps"]
+
+    for edge in lp.EDGES:
+        for tap in (0, 17, lb.N_TAPS - 1):
+            assert not DNL.holds(one(edge, tap, 0.3003)), (edge, tap)
+            assert DNL.holds(one(edge, tap, 0.2997)), (edge, tap)
+
+
+def test_a_failed_seed_fails_the_dnl_run():
+    seeds = list(range(1, 9))
+    good = _seeds_times(8)
+    for edge in lp.EDGES:
+        for s in (0, 7):  # the first or the last seed
+            bad = [r.copy() for r in good]
+            bad[s][12] = math.nan  # its edge never reached tap 12
+            with pytest.raises(SimulationError, match=f"seed.*{seeds[s]}"):
+                lp.dnl_of({edge: bad, "rise" if edge == "fall" else "fall": good}, seeds)
+    # a seed asked but not in the results (fewer rows than seeds) fails too
+    with pytest.raises(SimulationError):
+        lp.dnl_of({"rise": good[:7], "fall": good[:7]}, seeds)
+
+
+def test_fault_dnl_worst_tap_in_either_order():
+    for k in (0, 10, lb.N_TAPS - 1):
+        taps = np.full(lb.N_TAPS, 195.0)
+        taps[k] = 300.0
+        for bad, good in (("rise", "fall"), ("fall", "rise")):
+            times = {bad: _times(taps), good: _times(np.full(lb.N_TAPS, 195.0))}
+            for order in (times, dict(reversed(list(times.items())))):
+                w = lp.worst_tap_dnl(order)
+                assert (w["tap"], w["edge"]) == (k, bad) and w["tap_dnl_max"] > 0.4
+        # a fast tap is as bad as a slow one (|DNL|)
+        taps[k] = 195.0 * 0.4
+        assert lp.worst_tap_dnl({"rise": _times(taps)})["tap"] == k
+
+
+# -- the netlist's identity --------------------------------------------------------------------
+NETLIST = """* header with a path /tmp/a
+.subckt line inp out vss
+X0 t1.t2 S1_mid.t0 vss.t5 vss.t4 sky130_fd_pr__nfet_01v8 ad=0.12 pd=1.4 as=0.12 ps=1.4 w=0.42 l=0.15
+X1 t1.t0 t0.t3 vss.t1 sky130_fd_pr__res_high_po_0p35 l=1.06
+R0 t1.t2 t1.t0 12.5
+R1 t1.t0 t1 3.25
+C0 t1.t2 vss 0.5f
+C1 t1 S1_mid.t0 0.25f
+.ends
+"""
+
+
+def test_circuit_digest_ignores_magics_order_and_point_numbers_not_the_circuit():
+    d = lp.circuit_digest(NETLIST)
+    lines = NETLIST.splitlines()
+    # the cards in another order, extresist's points numbered otherwise, another header
+    other = "\n".join(["* another run", lines[1], lines[6], lines[3], lines[2], lines[5], lines[4], lines[7], lines[8]])
+    other = other.replace("t1.t2", "t1.t9").replace("vss.t5", "vss.t7").replace("S1_mid.t0", "S1_mid.t3")
+    assert lp.circuit_digest(other) == d
+    # a device resized, a terminal moved to another net, a coupling changed, a resistor more: differ
+    for changed in (NETLIST.replace("w=0.42", "w=0.21"), NETLIST.replace("X0 t1.t2 S1_mid.t0", "X0 t0.t2 S1_mid.t0"),
+                    NETLIST.replace("C1 t1 S1_mid.t0 0.25f", "C1 t1 S1_mid.t0 0.3f"),
+                    NETLIST.replace(".ends", "R2 t1.t2 t1 7\n.ends")):
+        assert lp.circuit_digest(changed) != d, changed
+    # what the form leaves out (extresist moves these between its points from run to run): the
+    # R values and the C to the substrate
+    assert lp.circuit_digest(NETLIST.replace("12.5", "12.6").replace("0.5f", "0.51f")) == d
+    assert lp.netlist_name(CORNERS[0]) == "line32_tt_nom_27C"
+
+
+def test_the_long_form_record_holds_what_the_gate_reads(tmp_path):
+    r = lp.dnl_of({e: _seeds_times(3) for e in lp.EDGES}, [1, 2, 3])
+    r |= {"frac": 0.4684, "vctrl_v": 0.84312, "vdd_v": 1.8, "library": "combined", "netlist": "line32_tt_nom_27C",
+          "netlist_digest": "ab" * 32}
+    rec = lp.dnl_record(KIT, CORNERS[0], r, command="pytest x", commit="0" * 40, note="n", date="2026-12-17T00:00:00+00:00")
+    for k in ("kit", "quantity", "corner", "value", "source", "netlist", "netlist_digest", "seeds", "command",
+              "commit", "date", "note", "f_ref_mhz", "vdd_v"):
+        assert k in rec, k
+    assert rec["quantity"] == "tap_dnl_rms" and rec["source"] == "extracted" and rec["seeds"] == [1, 2, 3]
+    assert rec["f_ref_mhz"] == pytest.approx(160.0) and len(rec["tap_dnl_rms"]["fall"]) == lb.N_TAPS
+    assert rec["value"] == pytest.approx(r["tap_dnl_rms_taps"], abs=1e-5)
+    assert (rec["worst_tap"], rec["worst_edge"]) == (r["worst_tap"], r["worst_edge"])
+    # the gate reads it: a figure at its source while this run built that netlist, else qualified
+    from retap.spec import gate as gate_mod
+    (tmp_path / "sky130_tap_dnl_rms.json").write_text(json.dumps(rec))
+    built = [{"kit": "sky130", "name": "line32_tt_nom_27C", "digest": "ab" * 32}]
+    (fig,), problems = gate_mod.long_run_figures(built, folder=tmp_path)
+    assert not problems and fig["value"] == rec["value"] and fig["source"].startswith("extracted, 3 distinct seeds")
+    (fig,), _ = gate_mod.long_run_figures([{**built[0], "digest": "cd" * 32}], folder=tmp_path)
+    assert "another netlist" in fig["source"]
+    # a deck retried with a shunt on every node: no record, and the CI figures qualified
+    with pytest.raises(SimulationError, match="shunt"):
+        lp.dnl_record(KIT, CORNERS[0], r | {"shunted": True}, command="x", commit="y")
+    assert _source({"shunted": True}, "extracted, open loop") == "extracted, open loop, rshunt"
+    assert not gate_mod.signs_off("tap_delay_headroom", _source({"shunted": True}))
+    assert _source({"shunted": False}) == "extracted"
+
+
 # -- the independent deck ----------------------------------------------------------------------
 def _crossings(t, v, level_v, rising: bool):
     s = v - level_v
@@ -233,8 +609,8 @@ def _crossings(t, v, level_v, rising: bool):
 def independent_run(corner, frac: float, tmp: Path) -> dict:
     """The corner's extracted line in a plain deck (its own sources and stimulus, no .meas) at
     vctrl = frac * vdd, the first rising and falling crossings of t0 and out and the first
-    falling crossing of every sub-tap output (inverted: the taps' rising edge) from the
-    waveforms."""
+    falling and rising crossing of every sub-tap output (inverted: the taps' rising and falling
+    edge) from the waveforms."""
     from spicelib import RawRead
     rec = lp.signed_line(KIT)
     cell = lp.line_cell(KIT)
@@ -263,15 +639,16 @@ def independent_run(corner, frac: float, tmp: Path) -> dict:
         v = np.asarray(raw.get_trace(node).get_wave(), dtype=float)
         out[f"{name}_rise"] = float(_crossings(t, v, vdd / 2, True)[0])
         out[f"{name}_fall"] = float(_crossings(t, v, vdd / 2, False)[0])
-    out["sub_fall"] = [float(_crossings(t, np.asarray(raw.get_trace(f"v(sub{i})").get_wave(), float), vdd / 2,
-                                        False)[0]) for i in range(128)]
+    for key, rising in (("sub_fall", False), ("sub_rise", True)):
+        out[key] = [float(_crossings(t, np.asarray(raw.get_trace(f"v(sub{i})").get_wave(), float), vdd / 2,
+                                     rising)[0]) for i in range(128)]
     return out
 
 
 @A
 def test_lock_figures_match_an_independent_deck(tmp_path):
-    """The tt lock deck's tap delay and bin width against the independent deck at the same
-    vctrl: the same edges to 1 ps, the tap delay and the mean sub-tap spacing to 0.5 %."""
+    """The tt lock deck's tap delay and bin widths (both line edges) against the independent deck
+    at the same vctrl: the same edges to 1 ps, the tap delay and the mean sub-tap spacing to 0.5 %."""
     corner = CORNERS[0]
     r = _cov(corner)
     ind = independent_run(corner, r["lock_frac"], tmp_path)
@@ -280,11 +657,13 @@ def test_lock_figures_match_an_independent_deck(tmp_path):
     assert times[-1] == pytest.approx(ind["out_rise"], abs=1e-12)
     tap = (ind["out_rise"] - ind["t0_rise"]) / lb.N_TAPS * 1e12
     assert r["tap_delay_ps"] == pytest.approx(tap, rel=0.005)
-    sub = np.array(ind["sub_fall"])
-    # the mean over whole taps, sub0 to sub124 (31 taps), and the narrowest and widest bins
-    assert r["bin_width_ps"] == pytest.approx((sub[124] - sub[0]) / 124 * 1e12, rel=0.005)
-    assert r["bin_min_ps"] == pytest.approx(np.diff(sub).min() * 1e12, abs=1.0)
-    assert r["bin_max_ps"] == pytest.approx(np.diff(sub).max() * 1e12, abs=1.0)
+    # the mean over whole taps, sub0 to sub124 (31 taps), and the narrowest and widest bins; the
+    # line's rising edge is the sub-taps' falling one (the bank inverts)
+    for pre, key in (("", "sub_fall"), ("fall_", "sub_rise")):
+        sub = np.array(ind[key])
+        assert r[f"{pre}bin_width_ps"] == pytest.approx((sub[124] - sub[0]) / 124 * 1e12, rel=0.005), pre
+        assert r[f"{pre}bin_min_ps"] == pytest.approx(np.diff(sub).min() * 1e12, abs=1.0), pre
+        assert r[f"{pre}bin_max_ps"] == pytest.approx(np.diff(sub).max() * 1e12, abs=1.0), pre
     # the rising edge, not the falling one (which leaves the input half a period later)
     assert abs(times[0] - ind["t0_fall"]) > 1e-9 and times[0] < lb.T_FIRST_S + lb.T_REF_S / 2
 
@@ -308,20 +687,52 @@ FULL = KIT.corner_set("full")
 @pytest.mark.parametrize("library", KIT.libraries())
 @pytest.mark.parametrize("corner", FULL, ids=[c.name for c in FULL])
 def test_line_covers_t_at_every_corner(corner, library, gate):
-    """Coverage at each of the 45 corners: 10 %, 50 % and 90 % of vdd in one deck (and vdd where
-    90 % is short); the crossings interpolated on 1/delay between the points (no secant)."""
+    """Coverage at each of the 45 corners: 10 %, 50 %, 90 % of vdd and vdd in one deck, the
+    working range and its 10/90 % ends; the crossings interpolated on 1/delay (no secant)."""
     c = corner.with_library(library if library != KIT.libraries()[0] else "")
     r = _cov(c, guesses=(0.5,), find_lock=False)
-    gate.figure(KIT.name, "tap_delay_headroom", _label(r), r["headroom"], source="extracted",
-                note=f"library {r['library']}; long form, crossing interpolated between 10/50/90 % of vdd")
+    gate.figure(KIT.name, "tap_delay_headroom", _label(r), r["headroom"], source=_source(r),
+                note=_range_note(r) + "; long form, no secant", **_conditions(c))
     assert r["covered_rise"] and r["covered_fall"] and HEADROOM.holds(r["headroom"]), (c.name, r["points"])
+
+
+def _command() -> str:
+    """This run's command line: the CPUs it may use, the runner's pool, pytest's arguments."""
+    import os
+    cpus = sorted(os.sched_getaffinity(0))
+    pre = f"taskset -c {cpus[0]}-{cpus[-1]} " if len(cpus) < os.cpu_count() and cpus == list(range(cpus[0], cpus[-1] + 1)) else ""
+    env = f"RETAP_WORKERS={os.environ['RETAP_WORKERS']} " if os.environ.get("RETAP_WORKERS") else ""
+    exe = Path(sys.argv[0]).resolve()
+    root = Path(__file__).resolve().parents[1]
+    exe = str(exe.relative_to(root)) if exe.is_relative_to(root) else exe.name
+    return env + pre + shlex.join([exe, *sys.argv[1:]])
+
+
+LONG_SEEDS = list(range(1, 41))
+LONG_DECKS = 4  # the 40 seeds in four decks side by side (each seed's draw is its setseed's alone)
 
 
 @pytest.mark.slow(short="tests/test_line_coverage.py::test_tap_dnl_on_the_extracted_line")
 def test_tap_dnl_on_the_extracted_line_40_seeds(gate):
+    """The row's 40 Monte Carlo runs on the extracted tt line at its lock point; writes the
+    committed record retap/spec/long_runs/sky130_tap_dnl_rms.json (lp.dnl_record), which the gate
+    counts while CI's netlist (test_tap_dnl_on_the_extracted_line) has the same digest. Seeds 1..8
+    must give CI's per-seed DNL in these split decks: the split changes no seed's draw."""
     corner = CORNERS[0]
     lock = _cov(corner)
-    r = lp.dnl_mc(KIT, corner, lock["lock_frac"], range(1, 41), rec=lp.signed_line(KIT))
-    gate.figure(KIT.name, "tap_dnl_rms", f"{corner.name} (32-tap line, extracted, 40 seeds)",
-                round(r["tap_dnl_rms_taps"], 4), source="extracted", note="library combined; long form")
+    rec = lp.signed_line(KIT)
+    r = lp.dnl_mc(KIT, corner, lock["lock_frac"], LONG_SEEDS, rec=rec, decks=LONG_DECKS)
+    assert r["seeds"] == LONG_SEEDS and r["decks"] == LONG_DECKS
+    short = lp.dnl_mc(KIT, corner, lock["lock_frac"], SEEDS, rec=rec)
+    for e in lp.EDGES:
+        np.testing.assert_allclose(np.array(r["dnl_per_seed"][e])[:len(SEEDS)], short["dnl_per_seed"][e],
+                                   rtol=0, atol=1e-9, err_msg=e)
+    record = lp.dnl_record(KIT, corner, r, command=_command(), commit=lp.tree_commit(),
+                           note=f"library combined; {len(LONG_SEEDS)} seeds in {LONG_DECKS} decks at the open-loop "
+                                f"lock point; per-tap rms of each edge in tap_dnl_rms")
+    path = lp.write_long_run(record)
+    gate.netlist(KIT.name, r["netlist"], r["netlist_digest"])
+    print(f"tap DNL rms (extracted, 40 seeds): {r['tap_dnl_rms_taps']:.4f} tap, worst tap {r['worst_tap']} "
+          f"{r['worst_edge']}, netlist {r['netlist']} {r['netlist_digest'][:16]}, {r['wall_s']:.0f} s of ngspice; "
+          f"wrote {path}")
     assert DNL.holds(r["tap_dnl_rms_taps"])

@@ -200,4 +200,13 @@ def test_node_budget_check_fails_just_past_each_limit():
     assert lp.check_node_caps({"S0_mid": 1.501e-15}, INNER_LIMIT_F)
     # a label that names no net (no capacitance read) fails too: an empty reading never passes
     assert lp.check_node_caps({"t5": 0.0}, TAP_LIMIT_F)
-    assert lp.check_node_caps({}, TAP_LIMIT_F) == [] and lp.node_caps("", ["t0"]) == {"t0": 0.0}
+    assert lp.node_caps("", ["t0"]) == {"t0": 0.0} and lp.check_node_caps(lp.node_caps("", ["t0"]), TAP_LIMIT_F)
+    assert lp.check_node_caps({}, TAP_LIMIT_F) and lp.check_node_caps({}, INNER_LIMIT_F)
+    # one net of 37 just past either end of its range (no C, over the budget) while the others
+    # pass, first or last: found and named
+    ok = {f"t{k}": 3.0e-15 for k in range(37)}
+    assert lp.check_node_caps(ok, TAP_LIMIT_F) == []
+    for net in ("t0", "t36"):
+        for c in (0.0, 3.501e-15):
+            bad = lp.check_node_caps({**ok, net: c}, TAP_LIMIT_F)
+            assert len(bad) == 1 and bad[0].startswith(f"{net}:"), (net, c, bad)

@@ -12,19 +12,24 @@ Per-node capacitance (`node_caps`): the extracted netlist's capacitors summed pe
 coupling on both its nets), every tap net and every stage's inner node (mid) by name: the
 labels the tile puts on them.
 
-Coverage (issue 16, `coverage`): the line extracted at the R/C corner its process corner pairs
-with (`extracted_path`), one rising and one falling edge through it at fractions of vdd on
-vctrl, with either of the kit's model libraries (Corner.library): covered when the tap delay at
-10 % is no faster and at 90 % no slower than 195.3 ps; the lock point (secant on the rising
-edge) with the bin widths measured on the sub-tap edges (`bins_of`); the tap DNL with the
-mismatch models (`dnl_mc`) and the brief's halved starving device in the extracted netlist
-(`halve_extracted`, `fault_dnl`).
+Coverage (issues 16 and 27, `coverage`): the line extracted at the R/C corner its process corner
+pairs with (`extracted_path`), one rising and one falling edge through it at fractions of vdd on
+vctrl, with either of the kit's model libraries (Corner.library): the working range (the vctrl
+over which every tap propagates both edges, `working_range`), covered when the tap delay at 10
+% of that range is no faster and at 90 % no slower than 195.3 ps, the headroom on it; the open-
+loop lock point (secant on the rising edge) with the bin widths measured on the sub-tap edges of
+both line edges (`bins_of`); the tap DNL with the mismatch models (`dnl_mc`, `dnl_of`; its
+40-seed long form leaves a record, `dnl_record`, naming the netlist by `circuit_digest`) and the
+brief's halved starving device in the extracted netlist (`halve_extracted`, `fault_dnl`).
 """
 from __future__ import annotations
 
+import datetime
+import functools
 import json
 import math
 import re
+import subprocess
 import time
 from pathlib import Path
 
@@ -128,10 +133,68 @@ def node_caps(text: str, nets) -> dict:
 
 
 def check_node_caps(caps: dict, limit_f: float) -> list[str]:
-    """Nets over the limit (and nets with no capacitance at all: a label that named nothing)."""
+    """Nets over the limit (and nets with no capacitance at all: a label that named nothing); an
+    empty reading is a finding too (no net read is no evidence)."""
+    if not caps:
+        return ["no net read: the reading is empty"]
     bad = [f"{n}: {c * 1e15:.3f} fF > {limit_f * 1e15:g} fF" for n, c in caps.items() if c > limit_f]
     bad += [f"{n}: no capacitance (not in the netlist)" for n, c in caps.items() if c <= 0]
     return bad
+
+
+# -- the netlist's identity (issue 27) -----------------------------------------------------------
+SUBSTRATE = ("0", "vss")
+
+
+def circuit_form(text: str, substrate=SUBSTRATE) -> str:
+    """The extracted line's circuit as one text whatever run of Magic wrote it. Magic 8.3 writes
+    the .ext's capacitors in an order that changes from run to run (its hash tables follow heap
+    addresses: the same GDS extracted twice, or under another environment, gives another order;
+    the sorted .ext is the same), and extresist, which splits each net into points NET.tK in that
+    order, numbers the points otherwise and moves the net's R values and its C to the substrate
+    between them (by ~1e-4). What stays the same (held on three extractions of the 32-tap line in
+    each R/C style, raw and reduced): every device card with the nets of its terminals, every
+    capacitor between two nets that are not the substrate (one card with the .ext's value), and
+    per pair of nets the number of resistors and of capacitors to the substrate. Those, sorted,
+    are the form; the R values and the C to the substrate are not in it (a change there alone,
+    with no device or coupling changed, is not seen)."""
+    cards = []
+    for ln in text.splitlines():  # continuation lines joined to their card
+        s = ln.strip()
+        if s.startswith("+") and cards:
+            cards[-1] += " " + s[1:]
+        elif s and not s.startswith("*"):
+            cards.append(s)
+    from retap.signoff.magic import net_key
+    out, counts = [], {}
+    for c in cards:
+        f = c.split()
+        kind = f[0][0].upper()
+        if kind == "X":
+            model = next(i for i in range(len(f) - 1, 0, -1) if "=" not in f[i])
+            out.append(" ".join(["X", *map(net_key, f[1:model]), *f[model:]]))
+        elif kind in "CR" and len(f) >= 4:
+            a, b = sorted(map(net_key, f[1:3]))
+            if kind == "C" and a not in substrate and b not in substrate:
+                out.append(f"C {a} {b} {f[3]}")
+            else:
+                counts[(kind, a, b)] = counts.get((kind, a, b), 0) + 1
+        else:
+            out.append(" ".join(f))
+    out += [f"{k}n {a} {b} {n}" for (k, a, b), n in counts.items()]
+    return "\n".join(sorted(out)) + "\n"
+
+
+def circuit_digest(text: str) -> str:
+    """retap.util.netlist_digest of the circuit_form: the extracted line's identity for the gate
+    (`gate.netlist`) and the long-form records."""
+    from retap.util import netlist_digest
+    return netlist_digest(circuit_form(text))
+
+
+def netlist_name(corner: Corner) -> str:
+    """The gate's name of the extracted 32-tap line a corner simulates."""
+    return f"line32_{corner.name}"
 
 
 # -- the bench ------------------------------------------------------------------------------
@@ -203,7 +266,12 @@ def read_taps(res: runner.Result, corner: Corner) -> dict:
 
 # -- coverage: the extracted line against 195.3 ps with control headroom (issue 16) -------------
 TAP_TARGET_S = lb.TAP_TARGET_S
-HEADROOM_FRACS = (0.1, 0.9)  # the ends of the control range the line must cover T/32 inside
+F_REF_MHZ = 1e-6 / lb.T_REF_S  # the condition every figure of this bench names
+EDGES = lb.EDGES
+# The first deck's levels (fractions of vdd): 10 % (the slow side for the secant), 90 % (where the
+# libraries and the corners are held against each other) and vdd (the working range's top)
+FIRST_FRACS = (0.1, 0.9, 1.0)
+RANGE_ENDS = (0.1, 0.9)  # the ends of the working range the line must cover T/32 inside
 # The first rising edge and the first falling one (half a period later), each through the whole
 # line: 1.8 periods of simulated time, where three periods (two edges of each kind and a steady
 # one for the current) cost 1.7x more. The first edges leave the bias node from its DC point;
@@ -213,11 +281,13 @@ T_STOP_PERIODS = 1.8
 
 
 def points_deck(kit: Kit, corner: Corner, vs, *, rec: dict | None = None, which: str = "extracted",
-                subs: bool = False, current: bool = False, transform=None, name: str = "line_cov") -> list[dict]:
+                subs: bool = False, current: bool = False, transform=None, name: str = "line_cov",
+                tstop_s: float | None = None) -> list[dict]:
     """One deck, one transient per vctrl in `vs` (fractions of vdd): both edges' tap times (the
-    first edge of each kind), the sub-tap edges if `subs`; `current`: three periods, the supply
-    current averaged over the third. The extracted netlist is the corner's R/C extraction;
-    `transform` (text -> text) edits the netlist first (a planted fault)."""
+    first edge of each kind), the sub-tap edges of both line edges if `subs`; `current`: three
+    periods, the supply current averaged over the third; `tstop_s`: a window of its own (the
+    working range's probe). The extracted netlist is the corner's R/C extraction; `transform`
+    (text -> text) edits the netlist first (a planted fault)."""
     cell = line_cell(kit)
     if which == "extracted":
         rec = rec or signed_line(kit)
@@ -231,26 +301,30 @@ def points_deck(kit: Kit, corner: Corner, vs, *, rec: dict | None = None, which:
     vdd = kit.vdd(corner.supply)
     ctx = deck_context(kit, corner, text, cell, vctrl=vs[0] * vdd, mode="full")
     per = dict(tstop=lb.T_FIRST_S + 3 * lb.T_REF_S, i_from=lb.T_FIRST_S + 2 * lb.T_REF_S) if current else \
-        dict(tstop=lb.T_FIRST_S + T_STOP_PERIODS * lb.T_REF_S)
+        dict(tstop=tstop_s or lb.T_FIRST_S + T_STOP_PERIODS * lb.T_REF_S)
     ctx["points"] = [dict(vctrl=round(f * vdd, 7), vdd=vdd, **per) for f in vs]
     ctx["edge"] = EDGE
     if subs:
         ctx["sub_meas"] = list(range(interp.SUBTAPS * N_TAPS))
+        ctx["sub_other_edge"] = True
     tag = "_".join(f"{f:.6g}" for f in vs)
     res = runner.run(kit, TEMPLATE, ctx, corner,
-                     name=f"{name}_{which}_{tag}{'_subs' if subs else ''}{'_i' if current else ''}")
+                     name=f"{name}_{which}_{tag}{'_subs' if subs else ''}{'_i' if current else ''}"
+                          f"{'_probe' if tstop_s else ''}")
     out = []
     for k, f in enumerate(vs):
         p = res.points.get(str(k), {})
-        d = {"frac": float(f), "vctrl_v": round(f * vdd, 7), "folder": res.folder}
+        d = {"frac": float(f), "vctrl_v": round(f * vdd, 7), "folder": res.folder, "tstop_s": per["tstop"],
+             "shunted": res.shunted}
         for edge in ("rise", "fall"):
             t = lb.tap_times(p, N_TAPS, edge)
             d[f"{edge}_tap_ps"] = float((t[-1] - t[0]) / N_TAPS * 1e12) if np.all(np.isfinite(t)) else math.inf
             if np.all(np.isfinite(t)):
                 d[f"{edge}_times_s"] = [float(x) for x in t]
         if subs:
-            ts = np.array([p.get(f"ts_{i}", math.nan) for i in range(interp.SUBTAPS * N_TAPS)], float)
-            d["sub_times_s"] = ts.tolist()
+            # ts_: the sub-tap outputs' edge of the line's rising edge (the bank inverts), tso_: its falling one
+            for key, pre in (("sub_times_s", "ts_"), ("sub_other_times_s", "tso_")):
+                d[key] = [p.get(f"{pre}{i}", math.nan) for i in range(interp.SUBTAPS * N_TAPS)]
         i = p.get("iavg", math.nan)
         d["current_ma"] = round(-i * 1e3, 4) if math.isfinite(i) else math.nan
         out.append(d)
@@ -309,6 +383,91 @@ def crossing(pts: list, edge: str) -> float | None:
     return float(a["frac"] + (1 / t - ga) * (b["frac"] - a["frac"]) / (gb - ga))
 
 
+# -- the working range (issue 27): where every tap propagates both edges --------------------------
+# A level is live when both edges cross every tap within the window the schematic bench's probe
+# gives (linebench: half a period, then SWEEP_MAX_STAGE_S a stage over the line and five more
+# stages), so both benches call the same line dead. The delay climbs steeply near the starvers'
+# threshold (extracted tt: 295 ps a tap at 0.44 of vdd, 447 at 0.42, 758 at 0.40 with the falling
+# edge gone): a window twice as long moves the low end by about 0.02 of vdd.
+PROBE_TSTOP_S = lb.T_FIRST_S + lb.T_REF_S / 2 + (N_TAPS + 5) * lb.SWEEP_MAX_STAGE_S
+WORKING_ROUNDS, WORKING_PER_ROUND = 3, 3  # lb.working_low: one deck of three levels a round
+
+
+def works(p: dict) -> bool:
+    """Both edges reached every tap at this point."""
+    return all(math.isfinite(p[f"{e}_tap_ps"]) for e in EDGES)
+
+
+def dead(p: dict) -> bool:
+    """Not working in a window at least the probe's: a point dead in a shorter window (the
+    coverage decks' 1.8 periods) may only be slow, and decides nothing."""
+    return not works(p) and p["tstop_s"] >= PROBE_TSTOP_S * (1 - 1e-9)
+
+
+def working_range(points, pts: list, *, rounds: int = WORKING_ROUNDS, per_round: int = WORKING_PER_ROUND) -> dict:
+    """The working range (fractions of vdd) from the points run so far and probes of its own
+    (`points(vs, tstop_s=PROBE_TSTOP_S)`, one deck a round): the low end by lb.working_low from
+    the lowest live level run (a level that works in a shorter window works in the probe's) and
+    the highest level found dead below it (or 0); the top is vdd where the line works there,
+    else bracketed the same way from above. Each end is the last level seen live (the true end
+    lies between it and `v_dead` / `v_dead_hi`)."""
+    probed = []
+    decks = 0
+
+    def probe(vs):
+        nonlocal decks
+        got = points([round(v, 6) for v in vs], tstop_s=PROBE_TSTOP_S)
+        decks += 1
+        probed.extend(got)
+        return [works(p) for p in got]
+
+    def seen():
+        return pts + probed
+
+    if not any(works(p) for p in seen() if p["frac"] == 1.0):
+        probe([1.0])
+    live = [p["frac"] for p in seen() if works(p)]
+    if not live:
+        raise SimulationError("line_postlayout", "-", "no level works, vdd included: the line has no working range")
+    v_live = min(live)
+    lo = lb.working_low(probe, max([p["frac"] for p in seen() if dead(p) and p["frac"] < v_live], default=0.0),
+                        v_live, rounds=rounds, per_round=per_round)
+    # The line need not die once: near its low end the falling edge's pulse is swallowed (the
+    # next rising edge catches it) at one level and not at a lower one where the two edges'
+    # delays cross (extracted ff: live at 0.3664 of vdd, dead at 0.3729, live from 0.3793). The
+    # range is the run of live levels below the lock: from the highest level seen dead under it
+    # (bracketed once more where that leaves the end coarser than the first bracket).
+    def live_run():
+        v_dead = max([p["frac"] for p in seen() if dead(p) and p["frac"] < v_live], default=0.0)
+        return v_dead, min(p["frac"] for p in seen() if works(p) and v_dead < p["frac"] <= v_live)
+
+    v_dead, v_lo = live_run()
+    if v_dead > lo["v_dead"] + 1e-6 and v_lo - v_dead > lo["resolution"] + 1e-6:  # levels run are rounded to 1e-6
+        lb.working_low(probe, v_dead, v_lo, rounds=rounds, per_round=per_round)
+        v_dead, v_lo = live_run()
+    out = {"v_lo": v_lo, "v_dead": v_dead, "resolution": v_lo - v_dead, "v_hi": 1.0, "v_dead_hi": None}
+    if not any(works(p) for p in seen() if p["frac"] == 1.0):
+        # the top bracketed like the bottom, on the mirrored axis
+        v_top = max(p["frac"] for p in seen() if works(p))
+        v_off = min(p["frac"] for p in seen() if dead(p) and p["frac"] > v_top)
+        hi = lb.working_low(lambda vs: probe([-v for v in vs]), -v_off, -v_top, rounds=rounds, per_round=per_round)
+        out.update(v_hi=-hi["v_lo"], v_dead_hi=-hi["v_dead"])
+    out.update(decks=decks, probe_points=sorted(probed, key=lambda p: p["frac"]))
+    return out
+
+
+def edge_headrooms(crossings: dict, v_lo: float, v_hi: float) -> dict:
+    """Per edge the crossing's headroom on the working range (lb.working_headroom; None where
+    the edge has no crossing)."""
+    return {e: None if f is None else lb.working_headroom(f, v_lo, v_hi) for e, f in crossings.items()}
+
+
+def smaller_headroom(per_edge: dict) -> float | None:
+    """The row's figure: the smaller of the edges' headrooms (None when an edge has none)."""
+    hs = list(per_edge.values())
+    return None if None in hs else min(hs)
+
+
 # Where the default library's lock point was last found (fraction of vdd), per corner: the
 # first deck runs there (with the sub-taps), so a line unchanged since needs no secant deck; a
 # changed one starts its secant from it. Only a starting point: the figures are the decks'.
@@ -318,98 +477,180 @@ TOL_PS = 0.15  # the lock deck's tap delay within this of T/32: the tap_delay ro
 
 def coverage(kit: Kit, corner: Corner, *, rec: dict | None = None, which: str = "extracted",
              tol_ps: float = TOL_PS, max_decks: int = 6, guesses=None, find_lock: bool = True,
-             name: str = "line_cov") -> dict:
-    """Whether the line covers T/32 on both edges inside 10 .. 90 % of the control range, and
-    where: the two ends first (one deck), then secant steps on the rising edge (the one the
-    detector compares) until a deck's tap delay is within tol_ps of T/32; that deck also
-    measures the sub-tap edges (the bin widths) and the current. The falling edge's crossing
-    is interpolated between the points run. Headroom per edge: min(v, vdd - v) / vdd at its
-    crossing; a line that does not cover T/32 inside the ends has headroom < 0.1 (or None
-    where it never reaches T/32 at all)."""
+             name: str = "line_cov", points=None) -> dict:
+    """Whether the line covers T/32 on both edges inside 10 .. 90 % of its working range, and
+    where. The first deck runs 10 %, 90 % of vdd, vdd and the guesses; then secant steps on the
+    rising edge (the one the detector compares) until a deck's tap delay is within tol_ps of
+    T/32, which also measures the sub-tap edges of both line edges (the bin widths: an open-loop
+    figure, the loop's own mean tap is T/32 plus its static phase error over 32); then the
+    working range (`working_range`) and one deck at its 10 % and 90 % (covered: the line there
+    no faster, there no slower than T/32). Each edge's crossing of T/32 is interpolated between
+    the points run; headroom per edge: lb.working_headroom on the working range, the figure
+    the smaller of the two; where an edge never reaches T/32, how far short (negative, a
+    fraction of the tap). `points(vs, subs=, tstop_s=)`: the decks (points_deck by default; a
+    test passes a line of its own)."""
     t0 = time.monotonic()
-    rec = rec or (signed_line(kit) if which == "extracted" else None)
+    if points is None:
+        rec = rec or (signed_line(kit) if which == "extracted" else None)
+        points = functools.partial(points_deck, kit, corner, rec=rec, which=which, name=name)
     if guesses is None:
         guesses = (LOCK_GUESS.get(corner.name, 0.5),)
-    fr = sorted({*HEADROOM_FRACS, *(round(float(g), 6) for g in guesses)})
-    pts = points_deck(kit, corner, fr, rec=rec, which=which, subs=find_lock, name=name)
+    fr = sorted({*FIRST_FRACS, *(round(float(g), 6) for g in guesses)})
+    pts = points(fr, subs=find_lock)
     decks = 1
     t = TAP_TARGET_S * 1e12
-    lo, hi = pts[0], pts[-1]
     out = {"kit": kit.name, "corner": corner.name, "library": corner.library or kit.libraries()[0],
            "netlist": which, "extraction": kit.pairing(corner.process)["extraction"] if which == "extracted" else None,
            "vdd_v": kit.vdd(corner.supply)}
-    for edge in ("rise", "fall"):
-        out[f"covered_{edge}"] = bool(lo[f"{edge}_tap_ps"] >= t >= hi[f"{edge}_tap_ps"])
-    if max(hi["rise_tap_ps"], hi["fall_tap_ps"]) > t:
-        # short at 90 %: where between there and vdd it reaches T/32 (the headroom it has), if at all
-        pts += points_deck(kit, corner, [1.0], rec=rec, which=which, name=name)
-        decks += 1
     lock = next((p for p in pts if abs(p["rise_tap_ps"] - t) <= tol_ps), None) if find_lock else None
     if min(p["rise_tap_ps"] for p in pts) <= t and find_lock and lock is None:
         while decks < max_decks:
             # six decimals: at ff a step of 1e-4 of vdd moves the tap by more than the tolerance
             f = _secant(pts, "rise")
-            (p,) = points_deck(kit, corner, [round(f, 6)], rec=rec, which=which, subs=True, name=name)
+            (p,) = points([round(f, 6)], subs=True)
             decks += 1
             pts.append(p)
             if abs(p["rise_tap_ps"] - t) <= tol_ps:
                 lock = p
                 break
-    out["points"] = [{k: v for k, v in p.items() if k not in ("rise_times_s", "fall_times_s", "sub_times_s")}
-                     for p in pts]
+    t1 = time.monotonic()
+    wr = working_range(points, pts)
+    lo, hi = wr["v_lo"], wr["v_hi"]
+    ends = points([round(lo + e * (hi - lo), 6) for e in RANGE_ENDS])
+    out.update({k: wr[k] for k in ("v_lo", "v_hi", "v_dead", "v_dead_hi", "resolution")},
+               range_ends=[p["frac"] for p in ends], working_decks=wr["decks"] + 1,
+               working_wall_s=round(time.monotonic() - t1, 1))
+    decks += wr["decks"] + 1
+    for edge in EDGES:
+        out[f"covered_{edge}"] = covers(ends[0][f"{edge}_tap_ps"], ends[1][f"{edge}_tap_ps"])
+    trim = ("rise_times_s", "fall_times_s", "sub_times_s", "sub_other_times_s")
+    out["points"] = [{k: v for k, v in p.items() if k not in trim} for p in pts + ends]
+    out["probe_points"] = [{k: v for k, v in p.items() if k not in trim} for p in wr["probe_points"]]
     out["decks"] = decks
-    for edge in ("rise", "fall"):
-        f = crossing(pts, edge)
-        out[f"v_frac_{edge}"] = f
-        out[f"headroom_{edge}"] = None if f is None else round(min(f, 1 - f), 4)
-    for edge in ("rise", "fall"):
-        fastest = min(p[f"{edge}_tap_ps"] for p in pts)
-        if out[f"headroom_{edge}"] is None and fastest > t:
+    every = pts + ends + wr["probe_points"]
+    cross = {edge: crossing(every, edge) for edge in EDGES}
+    hr = edge_headrooms(cross, lo, hi)
+    for edge in EDGES:
+        fastest = min(p[f"{edge}_tap_ps"] for p in every)
+        if cross[edge] is None and fastest > t:
             # never reaches T/32, not even at the fastest point run: how far short, as a
             # (negative) fraction of the tap (the core bench's convention for a line slower than T)
-            out[f"headroom_{edge}"] = round(-(fastest / t - 1), 4)
-    hs = [out["headroom_rise"], out["headroom_fall"]]
-    out["headroom"] = None if None in hs else min(hs)
+            hr[edge] = -(fastest / t - 1)
+        out[f"v_frac_{edge}"] = cross[edge]
+        out[f"headroom_{edge}"] = None if hr[edge] is None else round(hr[edge], 4)
+    out["headroom"] = smaller_headroom({e: out[f"headroom_{e}"] for e in EDGES})
     if lock is not None:
+        rise, fall = bins_of(lock["sub_times_s"]), bins_of(lock["sub_other_times_s"])
         out.update(lock_frac=lock["frac"], tap_delay_ps=round(lock["rise_tap_ps"], 3),
-                   fall_tap_ps_at_lock=round(lock["fall_tap_ps"], 3), rise_times_s=lock["rise_times_s"], **bins_of(lock["sub_times_s"]))
+                   fall_tap_ps_at_lock=round(lock["fall_tap_ps"], 3), rise_times_s=lock["rise_times_s"], **rise,
+                   **{f"fall_{k}": v for k, v in fall.items()},
+                   bin_spread=f"spacing {rise['bin_min_ps']:.1f}..{rise['bin_max_ps']:.1f} ps rise, "
+                              f"{fall['bin_min_ps']:.1f}..{fall['bin_max_ps']:.1f} fall")
+    # a deck retried with a shunt on every node (runner.Result.shunted): its figures are qualified
+    out["shunted"] = any(p.get("shunted", False) for p in every)
     out["wall_s"] = round(time.monotonic() - t0, 1)
     return out
 
 
-def dnl_mc(kit: Kit, corner: Corner, frac: float, seeds, *, rec: dict | None = None, name: str = "line_dnl") -> dict:
-    """Tap DNL of the extracted line with the kit's mismatch models: one deck, each seed redraws
+def dnl_of(times: dict, seeds) -> dict:
+    """The tap DNL over seeds from each edge's tap crossing times, {edge: [one row (t0 .. out) a
+    seed]}: DNL[k] = tap k / mean tap - 1 per seed and edge, the rms over seeds per tap, the worst
+    tap of each edge and the worst edge (the table's figure). A seed whose edge missed a tap
+    fails the run: a figure over fewer seeds than asked would be labelled with seeds not used."""
+    seeds = [int(s) for s in seeds]
+    per_edge, per_seed = {}, {}
+    for edge, rows in times.items():
+        t = np.asarray(rows, float)
+        if t.shape != (len(seeds), N_TAPS + 1):
+            raise SimulationError("dnl_of", "-", f"{edge} edge: {t.shape[0]} rows of {t.shape[-1]} times for "
+                                                 f"{len(seeds)} seeds of {N_TAPS + 1}")
+        bad = [s for s, row in zip(seeds, t) if not np.all(np.isfinite(row))]
+        if bad:
+            raise SimulationError("dnl_of", "-", f"seed(s) {bad}: the {edge} edge did not reach every tap")
+        d = np.diff(t, axis=1)
+        a = d / d.mean(axis=1, keepdims=True) - 1
+        rms = np.sqrt((a ** 2).mean(axis=0))
+        per_edge[edge] = {"tap_dnl_rms": rms.tolist(), "worst_tap": int(rms.argmax()), "worst": float(rms.max())}
+        per_seed[edge] = a.tolist()
+    worst = max(per_edge, key=lambda e: per_edge[e]["worst"])
+    return {"seeds": seeds, "edges": per_edge, "tap_dnl_rms_taps": per_edge[worst]["worst"], "worst_edge": worst,
+            "worst_tap": per_edge[worst]["worst_tap"], "dnl_per_seed": per_seed}
+
+
+def dnl_mc(kit: Kit, corner: Corner, frac: float, seeds, *, rec: dict | None = None, name: str = "line_dnl",
+           decks: int = 1) -> dict:
+    """Tap DNL of the extracted line with the kit's mismatch models (dnl_of): each seed redraws
     every transistor's mismatch (setseed, mc_source) and runs the first rising and falling edge
-    through the line at vctrl = frac * vdd (the lock point). DNL[k] = tap k / mean tap - 1 per
-    seed and edge; the rms over seeds per tap; the worst tap of both edges (the table's
-    definition)."""
+    through the line at vctrl = frac * vdd (the lock point). `decks` > 1 splits the seeds into
+    that many decks run side by side (runner.run_jobs): a seed's draw depends on its setseed
+    alone, so it gives the same DNL in any deck. Also returns the netlist's name and
+    circuit_digest (what the gate and a long-form record name)."""
     rec = rec or signed_line(kit)
     cell = line_cell(kit)
     text = extracted_path(kit, corner, rec).read_text()
+    seeds = [int(s) for s in seeds]
+    if len(set(seeds)) != len(seeds):
+        raise ValueError(f"dnl_mc: a seed asked twice in {seeds}")
     vdd = kit.vdd(corner.supply)
     ctx = deck_context(kit, corner, text, cell, vctrl=frac * vdd, mode="full")
     ctx["points"] = [dict(vctrl=round(frac * vdd, 7), vdd=vdd, tstop=lb.T_FIRST_S + T_STOP_PERIODS * lb.T_REF_S)]
-    ctx["seeds"] = [int(s) for s in seeds]
-    res = runner.run(kit, TEMPLATE, ctx, corner, name=f"{name}_{frac:.4f}_{len(ctx['seeds'])}", mismatch=True)
-    per_edge = {}
-    taps = {}
-    for edge in ("rise", "fall"):
-        rows = []
-        for s in ctx["seeds"]:
-            t = lb.tap_times(res.points.get(f"s{s}", {}), N_TAPS, edge)
-            if not np.all(np.isfinite(t)):
-                raise SimulationError(name, corner.name, f"seed {s}: the {edge} edge did not reach every tap")
-            d = np.diff(t)
-            rows.append(d / d.mean() - 1)
-        a = np.array(rows)
-        rms = np.sqrt((a ** 2).mean(axis=0))
-        per_edge[edge] = {"tap_dnl_rms": rms.tolist(), "worst_tap": int(rms.argmax()), "worst": float(rms.max())}
-        taps[edge] = a.tolist()
-    worst = max(per_edge, key=lambda e: per_edge[e]["worst"])
-    return {"corner": corner.name, "frac": frac, "seeds": ctx["seeds"], "edges": per_edge,
-            "tap_dnl_rms_taps": per_edge[worst]["worst"], "worst_edge": worst,
-            "worst_tap": per_edge[worst]["worst_tap"], "dnl_per_seed": taps, "folder": res.folder,
-            "wall_s": res.wall_s}
+    chunks = [list(c) for c in np.array_split(np.array(seeds), decks) if len(c)]
+    if len(chunks) == 1:
+        ctx["seeds"] = seeds
+        results = [runner.run(kit, TEMPLATE, ctx, corner, name=f"{name}_{frac:.4f}_{len(seeds)}", mismatch=True)]
+    else:
+        jobs = [(f"seeds {c[0]}..{c[-1]}", kit, TEMPLATE, {**ctx, "seeds": [int(s) for s in c]}, corner,
+                 dict(name=f"{name}_{frac:.4f}_s{c[0]}-{c[-1]}", mismatch=True)) for c in chunks]
+        done, failed = runner.run_jobs(jobs, title=f"{name} {corner.name}", quiet=True)
+        if failed:
+            raise SimulationError(name, corner.name, "; ".join(f"{k}: {e.line}" for k, e in failed.items()))
+        results = [done[j[0]] for j in jobs]
+    values = {}
+    for res in results:
+        for key, v in res.points.items():
+            values[key] = v
+    times = {e: [lb.tap_times(values.get(f"s{s}", {}), N_TAPS, e) for s in seeds] for e in EDGES}
+    out = dnl_of(times, seeds)
+    return {**out, "corner": corner.name, "frac": frac, "vctrl_v": round(frac * vdd, 7), "vdd_v": vdd,
+            "library": corner.library or kit.libraries()[0], "netlist": netlist_name(corner),
+            "netlist_digest": circuit_digest(text), "folders": [r.folder for r in results],
+            "shunted": any(r.shunted for r in results),
+            "wall_s": round(sum(r.wall_s for r in results), 1), "decks": len(results)}
+
+
+# -- long-form records (issue 27) ----------------------------------------------------------------
+LONG_RUNS = Path(__file__).resolve().parents[1] / "spec" / "long_runs"
+
+
+def tree_commit() -> str:
+    """HEAD of the work tree, with '+uncommitted' when the tree differs from it."""
+    root = Path(__file__).resolve().parents[2]
+    git = ["git", "-C", str(root)]
+    head = subprocess.run([*git, "rev-parse", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+    dirty = subprocess.run([*git, "status", "--porcelain"], capture_output=True, text=True, check=True).stdout.strip()
+    return head + ("+uncommitted" if dirty else "")
+
+
+def dnl_record(kit: Kit, corner: Corner, r: dict, *, command: str, commit: str, note: str = "",
+               date: str | None = None) -> dict:
+    """The long-form tap DNL record (retap/spec/long_runs/README.md) of a dnl_mc result: the
+    netlist it ran (name and circuit_digest), its seeds, the per-tap rms of both edges. A run
+    with a shunted deck makes none (its figure would not be the circuit's)."""
+    if r.get("shunted"):
+        raise SimulationError("dnl_record", corner.name, "a deck ran with a shunt on every node")
+    return {"kit": kit.name, "quantity": "tap_dnl_rms", "corner": corner.name,
+            "value": round(r["tap_dnl_rms_taps"], 5), "source": "extracted", "netlist": r["netlist"],
+            "netlist_digest": r["netlist_digest"], "seeds": list(r["seeds"]), "f_ref_mhz": F_REF_MHZ,
+            "vdd_v": r["vdd_v"], "command": command, "commit": commit,
+            "date": date or datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"), "note": note,
+            "library": r["library"], "vctrl_frac": r["frac"], "vctrl_v": r["vctrl_v"],
+            "worst_tap": r["worst_tap"], "worst_edge": r["worst_edge"],
+            "tap_dnl_rms": {e: [round(x, 5) for x in r["edges"][e]["tap_dnl_rms"]] for e in EDGES}}
+
+
+def write_long_run(record: dict) -> Path:
+    from retap.util import write_json
+    return write_json(LONG_RUNS / f"{record['kit']}_{record['quantity']}.json", record)
 
 
 def covers(slow_end_ps: float, fast_end_ps: float) -> bool:
@@ -466,13 +707,21 @@ def fault_dnl(kit: Kit, corner: Corner, frac: float, stage: int, device: str, *,
     seed alike, the rms over seeds the table asks for is this tap's |DNL|."""
     (p,) = points_deck(kit, corner, [frac], rec=rec, transform=lambda t: halve_extracted(t, stage, device),
                        name=f"{name}_{stage}_{device}")
-    best = {"tap_dnl_max": -1.0}
-    for edge in ("rise", "fall"):
+    for edge in EDGES:
         if f"{edge}_times_s" not in p:
             raise SimulationError(name, corner.name, f"the {edge} edge did not reach every tap")
-        d = np.diff(p[f"{edge}_times_s"])
+    return {**worst_tap_dnl({e: p[f"{e}_times_s"] for e in EDGES}), "stage": stage, "device": device, "frac": frac,
+            "folder": p["folder"], "shunted": p["shunted"]}
+
+
+def worst_tap_dnl(times: dict) -> dict:
+    """Each edge's tap DNL (tap / mean tap - 1) from its crossing times (t0 .. out); the tap and
+    edge with the largest |DNL|."""
+    best = {"tap_dnl_max": -1.0}
+    for edge, t in times.items():
+        d = np.diff(np.asarray(t, float))
         dnl = d / d.mean() - 1
         k = int(np.abs(dnl).argmax())
         if abs(dnl[k]) > best["tap_dnl_max"]:
             best = {"tap_dnl_max": float(abs(dnl[k])), "tap": k, "edge": edge, "dnl": dnl.tolist()}
-    return {**best, "stage": stage, "device": device, "frac": frac, "folder": p["folder"]}
+    return best

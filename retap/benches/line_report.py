@@ -21,6 +21,12 @@ Writes docs/img/line-tile.png, docs/line-layout.json and docs/line-layout.md. St
 - Capacitance per net: ``node_caps`` on the extracted netlist (every capacitor on both its
   nets, coupling included), tap nets (``tap_nets``) and stage inner nodes (``inner_nets``).
 - Tap delay and current: ``run_taps`` at vctrl = vdd, schematic and extracted, per corner.
+- Coverage: ``coverage`` per short corner and library (the working range, the headroom on it,
+  the open-loop lock point with both edges' bin widths), the tap DNL over 8 seeds, and the
+  40-seed long-form record (retap/spec/long_runs/sky130_tap_dnl_rms.json) as it stands.
+
+The page names the run that made it: the command and the commit (``--tree-note`` says what the
+work tree held beyond that commit when it was not clean).
 """
 from __future__ import annotations
 
@@ -29,7 +35,9 @@ import datetime
 import hashlib
 import json
 import math
+import os
 import re
+import shlex
 import statistics
 import sys
 import time
@@ -239,15 +247,18 @@ def coverage_runs(kit, rec: dict, corners=None) -> list:
         return c, r, rn, cur, time.monotonic() - t0
 
     keep = ("corner", "library", "extraction", "vdd_v", "covered_rise", "covered_fall", "v_frac_rise",
-            "v_frac_fall", "headroom_rise", "headroom_fall", "headroom", "lock_frac", "tap_delay_ps",
-            "fall_tap_ps_at_lock", "bin_width_ps", "bin_min_ps", "bin_max_ps", "decks", "wall_s")
+            "v_frac_fall", "headroom_rise", "headroom_fall", "headroom", "v_lo", "v_hi", "v_dead", "resolution",
+            "range_ends", "lock_frac", "tap_delay_ps", "fall_tap_ps_at_lock", "bin_width_ps", "bin_min_ps",
+            "bin_max_ps", "fall_bin_width_ps", "fall_bin_min_ps", "fall_bin_max_ps", "bin_spread", "decks",
+            "working_decks", "working_wall_s", "wall_s")
     out = []
     with ThreadPoolExecutor(max_workers=min(runner.workers(), len(corners))) as pool:
         for c, r, rn, cur, dt in pool.map(one, corners):
             for x, i in ((r, cur), (rn, None)):
                 row = {k: x.get(k) for k in keep}
-                row["points"] = [{"frac": p["frac"], "rise_tap_ps": _num(p["rise_tap_ps"]),
-                                  "fall_tap_ps": _num(p["fall_tap_ps"])} for p in sorted(x["points"], key=lambda p: p["frac"])]
+                for key in ("points", "probe_points"):
+                    row[key] = [{"frac": p["frac"], "rise_tap_ps": _num(p["rise_tap_ps"]),
+                                 "fall_tap_ps": _num(p["fall_tap_ps"])} for p in sorted(x[key], key=lambda p: p["frac"])]
                 row["current_ma_at_lock"] = i
                 out.append(row)
     return out
@@ -262,14 +273,26 @@ def dnl_run(kit, rec: dict, cov: list) -> dict:
     lock = next(r["lock_frac"] for r in cov if r["corner"] == c.name)
     r = lp.dnl_mc(kit, c, lock, DNL_SEEDS, rec=rec)
     return {"corner": c.name, "frac": lock, "seeds": r["seeds"], "tap_dnl_rms_taps": round(r["tap_dnl_rms_taps"], 4),
-            "worst_tap": r["worst_tap"], "worst_edge": r["worst_edge"], "wall_s": round(r["wall_s"], 1)}
+            "worst_tap": r["worst_tap"], "worst_edge": r["worst_edge"], "wall_s": round(r["wall_s"], 1),
+            "netlist": r["netlist"], "netlist_digest": r["netlist_digest"]}
+
+
+def long_dnl() -> dict | None:
+    """The committed 40-seed record, as it stands (None where there is none)."""
+    p = lp.LONG_RUNS / "sky130_tap_dnl_rms.json"
+    if not p.is_file():
+        return None
+    r = json.loads(p.read_text())
+    return {k: r[k] for k in ("corner", "value", "seeds", "worst_tap", "worst_edge", "netlist", "netlist_digest",
+                              "command", "commit", "date", "vctrl_frac")} | {"path": rel(p)}
 
 
 # -- d. the page -------------------------------------------------------------------------------
 def coverage_section(fig: dict) -> list:
-    """The sized line after extraction (issue 16): coverage, headroom, lock point, bin widths."""
+    """The sized line after extraction (issues 16 and 27): working range, coverage, headroom on
+    it, open-loop lock point, bin widths, tap DNL."""
     sz = fig.get("sizes", {})
-    L = ["## The sized line after extraction (issue 16)\n"]
+    L = ["## The sized line after extraction (issues 16 and 27)\n"]
     L.append(
         "Stage sizes (um, W/L): switches n " + f"{sz.get('wn')}/{sz.get('ln')}, p {sz.get('wp')}/{sz.get('lp')}; "
         f"starvers n {sz.get('wns')}/{sz.get('lns')}, p {sz.get('wps')}/{sz.get('lps')}; bias n "
@@ -280,42 +303,78 @@ def coverage_section(fig: dict) -> list:
     L.append(
         "Per corner and library: the 32-tap line, extracted at its paired R/C corner, one rising "
         "and one falling edge through it at fractions of vdd on vctrl (`line_postlayout.coverage`). "
-        "Covered: at 10 % no faster and at 90 % no slower than 195.3 ps a tap, so >= 10 % of the "
-        "control range is left at each end. Crossing: the fraction of vdd where the edge's tap "
-        "delay is 195.3 ps (on 1/delay between the points run); headroom: its distance to the "
-        "nearer end. Lock (default library): the secant on the rising edge (the one the detector "
-        "compares) until the tap delay is 195.31 +- 0.15 ps; the bin width is the mean spacing of "
-        "the 128 sub-tap edges measured in that deck (min .. max beside it), the current the mean "
-        "over the third period of a deck at that point.\n")
-    L.append("| corner | library | extraction | points: fraction of vdd: rise / fall (ps a tap) | crossing rise / fall | headroom | tap at lock (ps) | bin width (ps) | current at lock (mA) |")
-    L.append("|---|---|---|---|---|---|---|---|---|")
+        "Working range: the vctrl over which every tap sees both edges (within the schematic "
+        "bench's probe window, half a period and 0.8 ns a stage), its low end bracketed by three "
+        "decks of three levels from a level seen dead (`linebench.working_low`: the end lies "
+        "between 'dead' and the range's first figure), its top vdd where the line works there. "
+        "Covered: at 10 % of that range no faster and at 90 % no slower than 195.3 ps a tap (one "
+        "deck at the two). Crossing: the fraction of vdd where the edge's tap delay is 195.3 ps "
+        "(on 1/delay between the points run); headroom: its distance to the nearer end of the "
+        "working range over the range (`linebench.working_headroom`), the smaller edge's. Lock "
+        "(default library, open loop: the locked loop's mean tap adds its static phase error): the "
+        "secant on the rising edge until the tap delay is 195.31 +- 0.15 ps; the bin width is the "
+        "mean spacing of the 128 sub-tap edges of the rising line edge in that deck, beside it the "
+        "spacings' min .. max on each line edge; the current the mean over the third period of a "
+        "deck at that point.\n")
+    L.append("| corner | library | extraction | working range (of vdd; dead at) | 10 % / 90 % of it: rise / fall (ps a tap) | crossing rise / fall | headroom | tap at lock (ps) | bin width (ps; spacing min .. max rise, fall) | current at lock (mA) |")
+    L.append("|---|---|---|---|---|---|---|---|---|---|")
     for r in fig["coverage"]:
-        pts = "; ".join(f"{p['frac']:g}: " + ("dead" if p["rise_tap_ps"] is None else f"{p['rise_tap_ps']:.1f}")
-                        + " / " + ("dead" if p["fall_tap_ps"] is None else f"{p['fall_tap_ps']:.1f}")
-                        for p in r["points"])
+        ends = [p for p in r["points"] if p["frac"] in r["range_ends"]]
+        ends_txt = "; ".join(f"{p['frac']:.3f}: {_tap(p['rise_tap_ps'])} / {_tap(p['fall_tap_ps'])}" for p in ends)
         cr = f"{_f(r['v_frac_rise'], 3)} / {_f(r['v_frac_fall'], 3)}"
         hd = "-" if r["headroom"] is None else f"{r['headroom']:.3f}" + ("" if r["headroom"] >= 0.1 else " (short)")
         tap = "-" if r.get("tap_delay_ps") is None else f"{r['tap_delay_ps']:.2f}"
-        bw = "-" if r.get("bin_width_ps") is None else f"{r['bin_width_ps']:.3f} ({r['bin_min_ps']:.1f} .. {r['bin_max_ps']:.1f})"
+        bw = "-" if r.get("bin_width_ps") is None else (
+            f"{r['bin_width_ps']:.3f} ({r['bin_min_ps']:.1f} .. {r['bin_max_ps']:.1f}; "
+            f"{r['fall_bin_min_ps']:.1f} .. {r['fall_bin_max_ps']:.1f})")
         cur = "-" if r.get("current_ma_at_lock") is None else f"{r['current_ma_at_lock']:.3f}"
-        L.append(f"| {r['corner']} | {r['library']} | {r['extraction']} | {pts} | {cr} | {hd} | {tap} | {bw} | {cur} |")
+        L.append(f"| {r['corner']} | {r['library']} | {r['extraction']} | {r['v_lo']:.4f} .. {r['v_hi']:.3f} "
+                 f"({r['v_dead']:.4f}) | {ends_txt} | {cr} | {hd} | {tap} | {bw} | {cur} |")
     L.append("")
+    L.append("Points run (fraction of vdd: rise / fall ps a tap; 'dead': the edge missed a tap in the deck's "
+             "window, 1.8 periods for the coverage decks, the probe's for the range's): "
+             + " ".join(f"{r['corner']}: " + ", ".join(f"{p['frac']:g}: {_tap(p['rise_tap_ps'])} / {_tap(p['fall_tap_ps'])}"
+                                                  for p in sorted(r["points"] + r.get("probe_points", []),
+                                                                  key=lambda p: p["frac"])) + "."
+                       for r in fig["coverage"]) + "\n")
     short = [r for r in fig["coverage"] if r["headroom"] is None or r["headroom"] < 0.1]
     if short:
         def why(r):
             return "never reaches 195.3 ps" if r["headroom"] is None else f"headroom {r['headroom']:.3f}"
-        L.append("Short of 10 % headroom: " + ", ".join(f"{r['corner']} ({r['library']}: {why(r)})" for r in short)
-                 + ". It stays on the unmet list with this figure (retap/spec/known_gaps.csv).\n")
+        L.append("Short of 10 % headroom on the working range: " + ", ".join(f"{r['corner']} ({r['library']}: {why(r)})" for r in short)
+                 + ". The row stays on the unmet list with these figures (retap/spec/known_gaps.csv).\n")
+    wd = [r["working_decks"] for r in fig["coverage"]]
+    ws = [r["working_wall_s"] for r in fig["coverage"]]
+    L.append(f"The working range costs {_span(wd, '{:d}')} decks a corner and library ({_span(ws, '{:.0f}')} s each, "
+             "one deck after another, three corners side by side).\n")
     d = fig.get("dnl")
     if d:
         L.append(f"Tap DNL with the kit's mismatch models on the extracted line ({d['corner']}, vctrl at the lock "
-                 f"point {d['frac']:.4f} of vdd, seeds {d['seeds'][0]}-{d['seeds'][-1]}, both edges): worst tap "
-                 f"{d['worst_tap']} ({d['worst_edge']} edge), {d['tap_dnl_rms_taps']:.4f} tap rms (limit 0.3).\n")
+                 f"point {d['frac']:.4f} of vdd, seeds {d['seeds'][0]}-{d['seeds'][-1]}, both edges; CI's short form): "
+                 f"worst tap {d['worst_tap']} ({d['worst_edge']} edge), {d['tap_dnl_rms_taps']:.4f} tap rms (limit 0.3); "
+                 f"netlist {d.get('netlist', '-')}, digest {d.get('netlist_digest', '-')[:16]} "
+                 "(`line_postlayout.circuit_digest`).\n")
+    g = fig.get("dnl_long")
+    if g:
+        same = d and g["netlist_digest"] == d.get("netlist_digest")
+        L.append(f"Long form ({g['path']}): {len(g['seeds'])} seeds ({g['seeds'][0]}-{g['seeds'][-1]}), worst tap "
+                 f"{g['worst_tap']} ({g['worst_edge']} edge), {g['value']:.4f} tap rms, on netlist {g['netlist']} "
+                 f"digest {g['netlist_digest'][:16]} ({'the one above' if same else 'NOT the one this page ran'}); "
+                 f"run {g['date']} by `{g['command']}` at commit {g['commit']}.\n")
     so = fig.get("signoff_line")
     if so:
         bx = so["box_um"]
         L.append(f"Area of the sized 32-tap line: {so['area_um2']:.0f} um2 ({bx[2] - bx[0]:.1f} x {bx[3] - bx[1]:.1f} um).\n")
     return L
+
+
+def _span(xs, fmt: str) -> str:
+    lo, hi = fmt.format(min(xs)), fmt.format(max(xs))
+    return lo if lo == hi else f"{lo}-{hi}"
+
+
+def _tap(v) -> str:
+    return "dead" if v is None else f"{v:.1f}"
 
 
 def _f(v, nd=2) -> str:
@@ -450,12 +509,18 @@ def render_page(fig: dict) -> str:
     L.append(
         "- Held in CI (tests/test_line_tile.py, tests/test_line_coverage.py): the per-node "
         "budgets (tap net <= 3.5 fF, inner node <= 1.5 fF) and each net's total against Magic's "
-        "`.ext`; coverage and headroom at the three corners with both libraries, the lock point's "
-        "tap delay and bin width (in the gate), the corners' order, the two libraries against each "
-        "other, the tap DNL over 8 seeds and the halved starver; at tt the lock deck's tap and "
-        "sub-tap edges against an independent deck (a plain transient of the same netlist read "
-        "with spicelib). Long form: every corner of the 45 with both libraries, 40 seeds.")
-    L.append(f"- Generated {fig['generated']} from sources {fig['sources']} "
+        "`.ext`; the working range, coverage and headroom on it at the three corners with both "
+        "libraries, the open-loop lock point's tap delay and bin width (in the gate as 'extracted, "
+        "open loop': never counted), the corners' order, the two libraries against each other, the "
+        "tap DNL over 8 seeds ('extracted, 8 seeds', with the netlist's digest) and the halved "
+        "starver; at tt the lock deck's tap and sub-tap edges (both line edges) against an "
+        "independent deck (a plain transient of the same netlist read with spicelib). Long form: "
+        "every corner of the 45 with both libraries, 40 seeds (the committed record).")
+    run = fig.get("run")
+    made = (f" by `{run['command']}` at commit {run['commit'].split('+')[0]}"
+            + (f" + {run['tree_note'] or 'uncommitted changes'}" if run["commit"].endswith("+uncommitted") else "")
+            if run else "")
+    L.append(f"- Generated {fig['generated']}{made}, from sources {fig['sources']} "
              "(`retap.benches.postlayout.sources_key`).\n")
     L.append("## Regenerate\n")
     L.append("```")
@@ -479,6 +544,7 @@ def _natural(s: str):
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m retap.benches.line_report", description=__doc__.split("\n")[0])
     ap.add_argument("--page-only", action="store_true", help="render docs/line-layout.md from docs/line-layout.json")
+    ap.add_argument("--tree-note", default="", help="what the work tree held beyond its commit (printed with it)")
     args = ap.parse_args(argv)
     if args.page_only:
         MD_OUT.write_text(render_page(json.loads(JSON_OUT.read_text())))
@@ -503,6 +569,12 @@ def main(argv=None) -> int:
         return out
 
     key = sources_key()
+    cpus = sorted(os.sched_getaffinity(0))
+    run = {"command": (f"RETAP_WORKERS={os.environ['RETAP_WORKERS']} " if os.environ.get("RETAP_WORKERS") else "")
+                      + (f"taskset -c {cpus[0]}-{cpus[-1]} " if len(cpus) < (os.cpu_count() or 0) else "")
+                      + ".venv/bin/python -m retap.benches.line_report"
+                      + "".join(f" {shlex.quote(a)}" for a in (argv or sys.argv[1:])),
+           "commit": lp.tree_commit(), "tree_note": args.tree_note}  # the tree the run starts from
     lay = step("draw tile line", tile.draw_line, kit, cell)
     gds = write_gds(lay.drawing.cell, BUILD / kit.name / "line_report" / f"{cell.name}_tile.gds")
     image = step("render tile", render_tile, kit, lay, gds, PNG)
@@ -531,7 +603,8 @@ def main(argv=None) -> int:
                        "reused": old_rec["reused"]},
         "signoff": {k: rec.get(k) for k in ("drc_errors", "klayout_drc_errors", "lvs_match", "pex_r_count",
                                             "pex_c_count", "pex_netlist", "sources")},
-        "caps": caps, "taps": rows, "coverage": cov, "dnl": dnl, "seconds": seconds,
+        "caps": caps, "taps": rows, "coverage": cov, "dnl": dnl, "dnl_long": long_dnl(), "run": run,
+        "seconds": seconds,
         "sizes": dict(cell.params["stage"]), "signoff_line": {"area_um2": rec["area_um2"],
                                                               "box_um": list(lay.ring_box)},
     }

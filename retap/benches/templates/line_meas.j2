@@ -16,6 +16,12 @@ meas tran tf_{{ n | replace(".", "_") }} when v({{ n }})={{ p.vdd / 2 }} fall={{
 {% for i in sub_meas %}
 meas tran ts_{{ i }} when v(sub{{ i }})={{ p.vdd / 2 }} {{ sub_edge | default('fall') }}={{ edge }}
 {% endfor %}
+{% if sub_other_edge | default(false) %}
+{# The sub-tap outputs' other edge (the line's other edge) under names of its own: tso_. #}
+{% for i in sub_meas %}
+meas tran tso_{{ i }} when v(sub{{ i }})={{ p.vdd / 2 }} {{ 'rise' if (sub_edge | default('fall')) == 'fall' else 'fall' }}={{ edge }}
+{% endfor %}
+{% endif %}
 {% if p.i_from is defined %}
 meas tran iavg avg i(vvdd) from={{ p.i_from }} to={{ p.i_from + period }}
 {% endif %}
