@@ -171,7 +171,13 @@ names the test or command that made it and the commit that recorded it. The head
   meets neither the tap delay nor the bin width row: both are closed-loop quantities and stay on
   the list until a closed-loop run after extraction exists. The tap DNL row is met only by the
   40-seed long form on the netlist CI builds (a record in `retap/spec/long_runs/`); CI runs 8
-  seeds as its short form. Headroom is measured on the working range, not to the rails. The core
+  seeds as its short form. In the clean-clone run `CI=true bash .ci/run` at commit fbc3063 the
+  40-seed record (0.0283 tap, run at 54a5640 with the bench changes then uncommitted) matched the
+  netlist CI built and met the row; CI's 8 seeds gave 0.0352 tap. Headroom is measured on the
+  working range (the vctrl over which every tap passes both edges), not to the rails; in that
+  run the extracted line's is 0.088 / 0.200 / 0.052 at tt / ss / ff with libs.tech/combined and
+  0.099 / -0.032 / 0.038 with libs.tech/ngspice (the line locks just above where its falling
+  edge is lost), and the schematic line's 0.070 / 0.106 / 0.057: the row is unmet. The core
   redrawn with this line is 23,252 um2 against the 20,000 um2 row (`tests/test_core_sky130.py`,
   commit 3aa7403), a listed miss; its extracted lock bench is long form (docs/postlayout.md).
   SG13G2: the core is extracted only by the wire-RC estimate, which signs nothing off; the
@@ -179,10 +185,10 @@ names the test or command that made it and the commit that recorded it. The head
   in commit 3ac0b67, run not recorded): no headroom there (issues 17, 18).
 - **The loop rows stand on models only.** The behavioural loop uses the drawn pump (the unit plus
   7 acquisition copies, measured at each corner) and the drawn filter (commit dd024c8). In CI
-  (`tests/test_starved.py::test_loop_closed_on_the_measured_line`, figures recorded in commit
-  0213f8b) SKY130 locks in 26.5 µs at tt (32.4 µs at ff/high/−40 °C) against the 20 µs row;
-  SG13G2 in 16.8 µs at tt and 20.1 µs at ff, where its dither alone is 3.3 ps peak to peak
-  against the 2 ps row. The model has no detector offset, pump mismatch, leakage or noise, and
+  (`tests/test_starved.py::test_loop_closed_on_the_measured_line`, in the run at fbc3063 above)
+  SKY130, on the line resized in issue 16, locks in 30.6 µs at tt (36.3 µs at ff/high/−40 °C)
+  against the 20 µs row with 6.1 ps of dither at tt against the 2 ps row; SG13G2 in 16.8 µs at
+  tt and 20.1 µs at ff, where its dither alone is 3.3 ps peak to peak. The model has no detector offset, pump mismatch, leakage or noise, and
   its parameters come from schematic runs: the gate does not count its figures.
 - **Static phase error**: no detector flip measured after extraction. Issue 19 reports the
   detector's flip with 300 ps input edges at −8.5 / −8.9 ps (rising / falling sweep) on SKY130
@@ -211,7 +217,10 @@ clock. The brief's 60 minutes (item `ci.time`) is followed from the recorded two
 worst two-core run of the newest recorded commit must be within 3600 s. Runs of `.ci/run` on a
 clean clone with an empty HOME under `taskset -c 0,1` vary with the machine's load: two runs of
 the tree of 0213f8b took 2561 s and 3245 s; two runs of 355c30a took 1304 s and, with the
-machine's other cores busy, 4028 s (issue 31), so `ci.time` is on the unmet list.
+machine's other cores busy, 4028 s (issue 31). Issue 27's working-range decks lengthen the
+extracted line's tests: `CI=true bash .ci/run` at fbc3063 took 4989 s on all eight cores while
+another test run used four of them (not a two-core run, so not counted); no two-core run of it
+is recorded, and `ci.time` is on the unmet list (issue 31).
 
 Older figures at schematic level are in docs/cells-*.md and docs/postlayout.md; docs/study.md
 and docs/datasheet-*.md predate the levels and say so at their top. Each page names the runs

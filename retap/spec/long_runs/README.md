@@ -9,7 +9,9 @@ one small committed record, `<kit>_<quantity>.json`, which the gate (`retap/spec
      "seeds": [1, 2, ...], "f_ref_mhz": 160.0, "vdd_v": 1.8,
      "command": "...", "commit": "<hash>", "date": "<ISO 8601>", "note": "...", ...free detail fields}
 
-- `netlist_digest` is `retap.util.netlist_digest` of the netlist the run simulated. The record
+- `netlist_digest` is the digest of the circuit the run simulated (for the extracted line
+  `retap.benches.line_postlayout.circuit_digest`: `retap.util.netlist_digest` of its circuit form,
+  which Magic's run-to-run order of cards and extresist's point numbering do not change). The record
   counts as a figure at its `source` only when the same test run recorded that netlist
   (`gate.netlist(kit, netlist, digest)`) with the same digest: a changed circuit makes the record
   stale, and the gate shows it as "long form on another netlist" (or "not built in this run"),
