@@ -55,13 +55,17 @@ DNL = spec_limit("tap_dnl_rms")  # <= 0.3 tap
 SEEDS = [1, 2, 3, 4, 5, 6, 7, 8]
 FAULT_STAGE, FAULT_DEVICE = 10, "MNS2"
 pytestmark = pytest.mark.tools("ngspice", "magic", "netgen", "klayout")
-# Two xdist groups of about equal work (CI runs two workers): each runs its tests in file order,
-# so the tests that compare the corners come last in B, after A has simulated its corners (a
-# deck another worker is running is waited for, never run twice: retap.benches.runner).
-A, B = pytest.mark.xdist_group("line_cov_a"), pytest.mark.xdist_group("line_cov_b")
-# each corner's two libraries in one group (the ngspice test reads its corner's default-library
-# deck): A tt and ff, the independent deck and the corners' order last; B ss, the DNL, the fault
-GROUPS = {"typical": A, "slow": B, "fast": A}
+# One xdist group a corner, and one for the tests at tt's lock point (the DNL and the fault):
+# each group runs its tests in file order on one worker, and the working range made each
+# corner's coverage a chain of decks (300-700 s each), so the corners run side by side where
+# there are workers for them. A test that needs another group's coverage waits for the decks
+# that group is running, never runs them twice (retap.benches.runner), so the corners' order
+# and the lock-point tests read what the corner groups simulate.
+A, B, C, D = (pytest.mark.xdist_group(f"line_cov_{g}") for g in "abcd")
+# each corner's two libraries in one group (the ngspice test starts from its corner's
+# default-library lock point): A tt with the independent deck and the corners' order last, B
+# ss, C ff; D the DNL and the fault
+GROUPS = {"typical": A, "slow": B, "fast": C}
 
 
 # The interpolator's sub-tap spread on the extracted line: the string split of issue 16 gives
@@ -215,7 +219,7 @@ def test_line_coverage_with_the_ngspice_library(i, gate):
           + ", ".join(f"{p['frac']}: {p['rise_tap_ps']:.1f}/{p['fall_tap_ps']:.1f} ps" for p in r["points"]))
 
 
-@B
+@D
 def test_tap_dnl_on_the_extracted_line(gate):
     """CI's short form of the 40-run tap DNL: 8 fixed seeds on the extracted tt line at its lock
     point; the figure is qualified ("extracted, 8 seeds") and the netlist's digest goes to the
@@ -238,7 +242,7 @@ def test_tap_dnl_on_the_extracted_line(gate):
           f"{r['worst_tap']} {r['worst_edge']}, netlist {r['netlist']} {r['netlist_digest'][:16]}, {r['wall_s']:.0f} s")
 
 
-@B
+@D
 def test_starving_device_halved_in_the_extracted_line_fails_tap_dnl(gate):
     """The brief's planted fault on the extracted line: one starving device (stage FAULT_STAGE's
     MNS2, the second inverter's pull-down starver, which the falling tap edge waits on) at half
