@@ -7,7 +7,9 @@ Delay-cell module interface (followed by ``starved``, ``diff``, ``regulated``; r
     Kit name -> keyword sizes (um) for ``stage`` and ``bias``. Data, not code.
 
 ``DIFFERENTIAL: bool``
-    False: stage pins are ``(inp, outp, vctrl, <bias nets...>, vdd, vss)``.
+    False: stage pins are ``(inp, outp, vctrl, <bias nets...>, vdd, vss)``, or with the bias
+    alone on the stage's gates ``(inp, outp, <bias nets...>, vdd, vss)`` (the starved cell's vi
+    law: vbn and vbp, vctrl reaching only the bias).
     True:  stage pins are ``(inp, inn, outp, outn, vctrl, <bias nets...>, vdd, vss)``.
     A stage is non-inverting from inp to outp (taps share one polarity).
 

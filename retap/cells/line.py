@@ -48,13 +48,14 @@ def line(kit: Kit, cell: ModuleType, *, sizes: dict | None = None, interp_sizes:
         nets = {**conn, "inp": nodes[i - 1], "outp": nodes[i]}
         insts.append(Instance(label, st, tuple(nets[p] for p in st.pins)))
     drv = interp.driver(kit, **(interp_sizes or {}))
-    if drv is not None and not {"vctrl", "vbp"} <= set(st.pins):
+    gn = "vbn" if "vbn" in st.pins else "vctrl"  # the NMOS starvers' gate net (retap.cells.starved)
+    if drv is not None and not {gn, "vbp"} <= set(st.pins):
         drv = None  # the tap driver is starved by the line's own bias; cells without one drive the string
     ends = {n: n for n in nodes}
     if drv is not None:
         for i in range(1, len(nodes)):
             ends[nodes[i]] = f"{nodes[i]}_d"
-            insts.append(Instance(f"DRV{i}", drv, (nodes[i], ends[nodes[i]], "vctrl", "vbp", "vdd", "vss")))
+            insts.append(Instance(f"DRV{i}", drv, (nodes[i], ends[nodes[i]], gn, "vbp", "vdd", "vss")))
     # A segment between each pair of stage outputs (the ideal line input gets none).
     for i in range(1, len(nodes) - 1):
         k = i - first_tap

@@ -10,11 +10,17 @@ A row, left to right: the bias strip, then for every line node b after the input
 block* (the resistors of the segment ending at b and of the segment starting at b), the *bank*
 of the starting segment's four sub-tap buffers, and the stage driven from b:
 
-    [bias][stage 1][block dl1][bank][stage 2][block t0][bank][stage 3] ... [stage n][block]
+    [bias strip][stage 1][block dl1][bank][stage 2][block t0][bank][stage 3] ... [stage n][block]
 
-Bands, top to bottom: p-tap and vss rail (the guard ring's top side) | vctrl rail and the string's
-top heads | N band | gap (y = 0): gate contacts and the taps' met2 runs | P band (one n-well per
-stage and bank) | vbp rail | n-tap and vdd rail | the ring's bottom side.
+Bands, top to bottom: p-tap and vss rail (the guard ring's top side) | vbn rail (vctrl on its
+left stub) and the string's top heads | N band | gap (y = 0): gate contacts and the taps' met2
+runs | P band (one n-well per stage and bank) | vbp rail (va on its left stub) | n-tap and vdd
+rail | the ring's bottom side.
+
+- Bias strip (the control law, retap.cells.starved 'vi', issue 28): the floor and degeneration
+  resistors as vertical passes [RF ... RV ...], then columns of an NMOS over a PMOS [MNV | MPA]
+  [MNB | MPM] [MNM | MPB] and the MOS capacitors [MCN | MCP], their gates on the two rails,
+  which are split there: vctrl | vbn above, va | vbp below.
 
 - Stage: its two starved inverters mirrored about one shared supply contact, each switch and
   starver abutted in one diffusion with no contact on the stack node:
@@ -331,11 +337,11 @@ class Sizes:
     lb: float
     rw: float
     rls: tuple  # R0..R3
-    bias: dict  # MNB/MPB -> (w, l)
+    bias: dict  # the bias's devices (retap.cells.starved, vi law) -> (w, l)
 
 
 def sizes_of(cell: Cell) -> Sizes:
-    stage = next(i.cell for i in cell.instances if {"inp", "outp", "vctrl", "vbp"} <= set(i.cell.pins))
+    stage = next(i.cell for i in cell.instances if {"inp", "outp", "vbn", "vbp"} <= set(i.cell.pins))
     seg = next(i.cell for i in cell.instances if i.cell.name == SEGMENT)
     bias = next(i.cell for i in cell.instances if i.name == "BIAS")
     d = {x.name: x for x in stage.devices}
@@ -347,6 +353,8 @@ def sizes_of(cell: Cell) -> Sizes:
         raise InputError("stage", "switch lengths differ", "one gate line through both switches: ln == lp")
     if any(x.nf != 1 for x in stage.devices) or "RG" in sd:
         raise InputError("stage", "fingers or the end-buffer resistor", "nf 1, no rl0 (the tile draws one finger each)")
+    if not {"MNV", "RV", "RF", "MPA", "MPM", "MNB", "MNM", "MPB", "MCN", "MCP"} <= {x.name for x in bias.devices}:
+        raise InputError("bias", "not the vi control law", "retap.cells.starved with CONTROL_LAW 'vi'")
     st_l = max(d["MNS1"].l, d["MPS1"].l)
     return Sizes(d["MN1"].w, d["MP1"].w, d["MN1"].l, d["MNS1"].w, d["MPS1"].w, st_l,
                  sd["MBN0"].w, sd["MBP0"].w, sd["MBN0"].l, sd["R0"].w, tuple(sd[f"R{i}"].l for i in range(4)),
@@ -401,7 +409,8 @@ class LineDrawer:
         self.dw = Drawing(kit, cell.name)
         self.pen = Pen(self.t, self.dw)
         s, r, t = self.sz, self.r, self.t
-        bias_wn, bias_wp = s.bias["MNB"][0], s.bias["MPB"][0]
+        bias_wn = max(s.bias[n][0] for n in ("MNV", "MNB", "MNM", "MCN"))
+        bias_wp = max(s.bias[n][0] for n in ("MPA", "MPM", "MPB", "MCP"))
         ext = r["gate_ext"]
         self.B = plan_bands(self.t, max(s.wn, s.wns + ext, s.wbn, bias_wn), max(s.wp, s.wps + ext, s.wbp, bias_wp),
                             s.rls)
@@ -725,11 +734,86 @@ class LineDrawer:
         out["x1"] = xr
         return out
 
-    def bias(self, x0: float) -> dict:
-        """MNB (vctrl) and MPB (diode) in one strip [supply | gate | vbp]."""
-        t, r, B, pen = self.t, self.r, self.B, self.pen
-        ext, c = r["gate_ext"], r["cont"]
-        (wn, ln), (wp, lp) = self.sz.bias["MNB"], self.sz.bias["MPB"]
+    def bias_resistors(self, x0: float) -> dict:
+        """The bias's two resistors as one block of vertical passes (x0: the first pass's left
+        poly edge): RF, the floor (vdd -> vbn), in an odd number of equal passes turned by local
+        bridges at the heads, from its bottom head landed on the vdd rail up to a top head that
+        takes vbn in met2 to MNB's drain column (``vbn_tap``); then RV, the degeneration (vs ->
+        vss), in an odd number of equal passes whose last top head is vss and whose first bottom
+        head carries vs up in met1 to MNV's source column. Equal pieces: netgen adds them into
+        one resistor of the schematic's length."""
+        t, r, s, B, pen = self.t, self.r, self.sz, self.B, self.pen
+        H = r["res_head"]
+        (w, rfl), (_, rvl) = s.bias["RF"], s.bias["RV"]
+        if abs(s.bias["RV"][0] - w) > 1e-9:
+            raise InputError("bias", "RV and RF of different widths", "one width: one block of passes")
+        pitch = w + r["res_space"]
+        y_bot = t.up(B.ring_bot[1] + r["res_diff"])
+        y_top_max = B.ptap[0] - r["res_diff"]
+        body_max = y_top_max - y_bot - 2 * H
+        n = next((k for k in range(1, 61, 2) if rfl / k <= body_max + 1e-9
+                  and abs(round(rfl / k / t.g) * t.g - rfl / k) < 1e-6), None)
+        if n is None:
+            raise InputError("bias.rfl", f"{rfl:g} um in no odd number of grid-exact passes of <= {body_max:g} um",
+                             "a length that divides into equal passes")
+        body = round(rfl / n, 6)
+        y_t = round(y_bot + H + body, 6)  # the passes' top heads
+        y_vdd = round((B.ntap[0] + B.ntap[1]) / 2, 6)
+        if not y_bot + t.land[1] / 2 <= y_vdd <= y_bot + H - t.land[1] / 2:
+            raise InputError("line tile", "RF's bottom head misses the vdd rail", "")
+        c = r["cont"]
+        lw = max(r["res_slot_w"], r["local_w"]) / 2
+        y_land_top = round(y_t + H / 2, 6)
+        xs = [round(x0 + w / 2 + k * pitch, 6) for k in range(n + 1)]
+        for k in range(n):
+            parts = [("head", y_bot, y_vdd if k == 0 else None), ("body", y_bot + H, y_t),
+                     ("head", y_t, y_land_top if k == n - 1 else None)]
+            self.res_pass(xs[k], parts)
+            if k + 1 < n:  # the turn: top heads after an even pass, bottom heads after an odd one
+                yh = y_t if k % 2 == 0 else y_bot
+                pen.rect("local", xs[k] - lw, yh + H / 2 - c / 2, xs[k + 1] + lw, yh + H / 2 + c / 2)
+        pen.via1(xs[n - 1], y_land_top, m1=False)  # vbn leaves in met2 (bias draws the run)
+        self.vbn_tap = (xs[n - 1], y_land_top)
+        hw = t.m1_col / 2
+        # RV: right of RF, in an odd number of equal passes whose top heads sit as high as the
+        # p-tap allows; its last pass's top head is vss (met1 up to the rail), its first pass's
+        # bottom head vs, which leaves in met1 up to MNV's source column below the top heads
+        y_tr = -t.up(-(y_top_max - H))
+        m = next((k for k in range(1, 31, 2) if y_tr - rvl / k - H >= y_bot - 1e-9
+                  and abs(round(rvl / k / t.g) * t.g - rvl / k) < 1e-6), None)
+        if m is None:
+            raise InputError("bias.rvl", f"{rvl:g} um in no odd number of grid-exact passes", "another length")
+        rb = round(rvl / m, 6)
+        y_rb = round(y_tr - rb - H, 6)
+        y_vs = round(y_rb + H / 2, 6)
+        y_land_rv = round(y_tr + H / 2, 6)
+        xv = [round(xs[n] + k * pitch, 6) for k in range(m)]
+        for k in range(m):
+            self.res_pass(xv[k], [("head", y_rb, y_vs if k == 0 else None), ("body", y_rb + H, y_tr),
+                                  ("head", y_tr, y_land_rv if k == m - 1 else None)])
+            if k + 1 < m:
+                yh = y_tr if k % 2 == 0 else y_rb
+                pen.rect("local", xv[k] - lw, yh + H / 2 - c / 2, xv[k + 1] + lw, yh + H / 2 + c / 2)
+        xr = xv[-1]
+        pen.rect("m1", xr - hw, y_land_rv, xr + hw, B.ptap[1])
+        self.rv_top = y_tr  # vs's met1 keeps below RV's top head
+        xl, xrr = xs[0] - w / 2, xr + w / 2
+        e = r["res_mark_enc"]
+        xm1 = max(xrr + e, xl - e + r["res_mark_min_w"])
+        y_lo, y_hi = min(y_bot, y_rb) - e, max(y_t, y_tr) + H + e
+        pen.rect("res_marks", xl - e, y_lo, xm1, y_hi)
+        pen.rect("pimp", xl - e, y_hi, xm1, B.ptap[0])
+        pen.rect("pimp", xl - e, B.ring_bot[1], xm1, y_lo)
+        # and back to the ring's left side, whose p implant would leave a sliver between them
+        pen.rect("pimp", self.xL, B.ring_bot[0], xl - e, B.ptap[1])
+        return {"x1": xrr, "x_vs": xv[0], "y_vs": y_vs, "n_rf": n, "n_rv": m}
+
+    def bias_column(self, x0: float, n_dev: str, p_dev: str) -> dict:
+        """An NMOS above a PMOS in one strip [source | gate | drain], drains joined through the
+        gap (cross_column). Returns where its parts lie."""
+        t, r, B = self.t, self.r, self.B
+        c = r["cont"]
+        (wn, ln), (wp, lp) = self.sz.bias[n_dev], self.sz.bias[p_dev]
         l = max(ln, lp)
         gl = x0 + t.sd_end
         xs_ = gl - r["cont_gate"] - c / 2
@@ -737,22 +821,93 @@ class LineDrawer:
         x1 = gl + l + t.sd_end
         self.diff("n", x0, x1, wn)
         self.diff("p", x0, x1, wp)
-        self.supply_column("n", xs_, wn)
-        self.supply_column("p", xs_, wp)
         xg = gl + l / 2
-        # two gates (vctrl above, vbp below), cut in the gap
         yn0, yn1 = self.band_y("n", wn)
         yp0, yp1 = self.band_y("p", wp)
-        self.gate(xg - ln / 2, ln, yn0 - ext, B.y_vctrl + t.pad_h / 2)
-        self.gate(xg - lp / 2, lp, B.y_vbp - t.pad_h / 2, yp1 + ext)
-        off = t.up(t.m1_col / 2 + r["m1_space"] + t.land[0] / 2)
-        pen.gate_pad(xg, ln, xs_ + off, B.y_vctrl, "m2")
-        pen.gate_pad(xg, lp, xd, B.y_vbp, "m2")
         m0, m1 = self.cross_column(xd, wn, wp)
+        off = t.up(t.m1_col / 2 + r["m1_space"] + t.land[0] / 2)
+        return {"x0": x0, "x1": x1, "xs": xs_, "xd": xd, "xg": xg, "ln": ln, "lp": lp, "yn": (yn0, yn1),
+                "yp": (yp0, yp1), "m": (m0, m1), "off": off, "wn": wn, "wp": wp}
+
+    def bias(self, x0: float) -> dict:
+        """The control law (retap.cells.starved, vi): [RF RV] [MNV | MPA] [MNB | MPM] [MNM | MPB]
+        [MCN | MCP]. The rail above the N band is vctrl (a stub from the left edge to MNV's gate)
+        then vbn (MNB's diode, MNM's gate, the capacitor and on to the stages' NMOS starvers); the
+        rail below the P band is va (MPA's diode, MPM's gate) then vbp (MPB's diode,
+        the capacitor and on to the stages' PMOS starvers). Returns x0/x1 of the transistors'
+        island (one n-well with stage 1)."""
+        t, r, B, pen = self.t, self.r, self.B, self.pen
+        ext = r["gate_ext"]
         hw = t.m1_col / 2
-        pen.rect("m1", xd - hw, B.y_vbp, xd + hw, m1)
-        self.label("m1", "vbp", xd, 0.0)
-        return {"x0": x0, "x1": x1}
+        res = self.bias_resistors(x0)
+        grown = max(0.0, (r["res_mark_min_w"] - self.sz.rw) / 2 - r["res_mark_enc"])
+        gap_in = self.gap_in
+
+        def gates(col, n_pad_x, p_pad_x):
+            self.gate(col["xg"] - col["ln"] / 2, col["ln"], col["yn"][0] - ext, B.y_vctrl + t.pad_h / 2)
+            self.gate(col["xg"] - col["lp"] / 2, col["lp"], B.y_vbp - t.pad_h / 2, col["yp"][1] + ext)
+            pen.gate_pad(col["xg"], col["ln"], n_pad_x, B.y_vctrl, "m2")
+            pen.gate_pad(col["xg"], col["lp"], p_pad_x, B.y_vbp, "m2")
+
+        # A: MNV (vctrl over RV) and MPA (the va diode)
+        xa = t.up(res["x1"] + max(r["res_ndiff"], r["res_poly"]) + grown + 0.15)
+        a = self.bias_column(xa, "MNV", "MPA")
+        mv0, mv1 = pen.sd_column(a["xs"], *a["yn"], keep_out=self.gap_keep)
+        y_vs = t.up((mv0 + mv1) / 2)
+        if y_vs + hw + r["m1_space"] + t.land[1] / 2 > self.rv_top + r["res_head"] / 2:
+            raise InputError("line tile", "vs's route reaches RV's top head", "a shorter RV or a narrower MNV")
+        pen.rect("m1", res["x_vs"] - hw, min(res["y_vs"], y_vs - hw), res["x_vs"] + hw, max(res["y_vs"], y_vs + hw))
+        pen.rect("m1", res["x_vs"] - hw, y_vs - hw, a["xs"] + hw, y_vs + hw)
+        self.label("m1", "BIAS_vs", a["xs"], y_vs)
+        self.supply_column("p", a["xs"], a["wp"])
+        x_vctrl = a["xs"] + a["off"]
+        gates(a, x_vctrl, a["xd"])
+        pen.rect("m1", a["xd"] - hw, B.y_vbp, a["xd"] + hw, a["m"][1])  # the diode: drain to its gate's pad
+        self.label("m1", "BIAS_va", a["xd"], 0.0)
+        # B: MNB (the vbn diode) and MPM (va's copy into it)
+        b = self.bias_column(t.up(a["x1"] + gap_in), "MNB", "MPM")
+        self.supply_column("n", b["xs"], b["wn"])
+        self.supply_column("p", b["xs"], b["wp"])
+        x_va = b["xs"] + b["off"]
+        gates(b, b["xd"], x_va)
+        pen.rect("m1", b["xd"] - hw, b["m"][0], b["xd"] + hw, B.y_vctrl)
+        self.label("m1", "vbn", b["xd"], 0.0)
+        xf, yf = self.vbn_tap  # RF's floor current into vbn: met2 over the resistors and column A
+        if not b["m"][0] < yf < B.y_vctrl:
+            raise InputError("line tile", "RF's vbn head beside MNB's drain column", "")
+        pen.hwire("m2", xf, b["xd"], yf)
+        pen.via1(b["xd"], yf)
+        # C: MNM (vbn's copy) and MPB (the vbp diode)
+        cc = self.bias_column(t.up(b["x1"] + gap_in), "MNM", "MPB")
+        self.supply_column("n", cc["xs"], cc["wn"])
+        self.supply_column("p", cc["xs"], cc["wp"])
+        x_vbp = cc["xd"]
+        gates(cc, cc["xs"] + cc["off"], x_vbp)
+        pen.rect("m1", cc["xd"] - hw, B.y_vbp, cc["xd"] + hw, cc["m"][1])
+        self.label("m1", "vbp", cc["xd"], 0.0)
+        # D: the MOS capacitors, gates on the rails, sources and drains on the supplies
+        x0c = t.up(cc["x1"] + gap_in)
+        (wcn, lcn), (wcp, lcp) = self.sz.bias["MCN"], self.sz.bias["MCP"]
+        l = max(lcn, lcp)
+        c = r["cont"]
+        gl = x0c + t.sd_end
+        xs_, xd = gl - r["cont_gate"] - c / 2, gl + l + r["cont_gate"] + c / 2
+        x1 = gl + l + t.sd_end
+        xg = gl + l / 2
+        self.diff("n", x0c, x1, wcn)
+        self.diff("p", x0c, x1, wcp)
+        for xc in (xs_, xd):
+            self.supply_column("n", xc, wcn)
+            self.supply_column("p", xc, wcp)
+        yn0, _ = self.band_y("n", wcn)
+        _, yp1 = self.band_y("p", wcp)
+        self.gate(xg - lcn / 2, lcn, yn0 - ext, B.y_vctrl + t.pad_h / 2)
+        self.gate(xg - lcp / 2, lcp, B.y_vbp - t.pad_h / 2, yp1 + ext)
+        pen.gate_pad(xg, lcn, xg, B.y_vctrl, "m2")
+        pen.gate_pad(xg, lcp, xg, B.y_vbp, "m2")
+        # the rails' splits: vctrl | vbn above, va | vbp below
+        self.rail_split = {"upper": (x_vctrl, b["xd"]), "lower": (x_va, x_vbp)}
+        return {"x0": xa, "x1": x1}
 
     # -- the row ----------------------------------------------------------------------
     def draw(self) -> Line:
@@ -762,11 +917,12 @@ class LineDrawer:
         ends = {b: (name, a, subs) for a, (name, b, subs) in ch.segs.items()}
         margin = t.up(max(r["diff_space"] + 2 * r["imp_enc"], r["well_enc_pdiff"] + r["well_space_ptap"] + 0.2,
                           2 * r["imp_enc"] + r["imp_space"]))
-        x = 0.0
-        bias = self.bias(x)
-        island0 = bias["x0"]
         gap_in = t.up(t.m1_col / 2 + r["m1_space"] + t.land[0] + r["m1_space"] + t.m1_col / 2 + 0.3)
-        gap_in = max(gap_in, r["diff_space"])
+        gap_in = self.gap_in = max(gap_in, r["diff_space"])
+        # the bias's resistor block keeps its spacing from the ring's left side
+        self.xL = -margin
+        bias = self.bias(t.up(max(0.0, -margin + r["res_diff"] + r["res_mark_enc"])))
+        island0 = bias["x0"]
         x = bias["x1"] + gap_in
         stages, prev = [], None
         x_inp_from = -margin
@@ -863,10 +1019,15 @@ class LineDrawer:
             pen.rect("nimp", x0 - ie, B.gn - ie, x1 + ie, B.n_top + ie)
             pen.rect("pimp", x0 - ie, B.p_bot - ie, x1 + ie, -B.gp + ie)
             pen.tap("n", x0, B.ntap[0], x1, B.ntap[1])
-        # rails: vdd on the n-taps, vss on the p-tap (the ring's top side), vctrl and vbp on met2
+        # rails: vdd on the n-taps, vss on the p-tap (the ring's top side); on met2 above the N
+        # band vctrl (the left stub, to the bias) and vbn (on to the stages), below the P band
+        # va (the bias's) and vbp (on to the stages)
         pen.rect("m1", xL + r["m1_space"], B.ntap[0], xR - r["m1_space"], B.ntap[1])
-        pen.hwire("m2", xL, xR, B.y_vctrl)
-        pen.hwire("m2", xL, xR, B.y_vbp)
+        (xu0, xu1), (xl0, xl1) = self.rail_split["upper"], self.rail_split["lower"]
+        pen.hwire("m2", xL, xu0, B.y_vctrl)
+        pen.hwire("m2", xu1, xR, B.y_vctrl)
+        pen.hwire("m2", xL, xl0, B.y_vbp)
+        pen.hwire("m2", xl1, xR, B.y_vbp)
         tw = r["tap_w"]
         pen.tap("p", xL, B.ptap[0], xR, B.ptap[1])
         pen.tap("p", xL, B.ring_bot[0], xR, B.ring_bot[1])
