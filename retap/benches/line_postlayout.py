@@ -408,7 +408,8 @@ def working_range(points, pts: list, *, rounds: int = WORKING_ROUNDS, per_round:
     """The working range (fractions of vdd) from the points run so far and probes of its own
     (`points(vs, tstop_s=PROBE_TSTOP_S)`, one deck a round): the low end by lb.working_low from
     the lowest live level run (a level that works in a shorter window works in the probe's) and
-    the highest level found dead below it (or 0); the top is vdd where the line works there,
+    the highest level found dead below it (or 0; a line alive at vctrl = 0, probed where no level
+    below was seen dead, works from 0: `v_dead` None); the top is vdd where the line works there,
     else bracketed the same way from above. Each end is the last level seen live (the true end
     lies between it and `v_dead` / `v_dead_hi`)."""
     probed = []
@@ -426,26 +427,34 @@ def working_range(points, pts: list, *, rounds: int = WORKING_ROUNDS, per_round:
 
     if not any(works(p) for p in seen() if p["frac"] == 1.0):
         probe([1.0])
-    live = [p["frac"] for p in seen() if works(p)]
-    if not live:
+    if not any(works(p) for p in seen()):
         raise SimulationError("line_postlayout", "-", "no level works, vdd included: the line has no working range")
-    v_live = min(live)
-    lo = lb.working_low(probe, max([p["frac"] for p in seen() if dead(p) and p["frac"] < v_live], default=0.0),
-                        v_live, rounds=rounds, per_round=per_round)
+
     # The line need not die once: near its low end the falling edge's pulse is swallowed (the
     # next rising edge catches it) at one level and not at a lower one where the two edges'
-    # delays cross (extracted ff: live at 0.3664 of vdd, dead at 0.3729, live from 0.3793). The
-    # range is the run of live levels below the lock: from the highest level seen dead under it
-    # (bracketed once more where that leaves the end coarser than the first bracket).
+    # delays cross (extracted ff, direct law: live at 0.3664 of vdd, dead at 0.3729, live from
+    # 0.3793). The range is the run of live levels up to the highest one: from the highest level
+    # seen dead under it (bracketed once more where that leaves the end coarser than the first
+    # bracket); with no level seen dead it starts at the lowest live one.
     def live_run():
-        v_dead = max([p["frac"] for p in seen() if dead(p) and p["frac"] < v_live], default=0.0)
-        return v_dead, min(p["frac"] for p in seen() if works(p) and v_dead < p["frac"] <= v_live)
+        top = max(p["frac"] for p in seen() if works(p))
+        v_dead = max([p["frac"] for p in seen() if dead(p) and p["frac"] < top], default=None)
+        return v_dead, min(p["frac"] for p in seen() if works(p) and (v_dead is None or v_dead < p["frac"]))
 
-    v_dead, v_lo = live_run()
-    if v_dead > lo["v_dead"] + 1e-6 and v_lo - v_dead > lo["resolution"] + 1e-6:  # levels run are rounded to 1e-6
-        lb.working_low(probe, v_dead, v_lo, rounds=rounds, per_round=per_round)
+    # A line with a floor current (the vi control law, retap.cells.starved) works down to vctrl
+    # = 0: where nothing below the live run was seen dead, vctrl = 0 is probed first.
+    v_dead, v_live = live_run()
+    if v_dead is None and v_live > 0.0:
+        probe([0.0])
+        v_dead, v_live = live_run()
+    if v_live > 0.0:
+        lo = lb.working_low(probe, v_dead or 0.0, v_live, rounds=rounds, per_round=per_round)
         v_dead, v_lo = live_run()
-    out = {"v_lo": v_lo, "v_dead": v_dead, "resolution": v_lo - v_dead, "v_hi": 1.0, "v_dead_hi": None}
+        if v_dead is not None and v_dead > lo["v_dead"] + 1e-6 and v_lo - v_dead > lo["resolution"] + 1e-6:
+            lb.working_low(probe, v_dead, v_lo, rounds=rounds, per_round=per_round)  # levels run are rounded to 1e-6
+    v_dead, v_lo = live_run()
+    out = {"v_lo": v_lo, "v_dead": v_dead, "resolution": 0.0 if v_dead is None else v_lo - v_dead, "v_hi": 1.0,
+           "v_dead_hi": None}
     if not any(works(p) for p in seen() if p["frac"] == 1.0):
         # the top bracketed like the bottom, on the mirrored axis
         v_top = max(p["frac"] for p in seen() if works(p))
@@ -471,7 +480,10 @@ def smaller_headroom(per_edge: dict) -> float | None:
 # Where the default library's lock point was last found (fraction of vdd), per corner: the
 # first deck runs there (with the sub-taps), so a line unchanged since needs no secant deck; a
 # changed one starts its secant from it. Only a starting point: the figures are the decks'.
-LOCK_GUESS = {"tt_nom_27C": 0.4684, "ss_low_125C": 0.580245, "ff_high_-40C": 0.411428}
+# The vi law's extracted line (issue 28): tt and ss from the run of retap.benches.control_law; ff
+# from its last two secant points (0.29302: 195.62 ps, 0.295067: 191.66 ps), where the rising tap
+# falls 2 ps for 0.001 of vdd and the search ran out of decks from the direct law's 0.411
+LOCK_GUESS = {"tt_nom_27C": 0.36416, "ss_low_125C": 0.541545, "ff_high_-40C": 0.29318}
 TOL_PS = 0.15  # the lock deck's tap delay within this of T/32: the tap_delay row is +-0.31 ps, the bin_width row +-0.078 ps (a quarter of it, plus the sub-tap buffers' spread)
 
 
@@ -552,6 +564,52 @@ def coverage(kit: Kit, corner: Corner, *, rec: dict | None = None, which: str = 
     return out
 
 
+# -- the lock point's slope and current (issue 28) -------------------------------------------------
+LOCK_STEP = 0.02  # fraction of vdd on each side of the lock point for Kvcdl (central difference)
+
+
+def lock_figures(kit: Kit, corner: Corner, frac: float, *, rec: dict | None = None, which: str = "extracted",
+                 step: float = LOCK_STEP, name: str = "line_lock", points=None) -> dict:
+    """At the open-loop lock point `frac` (of vdd): Kvcdl of the whole line (s/V, each edge by a
+    central difference over +-step of vdd; the rising edge is the detector's), the line's supply
+    current there (bias included: the third period's average, both edges running), and the two
+    edges' mean taps with their difference (max/min - 1). One deck of three levels.
+    `points(vs, current=True)` as points_deck (a test passes its own)."""
+    if not 0.0 < frac - step and frac + step <= 1.0:
+        raise SimulationError("line_postlayout", corner.name, f"lock point {frac} too near a rail for +-{step}")
+    if points is None:
+        rec = rec or (signed_line(kit) if which == "extracted" else None)
+        points = functools.partial(points_deck, kit, corner, rec=rec, which=which, name=name)
+    lo, mid, hi = points([round(frac - step, 6), round(frac, 6), round(frac + step, 6)], current=True)
+    vdd = kit.vdd(corner.supply)
+    out = {"kit": kit.name, "corner": corner.name, "library": corner.library or kit.libraries()[0], "netlist": which,
+           "lock_frac": frac, "vctrl_v": round(frac * vdd, 6), "vdd_v": vdd, "step_frac": step,
+           "shunted": any(p.get("shunted", False) for p in (lo, mid, hi))}
+    for edge in EDGES:
+        taps = [p[f"{edge}_tap_ps"] for p in (lo, mid, hi)]
+        if not all(math.isfinite(x) for x in taps):
+            raise SimulationError("line_postlayout", corner.name, f"the {edge} edge missed a tap near the lock point")
+        out[f"{edge}_tap_ps"] = taps[1]
+        out[f"kvcdl_{edge}_s_per_v"] = N_TAPS * (taps[0] - taps[2]) * 1e-12 / (2 * step * vdd)
+    out["kvcdl_s_per_v"] = out["kvcdl_rise_s_per_v"]
+    out["edge_difference"] = max(out["rise_tap_ps"], out["fall_tap_ps"]) / min(out["rise_tap_ps"], out["fall_tap_ps"]) - 1
+    if not math.isfinite(mid["current_ma"]):
+        raise SimulationError("line_postlayout", corner.name, "no supply current at the lock point")
+    out["current_ma"] = mid["current_ma"]
+    out["points"] = [{k: v for k, v in p.items() if not k.endswith("times_s")} for p in (lo, mid, hi)]
+    return out
+
+
+def kvcdl_spread(per_corner: dict) -> dict:
+    """The steepest and flattest corner by Kvcdl at lock, and their ratio (the target is <= 2)."""
+    if not per_corner:
+        raise ValueError("no corner")
+    steep = max(per_corner, key=lambda c: per_corner[c]["kvcdl_s_per_v"])
+    flat = min(per_corner, key=lambda c: per_corner[c]["kvcdl_s_per_v"])
+    return {"steepest": steep, "flattest": flat,
+            "spread": per_corner[steep]["kvcdl_s_per_v"] / per_corner[flat]["kvcdl_s_per_v"]}
+
+
 def dnl_of(times: dict, seeds) -> dict:
     """The tap DNL over seeds from each edge's tap crossing times, {edge: [one row (t0 .. out) a
     seed]}: DNL[k] = tap k / mean tap - 1 per seed and edge, the rms over seeds per tap, the worst
@@ -593,7 +651,10 @@ def dnl_mc(kit: Kit, corner: Corner, frac: float, seeds, *, rec: dict | None = N
         raise ValueError(f"dnl_mc: a seed asked twice in {seeds}")
     vdd = kit.vdd(corner.supply)
     ctx = deck_context(kit, corner, text, cell, vctrl=frac * vdd, mode="full")
-    ctx["points"] = [dict(vctrl=round(frac * vdd, 7), vdd=vdd, tstop=lb.T_FIRST_S + T_STOP_PERIODS * lb.T_REF_S)]
+    # a seed's mismatch moves the whole line too (the bias's diodes): the window is longer than
+    # the coverage decks' so its falling edge leaves the line (linebench.MC_WINDOW_TAPS)
+    ctx["points"] = [dict(vctrl=round(frac * vdd, 7), vdd=vdd, tstop=lb.T_FIRST_S + lb.T_REF_S / 2
+                          + (N_TAPS + 5) * lb.TAP_TARGET_S * lb.MC_WINDOW_TAPS)]
     chunks = [list(c) for c in np.array_split(np.array(seeds), decks) if len(c)]
     if len(chunks) == 1:
         ctx["seeds"] = seeds

@@ -522,6 +522,11 @@ def render_page(fig: dict) -> str:
             if run else "")
     L.append(f"- Generated {fig['generated']}{made}, from sources {fig['sources']} "
              "(`retap.benches.postlayout.sources_key`).\n")
+    law = DOCS / "line-control-law.json"
+    if law.is_file():  # issue 28's page section, from its own run (retap.benches.control_law)
+        from retap.benches import control_law
+        L += control_law.section(json.loads(law.read_text()))
+        L.append("")
     L.append("## Regenerate\n")
     L.append("```")
     L.append("taskset -c 6,7 .venv/bin/python -m retap.benches.line_report   # all steps, several minutes")

@@ -131,16 +131,27 @@ def working_range(sw: dict, v_lock: float, probe=None, *, rounds: int = 3, per_r
     live end of each bracket: the sweep's last live level is seen on a 4-tap line with one edge
     only, and the full line can die above it (SKY130 tt: live on the short line at 0.72 V, the
     32-tap line's falling edge lost at its last taps). The diff line's dead end is the high
-    one: working_low runs on -vctrl there. An end the sweep never saw die stays the sweep's
-    last level. `probe=None`: the sweep's range alone."""
+    one: working_low runs on -vctrl there. A low end the sweep never saw die is probed at
+    vctrl = 0 (one deck): the range starts at 0 where the line works there (a floor current),
+    else it is bracketed from 0. A high end never seen dead stays the sweep's last level.
+    `probe=None`: the sweep's range alone."""
     wr = sweep_working_range(sw, v_lock)
     if wr is None:
         return None
     out = {**wr, "sweep_v_lo": wr["v_lo"], "sweep_v_hi": wr["v_hi"], "probe_decks": 0}
     if probe is None:
         return out
-    if wr["dead_below"] is not None:
-        r = working_low(probe, wr["dead_below"], v_lock, rounds=rounds, per_round=per_round)
+    dead_below = wr["dead_below"]
+    if dead_below is None and wr["v_lo"] > 0.0:
+        # nothing seen dead below (a line with a floor current, the vi law): the full line at
+        # vctrl = 0 decides whether the range starts at 0 or is bracketed from there
+        out["probe_decks"] += 1
+        if probe([0.0])[0]:
+            out.update(v_lo=0.0, v_lo_bracket=[None, 0.0])
+        else:
+            dead_below = 0.0
+    if dead_below is not None:
+        r = working_low(probe, dead_below, v_lock, rounds=rounds, per_round=per_round)
         out.update(v_lo=r["v_lo"], v_lo_bracket=[r["v_dead"], r["v_lo"]], probe_decks=out["probe_decks"] + rounds)
     if wr["dead_above"] is not None:
         r = working_low(lambda vs: probe([-v for v in vs]), -wr["dead_above"], -v_lock, rounds=rounds,
@@ -376,6 +387,13 @@ def read_lock(res: runner.Result, kit: Kit, corner: Corner, v_lock: float) -> di
 EDGES = ("rise", "fall")
 
 
+# The window a seed's falling edge has to leave the line in, in nominal taps a stage: a seed's
+# mismatch moves the whole line as well as its taps. With the vi law's minimum-width bias diodes
+# (SKY130) one draw in eight ran the schematic line more than 25 % slower than the relocked mean
+# and its last falling edges missed a 1.25-tap window; the DNL is taken on each seed's own mean.
+MC_WINDOW_TAPS = 2.0
+
+
 def mc_job(kit: Kit, cell: ModuleType, corner: Corner, v_lock: float, seeds, *, sizes=None, interp_sizes=None,
            transform=None, tag: str = ""):
     """Both edges of one reference period through the whole line, per seed.
@@ -388,7 +406,7 @@ def mc_job(kit: Kit, cell: ModuleType, corner: Corner, v_lock: float, seeds, *, 
     starts low, so a 'falls below' stop would fire at once)."""
     vdd = kit.vdd(corner.supply)
     pts = [dict(vctrl=round(v_lock, 5), vdd=round(vdd, 5),
-                tstop=T_FIRST_S + T_REF_S / 2 + (N_TAPS + 5) * TAP_TARGET_S * 1.25)]
+                tstop=T_FIRST_S + T_REF_S / 2 + (N_TAPS + 5) * TAP_TARGET_S * MC_WINDOW_TAPS)]
     ctx = context(kit, cell, pts, n_taps=N_TAPS, sizes=sizes, interp_sizes=interp_sizes, transform=transform,
                   seeds=seeds, mismatch=True)
     ctx["both_edges"] = True
