@@ -165,9 +165,11 @@ def folded_rows_tracks(cell):
 
 
 def test_folded_line_keeps_every_device_and_is_a_quarter_of_the_flat_row():
+    """The fold tiler on the starved line of the direct law (the SKY130 product line, vi law, is
+    the tile's: tests/test_line_tile.py; the fold tiler draws the diff and regulated lines)."""
     from retap.cells import line, starved
     from retap.layout.linefold import fold_line, tiles
-    cell = line.line(KIT, starved)
+    cell = line.line(KIT, starved.with_law("direct"))
     groups = tiles(cell)
     flat = place_row(KIT, cell)
     folded = fold_line(KIT, cell)

@@ -127,8 +127,9 @@ def _note(r) -> str:
 
 
 def _range_note(r) -> str:
-    return (f"library {r['library']}; working range {r['v_lo']:.4f}..{r['v_hi']:.4f} of vdd (dead at "
-            f"{r['v_dead']:.4f}); rising edge at {_f(r['v_frac_rise'])}, falling at {_f(r['v_frac_fall'])} of vdd")
+    dead = "alive at vctrl = 0" if r["v_dead"] is None else f"dead at {r['v_dead']:.4f}"
+    return (f"library {r['library']}; working range {r['v_lo']:.4f}..{r['v_hi']:.4f} of vdd ({dead}); "
+            f"rising edge at {_f(r['v_frac_rise'])}, falling at {_f(r['v_frac_fall'])} of vdd")
 
 
 def _f(v) -> str:
@@ -136,10 +137,15 @@ def _f(v) -> str:
 
 
 def _ranged(r) -> None:
-    """A working range found, not assumed: inside the rails, above a level seen dead, the lock
-    crossings and the range's 10/90 % ends inside it, within the deck budget."""
-    assert 0.0 <= r["v_dead"] < r["v_lo"] < r["v_hi"] <= 1.0, r
-    assert r["resolution"] == pytest.approx(r["v_lo"] - r["v_dead"]) and r["resolution"] < 0.02, r
+    """A working range found, not assumed: inside the rails, above a level seen dead (or from
+    vctrl = 0, probed live there: the vi law's floor), the lock crossings and the range's 10/90 %
+    ends inside it, within the deck budget."""
+    if r["v_dead"] is None:
+        assert r["v_lo"] == 0.0 < r["v_hi"] <= 1.0 and r["resolution"] == 0.0, r
+        assert any(p["frac"] == 0.0 and lp.works(p) for p in r["probe_points"]), r["probe_points"]
+    else:
+        assert 0.0 <= r["v_dead"] < r["v_lo"] < r["v_hi"] <= 1.0, r
+        assert r["resolution"] == pytest.approx(r["v_lo"] - r["v_dead"]) and r["resolution"] < 0.02, r
     assert r["v_lo"] < r["range_ends"][0] < r["range_ends"][1] < r["v_hi"]
     # the deck budget: vdd probed where the coverage decks missed it, the bracket, once more
     # above a dead pocket, the range's ends
@@ -176,14 +182,15 @@ def test_line_covers_t_with_headroom(i, gate):
     gate.item("part.extraction", KIT.name, True, detail=f"32-tap line extracted by Magic at {r['extraction']}")
     print(f"{corner.name}: lock at {r['lock_frac']:.4f} vdd, tap {r['tap_delay_ps']} ps, bin "
           f"{r['bin_width_ps']:.3f} ps ({r['bin_spread']}), working range {r['v_lo']:.4f}..{r['v_hi']:.4f} "
-          f"(dead {r['v_dead']:.4f}), headroom rise {r['headroom_rise']} fall {r['headroom_fall']}, "
+          f"(dead {_f(r['v_dead'])}), headroom rise {r['headroom_rise']} fall {r['headroom_fall']}, "
           f"{r['decks']} decks ({r['working_decks']} for the range, {r['working_wall_s']} s), {r['wall_s']} s")
 
 
-# The headroom on the working range misses the row at tt (0.088: the falling edge is swallowed
-# below 0.41 of vdd, the lock is at 0.468) and ff (0.052: dead at 0.373, lock at 0.411), measured
-# on ecb6034 + issue 27's bench changes: listed misses while the row is on the unmet list
-HEADROOM_MISSES = {"typical", "fast"}
+# With the direct law the headroom missed the row at tt (0.088) and ff (0.052); with the vi law
+# (issue 28) the line works from vctrl = 0 and the combined library's headroom is 0.364 / 0.459 /
+# 0.290 at tt / ss / ff (retap.benches.control_law): no corner is a listed miss. The row stays on
+# the unmet list for the libs.tech/ngspice cross-check at ss (next test).
+HEADROOM_MISSES: set = set()
 
 
 @pytest.mark.parametrize("i", [pytest.param(i, id=n, marks=[GROUPS[n]] + (
@@ -392,8 +399,10 @@ def test_headroom_of_a_line_that_dies_at_a_given_vctrl(v_die, f_lock):
     assert abs(r["headroom_rise"] - true) <= r["resolution"] / (1 - v_die) + 1e-4
     assert r["headroom"] == min(r["headroom_rise"], r["headroom_fall"])
     assert r["covered_rise"] == HEADROOM.holds(r["headroom_rise"])
-    # the deck budget: the first deck, secant steps, three probe rounds, the range's ends
-    assert r["decks"] == len(calls) and r["working_decks"] == lp.WORKING_ROUNDS + 1
+    # the deck budget: the first deck, secant steps, a probe at vctrl = 0 (nothing was seen dead
+    # below: the first deck's window decides only liveness), three probe rounds, the range's ends
+    assert r["decks"] == len(calls) and r["working_decks"] == lp.WORKING_ROUNDS + 2
+    assert [0.0] in calls
     assert all(len(c) <= max(lp.WORKING_PER_ROUND, len(lp.FIRST_FRACS) + 1) for c in calls)
 
 
@@ -448,10 +457,23 @@ def test_a_dead_pocket_above_the_lowest_live_level_ends_the_range():
         r = lp.coverage(KIT, CORNERS[0], points=fake_line(v_die, 0.45, pocket=pocket), guesses=(0.45,))
         assert pocket[0] <= r["v_dead"] <= pocket[1] < r["v_lo"], (pocket, r["v_dead"], r["v_lo"])
         assert r["v_lo"] - r["v_dead"] <= 0.45 / 4 ** lp.WORKING_ROUNDS + 1e-6, (pocket, r["resolution"])
-        assert r["working_decks"] == (2 if more else 1) * lp.WORKING_ROUNDS + 1, (pocket, r["working_decks"])
+        assert r["working_decks"] == (2 if more else 1) * lp.WORKING_ROUNDS + 2, (pocket, r["working_decks"])
     # a pocket the first bracket never probes is not seen: the bench is as good as its levels
     r = lp.coverage(KIT, CORNERS[0], points=fake_line(0.30, 0.45, pocket=(0.3001, 0.3002)), guesses=(0.45,))
     assert r["v_lo"] <= 0.3 + r["resolution"]
+
+
+def test_a_line_alive_at_zero_works_from_zero():
+    """A line with a floor current (the vi law): both edges at every tap at vctrl = 0, so the
+    range starts at 0 (one probe deck there, no bracketing) and the headroom is the lock's
+    distance to the nearer end of [0, 1]; the same line cut at 0.05 of vdd is bracketed."""
+    calls = []
+    r = lp.coverage(KIT, CORNERS[0], points=fake_line(-0.3, 0.47, calls=calls), guesses=(0.47,))
+    assert r["v_lo"] == 0.0 and r["v_dead"] is None and r["resolution"] == 0.0 and r["v_hi"] == 1.0
+    assert r["working_decks"] == 2 and [0.0] in calls
+    assert r["headroom_rise"] == pytest.approx(min(r["v_frac_rise"], 1 - r["v_frac_rise"]), abs=1e-4)
+    r = lp.coverage(KIT, CORNERS[0], points=fake_line(0.05, 0.47), guesses=(0.47,))
+    assert 0.05 <= r["v_dead"] < r["v_lo"] and r["working_decks"] == lp.WORKING_ROUNDS + 2
 
 
 def test_a_line_dead_at_vdd_has_its_top_bracketed():
@@ -610,11 +632,12 @@ def _crossings(t, v, level_v, rising: bool):
     return t[idx] + (t[idx + 1] - t[idx]) * (0 - s[idx]) / (s[idx + 1] - s[idx])
 
 
-def independent_run(corner, frac: float, tmp: Path) -> dict:
+def independent_run(corner, frac: float, tmp: Path, *, subs: bool = True, periods: float = 1.8) -> dict:
     """The corner's extracted line in a plain deck (its own sources and stimulus, no .meas) at
     vctrl = frac * vdd, the first rising and falling crossings of t0 and out and the first
     falling and rising crossing of every sub-tap output (inverted: the taps' rising and falling
-    edge) from the waveforms."""
+    edge) from the waveforms; with periods >= 3 also the supply current averaged (trapezoids,
+    numpy) over the third period."""
     from spicelib import RawRead
     rec = lp.signed_line(KIT)
     cell = lp.line_cell(KIT)
@@ -631,8 +654,9 @@ def independent_run(corner, frac: float, tmp: Path) -> dict:
         f"VIN inp 0 PULSE(0 {vdd} {t1} 50p 50p {T / 2 - 50e-12} {T})",
         f"XL inp out vctrl vdd 0 {subs} {cell.name}",
         *[f"CS{i} sub{i} 0 2f" for i in range(128)],
-        ".control", "save v(xl.t0) v(out) " + " ".join(f"v(sub{i})" for i in range(128)),
-        f"tran 20p {t1 + 1.8 * T}", "write line.raw", "quit", ".endc", ".end"])
+        ".control", "set num_threads=1",
+        "save v(xl.t0) v(out) i(vdd) " + (" ".join(f"v(sub{i})" for i in range(128)) if subs else ""),
+        f"tran 20p {t1 + periods * T}", "write line.raw", "quit", ".endc", ".end"])
     (tmp / "deck.spice").write_text(deck)
     (tmp / ".spiceinit").write_text(KIT.spiceinit())
     subprocess.run([shutil.which("ngspice"), "-b", "deck.spice"], cwd=tmp, check=True, capture_output=True)
@@ -643,9 +667,13 @@ def independent_run(corner, frac: float, tmp: Path) -> dict:
         v = np.asarray(raw.get_trace(node).get_wave(), dtype=float)
         out[f"{name}_rise"] = float(_crossings(t, v, vdd / 2, True)[0])
         out[f"{name}_fall"] = float(_crossings(t, v, vdd / 2, False)[0])
-    for key, rising in (("sub_fall", False), ("sub_rise", True)):
+    for key, rising in (("sub_fall", False), ("sub_rise", True)) if subs else ():
         out[key] = [float(_crossings(t, np.asarray(raw.get_trace(f"v(sub{i})").get_wave(), float), vdd / 2,
                                      rising)[0]) for i in range(128)]
+    if periods >= 3:
+        i = np.asarray(raw.get_trace("i(vdd)").get_wave(), dtype=float)
+        w = (t >= t1 + 2 * T) & (t <= t1 + 3 * T)
+        out["current_ma"] = float(-np.trapezoid(i[w], t[w]) / (t[w][-1] - t[w][0]) * 1e3)
     return out
 
 
@@ -740,3 +768,134 @@ def test_tap_dnl_on_the_extracted_line_40_seeds(gate):
           f"{r['worst_edge']}, netlist {r['netlist']} {r['netlist_digest'][:16]}, {r['wall_s']:.0f} s of ngspice; "
           f"wrote {path}")
     assert DNL.holds(r["tap_dnl_rms_taps"])
+
+
+# -- the lock point's slope, current and edges (issue 28) -------------------------------------------
+EDGE_BALANCE = 0.05  # the two edges' mean taps at the lock point within 5 % of each other
+KVCDL_SPREAD = 2.0  # the target: Kvcdl at lock within 2x over the corners
+
+
+def _lock(corner):
+    """Kvcdl, current and both edges' taps at the corner's open-loop lock point (cached decks)."""
+    return lp.lock_figures(KIT, corner, _cov(corner)["lock_frac"], rec=lp.signed_line(KIT))
+
+
+@pytest.mark.parametrize("i", [pytest.param(i, id=n, marks=GROUPS[n]) for i, n in enumerate(IDS)])
+def test_lock_point_slope_current_and_edges(i):
+    """At each corner's lock point: Kvcdl of the whole line on both edges (a central difference
+    over +-2 % of vdd), the line's current with its bias, and the two edges' mean taps within 5 %
+    of each other."""
+    corner = CORNERS[i]
+    r = _lock(corner)
+    print(f"{corner.name}: lock {r['lock_frac']:.4f} vdd, Kvcdl rise {r['kvcdl_rise_s_per_v'] * 1e9:.2f} fall "
+          f"{r['kvcdl_fall_s_per_v'] * 1e9:.2f} ns/V, taps {r['rise_tap_ps']:.1f}/{r['fall_tap_ps']:.1f} ps "
+          f"({r['edge_difference'] * 100:.1f} %), current {r['current_ma']:.3f} mA")
+    assert r["kvcdl_rise_s_per_v"] > 0 and r["kvcdl_fall_s_per_v"] > 0
+    assert abs(r["rise_tap_ps"] - lb.TAP_TARGET_S * 1e12) <= 2 * lp.TOL_PS
+    assert 0 < r["current_ma"] < 1.5
+    assert r["edge_difference"] <= EDGE_BALANCE, (r["rise_tap_ps"], r["fall_tap_ps"])
+
+
+# The spread misses its 2x target: after extraction the stage at ss is within 15 % of T/32 at full
+# drive, so ss locks near the law's top (2.6 ns/V) and tt / ff where its converter turns on (15 /
+# about 31 ns/V); it sets the dither budget (tracking_jitter_pp, on the unmet list)
+@A
+@pytest.mark.listed_miss("sky130:tracking_jitter_pp")
+def test_kvcdl_spread_over_the_short_corners():
+    per = {c.name: _lock(c) for c in CORNERS}
+    sp = lp.kvcdl_spread(per)
+    print(f"Kvcdl spread {sp['spread']:.2f}x: steepest {sp['steepest']}, flattest {sp['flattest']}")
+    assert sp["spread"] <= KVCDL_SPREAD
+
+
+def test_kvcdl_spread_in_either_order():
+    a, b, c = {"kvcdl_s_per_v": 12e-9}, {"kvcdl_s_per_v": 6e-9}, {"kvcdl_s_per_v": 9e-9}
+    for per in ({"a": a, "b": b, "c": c}, {"c": c, "b": b, "a": a}, {"b": b, "a": a, "c": c}):
+        sp = lp.kvcdl_spread(per)
+        assert (sp["steepest"], sp["flattest"]) == ("a", "b") and sp["spread"] == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        lp.kvcdl_spread({})
+
+
+def test_lock_figures_read_both_edges_and_refuse_a_missed_tap():
+    """On a made-up line: Kvcdl per edge from the +-step levels (sign: the delay falls as vctrl
+    rises), the edges not swapped, the edge difference max/min - 1; a missed tap or no current
+    fails."""
+    def points(vs, current=False):
+        out = []
+        for f in vs:
+            out.append({"frac": f, "rise_tap_ps": 195.3 * (1 - 2 * (f - 0.5)), "fall_tap_ps": 180.0 * (1 - (f - 0.5)),
+                        "current_ma": 0.6, "shunted": False})
+        return out
+    r = lp.lock_figures(KIT, CORNERS[0], 0.5, points=points)
+    vdd = KIT.vdd(CORNERS[0].supply)
+    assert r["kvcdl_rise_s_per_v"] == pytest.approx(32 * 195.3 * 2 * 1e-12 / vdd)
+    assert r["kvcdl_fall_s_per_v"] == pytest.approx(32 * 180.0 * 1e-12 / vdd)
+    assert r["edge_difference"] == pytest.approx(195.3 / 180.0 - 1) and r["current_ma"] == 0.6
+    with pytest.raises(SimulationError, match="missed"):
+        lp.lock_figures(KIT, CORNERS[0], 0.5, points=lambda vs, current=False: [
+            {**p, "fall_tap_ps": math.inf} if k == 2 else p for k, p in enumerate(points(vs))])
+    with pytest.raises(SimulationError, match="current"):
+        lp.lock_figures(KIT, CORNERS[0], 0.5, points=lambda vs, current=False: [
+            {**p, "current_ma": math.nan} for p in points(vs)])
+    with pytest.raises(SimulationError, match="rail"):
+        lp.lock_figures(KIT, CORNERS[0], 0.01, points=points)
+
+
+@pytest.mark.parametrize("i", [pytest.param(i, id=n, marks=GROUPS[n]) for i, n in enumerate(IDS)])
+def test_lock_slope_and_current_match_independent_decks(i, tmp_path):
+    """Kvcdl of each edge and the line's current at the lock point against plain decks of the
+    same netlist at lock -+ 2 % of vdd and at lock (waveforms read with spicelib): the slopes
+    within 5 % (at ss the 4 % of vdd move the tap by only 5 ps), the taps at lock within 0.5 %,
+    the current within 3 % (a factor of 2, another corner's slope, or the edges swapped: 4 % apart
+    at tt in the taps, 14 % at ss in the slopes, are outside)."""
+    corner = CORNERS[i]
+    r = _lock(corner)
+    vdd, st = KIT.vdd(corner.supply), r["step_frac"]
+    ind = {}
+    for k, f in (("lo", r["lock_frac"] - st), ("mid", r["lock_frac"]), ("hi", r["lock_frac"] + st)):
+        (tmp_path / k).mkdir()
+        ind[k] = independent_run(corner, f, tmp_path / k, subs=False, periods=3.0 if k == "mid" else 1.8)
+    for edge in lp.EDGES:
+        tap = {k: (v[f"out_{edge}"] - v[f"t0_{edge}"]) / lb.N_TAPS for k, v in ind.items()}
+        kv = lb.N_TAPS * (tap["lo"] - tap["hi"]) / (2 * st * vdd)
+        assert r[f"kvcdl_{edge}_s_per_v"] == pytest.approx(kv, rel=0.05), edge
+        assert r[f"{edge}_tap_ps"] == pytest.approx(tap["mid"] * 1e12, rel=0.005), edge
+    assert r["current_ma"] == pytest.approx(ind["mid"]["current_ma"], rel=0.03)
+
+
+# -- the loop budget from these figures (issue 28) --------------------------------------------------
+@A
+def test_loop_budget_and_behavioural_loop_on_the_extracted_line():
+    """retap.loop.budget from the three corners' Kvcdl, lock vctrl and current (the control blocks'
+    current beside them, schematic; the drawn core's line and logic area): Jpp <= 2 ps at the
+    steepest corner and the start-up ramp in half of 20 us together on paper; then the behavioural
+    loop on each corner's extracted curve with that C, Icp and acquisition current locks, its
+    figures printed (a model: the rows' figures stay with the closed-loop benches)."""
+    from retap.benches import control_law as cl
+    from retap.benches import loop_current
+    from retap.loop.behavioural import LineModel, LoopParams, simulate
+    from retap.loop.budget import LineCorner, loop_budget
+    locks = {c.name: _lock(c) for c in CORNERS}
+    lcs = [LineCorner(c.name, locks[c.name]["kvcdl_s_per_v"], locks[c.name]["vctrl_v"], KIT.vdd(c.supply),
+                      locks[c.name]["current_ma"] * 1e-3) for c in CORNERS]
+    other_i = max(loop_current.measure(KIT, c)["i_supply_a"] for c in CORNERS)
+    area = cl.other_area_um2(KIT)
+    b = loop_budget(KIT, lcs, t_ref_s=lb.T_REF_S, jpp_max_s=cl.JPP_MAX_S, lock_max_s=cl.LOCK_MAX_S,
+                    icp_min_a=cl.ICP_MIN_A, current_max_a=cl.CURRENT_MAX_A, area_max_um2=cl.AREA_MAX_UM2,
+                    other_current_a=other_i, other_area_um2=area["line_um2"] + area["logic_um2"],
+                    filter_over_um2=area["logic_um2"])
+    print(f"budget: C {b.c_filter_f * 1e12:.2f} pF, Icp {b.icp_a * 1e9:.1f} nA, N {b.n_acq}, Jpp {b.jpp_worst_s * 1e12:.2f} ps "
+          f"({b.steepest}), ramp {b.ramp_worst_s * 1e6:.2f} us, current {b.current_worst_a * 1e3:.3f} mA, area "
+          f"{b.area_um2:.0f} um2, meets {b.meets}")
+    assert b.meets["tracking_jitter_pp"] and b.meets["lock_time"]
+    assert b.steepest == max(locks, key=lambda n: locks[n]["kvcdl_s_per_v"])
+    for c in CORNERS:
+        cov = _cov(c)
+        v, d = cl.curve(KIT, c, [], cov)
+        f = simulate(LineModel(v, d, 0.0, KIT.vdd(c.supply)),
+                     LoopParams(b.c_filter_f, b.icp_a, b.icp_acq_a, KIT.vdd(c.supply), lb.T_REF_S),
+                     cycles=int(round(4 * cl.LOCK_MAX_S / lb.T_REF_S))).figures
+        print(f"{c.name}: behavioural loop on the extracted curve: locked {f['locked']}, lock time "
+              f"{f['lock_time_s'] * 1e6:.2f} us, Jpp {f['jitter_pp_s'] * 1e12:.2f} ps")
+        assert f["locked"], c.name

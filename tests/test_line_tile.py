@@ -1,7 +1,8 @@
 """The compact line tile (issue 15): one kit-free generator (retap.layout.tile) that draws the
 SKY130 starved line from the line Cell, signed off on both DRC decks and LVS with pins and
-sizes, and its extracted nodes held to their wiring budgets: every tap net <= 3.5 fF, every
-stage's inner node <= 1.5 fF (read from the extracted netlist, each capacitance counted once).
+sizes, and its extracted nodes held to their wiring budgets: every tap net <= 3.5 fF (the line's
+input, whose run crosses the bias strip since issue 28, 4.5 fF), every stage's inner node <= 1.5
+fF (read from the extracted netlist, each capacitance counted once).
 The budgets were 3 and 1 fF at issue 15's sizes; issue 16 doubled the switches (2/4 um), whose
 drain columns and input gates are twice as tall: 3.15 and 1.35 fF now, about a fifth of each
 node's device load (next stage's gates, drains, sub-tap buffer: ~15 fF on a tap) where the
@@ -25,6 +26,7 @@ from retap.layout import tile
 KIT = get_kit("sky130")
 TAP_LIMIT_F = 3.5e-15
 INNER_LIMIT_F = 1.5e-15
+INP_LIMIT_F = 4.5e-15  # the line's input: a tap net's budget and its run over the bias strip
 
 
 @pytest.fixture(scope="module")
@@ -170,7 +172,11 @@ def test_every_tap_and_inner_node_carries_little_wiring():
     rec = lp.signed_line(KIT)
     taps, inner = _line_caps(rec)
     assert len(taps) == 37 and len(inner) == 36
-    bad = lp.check_node_caps(taps, TAP_LIMIT_F) + lp.check_node_caps(inner, INNER_LIMIT_F)
+    # the line's input is driven by the core's reference path, not by a stage, and its met2 run
+    # crosses the bias strip (issue 28: ~35 um, 3.52 fF in all): its own budget, INP_LIMIT_F
+    chain = {n: c for n, c in taps.items() if n != "inp"}
+    bad = (lp.check_node_caps(chain, TAP_LIMIT_F) + lp.check_node_caps({"inp": taps["inp"]}, INP_LIMIT_F)
+           + lp.check_node_caps(inner, INNER_LIMIT_F))
     assert not bad, bad
     print("tap nets (fF):", ", ".join(f"{n} {c * 1e15:.3f}" for n, c in taps.items()))
     print("inner nodes (fF): max", f"{max(inner.values()) * 1e15:.3f}", "min", f"{min(inner.values()) * 1e15:.3f}")

@@ -95,16 +95,29 @@ def test_planted_line_refined_on_the_full_line():
 
 def test_planted_diff_line_dead_above_a_level():
     """A line slower as vctrl rises that passes no edge above 1.25 V (the diff cell): its high
-    end is refined on -vctrl, its low end is the sweep's first level (never seen dead)."""
+    end is refined on -vctrl; its low end, never seen dead by the sweep, is probed at vctrl = 0
+    (live there: the range starts at 0)."""
     calls = []
     sw = planted_sweep(1.25, dead_above=True)
     w = lb.working_range(sw, 1.0, planted_probe(1.21, calls, dead_above=True))
     assert (w["sweep_v_lo"], w["sweep_v_hi"], w["dead_above"], w["dead_below"]) == (0.09, 1.17, 1.26, None)
     step = (1.26 - 1.0) / 64
-    assert 1.21 - step - 1e-12 <= w["v_hi"] <= 1.21 and w["v_lo"] == 0.09
-    assert len(calls) == 3 and all(v > 1.0 for c in calls for v in c)  # probed between lock and dead level
+    assert 1.21 - step - 1e-12 <= w["v_hi"] <= 1.21 and w["v_lo"] == 0.0 and w["probe_decks"] == 4
+    assert calls[0] == [0.0] and len(calls) == 4 and all(v > 1.0 for c in calls[1:] for v in c)  # then between lock and dead level
     h = lb.lock_headroom(1.0, w["v_lo"], w["v_hi"])
     assert h["headroom_frac"] == h["headroom_high_frac"] and h["headroom_high_frac"] < h["headroom_low_frac"]
+
+
+def test_a_low_end_never_seen_dead_is_probed_at_zero():
+    """The vi law's floor (SKY130): the sweep sees every level live, so the full line is probed at
+    vctrl = 0: live there, the range starts at 0; dead there, the low end is bracketed from 0."""
+    sw = planted_sweep(0.0)
+    calls = []
+    w = lb.working_range(sw, 0.80, planted_probe(-1.0, calls))
+    assert w["dead_below"] is None and w["v_lo"] == 0.0 and calls == [[0.0]] and w["probe_decks"] == 1
+    calls = []
+    w = lb.working_range(sw, 0.80, planted_probe(0.05, calls))
+    assert calls[0] == [0.0] and w["probe_decks"] == 4 and 0.05 <= w["v_lo"] <= 0.05 + 0.80 / 64 + 1e-12
 
 
 def test_working_range_stops_at_dead_levels_on_both_sides():

@@ -71,7 +71,11 @@ def test_generated_cells_are_drc_lvs_clean_and_extract(make, tmp_path):
     assert saved["lvs_property_errors"] == 0 and saved["lvs_pins_ok"] is True
     assert saved["pex_r_count"] > 0 and saved["pex_c_count"] > 0
     assert saved["guard_ring"] is True
-    assert 10 < r["area_um2"] < 5000
+    # the row placer draws the vi bias's floor resistor (RF, 240 um) straight: the bias's and the
+    # two-tap line's rows are long; the product line is the tile's (retap.layout.tile), which
+    # folds it into passes
+    long_res = cell.name in ("starved_bias", "starved_stage_line2")
+    assert 10 < r["area_um2"] < (50000 if long_res else 5000)
     print(f"{cell.name}: area {r['area_um2']} um2, seconds {r['seconds']}")
 
 
@@ -240,6 +244,14 @@ def test_mirrored_symmetric_layout_with_dummies_and_multiplier_is_clean(tmp_path
     assert r["drc_errors"] == 0 and r["lvs_match"] and r["pex_c_count"] > 0
 
 
+# The fold tiler (retap.layout.linefold) lays each device flat in its rows and was built for the
+# two-device bias of the direct law; with the vi law's strip (a 240 um floor resistor among
+# eight devices) it breaks LU.3 and finds no riser room. The SKY130 starved line is the tile's
+# (tests/test_line_tile.py, the vi law); the fold tiler draws the diff and regulated lines, and
+# these cases test it on the starved line of the direct law (starved.with_law).
+DIRECT = starved.with_law("direct")
+
+
 @pytest.mark.parametrize("rows,kw", [
     (3, {}),
     # other sizes than the owner's of the day: a wider, longer resistor, one dummy, two rows
@@ -249,7 +261,7 @@ def test_folded_short_line_signs_off_and_an_open_ring_fails(rows, kw, tmp_path):
     """The whole line's tiling code on a 4-tap line (8 tiles in 3 snaking rows, so both turns
     and the left risers are drawn): both DRC decks, LVS with pins, PEX and the guard ring."""
     from retap.layout.linefold import fold_line
-    cell = line.line(KIT, starved, n_taps=4, **kw)
+    cell = line.line(KIT, DIRECT, n_taps=4, **kw)
     lay = fold_line(KIT, cell, n_rows=rows)
     r = timed("signoff_line4", so.signoff, KIT, cell, lay, outdir=tmp_path / "ok")
     assert r["drc_errors"] == 0 and r["klayout_drc_errors"] == 0
@@ -277,10 +289,10 @@ def test_folded_short_line_signs_off_and_an_open_ring_fails(rows, kw, tmp_path):
 
 @pytest.mark.slow(short="tests/test_core_sky130.py::test_core_is_drc_lvs_clean_and_extracts")
 def test_whole_32_tap_line_signs_off(tmp_path):
-    """The central line laid out whole and folded (36 stages with dummies, 35 interpolator
+    """The fold tiler on the whole starved line of the direct law (36 stages with dummies, 35 interpolator
     segments, bias, in 3 snaking rows): about 30 s, half of it Magic's R extraction."""
     from retap.layout.linefold import fold_line
-    cell = line.line(KIT, starved)
+    cell = line.line(KIT, DIRECT)
     r = so.signoff(KIT, cell, fold_line(KIT, cell), outdir=tmp_path)
     assert r["drc_errors"] == 0 and r["klayout_drc_errors"] == 0 and r["lvs_match"]
     assert r["lvs_property_errors"] == 0 and r["lvs_pins_ok"] and r["guard_ring"] is True

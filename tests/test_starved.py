@@ -41,8 +41,10 @@ def char(request, tmp_path_factory):
 
 def test_covers_tap_delay_at_short_corners_and_finds_the_working_range(char):
     """195.3 ps covered at each corner, the line at its lock point, and the working range found
-    by the benches: the starved line dies at low vctrl (the sweep saw a dead level there, the
-    full line's low end is bracketed above it by three probe decks) and works up to vdd."""
+    by the benches: with the direct law the starved line dies at low vctrl (the sweep saw a dead
+    level there, the full line's low end is bracketed above it by three probe decks); with the
+    vi law (SKY130) its floor current keeps it alive at vctrl = 0 (one probe deck there); it
+    works up to vdd."""
     rep, out = char
     assert not rep["failed"], rep["failed"]
     assert set(rep["corners"]) == {"tt_nom_27C", "ss_low_125C", "ff_high_-40C"}
@@ -54,18 +56,25 @@ def test_covers_tap_delay_at_short_corners_and_finds_the_working_range(char):
         print(f"{rep['kit']} {c}: working range {w['v_lo']:.4f}..{w['v_hi']:.4f} V (sweep {w['sweep_v_lo']}..; "
               f"bracket {w.get('v_lo_bracket')}), lock {d['vctrl_lock_v']}, headroom {d['headroom_frac']:.4f}, "
               f"{w['probe_decks']} probe decks {w['probe_wall_s']} s")
-        assert w["dead_below"] is not None and w["dead_above"] is None and w["probe_decks"] == 3
-        assert w["dead_below"] < w["v_lo"] < d["vctrl_lock_v"] < w["v_hi"] == pytest.approx(d["vdd_v"])
+        if starved.law(get_kit(rep["kit"])) == "vi":
+            # the floor current keeps the line alive at vctrl = 0: no level dead, one probe deck there
+            assert w["dead_below"] is None and w["dead_above"] is None and w["probe_decks"] == 1
+            assert w["v_lo"] == 0.0 < d["vctrl_lock_v"] < w["v_hi"] == pytest.approx(d["vdd_v"])
+        else:
+            assert w["dead_below"] is not None and w["dead_above"] is None and w["probe_decks"] == 3
+            assert w["dead_below"] < w["v_lo"] < d["vctrl_lock_v"] < w["v_hi"] == pytest.approx(d["vdd_v"])
         assert d["working_range_v"] == [round(w["v_lo"], 5), round(w["v_hi"], 5)]
         assert d["headroom_frac"] == pytest.approx(lb.working_headroom(d["vctrl_lock_v"], w["v_lo"], w["v_hi"]), abs=1e-4)
     assert rep["summary"]["tap_delay_coverage"]["value"]
     assert (out / "char.json").is_file() and (out / "delay_vs_vctrl.png").is_file() and (out / "dnl_hist.png").is_file()
 
 
-# The schematic line locks within a few percent of where it stops passing both edges of the
-# 160 MHz clock through all 32 taps (SKY130 tt: lock 0.798 V, the full line dead at 0.72 V; the
-# rails gave 0.44): the row is on the unmet list for both kits.
-@pytest.mark.listed_miss("sky130:tap_delay_headroom", "sg13g2:tap_delay_headroom")
+# SG13G2 (direct law): the schematic line locks within a few percent of where it stops passing
+# both edges of the 160 MHz clock through all 32 taps: a listed miss. SKY130 (vi law, issue 28):
+# the schematic line works from vctrl = 0 and locks at 0.41 / 0.50 / 0.41 of vdd at ss / tt / ff
+# (headroom 0.25 / 0.28 / 0.21): met here; its row stays listed for the extracted line's
+# libs.tech/ngspice cross-check (tests/test_line_coverage.py).
+@pytest.mark.listed_miss("sg13g2:tap_delay_headroom")
 def test_headroom_on_the_working_range(char):
     rep, _ = char
     for c, d in rep["corners"].items():
