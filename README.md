@@ -169,17 +169,22 @@ names the test or command that made it and the commit that recorded it. The head
   (libs.tech/combined); with libs.tech/ngspice its rising edge is 201.6 ps a tap at ss/low/125 °C
   even at vctrl = vdd (same test and commit). That search stops at T/32 by construction, so it
   meets neither the tap delay nor the bin width row: both are closed-loop quantities and stay on
-  the list until a closed-loop run after extraction exists. The tap DNL row is met only by the
+  the list until a closed-loop run after extraction exists. The tap DNL row is met only by a
   40-seed long form on the netlist CI builds (a record in `retap/spec/long_runs/`); CI runs 8
-  seeds as its short form. In the clean-clone run `CI=true bash .ci/run` at commit fbc3063 the
-  40-seed record (0.0283 tap, run at 54a5640 with the bench changes then uncommitted) matched the
-  netlist CI built and met the row; CI's 8 seeds gave 0.0352 tap. Headroom is measured on the
-  working range (the vctrl over which every tap passes both edges), not to the rails; in that
-  run the extracted line's is 0.088 / 0.200 / 0.052 at tt / ss / ff with libs.tech/combined and
-  0.099 / -0.032 / 0.038 with libs.tech/ngspice (the line locks just above where its falling
-  edge is lost), and the schematic line's 0.070 / 0.106 / 0.057: the row is unmet. The core
-  redrawn with this line is 23,252 um2 against the 20,000 um2 row (`tests/test_core_sky130.py`,
-  commit 3aa7403), a listed miss; its extracted lock bench is long form (docs/postlayout.md).
+  seeds as its short form. The record there (0.0283 tap) is the issue-27 line's; on issue 28's
+  line the 40-seed run lost two seeds whose whole line the bias's mismatch slowed past the
+  deck's window, so the row is back on the list (CI's 8 seeds: 0.0289 tap). Headroom is measured on the
+  working range (the vctrl over which every tap passes both edges), not to the rails. Issue 28
+  gave the SKY130 line a linear voltage-to-current bias with a floor current (the `vi` law,
+  retap/cells/starved.py): the extracted line passes both edges from vctrl = 0 to vdd at the
+  three short corners and its headroom with libs.tech/combined is 0.364 / 0.459 / 0.290 at tt /
+  ss / ff (`python -m retap.benches.control_law` on 33e64a3 plus that issue's uncommitted tree,
+  docs/line-layout.md; held in CI by `tests/test_line_coverage.py`); the row stays unmet for the
+  libs.tech/ngspice cross-check at ss. Kvcdl at the lock point is 15.0 / 2.6 / about 31 ns/V at
+  tt / ss / ff: the extracted stage at ss is within 15 % of T/32 at full drive, so the spread is
+  about 12x against the 2x target (retap/spec/hand-analysis.md, addendum). The core redrawn with
+  this line is 24,666 um2 against the 20,000 um2 row (retap.benches.control_law's drawing, its
+  sign-off passed), a listed miss; its extracted lock bench is long form (docs/postlayout.md).
   SG13G2: the core is extracted only by the wire-RC estimate, which signs nothing off; the
   kpex-extracted line's fastest tap at ss/low/125 °C is 194 ps rising and 202 ps falling (recorded
   in commit 3ac0b67, run not recorded): no headroom there (issues 17, 18).

@@ -83,6 +83,22 @@ Supply current of the tile line (mA, mean over the third reference period, vctrl
 - Held in CI (tests/test_line_tile.py, tests/test_line_coverage.py): the per-node budgets (tap net <= 3.5 fF, inner node <= 1.5 fF) and each net's total against Magic's `.ext`; the working range, coverage and headroom on it at the three corners with both libraries, the open-loop lock point's tap delay and bin width (in the gate as 'extracted, open loop': never counted), the corners' order, the two libraries against each other, the tap DNL over 8 seeds ('extracted, 8 seeds', with the netlist's digest) and the halved starver; at tt the lock deck's tap and sub-tap edges (both line edges) against an independent deck (a plain transient of the same netlist read with spicelib). Long form: every corner of the 45 with both libraries, 40 seeds (the committed record).
 - Generated 2026-12-17 by `RETAP_WORKERS=4 taskset -c 4-7 .venv/bin/python -m retap.benches.line_report --tree-note 'uncommitted bench changes of issue 27'` at commit 97a80c90644255dafe8679dc275c8d98fbc88084 + uncommitted bench changes of issue 27, from sources 13fb6347b2b24508 (`retap.benches.postlayout.sources_key`).
 
+## The control law (issue 28)
+
+The line's bias turns vctrl into a current: a source-degenerated NMOS (MNV over the poly resistor RV) into a wide PMOS diode, a floor current beside it (RF), mirrored into the vbn and vbp diodes whose small widths give the starvers their gate drive (retap/cells/starved.py, law `vi`). Drawn by the tile as one strip left of the first stage (retap/layout/tile.py: `bias`).
+
+![tap delay against vctrl](img/line-control-law.png)
+
+Run: `taskset -c 0-5 .venv/bin/python -m retap.benches.control_law --tree-note 'issue 28 work tree (uncommitted)'` at commit 33e64a3607d7c2cf569f7b69473e6e9a93cddc3f+uncommitted (issue 28 work tree (uncommitted)), 2026-12-18; extracted line (Magic, each capacitance once, each corner at its paired R/C extraction), the kit's `combined` library.
+
+| corner | working range (of vdd) | delay at 10 % / 90 % of it, rise (ps) | lock (of vdd) | headroom | Kvcdl at lock (ns/V, rise / fall) | rise / fall tap at lock (ps) | line current at lock (mA) |
+|---|---|---|---|---|---|---|---|
+| tt_nom_27C | 0.000 .. 1.000 | 322.8 / 118.5 | 0.364 | 0.364 | 14.97 / 15.30 | 195.3 / 203.9 | 0.641 |
+| ss_low_125C | 0.000 .. 1.000 | - / 176.6 | 0.542 | 0.459 | 2.56 / 2.92 | 195.2 / 187.4 | 0.627 |
+| ff_high_-40C | 0.000 .. 1.000 | 286.7 / 79.4 | - | 0.290 | - / - | - / - | - |
+
+Kvcdl spread over the corners: 5.85x (steepest tt_nom_27C, flattest ss_low_125C; the target is <= 2x).
+
 ## Regenerate
 
 ```
