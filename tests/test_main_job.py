@@ -64,16 +64,23 @@ def test_figures_name_their_source(sky130_typical):
 
 def test_headroom_is_held_on_the_working_range(sky130_typical):
     """The headroom figure is the lock point's distance to the working range the bench found
-    (the full line passing both edges), not to the rails; the job's summary names the range."""
+    (the full line passing both edges), not assumed to be the rails; the job's summary names the
+    range. The SKY130 line's vi law (issue 28) keeps it alive at vctrl = 0: the bench probed the
+    full line there (one deck) and the range is the rails because the line works on all of it."""
     from retap.benches.linebench import working_headroom
     _, res = sky130_typical
     char = json.loads((BUILD / "sky130" / "run" / "starved" / "char.json").read_text())
     (h,) = [f for f in res["figures"] if f["quantity"] == "tap_delay_headroom"]
     c = char["corners"][h["corner"]]
     lo, hi = c["working_range_v"]
-    assert c["working_range"]["probe_decks"] > 0 and lo > c["working_range"]["dead_below"]
+    w = c["working_range"]
+    assert w["probe_decks"] > 0
+    if w["dead_below"] is None:  # probed live at vctrl = 0
+        assert lo == 0.0 and w["v_lo_bracket"] == [None, 0.0] and hi == pytest.approx(c["vdd_v"])
+    else:
+        assert lo > w["dead_below"]
+        assert h["value"] < min(c["vctrl_lock_v"], c["vdd_v"] - c["vctrl_lock_v"]) / c["vdd_v"]  # tighter than to the rails
     assert h["value"] == pytest.approx(working_headroom(c["vctrl_lock_v"], lo, hi), abs=1e-4)
-    assert h["value"] < min(c["vctrl_lock_v"], c["vdd_v"] - c["vctrl_lock_v"]) / c["vdd_v"]  # tighter than to the rails
     assert "working range" in h["note"]
     summary = (BUILD / "sky130" / "run" / "starved" / "summary.md").read_text()
     assert f"working range {lo:.4g}..{hi:.4g} V" in summary
