@@ -188,8 +188,9 @@ def test_line_covers_t_with_headroom(i, gate):
 
 # With the direct law the headroom missed the row at tt (0.088) and ff (0.052); with the vi law
 # (issue 28) the line works from vctrl = 0 and the combined library's headroom is 0.364 / 0.459 /
-# 0.290 at tt / ss / ff (retap.benches.control_law): no corner is a listed miss. The row stays on
-# the unmet list for the libs.tech/ngspice cross-check at ss (next test).
+# 0.268 at tt / ss / ff (retap.benches.control_law; the clean-clone CI run at f61ed11): no corner
+# is a listed miss. The row stays on the unmet list for the libs.tech/ngspice cross-check at ss
+# (next test).
 HEADROOM_MISSES: set = set()
 
 

@@ -177,12 +177,15 @@ names the test or command that made it and the commit that recorded it. The head
   working range (the vctrl over which every tap passes both edges), not to the rails. Issue 28
   gave the SKY130 line a linear voltage-to-current bias with a floor current (the `vi` law,
   retap/cells/starved.py): the extracted line passes both edges from vctrl = 0 to vdd at the
-  three short corners and its headroom with libs.tech/combined is 0.364 / 0.459 / 0.290 at tt /
-  ss / ff (`python -m retap.benches.control_law` on 33e64a3 plus that issue's uncommitted tree,
-  docs/line-layout.md; held in CI by `tests/test_line_coverage.py`); the row stays unmet for the
-  libs.tech/ngspice cross-check at ss. Kvcdl at the lock point is 15.0 / 2.6 / about 31 ns/V at
-  tt / ss / ff: the extracted stage at ss is within 15 % of T/32 at full drive, so the spread is
-  about 12x against the 2x target (retap/spec/hand-analysis.md, addendum). The core redrawn with
+  three short corners and its headroom with libs.tech/combined is 0.364 / 0.459 / 0.268 at tt /
+  ss / ff (`python -m retap.benches.control_law` on 33e64a3 plus that issue's tree,
+  docs/line-layout.md, and the clean-clone CI run at f61ed11, `tests/test_line_coverage.py`);
+  the row stays unmet for the
+  libs.tech/ngspice cross-check at ss (-0.077 in the clean-clone CI run at f61ed11). Kvcdl at
+  the lock point is 15.0 / 2.6 / 29.3 ns/V at tt / ss / ff: the extracted stage at ss is within
+  15 % of T/32 at full drive, so the spread is 11.4x against the 2x target; the loop budget from
+  these figures (C 14.6 pF, Icp 40 nA, a 52x acquisition pump) holds Jpp <= 2 ps and the ramp
+  together on paper and in the behavioural loop (retap/spec/hand-analysis.md, addendum). The core redrawn with
   this line is 24,666 um2 against the 20,000 um2 row (retap.benches.control_law's drawing, its
   sign-off passed), a listed miss; its extracted lock bench is long form (docs/postlayout.md).
   SG13G2: the core is extracted only by the wire-RC estimate, which signs nothing off; the
@@ -190,10 +193,12 @@ names the test or command that made it and the commit that recorded it. The head
   in commit 3ac0b67, run not recorded): no headroom there (issues 17, 18).
 - **The loop rows stand on models only.** The behavioural loop uses the drawn pump (the unit plus
   7 acquisition copies, measured at each corner) and the drawn filter (commit dd024c8). In CI
-  (`tests/test_starved.py::test_loop_closed_on_the_measured_line`, in the run at fbc3063 above)
-  SKY130, on the line resized in issue 16, locks in 30.6 µs at tt (36.3 µs at ff/high/−40 °C)
-  against the 20 µs row with 6.1 ps of dither at tt against the 2 ps row; SG13G2 in 16.8 µs at
-  tt and 20.1 µs at ff, where its dither alone is 3.3 ps peak to peak. The model has no detector offset, pump mismatch, leakage or noise, and
+  (`tests/test_starved.py::test_loop_closed_on_the_measured_line`, in the clean-clone run at
+  f61ed11) SKY130, on the schematic line with issue 28's control law, locks in 40.5 µs at tt
+  (48.2 µs at ff/high/−40 °C) against the 20 µs row with 0.46 ps of dither at tt; SG13G2 in
+  16.8 µs at tt and 20.1 µs at ff, where its dither alone is 3.3 ps peak to peak. Issue 28's
+  budget on the extracted line's measured Kvcdl (a 52x acquisition pump) locks the same model in
+  8.1 / 5.2 / 10.0 µs (retap/spec/hand-analysis.md, addendum). The model has no detector offset, pump mismatch, leakage or noise, and
   its parameters come from schematic runs: the gate does not count its figures.
 - **Static phase error**: no detector flip measured after extraction. Issue 19 reports the
   detector's flip with 300 ps input edges at −8.5 / −8.9 ps (rising / falling sweep) on SKY130

@@ -89,15 +89,35 @@ The line's bias turns vctrl into a current: a source-degenerated NMOS (MNV over 
 
 ![tap delay against vctrl](img/line-control-law.png)
 
-Run: `taskset -c 0-5 .venv/bin/python -m retap.benches.control_law --tree-note 'issue 28 work tree (uncommitted)'` at commit 33e64a3607d7c2cf569f7b69473e6e9a93cddc3f+uncommitted (issue 28 work tree (uncommitted)), 2026-12-18; extracted line (Magic, each capacitance once, each corner at its paired R/C extraction), the kit's `combined` library.
+Run: `taskset -c 4-6 .venv/bin/python -m retap.benches.control_law --tree-note 'issue 28 work tree (uncommitted)'` at commit 33e64a3607d7c2cf569f7b69473e6e9a93cddc3f+uncommitted (issue 28 work tree (uncommitted)), 2026-12-18; extracted line (Magic, each capacitance once, each corner at its paired R/C extraction), the kit's `combined` library.
 
 | corner | working range (of vdd) | delay at 10 % / 90 % of it, rise (ps) | lock (of vdd) | headroom | Kvcdl at lock (ns/V, rise / fall) | rise / fall tap at lock (ps) | line current at lock (mA) |
 |---|---|---|---|---|---|---|---|
-| tt_nom_27C | 0.000 .. 1.000 | 322.8 / 118.5 | 0.364 | 0.364 | 14.97 / 15.30 | 195.3 / 203.9 | 0.641 |
+| tt_nom_27C | 0.000 .. 1.000 | 322.8 / 118.5 | 0.364 | 0.364 | 14.98 / 15.31 | 195.3 / 203.9 | 0.641 |
 | ss_low_125C | 0.000 .. 1.000 | - / 176.6 | 0.542 | 0.459 | 2.56 / 2.92 | 195.2 / 187.4 | 0.627 |
-| ff_high_-40C | 0.000 .. 1.000 | 286.7 / 79.4 | - | 0.290 | - / - | - / - | - |
+| ff_high_-40C | 0.000 .. 1.000 | 286.7 / 79.4 | 0.293 | 0.268 | 29.26 / 28.39 | 195.3 / 189.9 | 0.712 |
 
-Kvcdl spread over the corners: 5.85x (steepest tt_nom_27C, flattest ss_low_125C; the target is <= 2x).
+Kvcdl spread over the corners: 11.44x (steepest ff_high_-40C, flattest ss_low_125C; the target is <= 2x).
+
+### The loop budget from these figures
+
+retap.loop.budget.loop_budget: Jpp <= 2 ps at the steepest corner fixes Icp/C <= 2734 A/F; the least fine current 40 nA gives C = 14.64 pF (9 x 28.52 um cap_mim_m3_1, 7321 um2), Icp = 40.0 nA; the start-up ramp from vdd to the lock point in half the 20 us needs N = 52 (acquisition 2081 nA).
+
+| corner | Kvcdl (ns/V) | Jpp (ps) | ramp span (V) | ramp (us) | current (mA) |
+|---|---|---|---|---|---|
+| tt_nom_27C | 14.98 | 1.02 | 1.145 | 8.05 | 0.726 |
+| ss_low_125C | 2.56 | 0.17 | 0.743 | 5.22 | 0.712 |
+| ff_high_-40C | 29.26 | 2.00 | 1.400 | 9.84 | 0.797 |
+
+Rows counted: tracking_jitter_pp met, lock_time met, current met, core_area not met (area 24666 um2: the drawn core's line and logic rows 24666 um2 plus the filter beyond the logic rows; current: the line at lock, the pump's acquisition current and the control blocks' 0.083 mA, schematic).
+
+Behavioural loop on each corner's extracted curve (rising edge) with that C, Icp and acquisition current, from start-up at vdd (a model: these are not sign-off figures):
+
+| corner | locked | lock time (us) | Jpp (ps) |
+|---|---|---|---|
+| tt_nom_27C | True | 8.12 | 0.28 |
+| ss_low_125C | True | 5.21 | 0.05 |
+| ff_high_-40C | True | 10.03 | 0.51 |
 
 ## Regenerate
 

@@ -129,15 +129,15 @@ into a wide PMOS diode, copied 2:1 into the vbn diode, where a floor current fro
 240 µm of res_high_po (about 220 kΩ) joins it, and from vbn into the vbp diode. The diodes are at
 minimum width, so the starvers (15× and 21× them) reach the gate drive the slow corner needs.
 After extraction (Magic, each capacitance once, each corner at its paired R/C extraction, the kit's
-`combined` library; `taskset -c 0-5 .venv/bin/python -m retap.benches.control_law` on commit
-33e64a3 plus this issue's uncommitted tree) the line passes both edges at every tap from vctrl = 0
+`combined` library; `taskset -c 4-6 .venv/bin/python -m retap.benches.control_law` on commit
+33e64a3 plus this issue's tree, committed unchanged in code as 0c9fc4a..201cd7f) the line passes both edges at every tap from vctrl = 0
 to vdd at tt, ss/1.62 V/125 °C and ff/1.98 V/−40 °C, and covers T/32 inside 10–90 % of that range:
 
 | corner | lock (of vdd) | headroom | Kvcdl at lock, rise / fall (ns/V) | rise / fall tap at lock (ps) | line current at lock (mA) |
 |---|---|---|---|---|---|
 | tt | 0.364 | 0.364 | 14.97 / 15.30 | 195.3 / 203.9 | 0.641 |
 | ss | 0.542 | 0.459 | 2.56 / 2.92 | 195.2 / 187.4 | 0.628 |
-| ff | 0.293 | 0.290 | about 31 (the lock search's last two decks: 195.62 ps at 0.29302, 191.66 at 0.29507) | – | – |
+| ff | 0.293 | 0.268 | 29.26 / 28.39 | 195.3 / 189.9 | 0.712 |
 
 **Why Kvcdl is not gentle everywhere.** The whole line's Kvcdl is D'(I)·dI/dvctrl. The converter
 gives the same dI/dvctrl at every corner (to the resistor's ±14 %), so the spread is D'(I) at each
@@ -145,19 +145,25 @@ corner's lock current. The extracted stage at ss is 175 ps a tap at vctrl = vdd 
 starvers' gates at the rails): T/32 lies 12 % above its fastest, where D(I) is nearly flat, so ss
 locks in the law's upper half at 2.6 ns/V; tt and ff need little current and lock just where the
 converter turns on, on the steep part of D(I). A delay that is ~1/I away from the stage's floor
-makes that spread (about 12× here) whatever the law's slope; it shrinks only with a faster stage
-at ss (less extracted load: ~45 % of the stage's delay at tt comes from the extracted wiring,
-junction and resistance) or a law whose dI/dvctrl grows with vctrl. The 2× target is not met and
+makes that spread (11.4× here) whatever the law's slope; it shrinks only with a faster stage
+at ss (less extracted load: on this line's first extraction at tt with the bias nodes forced,
+the extracted stage took 156 ps a tap against the schematic's 105, and 120 with its capacitors
+removed, 143 with its junction areas removed: a scratch experiment, decks not kept) or a law
+whose dI/dvctrl grows with vctrl. The 2× target is not met and
 is on the unmet list (with tracking_jitter_pp, whose budget it sets).
 
 **The budget** (retap/loop/budget.py, tests/test_loop_budget.py): Jpp = 4·Kvcdl·Icp·T/C ≤ 2 ps at
 the steepest corner fixes Icp/C ≤ Jpp/(4·Kvcdl_max·T); the start-up ramp runs vctrl from vdd to
 the lock point at N·Icp/C, so the acquisition ratio is N ≥ span_max·C/(Icp·10 µs) (half the lock
-budget); C is the smallest MiM array whose fine current is ≥ 40 nA. With Kvcdl_max ≈ 31 ns/V (ff)
-and the longest span 1.40 V (ff: 1.98 V × (1 − 0.293)): Icp/C ≤ 2.6 kA/F, C ≈ 15.5 pF for 40 nA,
-N ≈ 55 (2.2 µA of acquisition current). On paper Jpp and the ramp hold together; the price is an
-acquisition pump seven times the drawn one (8×) and a filter as large as today's. The figures
-the code computes from the measured corners, and the behavioural loop on each corner's extracted
-curve with them, are in docs/line-layout.md (`python -m retap.benches.control_law`) and in CI
-(tests/test_line_coverage.py::test_loop_budget_and_behavioural_loop_on_the_extracted_line). The
+budget); C is the smallest MiM array whose fine current is ≥ 40 nA. With Kvcdl_max = 29.3 ns/V
+(ff) and the longest span 1.40 V (ff: 1.98 V × (1 − 0.293)): Icp/C ≤ 2.73 kA/F, C = 14.64 pF
+(9 × 28.52 µm cap_mim_m3_1, 7,321 µm²) for Icp = 40.0 nA, N = 52 (2.08 µA of acquisition
+current), Jpp = 2.0 / 1.0 / 0.2 ps at ff / tt / ss, the ramp 9.8 / 8.1 / 5.2 µs, the current with
+the control blocks 0.80 mA at worst: Jpp and the ramp hold together on paper, the current row
+too; the area row does not (the core is 24,666 µm² whatever the filter, which lies over the logic
+rows). The behavioural loop (retap/loop/behavioural.py) on each corner's extracted curve with
+this C, Icp and N·Icp, from start-up at vdd, locks in 8.1 / 5.2 / 10.0 µs at tt / ss / ff with
+0.28 / 0.05 / 0.51 ps of dither (a model: no detector offset, pump mismatch, leakage or noise).
+The price is an acquisition pump 6.5 times the drawn one (8×). Same run; in CI
+tests/test_line_coverage.py::test_loop_budget_and_behavioural_loop_on_the_extracted_line. The
 drawn pump is not resized to this budget here (issue 29 draws the core with this line).
