@@ -42,10 +42,6 @@ MAX_FINGER_W = 1.5
 DOWN = ("vdd", "vctrl", "ref")
 ROW_CAPS = tuple(range(412, 356, -8))  # row lengths tried (est. um), longest first
 CP_UNITS_PER_SIDE = 3
-# a strap spot found blocked once the port is drawn rules out its neighbours this close too: the
-# port's own shapes block a stretch of the track, which one grid step at a time took more tries
-# than the search allows
-SKIP_UM = 0.5
 
 
 @dataclass
@@ -362,15 +358,15 @@ def _fold(kit, cell, cap, n_pairs, lead, probes, ports=None):
     return place_logic(kit, cell.pins, rows, probes=probes, lefts=lefts, row0_ports=ports), names0
 
 
-def _offsets(fd, xL, xR=None, tr=None):
+def _offsets(fd, xL, xR, tr):
     """The logic's x shift and its columns there: the rows' left edge on the line's (xL), or,
-    given the tap runs `tr` and the right edge xR, row 0's two buffers centred on the tap0 and
+    with the tap runs `tr` and the right edge xR, row 0's two buffers centred on the tap0 and
     lout runs' midpoint as far as the rows stay inside [xL, xR] (the line's bias strip at its
     left end moves the taps off the line's middle; the detector pair sits midway between the
     buffers, so centring keeps the two buffer routes alike)."""
     x_lo = min(r.inner_box[0] for r in fd.rows)
     dx = xL - x_lo
-    if tr is not None:
+    if tr:
         cols0 = {}
         for n, x, _ in fd.flat_cols:
             cols0.setdefault(n, []).append(x)
@@ -378,7 +374,7 @@ def _offsets(fd, xL, xR=None, tr=None):
             c_row = (sum(cols0["tap0"]) / len(cols0["tap0"]) + sum(cols0["lout"]) / len(cols0["lout"])) / 2
             c_line = (sum(tr["tap0"]) + sum(tr["lout"])) / 4
             x_hi = max(r.inner_box[2] for r in fd.rows)
-            dx = min(max(c_line - c_row, xL - x_lo), (xR if xR is not None else math.inf) - 1.0 - x_hi)
+            dx = min(max(c_line - c_row, xL - x_lo), xR - 1.0 - x_hi)
             dx = round(round(dx / 0.005) * 0.005, 6)
     cols = {}
     for n, x, _ in fd.flat_cols:
@@ -422,7 +418,7 @@ def _build(kit, cell: Cell, line, cap: float, n_pairs: int, lead: int) -> TileCo
     for _try in range(8):
         sx = {}
         for n in want:
-            ok = [x for x in cands[n] if not any(abs(x - b) < SKIP_UM for b in skip[n])
+            ok = [x for x in cands[n] if x not in skip[n]
                   and _pad_clear(kit, fd.rows[0].drawing, x - dx, fd.rows[0].tracks[n])]
             if not ok:
                 raise InputError("layout", f"no clear landing for the {n} strap on its track", "a clear track spot")
@@ -603,7 +599,7 @@ def _routes(fd, dx: float, dy0: float) -> dict:
 
 def _match(kit, dw, routes: dict) -> None:
     """The shorter of the two routes gets a met2 tail along its own track (on from its far
-    end, or its near end, or split between the two) so both carry the same length of wire."""
+    end, or its near end) so both carry the same length of wire."""
     R = kit.rules
     a, b = sorted(routes, key=lambda n: routes[n]["length"])
     d = round(routes[b]["length"] - routes[a]["length"], 3)
@@ -614,40 +610,17 @@ def _match(kit, dw, routes: dict) -> None:
     ext = R["via.1a"] / 2 + R["m2.5"]
     y = r["track_y"]
     keep = R["m2.2"] + 0.02
-    def room(sign, x_end, length):
+    for sign, x_end in ((+1, r["x1"]), (-1, r["x0"])):
         x0 = x_end + sign * ext
-        lo, hi = sorted((x0, x0 + sign * length))
+        x1 = x0 + sign * d
+        lo, hi = sorted((x0, x1))
         # clear of every other met2 on this track's level and of the ones beside it
-        ok = _clear(dw, ("met2",), lo + (keep if sign > 0 else 0), y - w - keep,
-                    hi + (keep if sign < 0 else 0), y + w + keep)
-        return ok, (lo, hi)
-
-    ends = ((+1, r["x1"]), (-1, r["x0"]))
-    for sign, x_end in ends:
-        ok, (lo, hi) = room(sign, x_end, d)
-        if ok:
+        if _clear(dw, ("met2",), lo + (keep if sign > 0 else 0), y - w - keep,
+                  hi + (keep if sign < 0 else 0), y + w + keep):
             dw.rect("met2", lo, y - w, hi, y + w)
             r["tail"] = d
             r["length"] = round(r["length"] + d, 3)
             return
-    # split between the two ends: the longest clear tail at each, in 0.1 um steps (by count)
-    best = []
-    for sign, x_end in ends:
-        got = 0.0
-        for k in range(int(d / 0.1) + 1, 0, -1):
-            if room(sign, x_end, k * 0.1)[0]:
-                got = round(k * 0.1, 3)
-                break
-        best.append(got)
-    if best[0] + best[1] >= d and min(best) > 0:
-        first = min(best[0], d)
-        for (sign, x_end), length in zip(ends, (first, round(d - first, 3))):
-            if length > 0:
-                _, (lo, hi) = room(sign, x_end, length)
-                dw.rect("met2", lo, y - w, hi, y + w)
-        r["tail"] = d
-        r["length"] = round(r["length"] + d, 3)
-        return
     raise InputError("layout", f"no room for {a}'s {d} um matching tail", "a free track end")
 
 
