@@ -38,7 +38,6 @@ from retap.cells.core import core
 from retap.errors import SimulationError
 from retap.kits import Corner, Kit
 from retap.loop.behavioural import Trace, figures
-from retap.loop.design import mim_array
 
 F_REF_HZ = 160e6
 T_REF_S = 1.0 / F_REF_HZ
@@ -73,7 +72,8 @@ def core_cell(kit: Kit, c_filter_f: float | None = None):
     """The core with the default filter, or a MiM array of about c_filter_f (short forms)."""
     if c_filter_f is None:
         return core(kit)
-    units, side, c = mim_array(kit, c_filter_f)
+    from retap.cells.core import filter_plates
+    units, side, c = filter_plates(kit, c_filter_f)
     return core(kit, design=SimpleNamespace(kit=kit.name, mim_side_um=side, mim_units=units, c_filter_f=c))
 
 

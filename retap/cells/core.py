@@ -33,6 +33,9 @@ from retap.kits import Kit
 from retap.loop.design import mim_array
 
 FILTER_AREA_UM2 = 8000.0  # the filter area the loop design is sized for (retap.study.main)
+# The SKY130 core draws its filter as one row of plates over the line's vss strap and the
+# logic rows (retap.layout.core_tile): a plate is no taller than that band (about 22.6 um).
+FILTER_MAX_SIDE_UM = {"sky130": 22.4}
 
 # switch commands from the sequencer to the pump, named alike on both
 PUMP_CMDS = ("up", "upb", "dn", "dnb", "upa", "upab", "dna", "dnab")
@@ -50,9 +53,15 @@ def probe_nets() -> tuple:
     return WATCHED + tuple(f"SU_{r}{b}" for r in SEQ_REGISTERS for b in ("", "b"))
 
 
+def filter_plates(kit: Kit, c_f: float) -> tuple:
+    """(units, side_um, c_f) of the core's filter array holding >= c_f: plates no larger than
+    the core's floor plan takes (FILTER_MAX_SIDE_UM)."""
+    return mim_array(kit, c_f, max_side=FILTER_MAX_SIDE_UM.get(kit.name))
+
+
 def default_filter(kit: Kit) -> Cell:
     """The MiM array of FILTER_AREA_UM2 of plate, when no loop design is given."""
-    units, side, c = mim_array(kit, FILTER_AREA_UM2 * kit.mim["density_f_per_um2"])
+    units, side, c = filter_plates(kit, FILTER_AREA_UM2 * kit.mim["density_f_per_um2"])
     return filter_cap(kit, SimpleNamespace(kit=kit.name, mim_side_um=side, mim_units=units, c_filter_f=c))
 
 

@@ -8,8 +8,15 @@ Floor plan, bottom up:
   renamed to the core's nets: inp -> ref, out -> lout, t0 -> tap0);
 - the logic rows (detector, its dummy twin, tap buffers, sequencer, pump) inside a second ring
   that shares the line's top side (one p-tap, li and met1: vss joined by metal) and continues
-  the line's left and right sides, so the core is as wide as the line;
-- the MiM filter over the logic rows, never over the line.
+  the line's left and right sides, so the core is as wide as the line. Row 0 draws every
+  transistor beside the next (rowplace's plain style); the rows above draw the sequencer's
+  gates stacked (retap.layout.stack: pmos over nmos on one poly per input, a third of the
+  length) with up to STACK_LEVELS met2 tracks over them, and the pump's long devices plainly;
+- the MiM filter as one row of plates over the logic rows between the two tap straps, its met3
+  bottom plate starting on the line's top vss strap (capm.5 over its via2 stacks), never over
+  the line's circuits. Its plates are as tall as that band allows (cells.core
+  FILTER_MAX_SIDE_UM), and with 8,000 um2 of plate in the ~376 um between the straps the band
+  (about 22.6 um) is what sets the core's height above the line.
 
 Row 0 (the one on the line) is symmetric about its middle:
 ``TB0 | pair | 3 pump units | PD mirrored | PDD | 3 pump units | pair | TB32`` (the right half's
@@ -40,8 +47,10 @@ MAX_FINGER_W = 1.5
 # nets the logic shares with the line, by the riser they ride down into it: ref outermost (it
 # lands on the line's input run, which ends a few um inside the ring), then vctrl, then vdd
 DOWN = ("vdd", "vctrl", "ref")
-ROW_CAPS = tuple(range(412, 356, -8))  # row lengths tried (est. um), longest first
+ROW_CAPS = tuple(range(448, 356, -8))  # row lengths tried (est. um), longest first
 CP_UNITS_PER_SIDE = 3
+MATCHED = ("tap0_b", "lout_b")  # the buffer routes: neighbouring levels, so their lengths differ little
+STACK_LEVELS = 12  # met2 tracks over the stacked gates (as many as stay inside the ring)
 
 
 @dataclass
@@ -126,8 +135,20 @@ def logic_plan(kit, cell: Cell, cap: float, n_pairs: int = 1, lead: int = 0):
     rest = []
     for name in ("SU", "CP"):
         rest += [g for g in G[name].values() if g and not {d.name for d in g} & placed]
-    rows = [row0] + _pack(rest, [_est_width(kit, g) for g in rest], cap)
+    rows = [row0] + _pack(rest, [_row_width(kit, g) for g in rest], cap)
     return rows, names0, frozenset(lefts)
+
+
+def _row_width(kit, g) -> float:
+    """Row length of a group in the rows above row 0: stacked gates where they stack
+    (retap.layout.stack), the plain style's estimate otherwise."""
+    from retap.layout import stack
+    from retap.layout.core import _est_width
+    if stack.stackable(g, kit.rules["poly.1a"]):
+        units = stack.plan_units(kit, g)
+        if units:
+            return stack.group_width(kit, units)
+    return _est_width(kit, g)
 
 
 # -- the logic's rows ------------------------------------------------------------------------
@@ -196,7 +217,8 @@ def place_logic(kit, pins: tuple, rows: list, *, probes: tuple, lefts: frozenset
             out.append(place_row(kit, sub, groups=gs, res_strip=True, max_finger_w=MAX_FINGER_W,
                                  ports=ports, labels=labels, ring=False, left_nmos=lefts,
                                  body_to_ring=True, device_gap=DEVICE_GAP, thin_tracks=True,
-                                 over_levels=OVER_LEVELS, probes=sorted(here)))
+                                 over_levels=STACK_LEVELS if r else OVER_LEVELS, probes=sorted(here), stacked=r > 0,
+                                 over_first=() if r else MATCHED))
             all_ports.append(ports)
         return out, all_ports
 
@@ -557,8 +579,14 @@ def _build(kit, cell: Cell, line, cap: float, n_pairs: int, lead: int) -> TileCo
     lay = TileCore(dw, cell.name, None, line_box=line.ring_box, logic_box=logic_box, straps=straps,
                    routes=routes, row0=names0)
     lay.risers = risers
+    # the filter's met3 bottom plate (vss) starts on the line's top vss strap and grows out of
+    # it: the strap already shields the line below, so the plates add nothing to its nodes
+    vss_strap = [s for s in _shapes(line.drawing, "met3") if s[1] > 0 and abs(s[3] - y_base) < 0.05]
+    if not vss_strap:
+        raise InputError("line", "no vss met3 strap on the line's top band", "the tile's supply straps")
     fb = _filter(kit, dw, [i.cell for i in cell.instances if i.name == "FLT"][0], logic_box,
-                 y_base=y_base, risers=risers, y_min_strap=max(v["y1"] for v in straps.values()))
+                 y_base=y_base, risers=risers, y_min_strap=max(v["y1"] for v in straps.values()),
+                 y_plate=min(s[1] for s in vss_strap))
     lay.filter_box = fb
     (x0, y0), (x1, y1) = dw.cell.bounding_box()
     lay.ring_box = (line.ring_box[0], line.ring_box[1], logic_box[2], logic_box[3])
@@ -644,19 +672,26 @@ def _off(xs: list, run: tuple) -> float:
 
 
 # -- the filter ---------------------------------------------------------------------------------
-def _filter(kit, dw, flt: Cell, box: tuple, *, y_base: float, risers: dict, y_min_strap: float) -> tuple:
-    """The MiM array over the logic rows, its met3 bottom plate starting on the shared ring side
-    (there it meets the line's vss met3 strap: the bottom plate's vss), so no plate lies over
-    the line; in the widest x interval its height leaves clear of other met3. Its top plate
-    reaches the vctrl riser by met4 and a via3, above the tap straps' met4."""
+def _filter(kit, dw, flt: Cell, box: tuple, *, y_base: float, risers: dict, y_min_strap: float,
+            y_plate: float | None = None) -> tuple:
+    """The MiM array over the logic rows, its met3 bottom plate starting at y_plate (default:
+    the shared ring side) on the line's vss met3 strap (the bottom plate's vss), so no plate
+    lies over the line's circuits; in the widest x interval its height leaves clear of other
+    met3 and met4 (the tap straps). Its top plate reaches the vctrl riser by met4 and a via3,
+    above the tap straps' met4."""
     R = kit.rules
     units, side = len(flt.devices), flt.devices[0].w
     m = R["capm.11"] - R["capm.3"] + 0.1
-    ay0 = dw.snap(y_base)
+    ay0 = dw.snap(y_base if y_plate is None else y_plate)
+    # capm keeps capm.5 from the strap's via2 stacks: the plates start just over them
+    v2 = [s[3] for s in _shapes(dw, "via2", (box[0], ay0 - 1.0, box[2], y_base)) if s[3] <= y_base]
+    if v2:
+        ay0 = max(ay0, dw.snap(max(v2) + R["capm.5"] - R["capm.3"] + R["grid"]))
     for cols in range(units, 0, -1):
         w, hgt = array_size(kit, units, side, cols)
         band = (box[0], ay0 + 1e-3, box[2], ay0 + hgt + m)
         spans = sorted((a, c) for a, b, c, d in _shapes(dw, "met3", band) if d > y_base + 1e-6)
+        spans = sorted(spans + [(a - R["m4.2"], c + R["m4.2"]) for a, b, c, d in _shapes(dw, "met4", band)])
         free, x = [], box[0] + tap_width(kit)
         for a, c in spans + [(box[2] - tap_width(kit), box[2])]:
             if a - x > 0:

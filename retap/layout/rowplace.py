@@ -149,7 +149,7 @@ def place_row(kit, cell: Cell, *, symmetric: bool = False, mirror: bool = False,
               ports: dict | None = None, labels=None, ring: bool = True,
               left_nmos: frozenset = frozenset(), body_to_ring: bool = False,
               device_gap: float | None = None, thin_tracks: bool = False,
-              over_levels: int = 0, probes=()) -> RowLayout:
+              over_levels: int = 0, probes=(), stacked: bool = False, over_first=()) -> RowLayout:
     """groups: explicit device clusters (lists of the cell's Devices) in row order.
     res_strip: each cluster's series resistors lie as one horizontal chain under the channel
     instead of standing upright in the row. ports: {net: x} points where the net's track must
@@ -167,7 +167,11 @@ def place_row(kit, cell: Cell, *, symmetric: bool = False, mirror: bool = False,
     nothing else to do there), left-edge packed with the nets no resistor head reaches; their
     columns climb to them, and the channel below keeps the rest. probes: internal nets given a
     plain (not pin) label where one of their columns lands on their met2 track, so extraction
-    names them and a post-layout bench can watch them; LVS compares them as any other net."""
+    names them and a post-layout bench can watch them; LVS compares them as any other net.
+    over_first: nets packed over the devices before the others, in this order (two routes
+    that must match take neighbouring levels).
+    stacked: groups of minimum-length transistors drawn as stacked gates (retap.layout.stack:
+    pmos over the row's n-tap rail, nmos above, shared poly), the others as above."""
     R = kit.rules
     ports = dict(ports or {})
     labels = set(cell.pins if labels is None else labels)
@@ -245,7 +249,40 @@ def place_row(kit, cell: Cell, *, symmetric: bool = False, mirror: bool = False,
     if groups is None:
         groups = clusters(devices) if hierarchical else [devices]
     groups = [sub for g in groups for sub in split_by_well(g)]
-    for group in groups:
+    plans: dict = {}
+    ceil: dict = {}  # (net, x) -> highest via1 centre a stacked gate's column may climb to
+    if stacked:
+        from retap.layout import stack
+        for i, g in enumerate(groups):
+            if stack.stackable(g, R["poly.1a"]):
+                # nets reached from beyond the group keep their contacts (a row cell's pins
+                # may be all of its nets: the labelled ones, ports and probes count)
+                outside = set(labels) | set(ports) | set(probes)
+                outside |= {n for j, h in enumerate(groups) if j != i for d in h for n in d.nets}
+                units = stack.plan_units(kit, g, frozenset(outside))
+                if units:
+                    plans[i] = units
+        if plans:
+            fs = [c for us in plans.values() for u in us for c in u.p + u.n if isinstance(c, stack.Finger)]
+            ph = max((f.w for f in fs if f.dev.role == "pmos"), default=0.42)
+            nh = max((f.w for f in fs if f.dev.role == "nmos"), default=0.42)
+            tiers = stack.tiers(kit, ph, nh, any(u.split is not None for us in plans.values() for u in us))
+    last_kind = None
+    for gi, group in enumerate(groups):
+        if gi in plans:
+            if last_kind == "dev":
+                x = max(x, max(b[2] for b in boxes) + R["nwell.2a"])
+            drawn = stack.draw_group(dw, plans[gi], dw.snap(x), tiers)
+            columns.extend(drawn.columns)
+            ceil.update(drawn.ceil)
+            boxes.append(drawn.box)
+            x = drawn.box[2] - R["difftap.10"]  # the next stacked group abuts
+            well_right = n_right = drawn.box[2]
+            last_kind = "stack"
+            continue
+        if last_kind == "stack":
+            x = max(x, well_right + R["nwell.2a"])
+        last_kind = "dev"
         x_group = x
         # m parallel copies are drawn as m devices; Magic and netgen merge them again
         group = [replace(d, name=f"{d.name}_m{k}" if d.m > 1 else d.name, m=1)
@@ -324,7 +361,8 @@ def place_row(kit, cell: Cell, *, symmetric: bool = False, mirror: bool = False,
     rails: dict = {}  # net -> level over the devices
     if over_levels and thin_tracks:
         m_top = max(R["difftap.9"], 2 * R["difftap.3"])
-        rails = _pack_over(kit, columns, ports, chains, over_levels, max(b[3] for b in boxes) + m_top + t)
+        rails = _pack_over(kit, columns, ports, chains, over_levels, max(b[3] for b in boxes) + m_top + t, ceil,
+                           over_first)
     rail_cols = [c for c in columns if c[0] in rails]
     columns = [c for c in columns if c[0] not in rails]
     rcols = []  # (net, x): resistor-head risers climbing from the chains to their tracks
@@ -481,7 +519,8 @@ def _over_pitch(kit) -> float:
     return math.ceil(((R["via.1a"] + 2 * R["m2.5"]) / 2 + R["m2.2"] + R["m2.1"] / 2) / R["grid"] - 1e-6) * R["grid"]
 
 
-def _pack_over(kit, columns, ports, chains, levels: int, y_ceiling: float) -> dict:
+def _pack_over(kit, columns, ports, chains, levels: int, y_ceiling: float, ceil: dict | None = None,
+               first=()) -> dict:
     """Left-edge packing of the nets no chain head reaches into the levels over the devices
     that stay under `y_ceiling` (the ring's outer edge); nets that do not fit stay below."""
     R = kit.rules
@@ -496,10 +535,18 @@ def _pack_over(kit, columns, ports, chains, levels: int, y_ceiling: float) -> di
     ext = R["via.1a"] / 2 + R["m2.5"]
     right = [-math.inf] * levels
     out = {}
-    for n in sorted((n for n in span if n not in low and any(c[0] == n for c in columns)),
-                    key=lambda n: span[n][0]):
+    ceil = ceil or {}
+    top: dict = {}  # net -> highest level centre every one of its columns reaches
+    for n, cx, _ in columns:
+        top[n] = min(top.get(n, math.inf), ceil.get((n, cx), math.inf))
+    y0, pitch = _over_y0(kit), _over_pitch(kit)
+    lead = [n for n in first if n in span and n not in low]
+    for n in lead + sorted((n for n in span if n not in low and n not in lead and any(c[0] == n for c in columns)),
+                           key=lambda n: span[n][0]):
         lo, hi = span[n][0] - ext, span[n][1] + ext
         for k in range(levels):
+            if y0 + k * pitch > top[n] + 1e-9:
+                break
             if right[k] + R["m2.2"] <= lo:
                 right[k] = hi
                 out[n] = k

@@ -49,12 +49,15 @@ class FilterDesign:
         return asdict(self)
 
 
-def mim_array(kit: Kit, c_min: float) -> tuple[int, float, float]:
+def mim_array(kit: Kit, c_min: float, max_side: float | None = None) -> tuple[int, float, float]:
     """Smallest array of equal square MiM plates of the kit's device holding >= c_min.
 
-    Returns (units, side_um, capacitance_f). Plates stay inside the device's side limits."""
+    Returns (units, side_um, capacitance_f). Plates stay inside the device's side limits,
+    and no larger than max_side (um) when a floor plan asks for smaller plates."""
     dens = kit.mim["density_f_per_um2"]
     smax, smin = kit.mim["max_side_um"], kit.mim["min_side_um"]
+    if max_side is not None:
+        smax = max(smin, min(smax, max_side))
     area = c_min / dens
     units = max(1, math.ceil(area / smax**2))
     side = math.sqrt(area / units)
