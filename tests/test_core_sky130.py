@@ -53,12 +53,10 @@ def test_core_is_drc_lvs_clean_and_extracts(signed, gate):
     gate.item("ci.laid_out_whole", "sky130", True, detail=f"rt_core drawn whole, {r['area_um2']} um2, signed off")
 
 
-@pytest.mark.listed_miss("sky130:core_area")
 def test_core_area_within_spec(signed, gate):
     """The box of every shape in the generated GDS (read back, not the generator's own
-    figure) against the core_area row of the specification table. While the row is on the
-    unmet list only its assertion is the expected miss: the read-back checks fail by
-    pytest.fail, which the listed miss does not cover."""
+    figure) against the core_area row of the specification table (the stacked sequencer rows
+    and the filter over the logic, issue 29: 19,466 um2 at commit d1afc3a)."""
     try:
         limit = area_limit_um2()
     except AssertionError as e:

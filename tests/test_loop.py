@@ -71,3 +71,19 @@ def test_mim_array_respects_side_limits():
     kit = get_kit("sky130")
     units, side, c = mim_array(kit, 50e-12)
     assert side <= kit.mim["max_side_um"] and c >= 50e-12 and units >= 2
+
+
+def test_mim_plates_stay_within_the_floor_plans_side():
+    """mim_array's max_side (the SKY130 core's filter band, issue 29): more, smaller plates of
+    the same capacitance; a side at the cap passes, every plate stays under it."""
+    from retap.cells.core import FILTER_MAX_SIDE_UM, default_filter
+    from retap.kits import get_kit
+    from retap.loop.design import mim_array
+    kit = get_kit("sky130")
+    units, side, c = mim_array(kit, 16e-12)
+    units2, side2, c2 = mim_array(kit, 16e-12, max_side=22.4)
+    assert side2 <= 22.4 < side and units2 > units
+    assert c2 >= 16e-12 and abs(c2 - c) / c < 0.01
+    cap = FILTER_MAX_SIDE_UM["sky130"]
+    assert all(d.w <= cap and d.l <= cap for d in default_filter(kit).devices)
+    assert mim_array(kit, 16e-12, max_side=side)[1] == side  # the cap itself is allowed

@@ -31,6 +31,7 @@ from retap.benches import core_bench as cb
 from retap.benches import postlayout as pl
 from retap.benches import runner
 from retap.kits import get_kit
+from retap.spec import table
 
 KITS = ("sky130", "sg13g2")
 
@@ -117,10 +118,13 @@ def _record(gate, kit, corner, r, engine, level):
 
 
 _ESTIMATE_EXTREME = pytest.mark.slow("tap_delay_headroom", "ci.corners")
-# SKY130's short corners are met after extraction by the line's benches (test_line_coverage.py)
+# SKY130's short corners are met after extraction by the line's benches (test_line_coverage.py);
+# the core's own lock search runs at typical in CI (about ten minutes of one worker) and at the
+# two extremes as the long form (issue 29: docs/postlayout.md has the three)
 _SUPPLY_WIRED = pytest.mark.slow("sky130:tap_delay_headroom", "sky130:ci.after_extraction")
-EXTRACTED_CASES = [pytest.param("sky130", i, id=f"sky130-{n}", marks=_SUPPLY_WIRED)
-                   for i, n in enumerate(("typical", "slow", "fast"))]
+EXTRACTED_CASES = [pytest.param("sky130", 0, id="sky130-typical")]
+EXTRACTED_CASES += [pytest.param("sky130", i, id=f"sky130-{n}", marks=_SUPPLY_WIRED)
+                    for i, n in ((1, "slow"), (2, "fast"))]
 # SG13G2's core is extracted by the wire-RC estimate only (its figures never meet a row): long form
 # too, since the compact line's post-layout benches joined CI (issue 15) and the run must fit 60 min
 EXTRACTED_CASES += [pytest.param("sg13g2", 0, id="sg13g2-typical", marks=_ESTIMATE_EXTREME)]
@@ -178,6 +182,22 @@ def test_extracted_core_lock_point(kit_name, corner_index, gate):
         assert sum(r["tap_delays_s"]) == pytest.approx(d * 31 / 32, rel=0.2)
     else:
         assert r["headroom"] < 0 and math.isfinite(r["headroom"])
+    if kit_name == "sky130":
+        # issue 29: the extracted SKY130 core finds its lock point inside the line's working
+        # range (0..vdd with the vi law, issue 28) with the headroom row's margin on each side
+        assert r["reaches_t"], f"the extracted core's fastest line is {r['fastest_delay_s'] * 1e9:.3f} ns"
+        assert headroom_ok(r["headroom"]), f"lock at {r['v_lock_v']:.3f} V: headroom {r['headroom']:.3f}"
+
+
+def headroom_ok(h: float) -> bool:
+    """The tap_delay_headroom row's limit (>= 0.10 of the control range on each side)."""
+    (row,) = [x for x in table.load() if x["quantity"] == "tap_delay_headroom"]
+    return table.row_limit(row, "sky130").holds(h)
+
+
+def test_headroom_check_fails_just_past_its_limit():
+    assert headroom_ok(0.10) and headroom_ok(0.45)
+    assert not headroom_ok(0.0999) and not headroom_ok(-0.2)
 
 
 @pytest.mark.slow("static_phase_error")

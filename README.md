@@ -27,7 +27,7 @@ runs another run description; `make help` lists every target. Results go to
 | `retap/kits/` | everything kit-specific, as data with the kit file each value came from: devices, model libraries and corner sections, corners, supply, mismatch switch, MiM density, poly sheet resistance, GDS layers, rules |
 | `retap/loop/` | loop equations (ωn, tracking slope, Jpp, charge sharing, period-step rule) and the filter/pump choice |
 | `retap/cells/` | one parameterised description per circuit, read by both the netlister and the layout generator |
-| `retap/layout/` | gdstk primitives and placers; `tile.py`, the kit-free compact line tile (docs/line-layout.md) |
+| `retap/layout/` | gdstk primitives and placers; `tile.py`, the kit-free compact line tile (docs/line-layout.md); `stack.py`, stacked gates for the core's sequencer rows (docs/postlayout.md, issue 29) |
 | `retap/signoff/` | DRC, LVS and extraction wrappers and their tool scripts |
 | `retap/benches/` | ngspice decks (jinja2 templates with `.control` scripts), the runner and measurements |
 | `retap/spec/` | `table.csv` (the specification, the brief's figure beside ours), `hand-analysis.md`, the checker; `brief_items.csv` (the brief as a checklist), `known_gaps.csv` (the unmet list) and the gate |
@@ -186,8 +186,11 @@ names the test or command that made it and the commit that recorded it. The head
   15 % of T/32 at full drive, so the spread is 11.4x against the 2x target; the loop budget from
   these figures (C 14.6 pF, Icp 40 nA, a 52x acquisition pump) holds Jpp <= 2 ps and the ramp
   together on paper and in the behavioural loop (retap/spec/hand-analysis.md, addendum). The core redrawn with
-  this line is 24,666 um2 against the 20,000 um2 row (retap.benches.control_law's drawing, its
-  sign-off passed), a listed miss; its extracted lock bench is long form (docs/postlayout.md).
+  this line, its sequencer drawn as stacked gates and its filter in one row over the logic
+  (issue 29), is 19,466 um2 against the 20,000 um2 row (GDS box read back, commit d1afc3a); its
+  extracted lock bench finds the lock point at 0.40 / 0.24 / 0.30 of the rails' headroom at tt /
+  ss / ff (docs/postlayout.md; CI runs tt). The filter's band between the tap straps sets that
+  area; 18,000 um2 would need plates over the line too (docs/postlayout.md).
   SG13G2: the core is extracted only by the wire-RC estimate, which signs nothing off; the
   kpex-extracted line's fastest tap at ss/low/125 °C is 194 ps rising and 202 ps falling (recorded
   in commit 3ac0b67, run not recorded): no headroom there (issues 17, 18).

@@ -161,11 +161,72 @@ cannot make the sub-taps even at both extremes with this string. Libraries:
 libs.tech/combined (the kit's default). These are long-form figures (tests/test_postlayout.py,
 slow): CI runs the line alone at the three corners.
 
+## Issue 29: the SKY130 core within 0.02 mm2
+
+**Area: 19,466 um2 (458.0 x 42.5 um, the GDS box read back), within the 20,000 um2 row by
+2.7 %** (`python -m retap signoff --kit sky130 --block core` and `postlayout.signed_core` on
+commit d1afc3a; `tests/test_core_sky130.py::test_core_area_within_spec` reads the box back).
+The line is issue 28's vi-law tile line, unchanged (455.8 x 19.7 um inside its ring). Above it:
+
+- **Row 0** as before, every transistor drawn beside the next (the tap buffers over their taps,
+  the detector and its twin in the middle, three pump units each side): 11.3 um, 28 met2
+  tracks (6 over the devices). The two buffer routes are now packed first onto the levels over
+  the devices, side by side, so their lengths differ by the drop of one level (a 1.07 um tail
+  matches them: 227.7 um each).
+- **Row 1**: the sequencer's 449 transistors drawn as stacked gates (`retap/layout/stack.py`:
+  pmos over the row's n-tap rail, nmos above on the same slots, one poly per input through both,
+  a NAND's series node without a contact, a transmission gate's two gates contacted one above the
+  other; the flip-flop is ten such pairs) in about 290 um of row, against about 815 um in the plain
+  style; the pump's two further units, its follower and bias stay plain (long gates). 12 met2
+  levels run over the stacked gates (a column climbs to one only where no nmos source pad stands
+  above it), 10 in the channel: 10.0 um.
+- **The filter**: the same 8,000 um2 (16.0 pF) as 16 plates of 22.36 um in one row (cells.core
+  `FILTER_MAX_SIDE_UM`, 22.4 um), its met3 bottom plate from the line's top vss strap (capm
+  keeps capm.5 from the strap's via2 stacks), between the two tap straps' met4, over the logic.
+
+Signed off: Magic drc(full) 0, KLayout deck 0 (neither runs the antenna rules: issue 18), netgen
+LVS unique match with pins and sizes, no property error, guard ring closed; Magic extraction
+54,704 R and 24,860 C, supplies kept. The LEF of this core reads back against its GDS
+(`tests/test_handover_lef.py`).
+
+**What sets the area.** The filter: 8,000 um2 of plate in the 376 um between the tap straps
+(the met4 that carries tap 0 and tap 32 up to their buffers) needs a band of 22.6 um above the
+line's vss strap, and the line with its ring is 19.9 um below it: 458 x 42.5 um. The logic rows
+need 21.7 um of that band (plus two 0.41 um ring sides), so they are not what sets it now. Reaching
+18,000 um2 (39.3 um of height) needs both: plates over the line as well (a second band between
+the strap's via2 row and the vdd strap, about 12 x 376 um, over the 32 active stages only, which
+adds a uniform plate capacitance to the line's nodes that the core's lock bench would then
+measure), and about 3 um less logic (row 0 carries nine nets shared with row 1 for its pump
+units and sequencer pairs, a third of its tracks). Neither is built.
+
+Lock bench on this core (`postlayout.lock_point`, pump idle, vctrl held, each corner on its
+paired R/C extraction, `tstep` 50 ps with the fast options: the settings of
+`tests/test_postlayout.py::test_extracted_core_lock_point`, run by a script of its own on commit
+d1afc3a, one corner a worker; headroom to the rails, which with the vi law are the working range:
+the line passes both edges from vctrl = 0 to vdd, issue 28):
+
+| corner (extraction) | fastest line (vctrl = vdd) | levels run (V: line delay, ns) | lock point, headroom | core current at the last level | wall |
+|---|---|---|---|---|---|
+| tt/nom/27 C (ngspice()) | 3.915 ns (122.4 ps a tap) | 1.800: 3.915; 0.655: 6.483 | 0.721 V, 0.40 | 0.90 mA | 550 s |
+| ss/low/125 C (ngspice(hrhc)) | 5.998 ns (187.4 ps) | 1.620: 5.998; 0.877: 6.721; 1.341: 6.121 | 1.234 V, 0.24 | 0.92 mA | 611 s |
+| ff/high/-40 C (ngspice(lrlc)) | 2.585 ns (80.8 ps) | 1.980: 2.585; 0.581: 6.520; 0.620: 5.400; 0.589: 6.247 | 0.589 V, 0.30 | 0.97 mA | 1174 s |
+
+The line inside the core is slower at a given vctrl than the line alone (tt: 6.48 ns at the
+line's own lock point, 3.7 % over T; the buffers on tap 0 and tap 32 and the core's supply path),
+so the core locks higher than the line alone (tt 0.40 of vdd against 0.36, ss 0.76 against
+0.54, ff 0.30 against 0.29); at ss, where Kvcdl is 2.6 ns/V, that costs headroom most: 0.24,
+above the row's 0.10. At the level nearest T: tap DNL 0.024 / 0.034 / 0.015, sub-tap DNL
+0.29 / 0.50 / 0.39 (code density DNL 0.29 / 0.50 / 0.39 LSB, INL 0.34 / 0.78 / 0.33 LSB) at tt /
+ss / ff. CI runs the typical corner (`test_extracted_core_lock_point[sky130-typical]`, with a
+test that the headroom meets the row); ss and ff are its long form. The headroom row stays on
+the unmet list for the line's libs.tech/ngspice cross-check at ss (issue 28).
+
 ## Runs behind the figures
 
 Each figure names the test or command that made it and the commit that recorded it; where the
-command was not recorded, the list says so. CI runs none of this page's lock benches (all long
-form, `-m slow`); the SKY130 core's sign-off and area tests do run in CI.
+command was not recorded, the list says so. CI runs the SKY130 core's lock bench at typical
+(issue 29) and none of this page's other lock benches (long form, `-m slow`); the SKY130 core's
+sign-off and area tests run in CI.
 
 - Reduction and node counts (65,069 R, 43,762 nodes to 9,267 R, 5,010 C, 4,445 nodes): the
   SKY130 core's Magic extraction reduced with supplies joined, recorded in commit 72a6935;
