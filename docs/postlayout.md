@@ -217,7 +217,9 @@ so the core locks higher than the line alone (tt 0.40 of vdd against 0.36, ss 0.
 0.54, ff 0.30 against 0.29); at ss, where Kvcdl is 2.6 ns/V, that costs headroom most: 0.24,
 above the row's 0.10. At the level nearest T: tap DNL 0.024 / 0.034 / 0.015, sub-tap DNL
 0.29 / 0.50 / 0.39 (code density DNL 0.29 / 0.50 / 0.39 LSB, INL 0.34 / 0.78 / 0.33 LSB) at tt /
-ss / ff. CI runs the typical corner (`test_extracted_core_lock_point[sky130-typical]`, with a
+ss / ff. The core draws 0.90 / 0.92 / 0.97 mA there (pump idle, sequencer running), under the
+current row's 1.5 mA: with the tt figure now in CI the gate counts that row met for SKY130.
+CI runs the typical corner (`test_extracted_core_lock_point[sky130-typical]`, with a
 test that the headroom meets the row); ss and ff are its long form. The headroom row stays on
 the unmet list for the line's libs.tech/ngspice cross-check at ss (issue 28).
 
