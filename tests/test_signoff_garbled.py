@@ -10,6 +10,7 @@ run_drc.py, Magic with a missing top cell) are in the kits' sign-off tests.
 from __future__ import annotations
 
 import subprocess
+from pathlib import Path
 
 import gdstk
 import pytest
@@ -212,13 +213,14 @@ def test_drc_counter_counts_a_report_and_refuses_garbled_ones(tmp_path):
 @pytest.mark.parametrize("exit_code,items,verdict", [(1, (), "crash"), (0, (), 0), (1, (("M1.b", "blk"),), 1)],
                          ids=["exit1_clean_report", "exit0_clean", "exit1_one_violation"])
 def test_drc_run_that_fails_without_a_violation_is_no_verdict(tmp_path, monkeypatch, exit_code, items, verdict):
-    """run_drc.py exits 1 on violations: exit 1 with a clean report is a crash, not a pass."""
+    """run_drc.py exits 1 on violations: exit 1 with a clean report is a crash, not a pass. A full
+    run ends with the decks' merged report (_full), as run_drc.py writes it."""
     real_run = subprocess.run
 
     def fake_run(cmd, **kw):
         if "-c" in cmd:  # python_exe()'s probe
             return real_run(cmd, **kw)
-        (kw["cwd"] / "blk_blk_main.lyrdb").write_text(lyrdb(items=items))
+        (kw["cwd"] / "blk_blk_full.lyrdb").write_text(lyrdb(items=items))
         return subprocess.CompletedProcess(cmd, exit_code, "", "Traceback: the deck stopped")
 
     monkeypatch.setattr(klayout_ihp.subprocess, "run", fake_run)
@@ -227,6 +229,61 @@ def test_drc_run_that_fails_without_a_violation_is_no_verdict(tmp_path, monkeypa
             klayout_ihp.run_drc(IHP, tmp_path / "blk.gds", "blk", tmp_path / "drc")
     else:
         assert klayout_ihp.run_drc(IHP, tmp_path / "blk.gds", "blk", tmp_path / "drc").errors == verdict
+
+
+@pytest.mark.parametrize("full,written,exit_code,ok", [
+    (True, ("main",), 0, False),  # the extra-rules deck died, run_drc.py still exited 0
+    (True, ("main",), 1, False),
+    (True, ("main", "full"), 0, True),
+    (False, ("main",), 0, True),  # the quick look runs the main deck alone
+    (False, (), 0, False),
+], ids=["full_extra_deck_died_exit0", "full_extra_deck_died_exit1", "full_complete", "quick_complete",
+        "quick_no_report"])
+def test_a_deck_that_ends_without_its_report_fails(tmp_path, monkeypatch, full, written, exit_code, ok):
+    """Deliberate test damage: a run_drc.py whose decks do not all finish (planted by a fake
+    runner). The main deck's clean report alone is no verdict on a full run."""
+    real_run = subprocess.run
+
+    def fake_run(cmd, **kw):
+        if "-c" in cmd:
+            return real_run(cmd, **kw)
+        for name in written:
+            (kw["cwd"] / f"blk_blk_{name}.lyrdb").write_text(lyrdb(items=()))
+        return subprocess.CompletedProcess(cmd, exit_code, "", "")
+
+    monkeypatch.setattr(klayout_ihp.subprocess, "run", fake_run)
+    if ok:
+        assert klayout_ihp.run_drc(IHP, tmp_path / "blk.gds", "blk", tmp_path / "drc", full=full).errors == 0
+    else:
+        with pytest.raises(klayout_ihp.SignoffError, match="no report of blk_blk_"):
+            klayout_ihp.run_drc(IHP, tmp_path / "blk.gds", "blk", tmp_path / "drc", full=full)
+
+
+@pytest.mark.parametrize("exit_code,report,ok", [
+    (0, "clean", True), (1, "clean", False), (0, None, False), (0, "no_categories", False)],
+    ids=["clean", "crashed_after_its_report", "no_report", "checked_nothing"])
+def test_sky130_klayout_deck_that_crashes_fails(tmp_path, monkeypatch, exit_code, report, ok):
+    """Deliberate test damage on SKY130's second-opinion deck (a fake klayout): a run that exits
+    non-zero, leaves no report, or reports no rule category is no verdict."""
+    from retap.kits import get_kit
+    from retap.signoff import klayout_sky130
+    from retap.signoff.magic import ToolFailed
+    sky = get_kit("sky130")
+
+    def fake_run(cmd, **kw):
+        rep = Path(next(a.split("=", 1)[1] for a in cmd if str(a).startswith("report=")))
+        if report == "clean":
+            rep.write_text(lyrdb(top="blk", items=()))
+        elif report == "no_categories":
+            rep.write_text(lyrdb(top="blk", rules=(), items=()))
+        return subprocess.CompletedProcess(cmd, exit_code)
+
+    monkeypatch.setattr(klayout_sky130.subprocess, "run", fake_run)
+    if ok:
+        assert klayout_sky130.drc(sky, tmp_path / "blk.gds", "blk", tmp_path / "k")["errors"] == 0
+    else:
+        with pytest.raises(ToolFailed):
+            klayout_sky130.drc(sky, tmp_path / "blk.gds", "blk", tmp_path / "k")
 
 
 # ---- the Magic DRC report ---------------------------------------------------------------------

@@ -99,9 +99,17 @@ def run_drc(kit, gds, top: str, run_dir, *, full: bool = True, density: bool = F
     proc = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
     dt = time.monotonic() - t0
     (run_dir / "run_drc.out").write_text(proc.stdout + proc.stderr)
-    reports = sorted(run_dir.glob("*.lyrdb"))
-    if not reports:
-        raise SignoffError(f"DRC of {top}: no .lyrdb in {run_dir} (exit {proc.returncode}); see run_drc.out")
+    # the run must end with the report of every deck it was asked for: run_drc.py merges the
+    # decks' reports into one (_full) only after the last deck returned, so a deck that died
+    # part way (the extra-rules deck has, leaving the main deck's report alone) leaves no
+    # merged report and is no verdict
+    stem = Path(gds).stem
+    decks = ["main"] + (["sg13g2_maximal"] if full else []) + (["density"] if density else [])
+    reports = [run_dir / f"{stem}_{top}_{'full' if len(decks) > 1 else 'main'}.lyrdb"]
+    missing = [r.name for r in reports if not r.is_file()]
+    if missing:
+        raise SignoffError(f"DRC of {top}: no report of {', '.join(missing)} in {run_dir} (exit "
+                           f"{proc.returncode}); see run_drc.out")
     by_rule = Counter()
     for rep in reports:
         by_rule.update(count_lyrdb(rep, top))

@@ -29,13 +29,16 @@ def drc(kit, gds, top: str, rundir=None) -> dict:
     log = rundir / "klayout.log"
     t0 = time.monotonic()
     with open(log, "w") as fh:
-        subprocess.run([exe, "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={report}",
-                        "-rd", f"topcell={top}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
-                        "-rd", "thr=1"], cwd=rundir, stdout=fh, stderr=subprocess.STDOUT,
-                       stdin=subprocess.DEVNULL, check=False)
-    if not report.exists():
+        proc = subprocess.run([exe, "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"report={report}",
+                               "-rd", f"topcell={top}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1",
+                               "-rd", "thr=1"], cwd=rundir, stdout=fh, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL, check=False)
+    # a deck that crashed counts, report or not; so does a report whose deck checked nothing
+    if proc.returncode != 0 or not report.exists():
         raise ToolFailed("klayout", report.name, log)
     text = report.read_text()
+    if "<categories>" not in text or "<category>" not in text:
+        raise ToolFailed("klayout", f"{report.name} with its rule categories", log)
     by_rule: dict = {}
     for cat in re.findall(r"<item>.*?<category>'?([^<']+)'?</category>", text, flags=re.S):
         by_rule[cat] = by_rule.get(cat, 0) + 1
