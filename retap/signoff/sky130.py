@@ -12,8 +12,9 @@ import time
 from pathlib import Path
 
 from retap.cells.base import Cell, netlist
+from retap.layout.flatten import flatten
 from retap.errors import RetapError
-from retap.signoff import klayout_sky130, magic, netgen
+from retap.signoff import klayout_sky130, magic, netgen, res_heads
 from retap.signoff.guard_ring import check_guard_ring
 
 from retap.errors import SignoffFailed  # noqa: E402,F401  (re-exported for callers)
@@ -77,6 +78,7 @@ def signoff(kit, block: Cell, layout=None, *, outdir=None, raise_on_fail: bool =
     t1 = time.monotonic()
     g = check_guard_ring(kit, gds, block.name)
     t_guard = time.monotonic() - t1
+    heads = res_heads.check(kit, gds, block.name)
     result = {
         "block": block.name, "kit": kit.name, "gds": str(gds),
         "drc_errors": d["errors"], "drc_by_rule": d["by_rule"],
@@ -88,6 +90,7 @@ def signoff(kit, block: Cell, layout=None, *, outdir=None, raise_on_fail: bool =
         "pex_c_per_pin_f": {n: p["c_per_net"].get(n, 0.0) for n in block.pins},
         "pex_note": p["note"],
         "guard_ring": g["enclosed"],
+        "res_heads": heads["heads"], "res_heads_open": heads["open"],
         "area_um2": layout.area_um2,
         "seconds": {"layout": round(t_gen, 2), "drc": d["seconds"],
                     "klayout_drc": k["seconds"] if k else None, "lvs": v["seconds"],
@@ -104,6 +107,12 @@ def signoff(kit, block: Cell, layout=None, *, outdir=None, raise_on_fail: bool =
         reasons.append(f"PEX found R={p['r_count']} C={p['c_count']}")
     if g["enclosed"] is not True:  # an open ring, and a check that found no device (refused)
         reasons.append(f"guard ring: {g['why']}")
+    if heads["open"]:
+        reasons.append(f"{len(heads['open'])} poly-resistor head(s) without a contact cut (first at "
+                       f"{heads['open'][0]})")
+    n_res = sum(1 for d in flatten(block).devices if d.role == "res")
+    if n_res and not heads["bodies"]:
+        reasons.append(f"resistor-head check found no resistor body; the schematic has {n_res}")
     result["passed"] = not reasons
     result["failures"] = reasons
     # the extraction engine and its level, as the kit states them up front (retap/kits)
