@@ -35,15 +35,78 @@ def generic_resistors(text: str) -> str:
     return _FIXED_W.sub(lambda m: f"{m.group(1)} w={m.group(2)}.{m.group(3)}{m.group(4)}", text)
 
 
-def lvs(kit, gds, top: str, schematic_spice, rundir=None) -> dict:
-    """{'match', 'clean', 'property_errors', 'pins_ok', 'report', 'seconds'}."""
+def lvs(kit, gds, top: str, schematic_spice, rundir=None, pins: tuple | None = None) -> dict:
+    """{'match', 'clean', 'property_errors', 'pins_ok', 'report', 'seconds'}. With `pins` (the
+    block's ordered pin list) the comparison is of the two netlists each wrapped in a cell that
+    instantiates the block by position in that order (pin_order_wrappers): a schematic whose
+    .subckt line lists its ports in another order, or a layout with a pin more or less, fails."""
     rundir = Path(rundir or Path(gds).parent / "lvs")
     layout_spice, t_ext = magic.extract_lvs(kit, gds, top, rundir)
     layout_spice.write_text(generic_resistors(layout_spice.read_text()))
-    out = netgen.compare(kit, layout_spice, schematic_spice, top, rundir)
+    if pins:
+        out = compare_pinned(kit, layout_spice, Path(schematic_spice), top, tuple(pins), rundir)
+    else:
+        out = netgen.compare(kit, layout_spice, schematic_spice, top, rundir)
     out["layout_spice"] = str(layout_spice)
     out["seconds"] = round(out["seconds"] + t_ext, 2)
     return out
+
+
+def compare_pinned(kit, layout_spice: Path, schematic_spice: Path, top: str, pins: tuple, rundir) -> dict:
+    """netgen on the two netlists wrapped by position in `pins` (pin_order_wrappers), and the pin
+    lists themselves: the schematic's .subckt line must list exactly `pins` in that order and
+    the layout's the same set (a pin that reaches no device still counts: netgen lets an
+    unconnected port pass). Any difference sets pins_ok False and is listed in
+    'pin_list_problems'."""
+    lay_w, sch_w, name = pin_order_wrappers(layout_spice, schematic_spice, top, pins, rundir)
+    out = netgen.compare(kit, lay_w, sch_w, name, rundir)
+    sch_ports = subckt_ports(schematic_spice.read_text(), top)
+    lay_ports = subckt_ports(layout_spice.read_text(), top)
+    problems = []
+    if sch_ports != list(pins):
+        problems.append(f"schematic ports {' '.join(sch_ports)} are not {' '.join(pins)}")
+    if sorted(lay_ports) != sorted(pins):
+        extra, missing = sorted(set(lay_ports) - set(pins)), sorted(set(pins) - set(lay_ports))
+        problems.append(f"layout pins: {len(extra)} extra {extra[:5]}, {len(missing)} missing {missing[:5]}")
+    out["pin_list_problems"] = problems
+    if problems:
+        out["pins_ok"] = False
+        out["clean"] = False
+    return out
+
+
+def subckt_ports(text: str, name: str) -> list:
+    """The ports of `.subckt name ...` (continuation lines included), in order."""
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        f = line.split()
+        if len(f) >= 2 and f[0].lower() == ".subckt" and f[1] == name:
+            ports = f[2:]
+            for nxt in lines[i + 1:]:
+                if not nxt.startswith("+"):
+                    break
+                ports += nxt[1:].split()
+            return [p for p in ports if "=" not in p]
+    raise RetapError(f"no .subckt {name} in the netlist")
+
+
+def pin_order_wrappers(layout_spice: Path, schematic_spice: Path, top: str, pins: tuple, rundir) -> tuple:
+    """Both netlists with a wrapper cell `<top>_pinorder` whose ports are `pins`: the schematic's
+    instantiates the block by position in that order (as a parent, the symbol and the hand-over
+    netlist do), the layout's by name (Magic orders the extracted ports its own way). netgen then
+    matches the block by name inside and the wrapper by its connections, so two ports swapped in
+    the schematic's .subckt line, or a pin only one side has, leave the wrapper unmatched."""
+    rundir = Path(rundir)
+    name = f"{top}_pinorder"
+    lay_text = layout_spice.read_text()
+    sch_text = schematic_spice.read_text()
+    lay_ports = subckt_ports(lay_text, top)
+    subckt_ports(sch_text, top)  # the schematic must have the block at all
+    lay_w = rundir / f"{top}_layout_pinorder.spice"
+    sch_w = rundir / f"{top}_schematic_pinorder.spice"
+    lay_w.write_text(lay_text + f"\n.subckt {name} {' '.join(pins)}\nXW {' '.join(lay_ports)} {top}\n.ends\n")
+    sch_w.write_text(sch_text + f"\n.subckt {name} {' '.join(pins)}\nXW {' '.join(pins)} {top}\n.ends\n")
+    return lay_w, sch_w, name
 
 
 def pex(kit, gds, top: str, rundir=None, style: str | None = None) -> dict:
@@ -73,7 +136,7 @@ def signoff(kit, block: Cell, layout=None, *, outdir=None, raise_on_fail: bool =
     sch = write_schematic(kit, block, outdir / f"{block.name}_schematic.spice")
     d = drc(kit, gds, block.name, outdir / "drc")
     k = klayout_sky130.drc(kit, gds, block.name, outdir / "drc_klayout") if second_opinion else None
-    v = lvs(kit, gds, block.name, sch, outdir / "lvs")
+    v = lvs(kit, gds, block.name, sch, outdir / "lvs", pins=block.pins)
     p = pex(kit, gds, block.name, outdir / "pex")
     t1 = time.monotonic()
     g = check_guard_ring(kit, gds, block.name)
