@@ -5,7 +5,14 @@ product. Kept under tests/, applied by the tests to files of their own.
 - resize: one transistor's W or L moved by a relative step, rounded to the kit's grid away from
   the original (just past a tolerance) or toward it (inside one);
 - swap_ports: two ports swapped in a subcircuit's .subckt line;
-- add_port / drop_port: a port more or less on that line.
+- add_port / drop_port: a port more or less on that line;
+- halve_filter, double_up_current, open_pump_output: the core bench's faults (every MiM plate
+  at half its length; the pump's up source twice as wide; the pump's vctrl pin on a net of its
+  own), moved here from retap/benches/core_bench.py (issue 30: no fault knob in the product);
+- halve_extracted: one starving device of one stage at half its width in the extracted line;
+- double_up_source: the pump Cell with its up sources twice as strong;
+- pump_up_doubled, pump_opened: the behavioural loop's pump with twice the up current, or cut
+  off from the filter.
 """
 from __future__ import annotations
 
@@ -73,3 +80,134 @@ def drop_port(text: str, name: str, index: int = 0) -> str:
     del f[2 + index]
     lines[i] = " ".join(f)
     return "\n".join(lines) + "\n"
+
+
+# -- the core bench's faults: transforms of the generated core netlist (its subckt lines end
+# with ".ends <name>") ----------------------------------------------------------------------
+def _named_span(text: str, name: str) -> tuple[int, int]:
+    a = text.index(f".subckt {name} ")
+    return a, text.index(f".ends {name}", a)
+
+
+def halve_filter(text: str) -> str:
+    """Every MiM plate of the filter at half its length: half the capacitance."""
+    a, b = _named_span(text, "rt_filter")
+    body = re.sub(r"\b([lL])=([0-9.eE+-]+)(u?)", lambda m: f"{m.group(1)}={float(m.group(2)) / 2:g}{m.group(3)}",
+                  text[a:b])
+    if body == text[a:b]:
+        raise ValueError("no MiM length found in rt_filter")
+    return text[:a] + body + text[b:]
+
+
+def _edit_lines(text: str, subckt: str, first_token: str, edit) -> str:
+    """Apply edit(fields) -> fields to the one line of `subckt` whose first token is given."""
+    a, b = _named_span(text, subckt)
+    lines = text[a:b].splitlines()
+    hits = [i for i, ln in enumerate(lines) if ln.split()[:1] == [first_token]]
+    if len(hits) != 1:
+        raise ValueError(f"expected one {first_token} line in {subckt}, found {len(hits)}")
+    lines[hits[0]] = " ".join(edit(lines[hits[0]].split()))
+    return text[:a] + "\n".join(lines) + "\n" + text[b:]
+
+
+def _scaled_w(fields: list, k: float) -> list:
+    out = [re.sub(r"^([wW])=([0-9.eE+-]+)(u?)$", lambda m: f"{m.group(1)}={float(m.group(2)) * k:g}{m.group(3)}", f)
+           for f in fields]
+    if out == fields:
+        raise ValueError(f"no W= in {' '.join(fields)!r}")
+    return out
+
+
+def double_up_current(text: str) -> str:
+    """The pump's up source (MPS in each unit) twice as wide: the up current doubles."""
+    return _edit_lines(text, "pump_unit", "XMPS", lambda f: _scaled_w(f, 2.0))
+
+
+def open_pump_output(text: str) -> str:
+    """The pump's vctrl pin on a net of its own: the pump no longer reaches the filter."""
+    def cut(f):
+        if f[1] != "vctrl":
+            raise ValueError(f"pump's first pin is {f[1]}, not vctrl")
+        return [f[0], "vctrl_open", *f[2:]]
+    return _edit_lines(text, "rt_core", "XCP", cut)
+
+
+# -- the line's planted fault on its extracted netlist (moved from retap/benches/line_postlayout.py)
+def _net_base(net: str) -> str:
+    return net.split(".")[0]
+
+
+def halve_extracted(text: str, stage: int, device: str = "MNS2") -> str:
+    """The brief's planted fault on the extracted line: stage `stage`'s starving device `device`
+    (MNS1/MPS1: the first inverter's, MNS2/MPS2: the second's) at half its width. Found by its
+    connections: the stage's switch of that type whose gate (inverter 2) or drain (inverter 1)
+    is the stage's inner node S<k>_mid, then the other transistor of that type on the switch's
+    stack node (the starver shares its diffusion)."""
+    kind = {"N": "nfet", "P": "pfet"}[device[1]]
+    inv = device[-1]
+    mid = f"S{stage}_mid"
+    cards = []
+    for i, ln in enumerate(text.splitlines()):
+        f = ln.split()
+        if f and f[0][0] in "Xx" and len(f) >= 6 and kind in f[5]:
+            cards.append((i, f))
+    if inv == "2":
+        sw = [c for c in cards if _net_base(c[1][2]) == mid]
+    else:
+        sw = [c for c in cards if _net_base(c[1][2]) != mid and mid in (_net_base(c[1][1]), _net_base(c[1][3]))]
+    if len(sw) != 1:
+        raise ValueError(f"{len(sw)} {kind} switches on {mid} (inverter {inv})")
+    d, s = _net_base(sw[0][1][1]), _net_base(sw[0][1][3])
+    stack = [n for n in (d, s) if n.startswith("a_")]
+    if len(stack) != 1:
+        raise ValueError(f"no unnamed stack node on {mid}'s switch: {d}, {s}")
+    st = [c for c in cards if c[0] != sw[0][0] and stack[0] in (_net_base(c[1][1]), _net_base(c[1][3]))]
+    if len(st) != 1:
+        raise ValueError(f"{len(st)} starvers on stack node {stack[0]}")
+    lines = text.splitlines()
+    i, f = st[0]
+    lines[i] = " ".join(re.sub(r"^(w=)([0-9.eE+-]+)$", lambda m: f"{m.group(1)}{float(m.group(2)) / 2:g}", x)
+                        for x in f)
+    if lines[i] == " ".join(f):
+        raise ValueError(f"no w= on {f[0]}")
+    return "\n".join(lines) + "\n"
+
+
+# -- the pump's up current doubled, as a Cell (moved from retap/cells/pump.py's up_scale) ----
+def double_up_source(pump):
+    """The pump Cell with every unit's up source (MPS) twice as strong (its finger count
+    doubled): the up current doubles. A copy; the pump itself is untouched."""
+    from dataclasses import replace
+
+    def unit(c):
+        devs = tuple(replace(d, nf=d.nf * 2) if d.name == "MPS" else d for d in c.devices)
+        if devs == c.devices:
+            raise ValueError(f"no MPS in {c.name}")
+        return replace(c, name=c.name + "_upx", devices=devs)
+
+    units = {i.cell.name: unit(i.cell) for i in pump.instances if i.cell.name.startswith("pump_unit")}
+    if not units:
+        raise ValueError(f"no pump unit in {pump.name}")
+    inst = tuple(replace(i, cell=units.get(i.cell.name, i.cell)) for i in pump.instances)
+    return replace(pump, name=pump.name + "_upx", instances=inst)
+
+
+# -- the behavioural loop's pump faults (moved from retap.loop.behavioural.LoopParams' knobs) --
+def _pump_of(p):
+    """The loop's pump as a current function (v, grow, acquisition) -> A into the filter."""
+    if p.pump_curve is not None:
+        return p.pump_curve
+    return lambda v, grow, acq: (-1.0 if grow else 1.0) * (p.icp_acq_a if acq else p.icp_a)
+
+
+def pump_up_doubled(p):
+    """A copy of the loop's parameters whose pump sources twice the up current (vctrl rising)."""
+    from dataclasses import replace
+    base = _pump_of(p)
+    return replace(p, pump_curve=lambda v, grow, acq: base(v, grow, acq) * (1.0 if grow else 2.0))
+
+
+def pump_opened(p):
+    """A copy whose pump no longer reaches the filter: no current, no switch-node charge."""
+    from dataclasses import replace
+    return replace(p, pump_curve=lambda v, grow, acq: 0.0, c_switch_f=0.0)

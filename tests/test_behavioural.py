@@ -2,6 +2,7 @@
 import numpy as np
 import pytest
 
+import damage
 from retap.benches.code_density import code_density, edges, tap_dnl_rms_worst
 from retap.kits import get_kit
 from retap.loop import jitter_pp
@@ -50,15 +51,14 @@ def test_without_acquisition_pump_lock_is_too_slow():
 
 
 def test_open_pump_never_locks():
-    p, _ = params(pump_open=True)
-    assert not simulate(LINE, p, cycles=5000).figures["locked"]
+    p, _ = params()
+    assert not simulate(LINE, damage.pump_opened(p), cycles=5000).figures["locked"]
 
 
 def test_doubled_up_current_skews_decisions():
     p, _ = params()
     assert simulate(LINE, p, cycles=6000).figures["early_fraction"] == pytest.approx(0.5, abs=0.02)
-    p2, _ = params(icp_up_scale=2.0)
-    assert simulate(LINE, p2, cycles=6000).figures["early_fraction"] > 0.6
+    assert simulate(LINE, damage.pump_up_doubled(p), cycles=6000).figures["early_fraction"] > 0.6
 
 
 def test_charge_sharing_without_control_adds_jitter():

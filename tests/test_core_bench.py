@@ -20,6 +20,7 @@ import struct
 import numpy as np
 import pytest
 
+import damage
 from retap.benches import core_bench as cb
 from retap.cells.base import netlist
 from retap.errors import SimulationError
@@ -35,7 +36,7 @@ FAST = dict(tstep="50p", options=cb.FAST_OPTIONS)
 
 # -- fast: netlist transforms of the planted faults and the trace reader ----------------------
 def _filter_c_units(text: str) -> float:
-    a, b = cb._subckt_span(text, "rt_filter")
+    a, b = damage._named_span(text, "rt_filter")
     tot = 0.0
     for ln in text[a:b].splitlines()[1:]:
         w = float(re.search(r"\b[wW]=([0-9.]+)", ln).group(1))
@@ -48,22 +49,22 @@ def _filter_c_units(text: str) -> float:
 def test_fault_transforms_change_only_their_target(kit_name):
     kit = get_kit(kit_name)
     text = netlist(kit, cb.core_cell(kit))
-    half = cb.halve_filter(text)
+    half = damage.halve_filter(text)
     assert _filter_c_units(half) == pytest.approx(_filter_c_units(text) / 2, rel=1e-6)
     assert len(half.splitlines()) == len(text.splitlines())
 
-    up = cb.double_up_current(text)
+    up = damage.double_up_current(text)
     diff = [(a, b) for a, b in zip(text.splitlines(), up.splitlines()) if a != b]
     assert len(diff) == 1 and diff[0][0].split()[0] == "XMPS"
     wa = float(re.search(r"\b[wW]=([0-9.]+)", diff[0][0]).group(1))
     wb = float(re.search(r"\b[wW]=([0-9.]+)", diff[0][1]).group(1))
     assert wb == pytest.approx(2 * wa)
 
-    op = cb.open_pump_output(text)
+    op = damage.open_pump_output(text)
     xcp = [ln for ln in op.splitlines() if ln.startswith("XCP ")]
     assert xcp[0].split()[1] == "vctrl_open"
     # the filter, the line and the sequencer still share vctrl: only the pump is cut off
-    core_body = op[slice(*cb._subckt_span(op, "rt_core"))]
+    core_body = op[slice(*damage._named_span(op, "rt_core"))]
     assert sum(" vctrl " in f" {ln} " for ln in core_body.splitlines()[1:]) == 3
 
 
@@ -284,7 +285,7 @@ def test_fault_pump_up_doubled_fails_the_static_phase_error_check(kit_name, cali
     kit = get_kit(kit_name)
     ch, _ = calib(kit_name)
     res = {}
-    for label, tf in (("healthy", None), ("up x2", cb.double_up_current)):
+    for label, tf in (("healthy", None), ("up x2", damage.double_up_current)):
         r = cb.run(kit, kit.typical(), cycles=70, c_filter_f=C_SMALL, ic_vctrl=cb.lock_vctrl(ch), transform=tf,
                    name=f"core_fault_up_{'x2' if tf else 'ok'}", **FAST)
         res[label] = cb.locked_window(r, 30, r.n)
@@ -301,7 +302,7 @@ def test_fault_pump_output_open_reports_no_lock(kit_name):
     then (sky130 run of 2026-12-16); with the pump cut off it stays at the rail."""
     kit = get_kit(kit_name)
     out = cb.cold_start(kit, kit.typical(), cycles=60, c_filter_f=C_COLD, settle_window=16,
-                        transform=cb.open_pump_output, name="core_fault_open", **FAST)
+                        transform=damage.open_pump_output, name="core_fault_open", **FAST)
     f = out["figures"]
     print(kit_name, "pump open:", {k: f[k] for k in ("locked", "locked_flag", "band_locked", "vctrl_v")})
     assert not f["locked"] and not f["locked_flag"]
@@ -319,7 +320,7 @@ def test_fault_filter_halved_doubles_jitter_in_the_calibrated_loop(kit_name, cal
     ch, pdc = calib(kit_name)
     text = netlist(kit, cb.core_cell(kit))
     c = cb.filter_c(cb.core_cell(kit))
-    c_half = c * _filter_c_units(cb.halve_filter(text)) / _filter_c_units(text)
+    c_half = c * _filter_c_units(damage.halve_filter(text)) / _filter_c_units(text)
     j = {}
     for cc in (c, c_half):
         line, p = cb.calibrated_loop(ch, pdc, cc, c_vctrl_f=ch["c_vctrl_f"])

@@ -38,6 +38,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import damage
 from retap.benches import line_postlayout as lp
 from retap.benches import linebench as lb
 from retap.benches import runner
@@ -257,7 +258,9 @@ def test_starving_device_halved_in_the_extracted_line_fails_tap_dnl(gate):
     its width in the extracted netlist; the tap DNL check must fail."""
     corner = CORNERS[0]
     lock = _cov(corner)
-    r = lp.fault_dnl(KIT, corner, lock["lock_frac"], FAULT_STAGE, FAULT_DEVICE, rec=lp.signed_line(KIT))
+    r = lp.tap_dnl_at(KIT, corner, lock["lock_frac"], rec=lp.signed_line(KIT),
+                      transform=lambda t: damage.halve_extracted(t, FAULT_STAGE, FAULT_DEVICE),
+                      name=f"line_fault_{FAULT_STAGE}_{FAULT_DEVICE}")
     caught = not DNL.holds(r["tap_dnl_max"])
     gate.fault("starving_device_halved", KIT.name, "spec", caught, level=_source(r),
                detail=f"{FAULT_DEVICE} of stage {FAULT_STAGE} halved in the extracted line: tap DNL "

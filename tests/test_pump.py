@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import pytest
 
+import damage
 from retap.benches import pump_bench as pb
 from retap.benches import runner
 from retap.cells.base import netlist
@@ -55,7 +56,7 @@ def test_match_and_compliance_at_three_corners(kit_name):
 @pytest.mark.parametrize("kit_name", KITS)
 def test_planted_fault_up_current_doubled(kit_name, gate):
     kit = get_kit(kit_name)
-    dc = pb.dc_currents(kit, kit.typical(), up_scale=2.0)
+    dc = pb.dc_currents(kit, kit.typical(), cell=damage.double_up_source(charge_pump(kit)), name="pump_dc_upx")
     m = pb.match(dc)
     print(kit_name, m)
     caught = 1.7 < m["ratio_mid"] < 2.3 and m["ratio_worst_in_range"] != m["ratio_worst_in_range"]

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import pytest
 
+import damage
 from retap.benches import linebench as lb
 from retap.benches import runner
 from retap.benches.characterize import characterize, line_current_budget_a, spec_limit
@@ -108,7 +109,7 @@ def _fault_dnl(rep, out, device):
     kit = get_kit(rep["kit"])
     c = kit.typical()
     v_mc = rep["corners"][c.name]["mc"]["vctrl_v"]  # the lock point on the mismatch models
-    job = lb.mc_job(kit, starved, c, v_mc, SEEDS, transform=lambda t: starved.halve_starving(t, FAULT_STAGE, device),
+    job = lb.mc_job(kit, starved, c, v_mc, SEEDS, transform=lambda t: starved.scale_starving(t, FAULT_STAGE, device, 0.5),
                     tag=f"_fault{device}")
     job[5]["folder"] = out / "sim" / f"fault_{device}"
     done, failed = runner.run_jobs([job], title="fault")
@@ -178,8 +179,9 @@ def test_loop_closed_on_the_measured_line(char, gate):
     m = line_model(rep["corners"][tt])
     lc = loop["corners"][tt]  # the drawn pump's currents measured at tt
 
-    def figs(c_filter_f=d["c_filter_f"], **kw):
+    def figs(c_filter_f=d["c_filter_f"], fault=None, **kw):
         p = LoopParams(c_filter_f, lc["icp_a"], lc["icp_acq_a"], rep["corners"][tt]["vdd_v"], run.t_ref_s, **kw)
+        p = fault(p) if fault else p
         # long enough for the drawn pump's slow start-up (~27 us on SKY130) to show its lock
         return simulate(m, p, cycles=int(4 * 20e-6 / run.t_ref_s)).figures
 
@@ -189,7 +191,7 @@ def test_loop_closed_on_the_measured_line(char, gate):
     gate.fault("filter_cap_halved", rep["kit"], "spec", 1.6 <= ratio <= 2.4, level="behavioural",
                detail=f"behavioural loop on the measured line: Jpp {good['jitter_pp_s']*1e12:.3g} -> "
                       f"{halved['jitter_pp_s']*1e12:.3g} ps (x{ratio:.2f})")
-    opened = figs(pump_open=True)
+    opened = figs(fault=damage.pump_opened)
     lock_row = [r for r in check({"kit": rep["kit"], "figures": [
         {"quantity": "lock_time", "corner": tt, "value": opened["lock_time_s"] * 1e6 if opened["locked"] else None}]},
         only_measured=True)]

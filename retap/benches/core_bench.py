@@ -378,53 +378,10 @@ def cold_start(kit: Kit, corner: Corner, *, cycles: int, c_filter_f: float | Non
     return {"figures": f, "run": r}
 
 
-# -- planted faults: string transforms of the generated netlist ------------------------------
 def _subckt_span(text: str, name: str) -> tuple[int, int]:
+    """Where `.subckt name` starts and its `.ends name` line begins in a generated netlist."""
     a = text.index(f".subckt {name} ")
     return a, text.index(f".ends {name}", a)
-
-
-def halve_filter(text: str) -> str:
-    """Every MiM plate of the filter at half its length: half the capacitance."""
-    a, b = _subckt_span(text, "rt_filter")
-    body = re.sub(r"\b([lL])=([0-9.eE+-]+)(u?)", lambda m: f"{m.group(1)}={float(m.group(2)) / 2:g}{m.group(3)}",
-                  text[a:b])
-    if body == text[a:b]:
-        raise ValueError("no MiM length found in rt_filter")
-    return text[:a] + body + text[b:]
-
-
-def _edit_lines(text: str, subckt: str, first_token: str, edit) -> str:
-    """Apply edit(fields) -> fields to the one line of `subckt` whose first token is given."""
-    a, b = _subckt_span(text, subckt)
-    lines = text[a:b].splitlines()
-    hits = [i for i, ln in enumerate(lines) if ln.split()[:1] == [first_token]]
-    if len(hits) != 1:
-        raise ValueError(f"expected one {first_token} line in {subckt}, found {len(hits)}")
-    lines[hits[0]] = " ".join(edit(lines[hits[0]].split()))
-    return text[:a] + "\n".join(lines) + "\n" + text[b:]
-
-
-def _scaled_w(fields: list, k: float) -> list:
-    out = [re.sub(r"^([wW])=([0-9.eE+-]+)(u?)$", lambda m: f"{m.group(1)}={float(m.group(2)) * k:g}{m.group(3)}", f)
-           for f in fields]
-    if out == fields:
-        raise ValueError(f"no W= in {' '.join(fields)!r}")
-    return out
-
-
-def double_up_current(text: str) -> str:
-    """The pump's up source (MPS in each unit) twice as wide: the up current doubles."""
-    return _edit_lines(text, "pump_unit", "XMPS", lambda f: _scaled_w(f, 2.0))
-
-
-def open_pump_output(text: str) -> str:
-    """The pump's vctrl pin on a net of its own: the pump no longer reaches the filter."""
-    def cut(f):
-        if f[1] != "vctrl":
-            raise ValueError(f"pump's first pin is {f[1]}, not vctrl")
-        return [f[0], "vctrl_open", *f[2:]]
-    return _edit_lines(text, "rt_core", "XCP", cut)
 
 
 # -- the behavioural loop calibrated from characterisation -----------------------------------

@@ -20,7 +20,8 @@ over which every tap propagates both edges, `working_range`), covered when the t
 loop lock point (secant on the rising edge) with the bin widths measured on the sub-tap edges of
 both line edges (`bins_of`); the tap DNL with the mismatch models (`dnl_mc`, `dnl_of`; its
 40-seed long form leaves a record, `dnl_record`, naming the netlist by `circuit_digest`) and the
-brief's halved starving device in the extracted netlist (`halve_extracted`, `fault_dnl`).
+brief's halved starving device in the extracted netlist (`tap_dnl_at` with tests/damage.py's
+`halve_extracted`).
 """
 from __future__ import annotations
 
@@ -28,7 +29,6 @@ import datetime
 import functools
 import json
 import math
-import re
 import subprocess
 import time
 from pathlib import Path
@@ -721,57 +721,17 @@ def covers(slow_end_ps: float, fast_end_ps: float) -> bool:
     return bool(slow_end_ps >= t >= fast_end_ps)
 
 
-def _base(net: str) -> str:
-    return net.split(".")[0]
-
-
-def halve_extracted(text: str, stage: int, device: str = "MNS2") -> str:
-    """The brief's planted fault on the extracted line: stage `stage`'s starving device `device`
-    (MNS1/MPS1: the first inverter's, MNS2/MPS2: the second's) at half its width. Found by its
-    connections: the stage's switch of that type whose gate (inverter 2) or drain (inverter 1)
-    is the stage's inner node S<k>_mid, then the other transistor of that type on the switch's
-    stack node (the starver shares its diffusion)."""
-    kind = {"N": "nfet", "P": "pfet"}[device[1]]
-    inv = device[-1]
-    mid = f"S{stage}_mid"
-    cards = []
-    for i, ln in enumerate(text.splitlines()):
-        f = ln.split()
-        if f and f[0][0] in "Xx" and len(f) >= 6 and kind in f[5]:
-            cards.append((i, f))
-    if inv == "2":
-        sw = [c for c in cards if _base(c[1][2]) == mid]
-    else:
-        sw = [c for c in cards if _base(c[1][2]) != mid and mid in (_base(c[1][1]), _base(c[1][3]))]
-    if len(sw) != 1:
-        raise SimulationError("halve_extracted", "-", f"{len(sw)} {kind} switches on {mid} (inverter {inv})")
-    d, s = _base(sw[0][1][1]), _base(sw[0][1][3])
-    stack = [n for n in (d, s) if n.startswith("a_")]
-    if len(stack) != 1:
-        raise SimulationError("halve_extracted", "-", f"no unnamed stack node on {mid}'s switch: {d}, {s}")
-    st = [c for c in cards if c[0] != sw[0][0] and stack[0] in (_base(c[1][1]), _base(c[1][3]))]
-    if len(st) != 1:
-        raise SimulationError("halve_extracted", "-", f"{len(st)} starvers on stack node {stack[0]}")
-    lines = text.splitlines()
-    i, f = st[0]
-    lines[i] = " ".join(re.sub(r"^(w=)([0-9.eE+-]+)$", lambda m: f"{m.group(1)}{float(m.group(2)) / 2:g}", x)
-                        for x in f)
-    if lines[i] == " ".join(f):
-        raise SimulationError("halve_extracted", "-", f"no w= on {f[0]}")
-    return "\n".join(lines) + "\n"
-
-
-def fault_dnl(kit: Kit, corner: Corner, frac: float, stage: int, device: str, *, rec: dict | None = None,
-              name: str = "line_fault") -> dict:
-    """The extracted line with one starving device halved (halve_extracted), at vctrl = frac *
-    vdd, no mismatch: each tap's DNL (tap / mean tap - 1) on both edges; the worst. With every
-    seed alike, the rms over seeds the table asks for is this tap's |DNL|."""
-    (p,) = points_deck(kit, corner, [frac], rec=rec, transform=lambda t: halve_extracted(t, stage, device),
-                       name=f"{name}_{stage}_{device}")
+def tap_dnl_at(kit: Kit, corner: Corner, frac: float, *, transform=None, rec: dict | None = None,
+               name: str = "line_dnl") -> dict:
+    """Each tap's DNL (tap / mean tap - 1) on both edges of the extracted line at vctrl = frac *
+    vdd, no mismatch, on the netlist as extracted or as `transform` (text -> text) leaves it (a
+    test's planted fault: tests/damage.py); the worst. With every seed alike, the rms over
+    seeds the table asks for is this tap's |DNL|."""
+    (p,) = points_deck(kit, corner, [frac], rec=rec, transform=transform, name=name)
     for edge in EDGES:
         if f"{edge}_times_s" not in p:
             raise SimulationError(name, corner.name, f"the {edge} edge did not reach every tap")
-    return {**worst_tap_dnl({e: p[f"{e}_times_s"] for e in EDGES}), "stage": stage, "device": device, "frac": frac,
+    return {**worst_tap_dnl({e: p[f"{e}_times_s"] for e in EDGES}), "frac": frac,
             "folder": p["folder"], "shunted": p["shunted"]}
 
 

@@ -33,15 +33,16 @@ STATES = (
 )
 
 
-def dc_currents(kit: Kit, corner: Corner, *, up_scale: float = 1.0, iref: float | None = None,
+def dc_currents(kit: Kit, corner: Corner, *, cell=None, iref: float | None = None,
                 v_step: float = 0.05, name: str = "pump_dc", **overrides) -> dict:
+    """The pump's currents over vctrl in every switch state: the drawn pump (charge_pump with
+    `overrides`), or `cell`, a pump Cell with the same pins (a test's damaged copy)."""
     vdd = kit.vdd(corner.supply)
-    cell = charge_pump(kit, up_scale=up_scale, **overrides)
+    cell = cell or charge_pump(kit, **overrides)
     v = np.round(np.arange(0.1, vdd - 0.1 + 1e-9, v_step), 4)
     ctx = dict(netlist=netlist(kit, cell), cell=cell.name, iref=iref or IREF[kit.name], states=STATES,
                v_lo=float(v[0]), v_hi=float(v[-1]), v_step=v_step, v_points=[float(x) for x in v])
-    res = runner.run(kit, "pump_dc.spice.j2", ctx, corner, name=name + ("_upx" if up_scale != 1 else ""),
-                     expect=("i0",))
+    res = runner.run(kit, "pump_dc.spice.j2", ctx, corner, name=name, expect=("i0",))
     cur = {st["key"]: np.array([res.points[st["key"]][f"i{k}"] for k in range(v.size)]) for st in STATES}
     # follower error: vfb minus vctrl (the idle switch nodes sit there)
     vfb_err = {st["key"]: np.array([res.points[st["key"]][f"f{k}"] for k in range(v.size)]) - v for st in STATES}

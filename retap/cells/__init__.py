@@ -22,9 +22,6 @@ Delay-cell module interface (followed by ``starved``, ``diff``, ``regulated``; r
     Shared bias generator for the line, pins ``(vctrl, <bias nets...>, vdd, vss)`` using the
     same bias-net names as ``stage``; None when the stage needs only vctrl.
 
-``STARVING: tuple[str, ...]``
-    Names of the devices in ``stage`` whose size sets the delay (the planted fault halves one).
-
 Sizes come as ``DEFAULT_SIZES[kit.name]`` overridden by keywords; unknown keywords raise
 ``InputError``. ``line.line(kit, module, sizes)`` builds the 32-tap line (dummies at both ends,
 interpolator from ``interp.py``, tap buffers) from any module that follows this interface.

@@ -53,7 +53,6 @@ DEFAULT_SIZES = {
 }
 
 # Devices whose size sets the delay: tail (current) and loads (swing/current relation).
-STARVING = ("MT",)
 
 # vctrl window the pump has to deliver, as headroom from each rail (V): the pump's
 # current sources need about this much drain voltage to stay in saturation.

@@ -39,19 +39,11 @@ def sizes(kit: Kit, **overrides) -> dict:
     return resolve(DEFAULT_SIZES, kit.name, overrides, "pump")
 
 
-def _scaled(w: float, k: float) -> tuple:
-    """(w per finger, nf) for a device k times as strong: whole k as fingers."""
-    if float(k).is_integer():
-        return w, int(k)
-    return round(w * k, 4), 1
-
-
-def unit(kit: Kit, s: dict, *, control: bool = True, up_scale: float = 1.0, name: str = "pump_unit") -> Cell:
-    """One source/sink pair. up_scale (planted fault) widens the source only."""
+def unit(kit: Kit, s: dict, *, control: bool = True, name: str = "pump_unit") -> Cell:
+    """One source/sink pair."""
     devs = [
         # whole multiples as extra fingers: a wider single finger is another model bin
-        Device("MPS", "pmos", ("ps", "vbp", "vdd", "vdd"), _scaled(s["wps"], up_scale)[0], s["lps"],
-               nf=_scaled(s["wps"], up_scale)[1]),
+        Device("MPS", "pmos", ("ps", "vbp", "vdd", "vdd"), s["wps"], s["lps"]),
         Device("MPU", "pmos", ("vctrl", "upb", "ps", "vdd"), s["wswp"], s["lsw"]),
         Device("MNU", "nmos", ("vctrl", "dn", "ns", "vss"), s["wsw"], s["lsw"]),
         Device("MNS", "nmos", ("ns", "vbn", "vss", "vss"), s["wns"], s["lns"]),
@@ -60,7 +52,7 @@ def unit(kit: Kit, s: dict, *, control: bool = True, up_scale: float = 1.0, name
         devs += [Device("MPD", "pmos", ("vfb", "up", "ps", "vdd"), s["wswp"], s["lsw"]),
                  Device("MND", "nmos", ("vfb", "dnb", "ns", "vss"), s["wsw"], s["lsw"])]
     return Cell(name, ("vctrl", "vfb", "vbp", "vbn", "up", "upb", "dn", "dnb", "vdd", "vss"), tuple(devs),
-                params=dict(s, control=control, up_scale=up_scale))
+                params=dict(s, control=control))
 
 
 def follower(s: dict) -> Cell:
@@ -74,10 +66,9 @@ def follower(s: dict) -> Cell:
     ), params=dict(s))
 
 
-def charge_pump(kit: Kit, *, control: bool = True, up_scale: float = 1.0, n_acq: int = N_ACQ, **overrides) -> Cell:
+def charge_pump(kit: Kit, *, control: bool = True, n_acq: int = N_ACQ, **overrides) -> Cell:
     s = sizes(kit, **overrides)
-    u = unit(kit, s, control=control, up_scale=up_scale,
-             name="pump_unit" + ("" if control else "_nocs") + ("" if up_scale == 1.0 else "_upx"))
+    u = unit(kit, s, control=control, name="pump_unit" + ("" if control else "_nocs"))
     pins = ("vctrl", "iref", "up", "upb", "dn", "dnb", "upa", "upab", "dna", "dnab", "vdd", "vss")
     bias = (
         Device("MNR", "nmos", ("iref", "iref", "vss", "vss"), s["wns"], s["lns"]),
@@ -89,5 +80,5 @@ def charge_pump(kit: Kit, *, control: bool = True, up_scale: float = 1.0, n_acq:
     inst += [Instance(f"U{k}", u, ("vctrl", "vfb", "vbp", "iref", "upa", "upab", "dna", "dnab", *sup))
              for k in range(1, n_acq)]
     inst.append(Instance("F", follower(s), ("vctrl", "vfb", "iref", *sup)))
-    name = "rt_pump" + ("" if control else "_nocs") + ("" if up_scale == 1.0 else "_upx")
-    return Cell(name, pins, bias, tuple(inst), params=dict(s, control=control, up_scale=up_scale, n_acq=n_acq))
+    name = "rt_pump" + ("" if control else "_nocs")
+    return Cell(name, pins, bias, tuple(inst), params=dict(s, control=control, n_acq=n_acq))

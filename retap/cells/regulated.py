@@ -53,7 +53,6 @@ DEFAULT_SIZES = {
     ),
 }
 
-STARVING = ("MN1", "MP1")
 
 # The regulator carries the whole line's current, so vreg (hence the delay) depends on how
 # many stages hang on it: characterise this cell on the full line, never on a short one.

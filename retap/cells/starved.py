@@ -35,7 +35,6 @@ from retap.cells.sizes import resolve
 from retap.kits import Kit
 
 DIFFERENTIAL = False
-STARVING = ("MNS1", "MPS1", "MNS2", "MPS2")
 
 # um. Switches near minimum (their capacitance is the load), starving devices long.
 DEFAULT_SIZES = {
@@ -109,7 +108,7 @@ def with_law(name: str):
     and DIFFERENTIAL): the fold tiler's tests draw the direct law's two-device bias on SKY130."""
     import functools
     import types
-    return types.SimpleNamespace(__name__=__name__, DIFFERENTIAL=False, STARVING=STARVING,
+    return types.SimpleNamespace(__name__=__name__, DIFFERENTIAL=False,
                                  stage=functools.partial(stage, law_override=name),
                                  bias=functools.partial(bias, law_override=name))
 
@@ -154,13 +153,14 @@ def bias(kit: Kit, law_override: str | None = None, **overrides) -> Cell:
     return Cell("starved_bias", ("vctrl", "vbn", "vbp", "vdd", "vss"), devs, params=s)
 
 
-def halve_starving(text: str, stage: int, device: str = "MNS1") -> str:
-    """Netlist transform, the brief's planted fault: line stage XS<stage> gets a copy of the
-    stage cell with one starving device at half width (tests and the sizing loop share it)."""
+def scale_starving(text: str, stage: int, device: str, factor: float) -> str:
+    """Netlist transform: line stage XS<stage> gets a copy of the stage cell with one starving
+    device's width times `factor`. The sizing loop (starved_sizing) weighs how a weak starver
+    shows in the tap DNL with it; the tests plant the brief's halved starver with factor 0.5."""
     m = re.search(r"^\.subckt starved_stage .*?^\.ends starved_stage\n", text, re.S | re.M)
     if m is None:
         raise ValueError("no starved_stage subcircuit in the netlist")
-    body, n = re.subn(rf"(^X{device} .*?\b[Ww]=)([0-9.]+)", lambda mm: f"{mm.group(1)}{float(mm.group(2)) / 2:g}",
+    body, n = re.subn(rf"(^X{device} .*?\b[Ww]=)([0-9.]+)", lambda mm: f"{mm.group(1)}{float(mm.group(2)) * factor:g}",
                       m.group(0).replace("starved_stage", "starved_stage_fault"), flags=re.M)
     if n != 1:
         raise ValueError(f"starving device {device} not found once in starved_stage")

@@ -43,7 +43,7 @@ def _fault(kit, corner, sizes, v, device, tag):
     vdd = kit.vdd(corner.supply)
     pts = [dict(vctrl=round(v, 5), vdd=vdd, tstop=lb.T_FIRST_S + lb.T_REF_S / 2 + (N + 5) * 0.6e-9)]
     jobs = []
-    for name, tr in (("clean", None), (device, lambda t: starved.halve_starving(t, FAULT_STAGE, device))):
+    for name, tr in (("clean", None), (device, lambda t: starved.scale_starving(t, FAULT_STAGE, device, 0.5))):
         ctx = lb.context(kit, starved, pts, n_taps=N, sizes=sizes, transform=tr)
         ctx["both_edges"] = True
         jobs.append((f"fault {name}", kit, lb.TEMPLATE, ctx, corner,

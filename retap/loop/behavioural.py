@@ -62,14 +62,11 @@ class LoopParams:
     icp_acq_a: float
     vdd_v: float
     t_ref_s: float
-    icp_up_scale: float = 1.0  # planted-fault knob: up current / nominal
-    icp_dn_scale: float = 1.0
     c_switch_f: float = 0.0  # pump switch-node capacitance (charge-sharing kick)
     charge_sharing_control: bool = True  # a follower holds the switch node at vctrl
     leak_a: float = 0.0  # net leakage onto vctrl (positive charges it)
     pd_offset_s: float = 0.0  # detector offset (line path minus reference path)
     edge_noise_s: float = 0.0  # rms noise on the sampled time difference
-    pump_open: bool = False  # planted fault: pump-to-filter net opened
     seed: int = 1
     # Measured pump (optional): pump_curve(v, grow, acquisition) -> mean current into the
     # filter over a cycle, A, signed (+ charges vctrl), from the pump's own characterisation
@@ -120,13 +117,13 @@ def simulate(line: LineModel, p: LoopParams, *, cycles: int, periods=None, v_sta
             if phase == 1 and not early:
                 phase = 2  # first reversal: the lock point is crossed, drop to the fine pump
         if p.pump_curve is not None:
-            i = p.pump_curve(v, grow, phase < 2) * (p.icp_dn_scale if grow else p.icp_up_scale)
+            i = p.pump_curve(v, grow, phase < 2)
         else:
             icp = p.icp_acq_a if phase < 2 else p.icp_a
             # growing the delay means pulling vctrl down (dn current), shrinking it pushing up
-            i = -icp * p.icp_dn_scale if grow else icp * p.icp_up_scale
-        dv = 0.0 if p.pump_open else i * per[n] / p.c_filter_f
-        if p.c_switch_f and not p.charge_sharing_control and not p.pump_open:
+            i = -icp if grow else icp
+        dv = i * per[n] / p.c_filter_f
+        if p.c_switch_f and not p.charge_sharing_control:
             # the switch node rests at a rail and is dumped onto the filter when it closes
             rail = 0.0 if grow else p.vdd_v
             dv += p.c_switch_f / (p.c_filter_f + p.c_switch_f) * (rail - v)
