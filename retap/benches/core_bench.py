@@ -242,7 +242,7 @@ def run(kit: Kit, corner: Corner, *, cycles: int, c_filter_f: float | None = Non
     """One closed-loop transient of the core.
 
     cycles: reference cycles after reset release. periods: per-cycle reference period (s).
-    transform: str -> str applied to the generated netlist (planted faults). ic_vctrl: start
+    transform: str -> str applied to the generated netlist first (a test's damaged copy). ic_vctrl: start
     near lock (vctrl pre-charged; the reset pulse is shortened so it clears the sequencer
     without pulling vctrl up). supply_step: (t_s, dv_v, t_rise_s) on the supply.
     extracted: an extracted (and reduced) rt_core netlist simulated in place of the schematic

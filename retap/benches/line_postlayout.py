@@ -287,7 +287,7 @@ def points_deck(kit: Kit, corner: Corner, vs, *, rec: dict | None = None, which:
     first edge of each kind), the sub-tap edges of both line edges if `subs`; `current`: three
     periods, the supply current averaged over the third; `tstop_s`: a window of its own (the
     working range's probe). The extracted netlist is the corner's R/C extraction; `transform`
-    (text -> text) edits the netlist first (a planted fault)."""
+    (text -> text) edits the netlist first (a test's damaged copy)."""
     cell = line_cell(kit)
     if which == "extracted":
         rec = rec or signed_line(kit)
@@ -725,7 +725,7 @@ def tap_dnl_at(kit: Kit, corner: Corner, frac: float, *, transform=None, rec: di
                name: str = "line_dnl") -> dict:
     """Each tap's DNL (tap / mean tap - 1) on both edges of the extracted line at vctrl = frac *
     vdd, no mismatch, on the netlist as extracted or as `transform` (text -> text) leaves it (a
-    test's planted fault: tests/damage.py); the worst. With every seed alike, the rms over
+    test's damaged copy: tests/damage.py); the worst. With every seed alike, the rms over
     seeds the table asks for is this tap's |DNL|."""
     (p,) = points_deck(kit, corner, [frac], rec=rec, transform=transform, name=name)
     for edge in EDGES:

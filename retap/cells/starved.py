@@ -76,7 +76,7 @@ DEFAULT_SIZES = {
     # stage (wpb/wps = 1/16 against wnb/wns = 1/8): the pull-ups carry twice the pull-downs'
     # current, so the NMOS starvers set both tap edges (each tap edge is one pull-down and one
     # pull-up). With the two sides balanced, halving any one starver moved its edge by only
-    # 0.29-0.31 tap, inside the 0.3 tap DNL limit the planted fault must fail; now MNS1/MNS2
+    # 0.29-0.31 tap, inside the 0.3 tap DNL limit a halved starver must exceed; now MNS1/MNS2
     # halved move it by 0.54/0.41 tap (4-tap line, tt lock point; MPS1/MPS2 0.20).
     # Bias devices 1.0 um, not 0.5 (same ratios, the bias branch's static current ~doubles): at
     # 0.5/0.13 one mismatch draw in 16 (tt seed 7 with a halved starver) left ngspice without an

@@ -1,11 +1,11 @@
 """Quick sizing loop for the current-starved stage: the 4-tap sweep line of the characterisation
-at the three short corners, and one planted fault (a starving device of the middle stage halved)
+at the three short corners, and one weak starver (a starving device of the middle stage at half width)
 at typical, for a candidate set of sizes.
 
 Answers, per candidate: the fastest stage at each corner (vctrl = vdd: it must reach 2/3 T/32,
 0.75 T/32 with margin, for a 0.75 T period step to relock), the lock vctrl for 195.3 ps and its
 headroom to each rail, and how far the halved starver moves its own edge (in taps) at the
-typical lock point: the tap DNL the planted fault shows is that shift, diluted by nothing but
+typical lock point: the tap DNL a halved starver shows is that shift, diluted by nothing but
 mismatch, so it must sit clearly above the 0.3 tap limit.
 
     python -m retap.cells.starved_sizing sg13g2 wns=6 wps=12 lns=0.2 lps=0.2
