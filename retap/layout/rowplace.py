@@ -540,7 +540,7 @@ def _pack_over(kit, columns, ports, chains, levels: int, y_ceiling: float, ceil:
     for n, cx, _ in columns:
         top[n] = min(top.get(n, math.inf), ceil.get((n, cx), math.inf))
     y0, pitch = _over_y0(kit), _over_pitch(kit)
-    lead = [n for n in first if n in span and n not in low]
+    lead = [n for n in first if n in top and n not in low]  # nets with columns of their own
     for n in lead + sorted((n for n in span if n not in low and n not in lead and any(c[0] == n for c in columns)),
                            key=lambda n: span[n][0]):
         lo, hi = span[n][0] - ext, span[n][1] + ext
