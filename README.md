@@ -214,7 +214,13 @@ names the test or command that made it and the commit that recorded it. The head
   by DRC and LVS on both kits, and SKY130's halved starving device on the extracted line (tap
   DNL 0.43 tap: `tests/test_line_coverage.py`, commit 4f41f2f); the filter-halved and pump-open
   faults only inside the model, the doubled up current only as a DC ratio, SG13G2's halved
-  starver on the schematic line: none of these counts yet (issues 17, 21).
+  starver on the schematic line: none of these counts yet (issues 17, 21). Every planted fault
+  is a deliberate test bug applied to a copy (`tests/damage.py`), except SG13G2's ring-less
+  layout option (issue 30). On SKY130, sign-off also checks each poly-resistor head for its
+  contact cut (Magic's tech file does not) and compares the block's ordered pin list in LVS, and
+  damaged copies of seven blocks fail LVS just past netgen's 1 % tolerance, with two ports
+  swapped, or with a port more or less (`tests/test_res_heads.py`, `tests/test_lvs_damage.py`);
+  a DRC deck that dies part way fails on both kits (`tests/test_signoff_garbled.py`).
 - **Cells**: diff fails tap DNL, regulated misses 195.3 ps at some corners and the area row;
   starved meets the table at schematic level only. There is no winner after extraction, so the
   hand-over views and the study's verdict are on the list, as are the four next-release items.
