@@ -28,7 +28,6 @@ from retap.layout.fingers import column_width
 from retap.layout.taps import draw_tap
 from retap.layout.vias import cut_array
 
-SUPPLY = {"pmos": "vdd", "nmos": "vss"}  # the source net a tier reaches without a column
 MAX_STACK_W = 1.68  # widest finger a tier holds (um): wider devices fold into fingers
 
 
