@@ -168,6 +168,9 @@ class _Gate:
     def item(self, item, kit, met, *, detail=""):
         gate_mod.record_item(item, kit, met, detail=detail, test=self.test)
 
+    def damage(self, damage, kit, block, caught_by, caught, *, detail=""):
+        gate_mod.record_damage(damage, kit, block, caught_by, caught, detail=detail, test=self.test)
+
 
 @pytest.fixture
 def gate(request):

@@ -1,6 +1,6 @@
-"""DELIBERATE TEST BUGS. Every function here damages a copy of a netlist so that a check must
-fail (or, for the one change inside a tolerance, must still pass); none is ever applied to the
-product. Kept under tests/, applied by the tests to files of their own.
+"""DELIBERATE TEST BUGS. Every function here damages a copy of a netlist, a layout or a Cell so
+that a check must fail (or, for the one change inside a tolerance, must still pass); none is
+ever applied to the product. Kept under tests/, applied by the tests to files of their own.
 
 - resize: one transistor's W or L moved by a relative step, rounded to the kit's grid away from
   the original (just past a tolerance) or toward it (inside one);
@@ -12,46 +12,53 @@ product. Kept under tests/, applied by the tests to files of their own.
 - halve_extracted: one starving device of one stage at half its width in the extracted line;
 - double_up_source: the pump Cell with its up sources twice as strong;
 - pump_up_doubled, pump_opened: the behavioural loop's pump with twice the up current, or cut
-  off from the filter.
+  off from the filter;
+- strip_tap_rings: a layout copy without its tap rings (all, or the one around the whole block),
+  moved here from the SG13G2 placers' rings=False; Damaged: a drawing whose GDS is so edited
+  after it is written, for a sign-off run that must fail.
 """
 from __future__ import annotations
 
 import math
 import re
 
-_MOS = re.compile(r"^X\S+\s.*(?:nfet|pfet)\S*\s.*\bW=.*\bL=")
+# a transistor card: SKY130's X lines (sky130_fd_pr__nfet_01v8 ... W=1 L=0.15) or SG13G2's CDL
+# M lines (sg13_lv_nmos ... W=1u L=0.13u)
+_MOS = re.compile(r"^[XM]\S+\s.*(?:nfet|pfet|nmos|pmos)\S*\s.*\bW=.*\bL=", re.IGNORECASE)
+_VALUE = r"([0-9.eE+-]+?)(u?)(?=\s|$)"
 
 
 def _subckt_span(lines: list, name: str) -> tuple:
     for i, line in enumerate(lines):
         f = line.split()
         if len(f) >= 2 and f[0].lower() == ".subckt" and f[1] == name:
-            j = next(k for k in range(i + 1, len(lines)) if lines[k].split()[:1] == [".ends"])
+            j = next(k for k in range(i + 1, len(lines)) if lines[k].split()[:1] and lines[k].split()[0].lower() == ".ends")
             return i, j
     raise ValueError(f"no .subckt {name}")
 
 
 def resize(text: str, param: str, rel: float, *, grid: float = 0.005, inside: bool = False,
-           w_min: float = 0.0) -> tuple:
+           w_min: float = 0.0, steps: int | None = None) -> tuple:
     """(damaged text, the device's name, old, new): the first transistor line (whose W is at
-    least w_min) with its `param` ('W' or 'L') changed by `rel` (signed), rounded to the grid
-    away from the original value, or toward it with inside=True (the largest grid step that
-    stays within |rel|). Raises ValueError when no device fits."""
+    least w_min) with its `param` ('W' or 'L', in um, with or without a 'u') changed by `rel`
+    (signed), rounded to the grid away from the original value, or toward it with inside=True
+    (the largest grid step that stays within |rel|); with `steps`, by that many grid steps in
+    the sense of `rel` instead. Raises ValueError when no device fits."""
     lines = text.splitlines()
     for k, line in enumerate(lines):
         if not _MOS.match(line):
             continue
-        w = float(re.search(r"\bW=([0-9.eE+-]+)", line).group(1))
+        w = float(re.search(rf"\bW={_VALUE}", line).group(1))
         if w < w_min:
             continue
-        old = float(re.search(rf"\b{param}=([0-9.eE+-]+)", line).group(1))
-        target = old * (1 + rel)
-        steps = (target - old) / grid
-        n = math.floor(abs(steps) + 1e-9) if inside else math.ceil(abs(steps) - 1e-9)
+        m = re.search(rf"\b{param}={_VALUE}", line)
+        old, unit = float(m.group(1)), m.group(2)
+        moved = old * rel / grid
+        n = steps if steps is not None else math.floor(abs(moved) + 1e-9) if inside else math.ceil(abs(moved) - 1e-9)
         if n == 0:
             continue
         new = round(old + math.copysign(n * grid, rel), 6)
-        lines[k] = re.sub(rf"\b{param}=[0-9.eE+-]+", f"{param}={new:g}", line, count=1)
+        lines[k] = line[:m.start()] + f"{param}={new:g}{unit}" + line[m.end():]
         return "\n".join(lines) + "\n", line.split()[0], old, new
     raise ValueError(f"no transistor to resize by {rel:+.2%} in {param}")
 
@@ -211,3 +218,63 @@ def pump_opened(p):
     """A copy whose pump no longer reaches the filter: no current, no switch-node charge."""
     from dataclasses import replace
     return replace(p, pump_curve=lambda v, grow, acq: 0.0, c_switch_f=0.0)
+
+
+# -- layouts without their tap rings (moved from the SG13G2 placers' rings=False) -------------
+def strip_tap_rings(kit, gds, out, top: str, *, which: str = "all"):
+    """A copy of layout `gds` (flattened) written to `out` without the Activ of its closed tap
+    rings: every ring ('all': the devices' bodies then float and no device is guarded), or only
+    the ring around the whole block ('outer'). A ring is a contacted tap polygon with a hole,
+    by the kit's generic layer names (activ, gatpoly, cont, polyres). Raises ValueError when
+    there is no such ring to remove: the damage is never a quiet no-op."""
+    import klayout.db as kdb
+
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise ValueError(f"no top cell {top} in {gds}")
+    cell.flatten(-1, True)
+
+    def region(name):
+        i = ly.find_layer(*kit.layers[name])
+        return (kdb.Region(cell.shapes(i)).merged(), i) if i is not None else (kdb.Region(), None)
+
+    activ, ai = region("activ")
+    gat, _ = region("gatpoly")
+    cont, _ = region("cont")
+    res, _ = region("polyres")
+    rings = [p for p in activ.not_interacting(gat).each()
+             if p.holes() and not (kdb.Region(p) & cont).is_empty()]
+    if which == "outer":
+        devices = (activ & gat) + res
+        rings = [p for p in rings if (devices - kdb.Region(kdb.Polygon(list(p.each_point_hull())))).is_empty()]
+    elif which != "all":
+        raise ValueError(f"which={which!r}: 'all' or 'outer'")
+    if not rings:
+        raise ValueError(f"no {which} tap ring in {top}")
+    cell.shapes(ai).clear()
+    cell.shapes(ai).insert(activ - kdb.Region(rings))
+    ly.write(str(out))
+    return out
+
+
+class Damaged:
+    """A drawing whose written GDS is damaged by `edit(path)` after the product wrote it (for a
+    sign-off run that must fail); bbox() is the drawing's own."""
+
+    def __init__(self, drawn, edit):
+        self.drawn, self.edit = drawn, edit
+
+    def write(self, path):
+        from pathlib import Path
+        p = self.drawn.write(path) or Path(path)
+        self.edit(Path(p))
+        return p
+
+    def bbox(self, *a, **kw):
+        return self.drawn.bbox(*a, **kw)
+
+    @property
+    def area_um2(self):
+        return self.drawn.area_um2

@@ -21,6 +21,8 @@ import gdstk
 import klayout.db as kdb
 import pytest
 
+import damage
+
 from retap.cells import core, pd, pump, startup
 from retap.kits import get_kit
 from retap.layout import sg13g2_core, sg13g2_rows
@@ -65,7 +67,8 @@ def test_layout_is_reproducible(tmp_path):
 
 def test_open_rings_are_flagged(tmp_path):
     cell = BLOCKS["pd"](KIT)
-    gds = _layout("pd", rings=False).write(tmp_path / "open.gds")
+    # a deliberate test bug (tests/damage.py): the detector's layout copy without its tap rings
+    gds = damage.strip_tap_rings(KIT, _layout("pd").write(tmp_path / "pd.gds"), tmp_path / "open.gds", cell.name)
     problems = guard_ring_sg13g2.check(KIT, gds, cell.name)
     assert len(problems) == _gate_count(gds)
     assert guard_ring_sg13g2.enclosing(KIT, gds, cell.name)
@@ -197,7 +200,7 @@ def signed(tmp_path_factory):
 
     def blocks():  # one block at a time: each runs DRC and LVS side by side
         for name in BLOCKS:
-            layout = lambda kit, cell, rings=True, name=name: _layout(name, rings=rings)  # noqa: E731
+            layout = lambda kit, cell, name=name: _layout(name)  # noqa: E731
             out[name] = _timed(f"signoff {name}", flow.signoff, KIT, BLOCKS[name](KIT), outdir=d / name,
                                raise_on_fail=False, layout=layout, pex="wire_rc")
         # the core as `signoff --block core` does it: the kit's table's engine (wire-RC, see retap/kits/sg13g2.py)
@@ -303,7 +306,7 @@ def test_detector_extracts_with_klayout_pex(tmp_path):
     """The `signoff` command's engine on a block: klayout-pex 2.5D R and C (about 2 min)."""
     _tools()
     r = flow.signoff(KIT, BLOCKS["pd"](KIT), outdir=tmp_path / "pd", raise_on_fail=False,
-                     layout=lambda kit, cell, rings=True: _layout("pd", rings=rings))
+                     layout=lambda kit, cell: _layout("pd"))
     print(f"\npd with kpex: R {r['pex_r_count']}, C {r['pex_c_count']}, steps {r['seconds']} ({r['pex_engine']})")
     assert (r["pex_engine"], r["pex_level"]) == ("kpex", "extracted"), r["pex_tool"]
     assert r["passed"], r["failures"]

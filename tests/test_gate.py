@@ -85,17 +85,30 @@ def _all_items_proved():
                 gate.record_item(it.item, kit, True)
 
 
+def _all_damages_caught(kits=gate.KITS, skip=None, override=None):
+    """Every damaged copy of the fixed list, failed by the check it names; `skip` a (kit, block,
+    damage) not made, `override` {(kit, block, damage): (caught_by, caught)}."""
+    for kit in kits:
+        for (block, dmg), check_ in gate.damage_list(kit).items():
+            if (kit, block, dmg) == skip:
+                continue
+            by, caught = (override or {}).get((kit, block, dmg), (check_, True))
+            gate.record_damage(dmg, kit, block, by, caught, detail="a test's record")
+
+
 def _everything():
     for kit in gate.KITS:
         _all_rows_pass(kit)
     _all_faults_caught()
     _all_items_proved()
+    _all_damages_caught()
 
 
 def _statuses(gdir, figs=None) -> dict:
     """(item, kit) -> Status from the records under gdir (or from `figs`, in that order)."""
     figs = gate._load("figures") if figs is None else figs
-    return {(st.item, st.kit): st for st in gate.evaluate(figs, gate._load("faults"), gate._load("items"))}
+    return {(st.item, st.kit): st for st in gate.evaluate(figs, gate._load("faults"), gate._load("items"),
+                                                           damages=gate._load("damages"))}
 
 
 def _drop(gdir, kind: str, **match):
@@ -696,3 +709,60 @@ def test_one_corner_just_past_a_limit_leaves_the_row_unmet(gdir, kit, row):
             for order in (figs, figs[::-1]):
                 st = _statuses(gdir, order)[(row, kit)]
                 assert st.state == "unmet", (value, corner, st.detail)
+
+
+# -- the fixed list of damaged copies (issue 30) -------------------------------------------------
+def test_the_fixed_damage_list_is_every_block_times_every_damage_and_the_kits_own():
+    assert gate.DAMAGE_BLOCKS == ("stage", "interp_segment", "pd", "pump", "startup", "line", "core")
+    assert set(gate.DAMAGE) == {"w_past_tolerance", "l_past_tolerance", "ports_swapped", "port_added",
+                                "port_dropped"}
+    ihp, sky = gate.damage_list("sg13g2"), gate.damage_list("sky130")
+    assert len(ihp) == 7 * 5 and set(ihp.values()) == {"lvs"}
+    assert len(sky) == 7 * 5 + 2
+    assert sky[("interp_segment", "res_head_cut_one")] == sky[("interp_segment", "res_head_cut_all")] == "res_heads"
+
+
+def test_every_damage_caught_meets_the_item_on_both_kits(gdir):
+    _all_damages_caught()
+    st = _statuses(gdir)
+    assert st[("ci.damage_list", "sky130")].state == st[("ci.damage_list", "sg13g2")].state == "met"
+
+
+@pytest.mark.parametrize("kit,block,dmg", [("sky130", "core", "ports_swapped"), ("sg13g2", "stage", "w_past_tolerance"),
+                                           ("sky130", "interp_segment", "res_head_cut_all"),
+                                           ("sg13g2", "line", "port_dropped")])
+def test_one_damage_not_made_leaves_its_kit_unmet_and_the_other_met(gdir, kit, block, dmg):
+    _all_damages_caught(skip=(kit, block, dmg))
+    st = _statuses(gdir)
+    other = next(k for k in gate.KITS if k != kit)
+    assert st[("ci.damage_list", kit)].state == "unmet" and f"{dmg} on {block}" in st[("ci.damage_list", kit)].detail
+    assert st[("ci.damage_list", other)].state == "met"
+
+
+@pytest.mark.parametrize("by,caught", [("lvs", False), ("drc", True), ("res_heads", True)])
+def test_a_damage_passed_or_caught_by_another_check_is_unmet(gdir, by, caught):
+    _all_damages_caught(override={("sg13g2", "pump", "l_past_tolerance"): (by, caught)})
+    st = _statuses(gdir)
+    assert st[("ci.damage_list", "sg13g2")].state == "unmet"
+    assert "MISSED: l_past_tolerance on pump" in st[("ci.damage_list", "sg13g2")].detail
+    assert st[("ci.damage_list", "sky130")].state == "met"
+
+
+def test_a_second_record_that_passed_the_damage_spoils_the_first(gdir):
+    _all_damages_caught()
+    gate.record_damage("port_added", "sky130", "core", "lvs", False, detail="a rerun that passed it")
+    assert _statuses(gdir)[("ci.damage_list", "sky130")].state == "unmet"
+
+
+@pytest.mark.parametrize("dmg,kit,block", [("res_head_cut_one", "sg13g2", "interp_segment"),
+                                           ("w_past_tolerance", "sky130", "inverter"),
+                                           ("halved", "sky130", "core"), ("port_added", "nokit", "core")])
+def test_a_damage_off_the_fixed_list_is_refused(gdir, dmg, kit, block):
+    with pytest.raises(InputError):
+        gate.record_damage(dmg, kit, block, "lvs", True)
+
+
+def test_nothing_but_damages_recorded_still_runs_the_gate(gdir, capsys):
+    _all_damages_caught()
+    assert gate.run_gate() == 1  # every row unmeasured and unlisted
+    assert "ci.damage_list" in capsys.readouterr().out

@@ -8,6 +8,8 @@ import gdstk
 import klayout.db as kdb
 import pytest
 
+import damage
+
 from retap.cells.base import Device
 from retap.kits import get_kit
 from retap.layout import sg13g2_blocks, sg13g2_cell, sg13g2_devices as dev
@@ -131,5 +133,7 @@ def test_guard_ring_check_passes_then_fails_when_a_ring_is_opened(tmp_path, bloc
 
 def test_unguarded_layout_is_caught(tmp_path):
     cell = sg13g2_blocks.inverter(KIT)
-    gds = sg13g2_cell.write(KIT, cell, tmp_path / "inv.gds", rings=False)
-    assert len(guard_ring_sg13g2.check(KIT, gds, "inv")) == 4  # two fingers per device
+    gds = sg13g2_cell.write(KIT, cell, tmp_path / "inv.gds")
+    # a deliberate test bug (tests/damage.py): the copy without its tap rings
+    bare = damage.strip_tap_rings(KIT, gds, tmp_path / "unguarded.gds", "inv")
+    assert len(guard_ring_sg13g2.check(KIT, bare, "inv")) == 4  # two fingers per device

@@ -15,6 +15,8 @@ from concurrent.futures import ThreadPoolExecutor
 import klayout.db as kdb
 import pytest
 
+import damage
+
 from retap.cells import diff, line, regulated
 from retap.kits import get_kit
 from retap.layout import sg13g2_cells, sg13g2_rows
@@ -90,9 +92,10 @@ def test_guard_ring_around_the_line(fam, tmp_path):
     good = sg13g2_cells.draw_line(KIT, cell, family=fam).write(tmp_path / "good.gds")
     assert guard_ring_sg13g2.enclosing(KIT, good, cell.name) == []
     assert guard_ring_sg13g2.check(KIT, good, cell.name) == []
-    bare = sg13g2_cells.draw_line(KIT, cell, family=fam, outer_ring=False).write(tmp_path / "bare.gds")
+    # deliberate test bugs (tests/damage.py): copies without the outer ring, or without any
+    bare = damage.strip_tap_rings(KIT, good, tmp_path / "bare.gds", cell.name, which="outer")
     assert guard_ring_sg13g2.enclosing(KIT, bare, cell.name) == ["no closed ptap ring surrounds the whole block"]
-    open_ = sg13g2_cells.draw_line(KIT, cell, family=fam, rings=False).write(tmp_path / "open.gds")
+    open_ = damage.strip_tap_rings(KIT, good, tmp_path / "open.gds", cell.name)
     assert guard_ring_sg13g2.check(KIT, open_, cell.name)
 
 

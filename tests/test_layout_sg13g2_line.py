@@ -19,6 +19,8 @@ import gdstk
 import klayout.db as kdb
 import pytest
 
+import damage
+
 from retap.cells import line, starved
 from retap.cells.base import Cell, netlist
 from retap.errors import InputError
@@ -150,7 +152,8 @@ def test_guard_ring_check_sees_the_line_rings(tmp_path, gate):
     cell = _line(4)
     good = sg13g2_line.draw(KIT, cell, per_row=4).write(tmp_path / "good.gds")
     assert guard_ring_sg13g2.check(KIT, good, cell.name) == []
-    open_ = sg13g2_line.draw(KIT, cell, per_row=4, rings=False).write(tmp_path / "open.gds")
+    # deliberate test bugs (tests/damage.py): copies without rings, or with one side cut
+    open_ = damage.strip_tap_rings(KIT, good, tmp_path / "open.gds", cell.name)
     problems = guard_ring_sg13g2.check(KIT, open_, cell.name)
     assert len(problems) >= 8 * 8  # every transistor of every stage
     # one ring side cut through: that row's devices lose their ring, the other row keeps it
@@ -169,12 +172,13 @@ def test_guard_ring_around_the_whole_line(tmp_path):
     cell = _line(4)
     good = sg13g2_line.draw(KIT, cell, per_row=4).write(tmp_path / "good.gds")
     assert guard_ring_sg13g2.enclosing(KIT, good, cell.name) == []
-    bare = sg13g2_line.draw(KIT, cell, per_row=4, outer_ring=False).write(tmp_path / "bare.gds")
+    # deliberate test bugs (tests/damage.py): copies without the outer ring, or without any
+    bare = damage.strip_tap_rings(KIT, good, tmp_path / "bare.gds", cell.name, which="outer")
     assert guard_ring_sg13g2.check(KIT, bare, cell.name) == []  # every device still in its row's ring
     assert guard_ring_sg13g2.enclosing(KIT, bare, cell.name) == ["no closed ptap ring surrounds the whole block"]
     # with every ring left open there is no enclosing ring either
-    assert guard_ring_sg13g2.enclosing(KIT, sg13g2_line.draw(KIT, cell, per_row=4, rings=False).write(
-        tmp_path / "open.gds"), cell.name)
+    assert guard_ring_sg13g2.enclosing(KIT, damage.strip_tap_rings(KIT, good, tmp_path / "open.gds", cell.name),
+                                       cell.name)
 
 
 # ---- with the kit's decks -------------------------------------------------------------------

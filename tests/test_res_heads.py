@@ -61,9 +61,13 @@ def test_signed_block_has_every_head_cut(signed):
 
 
 @pytest.mark.parametrize("how,n_open", [("one", 1), ("all", 8)])
-def test_missing_head_cuts_fail_the_check_and_the_signoff(signed, tmp_path, how, n_open):
+def test_missing_head_cuts_fail_the_check_and_the_signoff(signed, tmp_path, how, n_open, gate):
     bad = _damaged(Path(signed["r"]["gds"]), tmp_path / "interp_segment.gds", how)
     got = res_heads.check(KIT, bad, signed["cell"].name)
+    # the gate's fixed list (item ci.damage_list): caught when the check names every removed cut
+    gate.damage(f"res_head_cut_{how}", "sky130", "interp_segment", "res_heads",
+                len(got["open"]) == n_open and got["heads"] == 8,
+                detail=f"{how} head cut removed: {len(got['open'])} of {got['heads']} heads open")
     assert len(got["open"]) == n_open and got["heads"] == 8
 
     class Copy:

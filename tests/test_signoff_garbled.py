@@ -160,7 +160,7 @@ def test_sg13g2_signoff_fails_a_refused_block(tmp_path, monkeypatch):
     cell = sg13g2_blocks.inverter(IHP)
     block = type(cell)("blk", cell.pins, cell.devices)
     with pytest.raises(SignoffFailed, match="guard ring: refused: no device in blk"):
-        ihp_flow.signoff(IHP, block, layout=lambda kit, c, rings=True: _Drawn(src), outdir=tmp_path / "so",
+        ihp_flow.signoff(IHP, block, layout=lambda kit, c: _Drawn(src), outdir=tmp_path / "so",
                          pex="wire_rc")
 
 

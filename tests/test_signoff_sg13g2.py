@@ -18,6 +18,8 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+import damage
+
 from retap.errors import ToolMissing
 from retap.kits import get_kit
 from retap.layout import sg13g2_blocks, sg13g2_cell
@@ -54,7 +56,10 @@ def _edit(gds, out, layer, add=(), cut=()):
 
 def _expect_failure(cell, outdir):
     try:
-        flow.signoff(KIT, cell, outdir=outdir, full_drc=False, rings=False)
+        # a deliberate test bug (tests/damage.py): the block's layout written without its tap rings
+        flow.signoff(KIT, cell, outdir=outdir, full_drc=False,
+                     layout=lambda kit, c: damage.Damaged(sg13g2_cell.draw(kit, c),
+                                                          lambda p: damage.strip_tap_rings(kit, p, p, c.name)))
     except flow.SignoffFailed as e:
         return {"error": e, "json": json.loads((outdir / "signoff.json").read_text())}
     return None

@@ -38,11 +38,11 @@ def _body_net(d) -> str | None:
     return None if i is None else d.nets[i]
 
 
-def _groups(cell: Cell, rings: bool, share: bool) -> list[tuple]:
+def _groups(cell: Cell, share: bool) -> list[tuple]:
     """[(ring kind or None, body net, [devices])]: one ring per kind and body net when shared."""
     out, index = [], {}
     for d in cell.devices:
-        kind = _ring_kind(d.role) if rings else None
+        kind = _ring_kind(d.role)
         key = (kind, _body_net(d))
         if share and kind and key in index:
             out[index[key]][2].append(d)
@@ -52,7 +52,7 @@ def _groups(cell: Cell, rings: bool, share: bool) -> list[tuple]:
     return out
 
 
-def draw(kit, cell: Cell, *, rings: bool = True, share_rings: bool = True) -> Drawing:
+def draw(kit, cell: Cell, *, share_rings: bool = True) -> Drawing:
     """Draw a flat cell: devices side by side, one tap ring per kind and body net
     (``share_rings=False``: one ring per device), the router's channel above.
 
@@ -68,7 +68,7 @@ def draw(kit, cell: Cell, *, rings: bool = True, share_rings: bool = True) -> Dr
     dw = Drawing(kit, cell.name)
     x = 0.0
     accesses, top = [], 0.0
-    for kind, body, devs in _groups(cell, rings, share_rings):
+    for kind, body, devs in _groups(cell, share_rings):
         # place the group's devices bottom-aligned, DEVICE_GAP apart, in group coordinates
         places, gx, gh = [], 0.0, 0.0
         for d in devs:

@@ -57,17 +57,17 @@ def _chain_order(cell: Cell, chunk: int | None = None) -> Cell:
     return Cell(cell.name, cell.pins, cell.devices, tuple(order), params=cell.params)
 
 
-def draw_line(kit, cell: Cell, *, family: str, rings: bool = True, outer_ring: bool = True, **kw):
+def draw_line(kit, cell: Cell, *, family: str, **kw):
     """Row-pair layout of a diff or regulated line ``cell`` (``family``: 'diff' | 'regulated')."""
     ordered = _chain_order(cell, REG_CHUNK if family == "regulated" else None)
     kw = {"width": LINE_WIDTH[family], "spines": LINE_SPINES[family], "spread": True, **kw}
-    return sg13g2_rows.draw(kit, ordered, rings=rings, outer_ring=outer_ring and rings, **kw)
+    return sg13g2_rows.draw(kit, ordered, **kw)
 
 
-def draw_block(kit, cell: Cell, *, rings: bool = True, **kw):
+def draw_block(kit, cell: Cell, **kw):
     spines = ("vdd", "vss", "vreg") if "vreg" in {n for d in cell.devices for n in d.nets} else ("vdd", "vss")
     kw = {"width": WIDTH.get(cell.name, 20.0), "spines": spines, "spread": True, **kw}
-    return sg13g2_rows.draw(kit, cell, rings=rings, **kw)
+    return sg13g2_rows.draw(kit, cell, **kw)
 
 
 def blocks(kit, *, lines: bool = True) -> dict:

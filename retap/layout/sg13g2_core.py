@@ -72,20 +72,20 @@ def _mim(dw: Drawing, kit, x0, y0, side):
 LOGIC_WIDTHS = (101.0, 98.0, 95.0, 92.0, 89.0)
 
 
-def draw(kit, cell: Cell, *, width: float | None = None, rings: bool = True) -> CoreLayout:
+def draw(kit, cell: Cell, *, width: float | None = None) -> CoreLayout:
     """Lay the core out; ``width``: the logic's row length (default: the widest of
     LOGIC_WIDTHS that leaves the vctrl island under the plate)."""
     if width is not None:
-        return _draw(kit, cell, width=width, rings=rings)
+        return _draw(kit, cell, width=width)
     for w in LOGIC_WIDTHS:
         try:
-            return _draw(kit, cell, width=w, rings=rings)
+            return _draw(kit, cell, width=w)
         except InputError as e:
             if "no room under the plate" not in str(e) or w == LOGIC_WIDTHS[-1]:
                 raise
 
 
-def _draw(kit, cell: Cell, *, width: float, rings: bool = True) -> CoreLayout:
+def _draw(kit, cell: Cell, *, width: float) -> CoreLayout:
     inst = {i.name: i for i in cell.instances}
     if set(inst) != {"LINE", "TB0", "TB32", "PD", "PDD", "SU", "CP", "FLT"}:
         raise InputError("layout", f"{cell.name} is not retap.cells.core.core", "LINE, TB0, TB32, PD, PDD, SU, CP, FLT")
@@ -99,7 +99,7 @@ def _draw(kit, cell: Cell, *, width: float, rings: bool = True) -> CoreLayout:
         raise InputError("layout", f"filter of {len(flt.devices)} plates {sorted(sides)}",
                          "two equal square plates (core.default_filter)")
     side = sides.pop()
-    L = sg13g2_line.draw(kit, line_cell, rings=rings)
+    L = sg13g2_line.draw(kit, line_cell)
     lx0, ly0, lx1, ly1 = L.bbox()
     labels = {lb.text: lb for lb in L.top.cell.labels}
     x_in, y_in = labels["inp"].origin
@@ -128,7 +128,7 @@ def _draw(kit, cell: Cell, *, width: float, rings: bool = True) -> CoreLayout:
     ext = (("ref", -4.6, y_turn - dy - 0.15, -8.0, -2.9), ("lout", lo_hint[0], y_turn - dy - 0.15, lo_hint[1], lo_hint[2]),
            ("tap0", x_t0, y_turn - dy - 0.15, x_t0 - 4.0, min(x_t0 + 4.0, x_out - 1.0)))
     G = sg13g2_rows.draw(kit, logic, width=width, spines=("vdd", "vss", "vctrl"), right_spines=("vss", "vctrl"),
-                         externals=ext, outer_ring=False, rings=rings, name=cell.name + "_logic",
+                         externals=ext, outer_ring=False, name=cell.name + "_logic",
                          pins=tuple(p for p in logic.pins if p not in ("lout", "tap0")))
     gx0, gy0, gx1, gy1 = G.bbox()
     x_rv, x_rc = G.spine_x["vss"][1], G.spine_x["vctrl"][1]
@@ -219,9 +219,7 @@ def _draw(kit, cell: Cell, *, width: float, rings: bool = True) -> CoreLayout:
         yy += 5.0
     if not n_v:
         raise InputError("layout", "the filter plate does not cover the vss spine", "overlap")
-    ring = None
-    if rings:
-        ring = _ring(top, kit, ly0)
+    ring = _ring(top, kit, ly0)
     info = {"line_bbox": (lx0, ly0, lx1, ly1), "logic_dy": dy, "logic_bbox": (gx0, gy0 + dy, gx1, gy1 + dy),
             "plate": (xp0, yp0, xp1, yp1), "island": isl, "island_via4": (x_rc, y4), "ring": ring,
             "pairs": len(G.pairs), "trunks": len(G.trunks), "ext": {k: v[0] for k, v in G.ext.items()}}

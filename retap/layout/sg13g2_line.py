@@ -111,12 +111,10 @@ class LineLayout:
         return path
 
 
-def draw(kit, cell: Cell, *, per_row: int | None = None, rings: bool = True, fold: bool | None = None,
-         outer_ring: bool = True) -> LineLayout:
+def draw(kit, cell: Cell, *, per_row: int | None = None, fold: bool | None = None) -> LineLayout:
     """Lay the line out. ``per_row``: tiles per row (default: the smallest bounding box whose
     sides differ by at most 2.5x); ``fold``: two fingers per stage device (default: whichever
-    of folded and unfolded gives the smaller line). ``rings=False`` leaves every ring open
-    and ``outer_ring=False`` only the one around the whole line (layouts that must fail)."""
+    of folded and unfolded gives the smaller line)."""
     if fold is None or per_row is None:
         slots, bias = _chain(cell)
         st = _stage_sizes(slots[0].stage.cell)
@@ -125,18 +123,17 @@ def draw(kit, cell: Cell, *, per_row: int | None = None, rings: bool = True, fol
         for f in folds:
             rows = [per_row] if per_row else range(1, len(slots) + 1)
             for pr in rows:
-                L = _draw(kit, cell, per_row=pr, rings=rings, fold=f, outer_ring=outer_ring)
+                L = _draw(kit, cell, per_row=pr, fold=f)
                 x0, y0, x1, y1 = L.bbox()
                 if per_row is None and max(x1 - x0, y1 - y0) > 2.5 * min(x1 - x0, y1 - y0):
                     continue
                 if best is None or L.area_um2 < best.area_um2 - 1e-6:
                     best = L
-        return best or _draw(kit, cell, per_row=per_row or len(slots), rings=rings, fold=folds[0],
-                             outer_ring=outer_ring)
-    return _draw(kit, cell, per_row=per_row, rings=rings, fold=fold, outer_ring=outer_ring)
+        return best or _draw(kit, cell, per_row=per_row or len(slots), fold=folds[0])
+    return _draw(kit, cell, per_row=per_row, fold=fold)
 
 
-def _draw(kit, cell: Cell, *, per_row: int, rings: bool, fold: bool, outer_ring: bool = True) -> LineLayout:
+def _draw(kit, cell: Cell, *, per_row: int, fold: bool) -> LineLayout:
     slots, bias = _chain(cell)
     st = _stage_sizes(slots[0].stage.cell)
     seg_cell = next((s.seg.cell for s in slots if s.seg), None)
@@ -222,8 +219,7 @@ def _draw(kit, cell: Cell, *, per_row: int, rings: bool, fold: bool, outer_ring:
         if rest > 1e-6:
             place(filler(rest), Wb + used if not mirror else Wb, oy, False, rest)
         L.rows.append(oy)
-        if rings:
-            _close_row(top, kit, y, oy, XR)
+        _close_row(top, kit, y, oy, XR)
         _rails_to_straps(top, y, oy)
     # chain turns between rows
     for r in range(nrows - 1):
@@ -251,8 +247,7 @@ def _draw(kit, cell: Cell, *, per_row: int, rings: bool, fold: bool, outer_ring:
             labels.append((net, x, y0 + strap_y[net], "metal3"))
     for text, lx, ly, lay in labels:
         top.label(f"{lay}_label", text, lx, ly)
-    if rings and outer_ring:
-        _outer_ring(top, kit, -SIDE[1] - STRAPS["vss"], y0 + strap_y["vss"])
+    _outer_ring(top, kit, -SIDE[1] - STRAPS["vss"], y0 + strap_y["vss"])
     L.tiles = {"tile": full_i, "end": last_i, "bias": b_i}
     L.per_row, L.nrows, L.tile_w, L.tile_h = per_row, nrows, W, y["top"] - y["bottom"]
     return L

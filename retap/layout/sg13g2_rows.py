@@ -324,15 +324,15 @@ def _free_x(blocked: list, target: float, lo: float, hi: float, grid=0.005) -> f
 
 
 def draw(kit, cell: Cell, *, width: float = 60.0, spines: tuple = ("vdd", "vss"), right_spines: tuple = (),
-         externals: tuple = (), outer_ring: bool = True, rings: bool = True, labels: bool = True,
+         externals: tuple = (), outer_ring: bool = True, labels: bool = True,
          name: str | None = None, pins: tuple | None = None, spread: bool = False) -> RowsLayout:
     """Lay ``cell`` (transistors only) out in row pairs of about ``width`` um.
 
     ``spines``: nets joined by Metal4 spines left of the rows (at SPINES x, else further
     left); ``right_spines``: the same right of the rows. ``externals``: (net, x_hint, y_from
     [, x_lo, x_hi]) Metal4 stubs that rise from ``y_from`` (below the block) into the first pair's tracks, at
-    a free x near ``x_hint`` (the core's line joins the logic this way). ``rings=False`` leaves
-    the rings open (a layout that must fail)."""
+    a free x near ``x_hint`` (the core's line joins the logic this way). ``outer_ring=False``
+    leaves out the ring around the whole block (the core draws its own around line and logic)."""
     r = kit.rules
     groups = units_of(cell)
     body = _bodies(groups)
@@ -457,7 +457,7 @@ def draw(kit, cell: Cell, *, width: float = 60.0, spines: tuple = ("vdd", "vss")
     # draw rows and rings
     for pr in pairs:
         for row in (pr.n, pr.p):
-            _draw_row(dw, kit, row, rings)
+            _draw_row(dw, kit, row)
     # stubs
     for s in stubs:
         if s.net not in routed:
@@ -510,7 +510,7 @@ def draw(kit, cell: Cell, *, width: float = 60.0, spines: tuple = ("vdd", "vss")
                     ys.append(pr.track_y[net])
                     dw.square("via3", x, pr.track_y[net], r["Vn_a"])
                 for row in (pr.n, pr.p):
-                    if row.ring_net == net and rings and x < 0:
+                    if row.ring_net == net and x < 0:
                         ys.append(_ring_tie(dw, kit, row, x))
             if not ys:
                 continue
@@ -521,12 +521,33 @@ def draw(kit, cell: Cell, *, width: float = 60.0, spines: tuple = ("vdd", "vss")
                 dw.label("metal4_label", net, x, (lo + hi) / 2)
                 labelled.add(net)
     ring_box = None
-    if outer_ring and rings:
+    if outer_ring:
         ring_box = _outer_ring(dw, kit, spine_x.get("vss", [None])[0], spine_y)
     missing = [p for p in pins if p not in labelled and p not in ext_x and p in routed]
     if labels and missing:
         raise InputError("layout", f"pins {missing} got no label", "pins on routed nets")
+    if labels:
+        _unwired_pins(dw, kit, [p for p in pins if p not in labelled and p not in ext_x
+                                and p not in {n for d in cell.devices for n in d.nets}])
     return RowsLayout(dw, pairs, spine_x, trunks, ext_x, ring_box, spine_y)
+
+
+def _unwired_pins(dw, kit, nets) -> None:
+    """A pin no device of the block touches (the regulated stage's vctrl and vdd, there for the
+    line's interface) still gets a port: a lone Metal5 pad inside the block's top left corner,
+    so the layout's pin list is the block's and LVS holds it (retap.signoff.pins). The rows use
+    no Metal5."""
+    if not nets:
+        return
+    r = kit.rules
+    side = dw.snap(max(2 * r["Mn_a"], math.sqrt(r["Mn_d"])) + 0.02)
+    x0, _, _, y1 = dw.bbox()
+    x, y = x0 + 1.0, y1 - 1.0
+    for n in nets:
+        dw.rect("metal5", x, y - side, x + side, y)
+        dw.rect("metal5_pin", x, y - side, x + side, y)
+        dw.label("metal5_label", n, x + side / 2, y - side / 2)
+        x += side + r["Mn_b"] + 0.1
 
 
 def _stub_y(row: Row, s: Stub) -> float:
@@ -538,7 +559,7 @@ def _stub_y(row: Row, s: Stub) -> float:
     raise AssertionError(s)
 
 
-def _draw_row(dw, kit, row: Row, rings: bool):
+def _draw_row(dw, kit, row: Row):
     r = kit.rules
     Y = row.Y
     for u in row.units:
@@ -566,8 +587,7 @@ def _draw_row(dw, kit, row: Row, rings: bool):
     if row.kind == "p" and row.units:
         dw.rect("psd", row.units[0].x0 - 0.3, Y(-0.3), max(u.x0 + 0.68 + u.l for u in row.units) + 0.3,
                 Y(row.wmax + 0.3))
-    if rings:
-        _row_ring(dw, kit, row)
+    _row_ring(dw, kit, row)
 
 
 def _draw_res(dw, kit, row: Row, u: ResUnit):

@@ -22,6 +22,7 @@ import klayout.db as kdb
 
 from retap.errors import RetapError, ToolMissing
 from retap.signoff import cdl
+from retap.signoff import pins as pin_list
 
 DRC_SCRIPT = "libs.tech/klayout/tech/drc/run_drc.py"
 LVS_SCRIPT = "libs.tech/klayout/tech/lvs/run_lvs.py"
@@ -133,6 +134,9 @@ class LvsResult:
     # or as devices of that size left without a counterpart.
     nets: list = field(default_factory=list)
     devices: list = field(default_factory=list)
+    # the pin lists (run_lvs with pins): None when not held, else whether they agree and what not
+    pins_ok: bool | None = None
+    pin_problems: list = field(default_factory=list)
 
     def net_named(self, name: str) -> list:
         """The unmatched nets whose layout or schematic name is `name` (or holds it: a short
@@ -183,7 +187,8 @@ def report_sizes(cell, path: str = "") -> dict:
 
 
 _OUTCOME = re.compile(r"\|\s*Outcome\s*\|\s*(.*?)\s*\|")
-_GOOD = ("Match", "MatchWithWarning")  # a warning is an ambiguity the comparer resolved
+_GOOD = ("Match", "MatchWithWarning")
+_STRICT_PORTS = "Comparison in strict port mode"  # run_lvs.py's log: compare && flag_missing_ports  # a warning is an ambiguity the comparer resolved
 
 
 def _params(dev) -> dict:
@@ -247,17 +252,59 @@ def lvs_verdict(text: str, lvsdb, top: str) -> tuple[bool, str, dict]:
     if said_pass != sentence:
         raise SignoffError(f"LVS of {top}: the Outcome ({outcome!r}) and the comparer's log disagree")
     db = read_lvsdb(lvsdb, top)
+    if db["match"] and not said_pass and _STRICT_PORTS in text:
+        # in strict port mode the deck's verdict is the comparison's AND flag_missing_ports's: a
+        # matched cross-reference under a FAIL is a top-level port the layout does not label
+        return False, f"{outcome} (the deck's top-level port check failed: a schematic port has no layout pin)", db
     if db["match"] != said_pass:
         raise SignoffError(f"LVS of {top}: the Outcome ({outcome!r}) and the report {lvsdb} disagree")
     return said_pass, outcome, db
 
 
-def run_lvs(kit, gds, netlist, top: str, run_dir) -> LvsResult:
+def label_pins(kit, gds, top: str) -> set:
+    """The names of the top cell's labels on a metal's text layer that sit on that metal's
+    drawn shapes (as the deck makes pins of them), lower case. A missing top cell raises."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise SignoffError(f"{gds} has no top cell {top!r}")
+    out = set()
+    for name, (lay, dt) in kit.layers.items():
+        if not name.endswith("_label") or name[:-6] not in kit.layers:
+            continue
+        ti = ly.find_layer(lay, dt)
+        mi = ly.find_layer(*kit.layers[name[:-6]])
+        if ti is None or mi is None:
+            continue
+        metal = kdb.Region(cell.begin_shapes_rec(mi))
+        for sh in cell.shapes(ti).each():
+            if sh.is_text():
+                p = sh.text.trans.disp
+                if not metal.interacting(kdb.Region(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))).is_empty():
+                    out.add(sh.text.string.lower())
+    return out
+
+
+def run_lvs(kit, gds, netlist, top: str, run_dir, *, pins: tuple | None = None,
+            layout_netlist=None) -> LvsResult:
+    """The kit's deck on the layout `gds` (or, with ``layout_netlist``, on a netlist the deck
+    extracted from it before: the comparison alone) against the schematic `netlist`.
+
+    With `pins` (the block's ordered pin list) the pin lists are held as well (retap.signoff.pins):
+    the deck pairs top-level pins by name and lets a pin that reaches no device pass, so two
+    ports swapped in the schematic's .subckt line, or a pin more or less, fail only here. Then
+    ``match`` is the deck's verdict and the pin lists' together, ``pin_problems`` says what is
+    wrong with the lists and ``outcome`` names them."""
     run_dir = Path(run_dir).resolve()
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
-    cmd = [python_exe(), str(_script(kit, LVS_SCRIPT)), f"--layout={Path(gds).resolve()}",
+    if layout_netlist is not None:
+        source = [f"--layout_netlist={Path(layout_netlist).resolve()}"]
+    else:
+        source = [f"--layout={Path(gds).resolve()}"]
+    cmd = [python_exe(), str(_script(kit, LVS_SCRIPT)), *source,
            f"--netlist={Path(netlist).resolve()}", f"--topcell={top}", f"--run_dir={run_dir}",
            "--run_mode=deep"]
     t0 = time.monotonic()
@@ -265,11 +312,28 @@ def run_lvs(kit, gds, netlist, top: str, run_dir) -> LvsResult:
     dt = time.monotonic() - t0
     text = proc.stdout + proc.stderr
     (run_dir / "run_lvs.out").write_text(text)
-    # run_lvs.py names its report after the layout file
-    lvsdb = run_dir / f"{Path(gds).name.split('.')[0]}.lvsdb"
+    # run_lvs.py names its report after the layout file (a dummy layout's for a netlist)
+    stem = "__layout_netlist_dummy__" if layout_netlist is not None else Path(gds).name.split(".")[0]
+    lvsdb = run_dir / f"{stem}.lvsdb"
     try:
         match, outcome, db = lvs_verdict(text, lvsdb, top)
     except SignoffError as e:
         raise SignoffError(f"{e} (exit {proc.returncode}); see {run_dir}/run_lvs.out") from None
     ext = sorted(run_dir.glob("*_extracted.cir"))
-    return LvsResult(match, outcome, dt, str(ext[0]) if ext else "", str(lvsdb), db["nets"], db["devices"])
+    extracted = Path(layout_netlist) if layout_netlist is not None else (ext[0] if ext else None)
+    res = LvsResult(match, outcome, dt, str(extracted or ""), str(lvsdb), db["nets"], db["devices"])
+    if pins is not None:
+        if extracted is None or not extracted.is_file():
+            raise SignoffError(f"LVS of {top}: the deck wrote no extracted netlist to hold the pin list against; "
+                               f"see {run_dir}/run_lvs.out")
+        # the deck drops a net that reaches no device, pin and all, from both netlists: such a
+        # pin is read from the layout's own labels (on drawn metal of their layer)
+        lay_ports = pin_list.subckt_ports(extracted.read_text(), top)
+        lay_ports += sorted(label_pins(kit, gds, top) - {p.lower() for p in lay_ports})
+        res.pin_problems = pin_list.problems(pin_list.subckt_ports(Path(netlist).read_text(), top),
+                                             lay_ports, tuple(pins))
+        res.pins_ok = not res.pin_problems
+        if res.pin_problems:
+            res.match = False
+            res.outcome = f"{outcome}; pin lists: " + "; ".join(res.pin_problems)
+    return res

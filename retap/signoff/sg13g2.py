@@ -82,12 +82,12 @@ def extract(kit, gds, netlist, top: str, outdir: Path, cell=None, *, engine: str
 
 
 def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True, full_drc: bool = True,
-            rings: bool = True, layout=None, name: str | None = None, pex: str | None = None) -> dict:
+            layout=None, name: str | None = None, pex: str | None = None) -> dict:
     """Lay out, check and extract `block`; write signoff.json and return its content.
 
-    ``rings=False`` draws the devices without tap rings: a layout that must fail (tests).
-    ``layout(kit, block, rings=...)`` draws it (default: the flat-cell generator); it returns
-    an object with ``write(path)`` and ``bbox()``, e.g. ``retap.layout.sg13g2_line.draw``.
+    ``layout(kit, block)`` draws it (default: the flat-cell generator); it returns an object
+    with ``write(path)`` and ``bbox()``, e.g. ``retap.layout.sg13g2_line.draw``. LVS holds the
+    block's ordered pin list too (``klayout_ihp.run_lvs(pins=)``).
     The extraction engine is the kit's table's for the block (``name``, default
     ``table_name(block.name)``); ``pex`` names one instead (see ``engine_for``). signoff.json
     carries it (``pex_engine``), the level of its netlist (``pex_level``) and why (``pex_why``)."""
@@ -97,14 +97,14 @@ def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True, full_d
     outdir = Path(outdir or BUILD / kit.name / block.name)
     outdir.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
-    dw = (layout or sg13g2_cell.draw)(kit, block, rings=rings)
+    dw = (layout or sg13g2_cell.draw)(kit, block)
     gds = outdir / f"{block.name}.gds"
     dw.write(gds)
     net = cdl.write(kit, block, outdir / f"{block.name}.cdl")
     t_gen = time.monotonic() - t0
     with ThreadPoolExecutor(3) as ex:
         fd = ex.submit(klayout_ihp.run_drc, kit, gds, block.name, outdir / "drc", full=full_drc)
-        fl = ex.submit(klayout_ihp.run_lvs, kit, gds, net, block.name, outdir / "lvs")
+        fl = ex.submit(klayout_ihp.run_lvs, kit, gds, net, block.name, outdir / "lvs", pins=block.pins)
         # the wire-RC estimate reads a flat device list
         fp = ex.submit(extract, kit, gds, net, block.name, outdir, flatten(block) if block.instances else block,
                        engine=rule["engine"], why=rule["why"])
@@ -117,7 +117,8 @@ def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True, full_d
     result = {
         "block": block.name, "kit": kit.name, "gds": str(gds), "cdl": str(net),
         "drc_errors": d.errors, "drc_by_rule": d.by_rule, "drc_rules": "full" if full_drc else "main only",
-        "lvs_match": v.match, "lvs_outcome": v.outcome,
+        "lvs_match": v.match, "lvs_outcome": v.outcome, "lvs_pins_ok": v.pins_ok,
+        "lvs_pin_problems": v.pin_problems,
         "pex_r_count": p["r_count"], "pex_c_count": p["c_count"], "pex_netlist": p["netlist"],
         "pex_ports": p.get("ports"), "pex_engine": p["engine"], "pex_level": p["level"],
         "pex_corner": kit.pairing("tt")["extraction"],  # the ITF the kit ships (typ)

@@ -15,6 +15,8 @@ from retap.cells.base import Cell, netlist
 from retap.layout.flatten import flatten
 from retap.errors import RetapError
 from retap.signoff import klayout_sky130, magic, netgen, res_heads
+from retap.signoff import pins as pins_mod
+from retap.signoff.pins import subckt_ports
 from retap.signoff.guard_ring import check_guard_ring
 
 from retap.errors import SignoffFailed  # noqa: E402,F401  (re-exported for callers)
@@ -60,34 +62,13 @@ def compare_pinned(kit, layout_spice: Path, schematic_spice: Path, top: str, pin
     'pin_list_problems'."""
     lay_w, sch_w, name = pin_order_wrappers(layout_spice, schematic_spice, top, pins, rundir)
     out = netgen.compare(kit, lay_w, sch_w, name, rundir)
-    sch_ports = subckt_ports(schematic_spice.read_text(), top)
-    lay_ports = subckt_ports(layout_spice.read_text(), top)
-    problems = []
-    if sch_ports != list(pins):
-        problems.append(f"schematic ports {' '.join(sch_ports)} are not {' '.join(pins)}")
-    if sorted(lay_ports) != sorted(pins):
-        extra, missing = sorted(set(lay_ports) - set(pins)), sorted(set(pins) - set(lay_ports))
-        problems.append(f"layout pins: {len(extra)} extra {extra[:5]}, {len(missing)} missing {missing[:5]}")
+    problems = pins_mod.problems(subckt_ports(schematic_spice.read_text(), top),
+                                 subckt_ports(layout_spice.read_text(), top), pins)
     out["pin_list_problems"] = problems
     if problems:
         out["pins_ok"] = False
         out["clean"] = False
     return out
-
-
-def subckt_ports(text: str, name: str) -> list:
-    """The ports of `.subckt name ...` (continuation lines included), in order."""
-    lines = text.splitlines()
-    for i, line in enumerate(lines):
-        f = line.split()
-        if len(f) >= 2 and f[0].lower() == ".subckt" and f[1] == name:
-            ports = f[2:]
-            for nxt in lines[i + 1:]:
-                if not nxt.startswith("+"):
-                    break
-                ports += nxt[1:].split()
-            return [p for p in ports if "=" not in p]
-    raise RetapError(f"no .subckt {name} in the netlist")
 
 
 def pin_order_wrappers(layout_spice: Path, schematic_spice: Path, top: str, pins: tuple, rundir) -> tuple:

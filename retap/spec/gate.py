@@ -27,7 +27,9 @@ Records:
 - fault: ``{"fault", "kit", "expected_check", "caught_by", "caught", "level", "detail", "test"}``;
 - item: ``{"item", "kit", "met", "detail", "test"}`` for items that are neither rows nor faults;
 - netlist: ``{"kit", "name", "digest", "test"}``, a netlist CI built and simulated
-  (``retap.util.netlist_digest``), which a long-form record names.
+  (``retap.util.netlist_digest``), which a long-form record names;
+- damage: ``{"damage", "kit", "block", "expected_check", "caught_by", "caught", "detail", "test"}``,
+  one damaged copy of the fixed list (``DAMAGE``, ``DAMAGE_BLOCKS``, ``KIT_DAMAGE``).
 
 Verdicts per (item, kit): met, unmet or n/a. Met and listed as a gap is stale (the list only
 shrinks); unmet and not listed fails; listed but unknown fails.
@@ -61,6 +63,21 @@ EXPECTED_FAULTS = {
     "pump_to_filter_opened": "spec",
 }
 KITS = ("sky130", "sg13g2")
+# The fixed list of damaged copies CI makes of every block of DAMAGE_BLOCKS on each kit, and the
+# check that must fail each (issue 30). The list is fixed: never drawn by commit, hash, count or
+# chance. Each is a deliberate test bug applied to a copy (tests/damage.py).
+DAMAGE_BLOCKS = ("stage", "interp_segment", "pd", "pump", "startup", "line", "core")
+DAMAGE = {
+    "w_past_tolerance": "lvs",  # one device's W just past the LVS setup's tolerance
+    "l_past_tolerance": "lvs",  # one device's L likewise
+    "ports_swapped": "lvs",  # two ports swapped in the block's .subckt line
+    "port_added": "lvs",  # a port more on that line
+    "port_dropped": "lvs",  # a port less
+}
+# damage only one kit's checks see: SKY130's resistor heads without their contact cut (Magic
+# extracts a head as contacted without one; the resistor-head check must catch it)
+KIT_DAMAGE = {"sky130": {("interp_segment", "res_head_cut_one"): "res_heads",
+                         ("interp_segment", "res_head_cut_all"): "res_heads"}}
 HERE = Path(__file__).parent
 BRIEF_ITEMS = HERE / "brief_items.csv"
 KNOWN_GAPS = HERE / "known_gaps.csv"
@@ -84,7 +101,7 @@ SIGNOFF_LEVELS = ("extracted", "calibrated")
 LAYOUT_ROWS = ("core_area", "drc_errors", "lvs_match")
 # Faults count as caught only by a check at a level that could sign the row off.
 FAULT_LEVELS = ("extracted", "calibrated", "layout")
-PROOFS = ("row", "fault", "record", "rows-after-extraction", "faults", "corners", "ci-time", "n/a")
+PROOFS = ("row", "fault", "record", "rows-after-extraction", "faults", "corners", "ci-time", "damage-list", "n/a")
 # Rows that are the conditions of the others: the gate derives them from the sign-off figures.
 CONDITION_ROWS = ("ref_frequency", "supply_range")
 LONG_RUNS = HERE / "long_runs"
@@ -216,6 +233,44 @@ def record_fault(fault: str, kit: str, caught_by: str, caught: bool, *, level: s
         raise InputError("level", f"{level!r} names no level", ", ".join(LEVELS))
     return _write("faults", {"fault": fault, "kit": kit, "expected_check": EXPECTED_FAULTS[fault], "level": level,
                              "caught_by": caught_by, "caught": bool(caught), "detail": detail, "test": test})
+
+
+def damage_list(kit: str) -> dict:
+    """{(block, damage): the check that must catch it} of the fixed list on `kit`."""
+    if kit not in KITS:
+        raise InputError("kit", f"{kit!r} is not a kit of the gate", ", ".join(KITS))
+    out = {(b, d): c for b in DAMAGE_BLOCKS for d, c in DAMAGE.items()}
+    out.update(KIT_DAMAGE.get(kit, {}))
+    return out
+
+
+def record_damage(damage: str, kit: str, block: str, caught_by: str, caught: bool, *, detail: str = "",
+                  test: str = ""):
+    """A damaged copy of a block of the fixed list, and whether `caught_by` failed it."""
+    want = damage_list(kit)
+    if (block, damage) not in want:
+        raise InputError("damage", f"{damage!r} on {block!r} is not on {kit}'s fixed list",
+                         ", ".join(sorted({f"{d} on {b}" for b, d in want})[:8]) + " ...")
+    return _write("damages", {"damage": damage, "kit": kit, "block": block, "expected_check": want[(block, damage)],
+                              "caught_by": caught_by, "caught": bool(caught), "detail": detail, "test": test})
+
+
+def _damage_status(item: str, kit: str, damages: list[dict]) -> Status:
+    """Met when every (block, damage) of the kit's fixed list was made in this run and every
+    record of it was failed by the check it names."""
+    want = damage_list(kit)
+    mine = [r for r in damages if r.get("kit") == kit]
+    missing = [f"{d} on {b}" for (b, d) in want if not any(r["block"] == b and r["damage"] == d for r in mine)]
+    missed = [f"{r['damage']} on {r['block']} ({'passed' if not r['caught'] else 'caught by ' + r['caught_by']}, "
+              f"{want.get((r['block'], r['damage']), '?')} must fail it)" for r in mine
+              if not (r["caught"] and r["caught_by"] == want.get((r["block"], r["damage"])))]
+    if missing or missed:
+        return Status(item, kit, "unmet", "; ".join(([f"not made: {', '.join(missing[:6])}"
+                                                      + (f" and {len(missing) - 6} more" if len(missing) > 6 else "")]
+                                                     if missing else []) + (["MISSED: " + "; ".join(missed[:4])]
+                                                                             if missed else [])))
+    return Status(item, kit, "met", f"all {len(want)} damaged copies failed by the check each names "
+                                    f"({len(mine)} records)")
 
 
 def record_item(item: str, kit: str, met: bool, *, detail: str = "", test: str = ""):
@@ -498,8 +553,10 @@ def held_figures(figs: list[dict]) -> list[dict]:
 
 
 def evaluate(figs: list[dict], faults: list[dict], items: list[dict], *, brief=None,
-             problems: list[str] | None = None) -> list[Status]:
-    """Every item per kit; input the gate could not read is added to `problems`."""
+             problems: list[str] | None = None, damages: list[dict] | None = None) -> list[Status]:
+    """Every item per kit; input the gate could not read is added to `problems`. `damages`: the
+    damaged copies recorded (record_damage), for the item whose proof is 'damage-list'."""
+    damages = damages or []
     from retap.spec.check import check
     table_items = unique_items(brief if brief is not None else brief_items())
     figs = held_figures(figs)
@@ -532,6 +589,8 @@ def evaluate(figs: list[dict], faults: list[dict], items: list[dict], *, brief=N
                        f"not caught at a sign-off level: {', '.join(bad)}" if bad else "every planted fault caught")
         elif p == "corners":
             s = _corner_status(kit, figs)
+        elif p == "damage-list":
+            s = _damage_status(it.item, kit, damages)
         elif p == "ci-time":
             s, bad = _ci_time_status()
             problems.extend(bad)
@@ -565,8 +624,8 @@ def _columns(head, lines) -> list[str]:
 
 def run_gate(kits=KITS) -> int:
     from retap.spec.check import check, render
-    figs, faults, items = _load("figures"), _load("faults"), _load("items")
-    if not figs and not faults and not items:
+    figs, faults, items, damages = _load("figures"), _load("faults"), _load("items"), _load("damages")
+    if not figs and not faults and not items and not damages:
         print(f"gate: no records under {gate_dir()}: the test run measured nothing (FAIL)")
         return 1
     long_figs, problems = long_run_figures(_load("netlists"))
@@ -578,7 +637,8 @@ def run_gate(kits=KITS) -> int:
               f"records and the conditions of the sign-off figures) ==")
         print(render(check(res)))
     gaps = known_gaps()
-    statuses = [s for s in evaluate(figs, faults, items, problems=problems) if s.kit in (*kits, "-")]
+    statuses = [s for s in evaluate(figs, faults, items, problems=problems, damages=damages)
+                if s.kit in (*kits, "-")]
     lines = []
     for s in statuses:
         gap = gaps.get((s.kit, s.item))

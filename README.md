@@ -125,8 +125,12 @@ netlist whose total per net or per pair differs from the `.ext` (tests/test_pex_
 tests/test_line_tile.py). SG13G2: the kit's `run_drc.py` (full rules, density only on a finished tile)
 and `run_lvs.py --run_mode=deep`; extraction with klayout-pex (2.5D, RC), which `make venv`
 installs into `build/kpex-venv` from Python 3.12 (`python -m retap.signoff.kpex --install`).
-Neither kit's sign-off runs the antenna rules yet, and `run_lvs.py` does not compare pin lists:
-the DRC and SG13G2 LVS rows are on the unmet list until it does (issue 18).
+Neither kit's sign-off runs the antenna rules yet: the DRC rows are on the unmet list until it
+does (issue 18). Neither LVS tool holds the block's pin list (both pair top-level pins by name and
+let a pin that reaches no device pass), so both sign-offs hold it themselves
+(`retap/signoff/pins.py`): the schematic's `.subckt` line must list the block's pins in the
+block's order, and the layout the same set (SG13G2: the deck's extracted ports, and the top
+cell's pin labels on drawn metal for a pin that reaches no device, which the deck drops).
 
 The extraction engine of every block is a rule stated up front in `retap/kits/*.py`
 (`pex_engines`), never swapped because a run took long, and no wall-clock limit decides any
@@ -215,12 +219,17 @@ names the test or command that made it and the commit that recorded it. The head
   DNL 0.43 tap: `tests/test_line_coverage.py`, commit 4f41f2f); the filter-halved and pump-open
   faults only inside the model, the doubled up current only as a DC ratio, SG13G2's halved
   starver on the schematic line: none of these counts yet (issues 17, 21). Every planted fault
-  is a deliberate test bug applied to a copy (`tests/damage.py`), except SG13G2's ring-less
-  layout option (issue 30). On SKY130, sign-off also checks each poly-resistor head for its
-  contact cut (Magic's tech file does not) and compares the block's ordered pin list in LVS, and
-  damaged copies of seven blocks fail LVS just past netgen's 1 % tolerance, with two ports
-  swapped, or with a port more or less (`tests/test_res_heads.py`, `tests/test_lvs_damage.py`);
-  a DRC deck that dies part way fails on both kits (`tests/test_signoff_garbled.py`).
+  is a deliberate test bug applied to a copy (`tests/damage.py`); the layouts without their tap
+  rings are GDS edits of a copy on both kits. On SKY130, sign-off also checks each poly-resistor
+  head for its contact cut (Magic's tech file does not). Both kits compare the block's ordered
+  pin list in LVS. A fixed list of damaged copies (`retap.spec.gate.DAMAGE`, brief item
+  `ci.damage_list`) runs on the seven blocks of `DAMAGE_BLOCKS` on both kits: one device's W and
+  one device's L just past the LVS setup's tolerance (SKY130 +1.5 % against netgen's 1 %;
+  SG13G2 one 5 nm step: its deck compares MOS sizes exactly), two ports swapped, a port more, a
+  port less; LVS must fail each and its report name the device or the pins; a W change inside
+  SKY130's tolerance passes. On SKY130 one and every resistor-head cut removed fail the
+  resistor-head check (`tests/test_lvs_damage.py`, `tests/test_res_heads.py`). A DRC deck that
+  dies part way fails on both kits (`tests/test_signoff_garbled.py`).
 - **Cells**: diff fails tap DNL, regulated misses 195.3 ps at some corners and the area row;
   starved meets the table at schematic level only. There is no winner after extraction, so the
   hand-over views and the study's verdict are on the list, as are the four next-release items.
