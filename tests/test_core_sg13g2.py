@@ -231,16 +231,16 @@ def signed(tmp_path_factory):
 @pytest.mark.parametrize("name", [*BLOCKS, "core"])
 def test_block_signs_off(signed, name, gate):
     r = signed[name]
-    # run_drc.py without its antenna run, and run_lvs.py, which passes extra unconnected pins
-    # (issue 18): neither is yet the check the rows ask for
+    # run_drc.py without its antenna run (issue 18) is not yet the check the DRC row asks for;
+    # LVS is: run_lvs.py deep and the block's ordered pin list (retap.signoff.pins)
     gate.figure("sg13g2", "drc_errors", f"{name} (run_drc.py {r['drc_rules']})", r["drc_errors"],
                 source="layout, no antenna rules")
-    gate.figure("sg13g2", "lvs_match", f"{name} (run_lvs.py deep)", bool(r["lvs_match"]),
-                source="layout, pin lists not compared")
+    gate.figure("sg13g2", "lvs_match", f"{name} (run_lvs.py deep, pin list held)",
+                bool(r["lvs_match"] and r["lvs_pins_ok"]), source="layout")
     print(f"\n{name}: area {r['area_um2']} um2, R {r['pex_r_count']}, C {r['pex_c_count']}, steps {r['seconds']}")
     assert r["drc_rules"] == "full"
     assert r["drc_errors"] == 0, r["drc_by_rule"]
-    assert r["lvs_match"], r["lvs_outcome"]
+    assert r["lvs_match"] and r["lvs_pins_ok"] is True and r["lvs_pin_problems"] == [], r["lvs_outcome"]
     assert r["pex_r_count"] > 0 and r["pex_c_count"] > 0
     assert r["guard_ring"], r["guard_ring_problems"]
     assert r["passed"] and not r["failures"]
