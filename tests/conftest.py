@@ -5,14 +5,22 @@ the run, `python -m retap gate` holds the whole table per kit, so a row no test 
 """
 from __future__ import annotations
 
+import json
+import os
 import shutil
+from collections import defaultdict
+from pathlib import Path
 
 import pytest
 
+from retap.benches import runner
 from retap.spec import gate as gate_mod
 
 
 def pytest_configure(config):
+    # every simulated deck leaves a record of its cost (retap.benches.runner): the terminal
+    # summary prints it per test; the controller clears the folder with the gate's records
+    os.environ.setdefault(runner.COST_LOG, str(gate_mod.gate_dir() / "ngspice"))
     config.addinivalue_line("markers", "tools(*names): programs the test needs on PATH; a missing one fails "
                                        "the test, naming it (never a skip)")
     config.addinivalue_line("markers", "listed_miss(*'kit:item'): while the item is on retap/spec/known_gaps.csv "
@@ -175,3 +183,48 @@ class _Gate:
 @pytest.fixture
 def gate(request):
     return _Gate(request.node.nodeid)
+
+
+# -- what each test cost in ngspice (issue 31) ----------------------------------------------
+def ngspice_costs(folder: Path) -> list[dict]:
+    """Per test, summed over the decks it simulated (cache hits cost nothing and leave no
+    record): decks, wall and CPU seconds of the ngspice processes, and ngspice's own analysis
+    and set-up (netlist loading and parsing) seconds, where it printed them (an operating-point
+    deck prints no total analysis time: counted in 'unreported'). Costliest first.
+    An unreadable record raises: a cost never reads as zero."""
+    per: dict = defaultdict(lambda: {"decks": 0, "wall_s": 0.0, "cpu_s": 0.0, "analysis_s": 0.0, "setup_s": 0.0,
+                                     "unreported": 0})
+    for p in sorted(Path(folder).glob("*.json")) if Path(folder).is_dir() else []:
+        r = json.loads(p.read_text())
+        t = per[r["test"] or "(outside a test)"]
+        t["decks"] += 1
+        t["wall_s"] += r["wall_s"]
+        t["cpu_s"] += r["cpu_s"]
+        if r["analysis_s"] is None or r["setup_s"] is None:
+            t["unreported"] += 1
+        t["analysis_s"] += r["analysis_s"] or 0.0
+        t["setup_s"] += r["setup_s"] or 0.0
+    rows = [{"test": k, **v} for k, v in per.items()]
+    return sorted(rows, key=lambda r: (-r["cpu_s"], r["test"]))
+
+
+def format_costs(rows: list[dict], most: int = 40) -> list[str]:
+    tot = {k: sum(r[k] for r in rows) for k in ("decks", "wall_s", "cpu_s", "analysis_s", "setup_s")}
+    out = [f"ngspice per test, the {min(most, len(rows))} costliest of {len(rows)} (process CPU; ngspice's own "
+           f"analysis and set-up figures): {tot['decks']} decks, {tot['cpu_s']:.0f} s CPU, {tot['analysis_s']:.0f} s "
+           f"analysis, {tot['setup_s']:.0f} s set-up, {tot['wall_s']:.0f} s wall summed over parallel decks",
+           f"{'cpu s':>8} {'analysis':>9} {'set-up':>7} {'wall s':>8} {'decks':>5}  test"]
+    for r in rows[:most]:
+        note = f" ({r['unreported']} deck(s) printed no analysis or set-up time)" if r["unreported"] else ""
+        out.append(f"{r['cpu_s']:8.1f} {r['analysis_s']:9.1f} {r['setup_s']:7.1f} {r['wall_s']:8.1f} "
+                   f"{r['decks']:5d}  {r['test']}{note}")
+    return out
+
+
+def pytest_terminal_summary(terminalreporter, exitstatus, config):
+    if hasattr(config, "workerinput"):
+        return
+    rows = ngspice_costs(Path(os.environ[runner.COST_LOG]))
+    terminalreporter.section("ngspice time per test")
+    for line in format_costs(rows):
+        terminalreporter.write_line(line)

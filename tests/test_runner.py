@@ -270,3 +270,60 @@ def test_a_deck_with_rshunt_gives_a_shunted_result_whose_figures_never_count(tmp
     assert runner.shunt_marked("schematic", True) == "schematic, rshunt"
     assert runner.shunt_marked("extracted", False) == "extracted"
     assert signs_off("static_phase_error", "extracted") and not signs_off("static_phase_error", "extracted, rshunt")
+
+
+# -- what each deck cost (issue 31): ngspice's own figures and the process's CPU time -----------
+def test_rusage_goes_after_the_last_analysis():
+    deck = "* t\nR1 a 0 1\n.control\ntran 1n 10n\nquit\n.endc\n.end\n"
+    assert runner.with_rusage(deck) == deck.replace("quit\n", runner.RUSAGE + "\nquit\n")
+    no_quit = "* t\n.control\nop\n.endc\n.end\n"
+    assert runner.with_rusage(no_quit) == no_quit.replace(".endc\n", runner.RUSAGE + "\n.endc\n")
+    two = "* t\n.control\nquit\n.endc\n.control\nop\nquit\n.endc\n"  # the last block's quit only
+    assert runner.with_rusage(two) == "* t\n.control\nquit\n.endc\n.control\nop\n" + runner.RUSAGE + "\nquit\n.endc\n"
+    assert runner.with_rusage("* t\nR1 a 0 1\n.tran 1n 10n\n.end\n") == "* t\nR1 a 0 1\n.tran 1n 10n\n.end\n"
+
+
+def test_own_times_read_the_last_total_and_the_set_up():
+    out = ("Netlist loading time= 0.5\nNetlist parsing time= 0.25\nTotal analysis time (seconds) = 1.5\n"
+           "x = 2\nTotal analysis time (seconds) = 4\n")
+    assert runner.own_times(out) == {"analysis_s": 4.0, "setup_s": 0.75}
+    assert runner.own_times("x = 2\n") == {"analysis_s": None, "setup_s": None}
+    # the added lines are no measurement
+    assert set(runner.parse_output(out)[0]) == {"x", "analysis_s"}
+
+
+@needs_ngspice
+def test_a_simulated_deck_leaves_its_cost_with_its_test_and_a_cached_one_none(tmp_path, monkeypatch):
+    import json
+    monkeypatch.setenv("RETAP_SIM_CACHE_DIR", str(tmp_path / "cache"))
+    monkeypatch.setenv(runner.COST_LOG, str(tmp_path / "costs"))
+    kit = get_kit("sky130")
+    _, k, t, ctx, c, kw = _mm_job(kit, [1, 2], tmp_path / "a")
+    runner.run(k, t, ctx, c, **kw)
+    runner.run(k, t, ctx, c, **{**kw, "folder": tmp_path / "b"})  # served from the cache
+    (rec,) = [json.loads(p.read_text()) for p in (tmp_path / "costs").glob("*.json")]
+    assert rec["test"].endswith("test_a_simulated_deck_leaves_its_cost_with_its_test_and_a_cached_one_none")
+    # an operating-point deck: ngspice prints its set-up times, and no total analysis time
+    assert rec["cpu_s"] > 0 and rec["wall_s"] >= rec["setup_s"] > 0 and rec["analysis_s"] is None
+
+
+def test_costs_per_test_sum_and_sort_costliest_first_in_either_order(tmp_path):
+    import json
+    import conftest
+    recs = [("t_a", 1.0, 0.5, 0.2), ("t_b", 5.0, 4.0, 0.5), ("t_a", 2.0, None, None)]
+    for order in (recs, recs[::-1]):
+        d = tmp_path / f"o{order is recs}"
+        d.mkdir()
+        for i, (t, cpu, an, su) in enumerate(order):
+            (d / f"{i}.json").write_text(json.dumps({"test": t, "deck": "x", "corner": "tt", "wall_s": cpu,
+                                                     "cpu_s": cpu, "analysis_s": an, "setup_s": su}))
+        rows = conftest.ngspice_costs(d)
+        assert [r["test"] for r in rows] == ["t_b", "t_a"]
+        a = rows[1]
+        assert (a["decks"], a["cpu_s"], a["analysis_s"], a["unreported"]) == (2, 3.0, 0.5, 1)
+        text = "\n".join(conftest.format_costs(rows))
+        assert "3 decks, 8 s CPU" in text and "1 deck(s) printed no analysis or set-up time" in text
+    (tmp_path / "bad").mkdir()
+    (tmp_path / "bad" / "x.json").write_text("{not json")
+    with pytest.raises(json.JSONDecodeError):
+        conftest.ngspice_costs(tmp_path / "bad")

@@ -51,6 +51,12 @@ _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _MEAS = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({_NUM})(?:\s|$)")
 _POINT = re.compile(r"^@point\s+(\S+)")
 _ANALYSIS = re.compile(rf"Total analysis time \(seconds\)\s*=\s*({_NUM})")
+# ngspice's own time figures, asked of every deck after its last analysis: what CI prints per test
+# (tests/conftest.py: ngspice_costs), never a limit. The lines match no measurement pattern.
+RUSAGE = "rusage totanalysis netloadtime netparsetime"
+_LOAD = re.compile(rf"Netlist loading time\s*=\s*({_NUM})")
+_PARSE = re.compile(rf"Netlist parsing time\s*=\s*({_NUM})")
+COST_LOG = "RETAP_NGSPICE_LOG"  # a folder: one JSON record per simulated deck (tests set it)
 # Lines that mean the run as a whole is not to be trusted.
 _FATAL = re.compile(r"(timestep too small|singular matrix|unable to find definition of model|"
                     r"could not find a valid modelname|no such file|error on line|"
@@ -303,6 +309,7 @@ def run(kit: Kit, template: str, context: dict, corner: Corner, *, name: str, mi
 
 
 def _run_text(exe: str, kit: Kit, text: str, corner: Corner, *, name: str, expect: tuple, folder: Path) -> Result:
+    text = with_rusage(text)
     deck = folder / "deck.spice"
     deck.write_text(text)
     spiceinit = kit.spiceinit()
@@ -348,14 +355,60 @@ def _checked(stdout: str, stderr: str, rc: int, *, name: str, corner: str, expec
     return values, points
 
 
+def with_rusage(text: str) -> str:
+    """The deck with RUSAGE after its last analysis: before the last `quit` of its last .control
+    block, else before that block's `.endc`. A deck without a .control block is unchanged."""
+    lines = text.splitlines(keepends=True)
+    ends = [i for i, ln in enumerate(lines) if ln.strip().lower() == ".endc"]
+    if not ends:
+        return text
+    end = ends[-1]
+    start = max((i for i, ln in enumerate(lines[:end]) if ln.strip().lower() == ".control"), default=0)
+    quits = [i for i in range(start, end) if lines[i].strip().lower() in ("quit", "exit")]
+    at = quits[-1] if quits else end
+    return "".join(lines[:at] + [RUSAGE + "\n"] + lines[at:])
+
+
+def own_times(out: str) -> dict:
+    """ngspice's own figures in a printout (seconds; None where it printed none): the total
+    analysis time (the last, cumulative) and the set-up (netlist loading and parsing)."""
+    def last(rx):
+        got = rx.findall(out)
+        return float(got[-1]) if got else None
+    load, parse = last(_LOAD), last(_PARSE)
+    return {"analysis_s": last(_ANALYSIS), "setup_s": None if load is None and parse is None
+            else (load or 0.0) + (parse or 0.0)}
+
+
+def _log_cost(name: str, corner: Corner, out: str, wall: float, cpu: float) -> None:
+    """One record of a simulated deck under $RETAP_NGSPICE_LOG, with the test that ran it."""
+    folder = os.environ.get(COST_LOG)
+    if not folder:
+        return
+    rec = {"test": os.environ.get("PYTEST_CURRENT_TEST", "").rsplit(" (", 1)[0], "deck": name,
+           "corner": corner.name, "wall_s": round(wall, 3), "cpu_s": round(cpu, 3), **own_times(out)}
+    path = Path(folder) / f"{os.getpid()}_{time.monotonic_ns()}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(rec) + "\n")
+
+
 def _simulate(exe, deck: Path, folder: Path, env_extra: dict, name: str, corner: Corner):
-    """ngspice in batch on the deck, run to its end; the wall time is measured, never a limit."""
+    """ngspice in batch on the deck, run to its end; the wall time and the process's CPU time
+    (os.wait4) are measured, never a limit."""
     env = dict(os.environ)
     env.update(env_extra)
     t0 = time.monotonic()
-    proc = subprocess.run([exe, "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    return proc.stdout, proc.stderr, proc.returncode, time.monotonic() - t0, False
+    with open(folder / "ngspice.stdout", "w+") as fo, open(folder / "ngspice.stderr", "w+") as fe:
+        proc = subprocess.Popen([exe, "-b", deck.name], cwd=folder, env=env, stdout=fo, stderr=fe,
+                                stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        wall = time.monotonic() - t0
+        fo.seek(0)
+        fe.seek(0)
+        stdout, stderr = fo.read(), fe.read()
+    _log_cost(name, corner, stdout + "\n" + stderr, wall, usage.ru_utime + usage.ru_stime)
+    return stdout, stderr, proc.returncode, wall, False
 
 
 def _run_job(job):
