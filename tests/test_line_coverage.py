@@ -13,7 +13,8 @@ What runs in CI, per short corner:
 - the working range: the lowest vctrl at which both edges reach every tap (three decks of three
   levels, linebench.working_low), the top at vdd where the line works there; one deck at 10 % and
   90 % of that range (covered) and the headroom on it (linebench.working_headroom);
-- libs.tech/ngspice: the same at 10 %, the combined lock point, 90 % and vdd;
+- libs.tech/ngspice: the same at 10 %, the combined lock point, 90 % and vdd, at ss (a
+  cross-check: tt and ff are its long form);
 - the tap DNL on the extracted line with the mismatch models, 8 fixed seeds at tt ("extracted, 8
   seeds", with the netlist's digest for the gate), and the brief's planted fault (one starving
   device halved, in the extracted netlist).
@@ -204,11 +205,20 @@ def test_headroom_on_the_working_range_meets_its_row(i):
     assert r["headroom"] is not None and HEADROOM.holds(r["headroom"]), (r["headroom_rise"], r["headroom_fall"])
 
 
-@pytest.mark.parametrize("i", [pytest.param(i, id=n, marks=GROUPS[n]) for i, n in enumerate(IDS)])
+# The kit's second library is a cross-check (issue 31): CI runs it at ss, where it misses the
+# headroom row (listed) and where the libraries disagree most the way coverage needs (ss slower);
+# typical and ff are its long form. Each cost 500-700 s of decks on eight cores.
+NGSPICE_CI = "slow"
+_NGSPICE_LONG = pytest.mark.slow("sky130:tap_delay_headroom",
+                                 short="tests/test_line_coverage.py::test_line_coverage_with_the_ngspice_library")
+
+
+@pytest.mark.parametrize("i", [pytest.param(i, id=n, marks=[GROUPS[n]] + ([] if n == NGSPICE_CI else [_NGSPICE_LONG]))
+                               for i, n in enumerate(IDS)])
 def test_line_coverage_with_the_ngspice_library(i, gate):
     """The kit's other library (libs.tech/ngspice): slower than combined at ss, faster at ff.
     Its headroom goes to the gate as a sign-off figure like the default's: where it misses, the
-    row stays on the unmet list with this figure."""
+    row stays on the unmet list with this figure. CI: ss; long form: tt and ff."""
     corner = CORNERS[i]
     r = _cov_ngspice(corner)
     assert r["library"] == "ngspice" and r["corner"].endswith("_ngspice")
@@ -870,7 +880,7 @@ def test_lock_slope_and_current_match_independent_decks(i, tmp_path):
 
 # -- the loop budget from these figures (issue 28) --------------------------------------------------
 @A
-def test_loop_budget_and_behavioural_loop_on_the_extracted_line():
+def test_loop_budget_and_behavioural_loop_on_the_extracted_line(gate):
     """retap.loop.budget from the three corners' Kvcdl, lock vctrl and current (the control blocks'
     current beside them, schematic; the drawn core's line and logic area): Jpp <= 2 ps at the
     steepest corner and the start-up ramp in half of 20 us together on paper; then the behavioural
@@ -903,3 +913,26 @@ def test_loop_budget_and_behavioural_loop_on_the_extracted_line():
         print(f"{c.name}: behavioural loop on the extracted curve: locked {f['locked']}, lock time "
               f"{f['lock_time_s'] * 1e6:.2f} us, Jpp {f['jitter_pp_s'] * 1e12:.2f} ps")
         assert f["locked"], c.name
+    # the brief's loop faults on the same loop at tt (the level below sign-off they are caught at
+    # until issue 21's transistor-level loop; the schematic line's loop is the long form)
+    from retap.spec.check import check
+    tt = CORNERS[0]
+    v, d = cl.curve(KIT, tt, [], _cov(tt))
+
+    def figs(c_filter_f=b.c_filter_f, fault=None):
+        p = LoopParams(c_filter_f, b.icp_a, b.icp_acq_a, KIT.vdd(tt.supply), lb.T_REF_S)
+        return simulate(LineModel(v, d, 0.0, KIT.vdd(tt.supply)), fault(p) if fault else p,
+                        cycles=int(round(4 * cl.LOCK_MAX_S / lb.T_REF_S))).figures
+    good, halved, opened = figs(), figs(c_filter_f=b.c_filter_f / 2), figs(fault=damage.pump_opened)
+    ratio = halved["jitter_pp_s"] / good["jitter_pp_s"]
+    level = "behavioural, on the extracted line's curve"
+    gate.fault("filter_cap_halved", KIT.name, "spec", 1.6 <= ratio <= 2.4, level=level,
+               detail=f"behavioural loop on the extracted tt curve: Jpp {good['jitter_pp_s'] * 1e12:.3g} -> "
+                      f"{halved['jitter_pp_s'] * 1e12:.3g} ps (x{ratio:.2f})")
+    (row,) = check({"kit": KIT.name, "figures": [{"quantity": "lock_time", "corner": tt.name, "value":
+                                                  opened["lock_time_s"] * 1e6 if opened["locked"] else None}]},
+                   only_measured=True)
+    gate.fault("pump_to_filter_opened", KIT.name, "spec", row.status == "FAIL", level=level,
+               detail=f"behavioural loop on the extracted tt curve, pump open: locked={opened['locked']}, "
+                      f"lock_time row {row.status}")
+    assert 1.6 <= ratio <= 2.4 and not opened["locked"] and row.status == "FAIL"

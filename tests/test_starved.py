@@ -1,5 +1,6 @@
 """Current-starved line, short form on real ngspice: typical + ss/low/125C + ff/high/-40C,
-eight fixed Monte Carlo seeds at typical; and the planted fault (one starving device halved)."""
+eight fixed Monte Carlo seeds at typical; and the planted fault (one starving device halved).
+CI runs SG13G2; SKY130's schematic line is the long form (SKY130_LONG)."""
 from __future__ import annotations
 
 import pytest
@@ -34,7 +35,17 @@ FAULT_STAGE = 10
 FAULT_DEVICES = {"sky130": "MNS2", "sg13g2": "MNS2"}
 FAULT_EDGE = {"MNS1": "rise", "MPS2": "rise", "MPS1": "fall", "MNS2": "fall"}
 
-@pytest.fixture(scope="module", params=KITS)
+# SKY130's schematic line is superseded by its extracted line (tests/test_line_coverage.py: the
+# coverage, headroom, lock figures, tap DNL and the halved starver on the extracted netlist, the
+# behavioural loop on its curves), so its schematic characterisation is the long form (issue 31);
+# SG13G2's schematic line is still that kit's highest level in CI.
+SKY130_LONG = pytest.mark.slow("sky130:tap_delay_headroom", "sky130:tap_dnl_rms", "sky130:part.cell_starved",
+                               "sky130:lock_time", "sky130:tracking_jitter_pp", "sky130:filter_cap_halved",
+                               "sky130:pump_to_filter_opened",
+                               short="tests/test_line_coverage.py::test_line_covers_t_with_headroom")
+
+
+@pytest.fixture(scope="module", params=[pytest.param("sky130", marks=SKY130_LONG), "sg13g2"])
 def char(request, tmp_path_factory):
     out = tmp_path_factory.mktemp(f"char_{request.param}")
     return characterize(request.param, "starved", corners="short", seeds=SEEDS, out_dir=out), out
