@@ -188,13 +188,14 @@ def test_split_named_nets_with_negative_points_count_once(tmp_path):
 
 
 def test_recount_of_a_known_netlist(tmp_path):
-    """A hand-made netlist in the form Magic writes (tests/cases/pex): each net's C from
+    """A netlist written by this project in the form Magic writes (tests/cases/pex): each net's C from
     the .ext (aF), spread over extresist's points by their positive share, coupling once on a
     pin or device terminal; coupling to the substrate net is C to ground; an equiv alias folds."""
-    raw = (FIXTURES / "tiny_pex_raw.spice").read_text()
-    # kept as .txt: the repository holds no extraction output by its extension (a hand-made
-    # case in Magic's .ext and .res.ext form), copied back to the names Magic gives them
-    for src, dst in (("tiny_ext.txt", "tiny.ext"), ("tiny_res_ext.txt", "tiny.res.ext")):
+    raw = (FIXTURES / "tiny_pex_raw_written_for_a_parser_test.spice").read_text()
+    # kept as .txt: the repository holds no extraction output by its extension (a case this
+    # project wrote in Magic's .ext and .res.ext form), copied back to the names Magic gives them
+    for src, dst in (("tiny_ext_written_for_a_parser_test.txt", "tiny.ext"),
+                     ("tiny_res_ext_written_for_a_parser_test.txt", "tiny.res.ext")):
         (tmp_path / dst).write_text((FIXTURES / src).read_text())
     text, ext = magic.count_once(raw, tmp_path / "tiny.ext", tmp_path / "tiny.res.ext")
     assert miscounted(raw, tmp_path / "tiny.ext")  # the form Magic writes miscounts
@@ -260,9 +261,9 @@ def test_one_net_total_just_past_the_tolerance_fails(demo, factor, caught):
 def test_an_empty_c_reading_fails(tmp_path):
     """A netlist without capacitors, or a .ext without capacitance, is a finding (two empty
     readings agree on nothing); pex()'s guard raises on either."""
-    raw = (FIXTURES / "tiny_pex_raw.spice").read_text()
-    (tmp_path / "tiny.ext").write_text((FIXTURES / "tiny_ext.txt").read_text())
-    (tmp_path / "tiny.res.ext").write_text((FIXTURES / "tiny_res_ext.txt").read_text())
+    raw = (FIXTURES / "tiny_pex_raw_written_for_a_parser_test.spice").read_text()
+    (tmp_path / "tiny.ext").write_text((FIXTURES / "tiny_ext_written_for_a_parser_test.txt").read_text())
+    (tmp_path / "tiny.res.ext").write_text((FIXTURES / "tiny_res_ext_written_for_a_parser_test.txt").read_text())
     text, ext = magic.count_once(raw, tmp_path / "tiny.ext", tmp_path / "tiny.res.ext")
     no_caps = "\n".join(ln for ln in text.splitlines()
                         if not (len(f := ln.split()) >= 4 and f[0][0] in "Cc" and NUMBER.fullmatch(f[3]))) + "\n"
@@ -275,7 +276,8 @@ def test_an_empty_c_reading_fails(tmp_path):
     with pytest.raises(RetapError, match="holds no capacitance"):
         magic.count_once(raw, tmp_path / "empty.ext", tmp_path / "no.res.ext")
     # node capacitance with no substrate line to hold it against: refused when read
-    (tmp_path / "nosub.ext").write_text("\n".join(ln for ln in (FIXTURES / "tiny_ext.txt").read_text().splitlines()
+    ext_text = (FIXTURES / "tiny_ext_written_for_a_parser_test.txt").read_text()
+    (tmp_path / "nosub.ext").write_text("\n".join(ln for ln in ext_text.splitlines()
                                                    if not ln.startswith("substrate")) + "\n")
     with pytest.raises(RetapError, match="no substrate line"):
         magic.ExtCaps(tmp_path / "nosub.ext")
