@@ -58,3 +58,18 @@ def netlist_digest(text: str) -> str:
         if s and not s.startswith("*"):
             h.update(s.encode() + b"\n")
     return h.hexdigest()
+
+
+PACKAGE = Path(__file__).resolve().parent
+
+
+def sources_key() -> str:
+    """Hash of every source of the package (Python, templates, tool scripts): a sign-off or a
+    layout choice made by other code is never reused."""
+    import hashlib
+    h = hashlib.sha256()
+    for p in sorted(PACKAGE.rglob("*")):
+        if p.is_file() and p.suffix in (".py", ".j2", ".tcl", ".lvs", ".drc", ".csv") and "__pycache__" not in p.parts:
+            h.update(str(p.relative_to(PACKAGE)).encode())
+            h.update(p.read_bytes())
+    return h.hexdigest()[:16]

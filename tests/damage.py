@@ -10,6 +10,7 @@ ever applied to the product. Kept under tests/, applied by the tests to files of
   at half its length; the pump's up source twice as wide; the pump's vctrl pin on a net of its
   own), moved here from retap/benches/core_bench.py (issue 30: no fault knob in the product);
 - halve_extracted: one starving device of one stage at half its width in the extracted line;
+  halve_starving: the same in the schematic line's netlist;
 - double_up_source: the pump Cell with its up sources twice as strong;
 - pump_up_doubled, pump_opened: the behavioural loop's pump with twice the up current, or cut
   off from the filter;
@@ -178,6 +179,25 @@ def halve_extracted(text: str, stage: int, device: str = "MNS2") -> str:
     if lines[i] == " ".join(f):
         raise ValueError(f"no w= on {f[0]}")
     return "\n".join(lines) + "\n"
+
+
+# -- the schematic line's planted fault ------------------------------------------------------
+def halve_starving(text: str, stage: int, device: str, factor: float = 0.5) -> str:
+    """The brief's planted fault on the schematic line (moved from retap/cells/starved.py's
+    scale_starving): line stage XS<stage> gets a copy of the stage cell with one starving
+    device's width times `factor` (one half by default)."""
+    m = re.search(r"^\.subckt starved_stage .*?^\.ends starved_stage\n", text, re.S | re.M)
+    if m is None:
+        raise ValueError("no starved_stage subcircuit in the netlist")
+    body, n = re.subn(rf"(^X{device} .*?\b[Ww]=)([0-9.]+)", lambda mm: f"{mm.group(1)}{float(mm.group(2)) * factor:g}",
+                      m.group(0).replace("starved_stage", "starved_stage_fault"), flags=re.M)
+    if n != 1:
+        raise ValueError(f"starving device {device} not found once in starved_stage")
+    text = text.replace(m.group(0), m.group(0) + body)
+    text, n = re.subn(rf"^(XS{stage} .*) starved_stage$", r"\1 starved_stage_fault", text, flags=re.M)
+    if n != 1:
+        raise ValueError(f"line stage XS{stage} not found")
+    return text
 
 
 # -- the pump's up current doubled, as a Cell (moved from retap/cells/pump.py's up_scale) ----

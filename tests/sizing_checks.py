@@ -1,12 +1,12 @@
 """The checks tests/test_diff.py and tests/test_regulated.py make on real ngspice, for either
-cell (retap/cells/diff_regulated_sizing.py measures): 195.3 ps per tap covered with 10 % of the
+cell (retap/benches/diff_regulated_sizing.py measures): 195.3 ps per tap covered with 10 % of the
 control window free each side, and the 32-tap line's lock point, Kvcdl sign and current."""
 import math
 
 import pytest
 
 from retap.benches.characterize import line_current_budget_a, spec_limit
-from retap.cells.diff_regulated_sizing import TAP_PS, coverage, coverage_sweep, lock
+from retap.benches.diff_regulated_sizing import TAP_PS, coverage, coverage_sweep, lock
 from retap.kits import get_kit
 
 KITS = ("sky130", "sg13g2")

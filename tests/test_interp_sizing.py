@@ -1,9 +1,9 @@
-"""The interpolator split's update step (retap.cells.interp_sizing.next_split), without ngspice."""
+"""The interpolator split's update step (retap.benches.interp_sizing.next_split), without ngspice."""
 from __future__ import annotations
 
 import pytest
 
-from retap.cells.interp_sizing import next_split
+from retap.benches.interp_sizing import next_split
 
 
 def test_even_subtaps_keep_the_split():

@@ -120,7 +120,7 @@ def _fault_dnl(rep, out, device):
     kit = get_kit(rep["kit"])
     c = kit.typical()
     v_mc = rep["corners"][c.name]["mc"]["vctrl_v"]  # the lock point on the mismatch models
-    job = lb.mc_job(kit, starved, c, v_mc, SEEDS, transform=lambda t: starved.scale_starving(t, FAULT_STAGE, device, 0.5),
+    job = lb.mc_job(kit, starved, c, v_mc, SEEDS, transform=lambda t: damage.halve_starving(t, FAULT_STAGE, device),
                     tag=f"_fault{device}")
     job[5]["folder"] = out / "sim" / f"fault_{device}"
     done, failed = runner.run_jobs([job], title="fault")

@@ -41,8 +41,10 @@ from pathlib import Path
 import numpy as np
 
 from retap.benches import line_postlayout as lp
+from retap.benches import line_report
 from retap.benches import linebench as lb
 from retap.kits import get_kit
+from retap.loop.budget import ICP_MIN_A  # noqa: F401  (the page and the tests read it here too)
 
 ROOT = Path(__file__).resolve().parents[2]
 DOCS = ROOT / "docs"
@@ -53,7 +55,6 @@ JPP_MAX_S = 2e-12  # spec/table.csv tracking_jitter_pp
 LOCK_MAX_S = 20e-6  # spec/table.csv lock_time
 CURRENT_MAX_A = 1.5e-3  # spec/table.csv current
 AREA_MAX_UM2 = 20000.0  # spec/table.csv core_area (0.02 mm2)
-ICP_MIN_A = 40e-9  # the fine pump's least current: leakage of its long-channel switches is ~1 nA at 125 C
 
 
 def sweep(kit, corner, rec) -> list[dict]:
@@ -159,66 +160,6 @@ def plot(fig: dict, png: Path = PNG) -> Path:
     return png
 
 
-def _f(v, nd=1, scale=1.0):
-    return "-" if v is None or (isinstance(v, float) and not math.isfinite(v)) else f"{v * scale:.{nd}f}"
-
-
-def section(fig: dict) -> list[str]:
-    """Markdown lines for docs/line-layout.md."""
-    out = ["## The control law (issue 28)", "",
-           "The line's bias turns vctrl into a current: a source-degenerated NMOS (MNV over the "
-           "poly resistor RV) into a wide PMOS diode, a floor current beside it (RF), mirrored into "
-           "the vbn and vbp diodes whose small widths give the starvers their gate drive "
-           "(retap/cells/starved.py, law `vi`). Drawn by the tile as one strip left of the first stage "
-           "(retap/layout/tile.py: `bias`).", "",
-           f"![tap delay against vctrl]({PNG.relative_to(DOCS)})", "",
-           f"Run: `{fig['run']['command']}` at commit {fig['run']['commit']}"
-           + (f" ({fig['run']['tree_note']})" if fig['run'].get('tree_note') else "") + f", {fig['generated']}; "
-           "extracted line (Magic, each capacitance once, each corner at its paired R/C extraction), the kit's "
-           "`combined` library.", "",
-           "| corner | working range (of vdd) | delay at 10 % / 90 % of it, rise (ps) | lock (of vdd) | "
-           "headroom | Kvcdl at lock (ns/V, rise / fall) | rise / fall tap at lock (ps) | line current at lock (mA) |",
-           "|---|---|---|---|---|---|---|---|"]
-    for name, d in fig["per_corner"].items():
-        cov, lk = d["coverage"], d.get("lock") or {}
-        ends = [p for p in cov["points"] if p["frac"] in cov.get("range_ends", [])]
-        e = {round(p["frac"], 6): p for p in ends}
-        d10 = e.get(round(cov["range_ends"][0], 6), {}).get("rise_tap_ps") if cov.get("range_ends") else None
-        d90 = e.get(round(cov["range_ends"][1], 6), {}).get("rise_tap_ps") if cov.get("range_ends") else None
-        out.append(f"| {name} | {_f(cov['v_lo'], 3)} .. {_f(cov['v_hi'], 3)} | {_f(d10)} / {_f(d90)} | "
-                   f"{_f(lk.get('lock_frac'), 3)} | {_f(cov['headroom'], 3)} | "
-                   f"{_f(lk.get('kvcdl_rise_s_per_v'), 2, 1e9)} / {_f(lk.get('kvcdl_fall_s_per_v'), 2, 1e9)} | "
-                   f"{_f(lk.get('rise_tap_ps'))} / {_f(lk.get('fall_tap_ps'))} | {_f(lk.get('current_ma'), 3)} |")
-    sp = fig.get("spread")
-    if sp:
-        out += ["", f"Kvcdl spread over the corners: {sp['spread']:.2f}x (steepest {sp['steepest']}, flattest "
-                    f"{sp['flattest']}; the target is <= 2x)."]
-    b = fig.get("budget")
-    if b:
-        out += ["", "### The loop budget from these figures", "",
-                f"retap.loop.budget.loop_budget: Jpp <= 2 ps at the steepest corner fixes Icp/C <= "
-                f"{b['ratio_max_a_per_f']:.0f} A/F; the least fine current {ICP_MIN_A * 1e9:.0f} nA gives "
-                f"C = {b['c_filter_f'] * 1e12:.2f} pF ({b['mim_units']} x {b['mim_side_um']:g} um cap_mim_m3_1, "
-                f"{b['filter_area_um2']:.0f} um2), Icp = {b['icp_a'] * 1e9:.1f} nA; the start-up ramp from vdd "
-                f"to the lock point in half the 20 us needs N = {b['n_acq']} (acquisition {b['icp_acq_a'] * 1e9:.0f} nA).", "",
-                "| corner | Kvcdl (ns/V) | Jpp (ps) | ramp span (V) | ramp (us) | current (mA) |", "|---|---|---|---|---|---|"]
-        for name, p in b["per_corner"].items():
-            out.append(f"| {name} | {_f(p['kvcdl_s_per_v'], 2, 1e9)} | {_f(p['jpp_s'], 2, 1e12)} | {_f(p['span_v'], 3)} | "
-                       f"{_f(p['ramp_s'], 2, 1e6)} | {_f(p['current_a'], 3, 1e3)} |")
-        out += ["", f"Rows counted: " + ", ".join(f"{k} {'met' if v else 'not met'}" for k, v in b["meets"].items())
-                + f" (area {b['area_um2']:.0f} um2: the drawn core's line and logic rows "
-                  f"{fig['area']['line_um2'] + fig['area']['logic_um2']:.0f} um2 plus the filter beyond the logic rows; "
-                  f"current: the line at lock, the pump's acquisition current and the control blocks' "
-                  f"{max(v['i_supply_a'] for v in fig['control_blocks'].values()) * 1e3:.3f} mA, schematic)."]
-    if fig.get("loop"):
-        out += ["", "Behavioural loop on each corner's extracted curve (rising edge) with that C, Icp and acquisition "
-                    "current, from start-up at vdd (a model: these are not sign-off figures):", "",
-                "| corner | locked | lock time (us) | Jpp (ps) |", "|---|---|---|---|"]
-        for name, f in fig["loop"].items():
-            out.append(f"| {name} | {f['locked']} | {_f(f.get('lock_time_s'), 2, 1e6)} | {_f(f.get('jitter_pp_s'), 2, 1e12)} |")
-    return out
-
-
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m retap.benches.control_law", description=__doc__.split("\n")[0])
     ap.add_argument("--page-only", action="store_true", help="the picture from docs/line-control-law.json")
@@ -226,7 +167,6 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     if args.page_only:
         plot(json.loads(JSON_OUT.read_text()))
-        from retap.benches import line_report
         line_report.MD_OUT.write_text(line_report.render_page(json.loads(line_report.JSON_OUT.read_text())))
         return 0
     cpus = sorted(os.sched_getaffinity(0))
@@ -242,7 +182,6 @@ def main(argv=None) -> int:
             d["coverage"].pop(key, None)
     JSON_OUT.write_text(json.dumps(fig, indent=1, default=float) + "\n")
     plot(fig)
-    from retap.benches import line_report  # the line's page shows this run's section
     line_report.MD_OUT.write_text(line_report.render_page(json.loads(line_report.JSON_OUT.read_text())))
     print(f"wrote {JSON_OUT.relative_to(ROOT)}, {PNG.relative_to(ROOT)}; {fig['wall_s']} s")
     return 0

@@ -49,11 +49,13 @@ from retap.benches import linebench as lb
 from retap.benches import runner
 from retap.errors import InputError
 from retap.kits import get_kit
+from retap.loop.budget import ICP_MIN_A
 from retap.util import BUILD
 
 ROOT = Path(__file__).resolve().parents[2]
 DOCS = ROOT / "docs"
 PNG = DOCS / "img" / "line-tile.png"
+LAW_PNG = DOCS / "img" / "line-control-law.png"  # retap.benches.control_law's plot
 JSON_OUT = DOCS / "line-layout.json"
 MD_OUT = DOCS / "line-layout.md"
 IMG_WIDTH_PX = 1400
@@ -521,11 +523,10 @@ def render_page(fig: dict) -> str:
             + (f" + {run['tree_note'] or 'uncommitted changes'}" if run["commit"].endswith("+uncommitted") else "")
             if run else "")
     L.append(f"- Generated {fig['generated']}{made}, from sources {fig['sources']} "
-             "(`retap.benches.postlayout.sources_key`).\n")
+             "(`retap.util.sources_key`).\n")
     law = DOCS / "line-control-law.json"
     if law.is_file():  # issue 28's page section, from its own run (retap.benches.control_law)
-        from retap.benches import control_law
-        L += control_law.section(json.loads(law.read_text()))
+        L += control_law_section(json.loads(law.read_text()))
         L.append("")
     L.append("## Regenerate\n")
     L.append("```")
@@ -534,6 +535,67 @@ def render_page(fig: dict) -> str:
     L.append("```\n")
     L.append("Step times of the last full run (s): " + ", ".join(f"{k} {v:.0f}" for k, v in fig["seconds"].items()) + ".")
     return "\n".join(L) + "\n"
+
+
+def _fc(v, nd=1, scale=1.0):
+    return "-" if v is None or (isinstance(v, float) and not math.isfinite(v)) else f"{v * scale:.{nd}f}"
+
+
+def control_law_section(fig: dict) -> list[str]:
+    """Markdown lines for docs/line-layout.md from retap.benches.control_law's run (its JSON)."""
+    out = ["## The control law (issue 28)", "",
+           "The line's bias turns vctrl into a current: a source-degenerated NMOS (MNV over the "
+           "poly resistor RV) into a wide PMOS diode, a floor current beside it (RF), mirrored into "
+           "the vbn and vbp diodes whose small widths give the starvers their gate drive "
+           "(retap/cells/starved.py, law `vi`). Drawn by the tile as one strip left of the first stage "
+           "(retap/layout/tile.py: `bias`).", "",
+           f"![tap delay against vctrl]({LAW_PNG.relative_to(DOCS)})", "",
+           f"Run: `{fig['run']['command']}` at commit {fig['run']['commit']}"
+           + (f" ({fig['run']['tree_note']})" if fig['run'].get('tree_note') else "") + f", {fig['generated']}; "
+           "extracted line (Magic, each capacitance once, each corner at its paired R/C extraction), the kit's "
+           "`combined` library.", "",
+           "| corner | working range (of vdd) | delay at 10 % / 90 % of it, rise (ps) | lock (of vdd) | "
+           "headroom | Kvcdl at lock (ns/V, rise / fall) | rise / fall tap at lock (ps) | line current at lock (mA) |",
+           "|---|---|---|---|---|---|---|---|"]
+    for name, d in fig["per_corner"].items():
+        cov, lk = d["coverage"], d.get("lock") or {}
+        ends = [p for p in cov["points"] if p["frac"] in cov.get("range_ends", [])]
+        e = {round(p["frac"], 6): p for p in ends}
+        d10 = e.get(round(cov["range_ends"][0], 6), {}).get("rise_tap_ps") if cov.get("range_ends") else None
+        d90 = e.get(round(cov["range_ends"][1], 6), {}).get("rise_tap_ps") if cov.get("range_ends") else None
+        out.append(f"| {name} | {_fc(cov['v_lo'], 3)} .. {_fc(cov['v_hi'], 3)} | {_fc(d10)} / {_fc(d90)} | "
+                   f"{_fc(lk.get('lock_frac'), 3)} | {_fc(cov['headroom'], 3)} | "
+                   f"{_fc(lk.get('kvcdl_rise_s_per_v'), 2, 1e9)} / {_fc(lk.get('kvcdl_fall_s_per_v'), 2, 1e9)} | "
+                   f"{_fc(lk.get('rise_tap_ps'))} / {_fc(lk.get('fall_tap_ps'))} | {_fc(lk.get('current_ma'), 3)} |")
+    sp = fig.get("spread")
+    if sp:
+        out += ["", f"Kvcdl spread over the corners: {sp['spread']:.2f}x (steepest {sp['steepest']}, flattest "
+                    f"{sp['flattest']}; the target is <= 2x)."]
+    b = fig.get("budget")
+    if b:
+        out += ["", "### The loop budget from these figures", "",
+                f"retap.loop.budget.loop_budget: Jpp <= 2 ps at the steepest corner fixes Icp/C <= "
+                f"{b['ratio_max_a_per_f']:.0f} A/F; the least fine current {b.get('icp_min_a', ICP_MIN_A) * 1e9:.0f} nA gives "
+                f"C = {b['c_filter_f'] * 1e12:.2f} pF ({b['mim_units']} x {b['mim_side_um']:g} um cap_mim_m3_1, "
+                f"{b['filter_area_um2']:.0f} um2), Icp = {b['icp_a'] * 1e9:.1f} nA; the start-up ramp from vdd "
+                f"to the lock point in half the 20 us needs N = {b['n_acq']} (acquisition {b['icp_acq_a'] * 1e9:.0f} nA).", "",
+                "| corner | Kvcdl (ns/V) | Jpp (ps) | ramp span (V) | ramp (us) | current (mA) |", "|---|---|---|---|---|---|"]
+        for name, p in b["per_corner"].items():
+            out.append(f"| {name} | {_fc(p['kvcdl_s_per_v'], 2, 1e9)} | {_fc(p['jpp_s'], 2, 1e12)} | {_fc(p['span_v'], 3)} | "
+                       f"{_fc(p['ramp_s'], 2, 1e6)} | {_fc(p['current_a'], 3, 1e3)} |")
+        out += ["", f"Rows counted: " + ", ".join(f"{k} {'met' if v else 'not met'}" for k, v in b["meets"].items())
+                + f" (area {b['area_um2']:.0f} um2: the drawn core's line and logic rows "
+                  f"{fig['area']['line_um2'] + fig['area']['logic_um2']:.0f} um2 plus the filter beyond the logic rows; "
+                  f"current: the line at lock, the pump's acquisition current and the control blocks' "
+                  f"{max(v['i_supply_a'] for v in fig['control_blocks'].values()) * 1e3:.3f} mA, schematic)."]
+    if fig.get("loop"):
+        out += ["", "Behavioural loop on each corner's extracted curve (rising edge) with that C, Icp and acquisition "
+                    "current, from start-up at vdd (a model: these are not sign-off figures):", "",
+                "| corner | locked | lock time (us) | Jpp (ps) |", "|---|---|---|---|"]
+        for name, f in fig["loop"].items():
+            out.append(f"| {name} | {f['locked']} | {_fc(f.get('lock_time_s'), 2, 1e6)} | {_fc(f.get('jitter_pp_s'), 2, 1e12)} |")
+    return out
+
 
 
 def _with_areas(text: str) -> tuple:
@@ -556,7 +618,7 @@ def main(argv=None) -> int:
         print(f"wrote {rel(MD_OUT)}")
         return 0
 
-    from retap.benches.postlayout import sources_key
+    from retap.util import sources_key
     from retap.cells.base import netlist
     from retap.layout import tile
     from retap.layout.linefold import fold_line

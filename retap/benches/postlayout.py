@@ -24,7 +24,6 @@ preset to 'locked') and reads the line and the detector:
 from __future__ import annotations
 
 import fcntl
-import hashlib
 import json
 import math
 import os
@@ -39,23 +38,10 @@ from retap.cells.core import probe_nets
 from retap.errors import SimulationError
 from retap.kits import Corner, Kit
 from retap.signoff.reduce import reduce_rc
+from retap.util import sources_key  # noqa: F401  (callers read it here too)
 
 N_SUB = 4 * cb.N_TAPS
 SUB_PROBES = tuple(f"v(sub{i})" for i in range(N_SUB))
-
-
-PACKAGE = Path(__file__).resolve().parents[1]
-
-
-def sources_key() -> str:
-    """Hash of every source of the package (Python, templates, tool scripts): a sign-off made
-    by other code is never reused."""
-    h = hashlib.sha256()
-    for p in sorted(PACKAGE.rglob("*")):
-        if p.is_file() and p.suffix in (".py", ".j2", ".tcl", ".lvs", ".drc", ".csv") and "__pycache__" not in p.parts:
-            h.update(str(p.relative_to(PACKAGE)).encode())
-            h.update(p.read_bytes())
-    return h.hexdigest()[:16]
 
 
 def cached_once(outdir: Path, build) -> dict:

@@ -38,7 +38,7 @@ SUBTAPS = 4
 # Why: the stage output a does not ramp linearly (the strings pull it towards its neighbours,
 # so it creeps up to the rail), so equal division puts n1's crossing ~100 ps after a's and the
 # last ones ~10 ps apart. The split places each node where the measured crossing-time curve
-# t(x) along the string reaches k/4 of a tap (retap/cells/interp_sizing.py: the corners' mean
+# t(x) along the string reaches k/4 of a tap (retap/benches/interp_sizing.py: the corners' mean
 # curve, typical and both extremes; re-run it when the stage is re-sized).
 # SKY130, issue 16 (5.3 / 8.5 / 12.4 / 73.8 %): split against the *extracted* line of the re-sized
 # stage (retap/cells/starved.py), drawn by the tile and extracted at each corner's R/C pairing,

@@ -28,7 +28,6 @@ control range; very wide ones stop limiting (their channel charge feeds the edge
 """
 from __future__ import annotations
 
-import re
 
 from retap.cells.base import Cell, Device
 from retap.cells.sizes import resolve
@@ -69,7 +68,7 @@ DEFAULT_SIZES = {
     # SG13G2 at 1.08 V, ss, 125 C is the slow end: wider switches than SKY130 for the same load.
     # Starvers at minimum length (0.13): with L 0.3 the fastest stage at ss/low/125C was 170 ps
     # (4-tap sweep; 168.6 on the 32-tap line), slower than 0.75 T/32 = 146.5 ps, so a 0.75 T
-    # period step could not relock; L 0.13 gives 137 ps there (retap.cells.starved_sizing),
+    # period step could not relock; L 0.13 gives 137 ps there (retap.benches.starved_sizing),
     # where widening (W 8/16 at L 0.3: 140 ps) costs 35 % more line area. Wider switches only
     # add self-load (W 2/4: 184 ps). The bias mirror takes the starvers' length (a mirror of
     # unequal L does not copy the current) and its PMOS is half the NMOS-to-PMOS ratio of the
@@ -151,21 +150,3 @@ def bias(kit: Kit, law_override: str | None = None, **overrides) -> Cell:
             Device("MCN", "nmos", ("vss", "vbn", "vss", "vss"), s["wc"], s["lc"]),
             Device("MCP", "pmos", ("vdd", "vbp", "vdd", "vdd"), s["wc"], s["lc"]))
     return Cell("starved_bias", ("vctrl", "vbn", "vbp", "vdd", "vss"), devs, params=s)
-
-
-def scale_starving(text: str, stage: int, device: str, factor: float) -> str:
-    """Netlist transform: line stage XS<stage> gets a copy of the stage cell with one starving
-    device's width times `factor`. The sizing loop (starved_sizing) weighs how a weak starver
-    shows in the tap DNL with it; the tests plant the brief's halved starver with factor 0.5."""
-    m = re.search(r"^\.subckt starved_stage .*?^\.ends starved_stage\n", text, re.S | re.M)
-    if m is None:
-        raise ValueError("no starved_stage subcircuit in the netlist")
-    body, n = re.subn(rf"(^X{device} .*?\b[Ww]=)([0-9.]+)", lambda mm: f"{mm.group(1)}{float(mm.group(2)) * factor:g}",
-                      m.group(0).replace("starved_stage", "starved_stage_fault"), flags=re.M)
-    if n != 1:
-        raise ValueError(f"starving device {device} not found once in starved_stage")
-    text = text.replace(m.group(0), m.group(0) + body)
-    text, n = re.subn(rf"^(XS{stage} .*) starved_stage$", r"\1 starved_stage_fault", text, flags=re.M)
-    if n != 1:
-        raise ValueError(f"line stage XS{stage} not found")
-    return text

@@ -19,12 +19,14 @@ import math
 
 from retap.cells.base import Cell
 from retap.errors import InputError
-from retap.layout.fingers import draw_fingers
 from retap.layout.drawing import Drawing
+from retap.layout.groups import LOOKAHEAD, MAX_FINGER_W, named_groups  # noqa: F401  (read here too)
+from retap.layout.groups import est_width as _est_width
+from retap.layout.groups import pack_rows as _pack
 from retap.layout.flatten import flatten
 from retap.layout.linefold import LEFT_UNITS, _split, fold_groups, tiles
 from retap.layout.mimarray import array_shape, array_size, draw_mim_array
-from retap.layout.rowplace import RowLayout, fold_fingers
+from retap.layout.rowplace import RowLayout
 from retap.layout.taps import tap_width
 from retap.layout.vias import via_stack
 
@@ -33,33 +35,7 @@ LINE_ROWS = 4
 # then the sequencer (early/late in), then the pump its switch commands drive: each hand-over
 # between blocks stays between neighbouring rows
 LOGIC_ORDER = ("TB0", "TB32", "PD", "PDD", "SU", "CP")
-MAX_FINGER_W = 1.5
-LOOKAHEAD = 8  # groups a row may skip to take a later one that fits
 ROW_FILL = 1.02  # logic row length as a share of the line row length (estimated; swept: 1.02 smallest)
-
-
-def _est_width(kit, group) -> float:
-    """Rough row length of a cluster: its transistors side by side (resistors lie under)."""
-    w = 0.0
-    for d in group:
-        if d.role in ("nmos", "pmos"):
-            d = fold_fingers(kit, d, MAX_FINGER_W)
-            b = draw_fingers(Drawing(kit, "probe"), d.role, d.w, d.l, d.nf).bbox
-            w += (b[2] - b[0]) * d.m + 0.3
-    return w + 1.0
-
-
-def named_groups(flat: Cell, prefix: str, child: Cell) -> dict:
-    """{group name: devices} of instance `prefix`: its flat devices, one cluster per child
-    instance (gate), in child order."""
-    names = sorted((f"{prefix}_{i.name}" for i in child.instances), key=len, reverse=True)
-    out: dict = {}
-    for d in flat.devices:
-        if not d.name.startswith(prefix + "_"):
-            continue
-        key = next((n for n in names if d.name.startswith(n + "_")), prefix)
-        out.setdefault(key, []).append(d)
-    return out
 
 
 def _groups_under(flat: Cell, prefix: str, child: Cell) -> list[list]:
@@ -78,26 +54,6 @@ def core_rows(kit, cell: Cell) -> list[list]:
     for name in LOGIC_ORDER:
         logic += _groups_under(flat, name, inst[name].cell)
     rows += _pack(logic, [_est_width(kit, g) for g in logic], cap)
-    return rows
-
-
-def _pack(groups: list, widths: list, cap: float, lookahead: int = LOOKAHEAD) -> list[list]:
-    """Groups into rows of at most `cap` in order; a group that does not fit leaves room for
-    the next few that do (at most `lookahead` skipped), so the rows end with little slack and
-    the last one is not a nearly empty row of its own."""
-    left = list(range(len(groups)))
-    rows = []
-    while left:
-        row, acc, skipped, rest = [], 0.0, 0, []
-        for i in left:
-            if (not row or acc + widths[i] <= cap) and skipped <= lookahead:
-                row.append(i)
-                acc += widths[i]
-            else:
-                skipped += 1
-                rest.append(i)
-        rows.append([groups[i] for i in row])
-        left = rest
     return rows
 
 

@@ -66,7 +66,7 @@ class TileCore(RowLayout):
 
 # -- groups ----------------------------------------------------------------------------------
 def _named_groups(flat: Cell, prefix: str, child: Cell) -> dict:
-    from retap.layout.core import named_groups  # core.py imports this module when it draws
+    from retap.layout.groups import named_groups
     return named_groups(flat, prefix, child)
 
 
@@ -84,7 +84,8 @@ def logic_plan(kit, cell: Cell, cap: float, n_pairs: int = 1, lead: int = 0):
     the buffers and the pump units (they set the distance TB0 - TB32 to the line's); lead:
     sequencer gates before TB0 (they set TB0 over tap 0). Returns (rows, row-0 names,
     the nmos drawn left of their well)."""
-    from retap.layout.core import _est_width, _pack
+    from retap.layout.groups import est_width as _est_width
+    from retap.layout.groups import pack_rows as _pack
     flat = flatten(cell)
     inst = {i.name: i for i in cell.instances}
     G = {n: _named_groups(flat, n, inst[n].cell) for n in ("TB0", "TB32", "PD", "PDD", "SU", "CP")}
@@ -143,7 +144,7 @@ def _row_width(kit, g) -> float:
     """Row length of a group in the rows above row 0: stacked gates where they stack
     (retap.layout.stack), the plain style's estimate otherwise."""
     from retap.layout import stack
-    from retap.layout.core import _est_width
+    from retap.layout.groups import est_width as _est_width
     if stack.stackable(g, kit.rules["poly.1a"]):
         units = stack.plan_units(kit, g)
         if units:
@@ -347,7 +348,7 @@ def _read_memo(kit) -> dict:
 def _variant_memo(kit, cell: Cell) -> tuple:
     """(the choices made so far, this source tree's and cell's key)."""
     import hashlib
-    from retap.benches.postlayout import sources_key
+    from retap.util import sources_key
     from retap.cells.base import netlist
     key = sources_key() + "-" + hashlib.sha256(netlist(kit, cell).encode()).hexdigest()[:16]
     return {k: tuple(v) for k, v in _read_memo(kit).items()}, key

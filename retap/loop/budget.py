@@ -31,6 +31,8 @@ from retap.kits import Kit
 from retap.loop.design import ACQUISITION_SHARE, mim_array
 from retap.loop.equations import jitter_pp
 
+ICP_MIN_A = 40e-9  # the fine pump's least current: its long-channel switches leak ~1 nA at 125 C
+
 
 @dataclass(frozen=True)
 class LineCorner:

@@ -14,6 +14,7 @@ from pathlib import Path
 
 from retap.errors import InputError
 from retap.spec import table
+from retap.spec.levels import signs_off
 
 
 @dataclass
@@ -95,7 +96,6 @@ def _signoff_verdict(v: Verdict, signs_off) -> str:
 
 def render(verdicts: list[Verdict], units: dict[str, str] | None = None) -> str:
     units = units or {r["quantity"]: r["unit"] for r in table.load()}
-    from retap.spec.gate import signs_off
     head = ("row", "unit", "corner", "level", "measured", "our limit", "brief", "margin", "verdict")
     lines = [[v.quantity, units.get(v.quantity, ""), v.corner[:60], v.level, _fmt(v.measured), v.limit, v.brief,
               _fmt(v.margin), _signoff_verdict(v, signs_off)] for v in verdicts]

@@ -49,6 +49,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from retap.errors import InputError
+from retap.spec.levels import LAYOUT_ROWS, LEVELS, SIGNOFF_LEVELS, level_of, signs_off  # noqa: F401
 from retap.util import BUILD, write_json
 
 # What CI must plant and which check must catch each (the brief's planted faults and CI's).
@@ -84,21 +85,6 @@ KNOWN_GAPS = HERE / "known_gaps.csv"
 GAP_COLUMNS = ("kit", "item", "issue", "best", "reason")
 ITEM_COLUMNS = ("item", "kind", "kits", "proof", "brief", "check", "where")
 
-# The levels a figure can name (the first word of its source).
-LEVELS = {
-    "extracted": "transistor level on the extracted netlist of the signed-off layout (the kit's extractor)",
-    "calibrated": "behavioural model, every parameter measured on the extracted netlist, held against a "
-                  "transistor-level run",
-    "layout": "the signed-off layout (area; the full DRC deck with antenna rules; LVS with pin lists)",
-    "schematic": "transistor level on the schematic netlist",
-    "behavioural": "behavioural model calibrated on schematic-level runs",
-    "estimate": "a netlist from the wire-RC estimate, not the kit's extractor",
-    "design": "the design equations' own figure",
-    "run": "a condition of the run (frequency, supplies) the figures beside it were taken at",
-    "test": "a made-up figure in the gate's own tests",
-}
-SIGNOFF_LEVELS = ("extracted", "calibrated")
-LAYOUT_ROWS = ("core_area", "drc_errors", "lvs_match")
 # Faults count as caught only by a check at a level that could sign the row off.
 FAULT_LEVELS = ("extracted", "calibrated", "layout")
 PROOFS = ("row", "fault", "record", "rows-after-extraction", "faults", "corners", "ci-time", "damage-list", "n/a")
@@ -111,17 +97,6 @@ CI_RUNS = HERE / "ci_runs.csv"
 CI_RUN_COLUMNS = ("date", "commit", "cores", "seconds", "tests", "command", "note")
 CI_TIME_LIMIT_S = 3600.0  # the brief: CI "ends within 60 minutes"
 CI_CORES = 2  # the budget is held on a two-core run of a clean clone (`taskset -c 0,1 bash .ci/run`)
-
-
-def level_of(source: str) -> str:
-    """The base level of a source string ('extracted, no lock' -> 'extracted')."""
-    return str(source).replace("(", ",").split(",")[0].strip().split(" ")[0]
-
-
-def signs_off(quantity: str, source: str) -> bool:
-    """Whether a figure of this source can meet this row (exact level, no qualifier)."""
-    src = str(source).strip()
-    return src == "layout" if quantity in LAYOUT_ROWS else src in SIGNOFF_LEVELS
 
 
 # -- the brief's checklist and the unmet list -------------------------------------------------

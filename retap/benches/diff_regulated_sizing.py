@@ -9,7 +9,7 @@ line (sub-tap 0 of each segment, so every tap is measured through the same buffe
 dummies' end effects stay outside); the supply current is the average over the last period
 of the run, i.e. once every stage toggles at the reference rate.
 
-    python -m retap.cells.diff_regulated_sizing sky130 diff
+    python -m retap.benches.diff_regulated_sizing sky130 diff
 """
 from __future__ import annotations
 

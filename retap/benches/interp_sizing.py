@@ -9,7 +9,7 @@ curve reaches k/4 (monotone interpolation). The total length, hence the string's
 stage, stays the same. A pass or two converges; the split to keep is the pass with the smallest
 worst |DNL| over the three corners.
 
-    python -m retap.cells.interp_sizing KIT CHAR.json [--passes 2]
+    python -m retap.benches.interp_sizing KIT CHAR.json [--passes 2]
 
 CHAR.json is a starved-line characterisation (``vctrl_lock_v`` per corner); when the stage is
 re-sized, characterise it again and re-run this, then copy the split into interp.WEIGHTED.
@@ -62,7 +62,7 @@ def derive(kit, locks: dict, rls, passes: int = 2) -> list:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m retap.cells.interp_sizing", description=__doc__.split("\n\n")[0])
+    ap = argparse.ArgumentParser(prog="python -m retap.benches.interp_sizing", description=__doc__.split("\n\n")[0])
     ap.add_argument("kit")
     ap.add_argument("char", help="char.json of the starved line (lock vctrl per corner)")
     ap.add_argument("--passes", type=int, default=2)

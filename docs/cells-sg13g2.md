@@ -34,7 +34,7 @@ Findings:
   0.27-0.31 tap. Now: starvers and bias mirror at L 0.13 um, bias NMOS and PMOS 1.0 um so the
   pull-ups carry twice the pull-downs' current and the NMOS starvers set both tap edges. Fastest
   stage 136.9 ps at ss/low/125C (142.0 ps at ss/low/-40C, the slowest of the corners; 4-tap sweep,
-  `python -m retap.cells.starved_sizing sg13g2 --full`), 195.3 ps covered with >= 0.31 headroom
+  `python -m retap.benches.starved_sizing sg13g2 --full`), 195.3 ps covered with >= 0.31 headroom
   at every corner (the 45-corner run above; at fs/low/-40C ngspice warns "singular matrix" on an
   rppd body node and clears it by gmin stepping, which the runner now accepts). The old sizes and the alternatives tried are in that comment. Layout
   with these sizes signed off (DRC 0, LVS match): line32 7,090 um2, core 18,664 um2 (its logic
@@ -58,7 +58,7 @@ Findings:
   over the 0.02 mm2 core.
 - Sub-taps: the equal string bunched, 111.2 / 50.4 / 23.9 / 9.7 ps at tt (32-tap line). The
   default splits it 11.8 / 10.8 / 17.7 / 59.6 % (`interp.WEIGHTED`: R0..R3 = 3.79 / 3.46 / 5.67 /
-  19.07 um at w 0.5, from `python -m retap.cells.interp_sizing sg13g2 CHAR.json` on the stage
+  19.07 um at w 0.5, from `python -m retap.benches.interp_sizing sg13g2 CHAR.json` on the stage
   with 0.13 um starvers, where the SKY130 split gave 0.34 sub at ff), and the layouts draw it:
   47.5/50.7/48.7/48.4 ps (worst 0.04 sub) at tt, 53.4/49.0/45.8/47.0 (0.10) at ss,
   44.2/52.8/51.0/47.3 (0.11) at ff (32-tap line at lock, `tests/test_starved.py`).
@@ -194,7 +194,7 @@ session's working tree, whose exact state was not recorded. `RETAP_WORKERS=2` un
   commit 754aea7.
 - Re-sizing (issue 3): the old stage's fastest stage at ss/low/125 C (168.6 ps) and its faults
   (0.27-0.31 tap): recorded in commit 5ca38cf, run not recorded. The new stage's fastest
-  (136.9 ps; 142.0 ps at ss/low/-40 C): `python -m retap.cells.starved_sizing sg13g2 --full`
+  (136.9 ps; 142.0 ps at ss/low/-40 C): `python -m retap.benches.starved_sizing sg13g2 --full`
   (4-tap sweep), recorded in commit 5260aaf. The sign-off areas (line32 7,090 um2, core
   18,664 um2): recorded in commits 5ca38cf and 5260aaf, command not recorded.
 - Planted fault (MNS2 0.399, MNS1 0.510, MPS1 0.195, MPS2 0.197 tap, 8 seeds; the failed
@@ -205,7 +205,7 @@ session's working tree, whose exact state was not recorded. `RETAP_WORKERS=2` un
   commit 530c4ac; the characterisation and check commands as in "Method", the waveform and trial
   runs not recorded.
 - Sub-taps: the equal string (111.2 / 50.4 / 23.9 / 9.7 ps) from the short-corner run of commit
-  530c4ac; the split from `python -m retap.cells.interp_sizing sg13g2 CHAR.json` and the drawn
+  530c4ac; the split from `python -m retap.benches.interp_sizing sg13g2 CHAR.json` and the drawn
   string at tt / ss / ff (47.5 / 50.7 / 48.7 / 48.4 ps and the rest, `tests/test_starved.py`),
   recorded in commit 5ca38cf.
 - The kpex-extracted line (1.46x slower; 194 / 202 ps at ss/low/125 C): docs/postlayout.md,
