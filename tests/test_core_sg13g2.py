@@ -101,6 +101,7 @@ def _tools():
 
 
 def _edit(gds, out, fn):
+    """Deliberate test bug: writes a damaged copy of a layout (or view) to `out`/`dst`."""
     ly = kdb.Layout()
     ly.read(str(gds))
     fn(ly, ly.top_cell())
@@ -117,7 +118,8 @@ def _erase(ly, top, layer, box):
 
 
 def _spacing_cut(gds, out):
-    """A Metal1 bar 0.1 um (M1_b is 0.18) right of the guard ring's outer edge."""
+    """Deliberate test bug, on a copy: a Metal1 bar 0.1 um (M1_b is 0.18) right of the guard ring's
+    outer edge."""
     def fn(ly, top):
         (x0, y0, x1, y1) = [v * ly.dbu for v in (lambda b: (b.left, b.bottom, b.right, b.top))(top.bbox())]
         ym = (y0 + y1) / 2
@@ -127,7 +129,8 @@ def _spacing_cut(gds, out):
 
 
 def _cut_track(gds, out, L, net):
-    """Cut ``net``'s Metal3 track between two of its stubs in the pair where it has most."""
+    """Deliberate test bug, on a copy: ``net``'s Metal3 track cut between two of its stubs in the
+    pair where it has most."""
     best = None
     for pr in L.pairs:
         if net not in pr.track_y:
@@ -156,7 +159,8 @@ def _timed(name, fn, *a, **kw):
 
 
 def _short_tracks(gds, out, L, net):
-    """A Metal3 bar from ``net``'s track to the next track up, where both run."""
+    """Deliberate test bug, on a copy: a Metal3 bar from ``net``'s track to the next track up, where
+    both run."""
     for pr in L.pairs:
         if net not in pr.track_y:
             continue
@@ -176,7 +180,7 @@ def _short_tracks(gds, out, L, net):
 
 
 def _cut_via4(gds, out, x, y):
-    """Remove the Via4s within 0.3 um of (x, y)."""
+    """Deliberate test bug, on a copy: remove the Via4s within 0.3 um of (x, y)."""
     return _edit(gds, out, lambda ly, top: _erase(ly, top, "via4", (x - 0.3, y - 0.3, x + 0.3, y + 0.3)))
 
 

@@ -75,6 +75,7 @@ def test_core_area_within_spec(signed, gate):
 
 
 def _edit(src, dst, fn):
+    """Deliberate test bug: writes a damaged copy of a layout (or view) to `out`/`dst`."""
     lib = gdstk.read_gds(str(src))
     fn(lib.top_level()[0])
     lib.write_gds(str(dst))

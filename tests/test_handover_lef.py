@@ -64,6 +64,7 @@ def test_klayout_reads_the_lef_like_the_gds(sky_core):
 
 
 def _edit_lef(src, dst, old, new):
+    """Deliberate test bug: writes a damaged copy of a layout (or view) to `out`/`dst`."""
     text = src.read_text()
     assert old in text
     dst.write_text(text.replace(old, new, 1))

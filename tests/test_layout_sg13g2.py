@@ -102,6 +102,7 @@ def test_pins_are_labelled_on_a_layer_the_lvs_deck_reads(tmp_path):
 
 
 def _cut(gds, out, layer, box_um):
+    """Deliberate test bug: writes a damaged copy of a layout (or view) to `out`/`dst`."""
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.top_cell()

@@ -100,7 +100,8 @@ def test_guard_ring_around_the_line(fam, tmp_path):
 
 
 def _short(gds, out, net_a, net_b, pair):
-    """A Metal3 bar across the tracks of two nets, where both tracks run."""
+    """Deliberate test bug, on a copy: a Metal3 bar across the tracks of two nets, where both
+    tracks run."""
     (a0, a1), (b0, b1) = pair.span[net_a], pair.span[net_b]
     x = (max(a0, b0) + min(a1, b1)) / 2
     assert max(a0, b0) <= min(a1, b1), "the two tracks do not overlap"

@@ -136,6 +136,7 @@ def test_32_tap_line_is_compact():
 
 
 def _cut(gds, out, layer, box):
+    """Deliberate test bug: writes a damaged copy of a layout (or view) to `out`/`dst`."""
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.top_cell()

@@ -44,7 +44,7 @@ def _bars(top) -> list:
 
 
 def _damaged(src: Path, dst: Path, how: str) -> Path:
-    """Deliberate test damage on a copy: one resistor head's cut, or every one, removed."""
+    """Deliberate test bug, on a copy: one resistor head's cut, or every one, removed."""
     lib = gdstk.read_gds(str(src))
     top = lib.top_level()[0]
     bars = _bars(top)
@@ -55,6 +55,7 @@ def _damaged(src: Path, dst: Path, how: str) -> Path:
 
 
 def test_signed_block_has_every_head_cut(signed):
+    """Deliberate test bug: writes a damaged copy of a layout (or view) to `out`/`dst`."""
     r = signed["r"]
     assert r["passed"], r["failures"]
     assert r["res_heads"] == 8 and r["res_heads_open"] == []  # four upright resistors, two heads each

@@ -140,6 +140,7 @@ def test_sky130_signoff_fails_a_refused_block(tmp_path, monkeypatch):
     """Every tool clean, the guard-ring check refused: the block fails sign-off."""
     src = _sky(tmp_path / "none.gds", device=False, sides=ALL)
     monkeypatch.setattr(sky_flow, "drc", lambda *a, **k: {"errors": 0, "by_rule": {}, "seconds": 0.0})
+    monkeypatch.setattr(sky_flow.klayout_sky130, "drc", lambda *a, **k: {"errors": 0, "by_rule": {}, "seconds": 0.0})
     monkeypatch.setattr(sky_flow, "lvs", lambda *a, **k: {"match": True, "property_errors": 0, "pins_ok": True,
                                                           "report": "", "seconds": 0.0})
     monkeypatch.setattr(sky_flow, "pex", lambda *a, **k: {"r_count": 1, "c_count": 1, "path": "", "c_per_net": {},
@@ -147,7 +148,7 @@ def test_sky130_signoff_fails_a_refused_block(tmp_path, monkeypatch):
     cell = inverter()
     block = type(cell)("blk", cell.pins, cell.devices)
     with pytest.raises(SignoffFailed, match="guard ring: refused: no device in blk"):
-        sky_flow.signoff(SKY, block, _Drawn(src), outdir=tmp_path / "so", second_opinion=False)
+        sky_flow.signoff(SKY, block, _Drawn(src), outdir=tmp_path / "so")
 
 
 def test_sg13g2_signoff_fails_a_refused_block(tmp_path, monkeypatch):
@@ -260,11 +261,16 @@ def test_a_deck_that_ends_without_its_report_fails(tmp_path, monkeypatch, full, 
 
 
 @pytest.mark.parametrize("exit_code,report,ok", [
-    (0, "clean", True), (1, "clean", False), (0, None, False), (0, "no_categories", False)],
-    ids=["clean", "crashed_after_its_report", "no_report", "checked_nothing"])
+    (0, "clean", True), (0, "one_error", True), (1, "clean", False), (0, None, False), (0, "no_categories", False),
+    (0, "cut_at_38", False), (0, "cut_at_44", False), (0, "cut_before_end", False), (0, "garbled", False),
+    (0, "other_top", False)],
+    ids=["clean", "one_error", "crashed_after_its_report", "no_report", "checked_nothing", "cut_at_38_percent",
+         "cut_at_44_percent", "cut_before_its_end", "not_xml", "another_top_cell"])
 def test_sky130_klayout_deck_that_crashes_fails(tmp_path, monkeypatch, exit_code, report, ok):
-    """Deliberate test damage on SKY130's second-opinion deck (a fake klayout): a run that exits
-    non-zero, leaves no report, or reports no rule category is no verdict."""
+    """Deliberate test bugs on SKY130's second-opinion deck (a fake klayout): a run that exits
+    non-zero, leaves no report, reports no rule category, or leaves a report cut short (at 38 %
+    or 44 % of its length, or just before its end), garbled or made for another top cell is no
+    verdict; the report is read whole as XML (retap.signoff.lyrdb)."""
     from retap.kits import get_kit
     from retap.signoff import klayout_sky130
     from retap.signoff.magic import ToolFailed
@@ -272,15 +278,20 @@ def test_sky130_klayout_deck_that_crashes_fails(tmp_path, monkeypatch, exit_code
 
     def fake_run(cmd, **kw):
         rep = Path(next(a.split("=", 1)[1] for a in cmd if str(a).startswith("report=")))
-        if report == "clean":
-            rep.write_text(lyrdb(top="blk", items=()))
-        elif report == "no_categories":
-            rep.write_text(lyrdb(top="blk", rules=(), items=()))
+        full = lyrdb(top="blk", items=(("M1.b", "blk"),))
+        texts = {"clean": lyrdb(top="blk", items=()), "one_error": full,
+                 "no_categories": lyrdb(top="blk", rules=(), items=()),
+                 "cut_at_38": full[: int(0.38 * len(full))], "cut_at_44": full[: int(0.44 * len(full))],
+                 "cut_before_end": full[:-20], "garbled": full.replace("<", "[", 3),
+                 "other_top": lyrdb(top="other", items=())}
+        if report is not None:
+            rep.write_text(texts[report])
         return subprocess.CompletedProcess(cmd, exit_code)
 
     monkeypatch.setattr(klayout_sky130.subprocess, "run", fake_run)
     if ok:
-        assert klayout_sky130.drc(sky, tmp_path / "blk.gds", "blk", tmp_path / "k")["errors"] == 0
+        got = klayout_sky130.drc(sky, tmp_path / "blk.gds", "blk", tmp_path / "k")
+        assert (got["errors"], got["by_rule"]) == ((1, {"M1.b": 1}) if report == "one_error" else (0, {}))
     else:
         with pytest.raises(ToolFailed):
             klayout_sky130.drc(sky, tmp_path / "blk.gds", "blk", tmp_path / "k")

@@ -39,6 +39,7 @@ def _timed(name, fn, *a, **kw):
 
 
 def _edit(gds, out, layer, add=(), cut=()):
+    """Deliberate test bug: writes a damaged copy of a layout (or view) to `out`/`dst`."""
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.top_cell()
@@ -57,7 +58,7 @@ def _edit(gds, out, layer, add=(), cut=()):
 def _expect_failure(cell, outdir):
     try:
         # a deliberate test bug (tests/damage.py): the block's layout written without its tap rings
-        flow.signoff(KIT, cell, outdir=outdir, full_drc=False,
+        flow.signoff(KIT, cell, outdir=outdir,
                      layout=lambda kit, c: damage.Damaged(sg13g2_cell.draw(kit, c),
                                                           lambda p: damage.strip_tap_rings(kit, p, p, c.name)))
     except flow.SignoffFailed as e:

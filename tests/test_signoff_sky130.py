@@ -37,6 +37,7 @@ def inv(tmp_path_factory):
 
 
 def edit(src, dst, fn):
+    """Deliberate test bug: writes a copy of GDS `src` to `dst` after fn(top cell) damages it."""
     lib = gdstk.read_gds(str(src))
     fn(lib.cells[0])
     lib.write_gds(str(dst))
@@ -62,12 +63,11 @@ def box(p):
                               "starved_line2", "diff_stage", "reg_stage"])
 def test_generated_cells_are_drc_lvs_clean_and_extract(make, tmp_path):
     cell = make()
-    r = timed("signoff", so.signoff, KIT, cell, place_row(KIT, cell), outdir=tmp_path,
-              second_opinion=False)
+    r = timed("signoff", so.signoff, KIT, cell, place_row(KIT, cell), outdir=tmp_path)
     saved = json.loads((tmp_path / "signoff.json").read_text())
     for key in ("drc_errors", "lvs_match", "pex_r_count", "pex_c_count", "area_um2"):
         assert key in saved
-    assert saved["drc_errors"] == 0 and saved["lvs_match"] is True
+    assert saved["drc_errors"] == 0 and saved["klayout_drc_errors"] == 0 and saved["lvs_match"] is True
     assert saved["lvs_property_errors"] == 0 and saved["lvs_pins_ok"] is True
     assert saved["pex_r_count"] > 0 and saved["pex_c_count"] > 0
     assert saved["guard_ring"] is True
@@ -81,9 +81,8 @@ def test_generated_cells_are_drc_lvs_clean_and_extract(make, tmp_path):
 
 def test_passives_extract_as_kit_devices_with_cell_sizes(tmp_path):
     for cell in (demo_cells.resistor(0.35, 2.0), demo_cells.mim(4.0, 4.0)):
-        r = so.signoff(KIT, cell, demo_cells.passive_layout(KIT, cell), outdir=tmp_path / cell.name,
-                       second_opinion=False)
-        assert r["drc_errors"] == 0 and r["lvs_match"]
+        r = so.signoff(KIT, cell, demo_cells.passive_layout(KIT, cell), outdir=tmp_path / cell.name)
+        assert r["drc_errors"] == 0 and r["klayout_drc_errors"] == 0 and r["lvs_match"]
         text = open(so.lvs(KIT, r["gds"], cell.name, tmp_path / cell.name / f"{cell.name}_schematic.spice",
                            tmp_path / cell.name / "lvs2")["layout_spice"]).read()
         assert ("res_high_po w=0.35 l=2" in text) or ("cap_mim_m3_1 l=4 w=4" in text)
@@ -196,7 +195,7 @@ def test_signoff_raises_on_a_planted_fault(tmp_path):
                                                   and abs(box(p)[0] - x0) < 1e-6]))
             return path
     with pytest.raises(so.SignoffFailed, match="guard ring"):
-        so.signoff(KIT, cell, Faulty(), outdir=tmp_path, second_opinion=False)
+        so.signoff(KIT, cell, Faulty(), outdir=tmp_path)
     assert json.loads((tmp_path / "signoff.json").read_text())["guard_ring"] is False
 
 
@@ -239,8 +238,7 @@ def test_mirrored_symmetric_layout_with_dummies_and_multiplier_is_clean(tmp_path
     c = demo_cells.starved_stage()
     c = replace(c, name="opt_test", devices=tuple(replace(d, m=2) if d.name == "MNW" else d for d in c.devices))
     c = with_dummies(c)
-    r = so.signoff(KIT, c, place_row(KIT, c, symmetric=True, mirror=True), outdir=tmp_path,
-                   second_opinion=False)
+    r = so.signoff(KIT, c, place_row(KIT, c, symmetric=True, mirror=True), outdir=tmp_path)
     assert r["drc_errors"] == 0 and r["lvs_match"] and r["pex_c_count"] > 0
 
 

@@ -140,8 +140,8 @@ def test_stacked_row_signs_off(signed):
 
 
 def _damaged(src: Path, dst: Path, layer: str, pick) -> Path:
-    """A copy of the GDS with the shapes of `layer` that `pick` chooses removed (deliberate test
-    damage)."""
+    """Deliberate test bug, on a copy: the GDS with the shapes of `layer` that `pick` chooses
+    removed."""
     lib = gdstk.read_gds(str(src))
     top = lib.top_level()[0]
     want = KIT.layers[layer]
@@ -156,7 +156,7 @@ def _damaged(src: Path, dst: Path, layer: str, pick) -> Path:
 @pytest.mark.tools("magic", "netgen")
 @pytest.mark.parametrize("damage", ["gate_contact", "drain_join"])
 def test_a_damaged_stacked_row_fails_lvs(signed, tmp_path, damage):
-    """Deliberate test damage on a copy: one gate contact's cut removed (that input floats), or
+    """Deliberate test bug, on a copy: one gate contact's cut removed (that input floats), or
     the li that joins an inverter's two drains (its pmos drain is left open). LVS must fail."""
     src = Path(signed["r"]["gds"])
     lib = gdstk.read_gds(str(src))

@@ -5,13 +5,13 @@ report path must be absolute (a relative one resolves against the GDS folder).
 """
 from __future__ import annotations
 
-import re
 import shutil
 import subprocess
 import time
 from pathlib import Path
 
 from retap.errors import ToolMissing
+from retap.signoff.lyrdb import SignoffError, count_lyrdb
 from retap.signoff.magic import ToolFailed
 
 
@@ -36,11 +36,9 @@ def drc(kit, gds, top: str, rundir=None) -> dict:
     # a deck that crashed counts, report or not; so does a report whose deck checked nothing
     if proc.returncode != 0 or not report.exists():
         raise ToolFailed("klayout", report.name, log)
-    text = report.read_text()
-    if "<categories>" not in text or "<category>" not in text:
-        raise ToolFailed("klayout", f"{report.name} with its rule categories", log)
-    by_rule: dict = {}
-    for cat in re.findall(r"<item>.*?<category>'?([^<']+)'?</category>", text, flags=re.S):
-        by_rule[cat] = by_rule.get(cat, 0) + 1
-    return {"errors": text.count("<item>"), "by_rule": by_rule, "seconds": round(time.monotonic() - t0, 2),
+    try:  # read whole as XML: a report cut short or garbled is no verdict (retap.signoff.lyrdb)
+        by_rule = count_lyrdb(report, top)
+    except SignoffError as e:
+        raise ToolFailed("klayout", f"{report.name} read whole ({e})", log) from None
+    return {"errors": sum(by_rule.values()), "by_rule": by_rule, "seconds": round(time.monotonic() - t0, 2),
             "report": str(report)}

@@ -81,7 +81,7 @@ def extract(kit, gds, netlist, top: str, outdir: Path, cell=None, *, engine: str
     return out
 
 
-def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True, full_drc: bool = True,
+def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True,
             layout=None, name: str | None = None, pex: str | None = None) -> dict:
     """Lay out, check and extract `block`; write signoff.json and return its content.
 
@@ -103,7 +103,7 @@ def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True, full_d
     net = cdl.write(kit, block, outdir / f"{block.name}.cdl")
     t_gen = time.monotonic() - t0
     with ThreadPoolExecutor(3) as ex:
-        fd = ex.submit(klayout_ihp.run_drc, kit, gds, block.name, outdir / "drc", full=full_drc)
+        fd = ex.submit(klayout_ihp.run_drc, kit, gds, block.name, outdir / "drc", full=True)
         fl = ex.submit(klayout_ihp.run_lvs, kit, gds, net, block.name, outdir / "lvs", pins=block.pins)
         # the wire-RC estimate reads a flat device list
         fp = ex.submit(extract, kit, gds, net, block.name, outdir, flatten(block) if block.instances else block,
@@ -116,7 +116,7 @@ def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True, full_d
     t_guard = time.monotonic() - t1
     result = {
         "block": block.name, "kit": kit.name, "gds": str(gds), "cdl": str(net),
-        "drc_errors": d.errors, "drc_by_rule": d.by_rule, "drc_rules": "full" if full_drc else "main only",
+        "drc_errors": d.errors, "drc_by_rule": d.by_rule, "drc_rules": "full",
         "lvs_match": v.match, "lvs_outcome": v.outcome, "lvs_pins_ok": v.pins_ok,
         "lvs_pin_problems": v.pin_problems,
         "pex_r_count": p["r_count"], "pex_c_count": p["c_count"], "pex_netlist": p["netlist"],

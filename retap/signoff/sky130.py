@@ -100,8 +100,7 @@ def write_schematic(kit, cell: Cell, path: Path) -> Path:
     return path
 
 
-def signoff(kit, block: Cell, layout=None, *, outdir=None, raise_on_fail: bool = True,
-            second_opinion: bool = True) -> dict:
+def signoff(kit, block: Cell, layout=None, *, outdir=None, raise_on_fail: bool = True) -> dict:
     """Lay out (unless a layout is given), check and extract `block`; write signoff.json.
 
     `layout` is anything with .write(path) and .area_um2 (e.g. rowplace.RowLayout); by
@@ -116,7 +115,7 @@ def signoff(kit, block: Cell, layout=None, *, outdir=None, raise_on_fail: bool =
     t_gen = time.monotonic() - t0
     sch = write_schematic(kit, block, outdir / f"{block.name}_schematic.spice")
     d = drc(kit, gds, block.name, outdir / "drc")
-    k = klayout_sky130.drc(kit, gds, block.name, outdir / "drc_klayout") if second_opinion else None
+    k = klayout_sky130.drc(kit, gds, block.name, outdir / "drc_klayout")  # every sign-off runs both decks
     v = lvs(kit, gds, block.name, sch, outdir / "lvs", pins=block.pins)
     p = pex(kit, gds, block.name, outdir / "pex")
     t1 = time.monotonic()
@@ -126,7 +125,7 @@ def signoff(kit, block: Cell, layout=None, *, outdir=None, raise_on_fail: bool =
     result = {
         "block": block.name, "kit": kit.name, "gds": str(gds),
         "drc_errors": d["errors"], "drc_by_rule": d["by_rule"],
-        "klayout_drc_errors": k["errors"] if k else None, "klayout_drc_by_rule": k["by_rule"] if k else None,
+        "klayout_drc_errors": k["errors"], "klayout_drc_by_rule": k["by_rule"],
         "lvs_match": bool(v["match"] and v["property_errors"] == 0 and v["pins_ok"]),
         "lvs_property_errors": v["property_errors"], "lvs_pins_ok": v["pins_ok"],
         "lvs_report": v["report"],
@@ -137,13 +136,13 @@ def signoff(kit, block: Cell, layout=None, *, outdir=None, raise_on_fail: bool =
         "res_heads": heads["heads"], "res_heads_open": heads["open"],
         "area_um2": layout.area_um2,
         "seconds": {"layout": round(t_gen, 2), "drc": d["seconds"],
-                    "klayout_drc": k["seconds"] if k else None, "lvs": v["seconds"],
+                    "klayout_drc": k["seconds"], "lvs": v["seconds"],
                     "pex": p["seconds"], "guard": round(t_guard, 2)},
     }
     reasons = []
     if d["errors"]:
         reasons.append(f"{d['errors']} DRC errors (Magic)")
-    if k and k["errors"]:
+    if k["errors"]:
         reasons.append(f"{k['errors']} DRC errors (KLayout deck: {', '.join(k['by_rule'])})")
     if not result["lvs_match"]:
         reasons.append(f"LVS: match={v['match']} property_errors={v['property_errors']} pins_ok={v['pins_ok']}")

@@ -134,8 +134,9 @@ def find_char(kit_name: str, cell_name: str) -> Path | None:
     return None
 
 
-def make_veriloga(kit, cell, out: Path, char_path: Path | None, *, delay_cell: str = "starved",
-                  check: bool = True) -> dict:
+def make_veriloga(kit, cell, out: Path, char_path: Path | None, *, delay_cell: str = "starved") -> dict:
+    """The model compiled by OpenVAF and always held against the behavioural model in ngspice
+    (compare): a model that was not compared is never reported as one that passed."""
     from retap.study.handover import veriloga as va
     char_path = char_path or find_char(kit.name, delay_cell)
     if char_path is None:
@@ -154,11 +155,10 @@ def make_veriloga(kit, cell, out: Path, char_path: Path | None, *, delay_cell: s
     paths = va.write(d, cell.pins, out / "veriloga", subckt=cell.name)
     res = {"char": str(char_path), "corner": d.source.get("corner"), "va": str(paths["va"]),
            "osdi": str(paths["osdi"]), "wrapper": str(paths["wrapper"]), "compile_s": round(time.monotonic() - t0, 1)}
-    if check:
-        res["check"] = compare(d, {**paths, "subckt": cell.name}, cell.pins, out / "veriloga" / "bench",
-                               plots_dir=out / "img")
-        res["plots"] = {"Lock from reset (Verilog-A model and behavioural model)": "img/lock.png",
-                        "Tap delay against vctrl": "img/delay_vs_vctrl.png"}
+    res["check"] = compare(d, {**paths, "subckt": cell.name}, cell.pins, out / "veriloga" / "bench",
+                           plots_dir=out / "img")
+    res["plots"] = {"Lock from reset (Verilog-A model and behavioural model)": "img/lock.png",
+                    "Tap delay against vctrl": "img/delay_vs_vctrl.png"}
     return res
 
 
@@ -260,8 +260,7 @@ def _plots_for(va_rep: dict, out: Path, dest: Path) -> dict | None:
 
 
 def handover(kit_name: str, *, views=("lef", "symbol", "veriloga", "datasheet"), char: Path | None = None,
-             results: Path | None = None, datasheet_out: Path | None = None, check: bool = True,
-             out: Path | None = None) -> dict:
+             results: Path | None = None, datasheet_out: Path | None = None, out: Path | None = None) -> dict:
     from retap.cells.core import core
     kit = get_kit(kit_name)
     cell = core(kit)
@@ -272,7 +271,7 @@ def handover(kit_name: str, *, views=("lef", "symbol", "veriloga", "datasheet"),
     if "lef" in views:
         rep["lef"] = make_lef(kit, cell, out)
     if "veriloga" in views:
-        rep["veriloga"] = make_veriloga(kit, cell, out, char, check=check)
+        rep["veriloga"] = make_veriloga(kit, cell, out, char)
     if "symbol" in views:
         va = rep.get("veriloga", {})
         model = {"wrapper": va["wrapper"], "osdi": va["osdi"]} if "osdi" in va else None
@@ -298,13 +297,12 @@ def add_parser(subparsers) -> None:
     p.add_argument("--char", type=Path, help="characterisation report (default: build/<kit>/run|cells/starved/char.json)")
     p.add_argument("--results", type=Path, help="results file the datasheet is written from")
     p.add_argument("--datasheet-out", type=Path, help="datasheet path (default build/<kit>/handover/datasheet-<kit>.md)")
-    p.add_argument("--no-check", action="store_true", help="skip the model's ngspice comparison")
     p.set_defaults(func=_main)
 
 
 def _main(args) -> int:
     rep = handover(args.kit, views=tuple(args.view), char=args.char, results=args.results,
-                   datasheet_out=args.datasheet_out, check=not args.no_check)
+                   datasheet_out=args.datasheet_out)
     status = 0
     for view in args.view:
         r = rep.get(view, {})
@@ -313,7 +311,7 @@ def _main(args) -> int:
             status = 1
             continue
         bad = (r.get("ok") is False or r.get("instance_pins_ok") is False
-               or (isinstance(r.get("check"), dict) and r["check"].get("ok") is False))
+               or (view == "veriloga" and not (isinstance(r.get("check"), dict) and r["check"].get("ok") is True)))
         status = 1 if bad else status
         files = ", ".join(str(v) for k, v in r.items() if k in ("lef", "sym", "sch", "osdi", "datasheet"))
         print(f"{view}: {'FAIL' if bad else 'ok'}: {files}")
