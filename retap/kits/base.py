@@ -145,6 +145,9 @@ class Kit:
     # local, ...) named by this kit's layers, and its rules under generic names with the values
     # of this kit's rule manual (the manual's name beside each in the kit file)
     tile: dict = field(default_factory=dict)
+    # the routing stack from the bottom, conductors and the cuts between them alternating, by this
+    # kit's layer names; each conductor's pin shapes are `<name>_pin` (retap.signoff.pin_bridges)
+    wiring: tuple = ()
     sources: dict = field(default_factory=dict)  # field -> kit file it was read from
 
     # -- paths ---------------------------------------------------------------

@@ -57,6 +57,7 @@ KIT = Kit(
         "metal3_pin": (30, 2), "metal3_label": (30, 25), "metal4_pin": (50, 2), "metal4_label": (50, 25),
         "metal5_pin": (67, 2), "metal5_label": (67, 25), "topmetal1_pin": (126, 2), "topmetal1_label": (126, 25),
     },
+    wiring=("metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5", "topvia1", "topmetal1"),
     instance_format={
         # the PSP models read w as the total width and split it over ng fingers
         "nmos": "X{name} {nets} {model} w={wt}u l={l}u ng={nf} m={m}",
@@ -133,6 +134,7 @@ KIT = Kit(
                  "res_wcs res_bcs and cornerCAP.lib cap_typ cap_wcs cap_bcs as rc_corners pairs them",
         "mismatch": "libs.tech/ngspice/models/cornerMOSlv.lib (.LIB mos_tt_mismatch)",
         "layers": "libs.tech/klayout/tech/sg13g2.lyp; LVS deck layer definitions",
+        "wiring": "libs.tech/klayout/tech/lvs/rule_decks/general_connections.lvs (metal1_con .. topmetal1_con)",
         "rules": "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json (techParams, by rule name)",
         "vdd": "the brief (1.2 V +-10 %); SG13G2 process spec for lv devices",
         "pex_engines": "kpex: klayout-pex's ihp-sg13g2 tech; wire_rc: libs.tech/parasitics/itf/sg13g2_typ.itf "

@@ -141,6 +141,7 @@ KIT = Kit(
         "li_pin": (67, 16), "met3_label": (70, 5), "met3_pin": (70, 16),
         "met4_label": (71, 5), "met4_pin": (71, 16),
     },
+    wiring=("li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4"),
     # Sizes in um without unit suffix: the kit's subcircuits scale W/L internally, and netgen's
     # sky130A_setup.tcl compares these same property names. W is the total width (BSIM4 splits
     # it over nf), written as an expression of the per-finger width the Cell holds: Magic
@@ -198,6 +199,7 @@ KIT = Kit(
                            "paired with hh/ll the same way",
         "mismatch": "libs.tech/combined/sky130.lib.spice (.lib tt_mm: MC_MM_SWITCH=1)",
         "layers": "libs.tech/klayout/tech/sky130A.lyp; Magic sky130A.tech calma section",
+        "wiring": "libs.tech/magic/sky130A.tech (contact section: mcon li/met1, via1 met1/met2, via2, via3)",
         "vdd": "the brief (1.8 V +-10 %); sky130_fd_pr 01v8 device ratings",
         "pex_engines": "libs.tech/magic/sky130A.tech (extract section), read by Magic's extresist",
     },

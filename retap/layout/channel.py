@@ -43,7 +43,7 @@ def route(dw: Drawing, accesses: list[Access], row_top: float, *, pins: tuple = 
         for a in pts:
             dw.rect(riser, a.x - width / 2, a.y - pad_h / 2, a.x + width / 2, y + width / 2)
             dw.square(via, a.x, y, via_size)
-        if net in pins:
-            dw.rect(f"{track}_pin", x0, y - width / 2, x1, y + width / 2)
+        if net in pins:  # the pin shape only at the port, not along the track (issue 37)
+            dw.rect(f"{track}_pin", x0, y - width / 2, min(x1, x0 + 2 * width), y + width / 2)
             dw.label(f"{track}_label", net, x0 + width / 2, y)
     return tracks

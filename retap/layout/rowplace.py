@@ -425,9 +425,10 @@ def place_row(kit, cell: Cell, *, symmetric: bool = False, mirror: bool = False,
     for n, yc in track_y.items():
         lo, hi = span[n]
         dw.rect("met2", lo - ext, yc - th / 2, hi + ext, yc + th / 2)
-        if n in labels:
-            dw.rect("met2_pin", lo - ext, yc - th / 2, hi + ext, yc + th / 2)
-            dw.label("met2_pin", n, (lo + hi) / 2, yc)
+        if n in labels:  # the pin shape only at the port, not along the track (issue 37)
+            xm = (lo + hi) / 2
+            dw.rect("met2_pin", max(lo - ext, xm - th), yc - th / 2, min(hi + ext, xm + th), yc + th / 2)
+            dw.label("met2_pin", n, xm, yc)
     for net, cx, ytop in columns:
         yc = track_y[net]
         dw.rect("met1", cx - colw / 2, yc - vh - R["via.5a"], cx + colw / 2, ytop)
@@ -567,9 +568,10 @@ def _draw_rails(dw, rails, rail_cols, ports, labels, colw, th, pitch, half, land
         yc = rail_y[n] = dw.snap(y0 + k * pitch)
         lo, hi = span[n]
         dw.rect("met2", lo - ext, yc - th / 2, hi + ext, yc + th / 2)
-        if n in labels:
-            dw.rect("met2_pin", lo - ext, yc - th / 2, hi + ext, yc + th / 2)
-            dw.label("met2_pin", n, (lo + hi) / 2, yc)
+        if n in labels:  # the pin shape only at the port, not along the track (issue 37)
+            xm = (lo + hi) / 2
+            dw.rect("met2_pin", max(lo - ext, xm - th), yc - th / 2, min(hi + ext, xm + th), yc + th / 2)
+            dw.label("met2_pin", n, xm, yc)
     vh = R["via.1a"] / 2 + R["via.5a"]
     for n, cx, ytop in rail_cols:
         yc = rail_y[n]

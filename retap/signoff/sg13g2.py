@@ -20,7 +20,7 @@ from retap.errors import InputError, RetapError
 from retap.kits.base import PEX_LEVELS
 from retap.layout import sg13g2_cell
 from retap.layout.flatten import flatten
-from retap.signoff import cdl, guard_ring_sg13g2, klayout_ihp, kpex, wire_rc
+from retap.signoff import cdl, guard_ring_sg13g2, klayout_ihp, kpex, pin_bridges, wire_rc
 
 from retap.errors import SignoffFailed  # noqa: E402,F401  (re-exported for callers)
 from retap.util import BUILD  # noqa: E402
@@ -114,6 +114,7 @@ def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True,
     if block.instances:  # a line: one ring around all of it as well (a refusal said once)
         g += [x for x in guard_ring_sg13g2.enclosing(kit, gds, block.name) if x not in g]
     t_guard = time.monotonic() - t1
+    bridges = pin_bridges.check(kit, gds, block.name)  # every port label on drawn metal
     result = {
         "block": block.name, "kit": kit.name, "gds": str(gds), "cdl": str(net),
         "drc_errors": d.errors, "drc_by_rule": d.by_rule, "drc_rules": "full",
@@ -124,6 +125,7 @@ def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True,
         "pex_corner": kit.pairing("tt")["extraction"],  # the ITF the kit ships (typ)
         "pex_tool": p["tool"], "pex_why": p["why"],
         "guard_ring": not g, "guard_ring_problems": g,
+        "pin_bridges": bridges["problems"], "pins_checked": bridges["pins"],
         "area_um2": area_um2(dw),
         "seconds": {"layout": round(t_gen, 2), "drc": round(d.seconds, 2), "lvs": round(v.seconds, 2),
                     "pex": p["seconds"], "guard": round(t_guard, 2)},
@@ -143,6 +145,9 @@ def signoff(kit, block: Cell, *, outdir=None, raise_on_fail: bool = True,
         reasons.append(f"PEX found R={p['r_count']} C={p['c_count']}")
     if g:
         reasons.append("guard ring: " + "; ".join(g))
+    if bridges["problems"]:
+        reasons.append(f"{len(bridges['problems'])} pin(s) over no drawn metal or bridging an open in it "
+                       f"(first: {bridges['problems'][0]})")
     result["passed"] = not reasons
     result["failures"] = reasons
     path = outdir / "signoff.json"

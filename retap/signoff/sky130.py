@@ -14,7 +14,7 @@ from pathlib import Path
 from retap.cells.base import Cell, netlist
 from retap.layout.flatten import flatten
 from retap.errors import RetapError
-from retap.signoff import klayout_sky130, magic, netgen, res_heads
+from retap.signoff import klayout_sky130, magic, netgen, pin_bridges, res_heads
 from retap.signoff import pins as pins_mod
 from retap.signoff.pins import subckt_ports
 from retap.signoff.guard_ring import check_guard_ring
@@ -122,6 +122,7 @@ def signoff(kit, block: Cell, layout=None, *, outdir=None, raise_on_fail: bool =
     g = check_guard_ring(kit, gds, block.name)
     t_guard = time.monotonic() - t1
     heads = res_heads.check(kit, gds, block.name)
+    bridges = pin_bridges.check(kit, gds, block.name)  # Magic reads pin shapes as metal
     result = {
         "block": block.name, "kit": kit.name, "gds": str(gds),
         "drc_errors": d["errors"], "drc_by_rule": d["by_rule"],
@@ -134,6 +135,7 @@ def signoff(kit, block: Cell, layout=None, *, outdir=None, raise_on_fail: bool =
         "pex_note": p["note"],
         "guard_ring": g["enclosed"],
         "res_heads": heads["heads"], "res_heads_open": heads["open"],
+        "pin_bridges": bridges["problems"], "pins_checked": bridges["pins"],
         "area_um2": layout.area_um2,
         "seconds": {"layout": round(t_gen, 2), "drc": d["seconds"],
                     "klayout_drc": k["seconds"], "lvs": v["seconds"],
@@ -153,6 +155,9 @@ def signoff(kit, block: Cell, layout=None, *, outdir=None, raise_on_fail: bool =
     if heads["open"]:
         reasons.append(f"{len(heads['open'])} poly-resistor head(s) without a contact cut (first at "
                        f"{heads['open'][0]})")
+    if bridges["problems"]:
+        reasons.append(f"{len(bridges['problems'])} pin(s) over no drawn metal or bridging an open in it "
+                       f"(first: {bridges['problems'][0]})")
     n_res = sum(1 for d in flatten(block).devices if d.role == "res")
     if n_res and not heads["bodies"]:
         reasons.append(f"resistor-head check found no resistor body; the schematic has {n_res}")
