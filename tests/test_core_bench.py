@@ -273,8 +273,8 @@ def test_period_step_inside_relocks_outside_reports_lost(kit_name, calib):
 # -- planted faults -----------------------------------------------------------------------
 def spe_check(w: dict, *, limit_s: float = 10e-12, balance: float = 0.1) -> bool:
     """The static-phase-error check: |mean error| within the limit and the detector's decisions
-    balanced (hand analysis section 4: a pump imbalance skews the up/down pattern more than
-    it moves the mean phase, so the check holds both)."""
+    balanced (the hand analysis, "Static phase error ≤ 10 ps": a pump imbalance skews the up/down
+    pattern more than it moves the mean phase, so the check holds both)."""
     return w["static_phase_error_s"] <= limit_s and abs(w["early_fraction"] - 0.5) <= balance
 
 

@@ -1,4 +1,5 @@
-"""The documents' worked example (lecture, 'DLL: linear analysis' ... 'Charge sharing')."""
+"""The documents' worked example ("Picosecond TDC Design", "DLL: linear analysis" to the
+charge-sharing example before slide "Charge Sharing Control")."""
 import json
 import subprocess
 import sys

@@ -2,7 +2,8 @@
 decision early, then late), and the structure (matched splitters, NAND2-only latches, no
 standard cells). The filter capacitor cell is checked here too (a device array, no simulation).
 
-Static phase error budget 10 ps (spec/hand-analysis.md section 4): the detector gets half."""
+Static phase error budget 10 ps (the hand analysis, "Static phase error ≤ 10 ps"): the detector
+gets half."""
 from __future__ import annotations
 
 import pytest

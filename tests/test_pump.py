@@ -16,7 +16,8 @@ from retap.loop import charge_sharing_step
 
 KITS = ("sky130", "sg13g2")
 needs_ngspice = pytest.mark.tools("ngspice")
-C_FILTER = {"sky130": 16.0e-12, "sg13g2": 12.0e-12}  # spec/hand-analysis.md section 3
+# The hand analysis, "The jitter / filter-area / lock-time triangle".
+C_FILTER = {"sky130": 16.0e-12, "sg13g2": 12.0e-12}
 
 
 @pytest.mark.parametrize("kit_name", KITS)

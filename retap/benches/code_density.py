@@ -1,5 +1,5 @@
-"""Code-density test (lecture, 'Code Density Test'): uniformly distributed hits over one
-period, binned by the locked line's tap and sub-tap edges; DNL and INL in LSB.
+"""Code-density test ("Picosecond TDC Design", slide "Code Density Test"): uniformly distributed
+hits over one period, binned by the locked line's tap and sub-tap edges; DNL and INL in LSB.
 
 Edges come from measured tap delays (schematic or extracted line) and sub-tap fractions of
 the interpolator; the loop closes the line on one period, so the edges are scaled to T.

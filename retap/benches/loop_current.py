@@ -16,7 +16,8 @@ from retap.cells.startup import startup
 from retap.kits import Corner, Kit
 
 F_REF_HZ = 160e6
-BUDGET_A = 0.1e-3  # spec/hand-analysis.md section 6 (detector, pump, start-up logic)
+# The hand analysis, "Current ≤ 1.5 mA and core area ≤ 0.02 mm²" (detector, pump, start-up logic).
+BUDGET_A = 0.1e-3
 
 
 def control_blocks(kit: Kit) -> Cell:

@@ -4,8 +4,9 @@ Unit cell: a long-channel PMOS source and NMOS sink, each steered by a pair of s
 between the filter (`vctrl`) and `vfb`, the output of a unity-gain follower of vctrl. The
 currents never stop (no switching transient of the sources themselves) and the idle switch
 nodes sit at vctrl instead of a rail, so closing a switch dumps almost no charge onto the
-filter: this is the lecture's charge-sharing control. ``control=False`` builds the plain
-switched pump (idle nodes drift to the rails) for the bench that measures the kick.
+filter: this is the charge-sharing control of "Picosecond TDC Design", slide "Charge Sharing
+Control". ``control=False`` builds the plain switched pump (idle nodes drift to the rails) for
+the bench that measures the kick.
 
 The acquisition pump is ``n_acq - 1`` further copies of the unit cell on their own switch
 inputs (upa/dna), so fine + acquisition = n_acq x Icp with a ratio set by matching.
@@ -32,7 +33,8 @@ DEFAULT_SIZES = {
     "sg13g2": {"wps": 1.0, "lps": 4.0, "wns": 0.5, "lns": 4.0, "wsw": 0.3, "wswp": 0.6, "lsw": 0.5,
                "wfp": 6.0, "lfp": 1.0, "wfn": 6.0, "lfn": 1.0, "tail_mult": 16},
 }
-N_ACQ = 8  # acquisition pump = 8 x Icp (spec/hand-analysis.md section 3)
+# Acquisition pump = 8 x Icp (the hand analysis, "The jitter / filter-area / lock-time triangle").
+N_ACQ = 8
 
 
 def sizes(kit: Kit, **overrides) -> dict:

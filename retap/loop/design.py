@@ -3,8 +3,8 @@
 The bang-bang dither Jpp = 4*Kvcdl*Icp*T/C fixes the ratio Icp/C; the MiM density turns C
 into area; the tracking slope Kvcdl*Icp/C then fixes how long the start-up ramp takes. When
 one pump current cannot meet jitter and lock time together, the start-up ramp runs on a
-stronger acquisition pump (the lecture's 'large Icp during lock acquisition') and the
-detector-driven loop keeps the small one.
+stronger acquisition pump ("Picosecond TDC Design", slide "Tracking jitter", trade-offs: 'a
+large Icp during lock-acquisition') and the detector-driven loop keeps the small one.
 """
 from __future__ import annotations
 
@@ -16,7 +16,8 @@ from retap.kits import Kit
 from retap.loop.equations import acquisition_time, c_for_jitter, jitter_pp, tau
 
 # Share of the peak-to-peak jitter limit given to the bang-bang dither; the rest is left
-# to thermal, supply and substrate noise, which the lecture says usually dominate.
+# to thermal, supply and substrate noise, which "Picosecond TDC Design", slide "Bang-Bang
+# Tracking Jitter", says are likely to dominate.
 DITHER_SHARE = 0.5
 # Start-up must finish inside this share of the lock-time limit; the rest covers the
 # 32-decision hand-over and the detector-driven settling.

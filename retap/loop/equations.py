@@ -1,5 +1,5 @@
-"""Bang-bang DLL loop equations (lecture, 'DLL: linear analysis' and 'Bang-Bang DLL
-Nonlinear Analysis'). SI units throughout: seconds, amperes, farads, volts, s/V.
+"""Bang-bang DLL loop equations ("Picosecond TDC Design", "DLL: linear analysis" and
+"Bang-Bang DLL Nonlinear Analysis"). SI units throughout: seconds, amperes, farads, volts, s/V.
 """
 from __future__ import annotations
 

@@ -26,7 +26,7 @@ from retap.runcfg import Run
 from retap.spec.check import check, passed, render
 from retap.util import BUILD, write_atomic, write_json
 
-# Area given to the filter capacitor (hand analysis, section 6).
+# Area given to the filter capacitor (the hand analysis, "Current ≤ 1.5 mA and core area ≤ 0.02 mm²").
 FILTER_AREA_UM2 = 8000.0
 JPP_MAX_S, LOCK_MAX_S = 2e-12, 20e-6
 N_TAPS = 32

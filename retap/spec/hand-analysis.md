@@ -30,8 +30,8 @@ Kvcdl·Icp/C. Eliminate Icp/C:
 **The lock time of a single-pump loop depends on neither kit, cell, C nor Kvcdl — only on the
 start-up span ΔD and the jitter it is allowed.** The line starts at its minimum delay, roughly
 half a period at the fast corner for a line whose 195.3 ps point sits mid-range, so ΔD ≈ 3 ns.
-Giving half of the 2 ps to the dither (the rest to thermal, supply and substrate noise, which the
-lecture says dominate):
+Giving half of the 2 ps to the dither (the rest to thermal, supply and substrate noise, which
+"Picosecond TDC Design", slide "Bang-Bang Tracking Jitter", says are likely to dominate):
 
     t_ramp = 4 × 6.25 ns × 3 ns / 1 ps = 75 µs   (37.5 µs even with the whole 2 ps)
 
@@ -40,10 +40,12 @@ current: **the start-up runs on an acquisition pump of 8× Icp** (parallel copie
 pump, so the ratio is matched) — through the forced ramp until 32 consecutive early decisions and
 on under the detector until its first reversal, i.e. until the lock point is crossed — which
 ramps in 9.4 µs, half the lock budget; the loop then runs on Icp alone.
-This is the lecture's "large Icp during lock acquisition, small Icp after locking". Both limits
-are confirmed; the scheme is what follows for the pump and the start-up.
+This is "Picosecond TDC Design", slide "Tracking jitter", trade-offs: "a large Icp during
+lock-acquisition, a small Icp after locking". Both limits are confirmed; the scheme is what
+follows for the pump and the start-up.
 
-With 8000 µm² of MiM for the filter (40 % of the area limit, see §6):
+With 8000 µm² of MiM for the filter (40 % of the area limit, see "Current ≤ 1.5 mA and core area
+≤ 0.02 mm²" below):
 
 | kit | Kvcdl (assumed range) | Icp that fits | C_filter | Jpp (dither) | t_ramp on Icp | Icp_acq (8×) | t_ramp |
 |---|---|---|---|---|---|---|---|
@@ -64,7 +66,8 @@ Consequences for the pump:
   Cd/(C+Cd)·(Vdd−Vcont) = 0.28 mV (sky130, 16 pF, 0.9 V) and 0.25 mV (sg13g2, 12 pF, 0.6 V),
   ten times the per-cycle pump step Icp·T/C ≈ 25 µV
   (`python -m retap loop --t-ref 6.25e-9 --icp 64e-9 --c-filter 16.01e-12 --kvcdl 10e-9 --cd 5e-15 --vdd 1.8 --vcont 0.9`).
-  The pump therefore needs the lecture's charge-sharing control (a unity-gain follower holding
+  The pump therefore needs the charge-sharing control of "Picosecond TDC Design", slide "Charge
+  Sharing Control" (a unity-gain follower holding
   the off switch nodes at vctrl), or the kick alone exceeds the dither budget.
 - Time constant τ = 1/ωn ≈ 156 µs on Icp: the fine loop only trims what the acquisition pump
   overshoots at its first reversal, one acquisition step of 8·Kvcdl·Icp·T/C ≈ 2 ps.
@@ -80,7 +83,7 @@ imbalance does not shift the phase by the imbalance current times anything large
 up/down decision pattern, and the mean phase moves by a fraction of one dither step (< 0.5 ps
 here). So the 10 ps is spent on the detector offset and path matching: with buffer edges of
 ~50 ps, 10 ps is 20 % of an edge, reachable with matched minimum buffers at SKY130 matching and
-with 2× minimum area at SG13G2 (§5). Confirmed.
+with 2× minimum area at SG13G2 (see "Tap DNL ≤ 0.3 tap rms over 40 MC runs"). Confirmed.
 
 Note for the planted fault "pump up current doubled": for the reason just given its phase
 shift is small; the benches must therefore also report the up/down decision ratio (1:1 when
@@ -116,7 +119,7 @@ rings and routing ~30 % of the rest ≈ 2200 µm²: 17 600 µm², 12 % margin. B
 - Coverage at every corner, made measurable: 195.3 ps must lie inside the stage's tuning range
   with ≥ 10 % of the control range left on each side at all 45 corners (table reason).
 - Period steps: lock regained for 2/3·T < T' < 2·T (`retap.loop.period_step_relocks`), a lost
-  flag outside; confirmed from the lecture's bang-bang analysis.
+  flag outside; confirmed from "Picosecond TDC Design", "Bang-Bang DLL Nonlinear Analysis".
 - DRC and LVS clean before simulation: confirmed, as a count (0) and a flag.
 
 ## Addendum, 2026-12-17: the line's control law and the loop budget from its measured figures (issue 28)
