@@ -305,7 +305,7 @@ def test_boundary_cases_cover_every_row_kind_and_side():
     ("sky130", "bin_width", 48.74, False), ("sg13g2", "bin_width", 48.88, False),
     ("sky130", "lock_time", 20.9, False), ("sky130", "tap_delay_headroom", 0.099, False),
     ("sky130", "lock_time", 20.0, True)])
-def test_the_cases_the_review_named_fail_through_the_gate(gdir, kit, quantity, value, passes):
+def test_figures_a_hair_past_each_limit_fail_through_the_gate_and_one_on_it_passes(gdir, kit, quantity, value, passes):
     _everything()
     _drop(gdir, "figures", kit=kit, quantity=quantity)
     gate.record_figure(kit, quantity, "ss_low_125C", value, source="extracted", f_ref_mhz=F_REF_MHZ,
@@ -394,8 +394,8 @@ def test_a_bench_constant_at_a_sign_off_level_is_refused(gdir, quantity, value, 
     gate.record_figure("sky130", quantity, "tt_nom_27C", value, source="run")  # the main job's own run
 
 
-def test_a_hand_written_bench_constant_never_counts(gdir):
-    """A record the recorder would refuse (written by hand) is qualified, never counted."""
+def test_a_bench_constant_written_outside_the_recorder_never_counts(gdir):
+    """A record the recorder would refuse (written into the file directly) is qualified, never counted."""
     figs = [_fig("ref_frequency", 160.0, None, None), _fig("supply_range", [1.62, 1.98], None, None)]
     assert _conditions_met(gdir, figs) == (False, False)
     held = gate.held_figures(figs)
@@ -413,7 +413,7 @@ def test_a_sign_off_figure_must_name_its_conditions(gdir, f_ref_mhz, vdd_v):
     gate.record_figure("sky130", "core_area", "layout", 0.01, source="layout")
     gate.record_figure("sky130", "lock_time", "tt", 8.0, source="schematic")
     gate.record_figure("sky130", "lock_time", "tt", 8.0, source="extracted, no lock")
-    # a hand-written sign-off record without them is qualified: it meets neither its row nor a condition
+    # a sign-off record written outside the recorder without them is qualified: it meets neither its row nor a condition
     figs = [_fig("lock_time", 8.0, f_ref_mhz, vdd_v), _fig("current", 1.0, 160, 1.62), _fig("current", 1.0, 160, 1.98)]
     st = _statuses(gdir, figs)
     assert st[("lock_time", "sky130")].state == "unmet" and "no conditions" in st[("lock_time", "sky130")].detail
@@ -584,7 +584,7 @@ def test_ci_time_counts_only_two_core_runs(gdir, cores):
 
 @pytest.mark.parametrize("rows,header", [
     (["2026-12-17T10:00,bbbbbbb,2,3000"], gate.CI_RUN_COLUMNS),
-    (["yesterday,bbbbbbb,2,3000,600,cmd,"], gate.CI_RUN_COLUMNS),
+    (["not-a-date,bbbbbbb,2,3000,600,cmd,"], gate.CI_RUN_COLUMNS),
     (["2026-12-17T10:00,not-a-hash,2,3000,600,cmd,"], gate.CI_RUN_COLUMNS),
     (["2026-12-17T10:00,bbbbbbb,two,3000,600,cmd,"], gate.CI_RUN_COLUMNS),
     (["2026-12-17T10:00,bbbbbbb,2,,600,cmd,"], gate.CI_RUN_COLUMNS),
