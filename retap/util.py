@@ -1,4 +1,4 @@
-"""Small helpers shared by every concern: atomic writes, tool look-up, build folders."""
+"""Small functions shared by every concern: atomic writes, tool look-up, build folders."""
 from __future__ import annotations
 
 import json

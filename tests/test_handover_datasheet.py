@@ -1,4 +1,4 @@
-"""Datasheet generator on the hand-written checker case (tests/cases/results_pass.json): every
+"""Datasheet generator on the checker case written for it (tests/cases/results_pass.json): every
 table row present with brief figure, our limit, typical and worst corner and margin; a row the
 results lack says NOT MEASURED; a failing figure shows as FAIL."""
 import copy

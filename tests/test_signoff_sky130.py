@@ -252,7 +252,7 @@ DIRECT = starved.with_law("direct")
 
 @pytest.mark.parametrize("rows,kw", [
     (3, {}),
-    # other sizes than the owner's of the day: a wider, longer resistor, one dummy, two rows
+    # other sizes than the product's defaults: a wider, longer resistor, one dummy, two rows
     (2, {"n_dummy": 1, "interp_sizes": {"rw": 0.69, "rl": 8.0, "rls": None}, "sizes": {"wps": 8.0}}),
 ], ids=["line4_3rows", "line4_other_sizes"])
 def test_folded_short_line_signs_off_and_an_open_ring_fails(rows, kw, tmp_path):

@@ -1,7 +1,7 @@
 """The shape of a kit description: kit-specific values live in kits/<kit>.py only.
 
-Every value carries the kit file it was read from (``sources``), so a reviewer can
-audit it against the kit rather than against this project.
+Every value carries the kit file it was read from (``sources``), so it can be audited
+against the kit rather than against this project.
 """
 from __future__ import annotations
 

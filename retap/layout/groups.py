@@ -1,4 +1,4 @@
-"""Row-packing helpers shared by the core's two layouts (retap.layout.core, the folded snake,
+"""Row-packing functions shared by the core's two layouts (retap.layout.core, the folded snake,
 and retap.layout.core_tile, the tile line with its logic rows): a cluster's estimated row
 length, the clusters of an instance, and the packing of clusters into rows."""
 from __future__ import annotations

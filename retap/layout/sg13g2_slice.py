@@ -345,7 +345,7 @@ class Tile:
         self.dw = Drawing(kit, name)
         self.labels = []
 
-    # small helpers -------------------------------------------------------------
+    # small functions -----------------------------------------------------------
     def rect(self, layer, x0, y0, x1, y1):
         self.dw.rect(layer, x0, y0, x1, y1)
 

@@ -433,7 +433,7 @@ class LineDrawer:
         self.blocks: dict = {}
         self.labels: list = []  # (role, text, x, y)
 
-    # -- geometry helpers -------------------------------------------------------------
+    # -- geometry functions -----------------------------------------------------------
     def band_y(self, band: str, w: float, off: float = 0.0) -> tuple:
         """y extent of a device of width w in a band, starting `off` beyond the gap's edge."""
         B = self.B

@@ -4,8 +4,8 @@ sign-off.
 Why: the kit's Magic tech file builds the precision-poly contact from the rpm and poly geometry
 alone, without licon, so li over a head extracts as contacted whether the cut is drawn or not,
 and neither DRC deck asks for it; with every head's cut of a 32-tap line deleted, Magic DRC,
-the KLayout deck and netgen all passed (issue 30's review). On silicon each such resistor is
-open.
+the KLayout deck and netgen all passed (issue 30: a draw of damaged copies of the signed
+blocks). On silicon each such resistor is open.
 
 The rule: the resistor's poly beyond its body (poly not under the body marker, touching it) is
 its heads; each head must hold at least one licon. A block with resistor bodies and no head

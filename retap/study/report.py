@@ -1,5 +1,5 @@
-"""The study's report (docs/study.md) and its two plots, from build/study/study.json only: no
-figure in it is typed by hand."""
+"""The study's report (docs/study.md) and its two plots, from build/study/study.json only: every
+figure in it is read from there."""
 from __future__ import annotations
 
 import math

@@ -1,5 +1,5 @@
 # Parasitic R and C of one cell, in its own Magic run: `ext2spice lvs` (used for LVS) resets
-# the thresholds and drops R/C, so this must not share a session with lvs_extract.tcl.
+# the thresholds and drops R/C, so this must not share a Magic run with lvs_extract.tcl.
 # Inputs by environment: RETAP_GDS, RETAP_TOP, RETAP_OUT, RETAP_EXTRACT_STYLE (the R/C corner:
 # ngspice(), ngspice(hrhc), ngspice(lrlc), ...). Run in a scratch folder.
 # The netlist written here miscounts C (extresist, Magic issue 550): retap.signoff.magic.pex

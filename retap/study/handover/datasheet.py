@@ -1,4 +1,4 @@
-"""Datasheet (`docs/datasheet-<kit>.md`) from a results file: nothing in it is typed by hand.
+"""Datasheet (`docs/datasheet-<kit>.md`) from a results file: every figure in it is read from there.
 
 Inputs: a results file as `retap check` reads it (kit, cell, figures with quantity, corner,
 value and optionally source), the block's pin list, and optionally plots (relative paths) and

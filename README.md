@@ -92,7 +92,7 @@ names is served by PyPI; none was replaced.
 
 `retap/spec/table.csv` is fixed after the first milestone. Its `brief` column is the brief's
 figure, unchanged; `limit` is ours, equal to the brief's or tighter, and `tests/test_spec.py`
-computes the brief's limits from the brief's own words and fails on any row that is looser,
+computes the specification's limits from the brief's own lines and fails on any row that is looser,
 whatever its reason says (a limit a hair wider on one side, a narrower supply band, a lock limit
 of 20.9 us with a reason: each fails). `retap/spec/hand-analysis.md` gives the hand analysis
 behind every row. In short: every limit of the brief is confirmed; the tap and bin rows get the
