@@ -1,8 +1,8 @@
-"""One page on the compact line tile (issue 15): a picture of one tile, the per-node wiring
-capacitance of the old folded line and of the tile line, the tap delay of the tile line at the
-three short corners (schematic and extracted) and the area and current of both.
+"""One page on the compact line tile (issue 15) and the line's control law (issue 28): a picture
+of one tile and the per-node wiring capacitance of the old folded line and of the tile line
+(this run), and the control-law section from retap.benches.control_law's run (its JSON).
 
-    taskset -c 6,7 .venv/bin/python -m retap.benches.line_report            # all, several minutes
+    taskset -c 6,7 .venv/bin/python -m retap.benches.line_report            # all steps
     .venv/bin/python -m retap.benches.line_report --page-only               # page from the JSON
 
 Writes docs/img/line-tile.png, docs/line-layout.json and docs/line-layout.md. Steps:
@@ -20,13 +20,11 @@ Writes docs/img/line-tile.png, docs/line-layout.json and docs/line-layout.md. St
 - *New line*: retap.benches.line_postlayout.signed_line (sign-off and Magic extraction, cached).
 - Capacitance per net: ``node_caps`` on the extracted netlist (every capacitor on both its
   nets, coupling included), tap nets (``tap_nets``) and stage inner nodes (``inner_nets``).
-- Tap delay and current: ``run_taps`` at vctrl = vdd, schematic and extracted, per corner.
-- Coverage: ``coverage`` per short corner and library (the working range, the headroom on it,
-  the open-loop lock point with both edges' bin widths), the tap DNL over 8 seeds, and the
-  40-seed long-form record (retap/spec/long_runs/sky130_tap_dnl_rms.json) as it stands.
 
-The page names the run that made it: the command and the commit (``--tree-note`` says what the
-work tree held beyond that commit when it was not clean).
+The line's coverage, lock point, Kvcdl, current and the loop budget are the control-law run's
+(retap.benches.control_law), which this page shows in its own section. The page says at its top
+what it holds and names the run behind each part: the command and the commit (``--tree-note``
+says what the work tree held beyond that commit when it was not clean).
 """
 from __future__ import annotations
 
@@ -41,12 +39,9 @@ import shlex
 import statistics
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from retap.benches import line_postlayout as lp
-from retap.benches import linebench as lb
-from retap.benches import runner
 from retap.errors import InputError
 from retap.kits import get_kit
 from retap.loop.budget import ICP_MIN_A
@@ -198,189 +193,17 @@ def caps_of(netlist: Path, taps: list, inner: list) -> dict:
             "per_net_ff": {n: round(c * 1e15, 3) for n, c in (ct | ci).items()}}
 
 
-# -- c. tap delay and current ------------------------------------------------------------------
-def tap_runs(kit, rec: dict) -> list:
-    """run_taps at vctrl = vdd per short corner, schematic and extracted, side by side."""
-    corners = kit.corner_set("short")
-    jobs = [(c, w) for c in corners for w in ("schematic", "extracted")]
-    # both edges and the current: run_taps' 'full' deck (its default measures the rising edge)
-    def one(job):
-        c, w = job
-        t0 = time.monotonic()
-        r = lp.run_taps(kit, c, w, rec=rec, mode="full")
-        return job, r, time.monotonic() - t0
-
-    with ThreadPoolExecutor(max_workers=min(runner.workers(), len(jobs))) as pool:
-        got = {(c.name, w): (r, dt) for (c, w), r, dt in pool.map(one, jobs)}
-    out = []
-    for c in corners:
-        row = {"corner": c.name, "deck": "full"}
-        for w in ("schematic", "extracted"):
-            r, dt = got[(c.name, w)]
-            row[w] = {"rise_tap_ps": r["rise_tap_ps"], "fall_tap_ps": r["fall_tap_ps"],
-                      "current_ma": r["current_ma"], "ngspice_s": round(r["wall_s"], 1),
-                      "wall_s": round(dt, 1), "folder": rel(r["folder"])}
-        s, x = row["schematic"], row["extracted"]
-        row["ratio_rise"] = round(x["rise_tap_ps"] / s["rise_tap_ps"], 3)
-        row["ratio_fall"] = round(x["fall_tap_ps"] / s["fall_tap_ps"], 3)
-        out.append(row)
-    return out
-
-
-# -- e. coverage after extraction (issue 16) ---------------------------------------------------
-DNL_SEEDS = list(range(1, 9))
-
-
-def coverage_runs(kit, rec: dict, corners=None) -> list:
-    """Per corner: the default library's coverage with its lock point (tap delay, bin widths), the
-    ngspice library's at 10 %, the lock point and 90 % (line_postlayout.coverage), and the supply
-    current at the lock point (three periods, the third averaged)."""
-    corners = list(corners or kit.corner_set("short"))
-
-    def one(c):
-        t0 = time.monotonic()
-        r = lp.coverage(kit, c, rec=rec)
-        rn = lp.coverage(kit, c.with_library("ngspice"), rec=rec, guesses=(r.get("lock_frac", 0.5),),
-                         find_lock=False)
-        cur = None
-        if r.get("lock_frac") is not None:
-            (p,) = lp.points_deck(kit, c, [r["lock_frac"]], rec=rec, current=True, name="line_cur")
-            cur = p["current_ma"]
-        return c, r, rn, cur, time.monotonic() - t0
-
-    keep = ("corner", "library", "extraction", "vdd_v", "covered_rise", "covered_fall", "v_frac_rise",
-            "v_frac_fall", "headroom_rise", "headroom_fall", "headroom", "v_lo", "v_hi", "v_dead", "resolution",
-            "range_ends", "lock_frac", "tap_delay_ps", "fall_tap_ps_at_lock", "bin_width_ps", "bin_min_ps",
-            "bin_max_ps", "fall_bin_width_ps", "fall_bin_min_ps", "fall_bin_max_ps", "bin_spread", "decks",
-            "working_decks", "working_wall_s", "wall_s")
-    out = []
-    with ThreadPoolExecutor(max_workers=min(runner.workers(), len(corners))) as pool:
-        for c, r, rn, cur, dt in pool.map(one, corners):
-            for x, i in ((r, cur), (rn, None)):
-                row = {k: x.get(k) for k in keep}
-                for key in ("points", "probe_points"):
-                    row[key] = [{"frac": p["frac"], "rise_tap_ps": _num(p["rise_tap_ps"]),
-                                 "fall_tap_ps": _num(p["fall_tap_ps"])} for p in sorted(x[key], key=lambda p: p["frac"])]
-                row["current_ma_at_lock"] = i
-                out.append(row)
-    return out
-
-
-def _num(v):
-    return None if v is None or not math.isfinite(v) else round(v, 2)
-
-
-def dnl_run(kit, rec: dict, cov: list) -> dict:
-    c = kit.typical()
-    lock = next(r["lock_frac"] for r in cov if r["corner"] == c.name)
-    r = lp.dnl_mc(kit, c, lock, DNL_SEEDS, rec=rec)
-    return {"corner": c.name, "frac": lock, "seeds": r["seeds"], "tap_dnl_rms_taps": round(r["tap_dnl_rms_taps"], 4),
-            "worst_tap": r["worst_tap"], "worst_edge": r["worst_edge"], "wall_s": round(r["wall_s"], 1),
-            "netlist": r["netlist"], "netlist_digest": r["netlist_digest"]}
-
-
-def long_dnl() -> dict | None:
-    """The committed 40-seed record, as it stands (None where there is none)."""
-    p = lp.LONG_RUNS / "sky130_tap_dnl_rms.json"
-    if not p.is_file():
-        return None
-    r = json.loads(p.read_text())
-    return {k: r[k] for k in ("corner", "value", "seeds", "worst_tap", "worst_edge", "netlist", "netlist_digest",
-                              "command", "commit", "date", "vctrl_frac")} | {"path": rel(p)}
-
-
-# -- d. the page -------------------------------------------------------------------------------
-def coverage_section(fig: dict) -> list:
-    """The sized line after extraction (issues 16 and 27): working range, coverage, headroom on
-    it, open-loop lock point, bin widths, tap DNL."""
-    sz = fig.get("sizes", {})
-    L = ["## The sized line after extraction (issues 16 and 27)\n"]
-    L.append(
-        "Stage sizes (um, W/L): switches n " + f"{sz.get('wn')}/{sz.get('ln')}, p {sz.get('wp')}/{sz.get('lp')}; "
-        f"starvers n {sz.get('wns')}/{sz.get('lns')}, p {sz.get('wps')}/{sz.get('lps')}; bias n "
-        f"{sz.get('wnb')}/{sz.get('lnb')}, p {sz.get('wpb')}/{sz.get('lpb')} (retap/cells/starved.py says "
-        "how they were found: the 8-tap line drawn, extracted and simulated per candidate). met3 "
-        "straps over the supply rails, joined to them every 5 um (retap/layout/tile.py: with the "
-        "one-tap-wide rails alone the far stages ran 6 % slow).\n")
-    L.append(
-        "Per corner and library: the 32-tap line, extracted at its paired R/C corner, one rising "
-        "and one falling edge through it at fractions of vdd on vctrl (`line_postlayout.coverage`). "
-        "Working range: the vctrl over which every tap sees both edges (within the schematic "
-        "bench's probe window, half a period and 0.8 ns a stage), its low end bracketed by three "
-        "decks of three levels from a level seen dead (`linebench.working_low`: the end lies "
-        "between 'dead' and the range's first figure), its top vdd where the line works there. "
-        "Covered: at 10 % of that range no faster and at 90 % no slower than 195.3 ps a tap (one "
-        "deck at the two). Crossing: the fraction of vdd where the edge's tap delay is 195.3 ps "
-        "(on 1/delay between the points run); headroom: its distance to the nearer end of the "
-        "working range over the range (`linebench.working_headroom`), the smaller edge's. Lock "
-        "(default library, open loop: the locked loop's mean tap adds its static phase error): the "
-        "secant on the rising edge until the tap delay is 195.31 +- 0.15 ps; the bin width is the "
-        "mean spacing of the 128 sub-tap edges of the rising line edge in that deck, beside it the "
-        "spacings' min .. max on each line edge; the current the mean over the third period of a "
-        "deck at that point.\n")
-    L.append("| corner | library | extraction | working range (of vdd; dead at) | 10 % / 90 % of it: rise / fall (ps a tap) | crossing rise / fall | headroom | tap at lock (ps) | bin width (ps; spacing min .. max rise, fall) | current at lock (mA) |")
-    L.append("|---|---|---|---|---|---|---|---|---|---|")
-    for r in fig["coverage"]:
-        ends = [p for p in r["points"] if p["frac"] in r["range_ends"]]
-        ends_txt = "; ".join(f"{p['frac']:.3f}: {_tap(p['rise_tap_ps'])} / {_tap(p['fall_tap_ps'])}" for p in ends)
-        cr = f"{_f(r['v_frac_rise'], 3)} / {_f(r['v_frac_fall'], 3)}"
-        hd = "-" if r["headroom"] is None else f"{r['headroom']:.3f}" + ("" if r["headroom"] >= 0.1 else " (short)")
-        tap = "-" if r.get("tap_delay_ps") is None else f"{r['tap_delay_ps']:.2f}"
-        bw = "-" if r.get("bin_width_ps") is None else (
-            f"{r['bin_width_ps']:.3f} ({r['bin_min_ps']:.1f} .. {r['bin_max_ps']:.1f}; "
-            f"{r['fall_bin_min_ps']:.1f} .. {r['fall_bin_max_ps']:.1f})")
-        cur = "-" if r.get("current_ma_at_lock") is None else f"{r['current_ma_at_lock']:.3f}"
-        L.append(f"| {r['corner']} | {r['library']} | {r['extraction']} | {r['v_lo']:.4f} .. {r['v_hi']:.3f} "
-                 f"({r['v_dead']:.4f}) | {ends_txt} | {cr} | {hd} | {tap} | {bw} | {cur} |")
-    L.append("")
-    L.append("Points run (fraction of vdd: rise / fall ps a tap; 'dead': the edge missed a tap in the deck's "
-             "window, 1.8 periods for the coverage decks, the probe's for the range's): "
-             + " ".join(f"{r['corner']}: " + ", ".join(f"{p['frac']:g}: {_tap(p['rise_tap_ps'])} / {_tap(p['fall_tap_ps'])}"
-                                                  for p in sorted(r["points"] + r.get("probe_points", []),
-                                                                  key=lambda p: p["frac"])) + "."
-                       for r in fig["coverage"]) + "\n")
-    short = [r for r in fig["coverage"] if r["headroom"] is None or r["headroom"] < 0.1]
-    if short:
-        def why(r):
-            return "never reaches 195.3 ps" if r["headroom"] is None else f"headroom {r['headroom']:.3f}"
-        L.append("Short of 10 % headroom on the working range: " + ", ".join(f"{r['corner']} ({r['library']}: {why(r)})" for r in short)
-                 + ". The row stays on the unmet list with these figures (retap/spec/known_gaps.csv).\n")
-    wd = [r["working_decks"] for r in fig["coverage"]]
-    ws = [r["working_wall_s"] for r in fig["coverage"]]
-    L.append(f"The working range costs {_span(wd, '{:d}')} decks a corner and library ({_span(ws, '{:.0f}')} s each, "
-             "one deck after another, three corners side by side).\n")
-    d = fig.get("dnl")
-    if d:
-        L.append(f"Tap DNL with the kit's mismatch models on the extracted line ({d['corner']}, vctrl at the lock "
-                 f"point {d['frac']:.4f} of vdd, seeds {d['seeds'][0]}-{d['seeds'][-1]}, both edges; CI's short form): "
-                 f"worst tap {d['worst_tap']} ({d['worst_edge']} edge), {d['tap_dnl_rms_taps']:.4f} tap rms (limit 0.3); "
-                 f"netlist {d.get('netlist', '-')}, digest {d.get('netlist_digest', '-')[:16]} "
-                 "(`line_postlayout.circuit_digest`).\n")
-    g = fig.get("dnl_long")
-    if g:
-        same = d and g["netlist_digest"] == d.get("netlist_digest")
-        L.append(f"Long form ({g['path']}): {len(g['seeds'])} seeds ({g['seeds'][0]}-{g['seeds'][-1]}), worst tap "
-                 f"{g['worst_tap']} ({g['worst_edge']} edge), {g['value']:.4f} tap rms, on netlist {g['netlist']} "
-                 f"digest {g['netlist_digest'][:16]} ({'the one above' if same else 'NOT the one this page ran'}); "
-                 f"run {g['date']} by `{g['command']}` at commit {g['commit']}.\n")
-    so = fig.get("signoff_line")
-    if so:
-        bx = so["box_um"]
-        L.append(f"Area of the sized 32-tap line: {so['area_um2']:.0f} um2 ({bx[2] - bx[0]:.1f} x {bx[3] - bx[1]:.1f} um).\n")
-    return L
-
-
-def _span(xs, fmt: str) -> str:
-    lo, hi = fmt.format(min(xs)), fmt.format(max(xs))
-    return lo if lo == hi else f"{lo}-{hi}"
-
-
-def _tap(v) -> str:
-    return "dead" if v is None else f"{v:.1f}"
-
-
 def _f(v, nd=2) -> str:
     return "-" if v is None else f"{v:.{nd}f}"
+
+
+def _made(run: dict | None) -> str:
+    """`command` at commit C (+ what the tree held beyond it), from a run record."""
+    if not run:
+        return "a run whose command and commit are not recorded"
+    commit = run["commit"].split("+")[0]
+    extra = (f" + {run.get('tree_note') or 'uncommitted changes'}" if run["commit"].endswith("+uncommitted") else "")
+    return f"`{run['command']}` at commit {commit}{extra}"
 
 
 def render_page(fig: dict) -> str:
@@ -391,10 +214,20 @@ def render_page(fig: dict) -> str:
     pins = sorted((n for n, v in how.items() if v == "pin label"), key=_natural)
     unl = sorted((n for n, v in how.items() if v == "unlabelled"), key=_natural)
     img = fig["image"]
-    a = fig["area_um2"]
-    lib = fig["models"]
+    law_path = DOCS / "line-control-law.json"
+    law = json.loads(law_path.read_text()) if law_path.is_file() else None
     L = []
-    L.append("# The compact line tile (issues 15 and 16)\n")
+    L.append("# The compact line tile and the line's control law (issues 15, 16 and 28)\n")
+    L.append(
+        "What this page holds, and from which run. (1) The tile's structure, a picture of one tile "
+        "and the wiring capacitance per node of the old folded line and of the tile line: "
+        f"{_made(fig.get('run'))}, {fig['generated']}, on the line as that tree drew it (its control "
+        f"law: `{fig.get('law', 'not recorded')}`). "
+        + ("(2) The line with the `vi` control law (issue 28): its coverage, lock point, Kvcdl and "
+           "current after extraction, the loop budget from them and the behavioural loop on its curves: "
+           f"{_made(law.get('run'))}, {law.get('generated', 'date not recorded')} (section \"The control law "
+           "(issue 28)\"); the line's coverage, tap delay and current are that section's only." if law else "")
+        + "\n")
     L.append(
         "The 32-tap starved delay line is drawn as one row of identical tiles "
         "(`retap/layout/tile.py`). A tile is a stage and what precedes it: the *string block* of "
@@ -413,14 +246,15 @@ def render_page(fig: dict) -> str:
     L.append(
         f"*One tile, x {bx[0]:g} to {bx[2]:g} um, y {bx[1]:g} to {bx[3]:g} um "
         f"({bx[2] - bx[0]:.2f} x {bx[3] - bx[1]:.2f} um, plus {img['margin_um']:g} um around; "
-        f"pitch {fig['pitch_um']:g} um), rendered by KLayout with the kit's sky130A.lyp. Left to right: "
+        f"pitch {fig['pitch_um']:g} um), rendered by KLayout with the kit's sky130A.lyp in the run of "
+        "(1). Left to right: "
         "a stage, the string block (resistor poly), the bank of four buffers, and the start of the "
         "next stage.*\n")
     L.append("## Wiring capacitance per node\n")
     L.append(
-        "Everything Magic extracts on the net: every capacitor on it summed, coupling to any "
-        "other net included (each coupling counted on both its nets), the gate and junction "
-        "capacitance of the devices not included (`line_postlayout.node_caps`). fF over "
+        "From the run of (1). Everything Magic extracts on the net: every capacitor on it summed, "
+        "coupling to any other net included (each coupling counted on both its nets), the gate and "
+        "junction capacitance of the devices not included (`line_postlayout.node_caps`). fF over "
         f"{caps['new']['tap']['n']} tap nets (input, dummies, t0-t31, output) and "
         f"{caps['new']['inner']['n']} stage inner nodes (`S5_mid`, ...).\n")
     L.append("| nodes | layout | min (fF) | median (fF) | max (fF) | nets read |")
@@ -447,67 +281,11 @@ def render_page(fig: dict) -> str:
         + (f" Not labelled, not counted: {', '.join(unl)}." if unl else "")
         + (f" Nets without capacitance in a netlist (not counted): {', '.join(miss)}." if miss else "")
         + "\n")
-    L.append("## Tap delay at vctrl = vdd\n")
-    L.append(
-        "ps a tap: from the crossing at t0 to the one at the output, over 32; one rising and one "
-        "falling edge through the whole line (`line_postlayout.run_taps`, "
-        f"'{fig['taps'][0].get('deck', 'default')}' deck). Extracted: the Magic R+C netlist of the "
-        "signed-off tile line, reduced for simulation (`line_postlayout.sim_netlist`).\n")
-    L.append("| corner | schematic rise / fall (ps) | extracted rise / fall (ps) | extracted / schematic rise / fall |")
-    L.append("|---|---|---|---|")
-    for r in fig["taps"]:
-        s, x = r["schematic"], r["extracted"]
-        L.append(f"| {r['corner']} | {s['rise_tap_ps']:.1f} / {s['fall_tap_ps']:.1f} | "
-                 f"{x['rise_tap_ps']:.1f} / {x['fall_tap_ps']:.1f} | "
-                 f"{r['ratio_rise']:.2f} / {r['ratio_fall']:.2f} |")
-    L.append("")
-    target = fig.get("target_tap_ps") or round(lb.T_REF_S / lp.N_TAPS * 1e12, 1)
-    slow = [f"{r['corner']} {e}" for r in fig["taps"] for e in ("rise", "fall")
-            if r["extracted"][f"{e}_tap_ps"] > target]
-    L.append(f"The loop needs {target:g} ps a tap (the {lb.T_REF_S * 1e9:g} ns reference period over "
-             f"{lp.N_TAPS} taps) at some vctrl up to vdd; "
-             + (f"the extracted line is slower than that even at vctrl = vdd at: {', '.join(slow)}.\n" if slow
-                else "the extracted line is faster than that at every corner and edge here.\n"))
-    j = fig.get("junctions")
-    if j and j["schematic"] != j["extracted"]:
-        L.append(
-            "The ratio is not the wiring alone: the extracted transistors carry their drawn drain "
-            f"and source areas and perimeters (ad/as/pd/ps on {j['extracted']} of "
-            f"{j['extracted_devices']}), the schematic's cards "
-            + ("give none (the models' defaults apply)" if j["schematic"] == 0
-               else f"on {j['schematic']} of {j['schematic_devices']}")
-            + ", so the two netlists also differ in junction capacitance.\n")
-    if fig.get("coverage"):
-        L += coverage_section(fig)
-    L.append("## Area and current\n")
-    L.append("| | old (folded rows) | new (tile) |")
-    L.append("|---|---|---|")
-    L.append(f"| area of the 32-tap line (um2, drawn box) | {a['old_fold']:.0f} | {a['new_tile']:.0f} "
-             f"({a['new_tile'] / a['old_fold']:.2f}x) |")
-    L.append("")
-    L.append("Supply current of the tile line (mA, mean over the third reference period, vctrl = vdd):\n")
-    L.append("| corner | schematic | extracted |")
-    L.append("|---|---|---|")
-    for r in fig["taps"]:
-        L.append(f"| {r['corner']} | {r['schematic']['current_ma']:.3f} | {r['extracted']['current_ma']:.3f} |")
-    L.append("")
     L.append("## Conditions\n")
-    L.append(
-        f"- Models: the SKY130 combined library (`{lib['file']}`), process section per corner as "
-        f"the kit sets it; corners {', '.join(f'{c} (vdd {v:g} V)' for c, v in lib['vdd'].items())} "
-        "(process_supply_temperature); ngspice, one thread a deck.")
-    L.append(
-        "- All delays and currents at vctrl = vdd, the fastest setting of the line, with the line "
-        "alone (not in the locked loop): they say whether the drawn line can be as fast as the loop "
-        "needs, not where the loop locks.")
-    L.append(f"- Sign-off of the tile line: DRC {fig['signoff']['drc_errors']} errors (Magic), "
+    L.append(f"- Sign-off of the tile line in the run of (1): DRC {fig['signoff']['drc_errors']} errors (Magic), "
              f"{fig['signoff']['klayout_drc_errors']} (KLayout), LVS "
              f"{'match' if fig['signoff']['lvs_match'] else 'MISMATCH'}; Magic extraction "
              f"{fig['signoff']['pex_r_count']} R, {fig['signoff']['pex_c_count']} C.")
-    L.append(
-        "- One extraction per R/C corner, as the kit pairs them (retap/kits): tt with Magic's "
-        "`ngspice()` style, ss with `ngspice(hrhc)`, ff with `ngspice(lrlc)`; each corner runs on "
-        "its own (`line_postlayout.extracted_path`).")
     L.append(
         "- Held in CI (tests/test_line_tile.py, tests/test_line_coverage.py): the per-node "
         "budgets (tap net <= 3.5 fF, inner node <= 1.5 fF) and each net's total against Magic's "
@@ -518,22 +296,18 @@ def render_page(fig: dict) -> str:
         "starver; at tt the lock deck's tap and sub-tap edges (both line edges) against an "
         "independent deck (a plain transient of the same netlist read with spicelib). Long form: "
         "every corner of the 45 with both libraries, 40 seeds (the committed record).")
-    run = fig.get("run")
-    made = (f" by `{run['command']}` at commit {run['commit'].split('+')[0]}"
-            + (f" + {run['tree_note'] or 'uncommitted changes'}" if run["commit"].endswith("+uncommitted") else "")
-            if run else "")
-    L.append(f"- Generated {fig['generated']}{made}, from sources {fig['sources']} "
+    L.append(f"- (1) generated {fig['generated']} by {_made(fig.get('run'))}, from sources {fig['sources']} "
              "(`retap.util.sources_key`).\n")
-    law = DOCS / "line-control-law.json"
-    if law.is_file():  # issue 28's page section, from its own run (retap.benches.control_law)
-        L += control_law_section(json.loads(law.read_text()))
+    if law:  # issue 28's page section, from its own run (retap.benches.control_law)
+        L += control_law_section(law)
         L.append("")
     L.append("## Regenerate\n")
     L.append("```")
-    L.append("taskset -c 6,7 .venv/bin/python -m retap.benches.line_report   # all steps, several minutes")
+    L.append("taskset -c 6,7 .venv/bin/python -m retap.benches.line_report   # (1): all its steps")
     L.append(".venv/bin/python -m retap.benches.line_report --page-only      # this page from docs/line-layout.json")
+    L.append("taskset -c 0-5 .venv/bin/python -m retap.benches.control_law    # (2): docs/line-control-law.json, this page")
     L.append("```\n")
-    L.append("Step times of the last full run (s): " + ", ".join(f"{k} {v:.0f}" for k, v in fig["seconds"].items()) + ".")
+    L.append("Step times of the run of (1) (s): " + ", ".join(f"{k} {v:.0f}" for k, v in fig["seconds"].items()) + ".")
     return "\n".join(L) + "\n"
 
 
@@ -598,12 +372,6 @@ def control_law_section(fig: dict) -> list[str]:
 
 
 
-def _with_areas(text: str) -> tuple:
-    """(MOS device cards with ad= or as=, MOS device cards) in a netlist."""
-    cards = [ln for ln in text.splitlines() if re.search(r"sky130_fd_pr__[np]fet", ln) and ln[:1] in "XxMm"]
-    return sum(1 for ln in cards if re.search(r"\ba[ds]=", ln, re.I)), len(cards)
-
-
 def _natural(s: str):
     return [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", s)]
 
@@ -619,7 +387,7 @@ def main(argv=None) -> int:
         return 0
 
     from retap.util import sources_key
-    from retap.cells.base import netlist
+    from retap.cells import starved
     from retap.layout import tile
     from retap.layout.linefold import fold_line
     kit = get_kit("sky130")
@@ -649,31 +417,17 @@ def main(argv=None) -> int:
     old_rec = step("extract old line", old_extraction, kit, cell, old, taps + inner, BUILD / kit.name / "line_fold_pex")
     rec = step("sign off new line", lp.signed_line, kit)
     caps = {"old": caps_of(old_rec["path"], taps, inner), "new": caps_of(rec["pex_netlist"], taps, inner)}
-    rows = step("tap delay runs", tap_runs, kit, rec)
-    cov = step("coverage runs", coverage_runs, kit, rec)
-    dnl = step("tap DNL (8 seeds)", dnl_run, kit, rec, cov)
-    lib = kit.model["libs"][0]
-    # device cards with drain/source areas (junction C) in each simulated netlist
-    sch, ext = _with_areas(netlist(kit, cell)), _with_areas(Path(rec["sim"]["path"]).read_text())
     fig = {
         "generated": datetime.date.today().isoformat(), "sources": key, "kit": kit.name,
-        "sources_at_end": sources_key(),
-        "models": {"file": lib["file"], "corners": [c.name for c in kit.corner_set("short")],
-                   "vdd": {c.name: kit.vdd(c.supply) for c in kit.corner_set("short")}},
-        "junctions": {"schematic": sch[0], "schematic_devices": sch[1],
-                      "extracted": ext[0], "extracted_devices": ext[1]},
-        "vctrl": "vdd", "target_tap_ps": round(lb.T_REF_S / lp.N_TAPS * 1e12, 1), "image": image, "pitch_um": lay.pitch,
-        "area_um2": {"old_fold": old.area_um2, "new_tile": rec["area_um2"], "new_drawn_now": lay.area_um2},
+        "sources_at_end": sources_key(), "law": starved.law(kit),
+        "image": image, "pitch_um": lay.pitch,
         "old_layout": {"pex_netlist": rel(old_rec["path"]), "gds": rel(old_rec["gds"]),
                        "r_count": old_rec["r_count"], "c_count": old_rec["c_count"],
                        "left_units": old_rec["left_units"], "labels": old_rec["how"],
                        "reused": old_rec["reused"]},
         "signoff": {k: rec.get(k) for k in ("drc_errors", "klayout_drc_errors", "lvs_match", "pex_r_count",
                                             "pex_c_count", "pex_netlist", "sources")},
-        "caps": caps, "taps": rows, "coverage": cov, "dnl": dnl, "dnl_long": long_dnl(), "run": run,
-        "seconds": seconds,
-        "sizes": dict(cell.params["stage"]), "signoff_line": {"area_um2": rec["area_um2"],
-                                                              "box_um": list(lay.ring_box)},
+        "caps": caps, "run": run, "seconds": seconds,
     }
     JSON_OUT.write_text(json.dumps(fig, indent=1) + "\n")
     MD_OUT.write_text(render_page(fig))
