@@ -1,21 +1,31 @@
 # SG13G2 delay cells at schematic level
 
-> **Older figures (issue 3, 2026-12-16).** Every figure on this page is at schematic level and
-> meets no row: only figures after extraction do (`python -m retap gate`). The limits quoted are
-> the table's before the tap and bin bands were restored (now 195.0..195.61 ps and
-> 48.75..48.87 ps, commit 1a4612c), and the headroom is the lock point's distance to the rails,
-> not to the working range the headroom row now uses. Figures from decks that ran with the
-> runner's shunt retry (a 1 Tohm resistor from every node to ground, after a failed operating
-> point) are marked "shunt retry" where they appear. Each figure's run is listed under "Runs
-> behind the figures" at the end.
+> **Superseded figures (issue 3, 2026-12-16): they do not count.** Every figure on this page is at
+> schematic level, from runs made before the gate held each figure to its level (commits 1a4612c
+> and dd024c8), and meets no row: only figures after extraction do (`python -m retap gate`). The
+> runs: `python -m retap characterize --kit sg13g2 --cell starved --corners full --seeds 40`,
+> recorded in commit de52d35 (its 40-seed typical DNL with `--corners typical --seeds 40`, commit
+> 3af5e6d); `--cell diff`, commit c9fbedf; `--cell regulated`, commit c8f6b85 (their shunt-retry
+> decks, commit 754aea7); `python -m retap.benches.starved_sizing sg13g2 --full`, commit 5260aaf;
+> the short-corner runs with `python -m retap check ... --only-measured`, commit 530c4ac; the
+> drawn string's sub-taps by `tests/test_starved.py`, commit 5ca38cf (and SKY130's planted fault,
+> 0.358 tap); the re-sizing's old-stage figures, the sign-off areas, SG13G2's planted-fault
+> figures, the diff cell's waveforms and converter trial and the kpex-extracted line: no run
+> recorded. Each ran on a working tree whose exact state was not recorded (the list under "Runs
+> behind the figures" at the end says which figure each run made). The limits quoted are the
+> table's before the tap and bin bands were restored (now 195.0..195.61 ps and 48.75..48.87 ps,
+> commit 1a4612c), and the headroom is the lock point's distance to the rails, not to the working
+> range the headroom row now uses. Figures from decks that ran with the runner's shunt retry (a 1
+> Tohm resistor from every node to ground, after a failed operating point) are marked "shunt
+> retry" where they appear.
 
 Models: `cornerMOSlv.lib` mos_tt/ss/ff (mismatch: `mos_tt_mismatch`, per-instance `mm_ok=1`).
 Corners run: the starved cell at all 45 corners (tt/ss/ff/sf/fs x 1.08/1.2/1.32 V x -40/27/125 C,
 re-sized stage, uneven string) with 40 seeds at typical (35 came back: the deck of seeds 36..40
-stopped on "timestep too small"); the regulated cell at all 45 corners too (2026-12-16, third
-session) and the diff cell, 40 seeds at typical; four of their decks at -40 C (regulated sweep at
-sf/low, diff lock at ss on all three supplies) stopped on "timestep too small" and ran through
-once the runner retried them with a 1 Tohm shunt on every node. All of this
+stopped on "timestep too small"); the regulated cell at all 45 corners too (figures recorded in
+commit c8f6b85) and the diff cell (commit c9fbedf), 40 seeds at typical; four of their decks at
+-40 C (regulated sweep at sf/low, diff lock at ss on all three supplies) stopped on "timestep too
+small" and ran through once the runner retried them with a 1 Tohm shunt on every node. All of this
 is at schematic level: after extraction (kpex) the starved line is 1.46x slower, and at
 ss/low/125 C its fastest tap is 194 ps rising, 202 ps falling (docs/postlayout.md).
 Sizes: the defaults in `retap/cells/{starved,diff,regulated}.py` (see the diff cell for why
@@ -116,7 +126,7 @@ Sizes (um): wn 1.2, ln 0.13, wp 2.4, lp 0.13, wns 4, lns 0.13, wps 8, lps 0.13, 
 | worst line current (line + interpolator + sub-tap buffers, 160 MHz) | 0.578 mA (ff_high_125C) |
 | supply sensitivity, worst (per stage) | -0.409 ps/mV (ss_low_-40C) |
 | tap DNL tt_nom_27C (35 seeds, worst tap rms, both edges; <= 0.3) | 0.034 tap (tap 22, rise edge; rise 0.0336, fall 0.033); vctrl 0.59692 V on the mismatch models |
-| tap DNL tt_nom_27C, all 40 seeds (third session: the deck of seeds 36..40 ran with the runner's shunt retry; `--corners typical --seeds 40`, 640 s) | 0.033 tap (shunt retry) |
+| tap DNL tt_nom_27C, all 40 seeds (a later run, recorded in commit 3af5e6d: the deck of seeds 36..40 ran with the runner's shunt retry; `--corners typical --seeds 40`, 640 s) | 0.033 tap (shunt retry) |
 | sub-taps within a tap at typical (target 4 x 48.8 ps) | 46.7 / 50.6 / 49.6 / 48.4 ps |
 | loop: Icp (fits 8000 um2 of MiM at worst Kvcdl), acquisition pump | 8.3 nA, 124x (acquisition pump 124x Icp from start-up) |
 | loop: filter | 12.00 pF (2 x 63.25 um cap_cmim), Jpp 1.00 ps, lock 9.9 us |
@@ -179,8 +189,8 @@ Reproduce: `python -m retap characterize --kit sg13g2 --cell regulated --corners
 
 ## Runs behind the figures
 
-The commit named is the one that recorded the figures on this page; the runs were made on that
-session's working tree, whose exact state was not recorded. `RETAP_WORKERS=2` unless said.
+The commit named is the one that recorded the figures on this page; each run was made on a
+working tree whose exact state was not recorded. `RETAP_WORKERS=2` unless said.
 
 - starved, every "Figures" row and the first finding: `python -m retap characterize --kit
   sg13g2 --cell starved --corners full --seeds 40` (wall 3757.2 s), then

@@ -1,19 +1,26 @@
 # SKY130 delay cells at schematic level
 
-> **Older figures (issue 3, 2026-12-16).** Every figure on this page is at schematic level and
-> meets no row: only figures after extraction do (`python -m retap gate`). The starved stage and
-> the interpolator string were re-sized against the extracted load in issue 16 (commit 7d7ab97:
-> starvers at L 0.15, 6.5 / 9 um; switches 2 / 4 um; rls 1.06 / 1.70 / 2.48 / 14.76 um), so the
-> sizes listed below with each cell are the ones these runs used, no longer the defaults. The
-> limits quoted are the table's before the tap and bin bands were restored (now 195.0..195.61 ps
-> and 48.75..48.87 ps, commit 1a4612c), and the headroom is the lock point's distance to the
-> rails, not to the working range the headroom row now uses. Each figure's run is listed under
-> "Runs behind the figures" at the end.
+> **Superseded figures (issue 3, 2026-12-16): they do not count.** Every figure on this page is at
+> schematic level, from runs made before the gate held each figure to its level (commits 1a4612c
+> and dd024c8), and meets no row: only figures after extraction do (`python -m retap gate`). The
+> runs: `python -m retap characterize --kit sky130 --cell starved --corners full --seeds 40` and
+> the same with `--cell diff`, recorded in commit 36d9207; `--cell regulated`, recorded in commit
+> 304f158; the short-corner runs (`--corners short --seeds 40`) with `python -m retap check ...
+> --only-measured` and the planted fault by `tests/test_starved.py`, recorded in commit 530c4ac;
+> the drawn string's sub-taps by `tests/test_starved.py`, recorded in commit b634b24. Each ran on
+> a working tree whose exact state was not recorded (the list under "Runs behind the figures" at
+> the end says which figure each run made). The starved stage and the interpolator string were
+> re-sized against the extracted load in issue 16 (commit 7d7ab97: starvers at L 0.15, 6.5 / 9 um;
+> switches 2 / 4 um; rls 1.06 / 1.70 / 2.48 / 14.76 um), so the sizes listed below with each cell
+> are the ones these runs used, no longer the defaults. The limits quoted are the table's before
+> the tap and bin bands were restored (now 195.0..195.61 ps and 48.75..48.87 ps, commit 1a4612c),
+> and the headroom is the lock point's distance to the rails, not to the working range the
+> headroom row now uses.
 
 Models: `libs.tech/combined/sky130.lib.spice` sections tt/ss/ff/sf/fs (mismatch: `*_mm`). Corners
-run: starved and diff at all 45 corners (tt/ss/ff/sf/fs x 1.62/1.8/1.98 V x -40/27/125 C, this
-session's code, uneven interpolator string); regulated too (2026-12-16, third session). 40 Monte
-Carlo seeds at typical. Sizes: the defaults of the time in
+run: starved and diff at all 45 corners (tt/ss/ff/sf/fs x 1.62/1.8/1.98 V x -40/27/125 C, uneven
+interpolator string; figures recorded in commit 36d9207); regulated too (figures recorded in
+commit 304f158). 40 Monte Carlo seeds at typical. Sizes: the defaults of the time in
 `retap/cells/{starved,diff,regulated}.py`, unchanged by this study: starved and diff cover
 195.3 ps with the 10 % headroom at every corner and every line stays inside its 1.38 mA; the
 diff cell's DNL failure is not a sizing matter (below); the regulated line misses 195.3 ps at 5 of the 45 corners (below). All of this is at
@@ -168,8 +175,8 @@ Reproduce: `python -m retap characterize --kit sky130 --cell regulated --corners
 
 ## Runs behind the figures
 
-The commit named is the one that recorded the figures on this page; the runs were made on that
-session's working tree, whose exact state was not recorded. `RETAP_WORKERS=2` unless said.
+The commit named is the one that recorded the figures on this page; each run was made on a
+working tree whose exact state was not recorded. `RETAP_WORKERS=2` unless said.
 
 - starved, every "Figures" row and the first finding: `python -m retap characterize --kit
   sky130 --cell starved --corners full --seeds 40` (wall 5220.3 s), then

@@ -1,13 +1,14 @@
 # rt_core on sky130: datasheet
 
-> **Superseded (issue 14).** Generated before figures named their level. Every row below is a
-> schematic or behavioural figure, and the loop figures came from the design equations' pump
-> (a 125x acquisition current the netlist does not have; with the drawn 8x pump the behavioural
-> loop, calibrated on schematic runs, locks in 26.5 us at SKY130 tt: CI's
-> `tests/test_starved.py::test_loop_closed_on_the_measured_line`, recorded in commit 0213f8b).
-> A PASS here is not a row met: only figures after extraction meet a row (`python -m retap
-> gate`), and every unmet item is listed with its best figure in `retap/spec/known_gaps.csv`.
-> The limits shown are the table's before the tap, bin and phase-error rows were restored, and
+> **Superseded (issue 14): no figure on this page counts.** Generated before figures named their
+> level, from the run named under "Run" below. Every row below is a schematic or behavioural
+> figure, and the loop figures came from the design equations' pump (a 125x acquisition current
+> the netlist does not have; with the drawn 8x pump the behavioural loop, calibrated on schematic
+> runs, locks in 26.5 us at SKY130 tt: CI's
+> `tests/test_starved.py::test_loop_closed_on_the_measured_line`, recorded in commit 0213f8b). A
+> PASS here is not a row met: only figures after extraction meet a row (`python -m retap gate`),
+> and every unmet item is listed with its best figure in `retap/spec/known_gaps.csv`. The limits
+> shown are the table's before the tap, bin and phase-error rows were restored, and
 > `ref_frequency` and `supply_range` are shown as figures, which they no longer are (issue 27:
 > they are the conditions of the sign-off figures).
 

@@ -35,7 +35,7 @@ extracted by the wire-RC estimate, which misses this.
   `retap.cells.core.probe_nets`). Magic's extraction keeps those names; LVS still matches.
 - **Reduction** (`retap/signoff/reduce.py`). Magic's `extresist all` gives 65,069 resistors between
   43,762 nodes on the core. Supply nets are joined (they held 35,000 of the resistors; the core
-  draws about half a milliamp), then every node whose time constant is below 1 ps is eliminated
+  draws about half a milliamp: no run recorded), then every node whose time constant is below 1 ps is eliminated
   (TICER: star-mesh elimination, its capacitors shared out to its neighbours). Result: 9,267 R,
   5,010 C, 4,445 nodes; exact at DC between every kept node, every capacitor's total kept
   (`tests/test_reduce.py`). Device terminals, pins and the watched nets are never eliminated.
@@ -49,7 +49,8 @@ extracted by the wire-RC estimate, which misses this.
   | extracted, reduced (9,267 R) | 181 s | **55 s** |
 
   `make bench-speed EXTRACTED=all` prints the same comparison on the current machine.
-- **SG13G2** uses the sign-off's wire-RC estimate for the core (kpex ran over an hour on it): one
+- **SG13G2** uses the sign-off's wire-RC estimate for the core (kpex ran over an hour on it: commit
+  0c7a422, its command not recorded): one
   lumped R and C per pin net. Its supply net used to get a lumped series resistor too (1.6 kohm in
   series with the whole core, which doubled every delay); supplies now keep their C only.
 
@@ -202,7 +203,8 @@ units and sequencer pairs, a third of its tracks). Neither is built.
 Lock bench on this core (`postlayout.lock_point`, pump idle, vctrl held, each corner on its
 paired R/C extraction, `tstep` 50 ps with the fast options: the settings of
 `tests/test_postlayout.py::test_extracted_core_lock_point`, run by a script of its own on commit
-d1afc3a, one corner a worker; headroom to the rails, which with the vi law are the working range:
+d1afc3a, one corner a worker (the script is not in the repository and its command is not
+recorded; the figures were recorded in commit b8fb73c); headroom to the rails, which with the vi law are the working range:
 the line passes both edges from vctrl = 0 to vdd, issue 28):
 
 | corner (extraction) | fastest line (vctrl = vdd) | levels run (V: line delay, ns) | lock point, headroom | core current at the last level | wall |
@@ -257,6 +259,18 @@ sign-off and area tests run in CI.
   pruning figures (1.6x faster decks, 0.11 % on the tap delay) were measured with the change,
   commit 6508c4e (a comment in `retap/benches/postlayout.py`), run not recorded; the folded core
   with the sized line (20,468 um2): recorded in commit 3aa7403, run not recorded.
+- "Issue 29": the area (19,466 um2, 458.0 x 42.5 um), the line's box inside its ring, the
+  sign-off and the R/C counts: `python -m retap signoff --kit sky130 --block core` and
+  `postlayout.signed_core` on commit d1afc3a (its message), the area read back by
+  `tests/test_core_sky130.py::test_core_area_within_spec`; the row heights, track and level
+  counts, route lengths and the band widths of "What sets the area" come from the same drawing,
+  recorded in commit b8fb73c, run not recorded. The lock bench table with its DNL, code-density
+  and current figures: the settings of
+  `tests/test_postlayout.py::test_extracted_core_lock_point` run by a script of its own on commit
+  d1afc3a (command not recorded), recorded in commit b8fb73c; the line alone's lock points it is
+  compared with (0.36, 0.54, 0.29 of vdd) and Kvcdl 2.6 ns/V at ss are the control-law run
+  (`python -m retap.benches.control_law` on 33e64a3 plus the tree committed as
+  0c9fc4a..201cd7f, docs/line-layout.md).
 
 ## Reproduce
 
