@@ -167,7 +167,7 @@ and the gate prints how many items its run met; this README quotes no count. A f
 names the test or command that made it and the commit that recorded it. The headlines:
 
 - **No core meets the table after extraction.** SKY130 (Magic R+C): the line is sized against its
-  extracted load (issue 16, docs/line-layout.md). CI's open-loop lock search on it
+  extracted load (issue 16, commit 7d7ab97). CI's open-loop lock search on it
   (`tests/test_line_coverage.py`, commit 4f41f2f) reaches 195.3 ps a tap on both edges at the
   three short corners, each on its paired R/C extraction, with the kit's default library
   (libs.tech/combined); with libs.tech/ngspice its rising edge is 201.6 ps a tap at ss/low/125 °C
@@ -175,25 +175,33 @@ names the test or command that made it and the commit that recorded it. The head
   meets neither the tap delay nor the bin width row: both are closed-loop quantities and stay on
   the list until a closed-loop run after extraction exists. The tap DNL row is met only by a
   40-seed long form on the netlist CI builds (a record in `retap/spec/long_runs/`); CI runs 8
-  seeds as its short form. The record there (0.0283 tap) is the issue-27 line's; on issue 28's
-  line the 40-seed run lost two seeds whose whole line the bias's mismatch slowed past the
-  deck's window, so the row is back on the list (CI's 8 seeds: 0.0289 tap). Headroom is measured on the
+  seeds as its short form. The record there (0.0283 tap; the record names its command and
+  commit) is the issue-27 line's; on issue 28's line the 40-seed run lost two seeds whose whole
+  line the bias's mismatch slowed past the deck's window (recorded in commit f61ed11, its command
+  not recorded), so the row is back on the list (CI's 8 seeds: 0.0289 tap, the short form of
+  `tests/test_line_coverage.py` on the vi-law line, recorded in commit f61ed11; the test run's
+  command is not recorded). Headroom is measured on the
   working range (the vctrl over which every tap passes both edges), not to the rails. Issue 28
   gave the SKY130 line a linear voltage-to-current bias with a floor current (the `vi` law,
   retap/cells/starved.py): the extracted line passes both edges from vctrl = 0 to vdd at the
   three short corners and its headroom with libs.tech/combined is 0.364 / 0.459 / 0.268 at tt /
-  ss / ff (`python -m retap.benches.control_law` on 33e64a3 plus that issue's tree,
-  docs/line-layout.md, and the clean-clone CI run at f61ed11, `tests/test_line_coverage.py`);
-  the row stays unmet for the
-  libs.tech/ngspice cross-check at ss (-0.077 in the clean-clone CI run at f61ed11). Kvcdl at
-  the lock point is 15.0 / 2.6 / 29.3 ns/V at tt / ss / ff: the extracted stage at ss is within
-  15 % of T/32 at full drive, so the spread is 11.4x against the 2x target; the loop budget from
+  ss / ff (`python -m retap.benches.control_law` on 33e64a3 plus the tree committed as
+  0c9fc4a..201cd7f, docs/line-layout.md, and the clean-clone `.ci/run` at f61ed11,
+  `tests/test_line_coverage.py`); the row stays unmet for the libs.tech/ngspice cross-check at
+  ss (-0.077 in the clean-clone `.ci/run` at f61ed11). Kvcdl at the lock point is 15.0 / 2.6 /
+  29.3 ns/V at tt / ss / ff (the same control-law run): the extracted stage at ss is within 15 %
+  of T/32 at full drive, so the spread is 11.4x against the 2x target; the loop budget from
   these figures (C 14.6 pF, Icp 40 nA, a 52x acquisition pump) holds Jpp <= 2 ps and the ramp
-  together on paper and in the behavioural loop (retap/spec/hand-analysis.md, addendum). The core redrawn with
+  together on paper and in the behavioural loop (the same run; the hand analysis, "Addendum,
+  2026-12-17: the line's control law and the loop budget from its measured figures"). The core
+  redrawn with
   this line, its sequencer drawn as stacked gates and its filter in one row over the logic
-  (issue 29), is 19,466 um2 against the 20,000 um2 row (GDS box read back, commit d1afc3a); its
-  extracted lock bench finds the lock point at 0.40 / 0.24 / 0.30 of the rails' headroom at tt /
-  ss / ff (docs/postlayout.md; CI runs tt). The filter's band between the tap straps sets that
+  (issue 29), is 19,466 um2 against the 20,000 um2 row (`python -m retap signoff --kit sky130
+  --block core` on d1afc3a, the GDS box read back); its extracted lock bench finds the lock point
+  at 0.40 / 0.24 / 0.30 of the rails' headroom at tt / ss / ff (the settings of
+  `tests/test_postlayout.py::test_extracted_core_lock_point` run by a script of its own on
+  d1afc3a, its command not recorded, recorded in commit b8fb73c: docs/postlayout.md, "Issue 29";
+  CI runs tt). The filter's band between the tap straps sets that
   area; 18,000 um2 would need plates over the line too (docs/postlayout.md).
   SG13G2: the core is extracted only by the wire-RC estimate, which signs nothing off; the
   kpex-extracted line's fastest tap at ss/low/125 °C is 194 ps rising and 202 ps falling (recorded
@@ -205,13 +213,15 @@ names the test or command that made it and the commit that recorded it. The head
   (48.2 µs at ff/high/−40 °C) against the 20 µs row with 0.46 ps of dither at tt; SG13G2 in
   16.8 µs at tt and 20.1 µs at ff, where its dither alone is 3.3 ps peak to peak. Issue 28's
   budget on the extracted line's measured Kvcdl (a 52x acquisition pump) locks the same model in
-  8.1 / 5.2 / 10.0 µs (retap/spec/hand-analysis.md, addendum). The model has no detector offset, pump mismatch, leakage or noise, and
+  8.1 / 5.2 / 10.0 µs (`python -m retap.benches.control_law` on 33e64a3 plus the tree committed
+  as 0c9fc4a..201cd7f; the hand analysis, its addendum). The model has no detector offset, pump
+  mismatch, leakage or noise, and
   its parameters come from schematic runs: the gate does not count its figures.
 - **Static phase error**: no detector flip measured after extraction. Issue 19 reports the
   detector's flip with 300 ps input edges at −8.5 / −8.9 ps (rising / falling sweep) on SKY130
   (−17.5 to +2.5 ps over 8 Monte Carlo seeds) and −29.5 / −30.7 ps on SG13G2 (−17 to −43 ps
   over 8 seeds), from decks of its own around the project's detector netlists on commit 372ee27
-  (the decks are not in the repository).
+  (the decks are not in the repository and their commands are not recorded).
 - **Benches**: none of the seven runs a short form on the extracted core in CI; the trnoise
   jitter bench is not built (issues 19-21).
 - **Planted faults**: the layout faults (spacing cut, mis-sized device, short, open) are caught
