@@ -242,9 +242,9 @@ def pump_opened(p):
 
 # -- layouts without their tap rings (moved from the SG13G2 placers' rings=False) -------------
 def strip_tap_rings(kit, gds, out, top: str, *, which: str = "all"):
-    """A copy of layout `gds` (flattened) written to `out` without the Activ of its closed tap
-    rings: every ring ('all': the devices' bodies then float and no device is guarded), or only
-    the ring around the whole block ('outer'). A ring is a contacted tap polygon with a hole,
+    """Deliberate test bug: a copy of layout `gds` (flattened) written to `out` without the Activ
+    of its closed tap rings: every ring ('all': the devices' bodies then float and no device is
+    guarded), or only the ring around the whole block ('outer'). A ring is a contacted tap polygon with a hole,
     by the kit's generic layer names (activ, gatpoly, cont, polyres). Raises ValueError when
     there is no such ring to remove: the damage is never a quiet no-op."""
     import klayout.db as kdb

@@ -110,7 +110,7 @@ def _edit(gds, out, fn):
 
 
 def _erase(ly, top, layer, box):
-    """Take ``box`` (um) out of ``layer`` in the (flat) top cell."""
+    """Deliberate test bug, on a copy: ``box`` (um) taken out of ``layer`` in the (flat) top cell."""
     li = ly.layer(*KIT.layers[layer])
     reg = kdb.Region(top.shapes(li)) - kdb.Region(kdb.Box(*[round(v / ly.dbu) for v in box]))
     top.shapes(li).clear()
