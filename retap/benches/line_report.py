@@ -289,9 +289,10 @@ def render_page(fig: dict) -> str:
     L.append(
         "- Held in CI (tests/test_line_tile.py, tests/test_line_coverage.py): the per-node "
         "budgets (tap net <= 3.5 fF, inner node <= 1.5 fF) and each net's total against Magic's "
-        "`.ext`; the working range, coverage and headroom on it at the three corners with both "
-        "libraries, the open-loop lock point's tap delay and bin width (in the gate as 'extracted, "
-        "open loop': never counted), the corners' order, the two libraries against each other, the "
+        "`.ext`; the working range, coverage and headroom on it at the three corners with the "
+        "combined library and at ss with libs.tech/ngspice (its tt and ff are the long form), the "
+        "open-loop lock point's tap delay and bin width (in the gate as 'extracted, open loop': never "
+        "counted), the corners' order, the two libraries against each other at ss, the "
         "tap DNL over 8 seeds ('extracted, 8 seeds', with the netlist's digest) and the halved "
         "starver; at tt the lock deck's tap and sub-tap edges (both line edges) against an "
         "independent deck (a plain transient of the same netlist read with spicelib). Long form: "

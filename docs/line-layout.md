@@ -24,7 +24,7 @@ How the old numbers were read: `fold_line` labels only the line's pins (inp, out
 ## Conditions
 
 - Sign-off of the tile line in the run of (1): DRC 0 errors (Magic), 0 (KLayout), LVS match; Magic extraction 29690 R, 11425 C.
-- Held in CI (tests/test_line_tile.py, tests/test_line_coverage.py): the per-node budgets (tap net <= 3.5 fF, inner node <= 1.5 fF) and each net's total against Magic's `.ext`; the working range, coverage and headroom on it at the three corners with both libraries, the open-loop lock point's tap delay and bin width (in the gate as 'extracted, open loop': never counted), the corners' order, the two libraries against each other, the tap DNL over 8 seeds ('extracted, 8 seeds', with the netlist's digest) and the halved starver; at tt the lock deck's tap and sub-tap edges (both line edges) against an independent deck (a plain transient of the same netlist read with spicelib). Long form: every corner of the 45 with both libraries, 40 seeds (the committed record).
+- Held in CI (tests/test_line_tile.py, tests/test_line_coverage.py): the per-node budgets (tap net <= 3.5 fF, inner node <= 1.5 fF) and each net's total against Magic's `.ext`; the working range, coverage and headroom on it at the three corners with the combined library and at ss with libs.tech/ngspice (its tt and ff are the long form), the open-loop lock point's tap delay and bin width (in the gate as 'extracted, open loop': never counted), the corners' order, the two libraries against each other at ss, the tap DNL over 8 seeds ('extracted, 8 seeds', with the netlist's digest) and the halved starver; at tt the lock deck's tap and sub-tap edges (both line edges) against an independent deck (a plain transient of the same netlist read with spicelib). Long form: every corner of the 45 with both libraries, 40 seeds (the committed record).
 - (1) generated 2026-12-17 by `RETAP_WORKERS=4 taskset -c 4-7 .venv/bin/python -m retap.benches.line_report --tree-note 'uncommitted bench changes of issue 27'` at commit 97a80c90644255dafe8679dc275c8d98fbc88084 + uncommitted bench changes of issue 27, from sources 13fb6347b2b24508 (`retap.util.sources_key`).
 
 ## The control law (issue 28)
