@@ -249,16 +249,21 @@ names the test or command that made it and the commit that recorded it. The head
   miss (`@pytest.mark.listed_miss("sky130:core_area")`): its failure is expected while the item
   is listed, and a pass fails. `tests/conftest.py` refuses a mark that would hide an item.
 
-CI time: `.ci/run` prints its wall time and its stage times; no gate judges a run by its own
-clock. The brief's 60 minutes (item `ci.time`) is followed from the recorded two-core runs in
-`retap/spec/ci_runs.csv` (each run with its commit, command and where it was recorded): the
-worst two-core run of the newest recorded commit must be within 3600 s. Runs of `.ci/run` on a
-clean clone with an empty HOME under `taskset -c 0,1` vary with the machine's load: two runs of
-the tree of 0213f8b took 2561 s and 3245 s; two runs of 355c30a took 1304 s and, with the
-machine's other cores busy, 4028 s (issue 31). Issue 27's working-range decks lengthen the
-extracted line's tests: `CI=true bash .ci/run` at fbc3063 took 4989 s on all eight cores while
-another test run used four of them (not a two-core run, so not counted); no two-core run of it
-is recorded, and `ci.time` is on the unmet list (issue 31).
+CI time: `.ci/run` prints its wall time and its stage times, pytest's 40 slowest tests and the
+40 tests that cost most in ngspice (the process's CPU time and ngspice's own analysis and set-up
+times of every deck a test simulated, `tests/conftest.py` `ngspice_costs`); no gate judges a run
+by its own clock. The brief's 60 minutes (item `ci.time`) is followed from the recorded two-core
+runs in `retap/spec/ci_runs.csv` (each run with its commit, command and where it was recorded):
+the worst two-core run of the newest recorded commit must be within 3600 s. Runs of `.ci/run` on
+a clean clone with an empty HOME under `taskset -c 0,1` vary with the machine's load: two runs
+of the tree of 0213f8b took 2561 s and 3245 s; two runs of 355c30a took 1304 s and, with the
+machine's other cores busy, 4028 s. Issue 31 moved SKY130's schematic starved characterisation
+(superseded by the extracted line) and the second SKY130 library's tt and ff coverage to the
+long form: `env HOME=<empty> CI=true taskset -c 0,1 bash .ci/run` on a clean clone of 1b691b5,
+the other six cores idle, took 3786 s (1012 passed, 2 listed misses, gate PASS; test stage
+3742 s; ngspice 5524 s of CPU in 106 decks; the nine working-range probe decks of the SG13G2
+schematic characterisation alone about 1,080 s). That is past both the brief's 60
+minutes and issue 31's 30: `ci.time` stays on the unmet list.
 
 Older figures at schematic level are in docs/cells-*.md and docs/postlayout.md; docs/study.md
 and docs/datasheet-*.md predate the levels and say so at their top. Each page names the runs
