@@ -28,12 +28,16 @@ runs another run description; `make help` lists every target. Results go to
 | `retap/loop/` | loop equations (ωn, tracking slope, Jpp, charge sharing, period-step rule) and the filter/pump choice |
 | `retap/cells/` | one parameterised description per circuit, read by both the netlister and the layout generator |
 | `retap/layout/` | gdstk primitives and placers; `tile.py`, the kit-free compact line tile (docs/line-layout.md); `stack.py`, stacked gates for the core's sequencer rows (docs/postlayout.md, issue 29) |
-| `retap/signoff/` | DRC, LVS and extraction wrappers and their tool scripts |
-| `retap/benches/` | ngspice decks (jinja2 templates with `.control` scripts), the runner and measurements |
+| `retap/signoff/` | DRC, LVS and extraction wrappers and their tool scripts; the checks of our own every sign-off runs beside the kits' decks: the block's pin list (`pins.py`), pins over no metal or bridging an open in it (`pin_bridges.py`), SKY130's resistor-head cuts (`res_heads.py`), the guard rings; the KLayout report reader (`lyrdb.py`) |
+| `retap/benches/` | ngspice decks (jinja2 templates with `.control` scripts), the runner and measurements; the sizing loops that simulate (`*_sizing.py`) |
 | `retap/spec/` | `table.csv` (the specification, the brief's figure beside ours), `hand-analysis.md`, the checker; `brief_items.csv` (the brief as a checklist), `known_gaps.csv` (the unmet list) and the gate |
 | `retap/spec/long_runs/` | committed records of long-form runs (command, commit, the digest of the netlist they ran, seeds, result); the gate counts one only when CI built the same netlist |
 | `retap/spec/ci_runs.csv` | recorded clean-clone CI runs (date, commit, cores, seconds, tests, command): `ci.time` is judged from these |
 | `retap/study/` | the main job, the comparison and the hand-over views |
+
+Lower layers never import higher ones, and no module imports itself round a circle
+(`tests/test_imports.py` holds the import graph): errors and util; kits; loop, spec and runcfg;
+cells; layout; signoff; benches; study; the command line.
 | `tests/cases/` | inputs the project writes itself (run descriptions, checker cases) |
 | `tests/fixtures/` | files from elsewhere (a verbatim copy of the brief) |
 
