@@ -294,7 +294,3 @@ class Damaged:
 
     def bbox(self, *a, **kw):
         return self.drawn.bbox(*a, **kw)
-
-    @property
-    def area_um2(self):
-        return self.drawn.area_um2

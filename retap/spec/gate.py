@@ -240,10 +240,13 @@ def _damage_status(item: str, kit: str, damages: list[dict]) -> Status:
               f"{want.get((r['block'], r['damage']), '?')} must fail it)" for r in mine
               if not (r["caught"] and r["caught_by"] == want.get((r["block"], r["damage"])))]
     if missing or missed:
-        return Status(item, kit, "unmet", "; ".join(([f"not made: {', '.join(missing[:6])}"
-                                                      + (f" and {len(missing) - 6} more" if len(missing) > 6 else "")]
-                                                     if missing else []) + (["MISSED: " + "; ".join(missed[:4])]
-                                                                             if missed else [])))
+        said = []
+        if missing:
+            more = f" and {len(missing) - 6} more" if len(missing) > 6 else ""
+            said.append(f"not made: {', '.join(missing[:6])}{more}")
+        if missed:
+            said.append("MISSED: " + "; ".join(missed[:4]))
+        return Status(item, kit, "unmet", "; ".join(said))
     return Status(item, kit, "met", f"all {len(want)} damaged copies failed by the check each names "
                                     f"({len(mine)} records)")
 
