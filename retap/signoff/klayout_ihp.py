@@ -22,6 +22,7 @@ import klayout.db as kdb
 from retap.errors import RetapError, ToolMissing
 from retap.signoff import cdl
 from retap.signoff.lyrdb import SignoffError, count_lyrdb  # noqa: F401  (read here by callers too)
+from retap.signoff import pin_bridges
 from retap.signoff import pins as pin_list
 
 DRC_SCRIPT = "libs.tech/klayout/tech/drc/run_drc.py"
@@ -157,8 +158,8 @@ def report_sizes(cell, path: str = "") -> dict:
 
 
 _OUTCOME = re.compile(r"\|\s*Outcome\s*\|\s*(.*?)\s*\|")
-_GOOD = ("Match", "MatchWithWarning")
-_STRICT_PORTS = "Comparison in strict port mode"  # run_lvs.py's log: compare && flag_missing_ports  # a warning is an ambiguity the comparer resolved
+_GOOD = ("Match", "MatchWithWarning")  # a warning is an ambiguity the comparer resolved
+_STRICT_PORTS = "Comparison in strict port mode"  # run_lvs.py's log: compare && flag_missing_ports
 
 
 def _params(dev) -> dict:
@@ -239,21 +240,7 @@ def label_pins(kit, gds, top: str) -> set:
     cell = ly.cell(top)
     if cell is None:
         raise SignoffError(f"{gds} has no top cell {top!r}")
-    out = set()
-    for name, (lay, dt) in kit.layers.items():
-        if not name.endswith("_label") or name[:-6] not in kit.layers:
-            continue
-        ti = ly.find_layer(lay, dt)
-        mi = ly.find_layer(*kit.layers[name[:-6]])
-        if ti is None or mi is None:
-            continue
-        metal = kdb.Region(cell.begin_shapes_rec(mi))
-        for sh in cell.shapes(ti).each():
-            if sh.is_text():
-                p = sh.text.trans.disp
-                if not metal.interacting(kdb.Region(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))).is_empty():
-                    out.add(sh.text.string.lower())
-    return out
+    return {text.lower() for text, _, _, on in pin_bridges.port_labels(kit, ly, cell, ("label",)) if on}
 
 
 def run_lvs(kit, gds, netlist, top: str, run_dir, *, pins: tuple | None = None,

@@ -44,20 +44,15 @@ def check(kit, gds, top: str) -> dict:
     l2n.extract_netlist()
     dbu = ly.dbu
     pins, problems = 0, []
+    # every port label (on the pin or the label purpose) must sit on drawn metal of its layer
+    for text, layer, p, on_metal in port_labels(kit, ly, cell):
+        pins += 1
+        if not on_metal:
+            problems.append(f"label {text!r} on {layer} at ({p.x * dbu:.3f}, {p.y * dbu:.3f}): no "
+                            f"{layer.rsplit('_', 1)[0]} drawn under it")
     for name in kit.wiring[::2]:
         di = ly.find_layer(*kit.layers[name])
         drawn = kdb.Region(cell.begin_shapes_rec(di)).merged() if di is not None else kdb.Region()
-        # every port label (on the pin or the label purpose) must sit on drawn metal of its layer
-        for purpose in ("pin", "label"):
-            ti = ly.find_layer(*kit.layers[f"{name}_{purpose}"]) if f"{name}_{purpose}" in kit.layers else None
-            for sh in cell.shapes(ti).each() if ti is not None else ():
-                if not sh.is_text():
-                    continue
-                pins += 1
-                p = sh.text.trans.disp
-                if drawn.interacting(kdb.Region(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))).is_empty():
-                    problems.append(f"label {sh.text.string!r} on {name}_{purpose} at ({p.x * dbu:.3f}, "
-                                    f"{p.y * dbu:.3f}): no {name} drawn under it")
         pin_key = f"{name}_pin"
         pi = ly.find_layer(*kit.layers[pin_key]) if pin_key in kit.layers else None
         if pi is None:
@@ -80,6 +75,24 @@ def check(kit, gds, top: str) -> dict:
     if pins == 0:  # nothing to hold: a finding, never a pass
         problems.append(f"{top} has no pin shape or label on any of {', '.join(kit.wiring[::2])}: no verdict")
     return {"pins": pins, "problems": problems}
+
+
+def port_labels(kit, ly: kdb.Layout, cell: kdb.Cell, purposes=("pin", "label")) -> list[tuple]:
+    """[(text, its layer's name, position, on drawn metal of its conductor)] of the top cell's
+    labels on the `purposes` of the kit's conductors (``Kit.wiring``)."""
+    out = []
+    for name in kit.wiring[::2]:
+        di = ly.find_layer(*kit.layers[name])
+        drawn = kdb.Region(cell.begin_shapes_rec(di)).merged() if di is not None else kdb.Region()
+        for purpose in purposes:
+            key = f"{name}_{purpose}"
+            ti = ly.find_layer(*kit.layers[key]) if key in kit.layers else None
+            for sh in cell.shapes(ti).each() if ti is not None else ():
+                if sh.is_text():
+                    p = sh.text.trans.disp
+                    on = not drawn.interacting(kdb.Region(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))).is_empty()
+                    out.append((sh.text.string, key, p, on))
+    return out
 
 
 def _inside(poly: kdb.Polygon) -> kdb.Point:
