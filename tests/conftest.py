@@ -7,7 +7,9 @@ from __future__ import annotations
 
 import json
 import os
+import resource
 import shutil
+import time
 from collections import defaultdict
 from pathlib import Path
 
@@ -221,10 +223,51 @@ def format_costs(rows: list[dict], most: int = 40) -> list[str]:
     return out
 
 
+# -- what each test cost in CPU, every program it ran included (issue 31) -------------------
+def _cpu_now() -> float:
+    """CPU seconds of this process and of every child it has waited for (ngspice, Magic,
+    netgen, KLayout, kpex): a worker runs one test at a time, so the difference over a test is
+    that test's whole cost, its share of module fixtures' set-up included."""
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    cpu0, t0 = _cpu_now(), time.monotonic()
+    yield
+    folder = gate_mod.gate_dir() / "cpu"
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / f"{os.getpid()}.jsonl", "a") as f:
+        f.write(json.dumps({"test": item.nodeid, "cpu_s": round(_cpu_now() - cpu0, 3),
+                            "wall_s": round(time.monotonic() - t0, 3)}) + "\n")
+
+
+def cpu_costs(folder: Path) -> list[dict]:
+    """Per test: CPU seconds of it and of every program it ran, and its wall seconds;
+    costliest first. An unreadable line raises: a cost never reads as zero."""
+    rows = []
+    for p in sorted(Path(folder).glob("*.jsonl")) if Path(folder).is_dir() else []:
+        rows += [json.loads(line) for line in p.read_text().splitlines() if line.strip()]
+    return sorted(rows, key=lambda r: (-r["cpu_s"], r["test"]))
+
+
+def format_cpu(rows: list[dict], most: int = 40) -> list[str]:
+    cpu, wall = sum(r["cpu_s"] for r in rows), sum(r["wall_s"] for r in rows)
+    out = [f"CPU per test, the {min(most, len(rows))} costliest of {len(rows)} (the test's process and every "
+           f"program it ran): {cpu:.0f} s CPU in all, {wall:.0f} s wall summed over workers",
+           f"{'cpu s':>8} {'wall s':>8}  test"]
+    out += [f"{r['cpu_s']:8.1f} {r['wall_s']:8.1f}  {r['test']}" for r in rows[:most]]
+    return out
+
+
 def pytest_terminal_summary(terminalreporter, exitstatus, config):
     if hasattr(config, "workerinput"):
         return
     rows = ngspice_costs(Path(os.environ[runner.COST_LOG]))
     terminalreporter.section("ngspice time per test")
     for line in format_costs(rows):
+        terminalreporter.write_line(line)
+    terminalreporter.section("CPU per test")
+    for line in format_cpu(cpu_costs(gate_mod.gate_dir() / "cpu")):
         terminalreporter.write_line(line)

@@ -327,3 +327,26 @@ def test_costs_per_test_sum_and_sort_costliest_first_in_either_order(tmp_path):
     (tmp_path / "bad" / "x.json").write_text("{not json")
     with pytest.raises(json.JSONDecodeError):
         conftest.ngspice_costs(tmp_path / "bad")
+
+
+def test_cpu_per_test_sorts_costliest_first_in_either_order_and_counts_child_programs(tmp_path):
+    import json
+    import subprocess
+    import conftest
+    recs = [{"test": "t_a", "cpu_s": 2.0, "wall_s": 2.0}, {"test": "t_b", "cpu_s": 7.0, "wall_s": 3.0}]
+    for order in (recs, recs[::-1]):
+        d = tmp_path / f"o{order is recs}"
+        d.mkdir()
+        (d / "1.jsonl").write_text("".join(json.dumps(r) + "\n" for r in order))
+        rows = conftest.cpu_costs(d)
+        assert [r["test"] for r in rows] == ["t_b", "t_a"]
+        text = "\n".join(conftest.format_cpu(rows))
+        assert "9 s CPU in all, 5 s wall" in text and text.index("t_b") < text.index("t_a")
+    (tmp_path / "bad").mkdir()
+    (tmp_path / "bad" / "x.jsonl").write_text("{not json\n")
+    with pytest.raises(json.JSONDecodeError):
+        conftest.cpu_costs(tmp_path / "bad")
+    # a program the test runs is counted once it has been waited for
+    before = conftest._cpu_now()
+    subprocess.run(["python3", "-c", "x = sum(i * i for i in range(3_000_000))"], check=True)
+    assert conftest._cpu_now() - before > 0.05
