@@ -11,8 +11,9 @@ What runs in CI, per short corner:
   of both line edges: the bin width is their measured mean spacing (min and max of each edge
   beside it). Both are open-loop figures ("extracted, open loop": they never meet their rows);
 - the working range: the lowest vctrl at which both edges reach every tap (three decks of three
-  levels, linebench.working_low), the top at vdd where the line works there; one deck at 10 % and
-  90 % of that range (covered) and the headroom on it (linebench.working_headroom);
+  levels, linebench.working_low), the top at vdd where the line works there; the line at 10 % and
+  90 % of that range (covered; the first deck's levels where the range is 0 .. vdd, else one deck
+  of its own) and the headroom on it (linebench.working_headroom);
 - libs.tech/ngspice: the same at 10 %, the combined lock point, 90 % and vdd, at ss (a
   cross-check: tt and ff are its long form);
 - the tap DNL on the extracted line with the mismatch models, 8 fixed seeds at tt ("extracted, 8
@@ -22,8 +23,13 @@ Every figure names its conditions (160 MHz, the corner's vdd). Long form: all 45
 both libraries; 40 seeds, whose record (retap/spec/long_runs/sky130_tap_dnl_rms.json) the gate
 counts while CI's netlist has its digest.
 
+The coverage and working-range decks stop once both edges have left the line
+(linebench.stop_when_empty; not the lock deck, which averages the current over a period, nor
+the Monte Carlo decks), held against the whole window on the schematic line.
+
 Independent check: the lock deck's tap and sub-tap edges against a deck of its own (plain
-transient, waveforms read with spicelib and crossed with numpy); the corners' order catches
+transient, waveforms read with spicelib and crossed with numpy), and at typical (ss and ff the
+long form) the lock bench's slopes and current against plain decks; the corners' order catches
 the best corner reported as the worst; each corner's two libraries held against each other.
 """
 from __future__ import annotations
@@ -378,7 +384,7 @@ def fake_line(v_die: float, f_lock: float, *, v_top: float = 2.0, fall_ratio: fl
     def points(vs, subs=False, tstop_s=None):
         if calls is not None:
             calls.append(list(vs))
-        window = tstop_s or lb.T_FIRST_S + lp.T_STOP_PERIODS * lb.T_REF_S
+        window = tstop_s or lp.COVERAGE_TSTOP_S
         out = []
         for f in vs:
             d = {"frac": float(f), "tstop_s": window, "folder": "-", "current_ma": math.nan}
@@ -484,10 +490,76 @@ def test_a_line_alive_at_zero_works_from_zero():
     calls = []
     r = lp.coverage(KIT, CORNERS[0], points=fake_line(-0.3, 0.47, calls=calls), guesses=(0.47,))
     assert r["v_lo"] == 0.0 and r["v_dead"] is None and r["resolution"] == 0.0 and r["v_hi"] == 1.0
-    assert r["working_decks"] == 2 and [0.0] in calls
+    # the range's ends are the first deck's 10 % and 90 % of vdd: taken from it, not run again
+    assert r["working_decks"] == 1 and [0.0] in calls and [0.1, 0.9] not in calls
+    assert r["range_ends"] == [0.1, 0.9] and sum(p["frac"] == 0.1 for p in r["points"]) == 1
     assert r["headroom_rise"] == pytest.approx(min(r["v_frac_rise"], 1 - r["v_frac_rise"]), abs=1e-4)
     r = lp.coverage(KIT, CORNERS[0], points=fake_line(0.05, 0.47), guesses=(0.47,))
     assert 0.05 <= r["v_dead"] < r["v_lo"] and r["working_decks"] == lp.WORKING_ROUNDS + 2
+
+
+def test_range_ends_reuse_only_levels_run_in_the_coverage_window():
+    """A level run in another window (a probe's) is run again at the range's ends; one run in the
+    coverage window is taken as it is; the ends come back in their own order either way."""
+    calls = []
+    pts = fake_line(0.05, 0.47, calls=calls)([0.9, 0.5])
+    probe = fake_line(0.05, 0.47)([0.1], tstop_s=lp.PROBE_TSTOP_S)
+    points = fake_line(0.05, 0.47, calls=calls)
+    for fracs in ([0.1, 0.9], [0.9, 0.1]):
+        calls.clear()
+        ends, new = lp.range_end_points(points, pts + probe, fracs)
+        assert calls == [[0.1]] and [p["frac"] for p in ends] == fracs and [p["frac"] for p in new] == [0.1]
+        assert next(p for p in ends if p["frac"] == 0.9) is pts[0]
+
+
+@pytest.mark.tools("ngspice")
+def test_a_level_read_with_its_sub_taps_has_the_taps_of_a_deck_without(tmp_path):
+    """The reuse above holds on real decks: the schematic tt line at 90 % of vdd, once in a
+    deck that also reads the 128 sub-tap edges of both line edges (the coverage's first deck)
+    and once alone (the range-end deck it replaces): both edges' tap times within 0.1 ps."""
+    corner = CORNERS[0]
+    (a,) = lp.points_deck(KIT, corner, [0.9], which="schematic", subs=True, name="reuse_check")
+    (b,) = lp.points_deck(KIT, corner, [0.9], which="schematic", name="reuse_check")
+    for edge in lp.EDGES:
+        np.testing.assert_allclose(a[f"{edge}_times_s"], b[f"{edge}_times_s"], rtol=0, atol=1e-13, err_msg=edge)
+    assert a["tstop_s"] == b["tstop_s"] == lp.COVERAGE_TSTOP_S
+
+
+def _without_stop(monkeypatch):
+    """Run every deck as it was before the stop (issue 31): each point's `stop_empty_after` taken
+    out of the context on its way to ngspice, so the transient runs to its window's end."""
+    run = runner.run
+
+    def full_window(kit, template, ctx, corner, **kw):
+        pts = [{k: v for k, v in p.items() if k != "stop_empty_after"} for p in ctx["points"]]
+        assert pts != ctx["points"], "the deck had no stop to take out"
+        return run(kit, template, {**ctx, "points": pts}, corner, **{**kw, "name": kw["name"] + "_full"})
+    monkeypatch.setattr(runner, "run", full_window)
+
+
+@pytest.mark.tools("ngspice")
+def test_a_deck_stopped_once_the_line_is_empty_reads_what_its_whole_window_reads(monkeypatch, tmp_path):
+    """The stop once both edges have left the line (linebench.stop_when_empty) against the old
+    deck that runs its whole window, schematic tt line: the coverage deck's levels at 90 % of vdd
+    and vdd in one deck (each level stopped on its own) with their 128 sub-tap edges of both
+    line edges: every crossing within 0.1 fs, and each level of the stopped deck stopped where
+    the old one ran on."""
+    monkeypatch.setenv("RETAP_SIM_CACHE_DIR", str(tmp_path / "cache"))  # every deck simulated, its printout kept
+    corner = CORNERS[0]
+    a = lp.points_deck(KIT, corner, [0.9, 1.0], which="schematic", subs=True, name="stop_check")
+    with monkeypatch.context() as m:
+        _without_stop(m)
+        b = lp.points_deck(KIT, corner, [0.9, 1.0], which="schematic", subs=True, name="stop_check")
+    for pa, pb in zip(a, b):
+        for key in ("rise_times_s", "fall_times_s", "sub_times_s", "sub_other_times_s"):
+            np.testing.assert_allclose(pa[key], pb[key], rtol=0, atol=1e-16, err_msg=(pa["frac"], key))
+    assert (_stops(a[0]["folder"]), _stops(b[0]["folder"])) == (2, 0)
+
+
+def _stops(folder) -> int:
+    """How many transients of a deck ngspice stopped on a `stop when` condition."""
+    return sum((Path(folder) / f).read_text().count("condition met: stop")
+               for f in ("ngspice.stdout", "ngspice.stderr"))
 
 
 def test_a_line_dead_at_vdd_has_its_top_bracketed():
@@ -835,7 +907,7 @@ def test_lock_figures_read_both_edges_and_refuse_a_missed_tap():
     """On a made-up line: Kvcdl per edge from the +-step levels (sign: the delay falls as vctrl
     rises), the edges not swapped, the edge difference max/min - 1; a missed tap or no current
     fails."""
-    def points(vs, current=False):
+    def points(vs, current=False, tstop_s=None):
         out = []
         for f in vs:
             out.append({"frac": f, "rise_tap_ps": 195.3 * (1 - 2 * (f - 0.5)), "fall_tap_ps": 180.0 * (1 - (f - 0.5)),
@@ -847,16 +919,26 @@ def test_lock_figures_read_both_edges_and_refuse_a_missed_tap():
     assert r["kvcdl_fall_s_per_v"] == pytest.approx(32 * 180.0 * 1e-12 / vdd)
     assert r["edge_difference"] == pytest.approx(195.3 / 180.0 - 1) and r["current_ma"] == 0.6
     with pytest.raises(SimulationError, match="missed"):
-        lp.lock_figures(KIT, CORNERS[0], 0.5, points=lambda vs, current=False: [
+        lp.lock_figures(KIT, CORNERS[0], 0.5, points=lambda vs, current=False, tstop_s=None: [
             {**p, "fall_tap_ps": math.inf} if k == 2 else p for k, p in enumerate(points(vs))])
     with pytest.raises(SimulationError, match="current"):
-        lp.lock_figures(KIT, CORNERS[0], 0.5, points=lambda vs, current=False: [
+        lp.lock_figures(KIT, CORNERS[0], 0.5, points=lambda vs, current=False, tstop_s=None: [
             {**p, "current_ma": math.nan} for p in points(vs)])
     with pytest.raises(SimulationError, match="rail"):
         lp.lock_figures(KIT, CORNERS[0], 0.01, points=points)
 
 
-@pytest.mark.parametrize("i", [pytest.param(i, id=n, marks=GROUPS[n]) for i, n in enumerate(IDS)])
+# The independent decks check how the lock bench reads its decks (edges, the central difference,
+# the current's window), the same arithmetic at every corner: CI holds it at typical, where the
+# edges differ by 4 % (a swapped edge shows); ss and ff are the long form (issue 31: 250 s of
+# ngspice CPU; their figures' items are listed: tracking_jitter_pp, tap_delay_headroom).
+_INDEPENDENT_LONG = pytest.mark.slow(
+    "sky130:tracking_jitter_pp", "sky130:tap_delay_headroom",
+    short="tests/test_line_coverage.py::test_lock_slope_and_current_match_independent_decks")
+
+
+@pytest.mark.parametrize("i", [pytest.param(i, id=n, marks=[GROUPS[n]] + ([] if n == "typical" else [_INDEPENDENT_LONG]))
+                               for i, n in enumerate(IDS)])
 def test_lock_slope_and_current_match_independent_decks(i, tmp_path):
     """Kvcdl of each edge and the line's current at the lock point against plain decks of the
     same netlist at lock -+ 2 % of vdd and at lock (waveforms read with spicelib): the slopes

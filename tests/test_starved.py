@@ -1,6 +1,8 @@
 """Current-starved line, short form on real ngspice: typical + ss/low/125C + ff/high/-40C,
 eight fixed Monte Carlo seeds at typical; and the planted fault (one starving device halved).
-CI runs SG13G2; SKY130's schematic line is the long form (SKY130_LONG)."""
+CI runs SG13G2 without the full line's working range (`char`); the working range and the
+headroom on it are SG13G2's long form (`ranged`, SG13G2_RANGE_LONG), as is SKY130's whole
+schematic line (SKY130_LONG)."""
 from __future__ import annotations
 
 import pytest
@@ -45,18 +47,38 @@ SKY130_LONG = pytest.mark.slow("sky130:tap_delay_headroom", "sky130:tap_dnl_rms"
                                short="tests/test_line_coverage.py::test_line_covers_t_with_headroom")
 
 
+# The SG13G2 working range (three probe decks of the 32-tap line a corner, 1,115 s of ngspice
+# CPU in the 6-worker run of 005aa11, two thirds of the characterisation) serves only items on the unmet
+# list (issue 31): the headroom row and the starved cell's part, whose schematic figures miss.
+# CI runs the rest of the characterisation (coverage, lock, current, sub-taps, tap DNL and the
+# planted fault); the range and its headroom are the long form. The long form's decks other than
+# the probes are the CI fixture's, word for word, so the result cache serves them.
+SG13G2_RANGE_LONG = pytest.mark.slow("sg13g2:tap_delay_headroom", "sg13g2:part.cell_starved")
+
+
+def _characterize(kit, tmp_path_factory, *, working_range: bool):
+    out = tmp_path_factory.mktemp(f"char_{kit}{'' if working_range else '_no_range'}")
+    return characterize(kit, "starved", corners="short", seeds=SEEDS, out_dir=out,
+                        working_range=working_range), out
+
+
 @pytest.fixture(scope="module", params=[pytest.param("sky130", marks=SKY130_LONG), "sg13g2"])
 def char(request, tmp_path_factory):
-    out = tmp_path_factory.mktemp(f"char_{request.param}")
-    return characterize(request.param, "starved", corners="short", seeds=SEEDS, out_dir=out), out
+    """The characterisation as CI runs it: SG13G2 without the working range; SKY130 (long form)
+    with it."""
+    return _characterize(request.param, tmp_path_factory, working_range=request.param == "sky130")
 
 
-def test_covers_tap_delay_at_short_corners_and_finds_the_working_range(char):
-    """195.3 ps covered at each corner, the line at its lock point, and the working range found
-    by the benches: with the direct law the starved line dies at low vctrl (the sweep saw a dead
-    level there, the full line's low end is bracketed above it by three probe decks); with the
-    vi law (SKY130) its floor current keeps it alive at vctrl = 0 (one probe deck there); it
-    works up to vdd."""
+@pytest.fixture(scope="module", params=[pytest.param("sky130", marks=SKY130_LONG),
+                                        pytest.param("sg13g2", marks=SG13G2_RANGE_LONG)])
+def ranged(request, tmp_path_factory):
+    """The characterisation with the full line's working range (long form on both kits)."""
+    return _characterize(request.param, tmp_path_factory, working_range=True)
+
+
+def test_covers_tap_delay_at_short_corners(char):
+    """195.3 ps covered at each corner and the line at its lock point; a characterisation run
+    without the working range says so and gives the headroom row no figure."""
     rep, out = char
     assert not rep["failed"], rep["failed"]
     assert set(rep["corners"]) == {"tt_nom_27C", "ss_low_125C", "ff_high_-40C"}
@@ -64,6 +86,23 @@ def test_covers_tap_delay_at_short_corners_and_finds_the_working_range(char):
         assert d["tap_delay_coverage"], c
         assert abs(d["delay_ps"] - 195.3) < 1.0, (c, d["delay_ps"])  # the line really sits at the lock point
         assert d["kvcdl_s_per_v"] > 0
+        if not rep["working_range_run"]:
+            assert "working_range" not in d and "headroom_frac" not in d
+            (f,) = [x for x in rep["figures"] if x["quantity"] == "tap_delay_headroom" and x["corner"] == c]
+            assert f["value"] is None and "working_range=False" in f["note"]
+    assert rep["summary"]["tap_delay_coverage"]["value"]
+    assert (out / "char.json").is_file() and (out / "delay_vs_vctrl.png").is_file() and (out / "dnl_hist.png").is_file()
+
+
+def test_finds_the_working_range_at_short_corners(ranged):
+    """The working range found by the benches: with the direct law the starved line dies at low
+    vctrl (the sweep saw a dead level there, the full line's low end is bracketed above it by
+    three probe decks); with the vi law (SKY130) its floor current keeps it alive at vctrl = 0
+    (one probe deck there); it works up to vdd."""
+    rep, out = ranged
+    assert not rep["failed"], rep["failed"]
+    assert rep["working_range_run"] and set(rep["corners"]) == {"tt_nom_27C", "ss_low_125C", "ff_high_-40C"}
+    for c, d in rep["corners"].items():
         w = d["working_range"]
         print(f"{rep['kit']} {c}: working range {w['v_lo']:.4f}..{w['v_hi']:.4f} V (sweep {w['sweep_v_lo']}..; "
               f"bracket {w.get('v_lo_bracket')}), lock {d['vctrl_lock_v']}, headroom {d['headroom_frac']:.4f}, "
@@ -77,8 +116,6 @@ def test_covers_tap_delay_at_short_corners_and_finds_the_working_range(char):
             assert w["dead_below"] < w["v_lo"] < d["vctrl_lock_v"] < w["v_hi"] == pytest.approx(d["vdd_v"])
         assert d["working_range_v"] == [round(w["v_lo"], 5), round(w["v_hi"], 5)]
         assert d["headroom_frac"] == pytest.approx(lb.working_headroom(d["vctrl_lock_v"], w["v_lo"], w["v_hi"]), abs=1e-4)
-    assert rep["summary"]["tap_delay_coverage"]["value"]
-    assert (out / "char.json").is_file() and (out / "delay_vs_vctrl.png").is_file() and (out / "dnl_hist.png").is_file()
 
 
 # SG13G2 (direct law): the schematic line locks within a few percent of where it stops passing
@@ -87,20 +124,25 @@ def test_covers_tap_delay_at_short_corners_and_finds_the_working_range(char):
 # (headroom 0.25 / 0.28 / 0.21): met here; its row stays listed for the extracted line's
 # libs.tech/ngspice cross-check (tests/test_line_coverage.py).
 @pytest.mark.listed_miss("sg13g2:tap_delay_headroom")
-def test_headroom_on_the_working_range(char):
-    rep, _ = char
+def test_headroom_on_the_working_range(ranged):
+    rep, _ = ranged
     for c, d in rep["corners"].items():
         assert HEADROOM.holds(d["headroom_low_frac"]) and HEADROOM.holds(d["headroom_high_frac"]), (
             c, d["vctrl_lock_v"], d["working_range_v"])
     assert rep["summary"]["headroom_ok"]
 
 
-def test_line_current_within_budget(char, gate):
-    rep, _ = char
+def test_headroom_figures_on_the_working_range(ranged, gate):
+    rep, _ = ranged
     for c, d in rep["corners"].items():
         lo, hi = d["working_range_v"]
         gate.figure(rep["kit"], "tap_delay_headroom", c, d["headroom_frac"], source=schematic_source(d),
                     note=f"starved line at its lock vctrl, on the working range {lo:.4g}..{hi:.4g} V")
+
+
+def test_line_current_within_budget(char):
+    rep, _ = char
+    for c, d in rep["corners"].items():
         # the table's 1.5 mA core current less the control blocks' share (1.38 mA)
         assert 0 < d["current_a"] <= line_current_budget_a(rep["kit"]), (c, d["current_a"])
 

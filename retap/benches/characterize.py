@@ -73,8 +73,12 @@ def mc_corner_set(kit, corner_set: str):
 
 def characterize(kit_name: str, cell_name: str, *, corners="short", seeds=8, sizes=None, interp_sizes=None,
                  transform=None, out_dir: Path | None = None, plots: bool = True, quiet: bool = False,
-                 mc_corners=None) -> dict:
-    """Run every bench; return the result dict (also written as char.json)."""
+                 mc_corners=None, working_range: bool = True) -> dict:
+    """Run every bench; return the result dict (also written as char.json). `working_range`
+    False leaves out the full line's working range (linebench.working_range: three probe decks
+    of the 32-tap line per end a corner, most of a schematic characterisation's cost) and with
+    it the headroom on that range: what a check of coverage, lock, current and tap DNL alone
+    runs. The headroom row then has no figure (retap.study.main.headroom_figure says why)."""
     kit = get_kit(kit_name)
     cell = cell_module(cell_name)
     cs = kit.corner_set(corners) if isinstance(corners, str) else list(corners)
@@ -140,12 +144,14 @@ def characterize(kit_name: str, cell_name: str, *, corners="short", seeds=8, siz
     report["failed"].update({k: e.line for k, e in failed.items()})
     for n, r in done.items():
         per[n].update(lb.read_lock(r, kit, by_name[n], v1[n]))
-    ranges, lost = working_ranges(kit, cell, by_name, sweeps, {n: v1[n] for n in done}, kw, jobs_in, quiet=quiet,
-                                  shunted=shunted)
-    report["failed"].update(lost)
-    for n, w in ranges.items():
-        per[n]["working_range"] = w
-        per[n].update(lb.lock_headroom(v1[n], w["v_lo"], w["v_hi"]))
+    report["working_range_run"] = working_range
+    if working_range:
+        ranges, lost = working_ranges(kit, cell, by_name, sweeps, {n: v1[n] for n in done}, kw, jobs_in,
+                                      quiet=quiet, shunted=shunted)
+        report["failed"].update(lost)
+        for n, w in ranges.items():
+            per[n]["working_range"] = w
+            per[n].update(lb.lock_headroom(v1[n], w["v_lo"], w["v_hi"]))
 
     mc = {}
     if seeds:
@@ -314,8 +320,9 @@ def figures(report: dict) -> list[dict]:
             out.append({"quantity": "tap_delay_headroom", "corner": c, "value": d["headroom_frac"],
                         "note": f"on the working range {lo:.4g}..{hi:.4g} V"})
         else:
-            out.append({"quantity": "tap_delay_headroom", "corner": c, "value": None,
-                        "note": report["failed"].get(c, "no lock point")})
+            why = report["failed"].get(c) or ("no working range run (characterize(working_range=False))"
+                                              if report.get("working_range_run") is False else "no lock point")
+            out.append({"quantity": "tap_delay_headroom", "corner": c, "value": None, "note": why})
         if "subtap_spacing_ps" in d:
             out.append({"quantity": "bin_width", "corner": c, "value": d["subtap_spacing_ps"],
                         "note": "open-loop line at the lock vctrl found by the bench"})

@@ -278,16 +278,19 @@ RANGE_ENDS = (0.1, 0.9)  # the ends of the working range the line must cover T/3
 # the second rising edge of the tt lock deck differs by < 0.1 % (measured on the 32-tap line).
 EDGE = 1
 T_STOP_PERIODS = 1.8
+COVERAGE_TSTOP_S = lb.T_FIRST_S + T_STOP_PERIODS * lb.T_REF_S
 
 
 def points_deck(kit: Kit, corner: Corner, vs, *, rec: dict | None = None, which: str = "extracted",
-                subs: bool = False, current: bool = False, transform=None, name: str = "line_cov",
+                subs: bool = False, current=False, transform=None, name: str = "line_cov",
                 tstop_s: float | None = None) -> list[dict]:
     """One deck, one transient per vctrl in `vs` (fractions of vdd): both edges' tap times (the
-    first edge of each kind), the sub-tap edges of both line edges if `subs`; `current`: three
-    periods, the supply current averaged over the third; `tstop_s`: a window of its own (the
-    working range's probe). The extracted netlist is the corner's R/C extraction; `transform`
-    (text -> text) edits the netlist first (a test's damaged copy)."""
+    first edge of each kind), the sub-tap edges of both line edges if `subs`; `current` (True:
+    every level; a collection: the levels in it): three periods, the supply current averaged
+    over the third; `tstop_s`: a window of its own (the working range's probe). A level without
+    the current stops once both edges have left the line (lb.stop_when_empty). The extracted
+    netlist is the corner's R/C extraction; `transform` (text -> text) edits the netlist first
+    (a test's damaged copy)."""
     cell = line_cell(kit)
     if which == "extracted":
         rec = rec or signed_line(kit)
@@ -300,21 +303,25 @@ def points_deck(kit: Kit, corner: Corner, vs, *, rec: dict | None = None, which:
         text = transform(text)
     vdd = kit.vdd(corner.supply)
     ctx = deck_context(kit, corner, text, cell, vctrl=vs[0] * vdd, mode="full")
-    per = dict(tstop=lb.T_FIRST_S + 3 * lb.T_REF_S, i_from=lb.T_FIRST_S + 2 * lb.T_REF_S) if current else \
-        dict(tstop=tstop_s or lb.T_FIRST_S + T_STOP_PERIODS * lb.T_REF_S)
-    ctx["points"] = [dict(vctrl=round(f * vdd, 7), vdd=vdd, **per) for f in vs]
+    with_i = set(vs) if current is True else set(current or ())
+
+    def window(f):
+        return dict(tstop=LOCK_TSTOP_S, i_from=lb.T_FIRST_S + 2 * lb.T_REF_S) if f in with_i else \
+            dict(tstop=tstop_s or COVERAGE_TSTOP_S)
+    ctx["points"] = [dict(vctrl=round(f * vdd, 7), vdd=vdd, **window(f)) if f in with_i else
+                     lb.stop_when_empty(dict(vctrl=round(f * vdd, 7), vdd=vdd, **window(f))) for f in vs]
     ctx["edge"] = EDGE
     if subs:
         ctx["sub_meas"] = list(range(interp.SUBTAPS * N_TAPS))
         ctx["sub_other_edge"] = True
     tag = "_".join(f"{f:.6g}" for f in vs)
     res = runner.run(kit, TEMPLATE, ctx, corner,
-                     name=f"{name}_{which}_{tag}{'_subs' if subs else ''}{'_i' if current else ''}"
-                          f"{'_probe' if tstop_s else ''}")
+                     name=f"{name}_{which}_{tag}{'_subs' if subs else ''}{'_i' if with_i else ''}"
+                          f"{'_probe' if tstop_s == PROBE_TSTOP_S else '_window' if tstop_s else ''}")
     out = []
     for k, f in enumerate(vs):
         p = res.points.get(str(k), {})
-        d = {"frac": float(f), "vctrl_v": round(f * vdd, 7), "folder": res.folder, "tstop_s": per["tstop"],
+        d = {"frac": float(f), "vctrl_v": round(f * vdd, 7), "folder": res.folder, "tstop_s": window(f)["tstop"],
              "shunted": res.shunted}
         for edge in ("rise", "fall"):
             t = lb.tap_times(p, N_TAPS, edge)
@@ -487,6 +494,19 @@ LOCK_GUESS = {"tt_nom_27C": 0.36416, "ss_low_125C": 0.541545, "ff_high_-40C": 0.
 TOL_PS = 0.15  # the lock deck's tap delay within this of T/32: the tap_delay row is +-0.31 ps, the bin_width row +-0.078 ps (a quarter of it, plus the sub-tap buffers' spread)
 
 
+def range_end_points(points, pts: list, fracs) -> tuple[list, list]:
+    """The points at `fracs` (the working range's 10 % and 90 %) in the coverage decks' window:
+    a level the coverage has already run in that window is taken from it (a line working from 0
+    to vdd has its ends at the first deck's 10 % and 90 % of vdd: the same transient, whose
+    sub-tap reads only add measurements), the rest run in one deck. Returns (the points in the
+    order of `fracs`, those newly run)."""
+    ran = {round(p["frac"], 6): p for p in pts if p["tstop_s"] == COVERAGE_TSTOP_S}
+    missing = [f for f in fracs if round(f, 6) not in ran]
+    new = points(missing) if missing else []
+    got = dict(zip(missing, new))
+    return [ran.get(round(f, 6)) or got[f] for f in fracs], new
+
+
 def coverage(kit: Kit, corner: Corner, *, rec: dict | None = None, which: str = "extracted",
              tol_ps: float = TOL_PS, max_decks: int = 6, guesses=None, find_lock: bool = True,
              name: str = "line_cov", points=None) -> dict:
@@ -528,18 +548,18 @@ def coverage(kit: Kit, corner: Corner, *, rec: dict | None = None, which: str = 
     t1 = time.monotonic()
     wr = working_range(points, pts)
     lo, hi = wr["v_lo"], wr["v_hi"]
-    ends = points([round(lo + e * (hi - lo), 6) for e in RANGE_ENDS])
+    ends, new = range_end_points(points, pts, [round(lo + e * (hi - lo), 6) for e in RANGE_ENDS])
     out.update({k: wr[k] for k in ("v_lo", "v_hi", "v_dead", "v_dead_hi", "resolution")},
-               range_ends=[p["frac"] for p in ends], working_decks=wr["decks"] + 1,
+               range_ends=[p["frac"] for p in ends], working_decks=wr["decks"] + bool(new),
                working_wall_s=round(time.monotonic() - t1, 1))
-    decks += wr["decks"] + 1
+    decks += wr["decks"] + bool(new)
     for edge in EDGES:
         out[f"covered_{edge}"] = covers(ends[0][f"{edge}_tap_ps"], ends[1][f"{edge}_tap_ps"])
     trim = ("rise_times_s", "fall_times_s", "sub_times_s", "sub_other_times_s")
-    out["points"] = [{k: v for k, v in p.items() if k not in trim} for p in pts + ends]
+    out["points"] = [{k: v for k, v in p.items() if k not in trim} for p in pts + new]
     out["probe_points"] = [{k: v for k, v in p.items() if k not in trim} for p in wr["probe_points"]]
     out["decks"] = decks
-    every = pts + ends + wr["probe_points"]
+    every = pts + new + wr["probe_points"]
     cross = {edge: crossing(every, edge) for edge in EDGES}
     hr = edge_headrooms(cross, lo, hi)
     for edge in EDGES:
@@ -566,6 +586,7 @@ def coverage(kit: Kit, corner: Corner, *, rec: dict | None = None, which: str = 
 
 # -- the lock point's slope and current (issue 28) -------------------------------------------------
 LOCK_STEP = 0.02  # fraction of vdd on each side of the lock point for Kvcdl (central difference)
+LOCK_TSTOP_S = lb.T_FIRST_S + 3 * lb.T_REF_S  # the lock deck's window: the current's three periods
 
 
 def lock_figures(kit: Kit, corner: Corner, frac: float, *, rec: dict | None = None, which: str = "extracted",
@@ -574,13 +595,18 @@ def lock_figures(kit: Kit, corner: Corner, frac: float, *, rec: dict | None = No
     central difference over +-step of vdd; the rising edge is the detector's), the line's supply
     current there (bias included: the third period's average, both edges running), and the two
     edges' mean taps with their difference (max/min - 1). One deck of three levels.
-    `points(vs, current=True)` as points_deck (a test passes its own)."""
+    `points(vs, current=)` as points_deck (a test passes its own)."""
     if not 0.0 < frac - step and frac + step <= 1.0:
         raise SimulationError("line_postlayout", corner.name, f"lock point {frac} too near a rail for +-{step}")
     if points is None:
         rec = rec or (signed_line(kit) if which == "extracted" else None)
         points = functools.partial(points_deck, kit, corner, rec=rec, which=which, name=name)
-    lo, mid, hi = points([round(frac - step, 6), round(frac, 6), round(frac + step, 6)], current=True)
+    # the current at the lock level only (its three periods); the slope's levels need their
+    # first edges alone, and stop once those have left the line
+    # (in the current's window, which the stop makes free: at ff the slow level's falling edge
+    # leaves the line 0.3 ns before the coverage decks' 1.8 periods end)
+    lo, mid, hi = points([round(frac - step, 6), round(frac, 6), round(frac + step, 6)], current=(round(frac, 6),),
+                         tstop_s=LOCK_TSTOP_S)
     vdd = kit.vdd(corner.supply)
     out = {"kit": kit.name, "corner": corner.name, "library": corner.library or kit.libraries()[0], "netlist": which,
            "lock_frac": frac, "vctrl_v": round(frac * vdd, 6), "vdd_v": vdd, "step_frac": step,

@@ -176,8 +176,8 @@ def probe_job(kit: Kit, cell: ModuleType, corner: Corner, vctrls: list[float], *
     a level is live when every tap saw both edges within SWEEP_MAX_STAGE_S a stage, the sweep's
     window, so the two benches call the same line dead."""
     vdd = kit.vdd(corner.supply)
-    pts = [dict(vctrl=round(v, 5), vdd=round(vdd, 5),
-                tstop=T_FIRST_S + T_REF_S / 2 + (N_TAPS + 5) * SWEEP_MAX_STAGE_S) for v in vctrls]
+    pts = [stop_when_empty(dict(vctrl=round(v, 5), vdd=round(vdd, 5),
+                                tstop=T_FIRST_S + T_REF_S / 2 + (N_TAPS + 5) * SWEEP_MAX_STAGE_S)) for v in vctrls]
     ctx = context(kit, cell, pts, n_taps=N_TAPS, sizes=sizes, interp_sizes=interp_sizes, transform=transform)
     ctx["both_edges"] = True
     return (corner.name, kit, TEMPLATE, ctx, corner, dict(name=f"{cell.__name__.split('.')[-1]}_probe{tag}"))
@@ -394,6 +394,22 @@ EDGES = ("rise", "fall")
 MC_WINDOW_TAPS = 2.0
 
 
+# When the stop may first fire: past the input's falling edge and the two leading dummies at
+# twice the probe's slowest live stage. By then the rising edge has reached t0 in any line that
+# can pass an edge through 32 taps inside a window (a stage slower than that is dead in every
+# window the benches use), so "every node back at rest" can only mean the pulse has left the line
+# (or died in it, where the old window saw no edge either).
+STOP_EMPTY_AFTER_S = T_FIRST_S + T_REF_S / 2 + 2 * 2 * SWEEP_MAX_STAGE_S
+
+
+def stop_when_empty(point: dict) -> dict:
+    """The point with its transient stopped once both edges have left every node it reads
+    (line_meas.j2: `stop_empty_after`): the same transient up to there, so the same crossings,
+    without the window's idle rest (a line at lock empties ~1.6 periods in; the Monte Carlo
+    window is 2.8). A line that never empties runs to tstop, as before."""
+    return {**point, "stop_empty_after": STOP_EMPTY_AFTER_S}
+
+
 def mc_job(kit: Kit, cell: ModuleType, corner: Corner, v_lock: float, seeds, *, sizes=None, interp_sizes=None,
            transform=None, tag: str = ""):
     """Both edges of one reference period through the whole line, per seed.
@@ -403,7 +419,9 @@ def mc_job(kit: Kit, cell: ModuleType, corner: Corner, v_lock: float, seeds, *, 
     different devices (rising tap edge: NMOS starver of the first inverter, PMOS starver of the
     second; falling: the other two), so a fault on one side is only seen on one edge.
     No stop condition: the deck runs until the falling edge has left the line (the line
-    starts low, so a 'falls below' stop would fire at once)."""
+    starts low, so a 'falls below' stop would fire at once). Nor stop_when_empty: after
+    mc_source a `stop when` of ngspice 45 may never fire, and its time condition still moved
+    the steps (a tap's crossing by 0.3 ps, measured on the schematic SKY130 line)."""
     vdd = kit.vdd(corner.supply)
     pts = [dict(vctrl=round(v_lock, 5), vdd=round(vdd, 5),
                 tstop=T_FIRST_S + T_REF_S / 2 + (N_TAPS + 5) * TAP_TARGET_S * MC_WINDOW_TAPS)]

@@ -151,13 +151,15 @@ def schematic_source(c: dict) -> str:
     return runner.shunt_marked("schematic", bool(c.get("shunted")))
 
 
-def headroom_figure(name: str, c: dict, failed: str | None = None) -> dict:
+def headroom_figure(name: str, c: dict, failed: str | None = None, ranged: bool = True) -> dict:
     """The headroom row at one corner: on the working range the characterisation found
-    (retap.benches.characterize), never to the rails; none without that range."""
+    (retap.benches.characterize), never to the rails; none without that range (`ranged` False:
+    the characterisation left the range out)."""
     sch = {"quantity": "tap_delay_headroom", "corner": name, "source": schematic_source(c)}
     if "headroom_frac" not in c:
         why = failed or ("195.3 ps not reached at this corner" if "vctrl_lock_v" not in c
-                         else "no working range in the characterisation (made before issue 27?)")
+                         else "the characterisation ran no working range (characterize(working_range=False))"
+                         if not ranged else "no working range in the characterisation (made before issue 27?)")
         return {**sch, "value": None, "note": why}
     lo, hi = c["working_range_v"]
     return {**sch, "value": c["headroom_frac"],
@@ -191,7 +193,7 @@ def results(run: Run, char: dict, loop: dict) -> dict:
         if "current_a" in c:
             figs.append({"quantity": "current", "value": c["current_a"] * 1e3, **sch,
                          "note": "line with interpolator and tap buffers only"})
-        figs.append(headroom_figure(n, c, char.get("failed", {}).get(n)))
+        figs.append(headroom_figure(n, c, char.get("failed", {}).get(n), char.get("working_range_run", True)))
         if "mc" in c:
             m = c["mc"]
             # labelled with the seeds that gave a figure, not those asked for

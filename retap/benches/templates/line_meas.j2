@@ -4,6 +4,14 @@ save {% if p.stop_node is defined %}v({{ p.stop_node }}) {% endif %}{% for n in 
 {# One edge is all a delay needs: stop once it has left the last node we read. #}
 stop when v({{ p.stop_node }}) {{ ">" if p.stop_rise else "<" }} {{ p.vdd / 2 }}
 {% endif %}
+{% if p.stop_empty_after is defined %}
+{# Both edges through the line: once past the first edge's entry, every tap read low again and every
+   sub-tap output read high again (the bank inverts) means the falling edge has left the last of them
+   (while the pulse is in the line some node is at its other level): stop there. The transient up to
+   the stop is the one tstop alone would run. #}
+stop when time > {{ p.stop_empty_after }}{% for n in tap_nodes %} when v({{ n }}) < {{ p.vdd / 2 }}{% endfor %}{% for i in sub_meas %} when v(sub{{ i }}) > {{ p.vdd / 2 }}{% endfor %}
+
+{% endif %}
 tran {{ tstep }} {{ p.tstop }}
 rusage
 echo @point {{ key }}
