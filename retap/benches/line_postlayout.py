@@ -601,12 +601,7 @@ def lock_figures(kit: Kit, corner: Corner, frac: float, *, rec: dict | None = No
     if points is None:
         rec = rec or (signed_line(kit) if which == "extracted" else None)
         points = functools.partial(points_deck, kit, corner, rec=rec, which=which, name=name)
-    # the current at the lock level only (its three periods); the slope's levels need their
-    # first edges alone, and stop once those have left the line
-    # (in the current's window, which the stop makes free: at ff the slow level's falling edge
-    # leaves the line 0.3 ns before the coverage decks' 1.8 periods end)
-    lo, mid, hi = points([round(frac - step, 6), round(frac, 6), round(frac + step, 6)], current=(round(frac, 6),),
-                         tstop_s=LOCK_TSTOP_S)
+    lo, mid, hi = points([round(frac - step, 6), round(frac, 6), round(frac + step, 6)], current=True)
     vdd = kit.vdd(corner.supply)
     out = {"kit": kit.name, "corner": corner.name, "library": corner.library or kit.libraries()[0], "netlist": which,
            "lock_frac": frac, "vctrl_v": round(frac * vdd, 6), "vdd_v": vdd, "step_frac": step,
