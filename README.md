@@ -253,9 +253,10 @@ names the test or command that made it and the commit that recorded it. The head
   miss (`@pytest.mark.listed_miss("sky130:core_area")`): its failure is expected while the item
   is listed, and a pass fails. `tests/conftest.py` refuses a mark that would hide an item.
 
-CI time: `.ci/run` prints its wall time and its stage times, pytest's 40 slowest tests and the
+CI time: `.ci/run` prints its wall time and its stage times, pytest's 40 slowest tests, the
 40 tests that cost most in ngspice (the process's CPU time and ngspice's own analysis and set-up
-times of every deck a test simulated, `tests/conftest.py` `ngspice_costs`); no gate judges a run
+times of every deck a test simulated, `tests/conftest.py` `ngspice_costs`) and the 40 that cost
+most in CPU with every program they ran (`cpu_costs`, with the run's total); no gate judges a run
 by its own clock. The brief's 60 minutes (item `ci.time`) is followed from the recorded two-core
 runs in `retap/spec/ci_runs.csv` (each run with its commit, command and where it was recorded):
 the worst two-core run of the newest recorded commit must be within 3600 s. Runs of `.ci/run` on
@@ -267,7 +268,19 @@ long form: `env HOME=<empty> CI=true taskset -c 0,1 bash .ci/run` on a clean clo
 the other six cores idle, took 3786 s (1012 passed, 2 listed misses, gate PASS; test stage
 3742 s; ngspice 5524 s of CPU in 106 decks; the nine working-range probe decks of the SG13G2
 schematic characterisation alone about 1,080 s). That is past both the brief's 60
-minutes and issue 31's 30: `ci.time` stays on the unmet list.
+minutes and issue 31's 30: `ci.time` stays on the unmet list. A six-worker run of 005aa11 (`make
+test JOBS=6`, a clean clone, cores 2-7) put the tests' whole cost at 7,544 s of CPU, the SG13G2
+characterisation's working-range probes 1,115 s of it. Issue 31 then moved those probes to the
+long form (their items are listed), took the coverage's range ends from its first deck where
+the range is 0 .. vdd, stopped the coverage and probe decks once the line is empty (held bit for
+bit against the whole window) and left the lock bench's independent slope check at typical in
+CI (ss and ff long form). `env HOME=<empty> CI=true taskset -c 0,1 bash .ci/run` on a clean
+clone of 02489c3, the other cores idle, took 2721 s (test stage 2675 s), but one test failed
+(a mismatch draw seeded from ngspice's clock, fixed in 9678c39), so the run is not recorded in
+`retap/spec/ci_runs.csv`. A six-core run of 9678c39 (`CI=true taskset -c 2-7 bash .ci/run`, 1287
+s) failed `test_loop_budget_and_behavioural_loop_on_the_extracted_line`: the behavioural
+loop's filter-halved jitter ratio on the extracted tt curve was 1.32 against the test's 1.6 ..
+2.4. That run had the lock deck's slope levels stopped; 3948299 puts the lock deck back, and its clean clone passed `CI=true bash .ci/run` on all eight cores in 914 s (1014 passed, 1 listed miss, gate PASS; eight cores: not counted for `ci.time`).
 
 Older figures at schematic level are in docs/cells-*.md and docs/postlayout.md; docs/study.md
 and docs/datasheet-*.md predate the levels and say so at their top. Each page names the runs
