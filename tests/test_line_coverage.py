@@ -907,7 +907,7 @@ def test_lock_figures_read_both_edges_and_refuse_a_missed_tap():
     """On a made-up line: Kvcdl per edge from the +-step levels (sign: the delay falls as vctrl
     rises), the edges not swapped, the edge difference max/min - 1; a missed tap or no current
     fails."""
-    def points(vs, current=False, tstop_s=None):
+    def points(vs, current=False):
         out = []
         for f in vs:
             out.append({"frac": f, "rise_tap_ps": 195.3 * (1 - 2 * (f - 0.5)), "fall_tap_ps": 180.0 * (1 - (f - 0.5)),
@@ -919,10 +919,10 @@ def test_lock_figures_read_both_edges_and_refuse_a_missed_tap():
     assert r["kvcdl_fall_s_per_v"] == pytest.approx(32 * 180.0 * 1e-12 / vdd)
     assert r["edge_difference"] == pytest.approx(195.3 / 180.0 - 1) and r["current_ma"] == 0.6
     with pytest.raises(SimulationError, match="missed"):
-        lp.lock_figures(KIT, CORNERS[0], 0.5, points=lambda vs, current=False, tstop_s=None: [
+        lp.lock_figures(KIT, CORNERS[0], 0.5, points=lambda vs, current=False: [
             {**p, "fall_tap_ps": math.inf} if k == 2 else p for k, p in enumerate(points(vs))])
     with pytest.raises(SimulationError, match="current"):
-        lp.lock_figures(KIT, CORNERS[0], 0.5, points=lambda vs, current=False, tstop_s=None: [
+        lp.lock_figures(KIT, CORNERS[0], 0.5, points=lambda vs, current=False: [
             {**p, "current_ma": math.nan} for p in points(vs)])
     with pytest.raises(SimulationError, match="rail"):
         lp.lock_figures(KIT, CORNERS[0], 0.01, points=points)

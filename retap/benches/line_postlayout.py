@@ -282,13 +282,13 @@ COVERAGE_TSTOP_S = lb.T_FIRST_S + T_STOP_PERIODS * lb.T_REF_S
 
 
 def points_deck(kit: Kit, corner: Corner, vs, *, rec: dict | None = None, which: str = "extracted",
-                subs: bool = False, current=False, transform=None, name: str = "line_cov",
+                subs: bool = False, current: bool = False, transform=None, name: str = "line_cov",
                 tstop_s: float | None = None) -> list[dict]:
     """One deck, one transient per vctrl in `vs` (fractions of vdd): both edges' tap times (the
-    first edge of each kind), the sub-tap edges of both line edges if `subs`; `current` (True:
-    every level; a collection: the levels in it): three periods, the supply current averaged
-    over the third; `tstop_s`: a window of its own (the working range's probe). A level without
-    the current stops once both edges have left the line (lb.stop_when_empty). The extracted
+    first edge of each kind), the sub-tap edges of both line edges if `subs`; `current`: three
+    periods, the supply current averaged over the third; `tstop_s`: a window of its own (the
+    working range's probe). A deck without the current stops each level once both edges have
+    left the line (lb.stop_when_empty). The extracted
     netlist is the corner's R/C extraction; `transform` (text -> text) edits the netlist first
     (a test's damaged copy)."""
     cell = line_cell(kit)
@@ -303,25 +303,23 @@ def points_deck(kit: Kit, corner: Corner, vs, *, rec: dict | None = None, which:
         text = transform(text)
     vdd = kit.vdd(corner.supply)
     ctx = deck_context(kit, corner, text, cell, vctrl=vs[0] * vdd, mode="full")
-    with_i = set(vs) if current is True else set(current or ())
-
-    def window(f):
-        return dict(tstop=LOCK_TSTOP_S, i_from=lb.T_FIRST_S + 2 * lb.T_REF_S) if f in with_i else \
-            dict(tstop=tstop_s or COVERAGE_TSTOP_S)
-    ctx["points"] = [dict(vctrl=round(f * vdd, 7), vdd=vdd, **window(f)) if f in with_i else
-                     lb.stop_when_empty(dict(vctrl=round(f * vdd, 7), vdd=vdd, **window(f))) for f in vs]
+    per = dict(tstop=lb.T_FIRST_S + 3 * lb.T_REF_S, i_from=lb.T_FIRST_S + 2 * lb.T_REF_S) if current else \
+        dict(tstop=tstop_s or COVERAGE_TSTOP_S)
+    ctx["points"] = [dict(vctrl=round(f * vdd, 7), vdd=vdd, **per) for f in vs]
+    if not current:
+        ctx["points"] = [lb.stop_when_empty(p) for p in ctx["points"]]
     ctx["edge"] = EDGE
     if subs:
         ctx["sub_meas"] = list(range(interp.SUBTAPS * N_TAPS))
         ctx["sub_other_edge"] = True
     tag = "_".join(f"{f:.6g}" for f in vs)
     res = runner.run(kit, TEMPLATE, ctx, corner,
-                     name=f"{name}_{which}_{tag}{'_subs' if subs else ''}{'_i' if with_i else ''}"
-                          f"{'_probe' if tstop_s == PROBE_TSTOP_S else '_window' if tstop_s else ''}")
+                     name=f"{name}_{which}_{tag}{'_subs' if subs else ''}{'_i' if current else ''}"
+                          f"{'_probe' if tstop_s else ''}")
     out = []
     for k, f in enumerate(vs):
         p = res.points.get(str(k), {})
-        d = {"frac": float(f), "vctrl_v": round(f * vdd, 7), "folder": res.folder, "tstop_s": window(f)["tstop"],
+        d = {"frac": float(f), "vctrl_v": round(f * vdd, 7), "folder": res.folder, "tstop_s": per["tstop"],
              "shunted": res.shunted}
         for edge in ("rise", "fall"):
             t = lb.tap_times(p, N_TAPS, edge)
@@ -586,7 +584,6 @@ def coverage(kit: Kit, corner: Corner, *, rec: dict | None = None, which: str = 
 
 # -- the lock point's slope and current (issue 28) -------------------------------------------------
 LOCK_STEP = 0.02  # fraction of vdd on each side of the lock point for Kvcdl (central difference)
-LOCK_TSTOP_S = lb.T_FIRST_S + 3 * lb.T_REF_S  # the lock deck's window: the current's three periods
 
 
 def lock_figures(kit: Kit, corner: Corner, frac: float, *, rec: dict | None = None, which: str = "extracted",
@@ -595,7 +592,7 @@ def lock_figures(kit: Kit, corner: Corner, frac: float, *, rec: dict | None = No
     central difference over +-step of vdd; the rising edge is the detector's), the line's supply
     current there (bias included: the third period's average, both edges running), and the two
     edges' mean taps with their difference (max/min - 1). One deck of three levels.
-    `points(vs, current=)` as points_deck (a test passes its own)."""
+    `points(vs, current=True)` as points_deck (a test passes its own)."""
     if not 0.0 < frac - step and frac + step <= 1.0:
         raise SimulationError("line_postlayout", corner.name, f"lock point {frac} too near a rail for +-{step}")
     if points is None:
