@@ -288,6 +288,12 @@ def test_own_times_read_the_last_total_and_the_set_up():
            "x = 2\nTotal analysis time (seconds) = 4\n")
     assert runner.own_times(out) == {"analysis_s": 4.0, "setup_s": 0.75}
     assert runner.own_times("x = 2\n") == {"analysis_s": None, "setup_s": None}
+    # a Monte Carlo deck: the total starts again with each seed's circuit (mc_source), whether
+    # the later seed took longer or shorter; figures of one circuit are cumulative
+    for a, b in ((3.0, 5.0), (5.0, 3.0)):
+        mc = (f"Circuit: * line\nCircuit: * line\nTotal analysis time (seconds) = {a}\n"
+              f"Total analysis time (seconds) = {a + 1}\nCircuit: * line\nTotal analysis time (seconds) = {b}\n")
+        assert runner.own_times(mc)["analysis_s"] == pytest.approx(a + 1 + b)
     # the added lines are no measurement
     assert set(runner.parse_output(out)[0]) == {"x", "analysis_s"}
 

@@ -56,6 +56,7 @@ _ANALYSIS = re.compile(rf"Total analysis time \(seconds\)\s*=\s*({_NUM})")
 RUSAGE = "rusage totanalysis netloadtime netparsetime"
 _LOAD = re.compile(rf"Netlist loading time\s*=\s*({_NUM})")
 _PARSE = re.compile(rf"Netlist parsing time\s*=\s*({_NUM})")
+_CIRCUIT = re.compile(r"^Circuit: ", re.M)  # ngspice loads a circuit (each mc_source again)
 COST_LOG = "RETAP_NGSPICE_LOG"  # a folder: one JSON record per simulated deck (tests set it)
 # Lines that mean the run as a whole is not to be trusted.
 _FATAL = re.compile(r"(timestep too small|singular matrix|unable to find definition of model|"
@@ -371,13 +372,19 @@ def with_rusage(text: str) -> str:
 
 def own_times(out: str) -> dict:
     """ngspice's own figures in a printout (seconds; None where it printed none): the total
-    analysis time (the last, cumulative) and the set-up (netlist loading and parsing)."""
-    def last(rx):
-        got = rx.findall(out)
+    analysis time and the set-up (netlist loading and parsing). ngspice's analysis total is
+    cumulative over the analyses of one circuit and starts again with each circuit the deck
+    loads (ngspice prints "Circuit: ..." for each; a Monte Carlo deck loads one a seed with
+    mc_source): the total is the sum of each circuit's last figure. The set-up is the last
+    load's (a Monte Carlo deck's earlier loads are not in it)."""
+    def last(rx, text=out):
+        got = rx.findall(text)
         return float(got[-1]) if got else None
+    per_circuit = [last(_ANALYSIS, part) for part in _CIRCUIT.split(out)]
+    per_circuit = [a for a in per_circuit if a is not None]
     load, parse = last(_LOAD), last(_PARSE)
-    return {"analysis_s": last(_ANALYSIS), "setup_s": None if load is None and parse is None
-            else (load or 0.0) + (parse or 0.0)}
+    return {"analysis_s": sum(per_circuit) if per_circuit else None,
+            "setup_s": None if load is None and parse is None else (load or 0.0) + (parse or 0.0)}
 
 
 def _log_cost(name: str, corner: Corner, out: str, wall: float, cpu: float) -> None:
