@@ -1,10 +1,11 @@
-"""Current-starved line, short form on real ngspice: typical + ss/low/125C + ff/high/-40C,
-eight fixed Monte Carlo seeds at typical; and the planted fault (one starving device halved).
-CI runs SG13G2 without the full line's working range (`char`); the working range and the
+"""Current-starved line, short form on real ngspice: eight fixed Monte Carlo seeds at typical and
+the planted fault (one starving device halved). CI runs SG13G2 at typical only and without the
+full line's working range (`char`); the slow and fast corners, the working range and the
 headroom on it are SG13G2's long form (`ranged`, SG13G2_RANGE_LONG), as is SKY130's whole
 schematic line (SKY130_LONG)."""
 from __future__ import annotations
 
+import numpy as np
 import pytest
 
 import damage
@@ -48,50 +49,70 @@ SKY130_LONG = pytest.mark.slow("sky130:tap_delay_headroom", "sky130:tap_dnl_rms"
 
 
 # The SG13G2 working range (three probe decks of the 32-tap line a corner, 1,115 s of ngspice
-# CPU in the 6-worker run of 005aa11, two thirds of the characterisation) serves only items on the unmet
-# list (issue 31): the headroom row and the starved cell's part, whose schematic figures miss.
-# CI runs the rest of the characterisation (coverage, lock, current, sub-taps, tap DNL and the
-# planted fault); the range and its headroom are the long form. The long form's decks other than
-# the probes are the CI fixture's, word for word, so the result cache serves them.
-SG13G2_RANGE_LONG = pytest.mark.slow("sg13g2:tap_delay_headroom", "sg13g2:part.cell_starved")
+# CPU in the 6-worker run of 005aa11, two thirds of the characterisation) and the slow and fast
+# corners (about 130 s of ngspice CPU each without the range, from the same run's deck records)
+# serve only items on the unmet list (issue 31): the headroom row, the starved cell's part, the
+# tap delay, bin width and current rows at those corners and the short corners of CI, whose
+# schematic figures count for no row. CI runs the typical corner (coverage, lock, current,
+# sub-taps, the 8-seed tap DNL, the planted fault and the loop closed on it); the three corners
+# with their working ranges are the long form. The long form's typical decks other than the
+# probes are the CI fixture's, word for word, so the result cache serves them.
+SG13G2_RANGE_LONG = pytest.mark.slow("sg13g2:tap_delay_headroom", "sg13g2:part.cell_starved", "sg13g2:tap_delay",
+                                     "sg13g2:bin_width", "sg13g2:current", "sg13g2:ci.corners")
+CI_CORNERS = {"sky130": "short", "sg13g2": "typical"}  # SKY130's `char` is its long form (SKY130_LONG)
 
 
-def _characterize(kit, tmp_path_factory, *, working_range: bool):
-    out = tmp_path_factory.mktemp(f"char_{kit}{'' if working_range else '_no_range'}")
-    return characterize(kit, "starved", corners="short", seeds=SEEDS, out_dir=out,
+def _characterize(kit, tmp_path_factory, *, working_range: bool, corners: str = "short"):
+    out = tmp_path_factory.mktemp(f"char_{kit}_{corners}{'' if working_range else '_no_range'}")
+    return characterize(kit, "starved", corners=corners, seeds=SEEDS, out_dir=out,
                         working_range=working_range), out
 
 
 @pytest.fixture(scope="module", params=[pytest.param("sky130", marks=SKY130_LONG), "sg13g2"])
 def char(request, tmp_path_factory):
-    """The characterisation as CI runs it: SG13G2 without the working range; SKY130 (long form)
-    with it."""
-    return _characterize(request.param, tmp_path_factory, working_range=request.param == "sky130")
+    """The characterisation as CI runs it: SG13G2 at typical without the working range; SKY130
+    (long form) at the short corners with it."""
+    return _characterize(request.param, tmp_path_factory, working_range=request.param == "sky130",
+                         corners=CI_CORNERS[request.param])
 
 
 @pytest.fixture(scope="module", params=[pytest.param("sky130", marks=SKY130_LONG),
                                         pytest.param("sg13g2", marks=SG13G2_RANGE_LONG)])
 def ranged(request, tmp_path_factory):
-    """The characterisation with the full line's working range (long form on both kits)."""
+    """The characterisation at the short corners with the full line's working range (long form
+    on both kits)."""
     return _characterize(request.param, tmp_path_factory, working_range=True)
 
 
-def test_covers_tap_delay_at_short_corners(char):
-    """195.3 ps covered at each corner and the line at its lock point; a characterisation run
-    without the working range says so and gives the headroom row no figure."""
-    rep, out = char
+def _covers(rep, out, corners: str):
+    """195.3 ps covered at each corner of the set and the line at its lock point; a
+    characterisation run without the working range says so and gives the headroom row no figure."""
     assert not rep["failed"], rep["failed"]
-    assert set(rep["corners"]) == {"tt_nom_27C", "ss_low_125C", "ff_high_-40C"}
+    assert set(rep["corners"]) == {c.name for c in get_kit(rep["kit"]).corner_set(corners)}
     for c, d in rep["corners"].items():
         assert d["tap_delay_coverage"], c
         assert abs(d["delay_ps"] - 195.3) < 1.0, (c, d["delay_ps"])  # the line really sits at the lock point
         assert d["kvcdl_s_per_v"] > 0
+        # the table's 1.5 mA core current less the control blocks' share (1.38 mA)
+        assert 0 < d["current_a"] <= line_current_budget_a(rep["kit"]), (c, d["current_a"])
         if not rep["working_range_run"]:
             assert "working_range" not in d and "headroom_frac" not in d
             (f,) = [x for x in rep["figures"] if x["quantity"] == "tap_delay_headroom" and x["corner"] == c]
             assert f["value"] is None and "working_range=False" in f["note"]
     assert rep["summary"]["tap_delay_coverage"]["value"]
     assert (out / "char.json").is_file() and (out / "delay_vs_vctrl.png").is_file() and (out / "dnl_hist.png").is_file()
+
+
+def test_covers_tap_delay(char):
+    """CI's corners: SG13G2 at typical (SKY130's `char`, the long form, at the short corners)."""
+    rep, out = char
+    _covers(rep, out, CI_CORNERS[rep["kit"]])
+
+
+def test_covers_tap_delay_at_short_corners(ranged):
+    """The long form: coverage, lock and current at the three short corners."""
+    rep, out = ranged
+    _covers(rep, out, "short")
 
 
 def test_finds_the_working_range_at_short_corners(ranged):
@@ -138,13 +159,6 @@ def test_headroom_figures_on_the_working_range(ranged, gate):
         lo, hi = d["working_range_v"]
         gate.figure(rep["kit"], "tap_delay_headroom", c, d["headroom_frac"], source=schematic_source(d),
                     note=f"starved line at its lock vctrl, on the working range {lo:.4g}..{hi:.4g} V")
-
-
-def test_line_current_within_budget(char):
-    rep, _ = char
-    for c, d in rep["corners"].items():
-        # the table's 1.5 mA core current less the control blocks' share (1.38 mA)
-        assert 0 < d["current_a"] <= line_current_budget_a(rep["kit"]), (c, d["current_a"])
 
 
 def test_tap_dnl_within_limit(char, gate):
@@ -221,7 +235,7 @@ def test_loop_closed_on_the_measured_line(char, gate):
     from retap.spec.check import check
     from retap.study.main import close_loop, line_model, results
     rep, _ = char
-    run = runcfg.from_dict({"kit": rep["kit"], "corners": "short", "seeds": SEEDS})
+    run = runcfg.from_dict({"kit": rep["kit"], "corners": CI_CORNERS[rep["kit"]], "seeds": SEEDS})
     loop = close_loop(rep, run.t_ref_s)
     res = results(run, rep, loop)
     gate.results(res)
@@ -291,14 +305,51 @@ def test_line_structure_and_size_errors(gate):
 SUBTAP_SCHEMATIC_MAX = {"sky130": None, "sg13g2": 0.3}
 
 
-def test_subtap_dnl_within_limit_at_short_corners(char):
-    """The default interpolator (interp.WEIGHTED split, what both layouts draw) in the 32-tap
-    line at lock: the four sub-taps of a tap in order and within SUBTAP_SCHEMATIC_MAX (the
-    equal string bunched to ~100/51/27/14 ps, worst ~1.1-1.3 sub)."""
-    rep, _ = char
+def _subtaps_ok(rep):
     lim = SUBTAP_SCHEMATIC_MAX[rep["kit"]]
     for c, d in rep["corners"].items():
         print(rep["kit"], c, d["subtap_spacing_in_tap_ps"], d["subtap_dnl_max_sub"])
         assert min(d["subtap_spacing_in_tap_ps"]) > 0, (c, d["subtap_spacing_in_tap_ps"])
         if lim is not None:
             assert 0 < d["subtap_dnl_max_sub"] <= lim, (c, d["subtap_dnl_max_sub"], d["subtap_spacing_in_tap_ps"])
+
+
+def test_subtap_dnl_within_limit(char):
+    """The default interpolator (interp.WEIGHTED split, what both layouts draw) in the 32-tap
+    line at lock, at CI's corners: the four sub-taps of a tap in order and within
+    SUBTAP_SCHEMATIC_MAX (the equal string bunched to ~100/51/27/14 ps, worst ~1.1-1.3 sub)."""
+    _subtaps_ok(char[0])
+
+
+def test_subtap_dnl_within_limit_at_short_corners(ranged):
+    """The same at the three short corners (the long form)."""
+    _subtaps_ok(ranged[0])
+
+
+@pytest.mark.tools("ngspice")
+def test_a_monte_carlo_deck_reads_in_its_window_what_a_longer_one_read(tmp_path, monkeypatch):
+    """Issue 31's cut of the Monte Carlo window (linebench.MC_WINDOW_TAPS 2.0 -> 1.5) changes
+    no tap: one seed of the SKY130 schematic line at tt (the vi law alive at half vdd) in the
+    old window and the new reads the same crossing times on both edges."""
+    kit = get_kit("sky130")
+    c = kit.typical()
+    v = round(0.12 * kit.vdd(c.supply), 5)
+
+    def taps(window):
+        monkeypatch.setattr(lb, "MC_WINDOW_TAPS", window)
+        job = lb.mc_job(kit, starved, c, v, [1], tag=f"_window{window}")
+        job[5]["folder"] = tmp_path / f"w{window}"
+        done, failed = runner.run_jobs([job], title=f"window {window}", quiet=True)
+        assert not failed
+        (res,) = done.values()
+        return job[3]["points"][0]["tstop"], {e: lb.read_mc([res], [1], e)[0] for e in lb.EDGES}
+
+    t_new, new = taps(1.5)
+    t_old, old = taps(2.0)
+    assert t_new < t_old - 3e-9  # the cut is real: more than 3 ns of transient less
+    for e in lb.EDGES:
+        assert np.all(np.isfinite(new[e])) and new[e].size == lb.N_TAPS
+        print(e, f"mean tap {new[e].mean() * 1e12:.1f} ps")
+        # the same steps: equal to far below the 0.5 % the issue allows (a tap moved by a
+        # different step would differ by about a femtosecond or more)
+        np.testing.assert_allclose(new[e], old[e], rtol=1e-6, atol=0)

@@ -391,7 +391,13 @@ EDGES = ("rise", "fall")
 # mismatch moves the whole line as well as its taps. With the vi law's minimum-width bias diodes
 # (SKY130) one draw in eight ran the schematic line more than 25 % slower than the relocked mean
 # and its last falling edges missed a 1.25-tap window; the DNL is taken on each seed's own mean.
-MC_WINDOW_TAPS = 2.0
+# 1.5 lets a seed's line run about 60 % slower than T/32 a stage and still leave the window (the
+# falling edge enters half a period after the first, 37 stages with the dummies); 2.0 (until
+# issue 31) only simulated the second rising edge further. A shorter tstop reads the same taps:
+# ngspice's largest step is tstep while tstop/50 exceeds it (283 ps here against 10-20 ps), so the
+# transient up to the earlier tstop is the longer one's, step for step
+# (tests/test_starved.py::test_a_monte_carlo_deck_reads_in_its_window_what_a_longer_one_read).
+MC_WINDOW_TAPS = 1.5
 
 
 # When the stop may first fire: past the input's falling edge and the two leading dummies at
