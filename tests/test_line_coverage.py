@@ -525,35 +525,31 @@ def test_a_level_read_with_its_sub_taps_has_the_taps_of_a_deck_without(tmp_path)
     assert a["tstop_s"] == b["tstop_s"] == lp.COVERAGE_TSTOP_S
 
 
-def _without_stop(monkeypatch):
-    """Run every deck as it was before the stop (issue 31): each point's `stop_empty_after` taken
-    out of the context on its way to ngspice, so the transient runs to its window's end."""
-    run = runner.run
-
-    def full_window(kit, template, ctx, corner, **kw):
-        pts = [{k: v for k, v in p.items() if k != "stop_empty_after"} for p in ctx["points"]]
-        assert pts != ctx["points"], "the deck had no stop to take out"
-        return run(kit, template, {**ctx, "points": pts}, corner, **{**kw, "name": kw["name"] + "_full"})
-    monkeypatch.setattr(runner, "run", full_window)
-
-
 @pytest.mark.tools("ngspice")
 def test_a_deck_stopped_once_the_line_is_empty_reads_what_its_whole_window_reads(monkeypatch, tmp_path):
-    """The stop once both edges have left the line (linebench.stop_when_empty) against the old
-    deck that runs its whole window, schematic tt line: the coverage deck's levels at 90 % of vdd
-    and vdd in one deck (each level stopped on its own) with their 128 sub-tap edges of both
-    line edges: every crossing within 0.1 fs, and each level of the stopped deck stopped where
-    the old one ran on."""
+    """Two cuts of issue 31 against the old decks, schematic tt line, the coverage deck's levels
+    at 90 % of vdd and vdd with their 128 sub-tap edges of both line edges: (1) each level
+    stopped once both edges have left the line (linebench.stop_when_empty); (2) a level of the
+    lock deck without the current run in the coverage window rather than three periods. The
+    reference deck runs the first level for three periods with the current (as the lock deck
+    ran every level) and the second to its window's end without a stop (as the lock deck now
+    runs its +-step levels, and as the coverage deck ran before the stop): every crossing of
+    the stopped deck within 0.1 fs of it, each of its levels stopped, none of the reference's."""
     monkeypatch.setenv("RETAP_SIM_CACHE_DIR", str(tmp_path / "cache"))  # every deck simulated, its printout kept
     corner = CORNERS[0]
     a = lp.points_deck(KIT, corner, [0.9, 1.0], which="schematic", subs=True, name="stop_check")
-    with monkeypatch.context() as m:
-        _without_stop(m)
-        b = lp.points_deck(KIT, corner, [0.9, 1.0], which="schematic", subs=True, name="stop_check")
+    b = lp.points_deck(KIT, corner, [0.9, 1.0], which="schematic", subs=True, current=[True, False], name="stop_check")
     for pa, pb in zip(a, b):
         for key in ("rise_times_s", "fall_times_s", "sub_times_s", "sub_other_times_s"):
             np.testing.assert_allclose(pa[key], pb[key], rtol=0, atol=1e-16, err_msg=(pa["frac"], key))
     assert (_stops(a[0]["folder"]), _stops(b[0]["folder"])) == (2, 0)
+    assert [p["tstop_s"] for p in b] == [lb.T_FIRST_S + 3 * lb.T_REF_S, lp.COVERAGE_TSTOP_S]
+    assert b[0]["current_ma"] > 0 and math.isnan(b[1]["current_ma"])
+
+
+def test_points_deck_refuses_current_flags_that_do_not_match_its_levels():
+    with pytest.raises(ValueError, match="2 current flags for 3 levels"):
+        lp.points_deck(KIT, CORNERS[0], [0.4, 0.5, 0.6], which="schematic", current=[True, False])
 
 
 def _stops(folder) -> int:
@@ -763,13 +759,26 @@ def independent_run(corner, frac: float, tmp: Path, *, subs: bool = True, period
     return out
 
 
+_INDEPENDENT: dict = {}
+
+
+def independent_at_lock(corner, frac: float, tmp_path_factory) -> dict:
+    """The independent deck at the lock point with its sub-taps and three periods (its current):
+    the one deck both tests below read at tt (issue 31: one deck fewer; the edges of the first
+    1.8 periods are the same in a longer window, step for step). Kept for the worker's run."""
+    key = (corner.name, round(frac, 7))
+    if key not in _INDEPENDENT:
+        _INDEPENDENT[key] = independent_run(corner, frac, tmp_path_factory.mktemp("independent"), periods=3.0)
+    return _INDEPENDENT[key]
+
+
 @A
-def test_lock_figures_match_an_independent_deck(tmp_path):
+def test_lock_figures_match_an_independent_deck(tmp_path_factory):
     """The tt lock deck's tap delay and bin widths (both line edges) against the independent deck
     at the same vctrl: the same edges to 1 ps, the tap delay and the mean sub-tap spacing to 0.5 %."""
     corner = CORNERS[0]
     r = _cov(corner)
-    ind = independent_run(corner, r["lock_frac"], tmp_path)
+    ind = independent_at_lock(corner, r["lock_frac"], tmp_path_factory)
     times = r["rise_times_s"]
     assert times[0] == pytest.approx(ind["t0_rise"], abs=1e-12)
     assert times[-1] == pytest.approx(ind["out_rise"], abs=1e-12)
@@ -939,7 +948,7 @@ _INDEPENDENT_LONG = pytest.mark.slow(
 
 @pytest.mark.parametrize("i", [pytest.param(i, id=n, marks=[GROUPS[n]] + ([] if n == "typical" else [_INDEPENDENT_LONG]))
                                for i, n in enumerate(IDS)])
-def test_lock_slope_and_current_match_independent_decks(i, tmp_path):
+def test_lock_slope_and_current_match_independent_decks(i, tmp_path, tmp_path_factory):
     """Kvcdl of each edge and the line's current at the lock point against plain decks of the
     same netlist at lock -+ 2 % of vdd and at lock (waveforms read with spicelib): the slopes
     within 5 % (at ss the 4 % of vdd move the tap by only 5 ps), the taps at lock within 0.5 %,
@@ -949,9 +958,10 @@ def test_lock_slope_and_current_match_independent_decks(i, tmp_path):
     r = _lock(corner)
     vdd, st = KIT.vdd(corner.supply), r["step_frac"]
     ind = {}
-    for k, f in (("lo", r["lock_frac"] - st), ("mid", r["lock_frac"]), ("hi", r["lock_frac"] + st)):
+    ind["mid"] = independent_at_lock(corner, r["lock_frac"], tmp_path_factory)
+    for k, f in (("lo", r["lock_frac"] - st), ("hi", r["lock_frac"] + st)):
         (tmp_path / k).mkdir()
-        ind[k] = independent_run(corner, f, tmp_path / k, subs=False, periods=3.0 if k == "mid" else 1.8)
+        ind[k] = independent_run(corner, f, tmp_path / k, subs=False, periods=1.8)
     for edge in lp.EDGES:
         tap = {k: (v[f"out_{edge}"] - v[f"t0_{edge}"]) / lb.N_TAPS for k, v in ind.items()}
         kv = lb.N_TAPS * (tap["lo"] - tap["hi"]) / (2 * st * vdd)

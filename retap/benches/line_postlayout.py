@@ -282,15 +282,21 @@ COVERAGE_TSTOP_S = lb.T_FIRST_S + T_STOP_PERIODS * lb.T_REF_S
 
 
 def points_deck(kit: Kit, corner: Corner, vs, *, rec: dict | None = None, which: str = "extracted",
-                subs: bool = False, current: bool = False, transform=None, name: str = "line_cov",
+                subs: bool = False, current=False, transform=None, name: str = "line_cov",
                 tstop_s: float | None = None) -> list[dict]:
     """One deck, one transient per vctrl in `vs` (fractions of vdd): both edges' tap times (the
-    first edge of each kind), the sub-tap edges of both line edges if `subs`; `current`: three
-    periods, the supply current averaged over the third; `tstop_s`: a window of its own (the
-    working range's probe). A deck without the current stops each level once both edges have
-    left the line (lb.stop_when_empty). The extracted
-    netlist is the corner's R/C extraction; `transform` (text -> text) edits the netlist first
-    (a test's damaged copy)."""
+    first edge of each kind), the sub-tap edges of both line edges if `subs`; `current` (True,
+    or one flag a level): those levels run three periods and average the supply current over
+    the third; `tstop_s`: a window of its own (the working range's probe). A deck without the
+    current stops each level once both edges have left the line (lb.stop_when_empty); in a deck
+    with it, a level without it runs the coverage window to its end, which reads the taps of
+    the three periods step for step (ngspice's largest step is tstep while tstop/50 exceeds it:
+    tests/test_line_coverage.py::test_a_lock_level_without_the_current_reads_the_taps_it_read_with_it).
+    The extracted netlist is the corner's R/C extraction; `transform` (text -> text) edits the
+    netlist first (a test's damaged copy)."""
+    flags = [bool(current)] * len(vs) if isinstance(current, bool) else [bool(c) for c in current]
+    if len(flags) != len(vs):
+        raise ValueError(f"points_deck: {len(flags)} current flags for {len(vs)} levels")
     cell = line_cell(kit)
     if which == "extracted":
         rec = rec or signed_line(kit)
@@ -303,10 +309,10 @@ def points_deck(kit: Kit, corner: Corner, vs, *, rec: dict | None = None, which:
         text = transform(text)
     vdd = kit.vdd(corner.supply)
     ctx = deck_context(kit, corner, text, cell, vctrl=vs[0] * vdd, mode="full")
-    per = dict(tstop=lb.T_FIRST_S + 3 * lb.T_REF_S, i_from=lb.T_FIRST_S + 2 * lb.T_REF_S) if current else \
-        dict(tstop=tstop_s or COVERAGE_TSTOP_S)
-    ctx["points"] = [dict(vctrl=round(f * vdd, 7), vdd=vdd, **per) for f in vs]
-    if not current:
+    pers = [dict(tstop=lb.T_FIRST_S + 3 * lb.T_REF_S, i_from=lb.T_FIRST_S + 2 * lb.T_REF_S) if cur else
+            dict(tstop=tstop_s or COVERAGE_TSTOP_S) for cur in flags]
+    ctx["points"] = [dict(vctrl=round(f * vdd, 7), vdd=vdd, **per) for f, per in zip(vs, pers)]
+    if not any(flags):
         ctx["points"] = [lb.stop_when_empty(p) for p in ctx["points"]]
     ctx["edge"] = EDGE
     if subs:
@@ -314,12 +320,12 @@ def points_deck(kit: Kit, corner: Corner, vs, *, rec: dict | None = None, which:
         ctx["sub_other_edge"] = True
     tag = "_".join(f"{f:.6g}" for f in vs)
     res = runner.run(kit, TEMPLATE, ctx, corner,
-                     name=f"{name}_{which}_{tag}{'_subs' if subs else ''}{'_i' if current else ''}"
+                     name=f"{name}_{which}_{tag}{'_subs' if subs else ''}{_current_tag(flags)}"
                           f"{'_probe' if tstop_s else ''}")
     out = []
     for k, f in enumerate(vs):
         p = res.points.get(str(k), {})
-        d = {"frac": float(f), "vctrl_v": round(f * vdd, 7), "folder": res.folder, "tstop_s": per["tstop"],
+        d = {"frac": float(f), "vctrl_v": round(f * vdd, 7), "folder": res.folder, "tstop_s": pers[k]["tstop"],
              "shunted": res.shunted}
         for edge in ("rise", "fall"):
             t = lb.tap_times(p, N_TAPS, edge)
@@ -334,6 +340,13 @@ def points_deck(kit: Kit, corner: Corner, vs, *, rec: dict | None = None, which:
         d["current_ma"] = round(-i * 1e3, 4) if math.isfinite(i) else math.nan
         out.append(d)
     return out
+
+
+def _current_tag(flags) -> str:
+    """The deck name's mark of its current: '_i' on every level, '_i010' on some, '' on none."""
+    if all(flags):
+        return "_i"
+    return "_i" + "".join("1" if c else "0" for c in flags) if any(flags) else ""
 
 
 def bins_of(sub_times_s) -> dict:
@@ -591,14 +604,15 @@ def lock_figures(kit: Kit, corner: Corner, frac: float, *, rec: dict | None = No
     """At the open-loop lock point `frac` (of vdd): Kvcdl of the whole line (s/V, each edge by a
     central difference over +-step of vdd; the rising edge is the detector's), the line's supply
     current there (bias included: the third period's average, both edges running), and the two
-    edges' mean taps with their difference (max/min - 1). One deck of three levels.
-    `points(vs, current=True)` as points_deck (a test passes its own)."""
+    edges' mean taps with their difference (max/min - 1). One deck of three levels, the current
+    read at the lock level (the +-step levels in the coverage window: the same taps, issue 31).
+    `points(vs, current=[...])` as points_deck (a test passes its own)."""
     if not 0.0 < frac - step and frac + step <= 1.0:
         raise SimulationError("line_postlayout", corner.name, f"lock point {frac} too near a rail for +-{step}")
     if points is None:
         rec = rec or (signed_line(kit) if which == "extracted" else None)
         points = functools.partial(points_deck, kit, corner, rec=rec, which=which, name=name)
-    lo, mid, hi = points([round(frac - step, 6), round(frac, 6), round(frac + step, 6)], current=True)
+    lo, mid, hi = points([round(frac - step, 6), round(frac, 6), round(frac + step, 6)], current=[False, True, False])
     vdd = kit.vdd(corner.supply)
     out = {"kit": kit.name, "corner": corner.name, "library": corner.library or kit.libraries()[0], "netlist": which,
            "lock_frac": frac, "vctrl_v": round(frac * vdd, 6), "vdd_v": vdd, "step_frac": step,
