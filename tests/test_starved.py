@@ -329,7 +329,7 @@ def test_subtap_dnl_within_limit_at_short_corners(ranged):
 @pytest.mark.tools("ngspice")
 def test_a_monte_carlo_deck_reads_in_its_window_what_a_longer_one_read(tmp_path, monkeypatch):
     """Issue 31's cut of the Monte Carlo window (linebench.MC_WINDOW_TAPS 2.0 -> 1.5) changes
-    no tap: one seed of the SKY130 schematic line at tt (the vi law alive at half vdd) in the
+    no tap: one seed of the SKY130 schematic line at tt at 12 % of vdd (about 145 ps a tap) in the
     old window and the new reads the same crossing times on both edges."""
     kit = get_kit("sky130")
     c = kit.typical()
