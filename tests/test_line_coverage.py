@@ -135,6 +135,12 @@ def _note(r) -> str:
 
 
 def _range_note(r) -> str:
+    if r["v_lo"] is None:
+        top = next(p for p in r["points"] if p["frac"] == 1.0)
+        short = " and ".join(lp.short_at_vdd(r["points"]))
+        return (f"library {r['library']}; the {short} edge slower than T/32 at vdd ({top['rise_tap_ps']:.1f} / "
+                f"{top['fall_tap_ps']:.1f} ps a tap rising / falling): no working range probed, the headroom how "
+                f"far short")
     dead = "alive at vctrl = 0" if r["v_dead"] is None else f"dead at {r['v_dead']:.4f}"
     return (f"library {r['library']}; working range {r['v_lo']:.4f}..{r['v_hi']:.4f} of vdd ({dead}); "
             f"rising edge at {_f(r['v_frac_rise'])}, falling at {_f(r['v_frac_fall'])} of vdd")
@@ -230,7 +236,13 @@ def test_line_coverage_with_the_ngspice_library(i, gate):
     assert r["library"] == "ngspice" and r["corner"].endswith("_ngspice")
     fr = [p["frac"] for p in r["points"]]
     assert 0.1 in fr and 0.9 in fr
-    _ranged(r)
+    if lp.short_at_vdd(r["points"]):
+        # slower than T/32 at vdd on an edge (ss with this library: the rising edge): no range
+        # probed, that edge's shortfall is the figure
+        assert r["v_lo"] is None and r["working_decks"] == 0 and not r["probe_points"], r
+        assert r["headroom"] < 0 and all(r[f"covered_{e}"] is False for e in lp.short_at_vdd(r["points"]))
+    else:
+        _ranged(r)
     gate.figure(KIT.name, "tap_delay_headroom", _label(r), r["headroom"], source=_source(r), note=_range_note(r),
                 **_conditions(corner))
     # held against the default library on the same netlist at the same vctrl (90 % of vdd): the
@@ -240,7 +252,7 @@ def test_line_coverage_with_the_ngspice_library(i, gate):
     ratio = b["rise_tap_ps"] / a["rise_tap_ps"]
     assert library_ratio_ok(corner.process, ratio), (corner.name, ratio)
     print(f"{r['corner']}: covered rise {r['covered_rise']} fall {r['covered_fall']}, working range "
-          f"{r['v_lo']:.4f}..{r['v_hi']:.4f}, headroom rise {r['headroom_rise']} fall {r['headroom_fall']}; points "
+          f"{_f(r['v_lo'])}..{_f(r['v_hi'])}, headroom rise {r['headroom_rise']} fall {r['headroom_fall']}; points "
           + ", ".join(f"{p['frac']}: {p['rise_tap_ps']:.1f}/{p['fall_tap_ps']:.1f} ps" for p in r["points"]))
 
 
@@ -401,6 +413,48 @@ def fake_line(v_die: float, f_lock: float, *, v_top: float = 2.0, fall_ratio: fl
             out.append(d)
         return out
     return points
+
+
+@pytest.mark.parametrize("fall_ratio", [1.04, 0.98])
+def test_a_line_slower_than_t_at_vdd_runs_no_range_and_reports_how_far_short(fall_ratio):
+    """Live at vdd and slower than T/32 there on both edges: the first deck only, no working
+    range, nothing covered; each edge's headroom how far short at vdd and the figure the
+    shorter edge's, whichever edge that is."""
+    calls = []
+    r = lp.coverage(KIT, CORNERS[0], points=fake_line(0.05, 1.05, fall_ratio=fall_ratio, calls=calls),
+                    guesses=(0.5,), find_lock=False)
+    assert calls == [[0.1, 0.5, 0.9, 1.0]] and r["decks"] == 1
+    assert r["v_lo"] is None and r["working_decks"] == 0 and r["range_ends"] == [] and not r["probe_points"]
+    assert r["covered_rise"] is False and r["covered_fall"] is False
+    t = lb.TAP_TARGET_S * 1e12
+    top = next(p for p in r["points"] if p["frac"] == 1.0)
+    for e in lp.EDGES:
+        assert top[f"{e}_tap_ps"] > t and r[f"headroom_{e}"] == round(-(top[f"{e}_tap_ps"] / t - 1), 4) < 0
+    slower = "fall" if fall_ratio > 1 else "rise"
+    assert r["headroom"] == r[f"headroom_{slower}"] < r[f"headroom_{'rise' if slower == 'fall' else 'fall'}"]
+    assert "no working range probed" in _range_note(r)
+
+
+@pytest.mark.parametrize("short_edge", ["fall", "rise"])
+def test_a_line_short_at_vdd_on_one_edge_has_that_edges_shortfall_as_its_figure(short_edge):
+    """The libs.tech/ngspice library at ss: one edge reaches T/32 below vdd, the other is
+    slower than T/32 even at vdd. The short edge's how-far-short is the figure (an edge that
+    crosses T/32 between live levels has a headroom >= 0 on any range holding them), so no
+    range is probed; the other edge's crossing is still read, its headroom and coverage not
+    measured (None). Either edge short: the figure follows it."""
+    ratio = 1.04 if short_edge == "fall" else 1 / 1.04
+    f_lock = 0.99 if short_edge == "fall" else 1.02  # the rising edge's T/32 level
+    calls = []
+    r = lp.coverage(KIT, CORNERS[0], points=fake_line(0.05, f_lock, fall_ratio=ratio, calls=calls), guesses=(0.5,),
+                    find_lock=False)
+    other = "rise" if short_edge == "fall" else "fall"
+    assert len(calls) == 1 and r["v_lo"] is None and r["working_decks"] == 0
+    assert r[f"headroom_{short_edge}"] < 0 and r[f"covered_{short_edge}"] is False
+    assert r["headroom"] == r[f"headroom_{short_edge}"]
+    assert r[f"headroom_{other}"] is None and r[f"covered_{other}"] is None and 0 < r[f"v_frac_{other}"] < 1.0
+    # the same line a little faster: both edges reach T/32, the range is probed as before
+    r = lp.coverage(KIT, CORNERS[0], points=fake_line(0.05, 0.9), guesses=(0.5,), find_lock=False)
+    assert r["v_lo"] is not None and r["working_decks"] > 0 and r["headroom"] > 0
 
 
 @pytest.mark.parametrize("v_die, f_lock", [(0.44, 0.47), (0.30, 0.47), (0.38, 0.42)])

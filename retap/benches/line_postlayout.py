@@ -483,6 +483,15 @@ def working_range(points, pts: list, *, rounds: int = WORKING_ROUNDS, per_round:
     return out
 
 
+def short_at_vdd(pts: list) -> list[str]:
+    """The edges slower than T/32 at vdd, where the line works there (both edges through every
+    tap); [] where vdd was not run or the line does not work there. With the delay falling as
+    vctrl rises, such an edge reaches T/32 at no level."""
+    top = [p for p in pts if p["frac"] == 1.0 and works(p)]
+    t = TAP_TARGET_S * 1e12
+    return [e for e in EDGES if top and all(p[f"{e}_tap_ps"] > t for p in top)]
+
+
 def edge_headrooms(crossings: dict, v_lo: float, v_hi: float) -> dict:
     """Per edge the crossing's headroom on the working range (lb.working_headroom; None where
     the edge has no crossing)."""
@@ -530,8 +539,12 @@ def coverage(kit: Kit, corner: Corner, *, rec: dict | None = None, which: str = 
     no faster, there no slower than T/32). Each edge's crossing of T/32 is interpolated between
     the points run; headroom per edge: lb.working_headroom on the working range, the figure
     the smaller of the two; where an edge never reaches T/32, how far short (negative, a
-    fraction of the tap). `points(vs, subs=, tstop_s=)`: the decks (points_deck by default; a
-    test passes a line of its own)."""
+    fraction of the tap). A line live at vdd and slower than T/32 there on an edge
+    (short_at_vdd) gets no working range: that edge's headroom is how far short at vdd, below
+    any headroom an edge crossing T/32 between live levels can have on the range, so it is the
+    figure whatever the range; the other edge's headroom and coverage are then not measured
+    (None). `points(vs, subs=, tstop_s=)`: the decks (points_deck by default; a test passes a
+    line of its own)."""
     t0 = time.monotonic()
     if points is None:
         rec = rec or (signed_line(kit) if which == "extracted" else None)
@@ -557,22 +570,33 @@ def coverage(kit: Kit, corner: Corner, *, rec: dict | None = None, which: str = 
                 lock = p
                 break
     t1 = time.monotonic()
-    wr = working_range(points, pts)
-    lo, hi = wr["v_lo"], wr["v_hi"]
-    ends, new = range_end_points(points, pts, [round(lo + e * (hi - lo), 6) for e in RANGE_ENDS])
+    short = short_at_vdd(pts)
+    if short:
+        # live at vdd and slower than T/32 there on an edge: that edge's how-far-short (below)
+        # is the figure, whatever the range; the range's probe decks would measure only the
+        # other edge's detail (issue 31: the libs.tech/ngspice cross-check at ss, whose rising
+        # edge is 210 ps a tap at vdd, a probe deck of about 125 s of CPU)
+        wr = {"v_lo": None, "v_hi": None, "v_dead": None, "v_dead_hi": None, "resolution": None, "decks": 0,
+              "probe_points": []}
+        ends, new = [], []
+    else:
+        wr = working_range(points, pts)
+        lo, hi = wr["v_lo"], wr["v_hi"]
+        ends, new = range_end_points(points, pts, [round(lo + e * (hi - lo), 6) for e in RANGE_ENDS])
     out.update({k: wr[k] for k in ("v_lo", "v_hi", "v_dead", "v_dead_hi", "resolution")},
                range_ends=[p["frac"] for p in ends], working_decks=wr["decks"] + bool(new),
                working_wall_s=round(time.monotonic() - t1, 1))
     decks += wr["decks"] + bool(new)
     for edge in EDGES:
-        out[f"covered_{edge}"] = covers(ends[0][f"{edge}_tap_ps"], ends[1][f"{edge}_tap_ps"])
+        out[f"covered_{edge}"] = (False if edge in short else None) if not ends else \
+            covers(ends[0][f"{edge}_tap_ps"], ends[1][f"{edge}_tap_ps"])
     trim = ("rise_times_s", "fall_times_s", "sub_times_s", "sub_other_times_s")
     out["points"] = [{k: v for k, v in p.items() if k not in trim} for p in pts + new]
     out["probe_points"] = [{k: v for k, v in p.items() if k not in trim} for p in wr["probe_points"]]
     out["decks"] = decks
     every = pts + new + wr["probe_points"]
     cross = {edge: crossing(every, edge) for edge in EDGES}
-    hr = edge_headrooms(cross, lo, hi)
+    hr = edge_headrooms(cross, wr["v_lo"], wr["v_hi"]) if ends else {edge: None for edge in EDGES}
     for edge in EDGES:
         fastest = min(p[f"{edge}_tap_ps"] for p in every)
         if cross[edge] is None and fastest > t:
@@ -581,7 +605,7 @@ def coverage(kit: Kit, corner: Corner, *, rec: dict | None = None, which: str = 
             hr[edge] = -(fastest / t - 1)
         out[f"v_frac_{edge}"] = cross[edge]
         out[f"headroom_{edge}"] = None if hr[edge] is None else round(hr[edge], 4)
-    out["headroom"] = smaller_headroom({e: out[f"headroom_{e}"] for e in EDGES})
+    out["headroom"] = smaller_headroom({e: out[f"headroom_{e}"] for e in (short or EDGES)})
     if lock is not None:
         rise, fall = bins_of(lock["sub_times_s"]), bins_of(lock["sub_other_times_s"])
         out.update(lock_frac=lock["frac"], tap_delay_ps=round(lock["rise_tap_ps"], 3),
