@@ -262,25 +262,30 @@ runs in `retap/spec/ci_runs.csv` (each run with its commit, command and where it
 the worst two-core run of the newest recorded commit must be within 3600 s. Runs of `.ci/run` on
 a clean clone with an empty HOME under `taskset -c 0,1` vary with the machine's load: two runs
 of the tree of 0213f8b took 2561 s and 3245 s; two runs of 355c30a took 1304 s and, with the
-machine's other cores busy, 4028 s. Issue 31 moved SKY130's schematic starved characterisation
-(superseded by the extracted line) and the second SKY130 library's tt and ff coverage to the
-long form: `env HOME=<empty> CI=true taskset -c 0,1 bash .ci/run` on a clean clone of 1b691b5,
-the other six cores idle, took 3786 s (1012 passed, 2 listed misses, gate PASS; test stage
-3742 s; ngspice 5524 s of CPU in 106 decks; the nine working-range probe decks of the SG13G2
-schematic characterisation alone about 1,080 s). That is past both the brief's 60
-minutes and issue 31's 30: `ci.time` stays on the unmet list. A six-worker run of 005aa11 (`make
-test JOBS=6`, a clean clone, cores 2-7) put the tests' whole cost at 7,544 s of CPU, the SG13G2
-characterisation's working-range probes 1,115 s of it. Issue 31 then moved those probes to the
-long form (their items are listed), took the coverage's range ends from its first deck where
-the range is 0 .. vdd, stopped the coverage and probe decks once the line is empty (held bit for
-bit against the whole window) and left the lock bench's independent slope check at typical in
-CI (ss and ff long form). `env HOME=<empty> CI=true taskset -c 0,1 bash .ci/run` on a clean
-clone of 02489c3, the other cores idle, took 2721 s (test stage 2675 s), but one test failed
-(a mismatch draw seeded from ngspice's clock, fixed in 9678c39), so the run is not recorded in
-`retap/spec/ci_runs.csv`. A six-core run of 9678c39 (`CI=true taskset -c 2-7 bash .ci/run`, 1287
-s) failed `test_loop_budget_and_behavioural_loop_on_the_extracted_line`: the behavioural
-loop's filter-halved jitter ratio on the extracted tt curve was 1.32 against the test's 1.6 ..
-2.4. That run had the lock deck's slope levels stopped; 3948299 puts the lock deck back, and its clean clone passed `CI=true bash .ci/run` on all eight cores in 914 s (1014 passed, 1 listed miss, gate PASS; eight cores: not counted for `ci.time`).
+machine's other cores busy, 4028 s. Issue 31 (CI within 30 minutes on two cores) moved to the
+long form what the extracted line supersedes or what serves only listed items: SKY130's
+schematic starved characterisation, the second SKY130 library's tt and ff coverage, SG13G2's
+schematic working range and then its slow and fast corners (CI: the SG13G2 schematic line at
+typical). It made decks shorter where the figures stay the same, each held by a test against the
+old deck: the coverage's range ends taken from its first deck, the coverage and probe decks
+stopped once the line is empty, the lock deck's +-2 % levels in the coverage window with the
+current read at the lock level only, the Monte Carlo window 2.0 -> 1.5 nominal taps a stage, one
+independent deck at lock for two checks, and no working-range probe for a line slower than T/32
+at vdd on an edge (the libs.tech/ngspice cross-check at ss; its figure is the same). Recorded
+two-core clean-clone runs (`env HOME=<empty> CI=true taskset -c 0,1 bash .ci/run`,
+`retap/spec/ci_runs.csv`): 1b691b5 3786 s; 56e6278 2832 s (1014 passed, 1 listed miss, gate
+PASS; 5257 s of CPU over all tests); e3d9d8e 3000 s (1015 passed, 1 listed miss, gate PASS;
+5611 s of CPU). Test runs on the other six cores overlapped both runs. In the e3d9d8e run most
+tests took 10-40 % more CPU than in the 56e6278 run, although their decks were the same or
+shorter. So the two runs do not show what the cuts saved: the SG13G2 characterisation's test
+alone went from 561 s to 357 s. Both runs are within the brief's 60 minutes (`ci.time` is met
+and off the unmet list). Both are past issue 31's 30 minutes, so that issue stays open.
+Reaching 30 minutes would mean moving tests out of CI that issue 31 itself keeps there:
+
+- the rival cells at typical, about 520 s of CPU;
+- the SG13G2 line's planted fault and 8-seed DNL, about 370 s;
+- the extracted core's lock point, about 540 s;
+- the main job's end-to-end run, about 300 s.
 
 Older figures at schematic level are in docs/cells-*.md and docs/postlayout.md; docs/study.md
 and docs/datasheet-*.md predate the levels and say so at their top. Each page names the runs
