@@ -1024,6 +1024,26 @@ def test_lock_slope_and_current_match_independent_decks(i, tmp_path, tmp_path_fa
     assert r["current_ma"] == pytest.approx(ind["mid"]["current_ma"], rel=0.03)
 
 
+def test_the_loop_models_curve_takes_the_lock_decks_slope_across_the_lock_point():
+    """control_law.curve with the lock figures: their -+step levels replace every point between
+    them (the coverage's lock level among them), so the model is one straight segment through
+    the lock point with the lock deck's central-difference slope; the other points stay. In
+    either order of the lock deck's points."""
+    from retap.benches.control_law import curve
+    cov = {"points": [{"frac": f, "rise_tap_ps": d} for f, d in ((0.1, 320.0), (0.36416, 195.3), (0.9, 120.0),
+                                                                  (1.0, 117.0))],
+           "probe_points": [{"frac": 0.0, "rise_tap_ps": 322.0}]}
+    pts = [{"frac": 0.34416, "rise_tap_ps": 214.3}, {"frac": 0.36416, "rise_tap_ps": 195.3},
+           {"frac": 0.38416, "rise_tap_ps": 180.6}]
+    vdd = KIT.vdd(CORNERS[0].supply)
+    for order in (pts, pts[::-1]):
+        v, d = curve(KIT, CORNERS[0], [], cov, {"points": order})
+        assert np.round(v / vdd, 5).tolist() == [0.0, 0.1, 0.34416, 0.38416, 0.9, 1.0]
+        assert d[2] == pytest.approx(214.3e-12 * 32) and d[3] == pytest.approx(180.6e-12 * 32)
+    v, _ = curve(KIT, CORNERS[0], [], cov)  # without the lock figures: the coverage's points
+    assert np.round(v / vdd, 5).tolist() == [0.0, 0.1, 0.36416, 0.9, 1.0]
+
+
 # -- the loop budget from these figures (issue 28) --------------------------------------------------
 @A
 def test_loop_budget_and_behavioural_loop_on_the_extracted_line(gate):
@@ -1052,7 +1072,7 @@ def test_loop_budget_and_behavioural_loop_on_the_extracted_line(gate):
     assert b.steepest == max(locks, key=lambda n: locks[n]["kvcdl_s_per_v"])
     for c in CORNERS:
         cov = _cov(c)
-        v, d = cl.curve(KIT, c, [], cov)
+        v, d = cl.curve(KIT, c, [], cov, locks[c.name])
         f = simulate(LineModel(v, d, 0.0, KIT.vdd(c.supply)),
                      LoopParams(b.c_filter_f, b.icp_a, b.icp_acq_a, KIT.vdd(c.supply), lb.T_REF_S),
                      cycles=int(round(4 * cl.LOCK_MAX_S / lb.T_REF_S))).figures
@@ -1063,7 +1083,7 @@ def test_loop_budget_and_behavioural_loop_on_the_extracted_line(gate):
     # until issue 21's transistor-level loop; the schematic line's loop is the long form)
     from retap.spec.check import check
     tt = CORNERS[0]
-    v, d = cl.curve(KIT, tt, [], _cov(tt))
+    v, d = cl.curve(KIT, tt, [], _cov(tt), locks[tt.name])
 
     def figs(c_filter_f=b.c_filter_f, fault=None):
         p = LoopParams(c_filter_f, b.icp_a, b.icp_acq_a, KIT.vdd(tt.supply), lb.T_REF_S)

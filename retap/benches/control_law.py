@@ -67,14 +67,25 @@ def _num(v):
     return None if v is None or not math.isfinite(v) else round(float(v), 3)
 
 
-def curve(kit, corner, sw: list, cov: dict) -> tuple[np.ndarray, np.ndarray]:
+def curve(kit, corner, sw: list, cov: dict, lock: dict | None = None) -> tuple[np.ndarray, np.ndarray]:
     """The rising edge's whole-line delay (s) against vctrl (V) from the sweep and the coverage's
-    own points, live levels only."""
+    own points, live levels only. `lock` (line_postlayout.lock_figures): its -+step levels
+    replace every point between them, so that the model's slope across the lock point is the
+    lock deck's central difference, the Kvcdl the loop budget is designed with. With the lock
+    level itself a vertex, the slopes on its two sides differ (SKY130 extracted tt: 8.6 and 2.6
+    ns/V with the coverage's points alone, 16.9 and 13.1 with the lock deck's). The noise-free
+    loop's two-level limit cycle then straddled the vertex or not, by chance. Its jitter moved
+    with where the cycle sat as well as with the filter: halving the filter raised it 1.32x to
+    2.00x from one clean-clone run to the next."""
     vdd = kit.vdd(corner.supply)
     pts = {round(p["frac"], 6): p["rise_tap_ps"] for p in sw if p["rise_tap_ps"] is not None}
     for p in cov["points"] + cov["probe_points"]:
         if math.isfinite(p["rise_tap_ps"]):
             pts.setdefault(round(p["frac"], 6), p["rise_tap_ps"])
+    if lock is not None:
+        lo, hi = min(lock["points"], key=lambda p: p["frac"]), max(lock["points"], key=lambda p: p["frac"])
+        pts = {x: d for x, d in pts.items() if not round(lo["frac"], 6) < x < round(hi["frac"], 6)}
+        pts.update({round(p["frac"], 6): p["rise_tap_ps"] for p in (lo, hi)})
     f = np.array(sorted(pts))
     return f * vdd, np.array([pts[x] for x in f]) * 1e-12 * lp.N_TAPS
 
@@ -123,7 +134,7 @@ def run(kit_name: str = "sky130") -> dict:
                              other_current_a=other_i, other_area_um2=area["line_um2"] + area["logic_um2"],
                              filter_over_um2=area["logic_um2"]).as_dict()
         for c in corners:
-            v, d = curve(kit, c, per[c.name]["sweep"], per[c.name]["coverage"])
+            v, d = curve(kit, c, per[c.name]["sweep"], per[c.name]["coverage"], per[c.name]["lock"])
             m = LineModel(v, d, 0.0, kit.vdd(c.supply))
             p = LoopParams(budget["c_filter_f"], budget["icp_a"], budget["icp_acq_a"], kit.vdd(c.supply), lb.T_REF_S)
             f = simulate(m, p, cycles=int(round(4 * LOCK_MAX_S / lb.T_REF_S))).figures

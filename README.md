@@ -275,10 +275,13 @@ at vdd on an edge (the libs.tech/ngspice cross-check at ss; its figure is the sa
 two-core clean-clone runs (`env HOME=<empty> CI=true taskset -c 0,1 bash .ci/run`,
 `retap/spec/ci_runs.csv`): 1b691b5 3786 s; 56e6278 2832 s (1014 passed, 1 listed miss, gate
 PASS; 5257 s of CPU over all tests); e3d9d8e 3000 s (1015 passed, 1 listed miss, gate PASS;
-5611 s of CPU). Test runs on the other six cores overlapped both runs. In the e3d9d8e run most
-tests took 10-40 % more CPU than in the 56e6278 run, although their decks were the same or
-shorter. So the two runs do not show what the cuts saved: the SG13G2 characterisation's test
-alone went from 561 s to 357 s. Both runs are within the brief's 60 minutes (`ci.time` is met
+5611 s of CPU). Test runs on the other six cores overlapped both runs. A third run, of 33bbbc9
+with the other cores idle, took 3281 s (6128 s of CPU) and failed one test. That was the
+behavioural filter-halved check, fixed next; the run is not recorded. The machine's speed
+varied from run to run: the rival cells' sizing decks, the same in all three runs, took 13-55 %
+more CPU in each later run than in the 56e6278 run (SG13G2 regulated coverage 109, 123 and 170
+s). So these runs do not show what the cuts saved. The SG13G2 characterisation's test went from
+561 s to 357 and 394 s. Both recorded runs are within the brief's 60 minutes (`ci.time` is met
 and off the unmet list). Both are past issue 31's 30 minutes, so that issue stays open.
 Reaching 30 minutes would mean moving tests out of CI that issue 31 itself keeps there:
 
