@@ -291,7 +291,7 @@ def points_deck(kit: Kit, corner: Corner, vs, *, rec: dict | None = None, which:
     current stops each level once both edges have left the line (lb.stop_when_empty); in a deck
     with it, a level without it runs the coverage window to its end, which reads the taps of
     the three periods step for step (ngspice's largest step is tstep while tstop/50 exceeds it:
-    tests/test_line_coverage.py::test_a_lock_level_without_the_current_reads_the_taps_it_read_with_it).
+    tests/test_line_coverage.py::test_a_deck_stopped_once_the_line_is_empty_reads_what_its_whole_window_reads).
     The extracted netlist is the corner's R/C extraction; `transform` (text -> text) edits the
     netlist first (a test's damaged copy)."""
     flags = [bool(current)] * len(vs) if isinstance(current, bool) else [bool(c) for c in current]
